@@ -1,0 +1,101 @@
+import argparse
+import sys
+import time
+from pathlib import Path
+
+from serviceage.config import load_cells, load_corners
+
+BUILD = Path("build")
+
+
+def selected(names, available, kind):
+    if not names:
+        return list(available.values())
+    unknown = [name for name in names if name not in available]
+    if unknown:
+        raise SystemExit(f"unknown {kind}: {', '.join(unknown)}; known: {', '.join(available)}")
+    return [available[name] for name in names]
+
+
+def command_netlist(args):
+    from serviceage.netlist import write_netlists
+    _, cells, _ = load_cells()
+    corners = load_corners()
+    for path in write_netlists(selected(args.cell, cells, "cell"),
+                               selected(args.corner, corners, "corner"), BUILD):
+        print(path)
+
+
+def command_characterise(args):
+    from serviceage.characterise import characterise
+    from serviceage.liberty.header import read_header
+    data, cells, axes = load_cells()
+    corners = load_corners()
+    header = read_header(data["kit_header"])
+    written = characterise(selected(args.cell, cells, "cell"),
+                           selected(args.corner, corners, "corner"),
+                           axes, header, BUILD, BUILD / "tables", build_dir=BUILD, jobs=args.jobs)
+    for path in written:
+        print(path)
+
+
+def command_liberty(args):
+    from serviceage.liberty.header import read_header
+    from serviceage.liberty.writer import write_counterpart_netlist, write_library
+    data, cells, _ = load_cells()
+    corners = load_corners()
+    header = read_header(data["kit_header"])
+    chosen = selected(args.cell, cells, "cell")
+    for corner in selected(args.corner, corners, "corner"):
+        name = f"serviceage__{corner.name}"
+        print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header, chosen,
+                            BUILD / "tables", data["kit_lef"]))
+    reference = corners[data["reference_corner"]]
+    kit_cells = [cell for cell in chosen if cell.compared]
+    rename = {cell.name: cell.counterpart for cell in kit_cells}
+    name = f"counterparts__{reference.name}"
+    print(write_library(BUILD / "lib" / f"{name}.lib", name, reference, header, kit_cells,
+                        BUILD / "tables", data["kit_lef"], rename=rename,
+                        comments=["Our tables under the names of their sky130_fd_sc_hd "
+                                  "counterparts, for the kit comparison."]))
+    for cell in kit_cells:
+        write_counterpart_netlist(BUILD / "counterparts" / f"{cell.counterpart}.spice", cell,
+                                  BUILD / reference.name / f"{cell.name}.spice")
+
+
+def command_check(args):
+    from serviceage.checks import kit_median, slew_axis
+    failures = 0
+    if args.what in ("slew-axis", "all"):
+        for path in sorted((BUILD / "lib").glob("serviceage__*.lib")):
+            failures += slew_axis.report(path)
+    if args.what in ("kit-median", "all"):
+        failures += kit_median.report(Path(args.reference))
+    if failures:
+        raise SystemExit(f"{failures} check(s) failed")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="serviceage")
+    commands = parser.add_subparsers(dest="command", required=True)
+    for name, handler in [("netlist", command_netlist), ("characterise", command_characterise),
+                          ("liberty", command_liberty)]:
+        sub = commands.add_parser(name)
+        sub.add_argument("--cell", action="append")
+        sub.add_argument("--corner", action="append")
+        sub.add_argument("--jobs", type=int)
+        sub.set_defaults(handler=handler)
+    check = commands.add_parser("check")
+    check.add_argument("what", choices=["slew-axis", "kit-median", "all"])
+    check.add_argument("--reference",
+                       default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
+    check.set_defaults(handler=command_check)
+
+    args = parser.parse_args(argv)
+    start = time.time()
+    args.handler(args)
+    print(f"serviceage {args.command}: {time.time() - start:.1f} s", file=sys.stderr)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,146 @@
+import itertools
+import os
+import re
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined"
+
+# Parameters and files of the tt section of libs.tech/combined/sky130.lib.spice. Including
+# them one by one loads in about 0.4 s, where `.lib sky130.lib.spice tt` takes 8 to 10 s.
+TT_PARAMS = ["MC_MM_SWITCH=0", "MC_PR_SWITCH=0", "corner_factor=1", "process_mc_factor=1",
+             "mismatch_factor=1"]
+TT_FILES = [
+    "continuous/parameters_fet_tt.spice", "continuous/parameters_res_nom.spice",
+    "continuous/parameters_cap_nom.spice", "continuous/models_global.spice",
+    "continuous/models_fet.spice", "continuous/models_bjt.spice",
+    "continuous/models_diodes.spice", "continuous/models_resistors.spice",
+    "continuous/models_capacitors.spice", "corners/tt.spice",
+    "corners/tt/specialized_cells.spice", "rescap/res_typical__cap_typical.spice",
+    "rescap/res_typical__cap_typical__lin.spice",
+]
+
+
+class ConfigError(ValueError):
+    pass
+
+
+def expand(path):
+    expanded = os.path.expandvars(str(path))
+    if "$" in expanded:
+        raise ConfigError(f"{path}: an environment variable is not set")
+    return expanded
+
+
+def model_lines():
+    combined = expand(COMBINED)
+    lines = [f".param {param}" for param in TT_PARAMS]
+    for name in TT_FILES:
+        path = os.path.join(combined, name)
+        if not os.path.isfile(path):
+            raise ConfigError(f"model file {path} of the tt section is missing")
+        lines.append(f".include {path}")
+    return "\n".join(lines)
+
+
+# CORNERS
+
+@dataclass
+class Corner:
+    name: str
+    process: str
+    vdd: float
+    temp: float
+    axes: str
+
+
+def load_corners(path=ROOT / "config/corners.toml"):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    return {row["name"]: Corner(**row) for row in data["corner"]}
+
+
+# CELLS
+
+@dataclass
+class Cell:
+    name: str
+    counterpart: str
+    inputs: list
+    output: str
+    function: str
+    loads_pf: list
+    netlist: Path
+    compared: bool = True           # its hd counterpart is in the kit comparison
+
+    def evaluate(self, levels):
+        return evaluate(self.function, levels)
+
+    def ports(self):
+        """Port order of the subcircuit, read from its .subckt line."""
+        for line in self.netlist.read_text().splitlines():
+            words = line.split()
+            if words and words[0].lower() == ".subckt":
+                if words[1] != self.name:
+                    raise ConfigError(f"{self.netlist} defines {words[1]}, not {self.name}")
+                return words[2:]
+        raise ConfigError(f"{self.netlist} has no .subckt line")
+
+
+@dataclass
+class Axes:
+    slews_ns: list
+    slew_points: int
+    load_points: int
+
+    def slews(self):
+        return geometric(self.slews_ns[0], self.slews_ns[-1], self.slew_points)
+
+
+def geometric(first, last, count):
+    if count < 2 or first <= 0 or last <= first:
+        raise ConfigError(f"cannot space {count} points from {first} to {last}")
+    return [float(value) for value in np.geomspace(first, last, count)]
+
+
+def load_cells(path=ROOT / "config/cells.toml"):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    cells = {}
+    for name, row in data["cell"].items():
+        cells[name] = Cell(name=name, netlist=ROOT / "cells" / f"{name}.spice", **row)
+    axes = {name: Axes(**row) for name, row in data["axes"].items()}
+    return data, cells, axes
+
+
+# BOOLEAN FUNCTIONS
+
+def evaluate(function, levels):
+    """Value of a Liberty function string (! & | and parentheses) for pin levels 0/1."""
+    text = function.replace("!", " not ").replace("&", " and ").replace("|", " or ")
+    text = text.replace("*", " and ").replace("+", " or ")
+    names = set(re.findall(r"[A-Za-z_][A-Za-z0-9_]*", text)) - {"not", "and", "or"}
+    missing = names - set(levels)
+    if missing:
+        raise ConfigError(f"function {function} uses pins {sorted(missing)} with no level")
+    return int(bool(eval(text, {"__builtins__": {}}, {name: bool(levels[name]) for name in names})))
+
+
+def side_states(cell, pin):
+    """Every level of the other inputs under which `pin` moves the output, with its sense."""
+    others = [name for name in cell.inputs if name != pin]
+    states = []
+    for values in itertools.product((0, 1), repeat=len(others)):
+        levels = dict(zip(others, values))
+        low = cell.evaluate({**levels, pin: 0})
+        high = cell.evaluate({**levels, pin: 1})
+        if low != high:
+            sense = "positive_unate" if high > low else "negative_unate"
+            states.append((levels, sense))
+    if not states:
+        raise ConfigError(f"{cell.name}: pin {pin} never moves the output")
+    return states

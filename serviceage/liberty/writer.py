@@ -1,0 +1,180 @@
+import json
+import os
+import re
+from pathlib import Path
+
+from serviceage.config import expand
+
+TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+
+
+class LibertyError(ValueError):
+    pass
+
+
+def lef_sizes(lef_path, macros):
+    """SIZE of each named macro in the kit's LEF, as area in um2."""
+    text = Path(expand(lef_path)).read_text()
+    areas = {}
+    for macro in macros:
+        match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
+                          text, re.MULTILINE | re.DOTALL)
+        if not match:
+            raise LibertyError(f"{lef_path}: no MACRO {macro}")
+        size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
+        if not size:
+            raise LibertyError(f"{lef_path}: MACRO {macro} has no SIZE")
+        areas[macro] = float(size.group(1)) * float(size.group(2))
+    return areas
+
+
+def number_list(values):
+    return ", ".join(f"{value:.10g}" for value in values)
+
+
+def table_lines(name, template, slews, loads, values, indent):
+    pad = " " * indent
+    lines = [f'{pad}{name} ("{template}") {{',
+             f'{pad}    index_1 ("{number_list(slews)}");',
+             f'{pad}    index_2 ("{number_list(loads)}");']
+    rows = [f'"{number_list(row)}"' for row in values]
+    lines.append(f"{pad}    values ({(', ' + chr(92) + chr(10) + pad + '            ').join(rows)});")
+    lines.append(f"{pad}}}")
+    return lines
+
+
+def liberty_function(function):
+    return "(" + function.replace(" ", "") + ")"
+
+
+def cell_lines(cell, tables, area, name=None, note=None):
+    name = name or cell.name
+    slews, loads = tables["slews_ns"], tables["loads_pf"]
+    template = "delay_template"
+    lines = [f'    cell ("{name}") {{']
+    if note:
+        lines.append(f"        /* {note} */")
+    lines += [f"        area : {area:.6g};",
+              '        pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; voltage_name : "VGND"; }',
+              '        pg_pin ("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; voltage_name : "VNB"; }',
+              '        pg_pin ("VPB") { pg_type : "nwell"; physical_connection : "device_layer"; voltage_name : "VPB"; }',
+              '        pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; voltage_name : "VPWR"; }']
+    for pin in cell.inputs:
+        caps = tables["pins"][pin]
+        lines += [f'        pin ("{pin}") {{',
+                  '            direction : "input";',
+                  f'            capacitance : {caps["capacitance"]:.6g};',
+                  f'            rise_capacitance : {caps["rise_capacitance"]:.6g};',
+                  f'            fall_capacitance : {caps["fall_capacitance"]:.6g};',
+                  f"            max_transition : {slews[-1]:.10g};",
+                  '            related_ground_pin : "VGND";',
+                  '            related_power_pin : "VPWR";',
+                  "        }"]
+    lines += [f'        pin ("{cell.output}") {{',
+              '            direction : "output";',
+              f'            function : "{liberty_function(cell.function)}";',
+              f"            max_capacitance : {loads[-1]:.10g};",
+              f"            max_transition : {slews[-1]:.10g};",
+              '            related_ground_pin : "VGND";',
+              '            related_power_pin : "VPWR";']
+    for arc in tables["arcs"]:
+        lines += ["            timing () {",
+                  f'                related_pin : "{arc["related_pin"]}";',
+                  f'                timing_sense : "{arc["timing_sense"]}";',
+                  '                timing_type : "combinational";']
+        for table in TABLES:
+            lines += table_lines(table, template, slews, loads, arc[table], 16)
+        lines.append("            }")
+    lines += ["        }", "    }"]
+    return lines
+
+
+def library_lines(library_name, corner, header, slews, loads, comments):
+    pad = "    "
+    lines = [f"/* {comment} */" for comment in comments]
+    lines += [f'library ("{library_name}") {{',
+              f'{pad}technology ("cmos");',
+              f'{pad}delay_model : "table_lookup";',
+              f'{pad}time_unit : "1ns";',
+              f'{pad}voltage_unit : "1V";',
+              f'{pad}current_unit : "1mA";',
+              f'{pad}leakage_power_unit : "1nW";',
+              f'{pad}pulling_resistance_unit : "1kohm";',
+              f'{pad}capacitive_load_unit (1, "pf");']
+    for key in ["input_threshold_pct_rise", "input_threshold_pct_fall",
+                "output_threshold_pct_rise", "output_threshold_pct_fall",
+                "slew_lower_threshold_pct_rise", "slew_lower_threshold_pct_fall",
+                "slew_upper_threshold_pct_rise", "slew_upper_threshold_pct_fall",
+                "slew_derate_from_library"]:
+        lines.append(f"{pad}{key} : {header[key]:g};")
+    lines += [f"{pad}nom_process : 1;",
+              f"{pad}nom_temperature : {corner.temp:g};",
+              f"{pad}nom_voltage : {corner.vdd:g};",
+              f'{pad}voltage_map ("VPWR", {corner.vdd:g});',
+              f'{pad}voltage_map ("VPB", {corner.vdd:g});',
+              f'{pad}voltage_map ("VGND", 0);',
+              f'{pad}voltage_map ("VNB", 0);',
+              f'{pad}default_operating_conditions : "{corner.name}";',
+              f'{pad}operating_conditions ("{corner.name}") {{',
+              f"{pad}    process : 1;",
+              f"{pad}    temperature : {corner.temp:g};",
+              f"{pad}    voltage : {corner.vdd:g};",
+              f'{pad}    tree_type : "balanced_tree";',
+              f"{pad}}}",
+              f"{pad}default_max_transition : {slews[-1]:.10g};",
+              f'{pad}lu_table_template ("delay_template") {{',
+              f'{pad}    variable_1 : "input_net_transition";',
+              f'{pad}    variable_2 : "total_output_net_capacitance";',
+              f'{pad}    index_1 ("{number_list(slews)}");',
+              f'{pad}    index_2 ("{number_list(loads)}");',
+              f"{pad}}}"]
+    return lines
+
+
+def write_library(path, library_name, corner, header, cells, tables_dir, lef, rename=None,
+                  comments=()):
+    """One corner's Liberty file from the characterised tables; rename maps cell to kit name."""
+    rename = rename or {}
+    all_tables = {}
+    for cell in cells:
+        source = Path(tables_dir) / corner.name / f"{cell.name}.json"
+        if not source.is_file():
+            raise LibertyError(f"no tables for {cell.name} at {corner.name} ({source})")
+        all_tables[cell.name] = json.loads(source.read_text())
+    areas = lef_sizes(lef, [cell.counterpart for cell in cells])
+    first = all_tables[cells[0].name]
+    for cell in cells:
+        if all_tables[cell.name]["slews_ns"] != first["slews_ns"]:
+            raise LibertyError(f"{cell.name} at {corner.name} has another slew axis")
+    comment_lines = [f"Written by serviceage liberty from {Path(tables_dir) / corner.name}, "
+                     "characterised with ngspice on the sky130 combined models."]
+    comment_lines += list(comments)
+    comment_lines.append("Each cell's area is the SIZE of its sky130_fd_sc_hd counterpart in the kit's LEF.")
+    lines = library_lines(library_name, corner, header, first["slews_ns"], first["loads_pf"],
+                          comment_lines)
+    for cell in cells:
+        note = f"area of {cell.counterpart}"
+        if cell.name in rename:
+            note = f"tables of {cell.name}"
+        lines += [""] + cell_lines(cell, all_tables[cell.name], areas[cell.counterpart],
+                                    name=rename.get(cell.name), note=note)
+    lines.append("}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def write_counterpart_netlist(path, cell, corner_netlist):
+    """A kit-named subcircuit that calls our cell, with our cell's text alongside."""
+    ports = cell.ports()
+    body = Path(corner_netlist).read_text()
+    text = (f"* {cell.counterpart} built from {cell.name}, written by serviceage liberty\n"
+            f"{body.rstrip()}\n"
+            f".subckt {cell.counterpart} {' '.join(ports)}\n"
+            f"X0 {' '.join(ports)} {cell.name}\n"
+            ".ends\n")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(text)
+    return path

@@ -1,0 +1,125 @@
+import re
+from pathlib import Path
+
+from serviceage.config import ROOT, model_lines
+from serviceage.spice.runner import Deck
+
+RAMP_START = 20e-12            # s, the input sits at its first level from the operating point
+FIRST_GUESS = 0.2e-9           # s, delay and transition assumed before the first point of a series
+WINDOW_MARGIN = 2.0            # times the expected delay plus three transitions
+STEPS_PER_EDGE = 20            # maximum step is the faster of ramp and output edge over this
+SMALLEST_STEP = 0.5e-12        # s, floor of the maximum step
+
+
+def render(template, values):
+    text = Path(template).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.search(r"@[A-Z]+@", text)
+    if left:
+        raise ValueError(f"{template}: placeholder {left.group(0)} left unfilled")
+    return text
+
+
+def pwl_level(level):
+    return f"[ 0 {level:g} 1 {level:g} ]"
+
+
+def pwl_ramp(start_level, end_level, start, full):
+    return (f"[ 0 {start_level:g} {start:.6g} {start_level:g} "
+            f"{start + full:.6g} {end_level:g} 1 {end_level:g} ]")
+
+
+def series_lines(series, vdd, header, index):
+    """Control lines of one series (pin, side state, input edge) over the whole grid.
+
+    Each point's stop time and maximum step come from the neighbouring point already run:
+    the previous load of the same slew, or for the first load the previous slew.
+    """
+    pin = series["pin"].lower()
+    output = series["output"].lower()
+    rising_in = series["edge"] == "rise"
+    rising_out = series["out_edge"] == "rise"
+    in_edge = "rise" if rising_in else "fall"
+    out_edge = "rise" if rising_out else "fall"
+    delay_in = header.delay_in * vdd
+    delay_out = header.delay_out * vdd
+    slew_first = (header.slew_low if rising_out else header.slew_high) * vdd
+    slew_second = (header.slew_high if rising_out else header.slew_low) * vdd
+    slew_span = header.slew_high - header.slew_low
+
+    lines = [f"* {series['label']}",
+             f"set c_d = {FIRST_GUESS:g}", f"set c_s = {FIRST_GUESS:g}"]
+    measures = {}
+    for i, slew in enumerate(series["slews_ns"]):
+        full = slew * 1e-9 * header.derate / slew_span
+        t50 = RAMP_START + full * (header.delay_in if rising_in else 1 - header.delay_in)
+        levels = (0.0, vdd) if rising_in else (vdd, 0.0)
+        for j, load in enumerate(series["loads_pf"]):
+            if j == 0:
+                previous, growth = "c", 1.0
+            else:
+                previous, growth = "r", load / series["loads_pf"][j - 1]
+            name = f"m{index}_{i}_{j}"
+            point = (f"{series['label']}, slew {slew:.4g} ns, load {load:.4g} pF "
+                     f"(point {i},{j})")
+            expected = f"{growth:.6g} * (abs(${previous}_d) + 3 * ${previous}_s)"
+            lines += [
+                f"alter @v{pin}[pwl] = {pwl_ramp(*levels, RAMP_START, full)}",
+                f"alter cload = {load * 1e-12:.6g}",
+                f"let stop = {t50 + full / 2:.6g} + {WINDOW_MARGIN:g} * {expected}",
+                f"let edge = {growth:.6g} * 3 * ${previous}_s",
+                f"let fast = ({full:.6g} + edge - abs({full:.6g} - edge)) / 2 / {STEPS_PER_EDGE}",
+                f"let tmax = (fast + {SMALLEST_STEP:g} + abs(fast - {SMALLEST_STEP:g})) / 2",
+                "tran $&tmax $&stop 0 $&tmax",
+                f"meas tran {name}_d trig v({pin}) val={delay_in:g} {in_edge}=1 "
+                f"targ v({output}) val={delay_out:g} {out_edge}=1",
+                f"meas tran {name}_s trig v({output}) val={slew_first:g} {out_edge}=1 "
+                f"targ v({output}) val={slew_second:g} {out_edge}=1",
+            ]
+            measures[f"{name}_d"] = point
+            measures[f"{name}_s"] = point
+            if series.get("charge_point") == (i, j):
+                lines.append(f"meas tran {name}_q integ i(v{pin}) from=0 to=$&stop")
+                measures[f"{name}_q"] = point + ", input charge"
+            lines += [f"set r_d = $&{name}_d", f"set r_s = $&{name}_s"]
+            if j == 0:
+                lines += [f"set c_d = $&{name}_d", f"set c_s = $&{name}_s"]
+            lines.append("destroy all")
+    return lines, measures
+
+
+def arc_deck(cell, corner, series_list, header, netlist):
+    """One deck carrying every point of a cell at a corner."""
+    vdd = corner.vdd
+    sources = []
+    for pin in cell.inputs:
+        sources.append(f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)")
+    saves = [f"v({pin.lower()})" for pin in cell.inputs]
+    saves += [f"i(v{pin.lower()})" for pin in cell.inputs]
+    saves.append(f"v({cell.output.lower()})")
+
+    points = []
+    measures = {}
+    for index, series in enumerate(series_list):
+        for pin, level in series["side"].items():
+            points.append(f"alter @v{pin.lower()}[pwl] = {pwl_level(level * vdd)}")
+        lines, found = series_lines(series, vdd, header, index)
+        points += lines
+        measures.update(found)
+
+    text = render(ROOT / "templates/arc.sp", {
+        "CELL": cell.name,
+        "CORNER": corner.name,
+        "VDD": f"{vdd:g}",
+        "TEMP": f"{corner.temp:g}",
+        "MODELS": model_lines(),
+        "NETLIST": str(Path(netlist).resolve()),
+        "PORTS": " ".join(port.lower() for port in cell.ports()),
+        "SOURCES": "\n".join(sources),
+        "OUTPUT": cell.output.lower(),
+        "SAVES": " ".join(saves),
+        "POINTS": "\n".join(points),
+    })
+    return Deck(name=f"arc_{cell.name}_{corner.name}", text=text, measures=measures,
+                label=f"{cell.name} at {corner.name}")

@@ -1,0 +1,139 @@
+import hashlib
+import json
+import os
+import re
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from joblib import Parallel, delayed
+from tqdm import tqdm
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+"""
+
+DONE_MARK = "serviceage deck done"
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.IGNORECASE)
+RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
+ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find",
+                        re.IGNORECASE)
+
+
+class SimulationError(RuntimeError):
+    pass
+
+
+@dataclass
+class Deck:
+    """A rendered deck, its expected measures and who it belongs to."""
+    name: str
+    text: str
+    measures: dict = field(default_factory=dict)   # measure name -> description of the point
+    label: str = ""                                # cell and corner, for messages
+
+
+# CACHE KEY
+
+def included_files(deck_text, base_dir, seen=None):
+    """Every file that a deck pulls in through .include and .lib, recursively."""
+    if seen is None:
+        seen = []
+    for line in deck_text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if not match:
+            continue
+        target = match.group(2).strip("'\"")
+        path = Path(target) if os.path.isabs(target) else Path(base_dir) / target
+        path = path.resolve()
+        if path in seen:
+            continue
+        if not path.is_file():
+            raise SimulationError(f"included file {path} does not exist")
+        seen.append(path)
+        text = path.read_text(errors="replace")
+        included_files(text, path.parent, seen)
+    return seen
+
+
+def cache_key(deck_text, base_dir):
+    digest = hashlib.sha256()
+    digest.update(deck_text.encode())
+    for path in included_files(deck_text, base_dir):
+        digest.update(str(path).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+# OUTPUT PARSING
+
+def parse_output(deck, output):
+    """Measures of a finished run; any error line or missing measure raises."""
+    lines = output.splitlines()
+    for line in lines:
+        if ERROR_LINE.search(line):
+            raise SimulationError(f"{deck.label}: ngspice reported '{line.strip()}'"
+                                  + point_hint(deck, line))
+    if not any(DONE_MARK in line for line in lines):
+        raise SimulationError(f"{deck.label}: ngspice stopped before the end of deck {deck.name}")
+
+    values = {}
+    for line in lines:
+        match = RESULT_LINE.match(line)
+        if match and match.group(1) in deck.measures:
+            values[match.group(1)] = float(match.group(2))
+    for name, point in deck.measures.items():
+        if name not in values:
+            raise SimulationError(f"{deck.label}: measure {name} gave no value at {point}")
+    return values
+
+
+def point_hint(deck, line):
+    for word in re.findall(r"[a-z_][a-z0-9_]*", line.lower()):
+        if word in deck.measures:
+            return f" at {deck.measures[word]}"
+    return ""
+
+
+# RUNNING
+
+def run_one(deck, run_root, base_dir):
+    folder = Path(run_root) / f"worker-{os.getpid()}"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(SPICEINIT)
+    deck_path = folder / f"{deck.name}.sp"
+    deck_path.write_text(deck.text)
+    env = dict(os.environ, HOME=str(folder))
+    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                               capture_output=True, text=True)
+    output = completed.stdout + completed.stderr
+    if completed.returncode != 0:
+        raise SimulationError(f"{deck.label}: ngspice exited with {completed.returncode}"
+                              f" on deck {deck.name}: {output[-2000:]}")
+    return parse_output(deck, output)
+
+
+def run_cached(deck, run_root, cache_dir, base_dir):
+    key = cache_key(deck.text, base_dir)
+    cached = Path(cache_dir) / f"{key}.json"
+    if cached.is_file():
+        return json.loads(cached.read_text())
+    values = run_one(deck, run_root, base_dir)
+    cached.parent.mkdir(parents=True, exist_ok=True)
+    partial = cached.with_suffix(f".{os.getpid()}.part")
+    partial.write_text(json.dumps(values, indent=0, sort_keys=True))
+    partial.replace(cached)
+    return values
+
+
+def run_decks(decks, build_dir="build", jobs=None, base_dir="."):
+    """Run decks in a loky pool, one worker a core; results come back in deck order."""
+    build_dir = Path(build_dir)
+    run_root = build_dir / "runs"
+    cache_dir = build_dir / "cache"
+    jobs = jobs or os.cpu_count()
+    base_dir = str(Path(base_dir).resolve())
+    tasks = (delayed(run_cached)(deck, str(run_root), str(cache_dir), base_dir) for deck in decks)
+    results = Parallel(n_jobs=jobs, backend="loky", return_as="generator")(tasks)
+    return list(tqdm(results, total=len(decks), desc="decks", unit="deck"))
