@@ -2,30 +2,29 @@ PYTHON ?= python3
 VENV := .venv
 BIN := $(VENV)/bin
 SIGNOFF ?= signoff
+STAGE := tools/stage
 
 .PHONY: env libs test pytest signoff clean
 
 env: $(VENV)/installed
 
 $(VENV)/installed: pyproject.toml
-	$(PYTHON) -m venv $(VENV)
-	$(BIN)/pip install -q --upgrade pip
-	$(BIN)/pip install -q -e '.[test]'
+	$(STAGE) env sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install -q --upgrade pip && $(BIN)/pip install -q -e ".[test]"'
 	touch $@
 
 libs: env
-	$(BIN)/serviceage netlist
-	$(BIN)/serviceage characterise
-	$(BIN)/serviceage liberty
-	$(BIN)/serviceage check slew-axis
+	$(STAGE) netlist $(BIN)/serviceage netlist
+	$(STAGE) characterise $(BIN)/serviceage characterise
+	$(STAGE) liberty $(BIN)/serviceage liberty
+	$(STAGE) slew-axis $(BIN)/serviceage check slew-axis
 
 pytest: env
-	$(BIN)/pytest -q
+	$(STAGE) pytest $(BIN)/pytest -q
 
 signoff: libs
-	$(SIGNOFF) run signoff/serviceage.toml
-	$(SIGNOFF) run signoff/counterparts.toml
-	$(BIN)/serviceage check kit-median
+	$(STAGE) signoff-serviceage $(SIGNOFF) run signoff/serviceage.toml
+	$(STAGE) signoff-counterparts $(SIGNOFF) run signoff/counterparts.toml
+	$(STAGE) kit-median $(BIN)/serviceage check kit-median
 
 test: libs pytest signoff
 

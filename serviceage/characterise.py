@@ -30,7 +30,10 @@ def plan_series(cell, slews, loads):
 
 
 def grid(cell, axes):
+    """A cell's axes: two loads span a geometric axis, more are the axis itself."""
     slews = axes.slews()
+    if len(cell.loads_pf) > 2:
+        return slews, [float(load) for load in cell.loads_pf]
     loads = geometric(cell.loads_pf[0], cell.loads_pf[-1], axes.load_points)
     return slews, loads
 
@@ -48,7 +51,7 @@ def series_values(series, index, values):
     return delay, slew
 
 
-def assemble(cell, corner, series_list, values, header):
+def assemble(cell, corner, series_list, values, header, with_charge=True):
     """Tables of a cell from one deck's measures; a table without `when` holds the slowest state."""
     slews, loads = series_list[0]["slews_ns"], series_list[0]["loads_pf"]
     arcs = {}
@@ -83,7 +86,7 @@ def assemble(cell, corner, series_list, values, header):
             arc[f"slowest_{edge}"] = [[list(arc["states"])[k] for k in row] for row in slowest]
 
     pins = {}
-    for pin in cell.inputs:
+    for pin in cell.inputs if with_charge else []:
         rise, fall = charges[(pin, "rise")], charges[(pin, "fall")]
         pins[pin] = {"rise_capacitance": rise, "fall_capacitance": fall,
                      "capacitance": (rise + fall) / 2}
@@ -109,7 +112,8 @@ def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="
     written = []
     for (cell, corner, series_list, deck), values in zip(jobs_list, results):
         tables = assemble(cell, corner, series_list, values, header)
-        tables["points"] = len(deck.measures) // 2
+        tables["transients"] = sum(len(series["slews_ns"]) * len(series["loads_pf"])
+                                   for series in series_list)
         path = Path(out_dir) / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(tables, indent=1))

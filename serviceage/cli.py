@@ -63,6 +63,23 @@ def command_liberty(args):
                                   BUILD / reference.name / f"{cell.name}.spice")
 
 
+def command_grid_study(args):
+    from serviceage.grid_study import grid_study
+    from serviceage.liberty.header import read_header
+    data, cells, axes = load_cells()
+    corners = load_corners()
+    header = read_header(data["kit_header"])
+    for corner in selected(args.corner, corners, "corner"):
+        summary = grid_study(selected(args.cell, cells, "cell"), corner, axes, header, BUILD,
+                             BUILD / "tables", BUILD / "grid", build_dir=BUILD, jobs=args.jobs)
+        for cell, row in summary.items():
+            worst = row["worst"]
+            print(f"{corner.name} {cell}: {row['misses']} of {row['midpoints']} midpoints miss; "
+                  f"worst {worst['arc']} {worst['table']} at slew {worst['slew_ns']:.4g} ns, "
+                  f"load {worst['load_pf']:.4g} pF: {worst['error_ps']:+.2f} ps "
+                  f"(allowed {worst['allowed_ps']:.2f} ps)")
+
+
 def command_check(args):
     from serviceage.checks import kit_median, slew_axis
     failures = 0
@@ -79,7 +96,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="serviceage")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("netlist", command_netlist), ("characterise", command_characterise),
-                          ("liberty", command_liberty)]:
+                          ("liberty", command_liberty), ("grid-study", command_grid_study)]:
         sub = commands.add_parser(name)
         sub.add_argument("--cell", action="append")
         sub.add_argument("--corner", action="append")

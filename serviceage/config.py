@@ -94,10 +94,12 @@ class Cell:
 @dataclass
 class Axes:
     slews_ns: list
-    slew_points: int
-    load_points: int
+    slew_points: int = 0
+    load_points: int = 0
 
     def slews(self):
+        if len(self.slews_ns) > 2:
+            return [float(slew) for slew in self.slews_ns]
         return geometric(self.slews_ns[0], self.slews_ns[-1], self.slew_points)
 
 

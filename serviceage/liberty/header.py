@@ -70,7 +70,10 @@ def read_header(path):
     for key in THRESHOLD_KEYS:
         if key not in names:
             raise HeaderError(f"{path}: the header has no {key}")
-        values[key] = float(library[key])
+        try:
+            values[key] = float(library[key])
+        except (TypeError, ValueError) as error:
+            raise HeaderError(f"{path}: {key} is not a number ({library[key]!r})") from error
     for key in UNIT_KEYS:
         if key not in names:
             raise HeaderError(f"{path}: the header has no {key}")

@@ -7,7 +7,7 @@ from serviceage.spice.runner import Deck
 RAMP_START = 20e-12            # s, the input sits at its first level from the operating point
 FIRST_GUESS = 0.2e-9           # s, delay and transition assumed before the first point of a series
 WINDOW_MARGIN = 2.0            # times the expected delay plus three transitions
-STEPS_PER_EDGE = 20            # maximum step is the faster of ramp and output edge over this
+STEPS_PER_EDGE = 40            # maximum step is the expected output edge over this
 SMALLEST_STEP = 0.5e-12        # s, floor of the maximum step
 
 
@@ -30,11 +30,15 @@ def pwl_ramp(start_level, end_level, start, full):
             f"{start + full:.6g} {end_level:g} 1 {end_level:g} ]")
 
 
-def series_lines(series, vdd, header, index):
+def series_lines(series, vdd, header, index, fixed_step=None):
     """Control lines of one series (pin, side state, input edge) over the whole grid.
 
     Each point's stop time and maximum step come from the neighbouring point already run:
-    the previous load of the same slew, or for the first load the previous slew.
+    the previous load of the same slew, or for the first load the previous slew. The maximum
+    step follows the slower of the input ramp and the output edge, because ngspice's own step
+    control already shortens the step on a fast edge, while a fraction of the faster one would
+    force thousands of steps across a slow ramp. A reference run passes fixed_step, which then
+    sets the maximum step of every point.
     """
     pin = series["pin"].lower()
     output = series["output"].lower()
@@ -68,9 +72,15 @@ def series_lines(series, vdd, header, index):
                 f"alter @v{pin}[pwl] = {pwl_ramp(*levels, RAMP_START, full)}",
                 f"alter cload = {load * 1e-12:.6g}",
                 f"let stop = {t50 + full / 2:.6g} + {WINDOW_MARGIN:g} * {expected}",
-                f"let edge = {growth:.6g} * 3 * ${previous}_s",
-                f"let fast = ({full:.6g} + edge - abs({full:.6g} - edge)) / 2 / {STEPS_PER_EDGE}",
-                f"let tmax = (fast + {SMALLEST_STEP:g} + abs(fast - {SMALLEST_STEP:g})) / 2",
+            ]
+            if fixed_step is None:
+                lines += [
+                    f"let edge = {growth:.6g} * ${previous}_s / {STEPS_PER_EDGE}",
+                    f"let tmax = (edge + {SMALLEST_STEP:g} + abs(edge - {SMALLEST_STEP:g})) / 2",
+                ]
+            else:
+                lines.append(f"let tmax = {fixed_step:g}")
+            lines += [
                 "tran $&tmax $&stop 0 $&tmax",
                 f"meas tran {name}_d trig v({pin}) val={delay_in:g} {in_edge}=1 "
                 f"targ v({output}) val={delay_out:g} {out_edge}=1",
@@ -89,7 +99,7 @@ def series_lines(series, vdd, header, index):
     return lines, measures
 
 
-def arc_deck(cell, corner, series_list, header, netlist):
+def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None):
     """One deck carrying every point of a cell at a corner."""
     vdd = corner.vdd
     sources = []
@@ -104,7 +114,7 @@ def arc_deck(cell, corner, series_list, header, netlist):
     for index, series in enumerate(series_list):
         for pin, level in series["side"].items():
             points.append(f"alter @v{pin.lower()}[pwl] = {pwl_level(level * vdd)}")
-        lines, found = series_lines(series, vdd, header, index)
+        lines, found = series_lines(series, vdd, header, index, fixed_step)
         points += lines
         measures.update(found)
 

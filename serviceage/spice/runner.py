@@ -15,10 +15,10 @@ set num_threads=1
 """
 
 DONE_MARK = "serviceage deck done"
-INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)", re.IGNORECASE)
+INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
-ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find",
-                        re.IGNORECASE)
+ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find"
+                        r"|no such command", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -44,6 +44,9 @@ def included_files(deck_text, base_dir, seen=None):
         match = INCLUDE_LINE.match(line)
         if not match:
             continue
+        # `.lib NAME` alone opens a section; only `.lib FILE SECTION` names a file
+        if match.group(1).lower() == "lib" and not match.group(3):
+            continue
         target = match.group(2).strip("'\"")
         path = Path(target) if os.path.isabs(target) else Path(base_dir) / target
         path = path.resolve()
@@ -58,6 +61,13 @@ def included_files(deck_text, base_dir, seen=None):
 
 
 def cache_key(deck_text, base_dir):
+    # ngspice runs in a worker's own folder, so a relative path in the deck itself would
+    # be read from there and not from base_dir
+    for line in deck_text.splitlines():
+        match = INCLUDE_LINE.match(line)
+        if match and not (match.group(1).lower() == "lib" and not match.group(3)):
+            if not os.path.isabs(match.group(2).strip("'\"")):
+                raise SimulationError(f"deck includes {match.group(2)} by a relative path")
     digest = hashlib.sha256()
     digest.update(deck_text.encode())
     for path in included_files(deck_text, base_dir):

@@ -1,0 +1,120 @@
+Design review
+=============
+
+This table carries every finding against the design, its severity, the fix or the reason
+for none, and what covers it. Where the part is not built yet, the row of signoff/pending
+that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
+are cases from a second review of the plan, which was done by reading and simulated nothing;
+each was checked against the plan and our own runs as noted. A1 is a change of the
+architecture made while building, reviewed by reading.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - ID
+     - Finding
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A 10 kohm pull on Z of sa_ebufn_1 is stronger than the driver, so the planned 10
+       percent disable measure never crosses.
+     - high
+     - Disable time from the output stage's current; enable tables start Z at the other rail
+       from a pull released before the edge.
+     - Not built yet: ``plan:check:three-state-level``, ``plan:check:three-state-disable``,
+       ``serviceage:liberty:sa_ebufn_1/*/present``.
+   * - R2
+     - Output transitions at 1.2 V run far past a 1.5 ns slew axis, and OpenSTA then
+       extrapolates.
+     - high
+     - The 1.2 V slew axis runs to 10 ns and is shared by every 1.2 V corner. max_transition
+       is the last slew index.
+     - ``serviceage check slew-axis`` on every written library in ``make libs``;
+       tests/test_slew_axis.py with cases just past the limit.
+   * - R3
+     - signoff's kit median is pooled over all cells, so cells can miss unseen.
+     - medium
+     - ``serviceage check kit-median`` gates each cell's median at 25 percent from signoff's
+       reference CSV.
+     - ``make test`` after the counterparts run; tests/test_kit_median.py.
+   * - R4
+     - The derate-sense check could read the flipped netlist and miss the planted fault.
+     - high
+     - The check reads the requested shifts from stress/CORNER/CELL.csv.
+     - Not built yet: ``plan:check:derate-sense``, ``plan:fault:flip_pmos_shift``.
+   * - R5
+     - Transients were priced from the inverter with a fixed 8 ns window, which fails at
+       1.2 V and costs too much with a fixed step.
+     - high
+     - Each point's stop time and maximum step come from the neighbouring point already run,
+       computed inside the deck's control loop.
+     - tests/test_decks.py compares a fast and a slow point with a fixed 1 ps step run; CI
+       prints each stage's time.
+   * - R6
+     - A 5 x 5 grid misses the 5 percent bound between points.
+     - high
+     - The axes are 9 slews by 7 loads at both supplies. signoff's arcs check passes one
+       midpoint per table on them. The grid study that tries every midpoint is not built.
+     - signoff's arcs check in CI; ``plan:study:grid-study``.
+   * - R7
+     - CI could not end within 60 minutes on 2 cores with fixed steps.
+     - high
+     - Per-point settings (R5). signoff includes the tt files directly, as our decks do.
+     - Stage times printed by .ci/run; the budget table of the README.
+   * - R8
+     - The planted fault would rebuild every aged corner.
+     - medium
+     - The fault's build remakes only sa_inv_1 at the w98 corner.
+     - Not built yet: ``plan:fault:flip_pmos_shift``.
+   * - R9
+     - Decks keep every transient plot in memory.
+     - medium
+     - ``destroy all`` after each point's measures; only measured nodes are saved.
+     - tests/test_decks.py runs a 50-point deck and bounds ngspice's peak memory at 100 MB.
+   * - R10
+     - OpenSTA's ``-rise`` and ``-fall`` select an arc by its input edge.
+     - high
+     - The derate writer maps each output edge through the timing sense.
+     - Not built yet: ``plan:study:derates``.
+   * - S1
+     - A netlist writer that applies each shift twice passes every planned check, because
+       signoff and the timed paths simulate the same netlist and the sense check allows a
+       factor of 3.
+     - high
+     - Add a one-point comparison of derate minus 1 with sa_inv_1 simulated with
+       hand-placed gate sources at the Table I values, within 10 percent, beside the sense
+       check.
+     - Not built yet: ``plan:check:derate-magnitude``.
+   * - S2
+     - Delays at slow input slews are negative or near zero, where a ratio of aged to fresh
+       delay has no meaning. The case held for our own tables: sa_inv_1's fresh cell_fall at
+       tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF (``serviceage characterise``).
+     - high
+     - Form and check derates only where the fresh delay is positive and at least a stated
+       share of the input slew; list the excluded points and time them with the aged Liberty.
+     - Not built yet: ``plan:check:derate-positive-delay``.
+   * - S3
+     - The disable time is planned on the output stage's current, which is only leakage once
+       Z has settled with a capacitive load.
+     - high
+     - Hold Z with an ideal source 2 percent of VDD off the enabled rail and time the fall of
+       the driver current to 10 percent; the second simulation subtracts the drift after an
+       ideal switch-off.
+     - Not built yet: ``plan:check:three-state-disable``.
+   * - S4
+     - Enable derates of sa_ebufn_1 are mapped by timing sense, but both belong under the
+       falling edge of TE_B because OpenSTA selects by input edge.
+     - high
+     - For three-state arcs the input edge comes from the timing type and enable polarity;
+       sa_ebufn_1 joins the OpenSTA derate test.
+     - Not built yet: ``plan:check:three-state-derate-edge``.
+   * - A1
+     - The plan stores cached measurements through joblib.Memory, which keys on the call's
+       arguments and cannot follow a deck's includes.
+     - low
+     - The runner keys each run on the SHA-256 of the deck text and every included file and
+       stores the parsed measures as build/cache/KEY.json itself. joblib's loky pool still
+       runs the decks.
+     - tests/test_runner.py (key changes with an included file).

@@ -1,0 +1,93 @@
+import csv
+import math
+import statistics
+from pathlib import Path
+
+COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
+LIMIT_PCT = 25.0
+
+
+class KitMedianError(ValueError):
+    pass
+
+
+def errors(path):
+    """Cell and error against the kit in percent, one pair per table entry."""
+    path = Path(path)
+    if not path.is_file():
+        raise KitMedianError(f"{path} does not exist")
+
+    with open(path, newline="") as handle:
+        reader = csv.DictReader(handle)
+        if reader.fieldnames is None:
+            raise KitMedianError(f"{path} is empty")
+        missing = [column for column in COLUMNS if column not in reader.fieldnames]
+        if missing:
+            raise KitMedianError(f"{path} has no column {', '.join(missing)}")
+
+        found = []
+        for row in reader:
+            where = f"{path} line {reader.line_num}"
+            if None in row or None in row.values():
+                raise KitMedianError(f"{where}: expected {len(reader.fieldnames)} fields")
+            cell = row["cell"].strip()
+            if not cell:
+                raise KitMedianError(f"{where}: no cell name")
+            try:
+                own = float(row["own_ps"])
+                kit = float(row["kit_ps"])
+            except ValueError as error:
+                raise KitMedianError(f"{where}: {error}") from error
+            if not (math.isfinite(own) and math.isfinite(kit)):
+                raise KitMedianError(f"{where}: own_ps {own} and kit_ps {kit} must be finite")
+            if kit <= 0:
+                raise KitMedianError(f"{where}: kit_ps is {kit}, not a delay or slew")
+            found.append((cell, abs(own / kit - 1) * 100))
+
+    if not found:
+        raise KitMedianError(f"{path} has no entries")
+    return found
+
+
+def cell_medians(entries):
+    by_cell = {}
+    for cell, error in entries:
+        by_cell.setdefault(cell, []).append(error)
+    return {cell: (statistics.median(values), len(values))
+            for cell, values in sorted(by_cell.items())}
+
+
+def medians(path):
+    """Each cell's median error in percent and its number of entries."""
+    return cell_medians(errors(path))
+
+
+def pooled(path):
+    """Median error in percent over all entries of all cells, the figure signoff gates."""
+    return statistics.median(error for _, error in errors(path))
+
+
+def failing(cells, limit_pct):
+    if limit_pct > LIMIT_PCT:
+        raise ValueError(f"the kit median limit is {LIMIT_PCT} percent; {limit_pct} is looser")
+    found = [(cell, median) for cell, (median, _) in cells.items() if median > limit_pct]
+    return sorted(found, key=lambda item: (-item[1], item[0]))
+
+
+def check(path, limit_pct=LIMIT_PCT):
+    """Cells whose median error is past the limit, with their medians, worst first."""
+    return failing(medians(path), limit_pct)
+
+
+def report(path):
+    entries = errors(path)
+    cells = cell_medians(entries)
+    failures = dict(failing(cells, LIMIT_PCT))
+    for cell, (median, count) in cells.items():
+        verdict = "FAIL" if cell in failures else "PASS"
+        print(f"{verdict} kit median {path}: {cell} {median:.2f} % over {count} entries "
+              f"(limit {LIMIT_PCT:g} %)")
+    overall = statistics.median(error for _, error in entries)
+    print(f"kit median {path}: pooled {overall:.2f} % over {len(entries)} entries "
+          f"of {len(cells)} cells")
+    return len(failures)

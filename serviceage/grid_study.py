@@ -1,0 +1,87 @@
+import json
+from pathlib import Path
+
+import numpy as np
+
+from serviceage.characterise import assemble, grid, plan_series
+from serviceage.spice.decks import arc_deck
+from serviceage.spice.runner import run_decks
+
+TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
+BOUND_PCT = 5.0        # the arcs check's bound between points
+BOUND_PS = 2.0
+
+
+def bilinear(xs, ys, values, x, y):
+    """OpenSTA's lookup inside a table: linear in each index between the bracketing points."""
+    xs, ys, values = np.asarray(xs), np.asarray(ys), np.asarray(values)
+    if not (xs[0] <= x <= xs[-1] and ys[0] <= y <= ys[-1]):
+        raise ValueError(f"({x}, {y}) lies outside the table")
+    i = min(max(np.searchsorted(xs, x) - 1, 0), len(xs) - 2)
+    j = min(max(np.searchsorted(ys, y) - 1, 0), len(ys) - 2)
+    u = (x - xs[i]) / (xs[i + 1] - xs[i])
+    v = (y - ys[j]) / (ys[j + 1] - ys[j])
+    return ((1 - u) * (1 - v) * values[i, j] + u * (1 - v) * values[i + 1, j]
+            + (1 - u) * v * values[i, j + 1] + u * v * values[i + 1, j + 1])
+
+
+def midpoints(axis):
+    return [(first + second) / 2 for first, second in zip(axis[:-1], axis[1:])]
+
+
+def misses(grid_tables, mid_tables):
+    """Every midpoint of every table against the bilinear value of the grid."""
+    rows = []
+    slews, loads = grid_tables["slews_ns"], grid_tables["loads_pf"]
+    for grid_arc, mid_arc in zip(grid_tables["arcs"], mid_tables["arcs"]):
+        for table in TABLES:
+            values = np.array(grid_arc[table])
+            for i, slew in enumerate(mid_tables["slews_ns"]):
+                for j, load in enumerate(mid_tables["loads_pf"]):
+                    simulated = mid_arc[table][i][j]
+                    looked_up = bilinear(slews, loads, values, slew, load)
+                    error_ps = (looked_up - simulated) * 1000
+                    allowed_ps = max(BOUND_PS, abs(simulated) * 1000 * BOUND_PCT / 100)
+                    rows.append({
+                        "arc": f"{grid_arc['related_pin']}-{grid_arc['output']}", "table": table,
+                        "slew_ns": slew, "load_pf": load, "ngspice_ns": simulated,
+                        "table_ns": looked_up, "error_ps": error_ps, "allowed_ps": allowed_ps,
+                        "miss": abs(error_ps) > allowed_ps,
+                    })
+    return rows
+
+
+def worst(rows):
+    """The midpoint nearest to, or furthest past, its bound."""
+    if not rows:
+        raise ValueError("no midpoint was compared")
+    return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
+
+
+def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, build_dir="build",
+               jobs=None):
+    """Simulate every midpoint of every table of each cell at one corner."""
+    decks, plans = [], []
+    for cell in cells:
+        slews, loads = grid(cell, axes[corner.axes])
+        series_list = plan_series(cell, midpoints(slews), midpoints(loads))
+        for series in series_list:
+            series["charge_point"] = None
+        netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
+        decks.append(arc_deck(cell, corner, series_list, header, netlist))
+        plans.append((cell, series_list))
+
+    results = run_decks(decks, build_dir=build_dir, jobs=jobs)
+    summary = {}
+    for (cell, series_list), values in zip(plans, results):
+        mid_tables = assemble(cell, corner, series_list, values, header, with_charge=False)
+        grid_tables = json.loads((Path(tables_dir) / corner.name / f"{cell.name}.json").read_text())
+        rows = misses(grid_tables, mid_tables)
+        summary[cell.name] = {"midpoints": len(rows), "misses": sum(row["miss"] for row in rows),
+                              "worst": worst(rows)}
+        path = Path(out_dir) / corner.name / f"{cell.name}.csv"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        columns = list(rows[0])
+        lines = [",".join(columns)] + [",".join(str(row[key]) for key in columns) for row in rows]
+        path.write_text("\n".join(lines) + "\n")
+    return summary

@@ -1,0 +1,10 @@
+library ("case") {
+    time_unit : "1ns";
+    voltage_unit : "1V";
+    current_unit : "1mA";
+    leakage_power_unit : "1nW";
+    pulling_resistance_unit : "1kohm";
+    capacitive_load_unit(1.0000000000, "pf");
+    input_threshold_pct_fall : 50.0;
+    input_threshold_pct_rise : : ;
+    cell ("x") { }

@@ -1,0 +1,86 @@
+import numpy as np
+import pytest
+
+from serviceage.grid_study import bilinear, midpoints, misses, worst
+
+XS = [0.01, 0.1, 0.5, 2.0]
+YS = [0.0005, 0.004, 0.03]
+
+
+def plane(x, y):
+    return 0.3 + 2.0 * x + 50.0 * y + 400.0 * x * y
+
+
+def table():
+    return np.array([[plane(x, y) for y in YS] for x in XS])
+
+
+def test_corners_all_differ():
+    values = table().ravel()
+    assert len(set(values.round(12))) == values.size
+
+
+@pytest.mark.parametrize("x, y", [
+    (0.05, 0.002),          # off the grid in both axes
+    (1.2, 0.02),            # last interval of both axes
+    (2.0, 0.017),           # on the last slew, between loads
+    (0.3, 0.0005),          # between slews, on the first load
+])
+def test_bilinear_is_exact_on_a_bilinear_surface(x, y):
+    assert bilinear(XS, YS, table(), x, y) == pytest.approx(plane(x, y), rel=1e-12)
+
+
+def test_bilinear_by_hand():
+    # centre of the last cell: mean of its four corners
+    corners = [plane(0.5, 0.004), plane(2.0, 0.004), plane(0.5, 0.03), plane(2.0, 0.03)]
+    assert bilinear(XS, YS, table(), 1.25, 0.017) == pytest.approx(sum(corners) / 4)
+
+
+def test_outside_the_table_fails():
+    with pytest.raises(ValueError):
+        bilinear(XS, YS, table(), 2.5, 0.01)
+    with pytest.raises(ValueError):
+        bilinear(XS, YS, table(), 0.5, 0.0001)
+
+
+def arc_tables(slews, loads, offset):
+    values = [[offset for _ in loads] for _ in slews]
+    arc = {"related_pin": "A", "output": "Y"}
+    for name in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]:
+        arc[name] = [row[:] for row in values]
+    return {"slews_ns": slews, "loads_pf": loads, "arcs": [arc]}
+
+
+@pytest.mark.parametrize("simulated, missed", [
+    (0.01 + 0.0021, True),      # 2.1 ps off a 10 ps delay, where 2 ps is allowed
+    (0.01 + 0.0019, False),
+    (0.01 - 0.0021, True),
+])
+def test_bound_near_two_ps(simulated, missed):
+    grid = arc_tables([0.01, 0.02], [0.001, 0.002], 0.01)
+    mid = arc_tables([0.015], [0.0015], simulated)
+    rows = misses(grid, mid)
+    assert all(row["miss"] == missed for row in rows)
+
+
+@pytest.mark.parametrize("simulated, missed", [
+    (1.0 / 1.051, True),        # table 5.1 percent above the simulation
+    (1.0 / 1.049, False),
+])
+def test_bound_of_five_percent(simulated, missed):
+    grid = arc_tables([0.01, 0.02], [0.001, 0.002], 1.0)
+    mid = arc_tables([0.015], [0.0015], simulated)
+    assert all(row["miss"] == missed for row in misses(grid, mid))
+
+
+def test_midpoints():
+    assert midpoints([1.0, 2.0, 4.0]) == [1.5, 3.0]
+
+
+def test_worst_in_both_orders():
+    small = {"error_ps": -1.0, "allowed_ps": 2.0}
+    large = {"error_ps": -3.0, "allowed_ps": 4.0}
+    assert worst([small, large]) is large
+    assert worst([large, small]) is large
+    with pytest.raises(ValueError):
+        worst([])

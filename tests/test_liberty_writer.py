@@ -1,0 +1,89 @@
+import json
+
+import pytest
+from liberty.parser import parse_liberty
+
+from serviceage.config import load_cells, load_corners
+from serviceage.liberty.header import read_header
+from serviceage.liberty.writer import LibertyError, lef_sizes, write_counterpart_netlist, write_library
+
+SLEWS = [0.01, 0.1, 1.5]
+LOADS = [0.0005, 0.01, 0.18]
+
+
+def table(offset):
+    return [[offset + 0.1 * i + 0.01 * j for j in range(len(LOADS))] for i in range(len(SLEWS))]
+
+
+def write_tables(folder, corner, slews=SLEWS):
+    arc = {"related_pin": "A", "output": "Y", "timing_sense": "negative_unate",
+           "cell_rise": table(1), "rise_transition": table(2), "cell_fall": table(3),
+           "fall_transition": table(4)}
+    tables = {"slews_ns": slews, "loads_pf": LOADS, "arcs": [arc],
+              "pins": {"A": {"capacitance": 0.002, "rise_capacitance": 0.0021,
+                             "fall_capacitance": 0.0019}}}
+    path = folder / corner / "sa_inv_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(tables))
+
+
+@pytest.fixture
+def project():
+    data, cells, _ = load_cells()
+    return data, cells, load_corners(), read_header(data["kit_header"])
+
+
+def test_kit_area_by_hand(project):
+    data, _, _, _ = project
+    # SIZE 1.380 BY 2.720 in the kit's LEF
+    assert lef_sizes(data["kit_lef"], ["sky130_fd_sc_hd__inv_1"])["sky130_fd_sc_hd__inv_1"] == \
+        pytest.approx(1.38 * 2.72)
+
+
+def test_library_round_trip(project, tmp_path):
+    data, cells, corners, header = project
+    corner = corners["tt_025C_1v80"]
+    write_tables(tmp_path, corner.name)
+    path = write_library(tmp_path / "out.lib", "serviceage__tt_025C_1v80", corner, header,
+                         [cells["sa_inv_1"]], tmp_path, data["kit_lef"])
+    library = parse_liberty(path.read_text())
+    assert library["nom_voltage"] == 1.8
+    cell = library.get_group("cell", "sa_inv_1")
+    assert cell["area"] == pytest.approx(3.7536)
+    output = cell.get_group("pin", "Y")
+    assert output["max_capacitance"] == pytest.approx(0.18)
+    timing = output.get_groups("timing")[0]
+    assert timing["timing_sense"] == "negative_unate"
+    fall = timing.get_group("cell_fall").get_array("values")
+    assert fall[2][1] == pytest.approx(3.21)
+    assert fall[0][2] == pytest.approx(3.02)
+    assert cell.get_group("pin", "A")["rise_capacitance"] == pytest.approx(0.0021)
+
+
+def test_counterpart_names(project, tmp_path):
+    data, cells, corners, header = project
+    corner = corners["tt_025C_1v80"]
+    write_tables(tmp_path, corner.name)
+    path = write_library(tmp_path / "out.lib", "counterparts__tt_025C_1v80", corner, header,
+                         [cells["sa_inv_1"]], tmp_path, data["kit_lef"],
+                         rename={"sa_inv_1": "sky130_fd_sc_hd__inv_1"})
+    library = parse_liberty(path.read_text())
+    assert library.get_group("cell", "sky130_fd_sc_hd__inv_1") is not None
+    netlist = tmp_path / "sa_inv_1.spice"
+    netlist.write_text(cells["sa_inv_1"].netlist.read_text())
+    text = write_counterpart_netlist(tmp_path / "kit.spice", cells["sa_inv_1"], netlist).read_text()
+    assert ".subckt sky130_fd_sc_hd__inv_1 A VGND VNB VPB VPWR Y" in text
+    assert "X0 A VGND VNB VPB VPWR Y sa_inv_1" in text
+
+
+def test_missing_tables_fail(project, tmp_path):
+    data, cells, corners, header = project
+    with pytest.raises(LibertyError, match="no tables"):
+        write_library(tmp_path / "out.lib", "x", corners["tt_025C_1v80"], header,
+                      [cells["sa_inv_1"]], tmp_path, data["kit_lef"])
+
+
+def test_unknown_macro_fails(project):
+    data, _, _, _ = project
+    with pytest.raises(LibertyError, match="nokit"):
+        lef_sizes(data["kit_lef"], ["nokit__inv_1"])

@@ -1,0 +1,164 @@
+import json
+import shutil
+from pathlib import Path
+
+import pytest
+
+from serviceage.spice.runner import (DONE_MARK, Deck, SimulationError, cache_key, included_files,
+                                     parse_output, run_decks, run_one)
+
+CASES = Path(__file__).parent / "cases"
+
+RC = """* rc stage
+vin in 0 pwl(0 0 10p 0 110p 1.8 1 1.8)
+r1 in out {resistance}
+c1 out 0 0.1p
+.control
+{control}
+.endc
+.end
+"""
+DELAY = "meas tran m0_0_0_d trig v(in) val=0.9 rise=1 targ v(out) val=0.9 rise=1"
+DONE = f'echo "{DONE_MARK}"'
+POINT = "rc, slew 0.06 ns, load 0.1 pF (point 0,0)"
+
+
+def rc_deck(control, resistance="1k", name="rc"):
+    text = RC.format(resistance=resistance, control="\n".join(control))
+    return Deck(name=name, text=text, measures={"m0_0_0_d": POINT}, label="rc at 1v80")
+
+
+@pytest.fixture
+def chain(tmp_path):
+    folder = tmp_path / "include_chain"
+    shutil.copytree(CASES / "include_chain", folder)
+    return folder
+
+
+def chain_deck(folder):
+    # ngspice runs in a worker folder, so the deck names its first include by full path
+    text = (folder / "deck.sp").read_text().replace(".include a.spice",
+                                                     f".include {folder / 'a.spice'}")
+    return Deck(name="chain", text=text, measures={"m0_0_0_d": POINT}, label="include chain")
+
+
+# CACHE KEY
+
+def test_included_files_follow_the_chain(chain):
+    found = included_files((chain / "deck.sp").read_text(), chain)
+    assert found == [(chain / "a.spice").resolve(), (chain / "b.spice").resolve()]
+
+
+def test_key_changes_with_a_nested_include(chain):
+    text = chain_deck(chain).text
+    before = cache_key(text, chain)
+
+    model = chain / "b.spice"
+    model.write_text(model.read_text().replace("r_stage=1k", "r_stage=2k"))
+
+    assert cache_key(text, chain) != before
+
+
+def test_key_stays_when_nothing_changes(chain):
+    text = chain_deck(chain).text
+    before = cache_key(text, chain)
+
+    # Rewriting a file with the same bytes moves its time stamp, not its key
+    for name in ("a.spice", "b.spice"):
+        path = chain / name
+        path.write_bytes(path.read_bytes())
+
+    assert cache_key(text, chain) == before
+
+
+def test_missing_nested_include_raises(chain):
+    (chain / "b.spice").unlink()
+    with pytest.raises(SimulationError, match="b.spice does not exist"):
+        cache_key(chain_deck(chain).text, chain)
+
+
+def test_relative_include_in_a_deck_raises(chain):
+    with pytest.raises(SimulationError, match="relative path"):
+        cache_key((chain / "deck.sp").read_text(), chain)
+
+
+def test_lib_section_lines_name_their_file(chain):
+    text = f"* sections\n.lib {chain / 'b.spice'} tt\n.lib tt\n.endl tt\n"
+    assert included_files(text, chain) == [(chain / "b.spice").resolve()]
+
+
+# CAPTURED OUTPUT
+
+def test_parse_output_reads_measures():
+    deck = rc_deck([])
+    output = ("m0_0_0_d            =  7.344776e-11 targ=  1.334478e-10 trig=  6.000000e-11\n"
+              f"{DONE_MARK}\n")
+    assert parse_output(deck, output) == {"m0_0_0_d": 7.344776e-11}
+
+
+def test_missing_measure_names_the_point():
+    with pytest.raises(SimulationError, match=r"m0_0_0_d gave no value at .*\(point 0,0\)"):
+        parse_output(rc_deck([]), f"No. of Data Rows : 2014\n{DONE_MARK}\n")
+
+
+@pytest.mark.parametrize("line", [
+    "doAnalyses: TRAN:  Timestep too small; time = 1.23e-09, timestep = 1.25e-22",
+    "Warning: singular matrix:  check node y",
+    "run simulation(s) aborted",
+    "Error: no such vector as 'v(y)'",
+    "frobnicate: no such command available in ngspice",
+])
+def test_error_line_in_captured_output_raises(line):
+    output = ("m0_0_0_d            =  7.344776e-11 targ=  1.334478e-10 trig=  6.000000e-11\n"
+              f"{line}\n{DONE_MARK}\n")
+    with pytest.raises(SimulationError, match="ngspice reported"):
+        parse_output(rc_deck([]), output)
+
+
+# NGSPICE RUNS
+
+def test_measure_that_cannot_cross_names_the_point(tmp_path):
+    unreachable = DELAY.replace("targ v(out) val=0.9", "targ v(out) val=2.5")
+    deck = rc_deck(["tran 1p 2n", unreachable, DONE])
+    with pytest.raises(SimulationError, match=r"m0_0_0_d .*failed.* at .*\(point 0,0\)"):
+        run_one(deck, tmp_path, tmp_path)
+
+
+def test_ngspice_error_line_raises(tmp_path):
+    deck = rc_deck(["alter @vmissing[pwl] = [ 0 0 1 1.8 ]", "tran 1p 2n", DELAY, DONE])
+    with pytest.raises(SimulationError, match="no such device or model name vmissing"):
+        run_one(deck, tmp_path, tmp_path)
+
+
+def test_deck_stopping_before_its_end_mark_raises(tmp_path):
+    deck = rc_deck(["tran 1p 2n", DELAY, "quit", DONE])
+    with pytest.raises(SimulationError, match="stopped before the end of deck rc"):
+        run_one(deck, tmp_path, tmp_path)
+
+
+def test_run_decks_returns_results_in_deck_order(tmp_path):
+    resistances = ["3k", "1k", "2k"]
+    decks = [rc_deck(["tran 1p 2n", DELAY, DONE], resistance, f"rc_{resistance}")
+             for resistance in resistances]
+
+    results = run_decks(decks, build_dir=tmp_path, jobs=3)
+
+    delays = [values["m0_0_0_d"] for values in results]
+    assert delays[1] < delays[2] < delays[0]
+    assert len(list((tmp_path / "cache").glob("*.json"))) == 3
+
+
+def test_cached_result_is_used_until_a_nested_include_changes(chain, tmp_path):
+    build = tmp_path / "build"
+    first = run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0]
+
+    # A planted value can only come back from the cache
+    cached = next((build / "cache").glob("*.json"))
+    cached.write_text(json.dumps({"m0_0_0_d": -1.0}))
+    assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == {
+        "m0_0_0_d": -1.0}
+
+    model = chain / "b.spice"
+    model.write_text(model.read_text().replace("r_stage=1k", "r_stage=2k"))
+    rerun = run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0]
+    assert rerun["m0_0_0_d"] > first["m0_0_0_d"] > 0
