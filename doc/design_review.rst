@@ -5,8 +5,8 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 is a change of the
-architecture made while building, reviewed by reading.
+each was checked against the plan and our own runs as noted. A1 to A3 were found while
+building; A1 is a change of the architecture, reviewed by reading.
 
 .. list-table::
    :header-rows: 1
@@ -49,15 +49,21 @@ architecture made while building, reviewed by reading.
        1.2 V and costs too much with a fixed step.
      - high
      - Each point's stop time and maximum step come from the neighbouring point already run,
-       computed inside the deck's control loop.
-     - tests/test_decks.py compares a fast and a slow point with a fixed 1 ps step run; CI
-       prints each stage's time.
+       computed inside the deck's control loop. The step is a fortieth of the expected output
+       transition. A first rule that took a twentieth of the faster of ramp and output edge
+       missed the slow point by 2.1 percent and forced sub-picosecond steps over long windows.
+     - tests/test_decks.py compares a fast and a slow point with a fixed 1 ps step run;
+       tools/step_study.py compares every grid point (README, Budgets); CI prints each
+       stage's time.
    * - R6
      - A 5 x 5 grid misses the 5 percent bound between points.
      - high
-     - The axes are 9 slews by 7 loads at both supplies. signoff's arcs check passes one
-       midpoint per table on them. The grid study that tries every midpoint is not built.
-     - signoff's arcs check in CI; ``plan:study:grid-study``.
+     - ``serviceage grid-study`` simulates every midpoint of every table and compares it with
+       the bilinear value. Geometric 9 x 7 axes missed 26 of 576 midpoints at tt_025C_1v80,
+       so the slow end of each slew axis is linear and each load axis has four more points:
+       12 x 11 at 1.8 V and 13 x 11 at 1.2 V, with no miss at either fresh corner.
+     - The study's run in config/cells.toml; signoff's arcs check in CI. The study at the w98
+       corner waits for the aged corners (``plan:study:grid-study``).
    * - R7
      - CI could not end within 60 minutes on 2 cores with fixed steps.
      - high
@@ -72,7 +78,10 @@ architecture made while building, reviewed by reading.
      - Decks keep every transient plot in memory.
      - medium
      - ``destroy all`` after each point's measures; only measured nodes are saved.
-     - tests/test_decks.py runs a 50-point deck and bounds ngspice's peak memory at 100 MB.
+     - tests/test_decks.py runs a 50-point deck and bounds ngspice's peak memory at 100 MB,
+       read through GNU time because a child of pytest inherits pytest's own peak. It also
+       counts one ``destroy all`` for each ``tran``, since the inverter alone stays far
+       under the bound either way.
    * - R10
      - OpenSTA's ``-rise`` and ``-fall`` select an arc by its input edge.
      - high
@@ -118,3 +127,17 @@ architecture made while building, reviewed by reading.
        stores the parsed measures as build/cache/KEY.json itself. joblib's loky pool still
        runs the decks.
      - tests/test_runner.py (key changes with an included file).
+   * - A2
+     - hd's 1.8 V slew axis stops at 1.5 ns, but sa_inv_1's output rises in 1.93 ns at its
+       last load, so a 1.5 ns axis breaks the slew-axis rule at 1.8 V too.
+     - high
+     - The 1.8 V slew axis runs to 2 ns.
+     - ``serviceage check slew-axis``, which found it on the first build.
+   * - A3
+     - The runner passed a mistyped control command (``no such command``), could not key a
+       deck that loads a ``.lib FILE SECTION``, and would key a relative include against one
+       folder while ngspice read it from another.
+     - medium
+     - The error pattern takes ``no such command``; ``.lib`` lines with a section name their
+       file; a relative include in a deck is an error.
+     - tests/test_runner.py.

@@ -1,0 +1,77 @@
+Characterisation method
+=======================
+
+We characterise each cell at each corner with one ngspice deck, rendered from
+templates/arc.sp. The deck includes the files of the tt section of
+libs.tech/combined one by one, the corner's netlist of the cell, and a control loop that
+runs every point of the cell in turn.
+
+Thresholds and driver
+---------------------
+
+Delay and slew thresholds, the slew derate and the units are read from the header of
+sky130_fd_sc_hd__tt_025C_1v80.lib. A header that lacks one of them is an error.
+
+* Delay runs from the input's 50 percent point to the output's 50 percent point.
+* Slew is the 20 to 80 percent time of the output, with a slew derate of 1.0.
+* The input is a straight ramp whose 20 to 80 percent time is the index slew, so the full
+  swing takes slew / 0.6.
+
+Points and side states
+----------------------
+
+For every input, every level of the other inputs under which that input moves the output is
+simulated, for both input edges, over the whole grid. A table without ``when`` holds, at each
+point, the slowest of these side states and the transition of that same state. A pin whose
+side states give both senses (a mux select) is written as a positive_unate and a
+negative_unate arc.
+
+Each point sets its own stop time and maximum step from the neighbouring point already run
+(the previous load of the same slew, or the previous slew at the first load):
+
+* the window runs to the input's 50 percent point plus half the ramp, plus twice the expected
+  delay and three expected output transitions, scaled by the ratio of the two loads;
+* the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
+
+After each point's measures the deck runs ``destroy all``. Only the inputs, their currents and
+the output are saved. A missing crossing, a failed measure or any ngspice error line stops the
+stage and names the cell, corner and point. No point is filled in.
+
+Input capacitance is the charge drawn through the input source over a full swing, divided by
+the swing, at the middle slew and the first load. It is written as rise_capacitance and
+fall_capacitance, and their mean as capacitance.
+
+Grid
+----
+
+Loads start as seven points spaced geometrically between the first and last load of the
+counterpart's index in the hd library. The grid study (``serviceage grid-study``) simulates
+every midpoint of every table and compares it with the bilinear value that OpenSTA would look
+up, at the arcs check's bound of 5 percent or 2 ps. Points were added where the study found
+misses, and the chosen axes stand in config/cells.toml with the study's result.
+
+At every corner the last slew index must be at least the largest output transition of that
+corner's tables up to max_capacitance, and max_transition is the last slew index. The fresh
+and aged 1.2 V corners share their axes, so derates can be formed point by point.
+
+Rules for parts not yet built
+-----------------------------
+
+These rules come from the review of the plan and stand in signoff/pending until their parts
+are built.
+
+* Derates are formed and checked only at points whose fresh delay is positive and at least a
+  stated share of the input slew. At slow input slews the fresh delay is negative or near
+  zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF), where a ratio
+  of delays has no meaning. The excluded points are listed in the derate CSV and are timed with
+  the aged Liberty.
+* Beside the derate-sense check, the derate of sa_inv_1 at one grid point per edge is compared
+  with a run of the fresh netlist with gate sources placed by hand at the Table I values.
+  Derate minus 1 must agree within 10 percent, which catches a shift applied twice.
+* The three-state disable time is timed on the driver current with Z held by an ideal source
+  2 percent of VDD off the enabled rail, because with only a load on Z the settled output stage
+  carries nothing but leakage. The second simulation subtracts the drift of Z after an ideal
+  switch-off.
+* OpenSTA selects a derate by the input edge, so both enable derates of sa_ebufn_1 are written
+  under the falling edge of TE_B and both disable derates under its rising edge, whatever the
+  output edge. The OpenSTA derate test includes sa_ebufn_1.

@@ -5,7 +5,7 @@ standard-cell timing for sky130. It characterises its own cells with ngspice on 
 combined device models and writes one Liberty file per corner, which OpenSTA and Yosys read.
 Every number in a written library comes from the project's own ngspice runs.
 
-The design is described in doc/ and in the review table doc/design_review.rst. This release
+The method is described in doc/method.rst, and the review table is doc/design_review.rst. This release
 builds the characterisation chain on the first two cells, sa_inv_1 and sa_nand2_1, at the two
 fresh corners. Every cell, corner, study and check that is not built yet is a row of
 signoff/pending.
@@ -28,6 +28,7 @@ The stages, each a subcommand of `serviceage`:
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
 | slew-axis check | (prints) | `serviceage check slew-axis` |
 | per-cell kit median | (prints) | `serviceage check kit-median` |
+| grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
 Every ngspice result is cached under build/cache by the SHA-256 of the deck and of every file
 that it includes, so a stage reruns only what changed.
@@ -60,14 +61,55 @@ kit's LEF.
 | tt_025C_1v20 | 1.2 V | 25 C | yes |
 | tt_025C_1v20_5y_w98_in0 to _w75_in0 | 1.2 V | 25 C | pending |
 
-Both supplies use 9 slews by 7 loads. Loads run geometrically between the first and last load
-of the counterpart's index in the hd library. Slews run from 0.01 to 1.5 ns at 1.8 V and from
-0.01 to 10 ns at 1.2 V, where the inverter's output transition reaches 6.5 ns at its last load.
+The grid is 12 slews by 11 loads at 1.8 V and 13 slews by 11 loads at 1.2 V, chosen by the grid
+study and listed in config/cells.toml. Loads run from the first to the last load of the
+counterpart's index in the hd library. Slews run from 0.01 to 2 ns at 1.8 V and from 0.01 to
+10 ns at 1.2 V, because at every corner the last slew must reach the largest output transition
+of that corner's tables (1.93 ns and 6.5 ns, both sa_inv_1 rising at its last load).
 
 ## Kit comparison
 
-@KIT@
+Our fresh tables at tt_025C_1v80 are compared with the kit's by signoff's reference check
+(signoff/counterparts.toml), which gates the median error pooled over all cells at 25 percent.
+Because a cell with few entries could miss unseen in a pooled median, `serviceage check
+kit-median` gates each cell's median at 25 percent too, from signoff's
+models/reference.tt_025C_1v80.csv. The error of an entry is |ours / kit - 1|.
+
+| hd cell | our cell | entries | median error |
+|---|---|---|---|
+| sky130_fd_sc_hd__inv_1 | sa_inv_1 | 440 | 12.26 % |
+| sky130_fd_sc_hd__nand2_1 | sa_nand2_1 | 880 | 7.28 % |
+| pooled | | 1320 | 8.54 % (signoff: 8.535 %, reference check PASS) |
+
+These come from `bash .ci/run` (`make test`) in a clean clone of commit 9f98c76. Our
+netlists have no parasitics, and the kit's tables were made from extracted layouts, so our
+cells are faster than their counterparts at light loads. Our rise transitions at the last
+load run about 27 percent slower than inv_1's, which is why the 1.8 V slew axis runs past the
+kit's 1.5 ns.
 
 ## Budgets
 
-@BUDGETS@
+Figures from commit 9f98c76 on this 8-core machine. The decks were run one at a time, uncached,
+by `.venv/bin/python tools/budgets.py`, and the stage times are those that `bash .ci/run`
+printed in a clean clone with an empty HOME.
+
+| item | figure |
+|---|---|
+| model load, tt section by direct includes | 0.37 s |
+| sa_inv_1 at tt_025C_1v80 | 264 transients, 4.8 s a deck, 17 ms a transient |
+| sa_nand2_1 at tt_025C_1v80 | 528 transients, 11.8 s a deck, 22 ms a transient |
+| sa_inv_1 at tt_025C_1v20 | 286 transients, 4.6 s a deck, 15 ms a transient |
+| sa_nand2_1 at tt_025C_1v20 | 572 transients, 14.0 s a deck, 24 ms a transient |
+| characterisation, both corners, wall time (4 decks in parallel) | 14.8 s (35 CPU-s, so about 18 s on 2 cores) |
+| signoff run signoff/serviceage.toml | 2.0 s |
+| signoff run signoff/counterparts.toml | 3.3 s |
+| peak memory of ngspice, one 50-transient deck | 23.8 MB (tests/test_decks.py) |
+| the whole of `bash .ci/run` | 61 s, of which 28 s set up the environment |
+
+Each point's stop time and maximum step are set inside the deck from the neighbouring point
+already run: the window covers the expected delay plus three output transitions, twice over,
+and the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
+`.venv/bin/python tools/step_study.py CELL CORNER` reruns every grid point of a deck with a
+fixed 1 ps step. On commit 9f98c76 every point of sa_inv_1 at both corners and of sa_nand2_1 at
+tt_025C_1v80 agreed within 0.2 ps or 0.5 percent (worst +4.3 ps, 0.14 percent, on a 3 ns
+transition at 1.2 V).
