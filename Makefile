@@ -13,6 +13,7 @@ $(VENV)/installed: pyproject.toml
 	touch $@
 
 libs: env
+	$(STAGE) sweep $(BIN)/serviceage sweep
 	$(STAGE) netlist $(BIN)/serviceage netlist
 	$(STAGE) characterise $(BIN)/serviceage characterise
 	$(STAGE) liberty $(BIN)/serviceage liberty

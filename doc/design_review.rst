@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A3 were found while
+each was checked against the plan and our own runs as noted. A1 to A5 were found while
 building; A1 is a change of the architecture, reviewed by reading.
 
 .. list-table::
@@ -141,3 +141,20 @@ building; A1 is a change of the architecture, reviewed by reading.
      - The error pattern takes ``no such command``; ``.lib`` lines with a section name their
        file; a relative include in a deck is an error.
      - tests/test_runner.py.
+   * - A4
+     - The kit's binned models are not named after their flavour (nshort_model.N,
+       phighvt_model.N), so the flavours cannot be read from model names.
+     - low
+     - Flavours are the ``.subckt`` names containing ``_01v8`` in continuous/models_fet.spice
+       that hold binned models, and the polarity is their nmos or pmos type.
+     - tests/test_sweeps.py (flavours read from the kit; nfet_01v8_hvt and an unknown flavour
+       fail listing them).
+   * - A5
+     - Sweeps return arrays, which the runner only cached as measures, and a worker's run
+       folder is shared between decks, so a data file left by an earlier deck could be read as
+       the current one's.
+     - medium
+     - A deck names each ``wrdata`` file and its row count. The runner deletes these files
+       before each run, reads them afterwards, raises on a missing file, a wrong row count or a
+       NaN, and caches the columns with the measures.
+     - tests/test_runner.py; tests/test_sweeps.py.

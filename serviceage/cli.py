@@ -1,4 +1,5 @@
 import argparse
+import os
 import sys
 import time
 from pathlib import Path
@@ -15,6 +16,26 @@ def selected(names, available, kind):
     if unknown:
         raise SystemExit(f"unknown {kind}: {', '.join(unknown)}; known: {', '.join(available)}")
     return [available[name] for name in names]
+
+
+def command_sweep(args):
+    from serviceage.config import check_flavours, load_devices
+    from serviceage.devices.sweeps import sweep_all
+    devices = load_devices()
+    if args.device:
+        check_flavours(devices.kit, args.device, "--device")
+    names = selected(args.device, {name: name for name in devices.sizes}, "device")
+    folders = sweep_all(devices, names, BUILD / "sweeps", build_dir=BUILD, jobs=args.jobs)
+
+    # Matplotlib's font cache goes under build/, because HOME may be empty or read-only in CI
+    os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
+    from serviceage.devices.plots import device_figures, doc_figures
+    for path in device_figures(devices, folders, BUILD / "report/devices"):
+        print(path)
+    if args.doc_figures:
+        command = f"serviceage sweep --doc-figures {args.doc_figures}"
+        for path in doc_figures(devices, folders, Path(args.doc_figures), command):
+            print(path)
 
 
 def command_netlist(args):
@@ -102,6 +123,11 @@ def main(argv=None):
         sub.add_argument("--corner", action="append")
         sub.add_argument("--jobs", type=int)
         sub.set_defaults(handler=handler)
+    sweep = commands.add_parser("sweep")
+    sweep.add_argument("--device", action="append")
+    sweep.add_argument("--jobs", type=int)
+    sweep.add_argument("--doc-figures", metavar="FOLDER")
+    sweep.set_defaults(handler=command_sweep)
     check = commands.add_parser("check")
     check.add_argument("what", choices=["slew-axis", "kit-median", "all"])
     check.add_argument("--reference",

@@ -36,8 +36,8 @@ def expand(path):
     return expanded
 
 
-def model_lines():
-    combined = expand(COMBINED)
+def model_lines(combined=COMBINED):
+    combined = expand(combined)
     lines = [f".param {param}" for param in TT_PARAMS]
     for name in TT_FILES:
         path = os.path.join(combined, name)
@@ -62,6 +62,90 @@ def load_corners(path=ROOT / "config/corners.toml"):
     with open(path, "rb") as handle:
         data = tomllib.load(handle)
     return {row["name"]: Corner(**row) for row in data["corner"]}
+
+
+# DEVICES
+
+SUBCKT_LINE = re.compile(r"^\.(subckt|ends)\b\s*(\S*)", re.IGNORECASE)
+BINNED_MODEL_LINE = re.compile(r"^\.model\s+\S+\.\d+\s+([np]mos)\b", re.IGNORECASE)
+
+
+@dataclass
+class Devices:
+    kit: str
+    vdd: float
+    temperatures: list
+    vgs_step: float
+    vds_levels: list           # Id-Vg curves
+    vds_step: float
+    vgs_levels: list           # Id-Vd curves
+    sizes: dict                # device -> [(W, L)] in um
+    polarity: dict             # device -> nmos or pmos, as the kit's models say
+
+    @property
+    def combined(self):
+        return combined_models(self.kit)
+
+    def grid(self, swept):
+        """Bias points of the Vgs or Vds sweep, from 0 to VDD."""
+        step = self.vgs_step if swept == "vgs" else self.vds_step
+        points = round(self.vdd / step) + 1
+        if abs((points - 1) * step - self.vdd) > 1e-9:
+            raise ConfigError(f"a {swept} step of {step} V does not divide {self.vdd} V")
+        return np.linspace(0.0, self.vdd, points)
+
+
+def combined_models(kit):
+    return f"$PDK_ROOT/{kit}/libs.tech/combined"
+
+
+def kit_flavours(kit):
+    """1.8 V transistor subcircuits of the kit's combined models that hold binned models."""
+    path = os.path.join(expand(combined_models(kit)), "continuous/models_fet.spice")
+    if not os.path.isfile(path):
+        raise ConfigError(f"kit {kit} has no combined models: {path} does not exist")
+    flavours = {}
+    subckt = None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = SUBCKT_LINE.match(line)
+            if match:
+                subckt = match.group(2) if match.group(1).lower() == "subckt" else None
+                continue
+            match = BINNED_MODEL_LINE.match(line)
+            if match and subckt and "_01v8" in subckt:
+                flavours[subckt] = match.group(1).lower()
+    if not flavours:
+        raise ConfigError(f"{path} holds no binned 1.8 V transistor")
+    return flavours
+
+
+def load_devices(path=ROOT / "config/devices.toml"):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    devices = Devices(
+        kit=data["kit"], vdd=float(data["vdd"]),
+        temperatures=[float(temp) for temp in data["temperatures"]],
+        vgs_step=float(data["idvg"]["step"]),
+        vds_levels=[float(level) for level in data["idvg"]["vds"]],
+        vds_step=float(data["idvd"]["step"]),
+        vgs_levels=[float(level) for level in data["idvd"]["vgs"]],
+        sizes={name: [(float(width), float(length)) for width, length in sizes]
+               for name, sizes in data["sizes"].items()},
+        polarity={})
+
+    flavours = check_flavours(devices.kit, devices.sizes, path)
+    devices.polarity = {name: flavours[name] for name in devices.sizes}
+    return devices
+
+
+def check_flavours(kit, names, source):
+    flavours = kit_flavours(kit)
+    unknown = [name for name in names if name not in flavours]
+    if unknown:
+        raise ConfigError(f"{source}: {', '.join(unknown)} is not a 1.8 V flavour of {kit}; "
+                          f"its combined models hold {', '.join(sorted(flavours))}")
+    return flavours
 
 
 # CELLS

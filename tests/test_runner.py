@@ -162,3 +162,34 @@ def test_cached_result_is_used_until_a_nested_include_changes(chain, tmp_path):
     model.write_text(model.read_text().replace("r_stage=1k", "r_stage=2k"))
     rerun = run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0]
     assert rerun["m0_0_0_d"] > first["m0_0_0_d"] > 0
+
+
+# DATA FILES
+
+def data_deck(write=True, rows=11):
+    control = ["set wr_singlescale", "dc vin 0 1 0.1"]
+    if write:
+        control.append("wrdata out.txt v(out)")
+    deck = rc_deck(control + [DONE])
+    return Deck(name=deck.name, text=deck.text, label=deck.label, data={"out.txt": rows})
+
+
+def test_data_file_comes_back_as_columns_and_is_cached(tmp_path):
+    values = run_decks([data_deck()], build_dir=tmp_path, jobs=1)[0]
+
+    scale, out = values["out.txt"]
+    assert scale == pytest.approx([step / 10 for step in range(11)])
+    assert out == pytest.approx(scale)
+    cached = json.loads(next((tmp_path / "cache").glob("*.json")).read_text())
+    assert cached == values
+
+
+def test_data_file_left_by_an_earlier_deck_is_not_read(tmp_path):
+    run_one(data_deck(), tmp_path, tmp_path)
+    with pytest.raises(SimulationError, match="rc at 1v80: deck rc wrote no out.txt"):
+        run_one(data_deck(write=False), tmp_path, tmp_path)
+
+
+def test_data_file_with_fewer_rows_than_the_sweep_raises(tmp_path):
+    with pytest.raises(SimulationError, match="out.txt holds 11 rows where the sweep has 12 points"):
+        run_one(data_deck(rows=12), tmp_path, tmp_path)

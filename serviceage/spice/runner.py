@@ -6,6 +6,7 @@ import subprocess
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
 from joblib import Parallel, delayed
 from tqdm import tqdm
 
@@ -32,6 +33,7 @@ class Deck:
     text: str
     measures: dict = field(default_factory=dict)   # measure name -> description of the point
     label: str = ""                                # cell and corner, for messages
+    data: dict = field(default_factory=dict)       # file written by wrdata -> rows expected
 
 
 # CACHE KEY
@@ -99,6 +101,25 @@ def parse_output(deck, output):
     return values
 
 
+def read_data(deck, path, rows):
+    """Columns of a file that the deck wrote with wrdata; a missing, short or NaN file raises."""
+    path = Path(path)
+    if not path.is_file():
+        raise SimulationError(f"{deck.label}: deck {deck.name} wrote no {path.name}")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise SimulationError(f"{deck.label}: {path.name} cannot be read: {error}") from None
+    if table.shape[0] != rows:
+        raise SimulationError(f"{deck.label}: {path.name} holds {table.shape[0]} rows where the "
+                              f"sweep has {rows} points")
+    if not np.all(np.isfinite(table)):
+        row = int(np.argwhere(~np.isfinite(table))[0][0])
+        raise SimulationError(f"{deck.label}: {path.name} holds a NaN or infinite value "
+                              f"in row {row + 1}")
+    return table.T.tolist()
+
+
 def point_hint(deck, line):
     for word in re.findall(r"[a-z_][a-z0-9_]*", line.lower()):
         if word in deck.measures:
@@ -114,14 +135,26 @@ def run_one(deck, run_root, base_dir):
     (folder / ".spiceinit").write_text(SPICEINIT)
     deck_path = folder / f"{deck.name}.sp"
     deck_path.write_text(deck.text)
+
+    # The folder is shared by every deck of this worker, so a file left by the deck before
+    # would otherwise be read as this one's
+    for name in deck.data:
+        (folder / name).unlink(missing_ok=True)
+
     env = dict(os.environ, HOME=str(folder))
     completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
                                capture_output=True, text=True)
     output = completed.stdout + completed.stderr
     if completed.returncode != 0:
+        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
         raise SimulationError(f"{deck.label}: ngspice exited with {completed.returncode}"
-                              f" on deck {deck.name}: {output[-2000:]}")
-    return parse_output(deck, output)
+                              f" on deck {deck.name}: "
+                              + (" | ".join(errors) if errors else output[-2000:]))
+
+    values = parse_output(deck, output)
+    for name, rows in deck.data.items():
+        values[name] = read_data(deck, folder / name, rows)
+    return values
 
 
 def run_cached(deck, run_root, cache_dir, base_dir):

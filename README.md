@@ -6,8 +6,8 @@ combined device models and writes one Liberty file per corner, which OpenSTA and
 Every number in a written library comes from the project's own ngspice runs.
 
 The method is described in doc/method.rst, and the review table is doc/design_review.rst. This release
-builds the characterisation chain on the first two cells, sa_inv_1 and sa_nand2_1, at the two
-fresh corners. Every cell, corner, study and check that is not built yet is a row of
+builds the device sweeps and the characterisation chain on the first two cells, sa_inv_1 and
+sa_nand2_1, at the two fresh corners. Every cell, corner, study and check that is not built yet is a row of
 signoff/pending.
 
 ## Set-up and use
@@ -23,6 +23,7 @@ The stages, each a subcommand of `serviceage`:
 
 | stage | writes | command |
 |---|---|---|
+| device sweeps | build/sweeps/DEVICE_WxL/TEMP/idvg.csv, idvd.csv, build/report/devices/*.png | `serviceage sweep` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
@@ -40,12 +41,42 @@ that it includes, so a stage reruns only what changed.
 | ngspice | every simulation, one thread a run |
 | OpenSTA (`sta`) and Yosys | read by signoff on every written library |
 | `signoff` | the project's sign-off. It reruns each library's tables in ngspice and compares our fresh tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. |
-| Python 3.11 | numpy, joblib (loky pool), liberty-parser, tqdm; pytest for the tests |
+| Python 3.11 | numpy, joblib (loky pool), liberty-parser, tqdm, matplotlib; pytest for the tests |
 
 The device models are the tt section of `$PDK_ROOT/sky130A/libs.tech/combined`, included file
 by file. Thresholds, slew points, slew derate and units are read from the header of
 sky130_fd_sc_hd__tt_025C_1v80.lib, and each cell's area is the SIZE of its hd counterpart in the
 kit's LEF.
+
+## Devices
+
+The device sweeps use the transistor subcircuits of `$PDK_ROOT/sky130A/libs.tech/combined`. The
+combined library has no nfet_01v8_hvt, so the hvt flavour exists for the pfet only. The
+flavours are read from the kit's models_fet.spice, and asking for any other flavour is an error
+that lists them.
+
+| device | sizes swept (W/L in um) |
+|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15, 0.65/0.15, 1.0/0.15 |
+| sky130_fd_pr__nfet_01v8_lvt | 0.42/0.15, 0.65/0.15, 1.0/0.15 |
+| sky130_fd_pr__pfet_01v8 | 0.42/0.15, 1.0/0.15 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.42/0.35, 1.0/0.35 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15, 0.64/0.15, 1.0/0.15 |
+
+Every size used in cells/ is in the table (nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.0/0.15). The
+binned models do not cover nfet_01v8_lvt below W = 0.42 um or pfet_01v8_lvt below L = 0.35 um,
+and such a size stops the sweep with the device, size and temperature named. Each device and
+size is swept at 25, 80 and 110 C in one deck:
+
+* Id-Vg at Vds of 0.05, 1.2 and 1.8 V (both corner supplies), Vgs from 0 to 1.8 V in 5 mV steps;
+* Id-Vd at Vgs of 0.6, 0.9, 1.2, 1.5 and 1.8 V, Vds from 0 to 1.8 V in 10 mV steps.
+
+pfets are driven with negative voltages and written by magnitude, with Id positive in the on
+state. At one Id-Vg and one Id-Vd bias per flavour the swept current agrees with a separate
+`.op` run within 0.1 percent (tests/test_sweeps.py).
+
+The figures in doc/devices/ show log Id-Vg of each flavour at its 1 um width at 25 and 110 C.
+They were made by `serviceage sweep --doc-figures doc/devices` at commit @SWEEPCOMMIT@.
 
 ## Cells and corners
 
@@ -96,6 +127,9 @@ printed in a clean clone with an empty HOME.
 | item | figure |
 |---|---|
 | model load, tt section by direct includes | 0.37 s |
+| hashing one deck's includes for the cache key (118 files, 2.9 MB, through corners/tt.spice) | 0.14 s |
+| `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures |
+| `serviceage sweep` again with nothing changed | 2.5 s |
 | sa_inv_1 at tt_025C_1v80 | 264 transients, 4.8 s a deck, 17 ms a transient |
 | sa_nand2_1 at tt_025C_1v80 | 528 transients, 11.8 s a deck, 22 ms a transient |
 | sa_inv_1 at tt_025C_1v20 | 286 transients, 4.6 s a deck, 15 ms a transient |
