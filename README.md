@@ -76,7 +76,7 @@ state. At one Id-Vg and one Id-Vd bias per flavour the swept current agrees with
 `.op` run within 0.1 percent (tests/test_sweeps.py).
 
 The figures in doc/devices/ show log Id-Vg of each flavour at its 1 um width at 25 and 110 C.
-They were made by `serviceage sweep --doc-figures doc/devices` at commit @SWEEPCOMMIT@.
+They were made by `serviceage sweep --doc-figures doc/devices` at commit cd938d5.
 
 ## Cells and corners
 
