@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A5 were found while
+each was checked against the plan and our own runs as noted. A1 to A9 were found while
 building; A1 is a change of the architecture, reviewed by reading.
 
 .. list-table::
@@ -158,3 +158,38 @@ building; A1 is a change of the architecture, reviewed by reading.
        before each run, reads them afterwards, raises on a missing file, a wrong row count or a
        NaN, and caches the columns with the measures.
      - tests/test_runner.py; tests/test_sweeps.py.
+   * - A6
+     - Fitted from the constant-current Vt plus 0.1 V and unweighted, the alpha-power law puts
+       the fitted Vt of nfet_01v8 on the first point of the range (0.699 V at 1 um and 1.8 V),
+       so alpha is not a free minimum.
+     - medium
+     - The range starts 0.2 V above the constant-current Vt, and a parameter that ends on its
+       bound is an error.
+     - tests/test_vt.py.
+   * - A7
+     - Alpha and Vt of the alpha-power law depend on the range and weighting. For nfet_01v8 at
+       1 um and 1.8 V alpha is 1.30 with a 0.1 V margin, 1.17 with 0.2 V and 1.55 with
+       relative weights. The derate-sense bound alpha * dVt / (VDD - Vt) stands for
+       d ln Id / dVgs at VDD. At 1.2 V the fit's value is within 1 to 4 percent of the
+       sweep's last step (nfet_01v8 3.05 against 2.92 per volt), at 1.8 V up to 23 percent
+       high (pfet_01v8_lvt 1.14 against 0.93 per volt).
+     - low
+     - The first-order checks use the 1.2 V fit; build/report/vt.md and fits.json give both.
+     - build/report/vt.md.
+   * - A8
+     - At 5 mV steps the two highest gm points of a curve can differ by 1.2e-6 relative
+       (nfet_01v8 at 1 um, 25 C, 0.05 V), because the peak falls between grid points, so a
+       test on exact equality never fires and a loose one fires on a flat top.
+     - low
+     - Adjacent top points are one maximum. Separate maxima within 1e-8 are ambiguous, and a
+       maximum at the end of the sweep is an error.
+     - tests/test_vt.py (equal maxima, the higher first, the higher second, the end of the
+       sweep).
+   * - A9
+     - pfet_01v8_lvt at 110 C leaks 0.80 of its constant-current target at Vgs = 0 (0.42/0.35,
+       1.8 V), so its constant-current Vt at 1.8 V is 16 mV. A hotter corner would lose the
+       crossing.
+     - medium
+     - A curve above its target at its first point stops ``serviceage vt``, and vt.md lists
+       every curve above a tenth of its target.
+     - tests/test_vt.py; build/report/vt.md.

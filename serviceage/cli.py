@@ -38,6 +38,36 @@ def command_sweep(args):
             print(path)
 
 
+def command_vt(args):
+    from serviceage.config import load_devices, load_fits
+    from serviceage.devices.fits import fit_all, write_fits
+    from serviceage.devices.vt import extract_table, leakage, write_table
+    from serviceage.devices.vt_report import leaky, short, write_report
+    devices = load_devices()
+    settings = load_fits()
+    sweeps = BUILD / "sweeps"
+    rows = extract_table(devices, sweeps)
+    table = write_table(BUILD / "vt" / "table.csv", rows)
+    fits = fit_all(devices, rows, sweeps, settings)
+    fitted = write_fits(BUILD / "vt" / "fits.json", fits)
+    leaks = leakage(devices, sweeps)
+    print(table)
+    print(fitted)
+
+    os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
+    from serviceage.devices.plots import threshold_figures
+    figures = threshold_figures(devices, rows, fits, sweeps, BUILD / "report" / "vt",
+                                [table, fitted])
+    for path in figures:
+        print(path)
+    print(write_report(BUILD / "report" / "vt.md", devices, rows, fits, leaks, figures,
+                       "serviceage vt"))
+    for row in leaky(leaks):
+        print(f"{short(row['device'])} W={row['W_um']:g} um L={row['L_um']:g} um at "
+              f"{row['temperature_C']:g} C, Vds {row['Vds_V']:g} V: |Id(Vgs = 0)| is "
+              f"{row['ratio']:.3f} of the constant-current target")
+
+
 def command_netlist(args):
     from serviceage.netlist import write_netlists
     _, cells, _ = load_cells()
@@ -101,6 +131,27 @@ def command_grid_study(args):
                   f"(allowed {worst['allowed_ps']:.2f} ps)")
 
 
+def command_shift_proof(args):
+    from serviceage.bti.model import load_workloads
+    from serviceage.bti.proof import check_proof, expected_rows, shift_proof, worst
+    from serviceage.bti.wrappers import write_wrappers
+    from serviceage.config import load_devices
+    devices = load_devices()
+    workloads = load_workloads()
+    wrappers = write_wrappers(devices, BUILD / "bti" / "wrappers.spice")
+    path = BUILD / "vt" / "shift_proof.csv"
+    shift_proof(devices, workloads, path, wrappers, build_dir=BUILD, jobs=args.jobs)
+    rows, failures = check_proof(path, expected_rows(devices, workloads))
+    for failure in failures:
+        print(f"FAIL shift proof: {failure}")
+    far = worst(rows)
+    print(f"shift proof {path}: {len(rows)} rows, {len(failures)} past 1 mV or of the wrong sign; "
+          f"worst {far['error_mV']:+.4f} mV ({far['device']} at {far['temperature_C']:g} C, "
+          f"{far['method']} at {far['vds_V']:g} V, {far['requested_mV']:g} mV requested)")
+    if failures:
+        raise SystemExit(f"{len(failures)} shift-proof row(s) failed")
+
+
 def command_check(args):
     from serviceage.checks import kit_median, slew_axis
     failures = 0
@@ -117,7 +168,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="serviceage")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("netlist", command_netlist), ("characterise", command_characterise),
-                          ("liberty", command_liberty), ("grid-study", command_grid_study)]:
+                          ("liberty", command_liberty), ("grid-study", command_grid_study),
+                          ("shift-proof", command_shift_proof)]:
         sub = commands.add_parser(name)
         sub.add_argument("--cell", action="append")
         sub.add_argument("--corner", action="append")
@@ -128,6 +180,7 @@ def main(argv=None):
     sweep.add_argument("--jobs", type=int)
     sweep.add_argument("--doc-figures", metavar="FOLDER")
     sweep.set_defaults(handler=command_sweep)
+    commands.add_parser("vt").set_defaults(handler=command_vt)
     check = commands.add_parser("check")
     check.add_argument("what", choices=["slew-axis", "kit-median", "all"])
     check.add_argument("--reference",

@@ -2,7 +2,7 @@ import itertools
 import os
 import re
 import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
@@ -146,6 +146,34 @@ def check_flavours(kit, names, source):
         raise ConfigError(f"{source}: {', '.join(unknown)} is not a 1.8 V flavour of {kit}; "
                           f"its combined models hold {', '.join(sorted(flavours))}")
     return flavours
+
+
+# FITS
+
+@dataclass
+class FitSettings:
+    temperature: float          # C, of the alpha-power fits and the intercept of Vt(T)
+    margin: float               # V, alpha-power range starts this far above the Vt
+    max_evaluations: int
+    line_rms_mv: float
+    line_worst_mv: float
+    alpha_rms_percent: float
+    alpha_worst_percent: float
+
+
+def load_fits(path=ROOT / "config/devices.toml"):
+    with open(path, "rb") as handle:
+        data = tomllib.load(handle)
+    fits = data.get("fits", {})
+    keys = {key.lower(): key for key in fits}
+    missing = [field.name for field in fields(FitSettings) if field.name not in keys]
+    if missing:
+        raise ConfigError(f"{path}: [fits] lacks {', '.join(missing)}")
+    settings = FitSettings(**{field.name: field.type(fits[keys[field.name]])
+                              for field in fields(FitSettings)})
+    if float(settings.temperature) not in [float(temp) for temp in data["temperatures"]]:
+        raise ConfigError(f"{path}: the fit temperature {settings.temperature} C was not swept")
+    return settings
 
 
 # CELLS

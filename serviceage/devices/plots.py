@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from serviceage.devices.sweeps import KINDS, SweepError, describe, read_sweep, size_name
+from serviceage.devices.vt import idvg, reference_size
 
 COLOURS = ["tab:blue", "tab:orange", "tab:red", "tab:green", "tab:purple"]
 STYLES = ["-", "--", ":", "-."]
@@ -103,4 +104,89 @@ def doc_figures(devices, folders, out_dir, command):
         width, length = max(devices.sizes[device])
         written.append(doc_figure(Path(out_dir) / f"{device}.png", device, width, length,
                                   sizes[(device, width, length)], devices, command))
+    return written
+
+
+# THRESHOLDS
+
+def threshold_figure(path, device, rows, lines):
+    from matplotlib.figure import Figure
+
+    sizes = sorted({(row["W_um"], row["L_um"]) for row in rows})
+    figure = Figure(figsize=(4.2 * len(sizes), 3.8))
+    panels = figure.subplots(1, len(sizes), squeeze=False)[0]
+    for axes, (width, length) in zip(panels, sizes):
+        fitted = [line for line in lines if (line["W_um"], line["L_um"]) == (width, length)]
+        for number, line in enumerate(fitted):
+            colour = COLOURS[number % len(COLOURS)]
+            points = sorted((row["temperature_C"], row["Vt_V"]) for row in rows
+                            if (row["W_um"], row["L_um"], row["method"], row["Vds_V"])
+                            == (width, length, line["method"], line["Vds_V"]))
+            temps = [temp for temp, _ in points]
+            axes.plot(temps, [vt for _, vt in points], "o", color=colour,
+                      label=f"{line['method']}, |Vds| {line['Vds_V']:g} V")
+            ends = [temps[0], temps[-1]]
+            axes.plot(ends, [line["vt_V"]["value"] + line["slope_V_per_C"]["value"]
+                             * (temp - line["reference_C"]) for temp in ends], "-", color=colour)
+        axes.set(xlabel="T (C)", ylabel="|Vt| (V)", title=f"W={width:g} um L={length:g} um")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"{device}: extracted Vt (points) and straight-line fits")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    return path
+
+
+def alpha_figure(path, device, width, length, sweep, curves):
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=(10, 3.8))
+    currents, residuals = figure.subplots(1, 2)
+    for number, curve in enumerate(curves):
+        colour = COLOURS[number % len(COLOURS)]
+        measured = sweep.currents[curve["Vds_V"]]
+        inside = ((sweep.bias >= curve["vgs_from_V"] - 1e-9)
+                  & (sweep.bias <= curve["vgs_to_V"] + 1e-9))
+        vgs = sweep.bias[inside]
+        k, vt, alpha = (curve[name]["value"] for name in ("K_A_per_V_alpha", "vt_V", "alpha"))
+        model = k * (vgs - vt) ** alpha
+        currents.plot(sweep.bias, measured * 1e6, "-", color=colour, alpha=0.4,
+                      label=f"sweep, |Vds| {curve['Vds_V']:g} V")
+        currents.plot(vgs, model * 1e6, "--", color=colour,
+                      label=f"alpha {alpha:.3f}, Vt {vt:.3f} V")
+        residuals.plot(vgs, (model - measured[inside]) / measured[inside].max() * 100, "-",
+                       color=colour, label=f"|Vds| {curve['Vds_V']:g} V")
+    currents.set(xlabel="|Vgs| (V)", ylabel="|Id| (uA)", title="Id-Vg and alpha-power fit")
+    residuals.set(xlabel="|Vgs| (V)", ylabel="fit - sweep (% of top current)",
+                  title="residual over the fitting range")
+    for axes in (currents, residuals):
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=7)
+    figure.suptitle(f"{device} W={width:g} um L={length:g} um at {curves[0]['temperature_C']:g} C")
+    figure.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+    return path
+
+
+def threshold_figures(devices, rows, fits, sweeps_dir, out_dir, inputs):
+    """Vt against T for every size, and the alpha-power fits of the reference size."""
+    written = []
+    for device in devices.sizes:
+        path = Path(out_dir) / f"{device}_vt.png"
+        if not up_to_date(path, inputs):
+            threshold_figure(path, device, [row for row in rows if row["device"] == device],
+                             [line for line in fits["lines"] if line["device"] == device])
+        written.append(path)
+
+        width, length = reference_size(devices, device)
+        path = Path(out_dir) / f"{device}_alpha.png"
+        if not up_to_date(path, inputs):
+            temp = fits["settings"]["temperature_C"]
+            curves = [curve for curve in fits["alpha_power"]
+                      if (curve["device"], curve["W_um"], curve["L_um"]) == (device, width, length)]
+            alpha_figure(path, device, width, length,
+                         idvg(devices, sweeps_dir, device, width, length, temp), curves)
+        written.append(path)
     return written

@@ -6,7 +6,7 @@ combined device models and writes one Liberty file per corner, which OpenSTA and
 Every number in a written library comes from the project's own ngspice runs.
 
 The method is described in doc/method.rst, and the review table is doc/design_review.rst. This release
-builds the device sweeps and the characterisation chain on the first two cells, sa_inv_1 and
+builds the device sweeps, the threshold extraction and the characterisation chain on the first two cells, sa_inv_1 and
 sa_nand2_1, at the two fresh corners. Every cell, corner, study and check that is not built yet is a row of
 signoff/pending.
 
@@ -24,6 +24,7 @@ The stages, each a subcommand of `serviceage`:
 | stage | writes | command |
 |---|---|---|
 | device sweeps | build/sweeps/DEVICE_WxL/TEMP/idvg.csv, idvd.csv, build/report/devices/*.png | `serviceage sweep` |
+| threshold extraction | build/vt/table.csv, fits.json, build/report/vt.md, build/report/vt/*.png | `serviceage vt` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
@@ -41,7 +42,7 @@ that it includes, so a stage reruns only what changed.
 | ngspice | every simulation, one thread a run |
 | OpenSTA (`sta`) and Yosys | read by signoff on every written library |
 | `signoff` | the project's sign-off. It reruns each library's tables in ngspice and compares our fresh tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. |
-| Python 3.11 | numpy, joblib (loky pool), liberty-parser, tqdm, matplotlib; pytest for the tests |
+| Python 3.11 | numpy, joblib (loky pool), liberty-parser, tqdm, matplotlib, lmfit; pytest and scipy for the tests |
 
 The device models are the tt section of `$PDK_ROOT/sky130A/libs.tech/combined`, included file
 by file. Thresholds, slew points, slew derate and units are read from the header of
@@ -77,6 +78,67 @@ state. At one Id-Vg and one Id-Vd bias per flavour the swept current agrees with
 
 The figures in doc/devices/ show log Id-Vg of each flavour at its 1 um width at 25 and 110 C.
 They were made by `serviceage sweep --doc-figures doc/devices` at commit cd938d5.
+
+## Threshold extraction
+
+`serviceage vt` reads the Id-Vg sweeps and writes build/vt/table.csv (device, W_um, L_um,
+temperature_C, Vds_V, method, Vt_V), build/vt/fits.json, figures under build/report/vt/ and
+the summary build/report/vt.md. Two thresholds are extracted from every curve:
+
+* Constant-current Vt is the |Vgs| at which |Id| = 100 nA * W / L, interpolated in log|Id|
+  between the two bracketing points. It is taken at |Vds| of 0.05, 1.2 and 1.8 V.
+* Maximum-gm Vt is Vgs(gm max) - Id / gm - Vds / 2 on the 0.05 V curve.
+
+A curve with no crossing, a NaN, two separate equal gm maxima or a gm maximum at the end of
+the sweep stops the stage with the device, size, temperature and Vds named. The table is read
+back by `read_table(path).vt(device, W, L, T, Vds, method)`. It interpolates linearly in
+temperature, takes only swept sizes and refuses any temperature outside 25 to 110 C.
+
+Vt in V at W = 1 um (pfets by magnitude, L = 0.35 um for pfet_01v8_lvt and 0.15 um for the
+others):
+
+| device | method | Vds (V) | 25 C | 80 C | 110 C |
+|---|---|---|---|---|---|
+| nfet_01v8 | constant current | 0.05 | 0.6941 | 0.6587 | 0.6407 |
+| nfet_01v8 | constant current | 1.8 | 0.5995 | 0.5569 | 0.5341 |
+| nfet_01v8 | max gm | 0.05 | 0.7455 | 0.7107 | 0.6941 |
+| nfet_01v8_lvt | constant current | 0.05 | 0.6113 | 0.5735 | 0.5539 |
+| nfet_01v8_lvt | constant current | 1.8 | 0.5025 | 0.4582 | 0.4345 |
+| nfet_01v8_lvt | max gm | 0.05 | 0.6532 | 0.6240 | 0.6098 |
+| pfet_01v8 | constant current | 0.05 | 0.7663 | 0.6399 | 0.5723 |
+| pfet_01v8 | constant current | 1.8 | 0.5200 | 0.3835 | 0.3094 |
+| pfet_01v8 | max gm | 0.05 | 0.7435 | 0.6305 | 0.5727 |
+| pfet_01v8_lvt | constant current | 0.05 | 0.3666 | 0.2699 | 0.2191 |
+| pfet_01v8_lvt | constant current | 1.8 | 0.2153 | 0.1071 | 0.0499 |
+| pfet_01v8_lvt | max gm | 0.05 | 0.4841 | 0.4134 | 0.3760 |
+| pfet_01v8_hvt | constant current | 0.05 | 0.8971 | 0.7867 | 0.7280 |
+| pfet_01v8_hvt | constant current | 1.8 | 0.7695 | 0.6453 | 0.5795 |
+| pfet_01v8_hvt | max gm | 0.05 | 0.8627 | 0.7593 | 0.7051 |
+
+lmfit fits a straight line Vt(T) for every device, size, method and Vds. The worst of the 52
+lines misses by 1.57 mV (the max-gm line of pfet_01v8 at 1 um), where 5 mV is allowed. The
+alpha-power law Id = K * (Vgs - Vt)^alpha is fitted at 25 C to the 1.8 V curve, and to the
+1.2 V curve up to Vgs = 1.2 V. The range runs from the curve's constant-current Vt plus 0.2 V
+up to Vgs = Vds, and the fit is unweighted because the law stands for the drive near the
+supply. Residuals are in percent of the largest current in the range. The worst of the 26 fits
+misses by 2.32 percent (pfet_01v8_lvt at 1.8 V), where 5 percent is allowed. The first-order
+derate and ring checks use the 1.2 V fit.
+
+| device | alpha at 1.2 V | Vt at 1.2 V (V) | alpha at 1.8 V | Vt at 1.8 V (V) |
+|---|---|---|---|---|
+| nfet_01v8 | 1.486 ± 0.011 | 0.7129 | 1.168 ± 0.004 | 0.7565 |
+| nfet_01v8_lvt | 1.244 ± 0.006 | 0.6521 | 1.102 ± 0.003 | 0.6597 |
+| pfet_01v8 | 1.920 ± 0.007 | 0.5758 | 1.561 ± 0.009 | 0.6071 |
+| pfet_01v8_lvt | 2.220 ± 0.005 | 0.1900 | 1.668 ± 0.013 | 0.3401 |
+| pfet_01v8_hvt | 1.958 ± 0.010 | 0.7805 | 1.390 ± 0.009 | 0.8762 |
+
+pfet_01v8_lvt leaks close to its target at 110 C. At Vgs = 0 its |Id| is 0.801 of the
+constant-current target at 0.42/0.35 and |Vds| = 1.8 V (0.578 at 1.2 V), and 0.478 and 0.344
+at 1/0.35, so its constant-current Vt at 1.8 V is only 50 mV at 1 um and 16 mV at 0.42 um. A
+curve that starts above its target stops the stage, and build/report/vt.md lists every curve
+above a tenth of its target.
+
+These figures were made by `serviceage vt` at commit @VTCOMMIT@.
 
 ## Cells and corners
 
@@ -130,6 +192,8 @@ printed in a clean clone with an empty HOME.
 | hashing one deck's includes for the cache key (118 files, 2.9 MB, through corners/tt.spice) | 0.14 s |
 | `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures |
 | `serviceage sweep` again with nothing changed | 2.5 s |
+| `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures |
+| `serviceage vt` again with nothing changed | 4.5 s, about 2 s of it importing lmfit and scipy |
 | sa_inv_1 at tt_025C_1v80 | 264 transients, 4.8 s a deck, 17 ms a transient |
 | sa_nand2_1 at tt_025C_1v80 | 528 transients, 11.8 s a deck, 22 ms a transient |
 | sa_inv_1 at tt_025C_1v20 | 286 transients, 4.6 s a deck, 15 ms a transient |
