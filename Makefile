@@ -15,6 +15,7 @@ $(VENV)/installed: pyproject.toml
 libs: env
 	$(STAGE) sweep $(BIN)/serviceage sweep
 	$(STAGE) vt $(BIN)/serviceage vt
+	$(STAGE) shift-proof $(BIN)/serviceage shift-proof
 	$(STAGE) netlist $(BIN)/serviceage netlist
 	$(STAGE) characterise $(BIN)/serviceage characterise
 	$(STAGE) liberty $(BIN)/serviceage liberty

@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A9 were found while
+each was checked against the plan and our own runs as noted. A1 to A10 were found while
 building; A1 is a change of the architecture, reviewed by reading.
 
 .. list-table::
@@ -193,3 +193,11 @@ building; A1 is a change of the architecture, reviewed by reading.
      - A curve above its target at its first point stops ``serviceage vt``, and vt.md lists
        every curve above a tenth of its target.
      - tests/test_vt.py; build/report/vt.md.
+   * - A10
+     - The shift proof sweeps single devices, so it shows that the wrapper shifts Vt by the
+       requested amount, not that an aged netlist carries the right shift on each instance.
+     - medium
+     - The per-instance shifts will be read from stress/CORNER/CELL.csv and the derate of one
+       cell compared with hand-placed gate sources (S1).
+     - tests/test_shift_proof.py and ``serviceage shift-proof`` in CI for the wrapper; the
+       netlist side is ``plan:check:derate-magnitude``.

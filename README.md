@@ -6,7 +6,8 @@ combined device models and writes one Liberty file per corner, which OpenSTA and
 Every number in a written library comes from the project's own ngspice runs.
 
 The method is described in doc/method.rst, and the review table is doc/design_review.rst. This release
-builds the device sweeps, the threshold extraction and the characterisation chain on the first two cells, sa_inv_1 and
+builds the device sweeps, the threshold extraction, the threshold-shift model with its proof,
+and the characterisation chain on the first two cells, sa_inv_1 and
 sa_nand2_1, at the two fresh corners. Every cell, corner, study and check that is not built yet is a row of
 signoff/pending.
 
@@ -25,6 +26,7 @@ The stages, each a subcommand of `serviceage`:
 |---|---|---|
 | device sweeps | build/sweeps/DEVICE_WxL/TEMP/idvg.csv, idvd.csv, build/report/devices/*.png | `serviceage sweep` |
 | threshold extraction | build/vt/table.csv, fits.json, build/report/vt.md, build/report/vt/*.png | `serviceage vt` |
+| shift proof | build/bti/wrappers.spice, build/vt/shift_proof.csv | `serviceage shift-proof` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
@@ -138,7 +140,66 @@ at 1/0.35, so its constant-current Vt at 1.8 V is only 50 mV at 1 um and 16 mV a
 curve that starts above its target stops the stage, and build/report/vt.md lists every curve
 above a tenth of its target.
 
-These figures were made by `serviceage vt` at commit @VTCOMMIT@.
+These figures were made by `serviceage vt` at commit 3edbb1d.
+
+## Threshold-shift model
+
+The model is the one of the reference on fast BTI stress and recovery under DVFS, stated in
+config/bti.toml. Its shape is fixed, and its constants (the power-law exponent, the recovery
+slope per decade and its reference time, the lifetime) are inputs, not facts the project
+claims. serviceage.bti.model implements the three laws:
+
+* stress, dVt(t) = A * t^n;
+* recovery after the stress ends at ts, dVt(ts) * max(0, 1 - r * log10(1 + (t - ts) / t1));
+* superposition at a supply step, the shift reached so far recovering plus a fresh power-law
+  component of the new level (Section VIII of that reference).
+
+The five-year shifts at 1.2 V come from Table I (threshold voltage drifting per workload) of
+the reference on BTI-induced activation failure of DRAM in 3D-stacked systems. They enter
+config/workloads.csv through `python tools/extract_workloads.py REFERENCE`, which reads the
+table from the reference text, so nothing is retyped:
+
+| workload | aggressive (mV) | complementary (mV) |
+|---|---|---|
+| 98 % | 35.3 | 12.0 |
+| 95 % | 34.8 | 15.1 |
+| 90 % | 34.3 | 18.1 |
+| 85 % | 33.7 | 20.0 |
+| 75 % | 32.6 | 22.8 |
+
+A shift is applied by wrapping a transistor in a subcircuit that puts a DC source in series
+with its gate (templates/bti_wrapper.sp, one wrapper per flavour in build/bti/wrappers.spice).
+The inner gate of an nfet sits dvt below its terminal and that of a pfet dvt above it, so a
+positive dvt weakens either. The kit's model is not copied or edited.
+
+`serviceage shift-proof` sweeps Id-Vg on a fresh device and on wrapped devices at each of the
+ten Table I values and at zero, for each flavour at its 1 um width and at 25, 80 and 110 C.
+Both Vt methods must see the requested shift within 1 mV and with its sign. The constant-current
+Vt is taken at |Vds| of 0.05 and 1.2 V and the maximum-gm Vt at 0.05 V, so build/vt/shift_proof.csv
+holds 450 rows of requested shifts and 45 of zero shift. The worst error of each flavour and
+method:
+
+| device | method | Vds (V) | worst error (mV) | where |
+|---|---|---|---|---|
+| nfet_01v8 | constant current | 0.05 | +0.0033 | 25 C, 18.1 mV |
+| nfet_01v8 | constant current | 1.2 | +0.0039 | 80 C, 12.0 mV |
+| nfet_01v8 | max gm | 0.05 | -0.0086 | 110 C, 32.6 mV |
+| nfet_01v8_lvt | constant current | 0.05 | -0.0052 | 25 C, 33.7 mV |
+| nfet_01v8_lvt | constant current | 1.2 | -0.0033 | 25 C, 32.6 mV |
+| nfet_01v8_lvt | max gm | 0.05 | -0.0089 | 25 C, 32.6 mV |
+| pfet_01v8 | constant current | 0.05 | +0.0085 | 80 C, 32.6 mV |
+| pfet_01v8 | constant current | 1.2 | -0.0037 | 25 C, 18.1 mV |
+| pfet_01v8 | max gm | 0.05 | -0.0031 | 110 C, 22.8 mV |
+| pfet_01v8_hvt | constant current | 0.05 | -0.0113 | 25 C, 18.1 mV |
+| pfet_01v8_hvt | constant current | 1.2 | -0.0028 | 25 C, 18.1 mV |
+| pfet_01v8_hvt | max gm | 0.05 | +0.0017 | 80 C, 18.1 mV |
+| pfet_01v8_lvt | constant current | 0.05 | +0.0121 | 80 C, 32.6 mV |
+| pfet_01v8_lvt | constant current | 1.2 | -0.0072 | 25 C, 18.1 mV |
+| pfet_01v8_lvt | max gm | 0.05 | -0.0047 | 110 C, 32.6 mV |
+
+The worst of all is +0.012 mV, against a bound of 1 mV, and a zero shift measures below
+1e-9 mV. The step ran its 15 decks in 2.7 s on this 8-core machine from an empty cache. These
+figures were made by `serviceage shift-proof` at commit @PROOFCOMMIT@.
 
 ## Cells and corners
 
