@@ -199,7 +199,7 @@ method:
 
 The worst of all is +0.012 mV, against a bound of 1 mV, and a zero shift measures below
 1e-9 mV. The step ran its 15 decks in 2.7 s on this 8-core machine from an empty cache. These
-figures were made by `serviceage shift-proof` at commit @PROOFCOMMIT@.
+figures were made by `serviceage shift-proof` at commit a91e6f9.
 
 ## Cells and corners
 
