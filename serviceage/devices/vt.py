@@ -121,37 +121,37 @@ def curve_name(device, width, length, temp, vds):
     return f"{describe(device, width, length, temp)}, Vds {vds:g} V"
 
 
-def extract_table(devices, sweeps_dir):
-    """Both thresholds of every swept curve, in the order of the configuration."""
-    rows = []
+def curves(devices, sweeps_dir):
+    """Every swept Id-Vg curve, in the order of the configuration."""
     for device, sizes in devices.sizes.items():
         for width, length in sizes:
             for temp in devices.temperatures:
                 sweep = idvg(devices, sweeps_dir, device, width, length, temp)
                 for vds, current in sweep.currents.items():
-                    place = curve_name(device, width, length, temp, vds)
-                    found = {"constant_current": constant_current_vt(sweep.bias, current, width,
-                                                                     length, place)}
-                    if vds == linear_vds(devices):
-                        found["max_gm"] = max_gm_vt(sweep.bias, current, vds, place)
-                    rows += [{"device": device, "W_um": width, "L_um": length,
-                              "temperature_C": temp, "Vds_V": vds, "method": method, "Vt_V": vt}
-                             for method, vt in found.items()]
+                    yield device, width, length, temp, vds, sweep.bias, current
+
+
+def extract_table(devices, sweeps_dir):
+    """Both thresholds of every swept curve."""
+    rows = []
+    for device, width, length, temp, vds, bias, current in curves(devices, sweeps_dir):
+        place = curve_name(device, width, length, temp, vds)
+        found = {"constant_current": constant_current_vt(bias, current, width, length, place)}
+        if vds == linear_vds(devices):
+            found["max_gm"] = max_gm_vt(bias, current, vds, place)
+        rows += [{"device": device, "W_um": width, "L_um": length, "temperature_C": temp,
+                  "Vds_V": vds, "method": method, "Vt_V": vt} for method, vt in found.items()]
     return rows
 
 
 def leakage(devices, sweeps_dir):
     """|Id(Vgs = 0)| over the constant-current target of every swept curve."""
     rows = []
-    for device, sizes in devices.sizes.items():
-        for width, length in sizes:
-            for temp in devices.temperatures:
-                sweep = idvg(devices, sweeps_dir, device, width, length, temp)
-                for vds, current in sweep.currents.items():
-                    ratio = leakage_ratio(sweep.bias, current, width, length,
-                                          curve_name(device, width, length, temp, vds))
-                    rows.append({"device": device, "W_um": width, "L_um": length,
-                                 "temperature_C": temp, "Vds_V": vds, "ratio": ratio})
+    for device, width, length, temp, vds, bias, current in curves(devices, sweeps_dir):
+        ratio = leakage_ratio(bias, current, width, length,
+                              curve_name(device, width, length, temp, vds))
+        rows.append({"device": device, "W_um": width, "L_um": length, "temperature_C": temp,
+                     "Vds_V": vds, "ratio": ratio})
     return rows
 
 
