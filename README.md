@@ -5,11 +5,11 @@ standard-cell timing for sky130. It characterises its own cells with ngspice on 
 combined device models and writes one Liberty file per corner, which OpenSTA and Yosys read.
 Every number in a written library comes from the project's own ngspice runs.
 
-The method is described in doc/method.rst, and the review table is doc/design_review.rst. This release
-builds the device sweeps, the threshold extraction, the threshold-shift model with its proof,
-and the characterisation chain on the first two cells, sa_inv_1 and
-sa_nand2_1, at the two fresh corners. Every cell, corner, study and check that is not built yet is a row of
-signoff/pending.
+The method is described in doc/method.rst, and the review table is doc/design_review.rst.
+This release builds the device sweeps, the threshold extraction, the threshold-shift model
+with its proof, and the characterisation chain on the first two cells, sa_inv_1 and
+sa_nand2_1, at the two fresh corners. Every cell, corner, study and check that is not built
+yet is a row of signoff/pending, which CI prints.
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make libs` | creates the Python environment in .venv and writes the libraries under build/lib |
+| `make libs` | creates the Python environment in .venv, runs the device sweeps, the threshold extraction and the shift proof, and writes the libraries under build/lib |
 | `make test` | `make libs`, then pytest, then `signoff run` on both configurations and the per-cell kit median |
 
 The stages, each a subcommand of `serviceage`:
