@@ -175,7 +175,8 @@ def run_decks(decks, build_dir="build", jobs=None, base_dir="."):
     build_dir = Path(build_dir)
     run_root = build_dir / "runs"
     cache_dir = build_dir / "cache"
-    jobs = jobs or os.cpu_count()
+    # the cores this process may use, which a CI runner or taskset can limit below os.cpu_count()
+    jobs = jobs or len(os.sched_getaffinity(0))
     base_dir = str(Path(base_dir).resolve())
     tasks = (delayed(run_cached)(deck, str(run_root), str(cache_dir), base_dir) for deck in decks)
     results = Parallel(n_jobs=jobs, backend="loky", return_as="generator")(tasks)
