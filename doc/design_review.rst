@@ -5,8 +5,9 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A10 were found while
-building; A1 is a change of the architecture, reviewed by reading.
+each was checked against the plan and our own runs as noted. A1 to A13 were found while
+building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
+were reviewed by reading once, by one reviewer, which gave A11 to A13.
 
 .. list-table::
    :header-rows: 1
@@ -201,3 +202,31 @@ building; A1 is a change of the architecture, reviewed by reading.
        cell compared with hand-placed gate sources (S1).
      - tests/test_shift_proof.py and ``serviceage shift-proof`` in CI for the wrapper; the
        netlist side is ``plan:check:derate-magnitude``.
+   * - A11
+     - The superposition first restarted the recovery of the whole shift at every step, even
+       when the level did not fall. Two equal one-year steps at the w98 prefactor gave
+       27.3 mV against 30.5 mV for one two-year step, and with a recovery reference of 1 us
+       any step of 1e4 s or more erased all earlier shift.
+     - medium
+     - A step down releases the stressed shift to recover on its own clock and starts a fresh
+       component. A step up carries the stressed shift on from its equivalent stress time.
+     - tests/test_bti_model.py (term by term over a step down and a step up; a level split
+       into two steps changes nothing).
+   * - A12
+     - The cache key did not cover the init file, the ngspice version or the parse rules, so
+       a result stored before a parse rule changed came back after it, and a truncated cache
+       entry raised instead of running again. The own kit-median check raised on a kit value
+       at or below zero, which inv_4's cell_fall has at 1.5 ns, while signoff counts such
+       entries. Measured transitions were not divided by the slew derate, which is 1.0 in hd.
+     - medium
+     - The key hashes a cache version, the init file and ngspice's version; an unreadable
+       entry is run again. The kit median uses signoff's measure, |ours - kit| over the
+       larger of |kit| and 1e-15. Transitions are divided by the derate.
+     - tests/test_runner.py; tests/test_kit_median.py.
+   * - A13
+     - At an aged corner the slowest side state of a point need not be the fresh one, so a
+       ratio of the tables without ``when`` could compare two states. The wrapper passes only
+       w and l to the kit's subcircuit.
+     - medium
+     - Both are rules of doc/method.rst for the derates and the aged-netlist writer.
+     - ``plan:study:derates``, ``plan:study:stress-assignment``.

@@ -31,7 +31,10 @@ Each point sets its own stop time and maximum step from the neighbouring point a
 
 * the window runs to the input's 50 percent point plus half the ramp, plus twice the expected
   delay and three expected output transitions, scaled by the ratio of the two loads;
-* the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
+* the maximum step is a fortieth of the expected output transition, but never below 0.5 ps,
+  and the first point of a series, which has no neighbour, takes 0.5 ps.
+
+Transitions are written as the measured 20 to 80 percent time divided by the slew derate.
 
 After each point's measures the deck runs ``destroy all``. Only the inputs, their currents and
 the output are saved. A missing crossing, a failed measure or any ngspice error line stops the
@@ -60,6 +63,10 @@ Rules for parts not yet built
 These rules come from the review of the plan and stand in signoff/pending until their parts
 are built.
 
+* Derates are formed side state by side state and the greatest is kept, because the slowest
+  state at an aged corner need not be the slowest fresh one at the same point.
+* The aged-netlist writer refuses a transistor instance with parameters other than w and l,
+  because the gate-source wrapper passes only those to the kit's subcircuit.
 * Derates are formed and checked only at points whose fresh delay is positive and at least a
   stated share of the input slew. At slow input slews the fresh delay is negative or near
   zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF), where a ratio

@@ -58,6 +58,8 @@ def assemble(cell, corner, series_list, values, header, with_charge=True):
     charges = {}
     for index, series in enumerate(series_list):
         delay, slew = series_values(series, index, values)
+        # Liberty's transition is the measured threshold-to-threshold time over the derate
+        slew = slew / header.derate
         key = (series["pin"], series["sense"])
         arc = arcs.setdefault(key, {"related_pin": series["pin"], "output": cell.output,
                                     "timing_sense": series["sense"], "states": {}})
@@ -97,13 +99,29 @@ def assemble(cell, corner, series_list, values, header, with_charge=True):
     }
 
 
-def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="build", jobs=None):
+def transients(series_list):
+    return sum(len(series["slews_ns"]) * len(series["loads_pf"]) for series in series_list)
+
+
+def check_point_limit(cell, corner, series_list, limit):
+    """Each deck's size is bounded by a count of transients, not by a time-out."""
+    count = transients(series_list)
+    if count > limit:
+        raise SimulationError(f"{cell.name} at {corner.name}: {count} transients, more than the "
+                              f"{limit} a deck may carry")
+    return count
+
+
+def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="build", jobs=None,
+                 limit=None):
     """Characterise every cell at every corner; one deck each, run in parallel."""
     jobs_list = []
     for corner in corners:
         for cell in cells:
             slews, loads = grid(cell, axes[corner.axes])
             series_list = plan_series(cell, slews, loads)
+            if limit is not None:
+                check_point_limit(cell, corner, series_list, limit)
             netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
             deck = arc_deck(cell, corner, series_list, header, netlist)
             jobs_list.append((cell, corner, series_list, deck))
@@ -112,8 +130,7 @@ def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="
     written = []
     for (cell, corner, series_list, deck), values in zip(jobs_list, results):
         tables = assemble(cell, corner, series_list, values, header)
-        tables["transients"] = sum(len(series["slews_ns"]) * len(series["loads_pf"])
-                                   for series in series_list)
+        tables["transients"] = transients(series_list)
         path = Path(out_dir) / corner.name / f"{cell.name}.json"
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(json.dumps(tables, indent=1))

@@ -85,7 +85,8 @@ def command_characterise(args):
     header = read_header(data["kit_header"])
     written = characterise(selected(args.cell, cells, "cell"),
                            selected(args.corner, corners, "corner"),
-                           axes, header, BUILD, BUILD / "tables", build_dir=BUILD, jobs=args.jobs)
+                           axes, header, BUILD, BUILD / "tables", build_dir=BUILD, jobs=args.jobs,
+                           limit=data["max_transients_per_deck"])
     for path in written:
         print(path)
 

@@ -42,18 +42,31 @@ def test_superposition_term_by_term():
     # first step alone
     assert MODEL.profile(steps, 60.0) == pytest.approx(high * 60 ** 0.2)
 
-    # second step: first step's shift recovering plus a fresh low-level component
+    # step down: the first step's shift recovering plus a fresh low-level component
     first_end = high * 100 ** 0.2
     at = 100.0 + 9.0
     recovering = first_end * (1 - 0.1 * math.log10(1 + 9.0))
     fresh = low * 9.0 ** 0.2
     assert MODEL.profile(steps, at) == pytest.approx(recovering + fresh)
 
-    # third step carries the total at the end of the second one
-    second_end = first_end * (1 - 0.1 * math.log10(1 + 1000.0)) + low * 1000.0 ** 0.2
+    # step up: the low-level component goes on at the high level from its equivalent time
+    # (low * 1000 ** 0.2 = high * t_eq ** 0.2), while the first shift keeps recovering
+    equivalent = (low / high) ** 5 * 1000.0
     at = 1100.0 + 20.0
-    expected = second_end * (1 - 0.1 * math.log10(1 + 20.0)) + high * 20.0 ** 0.2
+    expected = (first_end * (1 - 0.1 * math.log10(1 + 1020.0))
+                + high * (equivalent + 20.0) ** 0.2)
     assert MODEL.profile(steps, at) == pytest.approx(expected)
+
+
+def test_a_level_split_in_two_steps_changes_nothing():
+    year = 365.25 * 24 * 3600
+    prefactor = MODEL.prefactor(0.0353)
+    assert MODEL.profile([(year, prefactor), (year, prefactor)], 2 * year) == pytest.approx(
+        MODEL.stress(prefactor, 2 * year))
+    low = prefactor / 3
+    split = [(100.0, prefactor), (50.0, low), (50.0, low)]
+    whole = [(100.0, prefactor), (100.0, low)]
+    assert MODEL.profile(split, 180.0) == pytest.approx(MODEL.profile(whole, 180.0))
 
 
 def test_profile_errors():

@@ -47,3 +47,16 @@ def test_project_cells_load():
     _, cells, axes = load_cells()
     assert cells["sa_nand2_1"].ports() == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
     assert axes["1v20"].slews()[-1] == pytest.approx(10.0)
+
+
+def test_deck_point_limit():
+    from serviceage.characterise import check_point_limit, plan_series
+    from serviceage.config import Corner
+    from serviceage.spice.runner import SimulationError
+    _, cells, _ = load_cells()
+    corner = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25, axes="1v80")
+    series_list = plan_series(cells["sa_nand2_1"], [0.01, 0.1, 1.0], [0.001, 0.01])
+    # two inputs, one side state each, two edges: 4 series of 6 points
+    assert check_point_limit(cells["sa_nand2_1"], corner, series_list, 24) == 24
+    with pytest.raises(SimulationError, match="24 transients, more than the 23"):
+        check_point_limit(cells["sa_nand2_1"], corner, series_list, 23)

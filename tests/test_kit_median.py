@@ -66,8 +66,6 @@ def test_limit_cannot_be_loosened():
     ("missing_column", "no column kit_ps"),
     ("bad_number", "could not convert"),
     ("not_a_number", "finite"),
-    ("zero_kit", "kit_ps is 0"),
-    ("negative_kit", "kit_ps is -100"),
     ("short_row", "expected 7 fields"),
 ])
 def test_unreadable_reference_fails(name, message):
@@ -77,3 +75,11 @@ def test_unreadable_reference_fails(name, message):
                      kit_median.report):
         with pytest.raises(KitMedianError, match=message):
             function(path)
+
+
+def test_kit_values_at_or_below_zero_count_as_signoff_counts_them():
+    # errors 10, 225, 25 and 40 percent: |125 - (-100)| / 100 is 225 percent
+    medians = kit_median.medians(CASES / "negative_kit.csv")
+    assert medians["sky130_fd_sc_hd__inv_1"] == (pytest.approx(32.5), 4)
+    # a zero kit value is divided by 1e-15 ps, so that entry is far past any limit
+    assert kit_median.check(CASES / "zero_kit.csv")

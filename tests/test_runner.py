@@ -164,6 +164,26 @@ def test_cached_result_is_used_until_a_nested_include_changes(chain, tmp_path):
     assert rerun["m0_0_0_d"] > first["m0_0_0_d"] > 0
 
 
+def test_truncated_cache_entry_is_run_again(chain, tmp_path):
+    build = tmp_path / "build"
+    first = run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0]
+    cached = next((build / "cache").glob("*.json"))
+    cached.write_text('{"m0_0_0_d": 7.3')
+    assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == first
+
+
+def test_key_changes_with_the_cache_version(chain, monkeypatch):
+    from serviceage.spice import runner
+    text = chain_deck(chain).text
+    before = cache_key(text, chain)
+    monkeypatch.setattr(runner, "CACHE_VERSION", runner.CACHE_VERSION + 1)
+    assert cache_key(text, chain) != before
+    monkeypatch.undo()
+    assert cache_key(text, chain) == before
+    monkeypatch.setattr(runner, "SPICEINIT", runner.SPICEINIT + "set ngbehavior=ps\n")
+    assert cache_key(text, chain) != before
+
+
 # DATA FILES
 
 def data_deck(write=True, rows=11):

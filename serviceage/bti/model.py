@@ -53,21 +53,35 @@ class Model:
     def profile(self, steps, time):
         """Shift at `time` under steps of (duration s, prefactor A) that follow each other.
 
-        At each step the shift reached so far recovers from the step's start, and the new
-        level adds a fresh power-law component from zero.
+        A step down releases the shift stressed so far, which then recovers on its own clock,
+        and starts a fresh power-law component of the new level. A step up carries the shift
+        stressed so far on at the new level from its equivalent stress time, so a level split
+        into two steps gives the same shift as one step.
         """
         if time < 0:
             raise ModelError(f"time {time} s is negative")
-        start, carried = 0.0, 0.0
-        for duration, prefactor in steps:
+        released = []                  # (shift, time of release)
+        start = 0.0                    # equivalent start of the stressed component
+        prefactor = None
+        step_start = 0.0
+        for duration, level in steps:
             if duration <= 0:
                 raise ModelError(f"step duration {duration} s is not positive")
-            end = start + duration
+            if prefactor is None:
+                prefactor = level
+            elif level < prefactor:
+                released.append((self.stress(prefactor, step_start - start), step_start))
+                start, prefactor = step_start, level
+            elif level > prefactor:
+                stressed = self.stress(prefactor, step_start - start)
+                start = step_start - (stressed / level) ** (1 / self.exponent)
+                prefactor = level
+            end = step_start + duration
             if time <= end:
-                return self.recovery(carried, time - start) + self.stress(prefactor, time - start)
-            carried = self.recovery(carried, duration) + self.stress(prefactor, duration)
-            start = end
-        raise ModelError(f"time {time} s lies after the profile's end at {start} s")
+                recovering = sum(self.recovery(shift, time - release) for shift, release in released)
+                return recovering + self.stress(prefactor, time - start)
+            step_start = end
+        raise ModelError(f"time {time} s lies after the profile's end at {step_start} s")
 
 
 def load_model(path=ROOT / "config/bti.toml"):

@@ -5,6 +5,7 @@ from pathlib import Path
 
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 LIMIT_PCT = 25.0
+SMALLEST_KIT_PS = 1e-15
 
 
 class KitMedianError(ValueError):
@@ -40,9 +41,8 @@ def errors(path):
                 raise KitMedianError(f"{where}: {error}") from error
             if not (math.isfinite(own) and math.isfinite(kit)):
                 raise KitMedianError(f"{where}: own_ps {own} and kit_ps {kit} must be finite")
-            if kit <= 0:
-                raise KitMedianError(f"{where}: kit_ps is {kit}, not a delay or slew")
-            found.append((cell, abs(own / kit - 1) * 100))
+            # signoff's own measure, under which a kit delay at or below zero still counts
+            found.append((cell, abs(own - kit) / max(abs(kit), SMALLEST_KIT_PS) * 100))
 
     if not found:
         raise KitMedianError(f"{path} has no entries")

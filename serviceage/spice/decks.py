@@ -35,10 +35,11 @@ def series_lines(series, vdd, header, index, fixed_step=None):
 
     Each point's stop time and maximum step come from the neighbouring point already run:
     the previous load of the same slew, or for the first load the previous slew. The maximum
-    step follows the slower of the input ramp and the output edge, because ngspice's own step
-    control already shortens the step on a fast edge, while a fraction of the faster one would
-    force thousands of steps across a slow ramp. A reference run passes fixed_step, which then
-    sets the maximum step of every point.
+    step is a fraction of the expected output edge alone. The input ramp is piecewise linear,
+    so ngspice's own step control needs no help there, and a fraction of a slow ramp would
+    blur a fast output edge. The first point of a series has no neighbour and takes the
+    smallest step. A reference run passes fixed_step, which then sets the maximum step of
+    every point.
     """
     pin = series["pin"].lower()
     output = series["output"].lower()
@@ -73,7 +74,9 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                 f"alter cload = {load * 1e-12:.6g}",
                 f"let stop = {t50 + full / 2:.6g} + {WINDOW_MARGIN:g} * {expected}",
             ]
-            if fixed_step is None:
+            if fixed_step is None and i == 0 and j == 0:
+                lines.append(f"let tmax = {SMALLEST_STEP:g}")
+            elif fixed_step is None:
                 lines += [
                     f"let edge = {growth:.6g} * ${previous}_s / {STEPS_PER_EDGE}",
                     f"let tmax = (edge + {SMALLEST_STEP:g} + abs(edge - {SMALLEST_STEP:g})) / 2",

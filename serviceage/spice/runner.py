@@ -1,3 +1,4 @@
+import functools
 import hashlib
 import json
 import os
@@ -16,6 +17,7 @@ set num_threads=1
 """
 
 DONE_MARK = "serviceage deck done"
+CACHE_VERSION = 2              # raise when the parsing of results changes
 INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find"
@@ -62,6 +64,15 @@ def included_files(deck_text, base_dir, seen=None):
     return seen
 
 
+@functools.cache
+def ngspice_version():
+    completed = subprocess.run(["ngspice", "--version"], capture_output=True, text=True)
+    lines = [line for line in completed.stdout.splitlines() if "ngspice-" in line]
+    if completed.returncode != 0 or not lines:
+        raise SimulationError("ngspice --version did not name its version")
+    return lines[0].strip("* ")
+
+
 def cache_key(deck_text, base_dir):
     # ngspice runs in a worker's own folder, so a relative path in the deck itself would
     # be read from there and not from base_dir
@@ -71,6 +82,8 @@ def cache_key(deck_text, base_dir):
             if not os.path.isabs(match.group(2).strip("'\"")):
                 raise SimulationError(f"deck includes {match.group(2)} by a relative path")
     digest = hashlib.sha256()
+    # what else decides a result: the parse rules, the init file and the simulator
+    digest.update(f"{CACHE_VERSION}\n{SPICEINIT}\n{ngspice_version()}\n".encode())
     digest.update(deck_text.encode())
     for path in included_files(deck_text, base_dir):
         digest.update(str(path).encode())
@@ -161,7 +174,10 @@ def run_cached(deck, run_root, cache_dir, base_dir):
     key = cache_key(deck.text, base_dir)
     cached = Path(cache_dir) / f"{key}.json"
     if cached.is_file():
-        return json.loads(cached.read_text())
+        try:
+            return json.loads(cached.read_text())
+        except json.JSONDecodeError:
+            cached.unlink()
     values = run_one(deck, run_root, base_dir)
     cached.parent.mkdir(parents=True, exist_ok=True)
     partial = cached.with_suffix(f".{os.getpid()}.part")

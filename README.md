@@ -151,8 +151,10 @@ claims. serviceage.bti.model implements the three laws:
 
 * stress, dVt(t) = A * t^n;
 * recovery after the stress ends at ts, dVt(ts) * max(0, 1 - r * log10(1 + (t - ts) / t1));
-* superposition at a supply step, the shift reached so far recovering plus a fresh power-law
-  component of the new level (Section VIII of that reference).
+* superposition at a supply step (Section VIII of that reference). At a step down the shift
+  stressed so far recovers on its own clock, and the new level adds a fresh power-law
+  component. At a step up the stressed shift goes on at the new level from its equivalent
+  stress time, so a level split into two steps gives the same shift as one step.
 
 The five-year shifts at 1.2 V come from Table I (threshold voltage drifting per workload) of
 the reference on BTI-induced activation failure of DRAM in 3D-stacked systems. They enter
@@ -269,6 +271,6 @@ Each point's stop time and maximum step are set inside the deck from the neighbo
 already run: the window covers the expected delay plus three output transitions, twice over,
 and the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
 `.venv/bin/python tools/step_study.py CELL CORNER` reruns every grid point of a deck with a
-fixed 1 ps step. On commit 9f98c76 every point of sa_inv_1 at both corners and of sa_nand2_1 at
-tt_025C_1v80 agreed within 0.2 ps or 0.5 percent (worst +4.3 ps, 0.14 percent, on a 3 ns
-transition at 1.2 V).
+fixed 1 ps step. On commit 9f98c76 every point of both cells at both corners agreed within
+0.2 ps or 0.5 percent (worst +4.3 ps, 0.21 percent, on a 2.1 ns fall transition of
+sa_nand2_1 at 1.2 V).
