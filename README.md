@@ -266,6 +266,7 @@ printed in a clean clone with an empty HOME.
 | signoff run signoff/counterparts.toml | 3.3 s |
 | peak memory of ngspice, one 50-transient deck | 23.8 MB (tests/test_decks.py) |
 | the whole of `bash .ci/run` | 61 s, of which 28 s set up the environment |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, commit fb9d634, with sweeps, extraction and shift proof | 216 s: environment 71 s, sweep 41 s, vt 14 s, shift proof 8 s, characterisation 38 s, pytest 31 s, signoff 5 s and 5 s |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
