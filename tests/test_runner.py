@@ -121,19 +121,19 @@ def test_measure_that_cannot_cross_names_the_point(tmp_path):
     unreachable = DELAY.replace("targ v(out) val=0.9", "targ v(out) val=2.5")
     deck = rc_deck(["tran 1p 2n", unreachable, DONE])
     with pytest.raises(SimulationError, match=r"m0_0_0_d .*failed.* at .*\(point 0,0\)"):
-        run_one(deck, tmp_path, tmp_path)
+        run_one(deck, tmp_path)
 
 
 def test_ngspice_error_line_raises(tmp_path):
     deck = rc_deck(["alter @vmissing[pwl] = [ 0 0 1 1.8 ]", "tran 1p 2n", DELAY, DONE])
     with pytest.raises(SimulationError, match="no such device or model name vmissing"):
-        run_one(deck, tmp_path, tmp_path)
+        run_one(deck, tmp_path)
 
 
 def test_deck_stopping_before_its_end_mark_raises(tmp_path):
     deck = rc_deck(["tran 1p 2n", DELAY, "quit", DONE])
     with pytest.raises(SimulationError, match="stopped before the end of deck rc"):
-        run_one(deck, tmp_path, tmp_path)
+        run_one(deck, tmp_path)
 
 
 def test_run_decks_returns_results_in_deck_order(tmp_path):
@@ -205,11 +205,11 @@ def test_data_file_comes_back_as_columns_and_is_cached(tmp_path):
 
 
 def test_data_file_left_by_an_earlier_deck_is_not_read(tmp_path):
-    run_one(data_deck(), tmp_path, tmp_path)
+    run_one(data_deck(), tmp_path)
     with pytest.raises(SimulationError, match="rc at 1v80: deck rc wrote no out.txt"):
-        run_one(data_deck(write=False), tmp_path, tmp_path)
+        run_one(data_deck(write=False), tmp_path)
 
 
 def test_data_file_with_fewer_rows_than_the_sweep_raises(tmp_path):
     with pytest.raises(SimulationError, match="out.txt holds 11 rows where the sweep has 12 points"):
-        run_one(data_deck(rows=12), tmp_path, tmp_path)
+        run_one(data_deck(rows=12), tmp_path)

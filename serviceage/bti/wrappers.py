@@ -1,6 +1,5 @@
-from pathlib import Path
-
 from serviceage.config import ROOT
+from serviceage.files import write_if_changed
 from serviceage.spice.decks import render
 
 PREFIX = "sky130_fd_pr__"
@@ -28,9 +27,4 @@ def wrapper_text(devices):
 
 
 def write_wrappers(devices, path):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    text = wrapper_text(devices)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return write_if_changed(path, wrapper_text(devices))

@@ -1,10 +1,10 @@
 import json
-from pathlib import Path
 
 import lmfit
 import numpy as np
 
 from serviceage.devices.vt import curve_name, idvg, linear_vds
+from serviceage.files import write_if_changed
 
 ALPHA_LIMITS = (0.5, 3.0)
 VT_CLEARANCE = 1e-3             # V, the fitted Vt stays this far below the range
@@ -170,11 +170,7 @@ def fit_all(devices, rows, sweeps_dir, settings):
 
 def write_fits(path, fits):
     text = json.dumps(fits, indent=1) + "\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return write_if_changed(path, text)
 
 
 def alpha_fit(fits, device, width, length, vds):

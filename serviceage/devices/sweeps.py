@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from serviceage.config import ROOT, load_devices, model_lines
+from serviceage.files import write_if_changed
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, SimulationError, run_decks
 
@@ -106,11 +107,7 @@ def write_sweep(path, sweep):
         lines.append(",".join([f"{bias:.6g}"]
                               + [f"{current[index]:.10g}" for current in sweep.currents.values()]))
     text = "\n".join(lines) + "\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return write_if_changed(path, text)
 
 
 def read_sweep(path, devices=None):

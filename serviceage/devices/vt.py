@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from serviceage.devices.sweeps import describe, read_sweep, size_name
+from serviceage.files import write_if_changed
 
 CURRENT_PER_SQUARE = 100e-9     # A, constant-current criterion times W / L
 EQUAL_GM = 1e-8                 # relative, below what ten-digit sweep files resolve
@@ -163,11 +164,7 @@ def write_table(path, rows):
         lines.append(f"{row['device']},{row['W_um']:g},{row['L_um']:g},{row['temperature_C']:g},"
                      f"{row['Vds_V']:g},{row['method']},{row['Vt_V']:.6f}")
     text = "\n".join(lines) + "\n"
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
-    return path
+    return write_if_changed(path, text)
 
 
 def read_table(path):

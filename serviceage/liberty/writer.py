@@ -1,5 +1,4 @@
 import json
-import os
 import re
 from pathlib import Path
 

@@ -40,18 +40,25 @@ class Deck:
 
 # CACHE KEY
 
+def include_target(line):
+    """The file that an .include or .lib line names, or None."""
+    match = INCLUDE_LINE.match(line)
+    if not match:
+        return None
+    # `.lib NAME` alone opens a section; only `.lib FILE SECTION` names a file
+    if match.group(1).lower() == "lib" and not match.group(3):
+        return None
+    return match.group(2).strip("'\"")
+
+
 def included_files(deck_text, base_dir, seen=None):
     """Every file that a deck pulls in through .include and .lib, recursively."""
     if seen is None:
         seen = []
     for line in deck_text.splitlines():
-        match = INCLUDE_LINE.match(line)
-        if not match:
+        target = include_target(line)
+        if target is None:
             continue
-        # `.lib NAME` alone opens a section; only `.lib FILE SECTION` names a file
-        if match.group(1).lower() == "lib" and not match.group(3):
-            continue
-        target = match.group(2).strip("'\"")
         path = Path(target) if os.path.isabs(target) else Path(base_dir) / target
         path = path.resolve()
         if path in seen:
@@ -77,10 +84,9 @@ def cache_key(deck_text, base_dir):
     # ngspice runs in a worker's own folder, so a relative path in the deck itself would
     # be read from there and not from base_dir
     for line in deck_text.splitlines():
-        match = INCLUDE_LINE.match(line)
-        if match and not (match.group(1).lower() == "lib" and not match.group(3)):
-            if not os.path.isabs(match.group(2).strip("'\"")):
-                raise SimulationError(f"deck includes {match.group(2)} by a relative path")
+        target = include_target(line)
+        if target is not None and not os.path.isabs(target):
+            raise SimulationError(f"deck includes {target} by a relative path")
     digest = hashlib.sha256()
     # what else decides a result: the parse rules, the init file and the simulator
     digest.update(f"{CACHE_VERSION}\n{SPICEINIT}\n{ngspice_version()}\n".encode())
@@ -142,7 +148,7 @@ def point_hint(deck, line):
 
 # RUNNING
 
-def run_one(deck, run_root, base_dir):
+def run_one(deck, run_root):
     folder = Path(run_root) / f"worker-{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
@@ -177,8 +183,8 @@ def run_cached(deck, run_root, cache_dir, base_dir):
         try:
             return json.loads(cached.read_text())
         except json.JSONDecodeError:
-            cached.unlink()
-    values = run_one(deck, run_root, base_dir)
+            cached.unlink(missing_ok=True)
+    values = run_one(deck, run_root)
     cached.parent.mkdir(parents=True, exist_ok=True)
     partial = cached.with_suffix(f".{os.getpid()}.part")
     partial.write_text(json.dumps(values, indent=0, sort_keys=True))
