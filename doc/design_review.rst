@@ -52,7 +52,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
      - Each point's stop time and maximum step come from the neighbouring point already run,
        computed inside the deck's control loop. The step is a fortieth of the expected output
        transition. A first rule that took a twentieth of the faster of ramp and output edge
-       missed the slow point by 2.1 percent and forced sub-picosecond steps over long windows.
+       missed the slow point by 2.1 percent (tests/test_decks.py before commit 9f98c76) and
+       forced sub-picosecond steps over long windows.
      - tests/test_decks.py compares a fast and a slow point with a fixed 1 ps step run;
        tools/step_study.py compares every grid point (README, Budgets); CI prints each
        stage's time.
@@ -60,7 +61,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
      - A 5 x 5 grid misses the 5 percent bound between points.
      - high
      - ``serviceage grid-study`` simulates every midpoint of every table and compares it with
-       the bilinear value. Geometric 9 x 7 axes missed 26 of 576 midpoints at tt_025C_1v80,
+       the bilinear value. Geometric 9 x 7 axes missed 26 of 576 midpoints at tt_025C_1v80
+       (a run before commit 9f98c76),
        so the slow end of each slew axis is linear and each load axis has four more points:
        12 x 11 at 1.8 V and 13 x 11 at 1.2 V, with no miss at either fresh corner.
      - The study's run in config/cells.toml; signoff's arcs check in CI. The study at the w98
@@ -100,7 +102,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
    * - S2
      - Delays at slow input slews are negative or near zero, where a ratio of aged to fresh
        delay has no meaning. The case held for our own tables: sa_inv_1's fresh cell_fall at
-       tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF (``serviceage characterise``).
+       tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF (``serviceage characterise``, commit
+       cc5117c).
      - high
      - Form and check derates only where the fresh delay is positive and at least a stated
        share of the input slew; list the excluded points and time them with the aged Liberty.
@@ -130,7 +133,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
      - tests/test_runner.py (key changes with an included file).
    * - A2
      - hd's 1.8 V slew axis stops at 1.5 ns, but sa_inv_1's output rises in 1.93 ns at its
-       last load, so a 1.5 ns axis breaks the slew-axis rule at 1.8 V too.
+       last load (``serviceage check slew-axis``, commit cc5117c), so a 1.5 ns axis breaks the
+       slew-axis rule at 1.8 V too.
      - high
      - The 1.8 V slew axis runs to 2 ns.
      - ``serviceage check slew-axis``, which found it on the first build.
@@ -162,7 +166,7 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
    * - A6
      - Fitted from the constant-current Vt plus 0.1 V and unweighted, the alpha-power law puts
        the fitted Vt of nfet_01v8 on the first point of the range (0.699 V at 1 um and 1.8 V),
-       so alpha is not a free minimum.
+       so alpha is not a free minimum (``serviceage vt`` before commit 3edbb1d).
      - medium
      - The range starts 0.2 V above the constant-current Vt, and a parameter that ends on its
        bound is an error.
@@ -173,13 +177,15 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
        relative weights. The derate-sense bound alpha * dVt / (VDD - Vt) stands for
        d ln Id / dVgs at VDD. At 1.2 V the fit's value is within 1 to 4 percent of the
        sweep's last step (nfet_01v8 3.05 against 2.92 per volt), at 1.8 V up to 23 percent
-       high (pfet_01v8_lvt 1.14 against 0.93 per volt).
+       high (pfet_01v8_lvt 1.14 against 0.93 per volt), from the fits of ``serviceage vt`` at
+       commit 3edbb1d.
      - low
      - The first-order checks use the 1.2 V fit; build/report/vt.md and fits.json give both.
      - build/report/vt.md.
    * - A8
      - At 5 mV steps the two highest gm points of a curve can differ by 1.2e-6 relative
-       (nfet_01v8 at 1 um, 25 C, 0.05 V), because the peak falls between grid points, so a
+       (nfet_01v8 at 1 um, 25 C, 0.05 V, sweep of commit cd938d5), because the peak falls
+       between grid points, so a
        test on exact equality never fires and a loose one fires on a flat top.
      - low
      - Adjacent top points are one maximum. Separate maxima within 1e-8 are ambiguous, and a
@@ -188,7 +194,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
        sweep).
    * - A9
      - pfet_01v8_lvt at 110 C leaks 0.80 of its constant-current target at Vgs = 0 (0.42/0.35,
-       1.8 V), so its constant-current Vt at 1.8 V is 16 mV. A hotter corner would lose the
+       1.8 V), so its constant-current Vt at 1.8 V is 16 mV (``serviceage vt``, commit
+       3edbb1d). A hotter corner would lose the
        crossing.
      - medium
      - A curve above its target at its first point stops ``serviceage vt``, and vt.md lists
@@ -205,7 +212,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
    * - A11
      - The superposition first restarted the recovery of the whole shift at every step, even
        when the level did not fall. Two equal one-year steps at the w98 prefactor gave
-       27.3 mV against 30.5 mV for one two-year step, and with a recovery reference of 1 us
+       27.3 mV against 30.5 mV for one two-year step (by hand from the model of commit
+       a91e6f9), and with a recovery reference of 1 us
        any step of 1e4 s or more erased all earlier shift.
      - medium
      - A step down releases the stressed shift to recover on its own clock and starts a fresh
@@ -216,7 +224,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
      - The cache key did not cover the init file, the ngspice version or the parse rules, so
        a result stored before a parse rule changed came back after it, and a truncated cache
        entry raised instead of running again. The own kit-median check raised on a kit value
-       at or below zero, which inv_4's cell_fall has at 1.5 ns, while signoff counts such
+       at or below zero, which inv_4's cell_fall in the kit's tt_025C_1v80 Liberty has at
+       1.5 ns, while signoff counts such
        entries. Measured transitions were not divided by the slew derate, which is 1.0 in hd.
      - medium
      - The key hashes a cache version, the init file and ngspice's version; an unreadable

@@ -69,7 +69,8 @@ are built.
   because the gate-source wrapper passes only those to the kit's subcircuit.
 * Derates are formed and checked only at points whose fresh delay is positive and at least a
   stated share of the input slew. At slow input slews the fresh delay is negative or near
-  zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF), where a ratio
+  zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF, by
+  ``serviceage characterise`` at commit cc5117c), where a ratio
   of delays has no meaning. The excluded points are listed in the derate CSV and are timed with
   the aged Liberty.
 * Beside the derate-sense check, the derate of sa_inv_1 at one grid point per edge is compared

@@ -221,7 +221,8 @@ The grid is 12 slews by 11 loads at 1.8 V and 13 slews by 11 loads at 1.2 V, cho
 study and listed in config/cells.toml. Loads run from the first to the last load of the
 counterpart's index in the hd library. Slews run from 0.01 to 2 ns at 1.8 V and from 0.01 to
 10 ns at 1.2 V, because at every corner the last slew must reach the largest output transition
-of that corner's tables (1.93 ns and 6.5 ns, both sa_inv_1 rising at its last load).
+of that corner's tables (1.93 ns and 6.51 ns, both sa_inv_1 rising at its last load, by
+`serviceage check slew-axis` on the build of commit cc5117c).
 
 ## Kit comparison
 
@@ -239,39 +240,41 @@ models/reference.tt_025C_1v80.csv. The error of an entry is |ours / kit - 1|.
 
 These come from `bash .ci/run` (`make test`) in a clean clone of commit 9f98c76. Our
 netlists have no parasitics, and the kit's tables were made from extracted layouts, so our
-cells are faster than their counterparts at light loads. Our rise transitions at the last
-load run about 27 percent slower than inv_1's, which is why the 1.8 V slew axis runs past the
-kit's 1.5 ns.
+cells are faster than their counterparts at light loads. In the same build our rise
+transitions at the last load run about 27 percent slower than inv_1's, which is why the
+1.8 V slew axis runs past the kit's 1.5 ns.
 
 ## Budgets
 
-Figures from commit 9f98c76 on this 8-core machine. The decks were run one at a time, uncached,
-by `.venv/bin/python tools/budgets.py`, and the stage times are those that `bash .ci/run`
-printed in a clean clone with an empty HOME.
+Figures on this 8-core machine. Each row names the command and the commit that made it. The
+decks of `tools/budgets.py` were run one at a time and uncached, so their times are
+single-thread CPU times. CI times are the stage times that `bash .ci/run` printed in a clean
+clone with an empty HOME.
 
-| item | figure |
-|---|---|
-| model load, tt section by direct includes | 0.37 s |
-| hashing one deck's includes for the cache key (118 files, 2.9 MB, through corners/tt.spice) | 0.14 s |
-| `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures |
-| `serviceage sweep` again with nothing changed | 2.5 s |
-| `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures |
-| `serviceage vt` again with nothing changed | 4.5 s, about 2 s of it importing lmfit and scipy |
-| sa_inv_1 at tt_025C_1v80 | 264 transients, 4.8 s a deck, 17 ms a transient |
-| sa_nand2_1 at tt_025C_1v80 | 528 transients, 11.8 s a deck, 22 ms a transient |
-| sa_inv_1 at tt_025C_1v20 | 286 transients, 4.6 s a deck, 15 ms a transient |
-| sa_nand2_1 at tt_025C_1v20 | 572 transients, 14.0 s a deck, 24 ms a transient |
-| characterisation, both corners, wall time (4 decks in parallel) | 14.8 s (35 CPU-s, so about 18 s on 2 cores) |
-| signoff run signoff/serviceage.toml | 2.0 s |
-| signoff run signoff/counterparts.toml | 3.3 s |
-| peak memory of ngspice, one 50-transient deck | 23.8 MB (tests/test_decks.py) |
-| the whole of `bash .ci/run` | 61 s, of which 28 s set up the environment |
-| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, commit fb9d634, with sweeps, extraction and shift proof | 216 s: environment 71 s, sweep 41 s, vt 14 s, shift proof 8 s, characterisation 38 s, pytest 31 s, signoff 5 s and 5 s |
+| item | figure | run |
+|---|---|---|
+| model load, tt section by direct includes | 0.37 s | `tools/budgets.py`, 9f98c76 |
+| hashing one deck's includes for the cache key (118 files, 2.9 MB, through corners/tt.spice) | 0.11 s | `cache_key` on the nfet_01v8 sweep deck, mean of 5, 78b2793 |
+| sa_inv_1 at tt_025C_1v80 | 264 transients, 4.8 s a deck, 17 ms a transient | `tools/budgets.py`, 9f98c76 |
+| sa_nand2_1 at tt_025C_1v80 | 528 transients, 11.8 s a deck, 22 ms a transient | `tools/budgets.py`, 9f98c76 |
+| sa_inv_1 at tt_025C_1v20 | 286 transients, 4.6 s a deck, 15 ms a transient | `tools/budgets.py`, 9f98c76 |
+| sa_nand2_1 at tt_025C_1v20 | 572 transients, 14.0 s a deck, 24 ms a transient | `tools/budgets.py`, 9f98c76 |
+| characterisation, both corners, wall time (4 decks in parallel) | 14.8 s (35 CPU-s, so about 18 s on 2 cores) | `bash .ci/run`, 9f98c76 |
+| signoff run signoff/serviceage.toml | 2.0 s | `bash .ci/run`, 9f98c76 |
+| signoff run signoff/counterparts.toml | 3.3 s | `bash .ci/run`, 9f98c76 |
+| peak memory of ngspice, one 50-transient deck | 23.8 MB | tests/test_decks.py, 9f98c76 |
+| `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures | `serviceage sweep`, cd938d5 |
+| `serviceage sweep` again with nothing changed | 2.5 s | `serviceage sweep`, cd938d5 |
+| `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures | `serviceage vt`, 3edbb1d |
+| `serviceage vt` again with nothing changed | 4.5 s, about 2 s of it importing lmfit and scipy | `serviceage vt`, 3edbb1d |
+| the whole of `bash .ci/run` | 61 s, of which 28 s set up the environment | 9f98c76 |
+| the whole of `bash .ci/run`, with sweeps, extraction and shift proof | 167 s | 4e2db3c |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` | 216 s: environment 71 s, sweep 41 s, vt 14 s, shift proof 8 s, characterisation 38 s, pytest 31 s, signoff 5 s and 5 s | fb9d634 |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
 and the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
 `.venv/bin/python tools/step_study.py CELL CORNER` reruns every grid point of a deck with a
-fixed 1 ps step. On commit 9f98c76 every point of both cells at both corners agreed within
+fixed 1 ps step. With the decks of commit 9f98c76 every point of both cells at both corners agreed within
 0.2 ps or 0.5 percent (worst +4.3 ps, 0.21 percent, on a 2.1 ns fall transition of
 sa_nand2_1 at 1.2 V).
