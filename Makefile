@@ -12,14 +12,10 @@ $(VENV)/installed: pyproject.toml
 	$(STAGE) env sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install -q --upgrade pip && $(BIN)/pip install -q -e ".[test]"'
 	touch $@
 
+# One process runs the chain and prints each stage's time: sweep, vt, shift-proof, netlist,
+# characterise, liberty and the slew-axis and input-capacitance checks
 libs: env
-	$(STAGE) sweep $(BIN)/serviceage sweep
-	$(STAGE) vt $(BIN)/serviceage vt
-	$(STAGE) shift-proof $(BIN)/serviceage shift-proof
-	$(STAGE) netlist $(BIN)/serviceage netlist
-	$(STAGE) characterise $(BIN)/serviceage characterise
-	$(STAGE) liberty $(BIN)/serviceage liberty
-	$(STAGE) slew-axis $(BIN)/serviceage check slew-axis
+	$(STAGE) libs $(BIN)/serviceage libs
 
 pytest: env
 	$(STAGE) pytest $(BIN)/pytest -q

@@ -3,7 +3,8 @@ from pathlib import Path
 
 import numpy as np
 
-from serviceage.config import geometric, side_states
+from serviceage.config import corner_axes, geometric, side_states
+from serviceage.files import write_if_changed
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import SimulationError, run_decks
 
@@ -118,7 +119,7 @@ def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="
     jobs_list = []
     for corner in corners:
         for cell in cells:
-            slews, loads = grid(cell, axes[corner.axes])
+            slews, loads = grid(cell, corner_axes(axes, corner))
             series_list = plan_series(cell, slews, loads)
             if limit is not None:
                 check_point_limit(cell, corner, series_list, limit)
@@ -126,13 +127,14 @@ def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="
             deck = arc_deck(cell, corner, series_list, header, netlist)
             jobs_list.append((cell, corner, series_list, deck))
 
-    results = run_decks([item[3] for item in jobs_list], build_dir=build_dir, jobs=jobs)
+    usage = []
+    results = run_decks([item[3] for item in jobs_list], build_dir=build_dir, jobs=jobs,
+                        usage=usage)
     written = []
-    for (cell, corner, series_list, deck), values in zip(jobs_list, results):
+    for (cell, corner, series_list, deck), values, run in zip(jobs_list, results, usage):
         tables = assemble(cell, corner, series_list, values, header)
         tables["transients"] = transients(series_list)
+        tables["usage"] = run
         path = Path(out_dir) / corner.name / f"{cell.name}.json"
-        path.parent.mkdir(parents=True, exist_ok=True)
-        path.write_text(json.dumps(tables, indent=1))
-        written.append(path)
+        written.append(write_if_changed(path, json.dumps(tables)))
     return written

@@ -5,6 +5,7 @@ import time
 from pathlib import Path
 
 from serviceage.config import load_cells, load_corners
+from serviceage.errors import ServiceageError
 
 BUILD = Path("build")
 
@@ -40,7 +41,7 @@ def command_sweep(args):
 
 def command_vt(args):
     from serviceage.config import load_devices, load_fits
-    from serviceage.devices.fits import fit_all, write_fits
+    from serviceage.devices.fits import fit_all, fit_key, stored_fits, write_fits
     from serviceage.devices.vt import extract_table, leakage, write_table
     from serviceage.devices.vt_report import leaky, short, write_report
     devices = load_devices()
@@ -48,7 +49,10 @@ def command_vt(args):
     sweeps = BUILD / "sweeps"
     rows = extract_table(devices, sweeps)
     table = write_table(BUILD / "vt" / "table.csv", rows)
-    fits = fit_all(devices, rows, sweeps, settings)
+    key = fit_key(devices, rows, sweeps, settings)
+    fits = stored_fits(BUILD / "vt" / "fits.json", key)
+    if fits is None:
+        fits = dict(fit_all(devices, rows, sweeps, settings), inputs_sha256=key)
     fitted = write_fits(BUILD / "vt" / "fits.json", fits)
     leaks = leakage(devices, sweeps)
     print(table)
@@ -127,7 +131,7 @@ def command_grid_study(args):
         for cell, row in summary.items():
             worst = row["worst"]
             print(f"{corner.name} {cell}: {row['misses']} of {row['midpoints']} midpoints miss; "
-                  f"worst {worst['arc']} {worst['table']} at slew {worst['slew_ns']:.4g} ns, "
+                  f"worst {worst['arc']} {worst['sense']} {worst['table']} at slew {worst['slew_ns']:.4g} ns, "
                   f"load {worst['load_pf']:.4g} pF: {worst['error_ps']:+.2f} ps "
                   f"(allowed {worst['allowed_ps']:.2f} ps)")
 
@@ -154,15 +158,48 @@ def command_shift_proof(args):
 
 
 def command_check(args):
-    from serviceage.checks import kit_median, slew_axis
+    from serviceage.checks import input_cap, kit_median, slew_axis
     failures = 0
     if args.what in ("slew-axis", "all"):
         for path in sorted((BUILD / "lib").glob("serviceage__*.lib")):
             failures += slew_axis.report(path)
+    if args.what in ("input-cap", "all"):
+        _, cells, _ = load_cells()
+        rows = []
+        for corner in load_corners().values():
+            library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
+            rows += input_cap.run(list(cells.values()), corner, library, BUILD, build_dir=BUILD)
+        failures += input_cap.report(rows)
     if args.what in ("kit-median", "all"):
         failures += kit_median.report(Path(args.reference))
     if failures:
         raise SystemExit(f"{failures} check(s) failed")
+
+
+LIBS_STAGES = [
+    ("sweep", command_sweep, {"device": None, "jobs": None, "doc_figures": None}),
+    ("vt", command_vt, {}),
+    ("shift-proof", command_shift_proof, {"jobs": None}),
+    ("netlist", command_netlist, {"cell": None, "corner": None}),
+    ("characterise", command_characterise, {"cell": None, "corner": None, "jobs": None}),
+    ("liberty", command_liberty, {"cell": None, "corner": None}),
+    ("slew-axis", command_check, {"what": "slew-axis"}),
+    ("input-cap", command_check, {"what": "input-cap"}),
+]
+
+
+def command_libs(args):
+    """The whole chain in one process, so an unchanged rerun pays the imports once."""
+    for name, handler, values in LIBS_STAGES:
+        start = time.time()
+        try:
+            handler(argparse.Namespace(**values))
+        except ServiceageError as error:
+            raise ServiceageError(f"stage {name}: {error}") from None
+        except SystemExit as stop:
+            if stop.code not in (None, 0):
+                raise SystemExit(f"serviceage libs: stage {name}: {stop.code}") from None
+        print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
 
 
 def main(argv=None):
@@ -182,15 +219,21 @@ def main(argv=None):
     sweep.add_argument("--doc-figures", metavar="FOLDER")
     sweep.set_defaults(handler=command_sweep)
     commands.add_parser("vt").set_defaults(handler=command_vt)
+    commands.add_parser("libs").set_defaults(handler=command_libs)
     check = commands.add_parser("check")
-    check.add_argument("what", choices=["slew-axis", "kit-median", "all"])
+    check.add_argument("what", choices=["slew-axis", "input-cap", "kit-median", "all"])
     check.add_argument("--reference",
                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
     check.set_defaults(handler=command_check)
 
     args = parser.parse_args(argv)
     start = time.time()
-    args.handler(args)
+    try:
+        args.handler(args)
+    except ServiceageError as error:
+        raise SystemExit(f"serviceage {args.command}: {' '.join(str(error).split())}") from None
+    except OSError as error:
+        raise SystemExit(f"serviceage {args.command}: {error.filename}: {error.strerror}") from None
     print(f"serviceage {args.command}: {time.time() - start:.1f} s", file=sys.stderr)
 
 

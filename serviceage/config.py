@@ -1,3 +1,4 @@
+import functools
 import itertools
 import os
 import re
@@ -6,6 +7,8 @@ from dataclasses import dataclass, fields
 from pathlib import Path
 
 import numpy as np
+
+from serviceage.errors import ServiceageError
 
 ROOT = Path(__file__).resolve().parent.parent
 COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined"
@@ -25,15 +28,68 @@ TT_FILES = [
 ]
 
 
-class ConfigError(ValueError):
+class ConfigError(ServiceageError, ValueError):
     pass
 
 
-def expand(path):
-    expanded = os.path.expandvars(str(path))
-    if "$" in expanded:
-        raise ConfigError(f"{path}: an environment variable is not set")
-    return expanded
+VARIABLE = re.compile(r"\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?")
+TOML_PLACE = re.compile(r"^(.*) \(at line (\d+), column (\d+)\)$")
+
+
+def expand(path, source=None):
+    """A path with its environment variables filled in; an unset one raises, naming the file."""
+    unset = [name for name in VARIABLE.findall(str(path)) if name not in os.environ]
+    if unset:
+        where = f" ({source})" if source else ""
+        raise ConfigError(f"{', '.join(unset)} is not set, so {path}{where} cannot be found")
+    return os.path.expandvars(str(path))
+
+
+def read_toml(path):
+    """A TOML file; a missing or garbled one raises with its name and the line and column."""
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except FileNotFoundError:
+        raise ConfigError(f"{path}: no such file") from None
+    except tomllib.TOMLDecodeError as error:
+        match = TOML_PLACE.match(str(error))
+        if match:
+            message, line, column = match.groups()
+            raise ConfigError(f"{path}:{line}:{column}: {message}") from None
+        raise ConfigError(f"{path}: {error}") from None
+
+
+def entries(data, path, section, required, optional=()):
+    """The keys of one table, each required key present and no unknown key."""
+    if not isinstance(data, dict):
+        raise ConfigError(f"{path}: {section} is not a table")
+    missing = [key for key in required if key not in data]
+    if missing:
+        raise ConfigError(f"{path}: {section} lacks {', '.join(missing)}")
+    unknown = [key for key in data if key not in required and key not in optional]
+    if unknown:
+        raise ConfigError(f"{path}: {section} has unknown key {', '.join(unknown)}")
+    return data
+
+
+def tables(data, path, section):
+    if not isinstance(data, dict) or not data:
+        raise ConfigError(f"{path}: {section} must hold at least one table")
+    return data
+
+
+def numbers(values, path, place, ascending=False):
+    """A list of positive numbers, strictly ascending where an axis needs it."""
+    if (not isinstance(values, list) or not values
+            or not all(isinstance(value, (int, float)) and not isinstance(value, bool)
+                       for value in values)):
+        raise ConfigError(f"{path}: {place} must be a list of numbers")
+    if ascending and any(later <= earlier for earlier, later in zip(values, values[1:])):
+        raise ConfigError(f"{path}: {place} must rise from one value to the next")
+    if ascending and values[0] <= 0:
+        raise ConfigError(f"{path}: {place} must be positive")
+    return [float(value) for value in values]
 
 
 def model_lines(combined=COMBINED):
@@ -59,9 +115,29 @@ class Corner:
 
 
 def load_corners(path=ROOT / "config/corners.toml"):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
-    return {row["name"]: Corner(**row) for row in data["corner"]}
+    data = entries(read_toml(path), path, "the file", ["corner"])
+    if not isinstance(data["corner"], list):
+        raise ConfigError(f"{path}: corner must be an array of tables ([[corner]])")
+    corners = {}
+    for number, row in enumerate(data["corner"], 1):
+        place = f"[[corner]] number {number}"
+        entries(row, path, place, [field.name for field in fields(Corner)])
+        try:
+            corner = Corner(name=str(row["name"]), process=str(row["process"]),
+                            vdd=float(row["vdd"]), temp=float(row["temp"]), axes=str(row["axes"]))
+        except (TypeError, ValueError) as error:
+            raise ConfigError(f"{path}: {place}: {error}") from None
+        if corner.name in corners:
+            raise ConfigError(f"{path}: {place} repeats corner {corner.name}")
+        corners[corner.name] = corner
+    return corners
+
+
+def corner_axes(axes, corner):
+    if corner.axes not in axes:
+        raise ConfigError(f"corner {corner.name} uses axes {corner.axes}, which config/cells.toml "
+                          f"does not define (it has {', '.join(sorted(axes))})")
+    return axes[corner.axes]
 
 
 # DEVICES
@@ -104,6 +180,11 @@ def kit_flavours(kit):
     path = os.path.join(expand(combined_models(kit)), "continuous/models_fet.spice")
     if not os.path.isfile(path):
         raise ConfigError(f"kit {kit} has no combined models: {path} does not exist")
+    return dict(model_flavours(path))
+
+
+@functools.lru_cache(maxsize=4)
+def model_flavours(path):
     flavours = {}
     subckt = None
     with open(path, errors="replace") as handle:
@@ -121,8 +202,19 @@ def kit_flavours(kit):
 
 
 def load_devices(path=ROOT / "config/devices.toml"):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    data = entries(read_toml(path), path, "the file",
+                   ["kit", "vdd", "temperatures", "idvg", "idvd", "sizes"], ["fits"])
+    entries(data["idvg"], path, "[idvg]", ["step", "vds"])
+    entries(data["idvd"], path, "[idvd]", ["step", "vgs"])
+    try:
+        return make_devices(data, path)
+    except (TypeError, ValueError) as error:
+        if isinstance(error, ConfigError):
+            raise
+        raise ConfigError(f"{path}: {error}") from None
+
+
+def make_devices(data, path):
     devices = Devices(
         kit=data["kit"], vdd=float(data["vdd"]),
         temperatures=[float(temp) for temp in data["temperatures"]],
@@ -162,8 +254,7 @@ class FitSettings:
 
 
 def load_fits(path=ROOT / "config/devices.toml"):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    data = read_toml(path)
     fits = data.get("fits", {})
     keys = {key.lower(): key for key in fits}
     missing = [field.name for field in fields(FitSettings) if field.name not in keys]
@@ -221,13 +312,40 @@ def geometric(first, last, count):
     return [float(value) for value in np.geomspace(first, last, count)]
 
 
-def load_cells(path=ROOT / "config/cells.toml"):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+CELL_KEYS = ["counterpart", "inputs", "output", "function", "loads_pf"]
+
+
+def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
+    data = entries(read_toml(path), path, "the file",
+                   ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
+                    "axes", "cell"])
+    if not isinstance(data["max_transients_per_deck"], int) or data["max_transients_per_deck"] < 1:
+        raise ConfigError(f"{path}: max_transients_per_deck must be a positive whole number")
+    axes = {}
+    for name, row in tables(data["axes"], path, "[axes]").items():
+        entries(row, path, f"[axes.{name}]", ["slews_ns"], ["slew_points", "load_points"])
+        slews = numbers(row["slews_ns"], path, f"[axes.{name}] slews_ns", ascending=True)
+        axes[name] = Axes(slews, row.get("slew_points", 0), row.get("load_points", 0))
     cells = {}
-    for name, row in data["cell"].items():
-        cells[name] = Cell(name=name, netlist=ROOT / "cells" / f"{name}.spice", **row)
-    axes = {name: Axes(**row) for name, row in data["axes"].items()}
+    for name, row in tables(data["cell"], path, "[cell]").items():
+        place = f"[cell.{name}]"
+        entries(row, path, place, CELL_KEYS, ["compared"])
+        inputs = row["inputs"]
+        if not isinstance(inputs, list) or not inputs or not all(isinstance(pin, str) for pin in inputs):
+            raise ConfigError(f"{path}: {place} inputs must be a list of pin names")
+        for key in ("counterpart", "output", "function"):
+            if not isinstance(row[key], str) or not row[key]:
+                raise ConfigError(f"{path}: {place} {key} must be a string")
+        loads = numbers(row["loads_pf"], path, f"{place} loads_pf", ascending=True)
+        cells[name] = Cell(name=name, counterpart=row["counterpart"], inputs=inputs,
+                           output=row["output"], function=row["function"], loads_pf=loads,
+                           netlist=Path(cell_dir) / f"{name}.spice",
+                           compared=bool(row.get("compared", True)))
+        try:
+            evaluate(row["function"], {pin: 0 for pin in inputs})
+        except (ConfigError, SyntaxError, NameError) as error:
+            raise ConfigError(f"{path}: {place} function {row['function']!r} cannot be read "
+                              f"over its inputs: {error}") from None
     return data, cells, axes
 
 

@@ -1,4 +1,13 @@
+import json
 from pathlib import Path
+
+from serviceage.errors import ServiceageError
+
+TABLE_KEYS = ["cell", "corner", "slews_ns", "loads_pf", "pins", "arcs"]
+
+
+class TableFileError(ServiceageError, ValueError):
+    pass
 
 
 def write_if_changed(path, text):
@@ -8,3 +17,20 @@ def write_if_changed(path, text):
     if not path.is_file() or path.read_text() != text:
         path.write_text(text)
     return path
+
+
+def read_tables(path):
+    """A cell's characterised tables; a missing, garbled or incomplete file raises with its place."""
+    path = Path(path)
+    if not path.is_file():
+        raise TableFileError(f"{path}: no such file")
+    try:
+        tables = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise TableFileError(f"{path}:{error.lineno}:{error.colno}: {error.msg}") from None
+    if not isinstance(tables, dict):
+        raise TableFileError(f"{path}: holds no table object")
+    missing = [key for key in TABLE_KEYS if key not in tables]
+    if missing:
+        raise TableFileError(f"{path}: lacks {', '.join(missing)}")
+    return tables

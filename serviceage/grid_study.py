@@ -1,9 +1,10 @@
-import json
 from pathlib import Path
 
 import numpy as np
 
 from serviceage.characterise import assemble, grid, plan_series
+from serviceage.config import corner_axes
+from serviceage.files import read_tables
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import run_decks
 
@@ -43,7 +44,8 @@ def misses(grid_tables, mid_tables):
                     error_ps = (looked_up - simulated) * 1000
                     allowed_ps = max(BOUND_PS, abs(simulated) * 1000 * BOUND_PCT / 100)
                     rows.append({
-                        "arc": f"{grid_arc['related_pin']}-{grid_arc['output']}", "table": table,
+                        "arc": f"{grid_arc['related_pin']}-{grid_arc['output']}",
+                        "sense": grid_arc["timing_sense"], "table": table,
                         "slew_ns": slew, "load_pf": load, "ngspice_ns": simulated,
                         "table_ns": looked_up, "error_ps": error_ps, "allowed_ps": allowed_ps,
                         "miss": abs(error_ps) > allowed_ps,
@@ -63,7 +65,7 @@ def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, bu
     """Simulate every midpoint of every table of each cell at one corner."""
     decks, plans = [], []
     for cell in cells:
-        slews, loads = grid(cell, axes[corner.axes])
+        slews, loads = grid(cell, corner_axes(axes, corner))
         series_list = plan_series(cell, midpoints(slews), midpoints(loads))
         for series in series_list:
             series["charge_point"] = None
@@ -75,7 +77,7 @@ def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, bu
     summary = {}
     for (cell, series_list), values in zip(plans, results):
         mid_tables = assemble(cell, corner, series_list, values, header, with_charge=False)
-        grid_tables = json.loads((Path(tables_dir) / corner.name / f"{cell.name}.json").read_text())
+        grid_tables = read_tables(Path(tables_dir) / corner.name / f"{cell.name}.json")
         rows = misses(grid_tables, mid_tables)
         summary[cell.name] = {"midpoints": len(rows), "misses": sum(row["miss"] for row in rows),
                               "worst": worst(rows)}

@@ -1,6 +1,9 @@
+from pathlib import Path
+
 import pytest
 
-from serviceage.config import Cell, ConfigError, evaluate, geometric, load_cells, side_states
+from serviceage.config import (Cell, ConfigError, corner_axes, evaluate, expand, geometric,
+                               load_cells, load_corners, side_states)
 
 
 def make_cell(function, inputs):
@@ -60,3 +63,79 @@ def test_deck_point_limit():
     assert check_point_limit(cells["sa_nand2_1"], corner, series_list, 24) == 24
     with pytest.raises(SimulationError, match="24 transients, more than the 23"):
         check_point_limit(cells["sa_nand2_1"], corner, series_list, 23)
+
+
+# READING ERRORS
+
+CASES = Path(__file__).parent / "cases" / "config"
+
+
+def test_case_cells_read():
+    _, cells, axes = load_cells(CASES / "cells_good.toml")
+    assert cells["sa_inv_1"].loads_pf == [0.0005, 0.005, 0.05]
+    assert axes["1v80"].slews() == [0.01, 0.1, 1.0]
+
+
+@pytest.mark.parametrize("name, words", [
+    ("cells_garbled.toml", r"cells_garbled.toml:4:9: Expected '='"),
+    ("cells_no_function.toml", r"\[cell.sa_inv_1\] lacks function"),
+    ("cells_falling_loads.toml", r"\[cell.sa_inv_1\] loads_pf must rise"),
+    ("cells_text_load.toml", r"\[cell.sa_inv_1\] loads_pf must be a list of numbers"),
+    ("cells_bad_function.toml", r"\[cell.sa_inv_1\] function '!\(A &' cannot be read"),
+    ("cells_unknown_key.toml", r"\[cell.sa_inv_1\] has unknown key drive"),
+    ("cells_no_axes.toml", r"the file lacks axes"),
+    ("absent.toml", r"absent.toml: no such file"),
+])
+def test_bad_cells_file_fails(name, words):
+    with pytest.raises(ConfigError, match=words):
+        load_cells(CASES / name)
+
+
+def test_case_corners_read():
+    corners = load_corners(CASES / "corners_good.toml")
+    assert corners["tt_025C_1v80"].vdd == 1.8
+
+
+@pytest.mark.parametrize("name, words", [
+    ("corners_text_vdd.toml", r"\[\[corner\]\] number 1: could not convert"),
+    ("corners_repeated_key.toml", r"corners_repeated_key.toml:6:\d+: Cannot overwrite"),
+    ("corners_repeated_corner.toml", r"\[\[corner\]\] number 2 repeats corner tt_025C_1v80"),
+])
+def test_bad_corners_file_fails(name, words):
+    with pytest.raises(ConfigError, match=words):
+        load_corners(CASES / name)
+
+
+def test_corner_with_unknown_axes_fails():
+    corners = load_corners(CASES / "corners_good.toml")
+    with pytest.raises(ConfigError, match="uses axes 1v80, which"):
+        corner_axes({"1v20": None}, corners["tt_025C_1v80"])
+
+
+def test_command_line_names_garbled_file_in_one_line(monkeypatch, capsys):
+    import serviceage.cli as cli
+    monkeypatch.setattr(cli, "load_cells", lambda: load_cells(CASES / "cells_garbled.toml"))
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterise"])
+    message = str(stop.value.code)
+    assert "\n" not in message
+    assert message.startswith("serviceage characterise: ") and "cells_garbled.toml:4:9" in message
+
+
+def test_unset_pdk_root_named_in_one_line(monkeypatch):
+    import serviceage.cli as cli
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterise", "--cell", "sa_inv_1"])
+    message = str(stop.value.code)
+    assert "\n" not in message
+    assert "PDK_ROOT is not set, so $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/" \
+           "sky130_fd_sc_hd__tt_025C_1v80.lib (kit_header of config/cells.toml)" in message
+
+
+def test_expand_names_every_unset_variable(monkeypatch):
+    monkeypatch.delenv("NO_SUCH_ROOT", raising=False)
+    monkeypatch.setenv("PDK_ROOT", "/opt/pdk")
+    with pytest.raises(ConfigError, match="NO_SUCH_ROOT is not set, so"):
+        expand("$PDK_ROOT/${NO_SUCH_ROOT}/x.lib")
+    assert expand("$PDK_ROOT/x.lib") == "/opt/pdk/x.lib"

@@ -45,7 +45,7 @@ def test_outside_the_table_fails():
 
 def arc_tables(slews, loads, offset):
     values = [[offset for _ in loads] for _ in slews]
-    arc = {"related_pin": "A", "output": "Y"}
+    arc = {"related_pin": "A", "output": "Y", "timing_sense": "negative_unate"}
     for name in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]:
         arc[name] = [row[:] for row in values]
     return {"slews_ns": slews, "loads_pf": loads, "arcs": [arc]}

@@ -24,6 +24,14 @@ def test_hand_medians():
     assert kit_median.check(path) == [(NAND, pytest.approx(30.0))]
 
 
+def test_hand_signed_medians_by_table():
+    # inv_1: +10, -20 and +5 percent; nand2_1 cell_rise +30 and +40, cell_fall +25
+    assert kit_median.table_medians(CASES / "hand.csv") == {
+        INV: {"cell_fall": pytest.approx(-20.0), "cell_rise": pytest.approx(10.0),
+              "rise_transition": pytest.approx(5.0)},
+        NAND: {"cell_fall": pytest.approx(25.0), "cell_rise": pytest.approx(35.0)}}
+
+
 def test_median_at_limit_passes():
     # 10, 25, 25 and 40 percent
     assert kit_median.medians(CASES / "at_limit.csv") == {INV: (25.0, 4)}
@@ -50,6 +58,9 @@ def test_cell_order_in_the_file(capsys, name):
     lines = capsys.readouterr().out.splitlines()
     assert [line.split()[0] for line in lines[:3]] == ["FAIL", "PASS", "FAIL"]
     assert "pooled 28.00 % over 8 entries" in lines[3]
+    # signed: inv_1 rise +26 and +30, fall -34; the reversed file lists the same entries
+    assert lines[4].endswith("sky130_fd_sc_hd__inv_1 signed, by table: cell_fall -34.00 %, "
+                             "cell_rise +28.00 %")
 
 
 def test_limit_cannot_be_loosened():
@@ -72,7 +83,7 @@ def test_unreadable_reference_fails(name, message):
     path = CASES / f"{name}.csv"
 
     for function in (kit_median.medians, kit_median.pooled, kit_median.check,
-                     kit_median.report):
+                     kit_median.report, kit_median.table_medians):
         with pytest.raises(KitMedianError, match=message):
             function(path)
 

@@ -5,6 +5,7 @@ from liberty.parser import parse_liberty
 
 from serviceage.config import load_cells, load_corners
 from serviceage.liberty.header import read_header
+from serviceage.files import TableFileError
 from serviceage.liberty.writer import LibertyError, lef_sizes, write_counterpart_netlist, write_library
 
 SLEWS = [0.01, 0.1, 1.5]
@@ -19,7 +20,8 @@ def write_tables(folder, corner, slews=SLEWS):
     arc = {"related_pin": "A", "output": "Y", "timing_sense": "negative_unate",
            "cell_rise": table(1), "rise_transition": table(2), "cell_fall": table(3),
            "fall_transition": table(4)}
-    tables = {"slews_ns": slews, "loads_pf": LOADS, "arcs": [arc],
+    tables = {"cell": "sa_inv_1", "corner": corner, "slews_ns": slews, "loads_pf": LOADS,
+              "arcs": [arc],
               "pins": {"A": {"capacitance": 0.002, "rise_capacitance": 0.0021,
                              "fall_capacitance": 0.0019}}}
     path = folder / corner / "sa_inv_1.json"
@@ -78,7 +80,22 @@ def test_counterpart_names(project, tmp_path):
 
 def test_missing_tables_fail(project, tmp_path):
     data, cells, corners, header = project
-    with pytest.raises(LibertyError, match="no tables"):
+    with pytest.raises(TableFileError, match="sa_inv_1.json: no such file"):
+        write_library(tmp_path / "out.lib", "x", corners["tt_025C_1v80"], header,
+                      [cells["sa_inv_1"]], tmp_path, data["kit_lef"])
+
+
+@pytest.mark.parametrize("text, words", [
+    ('{"cell": "sa_inv_1",\n "corner": }', r"sa_inv_1.json:2:12: Expecting value"),
+    ('{"cell": "sa_inv_1"}', "sa_inv_1.json: lacks corner, slews_ns, loads_pf, pins, arcs"),
+    ("[1, 2]", "holds no table object"),
+])
+def test_garbled_tables_fail_naming_file_and_place(project, tmp_path, text, words):
+    data, cells, corners, header = project
+    path = tmp_path / "tt_025C_1v80" / "sa_inv_1.json"
+    path.parent.mkdir()
+    path.write_text(text)
+    with pytest.raises(TableFileError, match=words):
         write_library(tmp_path / "out.lib", "x", corners["tt_025C_1v80"], header,
                       [cells["sa_inv_1"]], tmp_path, data["kit_lef"])
 

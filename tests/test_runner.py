@@ -4,8 +4,8 @@ from pathlib import Path
 
 import pytest
 
-from serviceage.spice.runner import (DONE_MARK, Deck, SimulationError, cache_key, included_files,
-                                     parse_output, run_decks, run_one)
+from serviceage.spice.runner import (DONE_MARK, Deck, SimulationError, cache_key, include_targets,
+                                     included_files, parse_output, run_decks, run_one)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -82,6 +82,12 @@ def test_relative_include_in_a_deck_raises(chain):
         cache_key((chain / "deck.sp").read_text(), chain)
 
 
+def test_include_lines_are_found_only_at_a_line_start():
+    text = (".LIB /x/y.lib tt\n.lib tt\n  .inc 'a.sp'\n* .include no.sp\n.include b.sp\n"
+            ".libx c.sp\nr1 a b 1k .lib d.sp\n\t.include \"e.sp\"\n")
+    assert include_targets(text) == ["/x/y.lib", "a.sp", "b.sp", "e.sp"]
+
+
 def test_lib_section_lines_name_their_file(chain):
     text = f"* sections\n.lib {chain / 'b.spice'} tt\n.lib tt\n.endl tt\n"
     assert included_files(text, chain) == [(chain / "b.spice").resolve()]
@@ -120,7 +126,7 @@ def test_error_line_in_captured_output_raises(line):
 def test_measure_that_cannot_cross_names_the_point(tmp_path):
     unreachable = DELAY.replace("targ v(out) val=0.9", "targ v(out) val=2.5")
     deck = rc_deck(["tran 1p 2n", unreachable, DONE])
-    with pytest.raises(SimulationError, match=r"m0_0_0_d .*failed.* at .*\(point 0,0\)"):
+    with pytest.raises(SimulationError, match=r"m0_0_0_d .* at .*\(point 0,0\)"):
         run_one(deck, tmp_path)
 
 
@@ -154,7 +160,8 @@ def test_cached_result_is_used_until_a_nested_include_changes(chain, tmp_path):
 
     # A planted value can only come back from the cache
     cached = next((build / "cache").glob("*.json"))
-    cached.write_text(json.dumps({"m0_0_0_d": -1.0}))
+    cached.write_text(json.dumps({"values": {"m0_0_0_d": -1.0},
+                                  "usage": {"wall_s": 1.0, "cpu_s": 1.0, "peak_mb": 1.0}}))
     assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == {
         "m0_0_0_d": -1.0}
 
@@ -164,12 +171,53 @@ def test_cached_result_is_used_until_a_nested_include_changes(chain, tmp_path):
     assert rerun["m0_0_0_d"] > first["m0_0_0_d"] > 0
 
 
+def test_all_cached_batch_starts_no_pool(chain, tmp_path, monkeypatch):
+    from serviceage.spice import runner
+    build = tmp_path / "build"
+    first = run_decks([chain_deck(chain)] * 2, build_dir=build, jobs=2, base_dir=chain)
+
+    def no_pool(*args, **kwargs):
+        raise AssertionError("a pool was started for cached decks")
+
+    monkeypatch.setattr(runner, "Parallel", no_pool)
+    assert run_decks([chain_deck(chain)] * 2, build_dir=build, jobs=2, base_dir=chain) == first
+
+
+def test_one_batch_reads_each_included_file_once(chain, monkeypatch):
+    from serviceage.spice import runner
+    reads = []
+    real = runner.Path.read_bytes
+    monkeypatch.setattr(runner.Path, "read_bytes", lambda self: reads.append(self.name) or real(self))
+    memo = {}
+    keys = {cache_key(chain_deck(chain).text + f"\n* copy {copy}", chain, memo) for copy in range(3)}
+    assert len(keys) == 3
+    assert sorted(reads) == ["a.spice", "b.spice"]
+
+
 def test_truncated_cache_entry_is_run_again(chain, tmp_path):
     build = tmp_path / "build"
     first = run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0]
     cached = next((build / "cache").glob("*.json"))
-    cached.write_text('{"m0_0_0_d": 7.3')
+    cached.write_text('{"values": {"m0_0_0_d": 7.3')
     assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == first
+
+    # an entry written in the earlier format, without the run's usage, is run again too
+    cached.write_text(json.dumps({"m0_0_0_d": 7.3}))
+    assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == first
+
+
+def test_usage_is_the_run_s_own_and_comes_back_from_the_cache(chain, tmp_path):
+    build = tmp_path / "build"
+    usage = []
+    run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain, usage=usage)
+    row = usage[0]
+    # one ngspice thread cannot use more CPU time than the wall time it ran
+    assert row["wall_s"] > 0 and 0 <= row["cpu_s"] <= row["wall_s"] * 1.05 + 0.01
+    # ngspice with the tiny chain deck stays far below 100 MB and above 1 MB
+    assert 1 < row["peak_mb"] < 100
+    again = []
+    run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain, usage=again)
+    assert again == usage
 
 
 def test_key_changes_with_the_cache_version(chain, monkeypatch):
@@ -201,7 +249,7 @@ def test_data_file_comes_back_as_columns_and_is_cached(tmp_path):
     assert scale == pytest.approx([step / 10 for step in range(11)])
     assert out == pytest.approx(scale)
     cached = json.loads(next((tmp_path / "cache").glob("*.json")).read_text())
-    assert cached == values
+    assert cached["values"] == values
 
 
 def test_data_file_left_by_an_earlier_deck_is_not_read(tmp_path):

@@ -77,9 +77,9 @@ def test_flavour_outside_the_kit_lists_the_flavours(case, device):
 
 
 def test_sweep_command_refuses_nfet_01v8_hvt():
-    with pytest.raises(ConfigError, match="--device: sky130_fd_pr__nfet_01v8_hvt is not a 1.8 V "
-                                          "flavour of sky130A; its combined models hold "
-                                          + ", ".join(sorted(FLAVOURS))):
+    with pytest.raises(SystemExit, match="serviceage sweep: --device: sky130_fd_pr__nfet_01v8_hvt "
+                                         "is not a 1.8 V flavour of sky130A; its combined models "
+                                         "hold " + ", ".join(sorted(FLAVOURS))):
         main(["sweep", "--device", "sky130_fd_pr__nfet_01v8_hvt"])
 
 

@@ -1,6 +1,7 @@
 import csv
 import dataclasses
 import math
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -9,7 +10,8 @@ from scipy.optimize import curve_fit
 
 from serviceage.cli import main
 from serviceage.config import ConfigError, load_devices, load_fits
-from serviceage.devices.fits import FitError, alpha_fit, fit_all, fit_alpha_power, fit_line
+from serviceage.devices.fits import (FitError, alpha_fit, fit_all, fit_alpha_power, fit_key,
+                                     fit_line, stored_fits, write_fits)
 from serviceage.devices.plots import threshold_figures
 from serviceage.devices.sweeps import read_sweep
 from serviceage.devices.vt import (ExtractionError, TableError, constant_current_vt, extract_table,
@@ -206,6 +208,27 @@ def test_residual_just_over_its_bound_fails(bound, one_size, settings):
         fit_all(one_size, rows, SWEEPS, dataclasses.replace(settings, **{bound: largest * 0.999}))
 
 
+def test_stored_fits_are_reused_only_for_the_same_inputs(one_size, settings, tmp_path):
+    sweeps = tmp_path / "sweeps"
+    shutil.copytree(SWEEPS, sweeps)
+    rows = extract_table(one_size, sweeps)
+    key = fit_key(one_size, rows, sweeps, settings)
+    path = tmp_path / "fits.json"
+    write_fits(path, {"lines": [], "inputs_sha256": key})
+    assert stored_fits(path, key) == {"lines": [], "inputs_sha256": key}
+
+    assert fit_key(one_size, rows, sweeps, dataclasses.replace(settings, margin=0.21)) != key
+    assert fit_key(one_size, rows[1:], sweeps, settings) != key
+    curve = sweeps / f"{DEVICE}_1x0.15" / "25C" / "idvg.csv"
+    curve.write_text(curve.read_text().replace("1.8,", "1.80,", 1))
+    assert fit_key(one_size, rows, sweeps, settings) != key
+
+    assert stored_fits(path, "another") is None
+    path.write_text('{"lines": [')
+    assert stored_fits(path, key) is None
+    assert stored_fits(tmp_path / "absent.json", key) is None
+
+
 def test_line_through_two_temperatures_fails(settings):
     with pytest.raises(FitError, match="two: a straight line through 2 temperatures"):
         fit_line([25, 110], [0.7, 0.64], settings, "two")
@@ -305,8 +328,8 @@ def test_table_round_trip_and_damage(one_size, tmp_path):
 
 def test_vt_without_sweeps_fails_naming_the_file(tmp_path, monkeypatch):
     monkeypatch.chdir(tmp_path)
-    with pytest.raises(ExtractionError, match=r"sky130_fd_pr__nfet_01v8 W=0.42 um L=0.15 um at "
-                                              r"25 C: build/sweeps/.*/idvg.csv is missing"):
+    with pytest.raises(SystemExit, match=r"serviceage vt: sky130_fd_pr__nfet_01v8 W=0.42 um "
+                                         r"L=0.15 um at 25 C: build/sweeps/.*/idvg.csv is missing"):
         main(["vt"])
 
 

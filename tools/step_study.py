@@ -4,7 +4,7 @@ import time
 import numpy as np
 
 from serviceage.characterise import assemble, grid, plan_series
-from serviceage.config import load_cells, load_corners
+from serviceage.config import corner_axes, load_cells, load_corners
 from serviceage.liberty.header import read_header
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import run_decks
@@ -26,7 +26,7 @@ def main():
     corners = load_corners()
     header = read_header(data["kit_header"])
     cell, corner = cells[args.cell], corners[args.corner]
-    slews, loads = grid(cell, axes[corner.axes])
+    slews, loads = grid(cell, corner_axes(axes, corner))
     netlist = f"build/{corner.name}/{cell.name}.spice"
 
     decks, plans = [], []

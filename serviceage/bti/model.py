@@ -5,11 +5,12 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.config import ROOT
+from serviceage.errors import ServiceageError
 
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
 
 
-class ModelError(ValueError):
+class ModelError(ServiceageError, ValueError):
     pass
 
 

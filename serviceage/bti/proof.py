@@ -7,6 +7,7 @@ from serviceage.bti.wrappers import wrapper_name
 from serviceage.config import ROOT, model_lines
 from serviceage.devices.sweeps import describe, drive_sign
 from serviceage.devices.vt import constant_current_vt, max_gm_vt
+from serviceage.errors import ServiceageError
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, SimulationError, run_decks
 
@@ -16,7 +17,7 @@ COLUMNS = ["device", "W_um", "L_um", "temperature_C", "workload", "class", "requ
            "method", "vds_V", "fresh_vt_V", "shifted_vt_V", "measured_mV", "error_mV"]
 
 
-class ProofError(ValueError):
+class ProofError(ServiceageError, ValueError):
     pass
 
 

@@ -3,17 +3,19 @@ import math
 import statistics
 from pathlib import Path
 
+from serviceage.errors import ServiceageError
+
 COLUMNS = ["cell", "arc", "timing_type", "table", "index", "own_ps", "kit_ps"]
 LIMIT_PCT = 25.0
 SMALLEST_KIT_PS = 1e-15
 
 
-class KitMedianError(ValueError):
+class KitMedianError(ServiceageError, ValueError):
     pass
 
 
-def errors(path):
-    """Cell and error against the kit in percent, one pair per table entry."""
+def entries(path):
+    """Cell, table and signed error against the kit in percent, one per table entry."""
     path = Path(path)
     if not path.is_file():
         raise KitMedianError(f"{path} does not exist")
@@ -41,12 +43,29 @@ def errors(path):
                 raise KitMedianError(f"{where}: {error}") from error
             if not (math.isfinite(own) and math.isfinite(kit)):
                 raise KitMedianError(f"{where}: own_ps {own} and kit_ps {kit} must be finite")
+            table = row["table"].strip()
+            if not table:
+                raise KitMedianError(f"{where}: no table name")
             # signoff's own measure, under which a kit delay at or below zero still counts
-            found.append((cell, abs(own - kit) / max(abs(kit), SMALLEST_KIT_PS) * 100))
+            found.append((cell, table, (own - kit) / max(abs(kit), SMALLEST_KIT_PS) * 100))
 
     if not found:
         raise KitMedianError(f"{path} has no entries")
     return found
+
+
+def errors(path):
+    """Cell and unsigned error in percent, the figure signoff takes its median of."""
+    return [(cell, abs(signed)) for cell, _, signed in entries(path)]
+
+
+def table_medians(path):
+    """Signed median error of each cell's tables of each kind, so the fast or slow edge shows."""
+    by_table = {}
+    for cell, table, signed in entries(path):
+        by_table.setdefault(cell, {}).setdefault(table, []).append(signed)
+    return {cell: {table: statistics.median(values) for table, values in sorted(tables.items())}
+            for cell, tables in sorted(by_table.items())}
 
 
 def cell_medians(entries):
@@ -80,14 +99,17 @@ def check(path, limit_pct=LIMIT_PCT):
 
 
 def report(path):
-    entries = errors(path)
-    cells = cell_medians(entries)
+    found = errors(path)
+    cells = cell_medians(found)
     failures = dict(failing(cells, LIMIT_PCT))
     for cell, (median, count) in cells.items():
         verdict = "FAIL" if cell in failures else "PASS"
         print(f"{verdict} kit median {path}: {cell} {median:.2f} % over {count} entries "
               f"(limit {LIMIT_PCT:g} %)")
-    overall = statistics.median(error for _, error in entries)
-    print(f"kit median {path}: pooled {overall:.2f} % over {len(entries)} entries "
+    overall = statistics.median(error for _, error in found)
+    print(f"kit median {path}: pooled {overall:.2f} % over {len(found)} entries "
           f"of {len(cells)} cells")
+    for cell, tables in table_medians(path).items():
+        signed = ", ".join(f"{table} {median:+.2f} %" for table, median in tables.items())
+        print(f"kit median {path}: {cell} signed, by table: {signed}")
     return len(failures)

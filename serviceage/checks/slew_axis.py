@@ -1,15 +1,18 @@
+import functools
 from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 from liberty.parser import parse_liberty
 
+from serviceage.errors import ServiceageError
+
 TRANSITION_TABLES = ["rise_transition", "fall_transition"]
 SLEW_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 OUTPUT_DIRECTIONS = ("output", "inout")
 
 
-class SlewAxisError(ValueError):
+class SlewAxisError(ServiceageError, ValueError):
     pass
 
 
@@ -79,8 +82,15 @@ def read_library(path):
     path = Path(path)
     if not path.is_file():
         raise SlewAxisError(f"{path} does not exist")
+    state = path.stat()
+    return parsed_library(str(path.resolve()), state.st_mtime_ns, state.st_size)
+
+
+@functools.lru_cache(maxsize=16)
+def parsed_library(path, mtime_ns, size):
+    """One parse of each written library per process; the checks only read the result."""
     try:
-        return parse_liberty(path.read_text())
+        return parse_liberty(Path(path).read_text())
     except Exception as error:
         raise SlewAxisError(f"{path}: cannot parse: {error}") from error
 

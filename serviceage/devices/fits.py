@@ -1,16 +1,19 @@
+import hashlib
 import json
+from dataclasses import asdict
+from pathlib import Path
 
-import lmfit
 import numpy as np
 
-from serviceage.devices.vt import curve_name, idvg, linear_vds
+from serviceage.devices.vt import curve_name, idvg, idvg_path, linear_vds
+from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 
 ALPHA_LIMITS = (0.5, 3.0)
 VT_CLEARANCE = 1e-3             # V, the fitted Vt stays this far below the range
 
 
-class FitError(ValueError):
+class FitError(ServiceageError, ValueError):
     pass
 
 
@@ -46,6 +49,7 @@ def fit_line(temperatures, vts, settings, where):
                        "no residual")
     if not np.all(np.isfinite(vts)):
         raise FitError(f"{where}: a Vt is NaN or infinite")
+    import lmfit  # here, because its import alone takes about 1.5 s
     model = lmfit.Model(line, independent_vars=["temperature", "reference"])
     params = model.make_params(vt=float(np.mean(vts)), slope=0.0)
     result = model.fit(vts, params, temperature=temperatures, reference=settings.temperature,
@@ -92,6 +96,7 @@ def fit_alpha_power(vgs, current, start, stop, settings, where):
     top = float(current.max())
     vt_start = vgs[0] - settings.margin
     alpha_start = 1.3
+    import lmfit
     model = lmfit.Model(alpha_power, independent_vars=["vgs"])
     params = model.make_params(
         k=dict(value=current[-1] / (vgs[-1] - vt_start) ** alpha_start, min=0),
@@ -166,6 +171,33 @@ def fit_all(devices, rows, sweeps_dir, settings):
                                         "Vgs = Vds, unweighted, residuals in percent of the "
                                         "largest current in the range"},
             "lines": lines, "alpha_power": curves}
+
+
+def fit_key(devices, rows, sweeps_dir, settings):
+    """Digest of everything a fit reads: the Vt table, the saturation sweeps, the settings
+    and this module's own text."""
+    digest = hashlib.sha256()
+    digest.update(Path(__file__).read_bytes())
+    digest.update(json.dumps(rows, sort_keys=True).encode())
+    digest.update(json.dumps(asdict(settings), sort_keys=True).encode())
+    for device, sizes in devices.sizes.items():
+        for width, length in sizes:
+            path = idvg_path(sweeps_dir, device, width, length, settings.temperature)
+            digest.update(str(path).encode())
+            digest.update(path.read_bytes())
+    return digest.hexdigest()
+
+
+def stored_fits(path, key):
+    """The fits of an earlier run whose inputs are the same, or None."""
+    path = Path(path)
+    if not path.is_file():
+        return None
+    try:
+        fits = json.loads(path.read_text())
+    except json.JSONDecodeError:
+        return None
+    return fits if isinstance(fits, dict) and fits.get("inputs_sha256") == key else None
 
 
 def write_fits(path, fits):

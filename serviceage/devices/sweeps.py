@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from serviceage.config import ROOT, load_devices, model_lines
+from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, SimulationError, run_decks
@@ -13,7 +14,7 @@ KINDS = {"idvg": "vgs", "idvd": "vds"}        # sweep -> swept voltage
 SOURCES = {"vgs": "vg", "vds": "vd"}
 
 
-class SweepError(ValueError):
+class SweepError(ServiceageError, ValueError):
     pass
 
 
@@ -140,14 +141,15 @@ def read_sweep(path, devices=None):
             values = [float(field) for field in fields]
         except ValueError:
             raise SweepError(f"{path}: line {number} holds a field that is not a number") from None
-        if not np.all(np.isfinite(values)):
-            raise SweepError(f"{path}: line {number} holds a NaN or infinite value")
         rows.append(values)
 
     grid = devices.grid(swept)
     if len(rows) != len(grid):
         raise SweepError(f"{path}: {len(rows)} rows where the sweep has {len(grid)} points")
     table = np.array(rows)
+    bad = np.flatnonzero(~np.all(np.isfinite(table), axis=1))
+    if bad.size:
+        raise SweepError(f"{path}: line {bad[0] + 2} holds a NaN or infinite value")
     if not np.allclose(table[:, 0], grid, rtol=0, atol=1e-9):
         raise SweepError(f"{path}: {swept} does not run from 0 to {devices.vdd:g} V in "
                          f"{grid[1] - grid[0]:g} V steps")

@@ -4,6 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from serviceage.devices.sweeps import describe, read_sweep, size_name
+from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 
 CURRENT_PER_SQUARE = 100e-9     # A, constant-current criterion times W / L
@@ -13,11 +14,11 @@ REFERENCE_WIDTH = 1.0           # um, the size of each flavour in the report
 COLUMNS = ["device", "W_um", "L_um", "temperature_C", "Vds_V", "method", "Vt_V"]
 
 
-class ExtractionError(ValueError):
+class ExtractionError(ServiceageError, ValueError):
     pass
 
 
-class TableError(ValueError):
+class TableError(ServiceageError, ValueError):
     pass
 
 
@@ -102,8 +103,12 @@ def linear_vds(devices):
     return min(devices.vds_levels)
 
 
+def idvg_path(sweeps_dir, device, width, length, temp):
+    return Path(sweeps_dir) / f"{device}_{size_name(width, length)}" / f"{temp:g}C" / "idvg.csv"
+
+
 def idvg(devices, sweeps_dir, device, width, length, temp):
-    path = Path(sweeps_dir) / f"{device}_{size_name(width, length)}" / f"{temp:g}C" / "idvg.csv"
+    path = idvg_path(sweeps_dir, device, width, length, temp)
     if not path.is_file():
         raise ExtractionError(f"{describe(device, width, length, temp)}: {path} is missing; "
                               "`serviceage sweep` writes it")

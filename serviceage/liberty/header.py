@@ -1,7 +1,11 @@
+import functools
 import os
 from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
+
+from serviceage.config import expand
+from serviceage.errors import ServiceageError
 
 THRESHOLD_KEYS = [
     "input_threshold_pct_rise", "input_threshold_pct_fall",
@@ -14,7 +18,7 @@ UNIT_KEYS = ["time_unit", "voltage_unit", "current_unit", "leakage_power_unit",
              "pulling_resistance_unit", "capacitive_load_unit"]
 
 
-class HeaderError(ValueError):
+class HeaderError(ServiceageError, ValueError):
     pass
 
 
@@ -54,8 +58,12 @@ def header_text(library_text):
     return library_text[:start] + "\n}\n"
 
 
-def read_header(path):
-    path = os.path.expandvars(str(path))
+def read_header(path, source="kit_header of config/cells.toml"):
+    return read_expanded_header(expand(path, source))
+
+
+@functools.lru_cache(maxsize=4)
+def read_expanded_header(path):
     if not os.path.isfile(path):
         raise HeaderError(f"Liberty header {path} does not exist")
     with open(path) as handle:
@@ -63,7 +71,9 @@ def read_header(path):
     try:
         library = parse_liberty(header_text(text))
     except Exception as error:
-        raise HeaderError(f"{path}: cannot parse the library header: {error}") from error
+        # liberty-parser's messages run over several lines; the first names the place
+        first = str(error).strip().splitlines()[0] if str(error).strip() else type(error).__name__
+        raise HeaderError(f"{path}: cannot parse the library header: {first}") from None
 
     names = {attribute.name for attribute in library.attributes}
     values = {}

@@ -1,19 +1,20 @@
-import json
 import re
 from pathlib import Path
 
 from serviceage.config import expand
+from serviceage.errors import ServiceageError
+from serviceage.files import read_tables
 
 TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 
 
-class LibertyError(ValueError):
+class LibertyError(ServiceageError, ValueError):
     pass
 
 
 def lef_sizes(lef_path, macros):
     """SIZE of each named macro in the kit's LEF, as area in um2."""
-    text = Path(expand(lef_path)).read_text()
+    text = Path(expand(lef_path, "kit_lef of config/cells.toml")).read_text()
     areas = {}
     for macro in macros:
         match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
@@ -136,10 +137,7 @@ def write_library(path, library_name, corner, header, cells, tables_dir, lef, re
     rename = rename or {}
     all_tables = {}
     for cell in cells:
-        source = Path(tables_dir) / corner.name / f"{cell.name}.json"
-        if not source.is_file():
-            raise LibertyError(f"no tables for {cell.name} at {corner.name} ({source})")
-        all_tables[cell.name] = json.loads(source.read_text())
+        all_tables[cell.name] = read_tables(Path(tables_dir) / corner.name / f"{cell.name}.json")
     areas = lef_sizes(lef, [cell.counterpart for cell in cells])
     first = all_tables[cells[0].name]
     for cell in cells:

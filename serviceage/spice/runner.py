@@ -4,6 +4,7 @@ import json
 import os
 import re
 import subprocess
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -11,20 +12,22 @@ import numpy as np
 from joblib import Parallel, delayed
 from tqdm import tqdm
 
+from serviceage.errors import ServiceageError
+
 SPICEINIT = """set ngbehavior=hsa
 set ng_nomodcheck
 set num_threads=1
 """
 
 DONE_MARK = "serviceage deck done"
-CACHE_VERSION = 2              # raise when the parsing of results changes
-INCLUDE_LINE = re.compile(r"^\s*\.(include|inc|lib)\s+(\S+)(\s+\S+)?", re.IGNORECASE)
+CACHE_VERSION = 3              # raise when the parsing of results changes
+INCLUDE_LINE = re.compile(r"[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find"
                         r"|no such command", re.IGNORECASE)
 
 
-class SimulationError(RuntimeError):
+class SimulationError(ServiceageError, RuntimeError):
     pass
 
 
@@ -40,35 +43,73 @@ class Deck:
 
 # CACHE KEY
 
-def include_target(line):
-    """The file that an .include or .lib line names, or None."""
-    match = INCLUDE_LINE.match(line)
-    if not match:
-        return None
-    # `.lib NAME` alone opens a section; only `.lib FILE SECTION` names a file
-    if match.group(1).lower() == "lib" and not match.group(3):
-        return None
-    return match.group(2).strip("'\"")
+def include_targets(text):
+    """The files that the .include and .lib lines of a text name, in order.
+
+    The decks run to tens of thousands of lines, so the dot words are found by string search
+    and only their lines are matched.
+    """
+    lower = text.lower()
+    found = []
+    for word in (".inc", ".lib"):
+        position = lower.find(word)
+        while position >= 0:
+            line_start = lower.rfind("\n", 0, position) + 1
+            if not lower[line_start:position].strip(" \t"):
+                match = INCLUDE_LINE.match(text, line_start)
+                # `.lib NAME` alone opens a section; only `.lib FILE SECTION` names a file
+                if match and not (match.group(1).lower() == "lib" and not match.group(3)):
+                    found.append((line_start, match.group(2).strip("'\"")))
+            position = lower.find(word, position + 1)
+    return [target for _, target in sorted(found)]
 
 
-def included_files(deck_text, base_dir, seen=None):
-    """Every file that a deck pulls in through .include and .lib, recursively."""
-    if seen is None:
-        seen = []
-    for line in deck_text.splitlines():
-        target = include_target(line)
-        if target is None:
-            continue
+def file_entry(path, memo):
+    """Digest of a file and the files it includes; memo holds them for one batch of decks."""
+    if memo is not None and path in memo:
+        return memo[path]
+    if not path.is_file():
+        raise SimulationError(f"included file {path} does not exist")
+    data = path.read_bytes()
+    children = resolved_includes(data.decode(errors="replace"), path.parent)
+    entry = (hashlib.sha256(data).digest(), children)
+    if memo is not None:
+        memo[path] = entry
+    return entry
+
+
+def resolved_includes(text, base_dir):
+    found = []
+    for target in include_targets(text):
         path = Path(target) if os.path.isabs(target) else Path(base_dir) / target
-        path = path.resolve()
-        if path in seen:
-            continue
-        if not path.is_file():
-            raise SimulationError(f"included file {path} does not exist")
-        seen.append(path)
-        text = path.read_text(errors="replace")
-        included_files(text, path.parent, seen)
-    return seen
+        found.append(path.resolve())
+    return found
+
+
+def included_files(deck_text, base_dir, memo=None):
+    """Every file that a deck pulls in through .include and .lib, recursively."""
+    seen = {}
+    for path in resolved_includes(deck_text, base_dir):
+        for found in closure(path, memo, ()):
+            seen.setdefault(found, None)
+    return list(seen)
+
+
+def closure(path, memo, chain):
+    """A file and everything it includes, in order of first appearance."""
+    if memo is not None and ("closure", path) in memo:
+        return memo[("closure", path)]
+    if path in chain:
+        return []
+    _, children = file_entry(path, memo)
+    found = {path: None}
+    for child in children:
+        for item in closure(child, memo, chain + (path,)):
+            found.setdefault(item, None)
+    result = list(found)
+    if memo is not None:
+        memo[("closure", path)] = result
+    return result
 
 
 @functools.cache
@@ -80,20 +121,19 @@ def ngspice_version():
     return lines[0].strip("* ")
 
 
-def cache_key(deck_text, base_dir):
+def cache_key(deck_text, base_dir, memo=None):
     # ngspice runs in a worker's own folder, so a relative path in the deck itself would
     # be read from there and not from base_dir
-    for line in deck_text.splitlines():
-        target = include_target(line)
-        if target is not None and not os.path.isabs(target):
+    for target in include_targets(deck_text):
+        if not os.path.isabs(target):
             raise SimulationError(f"deck includes {target} by a relative path")
     digest = hashlib.sha256()
     # what else decides a result: the parse rules, the init file and the simulator
     digest.update(f"{CACHE_VERSION}\n{SPICEINIT}\n{ngspice_version()}\n".encode())
     digest.update(deck_text.encode())
-    for path in included_files(deck_text, base_dir):
+    for path in included_files(deck_text, base_dir, memo=memo):
         digest.update(str(path).encode())
-        digest.update(path.read_bytes())
+        digest.update(file_entry(path, memo)[0])
     return digest.hexdigest()
 
 
@@ -160,46 +200,77 @@ def run_one(deck, run_root):
     for name in deck.data:
         (folder / name).unlink(missing_ok=True)
 
+    # The output goes to a file and the child is reaped with wait4, which gives this run's
+    # own CPU time and peak memory
     env = dict(os.environ, HOME=str(folder))
-    completed = subprocess.run(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
-                               capture_output=True, text=True)
-    output = completed.stdout + completed.stderr
-    if completed.returncode != 0:
+    log_path = folder / f"{deck.name}.out"
+    start = time.perf_counter()
+    with open(log_path, "w") as log:
+        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+                                 stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
+        _, status, usage = os.wait4(child.pid, 0)
+        child.returncode = os.waitstatus_to_exitcode(status)
+    usage_row = {"wall_s": time.perf_counter() - start,
+                 "cpu_s": usage.ru_utime + usage.ru_stime,
+                 "peak_mb": usage.ru_maxrss / 1024}
+    output = log_path.read_text(errors="replace")
+    if child.returncode != 0:
         errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
-        raise SimulationError(f"{deck.label}: ngspice exited with {completed.returncode}"
+        raise SimulationError(f"{deck.label}: ngspice exited with {child.returncode}"
                               f" on deck {deck.name}: "
                               + (" | ".join(errors) if errors else output[-2000:]))
 
     values = parse_output(deck, output)
     for name, rows in deck.data.items():
         values[name] = read_data(deck, folder / name, rows)
-    return values
+    return values, usage_row
 
 
-def run_cached(deck, run_root, cache_dir, base_dir):
-    key = cache_key(deck.text, base_dir)
-    cached = Path(cache_dir) / f"{key}.json"
+def read_cached(cached):
+    """A cached run's measures and usage, or None where there is none or it is cut short."""
     if cached.is_file():
         try:
-            return json.loads(cached.read_text())
-        except json.JSONDecodeError:
+            entry = json.loads(cached.read_text())
+            return entry["values"], entry["usage"]
+        except (json.JSONDecodeError, KeyError, TypeError):
             cached.unlink(missing_ok=True)
-    values = run_one(deck, run_root)
+    return None
+
+
+def run_keyed(deck, cached, run_root):
+    values, usage = run_one(deck, run_root)
     cached.parent.mkdir(parents=True, exist_ok=True)
     partial = cached.with_suffix(f".{os.getpid()}.part")
-    partial.write_text(json.dumps(values, indent=0, sort_keys=True))
+    partial.write_text(json.dumps({"values": values, "usage": usage}, indent=0, sort_keys=True))
     partial.replace(cached)
-    return values
+    return values, usage
 
 
-def run_decks(decks, build_dir="build", jobs=None, base_dir="."):
-    """Run decks in a loky pool, one worker a core; results come back in deck order."""
+def run_decks(decks, build_dir="build", jobs=None, base_dir=".", usage=None):
+    """Run decks in a loky pool, one worker a core; results come back in deck order.
+
+    Keys are taken here, with one reading of each included file for the whole batch, and
+    a batch whose decks are all cached starts no pool. A list passed as usage receives each
+    deck's wall time, CPU time and peak memory, as measured when it was run.
+    """
     build_dir = Path(build_dir)
     run_root = build_dir / "runs"
     cache_dir = build_dir / "cache"
-    # the cores this process may use, which a CI runner or taskset can limit below os.cpu_count()
-    jobs = jobs or len(os.sched_getaffinity(0))
     base_dir = str(Path(base_dir).resolve())
-    tasks = (delayed(run_cached)(deck, str(run_root), str(cache_dir), base_dir) for deck in decks)
-    results = Parallel(n_jobs=jobs, backend="loky", return_as="generator")(tasks)
-    return list(tqdm(results, total=len(decks), desc="decks", unit="deck"))
+    memo = {}
+    files = [cache_dir / f"{cache_key(deck.text, base_dir, memo)}.json" for deck in decks]
+    results = [read_cached(path) for path in files]
+    missing = [index for index, values in enumerate(results) if values is None]
+    progress = tqdm(total=len(decks), initial=len(decks) - len(missing), desc="decks", unit="deck")
+    if missing:
+        # the cores this process may use, which a CI runner or taskset can limit below os.cpu_count()
+        jobs = jobs or len(os.sched_getaffinity(0))
+        tasks = (delayed(run_keyed)(decks[index], files[index], str(run_root)) for index in missing)
+        ran = Parallel(n_jobs=min(jobs, len(missing)), backend="loky", return_as="generator")(tasks)
+        for index, entry in zip(missing, ran):
+            results[index] = entry
+            progress.update()
+    progress.close()
+    if usage is not None:
+        usage[:] = [entry[1] for entry in results]
+    return [entry[0] for entry in results]
