@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A13 were found while
+each was checked against the plan and our own runs as noted. A1 to A20 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13.
 
@@ -239,3 +239,67 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
      - medium
      - Both are rules of doc/method.rst for the derates and the aged-netlist writer.
      - ``plan:study:derates``, ``plan:study:stress-assignment``.
+   * - A14
+     - On the load axes of the first rule the grid study missed on two new cells: sa_inv_4
+       8 of 440 midpoints at 1.8 V (worst -25.18 ps of 21.27 ps allowed, cell_fall at
+       1.875 ns and 0.1143 pF) and 1 of 480 at 1.2 V, sa_mux2_1 10 of 1760 at 1.8 V (worst
+       +6.45 ps of 4.03 ps, rise_transition at 1.875 ns and 0.0046 pF). sa_nor3_1 and
+       sa_a22oi_1 had none.
+     - medium
+     - Two loads more on sa_inv_4's axis and one on sa_mux2_1's, in the intervals that missed.
+     - ``serviceage grid-study`` on both cells at both fresh corners, recorded in
+       config/cells.toml; signoff's arcs check in CI.
+   * - A15
+     - The second simulation of the input capacitance (an AC run at 1 kHz at each input level,
+       integrated over the swing) lets a stacked internal node follow the input through
+       subthreshold current, which the transient window does not wait for. sa_a22oi_1's A2
+       fall at 1.2 V is 2.30 percent below it, past the 2 percent bound. Rise and fall
+       capacitance are charges over the same full swing and differ by less than the bound, so
+       no method can see a swap of the two.
+     - low
+     - None yet. The bound stays, the written figure stays as measured, and the item stands
+       on signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``.
+     - ``serviceage check input-cap`` in ``make libs``; tests/test_input_cap.py.
+   * - A16
+     - Our devices carry only W and L, so drains and sources have no junction capacitance.
+       Every cell's falls are 6 to 21 percent faster than the kit's, and four of six cells
+       miss the 10 percent goal (all pass the 25 percent bound). With diffusion areas
+       sa_inv_4 comes within 4 percent on every table; sa_inv_1's rise stays 21 to 24
+       percent slow either way.
+     - medium
+     - None yet: the gate-source wrapper passes only W and L, and the aged-netlist writer is to
+       refuse other parameters (A13). Adding diffusion needs both changed together.
+     - tools/diffusion_study.py (README, Kit comparison); ``serviceage check kit-median``.
+   * - A17
+     - sa_mux2_1 costs 157 ms a transient at 1.2 V (1872 transients in 294.7 s), three times
+       sa_a22oi_1's 47 ms. Its buffered output switches in tens of picoseconds even under a
+       10 ns ramp, and the maximum step, a fortieth of that edge, then holds over the whole
+       window. Five aged corners will repeat the cost.
+     - medium
+     - None yet; to be weighed with the aged corners' budget on 2 cores.
+     - The per-deck CPU time stored with each table (README, Budgets).
+   * - A18
+     - A garbled config/cells.toml ended in a Python traceback that did not name the file,
+       and with PDK_ROOT unset ``serviceage characterise`` printed a traceback.
+     - low
+     - Every configuration, header and table is read through one reader that names the file
+       and the line and column or the table, and the command line prints any such error as
+       one line with a non-zero exit. An unset variable is named with the file that was looked
+       for.
+     - tests/test_config.py, tests/test_header.py, tests/test_liberty_writer.py.
+   * - A19
+     - ``make libs`` with nothing changed took 11.5 s: seven Python start-ups, the lmfit import
+       and fits on every run, and a cache key that walked and reread the 118 model files for
+       every deck.
+     - low
+     - ``serviceage libs`` runs the chain in one process and prints each stage's time. Keys
+       are taken once per batch with each file read once, fits are reused when their inputs
+       are the same, and lmfit is imported only to fit. An unchanged rerun takes 4.0 s.
+     - tests/test_runner.py (one read per file, no pool for a cached batch), tests/test_vt.py
+       (stored fits); README, Budgets.
+   * - A20
+     - The 1.8 V slew axis ends 70 ps past the largest output transition: sa_a22oi_1 rising
+       from B2 at its last load, 1.930 ns against 2 ns.
+     - low
+     - None needed while it holds.
+     - ``serviceage check slew-axis`` on every written library in ``make libs``.

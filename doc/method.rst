@@ -22,9 +22,14 @@ Points and side states
 
 For every input, every level of the other inputs under which that input moves the output is
 simulated, for both input edges, over the whole grid. A table without ``when`` holds, at each
-point, the slowest of these side states and the transition of that same state. A pin whose
+point, the greatest delay and the greatest transition over these side states. The two need not
+come from the same state: two states of sa_mux2_1 reach X within a picosecond of each other
+with transitions 13 ps apart, so the transition of the slowest state alone would jump where
+they trade places, and no grid would hold it between points. signoff's arcs check accepts a
+table anywhere within its bound of the range of the sensitising states. A pin whose
 side states give both senses (a mux select) is written as a positive_unate and a
-negative_unate arc.
+negative_unate arc. For sa_mux2_1's S these are A0 low with A1 high, and A0 high with A1 low;
+signoff's liberty and arcs checks accept the pair as it is written.
 
 Each point sets its own stop time and maximum step from the neighbouring point already run
 (the previous load of the same slew, or the previous slew at the first load):
@@ -41,8 +46,11 @@ the output are saved. A missing crossing, a failed measure or any ngspice error 
 stage and names the cell, corner and point. No point is filled in.
 
 Input capacitance is the charge drawn through the input source over a full swing, divided by
-the swing, at the middle slew and the first load. It is written as rise_capacitance and
-fall_capacitance, and their mean as capacitance.
+the swing, at the middle slew and the first load, with the first side state of the pin. It is
+written as rise_capacitance and fall_capacitance, and their mean as capacitance. The input
+capacitance check compares each written figure with an AC run at 1 kHz at every input level
+from 0 to VDD in 10 mV steps, under the same side state and load, whose capacitance is
+integrated over the swing by the trapezoidal rule. Each figure must agree within 2 percent.
 
 Grid
 ----

@@ -77,16 +77,21 @@ def assemble(cell, corner, series_list, values, header, with_charge=True):
                                       f"drew {drawn:.3g} C on a {series['edge']} edge")
             charges[(series["pin"], series["edge"])] = drawn / corner.vdd * 1e12
 
+    # Each table holds the greatest value over the side states at each point. Two states can
+    # have the same delay within a picosecond and transitions 13 ps apart (sa_mux2_1, A1 to X
+    # rising), so the transition of the slowest state alone would jump where they trade places.
     for arc in arcs.values():
+        names = list(arc["states"])
         for edge in ("rise", "fall"):
             states = [state[edge] for state in arc["states"].values()]
             delays = np.array([state["delay"] for state in states])
             transitions = np.array([state["transition"] for state in states])
             slowest = np.argmax(delays, axis=0)
-            rows, cols = np.indices(slowest.shape)
-            arc[f"cell_{edge}"] = delays[slowest, rows, cols].tolist()
-            arc[f"{edge}_transition"] = transitions[slowest, rows, cols].tolist()
-            arc[f"slowest_{edge}"] = [[list(arc["states"])[k] for k in row] for row in slowest]
+            widest = np.argmax(transitions, axis=0)
+            arc[f"cell_{edge}"] = delays.max(axis=0).tolist()
+            arc[f"{edge}_transition"] = transitions.max(axis=0).tolist()
+            arc[f"slowest_{edge}"] = [[names[k] for k in row] for row in slowest]
+            arc[f"widest_{edge}"] = [[names[k] for k in row] for row in widest]
 
     pins = {}
     for pin in cell.inputs if with_charge else []:

@@ -93,6 +93,8 @@ def main():
 
     print(f"{cell.name} against {cell.counterpart} at {corner.name}, signed median over the "
           f"grid points inside the kit's axes")
+    print("| netlist | " + " | ".join(TABLES) + " |")
+    print("|---" * (len(TABLES) + 1) + "|")
     for label, values in zip(("no diffusion", f"diffusion {DIFFUSION_UM} um"), results):
         arc = assemble(cell, corner, series_list, values, header)["arcs"][0]
         medians = signed_medians(arc, kit, slews, loads)

@@ -7,9 +7,9 @@ Every number in a written library comes from the project's own ngspice runs.
 
 The method is described in doc/method.rst, and the review table is doc/design_review.rst.
 This release builds the device sweeps, the threshold extraction, the threshold-shift model
-with its proof, and the characterisation chain on the first two cells, sa_inv_1 and
-sa_nand2_1, at the two fresh corners. Every cell, corner, study and check that is not built
-yet is a row of signoff/pending, which CI prints.
+with its proof, and the characterisation chain on the six combinational cells at the two
+fresh corners. Every cell, corner, study and check that is not built yet is a row of
+signoff/pending, which CI prints.
 
 ## Set-up and use
 
@@ -17,7 +17,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make libs` | creates the Python environment in .venv, runs the device sweeps, the threshold extraction and the shift proof, and writes the libraries under build/lib |
+| `make libs` | creates the Python environment in .venv, then runs `serviceage libs`: the device sweeps, the threshold extraction, the shift proof, the characterisation, the libraries under build/lib and the slew-axis and input-capacitance checks, each stage with its time |
 | `make test` | `make libs`, then pytest, then `signoff run` on both configurations and the per-cell kit median |
 
 The stages, each a subcommand of `serviceage`:
@@ -31,11 +31,14 @@ The stages, each a subcommand of `serviceage`:
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
 | slew-axis check | (prints) | `serviceage check slew-axis` |
+| input-capacitance check | (prints) | `serviceage check input-cap` |
 | per-cell kit median | (prints) | `serviceage check kit-median` |
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
 Every ngspice result is cached under build/cache by the SHA-256 of the deck and of every file
-that it includes, so a stage reruns only what changed.
+that it includes, so a stage reruns only what changed. A configuration, header or table that
+cannot be read stops the command with one line that names the file and the place, and an
+unset PDK_ROOT is named with the file that was looked for.
 
 ## Tools
 
@@ -205,11 +208,23 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 
 ## Cells and corners
 
-| cell | function | hd counterpart | built |
-|---|---|---|---|
-| sa_inv_1 | Y = !A | inv_1 | yes |
-| sa_nand2_1 | Y = !(A & B) | nand2_1 | yes |
-| sa_inv_4, sa_nor3_1, sa_a22oi_1, sa_mux2_1, sa_ebufn_1 | | | pending |
+| cell | function | hd counterpart | devices | built |
+|---|---|---|---|---|
+| sa_inv_1 | Y = !A | inv_1 | nfet 0.65/0.15, pfet hvt 1.0/0.15 | yes |
+| sa_inv_4 | Y = !A | inv_4 | four legs of inv_1 | yes |
+| sa_nand2_1 | Y = !(A & B) | nand2_1 | nfets 0.65 in series, pfets hvt 1.0 | yes |
+| sa_nor3_1 | Y = !(A \| B \| C) | nor3_1 | nfets 0.65, pfets hvt 1.0 three in series | yes |
+| sa_a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | a22oi_1 | nfets 0.65, pfets hvt 1.0 | yes |
+| sa_mux2_1 | X = S ? A1 : A0 | mux2_1 | inverting mux stage and select inverter of 0.42 devices, output inverter as inv_1 | yes |
+| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | | pending |
+
+Each cell is one subcircuit in cells/ with the hd pin names and order. Every device size they
+use is one of the sizes that `serviceage sweep` sweeps. For every arc, every side state that
+sensitises it is simulated, and a table without `when` holds the slowest. The select arc of
+sa_mux2_1 is non-unate, so it is written as two timing groups, a positive_unate one (A0 low,
+A1 high) and a negative_unate one (A0 high, A1 low), each with its own side state. signoff's
+liberty and arcs checks accept that pair. sa_a22oi_1 carries 24 series of side states and
+edges, 3432 transients in its 1.2 V deck, below the 5000 that config/cells.toml allows a deck.
 
 | corner | VDD | T | built |
 |---|---|---|---|
@@ -217,12 +232,33 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 | tt_025C_1v20 | 1.2 V | 25 C | yes |
 | tt_025C_1v20_5y_w98_in0 to _w75_in0 | 1.2 V | 25 C | pending |
 
-The grid is 12 slews by 11 loads at 1.8 V and 13 slews by 11 loads at 1.2 V, chosen by the grid
-study and listed in config/cells.toml. Loads run from the first to the last load of the
-counterpart's index in the hd library. Slews run from 0.01 to 2 ns at 1.8 V and from 0.01 to
-10 ns at 1.2 V, because at every corner the last slew must reach the largest output transition
-of that corner's tables (1.93 ns and 6.51 ns, both sa_inv_1 rising at its last load, by
-`serviceage check slew-axis` on the build of commit cc5117c).
+The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 13
+from 0.01 to 10 ns at 1.2 V. Each load axis runs from the first to the last load of the
+counterpart's index in the hd library, with 11 to 13 loads. Both were chosen by the grid study
+and are listed in config/cells.toml with the misses that made them. At every corner the last
+slew must reach the largest output transition of that corner's tables. The closest is
+sa_a22oi_1 rising from B2 at 1.8 V, 1.930 ns at its last load against the 2 ns axis, and at
+1.2 V it is 7.33 ns against 10 ns (`serviceage check slew-axis`, commit 71af8bc).
+
+GRID_STUDY_PARAGRAPH
+
+## Input capacitance
+
+Each input's rise_capacitance and fall_capacitance is the charge that its source delivers over
+a full swing, divided by the swing, at the middle slew and the first load. Both edges end in a
+settled state, so the two figures agree to within 1.5 percent. `serviceage check input-cap`
+compares every written figure with a second simulation of another kind: an AC run at 1 kHz at
+each input level from 0 to VDD in 10 mV steps, with the same side state, whose capacitance is
+integrated over the swing. The bound is 2 percent. That catches a factor of 2, a figure of
+the wrong pin or the wrong unit. It cannot catch a swap of rise and fall, because in our
+tables the two differ by less than the bound.
+
+On the build of commit 71af8bc, 55 of the 56 figures are within 1.97 percent. The 56th,
+sa_a22oi_1's A2 fall at 1.2 V, is 2.30 percent below, and stands on signoff/pending. At 1 kHz
+the node between the A1 and A2 nfets follows the input through subthreshold current, which
+the transient window does not wait for. A scratch run of the same deck at 1 MHz, which is not
+committed, gave 1.703 fF, 0.5 percent from the written 1.711 fF. The written figure stays as measured; what is open is the method of the
+second simulation.
 
 ## Kit comparison
 
@@ -230,19 +266,46 @@ Our fresh tables at tt_025C_1v80 are compared with the kit's by signoff's refere
 (signoff/counterparts.toml), which gates the median error pooled over all cells at 25 percent.
 Because a cell with few entries could miss unseen in a pooled median, `serviceage check
 kit-median` gates each cell's median at 25 percent too, from signoff's
-models/reference.tt_025C_1v80.csv. The error of an entry is |ours / kit - 1|.
+models/reference.tt_025C_1v80.csv. The error of an entry is |ours / kit - 1|. The signed
+columns give the median of ours / kit - 1 over each kind of table, so a negative figure is a
+faster edge or a sharper transition than the kit's.
 
-| hd cell | our cell | entries | median error |
-|---|---|---|---|
-| sky130_fd_sc_hd__inv_1 | sa_inv_1 | 440 | 12.26 % |
-| sky130_fd_sc_hd__nand2_1 | sa_nand2_1 | 880 | 7.28 % |
-| pooled | | 1320 | 8.54 % (signoff: 8.535 %, reference check PASS) |
+| hd cell | our cell | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|---|
+| inv_1 | sa_inv_1 | 440 | 12.26 % | +21.14 % | -14.38 % | +4.08 % | -6.29 % |
+| inv_4 | sa_inv_4 | 520 | 6.73 % | -1.09 % | -10.03 % | -5.43 % | -9.18 % |
+| nand2_1 | sa_nand2_1 | 880 | 7.28 % | +10.69 % | -6.24 % | +1.84 % | -1.27 % |
+| nor3_1 | sa_nor3_1 | 1320 | 11.20 % | -1.30 % | -16.56 % | -6.28 % | -12.29 % |
+| a22oi_1 | sa_a22oi_1 | 1760 | 11.77 % | -4.69 % | -17.86 % | -14.38 % | -12.39 % |
+| mux2_1 | sa_mux2_1 | 1920 | 18.24 % | -15.27 % | -21.38 % | +0.03 % | -20.04 % |
+| pooled | | 6840 | 12.94 % (reference check PASS) | | | | |
 
-These come from `bash .ci/run` (`make test`) in a clean clone of commit 9f98c76. Our
-netlists have no parasitics, and the kit's tables were made from extracted layouts, so our
-cells are faster than their counterparts at light loads. In the same build our rise
-transitions at the last load run about 27 percent slower than inv_1's, which is why the
-1.8 V slew axis runs past the kit's 1.5 ns.
+These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` on
+the build of commit 71af8bc. Every cell passes the 25 percent bound. Our goal of 10 percent a
+cell is met by sa_inv_4 and sa_nand2_1 only.
+
+What holds the others there shows in the signed columns. Every cell's falls are faster than the
+kit's, by 6 to 21 percent. Our netlists give each device only W and L, so the drains and
+sources carry no junction capacitance, while the kit's tables come from laid-out cells. With
+drain and source areas of a 0.26 um strip beside each gate, `tools/diffusion_study.py` (commit
+71af8bc) moves the medians as follows. The study takes the median over our grid points inside
+the kit's axes, so its figures differ a little from signoff's columns above.
+
+| cell | netlist | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| sa_inv_4 | W and L only | -1.7 % | -12.7 % | -6.9 % | -9.3 % |
+| sa_inv_4 | with diffusion | +3.9 % | +0.1 % | +1.5 % | +0.7 % |
+| sa_inv_1 | W and L only | +21.1 % | -14.4 % | +4.1 % | -6.3 % |
+| sa_inv_1 | with diffusion | +23.8 % | -9.6 % | +8.5 % | -2.8 % |
+
+So the missing diffusion explains the fast falls, and it would bring sa_inv_4 within 4 percent
+on every table. sa_inv_1's rise is 21 percent slow with or without it, and nand2_1, which has
+the same pull-up device, is 11 percent slow on its rise. That points at the pfet_01v8_hvt of
+the models we simulate against the one the kit's tables were made with, which we cannot
+check from the kit. The mux's internal node has four drains on it and no junction
+capacitance, which fits its -21 percent falls; the study was not run on it, because it
+compares single-input cells only. Diffusion areas are not added to the cells, because the
+gate-source wrapper of the aged netlists passes only W and L (review row A16).
 
 ## Budgets
 
