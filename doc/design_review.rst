@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A20 were found while
+each was checked against the plan and our own runs as noted. A1 to A21 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13.
 
@@ -247,8 +247,12 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
        sa_a22oi_1 had none.
      - medium
      - Two loads more on sa_inv_4's axis and one on sa_mux2_1's, in the intervals that missed.
-     - ``serviceage grid-study`` on both cells at both fresh corners, recorded in
-       config/cells.toml; signoff's arcs check in CI.
+       sa_mux2_1 still missed 8 of 1936 with its extra load: two of its side states reach X
+       within 0.1 ps of each other with transitions 13 ps apart, and the transition table,
+       taken from the slowest state, jumped where they traded places. Each table now holds
+       the greatest transition over the side states, as it holds the greatest delay (A21).
+     - ``serviceage grid-study`` at commit e68dcc0, no miss in 14,352 midpoints of six cells
+       at both fresh corners, recorded in config/cells.toml; signoff's arcs check in CI.
    * - A15
      - The second simulation of the input capacitance (an AC run at 1 kHz at each input level,
        integrated over the swing) lets a stacked internal node follow the input through
@@ -303,3 +307,14 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
      - low
      - None needed while it holds.
      - ``serviceage check slew-axis`` on every written library in ``make libs``.
+   * - A21
+     - A table without ``when`` took the transition of the delay-slowest side state, so it
+       jumped wherever two states with equal delays and unequal transitions traded places,
+       and no grid could hold the bound there.
+     - medium
+     - Each table holds the greatest value over the side states at each point, delay and
+       transition each on its own. signoff's arcs check reports ngspice as the range over the
+       sensitising states and accepts a table within its bound of that range. The derates
+       stay formed state by state (doc/method.rst).
+     - tests/test_characterise.py (the greatest taken in both orders of two states); the
+       grid study at commit e68dcc0; signoff's arcs check in CI.

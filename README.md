@@ -240,7 +240,12 @@ slew must reach the largest output transition of that corner's tables. The close
 sa_a22oi_1 rising from B2 at 1.8 V, 1.930 ns at its last load against the 2 ns axis, and at
 1.2 V it is 7.33 ns against 10 ns (`serviceage check slew-axis`, commit 71af8bc).
 
-GRID_STUDY_PARAGRAPH
+`serviceage grid-study` simulates every midpoint of every table and compares it with the
+bilinear value that OpenSTA would look up, at the arcs check's bound of 5 percent or 2 ps. At
+commit e68dcc0 it found no miss in 14,352 midpoints of the six cells at both fresh corners.
+The closest were -2.16 ps of 2.19 ps allowed at 1.8 V (sa_inv_4 cell_fall) and +9.64 ps of
+9.75 ps at 1.2 V (sa_a22oi_1 rise_transition). It took 362.6 s on 8 cores for the four new
+cells and runs outside CI.
 
 ## Input capacitance
 
