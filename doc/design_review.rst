@@ -5,9 +5,11 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A21 were found while
+each was checked against the plan and our own runs as noted. A1 to A25 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
-were reviewed by reading once, by one reviewer, which gave A11 to A13.
+were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
+one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
+check of A15) were reviewed the same way, which gave A22 to A25 and the second case of A15.
 
 .. list-table::
    :header-rows: 1
@@ -256,14 +258,21 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
    * - A15
      - The second simulation of the input capacitance (an AC run at 1 kHz at each input level,
        integrated over the swing) lets a stacked internal node follow the input through
-       subthreshold current, which the transient window does not wait for. sa_a22oi_1's A2
-       fall at 1.2 V is 2.30 percent below it, past the 2 percent bound. Rise and fall
-       capacitance are charges over the same full swing and differ by less than the bound, so
-       no method can see a swap of the two.
+       subthreshold current, which the transient window does not wait for. The reference is
+       high by a different amount on each cell, and sa_a22oi_1's A2 fall at 1.2 V is 2.30
+       percent below it, past the 2 percent bound. The reading review added that both edges
+       meet one quasi-static reference, so the check cannot see a swap of rise and fall,
+       which differ by less than the bound in our tables.
      - low
-     - None yet. The bound stays, the written figure stays as measured, and the item stands
-       on signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``.
-     - ``serviceage check input-cap`` in ``make libs``; tests/test_input_cap.py.
+     - The bound stays and the written figure stays as measured. The item stands on
+       signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``
+       with its figure. A frequency set from the transient window was weighed and not taken:
+       a scratch run of the same deck at 100 MHz gave 1.54 fF, as the output no longer
+       follows. A swap of the edges is covered where it could happen, in the measurement and
+       the writer.
+     - ``serviceage check input-cap`` in ``make libs``; tests/test_input_cap.py;
+       tests/test_characterise.py (unequal rise and fall charges land on their own
+       attributes); tests/test_liberty_writer.py (round trip of unequal figures).
    * - A16
      - Our devices carry only W and L, so drains and sources have no junction capacitance.
        Every cell's falls are 6 to 21 percent faster than the kit's, and four of six cells
@@ -275,7 +284,8 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
        refuse other parameters (A13). Adding diffusion needs both changed together.
      - tools/diffusion_study.py (README, Kit comparison); ``serviceage check kit-median``.
    * - A17
-     - sa_mux2_1 costs 157 ms a transient at 1.2 V (1872 transients in 294.7 s), three times
+     - sa_mux2_1 costs 157 ms a transient at 1.2 V (1872 transients in 294.7 s at commit
+       71af8bc), three times
        sa_a22oi_1's 47 ms. Its buffered output switches in tens of picoseconds even under a
        10 ns ramp, and the maximum step, a fortieth of that edge, then holds over the whole
        window. Five aged corners will repeat the cost.
@@ -318,3 +328,37 @@ were reviewed by reading once, by one reviewer, which gave A11 to A13.
        stay formed state by state (doc/method.rst).
      - tests/test_characterise.py (the greatest taken in both orders of two states); the
        grid study at commit e68dcc0; signoff's arcs check in CI.
+   * - A22
+     - The peak memory stored with each run came from wait4 on ngspice, which keeps the
+       high-water mark of the worker it was forked from, so every deck read 43.5 MB or more.
+     - medium
+     - ngspice runs under GNU time, whose %M is its own peak; wait4 on time still gives the
+       run's CPU time. A missing GNU time or an unreadable figure fails the run. The cache
+       version was raised, so every stored run was made again.
+     - tests/test_runner.py; README, Budgets.
+   * - A23
+     - A failed item of our own check that signoff/pending held stayed open at any size, and a
+       row naming a check that does not read the list (the kit median, say) would have stood
+       there unread.
+     - medium
+     - Our rows state their measured figure. An item is open only while it stays within 0.2
+       points of it, and a listed item that passes or is not judged fails as stale. A row of
+       any check other than the input capacitance is refused, so no accuracy gate can stand
+       on the list.
+     - tests/test_input_cap.py (a figure just past and just inside 0.2 points, refused rows).
+   * - A24
+     - With the greatest delay and the greatest transition taken each on its own, a table's
+       pair can come from two states. At slow slews a wider input slew can lower the next
+       stage's delay (sa_inv_1's cell_fall is negative at 1.5 ns), so the pair need not bound
+       a path from above.
+     - low
+     - None yet; the timed paths, which compare STA with ngspice within 10 percent, are where
+       it would show.
+     - ``plan:study:timed-paths``.
+   * - A25
+     - In one process, a parsed library was reused by its path, time stamp and size, and a
+       rewrite within one clock tick of the same size would have been read as the old one.
+       The cached header was a mutable object shared by every stage.
+     - low
+     - The parse is keyed by the SHA-256 of the library's text, and the header is frozen.
+     - tests/test_slew_axis.py, tests/test_header.py.

@@ -279,6 +279,7 @@ class Cell:
     loads_pf: list
     netlist: Path
     compared: bool = True           # its hd counterpart is in the kit comparison
+    three_state: str = ""           # the input that sets the output to high impedance when high
 
     def evaluate(self, levels):
         return evaluate(self.function, levels)
@@ -329,7 +330,7 @@ def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
     cells = {}
     for name, row in tables(data["cell"], path, "[cell]").items():
         place = f"[cell.{name}]"
-        entries(row, path, place, CELL_KEYS, ["compared"])
+        entries(row, path, place, CELL_KEYS, ["compared", "three_state"])
         inputs = row["inputs"]
         if not isinstance(inputs, list) or not inputs or not all(isinstance(pin, str) for pin in inputs):
             raise ConfigError(f"{path}: {place} inputs must be a list of pin names")
@@ -340,7 +341,11 @@ def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
         cells[name] = Cell(name=name, counterpart=row["counterpart"], inputs=inputs,
                            output=row["output"], function=row["function"], loads_pf=loads,
                            netlist=Path(cell_dir) / f"{name}.spice",
-                           compared=bool(row.get("compared", True)))
+                           compared=bool(row.get("compared", True)),
+                           three_state=row.get("three_state", ""))
+        if cells[name].three_state and cells[name].three_state not in inputs:
+            raise ConfigError(f"{path}: {place} three_state {cells[name].three_state!r} is not "
+                              "one of its inputs")
         try:
             evaluate(row["function"], {pin: 0 for pin in inputs})
         except (ConfigError, SyntaxError, NameError) as error:
@@ -363,11 +368,19 @@ def evaluate(function, levels):
 
 
 def side_states(cell, pin):
-    """Every level of the other inputs under which `pin` moves the output, with its sense."""
-    others = [name for name in cell.inputs if name != pin]
+    """Every level of the other inputs under which `pin` moves the output, with its sense.
+
+    The enable pin of a three-state cell is held at its enabling level, 0, and has no side
+    states of its own: its arcs are planned apart.
+    """
+    if pin == cell.three_state:
+        raise ConfigError(f"{cell.name}: {pin} sets the output to high impedance; its arcs are "
+                          "three-state arcs")
+    enable = {cell.three_state: 0} if cell.three_state else {}
+    others = [name for name in cell.inputs if name != pin and name not in enable]
     states = []
     for values in itertools.product((0, 1), repeat=len(others)):
-        levels = dict(zip(others, values))
+        levels = {**dict(zip(others, values)), **enable}
         low = cell.evaluate({**levels, pin: 0})
         high = cell.evaluate({**levels, pin: 1})
         if low != high:

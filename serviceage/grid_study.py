@@ -35,7 +35,7 @@ def misses(grid_tables, mid_tables):
     rows = []
     slews, loads = grid_tables["slews_ns"], grid_tables["loads_pf"]
     for grid_arc, mid_arc in zip(grid_tables["arcs"], mid_tables["arcs"]):
-        for table in TABLES:
+        for table in [table for table in TABLES if table in grid_arc]:
             values = np.array(grid_arc[table])
             for i, slew in enumerate(mid_tables["slews_ns"]):
                 for j, load in enumerate(mid_tables["loads_pf"]):
@@ -45,7 +45,8 @@ def misses(grid_tables, mid_tables):
                     allowed_ps = max(BOUND_PS, abs(simulated) * 1000 * BOUND_PCT / 100)
                     rows.append({
                         "arc": f"{grid_arc['related_pin']}-{grid_arc['output']}",
-                        "sense": grid_arc["timing_sense"], "table": table,
+                        "sense": grid_arc["timing_sense"],
+                        "type": grid_arc.get("timing_type", "combinational"), "table": table,
                         "slew_ns": slew, "load_pf": load, "ngspice_ns": simulated,
                         "table_ns": looked_up, "error_ps": error_ps, "allowed_ps": allowed_ps,
                         "miss": abs(error_ps) > allowed_ps,

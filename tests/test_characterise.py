@@ -16,8 +16,9 @@ def mux():
                 function="(A0&!S)|(A1&S)", loads_pf=LOADS, netlist=None)
 
 
-def measures(series_list, delay, transition, charge=1e-15):
+def measures(series_list, delay, transition, charge=1e-15, fall_charge=None):
     """Measures of every series; delay and transition give seconds from (series, i, j)."""
+    fall_charge = charge if fall_charge is None else fall_charge
     values = {}
     for index, series in enumerate(series_list):
         for i in range(len(SLEWS)):
@@ -25,7 +26,8 @@ def measures(series_list, delay, transition, charge=1e-15):
                 values[f"m{index}_{i}_{j}_d"] = delay(series, i, j)
                 values[f"m{index}_{i}_{j}_s"] = transition(series, i, j)
                 if series["charge_point"] == (i, j):
-                    values[f"m{index}_{i}_{j}_q"] = -charge if series["edge"] == "rise" else charge
+                    values[f"m{index}_{i}_{j}_q"] = (-charge if series["edge"] == "rise"
+                                                     else fall_charge)
     return values
 
 
@@ -72,6 +74,20 @@ def test_select_pin_gives_one_arc_of_each_sense():
                       measures(series_list, lambda s, i, j: 1e-10, lambda s, i, j: 5e-11), HEADER)
     assert list(select_arc(tables, "positive_unate")["states"]) == ["A0=0 A1=1"]
     assert list(select_arc(tables, "negative_unate")["states"]) == ["A0=1 A1=0"]
+
+
+def test_input_charge_maps_each_edge_to_its_own_capacitance():
+    # a rising input draws 2.2 fC and a falling one returns 1.8 fC over the 1.8 V swing
+    cell = mux()
+    series_list = plan_series(cell, SLEWS, LOADS)
+    tables = assemble(cell, CORNER, series_list,
+                      measures(series_list, lambda s, i, j: 1e-10, lambda s, i, j: 5e-11,
+                               charge=2.2e-15, fall_charge=1.8e-15), HEADER)
+    for pin in cell.inputs:
+        caps = tables["pins"][pin]
+        assert caps["rise_capacitance"] == pytest.approx(2.2e-15 / 1.8 * 1e12)
+        assert caps["fall_capacitance"] == pytest.approx(1.8e-15 / 1.8 * 1e12)
+        assert caps["capacitance"] == pytest.approx(2.0e-15 / 1.8 * 1e12)
 
 
 def test_input_charge_of_the_wrong_sign_fails():

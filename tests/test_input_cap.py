@@ -116,27 +116,47 @@ def test_pin_without_a_written_figure_fails():
 
 # PENDING ROWS
 
+ITEM = "sa_nand2_1/B/fall_capacitance/tt_025C_1v20"
+
+
 def test_listed_rows_of_one_check():
     assert listed("input-cap", CASES / "pending") == {
-        "sa_nand2_1/B/fall_capacitance/tt_025C_1v20": "-2.1 % against the small-signal figure"}
-    assert listed("slew-axis", CASES / "pending") == {}
+        ITEM: (-2.1, "-2.1 % against the small-signal figure")}
+    assert listed("another", CASES / "pending") == {}
 
 
-@pytest.mark.parametrize("name, words", [("pending_no_reason", "no item or no reason"),
-                                         ("absent", "does not exist")])
-def test_unreadable_pending_fails(name, words):
+@pytest.mark.parametrize("name, words", [
+    ("pending_no_reason", "must state its measured figure in percent and a reason"),
+    ("pending_no_figure", "must state its measured figure"),
+    ("pending_figure_only", "and a reason"),
+    ("pending_gate", "names kit-median, which does not read the list"),
+    ("absent", "does not exist"),
+])
+def test_unreadable_or_refused_pending_fails(name, words):
     with pytest.raises(PendingError, match=words):
         listed("input-cap", CASES / name)
 
 
 def test_listed_failure_is_open_and_a_listed_pass_is_stale():
-    item = "sa_nand2_1/B/fall_capacitance/tt_025C_1v20"
-    judged, stale = verdicts([(item, False), ("other", False)], "input-cap", CASES / "pending")
-    assert judged == {item: "OPEN", "other": "FAIL"} and stale == []
-    judged, stale = verdicts([(item, True)], "input-cap", CASES / "pending")
-    assert judged == {item: "PASS"} and stale == [item]
+    judged, stale = verdicts([(ITEM, False, -2.1), ("other", False, 3.0)], "input-cap",
+                             CASES / "pending")
+    assert judged == {ITEM: "OPEN", "other": "FAIL"} and stale == []
+    judged, stale = verdicts([(ITEM, True, -1.9)], "input-cap", CASES / "pending")
+    assert judged == {ITEM: "PASS"} and stale == [ITEM]
     judged, stale = verdicts([], "input-cap", CASES / "pending")
-    assert stale == [item]
+    assert stale == [ITEM]
+
+
+@pytest.mark.parametrize("figure, verdict", [(-2.3, "OPEN"), (-1.9, "OPEN"),
+                                             (-2.31, "FAIL"), (-1.89, "FAIL"), (-50.0, "FAIL")])
+def test_listed_figure_that_moves_fails(figure, verdict):
+    judged, stale = verdicts([(ITEM, False, figure)], "input-cap", CASES / "pending")
+    assert judged == {ITEM: verdict} and stale == []
+
+
+def test_project_pending_rows_are_readable():
+    rows = listed("input-cap")
+    assert all(isinstance(figure, float) for figure, _ in rows.values())
 
 
 def test_report_counts_failures_and_stale_rows(capsys):
@@ -145,3 +165,11 @@ def test_report_counts_failures_and_stale_rows(capsys):
     out = capsys.readouterr().out
     assert "FAIL input capacitance tt_025C_1v20 sa_inv_1/A fall_capacitance" in out
     assert "holds check:input-cap:sa_nand2_1/B/fall_capacitance/tt_025C_1v20" in out
+
+
+def test_report_fails_a_listed_item_that_moved(capsys):
+    rows = input_cap.compare("tt_025C_1v20", {
+        ("sa_nand2_1", "B", "rise_capacitance"): 0.002,
+        ("sa_nand2_1", "B", "fall_capacitance"): 0.002 * 0.97}, {("sa_nand2_1", "B"): 0.002})
+    assert input_cap.report(rows, CASES / "pending") == 1
+    assert "lists it at -2.10 %; it has moved past 0.2 points" in capsys.readouterr().out

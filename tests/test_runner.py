@@ -171,6 +171,25 @@ def test_cached_result_is_used_until_a_nested_include_changes(chain, tmp_path):
     assert rerun["m0_0_0_d"] > first["m0_0_0_d"] > 0
 
 
+def test_run_without_gnu_time_fails(tmp_path, monkeypatch):
+    from serviceage.spice import runner
+    monkeypatch.setattr(runner, "PEAK_TOOL", str(tmp_path / "no_time"))
+    with pytest.raises(SimulationError, match="GNU time.* is missing"):
+        run_one(rc_deck(["tran 1p 2n", DELAY, DONE]), tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "", "Command terminated by signal 9\n"])
+def test_missing_or_garbled_peak_file_fails(tmp_path, text):
+    from serviceage.spice.runner import peak_kilobytes
+    path = tmp_path / "deck.peak"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(SimulationError, match="wrote no peak memory"):
+        peak_kilobytes(rc_deck([]), path)
+    path.write_text("Command exited with non-zero status 1\n23456\n")
+    assert peak_kilobytes(rc_deck([]), path) == 23456
+
+
 def test_all_cached_batch_starts_no_pool(chain, tmp_path, monkeypatch):
     from serviceage.spice import runner
     build = tmp_path / "build"

@@ -57,6 +57,8 @@ def test_every_size_of_the_cells_is_swept(devices):
                 used.add((match.group(1), float(match.group(2)), float(match.group(3))))
     assert ("sky130_fd_pr__nfet_01v8", 0.65, 0.15) in used
     assert ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15) in used
+    assert ("sky130_fd_pr__nfet_01v8", 0.42, 0.15) in used          # sa_mux2_1
+    assert ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15) in used
 
     swept = {(device, width, length) for device, sizes in devices.sizes.items()
              for width, length in sizes}

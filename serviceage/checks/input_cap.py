@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from serviceage.checks.pending import PENDING, listed, verdicts
+from serviceage.checks.pending import MOVED_POINTS, PENDING, listed, verdicts
 from serviceage.checks.slew_axis import read_library, text
 from serviceage.config import ROOT, model_lines, side_states
 from serviceage.errors import ServiceageError
@@ -159,11 +159,17 @@ def run(cells, corner, library, netlist_dir, build_dir="build", jobs=None):
 def report(rows, pending=PENDING):
     """Print every comparison; failures not held open by signoff/pending, and stale rows,
     are counted."""
-    judged, stale = verdicts([(row.item, row.passed) for row in rows], "input-cap", pending)
-    reasons = listed("input-cap", pending)
+    judged, stale = verdicts([(row.item, row.passed, row.error_pct) for row in rows],
+                             "input-cap", pending)
+    rows_listed = listed("input-cap", pending)
     for row in rows:
         verdict = judged[row.item]
-        note = f" [open: {reasons[row.item]}]" if verdict == "OPEN" else ""
+        note = ""
+        if verdict == "OPEN":
+            note = f" [open: {rows_listed[row.item][1]}]"
+        elif row.item in rows_listed:
+            note = (f" [signoff/pending lists it at {rows_listed[row.item][0]:+.2f} %; "
+                    f"it has moved past {MOVED_POINTS} points]")
         print(f"{verdict} input capacitance {row.describe()}{note}")
     for item in stale:
         print(f"FAIL input capacitance: signoff/pending holds check:input-cap:{item}, "

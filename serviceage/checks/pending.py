@@ -1,9 +1,13 @@
+import re
 from pathlib import Path
 
 from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 
 PENDING = ROOT / "signoff" / "pending"
+CONSULTING = {"input-cap"}            # our checks that read the list
+FIGURE = re.compile(r"^([+-]?\d+(?:\.\d+)?) %")
+MOVED_POINTS = 0.2                    # a listed figure may move this much and stay open
 
 
 class PendingError(ServiceageError, ValueError):
@@ -11,10 +15,11 @@ class PendingError(ServiceageError, ValueError):
 
 
 def listed(check, path=PENDING):
-    """Items of one of our checks that signoff/pending holds open, with their reasons.
+    """Items of one of our checks that signoff/pending holds open, with their stated figures.
 
-    Our rows have the key check:CHECK:ITEM. A row without a reason is refused, because the
-    list must say why each item is open.
+    Our rows read `check:CHECK:ITEM  FIGURE % reason`. A row of a check that does not read the
+    list, one with no figure or no reason, is refused: an accuracy gate never stands on the
+    list, and a row that nothing reads would hide nothing and still look open.
     """
     path = Path(path)
     if not path.is_file():
@@ -25,27 +30,37 @@ def listed(check, path=PENDING):
             continue
         key, _, reason = line.strip().partition(" ")
         parts = key.split(":", 2)
-        if len(parts) != 3 or parts[0] != "check" or parts[1] != check:
+        if parts[0] != "check":
             continue
-        if not reason.strip() or not parts[2]:
-            raise PendingError(f"{path}:{number}: row {key} has no item or no reason")
-        rows[parts[2]] = reason.strip()
+        where = f"{path}:{number}: row {key}"
+        if len(parts) != 3 or not parts[2]:
+            raise PendingError(f"{where} has no check or no item")
+        if parts[1] not in CONSULTING:
+            raise PendingError(f"{where} names {parts[1]}, which does not read the list; only "
+                               f"{', '.join(sorted(CONSULTING))} may stand on it")
+        figure = FIGURE.match(reason.strip())
+        if not figure or not reason.strip()[figure.end():].strip():
+            raise PendingError(f"{where} must state its measured figure in percent and a reason")
+        if parts[1] == check:
+            rows[parts[2]] = (float(figure.group(1)), reason.strip())
     return rows
 
 
 def verdicts(results, check, path=PENDING):
-    """PASS, FAIL or OPEN for each (item, passed) pair, and the rows under which nothing failed.
+    """PASS, OPEN or FAIL for each (item, passed, figure), and the rows that are stale.
 
-    A failed item that the list holds is OPEN and does not fail the run. A listed item that
-    passes, or that the run did not judge, is stale and fails it, so the list cannot hide a
-    figure that has moved.
+    A failed item that the list holds is OPEN while its figure stays within MOVED_POINTS of the
+    listed one; past that it fails, so the list cannot hide a figure that has moved. A listed
+    item that passes, or that the run did not judge, is stale and fails the run.
     """
     rows = listed(check, path)
     judged = {}
-    for item, passed in results:
+    for item, passed, figure in results:
         if passed:
             judged[item] = "PASS"
+        elif item in rows and abs(figure - rows[item][0]) <= MOVED_POINTS + 1e-9:
+            judged[item] = "OPEN"
         else:
-            judged[item] = "OPEN" if item in rows else "FAIL"
-    stale = sorted(item for item in rows if judged.get(item) != "OPEN")
+            judged[item] = "FAIL"
+    stale = sorted(item for item in rows if judged.get(item) not in ("OPEN", "FAIL"))
     return judged, stale

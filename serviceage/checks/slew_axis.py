@@ -1,4 +1,4 @@
-import functools
+import hashlib
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -10,6 +10,7 @@ from serviceage.errors import ServiceageError
 TRANSITION_TABLES = ["rise_transition", "fall_transition"]
 SLEW_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 OUTPUT_DIRECTIONS = ("output", "inout")
+PARSED = {}
 
 
 class SlewAxisError(ServiceageError, ValueError):
@@ -82,17 +83,15 @@ def read_library(path):
     path = Path(path)
     if not path.is_file():
         raise SlewAxisError(f"{path} does not exist")
-    state = path.stat()
-    return parsed_library(str(path.resolve()), state.st_mtime_ns, state.st_size)
-
-
-@functools.lru_cache(maxsize=16)
-def parsed_library(path, mtime_ns, size):
-    """One parse of each written library per process; the checks only read the result."""
-    try:
-        return parse_liberty(Path(path).read_text())
-    except Exception as error:
-        raise SlewAxisError(f"{path}: cannot parse: {error}") from error
+    # one parse of each library text per process, keyed by its digest; the checks only read it
+    text = path.read_text()
+    key = (str(path), hashlib.sha256(text.encode()).hexdigest())
+    if key not in PARSED:
+        try:
+            PARSED[key] = parse_liberty(text)
+        except Exception as error:
+            raise SlewAxisError(f"{path}: cannot parse: {error}") from error
+    return PARSED[key]
 
 
 def output_pins(cell, path):

@@ -22,7 +22,7 @@ class HeaderError(ServiceageError, ValueError):
     pass
 
 
-@dataclass
+@dataclass(frozen=True)
 class Header:
     values: dict
 

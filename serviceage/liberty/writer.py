@@ -72,17 +72,25 @@ def cell_lines(cell, tables, area, name=None, note=None):
                   "        }"]
     lines += [f'        pin ("{cell.output}") {{',
               '            direction : "output";',
-              f'            function : "{liberty_function(cell.function)}";',
-              f"            max_capacitance : {loads[-1]:.10g};",
+              f'            function : "{liberty_function(cell.function)}";']
+    if cell.three_state:
+        caps = tables["pins"][cell.output]
+        lines += [f'            three_state : "{cell.three_state}";',
+                  f'            capacitance : {caps["capacitance"]:.6g};',
+                  f'            rise_capacitance : {caps["rise_capacitance"]:.6g};',
+                  f'            fall_capacitance : {caps["fall_capacitance"]:.6g};']
+    lines += [f"            max_capacitance : {loads[-1]:.10g};",
               f"            max_transition : {slews[-1]:.10g};",
               '            related_ground_pin : "VGND";',
               '            related_power_pin : "VPWR";']
     for arc in tables["arcs"]:
+        timing_type = arc.get("timing_type", "combinational")
         lines += ["            timing () {",
                   f'                related_pin : "{arc["related_pin"]}";',
                   f'                timing_sense : "{arc["timing_sense"]}";',
-                  '                timing_type : "combinational";']
-        for table in TABLES:
+                  f'                timing_type : "{timing_type}";']
+        # a disable arc has delays only: cell_rise from 0 to Z and cell_fall from 1 to Z
+        for table in [table for table in TABLES if table in arc]:
             lines += table_lines(table, template, slews, loads, arc[table], 16)
         lines.append("            }")
     lines += ["        }", "    }"]

@@ -9,6 +9,9 @@ FIRST_GUESS = 0.2e-9           # s, delay and transition assumed before the firs
 WINDOW_MARGIN = 2.0            # times the expected delay plus three transitions
 STEPS_PER_EDGE = 40            # maximum step is the expected output edge over this
 SMALLEST_STEP = 0.5e-12        # s, floor of the maximum step
+PULL_RELEASE = 10e-12          # s, the pull on Z of an enable point lets go this long before the ramp
+HOLD_SHARE = 0.02              # Z of a disable point is held this share of VDD off its enabled rail
+DISABLE_SHARE = 0.1            # disabled once the output stage carries this share of its current
 
 
 def render(template, values):
@@ -43,6 +46,7 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     """
     pin = series["pin"].lower()
     output = series["output"].lower()
+    drive = series.get("drive", f"v{pin}")
     rising_in = series["edge"] == "rise"
     rising_out = series["out_edge"] == "rise"
     in_edge = "rise" if rising_in else "fall"
@@ -70,7 +74,7 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                      f"(point {i},{j})")
             expected = f"{growth:.6g} * (abs(${previous}_d) + 3 * ${previous}_s)"
             lines += [
-                f"alter @v{pin}[pwl] = {pwl_ramp(*levels, RAMP_START, full)}",
+                f"alter @{drive}[pwl] = {pwl_ramp(*levels, RAMP_START, full)}",
                 f"alter cload = {load * 1e-12:.6g}",
                 f"let stop = {t50 + full / 2:.6g} + {WINDOW_MARGIN:g} * {expected}",
             ]
@@ -83,23 +87,67 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                 ]
             else:
                 lines.append(f"let tmax = {fixed_step:g}")
-            lines += [
-                "tran $&tmax $&stop 0 $&tmax",
-                f"meas tran {name}_d trig v({pin}) val={delay_in:g} {in_edge}=1 "
-                f"targ v({output}) val={delay_out:g} {out_edge}=1",
-                f"meas tran {name}_s trig v({output}) val={slew_first:g} {out_edge}=1 "
-                f"targ v({output}) val={slew_second:g} {out_edge}=1",
-            ]
-            measures[f"{name}_d"] = point
-            measures[f"{name}_s"] = point
+            lines.append("tran $&tmax $&stop 0 $&tmax")
+            kind = series.get("kind", "combinational")
+            if kind == "enable":
+                # where Z stood when the ramp began, after the pull let go
+                lines.append(f"meas tran {name}_z find v({output}) at={RAMP_START:g}")
+                measures[f"{name}_z"] = point + ", Z before the edge"
+            if kind in ("combinational", "enable"):
+                lines += [
+                    f"meas tran {name}_d trig v({pin}) val={delay_in:g} {in_edge}=1 "
+                    f"targ v({output}) val={delay_out:g} {out_edge}=1",
+                    f"meas tran {name}_s trig v({output}) val={slew_first:g} {out_edge}=1 "
+                    f"targ v({output}) val={slew_second:g} {out_edge}=1",
+                ]
+            elif kind == "disable":
+                # Z is held near its rail, so the time runs to the stage current's fall to a
+                # tenth; the 90 to 10 percent time of that current only paces the next point
+                lines += [
+                    f"meas tran {name}_i find i(vzpull) at={RAMP_START / 2:g}",
+                    f"let low = {DISABLE_SHARE:g} * {name}_i",
+                    f"let high = {1 - DISABLE_SHARE:g} * {name}_i",
+                    f"meas tran {name}_d trig v({pin}) val={delay_in:g} {in_edge}=1 "
+                    "targ i(vzpull) val=$&low cross=1",
+                    f"meas tran {name}_s trig i(vzpull) val=$&high cross=1 "
+                    "targ i(vzpull) val=$&low cross=1",
+                ]
+                measures[f"{name}_i"] = point + ", output stage current before the edge"
+            if kind in ("combinational", "enable", "disable"):
+                measures[f"{name}_d"] = point
+                measures[f"{name}_s"] = point
             if series.get("charge_point") == (i, j):
-                lines.append(f"meas tran {name}_q integ i(v{pin}) from=0 to=$&stop")
-                measures[f"{name}_q"] = point + ", input charge"
-            lines += [f"set r_d = $&{name}_d", f"set r_s = $&{name}_s"]
-            if j == 0:
-                lines += [f"set c_d = $&{name}_d", f"set c_s = $&{name}_s"]
+                lines.append(f"meas tran {name}_q integ i({drive}) from=0 to=$&stop")
+                measures[f"{name}_q"] = point + ", charge"
+            if f"{name}_d" in measures:
+                lines += [f"set r_d = $&{name}_d", f"set r_s = $&{name}_s"]
+                if j == 0:
+                    lines += [f"set c_d = $&{name}_d", f"set c_s = $&{name}_s"]
             lines.append("destroy all")
     return lines, measures
+
+
+def pull_lines(series, vdd):
+    """Level of the pull source and the switch's control for one series of a three-state cell."""
+    kind = series.get("kind", "combinational")
+    release = RAMP_START - PULL_RELEASE
+    if kind == "enable":
+        level = 0.0 if series["out_edge"] == "rise" else vdd
+        control = f"[ 0 1 {release:.6g} 1 {release + 1e-12:.6g} 0 1 0 ]"
+    elif kind == "disable":
+        # cell_fall of a disable arc leaves 1 for Z, cell_rise leaves 0
+        level = (1 - HOLD_SHARE) * vdd if series["out_edge"] == "fall" else HOLD_SHARE * vdd
+        control = pwl_level(1)
+    elif kind == "charge":
+        level = series["held"] * vdd
+        control = pwl_level(1)
+    elif kind == "output_cap":
+        level = 0.0 if series["edge"] == "rise" else vdd
+        control = pwl_level(1)
+    else:
+        level = 0.0
+        control = pwl_level(0)
+    return [f"alter @vzpull[pwl] = {pwl_level(level)}", f"alter @vzctl[pwl] = {control}"]
 
 
 def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None):
@@ -112,11 +160,24 @@ def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None):
     saves += [f"i(v{pin.lower()})" for pin in cell.inputs]
     saves.append(f"v({cell.output.lower()})")
 
+    if cell.three_state:
+        # A switch joins Z to a source: it holds Z at the other rail until just before an
+        # enable edge, holds it near its rail through a disable edge, and drives it for the
+        # capacitance of the disabled output
+        output = cell.output.lower()
+        sources += ["vzpull zpull 0 pwl(0 0 1 0)",
+                    "vzctl zctl 0 pwl(0 0 1 0)",
+                    f"szpull {output} zpull zctl 0 serviceage_pull",
+                    ".model serviceage_pull sw vt=0.5 vh=0.1 ron=1 roff=1e12"]
+        saves.append("i(vzpull)")
+
     points = []
     measures = {}
     for index, series in enumerate(series_list):
         for pin, level in series["side"].items():
             points.append(f"alter @v{pin.lower()}[pwl] = {pwl_level(level * vdd)}")
+        if cell.three_state:
+            points += pull_lines(series, vdd)
         lines, found = series_lines(series, vdd, header, index, fixed_step)
         points += lines
         measures.update(found)

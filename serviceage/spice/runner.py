@@ -20,7 +20,8 @@ set num_threads=1
 """
 
 DONE_MARK = "serviceage deck done"
-CACHE_VERSION = 3              # raise when the parsing of results changes
+PEAK_TOOL = "/usr/bin/time"
+CACHE_VERSION = 4              # raise when the parsing of results changes
 INCLUDE_LINE = re.compile(r"[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find"
@@ -188,6 +189,15 @@ def point_hint(deck, line):
 
 # RUNNING
 
+def peak_kilobytes(deck, path):
+    """The %M line that GNU time wrote, the last line of its file."""
+    lines = [line.strip() for line in path.read_text().splitlines() if line.strip()] \
+        if path.is_file() else []
+    if not lines or not lines[-1].isdigit():
+        raise SimulationError(f"{deck.label}: GNU time wrote no peak memory for deck {deck.name}")
+    return int(lines[-1])
+
+
 def run_one(deck, run_root):
     folder = Path(run_root) / f"worker-{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
@@ -200,19 +210,26 @@ def run_one(deck, run_root):
     for name in deck.data:
         (folder / name).unlink(missing_ok=True)
 
-    # The output goes to a file and the child is reaped with wait4, which gives this run's
-    # own CPU time and peak memory
+    # ngspice runs under GNU time, whose %M is ngspice's own peak memory. The worker's wait4
+    # cannot give that: a child keeps the high-water mark of the process it was forked from
+    # across exec. wait4 on time still gives the CPU time of the run, ngspice included.
+    if not os.access(PEAK_TOOL, os.X_OK):
+        raise SimulationError(f"{PEAK_TOOL} (GNU time) is missing; it measures each run's "
+                              "peak memory")
     env = dict(os.environ, HOME=str(folder))
     log_path = folder / f"{deck.name}.out"
+    peak_path = folder / f"{deck.name}.peak"
+    peak_path.unlink(missing_ok=True)
     start = time.perf_counter()
     with open(log_path, "w") as log:
-        child = subprocess.Popen(["ngspice", "-b", deck_path.name], cwd=folder, env=env,
+        child = subprocess.Popen([PEAK_TOOL, "-f", "%M", "-o", peak_path.name,
+                                  "ngspice", "-b", deck_path.name], cwd=folder, env=env,
                                  stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
     usage_row = {"wall_s": time.perf_counter() - start,
                  "cpu_s": usage.ru_utime + usage.ru_stime,
-                 "peak_mb": usage.ru_maxrss / 1024}
+                 "peak_mb": peak_kilobytes(deck, peak_path) / 1024}
     output = log_path.read_text(errors="replace")
     if child.returncode != 0:
         errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]

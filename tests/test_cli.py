@@ -1,0 +1,38 @@
+import pytest
+
+import serviceage.cli as cli
+from serviceage.config import ConfigError
+
+
+def recording_stages(monkeypatch, failing=None):
+    ran = []
+
+    def stage(name):
+        def handler(args):
+            ran.append(name)
+            if name == failing:
+                raise ConfigError("config/cells.toml:3:1: a planted error")
+        return handler
+
+    stages = [(name, stage(name), values) for name, _, values in cli.LIBS_STAGES]
+    monkeypatch.setattr(cli, "LIBS_STAGES", stages)
+    return ran
+
+
+def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
+    ran = recording_stages(monkeypatch)
+    cli.main(["libs"])
+    names = [name for name, _, _ in cli.LIBS_STAGES]
+    assert ran == names == ["sweep", "vt", "shift-proof", "netlist", "characterise", "liberty",
+                            "slew-axis", "input-cap"]
+    printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
+    assert printed == [f"stage {name}" for name in names]
+
+
+def test_libs_stops_at_a_failing_stage_and_names_it(monkeypatch):
+    ran = recording_stages(monkeypatch, failing="characterise")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["libs"])
+    assert ran[-1] == "characterise" and "liberty" not in ran
+    assert str(stop.value.code) == ("serviceage libs: stage characterise: "
+                                    "config/cells.toml:3:1: a planted error")

@@ -220,7 +220,8 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 
 Each cell is one subcircuit in cells/ with the hd pin names and order. Every device size they
 use is one of the sizes that `serviceage sweep` sweeps. For every arc, every side state that
-sensitises it is simulated, and a table without `when` holds the slowest. The select arc of
+sensitises it is simulated, and a table without `when` holds at each point the greatest
+delay and the greatest transition over those states. The select arc of
 sa_mux2_1 is non-unate, so it is written as two timing groups, a positive_unate one (A0 low,
 A1 high) and a negative_unate one (A0 high, A1 low), each with its own side state. signoff's
 liberty and arcs checks accept that pair. sa_a22oi_1 carries 24 series of side states and
@@ -314,30 +315,41 @@ gate-source wrapper of the aged netlists passes only W and L (review row A16).
 
 ## Budgets
 
-Figures on this 8-core machine. Each row names the command and the commit that made it. The
-decks of `tools/budgets.py` were run one at a time and uncached, so their times are
-single-thread CPU times. CI times are the stage times that `bash .ci/run` printed in a clean
-clone with an empty HOME.
+Figures on this 8-core machine. Each row names the command and the commit that made it. Each
+deck runs one ngspice thread, and its CPU time, wall time and peak memory are measured by
+`wait4` on the ngspice process and stored with its tables (build/tables/CORNER/CELL.json). CI
+times are the stage times that `bash .ci/run` printed in a clean clone with an empty HOME.
+
+| cell | transients at 1.8 / 1.2 V | CPU (= wall) a deck at 1.8 / 1.2 V | a transient | ngspice peak memory | run |
+|---|---|---|---|---|---|
+| sa_inv_1 | 264 / 286 | 5.5 / 7.1 s | 21 / 25 ms | 23.5 / 23.7 MB | `make libs`, RUN_COMMIT |
+| sa_inv_4 | 312 / 338 | 19.2 / 17.1 s | 62 / 51 ms | 27.6 / 28.1 MB | `make libs`, RUN_COMMIT |
+| sa_nand2_1 | 528 / 572 | 17.2 / 16.6 s | 33 / 29 ms | 27.2 / 27.5 MB | `make libs`, RUN_COMMIT |
+| sa_nor3_1 | 792 / 858 | 32.6 / 33.8 s | 41 / 39 ms | 30.7 / 31.4 MB | `make libs`, RUN_COMMIT |
+| sa_a22oi_1 | 3168 / 3432 | 160.5 / 203.4 s | 51 / 59 ms | 53.2 / 55.6 MB | `make libs`, RUN_COMMIT |
+| sa_mux2_1 | 1728 / 1872 | 248.4 / 327.8 s | 144 / 175 ms | 43.1 / 44.9 MB | `make libs`, RUN_COMMIT |
+
+The two fresh corners take 1089 CPU-s in all in this run, which shared the machine with a CI
+run held to two other cores; an earlier run of the same decks on an idle machine (commit
+71af8bc) took 954 CPU-s. sa_mux2_1 at 1.2 V alone holds up the stage on many cores; its cost
+per transient is review row A17. sa_a22oi_1's 1.2 V deck is the largest, 3432 transients
+against the limit of 5000 a deck, and its ngspice peaks at 55.6 MB because every point ends
+with `destroy all`. The peak is ngspice's own, read by GNU time (review row A22).
 
 | item | figure | run |
 |---|---|---|
 | model load, tt section by direct includes | 0.37 s | `tools/budgets.py`, 9f98c76 |
-| hashing one deck's includes for the cache key (118 files, 2.9 MB, through corners/tt.spice) | 0.11 s | `cache_key` on the nfet_01v8 sweep deck, mean of 5, 78b2793 |
-| sa_inv_1 at tt_025C_1v80 | 264 transients, 4.8 s a deck, 17 ms a transient | `tools/budgets.py`, 9f98c76 |
-| sa_nand2_1 at tt_025C_1v80 | 528 transients, 11.8 s a deck, 22 ms a transient | `tools/budgets.py`, 9f98c76 |
-| sa_inv_1 at tt_025C_1v20 | 286 transients, 4.6 s a deck, 15 ms a transient | `tools/budgets.py`, 9f98c76 |
-| sa_nand2_1 at tt_025C_1v20 | 572 transients, 14.0 s a deck, 24 ms a transient | `tools/budgets.py`, 9f98c76 |
-| characterisation, both corners, wall time (4 decks in parallel) | 14.8 s (35 CPU-s, so about 18 s on 2 cores) | `bash .ci/run`, 9f98c76 |
-| signoff run signoff/serviceage.toml | 2.0 s | `bash .ci/run`, 9f98c76 |
-| signoff run signoff/counterparts.toml | 3.3 s | `bash .ci/run`, 9f98c76 |
-| peak memory of ngspice, one 50-transient deck | 23.8 MB | tests/test_decks.py, 9f98c76 |
+| cache keys of one batch: each of the 118 included files (2.9 MB) read and hashed once, then 3.4 ms a further deck | 0.07 s for the first deck | `cache_key` with a shared memo, 71af8bc |
+| characterisation, both fresh corners, 8 cores | 311 s wall, 954 CPU-s | `make libs`, 71af8bc |
+| `make libs` again with nothing changed, seven processes | 11.5 s | `make libs`, a working tree of 7f9cc36 with the four new cells |
+| `make libs` again with nothing changed, one process | 4.0 s: sweep 0.7, vt 0.3, shift proof 0.3, characterise 1.3 (0.56 s of it importing liberty-parser), liberty 0.3, slew axis 0.4, input capacitance 0.2, start-up 0.5 | `make libs`, 71af8bc |
+| grid study of the four new cells, both fresh corners, 8 cores | 362.6 s | `serviceage grid-study`, 71af8bc |
+| signoff run signoff/serviceage.toml | CI_SIGNOFF_SA | CI_RUN |
+| signoff run signoff/counterparts.toml | CI_SIGNOFF_CP | CI_RUN |
+| peak memory of ngspice, one 50-transient deck | 24.0 MB | tests/test_decks.py, 71af8bc |
 | `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures | `serviceage sweep`, cd938d5 |
-| `serviceage sweep` again with nothing changed | 2.5 s | `serviceage sweep`, cd938d5 |
 | `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures | `serviceage vt`, 3edbb1d |
-| `serviceage vt` again with nothing changed | 4.5 s, about 2 s of it importing lmfit and scipy | `serviceage vt`, 3edbb1d |
-| the whole of `bash .ci/run` | 61 s, of which 28 s set up the environment | 9f98c76 |
-| the whole of `bash .ci/run`, with sweeps, extraction and shift proof | 167 s | 4e2db3c |
-| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` | 216 s: environment 71 s, sweep 41 s, vt 14 s, shift proof 8 s, characterisation 38 s, pytest 31 s, signoff 5 s and 5 s | fb9d634 |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` | CI_TWO_CORES | CI_RUN |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
@@ -345,4 +357,7 @@ and the maximum step is a fortieth of the expected output transition, but never 
 `.venv/bin/python tools/step_study.py CELL CORNER` reruns every grid point of a deck with a
 fixed 1 ps step. With the decks of commit 9f98c76 every point of both cells at both corners agreed within
 0.2 ps or 0.5 percent (worst +4.3 ps, 0.21 percent, on a 2.1 ns fall transition of
-sa_nand2_1 at 1.2 V).
+sa_nand2_1 at 1.2 V). The study has not been run on the four cells added since. At a fixed
+1 ps step it would cost about 2.6 s a transient for sa_mux2_1 at 1.2 V (twice the plan's
+1.3 s at 2 ps), over an hour of CPU for that deck alone. Their tables are checked against
+ngspice by signoff's arcs check and between points by the grid study.
