@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A25 were found while
+each was checked against the plan and our own runs as noted. A1 to A29 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
@@ -24,10 +24,12 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - A 10 kohm pull on Z of sa_ebufn_1 is stronger than the driver, so the planned 10
        percent disable measure never crosses.
      - high
-     - Disable time from the output stage's current; enable tables start Z at the other rail
-       from a pull released before the edge.
-     - Not built yet: ``plan:check:three-state-level``, ``plan:check:three-state-disable``,
-       ``serviceage:liberty:sa_ebufn_1/*/present``.
+     - Disable time from the output stage's current with Z held 2 percent off its rail; enable
+       tables start Z at the other rail from a pull released before the edge. The second
+       simulation's pull is sized from an operating point to hold the enabled level 1 percent
+       off its rail.
+     - ``serviceage check three-state`` in ``make libs``: the level check passes at both fresh
+       corners (at most 0.98 percent); the disable check is A26. tests/test_three_state.py.
    * - R2
      - Output transitions at 1.2 V run far past a 1.5 ns slew axis, and OpenSTA then
        extrapolates.
@@ -117,7 +119,9 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - Hold Z with an ideal source 2 percent of VDD off the enabled rail and time the fall of
        the driver current to 10 percent; the second simulation subtracts the drift after an
        ideal switch-off.
-     - Not built yet: ``plan:check:three-state-disable``.
+     - The characteriser stops where the held stage carries less than 0.1 uA before the edge
+       (tests/test_characterise.py); ``serviceage check three-state`` runs the second
+       simulation in ``make libs``, and its misses on the disable from 1 are A26.
    * - S4
      - Enable derates of sa_ebufn_1 are mapped by timing sense, but both belong under the
        falling edge of TE_B because OpenSTA selects by input edge.
@@ -260,16 +264,18 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
        integrated over the swing) lets a stacked internal node follow the input through
        subthreshold current, which the transient window does not wait for. The reference is
        high by a different amount on each cell, and sa_a22oi_1's A2 fall at 1.2 V is 2.30
-       percent below it, past the 2 percent bound. The reading review added that both edges
+       percent below it, past the 2 percent bound. sa_ebufn_1's Z falling with the stage off
+       is 5.30 and 8.91 percent below it at 1.8 and 1.2 V: the node between the output pfets
+       follows Z down only to a threshold above ground in the transient. The reading review added that both edges
        meet one quasi-static reference, so the check cannot see a swap of rise and fall,
        which differ by less than the bound in our tables.
      - low
-     - The bound stays and the written figure stays as measured. The item stands on
+     - The bound stays and the written figures stay as measured. The items stand on
        signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``
-       with its figure. A frequency set from the transient window was weighed and not taken:
-       a scratch run of the same deck at 100 MHz gave 1.54 fF, as the output no longer
-       follows. A swap of the edges is covered where it could happen, in the measurement and
-       the writer.
+       and ``check:input-cap:sa_ebufn_1/Z/fall_capacitance/*`` with their figures. A
+       frequency set from the transient window was weighed and not taken: a scratch run of
+       the same deck at 100 MHz gave 1.54 fF, as the output no longer follows. A swap of the
+       edges is covered where it could happen, in the measurement and the writer.
      - ``serviceage check input-cap`` in ``make libs``; tests/test_input_cap.py;
        tests/test_characterise.py (unequal rise and fall charges land on their own
        attributes); tests/test_liberty_writer.py (round trip of unequal figures).
@@ -362,3 +368,43 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - low
      - The parse is keyed by the SHA-256 of the library's text, and the header is frozen.
      - tests/test_slew_axis.py, tests/test_header.py.
+   * - A26
+     - The driver-current disable time and the second simulation disagree on sa_ebufn_1's
+       disable from 1: +156.6 percent at tt_025C_1v80 and +42.7 percent at tt_025C_1v20,
+       against a bound of 20 percent. The disable from 0 agrees (+15.7 and +6.7 percent). After
+       the TE_B pfet at the rail is off, the node between the output pfets drains into a held
+       Z through the pfet of !A, so the current stays above a tenth long after a pull would
+       move Z. At 1.2 V the held current is 1.15 uA and falls over the whole ramp, with 2 to 5
+       percent coupled in by the ramp, so the tenth-crossing jumps with the slew (+442 ps at
+       1 ns, -208 ps at 2 ns) and the grid study misses 90 of 1440 midpoints on that arc.
+     - high
+     - None yet. The definition of the disable time is the one of S3 and the second
+       simulation the one of R1; both stand, and the rows
+       ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` and
+       ``plan:grid:sa_ebufn_1/three_state_disable`` hold the misses with their figures. The
+       TE_B devices next to Z instead of at the rails gave the same disagreement in a scratch
+       run. signoff does not simulate disable arcs.
+     - ``serviceage check three-state``; ``serviceage grid-study --cell sa_ebufn_1``.
+   * - A27
+     - Enable points that started from a settled operating point, with Z held at the other
+       rail, gave a fall transition of sa_ebufn_1 at 1.2 V, 2 ns and 0.5 fF 5.6 percent below
+       signoff's run, which reaches the other rail by a disable and a pull, past the arcs
+       check's bound.
+     - high
+     - Each enable point starts enabled, disables in 10 ps, holds Z at the other rail for 1 ns
+       and lets go 10 ps before the ramp; the same point is then 0.85 percent below signoff's.
+     - signoff's arcs check in CI (all items of sa_ebufn_1 pass at both fresh corners).
+   * - A28
+     - The stage current of a disable point could cross its tenth early, by coupling through
+       the stage, and the next point's window, taken from that neighbour, was then too short
+       to hold the real crossing (sa_ebufn_1 at 1.2 V, 0.0215 ns, stopped the stage).
+     - medium
+     - The last crossing counts, and a disable point's window runs at least 1 ns past its ramp.
+     - ``make libs`` at both fresh corners.
+   * - A29
+     - OpenSTA warns of a three_state_disable arc without transition tables, which fails
+       signoff's liberty check; a disabled output has no edge of its own to measure.
+     - medium
+     - The arc's transition tables hold the 90 to 10 percent fall time of the held stage's
+       current, a measured figure, and doc/method.rst says so.
+     - signoff's liberty check in CI; tests/test_characterise.py.

@@ -52,6 +52,41 @@ capacitance check compares each written figure with an AC run at 1 kHz at every 
 from 0 to VDD in 10 mV steps, under the same side state and load, whose capacitance is
 integrated over the swing by the trapezoidal rule. Each figure must agree within 2 percent.
 
+Three-state cell
+----------------
+
+sa_ebufn_1's Z has function "A" and three_state "TE_B". A to Z is a combinational arc
+measured with TE_B low. TE_B to Z has a three_state_enable arc (negative_unate) and a
+three_state_disable arc (positive_unate). A switch of 1 ohm on, 1 Tohm off joins Z to a source
+in the deck, and holds Z as each measurement needs.
+
+* Enable. The cell starts enabled, driving Z to the level of A, and its TE_B rises in 10 ps.
+  The switch then holds Z at the other rail for 1 ns and lets go 10 ps before TE_B falls with
+  the index slew. Starting from a settled operating point instead gave a sa_ebufn_1 fall
+  transition 5.6 percent below signoff's run, which reaches the other rail by a disable and a
+  pull. The likely cause, which was not probed, is the node between the output nfets: a
+  settled operating point charges it fully through the nfet of !A, and a short pull does not.
+  With the history above the same point is 0.85 percent below signoff's run.
+  Z must stand within 2 percent of VDD of the other rail when the ramp starts, or the stage
+  stops. cell_rise and cell_fall are the delay to Z rising and falling, with their transitions.
+* Disable. Z is held by the switch 2 percent of VDD off its enabled rail, so the stage carries
+  a current of microamperes, and the disable time runs from TE_B at 50 percent to the last
+  crossing of a tenth of that current. Less than 0.1 uA before the edge stops the stage. Held
+  this way, Z does not depend on the load, so each slew is run at the first load and written
+  across the row. cell_fall leaves 1 for Z and cell_rise leaves 0. OpenSTA requires transition
+  tables on the arc, and they hold the current's 90 to 10 percent fall time.
+* The capacitance of Z is the charge that the switch's source delivers over a full swing of Z
+  with TE_B high, at the middle slew, and the greater over both levels of A.
+* The charge of TE_B is taken with A low and Z held at 0 by the switch, over both edges.
+
+Two checks judge what signoff does not. The three-state level check requires that, with the
+pull of the second simulation attached and the driver enabled, Z stands within 2 percent of
+VDD of its rail before the edge. The three-state disable check compares the written disable
+time at the middle slew and first load with a second simulation: a pull to the other rail,
+sized from an operating point so that the enabled level sits 1 percent off its rail, times the
+move of Z by a tenth of VDD after TE_B's 50 percent point, and the same move of Z after an
+ideal switch-off at that point is subtracted. The two must agree within 20 percent.
+
 Grid
 ----
 
@@ -84,10 +119,6 @@ are built.
 * Beside the derate-sense check, the derate of sa_inv_1 at one grid point per edge is compared
   with a run of the fresh netlist with gate sources placed by hand at the Table I values.
   Derate minus 1 must agree within 10 percent, which catches a shift applied twice.
-* The three-state disable time is timed on the driver current with Z held by an ideal source
-  2 percent of VDD off the enabled rail, because with only a load on Z the settled output stage
-  carries nothing but leakage. The second simulation subtracts the drift of Z after an ideal
-  switch-off.
 * OpenSTA selects a derate by the input edge, so both enable derates of sa_ebufn_1 are written
   under the falling edge of TE_B and both disable derates under its rising edge, whatever the
   output edge. The OpenSTA derate test includes sa_ebufn_1.

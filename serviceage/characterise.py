@@ -6,7 +6,7 @@ import numpy as np
 
 from serviceage.config import corner_axes, geometric, side_states
 from serviceage.files import write_if_changed
-from serviceage.spice.decks import arc_deck
+from serviceage.spice.decks import ENABLE_START, arc_deck
 from serviceage.spice.runner import SimulationError, run_decks
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
@@ -60,7 +60,8 @@ def three_state_series(cell, pin, slews, loads):
         disabled_edge = "fall" if level else "rise"
         found += [
             {"pin": pin, "output": cell.output, "side": side, "sense": "negative_unate",
-             "kind": "enable", "edge": "fall", "out_edge": enabled_edge, "slews_ns": slews,
+             "kind": "enable", "ramp_start": ENABLE_START, "edge": "fall",
+             "out_edge": enabled_edge, "slews_ns": slews,
              "loads_pf": loads, "state": state, "charge_point": None,
              "label": f"{pin} fall enables {cell.output} {enabled_edge}, {state}"},
             {"pin": pin, "output": cell.output, "side": side, "sense": "positive_unate",
@@ -166,13 +167,12 @@ def assemble(cell, corner, series_list, values, header, with_charge=True):
             transitions = np.array([state["transition"] for state in states])
             slowest = np.argmax(delays, axis=0)
             widest = np.argmax(transitions, axis=0)
+            # A disabled output has no edge of its own. Its transition tables, which OpenSTA
+            # requires, hold the 90 to 10 percent fall time of the output stage's current.
             arc[f"cell_{edge}"] = delays.max(axis=0).tolist()
+            arc[f"{edge}_transition"] = transitions.max(axis=0).tolist()
             arc[f"slowest_{edge}"] = [[names[k] for k in row] for row in slowest]
-            # a disabled output has no transition of its own; the current's fall time that
-            # the deck measures only paces the next point
-            if arc["timing_type"] != "three_state_disable":
-                arc[f"{edge}_transition"] = transitions.max(axis=0).tolist()
-                arc[f"widest_{edge}"] = [[names[k] for k in row] for row in widest]
+            arc[f"widest_{edge}"] = [[names[k] for k in row] for row in widest]
 
     pins = {}
     pin_names = cell.inputs + ([cell.output] if cell.three_state else [])

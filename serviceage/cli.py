@@ -170,6 +170,23 @@ def command_check(args):
             library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
             rows += input_cap.run(list(cells.values()), corner, library, BUILD, build_dir=BUILD)
         failures += input_cap.report(rows)
+    if args.what in ("three-state", "all"):
+        from serviceage.checks import three_state
+        from serviceage.characterise import grid
+        from serviceage.config import corner_axes
+        from serviceage.liberty.header import read_header
+        data, cells, axes = load_cells()
+        header = read_header(data["kit_header"])
+        rows = []
+        for corner in load_corners().values():
+            library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
+            for cell in [cell for cell in cells.values() if cell.three_state]:
+                slews, loads = grid(cell, corner_axes(axes, corner))
+                rows += three_state.run(cell, corner, library, BUILD, header, slews, loads[0],
+                                        build_dir=BUILD)
+        if not rows:
+            raise SystemExit("the three-state checks found no three-state cell to judge")
+        failures += three_state.report(rows)
     if args.what in ("kit-median", "all"):
         failures += kit_median.report(Path(args.reference))
     if failures:
@@ -185,6 +202,7 @@ LIBS_STAGES = [
     ("liberty", command_liberty, {"cell": None, "corner": None}),
     ("slew-axis", command_check, {"what": "slew-axis"}),
     ("input-cap", command_check, {"what": "input-cap"}),
+    ("three-state", command_check, {"what": "three-state"}),
 ]
 
 
@@ -221,7 +239,8 @@ def main(argv=None):
     commands.add_parser("vt").set_defaults(handler=command_vt)
     commands.add_parser("libs").set_defaults(handler=command_libs)
     check = commands.add_parser("check")
-    check.add_argument("what", choices=["slew-axis", "input-cap", "kit-median", "all"])
+    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "kit-median",
+                                        "all"])
     check.add_argument("--reference",
                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
     check.set_defaults(handler=command_check)

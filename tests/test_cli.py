@@ -24,7 +24,7 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     cli.main(["libs"])
     names = [name for name, _, _ in cli.LIBS_STAGES]
     assert ran == names == ["sweep", "vt", "shift-proof", "netlist", "characterise", "liberty",
-                            "slew-axis", "input-cap"]
+                            "slew-axis", "input-cap", "three-state"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]
 

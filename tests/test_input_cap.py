@@ -173,3 +173,11 @@ def test_report_fails_a_listed_item_that_moved(capsys):
         ("sa_nand2_1", "B", "fall_capacitance"): 0.002 * 0.97}, {("sa_nand2_1", "B"): 0.002})
     assert input_cap.report(rows, CASES / "pending") == 1
     assert "lists it at -2.10 %; it has moved past 0.2 points" in capsys.readouterr().out
+
+
+def test_three_state_pins_are_charged_as_the_characteriser_charges_them():
+    cell = Cell(name="sa_ebufn_1", counterpart="none", inputs=["A", "TE_B"], output="Z",
+                function="A", loads_pf=[0.001], netlist=None, three_state="TE_B")
+    assert input_cap.pin_conditions(cell, "A") == ({"TE_B": 0}, None)
+    assert input_cap.pin_conditions(cell, "TE_B") == ({"A": 0}, 0)
+    assert input_cap.pin_conditions(cell, "Z", level=1) == ({"A": 1, "TE_B": 1}, None)

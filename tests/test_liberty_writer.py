@@ -104,3 +104,31 @@ def test_unknown_macro_fails(project):
     data, _, _, _ = project
     with pytest.raises(LibertyError, match="nokit"):
         lef_sizes(data["kit_lef"], ["nokit__inv_1"])
+
+
+def test_three_state_output(project, tmp_path):
+    data, cells, corners, header = project
+    corner = corners["tt_025C_1v80"]
+    arcs = []
+    for pin, sense, kind in [("A", "positive_unate", "combinational"),
+                             ("TE_B", "negative_unate", "three_state_enable"),
+                             ("TE_B", "positive_unate", "three_state_disable")]:
+        arcs.append({"related_pin": pin, "output": "Z", "timing_sense": sense,
+                     "timing_type": kind, "cell_rise": table(1), "rise_transition": table(2),
+                     "cell_fall": table(3), "fall_transition": table(4)})
+    caps = {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019}
+    tables = {"cell": "sa_ebufn_1", "corner": corner.name, "slews_ns": SLEWS, "loads_pf": LOADS,
+              "arcs": arcs, "pins": {"A": caps, "TE_B": caps,
+                                     "Z": {"capacitance": 0.0015, "rise_capacitance": 0.0016,
+                                           "fall_capacitance": 0.0014}}}
+    path = tmp_path / corner.name / "sa_ebufn_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(tables))
+    written = write_library(tmp_path / "out.lib", "x", corner, header, [cells["sa_ebufn_1"]],
+                            tmp_path, data["kit_lef"])
+    library = parse_liberty(written.read_text())
+    output = library.get_group("cell", "sa_ebufn_1").get_group("pin", "Z")
+    assert str(output["three_state"]).strip('"') == "TE_B"
+    assert output["fall_capacitance"] == pytest.approx(0.0014)
+    types = [str(timing["timing_type"]).strip('"') for timing in output.get_groups("timing")]
+    assert types == ["combinational", "three_state_enable", "three_state_disable"]

@@ -6,6 +6,7 @@ import numpy as np
 
 from serviceage.checks.pending import MOVED_POINTS, PENDING, listed, verdicts
 from serviceage.checks.slew_axis import read_library, text
+from serviceage.characterise import OPEN_LOAD_PF
 from serviceage.config import ROOT, model_lines, side_states
 from serviceage.errors import ServiceageError
 from serviceage.spice.decks import render
@@ -57,13 +58,31 @@ def levels(vdd, step=STEP_V):
     return [index * step for index in range(count + 1)]
 
 
-def cap_deck(cell, corner, pin, netlist, load_pf, step=STEP_V):
+def pin_conditions(cell, pin, level=0):
+    """Side levels and the held output of the characteriser's charge of a pin.
+
+    An input takes its first side state. The enable pin of a three-state cell takes the other
+    inputs at 0 with Z held at the level they give it. A three-state output is driven with its
+    enable pin high and the other inputs at `level`.
+    """
+    others = [name for name in cell.inputs if name != cell.three_state]
+    if pin == cell.output:
+        return {**{name: level for name in others}, cell.three_state: 1}, None
+    if pin == cell.three_state:
+        side = {name: 0 for name in others if name != pin}
+        return side, cell.evaluate({**side, pin: 0})
+    return side_states(cell, pin)[0][0], None
+
+
+def cap_deck(cell, corner, pin, netlist, load_pf, step=STEP_V, level=0):
     """An AC run at each DC level of the pin, with the side state that the characteriser
     used for its charge."""
-    side, _ = side_states(cell, pin)[0]
+    side, held = pin_conditions(cell, pin, level)
     vdd = corner.vdd
     sources = [f"v{pin.lower()} {pin.lower()} 0 dc 0 ac 1"]
-    sources += [f"v{name.lower()} {name.lower()} 0 {level * vdd:g}" for name, level in side.items()]
+    sources += [f"v{name.lower()} {name.lower()} 0 {value * vdd:g}" for name, value in side.items()]
+    if held is not None:
+        sources.append(f"vzheld {cell.output.lower()} 0 {held * vdd:g}")
     points = []
     measures = {}
     for index, level in enumerate(levels(vdd, step)):
@@ -82,8 +101,9 @@ def cap_deck(cell, corner, pin, netlist, load_pf, step=STEP_V):
         "SOURCES": "\n".join(sources), "OUTPUT": cell.output.lower(),
         "LOAD": f"{load_pf * 1e-12:.6g}", "POINTS": "\n".join(points),
     })
-    return Deck(name=f"cap_{cell.name}_{pin}_{corner.name}", text=deck_text, measures=measures,
-                label=f"{cell.name} pin {pin} at {corner.name}")
+    suffix = f"_{level}" if pin == cell.output else ""
+    return Deck(name=f"cap_{cell.name}_{pin}{suffix}_{corner.name}", text=deck_text,
+                measures=measures, label=f"{cell.name} pin {pin} at {corner.name}")
 
 
 def swing_capacitance(values, vdd, step=STEP_V):
@@ -109,7 +129,8 @@ def written_caps(path):
     for cell in library.get_groups("cell"):
         name = text(cell.args[0])
         for pin in cell.get_groups("pin"):
-            if text(pin.get("direction")) != "input":
+            three_state = pin.get("three_state") is not None
+            if text(pin.get("direction")) != "input" and not three_state:
                 continue
             pin_name = text(pin.args[0])
             for attribute in EDGES:
@@ -151,8 +172,16 @@ def run(cells, corner, library, netlist_dir, build_dir="build", jobs=None):
         for pin in cell.inputs:
             decks.append(cap_deck(cell, corner, pin, netlist, cell.loads_pf[0]))
             pins.append((cell.name, pin))
+        if cell.three_state:
+            # the disabled output's figure is the greater over the levels of the other inputs
+            for level in (0, 1):
+                decks.append(cap_deck(cell, corner, cell.output, netlist, OPEN_LOAD_PF,
+                                      level=level))
+                pins.append((cell.name, cell.output))
     results = run_decks(decks, build_dir=build_dir, jobs=jobs)
-    swing = {key: swing_capacitance(values, corner.vdd) for key, values in zip(pins, results)}
+    swing = {}
+    for key, values in zip(pins, results):
+        swing[key] = max(swing.get(key, 0.0), swing_capacitance(values, corner.vdd))
     return compare(corner.name, written_caps(library), swing)
 
 

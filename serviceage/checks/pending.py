@@ -5,7 +5,7 @@ from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 
 PENDING = ROOT / "signoff" / "pending"
-CONSULTING = {"input-cap"}            # our checks that read the list
+CONSULTING = {"input-cap", "three-state-level", "three-state-disable"}   # our checks that read the list
 FIGURE = re.compile(r"^([+-]?\d+(?:\.\d+)?) %")
 MOVED_POINTS = 0.2                    # a listed figure may move this much and stay open
 

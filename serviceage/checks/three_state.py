@@ -2,6 +2,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
+from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.checks.slew_axis import read_library, text
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
@@ -13,8 +14,8 @@ PULL_SHARE = 0.01           # the pull is sized to hold the enabled level this f
 MOVE_SHARE = 0.1            # the second simulation times a move of Z this share of VDD
 DISABLE_BOUND_PCT = 20.0    # agreement of the two disable times
 TRIAL_OHMS = 1e5            # the pull of the operating point that gives the stage's resistance
-STEP = 0.5e-12              # s, maximum step of both runs
-WINDOW_TAUS = 3.0           # both runs last this many pull time constants past the edge
+STEP = 1e-12                # s, maximum step of both runs
+WINDOW_TAUS = 0.5           # both runs last this many pull time constants past the edge
 EXTRA_FARADS = 10e-15       # allowance for Z's own capacitance in the window
 
 
@@ -200,13 +201,22 @@ def run(cell, corner, library, netlist_dir, header, slews, load_pf, build_dir="b
     return found
 
 
-def report(rows):
+def report(rows, pending=PENDING):
+    """Print both checks; failures not held open by signoff/pending, and stale rows, count."""
     failures = 0
-    for row in rows:
-        failures += not row.level_passed
-        print(f"{'PASS' if row.level_passed else 'FAIL'} three-state level {row.describe_level()}")
-    for row in rows:
-        failures += not row.disable_passed
-        print(f"{'PASS' if row.disable_passed else 'FAIL'} three-state disable "
-              f"{row.describe_disable()}")
+    for check, passed, figure, describe in (
+            ("three-state-level", "level_passed", lambda row: row.level_error * 100,
+             "describe_level"),
+            ("three-state-disable", "disable_passed", lambda row: row.error_pct,
+             "describe_disable")):
+        items = {f"{row.cell}/{row.table_name}/{row.corner}": row for row in rows}
+        judged, stale = verdicts([(item, getattr(row, passed), figure(row))
+                                  for item, row in items.items()], check, pending)
+        rows_listed = listed(check, pending)
+        for item, row in items.items():
+            note = f" [open: {rows_listed[item][1]}]" if judged[item] == "OPEN" else ""
+            print(f"{judged[item]} {check} {getattr(row, describe)()}{note}")
+        for item in stale:
+            print(f"FAIL {check}: signoff/pending holds check:{check}:{item}, which did not fail")
+        failures += sum(verdict == "FAIL" for verdict in judged.values()) + len(stale)
     return failures

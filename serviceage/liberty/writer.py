@@ -89,8 +89,8 @@ def cell_lines(cell, tables, area, name=None, note=None):
                   f'                related_pin : "{arc["related_pin"]}";',
                   f'                timing_sense : "{arc["timing_sense"]}";',
                   f'                timing_type : "{timing_type}";']
-        # a disable arc has delays only: cell_rise from 0 to Z and cell_fall from 1 to Z
-        for table in [table for table in TABLES if table in arc]:
+        # of a disable arc, cell_rise leaves 0 for Z and cell_fall leaves 1
+        for table in TABLES:
             lines += table_lines(table, template, slews, loads, arc[table], 16)
         lines.append("            }")
     lines += ["        }", "    }"]

@@ -12,6 +12,10 @@ SMALLEST_STEP = 0.5e-12        # s, floor of the maximum step
 PULL_RELEASE = 10e-12          # s, the pull on Z of an enable point lets go this long before the ramp
 HOLD_SHARE = 0.02              # Z of a disable point is held this share of VDD off its enabled rail
 DISABLE_SHARE = 0.1            # disabled once the output stage carries this share of its current
+DISABLE_WINDOW = 1e-9          # s, a disable point runs at least this long past its ramp
+EDGE = 10e-12                  # s, the enable pin's own disable edge before an enable point
+HOLD_TIME = 1e-9               # s, the pull holds Z at the other rail this long before letting go
+ENABLE_START = RAMP_START + 2 * EDGE + HOLD_TIME + PULL_RELEASE
 
 
 def render(template, values):
@@ -62,7 +66,8 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     measures = {}
     for i, slew in enumerate(series["slews_ns"]):
         full = slew * 1e-9 * header.derate / slew_span
-        t50 = RAMP_START + full * (header.delay_in if rising_in else 1 - header.delay_in)
+        start = series.get("ramp_start", RAMP_START)
+        t50 = start + full * (header.delay_in if rising_in else 1 - header.delay_in)
         levels = (0.0, vdd) if rising_in else (vdd, 0.0)
         for j, load in enumerate(series["loads_pf"]):
             if j == 0:
@@ -74,10 +79,16 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                      f"(point {i},{j})")
             expected = f"{growth:.6g} * (abs(${previous}_d) + 3 * ${previous}_s)"
             lines += [
-                f"alter @{drive}[pwl] = {pwl_ramp(*levels, RAMP_START, full)}",
+                f"alter @{drive}[pwl] = {ramp_after(series, levels, start, full)}",
                 f"alter cload = {load * 1e-12:.6g}",
                 f"let stop = {t50 + full / 2:.6g} + {WINDOW_MARGIN:g} * {expected}",
             ]
+            if series.get("kind") == "disable":
+                # The current can cross its tenth early, by coupling through the stage, or
+                # fall before the ramp's midpoint, so the last crossing counts, and the window
+                # runs at least DISABLE_WINDOW past the ramp whatever the neighbour gave.
+                least = t50 + full / 2 + DISABLE_WINDOW
+                lines.append(f"let stop = (stop + {least:.6g} + abs(stop - {least:.6g})) / 2")
             if fixed_step is None and i == 0 and j == 0:
                 lines.append(f"let tmax = {SMALLEST_STEP:g}")
             elif fixed_step is None:
@@ -91,7 +102,7 @@ def series_lines(series, vdd, header, index, fixed_step=None):
             kind = series.get("kind", "combinational")
             if kind == "enable":
                 # where Z stood when the ramp began, after the pull let go
-                lines.append(f"meas tran {name}_z find v({output}) at={RAMP_START:g}")
+                lines.append(f"meas tran {name}_z find v({output}) at={start:g}")
                 measures[f"{name}_z"] = point + ", Z before the edge"
             if kind in ("combinational", "enable"):
                 lines += [
@@ -108,9 +119,9 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                     f"let low = {DISABLE_SHARE:g} * {name}_i",
                     f"let high = {1 - DISABLE_SHARE:g} * {name}_i",
                     f"meas tran {name}_d trig v({pin}) val={delay_in:g} {in_edge}=1 "
-                    "targ i(vzpull) val=$&low cross=1",
-                    f"meas tran {name}_s trig i(vzpull) val=$&high cross=1 "
-                    "targ i(vzpull) val=$&low cross=1",
+                    "targ i(vzpull) val=$&low cross=LAST",
+                    f"meas tran {name}_s trig i(vzpull) val=$&high cross=LAST "
+                    "targ i(vzpull) val=$&low cross=LAST",
                 ]
                 measures[f"{name}_i"] = point + ", output stage current before the edge"
             if kind in ("combinational", "enable", "disable"):
@@ -127,13 +138,25 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     return lines, measures
 
 
+def ramp_after(series, levels, start, full):
+    """The input's ramp, after the enable pin's own disable edge where the series has one."""
+    if series.get("kind") != "enable":
+        return pwl_ramp(*levels, start, full)
+    high = levels[0]
+    return (f"[ 0 0 {RAMP_START:.6g} 0 {RAMP_START + EDGE:.6g} {high:g} {start:.6g} {high:g} "
+            f"{start + full:.6g} 0 1 0 ]")
+
+
 def pull_lines(series, vdd):
     """Level of the pull source and the switch's control for one series of a three-state cell."""
     kind = series.get("kind", "combinational")
-    release = RAMP_START - PULL_RELEASE
     if kind == "enable":
+        # Z is driven by the cell until its own disable edge, then pulled to the other rail
+        # for HOLD_TIME and let go, so the stage's inner nodes carry that history
         level = 0.0 if series["out_edge"] == "rise" else vdd
-        control = f"[ 0 1 {release:.6g} 1 {release + 1e-12:.6g} 0 1 0 ]"
+        on = RAMP_START + 2 * EDGE
+        off = on + HOLD_TIME
+        control = f"[ 0 0 {on:.6g} 0 {on + 1e-12:.6g} 1 {off:.6g} 1 {off + 1e-12:.6g} 0 1 0 ]"
     elif kind == "disable":
         # cell_fall of a disable arc leaves 1 for Z, cell_rise leaves 0
         level = (1 - HOLD_SHARE) * vdd if series["out_edge"] == "fall" else HOLD_SHARE * vdd

@@ -8,8 +8,9 @@ Every number in a written library comes from the project's own ngspice runs.
 The method is described in doc/method.rst, and the review table is doc/design_review.rst.
 This release builds the device sweeps, the threshold extraction, the threshold-shift model
 with its proof, and the characterisation chain on the six combinational cells at the two
-fresh corners. Every cell, corner, study and check that is not built yet is a row of
-signoff/pending, which CI prints.
+fresh corners, and the three-state buffer with its two checks. Every cell, corner, study and
+check that is not built yet, and every figure not met, is a row of signoff/pending, which CI
+prints.
 
 ## Set-up and use
 
@@ -32,6 +33,7 @@ The stages, each a subcommand of `serviceage`:
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
 | slew-axis check | (prints) | `serviceage check slew-axis` |
 | input-capacitance check | (prints) | `serviceage check input-cap` |
+| three-state level and disable checks | (prints) | `serviceage check three-state` |
 | per-cell kit median | (prints) | `serviceage check kit-median` |
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
@@ -216,7 +218,7 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 | sa_nor3_1 | Y = !(A \| B \| C) | nor3_1 | nfets 0.65, pfets hvt 1.0 three in series | yes |
 | sa_a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | a22oi_1 | nfets 0.65, pfets hvt 1.0 | yes |
 | sa_mux2_1 | X = S ? A1 : A0 | mux2_1 | inverting mux stage and select inverter of 0.42 devices, output inverter as inv_1 | yes |
-| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | | pending |
+| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | inverters of A and TE_B (nfet 0.42, pfet hvt 0.64), output stack as inv_1 with the TE_B devices at the rails | yes |
 
 Each cell is one subcircuit in cells/ with the hd pin names and order. Every device size they
 use is one of the sizes that `serviceage sweep` sweeps. For every arc, every side state that
@@ -265,6 +267,44 @@ the node between the A1 and A2 nfets follows the input through subthreshold curr
 the transient window does not wait for. A scratch run of the same deck at 1 MHz, which is not
 committed, gave 1.703 fF, 0.5 percent from the written 1.711 fF. The written figure stays as measured; what is open is the method of the
 second simulation.
+
+## Three-state cell
+
+sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured with TE_B low,
+and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how
+each is measured. signoff passes every item of the cell at both fresh corners, enable tables
+included, and notes that it does not simulate three_state_disable entries. Those are judged by
+`serviceage check three-state` (commit NEXT, `make libs`):
+
+| corner | disable | table | second simulation (move - drift) | error | enabled level with the pull |
+|---|---|---|---|---|---|
+| tt_025C_1v80 | from 0 (cell_rise), 0.75 ns | 84.52 ps | 143.46 - 70.44 = 73.03 ps | +15.7 % | 0.98 % of VDD off 0 V |
+| tt_025C_1v80 | from 1 (cell_fall), 0.75 ns | 144.39 ps | 346.79 - 290.52 = 56.27 ps | +156.6 %, listed | 0.93 % of VDD off 1.8 V |
+| tt_025C_1v20 | from 0 (cell_rise), 1 ns | 434.44 ps | 540.28 - 133.23 = 407.05 ps | +6.7 % | 0.93 % of VDD off 0 V |
+| tt_025C_1v20 | from 1 (cell_fall), 1 ns | 442.21 ps | 1685.93 - 1376.13 = 309.81 ps | +42.7 %, listed | 0.47 % of VDD off 1.2 V |
+
+The level check passes everywhere within its 2 percent. The disable from 0 agrees within the
+20 percent bound, and the disable from 1 does not, at either corner. The driver-current measure
+and the move of Z against a pull time different things when the stage lets go slowly. The
+pull-up stack of sa_ebufn_1 has its TE_B pfet at the rail, and after that pfet is off, the node
+between the two pfets still drains into Z through the pfet of !A, so the current at a held Z
+stays above a tenth well after the pull would have begun to move Z. At 1.2 V the hvt pfets
+carry only 1.15 uA, the current falls over the whole ramp, and the ramp couples 2 to 5 percent
+of it into Z, so the tenth-crossing is ill-conditioned: the written disable from 1 goes from
++442 ps at 1 ns to -208 ps at 2 ns. Both rows stand on signoff/pending with their figures, and
+so do the grid study's misses on this arc, which no slew axis could remove. The enable and A to
+Z arcs have no miss between points. Putting the TE_B devices next to Z instead was tried in a
+scratch run and gave the same disagreement.
+
+The capacitance of Z, measured with TE_B high, is 1.599 fF rising and 1.515 fF falling at
+1.8 V, and 1.373 and 1.252 fF at 1.2 V. Its falling figure is 5.3 and 8.9 percent below the
+small-signal charge of the input-capacitance check. With the stage off and A high, the node
+between the output pfets follows a falling Z only down to a threshold above ground, and the
+1 kHz run lets it follow further; both rows are listed.
+
+ebufn_1 is not in the counterparts library. The locked configuration of signoff's reference
+check lists the six combinational cells, so the kit comparison cannot include it, and no median
+is given for it.
 
 ## Kit comparison
 
@@ -322,15 +362,16 @@ times are the stage times that `bash .ci/run` printed in a clean clone with an e
 
 | cell | transients at 1.8 / 1.2 V | CPU (= wall) a deck at 1.8 / 1.2 V | a transient | ngspice peak memory | run |
 |---|---|---|---|---|---|
-| sa_inv_1 | 264 / 286 | 5.5 / 7.1 s | 21 / 25 ms | 23.5 / 23.7 MB | `make libs`, RUN_COMMIT |
-| sa_inv_4 | 312 / 338 | 19.2 / 17.1 s | 62 / 51 ms | 27.6 / 28.1 MB | `make libs`, RUN_COMMIT |
-| sa_nand2_1 | 528 / 572 | 17.2 / 16.6 s | 33 / 29 ms | 27.2 / 27.5 MB | `make libs`, RUN_COMMIT |
-| sa_nor3_1 | 792 / 858 | 32.6 / 33.8 s | 41 / 39 ms | 30.7 / 31.4 MB | `make libs`, RUN_COMMIT |
-| sa_a22oi_1 | 3168 / 3432 | 160.5 / 203.4 s | 51 / 59 ms | 53.2 / 55.6 MB | `make libs`, RUN_COMMIT |
-| sa_mux2_1 | 1728 / 1872 | 248.4 / 327.8 s | 144 / 175 ms | 43.1 / 44.9 MB | `make libs`, RUN_COMMIT |
+| sa_inv_1 | 264 / 286 | 5.5 / 7.1 s | 21 / 25 ms | 23.5 / 23.7 MB | `make libs`, fb9d99c |
+| sa_inv_4 | 312 / 338 | 19.2 / 17.1 s | 62 / 51 ms | 27.6 / 28.1 MB | `make libs`, fb9d99c |
+| sa_nand2_1 | 528 / 572 | 17.2 / 16.6 s | 33 / 29 ms | 27.2 / 27.5 MB | `make libs`, fb9d99c |
+| sa_nor3_1 | 792 / 858 | 32.6 / 33.8 s | 41 / 39 ms | 30.7 / 31.4 MB | `make libs`, fb9d99c |
+| sa_a22oi_1 | 3168 / 3432 | 160.5 / 203.4 s | 51 / 59 ms | 53.2 / 55.6 MB | `make libs`, fb9d99c |
+| sa_mux2_1 | 1728 / 1872 | 248.4 / 327.8 s | 144 / 175 ms | 43.1 / 44.9 MB | `make libs`, fb9d99c |
+| sa_ebufn_1 | 558 / 604 | 82.8 / 97.4 s | 148 / 161 ms | 30.7 / 31.4 MB | `make libs`, NEXT |
 
-The two fresh corners take 1089 CPU-s in all in this run, which shared the machine with a CI
-run held to two other cores; an earlier run of the same decks on an idle machine (commit
+The six combinational cells at the two fresh corners took 1089 CPU-s in that run, which
+shared the machine with a CI run held to two other cores, and sa_ebufn_1 takes 180 CPU-s more; an earlier run of the same decks on an idle machine (commit
 71af8bc) took 954 CPU-s. sa_mux2_1 at 1.2 V alone holds up the stage on many cores; its cost
 per transient is review row A17. sa_a22oi_1's 1.2 V deck is the largest, 3432 transients
 against the limit of 5000 a deck, and its ngspice peaks at 55.6 MB because every point ends
