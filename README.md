@@ -274,7 +274,7 @@ sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured w
 and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how
 each is measured. signoff passes every item of the cell at both fresh corners, enable tables
 included, and notes that it does not simulate three_state_disable entries. Those are judged by
-`serviceage check three-state` (commit NEXT, `make libs`):
+`serviceage check three-state` (commit 429095a, `make libs`):
 
 | corner | disable | table | second simulation (move - drift) | error | enabled level with the pull |
 |---|---|---|---|---|---|
@@ -368,7 +368,7 @@ times are the stage times that `bash .ci/run` printed in a clean clone with an e
 | sa_nor3_1 | 792 / 858 | 32.6 / 33.8 s | 41 / 39 ms | 30.7 / 31.4 MB | `make libs`, fb9d99c |
 | sa_a22oi_1 | 3168 / 3432 | 160.5 / 203.4 s | 51 / 59 ms | 53.2 / 55.6 MB | `make libs`, fb9d99c |
 | sa_mux2_1 | 1728 / 1872 | 248.4 / 327.8 s | 144 / 175 ms | 43.1 / 44.9 MB | `make libs`, fb9d99c |
-| sa_ebufn_1 | 558 / 604 | 82.8 / 97.4 s | 148 / 161 ms | 30.7 / 31.4 MB | `make libs`, NEXT |
+| sa_ebufn_1 | 558 / 604 | 82.8 / 97.4 s | 148 / 161 ms | 30.7 / 31.4 MB | `make libs`, 429095a |
 
 The six combinational cells at the two fresh corners took 1089 CPU-s in that run, which
 shared the machine with a CI run held to two other cores, and sa_ebufn_1 takes 180 CPU-s more; an earlier run of the same decks on an idle machine (commit
