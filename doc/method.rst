@@ -100,6 +100,25 @@ At every corner the last slew index must be at least the largest output transiti
 corner's tables up to max_capacitance, and max_transition is the last slew index. The fresh
 and aged 1.2 V corners share their axes, so derates can be formed point by point.
 
+Aged corners
+------------
+
+An aged corner names a row of config/workloads.csv and the level that every input holds
+while the devices age. ``serviceage stress`` runs an operating point of each fresh cell at the
+corner's supply and temperature with every input at that level. An nfet whose gate stands more
+than VDD / 2 above the lower end of its channel, and a pfet whose gate stands more than VDD / 2
+below the higher end, holds the stressed state and takes the row's aggressive shift; every
+other device takes the complementary shift. Taking the channel's end rather than the source
+of the netlist judges a device of a series stack by the voltage its channel sees.
+build/stress/CORNER/CELL.csv lists each instance with its flavour, W, L, Vgs, class and shift.
+
+``serviceage netlist`` then writes each aged cell with every instance in the gate-source
+wrapper of its flavour at the shift of its row, and the wrappers themselves ahead of the cell.
+The writer refuses an instance with parameters other than w and l, because the wrapper passes
+only those to the kit's subcircuit. The fresh corners keep the cell as it is. Each aged corner
+shares the 1.2 V axes, so its tables line up point by point with the fresh 1.2 V ones, and its
+Liberty file says in a comment which row and which shifts made it.
+
 Rules for parts not yet built
 -----------------------------
 
@@ -108,8 +127,6 @@ are built.
 
 * Derates are formed side state by side state and the greatest is kept, because the slowest
   state at an aged corner need not be the slowest fresh one at the same point.
-* The aged-netlist writer refuses a transistor instance with parameters other than w and l,
-  because the gate-source wrapper passes only those to the kit's subcircuit.
 * Derates are formed and checked only at points whose fresh delay is positive and at least a
   stated share of the input slew. At slow input slews the fresh delay is negative or near
   zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF, by

@@ -229,19 +229,18 @@ def check_point_limit(cell, corner, series_list, limit):
     return count
 
 
-def characterise(cells, corners, axes, header, netlist_dir, out_dir, build_dir="build", jobs=None,
+def characterise(pairs, axes, header, netlist_dir, out_dir, build_dir="build", jobs=None,
                  limit=None):
-    """Characterise every cell at every corner; one deck each, run in parallel."""
+    """Characterise each (cell, corner) pair; one deck each, run in parallel."""
     jobs_list = []
-    for corner in corners:
-        for cell in cells:
-            slews, loads = grid(cell, corner_axes(axes, corner))
-            series_list = plan_series(cell, slews, loads)
-            if limit is not None:
-                check_point_limit(cell, corner, series_list, limit)
-            netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
-            deck = arc_deck(cell, corner, series_list, header, netlist)
-            jobs_list.append((cell, corner, series_list, deck))
+    for cell, corner in pairs:
+        slews, loads = grid(cell, corner_axes(axes, corner))
+        series_list = plan_series(cell, slews, loads)
+        if limit is not None:
+            check_point_limit(cell, corner, series_list, limit)
+        netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
+        deck = arc_deck(cell, corner, series_list, header, netlist)
+        jobs_list.append((cell, corner, series_list, deck))
 
     usage = []
     results = run_decks([item[3] for item in jobs_list], build_dir=build_dir, jobs=jobs,

@@ -8,6 +8,8 @@ from serviceage.config import load_cells, load_corners
 from serviceage.errors import ServiceageError
 
 BUILD = Path("build")
+# set by `serviceage libs --aged-sample`: the cells built at the aged corners, else all
+AGED_SAMPLE = None
 
 
 def selected(names, available, kind):
@@ -72,13 +74,34 @@ def command_vt(args):
               f"{row['ratio']:.3f} of the constant-current target")
 
 
+def command_stress(args):
+    from serviceage.bti.model import load_workloads
+    from serviceage.bti.stress import stress_all
+    from serviceage.config import load_devices
+    _, cells, _ = load_cells()
+    corners = load_corners()
+    for path in stress_all(selected(args.cell, cells, "cell"),
+                           selected(args.corner, corners, "corner"), load_devices(),
+                           load_workloads(), BUILD / "stress", build_dir=BUILD, jobs=args.jobs):
+        print(path)
+
+
 def command_netlist(args):
+    from serviceage.config import load_devices
     from serviceage.netlist import write_netlists
     _, cells, _ = load_cells()
     corners = load_corners()
     for path in write_netlists(selected(args.cell, cells, "cell"),
-                               selected(args.corner, corners, "corner"), BUILD):
+                               selected(args.corner, corners, "corner"), BUILD,
+                               devices=load_devices()):
         print(path)
+
+
+def at_corner(cells, corner):
+    """The cells built at a corner: all of them, or the sample at an aged corner."""
+    if corner.aged and AGED_SAMPLE is not None:
+        return [cell for cell in cells if cell.name in AGED_SAMPLE]
+    return cells
 
 
 def command_characterise(args):
@@ -87,10 +110,11 @@ def command_characterise(args):
     data, cells, axes = load_cells()
     corners = load_corners()
     header = read_header(data["kit_header"])
-    written = characterise(selected(args.cell, cells, "cell"),
-                           selected(args.corner, corners, "corner"),
-                           axes, header, BUILD, BUILD / "tables", build_dir=BUILD, jobs=args.jobs,
-                           limit=data["max_transients_per_deck"])
+    chosen = selected(args.cell, cells, "cell")
+    pairs = [(cell, corner) for corner in selected(args.corner, corners, "corner")
+             for cell in at_corner(chosen, corner)]
+    written = characterise(pairs, axes, header, BUILD, BUILD / "tables", build_dir=BUILD,
+                           jobs=args.jobs, limit=data["max_transients_per_deck"])
     for path in written:
         print(path)
 
@@ -102,10 +126,33 @@ def command_liberty(args):
     corners = load_corners()
     header = read_header(data["kit_header"])
     chosen = selected(args.cell, cells, "cell")
+    workloads = None
     for corner in selected(args.corner, corners, "corner"):
         name = f"serviceage__{corner.name}"
-        print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header, chosen,
-                            BUILD / "tables", data["kit_lef"]))
+        comments = []
+        if corner.aged:
+            from serviceage.bti.model import load_workloads
+            workloads = workloads or load_workloads()
+            row = workloads[corner.workload]
+            comments.append(
+                f"Aged by workload row {row.percent} percent of Table I (config/workloads.csv): "
+                f"{row.aggressive_v * 1000:g} mV on each device stressed with every input at "
+                f"{corner.stress_level} and {row.complementary_v * 1000:g} mV on the others, "
+                f"five years at 1.2 V; each instance's shift is in build/stress/{corner.name}.")
+        if corner.aged and AGED_SAMPLE is not None:
+            comments.append("Built by CI for a fixed sample of cells: "
+                            f"{', '.join(cell.name for cell in at_corner(chosen, corner))}.")
+        print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header,
+                            at_corner(chosen, corner), BUILD / "tables", data["kit_lef"],
+                            comments=comments))
+        samples = data.get("samples", {})
+        sampled = [cell for cell in chosen if cell.name in samples.get("cells", [])]
+        if corner.name in samples.get("corners", []) and sampled:
+            names = "_".join(cell.name for cell in sampled)
+            print(write_library(BUILD / "samples" / f"{name}__{names}.lib", name, corner, header,
+                                sampled, BUILD / "tables", data["kit_lef"],
+                                comments=comments + ["A sample of the corner's library; "
+                                                     "samples/ holds a copy of it."]))
     reference = corners[data["reference_corner"]]
     kit_cells = [cell for cell in chosen if cell.compared]
     rename = {cell.name: cell.counterpart for cell in kit_cells}
@@ -166,7 +213,8 @@ def command_check(args):
     if args.what in ("input-cap", "all"):
         _, cells, _ = load_cells()
         rows = []
-        for corner in load_corners().values():
+        # the second simulations judge the method, so the fresh corners suffice
+        for corner in [corner for corner in load_corners().values() if not corner.aged]:
             library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
             rows += input_cap.run(list(cells.values()), corner, library, BUILD, build_dir=BUILD)
         failures += input_cap.report(rows)
@@ -178,7 +226,7 @@ def command_check(args):
         data, cells, axes = load_cells()
         header = read_header(data["kit_header"])
         rows = []
-        for corner in load_corners().values():
+        for corner in [corner for corner in load_corners().values() if not corner.aged]:
             library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
             for cell in [cell for cell in cells.values() if cell.three_state]:
                 slews, loads = grid(cell, corner_axes(axes, corner))
@@ -197,6 +245,7 @@ LIBS_STAGES = [
     ("sweep", command_sweep, {"device": None, "jobs": None, "doc_figures": None}),
     ("vt", command_vt, {}),
     ("shift-proof", command_shift_proof, {"jobs": None}),
+    ("stress", command_stress, {"cell": None, "corner": None, "jobs": None}),
     ("netlist", command_netlist, {"cell": None, "corner": None}),
     ("characterise", command_characterise, {"cell": None, "corner": None, "jobs": None}),
     ("liberty", command_liberty, {"cell": None, "corner": None}),
@@ -208,22 +257,33 @@ LIBS_STAGES = [
 
 def command_libs(args):
     """The whole chain in one process, so an unchanged rerun pays the imports once."""
-    for name, handler, values in LIBS_STAGES:
-        start = time.time()
-        try:
-            handler(argparse.Namespace(**values))
-        except ServiceageError as error:
-            raise ServiceageError(f"stage {name}: {error}") from None
-        except SystemExit as stop:
-            if stop.code not in (None, 0):
-                raise SystemExit(f"serviceage libs: stage {name}: {stop.code}") from None
-        print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
+    global AGED_SAMPLE
+    if args.aged_sample:
+        data, cells, _ = load_cells()
+        AGED_SAMPLE = data.get("aged_sample", {}).get("cells")
+        if not AGED_SAMPLE or any(name not in cells for name in AGED_SAMPLE):
+            raise SystemExit("serviceage libs --aged-sample: config/cells.toml needs "
+                             "[aged_sample] cells naming cells it defines")
+    try:
+        for name, handler, values in LIBS_STAGES:
+            start = time.time()
+            try:
+                handler(argparse.Namespace(**values))
+            except ServiceageError as error:
+                raise ServiceageError(f"stage {name}: {error}") from None
+            except SystemExit as stop:
+                if stop.code not in (None, 0):
+                    raise SystemExit(f"serviceage libs: stage {name}: {stop.code}") from None
+            print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
+    finally:
+        AGED_SAMPLE = None
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="serviceage")
     commands = parser.add_subparsers(dest="command", required=True)
-    for name, handler in [("netlist", command_netlist), ("characterise", command_characterise),
+    for name, handler in [("stress", command_stress), ("netlist", command_netlist),
+                          ("characterise", command_characterise),
                           ("liberty", command_liberty), ("grid-study", command_grid_study),
                           ("shift-proof", command_shift_proof)]:
         sub = commands.add_parser(name)
@@ -237,7 +297,11 @@ def main(argv=None):
     sweep.add_argument("--doc-figures", metavar="FOLDER")
     sweep.set_defaults(handler=command_sweep)
     commands.add_parser("vt").set_defaults(handler=command_vt)
-    commands.add_parser("libs").set_defaults(handler=command_libs)
+    libs = commands.add_parser("libs")
+    libs.add_argument("--aged-sample", action="store_true",
+                      help="build only the [aged_sample] cells of config/cells.toml at the "
+                           "aged corners, as CI does")
+    libs.set_defaults(handler=command_libs)
     check = commands.add_parser("check")
     check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "kit-median",
                                         "all"])

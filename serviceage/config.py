@@ -112,6 +112,12 @@ class Corner:
     vdd: float
     temp: float
     axes: str
+    workload: str = ""              # a row of config/workloads.csv, for an aged corner
+    stress_level: int = 0           # the level every input holds while the devices age
+
+    @property
+    def aged(self):
+        return bool(self.workload)
 
 
 def load_corners(path=ROOT / "config/corners.toml"):
@@ -121,12 +127,17 @@ def load_corners(path=ROOT / "config/corners.toml"):
     corners = {}
     for number, row in enumerate(data["corner"], 1):
         place = f"[[corner]] number {number}"
-        entries(row, path, place, [field.name for field in fields(Corner)])
+        entries(row, path, place, ["name", "process", "vdd", "temp", "axes"],
+                ["workload", "stress_level"])
         try:
             corner = Corner(name=str(row["name"]), process=str(row["process"]),
-                            vdd=float(row["vdd"]), temp=float(row["temp"]), axes=str(row["axes"]))
+                            vdd=float(row["vdd"]), temp=float(row["temp"]), axes=str(row["axes"]),
+                            workload=str(row.get("workload", "")),
+                            stress_level=int(row.get("stress_level", 0)))
         except (TypeError, ValueError) as error:
             raise ConfigError(f"{path}: {place}: {error}") from None
+        if corner.stress_level not in (0, 1):
+            raise ConfigError(f"{path}: {place}: stress_level must be 0 or 1")
         if corner.name in corners:
             raise ConfigError(f"{path}: {place} repeats corner {corner.name}")
         corners[corner.name] = corner
@@ -319,7 +330,7 @@ CELL_KEYS = ["counterpart", "inputs", "output", "function", "loads_pf"]
 def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
     data = entries(read_toml(path), path, "the file",
                    ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
-                    "axes", "cell"])
+                    "axes", "cell"], ["samples", "aged_sample"])
     if not isinstance(data["max_transients_per_deck"], int) or data["max_transients_per_deck"] < 1:
         raise ConfigError(f"{path}: max_transients_per_deck must be a positive whole number")
     axes = {}

@@ -1,0 +1,193 @@
+import csv
+import math
+import re
+from dataclasses import dataclass
+from pathlib import Path
+
+from serviceage.bti.wrappers import PREFIX
+from serviceage.config import ROOT, model_lines
+from serviceage.errors import ServiceageError
+from serviceage.files import write_if_changed
+from serviceage.spice.decks import render
+from serviceage.spice.runner import Deck, run_decks
+
+COLUMNS = ["instance", "device", "W_um", "L_um", "Vgs_V", "class", "shift_mV"]
+PARAMETER = re.compile(r"^([a-z_][a-z0-9_]*)=(\S+)$", re.IGNORECASE)
+
+
+class StressError(ServiceageError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Instance:
+    name: str
+    drain: str
+    gate: str
+    source: str
+    body: str
+    device: str
+    width: float
+    length: float
+    line: int
+
+
+def instances(netlist_path, cell_name):
+    """Transistor instances of a cell's subcircuit. Each gives exactly w and l, because the
+    gate-source wrapper passes only those to the kit's subcircuit."""
+    path = Path(netlist_path)
+    found = []
+    inside = False
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1] == cell_name
+            continue
+        if words[0].lower() == ".ends":
+            inside = False
+            continue
+        if not inside:
+            continue
+        if not words[0].upper().startswith("X") or len(words) < 6:
+            raise StressError(f"{path}:{number}: {words[0]} is not a transistor instance "
+                              "(X name, four nodes, a sky130_fd_pr device)")
+        device = words[5]
+        if not device.startswith(PREFIX):
+            raise StressError(f"{path}:{number}: {words[0]} instances {device}, not a "
+                              f"{PREFIX} device")
+        parameters = {}
+        for word in words[6:]:
+            match = PARAMETER.match(word)
+            if not match:
+                raise StressError(f"{path}:{number}: cannot read parameter {word!r}")
+            parameters[match.group(1).lower()] = match.group(2)
+        if sorted(parameters) != ["l", "w"]:
+            raise StressError(f"{path}:{number}: {words[0]} gives {', '.join(sorted(parameters))}; "
+                              "the gate-source wrapper passes only w and l")
+        try:
+            width, length = float(parameters["w"]), float(parameters["l"])
+        except ValueError:
+            raise StressError(f"{path}:{number}: w or l of {words[0]} is not a number") from None
+        found.append(Instance(words[0], *words[1:5], device, width, length, number))
+    if not found:
+        raise StressError(f"{path} holds no transistor of {cell_name}")
+    return found
+
+
+def node_name(node, ports):
+    """How the operating point names a node of the cell: a port by the deck's net, an inner
+    node through the instance. ngspice reads every name in lower case."""
+    node = node.lower()
+    return node if node in ports else f"xdut.{node}"
+
+
+def op_deck(cell, corner, level):
+    """An operating point of the fresh cell with every input at `level`."""
+    ports = [port.lower() for port in cell.ports()]
+    nodes = sorted({node.lower() for instance in instances(cell.netlist, cell.name)
+                    for node in (instance.drain, instance.gate, instance.source)})
+    sources = [f"v{pin.lower()} {pin.lower()} 0 {level * corner.vdd:g}" for pin in cell.inputs]
+    prints = []
+    measures = {}
+    for index, node in enumerate(nodes):
+        prints += [f"let n{index} = v({node_name(node, ports)})", f"print n{index}"]
+        measures[f"n{index}"] = f"node {node}"
+    text = render(ROOT / "templates/stress_op.sp", {
+        "CELL": cell.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
+        "LEVEL": str(level), "MODELS": model_lines(), "NETLIST": str(Path(cell.netlist).resolve()),
+        "PORTS": " ".join(ports), "SOURCES": "\n".join(sources), "PRINTS": "\n".join(prints),
+    })
+    return Deck(name=f"stress_{cell.name}_{corner.name}", text=text, measures=measures,
+                label=f"{cell.name} operating point for {corner.name}"), nodes
+
+
+def classify(cell, instances_found, voltages, vdd, polarity, workload):
+    """Each instance's Vgs, class and shift. The source is the lower of drain and source of an
+    nfet and the higher of a pfet, so a series device is judged by its channel's own end."""
+    rows = []
+    for instance in instances_found:
+        if instance.device not in polarity:
+            raise StressError(f"{cell.name}: {instance.name} is a {instance.device}, which "
+                              "config/devices.toml does not sweep")
+        try:
+            gate = float(voltages[instance.gate.lower()])
+            ends = (float(voltages[instance.drain.lower()]),
+                    float(voltages[instance.source.lower()]))
+        except (KeyError, TypeError, ValueError) as error:
+            raise StressError(f"{cell.name}: the operating point gives no voltage for a node of "
+                              f"{instance.name} ({error})") from None
+        if not all(math.isfinite(value) for value in (gate, *ends)):
+            raise StressError(f"{cell.name}: the operating point of {instance.name} is not finite")
+        if polarity[instance.device] == "nmos":
+            vgs = gate - min(ends)
+            stressed = vgs > vdd / 2
+        else:
+            vgs = gate - max(ends)
+            stressed = vgs < -vdd / 2
+        shift = workload.aggressive_v if stressed else workload.complementary_v
+        rows.append({"instance": instance.name, "device": instance.device,
+                     "W_um": instance.width, "L_um": instance.length, "Vgs_V": vgs,
+                     "class": "aggressive" if stressed else "complementary",
+                     "shift_mV": shift * 1000})
+    return rows
+
+
+def write_stress(path, corner, cell, rows):
+    lines = [f"# Written by serviceage stress: {cell.name} at {corner.name}, every input at "
+             f"{corner.stress_level}, workload {corner.workload} of config/workloads.csv",
+             ",".join(COLUMNS)]
+    for row in rows:
+        lines.append(",".join([row["instance"], row["device"], f"{row['W_um']:g}",
+                               f"{row['L_um']:g}", f"{row['Vgs_V']:.6g}", row["class"],
+                               f"{row['shift_mV']:g}"]))
+    return write_if_changed(path, "\n".join(lines) + "\n")
+
+
+def read_stress(path):
+    """Rows of a stress CSV; a missing, short or garbled file raises with its place."""
+    path = Path(path)
+    if not path.is_file():
+        raise StressError(f"{path}: no such file; `serviceage stress` writes it")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != COLUMNS:
+        raise StressError(f"{path}: columns are {reader.fieldnames}, expected {COLUMNS}")
+    rows = []
+    for number, row in enumerate(reader, 2):
+        if None in row or None in row.values():
+            raise StressError(f"{path}: row {number} does not have {len(COLUMNS)} fields")
+        try:
+            parsed = {**row, "W_um": float(row["W_um"]), "L_um": float(row["L_um"]),
+                      "Vgs_V": float(row["Vgs_V"]), "shift_mV": float(row["shift_mV"])}
+        except ValueError:
+            raise StressError(f"{path}: row {number} holds a field that is not a number") from None
+        if parsed["class"] not in ("aggressive", "complementary"):
+            raise StressError(f"{path}: row {number} has class {row['class']!r}")
+        rows.append(parsed)
+    if not rows:
+        raise StressError(f"{path} holds no instance")
+    return rows
+
+
+def stress_all(cells, corners, devices, workloads, out_dir, build_dir="build", jobs=None):
+    """Operating points of every cell at the supply of each aged corner, and the CSVs."""
+    aged = [corner for corner in corners if corner.aged]
+    jobs_list = []
+    for corner in aged:
+        if corner.workload not in workloads:
+            raise StressError(f"corner {corner.name} names workload {corner.workload}, which "
+                              f"config/workloads.csv does not hold")
+        for cell in cells:
+            deck, nodes = op_deck(cell, corner, corner.stress_level)
+            jobs_list.append((corner, cell, deck, nodes))
+    results = run_decks([item[2] for item in jobs_list], build_dir=build_dir, jobs=jobs)
+    written = []
+    for (corner, cell, deck, nodes), values in zip(jobs_list, results):
+        voltages = {node: values[f"n{index}"] for index, node in enumerate(nodes)}
+        rows = classify(cell, instances(cell.netlist, cell.name), voltages, corner.vdd,
+                        devices.polarity, workloads[corner.workload])
+        written.append(write_stress(Path(out_dir) / corner.name / f"{cell.name}.csv", corner,
+                                    cell, rows))
+    return written

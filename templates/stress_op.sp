@@ -1,0 +1,20 @@
+* @CELL@ at @VDD@ V, @TEMP@ C: operating point with every input at @LEVEL@
+@MODELS@
+.option seed=1
+.temp @TEMP@
+.include @NETLIST@
+
+xdut @PORTS@ @CELL@
+vvgnd vgnd 0 0
+vvnb vnb 0 0
+vvpb vpb 0 @VDD@
+vvpwr vpwr 0 @VDD@
+@SOURCES@
+
+.control
+set num_threads=1
+op
+@PRINTS@
+echo "serviceage deck done"
+.endc
+.end

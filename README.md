@@ -19,7 +19,7 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make libs` | creates the Python environment in .venv, then runs `serviceage libs`: the device sweeps, the threshold extraction, the shift proof, the characterisation, the libraries under build/lib and the slew-axis and input-capacitance checks, each stage with its time |
-| `make test` | `make libs`, then pytest, then `signoff run` on both configurations and the per-cell kit median |
+| `make test` | the build of CI (`serviceage libs --aged-sample`: every cell at the fresh corners and the five cells of `[aged_sample]` in config/cells.toml at the aged ones), then pytest, then `signoff run` on both configurations and the per-cell kit median |
 
 The stages, each a subcommand of `serviceage`:
 
@@ -28,6 +28,7 @@ The stages, each a subcommand of `serviceage`:
 | device sweeps | build/sweeps/DEVICE_WxL/TEMP/idvg.csv, idvd.csv, build/report/devices/*.png | `serviceage sweep` |
 | threshold extraction | build/vt/table.csv, fits.json, build/report/vt.md, build/report/vt/*.png | `serviceage vt` |
 | shift proof | build/bti/wrappers.spice, build/vt/shift_proof.csv | `serviceage shift-proof` |
+| stress assignment | build/stress/CORNER/CELL.csv | `serviceage stress` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
@@ -233,7 +234,7 @@ edges, 3432 transients in its 1.2 V deck, below the 5000 that config/cells.toml 
 |---|---|---|---|
 | tt_025C_1v80 | 1.8 V | 25 C | yes |
 | tt_025C_1v20 | 1.2 V | 25 C | yes |
-| tt_025C_1v20_5y_w98_in0 to _w75_in0 | 1.2 V | 25 C | pending |
+| tt_025C_1v20_5y_w98_in0, _w95_in0, _w90_in0, _w85_in0, _w75_in0 | 1.2 V | 25 C | yes; in CI for five cells |
 
 The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 13
 from 0.01 to 10 ns at 1.2 V. Each load axis runs from the first to the last load of the
