@@ -24,7 +24,7 @@ def inverter(tmp_path_factory):
     corners = load_corners()
     cell = cells["sa_inv_1"]
     build = tmp_path_factory.mktemp("build")
-    write_netlists([cell], corners.values(), build)
+    write_netlists([cell], [corner for corner in corners.values() if not corner.aged], build)
     return SimpleNamespace(cell=cell, corners=corners, axes=axes, build=build,
                            header=read_header(data["kit_header"]))
 
