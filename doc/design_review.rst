@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A29 were found while
+each was checked against the plan and our own runs as noted. A1 to A32 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
@@ -243,8 +243,10 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
        ratio of the tables without ``when`` could compare two states. The wrapper passes only
        w and l to the kit's subcircuit.
      - medium
-     - Both are rules of doc/method.rst for the derates and the aged-netlist writer.
-     - ``plan:study:derates``, ``plan:study:stress-assignment``.
+     - Derates are formed state by state (doc/method.rst). The aged-netlist writer refuses an
+       instance with any other parameter.
+     - ``plan:study:derates``; tests/test_stress.py (an instance with a drain area is
+       refused).
    * - A14
      - On the load axes of the first rule the grid study missed on two new cells: sa_inv_4
        8 of 440 midpoints at 1.8 V (worst -25.18 ps of 21.27 ps allowed, cell_fall at
@@ -408,3 +410,29 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - The arc's transition tables hold the 90 to 10 percent fall time of the held stage's
        current, a measured figure, and doc/method.rst says so.
      - signoff's liberty check in CI; tests/test_characterise.py.
+   * - A30
+     - The full build, seven cells at seven corners, took 4951 CPU-s (``make libs`` at commit
+       158b065, sharing the machine with another run), which cannot end with signoff and the
+       tests within 60 minutes on two cores.
+     - high
+     - CI builds every cell at the fresh corners and a fixed sample of five cells, named in
+       config/cells.toml, at the aged corners. sa_a22oi_1 and sa_mux2_1 at the aged corners
+       are left to the full build, whose signoff run the README names.
+     - The stage times of ``bash .ci/run``; README, Aged corners and Budgets.
+   * - A31
+     - signoff fails a pending row under which nothing fails, so rows for the cells that CI
+       leaves out would fail the full build's run.
+     - medium
+     - signoff/serviceage.toml names itself serviceage-$build, CI runs it with
+       ``-D build=sample``, and those rows are keyed serviceage-sample.
+     - ``signoff run signoff/serviceage.toml`` on the full build (PASS) and in CI (OPEN only
+       on the rows of the sample).
+   * - A32
+     - The stress class of a device in a series stack depends on which end the netlist calls
+       its source: with inputs low, the upper nfet of sa_nand2_1 has its netlist source on the
+       inner node.
+     - low
+     - Vgs is taken to the lower end of an nfet's channel and the higher end of a pfet's, as
+       the channel sees it.
+     - tests/test_stress.py (sa_inv_1 and sa_nand2_1 by hand, a gate just past VDD / 2 on
+       each side for both polarities).

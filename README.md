@@ -7,10 +7,10 @@ Every number in a written library comes from the project's own ngspice runs.
 
 The method is described in doc/method.rst, and the review table is doc/design_review.rst.
 This release builds the device sweeps, the threshold extraction, the threshold-shift model
-with its proof, and the characterisation chain on the six combinational cells at the two
-fresh corners, and the three-state buffer with its two checks. Every cell, corner, study and
-check that is not built yet, and every figure not met, is a row of signoff/pending, which CI
-prints.
+with its proof, and the characterisation of all seven cells, the three-state buffer with its
+two checks, at the two fresh corners and at the five aged corners of Table I, with the stress
+assignment that makes them. Every cell, corner, study and check that is not built yet, and
+every figure not met, is a row of signoff/pending, which CI prints.
 
 ## Set-up and use
 
@@ -306,6 +306,65 @@ between the output pfets follows a falling Z only down to a threshold above grou
 ebufn_1 is not in the counterparts library. The locked configuration of signoff's reference
 check lists the six combinational cells, so the kit comparison cannot include it, and no median
 is given for it.
+
+## Aged corners
+
+Each aged corner carries five years of BTI at one workload row of Table I, with every input
+held at 0 while the devices age. `serviceage stress` finds from an operating point which
+devices hold the stressed state, and those take the row's aggressive shift; all others take
+the complementary one (doc/method.rst, Aged corners). build/stress/CORNER/CELL.csv lists each
+instance with its Vgs, class and shift, and `serviceage netlist` puts each instance in the
+gate-source wrapper of its flavour at that shift. With inputs low, every pfet whose gate is
+low is stressed: both pfets of sa_inv_1 and sa_nand2_1's pull-ups, and in sa_ebufn_1 also the
+nfets of the enabled pull-down stack, whose gates are high.
+
+| corner | workload | aggressive | complementary |
+|---|---|---|---|
+| tt_025C_1v20_5y_w98_in0 | 98 % | 35.3 mV | 12 mV |
+| tt_025C_1v20_5y_w95_in0 | 95 % | 34.8 mV | 15.1 mV |
+| tt_025C_1v20_5y_w90_in0 | 90 % | 34.3 mV | 18.1 mV |
+| tt_025C_1v20_5y_w85_in0 | 85 % | 33.7 mV | 20 mV |
+| tt_025C_1v20_5y_w75_in0 | 75 % | 32.6 mV | 22.8 mV |
+
+The full build, `make libs`, characterises all seven cells at all seven corners, and
+`signoff run signoff/serviceage.toml` passes every item on it (SIGNOFF PASS serviceage-full,
+1064 of 1064 arcs items, commit 158b065). CI cannot build that on two cores within its hour,
+because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a 1.2 V corner. CI
+therefore runs `serviceage libs --aged-sample`, which builds every cell at the fresh corners
+and the five cells of `[aged_sample]` in config/cells.toml (sa_inv_1, sa_inv_4, sa_nand2_1,
+sa_nor3_1 and sa_ebufn_1) at the aged ones, and runs signoff with `-D build=sample`. The two
+cells it leaves to the full build stand on signoff/pending under serviceage-sample only. The
+sample is fixed in the configuration and does not depend on the commit.
+
+A first look at w98 (`tools/first_look.py`, commit 158b065). With inputs low the pull-up pfets
+are stressed (35.3 mV) and the nfets take 12 mV, so the rising outputs slow more than the
+falling ones:
+
+| cell | arc | slew, load | cell_rise aged / fresh | cell_fall aged / fresh |
+|---|---|---|---|---|
+| sa_inv_1 | A to Y | 0.1 ns, 0.5 fF | 1.0855 | 1.0292 |
+| sa_inv_1 | A to Y | 1 ns, 5.83 fF | 1.0620 | 1.0355 |
+| sa_inv_1 | A to Y | 5 ns, 181 fF | 1.1240 | 1.0209 |
+| sa_nand2_1 | A to Y | 0.1 ns, 0.5 fF | 1.0927 | 1.0273 |
+| sa_nand2_1 | A to Y | 1 ns, 5.63 fF | 1.0621 | 1.0342 |
+| sa_nand2_1 | A to Y | 5 ns, 167 fF | 1.1207 | 1.0273 |
+| sa_nand2_1 | B to Y | 0.1 ns, 0.5 fF | 1.1078 | 1.0258 |
+| sa_nand2_1 | B to Y | 1 ns, 5.63 fF | 1.0637 | 1.0331 |
+| sa_nand2_1 | B to Y | 5 ns, 167 fF | 1.1209 | 1.0299 |
+
+The stressed devices are XMP0 of sa_inv_1 and XMPA and XMPB of sa_nand2_1. The falls slow too,
+by 2 to 4 percent, because the complementary 12 mV weakens the nfets. At every aged corner the
+largest output transition stays inside the 10 ns axis: 8.85 ns at w98 (sa_a22oi_1 rising from
+B2), against 7.33 ns fresh.
+
+samples/ holds sa_inv_1's Liberty at tt_025C_1v20 and at tt_025C_1v20_5y_w98_in0, copies of
+build/samples, which `serviceage liberty` writes in every build. signoff's rebuilt check holds
+them equal to the build.
+
+The grid study at tt_025C_1v20_5y_w98_in0 (`serviceage grid-study`, commit 158b065, 386.5 s on
+six cores) found no miss on the six combinational cells, on the shared 1.2 V axes: the closest
+was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and 0.3688 pF).
+sa_ebufn_1 missed 60 of 1440 midpoints, all on its disable arc, as at the fresh corners.
 
 ## Kit comparison
 
