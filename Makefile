@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 SIGNOFF ?= signoff
 STAGE := tools/stage
 
-.PHONY: env libs libs-sample test pytest signoff clean
+.PHONY: env libs libs-sample test pytest signoff clean fault-build check-derate-sense check-derate-magnitude
 
 env: $(VENV)/installed
 
@@ -31,6 +31,21 @@ signoff: env
 	$(STAGE) kit-median $(BIN)/serviceage check kit-median
 
 test: libs-sample pytest signoff
+
+# The planted faults of signoff/serviceage.toml remake only sa_inv_1 at the w98 corner and its
+# derate rows, taking everything else from the build (review row R8). They run the package of
+# the copy they are planted in, so they call it with python -m from its root.
+FAULT_CORNER := --cell sa_inv_1 --corner tt_025C_1v20_5y_w98_in0
+fault-build: env
+	$(BIN)/python -m serviceage.cli netlist $(FAULT_CORNER)
+	$(BIN)/python -m serviceage.cli characterise $(FAULT_CORNER)
+	$(BIN)/python -m serviceage.cli derate $(FAULT_CORNER)
+
+check-derate-sense: env
+	$(BIN)/python -m serviceage.cli check derate-sense
+
+check-derate-magnitude: env
+	$(BIN)/python -m serviceage.cli check derate-magnitude
 
 clean:
 	rm -rf build

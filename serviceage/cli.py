@@ -166,6 +166,31 @@ def command_liberty(args):
                                   BUILD / reference.name / f"{cell.name}.spice")
 
 
+def fresh_of(corner, corners):
+    """The fresh corner whose tables an aged corner is compared with."""
+    for other in corners.values():
+        if (not other.aged and other.vdd == corner.vdd and other.temp == corner.temp
+                and other.axes == corner.axes):
+            return other
+    raise SystemExit(f"no fresh corner shares the supply, temperature and axes of {corner.name}")
+
+
+def command_derate(args):
+    from serviceage.derate import write_derates
+    _, cells, _ = load_cells()
+    corners = load_corners()
+    chosen = selected(args.cell, cells, "cell")
+    for corner in selected(args.corner, corners, "corner"):
+        if not corner.aged:
+            continue
+        csv_path, tcl_path, rows, derates = write_derates(
+            corner, fresh_of(corner, corners), at_corner(chosen, corner), BUILD / "tables",
+            BUILD / "derate")
+        used = sum(row["used"] for row in rows)
+        print(f"{csv_path}: {used} of {len(rows)} points give a ratio")
+        print(tcl_path)
+
+
 def command_grid_study(args):
     from serviceage.grid_study import grid_study
     from serviceage.liberty.header import read_header
@@ -235,6 +260,31 @@ def command_check(args):
         if not rows:
             raise SystemExit("the three-state checks found no three-state cell to judge")
         failures += three_state.report(rows)
+    if args.what in ("derate-sense", "all"):
+        from serviceage.checks import derate_sense
+        from serviceage.config import load_devices
+        _, cells, _ = load_cells()
+        polarity = load_devices().polarity
+        rows = []
+        for corner in [corner for corner in load_corners().values() if corner.aged]:
+            rows += derate_sense.judge(corner, cells, BUILD / "derate" / f"{corner.name}.csv",
+                                       BUILD / "stress", BUILD / "vt" / "fits.json", polarity)
+        if not rows:
+            raise SystemExit("the derate-sense check found no aged corner to judge")
+        failures += derate_sense.report(rows)
+    if args.what in ("derate-magnitude", "all"):
+        from serviceage.bti.model import load_workloads
+        from serviceage.checks import derate_magnitude
+        from serviceage.liberty.header import read_header
+        data, cells, _ = load_cells()
+        corners = load_corners()
+        corner = corners["tt_025C_1v20_5y_w98_in0"]
+        rows = derate_magnitude.run(
+            cells[derate_magnitude.CELL], corner, fresh_of(corner, corners),
+            load_workloads()[corner.workload], read_header(data["kit_header"]),
+            BUILD / "derate" / f"{corner.name}.csv", BUILD / "tables", BUILD / "derate" / "hand",
+            build_dir=BUILD)
+        failures += derate_magnitude.report(rows)
     if args.what in ("kit-median", "all"):
         failures += kit_median.report(Path(args.reference))
     if failures:
@@ -249,6 +299,9 @@ LIBS_STAGES = [
     ("netlist", command_netlist, {"cell": None, "corner": None}),
     ("characterise", command_characterise, {"cell": None, "corner": None, "jobs": None}),
     ("liberty", command_liberty, {"cell": None, "corner": None}),
+    ("derate", command_derate, {"cell": None, "corner": None}),
+    ("derate-sense", command_check, {"what": "derate-sense"}),
+    ("derate-magnitude", command_check, {"what": "derate-magnitude"}),
     ("slew-axis", command_check, {"what": "slew-axis"}),
     ("input-cap", command_check, {"what": "input-cap"}),
     ("three-state", command_check, {"what": "three-state"}),
@@ -283,7 +336,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="serviceage")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("stress", command_stress), ("netlist", command_netlist),
-                          ("characterise", command_characterise),
+                          ("characterise", command_characterise), ("derate", command_derate),
                           ("liberty", command_liberty), ("grid-study", command_grid_study),
                           ("shift-proof", command_shift_proof)]:
         sub = commands.add_parser(name)
@@ -303,8 +356,8 @@ def main(argv=None):
                            "aged corners, as CI does")
     libs.set_defaults(handler=command_libs)
     check = commands.add_parser("check")
-    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "kit-median",
-                                        "all"])
+    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "derate-sense",
+                                        "derate-magnitude", "kit-median", "all"])
     check.add_argument("--reference",
                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
     check.set_defaults(handler=command_check)

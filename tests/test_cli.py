@@ -24,8 +24,9 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     cli.main(["libs"])
     assert cli.AGED_SAMPLE is None
     names = [name for name, _, _ in cli.LIBS_STAGES]
-    assert ran == names == ["sweep", "vt", "shift-proof", "stress", "netlist", "characterise", "liberty",
-                            "slew-axis", "input-cap", "three-state"]
+    assert ran == names == ["sweep", "vt", "shift-proof", "stress", "netlist", "characterise",
+                            "liberty", "derate", "derate-sense", "derate-magnitude", "slew-axis",
+                            "input-cap", "three-state"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]
 

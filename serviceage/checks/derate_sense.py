@@ -1,0 +1,128 @@
+import json
+from dataclasses import dataclass
+from pathlib import Path
+
+from serviceage.bti.stress import instances, read_stress
+from serviceage.derate import greatest, read_derate_csv
+from serviceage.errors import ServiceageError
+
+FACTOR = 3.0
+SUPPLIES = {"vpwr", "vgnd", "vpb", "vnb"}
+FIT_VDS = 1.2
+
+
+class DerateSenseError(ServiceageError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Sense:
+    corner: str
+    cell: str
+    arc: str
+    table: str
+    derate: float
+    expected: float             # first-order derate minus 1 of the driving network
+    network: tuple              # (instance, shift in mV) of the devices that drive the edge
+
+    @property
+    def error(self):
+        return self.derate - 1
+
+    @property
+    def passed(self):
+        if self.expected == 0 or (self.error > 0) != (self.expected > 0) or self.error == 0:
+            return False
+        return self.expected / FACTOR <= self.error <= self.expected * FACTOR if self.expected > 0 \
+            else self.expected * FACTOR <= self.error <= self.expected / FACTOR
+
+    def describe(self):
+        devices = ", ".join(f"{name} {shift:+g} mV" for name, shift in self.network)
+        return (f"{self.corner} {self.cell} {self.arc} {self.table}: derate minus 1 "
+                f"{self.error:+.4f}, first order {self.expected:+.4f} from {devices} "
+                f"(within a factor of {FACTOR:g}, same sign)")
+
+
+def driving_network(netlist, cell_name, output, polarity, pull):
+    """Devices of one polarity whose channels join the output to a supply; `pull` is nmos or
+    pmos. The topology is read from the cell, the shifts are not."""
+    found = [instance for instance in instances(netlist, cell_name)
+             if polarity[instance.device] == pull]
+    reached = {output.lower()}
+    network = []
+    changed = True
+    while changed:
+        changed = False
+        for instance in found:
+            ends = {instance.drain.lower(), instance.source.lower()}
+            if instance in network or not ends & reached:
+                continue
+            network.append(instance)
+            reached |= ends - SUPPLIES
+            changed = True
+    if not network:
+        raise DerateSenseError(f"{cell_name}: no {pull} device reaches {output}")
+    return network
+
+
+def network_polarity(timing_type, table):
+    """nmos or pmos: the network that an output edge of the arc switches. A disable from 0
+    (cell_rise) turns the pull-down off, and one from 1 (cell_fall) the pull-up."""
+    rising = table == "cell_rise"
+    if timing_type == "three_state_disable":
+        rising = not rising
+    return "pmos" if rising else "nmos"
+
+
+def fit_of(fits, device, width, length):
+    for curve in fits["alpha_power"]:
+        if (curve["device"], curve["W_um"], curve["L_um"], curve["Vds_V"]) == (
+                device, width, length, FIT_VDS):
+            return curve["alpha"]["value"], curve["vt_V"]["value"]
+    raise DerateSenseError(f"fits.json has no alpha-power fit of {device} {width}/{length} at "
+                           f"{FIT_VDS} V")
+
+
+def expected_error(network, shifts, fits, vdd):
+    """Mean over the network of alpha * dVt / (VDD - Vt), with each device's own fit."""
+    terms = []
+    for instance in network:
+        alpha, vt = fit_of(fits, instance.device, instance.width, instance.length)
+        if vdd <= vt:
+            raise DerateSenseError(f"{instance.name}: fitted Vt {vt:.3f} V is not below {vdd} V")
+        terms.append(alpha * shifts[instance.name] / (vdd - vt))
+    return sum(terms) / len(terms)
+
+
+def judge(corner, cells, derate_csv, stress_dir, fits_path, polarity):
+    """One verdict for each cell, arc and delay table of an aged corner."""
+    fits = json.loads(Path(fits_path).read_text())
+    rows = read_derate_csv(derate_csv)
+    found = []
+    for (cell_name, pin, timing_type, sense, table), row in sorted(greatest(rows).items()):
+        if cell_name not in cells:
+            raise DerateSenseError(f"{derate_csv} names {cell_name}, which config/cells.toml lacks")
+        cell = cells[cell_name]
+        stress = read_stress(Path(stress_dir) / corner.name / f"{cell_name}.csv")
+        shifts = {row["instance"]: row["shift_mV"] / 1000 for row in stress}
+        pull = network_polarity(timing_type, table)
+        network = driving_network(cell.netlist, cell.name, cell.output, polarity, pull)
+        missing = [instance.name for instance in network if instance.name not in shifts]
+        if missing:
+            raise DerateSenseError(f"{cell_name}: the stress rows lack {', '.join(missing)}")
+        found.append(Sense(corner=corner.name, cell=cell_name,
+                           arc=f"{pin}-{cell.output} {timing_type} {sense}", table=table,
+                           derate=row["derate"],
+                           expected=expected_error(network, shifts, fits, corner.vdd),
+                           network=tuple((i.name, shifts[i.name] * 1000) for i in network)))
+    if not found:
+        raise DerateSenseError(f"{derate_csv} gives no derate to judge")
+    return found
+
+
+def report(rows):
+    failures = 0
+    for row in rows:
+        failures += not row.passed
+        print(f"{'PASS' if row.passed else 'FAIL'} derate sense {row.describe()}")
+    return failures

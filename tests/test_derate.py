@@ -1,0 +1,157 @@
+from pathlib import Path
+
+import pytest
+
+from serviceage.checks.derate_magnitude import BOUND_PCT, Magnitude, hand_netlist
+from serviceage.checks.derate_sense import (FACTOR, Sense, driving_network, network_polarity)
+from serviceage.bti.model import Workload
+from serviceage.config import load_cells, load_devices
+from serviceage.derate import (SLEW_SHARE, DerateError, cell_derates, cell_rows, greatest,
+                               input_edge, judge, read_derate_csv, tcl_text)
+
+CASES = Path(__file__).parent / "cases" / "derate"
+
+
+def row(table="cell_rise", derate=1.1, pin="A", timing_type="combinational",
+        sense="negative_unate", cell="sa_inv_1", used=1):
+    return {"cell": cell, "related_pin": pin, "timing_type": timing_type, "timing_sense": sense,
+            "table": table, "state": "no side", "slew_ns": 0.1, "load_pf": 0.001,
+            "fresh_ns": 0.1, "aged_ns": 0.1 * derate, "derate": derate, "used": used,
+            "reason": ""}
+
+
+# RATIOS
+
+@pytest.mark.parametrize("fresh, used", [(SLEW_SHARE * 2.0 * 1.001, 1),
+                                         (SLEW_SHARE * 2.0 * 0.999, 0), (0.0, 0), (-0.063, 0)])
+def test_ratio_needs_a_positive_delay_of_a_share_of_the_slew(fresh, used):
+    judged = judge({"fresh_ns": fresh, "aged_ns": 1.0, "slew_ns": 2.0}, SLEW_SHARE)
+    assert judged["used"] == used
+    assert (judged["reason"] == "") == bool(used)
+
+
+@pytest.mark.parametrize("order", [(1.05, 1.12, 1.08), (1.12, 1.08, 1.05), (1.08, 1.05, 1.12)])
+def test_greatest_whatever_the_order(order):
+    found = greatest([row(derate=value) for value in order] + [row(derate=1.3, used=0)])
+    assert found[("sa_inv_1", "A", "combinational", "negative_unate", "cell_rise")]["derate"] == 1.12
+
+
+@pytest.mark.parametrize("timing_type, sense, table, edge", [
+    ("combinational", "negative_unate", "cell_rise", "fall"),
+    ("combinational", "negative_unate", "cell_fall", "rise"),
+    ("combinational", "positive_unate", "cell_rise", "rise"),
+    ("three_state_enable", "negative_unate", "cell_rise", "fall"),
+    ("three_state_enable", "negative_unate", "cell_fall", "fall"),
+    ("three_state_disable", "positive_unate", "cell_rise", "rise"),
+    ("three_state_disable", "positive_unate", "cell_fall", "rise"),
+])
+def test_input_edge_of_each_table(timing_type, sense, table, edge):
+    assert input_edge(timing_type, sense, table) == edge
+
+
+def test_non_unate_has_no_single_edge():
+    with pytest.raises(DerateError, match="non_unate"):
+        input_edge("combinational", "non_unate", "cell_rise")
+
+
+@pytest.mark.parametrize("first, second", [(1.07, 1.11), (1.11, 1.07)])
+def test_select_pin_takes_the_greater_of_its_two_arcs(first, second):
+    # both the rise of the positive arc and the fall of the negative arc sit under S rising
+    rows = [row(cell="sa_mux2_1", pin="S", sense="positive_unate", table="cell_rise",
+                derate=first),
+            row(cell="sa_mux2_1", pin="S", sense="negative_unate", table="cell_fall",
+                derate=second)]
+    assert cell_derates(greatest(rows))[("sa_mux2_1", "rise")]["derate"] == 1.11
+
+
+def test_tcl_maps_output_edges_to_input_edges():
+    derates = cell_derates(greatest([row(table="cell_rise", derate=1.19),
+                                     row(table="cell_fall", derate=1.07)]))
+    text = tcl_text("tt_025C_1v20_5y_w98_in0", "serviceage__tt_025C_1v20", derates,
+                    ["sa_inv_1", "sa_nand2_1"])
+    # an inverter's rising output follows a falling input
+    assert ("set_timing_derate -late -cell_delay -fall 1.190000 "
+            "[get_lib_cells serviceage__tt_025C_1v20/sa_inv_1]") in text
+    assert "-rise 1.070000" in text
+    assert "# sa_nand2_1: no arc gives a derate under a rise of its inputs" in text
+
+
+def test_aged_axes_must_be_the_fresh_ones():
+    fresh = {"cell": "sa_inv_1", "corner": "fresh", "slews_ns": [0.1], "loads_pf": [0.001],
+             "arcs": []}
+    with pytest.raises(DerateError, match="are not those of"):
+        cell_rows(fresh, {**fresh, "corner": "aged", "loads_pf": [0.002]})
+
+
+def test_derate_rows_read():
+    rows = read_derate_csv(CASES / "good.csv")
+    assert [row["used"] for row in rows] == [1, 1, 0]
+    assert rows[0]["derate"] == pytest.approx(1.1)
+
+
+@pytest.mark.parametrize("name, words", [
+    ("wrong_columns.csv", "columns are"), ("short_row.csv", "does not have 13 fields"),
+    ("text_value.csv", "not a number"), ("header_only.csv", "holds no row"),
+    ("absent.csv", "no such file"),
+])
+def test_garbled_derate_rows_fail(name, words):
+    with pytest.raises(DerateError, match=words):
+        read_derate_csv(CASES / name)
+
+
+# SENSE
+
+def sense(derate, expected):
+    return Sense(corner="w98", cell="sa_inv_1", arc="A-Y", table="cell_rise", derate=derate,
+                 expected=expected, network=(("XMP0", 35.3),))
+
+
+@pytest.mark.parametrize("error, passed", [
+    (0.1 * FACTOR * 0.999, True), (0.1 * FACTOR * 1.001, False),
+    (0.1 / FACTOR * 1.001, True), (0.1 / FACTOR * 0.999, False),
+    (-0.1, False), (0.0, False),
+])
+def test_sense_just_inside_and_past_a_factor_of_three(error, passed):
+    assert sense(1 + error, 0.1).passed is passed
+
+
+def test_sense_of_a_negative_shift():
+    assert sense(1 - 0.1, -0.1).passed and not sense(1 + 0.1, -0.1).passed
+
+
+@pytest.fixture(scope="module")
+def project():
+    _, cells, _ = load_cells()
+    return cells, load_devices().polarity
+
+
+def test_driving_networks(project):
+    cells, polarity = project
+    names = lambda cell, pull: sorted(instance.name for instance in driving_network(
+        cells[cell].netlist, cell, cells[cell].output, polarity, pull))
+    assert names("sa_nand2_1", "pmos") == ["XMPA", "XMPB"]
+    assert names("sa_nand2_1", "nmos") == ["XMNA", "XMNB"]
+    assert names("sa_nor3_1", "pmos") == ["XMPA", "XMPB", "XMPC"]
+    assert names("sa_mux2_1", "pmos") == ["XMPX"]
+    assert network_polarity("three_state_disable", "cell_rise") == "nmos"
+    assert network_polarity("combinational", "cell_rise") == "pmos"
+
+
+# MAGNITUDE
+
+@pytest.mark.parametrize("scale, passed", [(1 + BOUND_PCT / 100 * 0.99, True),
+                                           (1 + BOUND_PCT / 100 * 1.01, False),
+                                           (1 - BOUND_PCT / 100 * 0.99, True),
+                                           (1 - BOUND_PCT / 100 * 1.01, False), (2.0, False)])
+def test_magnitude_just_inside_and_past_ten_percent(scale, passed):
+    found = Magnitude(corner="w98", table="cell_rise", slew_ns=1.0, load_pf=0.0058,
+                      derate=1 + 0.06 * scale, hand=1.06)
+    assert found.passed is passed
+
+
+def test_hand_sources_of_the_inverter(project):
+    cells, _ = project
+    text = hand_netlist(cells["sa_inv_1"], Workload(98, 0.0353, 0.012))
+    assert "VXMN0 A xmn0_gate dc 0.012" in text
+    assert "VXMP0 xmp0_gate A dc 0.0353" in text
+    assert "XMN0 Y xmn0_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
