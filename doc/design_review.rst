@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A32 were found while
+each was checked against the plan and our own runs as noted. A1 to A34 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
@@ -47,8 +47,11 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
    * - R4
      - The derate-sense check could read the flipped netlist and miss the planted fault.
      - high
-     - The check reads the requested shifts from stress/CORNER/CELL.csv.
-     - Not built yet: ``plan:check:derate-sense``, ``plan:fault:flip_pmos_shift``.
+     - The check reads the requested shifts from stress/CORNER/CELL.csv and the topology
+       from the cell in cells/, never from the aged netlist.
+     - The ``flip_pmos_shift`` fault of signoff/serviceage.toml, caught in CI: sa_inv_1's
+       rise derate minus 1 at w98 becomes -0.0571 against +0.1648 expected;
+       tests/test_derate.py (shifts of both signs, a factor of 3 just inside and past).
    * - R5
      - Transients were priced from the inverter with a fixed 8 ns window, which fails at
        1.2 V and costs too much with a fixed step.
@@ -79,8 +82,10 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
    * - R8
      - The planted fault would rebuild every aged corner.
      - medium
-     - The fault's build remakes only sa_inv_1 at the w98 corner.
-     - Not built yet: ``plan:fault:flip_pmos_shift``.
+     - The fault's build (``make fault-build``) remakes only sa_inv_1 at the w98 corner and
+       that corner's derate rows, and takes the rest from the build.
+     - signoff's faults check: both faults in 24 s (``signoff run --only faults``, commit
+       05f4dee).
    * - R9
      - Decks keep every transient plot in memory.
      - medium
@@ -92,8 +97,10 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
    * - R10
      - OpenSTA's ``-rise`` and ``-fall`` select an arc by its input edge.
      - high
-     - The derate writer maps each output edge through the timing sense.
-     - Not built yet: ``plan:study:derates``.
+     - The derate writer maps each output edge through the timing sense, and a select pin's
+       two arcs give the greater under each input edge.
+     - tests/test_sta_derate.py times two sa_inv_1 and sa_ebufn_1 in OpenSTA with the w98
+       derate file and checks every stage against the hand product; tests/test_derate.py.
    * - S1
      - A netlist writer that applies each shift twice passes every planned check, because
        signoff and the timed paths simulate the same netlist and the sense check allows a
@@ -102,7 +109,8 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - Add a one-point comparison of derate minus 1 with sa_inv_1 simulated with
        hand-placed gate sources at the Table I values, within 10 percent, beside the sense
        check.
-     - Not built yet: ``plan:check:derate-magnitude``.
+     - ``serviceage check derate-magnitude`` in ``make libs`` (-0.04 and -0.35 percent on the
+       build of commit 05f4dee); the ``double_shift`` fault, caught in CI at +117.75 percent.
    * - S2
      - Delays at slow input slews are negative or near zero, where a ratio of aged to fresh
        delay has no meaning. The case held for our own tables: sa_inv_1's fresh cell_fall at
@@ -111,7 +119,9 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - high
      - Form and check derates only where the fresh delay is positive and at least a stated
        share of the input slew; list the excluded points and time them with the aged Liberty.
-     - Not built yet: ``plan:check:derate-positive-delay``.
+       The share is a quarter (A33).
+     - tests/test_derate.py (a delay just above and below the share, zero and negative);
+       build/derate/CORNER.csv lists every excluded point with its reason.
    * - S3
      - The disable time is planned on the output stage's current, which is only leakage once
        Z has settled with a capacitive load.
@@ -128,7 +138,8 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - high
      - For three-state arcs the input edge comes from the timing type and enable polarity;
        sa_ebufn_1 joins the OpenSTA derate test.
-     - Not built yet: ``plan:check:three-state-derate-edge``.
+     - tests/test_derate.py (each timing type and table); tests/test_sta_derate.py (the
+       enable arc of sa_ebufn_1 under TE_B falling).
    * - A1
      - The plan stores cached measurements through joblib.Memory, which keys on the call's
        arguments and cannot follow a deck's includes.
@@ -211,10 +222,10 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - The shift proof sweeps single devices, so it shows that the wrapper shifts Vt by the
        requested amount, not that an aged netlist carries the right shift on each instance.
      - medium
-     - The per-instance shifts will be read from stress/CORNER/CELL.csv and the derate of one
-       cell compared with hand-placed gate sources (S1).
-     - tests/test_shift_proof.py and ``serviceage shift-proof`` in CI for the wrapper; the
-       netlist side is ``plan:check:derate-magnitude``.
+     - The per-instance shifts are read from stress/CORNER/CELL.csv, and the derate of
+       sa_inv_1 is compared with hand-placed gate sources (S1).
+     - tests/test_shift_proof.py and ``serviceage shift-proof`` in CI for the wrapper;
+       ``serviceage check derate-magnitude`` for the netlist.
    * - A11
      - The superposition first restarted the recovery of the whole shift at every step, even
        when the level did not fall. Two equal one-year steps at the w98 prefactor gave
@@ -436,3 +447,23 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
        the channel sees it.
      - tests/test_stress.py (sa_inv_1 and sa_nand2_1 by hand, a gate just past VDD / 2 on
        each side for both polarities).
+   * - A33
+     - With the share of S2 at a tenth of the slew, sa_inv_1's greatest fall derate at w98 was
+       1.157, at 10 ns and 0.5 fF, where the fresh delay (1.02 ns) is a tenth of the ramp. There
+       a 12 mV nfet shift moves the point of the ramp at which the cell switches, by 0.16 ns,
+       a time that does not scale with the delay, and the derate-sense check failed it at 4.4
+       times the first-order value. The share was then set after seeing this.
+     - medium
+     - The share is a quarter of the slew: at w98, 8145 of 8216 points gave a ratio at a tenth
+       and 7750 at a quarter; sa_inv_1's greatest fall derate is 1.067. The excluded points
+       are listed and timed with the aged Liberty, and the factor of 3 is unchanged.
+     - ``serviceage check derate-sense`` in ``make libs`` (all 180 verdicts pass at commit
+       05f4dee); tests/test_derate.py.
+   * - A34
+     - A fault planted in a copy of the project ran the original package: the editable
+       install maps ``serviceage`` to the source tree it was installed from, and the console
+       script finds it there.
+     - medium
+     - The fault entries call ``make fault-build`` and the checks through
+       ``python -m serviceage.cli`` from the copy's root, where the copy's package comes first.
+     - signoff's faults check in CI.

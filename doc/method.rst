@@ -119,23 +119,33 @@ only those to the kit's subcircuit. The fresh corners keep the cell as it is. Ea
 shares the 1.2 V axes, so its tables line up point by point with the fresh 1.2 V ones, and its
 Liberty file says in a comment which row and which shifts made it.
 
-Rules for parts not yet built
------------------------------
+Derates
+-------
 
-These rules come from the review of the plan and stand in signoff/pending until their parts
-are built.
+``serviceage derate`` divides each aged delay by the fresh 1.2 V delay of the same arc, output
+edge, side state and grid point, and keeps the greatest ratio, because the slowest state at an
+aged corner need not be the slowest fresh one at the same point. A ratio is formed only where
+the fresh delay is positive and at least a quarter of the input slew. At slow ramps the fresh
+delay is negative or near zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns
+and 0.5 fF), and where the delay is a small part of the ramp a shift moves the output by moving
+the point at which the cell switches, by a time that does not scale with the delay. The
+excluded points are listed in build/derate/CORNER.csv with their reason and are timed with the
+aged Liberty.
 
-* Derates are formed side state by side state and the greatest is kept, because the slowest
-  state at an aged corner need not be the slowest fresh one at the same point.
-* Derates are formed and checked only at points whose fresh delay is positive and at least a
-  stated share of the input slew. At slow input slews the fresh delay is negative or near
-  zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns and 0.5 fF, by
-  ``serviceage characterise`` at commit cc5117c), where a ratio
-  of delays has no meaning. The excluded points are listed in the derate CSV and are timed with
-  the aged Liberty.
-* Beside the derate-sense check, the derate of sa_inv_1 at one grid point per edge is compared
-  with a run of the fresh netlist with gate sources placed by hand at the Table I values.
-  Derate minus 1 must agree within 10 percent, which catches a shift applied twice.
-* OpenSTA selects a derate by the input edge, so both enable derates of sa_ebufn_1 are written
-  under the falling edge of TE_B and both disable derates under its rising edge, whatever the
-  output edge. The OpenSTA derate test includes sa_ebufn_1.
+build/derate/CORNER.tcl sets one late cell-delay derate per cell and input edge for timing with
+the fresh 1.2 V library. OpenSTA picks a derate by the edge of the input, so a negative_unate
+cell_rise derate is written under ``-fall``, a pin with two arcs (a mux select) gets the greater
+under each edge, and three-state arcs are mapped by their type: both enable derates of
+sa_ebufn_1 go under TE_B falling and both disable derates under TE_B rising, whatever the
+output edge.
+
+Two checks judge the derates. The derate-sense check requires that every greatest derate minus
+1 has the sign of the shift on the network that drives its output edge, and lies within a
+factor of 3 of the mean of alpha * dVt / (VDD - Vt) over that network, with alpha and Vt from
+the 1.2 V alpha-power fit of each device's flavour and size. The network is the pfets (rising
+output) or nfets (falling output) whose channels join the output to a supply, read from the
+cell in cells/; a disable from 0 switches the pull-down off and one from 1 the pull-up. The
+shifts come from build/stress, never from the aged netlist. The derate-magnitude check runs
+sa_inv_1 at w98 with gate sources placed by hand at the Table I values of its pfet (stressed)
+and nfet, at 1 ns and 5.8 fF, and requires derate minus 1 to agree within 10 percent for each
+edge, which catches a shift applied twice.

@@ -366,6 +366,39 @@ six cores) found no miss on the six combinational cells, on the shared 1.2 V axe
 was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and 0.3688 pF).
 sa_ebufn_1 missed 60 of 1440 midpoints, all on its disable arc, as at the fresh corners.
 
+## Derates
+
+Per-cell ageing derates replace one flat late derate. `serviceage derate` writes, for each aged
+corner, build/derate/CORNER.csv with every cell, arc, output edge, side state and grid point,
+and build/derate/CORNER.tcl with one `set_timing_derate -late -cell_delay` per cell and input
+edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The table gives each
+cell's greatest cell_rise and cell_fall derate over its arcs, and in brackets the points left
+without a ratio because the fresh delay is not positive or is below a quarter of the slew
+(`tools/derate_table.py` on the full build of commit 05f4dee):
+
+| corner | sa_inv_1 | sa_inv_4 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
+|---|---|---|---|---|---|---|---|
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.127 (27) | 1.174 / 1.129 (41) | 1.174 / 1.132 (37) | 1.199 / 1.127 (73) | 1.194 / 1.133 (175) | 1.133 / 1.185 (0) | 1.155 / 1.155 (113) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.111 (27) | 1.181 / 1.114 (41) | 1.181 / 1.116 (37) | 1.206 / 1.112 (73) | 1.201 / 1.117 (175) | 1.132 / 1.194 (0) | 1.148 / 1.162 (113) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.101 (27) | 1.185 / 1.103 (41) | 1.185 / 1.105 (37) | 1.210 / 1.101 (73) | 1.205 / 1.106 (175) | 1.132 / 1.199 (0) | 1.143 / 1.166 (113) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.084 (27) | 1.188 / 1.087 (41) | 1.188 / 1.088 (37) | 1.214 / 1.085 (73) | 1.209 / 1.088 (175) | 1.129 / 1.203 (0) | 1.134 / 1.170 (113) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.067 (27) | 1.191 / 1.069 (41) | 1.191 / 1.070 (37) | 1.217 / 1.068 (73) | 1.212 / 1.070 (175) | 1.127 / 1.208 (0) | 1.130 / 1.174 (113) |
+
+The rising outputs age most, as the pull-up pfets hold the stressed state with every input low,
+except in sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed instead. Going from
+w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the complementary one rises from
+12 to 22.8 mV, and the derates follow.
+
+| check | result (commit 05f4dee) |
+|---|---|
+| derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 180 of 180 pass at the five aged corners |
+| derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
+| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against the hand product of its fresh delay and derate | all stages within 2e-5, both edges of the input, no warning |
+| fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0571 against +0.1648 |
+| fault double_shift (every shift applied twice) | caught by the derate-magnitude check at +117.75 % |
+
+Both faults remake only sa_inv_1 at w98 and take the rest from the build, 24 s in all.
+
 ## Kit comparison
 
 Our fresh tables at tt_025C_1v80 are compared with the kit's by signoff's reference check
