@@ -5,11 +5,13 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A34 were found while
+each was checked against the plan and our own runs as noted. A1 to A38 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
 check of A15) were reviewed the same way, which gave A22 to A25 and the second case of A15.
+The aged corners, the derates and their checks were reviewed the same way once more, which gave
+the second half of A33 and A35 to A38.
 
 .. list-table::
    :header-rows: 1
@@ -448,17 +450,19 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - tests/test_stress.py (sa_inv_1 and sa_nand2_1 by hand, a gate just past VDD / 2 on
        each side for both polarities).
    * - A33
-     - With the share of S2 at a tenth of the slew, sa_inv_1's greatest fall derate at w98 was
-       1.157, at 10 ns and 0.5 fF, where the fresh delay (1.02 ns) is a tenth of the ramp. There
-       a 12 mV nfet shift moves the point of the ramp at which the cell switches, by 0.16 ns,
-       a time that does not scale with the delay, and the derate-sense check failed it at 4.4
-       times the first-order value. The share was then set after seeing this.
+     - With a ratio formed down to a fresh delay of a tenth of the slew, the greatest fall
+       derates of the single-stage cells sit at the slowest ramp and least load: sa_inv_1's is
+       1.157 at w98, at 10 ns and 0.5 fF, where a 12 mV nfet shift moves the point of the ramp
+       at which the cell switches by 0.16 ns. The derate-sense check fails 25 such verdicts,
+       3.4 to 4.4 times the first order. The share was raised to a quarter once, after the
+       check had failed; the reading review found that this eased the check and made the
+       derate file optimistic at the points it then excluded, and the change was taken back.
      - medium
-     - The share is a quarter of the slew: at w98, 8145 of 8216 points gave a ratio at a tenth
-       and 7750 at a quarter; sa_inv_1's greatest fall derate is 1.067. The excluded points
-       are listed and timed with the aged Liberty, and the factor of 3 is unchanged.
-     - ``serviceage check derate-sense`` in ``make libs`` (all 180 verdicts pass at commit
-       05f4dee); tests/test_derate.py.
+     - None yet. The share stays a tenth, the derate file keeps the greatest ratio, and the 25
+       verdicts stand on signoff/pending with their figures. A first-order term for the
+       switching point was not added, because it would be stated after the run.
+     - ``serviceage check derate-sense`` in ``make libs`` (145 of 170 pass, 25 open);
+       tests/test_derate.py.
    * - A34
      - A fault planted in a copy of the project ran the original package: the editable
        install maps ``serviceage`` to the source tree it was installed from, and the console
@@ -467,3 +471,32 @@ check of A15) were reviewed the same way, which gave A22 to A25 and the second c
      - The fault entries call ``make fault-build`` and the checks through
        ``python -m serviceage.cli`` from the copy's root, where the copy's package comes first.
      - signoff's faults check in CI.
+   * - A35
+     - CI never runs signoff on sa_a22oi_1 and sa_mux2_1 at the aged corners: only the full
+       build does, and the rows of the sample stood under a pattern that would also have
+       covered the _in1 corners once they exist.
+     - medium
+     - The sample is the one the issue allows, fixed in config/cells.toml, and the full
+       build's signoff run is named in the README. The rows now name the _in0 corners only.
+       Keeping build/cache between CI runs, or a second CI job for the two cells, would close
+       it, and neither is in this project's hands.
+     - The rows ``serviceage-sample:liberty:*/tt_025C_1v20_5y_*_in0/present``.
+   * - A36
+     - The disable arc of sa_ebufn_1, whose measure fails its own check (A26), fed the derate
+       file under TE_B rising and could set the derate of A rising on the same cell.
+     - medium
+     - Its points give no ratio and are listed in the CSV with the reason, until A26 closes.
+     - tests/test_derate.py; tests/test_sta_derate.py (A rising takes the A arc's ratio only).
+   * - A37
+     - The OpenSTA derate test read its expected factors from the Tcl file under test, so a
+       writer that mapped edges wrongly would still have passed it.
+     - low
+     - The test takes each factor from the CSV's ratios, mapped to input edges by hand.
+     - tests/test_sta_derate.py.
+   * - A38
+     - The derate rows dropped a fresh arc, state or edge that the aged tables lacked without a
+       word, and the magnitude check took its point by index, so a new axis would have moved it.
+     - low
+     - The arcs, states and edges must be the same on both sides, and the magnitude point is
+       found by its value, 1 ns and 5.8262 fF, or the check fails.
+     - tests/test_derate.py.

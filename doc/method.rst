@@ -125,12 +125,12 @@ Derates
 ``serviceage derate`` divides each aged delay by the fresh 1.2 V delay of the same arc, output
 edge, side state and grid point, and keeps the greatest ratio, because the slowest state at an
 aged corner need not be the slowest fresh one at the same point. A ratio is formed only where
-the fresh delay is positive and at least a quarter of the input slew. At slow ramps the fresh
+the fresh delay is positive and at least a tenth of the input slew. At slow ramps the fresh
 delay is negative or near zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns
-and 0.5 fF), and where the delay is a small part of the ramp a shift moves the output by moving
-the point at which the cell switches, by a time that does not scale with the delay. The
-excluded points are listed in build/derate/CORNER.csv with their reason and are timed with the
-aged Liberty.
+and 0.5 fF), and a ratio of such delays says nothing of the ageing. The disable arc of
+sa_ebufn_1 gives no ratio while its own measure is open (review row A26). The excluded points
+are listed in build/derate/CORNER.csv with their reason and are timed with the aged Liberty;
+the derate file does not cover them.
 
 build/derate/CORNER.tcl sets one late cell-delay derate per cell and input edge for timing with
 the fresh 1.2 V library. OpenSTA picks a derate by the edge of the input, so a negative_unate
@@ -145,7 +145,9 @@ factor of 3 of the mean of alpha * dVt / (VDD - Vt) over that network, with alph
 the 1.2 V alpha-power fit of each device's flavour and size. The network is the pfets (rising
 output) or nfets (falling output) whose channels join the output to a supply, read from the
 cell in cells/; a disable from 0 switches the pull-down off and one from 1 the pull-up. The
-shifts come from build/stress, never from the aged netlist. The derate-magnitude check runs
+shifts come from build/stress, never from the aged netlist. The network is the output stage
+alone, so an inner stage of sa_mux2_1 or sa_ebufn_1 counts only through the measured derate,
+and a wrong sign on it alone would not be seen. The derate-magnitude check runs
 sa_inv_1 at w98 with gate sources placed by hand at the Table I values of its pfet (stressed)
 and nfet, at 1 ns and 5.8 fF, and requires derate minus 1 to agree within 10 percent for each
 edge, which catches a shift applied twice.

@@ -7,10 +7,11 @@ from serviceage.files import read_tables, write_if_changed
 
 # A ratio of delays is formed only where the fresh delay is positive and at least this share
 # of the input slew. At slow ramps an edge can cross 50 percent at the output before the input
-# does (sa_inv_1's cell_fall at 1.8 V is -0.063 ns at 1.5 ns and 0.5 fF), and where the delay
-# is a small part of the ramp, a shift moves the output by moving the point of the ramp at which
-# the cell switches, by a time that does not scale with the delay.
-SLEW_SHARE = 0.25
+# does (sa_inv_1's cell_fall at 1.8 V is -0.063 ns at 1.5 ns and 0.5 fF), and a ratio of such
+# delays says nothing of the ageing.
+SLEW_SHARE = 0.1
+# The disable arc's own measure is open (review row A26), so it gives no derate until it holds.
+OPEN_TYPES = {"three_state_disable": "the disable measure is open (review row A26)"}
 COLUMNS = ["cell", "related_pin", "timing_type", "timing_sense", "table", "state", "slew_ns",
            "load_pf", "fresh_ns", "aged_ns", "derate", "used", "reason"]
 EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
@@ -30,6 +31,11 @@ def cell_rows(fresh, aged, share=SLEW_SHARE):
         raise DerateError(f"{aged['cell']}: the aged axes at {aged['corner']} are not those of "
                           f"{fresh['corner']}")
     fresh_arcs = {arc_key(arc): arc for arc in fresh["arcs"]}
+    shape = lambda tables: sorted((arc_key(arc), state, edge) for arc in tables["arcs"]
+                                  for state, by_edge in arc["states"].items() for edge in by_edge)
+    if shape(fresh) != shape(aged):
+        raise DerateError(f"{aged['cell']}: the arcs, states and edges at {aged['corner']} are not "
+                          f"those at {fresh['corner']}")
     rows = []
     for aged_arc in aged["arcs"]:
         key = arc_key(aged_arc)
@@ -56,6 +62,8 @@ def cell_rows(fresh, aged, share=SLEW_SHARE):
 
 def judge(row, share):
     fresh, slew = row["fresh_ns"], row["slew_ns"]
+    if row["timing_type"] in OPEN_TYPES:
+        return {**row, "derate": "", "used": 0, "reason": OPEN_TYPES[row["timing_type"]]}
     if fresh <= 0:
         return {**row, "derate": "", "used": 0, "reason": f"fresh delay {fresh:.4g} ns is not positive"}
     if fresh < share * slew:

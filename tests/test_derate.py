@@ -25,9 +25,16 @@ def row(table="cell_rise", derate=1.1, pin="A", timing_type="combinational",
 @pytest.mark.parametrize("fresh, used", [(SLEW_SHARE * 2.0 * 1.001, 1),
                                          (SLEW_SHARE * 2.0 * 0.999, 0), (0.0, 0), (-0.063, 0)])
 def test_ratio_needs_a_positive_delay_of_a_share_of_the_slew(fresh, used):
-    judged = judge({"fresh_ns": fresh, "aged_ns": 1.0, "slew_ns": 2.0}, SLEW_SHARE)
+    judged = judge({"fresh_ns": fresh, "aged_ns": 1.0, "slew_ns": 2.0,
+                    "timing_type": "combinational"}, SLEW_SHARE)
     assert judged["used"] == used
     assert (judged["reason"] == "") == bool(used)
+
+
+def test_disable_arcs_give_no_derate_while_their_measure_is_open():
+    judged = judge({"fresh_ns": 1.0, "aged_ns": 1.1, "slew_ns": 1.0,
+                    "timing_type": "three_state_disable"}, SLEW_SHARE)
+    assert judged["used"] == 0 and "A26" in judged["reason"]
 
 
 @pytest.mark.parametrize("order", [(1.05, 1.12, 1.08), (1.12, 1.08, 1.05), (1.08, 1.05, 1.12)])
@@ -74,6 +81,17 @@ def test_tcl_maps_output_edges_to_input_edges():
             "[get_lib_cells serviceage__tt_025C_1v20/sa_inv_1]") in text
     assert "-rise 1.070000" in text
     assert "# sa_nand2_1: no arc gives a derate under a rise of its inputs" in text
+
+
+def test_aged_arcs_must_be_the_fresh_ones():
+    arc = {"related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
+           "states": {"no side": {"rise": {"delay": [[0.1]]}, "fall": {"delay": [[0.1]]}}}}
+    fresh = {"cell": "sa_inv_1", "corner": "fresh", "slews_ns": [0.1], "loads_pf": [0.001],
+             "arcs": [arc]}
+    short = {**arc, "states": {"no side": {"rise": {"delay": [[0.11]]}}}}
+    with pytest.raises(DerateError, match="arcs, states and edges"):
+        cell_rows(fresh, {**fresh, "corner": "aged", "arcs": [short]})
+    assert len(cell_rows(fresh, {**fresh, "corner": "aged"})) == 2
 
 
 def test_aged_axes_must_be_the_fresh_ones():
@@ -147,6 +165,13 @@ def test_magnitude_just_inside_and_past_ten_percent(scale, passed):
     found = Magnitude(corner="w98", table="cell_rise", slew_ns=1.0, load_pf=0.0058,
                       derate=1 + 0.06 * scale, hand=1.06)
     assert found.passed is passed
+
+
+def test_magnitude_point_is_found_by_value():
+    from serviceage.checks.derate_magnitude import DerateMagnitudeError, index_of
+    assert index_of([0.5, 1.0, 2.0], 1.0, "slew") == 1
+    with pytest.raises(DerateMagnitudeError, match="has no point at 1"):
+        index_of([0.5, 1.01, 2.0], 1.0, "slew")
 
 
 def test_hand_sources_of_the_inverter(project):

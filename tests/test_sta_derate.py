@@ -6,12 +6,12 @@ from pathlib import Path
 import pytest
 
 from serviceage.config import ROOT
+from serviceage.derate import read_derate_csv
 
 LIBRARY = ROOT / "build/lib/serviceage__tt_025C_1v20.lib"
 DERATE = ROOT / "build/derate/tt_025C_1v20_5y_w98_in0.tcl"
 STAGE = re.compile(r"^\s+([-0-9.]+)\s+([-0-9.]+)\s+([\^v])\s+(\S+)/(\S+)\s+\((\S+)\)\s*$")
-DERATE_LINE = re.compile(r"^set_timing_derate -late -cell_delay -(rise|fall) ([0-9.]+) "
-                         r"\[get_lib_cells \S+/(\S+)\]$")
+TABLE = ROOT / "build/derate/tt_025C_1v20_5y_w98_in0.csv"
 
 
 def timed(edge, derate):
@@ -34,25 +34,31 @@ def timed(edge, derate):
     return stages
 
 
-def derates():
-    found = {}
-    for line in DERATE.read_text().splitlines():
-        match = DERATE_LINE.match(line)
-        if match:
-            found[(match.group(3), match.group(1))] = float(match.group(2))
-    return found
+def greatest_of(cell, choices):
+    """The greatest ratio of the derate CSV over the cell's (timing type, table) choices."""
+    return max(row["derate"] for row in read_derate_csv(TABLE)
+               if row["cell"] == cell and row["used"]
+               and (row["timing_type"], row["table"]) in choices)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])
 def test_each_stage_takes_the_derate_of_its_input_edge(edge, record_property):
-    # OpenSTA picks a derate by the input edge (review row R10): u1 sees `in`'s edge, u2 the
-    # other one, u3's A arc the edge of u2's input again, and the enable arc TE_B falling.
-    fresh, aged, factors = timed(edge, None), timed(edge, DERATE), derates()
+    # The factor of each stage is mapped here by hand from the CSV, not read from the Tcl that
+    # is under test. OpenSTA keeps one derate per cell and input edge (review row R10), the
+    # greatest of the arcs that edge starts: an inverter's falling output follows its rising
+    # input; under a rising input sa_ebufn_1 has only its positive_unate A arc, while the
+    # disable measure is open, and under a falling one its A arc and both enable tables.
+    fresh, aged = timed(edge, None), timed(edge, DERATE)
     other = "fall" if edge == "rise" else "rise"
-    inputs = {"u1": edge, "u2": other, "u3": edge}
-    for index, ((instance, cell, before), (_, _, after)) in enumerate(zip(fresh, aged)):
-        input_edge = "fall" if index == 3 else inputs[instance]
-        factor = factors[(cell, input_edge)]
+    inverter = {"rise": ("combinational", "cell_fall"), "fall": ("combinational", "cell_rise")}
+    ebufn = {"rise": {("combinational", "cell_rise")},
+             "fall": {("combinational", "cell_fall"), ("three_state_enable", "cell_rise"),
+                      ("three_state_enable", "cell_fall")}}
+    expected = [greatest_of("sa_inv_1", {inverter[edge]}),
+                greatest_of("sa_inv_1", {inverter[other]}),
+                greatest_of("sa_ebufn_1", ebufn[edge]),
+                greatest_of("sa_ebufn_1", ebufn["fall"])]
+    for (instance, cell, before), (_, _, after), factor in zip(fresh, aged, expected):
         assert after == pytest.approx(before * factor, rel=2e-5, abs=2e-6), (instance, cell)
-        record_property(f"{instance} {cell}, input {input_edge}:",
+        record_property(f"{instance} {cell} with `in` {edge}:",
                         f"{before * 1000:.3f} ps x {factor:.6f} = {after * 1000:.3f} ps")

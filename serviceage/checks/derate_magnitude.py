@@ -10,7 +10,8 @@ from serviceage.spice.runner import run_decks
 
 BOUND_PCT = 10.0
 CELL = "sa_inv_1"
-POINT = (6, 5)                  # slew and load index of the 1.2 V grid: 1 ns and 5.8 fF
+SLEW_NS = 1.0
+LOAD_PF = 0.0058262
 # With every input low, sa_inv_1's pfet holds the stressed state and its nfet does not, so
 # the pfet takes the aggressive shift of the workload row and the nfet the complementary one.
 HAND_CLASSES = {"XMN0": "complementary", "XMP0": "aggressive"}
@@ -67,10 +68,18 @@ def hand_netlist(cell, workload):
     return "\n".join(lines) + "\n"
 
 
+def index_of(axis, value, name):
+    """The point of an axis at `value`; the check is stated at one point and nowhere else."""
+    found = [index for index, point in enumerate(axis) if abs(point - value) <= 1e-9 * value]
+    if not found:
+        raise DerateMagnitudeError(f"the {name} axis {axis} has no point at {value:g}")
+    return found[0]
+
+
 def run(cell, corner, fresh_corner, workload, header, derate_csv, tables_dir, out_dir,
         build_dir="build", jobs=None):
     fresh = read_tables(Path(tables_dir) / fresh_corner.name / f"{cell.name}.json")
-    i, j = POINT
+    i, j = index_of(fresh["slews_ns"], SLEW_NS, "slew"), index_of(fresh["loads_pf"], LOAD_PF, "load")
     slew, load = fresh["slews_ns"][i], fresh["loads_pf"][j]
     netlist = write_if_changed(Path(out_dir) / f"{cell.name}_{workload.name}.spice",
                                hand_netlist(cell, workload))

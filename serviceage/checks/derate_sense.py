@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.bti.stress import instances, read_stress
+from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.derate import greatest, read_derate_csv
 from serviceage.errors import ServiceageError
 
@@ -28,6 +29,11 @@ class Sense:
     @property
     def error(self):
         return self.derate - 1
+
+    @property
+    def item(self):
+        pin, timing_type, sense = self.arc.split()
+        return f"{self.cell}/{pin.split('-')[0]}/{sense}/{self.table}/{self.corner}"
 
     @property
     def passed(self):
@@ -120,9 +126,18 @@ def judge(corner, cells, derate_csv, stress_dir, fits_path, polarity):
     return found
 
 
-def report(rows):
-    failures = 0
+def report(rows, pending=PENDING):
+    """Print every verdict; failures not held open by signoff/pending, and stale rows, count.
+    Rows of cells or corners that this build does not hold are not judged."""
+    built = {(row.cell, row.corner) for row in rows}
+    judged, stale = verdicts([(row.item, row.passed, row.error * 100) for row in rows],
+                             "derate-sense", pending,
+                             scope=lambda item: (item.split("/")[0], item.split("/")[-1]) in built)
+    rows_listed = listed("derate-sense", pending)
     for row in rows:
-        failures += not row.passed
-        print(f"{'PASS' if row.passed else 'FAIL'} derate sense {row.describe()}")
-    return failures
+        note = f" [open: {rows_listed[row.item][1]}]" if judged[row.item] == "OPEN" else ""
+        print(f"{judged[row.item]} derate sense {row.describe()}{note}")
+    for item in stale:
+        print(f"FAIL derate sense: signoff/pending holds check:derate-sense:{item}, which did not "
+              "fail")
+    return sum(verdict == "FAIL" for verdict in judged.values()) + len(stale)

@@ -5,7 +5,7 @@ from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 
 PENDING = ROOT / "signoff" / "pending"
-CONSULTING = {"input-cap", "three-state-level", "three-state-disable"}   # our checks that read the list
+CONSULTING = {"input-cap", "three-state-level", "three-state-disable", "derate-sense"}
 FIGURE = re.compile(r"^([+-]?\d+(?:\.\d+)?) %")
 MOVED_POINTS = 0.2                    # a listed figure may move this much and stay open
 
@@ -46,14 +46,17 @@ def listed(check, path=PENDING):
     return rows
 
 
-def verdicts(results, check, path=PENDING):
+def verdicts(results, check, path=PENDING, scope=None):
     """PASS, OPEN or FAIL for each (item, passed, figure), and the rows that are stale.
 
     A failed item that the list holds is OPEN while its figure stays within MOVED_POINTS of the
     listed one; past that it fails, so the list cannot hide a figure that has moved. A listed
-    item that passes, or that the run did not judge, is stale and fails the run.
+    item that passes, or that the run did not judge, is stale and fails the run. `scope` tells
+    which listed items a run can judge at all, for a build that holds only some of the cells.
     """
     rows = listed(check, path)
+    if scope is not None:
+        rows = {item: row for item, row in rows.items() if scope(item)}
     judged = {}
     for item, passed, figure in results:
         if passed:

@@ -18,7 +18,7 @@ Two commands do all set-up on a fresh machine:
 
 | command | what it does |
 |---|---|
-| `make libs` | creates the Python environment in .venv, then runs `serviceage libs`: the device sweeps, the threshold extraction, the shift proof, the characterisation, the libraries under build/lib and the slew-axis and input-capacitance checks, each stage with its time |
+| `make libs` | creates the Python environment in .venv, then runs `serviceage libs`: the full build of every stage below but the grid study, with its checks, each stage with its time |
 | `make test` | the build of CI (`serviceage libs --aged-sample`: every cell at the fresh corners and the five cells of `[aged_sample]` in config/cells.toml at the aged ones), then pytest, then `signoff run` on both configurations and the per-cell kit median |
 
 The stages, each a subcommand of `serviceage`:
@@ -31,7 +31,9 @@ The stages, each a subcommand of `serviceage`:
 | stress assignment | build/stress/CORNER/CELL.csv | `serviceage stress` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
-| Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice | `serviceage liberty` |
+| Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice, build/samples/*.lib | `serviceage liberty` |
+| derates | build/derate/CORNER.csv, CORNER.tcl | `serviceage derate` |
+| derate-sense and derate-magnitude checks | (prints) | `serviceage check derate-sense`, `serviceage check derate-magnitude` |
 | slew-axis check | (prints) | `serviceage check slew-axis` |
 | input-capacitance check | (prints) | `serviceage check input-cap` |
 | three-state level and disable checks | (prints) | `serviceage check three-state` |
@@ -373,27 +375,30 @@ corner, build/derate/CORNER.csv with every cell, arc, output edge, side state an
 and build/derate/CORNER.tcl with one `set_timing_derate -late -cell_delay` per cell and input
 edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The table gives each
 cell's greatest cell_rise and cell_fall derate over its arcs, and in brackets the points left
-without a ratio because the fresh delay is not positive or is below a quarter of the slew
-(`tools/derate_table.py` on the full build of commit 05f4dee):
+without a ratio: a fresh delay that is not positive or is below a tenth of the slew (5 points of
+sa_inv_4), and every point of sa_ebufn_1's disable arc, whose measure is open (review row A26)
+(`tools/derate_table.py` on the full build of commit NEXT):
 
 | corner | sa_inv_1 | sa_inv_4 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.127 (27) | 1.174 / 1.129 (41) | 1.174 / 1.132 (37) | 1.199 / 1.127 (73) | 1.194 / 1.133 (175) | 1.133 / 1.185 (0) | 1.155 / 1.155 (113) |
-| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.111 (27) | 1.181 / 1.114 (41) | 1.181 / 1.116 (37) | 1.206 / 1.112 (73) | 1.201 / 1.117 (175) | 1.132 / 1.194 (0) | 1.148 / 1.162 (113) |
-| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.101 (27) | 1.185 / 1.103 (41) | 1.185 / 1.105 (37) | 1.210 / 1.101 (73) | 1.205 / 1.106 (175) | 1.132 / 1.199 (0) | 1.143 / 1.166 (113) |
-| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.084 (27) | 1.188 / 1.087 (41) | 1.188 / 1.088 (37) | 1.214 / 1.085 (73) | 1.209 / 1.088 (175) | 1.129 / 1.203 (0) | 1.134 / 1.170 (113) |
-| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.067 (27) | 1.191 / 1.069 (41) | 1.191 / 1.070 (37) | 1.217 / 1.068 (73) | 1.212 / 1.070 (175) | 1.127 / 1.208 (0) | 1.130 / 1.174 (113) |
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304 (0) | 1.174 / 1.298 (5) | 1.174 / 1.262 (0) | 1.199 / 1.248 (0) | 1.194 / 1.240 (0) | 1.133 / 1.185 (0) | 1.155 / 1.155 (286) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266 (0) | 1.181 / 1.261 (5) | 1.181 / 1.229 (0) | 1.206 / 1.217 (0) | 1.201 / 1.210 (0) | 1.132 / 1.194 (0) | 1.148 / 1.162 (286) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240 (0) | 1.185 / 1.236 (5) | 1.185 / 1.207 (0) | 1.210 / 1.197 (0) | 1.205 / 1.190 (0) | 1.132 / 1.199 (0) | 1.143 / 1.166 (286) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199 (0) | 1.188 / 1.196 (5) | 1.188 / 1.172 (0) | 1.214 / 1.164 (0) | 1.209 / 1.158 (0) | 1.129 / 1.203 (0) | 1.134 / 1.170 (286) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157 (0) | 1.191 / 1.155 (5) | 1.191 / 1.136 (0) | 1.217 / 1.129 (0) | 1.212 / 1.125 (0) | 1.127 / 1.208 (0) | 1.130 / 1.174 (286) |
 
-The rising outputs age most, as the pull-up pfets hold the stressed state with every input low,
-except in sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed instead. Going from
-w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the complementary one rises from
-12 to 22.8 mV, and the derates follow.
+The rising outputs age most at w98, as the pull-up pfets hold the stressed state with every input
+low, except in sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed instead. Going
+from w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the complementary one rises
+from 12 to 22.8 mV, and the fall derates of the single-stage cells pass their rise derates. The
+greatest fall ratios sit at the slowest ramp and least load, where the fresh delay is near a
+tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell switches.
 
-| check | result (commit 05f4dee) |
+| check | result (commit NEXT) |
 |---|---|
-| derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 180 of 180 pass at the five aged corners |
+| derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 145 of 170 pass at the five aged corners; the 25 others are the greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1, 3.4 to 4.4 times the first order, and stand on signoff/pending with their figures (review row A33) |
 | derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
-| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against the hand product of its fresh delay and derate | all stages within 2e-5, both edges of the input, no warning |
+| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand | all stages within 2e-5, both edges of the input, no warning |
 | fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0571 against +0.1648 |
 | fault double_shift (every shift applied twice) | caught by the derate-magnitude check at +117.75 % |
 
