@@ -3,7 +3,7 @@ import io
 from pathlib import Path
 
 from serviceage.errors import ServiceageError
-from serviceage.files import read_tables, write_if_changed
+from serviceage.files import csv_rows, read_tables, write_if_changed
 
 # A ratio of delays is formed only where the fresh delay is positive and at least this share
 # of the input slew. At slow ramps an edge can cross 50 percent at the output before the input
@@ -162,17 +162,8 @@ def write_derates(corner, fresh_corner, cells, tables_dir, out_dir):
 
 def read_derate_csv(path):
     """Rows of a derate CSV; a missing or garbled one raises with its place."""
-    path = Path(path)
-    if not path.is_file():
-        raise DerateError(f"{path}: no such file; `serviceage derate` writes it")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
-        raise DerateError(f"{path}: columns are {reader.fieldnames}, expected {COLUMNS}")
     rows = []
-    for number, row in enumerate(reader, 2):
-        if None in row or None in row.values():
-            raise DerateError(f"{path}: row {number} does not have {len(COLUMNS)} fields")
+    for number, row in csv_rows(path, COLUMNS, DerateError, "; `serviceage derate` writes it"):
         try:
             parsed = {**row, "slew_ns": float(row["slew_ns"]), "load_pf": float(row["load_pf"]),
                       "fresh_ns": float(row["fresh_ns"]), "aged_ns": float(row["aged_ns"]),

@@ -1,3 +1,4 @@
+import csv
 import json
 from pathlib import Path
 
@@ -34,3 +35,21 @@ def read_tables(path):
     if missing:
         raise TableFileError(f"{path}: lacks {', '.join(missing)}")
     return tables
+
+
+def csv_rows(path, columns, error, hint=""):
+    """(row number, row) of a CSV whose header is exactly `columns`, after any # lines. A
+    missing file, another header or a short row raises `error` with the file and the row."""
+    path = Path(path)
+    if not path.is_file():
+        raise error(f"{path}: no such file{hint}")
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
+    reader = csv.DictReader(lines)
+    if reader.fieldnames != columns:
+        raise error(f"{path}: columns are {reader.fieldnames}, expected {columns}")
+    rows = []
+    for number, row in enumerate(reader, 2):
+        if None in row or None in row.values():
+            raise error(f"{path}: row {number} does not have {len(columns)} fields")
+        rows.append((number, row))
+    return rows

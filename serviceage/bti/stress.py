@@ -1,4 +1,3 @@
-import csv
 import math
 import re
 from dataclasses import dataclass
@@ -7,7 +6,7 @@ from pathlib import Path
 from serviceage.bti.wrappers import PREFIX
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
-from serviceage.files import write_if_changed
+from serviceage.files import csv_rows, write_if_changed
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, run_decks
 
@@ -147,17 +146,8 @@ def write_stress(path, corner, cell, rows):
 
 def read_stress(path):
     """Rows of a stress CSV; a missing, short or garbled file raises with its place."""
-    path = Path(path)
-    if not path.is_file():
-        raise StressError(f"{path}: no such file; `serviceage stress` writes it")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
-    if reader.fieldnames != COLUMNS:
-        raise StressError(f"{path}: columns are {reader.fieldnames}, expected {COLUMNS}")
     rows = []
-    for number, row in enumerate(reader, 2):
-        if None in row or None in row.values():
-            raise StressError(f"{path}: row {number} does not have {len(COLUMNS)} fields")
+    for number, row in csv_rows(path, COLUMNS, StressError, "; `serviceage stress` writes it"):
         try:
             parsed = {**row, "W_um": float(row["W_um"]), "L_um": float(row["L_um"]),
                       "Vgs_V": float(row["Vgs_V"]), "shift_mV": float(row["shift_mV"])}

@@ -377,7 +377,7 @@ edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The ta
 cell's greatest cell_rise and cell_fall derate over its arcs, and in brackets the points left
 without a ratio: a fresh delay that is not positive or is below a tenth of the slew (5 points of
 sa_inv_4), and every point of sa_ebufn_1's disable arc, whose measure is open (review row A26)
-(`tools/derate_table.py` on the full build of commit NEXT):
+(`tools/derate_table.py` on the full build of commit 75fe9b5):
 
 | corner | sa_inv_1 | sa_inv_4 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
 |---|---|---|---|---|---|---|---|
@@ -394,7 +394,7 @@ from 12 to 22.8 mV, and the fall derates of the single-stage cells pass their ri
 greatest fall ratios sit at the slowest ramp and least load, where the fresh delay is near a
 tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell switches.
 
-| check | result (commit NEXT) |
+| check | result (commit 75fe9b5) |
 |---|---|
 | derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 145 of 170 pass at the five aged corners; the 25 others are the greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1, 3.4 to 4.4 times the first order, and stand on signoff/pending with their figures (review row A33) |
 | derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
@@ -402,7 +402,8 @@ tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell s
 | fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0571 against +0.1648 |
 | fault double_shift (every shift applied twice) | caught by the derate-magnitude check at +117.75 % |
 
-Both faults remake only sa_inv_1 at w98 and take the rest from the build, 24 s in all.
+Both faults remake only sa_inv_1 at w98 and take the rest from the build: 24 s for the two alone
+(`signoff run --only faults`, commit 05f4dee) and 33 s within the whole run (commit 75fe9b5).
 
 ## Kit comparison
 
