@@ -484,12 +484,13 @@ with `destroy all`. The peak is ngspice's own, read by GNU time (review row A22)
 | `make libs` again with nothing changed, seven processes | 11.5 s | `make libs`, a working tree of 7f9cc36 with the four new cells |
 | `make libs` again with nothing changed, one process | 4.0 s: sweep 0.7, vt 0.3, shift proof 0.3, characterise 1.3 (0.56 s of it importing liberty-parser), liberty 0.3, slew axis 0.4, input capacitance 0.2, start-up 0.5 | `make libs`, 71af8bc |
 | grid study of the four new cells, both fresh corners, 8 cores | 362.6 s | `serviceage grid-study`, 71af8bc |
-| signoff run signoff/serviceage.toml | CI_SIGNOFF_SA | CI_RUN |
-| signoff run signoff/counterparts.toml | CI_SIGNOFF_CP | CI_RUN |
+| signoff run signoff/serviceage.toml -D build=sample, on 2 cores | 43.0 s, of which the two planted faults 21 s | `bash .ci/run` held to 2 cores, bd67e8e |
+| signoff run signoff/counterparts.toml, on 2 cores | 7.5 s | `bash .ci/run` held to 2 cores, bd67e8e |
 | peak memory of ngspice, one 50-transient deck | 24.0 MB | tests/test_decks.py, 71af8bc |
 | `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures | `serviceage sweep`, cd938d5 |
 | `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures | `serviceage vt`, 3edbb1d |
-| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` | CI_TWO_CORES | CI_RUN |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, before the aged corners | 870 s: environment 52 s, sweep 29 s, vt 10 s, shift proof 5 s, characterisation of seven cells at two corners 697 s, checks 17 s, pytest 30 s, signoff 16 s and 9 s | 63581f5 |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the aged sample | 1197 s: environment 38 s, sweep 22 s, vt 7 s, shift proof 3 s, stress 5 s, characterisation (seven cells at two corners and five at five) 1036 s, derates and checks 13 s, pytest 19 s, signoff 43 s and 7.5 s | bd67e8e |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
