@@ -483,6 +483,7 @@ with `destroy all`. The peak is ngspice's own, read by GNU time (review row A22)
 | characterisation, both fresh corners, 8 cores | 311 s wall, 954 CPU-s | `make libs`, 71af8bc |
 | `make libs` again with nothing changed, seven processes | 11.5 s | `make libs`, a working tree of 7f9cc36 with the four new cells |
 | `make libs` again with nothing changed, one process | 4.0 s: sweep 0.7, vt 0.3, shift proof 0.3, characterise 1.3 (0.56 s of it importing liberty-parser), liberty 0.3, slew axis 0.4, input capacitance 0.2, start-up 0.5 | `make libs`, 71af8bc |
+| `make libs` again with nothing changed, seven corners and the derate stages | 6.5 to 7.1 s: characterise 2.0, slew axis 1.0 (seven libraries parsed), derate 0.7, derate sense 0.6, liberty 0.6, sweep 0.5, the rest under 0.2 each | `make libs`, 0552be5 |
 | grid study of the four new cells, both fresh corners, 8 cores | 362.6 s | `serviceage grid-study`, 71af8bc |
 | signoff run signoff/serviceage.toml -D build=sample, on 2 cores | 43.0 s, of which the two planted faults 21 s | `bash .ci/run` held to 2 cores, bd67e8e |
 | signoff run signoff/counterparts.toml, on 2 cores | 7.5 s | `bash .ci/run` held to 2 cores, bd67e8e |
