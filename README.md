@@ -421,13 +421,14 @@ faster edge or a sharper transition than the kit's.
 | inv_4 | sa_inv_4 | 520 | 6.73 % | -1.09 % | -10.03 % | -5.43 % | -9.18 % |
 | nand2_1 | sa_nand2_1 | 880 | 7.28 % | +10.69 % | -6.24 % | +1.84 % | -1.27 % |
 | nor3_1 | sa_nor3_1 | 1320 | 11.20 % | -1.30 % | -16.56 % | -6.28 % | -12.29 % |
-| a22oi_1 | sa_a22oi_1 | 1760 | 11.77 % | -4.69 % | -17.86 % | -14.38 % | -12.39 % |
-| mux2_1 | sa_mux2_1 | 1920 | 18.24 % | -15.27 % | -21.38 % | +0.03 % | -20.04 % |
-| pooled | | 6840 | 12.94 % (reference check PASS) | | | | |
+| a22oi_1 | sa_a22oi_1 | 1760 | 10.29 % | -4.69 % | -17.86 % | -13.97 % | -7.77 % |
+| mux2_1 | sa_mux2_1 | 1920 | 17.27 % | -15.27 % | -21.38 % | +0.09 % | -17.43 % |
+| pooled | | 6840 | 12.06 % (reference check PASS) | | | | |
 
-These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` on
-the build of commit 71af8bc. Every cell passes the 25 percent bound. Our goal of 10 percent a
-cell is met by sa_inv_4 and sa_nand2_1 only.
+These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` in
+`bash .ci/run` at commit bd67e8e, with each table holding the greatest transition over the side
+states (review row A21). Every cell passes the 25 percent bound. Our goal of 10 percent a cell
+is met by sa_inv_4 and sa_nand2_1 only.
 
 What holds the others there shows in the signed columns. Every cell's falls are faster than the
 kit's, by 6 to 21 percent. Our netlists give each device only W and L, so the drains and
