@@ -2,7 +2,7 @@ from pathlib import Path
 
 import numpy as np
 
-from serviceage.characterise import assemble, grid, plan_series
+from serviceage.characterise import TIMING_TYPES, assemble, grid, plan_series
 from serviceage.config import corner_axes
 from serviceage.files import read_tables
 from serviceage.spice.decks import arc_deck
@@ -67,7 +67,9 @@ def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, bu
     decks, plans = [], []
     for cell in cells:
         slews, loads = grid(cell, corner_axes(axes, corner))
-        series_list = plan_series(cell, midpoints(slews), midpoints(loads))
+        # the midpoints judge the timing tables; the charge series have no midpoint
+        series_list = [series for series in plan_series(cell, midpoints(slews), midpoints(loads))
+                       if series.get("kind", "combinational") in TIMING_TYPES]
         for series in series_list:
             series["charge_point"] = None
         netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"

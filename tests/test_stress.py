@@ -37,22 +37,19 @@ def test_inverter_and_nand_by_hand(project):
     assert [row["Vgs_V"] for row in nand][:2] == [pytest.approx(-0.05), 0.0]
 
 
-@pytest.mark.parametrize("gate, expected", [(0.6001, "aggressive"), (0.6, "complementary"),
-                                            (0.5999, "complementary")])
-def test_nfet_just_past_half_the_supply(project, gate, expected):
+# an nfet with its output low and a pfet with its output high, each with the gate just past,
+# at and just short of VDD / 2 from the channel's end
+@pytest.mark.parametrize("instance, output, gate, expected", [
+    ("XMN0", 0.0, 0.6001, "aggressive"), ("XMN0", 0.0, 0.6, "complementary"),
+    ("XMN0", 0.0, 0.5999, "complementary"), ("XMP0", 1.2, 0.5999, "aggressive"),
+    ("XMP0", 1.2, 0.6, "complementary"), ("XMP0", 1.2, 0.6001, "complementary"),
+])
+def test_gate_just_past_half_the_supply(project, instance, output, gate, expected):
     cells, devices = project
     rows = classify(cells["sa_inv_1"], instances(cells["sa_inv_1"].netlist, "sa_inv_1"),
-                    {"a": gate, "y": 0.0, "vgnd": 0.0, "vpwr": 1.2}, 1.2, devices.polarity, W98)
-    assert classes(rows)["XMN0"][0] == expected
-
-
-@pytest.mark.parametrize("gate, expected", [(0.5999, "aggressive"), (0.6, "complementary"),
-                                            (0.6001, "complementary")])
-def test_pfet_just_past_half_the_supply(project, gate, expected):
-    cells, devices = project
-    rows = classify(cells["sa_inv_1"], instances(cells["sa_inv_1"].netlist, "sa_inv_1"),
-                    {"a": gate, "y": 1.2, "vgnd": 0.0, "vpwr": 1.2}, 1.2, devices.polarity, W98)
-    assert classes(rows)["XMP0"][0] == expected
+                    {"a": gate, "y": output, "vgnd": 0.0, "vpwr": 1.2}, 1.2, devices.polarity,
+                    W98)
+    assert classes(rows)[instance][0] == expected
 
 
 @pytest.mark.parametrize("voltages, words", [

@@ -2,6 +2,7 @@ import itertools
 from dataclasses import dataclass
 from pathlib import Path
 
+from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.checks.slew_axis import read_library, text
 from serviceage.config import ROOT, model_lines
@@ -9,7 +10,6 @@ from serviceage.errors import ServiceageError
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck, run_decks
 
-LEVEL_SHARE = 0.02          # Z within this share of VDD of its rail while a pull is attached
 PULL_SHARE = 0.01           # the pull is sized to hold the enabled level this far off its rail
 MOVE_SHARE = 0.1            # the second simulation times a move of Z this share of VDD
 DISABLE_BOUND_PCT = 20.0    # agreement of the two disable times

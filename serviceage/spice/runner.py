@@ -227,15 +227,15 @@ def run_one(deck, run_root):
                                  stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
-    usage_row = {"wall_s": time.perf_counter() - start,
-                 "cpu_s": usage.ru_utime + usage.ru_stime,
-                 "peak_mb": peak_kilobytes(deck, peak_path) / 1024}
+    wall = time.perf_counter() - start
     output = log_path.read_text(errors="replace")
     if child.returncode != 0:
         errors = [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
         raise SimulationError(f"{deck.label}: ngspice exited with {child.returncode}"
                               f" on deck {deck.name}: "
                               + (" | ".join(errors) if errors else output[-2000:]))
+    usage_row = {"wall_s": wall, "cpu_s": usage.ru_utime + usage.ru_stime,
+                 "peak_mb": peak_kilobytes(deck, peak_path) / 1024}
 
     values = parse_output(deck, output)
     for name, rows in deck.data.items():
