@@ -63,10 +63,12 @@ in the deck, and holds Z as each measurement needs.
 * Enable. The cell starts enabled, driving Z to the level of A, and its TE_B rises in 10 ps.
   The switch then holds Z at the other rail for 1 ns and lets go 10 ps before TE_B falls with
   the index slew. Starting from a settled operating point instead gave a sa_ebufn_1 fall
-  transition 5.6 percent below signoff's run, which reaches the other rail by a disable and a
-  pull. The likely cause, which was not probed, is the node between the output nfets: a
+  transition at 1.2 V, 2 ns and 0.5 fF 5.6 percent below signoff's run, which reaches the other
+  rail by a disable and a pull (``signoff run signoff/serviceage.toml`` on the working tree
+  before commit 429095a). The likely cause, which was not probed, is the node between the output nfets: a
   settled operating point charges it fully through the nfet of !A, and a short pull does not.
-  With the history above the same point is 0.85 percent below signoff's run.
+  With the history above the same point is 0.85 percent below signoff's run (a scratch run of
+  the enable series, with signoff's figure of that run).
   Z must stand within 2 percent of VDD of the other rail when the ramp starts, or the stage
   stops. cell_rise and cell_fall are the delay to Z rising and falling, with their transitions.
 * Disable. Z is held by the switch 2 percent of VDD off its enabled rail, so the stage carries
