@@ -300,8 +300,8 @@ Z arcs have no miss between points. Putting the TE_B devices next to Z instead w
 scratch run and gave the same disagreement.
 
 The capacitance of Z, measured with TE_B high (`make libs`, commit 429095a), is 1.599 fF
-rising and 1.515 fF falling at
-1.8 V, and 1.373 and 1.252 fF at 1.2 V. Its falling figure is 5.3 and 8.9 percent below the
+rising and 1.515 fF falling at 1.8 V, and 1.373 and 1.252 fF at 1.2 V. Its falling figure is
+5.3 and 8.9 percent below the
 small-signal charge of the input-capacitance check. With the stage off and A high, the node
 between the output pfets follows a falling Z only down to a threshold above ground, and the
 1 kHz run lets it follow further; both rows are listed.
