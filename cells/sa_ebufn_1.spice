@@ -1,13 +1,16 @@
 * sa_ebufn_1: Z = A while TE_B is low, else high impedance
-* Inverters of A and TE_B drive a stacked output stage: the pfets of TE_B and !A pull Z
-* up, the nfets of !TE_B and !A pull it down.
+* A clocked output stage: the devices of !A sit at the rails, and the enable devices next to
+* Z take te = !TE_B and teb = !te, so both enable edges are internal and their coupling
+* into Z is of opposite sign.
 .subckt sa_ebufn_1 A TE_B VGND VNB VPB VPWR Z
 XMNA an A VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPA an A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
 XMNE te TE_B VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XMPE te TE_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
-XMPT pz TE_B VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMPD Z an pz VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
-XMNT nz te VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
-XMND Z an nz VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNB teb te VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+XMPB teb te VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15
+XMPD pz an VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMPT Z teb pz VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15
+XMND nz an VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+XMNT Z te nz VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
 .ends

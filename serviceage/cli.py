@@ -142,9 +142,15 @@ def command_liberty(args):
         if corner.aged and AGED_SAMPLE is not None:
             comments.append("Built by CI for a fixed sample of cells: "
                             f"{', '.join(cell.name for cell in at_corner(chosen, corner))}.")
+        left_out = disable_left_out(corner)
+        for cell_name, tables in sorted(left_out.items()):
+            comments.append(f"Left out while signoff/pending lists their check as missed: "
+                            f"{cell_name} three_state_disable "
+                            f"{', '.join(sorted(table for _, table in tables))} with "
+                            "its transition.")
         print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header,
                             at_corner(chosen, corner), BUILD / "tables", data["kit_lef"],
-                            comments=comments))
+                            comments=comments, left_out=left_out))
         samples = data.get("samples", {})
         sampled = [cell for cell in chosen if cell.name in samples.get("cells", [])]
         if corner.name in samples.get("corners", []) and sampled:
@@ -166,6 +172,30 @@ def command_liberty(args):
                                   BUILD / reference.name / f"{cell.name}.spice")
 
 
+def disable_left_out(corner):
+    """{cell: {("three_state_disable", table)}} of the disable tables at a corner that
+    signoff/pending lists as missing the three-state disable check."""
+    from serviceage.checks.pending import listed
+    left_out = {}
+    for item in listed("three-state-disable"):
+        cell_name, table, corner_name = item.split("/")
+        if corner_name == corner.name:
+            left_out.setdefault(cell_name, set()).add(("three_state_disable", table))
+    return left_out
+
+
+def sense_left_out(corner):
+    """(cell, pin, sense, table) of the derates at a corner that signoff/pending lists as
+    missing the derate-sense check."""
+    from serviceage.checks.pending import listed
+    left_out = set()
+    for item in listed("derate-sense"):
+        cell_name, pin, sense, table, corner_name = item.split("/")
+        if corner_name == corner.name:
+            left_out.add((cell_name, pin, sense, table))
+    return left_out
+
+
 def fresh_of(corner, corners):
     """The fresh corner whose tables an aged corner is compared with."""
     for other in corners.values():
@@ -185,7 +215,7 @@ def command_derate(args):
             continue
         csv_path, tcl_path, rows, derates = write_derates(
             corner, fresh_of(corner, corners), at_corner(chosen, corner), BUILD / "tables",
-            BUILD / "derate")
+            BUILD / "derate", left_out=sense_left_out(corner))
         used = sum(row["used"] for row in rows)
         print(f"{csv_path}: {used} of {len(rows)} points give a ratio")
         print(tcl_path)
@@ -251,12 +281,13 @@ def command_check(args):
         data, cells, axes = load_cells()
         header = read_header(data["kit_header"])
         rows = []
-        for corner in [corner for corner in load_corners().values() if not corner.aged]:
-            library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
-            for cell in [cell for cell in cells.values() if cell.three_state]:
+        # every corner that a three-state cell is built at: its written disable tables are
+        # left out wherever this check misses
+        for corner in load_corners().values():
+            for cell in at_corner([cell for cell in cells.values() if cell.three_state], corner):
                 slews, loads = grid(cell, corner_axes(axes, corner))
-                rows += three_state.run(cell, corner, library, BUILD, header, slews, loads[0],
-                                        build_dir=BUILD)
+                rows += three_state.run(cell, corner, BUILD / "tables", BUILD, header, slews,
+                                        loads[0], build_dir=BUILD)
         if not rows:
             raise SystemExit("the three-state checks found no three-state cell to judge")
         failures += three_state.report(rows)

@@ -103,14 +103,23 @@ def input_edge(timing_type, sense, table):
     raise DerateError(f"timing sense {sense} has no single input edge")
 
 
-def cell_derates(found):
-    """For each cell and input edge, the greatest derate over the arcs that edge selects."""
+def cell_derates(found, left_out=()):
+    """For each cell and input edge, the greatest derate over the arcs that edge selects.
+
+    `left_out` holds (cell, pin, sense, table) of derates that miss the derate-sense check. The
+    edge that such a derate falls under gets the item in place of a row and no derate, since
+    the greatest of the others would be optimistic for it."""
     derates = {}
+    gone = {}
     for (cell, pin, timing_type, sense, table), row in found.items():
         edge = input_edge(timing_type, sense, table)
         key = (cell, edge)
+        if (cell, pin, sense, table) in left_out:
+            gone.setdefault(key, []).append(f"{cell}/{pin}/{sense}/{table}")
         if key not in derates or row["derate"] > derates[key]["derate"]:
             derates[key] = row
+    for key, items in gone.items():
+        derates[key] = {"left_out": sorted(items)}
     return derates
 
 
@@ -137,13 +146,20 @@ def tcl_text(corner, fresh_library, derates, cells):
             if row is None:
                 lines.append(f"# {cell}: no arc gives a derate under a {edge} of its inputs")
                 continue
+            if "left_out" in row:
+                lines.append(f"# {cell}: the derate under a {edge} of its inputs is left out, "
+                             f"because signoff/pending lists {', '.join(row['left_out'])} as "
+                             f"missing the derate-sense check; time it with "
+                             f"serviceage__{corner}")
+                continue
             lines.append(f"set_timing_derate -late -cell_delay -{edge} {row['derate']:.6f} "
                          f"[get_lib_cells {fresh_library}/{cell}]")
     return "\n".join(lines) + "\n"
 
 
-def write_derates(corner, fresh_corner, cells, tables_dir, out_dir):
-    """derate/CORNER.csv and derate/CORNER.tcl of one aged corner."""
+def write_derates(corner, fresh_corner, cells, tables_dir, out_dir, left_out=()):
+    """derate/CORNER.csv and derate/CORNER.tcl of one aged corner; the CSV holds every point,
+    the Tcl leaves out each edge that a `left_out` (cell, pin, sense, table) falls under."""
     rows = []
     names = []
     for cell in cells:
@@ -151,7 +167,7 @@ def write_derates(corner, fresh_corner, cells, tables_dir, out_dir):
         aged = read_tables(Path(tables_dir) / corner.name / f"{cell.name}.json")
         rows += cell_rows(fresh, aged)
         names.append(cell.name)
-    derates = cell_derates(greatest(rows))
+    derates = cell_derates(greatest(rows), left_out)
     csv_path = write_if_changed(Path(out_dir) / f"{corner.name}.csv",
                                 csv_text(corner.name, fresh_corner.name, rows))
     tcl_path = write_if_changed(Path(out_dir) / f"{corner.name}.tcl",

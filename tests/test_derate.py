@@ -83,6 +83,39 @@ def test_tcl_maps_output_edges_to_input_edges():
     assert "# sa_nand2_1: no arc gives a derate under a rise of its inputs" in text
 
 
+@pytest.mark.parametrize("first, second", [(1.05, 1.16), (1.16, 1.05)])
+def test_an_edge_with_a_listed_miss_is_left_out_of_the_tcl(first, second):
+    # sa_mux2_1's S rising holds two arcs; one of them misses the derate-sense check, so the
+    # greater or the lesser of the two would be a derate the check has not passed
+    rows = [row(cell="sa_mux2_1", pin="S", sense="positive_unate", table="cell_rise",
+                derate=first),
+            row(cell="sa_mux2_1", pin="S", sense="negative_unate", table="cell_fall",
+                derate=second),
+            row(cell="sa_mux2_1", pin="S", sense="positive_unate", table="cell_fall",
+                derate=1.04)]
+    missed = {("sa_mux2_1", "S", "negative_unate", "cell_fall")}
+    derates = cell_derates(greatest(rows), missed)
+    assert derates[("sa_mux2_1", "rise")] == {"left_out": ["sa_mux2_1/S/negative_unate/cell_fall"]}
+    assert derates[("sa_mux2_1", "fall")]["derate"] == 1.04
+    text = tcl_text("tt_025C_1v20_5y_w98_in0", "serviceage__tt_025C_1v20", derates,
+                    ["sa_mux2_1"])
+    assert "-rise" not in text.replace("a rise of its inputs", "")
+    assert ("# sa_mux2_1: the derate under a rise of its inputs is left out, because "
+            "signoff/pending lists sa_mux2_1/S/negative_unate/cell_fall") in text
+    assert "-fall 1.040000 [get_lib_cells serviceage__tt_025C_1v20/sa_mux2_1]" in text
+
+
+def test_a_listed_miss_of_another_cell_or_table_leaves_the_edge_in():
+    rows = [row(table="cell_fall", derate=1.16), row(table="cell_rise", derate=1.12)]
+    derates = cell_derates(greatest(rows), {("sa_nand2_1", "A", "negative_unate", "cell_fall")})
+    assert derates[("sa_inv_1", "rise")]["derate"] == 1.16
+    assert derates[("sa_inv_1", "fall")]["derate"] == 1.12
+    # an inverter's rising output sits under a falling input
+    derates = cell_derates(greatest(rows), {("sa_inv_1", "A", "negative_unate", "cell_rise")})
+    assert derates[("sa_inv_1", "rise")]["derate"] == 1.16
+    assert "left_out" in derates[("sa_inv_1", "fall")]
+
+
 def test_aged_arcs_must_be_the_fresh_ones():
     arc = {"related_pin": "A", "timing_type": "combinational", "timing_sense": "negative_unate",
            "states": {"no side": {"rise": {"delay": [[0.1]]}, "fall": {"delay": [[0.1]]}}}}

@@ -106,7 +106,7 @@ def test_unknown_macro_fails(project):
         lef_sizes(data["kit_lef"], ["nokit__inv_1"])
 
 
-def test_three_state_output(project, tmp_path):
+def ebufn_library(project, tmp_path, left_out=None):
     data, cells, corners, header = project
     corner = corners["tt_025C_1v80"]
     arcs = []
@@ -125,10 +125,31 @@ def test_three_state_output(project, tmp_path):
     path.parent.mkdir(parents=True)
     path.write_text(json.dumps(tables))
     written = write_library(tmp_path / "out.lib", "x", corner, header, [cells["sa_ebufn_1"]],
-                            tmp_path, data["kit_lef"])
+                            tmp_path, data["kit_lef"], left_out=left_out)
     library = parse_liberty(written.read_text())
-    output = library.get_group("cell", "sa_ebufn_1").get_group("pin", "Z")
+    return library.get_group("cell", "sa_ebufn_1").get_group("pin", "Z")
+
+
+def test_three_state_output(project, tmp_path):
+    output = ebufn_library(project, tmp_path)
     assert str(output["three_state"]).strip('"') == "TE_B"
     assert output["fall_capacitance"] == pytest.approx(0.0014)
     types = [str(timing["timing_type"]).strip('"') for timing in output.get_groups("timing")]
     assert types == ["combinational", "three_state_enable", "three_state_disable"]
+
+
+def test_a_listed_disable_table_is_left_out_with_its_transition(project, tmp_path):
+    output = ebufn_library(project, tmp_path,
+                           {"sa_ebufn_1": {("three_state_disable", "cell_fall")}})
+    timings = {str(timing["timing_type"]).strip('"'): timing
+               for timing in output.get_groups("timing")}
+    assert sorted(group.group_name for group in timings["three_state_disable"].groups) == [
+        "cell_rise", "rise_transition"]
+    assert len(timings["three_state_enable"].groups) == 4
+
+
+def test_both_listed_disable_tables_leave_out_the_arc(project, tmp_path):
+    output = ebufn_library(project, tmp_path, {"sa_ebufn_1": {
+        ("three_state_disable", "cell_fall"), ("three_state_disable", "cell_rise")}})
+    types = [str(timing["timing_type"]).strip('"') for timing in output.get_groups("timing")]
+    assert types == ["combinational", "three_state_enable"]

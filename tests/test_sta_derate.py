@@ -5,13 +5,15 @@ from pathlib import Path
 
 import pytest
 
+from serviceage.checks.pending import listed
 from serviceage.config import ROOT
 from serviceage.derate import read_derate_csv
 
 LIBRARY = ROOT / "build/lib/serviceage__tt_025C_1v20.lib"
-DERATE = ROOT / "build/derate/tt_025C_1v20_5y_w98_in0.tcl"
+CORNER = "tt_025C_1v20_5y_w98_in0"
+DERATE = ROOT / f"build/derate/{CORNER}.tcl"
 STAGE = re.compile(r"^\s+([-0-9.]+)\s+([-0-9.]+)\s+([\^v])\s+(\S+)/(\S+)\s+\((\S+)\)\s*$")
-TABLE = ROOT / "build/derate/tt_025C_1v20_5y_w98_in0.csv"
+TABLE = ROOT / f"build/derate/{CORNER}.csv"
 
 
 def timed(edge, derate):
@@ -35,10 +37,16 @@ def timed(edge, derate):
 
 
 def greatest_of(cell, choices):
-    """The greatest ratio of the derate CSV over the cell's (timing type, table) choices."""
-    return max(row["derate"] for row in read_derate_csv(TABLE)
-               if row["cell"] == cell and row["used"]
-               and (row["timing_type"], row["table"]) in choices)
+    """The greatest ratio of the derate CSV over the cell's (timing type, table) choices, or 1
+    where signoff/pending lists one of those arcs as missing the derate-sense check, because
+    the derate file then leaves that edge out."""
+    rows = [row for row in read_derate_csv(TABLE) if row["cell"] == cell and row["used"]
+            and (row["timing_type"], row["table"]) in choices]
+    missed = listed("derate-sense")
+    if any(f"{cell}/{row['related_pin']}/{row['timing_sense']}/{row['table']}/{CORNER}" in missed
+           for row in rows):
+        return 1.0
+    return max(row["derate"] for row in rows)
 
 
 @pytest.mark.parametrize("edge", ["rise", "fall"])

@@ -75,25 +75,27 @@ def test_listed_disable_is_open_until_it_moves(tmp_path, capsys):
     assert "OPEN three-state-disable" in out and "which did not fail" in out
 
 
-# WRITTEN FIGURES
+# CHARACTERISED FIGURES
 
-def test_written_disable_reads_the_first_load():
-    assert three_state.written_disable(CASES / "good.lib", "sa_ebufn_1", 0.75) == {
+def test_measured_disable_reads_the_first_load():
+    assert three_state.measured_disable(CASES / "good.json", "sa_ebufn_1", 0.75) == {
         "cell_rise": 0.084, "cell_fall": 0.144}
 
 
 @pytest.mark.parametrize("name, cell, words", [
-    ("good.lib", "sa_inv_1", "has no cell sa_inv_1"),
-    ("no_disable.lib", "sa_ebufn_1", "has no three_state_disable arc"),
-    ("no_cell_fall.lib", "sa_ebufn_1", "has no cell_fall"),
-    ("other_slews.lib", "sa_ebufn_1", "slew 0.75 ns is not a row"),
-    ("text_value.lib", "sa_ebufn_1", "cannot read the table"),
-    ("garbled.lib", "sa_ebufn_1", "cannot parse"),
-    ("absent.lib", "sa_ebufn_1", "does not exist"),
+    ("good.json", "sa_inv_1", "holds sa_ebufn_1, not sa_inv_1"),
+    ("other_cell.json", "sa_ebufn_1", "holds sa_inv_1, not sa_ebufn_1"),
+    ("no_disable.json", "sa_ebufn_1", "has no three_state_disable arc"),
+    ("no_cell_fall.json", "sa_ebufn_1", "has no cell_fall"),
+    ("other_slews.json", "sa_ebufn_1", "slew 0.75 ns is not on the slew axis"),
+    ("text_value.json", "sa_ebufn_1", "cannot read cell_rise"),
+    ("short_row.json", "sa_ebufn_1", "cannot read cell_fall"),
+    ("garbled.json", "sa_ebufn_1", "garbled.json:"),
+    ("absent.json", "sa_ebufn_1", "no such file"),
 ])
 def test_unreadable_disable_fails(name, cell, words):
     with pytest.raises(Exception, match=words):
-        three_state.written_disable(CASES / name, cell, 0.75)
+        three_state.measured_disable(CASES / name, cell, 0.75)
 
 
 def test_side_for_each_start():

@@ -4,9 +4,9 @@ from pathlib import Path
 
 from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
-from serviceage.checks.slew_axis import read_library, text
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
+from serviceage.files import read_tables
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck, run_decks
 
@@ -34,7 +34,7 @@ class Disable:
     vdd: float
     move_ns: float              # TE_B at 50 percent to Z moved MOVE_SHARE of VDD
     drift_ns: float             # the same move after an ideal switch-off
-    table_ns: float             # the driver-current disable time written in the Liberty
+    table_ns: float             # the driver-current disable time of the tables
 
     @property
     def table_name(self):
@@ -145,52 +145,44 @@ def side_for(cell, start):
     raise ThreeStateError(f"{cell.name}: no input levels enable {cell.output} to {start}")
 
 
-# WRITTEN FIGURES
+# CHARACTERISED FIGURES
 
-def written_disable(path, cell_name, slew_ns):
-    """cell_rise and cell_fall of the cell's three_state_disable arc at the slew, first load."""
-    library = read_library(path)
-    for cell in library.get_groups("cell"):
-        if text(cell.args[0]) != cell_name:
+def measured_disable(path, cell_name, slew_ns):
+    """cell_rise and cell_fall of the cell's three_state_disable arc at the slew and the first
+    load, from its characterised tables: the written Liberty leaves out a table that misses."""
+    tables = read_tables(path)
+    if tables.get("cell") != cell_name:
+        raise ThreeStateError(f"{path} holds {tables.get('cell')}, not {cell_name}")
+    for arc in tables["arcs"]:
+        if arc.get("timing_type") != "three_state_disable":
             continue
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if text(timing.get("timing_type")) != "three_state_disable":
-                    continue
-                found = {}
-                for table in ("cell_rise", "cell_fall"):
-                    groups = timing.get_groups(table)
-                    if not groups:
-                        raise ThreeStateError(f"{path}: {cell_name} has no {table} in its "
-                                              "three_state_disable arc")
-                    found[table] = table_value(groups[0], slew_ns, f"{path}: {cell_name} {table}")
-                return found
-        raise ThreeStateError(f"{path}: {cell_name} has no three_state_disable arc")
-    raise ThreeStateError(f"{path} has no cell {cell_name}")
+        matches = [index for index, slew in enumerate(tables["slews_ns"])
+                   if abs(slew - slew_ns) <= 1e-9]
+        if not matches:
+            raise ThreeStateError(f"{path}: slew {slew_ns} ns is not on the slew axis")
+        found = {}
+        for table in ("cell_rise", "cell_fall"):
+            if table not in arc:
+                raise ThreeStateError(f"{path}: {cell_name} has no {table} in its "
+                                      "three_state_disable arc")
+            try:
+                found[table] = float(arc[table][matches[0]][0])
+            except (TypeError, ValueError, IndexError):
+                raise ThreeStateError(f"{path}: cannot read {table} of {cell_name} at "
+                                      f"{slew_ns} ns") from None
+        return found
+    raise ThreeStateError(f"{path}: {cell_name} has no three_state_disable arc")
 
 
-def table_value(group, slew_ns, where):
-    """The entry at a slew of the index and the first load."""
-    try:
-        slews = [float(value) for value in text(group.get("index_1")[0]).split(",")]
-        rows = [[float(value) for value in text(row).replace("\\\n", "").split(",")]
-                for row in group.get("values")]
-    except (TypeError, ValueError, IndexError) as error:
-        raise ThreeStateError(f"{where}: cannot read the table: {error}") from None
-    matches = [index for index, slew in enumerate(slews) if abs(slew - slew_ns) <= 1e-9]
-    if not matches or len(rows) != len(slews):
-        raise ThreeStateError(f"{where}: slew {slew_ns} ns is not a row of the table")
-    return rows[matches[0]][0]
-
-
-def run(cell, corner, library, netlist_dir, header, slews, load_pf, build_dir="build",
+def run(cell, corner, tables_dir, netlist_dir, header, slews, load_pf, build_dir="build",
         jobs=None):
     slew_ns = slews[len(slews) // 2]
     netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
     decks = [disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf)
              for start in (1, 0)]
     results = run_decks(decks, build_dir=build_dir, jobs=jobs)
-    written = written_disable(library, cell.name, slew_ns)
+    written = measured_disable(Path(tables_dir) / corner.name / f"{cell.name}.json", cell.name,
+                               slew_ns)
     found = []
     for start, values in zip((1, 0), results):
         table = "cell_fall" if start else "cell_rise"

@@ -47,7 +47,16 @@ def liberty_function(function):
     return "(" + function.replace(" ", "") + ")"
 
 
-def cell_lines(cell, tables, area, name=None, note=None):
+def kept_tables(timing_type, left_out):
+    """The tables of an arc that are written: a table that signoff/pending lists as a miss of
+    our own check is left out with its transition (cell_fall with fall_transition)."""
+    gone = {edge for edge in ("rise", "fall") if (timing_type, f"cell_{edge}") in left_out}
+    return [table for table in TABLES if ("rise" if "rise" in table else "fall") not in gone]
+
+
+def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
+    """Liberty lines of one cell; `left_out` holds (timing type, delay table) pairs whose
+    model misses its check and is not written."""
     name = name or cell.name
     slews, loads = tables["slews_ns"], tables["loads_pf"]
     template = "delay_template"
@@ -85,12 +94,21 @@ def cell_lines(cell, tables, area, name=None, note=None):
               '            related_power_pin : "VPWR";']
     for arc in tables["arcs"]:
         timing_type = arc.get("timing_type", "combinational")
+        kept = kept_tables(timing_type, left_out)
+        gone = [table for table in TABLES if table not in kept]
+        if not kept:
+            lines.append(f"            /* the {timing_type} arc from {arc['related_pin']} is left "
+                         "out: its model misses its check (signoff/pending) */")
+            continue
         lines += ["            timing () {",
                   f'                related_pin : "{arc["related_pin"]}";',
                   f'                timing_sense : "{arc["timing_sense"]}";',
                   f'                timing_type : "{timing_type}";']
         # of a disable arc, cell_rise leaves 0 for Z and cell_fall leaves 1
-        for table in TABLES:
+        if gone:
+            lines.append(f"                /* {' and '.join(gone)} left out: the model misses "
+                         "its check (signoff/pending) */")
+        for table in kept:
             lines += table_lines(table, template, slews, loads, arc[table], 16)
         lines.append("            }")
     lines += ["        }", "    }"]
@@ -140,9 +158,11 @@ def library_lines(library_name, corner, header, slews, loads, comments):
 
 
 def write_library(path, library_name, corner, header, cells, tables_dir, lef, rename=None,
-                  comments=()):
-    """One corner's Liberty file from the characterised tables; rename maps cell to kit name."""
+                  comments=(), left_out=None):
+    """One corner's Liberty file from the characterised tables; rename maps cell to kit name,
+    and left_out each cell's (timing type, delay table) pairs that are not written."""
     rename = rename or {}
+    left_out = left_out or {}
     all_tables = {}
     for cell in cells:
         all_tables[cell.name] = read_tables(Path(tables_dir) / corner.name / f"{cell.name}.json")
@@ -162,7 +182,8 @@ def write_library(path, library_name, corner, header, cells, tables_dir, lef, re
         if cell.name in rename:
             note = f"tables of {cell.name}"
         lines += [""] + cell_lines(cell, all_tables[cell.name], areas[cell.counterpart],
-                                    name=rename.get(cell.name), note=note)
+                                    name=rename.get(cell.name), note=note,
+                                    left_out=left_out.get(cell.name, ()))
     lines.append("}")
     path = Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
