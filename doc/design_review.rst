@@ -5,7 +5,7 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A38 were found while
+each was checked against the plan and our own runs as noted. A1 to A40 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
@@ -30,8 +30,9 @@ the second half of A33 and A35 to A38.
        tables start Z at the other rail from a pull released before the edge. The second
        simulation's pull is sized from an operating point to hold the enabled level 1 percent
        off its rail.
-     - ``serviceage check three-state`` in ``make libs``: the level check passes at both fresh
-       corners (at most 0.98 percent); the disable check is A26. tests/test_three_state.py.
+     - ``serviceage check three-state`` in ``make libs`` and CI, at every corner the cell is
+       built at: the level check passes everywhere (at most 0.98 percent, commit 61956c0); the
+       disable check is A26. tests/test_three_state.py.
    * - R2
      - Output transitions at 1.2 V run far past a 1.5 ns slew axis, and OpenSTA then
        extrapolates.
@@ -121,7 +122,7 @@ the second half of A33 and A35 to A38.
      - high
      - Form and check derates only where the fresh delay is positive and at least a stated
        share of the input slew; list the excluded points and time them with the aged Liberty.
-       The share is a quarter (A33).
+       The share is a tenth (A33).
      - tests/test_derate.py (a delay just above and below the share, zero and negative);
        build/derate/CORNER.csv lists every excluded point with its reason.
    * - S3
@@ -133,7 +134,9 @@ the second half of A33 and A35 to A38.
        ideal switch-off.
      - The characteriser stops where the held stage carries less than 0.1 uA before the edge
        (tests/test_characterise.py); ``serviceage check three-state`` runs the second
-       simulation in ``make libs``, and its misses on the disable from 1 are A26.
+       simulation in ``make libs`` and CI at every corner of sa_ebufn_1: the disable from 0
+       agrees at all seven (+6.6 to +10.3 percent, commit 61956c0), and the misses of the
+       disable from 1 are A26.
    * - S4
      - Enable derates of sa_ebufn_1 are mapped by timing sense, but both belong under the
        falling edge of TE_B because OpenSTA selects by input edge.
@@ -280,14 +283,15 @@ the second half of A33 and A35 to A38.
        subthreshold current, which the transient window does not wait for. The reference is
        high by a different amount on each cell, and sa_a22oi_1's A2 fall at 1.2 V is 2.30
        percent below it, past the 2 percent bound. sa_ebufn_1's Z falling with the stage off
-       is 5.30 and 8.91 percent below it at 1.8 and 1.2 V: the node between the output pfets
-       follows Z down only to a threshold above ground in the transient. The reading review added that both edges
+       was 5.30 and 8.91 percent below it at 1.8 and 1.2 V: the node between the output pfets
+       followed Z down only to a threshold above ground in the transient. The reading review added that both edges
        meet one quasi-static reference, so the check cannot see a swap of rise and fall,
        which differ by less than the bound in our tables.
      - low
      - The bound stays and the written figures stay as measured. The items stand on
        signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``
-       and ``check:input-cap:sa_ebufn_1/Z/fall_capacitance/*`` with their figures. A
+       with its figure. sa_ebufn_1's rows went with its stranded node (A39): Z now agrees
+       within 0.2 percent at both corners (``make libs``, commit 61956c0). A
        frequency set from the transient window was weighed and not taken: a scratch run of
        the same deck at 100 MHz gave 1.54 fF, as the output no longer follows. A swap of the
        edges is covered where it could happen, in the measurement and the writer.
@@ -385,21 +389,33 @@ the second half of A33 and A35 to A38.
      - tests/test_slew_axis.py, tests/test_header.py.
    * - A26
      - The driver-current disable time and the second simulation disagree on sa_ebufn_1's
-       disable from 1: +156.6 percent at tt_025C_1v80 and +42.7 percent at tt_025C_1v20,
-       against a bound of 20 percent. The disable from 0 agrees (+15.7 and +6.7 percent). After
-       the TE_B pfet at the rail is off, the node between the output pfets drains into a held
-       Z through the pfet of !A, so the current stays above a tenth long after a pull would
-       move Z. At 1.2 V the held current is 1.15 uA and falls over the whole ramp, with 2 to 5
-       percent coupled in by the ramp, so the tenth-crossing jumps with the slew (+442 ps at
-       1 ns, -208 ps at 2 ns) and the grid study misses 90 of 1440 midpoints on that arc.
+       disable from 1. In the first version, whose TE_B pfet at the rail took the pin itself,
+       the ramp on TE_B coupled into the stage for its whole length and held the current at
+       a held Z above a tenth: +156.6 percent at tt_025C_1v80 and +42.7 percent at
+       tt_025C_1v20 against a bound of 20 percent, with the written disable from 1 going from
+       +442 ps at 1 ns to -2580 ps at 10 ns, and 90 grid-study misses at 1.2 V. In the clocked
+       stage of A39 the written times are smooth in the slew, and the disable from 1 misses the
+       other way: -52.1 percent at tt_025C_1v80, -57.6 percent at tt_025C_1v20 and -60.2 to
+       -62.4 percent at the aged corners. As teb turns off the pfet next to Z, that pfet's
+       overlap and channel charge lift Z (to 2.10 V at 1.8 V and 0.5 fF), and the pull, which
+       holds the enabled level 1 percent off the rail, needs some 150 ps to carry that charge
+       away. The held-current measure of S3 does not count that time. With the enable
+       inverters replaced by ideal edges that switch together, the held current falls to a
+       tenth within 7.4 ps and the second simulation still reads 164.0 ps at 1.8 V (4.4 and
+       487.4 ps at 1.2 V); the disable from 0 then misses too (-53.7 percent).
      - high
-     - None yet. The definition of the disable time is the one of S3 and the second
-       simulation the one of R1; both stand, and the rows
-       ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` and
-       ``plan:grid:sa_ebufn_1/three_state_disable`` hold the misses with their figures. The
-       TE_B devices next to Z instead of at the rails gave the same disagreement in a scratch
-       run. signoff does not simulate disable arcs.
-     - ``serviceage check three-state``; ``serviceage grid-study --cell sa_ebufn_1``.
+     - None that the project may make. The definition of the disable time is the one of S3 and
+       the second simulation the one of R1. A pull that holds the level 2 percent off the
+       rail, the plan's limit, gave -30.6 and -37.3 percent for the disable from 1 and +23.5
+       and +21.8 percent for the disable from 0 at the fresh corners (a scratch run of the
+       check, not committed), so all four missed. Tuning the enable edges until the two agree
+       would time neither. The cell_fall and fall_transition of the disable arc are left
+       out of every written library (A40), and the rows
+       ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` hold the misses with their
+       figures. Agreement needs a change of the plan's second simulation, for instance one
+       that subtracts the time to carry the lift away, which is for the plan's owner to make.
+     - ``serviceage check three-state`` at every corner in ``make libs`` and CI;
+       ``tools/kick_study.py`` (README, Three-state cell).
    * - A27
      - Enable points that started from a settled operating point, with Z held at the other
        rail, gave a fall transition of sa_ebufn_1 at 1.2 V, 2 ns and 0.5 fF 5.6 percent below
@@ -486,6 +502,9 @@ the second half of A33 and A35 to A38.
        file under TE_B rising and could set the derate of A rising on the same cell.
      - medium
      - Its points give no ratio and are listed in the CSV with the reason, until A26 closes.
+       The disable from 0 now agrees at every corner, but the derate file maps both disable
+       tables under TE_B rising, and a ratio of the disable from 1 alone could not be left
+       out, so the whole arc stays without a ratio.
      - tests/test_derate.py; tests/test_sta_derate.py (A rising takes the A arc's ratio only).
    * - A37
      - The OpenSTA derate test read its expected factors from the Tcl file under test, so a
@@ -500,3 +519,33 @@ the second half of A33 and A35 to A38.
      - The arcs, states and edges must be the same on both sides, and the magnitude point is
        found by its value, 1 ns and 5.8262 fF, or the check fails.
      - tests/test_derate.py.
+
+   * - A39
+     - The first sa_ebufn_1 had the TE_B pfet at the rail driven by the pin, so a slow ramp on
+       TE_B coupled into the output stage for its whole length (A26), and with the stage off
+       and A high the node between the output pfets followed a falling Z only down to a
+       threshold above ground (A15, 5.30 and 8.91 percent).
+     - medium
+     - A clocked output stage: the devices of !A at the rails, and the enable devices next to Z
+       on te = !TE_B and teb = !te, so only internal edges reach the stage and the off devices
+       cut Z from every inner node. The A to Z stack and its sizes are unchanged. The cost is
+       a slower enable to 1, two inverters deep.
+     - signoff's arcs check in CI and on the full build (all items of sa_ebufn_1 pass at every
+       corner, commit 61956c0); ``serviceage check input-cap``; ``serviceage grid-study
+       --cell sa_ebufn_1``.
+   * - A40
+     - A table or derate whose own check missed was still written: sa_ebufn_1's disable from
+       1 in every library, and the fall derates of five cells in the derate files, against the
+       rule that a part whose model misses is left out of what is written and listed.
+     - high
+     - ``serviceage liberty`` leaves out each disable table, with its transition, that
+       signoff/pending lists as missing the three-state disable check, and ``serviceage
+       derate`` leaves out the Tcl line of each input edge that a listed derate-sense miss
+       falls under, with a comment that names the row. OpenSTA then applies no derate to that
+       edge, and the README says to time it with the aged library. The CSV and the tables keep
+       every figure, so both checks still judge them, and a listed row that passes fails as
+       stale.
+     - tests/test_liberty_writer.py (one and both tables listed); tests/test_derate.py (a
+       listed arc of either size under a two-arc edge, a miss of another cell or edge);
+       tests/test_sta_derate.py (a left-out edge times at its fresh delay); signoff's liberty
+       check reads the libraries with no warning.

@@ -83,11 +83,26 @@ in the deck, and holds Z as each measurement needs.
 
 Two checks judge what signoff does not. The three-state level check requires that, with the
 pull of the second simulation attached and the driver enabled, Z stands within 2 percent of
-VDD of its rail before the edge. The three-state disable check compares the written disable
-time at the middle slew and first load with a second simulation: a pull to the other rail,
+VDD of its rail before the edge. The three-state disable check compares the characterised
+disable time at the middle slew and first load, at every corner the cell is built at, with a
+second simulation: a pull to the other rail,
 sized from an operating point so that the enabled level sits 1 percent off its rail, times the
 move of Z by a tenth of VDD after TE_B's 50 percent point, and the same move of Z after an
 ideal switch-off at that point is subtracted. The two must agree within 20 percent.
+
+Left out
+--------
+
+A table or derate whose own check misses is not written. While signoff/pending lists a
+``check:three-state-disable`` row for a cell, table and corner, ``serviceage liberty`` leaves
+that table and its transition out of the disable arc at that corner, and the whole arc once
+both tables are listed. The library's opening comments and a comment in the arc say so.
+While it lists a ``check:derate-sense`` row, ``serviceage derate`` leaves out the
+``set_timing_derate`` line of the input edge that the row's table falls under, even where
+other arcs give that edge a ratio, and writes a comment in its place that names the row and
+the aged library to time the edge with. OpenSTA then applies no derate to that edge. The
+derate CSV keeps every point, so the checks still judge what was left out, and a listed row
+that passes is stale and fails its check, which puts the part back.
 
 Grid
 ----
@@ -132,7 +147,8 @@ delay is negative or near zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 n
 and 0.5 fF), and a ratio of such delays says nothing of the ageing. The disable arc of
 sa_ebufn_1 gives no ratio while its own measure is open (review row A26). The excluded points
 are listed in build/derate/CORNER.csv with their reason and are timed with the aged Liberty;
-the derate file does not cover them.
+the derate file does not cover them. An edge whose derate misses the derate-sense check is
+left out of the Tcl (see Left out).
 
 build/derate/CORNER.tcl sets one late cell-delay derate per cell and input edge for timing with
 the fresh 1.2 V library. OpenSTA picks a derate by the edge of the input, so a negative_unate

@@ -221,7 +221,7 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 | sa_nor3_1 | Y = !(A \| B \| C) | nor3_1 | nfets 0.65, pfets hvt 1.0 three in series | yes |
 | sa_a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | a22oi_1 | nfets 0.65, pfets hvt 1.0 | yes |
 | sa_mux2_1 | X = S ? A1 : A0 | mux2_1 | inverting mux stage and select inverter of 0.42 devices, output inverter as inv_1 | yes |
-| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | inverters of A and TE_B (nfet 0.42, pfet hvt 0.64), output stack as inv_1 with the TE_B devices at the rails | yes |
+| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | inverters of A, TE_B and !TE_B (nfet 0.42, pfet hvt 0.64); output stacks as inv_1, with the devices of !A at the rails and the enable devices next to Z | yes |
 
 Each cell is one subcircuit in cells/ with the hd pin names and order. Every device size they
 use is one of the sizes that `serviceage sweep` sweeps. For every arc, every side state that
@@ -275,36 +275,54 @@ second simulation.
 
 sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured with TE_B low,
 and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how
-each is measured. signoff passes every item of the cell at both fresh corners, enable tables
-included, and notes that it does not simulate three_state_disable entries. Those are judged by
-`serviceage check three-state` (commit 429095a, `make libs`):
+each is measured. Its output stage is clocked: the pfet and nfet of !A sit at the rails, and
+the pfet and nfet next to Z take teb and te, made from TE_B by two inverters, so that only
+internal edges reach the output stage. The first version had the TE_B pfet at the rail driven
+by the pin itself, and its disable from 1 went from +442 ps at 1 ns to -2580 ps at 10 ns at
+1.2 V, because the ramp on TE_B coupled into the stage for its whole length (review row A26).
+signoff passes every item of the cell at every corner, enable tables included, and notes
+that it does not simulate three_state_disable entries. Those are judged by
+`serviceage check three-state` at every corner the cell is built at (`make libs`, commit
+61956c0 with the pending rows of the next commit):
 
 | corner | disable | table | second simulation (move - drift) | error | enabled level with the pull |
 |---|---|---|---|---|---|
-| tt_025C_1v80 | from 0 (cell_rise), 0.75 ns | 84.52 ps | 143.46 - 70.44 = 73.03 ps | +15.7 % | 0.98 % of VDD off 0 V |
-| tt_025C_1v80 | from 1 (cell_fall), 0.75 ns | 144.39 ps | 346.79 - 290.52 = 56.27 ps | +156.6 %, listed | 0.93 % of VDD off 1.8 V |
-| tt_025C_1v20 | from 0 (cell_rise), 1 ns | 434.44 ps | 540.28 - 133.23 = 407.05 ps | +6.7 % | 0.93 % of VDD off 0 V |
-| tt_025C_1v20 | from 1 (cell_fall), 1 ns | 442.21 ps | 1685.93 - 1376.13 = 309.81 ps | +42.7 %, listed | 0.47 % of VDD off 1.2 V |
+| tt_025C_1v80 | from 0 (cell_rise), 0.75 ns | 99.68 ps | 121.71 - 31.32 = 90.40 ps | +10.3 % | 0.98 % of VDD off 0 V |
+| tt_025C_1v80 | from 1 (cell_fall), 0.75 ns | 144.38 ps | 400.81 - 99.42 = 301.40 ps | -52.1 %, listed | 0.93 % of VDD off 1.8 V |
+| tt_025C_1v20 | from 0 (cell_rise), 1 ns | 477.50 ps | 506.99 - 60.62 = 446.37 ps | +7.0 % | 0.93 % of VDD off 0 V |
+| tt_025C_1v20 | from 1 (cell_fall), 1 ns | 615.18 ps | 1937.48 - 487.19 = 1450.29 ps | -57.6 %, listed | 0.47 % of VDD off 1.2 V |
 
-The level check passes everywhere within its 2 percent. The disable from 0 agrees within the
-20 percent bound, and the disable from 1 does not, at either corner. The driver-current measure
-and the move of Z against a pull time different things when the stage lets go slowly. The
-pull-up stack of sa_ebufn_1 has its TE_B pfet at the rail, and after that pfet is off, the node
-between the two pfets still drains into Z through the pfet of !A, so the current at a held Z
-stays above a tenth well after the pull would have begun to move Z. At 1.2 V the hvt pfets
-carry only 1.15 uA, the current falls over the whole ramp, and the ramp couples 2 to 5 percent
-of it into Z, so the tenth-crossing is ill-conditioned: the written disable from 1 goes from
-+442 ps at 1 ns to -208 ps at 2 ns. Both rows stand on signoff/pending with their figures, and
-so do the grid study's misses on this arc, which no slew axis could remove. The enable and A to
-Z arcs have no miss between points. Putting the TE_B devices next to Z instead was tried in a
-scratch run and gave the same disagreement.
+At the five aged corners the level check passes (at most 0.92 percent), the disable from 0
+agrees (+6.6 to +6.8 percent), and the disable from 1 misses by -60.2 to -62.4 percent. The
+disable from 1 misses because the two measures do not time the same thing. As teb turns off
+the pfet next to Z, that pfet's overlap and channel charge lift Z: to 2.10 V at 1.8 V and to
+1.45 V at 1.2 V, at 0.5 fF. The pull of the second simulation holds the enabled level 1 percent
+off the rail, so it carries only microamperes, and it takes some 150 ps at 1.8 V to carry that
+charge away. The held-current measure does not count that time. `tools/kick_study.py` (commit
+of this section) replaces the two enable inverters by ideal edges that switch together:
 
-The capacitance of Z, measured with TE_B high (`make libs`, commit 429095a), is 1.599 fF
-rising and 1.515 fF falling at 1.8 V, and 1.373 and 1.252 fF at 1.2 V. Its falling figure is
-5.3 and 8.9 percent below the
-small-signal charge of the input-capacitance check. With the stage off and A high, the node
-between the output pfets follows a falling Z only down to a threshold above ground, and the
-1 kHz run lets it follow further; both rows are listed.
+| corner | from | held current | second simulation | error |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 7.38 ps | 263.49 - 99.50 = 163.98 ps | -95.5 % |
+| tt_025C_1v80 | 0 | 19.46 ps | 73.47 - 31.40 = 42.07 ps | -53.7 % |
+| tt_025C_1v20 | 1 | 4.37 ps | 974.72 - 487.36 = 487.36 ps | -99.1 % |
+| tt_025C_1v20 | 0 | 37.23 ps | 131.19 - 60.79 = 70.40 ps | -47.1 % |
+
+With a stage that lets go at once, the second simulation still reads 164 and 487 ps. That time is
+the lift of Z, which scales as the pull's current and not as the driver. In the cell as built,
+the disable from 0 agrees: te turns the nfet next to Z off first, and teb's later edge on the
+pfet next to Z lifts Z back towards the pull. With ideal edges that switch together, the
+disable from 0 misses too (-53.7 percent). The cell_fall and fall_transition of the disable arc are left
+out of every written library while the rows of the disable from 1 stand on signoff/pending.
+The cell_rise and rise_transition are kept. The grid study has no miss on this cell at
+tt_025C_1v80 (0 of 1320 midpoints, worst -2.52 ps of 4.55 ps, `serviceage grid-study`,
+commit 61956c0).
+
+The capacitance of Z, measured with TE_B high (`make libs`, commit 61956c0), is 0.512 fF at
+1.8 V and 0.541 fF at 1.2 V, for either level of A and either edge. With the enable devices
+next to Z, no node of the stage follows Z through an open device. The input-capacitance check
+agrees within 0.2 percent at both corners. The first version's stranded node between the
+output pfets had put its falling figure 5.3 and 8.9 percent below the small-signal charge.
 
 ebufn_1 is not in the counterparts library. The locked configuration of signoff's reference
 check lists the six combinational cells, so the kit comparison cannot include it, and no median
