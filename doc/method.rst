@@ -99,10 +99,14 @@ that table and its transition out of the disable arc at that corner, and the who
 both tables are listed. The library's opening comments and a comment in the arc say so.
 While it lists a ``check:derate-sense`` row, ``serviceage derate`` leaves out the
 ``set_timing_derate`` line of the input edge that the row's table falls under, even where
-other arcs give that edge a ratio, and writes a comment in its place that names the row and
-the aged library to time the edge with. OpenSTA then applies no derate to that edge. The
-derate CSV keeps every point, so the checks still judge what was left out, and a listed row
-that passes is stale and fails its check, which puts the part back.
+other arcs give that edge a ratio, and writes a comment in its place that names the row, the
+greatest measured ratio and the aged library to time the cell with. OpenSTA then applies no
+derate to that edge, so the derate file times it fresh, which is optimistic by that ratio. The
+derate CSV keeps every point, so the checks still judge what was left out. A listed row
+that passes is stale and fails its check, until the row is taken off the list and the part is
+written again. The three-state check also reads each written library and fails where a
+disable table is written that is listed, is not written though not listed, or differs from
+the characterised figure at the check's point, since signoff does not simulate the arc.
 
 Grid
 ----

@@ -143,22 +143,20 @@ def command_liberty(args):
             comments.append("Built by CI for a fixed sample of cells: "
                             f"{', '.join(cell.name for cell in at_corner(chosen, corner))}.")
         left_out = disable_left_out(corner)
-        for cell_name, tables in sorted(left_out.items()):
-            comments.append(f"Left out while signoff/pending lists their check as missed: "
-                            f"{cell_name} three_state_disable "
-                            f"{', '.join(sorted(table for _, table in tables))} with "
-                            "its transition.")
-        print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header,
-                            at_corner(chosen, corner), BUILD / "tables", data["kit_lef"],
-                            comments=comments, left_out=left_out))
+        built = at_corner(chosen, corner)
+        print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header, built,
+                            BUILD / "tables", data["kit_lef"],
+                            comments=comments + left_out_comments(left_out, built),
+                            left_out=left_out))
         samples = data.get("samples", {})
         sampled = [cell for cell in chosen if cell.name in samples.get("cells", [])]
         if corner.name in samples.get("corners", []) and sampled:
             names = "_".join(cell.name for cell in sampled)
             print(write_library(BUILD / "samples" / f"{name}__{names}.lib", name, corner, header,
                                 sampled, BUILD / "tables", data["kit_lef"],
-                                comments=comments + ["A sample of the corner's library; "
-                                                     "samples/ holds a copy of it."]))
+                                comments=comments + left_out_comments(left_out, sampled)
+                                + ["A sample of the corner's library; samples/ holds a copy "
+                                   "of it."], left_out=left_out))
     reference = corners[data["reference_corner"]]
     kit_cells = [cell for cell in chosen if cell.compared]
     rename = {cell.name: cell.counterpart for cell in kit_cells}
@@ -172,27 +170,57 @@ def command_liberty(args):
                                   BUILD / reference.name / f"{cell.name}.spice")
 
 
-def disable_left_out(corner):
+def left_out_comments(left_out, cells):
+    """A comment for each cell of a library whose disable tables are left out."""
+    names = {cell.name for cell in cells}
+    return [f"Left out while signoff/pending lists their check as missed: {cell_name} "
+            f"three_state_disable {', '.join(sorted(table for _, table in tables))} with "
+            "its transition."
+            for cell_name, tables in sorted(left_out.items()) if cell_name in names]
+
+
+def listed_items(check, fields, pending=None):
+    """The items of signoff/pending's rows of one of our checks, split into `fields`; a row
+    whose item has another shape, or names a cell, corner or table that does not exist, is
+    refused with its item, so a typo cannot keep a part in."""
+    from serviceage.checks.pending import PENDING, PendingError, listed
+    _, cells, _ = load_cells()
+    corners = load_corners()
+    known = {"cell": set(cells), "corner": set(corners), "table": {"cell_rise", "cell_fall"},
+             "sense": {"positive_unate", "negative_unate"}}
+    found = []
+    for item in listed(check, pending or PENDING):
+        parts = item.split("/")
+        if len(parts) != len(fields):
+            raise PendingError(f"signoff/pending: check:{check}:{item} is not "
+                               f"{'/'.join(field.upper() for field in fields)}")
+        values = dict(zip(fields, parts))
+        for field, value in values.items():
+            if field in known and value not in known[field]:
+                raise PendingError(f"signoff/pending: check:{check}:{item} names the {field} "
+                                   f"{value}, which does not exist")
+        found.append(values)
+    return found
+
+
+def disable_left_out(corner, pending=None):
     """{cell: {("three_state_disable", table)}} of the disable tables at a corner that
     signoff/pending lists as missing the three-state disable check."""
-    from serviceage.checks.pending import listed
     left_out = {}
-    for item in listed("three-state-disable"):
-        cell_name, table, corner_name = item.split("/")
-        if corner_name == corner.name:
-            left_out.setdefault(cell_name, set()).add(("three_state_disable", table))
+    for item in listed_items("three-state-disable", ("cell", "table", "corner"), pending):
+        if item["corner"] == corner.name:
+            left_out.setdefault(item["cell"], set()).add(("three_state_disable", item["table"]))
     return left_out
 
 
-def sense_left_out(corner):
+def sense_left_out(corner, pending=None):
     """(cell, pin, sense, table) of the derates at a corner that signoff/pending lists as
     missing the derate-sense check."""
-    from serviceage.checks.pending import listed
     left_out = set()
-    for item in listed("derate-sense"):
-        cell_name, pin, sense, table, corner_name = item.split("/")
-        if corner_name == corner.name:
-            left_out.add((cell_name, pin, sense, table))
+    for item in listed_items("derate-sense", ("cell", "pin", "sense", "table", "corner"),
+                             pending):
+        if item["corner"] == corner.name:
+            left_out.add((item["cell"], item["pin"], item["sense"], item["table"]))
     return left_out
 
 
@@ -286,8 +314,11 @@ def command_check(args):
         for corner in load_corners().values():
             for cell in at_corner([cell for cell in cells.values() if cell.three_state], corner):
                 slews, loads = grid(cell, corner_axes(axes, corner))
+                left_out = {table for _, table in disable_left_out(corner).get(cell.name, ())}
                 rows += three_state.run(cell, corner, BUILD / "tables", BUILD, header, slews,
-                                        loads[0], build_dir=BUILD)
+                                        loads[0], build_dir=BUILD,
+                                        library=BUILD / "lib" / f"serviceage__{corner.name}.lib",
+                                        left_out=left_out)
         if not rows:
             raise SystemExit("the three-state checks found no three-state cell to judge")
         failures += three_state.report(rows)

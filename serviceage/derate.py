@@ -107,8 +107,9 @@ def cell_derates(found, left_out=()):
     """For each cell and input edge, the greatest derate over the arcs that edge selects.
 
     `left_out` holds (cell, pin, sense, table) of derates that miss the derate-sense check. The
-    edge that such a derate falls under gets the item in place of a row and no derate, since
-    the greatest of the others would be optimistic for it."""
+    edge that such a derate falls under is marked with the items, and the Tcl writes no derate
+    for it: the greatest ratio failed its check, and the greatest of the others would be
+    smaller still."""
     derates = {}
     gone = {}
     for (cell, pin, timing_type, sense, table), row in found.items():
@@ -119,7 +120,7 @@ def cell_derates(found, left_out=()):
         if key not in derates or row["derate"] > derates[key]["derate"]:
             derates[key] = row
     for key, items in gone.items():
-        derates[key] = {"left_out": sorted(items)}
+        derates[key] = {**derates[key], "left_out": sorted(items)}
     return derates
 
 
@@ -149,7 +150,9 @@ def tcl_text(corner, fresh_library, derates, cells):
             if "left_out" in row:
                 lines.append(f"# {cell}: the derate under a {edge} of its inputs is left out, "
                              f"because signoff/pending lists {', '.join(row['left_out'])} as "
-                             f"missing the derate-sense check; time it with "
+                             f"missing the derate-sense check. OpenSTA applies no derate to "
+                             f"this edge, so this file times it fresh, while the greatest "
+                             f"measured ratio is {row['derate']:.6f}: time the cell with "
                              f"serviceage__{corner}")
                 continue
             lines.append(f"set_timing_derate -late -cell_delay -{edge} {row['derate']:.6f} "

@@ -47,3 +47,60 @@ def test_aged_sample_is_read_from_the_cells_file_and_cleared(monkeypatch):
     cli.main(["libs", "--aged-sample"])
     assert seen == [["sa_inv_1", "sa_inv_4", "sa_nand2_1", "sa_nor3_1", "sa_ebufn_1"]]
     assert cli.AGED_SAMPLE is None
+
+
+# ROWS THAT LEAVE PARTS OUT
+
+def pending_file(tmp_path, *rows):
+    path = tmp_path / "pending"
+    path.write_text("".join(f"{row}   -50.0 % a planted case for the test\n" for row in rows))
+    return path
+
+
+def test_disable_rows_leave_out_their_corner_only(tmp_path):
+    corners = cli.load_corners()
+    pending = pending_file(tmp_path,
+                           "check:three-state-disable:sa_ebufn_1/cell_fall/tt_025C_1v80",
+                           "check:three-state-disable:sa_ebufn_1/cell_rise/tt_025C_1v20")
+    assert cli.disable_left_out(corners["tt_025C_1v80"], pending) == {
+        "sa_ebufn_1": {("three_state_disable", "cell_fall")}}
+    assert cli.disable_left_out(corners["tt_025C_1v20"], pending) == {
+        "sa_ebufn_1": {("three_state_disable", "cell_rise")}}
+    assert cli.disable_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {}
+
+
+def test_sense_rows_leave_out_their_corner_only(tmp_path):
+    corners = cli.load_corners()
+    pending = pending_file(
+        tmp_path, "check:derate-sense:sa_inv_1/A/negative_unate/cell_fall/tt_025C_1v20_5y_w98_in0")
+    assert cli.sense_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {
+        ("sa_inv_1", "A", "negative_unate", "cell_fall")}
+    assert cli.sense_left_out(corners["tt_025C_1v20_5y_w95_in0"], pending) == set()
+
+
+@pytest.mark.parametrize("row, words", [
+    ("check:three-state-disable:sa_ebufn_1/cell_fall", "is not CELL/TABLE/CORNER"),
+    ("check:three-state-disable:sa_ebufn_1/cell_fall/tt_025C_1v80/x", "is not CELL/TABLE/CORNER"),
+    ("check:three-state-disable:sa_ebufn_1/fall_transition/tt_025C_1v80", "the table fall_transition"),
+    ("check:three-state-disable:sa_ebufn_2/cell_fall/tt_025C_1v80", "the cell sa_ebufn_2"),
+    ("check:three-state-disable:sa_ebufn_1/cell_fall/nokit_025C_1v80", "the corner nokit_025C_1v80"),
+])
+def test_a_garbled_disable_row_is_refused(tmp_path, row, words):
+    with pytest.raises(cli.ServiceageError, match=words):
+        cli.disable_left_out(cli.load_corners()["tt_025C_1v80"], pending_file(tmp_path, row))
+
+
+def test_a_garbled_sense_row_is_refused(tmp_path):
+    pending = pending_file(tmp_path, "check:derate-sense:sa_inv_1/A/unate/cell_fall/"
+                           "tt_025C_1v20_5y_w98_in0")
+    with pytest.raises(cli.ServiceageError, match="the sense unate"):
+        cli.sense_left_out(cli.load_corners()["tt_025C_1v20_5y_w98_in0"], pending)
+
+
+def test_left_out_comments_name_only_the_library_s_cells():
+    _, cells, _ = cli.load_cells()
+    left_out = {"sa_ebufn_1": {("three_state_disable", "cell_fall")}}
+    assert cli.left_out_comments(left_out, [cells["sa_inv_1"]]) == []
+    assert cli.left_out_comments(left_out, [cells["sa_inv_1"], cells["sa_ebufn_1"]]) == [
+        "Left out while signoff/pending lists their check as missed: sa_ebufn_1 "
+        "three_state_disable cell_fall with its transition."]

@@ -95,13 +95,17 @@ def test_an_edge_with_a_listed_miss_is_left_out_of_the_tcl(first, second):
                 derate=1.04)]
     missed = {("sa_mux2_1", "S", "negative_unate", "cell_fall")}
     derates = cell_derates(greatest(rows), missed)
-    assert derates[("sa_mux2_1", "rise")] == {"left_out": ["sa_mux2_1/S/negative_unate/cell_fall"]}
+    assert derates[("sa_mux2_1", "rise")]["left_out"] == ["sa_mux2_1/S/negative_unate/cell_fall"]
+    assert derates[("sa_mux2_1", "rise")]["derate"] == max(first, second)
     assert derates[("sa_mux2_1", "fall")]["derate"] == 1.04
     text = tcl_text("tt_025C_1v20_5y_w98_in0", "serviceage__tt_025C_1v20", derates,
                     ["sa_mux2_1"])
     assert "-rise" not in text.replace("a rise of its inputs", "")
     assert ("# sa_mux2_1: the derate under a rise of its inputs is left out, because "
             "signoff/pending lists sa_mux2_1/S/negative_unate/cell_fall") in text
+    assert (f"so this file times it fresh, while the greatest measured ratio is "
+            f"{max(first, second):.6f}: time the cell with "
+            "serviceage__tt_025C_1v20_5y_w98_in0") in text
     assert "-fall 1.040000 [get_lib_cells serviceage__tt_025C_1v20/sa_mux2_1]" in text
 
 

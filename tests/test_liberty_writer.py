@@ -138,14 +138,24 @@ def test_three_state_output(project, tmp_path):
     assert types == ["combinational", "three_state_enable", "three_state_disable"]
 
 
-def test_a_listed_disable_table_is_left_out_with_its_transition(project, tmp_path):
+@pytest.mark.parametrize("edge, kept", [("fall", ["cell_rise", "rise_transition"]),
+                                         ("rise", ["cell_fall", "fall_transition"])])
+def test_a_listed_disable_table_is_left_out_with_its_transition(project, tmp_path, edge, kept):
     output = ebufn_library(project, tmp_path,
-                           {"sa_ebufn_1": {("three_state_disable", "cell_fall")}})
+                           {"sa_ebufn_1": {("three_state_disable", f"cell_{edge}")}})
     timings = {str(timing["timing_type"]).strip('"'): timing
                for timing in output.get_groups("timing")}
-    assert sorted(group.group_name for group in timings["three_state_disable"].groups) == [
-        "cell_rise", "rise_transition"]
+    assert sorted(group.group_name for group in timings["three_state_disable"].groups) == kept
     assert len(timings["three_state_enable"].groups) == 4
+    assert len(timings["combinational"].groups) == 4
+
+
+def test_a_listed_table_of_another_cell_leaves_the_arc_in(project, tmp_path):
+    output = ebufn_library(project, tmp_path,
+                           {"sa_inv_1": {("three_state_disable", "cell_fall")}})
+    timings = {str(timing["timing_type"]).strip('"'): timing
+               for timing in output.get_groups("timing")}
+    assert len(timings["three_state_disable"].groups) == 4
 
 
 def test_both_listed_disable_tables_leave_out_the_arc(project, tmp_path):

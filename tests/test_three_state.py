@@ -98,6 +98,58 @@ def test_unreadable_disable_fails(name, cell, words):
         three_state.measured_disable(CASES / name, cell, 0.75)
 
 
+# WRITTEN FIGURES
+
+def test_written_disable_reads_the_first_load():
+    assert three_state.written_disable(CASES / "good.lib", "sa_ebufn_1", 0.75) == {
+        "cell_rise": 0.084, "cell_fall": 0.144}
+
+
+def test_written_disable_holds_only_the_tables_written():
+    assert three_state.written_disable(CASES / "no_cell_fall.lib", "sa_ebufn_1", 0.75) == {
+        "cell_rise": 0.084}
+    assert three_state.written_disable(CASES / "no_disable.lib", "sa_ebufn_1", 0.75) == {}
+
+
+@pytest.mark.parametrize("name, cell, words", [
+    ("good.lib", "sa_inv_1", "has no cell sa_inv_1"),
+    ("other_slews.lib", "sa_ebufn_1", "slew 0.75 ns is not a row"),
+    ("text_value.lib", "sa_ebufn_1", "cannot read the table"),
+    ("garbled.lib", "sa_ebufn_1", "cannot parse"),
+    ("absent.lib", "sa_ebufn_1", "does not exist"),
+])
+def test_unreadable_written_disable_fails(name, cell, words):
+    with pytest.raises(Exception, match=words):
+        three_state.written_disable(CASES / name, cell, 0.75)
+
+
+MEASURED = {"cell_rise": 0.084, "cell_fall": 0.144}
+
+
+@pytest.mark.parametrize("written, left_out", [
+    ({"cell_rise": 0.084, "cell_fall": 0.144}, set()),
+    ({"cell_rise": 0.084}, {"cell_fall"}),
+    ({"cell_fall": 0.144}, {"cell_rise"}),
+    ({}, {"cell_rise", "cell_fall"}),
+    ({"cell_rise": 0.084 * (1 + three_state.WRITTEN_TOLERANCE * 0.5), "cell_fall": 0.144}, set()),
+])
+def test_written_tables_that_agree(written, left_out):
+    three_state.compare_written(written, MEASURED, left_out, "case")
+
+
+@pytest.mark.parametrize("written, left_out, words", [
+    ({"cell_rise": 0.084, "cell_fall": 0.144}, {"cell_fall"}, "cell_fall is listed"),
+    ({"cell_rise": 0.084}, set(), "cell_fall is not listed but is not written"),
+    ({"cell_fall": 0.144}, set(), "cell_rise is not listed but is not written"),
+    ({"cell_rise": 0.084 * (1 + three_state.WRITTEN_TOLERANCE * 2), "cell_fall": 0.144}, set(),
+     "cell_rise is written as"),
+    ({"cell_rise": 0.144, "cell_fall": 0.084}, set(), "cell_rise is written as"),
+])
+def test_written_tables_that_disagree_fail(written, left_out, words):
+    with pytest.raises(ThreeStateError, match=words):
+        three_state.compare_written(written, MEASURED, left_out, "case")
+
+
 def test_side_for_each_start():
     cell = Cell(name="sa_ebufn_1", counterpart="none", inputs=["A", "TE_B"], output="Z",
                 function="A", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")

@@ -6,6 +6,7 @@ from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
+from serviceage.checks.slew_axis import read_library, text
 from serviceage.files import read_tables
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck, run_decks
@@ -17,6 +18,7 @@ TRIAL_OHMS = 1e5            # the pull of the operating point that gives the sta
 STEP = 1e-12                # s, maximum step of both runs
 WINDOW_TAUS = 0.5           # both runs last this many pull time constants past the edge
 EXTRA_FARADS = 10e-15       # allowance for Z's own capacitance in the window
+WRITTEN_TOLERANCE = 1e-8    # the writer prints ten significant digits
 
 
 class ThreeStateError(ServiceageError, ValueError):
@@ -174,8 +176,60 @@ def measured_disable(path, cell_name, slew_ns):
     raise ThreeStateError(f"{path}: {cell_name} has no three_state_disable arc")
 
 
+# WRITTEN FIGURES
+
+def written_disable(path, cell_name, slew_ns):
+    """The tables of the cell's three_state_disable arc that the Liberty holds, at the slew and
+    the first load: none where the arc is left out, one where a table is."""
+    library = read_library(path)
+    for cell in library.get_groups("cell"):
+        if text(cell.args[0]) != cell_name:
+            continue
+        found = {}
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if text(timing.get("timing_type")) != "three_state_disable":
+                    continue
+                for table in ("cell_rise", "cell_fall"):
+                    groups = timing.get_groups(table)
+                    if groups:
+                        found[table] = table_value(groups[0], slew_ns,
+                                                   f"{path}: {cell_name} {table}")
+        return found
+    raise ThreeStateError(f"{path} has no cell {cell_name}")
+
+
+def table_value(group, slew_ns, where):
+    """The entry at a slew of the index and the first load."""
+    try:
+        slews = [float(value) for value in text(group.get("index_1")[0]).split(",")]
+        rows = [[float(value) for value in text(row).replace("\\\n", "").split(",")]
+                for row in group.get("values")]
+    except (TypeError, ValueError, IndexError) as error:
+        raise ThreeStateError(f"{where}: cannot read the table: {error}") from None
+    matches = [index for index, slew in enumerate(slews) if abs(slew - slew_ns) <= 1e-9]
+    if not matches or len(rows) != len(slews):
+        raise ThreeStateError(f"{where}: slew {slew_ns} ns is not a row of the table")
+    return rows[matches[0]][0]
+
+
+def compare_written(written, measured, left_out, where):
+    """The Liberty must hold each disable table that is not left out, equal to the measured one,
+    and none that is: the writer is judged here, since signoff does not simulate the arc."""
+    for table in ("cell_rise", "cell_fall"):
+        if table in left_out:
+            if table in written:
+                raise ThreeStateError(f"{where}: {table} is listed as missing its check but is "
+                                      "written")
+        elif table not in written:
+            raise ThreeStateError(f"{where}: {table} is not listed but is not written")
+        elif abs(written[table] - measured[table]) > WRITTEN_TOLERANCE * abs(measured[table]):
+            raise ThreeStateError(f"{where}: {table} is written as {written[table]:.6g} ns, "
+                                  f"measured {measured[table]:.6g} ns")
+
+
 def run(cell, corner, tables_dir, netlist_dir, header, slews, load_pf, build_dir="build",
-        jobs=None):
+        jobs=None, library=None, left_out=()):
     slew_ns = slews[len(slews) // 2]
     netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
     decks = [disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf)
@@ -183,6 +237,9 @@ def run(cell, corner, tables_dir, netlist_dir, header, slews, load_pf, build_dir
     results = run_decks(decks, build_dir=build_dir, jobs=jobs)
     written = measured_disable(Path(tables_dir) / corner.name / f"{cell.name}.json", cell.name,
                                slew_ns)
+    if library is not None:
+        compare_written(written_disable(library, cell.name, slew_ns), written, left_out,
+                        f"{library}: {cell.name}")
     found = []
     for start, values in zip((1, 0), results):
         table = "cell_fall" if start else "cell_rise"
