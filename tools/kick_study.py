@@ -2,12 +2,17 @@
 on a copy whose enable inverters are replaced by ideal edges.
 
 Usage: .venv/bin/python tools/kick_study.py [CORNER ...]     (default: the fresh corners)
+       .venv/bin/python tools/kick_study.py --every-slew [CORNER ...]
 
 In the copy, te and teb are behavioural sources that switch together within a few millivolts
 of TE_B's midpoint, so the output stage lets go within picoseconds of the edge. What the second
 simulation still reads on top of that is the time the pull needs to carry away the charge that
 the turning-off devices put on Z (review row A26). The table goes to standard output and to
 build/kick_study/CORNER.csv; nothing here gates the build.
+
+With --every-slew, the cell as built is compared at every slew of the corner's axis and the
+first load, the table's figure against the second simulation of the three-state check, which
+itself runs at the middle slew only.
 """
 import argparse
 import csv
@@ -15,7 +20,7 @@ import re
 from pathlib import Path
 
 from serviceage.characterise import grid, plan_series
-from serviceage.checks.three_state import disable_deck
+from serviceage.checks.three_state import disable_deck, measured_disable
 from serviceage.config import corner_axes, load_cells, load_corners
 from serviceage.liberty.header import read_header
 from serviceage.spice.decks import arc_deck
@@ -66,16 +71,46 @@ def decks_for(cell, corner, header, netlist, slew, load, variant):
     return series, decks
 
 
+def every_slew(cell, corner, header, axes, jobs):
+    """The table's disable times against the second simulation at each slew, first load."""
+    slews, loads = grid(cell, corner_axes(axes, corner))
+    built = Path("build") / corner.name / f"{CELL}.spice"
+    measured = {}
+    for slew in slews:
+        measured[slew] = measured_disable(Path("build/tables") / corner.name / f"{CELL}.json",
+                                          CELL, slew)
+    decks = [disable_deck(cell, corner, built, header, start, slew, loads[0])
+             for slew in slews for start in (1, 0)]
+    for deck in decks:
+        deck.name += "_every_slew"
+    results = iter(run_decks(decks, build_dir="build", jobs=jobs))
+    print(f"| {corner.name}, slew | from 1: table, second, error | from 0: table, second, error |")
+    print("|---|---|---|")
+    for slew in slews:
+        cells = []
+        for start, table in ((1, "cell_fall"), (0, "cell_rise")):
+            values = next(results)
+            second = (values["move"] - values["drift"]) * 1e12
+            written = measured[slew][table] * 1e3
+            cells.append(f"{written:.2f}, {second:.2f} ps, {(written / second - 1) * 100:+.1f} %")
+        print(f"| {slew:g} ns | " + " | ".join(cells) + " |")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("corners", nargs="*")
     parser.add_argument("--jobs", type=int, default=4)
+    parser.add_argument("--every-slew", action="store_true")
     args = parser.parse_args()
     data, cells, axes = load_cells()
     corners = load_corners()
     header = read_header(data["kit_header"])
     cell = cells[CELL]
     chosen = args.corners or [name for name, corner in corners.items() if not corner.aged]
+    if args.every_slew:
+        for name in chosen:
+            every_slew(cell, corners[name], header, axes, args.jobs)
+        return
     for name in chosen:
         corner = corners[name]
         slews, loads = grid(cell, corner_axes(axes, corner))

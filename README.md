@@ -395,16 +395,25 @@ and build/derate/CORNER.tcl with one `set_timing_derate -late -cell_delay` per c
 edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The table gives each
 cell's greatest cell_rise and cell_fall derate over its arcs, and in brackets the points left
 without a ratio: a fresh delay that is not positive or is below a tenth of the slew (5 points of
-sa_inv_4), and every point of sa_ebufn_1's disable arc, whose measure is open (review row A26)
-(`tools/derate_table.py` on the full build of commit 75fe9b5):
+sa_inv_4), and every point of sa_ebufn_1's disable arc, whose measure is open (review row A26).
+A * marks an output edge whose greatest derate misses the derate-sense check
+(`tools/derate_table.py` on the full build of commit 5b3032f):
 
 | corner | sa_inv_1 | sa_inv_4 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304 (0) | 1.174 / 1.298 (5) | 1.174 / 1.262 (0) | 1.199 / 1.248 (0) | 1.194 / 1.240 (0) | 1.133 / 1.185 (0) | 1.155 / 1.155 (286) |
-| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266 (0) | 1.181 / 1.261 (5) | 1.181 / 1.229 (0) | 1.206 / 1.217 (0) | 1.201 / 1.210 (0) | 1.132 / 1.194 (0) | 1.148 / 1.162 (286) |
-| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240 (0) | 1.185 / 1.236 (5) | 1.185 / 1.207 (0) | 1.210 / 1.197 (0) | 1.205 / 1.190 (0) | 1.132 / 1.199 (0) | 1.143 / 1.166 (286) |
-| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199 (0) | 1.188 / 1.196 (5) | 1.188 / 1.172 (0) | 1.214 / 1.164 (0) | 1.209 / 1.158 (0) | 1.129 / 1.203 (0) | 1.134 / 1.170 (286) |
-| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157 (0) | 1.191 / 1.155 (5) | 1.191 / 1.136 (0) | 1.217 / 1.129 (0) | 1.212 / 1.125 (0) | 1.127 / 1.208 (0) | 1.130 / 1.174 (286) |
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304* (0) | 1.174 / 1.298* (5) | 1.174 / 1.262* (0) | 1.199 / 1.248* (0) | 1.194 / 1.240* (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (308) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266* (0) | 1.181 / 1.261* (5) | 1.181 / 1.229* (0) | 1.206 / 1.217* (0) | 1.201 / 1.210* (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (308) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240* (0) | 1.185 / 1.236* (5) | 1.185 / 1.207* (0) | 1.210 / 1.197* (0) | 1.205 / 1.190* (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (308) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199* (0) | 1.188 / 1.196* (5) | 1.188 / 1.172* (0) | 1.214 / 1.164* (0) | 1.209 / 1.158* (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (308) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157* (0) | 1.191 / 1.155* (5) | 1.191 / 1.136* (0) | 1.217 / 1.129* (0) | 1.212 / 1.125* (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (308) |
+
+The Tcl files leave out every input edge that a marked derate falls under (doc/method.rst, Left
+out): the rising input of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1 at every
+aged corner, since a falling output follows a rising input in these cells. Each such line is a
+comment that names the pending row, the greatest measured ratio and the aged library. OpenSTA
+applies no derate to those edges, so a path timed with the derate files alone times them fresh.
+That is optimistic by the marked ratio: up to 30.4 percent, for sa_inv_1 at w75. Time these
+five cells with the aged library of the corner, serviceage__CORNER.lib, until the rows are gone.
 
 The rising outputs age most at w98, as the pull-up pfets hold the stressed state with every input
 low, except in sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed instead. Going
@@ -413,11 +422,11 @@ from 12 to 22.8 mV, and the fall derates of the single-stage cells pass their ri
 greatest fall ratios sit at the slowest ramp and least load, where the fresh delay is near a
 tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell switches.
 
-| check | result (commit 75fe9b5) |
+| check | result (commit 5b3032f, faults at 75fe9b5) |
 |---|---|
 | derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 145 of 170 pass at the five aged corners; the 25 others are the greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1, 3.4 to 4.4 times the first order, and stand on signoff/pending with their figures (review row A33) |
 | derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
-| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand | all stages within 2e-5, both edges of the input, no warning |
+| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand, or 1 where signoff/pending leaves the edge out | all stages within 2e-5, both edges of the input, no warning; the first stage under a rising input times fresh, as its edge is left out |
 | fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0571 against +0.1648 |
 | fault double_shift (every shift applied twice) | caught by the derate-magnitude check at +117.75 % |
 
