@@ -5,13 +5,14 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A40 were found while
+each was checked against the plan and our own runs as noted. A1 to A42 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
 check of A15) were reviewed the same way, which gave A22 to A25 and the second case of A15.
 The aged corners, the derates and their checks were reviewed the same way once more, which gave
-the second half of A33 and A35 to A38.
+the second half of A33 and A35 to A38. The clocked sa_ebufn_1 and the rule of A40 were reviewed
+the same way, which gave A42 and the second limit of A26.
 
 .. list-table::
    :header-rows: 1
@@ -31,7 +32,7 @@ the second half of A33 and A35 to A38.
        simulation's pull is sized from an operating point to hold the enabled level 1 percent
        off its rail.
      - ``serviceage check three-state`` in ``make libs`` and CI, at every corner the cell is
-       built at: the level check passes everywhere (at most 0.98 percent, commit 61956c0); the
+       built at: the level check passes everywhere (at most 0.98 percent, commit 646f98e); the
        disable check is A26. tests/test_three_state.py.
    * - R2
      - Output transitions at 1.2 V run far past a 1.5 ns slew axis, and OpenSTA then
@@ -74,9 +75,10 @@ the second half of A33 and A35 to A38.
        the bilinear value. Geometric 9 x 7 axes missed 26 of 576 midpoints at tt_025C_1v80
        (a run before commit 9f98c76),
        so the slow end of each slew axis is linear and each load axis has four more points:
-       12 x 11 at 1.8 V and 13 x 11 at 1.2 V, with no miss at either fresh corner.
-     - The study's run in config/cells.toml; signoff's arcs check in CI. The study at the w98
-       corner waits for the aged corners (``plan:study:grid-study``).
+       12 x 11 at 1.8 V and 13 x 11 at 1.2 V, with no miss at either fresh corner. The 1.2 V
+       axis later took two more slews for sa_ebufn_1 (A41).
+     - The study's runs named in config/cells.toml, at both fresh corners and at w98;
+       signoff's arcs check in CI.
    * - R7
      - CI could not end within 60 minutes on 2 cores with fixed steps.
      - high
@@ -135,8 +137,8 @@ the second half of A33 and A35 to A38.
      - The characteriser stops where the held stage carries less than 0.1 uA before the edge
        (tests/test_characterise.py); ``serviceage check three-state`` runs the second
        simulation in ``make libs`` and CI at every corner of sa_ebufn_1: the disable from 0
-       agrees at all seven (+6.6 to +10.3 percent, commit 61956c0), and the misses of the
-       disable from 1 are A26.
+       agrees at the check's point at all seven (+4.7 to +10.3 percent, commit 646f98e), and
+       the misses of the disable from 1, and of the disable from 0 at other slews, are A26.
    * - S4
      - Enable derates of sa_ebufn_1 are mapped by timing sense, but both belong under the
        falling edge of TE_B because OpenSTA selects by input edge.
@@ -291,7 +293,7 @@ the second half of A33 and A35 to A38.
      - The bound stays and the written figures stay as measured. The items stand on
        signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``
        with its figure. sa_ebufn_1's rows went with its stranded node (A39): Z now agrees
-       within 0.2 percent at both corners (``make libs``, commit 61956c0). A
+       within 0.2 percent at both corners (``make libs``, commit 646f98e). A
        frequency set from the transient window was weighed and not taken: a scratch run of
        the same deck at 100 MHz gave 1.54 fF, as the output no longer follows. A swap of the
        edges is covered where it could happen, in the measurement and the writer.
@@ -392,30 +394,38 @@ the second half of A33 and A35 to A38.
        disable from 1. In the first version, whose TE_B pfet at the rail took the pin itself,
        the ramp on TE_B coupled into the stage for its whole length and held the current at
        a held Z above a tenth: +156.6 percent at tt_025C_1v80 and +42.7 percent at
-       tt_025C_1v20 against a bound of 20 percent, with the written disable from 1 going from
-       +442 ps at 1 ns to -2580 ps at 10 ns, and 90 grid-study misses at 1.2 V. In the clocked
-       stage of A39 the written times are smooth in the slew, and the disable from 1 misses the
-       other way: -52.1 percent at tt_025C_1v80, -57.6 percent at tt_025C_1v20 and -60.2 to
-       -62.4 percent at the aged corners. As teb turns off the pfet next to Z, that pfet's
-       overlap and channel charge lift Z (to 2.10 V at 1.8 V and 0.5 fF), and the pull, which
-       holds the enabled level 1 percent off the rail, needs some 150 ps to carry that charge
-       away. The held-current measure of S3 does not count that time. With the enable
-       inverters replaced by ideal edges that switch together, the held current falls to a
-       tenth within 7.4 ps and the second simulation still reads 164.0 ps at 1.8 V (4.4 and
-       487.4 ps at 1.2 V); the disable from 0 then misses too (-53.7 percent).
+       tt_025C_1v20 against a bound of 20 percent. Its written disable from 1 went from +442 ps
+       at 1 ns to -2580 ps at 10 ns at 1.2 V, with 90 grid-study misses (``make libs`` and
+       ``serviceage grid-study``, commits 8a9bc33 and 429095a). In the clocked stage of A39 the
+       written times rise steadily with the slew, and the disable from 1 misses the other way:
+       -52.1 percent at tt_025C_1v80, -62.0 percent at tt_025C_1v20 and -64.5 to -66.5 percent
+       at the aged corners, at the middle slew. As teb turns off the pfet next to Z, that
+       pfet's overlap and channel charge lift Z (to 2.10 V at 1.8 V and 0.5 fF in a scratch
+       run), and the pull, which holds the enabled level 1 percent off the rail, needs some
+       150 ps to carry that charge away. The held-current measure of S3 does not count that
+       time. With the enable inverters replaced by ideal edges that switch together, the held
+       current falls to a tenth within 7.4 ps and the second simulation still reads 164.0 ps
+       at 1.8 V (4.0 and 522.3 ps at 1.2 V), and the disable from 0 then misses too. The
+       reading review found a second limit: the check runs at one point, and the disable from
+       0 agrees there through the order of the enable edges. At every slew of the axis it
+       misses at the fast end (-42.2 percent at 0.01 ns and 1.8 V, -42.7 percent at 1.2 V) and
+       at 2 ns at 1.8 V (+24.0 percent).
      - high
      - None that the project may make. The definition of the disable time is the one of S3 and
        the second simulation the one of R1. A pull that holds the level 2 percent off the
        rail, the plan's limit, gave -30.6 and -37.3 percent for the disable from 1 and +23.5
-       and +21.8 percent for the disable from 0 at the fresh corners (a scratch run of the
-       check, not committed), so all four missed. Tuning the enable edges until the two agree
-       would time neither. The cell_fall and fall_transition of the disable arc are left
-       out of every written library (A40), and the rows
-       ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` hold the misses with their
-       figures. Agreement needs a change of the plan's second simulation, for instance one
-       that subtracts the time to carry the lift away, which is for the plan's owner to make.
+       and +21.8 percent for the disable from 0 at the fresh corners, at the former middle
+       slew of 1 ns at 1.2 V (a scratch run of the check, not committed), so all four missed.
+       Tuning the enable edges until the two agree would time neither. The cell_fall and
+       fall_transition of the disable arc are left out of every written library (A40), and
+       the rows ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` hold the misses with
+       their figures. The cell_rise table is kept on the plan's one point; the other slews are
+       not gated and are named here and in the README. Agreement needs a change of the plan's
+       second simulation, for instance one that subtracts the time to carry the lift away,
+       which is for the plan's owner to make.
      - ``serviceage check three-state`` at every corner in ``make libs`` and CI;
-       ``tools/kick_study.py`` (README, Three-state cell).
+       ``tools/kick_study.py`` and ``tools/kick_study.py --every-slew`` at commit 646f98e
+       (README, Three-state cell).
    * - A27
      - Enable points that started from a settled operating point, with Z held at the other
        rail, gave a fall transition of sa_ebufn_1 at 1.2 V, 2 ns and 0.5 fF 5.6 percent below
@@ -531,8 +541,8 @@ the second half of A33 and A35 to A38.
        cut Z from every inner node. The A to Z stack and its sizes are unchanged. The cost is
        a slower enable to 1, two inverters deep.
      - signoff's arcs check in CI and on the full build (all items of sa_ebufn_1 pass at every
-       corner, commit 61956c0); ``serviceage check input-cap``; ``serviceage grid-study
-       --cell sa_ebufn_1``.
+       corner); ``serviceage check input-cap`` (commit 646f98e); ``serviceage grid-study`` at
+       tt_025C_1v80, tt_025C_1v20 and w98 (A41).
    * - A40
      - A table or derate whose own check missed was still written: sa_ebufn_1's disable from
        1 in every library, and the fall derates of five cells in the derate files, against the
@@ -541,11 +551,47 @@ the second half of A33 and A35 to A38.
      - ``serviceage liberty`` leaves out each disable table, with its transition, that
        signoff/pending lists as missing the three-state disable check, and ``serviceage
        derate`` leaves out the Tcl line of each input edge that a listed derate-sense miss
-       falls under, with a comment that names the row. OpenSTA then applies no derate to that
-       edge, and the README says to time it with the aged library. The CSV and the tables keep
+       falls under, with a comment that names the row, the greatest measured ratio and the
+       aged library. OpenSTA then applies no derate to that edge, so the derate file times it
+       fresh, optimistic by that ratio (up to 30.4 percent, sa_inv_1 at w75); the README says
+       so and says to time those cells with the aged library. The CSV and the tables keep
        every figure, so both checks still judge them, and a listed row that passes fails as
        stale.
-     - tests/test_liberty_writer.py (one and both tables listed); tests/test_derate.py (a
-       listed arc of either size under a two-arc edge, a miss of another cell or edge);
-       tests/test_sta_derate.py (a left-out edge times at its fresh delay); signoff's liberty
-       check reads the libraries with no warning.
+     - tests/test_liberty_writer.py (either table listed, both, another cell's);
+       tests/test_derate.py (a listed arc of either size under a two-arc edge, a miss of
+       another cell or edge, the Tcl comment with the ratio); tests/test_cli.py (rows of
+       another corner, garbled or unknown items refused, comments only for the library's
+       cells); tests/test_three_state.py (written tables against the measured ones and the
+       list); tests/test_sta_derate.py (a left-out edge times at its fresh delay, and OpenSTA
+       reads the 1.2 V library with half a disable arc with no warning); signoff's liberty
+       check on the full build.
+   * - A41
+     - The grid study on the clocked sa_ebufn_1 missed between points at tt_025C_1v20: 11 of
+       1440 midpoints on the disable rise_transition at 0.1577 ns (+3.49 ps of 2.00 ps), and,
+       with that slew added, 1 of 1560 on the enable fall_transition at 0.7321 ns (+2.55 ps of
+       2.25 ps). Both tables bend where the internal edge stops setting them and the ramp
+       starts to (``serviceage grid-study``, commits 720da20 and 5b3032f).
+     - medium
+     - The 1.2 V slew axis gains 0.15772 and 0.73208 ns, for every 1.2 V corner, so it has 15
+       slews. The middle slew of that axis, where the three-state check and the capacitance
+       series run, moves from 1 ns to 0.73208 ns, and the pending rows of the disable from 1
+       were measured again there.
+     - ``serviceage grid-study`` at tt_025C_1v20 and w98 on every cell (config/cells.toml,
+       the comment above the axes).
+   * - A42
+     - The reading review of A39 and A40 found that the left-out comment of sa_ebufn_1 went
+       into the sa_inv_1 sample libraries too, which would have failed signoff's rebuilt
+       check; that nothing judged the written disable tables any more once the check read
+       the characterised ones; that a garbled or unknown pending item was unpacked without a
+       check, so a typo could keep a part in; that dropping a derate line times its edge
+       fresh, which no document said; and that the disable from 0 agrees at the check's point
+       only (A26).
+     - high
+     - Comments of left-out parts go only into libraries that hold the cell. The three-state
+       check reads each written library and fails on a listed table that is written, an
+       unlisted one that is not, or a written figure that differs from the characterised
+       one. Pending items are split by their fields and checked against the known cells,
+       corners, tables and senses, and a row that fails is refused with its item. The Tcl
+       comment and the README give the measured ratio of each left-out edge.
+     - tests/test_cli.py; tests/test_three_state.py; tests/test_derate.py; signoff's rebuilt
+       check in CI.

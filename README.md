@@ -230,7 +230,7 @@ delay and the greatest transition over those states. The select arc of
 sa_mux2_1 is non-unate, so it is written as two timing groups, a positive_unate one (A0 low,
 A1 high) and a negative_unate one (A0 high, A1 low), each with its own side state. signoff's
 liberty and arcs checks accept that pair. sa_a22oi_1 carries 24 series of side states and
-edges, 3432 transients in its 1.2 V deck, below the 5000 that config/cells.toml allows a deck.
+edges, 3960 transients in its 1.2 V deck, below the 5000 that config/cells.toml allows a deck.
 
 | corner | VDD | T | built |
 |---|---|---|---|
@@ -238,8 +238,8 @@ edges, 3432 transients in its 1.2 V deck, below the 5000 that config/cells.toml 
 | tt_025C_1v20 | 1.2 V | 25 C | yes |
 | tt_025C_1v20_5y_w98_in0, _w95_in0, _w90_in0, _w85_in0, _w75_in0 | 1.2 V | 25 C | yes; in CI for five cells |
 
-The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 13
-from 0.01 to 10 ns at 1.2 V. Each load axis runs from the first to the last load of the
+The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 15
+from 0.01 to 10 ns at 1.2 V, two of them added for sa_ebufn_1 (review row A41). Each load axis runs from the first to the last load of the
 counterpart's index in the hd library, with 11 to 13 loads. Both were chosen by the grid study
 and are listed in config/cells.toml with the misses that made them. At every corner the last
 slew must reach the largest output transition of that corner's tables. The closest is
@@ -251,7 +251,10 @@ bilinear value that OpenSTA would look up, at the arcs check's bound of 5 percen
 commit e68dcc0 it found no miss in 14,352 midpoints of the six cells at both fresh corners.
 The closest were -2.16 ps of 2.19 ps allowed at 1.8 V (sa_inv_4 cell_fall) and +9.64 ps of
 9.75 ps at 1.2 V (sa_a22oi_1 rise_transition). It took 362.6 s on 8 cores for the four new
-cells and runs outside CI.
+cells and runs outside CI. On the 15-slew 1.2 V axis of commit 646f98e it found no miss in
+10,416 midpoints of the seven cells at tt_025C_1v20 (closest +41.30 ps of 42.84 ps, sa_inv_4
+fall_transition at 1.5 ns and 0.3688 pF, 278.9 s on 8 cores), and the clocked sa_ebufn_1 had
+none in 1320 at tt_025C_1v80 (commit 720da20).
 
 ## Input capacitance
 
@@ -277,48 +280,65 @@ sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured w
 and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how
 each is measured. Its output stage is clocked: the pfet and nfet of !A sit at the rails, and
 the pfet and nfet next to Z take teb and te, made from TE_B by two inverters, so that only
-internal edges reach the output stage. The first version had the TE_B pfet at the rail driven
-by the pin itself, and its disable from 1 went from +442 ps at 1 ns to -2580 ps at 10 ns at
-1.2 V, because the ramp on TE_B coupled into the stage for its whole length (review row A26).
-signoff passes every item of the cell at every corner, enable tables included, and notes
-that it does not simulate three_state_disable entries. Those are judged by
-`serviceage check three-state` at every corner the cell is built at (`make libs`, commit
-61956c0 with the pending rows of the next commit):
+internal edges reach the output stage (review row A39). The first version had the TE_B pfet at
+the rail driven by the pin itself. Its written disable from 1 at 1.2 V went from +442 ps at
+1 ns to -2580 ps at 10 ns (`make libs`, commit 8a9bc33), because the ramp on TE_B coupled into
+the stage for its whole length. The clocked stage's disable from 1 rises steadily with the
+slew, from 198.8 ps at 0.01 ns to 2496.0 ps at 10 ns. signoff passes every item of the cell
+at every corner, enable tables included, and notes that it does not simulate
+three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build).
+`serviceage check three-state` judges those entries at every corner the cell is built at,
+at the middle slew and first load (`make libs`, commit 646f98e):
 
 | corner | disable | table | second simulation (move - drift) | error | enabled level with the pull |
 |---|---|---|---|---|---|
 | tt_025C_1v80 | from 0 (cell_rise), 0.75 ns | 99.68 ps | 121.71 - 31.32 = 90.40 ps | +10.3 % | 0.98 % of VDD off 0 V |
 | tt_025C_1v80 | from 1 (cell_fall), 0.75 ns | 144.38 ps | 400.81 - 99.42 = 301.40 ps | -52.1 %, listed | 0.93 % of VDD off 1.8 V |
-| tt_025C_1v20 | from 0 (cell_rise), 1 ns | 477.50 ps | 506.99 - 60.62 = 446.37 ps | +7.0 % | 0.93 % of VDD off 0 V |
-| tt_025C_1v20 | from 1 (cell_fall), 1 ns | 615.18 ps | 1937.48 - 487.19 = 1450.29 ps | -57.6 %, listed | 0.47 % of VDD off 1.2 V |
+| tt_025C_1v20 | from 0 (cell_rise), 0.732 ns | 387.50 ps | 429.23 - 60.62 = 368.61 ps | +5.1 % | 0.93 % of VDD off 0 V |
+| tt_025C_1v20 | from 1 (cell_fall), 0.732 ns | 522.39 ps | 1860.57 - 487.19 = 1373.38 ps | -62.0 %, listed | 0.47 % of VDD off 1.2 V |
 
 At the five aged corners the level check passes (at most 0.92 percent), the disable from 0
-agrees (+6.6 to +6.8 percent), and the disable from 1 misses by -60.2 to -62.4 percent. The
-disable from 1 misses because the two measures do not time the same thing. As teb turns off
-the pfet next to Z, that pfet's overlap and channel charge lift Z: to 2.10 V at 1.8 V and to
-1.45 V at 1.2 V, at 0.5 fF. The pull of the second simulation holds the enabled level 1 percent
-off the rail, so it carries only microamperes, and it takes some 150 ps at 1.8 V to carry that
-charge away. The held-current measure does not count that time. `tools/kick_study.py` (commit
-of this section) replaces the two enable inverters by ideal edges that switch together:
+agrees (+4.7 to +4.9 percent), and the disable from 1 misses by -64.5 to -66.5 percent. The
+check also requires the written libraries to hold each disable table that is kept, equal to the
+characterised figure, and none that is left out.
+
+The disable from 1 misses because the two measures do not time the same thing. As teb turns
+off the pfet next to Z, that pfet's overlap and channel charge lift Z. In scratch runs of the
+check's deck, which are not committed, Z rose to 2.10 V at 1.8 V and to 1.45 V at 1.2 V, at
+0.5 fF. The pull of the second simulation holds the enabled level 1 percent off the rail, so it
+carries only microamperes, and it takes some 150 ps at 1.8 V to carry that charge away. The
+held-current measure does not count that time. `tools/kick_study.py` (commit 646f98e) replaces
+the two enable inverters by ideal edges that switch together:
 
 | corner | from | held current | second simulation | error |
 |---|---|---|---|---|
 | tt_025C_1v80 | 1 | 7.38 ps | 263.49 - 99.50 = 163.98 ps | -95.5 % |
 | tt_025C_1v80 | 0 | 19.46 ps | 73.47 - 31.40 = 42.07 ps | -53.7 % |
-| tt_025C_1v20 | 1 | 4.37 ps | 974.72 - 487.36 = 487.36 ps | -99.1 % |
-| tt_025C_1v20 | 0 | 37.23 ps | 131.19 - 60.79 = 70.40 ps | -47.1 % |
+| tt_025C_1v20 | 1 | 4.01 ps | 1009.62 - 487.36 = 522.26 ps | -99.2 % |
+| tt_025C_1v20 | 0 | 30.77 ps | 138.97 - 60.79 = 78.18 ps | -60.6 % |
 
-With a stage that lets go at once, the second simulation still reads 164 and 487 ps. That time is
-the lift of Z, which scales as the pull's current and not as the driver. In the cell as built,
-the disable from 0 agrees: te turns the nfet next to Z off first, and teb's later edge on the
-pfet next to Z lifts Z back towards the pull. With ideal edges that switch together, the
-disable from 0 misses too (-53.7 percent). The cell_fall and fall_transition of the disable arc are left
-out of every written library while the rows of the disable from 1 stand on signoff/pending.
-The cell_rise and rise_transition are kept. The grid study has no miss on this cell at
-tt_025C_1v80 (0 of 1320 midpoints, worst -2.52 ps of 4.55 ps, `serviceage grid-study`,
-commit 61956c0).
+With a stage that lets go at once, the second simulation still reads 164 and 522 ps. That time
+is the lift of Z, which scales with the pull's weakness and not with the driver. The ideal
+edges' width moves it: at 1.2 V from 1, 916 ps with a 30 mV tanh and 1040 ps with a 10 mV one,
+against 1010 ps at 20 mV (scratch runs of the same deck). In the cell as built, te turns the
+nfet next to Z off first, and teb's later edge on the pfet next to Z lifts Z back towards the
+pull. That is why the disable from 0 agrees at the check's point. With ideal edges that switch
+together, the disable from 0 misses too.
 
-The capacitance of Z, measured with TE_B high (`make libs`, commit 61956c0), is 0.512 fF at
+The disable from 0 agrees at the check's point only. `tools/kick_study.py --every-slew`
+(commit 646f98e) runs the same comparison at every slew of the axis, at the first load. From 0
+it misses at the fast end: -42.2 percent at 0.01 ns and 1.8 V, -42.7 percent at 1.2 V. It is
+inside 20 percent from 0.10456 to 1.75 ns at 1.8 V, and from 0.15772 ns to the end of the axis
+at 1.2 V. At 1.8 V it misses again at 2 ns (+24.0 percent). From 1 it misses at every slew
+but 8 and 10 ns at 1.2 V (-17.9 and -14.2 percent). The plan sets the check at one point, so
+these other points are not gated. The kept cell_rise table stands on that one point, and this
+limit is recorded in review row A26.
+
+The cell_fall and fall_transition of the disable arc are left out of every written library
+while the rows of the disable from 1 stand on signoff/pending. The cell_rise and
+rise_transition are kept.
+
+The capacitance of Z, measured with TE_B high (`make libs`, commit 646f98e), is 0.512 fF at
 1.8 V and 0.541 fF at 1.2 V, for either level of A and either edge. With the enable devices
 next to Z, no node of the stage follows Z through an open device. The input-capacitance check
 agrees within 0.2 percent at both corners. The first version's stranded node between the
@@ -382,10 +402,10 @@ samples/ holds sa_inv_1's Liberty at tt_025C_1v20 and at tt_025C_1v20_5y_w98_in0
 build/samples, which `serviceage liberty` writes in every build. signoff's rebuilt check holds
 them equal to the build.
 
-The grid study at tt_025C_1v20_5y_w98_in0 (`serviceage grid-study`, commit 158b065, 386.5 s on
-six cores) found no miss on the six combinational cells, on the shared 1.2 V axes: the closest
-was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and 0.3688 pF).
-sa_ebufn_1 missed 60 of 1440 midpoints, all on its disable arc, as at the fresh corners.
+The grid study at tt_025C_1v20_5y_w98_in0 (`serviceage grid-study`, commit 646f98e, on eight
+cores) found no miss in the 10,416 midpoints of the seven cells, on the shared 1.2 V axes of 15
+slews: the closest was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and
+0.3688 pF). The same study at tt_025C_1v20 found none either (review row A41).
 
 ## Derates
 
@@ -490,20 +510,24 @@ times are the stage times that `bash .ci/run` printed in a clean clone with an e
 
 | cell | transients at 1.8 / 1.2 V | CPU (= wall) a deck at 1.8 / 1.2 V | a transient | ngspice peak memory | run |
 |---|---|---|---|---|---|
-| sa_inv_1 | 264 / 286 | 5.5 / 7.1 s | 21 / 25 ms | 23.5 / 23.7 MB | `make libs`, fb9d99c |
-| sa_inv_4 | 312 / 338 | 19.2 / 17.1 s | 62 / 51 ms | 27.6 / 28.1 MB | `make libs`, fb9d99c |
-| sa_nand2_1 | 528 / 572 | 17.2 / 16.6 s | 33 / 29 ms | 27.2 / 27.5 MB | `make libs`, fb9d99c |
-| sa_nor3_1 | 792 / 858 | 32.6 / 33.8 s | 41 / 39 ms | 30.7 / 31.4 MB | `make libs`, fb9d99c |
-| sa_a22oi_1 | 3168 / 3432 | 160.5 / 203.4 s | 51 / 59 ms | 53.2 / 55.6 MB | `make libs`, fb9d99c |
-| sa_mux2_1 | 1728 / 1872 | 248.4 / 327.8 s | 144 / 175 ms | 43.1 / 44.9 MB | `make libs`, fb9d99c |
-| sa_ebufn_1 | 558 / 604 | 82.8 / 97.4 s | 148 / 161 ms | 30.7 / 31.4 MB | `make libs`, 429095a |
+| sa_inv_1 | 264 / 330 | 5.5 / 5.1 s | 21 / 15 ms | 23.5 / 24.1 MB | `make libs`, fb9d99c / 646f98e |
+| sa_inv_4 | 312 / 390 | 19.2 / 18.7 s | 62 / 48 ms | 27.6 / 28.6 MB | `make libs`, fb9d99c / 646f98e |
+| sa_nand2_1 | 528 / 660 | 17.2 / 16.0 s | 33 / 24 ms | 27.2 / 28.3 MB | `make libs`, fb9d99c / 646f98e |
+| sa_nor3_1 | 792 / 990 | 32.6 / 37.0 s | 41 / 37 ms | 30.7 / 32.6 MB | `make libs`, fb9d99c / 646f98e |
+| sa_a22oi_1 | 3168 / 3960 | 160.5 / 212.9 s | 51 / 54 ms | 53.2 / 60.5 MB | `make libs`, fb9d99c / 646f98e |
+| sa_mux2_1 | 1728 / 2160 | 248.4 / 366.8 s | 144 / 170 ms | 43.1 / 48.0 MB | `make libs`, fb9d99c / 646f98e |
+| sa_ebufn_1 | 558 / 696 | 83.8 / 122.6 s | 150 / 176 ms | 31.7 / 33.7 MB | `make libs`, 61956c0 / 646f98e |
 
-The six combinational cells at the two fresh corners took 1089 CPU-s in that run, which
-shared the machine with a CI run held to two other cores, and sa_ebufn_1 takes 180 CPU-s more; an earlier run of the same decks on an idle machine (commit
-71af8bc) took 954 CPU-s. sa_mux2_1 at 1.2 V alone holds up the stage on many cores; its cost
-per transient is review row A17. sa_a22oi_1's 1.2 V deck is the largest, 3432 transients
-against the limit of 5000 a deck, and its ngspice peaks at 55.6 MB because every point ends
-with `destroy all`. The peak is ngspice's own, read by GNU time (review row A22).
+The 1.8 V column is from the first run after which that corner's decks did not change; the
+1.2 V column is from the run after the 1.2 V axis took its 14th and 15th slews (review row A41),
+which characterised the seven cells at the six 1.2 V corners in 812 s of wall time on eight
+cores. At fb9d99c the six combinational cells at the two fresh corners took 1089 CPU-s, in a run
+that shared the machine with a CI run held to two other cores; an earlier run of the same decks
+on an idle machine (commit 71af8bc) took 954 CPU-s. sa_mux2_1 at 1.2 V alone holds up the
+stage on many cores; its cost per transient is review row A17. sa_a22oi_1's 1.2 V deck is the
+largest, 3960 transients against the limit of 5000 a deck, and its ngspice peaks at 60.5 MB
+because every point ends with `destroy all`. The peak is ngspice's own, read by GNU time
+(review row A22).
 
 | item | figure | run |
 |---|---|---|
