@@ -54,8 +54,8 @@ the same way, which gave A42 and the second limit of A26.
      - The check reads the requested shifts from stress/CORNER/CELL.csv and the topology
        from the cell in cells/, never from the aged netlist.
      - The ``flip_pmos_shift`` fault of signoff/serviceage.toml, caught in CI: sa_inv_1's
-       rise derate minus 1 at w98 becomes -0.0571 against +0.1648 expected;
-       tests/test_derate.py (shifts of both signs, a factor of 3 just inside and past).
+       rise derate minus 1 at w98 becomes -0.0559 against +0.1648 expected (full build,
+       commit 50462c3); tests/test_derate.py (shifts of both signs, a factor of 3 just inside and past).
    * - R5
      - Transients were priced from the inverter with a fixed 8 ns window, which fails at
        1.2 V and costs too much with a fixed step.

@@ -369,7 +369,7 @@ nfets of the enabled pull-down stack, whose gates are high.
 
 The full build, `make libs`, characterises all seven cells at all seven corners, and
 `signoff run signoff/serviceage.toml` passes every item on it (SIGNOFF PASS serviceage-full,
-1064 of 1064 arcs items, commit 158b065). CI cannot build that on two cores within its hour,
+1064 of 1064 arcs items, commits 158b065 and, with the clocked sa_ebufn_1 and the 15-slew 1.2 V axis, 50462c3). CI cannot build that on two cores within its hour,
 because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a 1.2 V corner. CI
 therefore runs `serviceage libs --aged-sample`, which builds every cell at the fresh corners
 and the five cells of `[aged_sample]` in config/cells.toml (sa_inv_1, sa_inv_4, sa_nand2_1,
@@ -442,12 +442,12 @@ from 12 to 22.8 mV, and the fall derates of the single-stage cells pass their ri
 greatest fall ratios sit at the slowest ramp and least load, where the fresh delay is near a
 tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell switches.
 
-| check | result (commit 5b3032f, faults at 75fe9b5) |
+| check | result (commit 5b3032f; faults in `signoff run signoff/serviceage.toml` on the full build of 50462c3) |
 |---|---|
 | derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 145 of 170 pass at the five aged corners; the 25 others are the greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1, 3.4 to 4.4 times the first order, and stand on signoff/pending with their figures (review row A33) |
 | derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
 | OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand, or 1 where signoff/pending leaves the edge out | all stages within 2e-5, both edges of the input, no warning; the first stage under a rising input times fresh, as its edge is left out |
-| fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0571 against +0.1648 |
+| fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0559 against +0.1648 |
 | fault double_shift (every shift applied twice) | caught by the derate-magnitude check at +117.75 % |
 
 Both faults remake only sa_inv_1 at w98 and take the rest from the build: 24 s for the two alone
