@@ -1,19 +1,3 @@
-"""Both disable times of sa_ebufn_1 at the three-state check's point, on the cell as built and
-on a copy whose enable inverters are replaced by ideal edges.
-
-Usage: .venv/bin/python tools/kick_study.py [CORNER ...]     (default: the fresh corners)
-       .venv/bin/python tools/kick_study.py --every-slew [CORNER ...]
-
-In the copy, te and teb are behavioural sources that switch together within a few millivolts
-of TE_B's midpoint, so the output stage lets go within picoseconds of the edge. What the second
-simulation still reads on top of that is the time the pull needs to carry away the charge that
-the turning-off devices put on Z (review row A26). The table goes to standard output and to
-build/kick_study/CORNER.csv; nothing here gates the build.
-
-With --every-slew, the cell as built is compared at every slew of the corner's axis and the
-first load, the table's figure against the second simulation of the three-state check, which
-itself runs at the middle slew only.
-"""
 import argparse
 import csv
 import re
@@ -33,7 +17,12 @@ OUT = Path("build/kick_study")
 
 
 def ideal_netlist(built, path):
-    """The built netlist with te and teb taken from TE_B by ideal sources."""
+    """The built netlist with te and teb taken from TE_B by ideal sources.
+
+    With edges that switch together within a few millivolts the stage lets go within
+    picoseconds, so what the second simulation still reads is the time the pull needs to
+    carry away the charge that the turning-off devices put on Z (review row A26).
+    """
     lines = Path(built).read_text().splitlines()
     found = [line.split()[0] for line in lines if line.split()[:1] and
              line.split()[0] in INVERTERS]
@@ -97,7 +86,10 @@ def every_slew(cell, corner, header, axes, jobs):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser = argparse.ArgumentParser(
+        description="Both disable times of sa_ebufn_1 at the three-state check's point, as built "
+                    "and with ideal enable edges, or as built at every slew (--every-slew); the "
+                    "tables go to standard output, the first also to build/kick_study/CORNER.csv")
     parser.add_argument("corners", nargs="*")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--every-slew", action="store_true")

@@ -369,7 +369,8 @@ nfets of the enabled pull-down stack, whose gates are high.
 
 The full build, `make libs`, characterises all seven cells at all seven corners, and
 `signoff run signoff/serviceage.toml` passes every item on it (SIGNOFF PASS serviceage-full,
-1064 of 1064 arcs items, commits 158b065 and, with the clocked sa_ebufn_1 and the 15-slew 1.2 V axis, 50462c3). CI cannot build that on two cores within its hour,
+1064 of 1064 arcs items, commit 158b065, and again with the clocked sa_ebufn_1 and the
+15-slew 1.2 V axis at commit 50462c3). CI cannot build that on two cores within its hour,
 because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a 1.2 V corner. CI
 therefore runs `serviceage libs --aged-sample`, which builds every cell at the fresh corners
 and the five cells of `[aged_sample]` in config/cells.toml (sa_inv_1, sa_inv_4, sa_nand2_1,
