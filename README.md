@@ -546,6 +546,8 @@ because every point ends with `destroy all`. The peak is ngspice's own, read by 
 | `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures | `serviceage vt`, 3edbb1d |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, before the aged corners | 870 s: environment 52 s, sweep 29 s, vt 10 s, shift proof 5 s, characterisation of seven cells at two corners 697 s, checks 17 s, pytest 30 s, signoff 16 s and 9 s | 63581f5 |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the aged sample | 1197 s: environment 38 s, sweep 22 s, vt 7 s, shift proof 3 s, stress 5 s, characterisation (seven cells at two corners and five at five) 1036 s, derates and checks 13 s, pytest 19 s, signoff 43 s and 7.5 s | bd67e8e |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the clocked sa_ebufn_1 and the 15-slew 1.2 V axis, beside a CI run on the other six cores | 1599 s: environment 64 s, sweep 37 s, vt 11 s, shift proof 5 s, stress 8 s, characterisation 1299 s, derates and checks 57 s, pytest 35 s, signoff 71 s and 11 s | e5ff26d |
+| the whole of `bash .ci/run` held to 6 cores by `taskset -c 0-5`, the same commit | 685 s, of which characterisation 478 s | e5ff26d |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
