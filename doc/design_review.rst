@@ -539,7 +539,10 @@ the same way, which gave A42 and the second limit of A26.
      - A clocked output stage: the devices of !A at the rails, and the enable devices next to Z
        on te = !TE_B and teb = !te, so only internal edges reach the stage and the off devices
        cut Z from every inner node. The A to Z stack and its sizes are unchanged. The cost is
-       a slower enable to 1, two inverters deep.
+       a slower enable to 1, two inverters deep. Two other stages were run as scratch and not
+       kept: a gated one, where a nand and a nor drive single output devices (Z at 0.31 fF,
+       disable from 1 -33.7 percent at 1.8 V), and the first stack with its rail pfet on an
+       internal edge (-51.5 percent); neither brought the disable from 1 within its bound.
      - signoff's arcs check in CI and on the full build (all items of sa_ebufn_1 pass at every
        corner); ``serviceage check input-cap`` (commit 646f98e); ``serviceage grid-study`` at
        tt_025C_1v80, tt_025C_1v20 and w98 (A41).
