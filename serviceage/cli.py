@@ -139,11 +139,11 @@ def command_liberty(args):
                 f"{row.aggressive_v * 1000:g} mV on each device stressed with every input at "
                 f"{corner.stress_level} and {row.complementary_v * 1000:g} mV on the others, "
                 f"five years at 1.2 V; each instance's shift is in build/stress/{corner.name}.")
+        built = at_corner(chosen, corner)
         if corner.aged and AGED_SAMPLE is not None:
             comments.append("Built by CI for a fixed sample of cells: "
-                            f"{', '.join(cell.name for cell in at_corner(chosen, corner))}.")
+                            f"{', '.join(cell.name for cell in built)}.")
         left_out = disable_left_out(corner)
-        built = at_corner(chosen, corner)
         print(write_library(BUILD / "lib" / f"{name}.lib", name, corner, header, built,
                             BUILD / "tables", data["kit_lef"],
                             comments=comments + left_out_comments(left_out, built),
@@ -312,13 +312,13 @@ def command_check(args):
         # every corner that a three-state cell is built at: its written disable tables are
         # left out wherever this check misses
         for corner in load_corners().values():
+            library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
+            listed_here = disable_left_out(corner)
             for cell in at_corner([cell for cell in cells.values() if cell.three_state], corner):
                 slews, loads = grid(cell, corner_axes(axes, corner))
-                left_out = {table for _, table in disable_left_out(corner).get(cell.name, ())}
-                rows += three_state.run(cell, corner, BUILD / "tables", BUILD, header, slews,
-                                        loads[0], build_dir=BUILD,
-                                        library=BUILD / "lib" / f"serviceage__{corner.name}.lib",
-                                        left_out=left_out)
+                left_out = {table for _, table in listed_here.get(cell.name, ())}
+                rows += three_state.run(cell, corner, BUILD / "tables", library, left_out, BUILD,
+                                        header, slews, loads[0], build_dir=BUILD)
         if not rows:
             raise SystemExit("the three-state checks found no three-state cell to judge")
         failures += three_state.report(rows)

@@ -228,8 +228,8 @@ def compare_written(written, measured, left_out, where):
                                   f"measured {measured[table]:.6g} ns")
 
 
-def run(cell, corner, tables_dir, netlist_dir, header, slews, load_pf, build_dir="build",
-        jobs=None, library=None, left_out=()):
+def run(cell, corner, tables_dir, library, left_out, netlist_dir, header, slews, load_pf,
+        build_dir="build", jobs=None):
     slew_ns = slews[len(slews) // 2]
     netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
     decks = [disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf)
@@ -237,9 +237,8 @@ def run(cell, corner, tables_dir, netlist_dir, header, slews, load_pf, build_dir
     results = run_decks(decks, build_dir=build_dir, jobs=jobs)
     written = measured_disable(Path(tables_dir) / corner.name / f"{cell.name}.json", cell.name,
                                slew_ns)
-    if library is not None:
-        compare_written(written_disable(library, cell.name, slew_ns), written, left_out,
-                        f"{library}: {cell.name}")
+    compare_written(written_disable(library, cell.name, slew_ns), written, left_out,
+                    f"{library}: {cell.name}")
     found = []
     for start, values in zip((1, 0), results):
         table = "cell_fall" if start else "cell_rise"

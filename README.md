@@ -277,18 +277,18 @@ second simulation.
 ## Three-state cell
 
 sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured with TE_B low,
-and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how
-each is measured. Its output stage is clocked: the pfet and nfet of !A sit at the rails, and
-the pfet and nfet next to Z take teb and te, made from TE_B by two inverters, so that only
-internal edges reach the output stage (review row A39). The first version had the TE_B pfet at
-the rail driven by the pin itself. Its written disable from 1 at 1.2 V went from +442 ps at
-1 ns to -2580 ps at 10 ns (`make libs`, commit 8a9bc33), because the ramp on TE_B coupled into
-the stage for its whole length. The clocked stage's disable from 1 rises steadily with the
-slew, from 198.8 ps at 0.01 ns to 2496.0 ps at 10 ns. signoff passes every item of the cell
-at every corner, enable tables included, and notes that it does not simulate
-three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build).
-`serviceage check three-state` judges those entries at every corner the cell is built at,
-at the middle slew and first load (`make libs`, commit 646f98e):
+and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how each
+is measured. Its output stage is clocked: the pfet and nfet of !A sit at the rails, and the pfet
+and nfet next to Z take teb and te, made from TE_B by two inverters, so that only internal edges
+reach the output stage (review row A39). The first version had the TE_B pfet at the rail driven
+by the pin itself. Its written disable from 1 at 1.2 V went from +442 ps at 1 ns to -2580 ps at
+10 ns (`make libs`, commit 8a9bc33), because the ramp on TE_B coupled into the stage for its
+whole length. The clocked stage's disable from 1 rises steadily with the slew, from 198.8 ps at
+0.01 ns to 2496.0 ps at 10 ns (`make libs`, commit 646f98e). signoff passes every item of the
+cell at every corner, enable tables included, and notes that it does not simulate
+three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build of commit
+50462c3). `serviceage check three-state` judges those entries at every corner the cell is built
+at, at the middle slew and first load (`make libs`, commit 646f98e):
 
 | corner | disable | table | second simulation (move - drift) | error | enabled level with the pull |
 |---|---|---|---|---|---|
@@ -418,15 +418,15 @@ cell's greatest cell_rise and cell_fall derate over its arcs, and in brackets th
 without a ratio: a fresh delay that is not positive or is below a tenth of the slew (5 points of
 sa_inv_4), and every point of sa_ebufn_1's disable arc, whose measure is open (review row A26).
 A * marks an output edge whose greatest derate misses the derate-sense check
-(`tools/derate_table.py` on the full build of commit 5b3032f):
+(`tools/derate_table.py` on the full build of commit 646f98e):
 
 | corner | sa_inv_1 | sa_inv_4 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
 |---|---|---|---|---|---|---|---|
-| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304* (0) | 1.174 / 1.298* (5) | 1.174 / 1.262* (0) | 1.199 / 1.248* (0) | 1.194 / 1.240* (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (308) |
-| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266* (0) | 1.181 / 1.261* (5) | 1.181 / 1.229* (0) | 1.206 / 1.217* (0) | 1.201 / 1.210* (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (308) |
-| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240* (0) | 1.185 / 1.236* (5) | 1.185 / 1.207* (0) | 1.210 / 1.197* (0) | 1.205 / 1.190* (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (308) |
-| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199* (0) | 1.188 / 1.196* (5) | 1.188 / 1.172* (0) | 1.214 / 1.164* (0) | 1.209 / 1.158* (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (308) |
-| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157* (0) | 1.191 / 1.155* (5) | 1.191 / 1.136* (0) | 1.217 / 1.129* (0) | 1.212 / 1.125* (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (308) |
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304* (0) | 1.174 / 1.298* (5) | 1.174 / 1.262* (0) | 1.199 / 1.248* (0) | 1.194 / 1.240* (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (330) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266* (0) | 1.181 / 1.261* (5) | 1.181 / 1.229* (0) | 1.206 / 1.217* (0) | 1.201 / 1.210* (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (330) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240* (0) | 1.185 / 1.236* (5) | 1.185 / 1.207* (0) | 1.210 / 1.197* (0) | 1.205 / 1.190* (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (330) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199* (0) | 1.188 / 1.196* (5) | 1.188 / 1.172* (0) | 1.214 / 1.164* (0) | 1.209 / 1.158* (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (330) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157* (0) | 1.191 / 1.155* (5) | 1.191 / 1.136* (0) | 1.217 / 1.129* (0) | 1.212 / 1.125* (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (330) |
 
 The Tcl files leave out every input edge that a marked derate falls under (doc/method.rst, Left
 out): the rising input of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1 at every
@@ -443,7 +443,7 @@ from 12 to 22.8 mV, and the fall derates of the single-stage cells pass their ri
 greatest fall ratios sit at the slowest ramp and least load, where the fresh delay is near a
 tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell switches.
 
-| check | result (commit 5b3032f; faults in `signoff run signoff/serviceage.toml` on the full build of 50462c3) |
+| check | result (`make libs`, commit 646f98e; faults in `signoff run signoff/serviceage.toml` on the full build of 50462c3) |
 |---|---|
 | derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 145 of 170 pass at the five aged corners; the 25 others are the greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1, 3.4 to 4.4 times the first order, and stand on signoff/pending with their figures (review row A33) |
 | derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
