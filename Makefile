@@ -41,11 +41,12 @@ fault-build: env
 	$(BIN)/python -m serviceage.cli characterise $(FAULT_CORNER)
 	$(BIN)/python -m serviceage.cli derate $(FAULT_CORNER)
 
+# The faults' checks judge the one cell and corner that their build remade
 check-derate-sense: env
-	$(BIN)/python -m serviceage.cli check derate-sense
+	$(BIN)/python -m serviceage.cli check derate-sense $(FAULT_CORNER)
 
 check-derate-magnitude: env
-	$(BIN)/python -m serviceage.cli check derate-magnitude
+	$(BIN)/python -m serviceage.cli check derate-magnitude $(FAULT_CORNER)
 
 clean:
 	rm -rf build

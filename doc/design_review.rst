@@ -5,7 +5,9 @@ This table carries every finding against the design, its severity, the fix or th
 for none, and what covers it. Where the part is not built yet, the row of signoff/pending
 that holds it is named instead. R1 to R10 come from the review of the first plan. S1 to S4
 are cases from a second review of the plan, which was done by reading and simulated nothing;
-each was checked against the plan and our own runs as noted. A1 to A42 were found while
+each was checked against the plan and our own runs as noted. T1 and T2 are checks of the plan
+whose reference was wrong, found by our own runs on the full build, and V3 comes from a review
+of the plan's third revision; the plan was changed for each. A1 to A42 were found while
 building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
 were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
 one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
@@ -28,12 +30,13 @@ the same way, which gave A42 and the second limit of A26.
        percent disable measure never crosses.
      - high
      - Disable time from the output stage's current with Z held 2 percent off its rail; enable
-       tables start Z at the other rail from a pull released before the edge. The second
-       simulation's pull is sized from an operating point to hold the enabled level 1 percent
-       off its rail.
+       tables start Z at the other rail from a pull released before the edge. The pull of the
+       level check and of the pull-move study is sized from an operating point to hold the
+       enabled level 1 percent off its rail.
      - ``serviceage check three-state`` in ``make libs`` and CI, at every corner the cell is
-       built at: the level check passes everywhere (at most 0.98 percent, commit 646f98e); the
-       disable check is A26. tests/test_three_state.py.
+       built at: the level check passes everywhere (at most 0.98 percent, working tree of
+       5ef8c80 on the tables of commit 5ef8c80); the disable check is T2.
+       tests/test_three_state.py.
    * - R2
      - Output transitions at 1.2 V run far past a 1.5 ns slew axis, and OpenSTA then
        extrapolates.
@@ -132,13 +135,14 @@ the same way, which gave A42 and the second limit of A26.
        Z has settled with a capacitive load.
      - high
      - Hold Z with an ideal source 2 percent of VDD off the enabled rail and time the fall of
-       the driver current to 10 percent; the second simulation subtracts the drift after an
-       ideal switch-off.
+       the driver current to 10 percent. The check runs the same definition in a deck of its
+       own at three points of every disable table (T2). The plan's second simulation, which
+       subtracts the drift after an ideal switch-off, is kept as a study that gates nothing.
      - The characteriser stops where the held stage carries less than 0.1 uA before the edge
-       (tests/test_characterise.py); ``serviceage check three-state`` runs the second
-       simulation in ``make libs`` and CI at every corner of sa_ebufn_1: the disable from 0
-       agrees at the check's point at all seven (+4.7 to +10.3 percent, commit 646f98e), and
-       the misses of the disable from 1, and of the disable from 0 at other slews, are A26.
+       (tests/test_characterise.py), and so does the check; ``serviceage check three-state``
+       in ``make libs`` and CI at every corner of sa_ebufn_1 passes all 28 disable tables
+       (worst -1.75 ps of 3.62 ps allowed, working tree of 5ef8c80 on the tables of commit
+       5ef8c80).
    * - S4
      - Enable derates of sa_ebufn_1 are mapped by timing sense, but both belong under the
        falling edge of TE_B because OpenSTA selects by input edge.
@@ -147,6 +151,62 @@ the same way, which gave A42 and the second limit of A26.
        sa_ebufn_1 joins the OpenSTA derate test.
      - tests/test_derate.py (each timing type and table); tests/test_sta_derate.py (the
        enable arc of sa_ebufn_1 under TE_B falling).
+   * - T1
+     - The derate-sense check's band of a factor of 3 around the first order is the wrong
+       physics at slow ramps. sa_inv_1's cell_fall at w98, 10 ns and 0.5 fF, has a derate of
+       1.157 against a first order of 1.036. At 1.2 V Vtn + abs(Vtp) exceeds VDD, so on a slow
+       ramp the output moves only once the input crosses the nfet's threshold, and 12 mV
+       moves that crossing by 0.16 ns. 25 verdicts of five cells failed alike while the
+       gate sources placed by hand agreed with the tables at the one point they were run.
+       With those edges left out of the Tcl, an aged path through the rising input of five
+       cells was timed up to 30 percent optimistic (A33).
+     - high
+     - The sense check keeps its sign test on every written derate and reports the first
+       order, with the fresh delay over the slew at the derate's point, without gating it.
+       The derate-magnitude check runs at every written derate, at its own grid point and
+       side state, on the cell with gate sources placed by the check itself at the shifts of
+       the stress file, within 10 percent of derate minus 1.
+     - ``serviceage check derate-sense`` and ``serviceage check derate-magnitude`` in ``make
+       libs`` and CI; the ``flip_pmos_shift`` and ``double_shift`` faults of
+       signoff/serviceage.toml; tests/test_derate.py.
+   * - T2
+     - The three-state disable's second simulation timed the pull, not the driver. With
+       ideal enable edges that let go at once, the held-current disable from 1 is 7.4 ps at
+       1.8 V and 4.0 ps at 1.2 V, while the move of Z toward the weak pull, less its drift,
+       is 164 and 522 ps, because the charge that the turning-off pfet puts on Z must first
+       be carried away by microamperes. No output stage of four tried agreed within 20
+       percent, so the disable from 1 was left out of every written library (A26). The kit's
+       ebufn_1 disable tables move by at most 5 ps over a 28-fold load range and go negative
+       at slow slews, which a current measure can do and a move of Z against a load cannot.
+     - high
+     - The held-current definition stays, and the check simulates every disable table again
+       in a deck of its own on that definition (templates/three_state_held.sp): at a grid
+       point, at a point between grid points in both axes and at one in the last interval of
+       each axis, against the written Liberty table interpolated bilinearly, within 5 percent
+       or 2 ps. A table that misses is left out and listed with its worst error. The pull
+       move and the kit's tables are reported beside the tables and gate nothing. All 28
+       tables pass (worst -1.75 ps of 3.62 ps allowed, the 1.8 V cell_rise between points),
+       and the disable from 1 is written again.
+     - ``serviceage check three-state`` in ``make libs`` and CI (working tree of 5ef8c80 on
+       the tables of commit 5ef8c80); tests/test_three_state.py (swapped and doubled tables,
+       each side of the bound, a missing and a garbled table, the interpolation off the grid
+       and in the last interval, the worst point in every order); ``python
+       tools/disable_kit_table.py`` (README, Three-state cell).
+   * - V3
+     - Nothing checked the stress assignment end to end. A swap of the aggressive and
+       complementary columns gives sa_inv_1's pfet 12.0 mV and its nfet 35.3 mV at w98, every
+       derate stays above 1, and a magnitude check that reads the same stress file agrees.
+     - high
+     - A class table written by hand from the topology of sa_inv_1, sa_nand2_1 and sa_ebufn_1
+       with every input low (tests/cases/bti/hand_classes.csv). ``serviceage check
+       stress-classes`` holds their stress files at every aged corner built to those classes
+       and to the Table I values of the corner's row, read from an excerpt of the reference's
+       text and not from config/workloads.csv. At w98 the derate-magnitude check also runs the
+       greatest cell_rise and cell_fall derate of those cells with shifts from the hand table
+       and Table I.
+     - ``serviceage check stress-classes`` and ``serviceage check derate-magnitude`` in ``make
+       libs`` and CI; tests/test_stress_classes.py (swapped columns, a wrong workload row, a
+       misclassified and a missing instance, a garbled hand table).
    * - A1
      - The plan stores cached measurements through joblib.Memory, which keys on the call's
        arguments and cannot follow a deck's includes.
@@ -411,21 +471,23 @@ the same way, which gave A42 and the second limit of A26.
        misses at the fast end (-42.2 percent at 0.01 ns and 1.8 V, -42.7 percent at 1.2 V) and
        at 2 ns at 1.8 V (+24.0 percent).
      - high
-     - None that the project may make. The definition of the disable time is the one of S3 and
-       the second simulation the one of R1. A pull that holds the level 2 percent off the
-       rail, the plan's limit, gave -30.6 and -37.3 percent for the disable from 1 and +23.5
-       and +21.8 percent for the disable from 0 at the fresh corners, at the former middle
-       slew of 1 ns at 1.2 V (a scratch run of the check, not committed), so all four missed.
-       Tuning the enable edges until the two agree would time neither. The cell_fall and
-       fall_transition of the disable arc are left out of every written library (A40), and
-       the rows ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` hold the misses with
-       their figures. The cell_rise table is kept on the plan's one point; the other slews are
-       not gated and are named here and in the README. Agreement needs a change of the plan's
-       second simulation, for instance one that subtracts the time to carry the lift away,
-       which is for the plan's owner to make.
-     - ``serviceage check three-state`` at every corner in ``make libs`` and CI;
-       ``tools/kick_study.py`` and ``tools/kick_study.py --every-slew`` at commit 646f98e
-       (README, Three-state cell).
+     - Closed by T2. The second simulation timed the pull carrying the lift away, not the
+       driver, so it became a study that is printed beside the verdicts and gates nothing.
+       Earlier attempts to make the two agree all missed: a pull that holds the level 2
+       percent off the rail gave -30.6 and -37.3 percent for the disable from 1 and +23.5 and
+       +21.8 percent for the disable from 0 at the fresh corners (a scratch run of the former
+       check at 1 ns and 1.2 V, not committed). The disable tables are now checked like every
+       other table, by the held-current check of the same definition at three points per
+       table: a grid point, a point between grid points in both axes and one in the last
+       interval of each axis, within 5 percent or 2 ps, at every corner. All 28 tables pass,
+       the disable from 1 included, so the rows
+       ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` are off signoff/pending and the
+       cell_fall and fall_transition of the disable arc are written again. The second limit
+       is gone with the one-point check.
+     - ``serviceage check three-state`` at every corner in ``make libs`` and CI (working tree
+       of 5ef8c80 on the tables of commit 5ef8c80, README, Three-state cell);
+       tests/test_three_state.py; the study by ``tools/kick_study.py`` and ``tools/kick_study.py
+       --every-slew`` at commit 646f98e.
    * - A27
      - Enable points that started from a settled operating point, with Z held at the other
        rail, gave a fall transition of sa_ebufn_1 at 1.2 V, 2 ns and 0.5 fF 5.6 percent below
@@ -511,11 +573,14 @@ the same way, which gave A42 and the second limit of A26.
      - The disable arc of sa_ebufn_1, whose measure fails its own check (A26), fed the derate
        file under TE_B rising and could set the derate of A rising on the same cell.
      - medium
-     - Its points give no ratio and are listed in the CSV with the reason, until A26 closes.
-       The disable from 0 now agrees at every corner, but the derate file maps both disable
-       tables under TE_B rising, and a ratio of the disable from 1 alone could not be left
-       out, so the whole arc stays without a ratio.
-     - tests/test_derate.py; tests/test_sta_derate.py (A rising takes the A arc's ratio only).
+     - Its points gave no ratio until A26 closed. With the held-current check of T2 passing
+       both disable tables at every corner, the arc gives ratios again, both tables under TE_B
+       rising, and the derate-sense and derate-magnitude checks judge them like every other
+       arc. A disable table that stands on signoff/pending leaves the edge of TE_B rising out
+       of the Tcl.
+     - tests/test_derate.py; tests/test_cli.py (a listed disable table leaves its derate out);
+       tests/test_sta_derate.py (A rising takes the greatest of the A arc and both disable
+       tables).
    * - A37
      - The OpenSTA derate test read its expected factors from the Tcl file under test, so a
        writer that mapped edges wrongly would still have passed it.

@@ -81,14 +81,28 @@ in the deck, and holds Z as each measurement needs.
   with TE_B high, at the middle slew, and the greater over both levels of A.
 * The charge of TE_B is taken with A low and Z held at 0 by the switch, over both edges.
 
-Two checks judge what signoff does not. The three-state level check requires that, with the
-pull of the second simulation attached and the driver enabled, Z stands within 2 percent of
-VDD of its rail before the edge. The three-state disable check compares the characterised
-disable time at the middle slew and first load, at every corner the cell is built at, with a
-second simulation: a pull to the other rail,
-sized from an operating point so that the enabled level sits 1 percent off its rail, times the
-move of Z by a tenth of VDD after TE_B's 50 percent point, and the same move of Z after an
-ideal switch-off at that point is subtracted. The two must agree within 20 percent.
+Signoff does not simulate disable tables, so the three-state disable check does. It runs
+every disable table again, cell_rise and cell_fall at every corner the cell is built at, in a
+deck of its own on the same definition: Z is tied to an ideal source 2 percent of VDD off its
+enabled rail, and the time runs from TE_B at 50 percent to the last crossing of a tenth of that
+source's current before the edge. Each table is run at three points of its own axes: the grid
+point at the middle slew and middle load, the midpoint of the interval a third of the way along
+each axis, and the midpoint of the last interval of each axis. Every level of the other inputs
+that enables Z to the table's level is run, and the greatest time is kept, as in the table. The
+written table is read from the corner's Liberty file and interpolated bilinearly, as OpenSTA
+does. A point passes when the two differ by at most 2 ps or by at most 5 percent of the
+simulated time, the bound of signoff's arcs check, and a table passes when all three do. The
+runs use a fixed 1 ps step and stop 1 ns after the end of the ramp. A table that signoff/pending
+lists, and the library therefore leaves out, is judged on its characterised figures, which are
+what the writer would write.
+
+The three-state level check requires that, with the pull of the pull-move study attached and
+the driver enabled, Z stands within 2 percent of VDD of its rail before the edge. The study
+itself is printed beside the verdicts and gates nothing. A pull to the other rail, sized from
+an operating point so that the enabled level sits 1 percent off its rail, times the move of Z
+by a tenth of VDD after TE_B's 50 percent point, less the same move after an ideal switch-off
+at that point. It times the pull carrying away the charge that the pfet next to Z puts on Z
+as it turns off, not the driver (review rows A26 and T2).
 
 Left out
 --------
@@ -97,16 +111,17 @@ A table or derate whose own check misses is not written. While signoff/pending l
 ``check:three-state-disable`` row for a cell, table and corner, ``serviceage liberty`` leaves
 that table and its transition out of the disable arc at that corner, and the whole arc once
 both tables are listed. The library's opening comments and a comment in the arc say so.
-While it lists a ``check:derate-sense`` row, ``serviceage derate`` leaves out the
-``set_timing_derate`` line of the input edge that the row's table falls under, even where
-other arcs give that edge a ratio, and writes a comment in its place that names the row, the
-greatest measured ratio and the aged library to time the cell with. OpenSTA then applies no
-derate to that edge, so the derate file times it fresh, which is optimistic by that ratio. The
-derate CSV keeps every point, so the checks still judge what was left out. A listed row
-that passes is stale and fails its check, until the row is taken off the list and the part is
-written again. The three-state check also reads each written library and fails where a
-disable table is written that is listed, is not written though not listed, or differs from
-the characterised figure at the check's point, since signoff does not simulate the arc.
+While it lists a ``check:derate-sense`` or ``check:derate-magnitude`` row, or a
+``check:three-state-disable`` row, ``serviceage derate`` leaves out the ``set_timing_derate``
+line of the input edge that the row's table falls under, even where other arcs give that edge a
+ratio, and writes a comment in its place that names the row, the greatest measured ratio and
+the aged library to time the cell with. OpenSTA then applies no derate to that edge, so the
+derate file times it fresh, which is optimistic by that ratio. The derate CSV keeps every
+point, so the checks still judge what was left out. A listed row that passes is stale and
+fails its check, until the row is taken off the list and the part is written again. The
+three-state check also reads each written library and fails where a disable table is written
+that is listed, is not written though not listed, or differs from the characterised figure,
+since signoff does not simulate the arc.
 
 Grid
 ----
@@ -133,6 +148,14 @@ other device takes the complementary shift. Taking the channel's end rather than
 of the netlist judges a device of a series stack by the voltage its channel sees.
 build/stress/CORNER/CELL.csv lists each instance with its flavour, W, L, Vgs, class and shift.
 
+The stress-class check (``serviceage check stress-classes``) holds the stress files of
+sa_inv_1, sa_nand2_1 and sa_ebufn_1 at every aged corner built against a class table written
+by hand from their topology with every input low (tests/cases/bti/hand_classes.csv): each
+instance must carry exactly its hand class and the shift of that class in the corner's row of
+Table I. The table is read from an excerpt of the reference's text (tests/cases/bti/table_i.txt)
+by the reader that tools/extract_workloads.py uses, not from config/workloads.csv, so a wrong
+row of the CSV or a fault of the stress stage shows here.
+
 ``serviceage netlist`` then writes each aged cell with every instance in the gate-source
 wrapper of its flavour at the shift of its row, and the wrappers themselves ahead of the cell.
 The writer refuses an instance with parameters other than w and l, because the wrapper passes
@@ -148,11 +171,11 @@ edge, side state and grid point, and keeps the greatest ratio, because the slowe
 aged corner need not be the slowest fresh one at the same point. A ratio is formed only where
 the fresh delay is positive and at least a tenth of the input slew. At slow ramps the fresh
 delay is negative or near zero (sa_inv_1's cell_fall at tt_025C_1v80 is -0.063 ns at 1.5 ns
-and 0.5 fF), and a ratio of such delays says nothing of the ageing. The disable arc of
-sa_ebufn_1 gives no ratio while its own measure is open (review row A26). The excluded points
-are listed in build/derate/CORNER.csv with their reason and are timed with the aged Liberty;
-the derate file does not cover them. An edge whose derate misses the derate-sense check is
-left out of the Tcl (see Left out).
+and 0.5 fF), and a ratio of such delays says nothing of the ageing. The excluded points are
+listed in build/derate/CORNER.csv with their reason and are timed with the aged Liberty; the
+derate file does not cover them. The disable arc of sa_ebufn_1 gives ratios like every other
+arc. An edge whose derate misses its sense or magnitude check, or whose disable table misses
+the three-state disable check, is left out of the Tcl (see Left out).
 
 build/derate/CORNER.tcl sets one late cell-delay derate per cell and input edge for timing with
 the fresh 1.2 V library. OpenSTA picks a derate by the edge of the input, so a negative_unate
@@ -161,15 +184,35 @@ under each edge, and three-state arcs are mapped by their type: both enable dera
 sa_ebufn_1 go under TE_B falling and both disable derates under TE_B rising, whatever the
 output edge.
 
-Two checks judge the derates. The derate-sense check requires that every greatest derate minus
-1 has the sign of the shift on the network that drives its output edge, and lies within a
-factor of 3 of the mean of alpha * dVt / (VDD - Vt) over that network, with alpha and Vt from
-the 1.2 V alpha-power fit of each device's flavour and size. The network is the pfets (rising
-output) or nfets (falling output) whose channels join the output to a supply, read from the
-cell in cells/; a disable from 0 switches the pull-down off and one from 1 the pull-up. The
-shifts come from build/stress, never from the aged netlist. The network is the output stage
-alone, so an inner stage of sa_mux2_1 or sa_ebufn_1 counts only through the measured derate,
-and a wrong sign on it alone would not be seen. The derate-magnitude check runs
-sa_inv_1 at w98 with gate sources placed by hand at the Table I values of its pfet (stressed)
-and nfet, at 1 ns and 5.8 fF, and requires derate minus 1 to agree within 10 percent for each
-edge, which catches a shift applied twice.
+Two checks judge every written derate, which is the greatest ratio of each cell, arc and
+output edge at an aged corner.
+
+* The derate-sense check requires that derate minus 1 has the sign of the shift on the network
+  that drives the output edge. The network is the pfets (rising output) or nfets (falling
+  output) whose channels join the output to a supply, read from the cell in cells/; a disable
+  from 0 switches the pull-down off and one from 1 the pull-up. The shifts come from
+  build/stress, never from the aged netlist. Beside each verdict the check prints the first
+  order, the mean of alpha * dVt / (VDD - Vt) over that network with alpha and Vt from the
+  1.2 V alpha-power fit of each device's flavour and size, and the fresh delay over the slew
+  at the derate's point. The first order gates nothing. At the slow ramps where the greatest
+  fall derates sit, the fresh delay is about a tenth of the ramp and the output moves only once
+  the input has crossed the nfet's threshold, so the derate runs 3.4 to 4.4 times the first
+  order there (review row T1).
+* The derate-magnitude check simulates every written derate again, at its own grid point and
+  side state, on the cell of cells/ with a DC source in series with every gate, placed by the
+  check's own edit of the netlist. One run has every source at the shift of
+  build/stress/CORNER/CELL.csv and one has every source at zero, and the ratio of the two
+  delays must give derate minus 1 within 10 percent. The runs are the characteriser's own
+  series, each started from the tables' delay and transition at the point. Since the check
+  places the sources itself, a shift that the netlist writer applies twice, with the wrong
+  sign or to the wrong device is caught, and a ratio written under another arc or edge is
+  simulated at another point and misses.
+* At tt_025C_1v20_5y_w98_in0 the magnitude check also runs the greatest cell_rise and
+  cell_fall derate of sa_inv_1, sa_nand2_1 and sa_ebufn_1 with the shifts of a class table
+  written by hand from each cell's topology (tests/cases/bti/hand_classes.csv) and the Table I
+  row of the corner, read from the reference's text. These shifts do not pass through the
+  operating point or the stress file, so a misread operating point, a swapped column or a
+  wrong workload row fails here.
+
+A derate that misses either check stands on signoff/pending with its figure, and its input
+edge is left out of the Tcl (see Left out).

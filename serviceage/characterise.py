@@ -6,6 +6,7 @@ import numpy as np
 
 from serviceage.config import corner_axes, geometric, side_states
 from serviceage.files import write_if_changed
+from serviceage.netlist import current_netlist
 from serviceage.spice.decks import ENABLE_START, arc_deck
 from serviceage.spice.runner import SimulationError, run_decks
 
@@ -238,7 +239,7 @@ def characterise(pairs, axes, header, netlist_dir, out_dir, build_dir="build", j
         series_list = plan_series(cell, slews, loads)
         if limit is not None:
             check_point_limit(cell, corner, series_list, limit)
-        netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
+        netlist = current_netlist(cell, corner, netlist_dir)
         deck = arc_deck(cell, corner, series_list, header, netlist)
         jobs_list.append((cell, corner, series_list, deck))
 

@@ -75,14 +75,15 @@ def command_vt(args):
 
 
 def command_stress(args):
-    from serviceage.bti.model import load_workloads
+    from serviceage.bti.model import load_model, load_workloads
     from serviceage.bti.stress import stress_all
     from serviceage.config import load_devices
     _, cells, _ = load_cells()
     corners = load_corners()
     for path in stress_all(selected(args.cell, cells, "cell"),
                            selected(args.corner, corners, "corner"), load_devices(),
-                           load_workloads(), BUILD / "stress", build_dir=BUILD, jobs=args.jobs):
+                           load_workloads(), load_model(), BUILD / "stress", build_dir=BUILD,
+                           jobs=args.jobs):
         print(path)
 
 
@@ -165,9 +166,10 @@ def command_liberty(args):
                         BUILD / "tables", data["kit_lef"], rename=rename,
                         comments=["Our tables under the names of their sky130_fd_sc_hd "
                                   "counterparts, for the kit comparison."]))
+    from serviceage.netlist import current_netlist
     for cell in kit_cells:
         write_counterpart_netlist(BUILD / "counterparts" / f"{cell.counterpart}.spice", cell,
-                                  BUILD / reference.name / f"{cell.name}.spice")
+                                  current_netlist(cell, reference, BUILD))
 
 
 def left_out_comments(left_out, cells):
@@ -213,14 +215,19 @@ def disable_left_out(corner, pending=None):
     return left_out
 
 
-def sense_left_out(corner, pending=None):
+def derate_left_out(corner, pending=None):
     """(cell, pin, sense, table) of the derates at a corner that signoff/pending lists as
-    missing the derate-sense check."""
+    missing the derate-sense or the derate-magnitude check, and of the disable tables that it
+    lists as missing the three-state disable check, which the library leaves out."""
     left_out = set()
-    for item in listed_items("derate-sense", ("cell", "pin", "sense", "table", "corner"),
-                             pending):
-        if item["corner"] == corner.name:
-            left_out.add((item["cell"], item["pin"], item["sense"], item["table"]))
+    for check in ("derate-sense", "derate-magnitude"):
+        for item in listed_items(check, ("cell", "pin", "sense", "table", "corner"), pending):
+            if item["corner"] == corner.name:
+                left_out.add((item["cell"], item["pin"], item["sense"], item["table"]))
+    _, cells, _ = load_cells()
+    for cell_name, tables in disable_left_out(corner, pending).items():
+        for _, table in tables:
+            left_out.add((cell_name, cells[cell_name].three_state, "positive_unate", table))
     return left_out
 
 
@@ -243,7 +250,7 @@ def command_derate(args):
             continue
         csv_path, tcl_path, rows, derates = write_derates(
             corner, fresh_of(corner, corners), at_corner(chosen, corner), BUILD / "tables",
-            BUILD / "derate", left_out=sense_left_out(corner))
+            BUILD / "derate", left_out=derate_left_out(corner))
         used = sum(row["used"] for row in rows)
         print(f"{csv_path}: {used} of {len(rows)} points give a ratio")
         print(tcl_path)
@@ -287,6 +294,18 @@ def command_shift_proof(args):
         raise SystemExit(f"{len(failures)} shift-proof row(s) failed")
 
 
+# the aged corner at which the derate-magnitude check also runs the hand class table's shifts
+HAND_CORNER = "tt_025C_1v20_5y_w98_in0"
+
+
+def chosen_cells(args, cells):
+    return selected(getattr(args, "cell", None), cells, "cell")
+
+
+def chosen_corners(args, corners):
+    return selected(getattr(args, "corner", None), corners, "corner")
+
+
 def command_check(args):
     from serviceage.checks import input_cap, kit_median, slew_axis
     failures = 0
@@ -306,46 +325,69 @@ def command_check(args):
         from serviceage.characterise import grid
         from serviceage.config import corner_axes
         from serviceage.liberty.header import read_header
+        from serviceage.netlist import current_netlist
         data, cells, axes = load_cells()
         header = read_header(data["kit_header"])
-        rows = []
+        targets = []
         # every corner that a three-state cell is built at: its written disable tables are
         # left out wherever this check misses
         for corner in load_corners().values():
-            library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
             listed_here = disable_left_out(corner)
             for cell in at_corner([cell for cell in cells.values() if cell.three_state], corner):
                 slews, loads = grid(cell, corner_axes(axes, corner))
-                left_out = {table for _, table in listed_here.get(cell.name, ())}
-                rows += three_state.run(cell, corner, BUILD / "tables", library, left_out, BUILD,
-                                        header, slews, loads[0], build_dir=BUILD)
-        if not rows:
+                targets.append(three_state.Target(
+                    cell=cell, corner=corner,
+                    library=BUILD / "lib" / f"serviceage__{corner.name}.lib",
+                    characterised=BUILD / "tables" / corner.name / f"{cell.name}.json",
+                    netlist=current_netlist(cell, corner, BUILD),
+                    left_out=frozenset(table for _, table in listed_here.get(cell.name, ())),
+                    slews=slews, loads=loads))
+        if not targets:
             raise SystemExit("the three-state checks found no three-state cell to judge")
-        failures += three_state.report(rows)
+        levels, held = three_state.run(targets, header, build_dir=BUILD)
+        failures += three_state.report(levels, held)
+    if args.what in ("stress-classes", "all"):
+        from serviceage.checks import stress_classes
+        _, cells, _ = load_cells()
+        corners = chosen_corners(args, load_corners())
+        built = lambda corner: [cell.name for cell in at_corner(chosen_cells(args, cells), corner)]
+        failures += stress_classes.report(stress_classes.run(corners, built, BUILD / "stress"))
     if args.what in ("derate-sense", "all"):
         from serviceage.checks import derate_sense
         from serviceage.config import load_devices
         _, cells, _ = load_cells()
         polarity = load_devices().polarity
         rows = []
-        for corner in [corner for corner in load_corners().values() if corner.aged]:
+        for corner in [corner for corner in chosen_corners(args, load_corners()) if corner.aged]:
             rows += derate_sense.judge(corner, cells, BUILD / "derate" / f"{corner.name}.csv",
                                        BUILD / "stress", BUILD / "vt" / "fits.json", polarity)
+        if args.cell:
+            rows = [row for row in rows if row.cell in args.cell]
         if not rows:
             raise SystemExit("the derate-sense check found no aged corner to judge")
         failures += derate_sense.report(rows)
     if args.what in ("derate-magnitude", "all"):
-        from serviceage.bti.model import load_workloads
-        from serviceage.checks import derate_magnitude
+        from serviceage.checks import derate_magnitude, stress_classes
+        from serviceage.config import load_devices
         from serviceage.liberty.header import read_header
         data, cells, _ = load_cells()
-        corners = load_corners()
-        corner = corners["tt_025C_1v20_5y_w98_in0"]
-        rows = derate_magnitude.run(
-            cells[derate_magnitude.CELL], corner, fresh_of(corner, corners),
-            load_workloads()[corner.workload], read_header(data["kit_header"]),
-            BUILD / "derate" / f"{corner.name}.csv", BUILD / "tables", BUILD / "derate" / "hand",
-            build_dir=BUILD)
+        corners = chosen_corners(args, load_corners())
+        built = lambda corner: [cell.name for cell in at_corner(chosen_cells(args, cells), corner)]
+        # the hand class table and Table I give the shifts of a second run at the w98 corner
+        hand = None
+        if HAND_CORNER in [corner.name for corner in corners]:
+            corner = load_corners()[HAND_CORNER]
+            classes = stress_classes.read_hand_classes()
+            table_i = stress_classes.read_table_i(stress_classes.TABLE_I)
+            hand = {"corner": HAND_CORNER,
+                    "shifts": {name: stress_classes.hand_shifts(corner, classes[name], table_i)
+                               for name in classes if name in built(corner)}}
+        rows = derate_magnitude.run(corners, built, cells, BUILD / "derate", BUILD / "stress",
+                                    BUILD / "tables", read_header(data["kit_header"]),
+                                    load_devices().polarity, BUILD / "derate" / "gate_sources",
+                                    hand=hand, build_dir=BUILD)
+        if not rows:
+            raise SystemExit("the derate-magnitude check found no aged corner to judge")
         failures += derate_magnitude.report(rows)
     if args.what in ("kit-median", "all"):
         failures += kit_median.report(Path(args.reference))
@@ -358,6 +400,7 @@ LIBS_STAGES = [
     ("vt", command_vt, {}),
     ("shift-proof", command_shift_proof, {"jobs": None}),
     ("stress", command_stress, {"cell": None, "corner": None, "jobs": None}),
+    ("stress-classes", command_check, {"what": "stress-classes"}),
     ("netlist", command_netlist, {"cell": None, "corner": None}),
     ("characterise", command_characterise, {"cell": None, "corner": None, "jobs": None}),
     ("liberty", command_liberty, {"cell": None, "corner": None}),
@@ -418,8 +461,12 @@ def main(argv=None):
                            "aged corners, as CI does")
     libs.set_defaults(handler=command_libs)
     check = commands.add_parser("check")
-    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "derate-sense",
-                                        "derate-magnitude", "kit-median", "all"])
+    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "stress-classes",
+                                        "derate-sense", "derate-magnitude", "kit-median", "all"])
+    check.add_argument("--cell", action="append",
+                       help="judge only these cells (stress classes and derates)")
+    check.add_argument("--corner", action="append",
+                       help="judge only these corners (stress classes and derates)")
     check.add_argument("--reference",
                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
     check.set_defaults(handler=command_check)

@@ -79,6 +79,25 @@ def tables(data, path, section):
     return data
 
 
+def number(value, path, place):
+    """A TOML number; a quoted one ("1.8") or a boolean is refused with its place."""
+    if isinstance(value, bool) or not isinstance(value, (int, float)):
+        raise ConfigError(f"{path}: {place} must be a number, not {value!r}")
+    return float(value)
+
+
+def whole(value, path, place):
+    if isinstance(value, bool) or not isinstance(value, int):
+        raise ConfigError(f"{path}: {place} must be a whole number, not {value!r}")
+    return value
+
+
+def text(value, path, place):
+    if not isinstance(value, str):
+        raise ConfigError(f"{path}: {place} must be a string, not {value!r}")
+    return value
+
+
 def numbers(values, path, place, ascending=False):
     """A list of positive numbers, strictly ascending where an axis needs it."""
     if (not isinstance(values, list) or not values
@@ -125,19 +144,21 @@ def load_corners(path=ROOT / "config/corners.toml"):
     if not isinstance(data["corner"], list):
         raise ConfigError(f"{path}: corner must be an array of tables ([[corner]])")
     corners = {}
-    for number, row in enumerate(data["corner"], 1):
-        place = f"[[corner]] number {number}"
+    for index, row in enumerate(data["corner"], 1):
+        place = f"[[corner]] number {index}"
         entries(row, path, place, ["name", "process", "vdd", "temp", "axes"],
                 ["workload", "stress_level"])
-        try:
-            corner = Corner(name=str(row["name"]), process=str(row["process"]),
-                            vdd=float(row["vdd"]), temp=float(row["temp"]), axes=str(row["axes"]),
-                            workload=str(row.get("workload", "")),
-                            stress_level=int(row.get("stress_level", 0)))
-        except (TypeError, ValueError) as error:
-            raise ConfigError(f"{path}: {place}: {error}") from None
+        name = text(row["name"], path, f"{place} name")
+        named = f"{place} ({name})"
+        corner = Corner(name=name, process=text(row["process"], path, f"{named} process"),
+                        vdd=number(row["vdd"], path, f"{named} vdd"),
+                        temp=number(row["temp"], path, f"{named} temp"),
+                        axes=text(row["axes"], path, f"{named} axes"),
+                        workload=text(row.get("workload", ""), path, f"{named} workload"),
+                        stress_level=whole(row.get("stress_level", 0), path,
+                                           f"{named} stress_level"))
         if corner.stress_level not in (0, 1):
-            raise ConfigError(f"{path}: {place}: stress_level must be 0 or 1")
+            raise ConfigError(f"{path}: {named} stress_level must be 0 or 1")
         if corner.name in corners:
             raise ConfigError(f"{path}: {place} repeats corner {corner.name}")
         corners[corner.name] = corner
@@ -227,19 +248,31 @@ def load_devices(path=ROOT / "config/devices.toml"):
 
 def make_devices(data, path):
     devices = Devices(
-        kit=data["kit"], vdd=float(data["vdd"]),
-        temperatures=[float(temp) for temp in data["temperatures"]],
-        vgs_step=float(data["idvg"]["step"]),
-        vds_levels=[float(level) for level in data["idvg"]["vds"]],
-        vds_step=float(data["idvd"]["step"]),
-        vgs_levels=[float(level) for level in data["idvd"]["vgs"]],
-        sizes={name: [(float(width), float(length)) for width, length in sizes]
-               for name, sizes in data["sizes"].items()},
+        kit=text(data["kit"], path, "kit"), vdd=number(data["vdd"], path, "vdd"),
+        temperatures=numbers(data["temperatures"], path, "temperatures"),
+        vgs_step=number(data["idvg"]["step"], path, "[idvg] step"),
+        vds_levels=numbers(data["idvg"]["vds"], path, "[idvg] vds"),
+        vds_step=number(data["idvd"]["step"], path, "[idvd] step"),
+        vgs_levels=numbers(data["idvd"]["vgs"], path, "[idvd] vgs"),
+        sizes={name: device_sizes(sizes, path, f"[sizes] {name}")
+               for name, sizes in tables(data["sizes"], path, "[sizes]").items()},
         polarity={})
 
     flavours = check_flavours(devices.kit, devices.sizes, path)
     devices.polarity = {name: flavours[name] for name in devices.sizes}
     return devices
+
+
+def device_sizes(sizes, path, place):
+    """[[W, L], ...] of one device, each a pair of numbers."""
+    if not isinstance(sizes, list) or not sizes:
+        raise ConfigError(f"{path}: {place} must be a list of [W, L] pairs")
+    found = []
+    for size in sizes:
+        if not isinstance(size, list) or len(size) != 2:
+            raise ConfigError(f"{path}: {place} holds {size!r}, which is not a [W, L] pair")
+        found.append(tuple(numbers(size, path, place)))
+    return found
 
 
 def check_flavours(kit, names, source):
@@ -268,12 +301,21 @@ def load_fits(path=ROOT / "config/devices.toml"):
     data = read_toml(path)
     fits = data.get("fits", {})
     keys = {key.lower(): key for key in fits}
-    missing = [field.name for field in fields(FitSettings) if field.name not in keys]
+    names = [field.name for field in fields(FitSettings)]
+    missing = [name for name in names if name not in keys]
     if missing:
         raise ConfigError(f"{path}: [fits] lacks {', '.join(missing)}")
-    settings = FitSettings(**{field.name: field.type(fits[keys[field.name]])
-                              for field in fields(FitSettings)})
-    if float(settings.temperature) not in [float(temp) for temp in data["temperatures"]]:
+    unknown = [key for key in fits if key.lower() not in names]
+    if unknown:
+        raise ConfigError(f"{path}: [fits] has unknown key {', '.join(unknown)}")
+    values = {}
+    for field in fields(FitSettings):
+        key = keys[field.name]
+        check = whole if field.type is int else number
+        values[field.name] = field.type(check(fits[key], path, f"[fits] {key}"))
+    settings = FitSettings(**values)
+    temperatures = numbers(data["temperatures"], path, "temperatures")
+    if float(settings.temperature) not in temperatures:
         raise ConfigError(f"{path}: the fit temperature {settings.temperature} C was not swept")
     return settings
 
@@ -331,13 +373,15 @@ def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
     data = entries(read_toml(path), path, "the file",
                    ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
                     "axes", "cell"], ["samples", "aged_sample"])
-    if not isinstance(data["max_transients_per_deck"], int) or data["max_transients_per_deck"] < 1:
+    if whole(data["max_transients_per_deck"], path, "max_transients_per_deck") < 1:
         raise ConfigError(f"{path}: max_transients_per_deck must be a positive whole number")
     axes = {}
     for name, row in tables(data["axes"], path, "[axes]").items():
         entries(row, path, f"[axes.{name}]", ["slews_ns"], ["slew_points", "load_points"])
         slews = numbers(row["slews_ns"], path, f"[axes.{name}] slews_ns", ascending=True)
-        axes[name] = Axes(slews, row.get("slew_points", 0), row.get("load_points", 0))
+        counts = [whole(row.get(key, 0), path, f"[axes.{name}] {key}")
+                  for key in ("slew_points", "load_points")]
+        axes[name] = Axes(slews, *counts)
     cells = {}
     for name, row in tables(data["cell"], path, "[cell]").items():
         place = f"[cell.{name}]"
@@ -352,7 +396,7 @@ def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
         cells[name] = Cell(name=name, counterpart=row["counterpart"], inputs=inputs,
                            output=row["output"], function=row["function"], loads_pf=loads,
                            netlist=Path(cell_dir) / f"{name}.spice",
-                           compared=bool(row.get("compared", True)),
+                           compared=flag(row.get("compared", True), path, f"{place} compared"),
                            three_state=row.get("three_state", ""))
         if cells[name].three_state and cells[name].three_state not in inputs:
             raise ConfigError(f"{path}: {place} three_state {cells[name].three_state!r} is not "
@@ -363,6 +407,12 @@ def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
             raise ConfigError(f"{path}: {place} function {row['function']!r} cannot be read "
                               f"over its inputs: {error}") from None
     return data, cells, axes
+
+
+def flag(value, path, place):
+    if not isinstance(value, bool):
+        raise ConfigError(f"{path}: {place} must be true or false, not {value!r}")
+    return value
 
 
 # BOOLEAN FUNCTIONS

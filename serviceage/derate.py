@@ -10,8 +10,6 @@ from serviceage.files import csv_rows, read_tables, write_if_changed
 # does (sa_inv_1's cell_fall at 1.8 V is -0.063 ns at 1.5 ns and 0.5 fF), and a ratio of such
 # delays says nothing of the ageing.
 SLEW_SHARE = 0.1
-# The disable arc's own measure is open (review row A26), so it gives no derate until it holds.
-OPEN_TYPES = {"three_state_disable": "the disable measure is open (review row A26)"}
 COLUMNS = ["cell", "related_pin", "timing_type", "timing_sense", "table", "state", "slew_ns",
            "load_pf", "fresh_ns", "aged_ns", "derate", "used", "reason"]
 EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
@@ -62,8 +60,6 @@ def cell_rows(fresh, aged, share=SLEW_SHARE):
 
 def judge(row, share):
     fresh, slew = row["fresh_ns"], row["slew_ns"]
-    if row["timing_type"] in OPEN_TYPES:
-        return {**row, "derate": "", "used": 0, "reason": OPEN_TYPES[row["timing_type"]]}
     if fresh <= 0:
         return {**row, "derate": "", "used": 0, "reason": f"fresh delay {fresh:.4g} ns is not positive"}
     if fresh < share * slew:
@@ -106,10 +102,10 @@ def input_edge(timing_type, sense, table):
 def cell_derates(found, left_out=()):
     """For each cell and input edge, the greatest derate over the arcs that edge selects.
 
-    `left_out` holds (cell, pin, sense, table) of derates that miss the derate-sense check. The
-    edge that such a derate falls under is marked with the items, and the Tcl writes no derate
-    for it: the greatest ratio failed its check, and the greatest of the others would be
-    smaller still."""
+    `left_out` holds (cell, pin, sense, table) of derates that miss their sense or magnitude
+    check. The edge that such a derate falls under is marked with the items, and the Tcl
+    writes no derate for it, because the others under that edge would leave the missed arc
+    timed by a ratio that was not its own."""
     derates = {}
     gone = {}
     for (cell, pin, timing_type, sense, table), row in found.items():
@@ -150,7 +146,7 @@ def tcl_text(corner, fresh_library, derates, cells):
             if "left_out" in row:
                 lines.append(f"# {cell}: the derate under a {edge} of its inputs is left out, "
                              f"because signoff/pending lists {', '.join(row['left_out'])} as "
-                             f"missing the derate-sense check. OpenSTA applies no derate to "
+                             f"missing its check. OpenSTA applies no derate to "
                              f"this edge, so this file times it fresh, while the greatest "
                              f"measured ratio is {row['derate']:.6f}: time the cell with "
                              f"serviceage__{corner}")
@@ -189,7 +185,7 @@ def read_derate_csv(path):
                       "used": int(row["used"])}
             parsed["derate"] = float(row["derate"]) if parsed["used"] else ""
         except ValueError:
-            raise DerateError(f"{path}: row {number} holds a field that is not a number") from None
+            raise DerateError(f"{path}:{number}: a field is not a number") from None
         rows.append(parsed)
     if not rows:
         raise DerateError(f"{path} holds no row")

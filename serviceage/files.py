@@ -1,24 +1,80 @@
 import csv
+import hashlib
 import json
+import os
+import re
 from pathlib import Path
 
+from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 
 TABLE_KEYS = ["cell", "corner", "slews_ns", "loads_pf", "pins", "arcs"]
+DIGEST_LINE = re.compile(r"^[*#] (\w+) sha256 ([0-9a-f]{64})\b")
 
 
 class TableFileError(ServiceageError, ValueError):
     pass
 
 
+# WRITING
+
+def write_atomic(path, text):
+    """Write text to a temporary file beside path and rename it over path.
+
+    A check can read a library while a stage rewrites it, so a reader must see either the
+    old file or the new one, never a part of it.
+    """
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_name(f".{path.name}.{os.getpid()}.part")
+    try:
+        partial.write_text(text)
+        os.replace(partial, path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return path
+
+
 def write_if_changed(path, text):
     """Write text unless the file already holds it, so its time stamp moves only on a change."""
     path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
     if not path.is_file() or path.read_text() != text:
-        path.write_text(text)
+        write_atomic(path, text)
     return path
 
+
+# SOURCE DIGESTS
+
+def sha256_of(path):
+    return hashlib.sha256(Path(path).read_bytes()).hexdigest()
+
+
+def shown(path):
+    """A file of the project by its path in the project (cells/sa_inv_1.spice), else as given."""
+    path = Path(path)
+    if path.is_absolute() and path.is_relative_to(ROOT):
+        return path.relative_to(ROOT)
+    return path
+
+
+def digest_line(mark, role, source):
+    """A comment line that records the digest of a file that a build file was made from."""
+    return f"{mark} {role} sha256 {sha256_of(source)} ({shown(source)})"
+
+
+def recorded_digests(path):
+    """{role: digest} of the digest lines among the comment lines that open a file."""
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.startswith(("*", "#")):
+            break
+        match = DIGEST_LINE.match(line)
+        if match:
+            found.setdefault(match.group(1), match.group(2))
+    return found
+
+
+# READING
 
 def read_tables(path):
     """A cell's characterised tables; a missing, garbled or incomplete file raises with its place."""
@@ -38,18 +94,25 @@ def read_tables(path):
 
 
 def csv_rows(path, columns, error, hint=""):
-    """(row number, row) of a CSV whose header is exactly `columns`, after any # lines. A
-    missing file, another header or a short row raises `error` with the file and the row."""
+    """(line number, row) of a CSV whose header is exactly `columns`, after any # lines. A
+    missing file, another header or a short row raises `error` with the file and the line,
+    counted as an editor counts them, comment and header lines included."""
     path = Path(path)
     if not path.is_file():
         raise error(f"{path}: no such file{hint}")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
+    kept = [(number, line) for number, line in enumerate(path.read_text().splitlines(), 1)
+            if not line.startswith("#")]
+    reader = csv.DictReader(line for _, line in kept)
     if reader.fieldnames != columns:
         raise error(f"{path}: columns are {reader.fieldnames}, expected {columns}")
     rows = []
-    for number, row in enumerate(reader, 2):
+    for row in reader:
+        # line_num counts the lines handed to the reader, the # lines left out
+        number = kept[reader.line_num - 1][0]
         if None in row or None in row.values():
-            raise error(f"{path}: row {number} does not have {len(columns)} fields")
+            count = sum(value is not None for key, value in row.items() if key is not None)
+            count += len(row.get(None, []))
+            raise error(f"{path}:{number}: the row does not have {len(columns)} fields "
+                        f"(it has {count})")
         rows.append((number, row))
     return rows

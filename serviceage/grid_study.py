@@ -4,7 +4,8 @@ import numpy as np
 
 from serviceage.characterise import TIMING_TYPES, assemble, grid, plan_series
 from serviceage.config import corner_axes
-from serviceage.files import read_tables
+from serviceage.files import read_tables, write_if_changed
+from serviceage.netlist import current_netlist
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import run_decks
 
@@ -72,7 +73,7 @@ def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, bu
                        if series.get("kind", "combinational") in TIMING_TYPES]
         for series in series_list:
             series["charge_point"] = None
-        netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
+        netlist = current_netlist(cell, corner, netlist_dir)
         decks.append(arc_deck(cell, corner, series_list, header, netlist))
         plans.append((cell, series_list))
 
@@ -84,9 +85,7 @@ def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, bu
         rows = misses(grid_tables, mid_tables)
         summary[cell.name] = {"midpoints": len(rows), "misses": sum(row["miss"] for row in rows),
                               "worst": worst(rows)}
-        path = Path(out_dir) / corner.name / f"{cell.name}.csv"
-        path.parent.mkdir(parents=True, exist_ok=True)
         columns = list(rows[0])
         lines = [",".join(columns)] + [",".join(str(row[key]) for key in columns) for row in rows]
-        path.write_text("\n".join(lines) + "\n")
+        write_if_changed(Path(out_dir) / corner.name / f"{cell.name}.csv", "\n".join(lines) + "\n")
     return summary

@@ -3,14 +3,14 @@ from pathlib import Path
 from serviceage.bti.stress import instances, read_stress
 from serviceage.bti.wrappers import wrapper_name, wrapper_text
 from serviceage.errors import ServiceageError
-from serviceage.files import write_if_changed
+from serviceage.files import digest_line, recorded_digests, sha256_of, shown, write_if_changed
 
 
 class NetlistError(ServiceageError, ValueError):
     pass
 
 
-def aged_text(cell, corner, rows, devices):
+def aged_text(cell, corner, rows, devices, sources=()):
     """The cell with each transistor in the wrapper of its flavour at the shift of its row."""
     found = instances(cell.netlist, cell.name)
     by_name = {row["instance"]: row for row in rows}
@@ -34,7 +34,8 @@ def aged_text(cell, corner, rows, devices):
     wrappers = wrapper_text(devices, only=used)
     return (f"* {cell.name} at {corner.name}, devices aged by workload {corner.workload} with "
             f"every input at {corner.stress_level}, written by serviceage netlist from\n"
-            f"* build/stress/{corner.name}/{cell.name}.csv\n" + wrappers + "\n".join(body) + "\n")
+            f"* build/stress/{corner.name}/{cell.name}.csv\n"
+            + "".join(f"{line}\n" for line in sources) + wrappers + "\n".join(body) + "\n")
 
 
 def write_netlists(cells, corners, build_dir, devices=None):
@@ -45,11 +46,57 @@ def write_netlists(cells, corners, build_dir, devices=None):
             if corner.aged:
                 if devices is None:
                     raise NetlistError(f"{corner.name} is aged, and no device table was given")
-                rows = read_stress(Path(build_dir) / "stress" / corner.name / f"{cell.name}.csv")
-                text = aged_text(cell, corner, rows, devices)
+                stress = stress_path(cell, corner, build_dir)
+                rows = read_stress(stress)
+                check_stress(cell, stress)
+                sources = [digest_line("*", "cell", cell.netlist),
+                           digest_line("*", "stress", stress)]
+                text = aged_text(cell, corner, rows, devices, sources)
             else:
                 text = (f"* {cell.name} at {corner.name}, fresh devices, written by serviceage "
-                        "netlist\n" + cell.netlist.read_text())
+                        f"netlist\n{digest_line('*', 'cell', cell.netlist)}\n"
+                        + cell.netlist.read_text())
             written.append(write_if_changed(Path(build_dir) / corner.name / f"{cell.name}.spice",
                                             text))
     return written
+
+
+# STALE NETLISTS
+
+def stress_path(cell, corner, build_dir):
+    return Path(build_dir) / "stress" / corner.name / f"{cell.name}.csv"
+
+
+def check_stress(cell, stress):
+    """A stress file must come from the cell file as it is now."""
+    recorded = recorded_digests(stress).get("cell")
+    if recorded is None:
+        raise NetlistError(f"{stress} records no digest of {shown(cell.netlist)}; run "
+                           "`serviceage stress` again")
+    if recorded != sha256_of(cell.netlist):
+        raise NetlistError(f"{stress} was made from another {shown(cell.netlist)}; run "
+                           "`serviceage stress` again")
+
+
+def current_netlist(cell, corner, netlist_dir):
+    """build/CORNER/CELL.spice, once its digests match the cell file and, at an aged corner,
+    the stress file that it was written from; a stage that simulates it calls this first."""
+    path = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
+    if not path.is_file():
+        raise NetlistError(f"{path}: no such file; `serviceage netlist` writes it")
+    recorded = recorded_digests(path)
+    sources = [("cell", cell.netlist)]
+    if corner.aged:
+        stress = stress_path(cell, corner, netlist_dir)
+        if not stress.is_file():
+            raise NetlistError(f"{stress}: no such file; `serviceage stress` writes it")
+        check_stress(cell, stress)
+        sources.append(("stress", stress))
+    for role, source in sources:
+        if role not in recorded:
+            raise NetlistError(f"{path} records no digest of {shown(source)}; run "
+                               "`serviceage netlist` again")
+        if recorded[role] != sha256_of(source):
+            raise NetlistError(f"{path} was written from another {shown(source)}; run "
+                               "`serviceage netlist` again")
+    return path

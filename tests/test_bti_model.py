@@ -1,8 +1,11 @@
 import math
+from pathlib import Path
 
 import pytest
 
-from serviceage.bti.model import Model, ModelError, load_model, load_workloads
+from serviceage.bti.model import (Model, ModelError, check_anchor, load_model,
+                                  load_workloads)
+from serviceage.config import Corner, load_corners
 
 MODEL = Model(exponent=0.2, recovery_slope=0.1, recovery_reference_s=1.0, lifetime_years=5.0,
               anchor_vdd=1.2)
@@ -110,3 +113,97 @@ def test_bad_workloads_fail(tmp_path, text, words):
         load_workloads(path)
     with pytest.raises(ModelError, match="does not exist"):
         load_workloads(tmp_path / "absent.csv")
+
+
+CASES = Path(__file__).parent / "cases" / "bti"
+
+
+@pytest.mark.parametrize("name, words", [
+    ("workloads_extra_field.csv", r"workloads_extra_field.csv:4: the row does not have 3 fields "
+                                  r"\(it has 4\)"),
+    ("workloads_short_row.csv", r"workloads_short_row.csv:3: the row does not have 3 fields "
+                                r"\(it has 2\)"),
+    ("workloads_text_shift.csv", r"workloads_text_shift.csv:4: cannot read the row"),
+])
+def test_workload_row_of_another_shape_names_its_line(name, words):
+    with pytest.raises(ModelError, match=words):
+        load_workloads(CASES / name)
+
+
+# MODEL FILE
+
+def model_variant(tmp_path, old, new):
+    text = (CASES / "model_good.toml").read_text()
+    assert text.count(old) == 1
+    path = tmp_path / "bti.toml"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def test_case_model_reads():
+    assert load_model(CASES / "model_good.toml") == load_model()
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("anchor_vdd = 1.2\n", "", r"bti.toml: the file lacks anchor_vdd"),
+    ("exponent = 0.16\n", "exponent = 0.16\nexponent_2 = 0.2\n",
+     r"bti.toml: the file has unknown key exponent_2"),
+    ("exponent = 0.16", "exponent = \"0.16\"", r"bti.toml: exponent must be a number, not '0.16'"),
+    ("lifetime_years = 5.0", "lifetime_years = true", r"lifetime_years must be a number, not True"),
+    ("exponent = 0.16", "exponent = 0.16 0.2", r"bti.toml:1:\d+: "),
+])
+def test_bad_model_key_is_named_in_one_line(tmp_path, old, new, words):
+    with pytest.raises(ModelError, match=words) as error:
+        load_model(model_variant(tmp_path, old, new))
+    assert "\n" not in str(error.value) and "TypeError" not in str(error.value)
+    assert "__init__" not in str(error.value)
+
+
+def test_missing_model_file_is_named(tmp_path):
+    with pytest.raises(ModelError, match="absent.toml: no such file"):
+        load_model(tmp_path / "absent.toml")
+
+
+def test_project_model_fits_the_aged_corners():
+    check_anchor(load_model(), load_corners().values())
+
+
+def aged_at(vdd):
+    return Corner(name=f"aged_{vdd:g}", process="tt", vdd=vdd, temp=25, axes="1v20",
+                  workload="w98")
+
+
+@pytest.mark.parametrize("old, new, corners, words", [
+    ("lifetime_years = 5.0", "lifetime_years = 10.0", [], "lifetime_years is 10, but the aged"),
+    ("lifetime_years = 5.0", "lifetime_years = 4.99", [], "lifetime_years is 4.99, but the aged"),
+    ("anchor_vdd = 1.2", "anchor_vdd = 1.8", [], "anchor_vdd is 1.8 V, but the Table I shifts"),
+    ("anchor_vdd = 1.2", "anchor_vdd = 1.2", [aged_at(1.2), aged_at(1.8)],
+     "aged corner aged_1.8 runs at 1.8 V"),
+    ("anchor_vdd = 1.2", "anchor_vdd = 1.2", [aged_at(1.8), aged_at(1.2)],
+     "aged corner aged_1.8 runs at 1.8 V"),
+])
+def test_model_off_the_aged_corners_fails(tmp_path, old, new, corners, words):
+    path = model_variant(tmp_path, old, new)
+    with pytest.raises(ModelError, match=words):
+        check_anchor(load_model(path), corners)
+
+
+def test_fresh_corner_at_another_supply_is_not_judged():
+    fresh = Corner(name="tt_025C_1v80", process="tt", vdd=1.8, temp=25, axes="1v80")
+    check_anchor(load_model(CASES / "model_good.toml"), [fresh, aged_at(1.2)])
+
+
+def test_stress_stage_stops_on_the_model_before_any_deck(tmp_path, monkeypatch):
+    import serviceage.bti.model as model
+    import serviceage.bti.stress as stress
+    import serviceage.cli as cli
+    path = model_variant(tmp_path, "lifetime_years = 5.0", "lifetime_years = 10.0")
+    real = model.load_model
+    monkeypatch.setattr(model, "load_model", lambda: real(path))
+    monkeypatch.setattr(stress, "run_decks", lambda *args, **kwargs: pytest.fail("a deck ran"))
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["stress", "--cell", "sa_inv_1"])
+    message = str(stop.value.code)
+    assert "\n" not in message
+    assert message.startswith(f"serviceage stress: {path}: lifetime_years is 10")

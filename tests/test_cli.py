@@ -24,9 +24,9 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     cli.main(["libs"])
     assert cli.AGED_SAMPLE is None
     names = [name for name, _, _ in cli.LIBS_STAGES]
-    assert ran == names == ["sweep", "vt", "shift-proof", "stress", "netlist", "characterise",
-                            "liberty", "derate", "derate-sense", "derate-magnitude", "slew-axis",
-                            "input-cap", "three-state"]
+    assert ran == names == ["sweep", "vt", "shift-proof", "stress", "stress-classes", "netlist",
+                            "characterise", "liberty", "derate", "derate-sense",
+                            "derate-magnitude", "slew-axis", "input-cap", "three-state"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]
 
@@ -69,13 +69,14 @@ def test_disable_rows_leave_out_their_corner_only(tmp_path):
     assert cli.disable_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {}
 
 
-def test_sense_rows_leave_out_their_corner_only(tmp_path):
+@pytest.mark.parametrize("check", ["derate-sense", "derate-magnitude"])
+def test_derate_rows_leave_out_their_corner_only(tmp_path, check):
     corners = cli.load_corners()
     pending = pending_file(
-        tmp_path, "check:derate-sense:sa_inv_1/A/negative_unate/cell_fall/tt_025C_1v20_5y_w98_in0")
-    assert cli.sense_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {
+        tmp_path, f"check:{check}:sa_inv_1/A/negative_unate/cell_fall/tt_025C_1v20_5y_w98_in0")
+    assert cli.derate_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {
         ("sa_inv_1", "A", "negative_unate", "cell_fall")}
-    assert cli.sense_left_out(corners["tt_025C_1v20_5y_w95_in0"], pending) == set()
+    assert cli.derate_left_out(corners["tt_025C_1v20_5y_w95_in0"], pending) == set()
 
 
 @pytest.mark.parametrize("row, words", [
@@ -90,11 +91,21 @@ def test_a_garbled_disable_row_is_refused(tmp_path, row, words):
         cli.disable_left_out(cli.load_corners()["tt_025C_1v80"], pending_file(tmp_path, row))
 
 
-def test_a_garbled_sense_row_is_refused(tmp_path):
-    pending = pending_file(tmp_path, "check:derate-sense:sa_inv_1/A/unate/cell_fall/"
+def test_a_listed_disable_table_leaves_its_derate_out(tmp_path):
+    corners = cli.load_corners()
+    pending = pending_file(
+        tmp_path, "check:three-state-disable:sa_ebufn_1/cell_fall/tt_025C_1v20_5y_w98_in0")
+    assert cli.derate_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {
+        ("sa_ebufn_1", "TE_B", "positive_unate", "cell_fall")}
+    assert cli.derate_left_out(corners["tt_025C_1v20_5y_w95_in0"], pending) == set()
+
+
+@pytest.mark.parametrize("check", ["derate-sense", "derate-magnitude"])
+def test_a_garbled_derate_row_is_refused(tmp_path, check):
+    pending = pending_file(tmp_path, f"check:{check}:sa_inv_1/A/unate/cell_fall/"
                            "tt_025C_1v20_5y_w98_in0")
     with pytest.raises(cli.ServiceageError, match="the sense unate"):
-        cli.sense_left_out(cli.load_corners()["tt_025C_1v20_5y_w98_in0"], pending)
+        cli.derate_left_out(cli.load_corners()["tt_025C_1v20_5y_w98_in0"], pending)
 
 
 def test_left_out_comments_name_only_the_library_s_cells():

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from serviceage.config import (Cell, ConfigError, corner_axes, evaluate, expand, geometric,
-                               load_cells, load_corners, side_states)
+                               load_cells, load_corners, load_devices, load_fits, side_states)
 
 
 def make_cell(function, inputs):
@@ -97,7 +97,7 @@ def test_case_corners_read():
 
 
 @pytest.mark.parametrize("name, words", [
-    ("corners_text_vdd.toml", r"\[\[corner\]\] number 1: could not convert"),
+    ("corners_text_vdd.toml", r"\[\[corner\]\] number 1 \(tt_025C_1v80\) vdd must be a number"),
     ("corners_repeated_key.toml", r"corners_repeated_key.toml:6:\d+: Cannot overwrite"),
     ("corners_repeated_corner.toml", r"\[\[corner\]\] number 2 repeats corner tt_025C_1v80"),
 ])
@@ -139,3 +139,101 @@ def test_expand_names_every_unset_variable(monkeypatch):
     with pytest.raises(ConfigError, match="NO_SUCH_ROOT is not set, so"):
         expand("$PDK_ROOT/${NO_SUCH_ROOT}/x.lib")
     assert expand("$PDK_ROOT/x.lib") == "/opt/pdk/x.lib"
+
+
+# QUOTED NUMBERS
+
+def test_quoted_vdd_stops_in_one_line(monkeypatch):
+    path = CASES / "corners_quoted_vdd.toml"
+    with pytest.raises(ConfigError, match=r"corners_quoted_vdd.toml: \[\[corner\]\] number 1 "
+                                          r"\(tt_025C_1v80\) vdd must be a number, not '1.8'"):
+        load_corners(path)
+
+    import serviceage.cli as cli
+    monkeypatch.setattr(cli, "load_corners", lambda: load_corners(path))
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["netlist"])
+    message = str(stop.value.code)
+    assert "\n" not in message and "vdd must be a number, not '1.8'" in message
+
+
+def variant(tmp_path, case, old, new):
+    """A copy of a case file with one line changed."""
+    text = (CASES / case).read_text()
+    assert text.count(old) == 1
+    path = tmp_path / case
+    path.write_text(text.replace(old, new))
+    return path
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("temp = 25\naxes = \"1v20\"\nworkload", "temp = \"25\"\naxes = \"1v20\"\nworkload",
+     r"number 2 \(tt_025C_1v20_5y_w98_in0\) temp must be a number, not '25'"),
+    ("stress_level = 0", "stress_level = \"0\"",
+     r"number 2 \(tt_025C_1v20_5y_w98_in0\) stress_level must be a whole number, not '0'"),
+    ("stress_level = 0", "stress_level = false",
+     r"number 2 \(tt_025C_1v20_5y_w98_in0\) stress_level must be a whole number, not False"),
+    ("stress_level = 0", "stress_level = 0.5", r"stress_level must be a whole number, not 0.5"),
+    ("vdd = 1.2\ntemp = 25\naxes = \"1v20\"\n\n", "vdd = true\ntemp = 25\naxes = \"1v20\"\n\n",
+     r"number 1 \(tt_025C_1v20\) vdd must be a number, not True"),
+    ("name = \"tt_025C_1v20\"\n", "name = 120\n", r"number 1 name must be a string, not 120"),
+])
+def test_corner_field_of_another_type_fails(tmp_path, old, new, words):
+    assert load_corners(CASES / "corners_aged.toml")["tt_025C_1v20_5y_w98_in0"].stress_level == 0
+    with pytest.raises(ConfigError, match=words):
+        load_corners(variant(tmp_path, "corners_aged.toml", old, new))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("max_transients_per_deck = 5000", "max_transients_per_deck = \"5000\"",
+     r"max_transients_per_deck must be a whole number, not '5000'"),
+    ("max_transients_per_deck = 5000", "max_transients_per_deck = true",
+     r"max_transients_per_deck must be a whole number, not True"),
+    ("slews_ns = [0.01, 0.1, 1.0]", "slews_ns = [0.01, 1.0]\nslew_points = \"7\"",
+     r"\[axes.1v80\] slew_points must be a whole number, not '7'"),
+    ("slews_ns = [0.01, 0.1, 1.0]", "slews_ns = [0.01, 1.0]\nload_points = 7.0",
+     r"\[axes.1v80\] load_points must be a whole number, not 7.0"),
+    ("slews_ns = [0.01, 0.1, 1.0]", "slews_ns = [0.01, \"0.1\", 1.0]",
+     r"\[axes.1v80\] slews_ns must be a list of numbers"),
+    ("loads_pf = [0.0005, 0.005, 0.05]", "loads_pf = [0.0005, 0.005, 0.05]\ncompared = \"no\"",
+     r"\[cell.sa_inv_1\] compared must be true or false, not 'no'"),
+])
+def test_cells_field_of_another_type_fails(tmp_path, old, new, words):
+    with pytest.raises(ConfigError, match=words):
+        load_cells(variant(tmp_path, "cells_good.toml", old, new))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("vdd = 1.8", "vdd = \"1.8\"", r"devices_good.toml: vdd must be a number, not '1.8'"),
+    ("temperatures = [25, 80, 110]", "temperatures = [25, \"80\", 110]",
+     r"temperatures must be a list of numbers"),
+    ("step = 0.005", "step = \"0.005\"", r"\[idvg\] step must be a number, not '0.005'"),
+    ("vds = [0.05, 1.2, 1.8]", "vds = [0.05, 1.2, \"1.8\"]",
+     r"\[idvg\] vds must be a list of numbers"),
+    ("step = 0.01", "step = \"0.01\"", r"\[idvd\] step must be a number, not '0.01'"),
+    ("vgs = [0.6, 0.9, 1.2, 1.5, 1.8]", "vgs = [0.6, 0.9, 1.2, 1.5, true]",
+     r"\[idvd\] vgs must be a list of numbers"),
+    ("pfet_01v8 = [[0.42, 0.15], [1.0, 0.15]]", "pfet_01v8 = [[0.42, \"0.15\"], [1.0, 0.15]]",
+     r"\[sizes\] sky130_fd_pr__pfet_01v8 must be a list of numbers"),
+    ("pfet_01v8 = [[0.42, 0.15], [1.0, 0.15]]", "pfet_01v8 = [[0.42, 0.15, 1.0]]",
+     r"\[sizes\] sky130_fd_pr__pfet_01v8 holds \[0.42, 0.15, 1.0\], which is not a \[W, L\] pair"),
+])
+def test_devices_field_of_another_type_fails(tmp_path, old, new, words):
+    assert load_devices(CASES / "devices_good.toml").vdd == 1.8
+    with pytest.raises(ConfigError, match=words):
+        load_devices(variant(tmp_path, "devices_good.toml", old, new))
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("margin = 0.2", "margin = \"0.2\"", r"\[fits\] margin must be a number, not '0.2'"),
+    ("max_evaluations = 2000", "max_evaluations = 2000.5",
+     r"\[fits\] max_evaluations must be a whole number, not 2000.5"),
+    ("line_rms_mV = 3.0", "line_rms_mV = \"3.0\"", r"\[fits\] line_rms_mV must be a number"),
+    ("temperature = 25", "temperature = \"25\"", r"\[fits\] temperature must be a number"),
+    ("line_rms_mV = 3.0", "line_rms_mV = 3.0\nline_rms_mv_limit = 4.0",
+     r"\[fits\] has unknown key line_rms_mv_limit"),
+])
+def test_fit_setting_of_another_type_fails(tmp_path, old, new, words):
+    assert load_fits(CASES / "devices_good.toml").max_evaluations == 2000
+    with pytest.raises(ConfigError, match=words):
+        load_fits(variant(tmp_path, "devices_good.toml", old, new))

@@ -2,9 +2,9 @@ from pathlib import Path
 
 import pytest
 
-from serviceage.checks.derate_magnitude import BOUND_PCT, Magnitude, hand_netlist
-from serviceage.checks.derate_sense import (FACTOR, Sense, driving_network, network_polarity)
-from serviceage.bti.model import Workload
+from serviceage.checks.derate_magnitude import (BOUND_PCT, DerateMagnitudeError, Magnitude,
+                                                gate_source_netlist, index_of, series_of)
+from serviceage.checks.derate_sense import Sense, driving_network, network_polarity
 from serviceage.config import load_cells, load_devices
 from serviceage.derate import (SLEW_SHARE, DerateError, cell_derates, cell_rows, greatest,
                                input_edge, judge, read_derate_csv, tcl_text)
@@ -31,10 +31,10 @@ def test_ratio_needs_a_positive_delay_of_a_share_of_the_slew(fresh, used):
     assert (judged["reason"] == "") == bool(used)
 
 
-def test_disable_arcs_give_no_derate_while_their_measure_is_open():
+def test_disable_arcs_give_a_derate_like_any_other():
     judged = judge({"fresh_ns": 1.0, "aged_ns": 1.1, "slew_ns": 1.0,
                     "timing_type": "three_state_disable"}, SLEW_SHARE)
-    assert judged["used"] == 0 and "A26" in judged["reason"]
+    assert judged["used"] == 1 and judged["derate"] == pytest.approx(1.1)
 
 
 @pytest.mark.parametrize("order", [(1.05, 1.12, 1.08), (1.12, 1.08, 1.05), (1.08, 1.05, 1.12)])
@@ -156,22 +156,29 @@ def test_garbled_derate_rows_fail(name, words):
 
 # SENSE
 
-def sense(derate, expected):
-    return Sense(corner="w98", cell="sa_inv_1", arc="A-Y", table="cell_rise", derate=derate,
-                 expected=expected, network=(("XMP0", 35.3),))
+def sense(derate, shifts=(35.3,)):
+    return Sense(corner="w98", cell="sa_inv_1", arc="A-Y combinational negative_unate",
+                 table="cell_rise", derate=derate,
+                 network=tuple((f"XMP{index}", shift) for index, shift in enumerate(shifts)),
+                 first_order=0.036, slew_ns=1.0, load_pf=0.0058, fresh_ns=0.2)
 
 
-@pytest.mark.parametrize("error, passed", [
-    (0.1 * FACTOR * 0.999, True), (0.1 * FACTOR * 1.001, False),
-    (0.1 / FACTOR * 1.001, True), (0.1 / FACTOR * 0.999, False),
-    (-0.1, False), (0.0, False),
+@pytest.mark.parametrize("derate, shifts, passed", [
+    (1.0001, (35.3,), True), (0.9999, (35.3,), False), (1.0, (35.3,), False),
+    (0.9999, (-35.3,), True), (1.0001, (-35.3,), False),
+    # a derate far past the first order keeps its sign and passes; the band is gone
+    (1.5, (35.3,), True),
+    (1.1, (35.3, -12.0), False), (1.1, (-12.0, 35.3), False), (1.1, (0.0,), False),
 ])
-def test_sense_just_inside_and_past_a_factor_of_three(error, passed):
-    assert sense(1 + error, 0.1).passed is passed
+def test_sense_is_the_sign_of_the_network_shift(derate, shifts, passed):
+    assert sense(derate, shifts).passed is passed
 
 
-def test_sense_of_a_negative_shift():
-    assert sense(1 - 0.1, -0.1).passed and not sense(1 + 0.1, -0.1).passed
+def test_sense_reports_the_first_order_and_the_fresh_share():
+    text = sense(1.072).describe()
+    assert "derate minus 1 +0.0720 against shifts XMP0 +35.3 mV" in text
+    assert "first order +0.0360 (2.00 times) at 1 ns and 5.8 fF" in text
+    assert "fresh delay is 0.200 of the slew" in text
 
 
 @pytest.fixture(scope="module")
@@ -194,26 +201,70 @@ def test_driving_networks(project):
 
 # MAGNITUDE
 
+def magnitude(derate, aged, fresh=1.0):
+    return Magnitude(corner="w98", cell="sa_inv_1", pin="A",
+                     arc="A-Y combinational negative_unate", table="cell_rise", state="no side",
+                     slew_ns=1.0, load_pf=0.0058, derate=derate, fresh_ns=fresh, aged_ns=aged,
+                     source="stress file")
+
+
 @pytest.mark.parametrize("scale, passed", [(1 + BOUND_PCT / 100 * 0.99, True),
                                            (1 + BOUND_PCT / 100 * 1.01, False),
                                            (1 - BOUND_PCT / 100 * 0.99, True),
-                                           (1 - BOUND_PCT / 100 * 1.01, False), (2.0, False)])
+                                           (1 - BOUND_PCT / 100 * 1.01, False), (2.0, False),
+                                           (0.5, False)])
 def test_magnitude_just_inside_and_past_ten_percent(scale, passed):
-    found = Magnitude(corner="w98", table="cell_rise", slew_ns=1.0, load_pf=0.0058,
-                      derate=1 + 0.06 * scale, hand=1.06)
-    assert found.passed is passed
+    assert magnitude(1 + 0.06 * scale, aged=1.06).passed is passed
+
+
+def test_magnitude_takes_its_own_fresh_run():
+    # the same ratio from a fresh run of 0.5 ns passes, and a swapped pair fails
+    assert magnitude(1.06, aged=0.53, fresh=0.5).passed
+    assert not magnitude(1.06, aged=0.5, fresh=0.53).passed
+
+
+def test_magnitude_with_no_change_fails():
+    found = magnitude(1.06, aged=1.0)
+    assert not found.passed and "no change" in found.describe()
+
+
+def test_magnitude_item_and_text_name_the_arc():
+    found = magnitude(1.06, aged=1.06)
+    assert found.item == "sa_inv_1/A/negative_unate/cell_rise/w98"
+    assert found.describe().startswith("w98 sa_inv_1 cell_rise of A-Y combinational")
 
 
 def test_magnitude_point_is_found_by_value():
-    from serviceage.checks.derate_magnitude import DerateMagnitudeError, index_of
     assert index_of([0.5, 1.0, 2.0], 1.0, "slew") == 1
     with pytest.raises(DerateMagnitudeError, match="has no point at 1"):
         index_of([0.5, 1.01, 2.0], 1.0, "slew")
 
 
-def test_hand_sources_of_the_inverter(project):
-    cells, _ = project
-    text = hand_netlist(cells["sa_inv_1"], Workload(98, 0.0353, 0.012))
+def test_gate_sources_of_the_inverter(project):
+    cells, polarity = project
+    text = gate_source_netlist(cells["sa_inv_1"], {"XMN0": 0.012, "XMP0": 0.0353}, polarity,
+                               "a test")
     assert "VXMN0 A xmn0_gate dc 0.012" in text
     assert "VXMP0 xmp0_gate A dc 0.0353" in text
     assert "XMN0 Y xmn0_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
+    assert "XMP0 Y xmp0_gate VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15" in text
+
+
+@pytest.mark.parametrize("shifts", [{"XMN0": 0.012}, {"XMN0": 0.012, "XMP0": 0.0353, "XMP1": 0.0}])
+def test_gate_sources_need_every_instance_and_no_other(project, shifts):
+    cells, polarity = project
+    with pytest.raises(DerateMagnitudeError, match="the shifts name"):
+        gate_source_netlist(cells["sa_inv_1"], shifts, polarity, "a test")
+
+
+def test_series_of_a_derate_row(project):
+    cells, _ = project
+    found = series_of(cells["sa_ebufn_1"], row(cell="sa_ebufn_1", pin="TE_B",
+                                               timing_type="three_state_enable",
+                                               table="cell_fall") | {"state": "A=0"},
+                      (1e-10, 2e-10))
+    assert (found["kind"], found["edge"], found["out_edge"], found["guess"]) == (
+        "enable", "fall", "fall", (1e-10, 2e-10))
+    assert found["charge_point"] is None
+    with pytest.raises(DerateMagnitudeError, match="0 series"):
+        series_of(cells["sa_inv_1"], row() | {"state": "B=1"}, (1e-10, 2e-10))

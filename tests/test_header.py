@@ -32,3 +32,20 @@ def test_case_header_reads():
 def test_bad_headers_fail(name, words):
     with pytest.raises(HeaderError, match=words):
         read_header(CASES / name)
+
+
+def test_missing_kit_header_names_the_config_key(monkeypatch):
+    with pytest.raises(HeaderError, match=r"absent.lib \(kit_header of config/cells.toml\) "
+                                          r"does not exist"):
+        read_header(CASES / "absent.lib")
+
+    import serviceage.cli as cli
+    data, cells, axes = load_cells()
+    monkeypatch.setattr(cli, "load_cells",
+                        lambda: ({**data, "kit_header": str(CASES / "absent.lib")}, cells, axes))
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterise", "--cell", "sa_inv_1"])
+    message = str(stop.value.code)
+    assert "\n" not in message
+    assert message == (f"serviceage characterise: Liberty header {CASES / 'absent.lib'} "
+                       "(kit_header of config/cells.toml) does not exist")

@@ -42,6 +42,12 @@ def test_kit_area_by_hand(project):
         pytest.approx(1.38 * 2.72)
 
 
+def test_missing_kit_lef_names_the_config_key(tmp_path):
+    with pytest.raises(LibertyError, match=r"LEF .*absent.lef \(kit_lef of config/cells.toml\) "
+                                           r"does not exist"):
+        lef_sizes(tmp_path / "absent.lef", ["sky130_fd_sc_hd__inv_1"])
+
+
 def test_library_round_trip(project, tmp_path):
     data, cells, corners, header = project
     corner = corners["tt_025C_1v80"]

@@ -225,6 +225,28 @@ def test_truncated_cache_entry_is_run_again(chain, tmp_path):
     assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == first
 
 
+@pytest.mark.parametrize("values", [{}, {"m0_0_1_d": 7.3}, [7.3], "m0_0_0_d"])
+def test_cache_entry_without_a_deck_measure_is_run_again(chain, tmp_path, values):
+    build = tmp_path / "build"
+    first = run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0]
+    cached = next((build / "cache").glob("*.json"))
+    usage = {"wall_s": 1.0, "cpu_s": 1.0, "peak_mb": 1.0}
+    cached.write_text(json.dumps({"values": values, "usage": usage}))
+
+    assert run_decks([chain_deck(chain)], build_dir=build, jobs=1, base_dir=chain)[0] == first
+    assert json.loads(cached.read_text())["values"] == first
+
+
+def test_cache_entry_without_a_data_file_is_run_again(tmp_path):
+    first = run_decks([data_deck()], build_dir=tmp_path, jobs=1)[0]
+    cached = next((tmp_path / "cache").glob("*.json"))
+    entry = json.loads(cached.read_text())
+    cached.write_text(json.dumps({**entry, "values": {}}))
+
+    assert run_decks([data_deck()], build_dir=tmp_path, jobs=1)[0] == first
+    assert json.loads(cached.read_text())["values"] == first
+
+
 def test_usage_is_the_run_s_own_and_comes_back_from_the_cache(chain, tmp_path):
     build = tmp_path / "build"
     usage = []

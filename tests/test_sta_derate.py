@@ -5,8 +5,8 @@ from pathlib import Path
 
 import pytest
 
-from serviceage.checks.pending import listed
-from serviceage.config import ROOT
+from serviceage.cli import derate_left_out
+from serviceage.config import ROOT, load_corners
 from serviceage.derate import read_derate_csv
 
 LIBRARY = ROOT / "build/lib/serviceage__tt_025C_1v20.lib"
@@ -38,12 +38,12 @@ def timed(edge, derate):
 
 def greatest_of(cell, choices):
     """The greatest ratio of the derate CSV over the cell's (timing type, table) choices, or 1
-    where signoff/pending lists one of those arcs as missing the derate-sense check, because
-    the derate file then leaves that edge out."""
+    where signoff/pending lists one of those arcs as missing a derate check, because the
+    derate file then leaves that edge out."""
     rows = [row for row in read_derate_csv(TABLE) if row["cell"] == cell and row["used"]
             and (row["timing_type"], row["table"]) in choices]
-    missed = listed("derate-sense")
-    if any(f"{cell}/{row['related_pin']}/{row['timing_sense']}/{row['table']}/{CORNER}" in missed
+    missed = derate_left_out(load_corners()[CORNER])
+    if any((cell, row["related_pin"], row["timing_sense"], row["table"]) in missed
            for row in rows):
         return 1.0
     return max(row["derate"] for row in rows)
@@ -54,12 +54,13 @@ def test_each_stage_takes_the_derate_of_its_input_edge(edge, record_property):
     # The factor of each stage is mapped here by hand from the CSV, not read from the Tcl that
     # is under test. OpenSTA keeps one derate per cell and input edge (review row R10), the
     # greatest of the arcs that edge starts: an inverter's falling output follows its rising
-    # input; under a rising input sa_ebufn_1 has only its positive_unate A arc, while the
-    # disable measure is open, and under a falling one its A arc and both enable tables.
+    # input; under a rising input sa_ebufn_1 has its positive_unate A arc and both disable
+    # tables, and under a falling one its A arc and both enable tables.
     fresh, aged = timed(edge, None), timed(edge, DERATE)
     other = "fall" if edge == "rise" else "rise"
     inverter = {"rise": ("combinational", "cell_fall"), "fall": ("combinational", "cell_rise")}
-    ebufn = {"rise": {("combinational", "cell_rise")},
+    ebufn = {"rise": {("combinational", "cell_rise"), ("three_state_disable", "cell_rise"),
+                      ("three_state_disable", "cell_fall")},
              "fall": {("combinational", "cell_fall"), ("three_state_enable", "cell_rise"),
                       ("three_state_enable", "cell_fall")}}
     expected = [greatest_of("sa_inv_1", {inverter[edge]}),

@@ -15,7 +15,7 @@ def main():
     for corner in corners:
         rows = read_derate_csv(Path("build/derate") / f"{corner}.csv")
         found = greatest(rows)
-        missed = listed("derate-sense")
+        missed = set(listed("derate-sense")) | set(listed("derate-magnitude"))
         cells = []
         for cell in CELLS:
             best, gone = {}, set()
@@ -28,8 +28,8 @@ def main():
             if not best:
                 cells.append("not built")
                 continue
-            # a table whose greatest derate misses the derate-sense check, and whose input
-            # edge the Tcl therefore leaves out, is marked *
+            # a table whose greatest derate misses the derate-sense or derate-magnitude
+            # check, and whose input edge the Tcl therefore leaves out, is marked *
             shown = [f"{best[table]:.3f}{'*' if table in gone else ''}"
                      for table in ("cell_rise", "cell_fall")]
             cells.append(f"{shown[0]} / {shown[1]} ({excluded})")

@@ -1,13 +1,15 @@
-import csv
 import math
-import tomllib
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
-from serviceage.config import ROOT
+from serviceage.config import ROOT, ConfigError, entries, number, read_toml
 from serviceage.errors import ServiceageError
+from serviceage.files import csv_rows
 
 SECONDS_PER_YEAR = 365.25 * 24 * 3600
+# Table I gives each shift after five years at 1.2 V, and the aged corners take it as it is
+TABLE_I_YEARS = 5.0
+TABLE_I_VDD = 1.2
 
 
 class ModelError(ServiceageError, ValueError):
@@ -21,6 +23,7 @@ class Model:
     recovery_reference_s: float
     lifetime_years: float
     anchor_vdd: float
+    source: Path = field(default=ROOT / "config/bti.toml", compare=False)
 
     @property
     def lifetime_s(self):
@@ -86,17 +89,33 @@ class Model:
 
 
 def load_model(path=ROOT / "config/bti.toml"):
-    with open(path, "rb") as handle:
-        data = tomllib.load(handle)
+    names = ["exponent", "recovery_slope", "recovery_reference_s", "lifetime_years", "anchor_vdd"]
     try:
-        model = Model(**data)
-    except TypeError as error:
-        raise ModelError(f"{path}: {error}") from error
+        data = entries(read_toml(path), path, "the file", names)
+        model = Model(**{name: number(data[name], path, name) for name in names}, source=path)
+    except ConfigError as error:
+        raise ModelError(str(error)) from None
     if not 0 < model.exponent < 1:
         raise ModelError(f"{path}: exponent {model.exponent} must lie between 0 and 1")
     if model.recovery_slope < 0 or model.recovery_reference_s <= 0 or model.lifetime_years <= 0:
         raise ModelError(f"{path}: recovery slope, reference time and lifetime must be positive")
     return model
+
+
+def check_anchor(model, corners):
+    """The aged corners carry the Table I shifts unscaled, so the model must be anchored
+    where Table I is: five years at 1.2 V, the supply of every aged corner."""
+    path = model.source
+    if model.lifetime_years != TABLE_I_YEARS:
+        raise ModelError(f"{path}: lifetime_years is {model.lifetime_years:g}, but the aged "
+                         f"corners carry the Table I shifts of {TABLE_I_YEARS:g} years")
+    if model.anchor_vdd != TABLE_I_VDD:
+        raise ModelError(f"{path}: anchor_vdd is {model.anchor_vdd:g} V, but the Table I shifts "
+                         f"are given at {TABLE_I_VDD:g} V")
+    for corner in corners:
+        if corner.aged and corner.vdd != model.anchor_vdd:
+            raise ModelError(f"{path}: anchor_vdd is {model.anchor_vdd:g} V, but the aged corner "
+                             f"{corner.name} runs at {corner.vdd:g} V")
 
 
 # WORKLOADS
@@ -116,19 +135,15 @@ def load_workloads(path=ROOT / "config/workloads.csv"):
     path = Path(path)
     if not path.is_file():
         raise ModelError(f"{path} does not exist")
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("#")]
-    reader = csv.DictReader(lines)
     expected = ["workload_pct", "aggressive_mV", "complementary_mV"]
-    if reader.fieldnames != expected:
-        raise ModelError(f"{path}: columns are {reader.fieldnames}, expected {expected}")
     workloads = []
-    for row in reader:
+    for line, row in csv_rows(path, expected, ModelError):
         try:
             workloads.append(Workload(int(row["workload_pct"]),
                                       float(row["aggressive_mV"]) / 1000,
                                       float(row["complementary_mV"]) / 1000))
-        except (TypeError, ValueError) as error:
-            raise ModelError(f"{path}: cannot read row {row}: {error}") from error
+        except ValueError as error:
+            raise ModelError(f"{path}:{line}: cannot read the row: {error}") from None
     if not workloads:
         raise ModelError(f"{path} holds no workload")
     return {workload.name: workload for workload in workloads}

@@ -1,4 +1,5 @@
 import csv
+import io
 from pathlib import Path
 
 import numpy as np
@@ -8,6 +9,7 @@ from serviceage.config import ROOT, model_lines
 from serviceage.devices.sweeps import describe, drive_sign
 from serviceage.devices.vt import constant_current_vt, max_gm_vt
 from serviceage.errors import ServiceageError
+from serviceage.files import write_atomic
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, SimulationError, run_decks
 
@@ -116,15 +118,13 @@ def shift_proof(devices, workloads, out_path, wrappers, build_dir="build", jobs=
 # FILE AND CHECK
 
 def write_proof(path, rows):
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    with open(path, "w", newline="") as handle:
-        writer = csv.DictWriter(handle, fieldnames=COLUMNS)
-        writer.writeheader()
-        for row in rows:
-            writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
-                             for key, value in row.items()})
-    return path
+    out = io.StringIO(newline="")
+    writer = csv.DictWriter(out, fieldnames=COLUMNS)
+    writer.writeheader()
+    for row in rows:
+        writer.writerow({key: (f"{value:.6g}" if isinstance(value, float) else value)
+                         for key, value in row.items()})
+    return write_atomic(path, out.getvalue())
 
 
 def read_proof(path):

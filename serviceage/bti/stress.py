@@ -3,10 +3,11 @@ import re
 from dataclasses import dataclass
 from pathlib import Path
 
+from serviceage.bti.model import check_anchor
 from serviceage.bti.wrappers import PREFIX
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
-from serviceage.files import csv_rows, write_if_changed
+from serviceage.files import csv_rows, digest_line, write_if_changed
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, run_decks
 
@@ -136,7 +137,7 @@ def classify(cell, instances_found, voltages, vdd, polarity, workload):
 def write_stress(path, corner, cell, rows):
     lines = [f"# Written by serviceage stress: {cell.name} at {corner.name}, every input at "
              f"{corner.stress_level}, workload {corner.workload} of config/workloads.csv",
-             ",".join(COLUMNS)]
+             digest_line("#", "cell", cell.netlist), ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([row["instance"], row["device"], f"{row['W_um']:g}",
                                f"{row['L_um']:g}", f"{row['Vgs_V']:.6g}", row["class"],
@@ -152,18 +153,20 @@ def read_stress(path):
             parsed = {**row, "W_um": float(row["W_um"]), "L_um": float(row["L_um"]),
                       "Vgs_V": float(row["Vgs_V"]), "shift_mV": float(row["shift_mV"])}
         except ValueError:
-            raise StressError(f"{path}: row {number} holds a field that is not a number") from None
+            raise StressError(f"{path}:{number}: a field is not a number") from None
         if parsed["class"] not in ("aggressive", "complementary"):
-            raise StressError(f"{path}: row {number} has class {row['class']!r}")
+            raise StressError(f"{path}:{number}: class {row['class']!r} is neither aggressive nor "
+                              "complementary")
         rows.append(parsed)
     if not rows:
         raise StressError(f"{path} holds no instance")
     return rows
 
 
-def stress_all(cells, corners, devices, workloads, out_dir, build_dir="build", jobs=None):
+def stress_all(cells, corners, devices, workloads, model, out_dir, build_dir="build", jobs=None):
     """Operating points of every cell at the supply of each aged corner, and the CSVs."""
     aged = [corner for corner in corners if corner.aged]
+    check_anchor(model, aged)
     jobs_list = []
     for corner in aged:
         if corner.workload not in workloads:

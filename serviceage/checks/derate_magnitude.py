@@ -1,20 +1,19 @@
+import hashlib
 from dataclasses import dataclass
 from pathlib import Path
 
-from serviceage.characterise import assemble, plan_series
-from serviceage.derate import read_derate_csv
+from serviceage.bti.stress import instances, read_stress
+from serviceage.characterise import plan_series
+from serviceage.checks.pending import PENDING, listed, verdicts
+from serviceage.derate import EDGES, greatest, read_derate_csv
 from serviceage.errors import ServiceageError
 from serviceage.files import read_tables, write_if_changed
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import run_decks
 
 BOUND_PCT = 10.0
-CELL = "sa_inv_1"
-SLEW_NS = 1.0
-LOAD_PF = 0.0058262
-# With every input low, sa_inv_1's pfet holds the stressed state and its nfet does not, so
-# the pfet takes the aggressive shift of the workload row and the nfet the complementary one.
-HAND_CLASSES = {"XMN0": "complementary", "XMP0": "aggressive"}
+KINDS = {"combinational": "combinational", "three_state_enable": "enable",
+         "three_state_disable": "disable"}
 
 
 class DerateMagnitudeError(ServiceageError, ValueError):
@@ -24,88 +23,218 @@ class DerateMagnitudeError(ServiceageError, ValueError):
 @dataclass(frozen=True)
 class Magnitude:
     corner: str
+    cell: str
+    pin: str
+    arc: str                    # related pin, timing type and sense
     table: str
+    state: str
     slew_ns: float
     load_pf: float
-    derate: float               # the derate CSV's ratio at the point
-    hand: float                 # the same ratio with gate sources placed by hand
+    derate: float               # the written derate: aged over fresh delay of the tables
+    fresh_ns: float             # the check's own run on the cell with its gate sources at zero
+    aged_ns: float              # the same run with the gate sources at their shifts
+    source: str                 # where the shifts came from: stress file or hand table
+
+    @property
+    def simulated(self):
+        return self.aged_ns / self.fresh_ns
 
     @property
     def error_pct(self):
-        return ((self.derate - 1) - (self.hand - 1)) / abs(self.hand - 1) * 100
+        return ((self.derate - 1) - (self.simulated - 1)) / abs(self.simulated - 1) * 100
 
     @property
     def passed(self):
-        return self.hand != 1 and abs(self.error_pct) <= BOUND_PCT
+        return self.fresh_ns > 0 and self.simulated != 1 and abs(self.error_pct) <= BOUND_PCT
+
+    @property
+    def item(self):
+        sense = self.arc.split()[-1]
+        return f"{self.cell}/{self.pin}/{sense}/{self.table}/{self.corner}"
 
     def describe(self):
-        return (f"{self.corner} {CELL} {self.table} at {self.slew_ns:g} ns and "
-                f"{self.load_pf * 1000:.3g} fF: derate minus 1 {self.derate - 1:+.5f}, with gate "
-                f"sources by hand {self.hand - 1:+.5f}, {self.error_pct:+.2f} % (bound "
-                f"{BOUND_PCT:g} %)")
+        error = f"{self.error_pct:+.2f} %" if self.simulated != 1 else "no change"
+        return (f"{self.corner} {self.cell} {self.table} of {self.arc}, {self.state}, at "
+                f"{self.slew_ns:g} ns and {self.load_pf * 1000:.4g} fF, shifts from the "
+                f"{self.source}: derate minus 1 {self.derate - 1:+.5f}, simulated "
+                f"{self.simulated - 1:+.5f} ({self.aged_ns:.5g} over {self.fresh_ns:.5g} ns), "
+                f"{error} (bound {BOUND_PCT:g} %)")
 
 
-def hand_netlist(cell, workload):
-    """The fresh cell with a DC source in series with each gate, at the Table I value of the
-    device's class; an nfet's gate sits the shift below its terminal, a pfet's above."""
-    lines = [f"* {cell.name} with gate sources placed by hand at workload {workload.name}, "
-             "written by serviceage check derate-magnitude"]
-    for line in cell.netlist.read_text().splitlines():
+# GATE SOURCES
+
+def gate_source_netlist(cell, shifts, polarity, note):
+    """The cell as it stands in cells/, each transistor's gate behind a DC source at its shift
+    in V: an nfet's inner gate sits the shift below its terminal, a pfet's above. This is the
+    check's own edit, so a fault of the aged-netlist writer cannot reach it."""
+    found = {instance.line: instance for instance in instances(cell.netlist, cell.name)}
+    names = {instance.name for instance in found.values()}
+    if set(shifts) != names:
+        raise DerateMagnitudeError(f"{cell.name}: the shifts name {sorted(shifts)}, the cell "
+                                   f"{sorted(names)}")
+    lines = [f"* {cell.name} with gate sources: {note}"]
+    for number, line in enumerate(cell.netlist.read_text().splitlines(), 1):
+        if number not in found:
+            lines.append(line)
+            continue
+        instance = found[number]
+        inner = f"{instance.name.lower()}_gate"
+        shift = shifts[instance.name]
+        if polarity[instance.device] == "nmos":
+            lines.append(f"V{instance.name} {instance.gate} {inner} dc {shift:.6g}")
+        else:
+            lines.append(f"V{instance.name} {inner} {instance.gate} dc {shift:.6g}")
         words = line.split()
-        if words and words[0] in HAND_CLASSES:
-            name, drain, gate, source, body, device = words[:6]
-            shift = (workload.aggressive_v if HAND_CLASSES[name] == "aggressive"
-                     else workload.complementary_v)
-            inner = f"{name.lower()}_gate"
-            if "nfet" in device:
-                lines.append(f"V{name} {gate} {inner} dc {shift:g}")
-            else:
-                lines.append(f"V{name} {inner} {gate} dc {shift:g}")
-            line = " ".join([name, drain, inner, source, body, device] + words[6:])
-        lines.append(line)
-    if sum(line.startswith("V") for line in lines) != len(HAND_CLASSES):
-        raise DerateMagnitudeError(f"{cell.netlist} does not hold {', '.join(HAND_CLASSES)}")
+        lines.append(" ".join(words[:2] + [inner] + words[3:]))
     return "\n".join(lines) + "\n"
 
 
+def write_netlist(out_dir, cell, text):
+    """A netlist named by its content, so equal netlists give equal decks and share the cache."""
+    digest = hashlib.sha256(text.encode()).hexdigest()[:12]
+    return write_if_changed(Path(out_dir) / f"{cell.name}_{digest}.spice", text)
+
+
+# POINTS
+
+def series_of(cell, row, guess):
+    """The one series of the characteriser that times a derate row's arc, state and edge at
+    the row's point, with the tables' own delay and transition as its first guess."""
+    kind = KINDS[row["timing_type"]]
+    edge = EDGES[row["table"]]
+    found = [series for series in plan_series(cell, [row["slew_ns"]], [row["load_pf"]])
+             if series.get("kind", "combinational") == kind and series["pin"] == row["related_pin"]
+             and series["state"] == row["state"] and series["out_edge"] == edge
+             and series.get("sense") == row["timing_sense"]]
+    if len(found) != 1:
+        raise DerateMagnitudeError(f"{cell.name}: {len(found)} series time {row['related_pin']} "
+                                   f"{row['timing_type']} {row['timing_sense']} {row['table']} "
+                                   f"in state {row['state']}")
+    return {**found[0], "charge_point": None, "guess": guess}
+
+
 def index_of(axis, value, name):
-    """The point of an axis at `value`; the check is stated at one point and nowhere else."""
-    found = [index for index, point in enumerate(axis) if abs(point - value) <= 1e-9 * value]
+    found = [index for index, point in enumerate(axis) if abs(point - value) <= 1e-9 * abs(value)]
     if not found:
         raise DerateMagnitudeError(f"the {name} axis {axis} has no point at {value:g}")
     return found[0]
 
 
-def run(cell, corner, fresh_corner, workload, header, derate_csv, tables_dir, out_dir,
-        build_dir="build", jobs=None):
-    fresh = read_tables(Path(tables_dir) / fresh_corner.name / f"{cell.name}.json")
-    i, j = index_of(fresh["slews_ns"], SLEW_NS, "slew"), index_of(fresh["loads_pf"], LOAD_PF, "load")
-    slew, load = fresh["slews_ns"][i], fresh["loads_pf"][j]
-    netlist = write_if_changed(Path(out_dir) / f"{cell.name}_{workload.name}.spice",
-                               hand_netlist(cell, workload))
-    series_list = plan_series(cell, [slew], [load])
-    deck = arc_deck(cell, corner, series_list, header, netlist)
-    deck.name += "_hand"
-    values = run_decks([deck], build_dir=build_dir, jobs=jobs)[0]
-    hand = assemble(cell, corner, series_list, values, header, with_charge=False)["arcs"][0]
-    fresh_arc = fresh["arcs"][0]
-    rows = {(row["table"], row["slew_ns"], row["load_pf"]): row
-            for row in read_derate_csv(derate_csv) if row["cell"] == cell.name}
+def guess_of(tables, row):
+    """Delay and transition in seconds of the aged tables at a derate row's state and point."""
+    i = index_of(tables["slews_ns"], row["slew_ns"], "slew")
+    j = index_of(tables["loads_pf"], row["load_pf"], "load")
+    for arc in tables["arcs"]:
+        if (arc["related_pin"], arc.get("timing_type", "combinational"), arc["timing_sense"]) \
+                != (row["related_pin"], row["timing_type"], row["timing_sense"]):
+            continue
+        tables_at = arc["states"].get(row["state"], {}).get(EDGES[row["table"]])
+        if tables_at is None:
+            break
+        column = min(j, len(tables_at["delay"][i]) - 1)
+        return (abs(tables_at["delay"][i][column]) * 1e-9,
+                tables_at["transition"][i][column] * 1e-9)
+    raise DerateMagnitudeError(f"{tables['cell']} at {tables['corner']}: no {row['table']} of "
+                               f"{row['related_pin']} {row['timing_type']} in state {row['state']}")
+
+
+def plan_cell(cell, corner, rows, aged_tables, shifts, polarity, header, out_dir, source):
+    """The fresh and the shifted deck of one cell at a corner, over the derate rows given."""
+    series_list = [series_of(cell, row, guess_of(aged_tables, row)) for row in rows]
+    decks = []
+    for name, values in (("fresh", {key: 0.0 for key in shifts}), ("aged", shifts)):
+        note = ("every source at zero" if name == "fresh" else
+                f"shifts of {corner.name} from the {source}, written by serviceage check "
+                "derate-magnitude")
+        netlist = write_netlist(out_dir, cell, gate_source_netlist(cell, values, polarity, note))
+        deck = arc_deck(cell, corner, series_list, header, netlist)
+        deck.name = f"magnitude_{cell.name}_{corner.name}_{name}"
+        deck.label = f"{cell.name} at {corner.name}, derate-magnitude {name} run"
+        decks.append(deck)
+    return series_list, decks
+
+
+def results(cell, corner, rows, series_list, fresh, aged, source):
     found = []
-    for table in ("cell_rise", "cell_fall"):
-        row = rows.get((table, slew, load))
-        if row is None or not row["used"]:
-            raise DerateMagnitudeError(f"{derate_csv} gives no {cell.name} {table} derate at "
-                                       f"{slew} ns and {load} pF")
-        found.append(Magnitude(corner=corner.name, table=table, slew_ns=slew, load_pf=load,
-                               derate=row["derate"],
-                               hand=hand[table][0][0] / fresh_arc[table][i][j]))
+    for index, (row, series) in enumerate(zip(rows, series_list)):
+        name = f"m{index}_0_0_d"
+        found.append(Magnitude(
+            corner=corner.name, cell=cell.name, pin=row["related_pin"],
+            arc=f"{row['related_pin']}-{cell.output} {row['timing_type']} {row['timing_sense']}",
+            table=row["table"], state=row["state"], slew_ns=row["slew_ns"],
+            load_pf=row["load_pf"], derate=row["derate"], fresh_ns=fresh[name] * 1e9,
+            aged_ns=aged[name] * 1e9, source=source))
     return found
 
 
-def report(rows):
+def run(corners, built, cells, derate_dir, stress_dir, tables_dir, header, polarity, out_dir,
+        hand=None, build_dir="build", jobs=None):
+    """Every written derate of every aged corner, simulated again on the cell with gate sources
+    at the shifts of its stress file. `hand` holds, for one corner, the shifts of a few cells
+    from the hand class table and Table I: each of their greatest cell_rise and cell_fall
+    derates is simulated again with those shifts too."""
+    plans = []
+    for corner in corners:
+        if not corner.aged:
+            continue
+        rows = list(greatest(read_derate_csv(Path(derate_dir) / f"{corner.name}.csv")).values())
+        for cell_name in built(corner):
+            cell = cells[cell_name]
+            cell_rows = sorted((row for row in rows if row["cell"] == cell_name),
+                               key=lambda row: (row["related_pin"], row["timing_type"],
+                                                row["timing_sense"], row["table"]))
+            if not cell_rows:
+                raise DerateMagnitudeError(f"{corner.name}: the derate file gives {cell_name} "
+                                           "no derate")
+            aged_tables = read_tables(Path(tables_dir) / corner.name / f"{cell_name}.json")
+            stress = read_stress(Path(stress_dir) / corner.name / f"{cell_name}.csv")
+            shifts = {row["instance"]: row["shift_mV"] / 1000 for row in stress}
+            plans.append((cell, corner, cell_rows, "stress file",
+                          *plan_cell(cell, corner, cell_rows, aged_tables, shifts, polarity,
+                                     header, out_dir, "stress file")))
+            if hand and hand["corner"] == corner.name and cell_name in hand["shifts"]:
+                picked = [max((row for row in cell_rows if row["table"] == table),
+                              key=lambda row: row["derate"]) for table in EDGES
+                          if any(row["table"] == table for row in cell_rows)]
+                plans.append((cell, corner, picked, "hand table",
+                              *plan_cell(cell, corner, picked, aged_tables,
+                                         hand["shifts"][cell_name], polarity, header, out_dir,
+                                         "hand table")))
+    if hand:
+        judged = {(plan[0].name, plan[1].name) for plan in plans if plan[3] == "hand table"}
+        missing = sorted(set(hand["shifts"]) - {cell for cell, _ in judged})
+        if missing:
+            raise DerateMagnitudeError(f"{hand['corner']}: no derate of {', '.join(missing)} to "
+                                       "judge with the hand table's shifts")
+    decks = [deck for plan in plans for deck in plan[5]]
+    values = run_decks(decks, build_dir=build_dir, jobs=jobs)
+    found = []
+    for index, (cell, corner, rows, source, series_list, _) in enumerate(plans):
+        found += results(cell, corner, rows, series_list, values[2 * index],
+                         values[2 * index + 1], source)
+    return found
+
+
+def report(rows, pending=PENDING):
+    """Print every verdict. A derate from the stress file's shifts may stand open on
+    signoff/pending with its figure; one run from the hand table's shifts may not, because it
+    judges the stress assignment, not a derate."""
+    from_stress = [row for row in rows if row.source == "stress file"]
+    built = {(row.cell, row.corner) for row in from_stress}
+    judged, stale = verdicts([(row.item, row.passed, row.error_pct if row.simulated != 1
+                               else 0.0) for row in from_stress], "derate-magnitude", pending,
+                             scope=lambda item: (item.split("/")[0], item.split("/")[-1]) in built)
+    rows_listed = listed("derate-magnitude", pending)
     failures = 0
     for row in rows:
-        failures += not row.passed
-        print(f"{'PASS' if row.passed else 'FAIL'} derate magnitude {row.describe()}")
-    return failures
+        if row.source == "stress file":
+            verdict = judged[row.item]
+        else:
+            verdict = "PASS" if row.passed else "FAIL"
+        failures += verdict == "FAIL"
+        note = f" [open: {rows_listed[row.item][1]}]" if verdict == "OPEN" else ""
+        print(f"{verdict} derate magnitude {row.describe()}{note}")
+    for item in stale:
+        print(f"FAIL derate magnitude: signoff/pending holds check:derate-magnitude:{item}, which "
+              "did not fail")
+    return failures + len(stale)

@@ -7,7 +7,6 @@ from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.derate import greatest, read_derate_csv
 from serviceage.errors import ServiceageError
 
-FACTOR = 3.0
 SUPPLIES = {"vpwr", "vgnd", "vpb", "vnb"}
 FIT_VDS = 1.2
 
@@ -23,12 +22,21 @@ class Sense:
     arc: str
     table: str
     derate: float
-    expected: float             # first-order derate minus 1 of the driving network
     network: tuple              # (instance, shift in mV) of the devices that drive the edge
+    first_order: float          # alpha * dVt / (VDD - Vt) of the driving network, reported only
+    slew_ns: float
+    load_pf: float
+    fresh_ns: float
 
     @property
     def error(self):
         return self.derate - 1
+
+    @property
+    def shift_sign(self):
+        """+1 or -1 where every device of the network is shifted that way, else 0."""
+        signs = {(shift > 0) - (shift < 0) for _, shift in self.network}
+        return signs.pop() if len(signs) == 1 else 0
 
     @property
     def item(self):
@@ -37,16 +45,16 @@ class Sense:
 
     @property
     def passed(self):
-        if self.expected == 0 or (self.error > 0) != (self.expected > 0) or self.error == 0:
-            return False
-        return self.expected / FACTOR <= self.error <= self.expected * FACTOR if self.expected > 0 \
-            else self.expected * FACTOR <= self.error <= self.expected / FACTOR
+        return self.shift_sign != 0 and self.error * self.shift_sign > 0
 
     def describe(self):
         devices = ", ".join(f"{name} {shift:+g} mV" for name, shift in self.network)
+        times = f"{self.error / self.first_order:.2f}" if self.first_order else "no"
         return (f"{self.corner} {self.cell} {self.arc} {self.table}: derate minus 1 "
-                f"{self.error:+.4f}, first order {self.expected:+.4f} from {devices} "
-                f"(within a factor of {FACTOR:g}, same sign)")
+                f"{self.error:+.4f} against shifts {devices}; first order "
+                f"{self.first_order:+.4f} ({times} times) at {self.slew_ns:g} ns and "
+                f"{self.load_pf * 1000:.4g} fF, where the fresh delay is "
+                f"{self.fresh_ns / self.slew_ns:.3f} of the slew")
 
 
 def driving_network(netlist, cell_name, output, polarity, pull):
@@ -89,7 +97,7 @@ def fit_of(fits, device, width, length):
                            f"{FIT_VDS} V")
 
 
-def expected_error(network, shifts, fits, vdd):
+def first_order(network, shifts, fits, vdd):
     """Mean over the network of alpha * dVt / (VDD - Vt), with each device's own fit."""
     terms = []
     for instance in network:
@@ -101,7 +109,8 @@ def expected_error(network, shifts, fits, vdd):
 
 
 def judge(corner, cells, derate_csv, stress_dir, fits_path, polarity):
-    """One verdict for each cell, arc and delay table of an aged corner."""
+    """One verdict for each written derate of an aged corner: the greatest ratio of each cell,
+    arc and delay table. The shifts come from the stress files, never from a netlist."""
     fits = json.loads(Path(fits_path).read_text())
     rows = read_derate_csv(derate_csv)
     found = []
@@ -119,8 +128,10 @@ def judge(corner, cells, derate_csv, stress_dir, fits_path, polarity):
         found.append(Sense(corner=corner.name, cell=cell_name,
                            arc=f"{pin}-{cell.output} {timing_type} {sense}", table=table,
                            derate=row["derate"],
-                           expected=expected_error(network, shifts, fits, corner.vdd),
-                           network=tuple((i.name, shifts[i.name] * 1000) for i in network)))
+                           first_order=first_order(network, shifts, fits, corner.vdd),
+                           network=tuple((i.name, shifts[i.name] * 1000) for i in network),
+                           slew_ns=row["slew_ns"], load_pf=row["load_pf"],
+                           fresh_ns=row["fresh_ns"]))
     if not found:
         raise DerateSenseError(f"{derate_csv} gives no derate to judge")
     return found

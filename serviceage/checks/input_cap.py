@@ -9,6 +9,7 @@ from serviceage.checks.slew_axis import read_library, text
 from serviceage.characterise import OPEN_LOAD_PF
 from serviceage.config import ROOT, model_lines, side_states
 from serviceage.errors import ServiceageError
+from serviceage.netlist import current_netlist
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, run_decks
 
@@ -168,7 +169,7 @@ def run(cells, corner, library, netlist_dir, build_dir="build", jobs=None):
     decks = []
     pins = []
     for cell in cells:
-        netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
+        netlist = current_netlist(cell, corner, netlist_dir)
         for pin in cell.inputs:
             decks.append(cap_deck(cell, corner, pin, netlist, cell.loads_pf[0]))
             pins.append((cell.name, pin))

@@ -5,7 +5,8 @@ from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 
 PENDING = ROOT / "signoff" / "pending"
-CONSULTING = {"input-cap", "three-state-level", "three-state-disable", "derate-sense"}
+CONSULTING = {"input-cap", "three-state-level", "three-state-disable", "derate-sense",
+              "derate-magnitude"}
 FIGURE = re.compile(r"^([+-]?\d+(?:\.\d+)?) %")
 MOVED_POINTS = 0.2                    # a listed figure may move this much and stay open
 

@@ -1,24 +1,42 @@
 import itertools
+import math
 from dataclasses import dataclass
 from pathlib import Path
+
+import numpy as np
 
 from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
-from serviceage.checks.slew_axis import read_library, text
+from serviceage.checks.slew_axis import array, read_library, table_axes, text
 from serviceage.files import read_tables
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck, run_decks
 
+TABLES = ("cell_rise", "cell_fall")    # of a disable arc, cell_rise leaves 0 and cell_fall 1
+
+# pull-move study and level check
 PULL_SHARE = 0.01           # the pull is sized to hold the enabled level this far off its rail
-MOVE_SHARE = 0.1            # the second simulation times a move of Z this share of VDD
-DISABLE_BOUND_PCT = 20.0    # agreement of the two disable times
+MOVE_SHARE = 0.1            # the study times a move of Z this share of VDD
 TRIAL_OHMS = 1e5            # the pull of the operating point that gives the stage's resistance
 STEP = 1e-12                # s, maximum step of both runs
 WINDOW_TAUS = 0.5           # both runs last this many pull time constants past the edge
 EXTRA_FARADS = 10e-15       # allowance for Z's own capacitance in the window
 WRITTEN_TOLERANCE = 1e-8    # the writer prints ten significant digits
+
+# held-current check
+HOLD_SHARE = 0.02           # Z is held this share of VDD off its enabled rail
+DISABLE_SHARE = 0.1         # disabled once the held source carries this share of its current
+SMALLEST_CURRENT = 1e-7     # A, a held stage carries microamperes
+BOUND_PCT = 5.0             # signoff's arcs bound, 5 percent or 2 ps
+BOUND_PS = 2.0
+HELD_START = 50e-12         # s, TE_B leaves 0 here
+# Every point runs with a fixed 1 ps step to 1 ns past the end of its ramp. A deck of three
+# points at 1.2 V, the slowest at 9 ns, then takes under 4 s. In the characterised tables of
+# every corner the current falls to its tenth at most 0.21 ns after the ramp ends.
+HELD_STEP = 1e-12           # s
+HELD_TAIL = 1e-9            # s
 
 
 class ThreeStateError(ServiceageError, ValueError):
@@ -27,6 +45,7 @@ class ThreeStateError(ServiceageError, ValueError):
 
 @dataclass(frozen=True)
 class Disable:
+    """The enabled level with the study's pull attached, and the pull-move study itself."""
     corner: str
     cell: str
     start: int                  # the level that Z leaves
@@ -36,7 +55,7 @@ class Disable:
     vdd: float
     move_ns: float              # TE_B at 50 percent to Z moved MOVE_SHARE of VDD
     drift_ns: float             # the same move after an ideal switch-off
-    table_ns: float             # the driver-current disable time of the tables
+    table_ns: float             # the held-current disable time of the tables
 
     @property
     def table_name(self):
@@ -59,29 +78,90 @@ class Disable:
     def level_passed(self):
         return self.level_error <= LEVEL_SHARE
 
-    @property
-    def disable_passed(self):
-        return self.second_ns > 0 and abs(self.error_pct) <= DISABLE_BOUND_PCT
-
     def describe_level(self):
         return (f"{self.corner} {self.cell} enabled at {self.start} with a "
                 f"{self.pull_ohms / 1e3:.4g} kohm pull: Z at {self.level_v:.4f} V, "
                 f"{self.level_error * 100:.2f} % of VDD from its rail (bound "
                 f"{LEVEL_SHARE * 100:g} %)")
 
-    def describe_disable(self):
+    def describe_study(self):
         return (f"{self.corner} {self.cell} {self.table_name} (disable from {self.start}) at "
-                f"{self.slew_ns:.4g} ns: table {self.table_ns * 1000:.2f} ps, second simulation "
+                f"{self.slew_ns:.4g} ns: table {self.table_ns * 1000:.2f} ps, pull move "
                 f"{self.move_ns * 1000:.2f} - {self.drift_ns * 1000:.2f} = "
-                f"{self.second_ns * 1000:.2f} ps, {self.error_pct:+.1f} % "
-                f"(bound {DISABLE_BOUND_PCT:g} %)")
+                f"{self.second_ns * 1000:.2f} ps, {self.error_pct:+.1f} % (not gated)")
 
 
-# SECOND SIMULATION
+@dataclass(frozen=True)
+class Point:
+    place: str                  # grid point, between points, last interval
+    slew_ns: float
+    load_pf: float
+    table_ns: float             # bilinear value of the table
+    simulated_ns: float         # the check's own held-current run
+
+    @property
+    def error_ps(self):
+        return (self.table_ns - self.simulated_ns) * 1000
+
+    @property
+    def allowed_ps(self):
+        return max(BOUND_PS, BOUND_PCT / 100 * abs(self.simulated_ns) * 1000)
+
+    @property
+    def error_pct(self):
+        if self.simulated_ns == 0:
+            return math.copysign(math.inf, self.error_ps) if self.error_ps else 0.0
+        return self.error_ps / abs(self.simulated_ns * 1000) * 100
+
+    @property
+    def passed(self):
+        return abs(self.error_ps) <= self.allowed_ps
+
+    def describe(self):
+        return (f"{self.place} {self.slew_ns:.6g} ns, {self.load_pf:.6g} pF: table "
+                f"{self.table_ns * 1000:.2f} ps, simulated {self.simulated_ns * 1000:.2f} ps, "
+                f"{self.error_ps:+.2f} ps ({self.error_pct:+.2f} %, allowed "
+                f"{self.allowed_ps:.2f} ps)")
+
+
+@dataclass(frozen=True)
+class Held:
+    """One disable table against the check's own runs at its three points."""
+    corner: str
+    cell: str
+    table: str
+    source: str                 # where the table was read
+    points: tuple
+
+    @property
+    def worst(self):
+        """The point furthest past its allowance, or closest to it."""
+        return max(self.points, key=lambda point: abs(point.error_ps) / point.allowed_ps)
+
+    @property
+    def passed(self):
+        return all(point.passed for point in self.points)
+
+    @property
+    def error_pct(self):
+        return self.worst.error_pct
+
+    @property
+    def item(self):
+        return f"{self.cell}/{self.table}/{self.corner}"
+
+    def describe(self):
+        start = 1 if self.table == "cell_fall" else 0
+        return (f"{self.corner} {self.cell} {self.table} (disable from {start}, {self.source}), "
+                f"worst {self.worst.describe()}")
+
+
+# PULL-MOVE STUDY
 
 def disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf):
     """Disable of Z from `start` against a pull to the other rail, then the same move of Z
-    alone after an ideal switch-off at the edge's 50 percent point."""
+    alone after an ideal switch-off at the edge's 50 percent point. The operating point of the
+    first run gives the level check its enabled level."""
     vdd = corner.vdd
     enable = cell.three_state.lower()
     output = cell.output.lower()
@@ -145,6 +225,98 @@ def side_for(cell, start):
         if cell.evaluate({**side, cell.three_state: 0}) == start:
             return side
     raise ThreeStateError(f"{cell.name}: no input levels enable {cell.output} to {start}")
+
+
+# HELD-CURRENT RUNS
+
+def enabling_states(cell, start):
+    """Every level of the other inputs that enables Z to `start`; a disable table holds the
+    greatest time over them."""
+    others = [pin for pin in cell.inputs if pin != cell.three_state]
+    states = [dict(zip(others, values))
+              for values in itertools.product((0, 1), repeat=len(others))]
+    states = [side for side in states if cell.evaluate({**side, cell.three_state: 0}) == start]
+    if not states:
+        raise ThreeStateError(f"{cell.name}: no input levels enable {cell.output} to {start}")
+    return states
+
+
+def check_points(slews, loads):
+    """A grid point, a point between grid points in both axes, and one in the last interval
+    of each axis."""
+    slews, loads = list(slews), list(loads)
+    if len(slews) < 3 or len(loads) < 3:
+        raise ThreeStateError(f"a disable table of {len(slews)} slews by {len(loads)} loads is "
+                              "too small for the check's three points")
+    inner, inner_load = (len(slews) - 1) // 3, (len(loads) - 1) // 3
+    return [("grid point", slews[len(slews) // 2], loads[len(loads) // 2]),
+            ("between points", (slews[inner] + slews[inner + 1]) / 2,
+             (loads[inner_load] + loads[inner_load + 1]) / 2),
+            ("last interval", (slews[-2] + slews[-1]) / 2, (loads[-2] + loads[-1]) / 2)]
+
+
+def held_deck(cell, corner, netlist, header, table, points):
+    """The disable behind one table at each point and for each enabling state, with Z held
+    HOLD_SHARE of VDD off its enabled rail by an ideal source."""
+    vdd = corner.vdd
+    start = 1 if table == "cell_fall" else 0
+    hold = (1 - HOLD_SHARE) * vdd if start else HOLD_SHARE * vdd
+    enable = cell.three_state.lower()
+    states = enabling_states(cell, start)
+    others = [pin for pin in cell.inputs if pin != cell.three_state]
+    sources = [f"v{pin.lower()} {pin.lower()} 0 pwl(0 0 1 0)"
+               for pin in [cell.three_state] + others]
+    lines = []
+    measures = {}
+    for state_index, side in enumerate(states):
+        lines += [f"alter @v{pin.lower()}[pwl] = {pwl_level(level * vdd)}"
+                  for pin, level in side.items()]
+        for point_index, (place, slew_ns, load_pf) in enumerate(points):
+            full = slew_ns * 1e-9 * header.derate / (header.slew_high - header.slew_low)
+            name = f"h{state_index}_{point_index}"
+            where = (f"{table} from {start}, {place} {slew_ns:.6g} ns, {load_pf:.6g} pF, "
+                     f"{' '.join(f'{pin}={level}' for pin, level in side.items())}")
+            lines += [
+                f"alter @v{enable}[pwl] = {pwl_ramp(0.0, vdd, HELD_START, full)}",
+                f"alter cload = {load_pf * 1e-12:.6g}",
+                f"tran {HELD_STEP:g} {HELD_START + full + HELD_TAIL:.6g} 0 {HELD_STEP:g}",
+                f"meas tran {name}_i find i(vzhold) at={HELD_START / 2:g}",
+                f"let low = {DISABLE_SHARE:g} * {name}_i",
+                f"meas tran {name}_d trig v({enable}) val={header.delay_in * vdd:g} rise=1 "
+                "targ i(vzhold) val=$&low cross=LAST",
+                "destroy all",
+            ]
+            measures[f"{name}_i"] = where + ", held current before the edge"
+            measures[f"{name}_d"] = where
+    deck_text = render(ROOT / "templates/three_state_held.sp", {
+        "CELL": cell.name, "CORNER": corner.name, "TABLE": table, "MODELS": model_lines(),
+        "TEMP": f"{corner.temp:g}", "NETLIST": str(Path(netlist).resolve()),
+        "PORTS": " ".join(port.lower() for port in cell.ports()), "VDD": f"{vdd:g}",
+        "SOURCES": "\n".join(sources), "OUTPUT": cell.output.lower(), "HOLD": f"{hold:.6g}",
+        "SAVES": f"v({enable}) i(vzhold)", "POINTS": "\n".join(lines),
+    })
+    return Deck(name=f"held_{cell.name}_{table}_{corner.name}", text=deck_text, measures=measures,
+                label=f"{cell.name} {table} held-current check at {corner.name}")
+
+
+def held_times(cell, corner, table, points, values):
+    """The simulated disable time at each point in ns, the greatest over the enabling states."""
+    start = 1 if table == "cell_fall" else 0
+    states = enabling_states(cell, start)
+    found = []
+    for point_index, (place, slew_ns, _) in enumerate(points):
+        times = []
+        for state_index in range(len(states)):
+            name = f"h{state_index}_{point_index}"
+            current = values[f"{name}_i"]
+            if not abs(current) >= SMALLEST_CURRENT:
+                raise ThreeStateError(
+                    f"{cell.name} at {corner.name}: {table} {place} {slew_ns:.6g} ns: the held "
+                    f"source carries {current:.3g} A before the edge, below the "
+                    f"{SMALLEST_CURRENT:g} A that a disable time needs")
+            times.append(values[f"{name}_d"] * 1e9)
+        found.append(max(times))
+    return found
 
 
 # CHARACTERISED FIGURES
@@ -228,43 +400,193 @@ def compare_written(written, measured, left_out, where):
                                   f"measured {measured[table]:.6g} ns")
 
 
-def run(cell, corner, tables_dir, library, left_out, netlist_dir, header, slews, load_pf,
-        build_dir="build", jobs=None):
-    slew_ns = slews[len(slews) // 2]
-    netlist = Path(netlist_dir) / corner.name / f"{cell.name}.spice"
-    decks = [disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf)
-             for start in (1, 0)]
-    results = run_decks(decks, build_dir=build_dir, jobs=jobs)
-    written = measured_disable(Path(tables_dir) / corner.name / f"{cell.name}.json", cell.name,
-                               slew_ns)
-    compare_written(written_disable(library, cell.name, slew_ns), written, left_out,
-                    f"{library}: {cell.name}")
-    found = []
-    for start, values in zip((1, 0), results):
-        table = "cell_fall" if start else "cell_rise"
-        found.append(Disable(corner=corner.name, cell=cell.name, start=start, slew_ns=slew_ns,
-                             pull_ohms=values["pull"], level_v=values["before"], vdd=corner.vdd,
-                             move_ns=values["move"] * 1e9, drift_ns=values["drift"] * 1e9,
-                             table_ns=written[table]))
+# TABLES AT THE CHECK'S POINTS
+
+def bilinear(slews, loads, values, slew, load):
+    """A table's value between its entries, as OpenSTA interpolates; a point off the table's
+    axes is refused."""
+    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
+    values = np.asarray(values, float)
+    if values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
+        raise ThreeStateError(f"a table of {values.shape} values on {len(slews)} slews by "
+                              f"{len(loads)} loads cannot be interpolated")
+    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
+        raise ThreeStateError(f"slew {slew:g} ns, load {load:g} pF lies off the table's axes")
+    row = min(int(np.searchsorted(slews, slew, side="right")) - 1, len(slews) - 2)
+    column = min(int(np.searchsorted(loads, load, side="right")) - 1, len(loads) - 2)
+    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
+    down = (load - loads[column]) / (loads[column + 1] - loads[column])
+    return float((1 - across) * (1 - down) * values[row, column]
+                 + across * (1 - down) * values[row + 1, column]
+                 + (1 - across) * down * values[row, column + 1]
+                 + across * down * values[row + 1, column + 1])
+
+
+def written_tables(path, cell_name):
+    """{table: (slews, loads, values)} of the cell's three_state_disable arc in a Liberty file,
+    with only the tables that it holds."""
+    library = read_library(path)
+    templates = {text(template.args[0]) if template.args else "": template
+                 for template in library.get_groups("lu_table_template")}
+    for cell in library.get_groups("cell"):
+        if text(cell.args[0]) != cell_name:
+            continue
+        found = {}
+        for pin in cell.get_groups("pin"):
+            for timing in pin.get_groups("timing"):
+                if text(timing.get("timing_type")) != "three_state_disable":
+                    continue
+                for table in TABLES:
+                    where = f"{path}: {cell_name} three_state_disable {table}"
+                    for group in timing.get_groups(table):
+                        if table in found:
+                            raise ThreeStateError(f"{where} is written twice")
+                        slews, loads = table_axes(group, templates, where)
+                        values = array(group, "values", where)
+                        found[table] = checked_grid(slews, loads, values, where)
+        return found
+    raise ThreeStateError(f"{path} has no cell {cell_name}")
+
+
+def characterised_table(path, cell_name, table):
+    """(slews, loads, values) of one disable table as characterised, for a table that the
+    library leaves out."""
+    tables = read_tables(path)
+    if tables.get("cell") != cell_name:
+        raise ThreeStateError(f"{path} holds {tables.get('cell')}, not {cell_name}")
+    where = f"{path}: {cell_name} three_state_disable {table}"
+    for arc in tables["arcs"]:
+        if arc.get("timing_type") != "three_state_disable":
+            continue
+        if table not in arc:
+            raise ThreeStateError(f"{where} is missing")
+        try:
+            grid = [np.array(tables[key], dtype=float) for key in ("slews_ns", "loads_pf")]
+            values = np.array(arc[table], dtype=float)
+        except (TypeError, ValueError) as error:
+            raise ThreeStateError(f"{where}: cannot read the table: {error}") from None
+        return checked_grid(*grid, values, where)
+    raise ThreeStateError(f"{path}: {cell_name} has no three_state_disable arc")
+
+
+def checked_grid(slews, loads, values, where):
+    if values.shape != (len(slews), len(loads)):
+        raise ThreeStateError(f"{where}: values are {values.shape}, the index is {len(slews)} "
+                              f"by {len(loads)}")
+    if not np.all(np.isfinite(values)):
+        raise ThreeStateError(f"{where}: values that are not numbers")
+    if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
+        raise ThreeStateError(f"{where}: an index that does not rise")
+    return slews, loads, values
+
+
+def tables_to_judge(library, characterised, cell_name, left_out):
+    """{table: (source, slews, loads, values)}: the written table, or for a table that the
+    library leaves out while signoff/pending lists it, the characterised one that the writer
+    would write."""
+    written = written_tables(library, cell_name)
+    found = {}
+    for table in TABLES:
+        if table in left_out:
+            if table in written:
+                raise ThreeStateError(f"{library}: {cell_name} {table} is listed as missing its "
+                                      "check but is written")
+            found[table] = ("characterised, left out", *characterised_table(
+                characterised, cell_name, table))
+        elif table not in written:
+            raise ThreeStateError(f"{library}: {cell_name} three_state_disable {table} is not "
+                                  "listed but is not written")
+        else:
+            found[table] = ("written", *written[table])
     return found
 
 
-def report(rows, pending=PENDING):
-    """Print both checks; failures not held open by signoff/pending, and stale rows, count."""
+def judge(corner, cell_name, table, source, slews, loads, values, points, simulated):
+    return Held(corner=corner, cell=cell_name, table=table, source=source, points=tuple(
+        Point(place=place, slew_ns=slew, load_pf=load,
+              table_ns=bilinear(slews, loads, values, slew, load), simulated_ns=time)
+        for (place, slew, load), time in zip(points, simulated, strict=True)))
+
+
+# CHECK
+
+@dataclass(frozen=True)
+class Target:
+    cell: object
+    corner: object
+    library: Path               # build/lib/serviceage__CORNER.lib
+    characterised: Path         # build/tables/CORNER/CELL.json
+    netlist: Path               # build/CORNER/CELL.spice
+    left_out: frozenset         # tables that signoff/pending lists
+    slews: list
+    loads: list
+
+
+def run(targets, header, build_dir="build", jobs=None):
+    """The level check and the pull-move study at the middle slew and first load, and the
+    held-current check of every disable table, all decks in one batch."""
+    plans = []
+    decks = []
+    for target in targets:
+        cell, corner = target.cell, target.corner
+        slew_ns = target.slews[len(target.slews) // 2]
+        measured = measured_disable(target.characterised, cell.name, slew_ns)
+        compare_written(written_disable(target.library, cell.name, slew_ns), measured,
+                        target.left_out, f"{target.library}: {cell.name}")
+        tables = tables_to_judge(target.library, target.characterised, cell.name,
+                                 target.left_out)
+        study = [disable_deck(cell, corner, target.netlist, header, start, slew_ns,
+                              target.loads[0]) for start in (1, 0)]
+        held = {}
+        for table, (source, slews, loads, values) in tables.items():
+            points = check_points(slews, loads)
+            held[table] = (source, slews, loads, values, points,
+                           held_deck(cell, corner, target.netlist, header, table, points))
+        plans.append((target, slew_ns, measured, held, len(decks)))
+        decks += study + [entry[-1] for entry in held.values()]
+
+    results = run_decks(decks, build_dir=build_dir, jobs=jobs)
+    levels, judged = [], []
+    for target, slew_ns, measured, held, first in plans:
+        for start, values in zip((1, 0), results[first:first + 2]):
+            table = "cell_fall" if start else "cell_rise"
+            levels.append(Disable(corner=target.corner.name, cell=target.cell.name, start=start,
+                                  slew_ns=slew_ns, pull_ohms=values["pull"],
+                                  level_v=values["before"], vdd=target.corner.vdd,
+                                  move_ns=values["move"] * 1e9, drift_ns=values["drift"] * 1e9,
+                                  table_ns=measured[table]))
+        for offset, (table, (source, slews, loads, values, points, _)) in enumerate(held.items()):
+            simulated = held_times(target.cell, target.corner, table, points,
+                                   results[first + 2 + offset])
+            judged.append(judge(target.corner.name, target.cell.name, table, source, slews,
+                                loads, values, points, simulated))
+    return levels, judged
+
+
+def report(levels, held, pending=PENDING):
+    """Print the level check, the disable check and the study; failures not held open by
+    signoff/pending, and stale rows, count. The study counts for nothing."""
     failures = 0
-    for check, passed, figure, describe in (
-            ("three-state-level", "level_passed", lambda row: row.level_error * 100,
-             "describe_level"),
-            ("three-state-disable", "disable_passed", lambda row: row.error_pct,
-             "describe_disable")):
-        items = {f"{row.cell}/{row.table_name}/{row.corner}": row for row in rows}
-        judged, stale = verdicts([(item, getattr(row, passed), figure(row))
-                                  for item, row in items.items()], check, pending)
+    checks = (
+        ("three-state-level", [(f"{row.cell}/{row.table_name}/{row.corner}", row,
+                                row.level_passed, row.level_error * 100, row.describe_level())
+                               for row in levels]),
+        ("three-state-disable", [(row.item, row, row.passed, row.error_pct, row.describe())
+                                 for row in held]),
+    )
+    for check, items in checks:
+        judged, stale = verdicts([(item, passed, figure) for item, _, passed, figure, _ in items],
+                                 check, pending)
         rows_listed = listed(check, pending)
-        for item, row in items.items():
+        for item, row, _, _, described in items:
             note = f" [open: {rows_listed[item][1]}]" if judged[item] == "OPEN" else ""
-            print(f"{judged[item]} {check} {getattr(row, describe)()}{note}")
+            print(f"{judged[item]} {check} {described}{note}")
+            if check == "three-state-disable":
+                for point in row.points:
+                    print(f"    {point.describe()}")
         for item in stale:
             print(f"FAIL {check}: signoff/pending holds check:{check}:{item}, which did not fail")
         failures += sum(verdict == "FAIL" for verdict in judged.values()) + len(stale)
+    for row in levels:
+        print(f"STUDY three-state pull move {row.describe_study()}")
     return failures

@@ -59,7 +59,10 @@ def header_text(library_text):
 
 
 def read_header(path, source="kit_header of config/cells.toml"):
-    return read_expanded_header(expand(path, source))
+    expanded = expand(path, source)
+    if not os.path.isfile(expanded):
+        raise HeaderError(f"Liberty header {expanded} ({source}) does not exist")
+    return read_expanded_header(expanded)
 
 
 @functools.lru_cache(maxsize=4)

@@ -3,7 +3,7 @@ from pathlib import Path
 
 from serviceage.config import expand
 from serviceage.errors import ServiceageError
-from serviceage.files import read_tables
+from serviceage.files import read_tables, write_atomic
 
 TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 
@@ -12,9 +12,12 @@ class LibertyError(ServiceageError, ValueError):
     pass
 
 
-def lef_sizes(lef_path, macros):
+def lef_sizes(lef_path, macros, source="kit_lef of config/cells.toml"):
     """SIZE of each named macro in the kit's LEF, as area in um2."""
-    text = Path(expand(lef_path, "kit_lef of config/cells.toml")).read_text()
+    path = Path(expand(lef_path, source))
+    if not path.is_file():
+        raise LibertyError(f"LEF {path} ({source}) does not exist")
+    text = path.read_text()
     areas = {}
     for macro in macros:
         match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
@@ -185,10 +188,7 @@ def write_library(path, library_name, corner, header, cells, tables_dir, lef, re
                                     name=rename.get(cell.name), note=note,
                                     left_out=left_out.get(cell.name, ()))
     lines.append("}")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+    return write_atomic(path, "\n".join(lines) + "\n")
 
 
 def write_counterpart_netlist(path, cell, corner_netlist):
@@ -200,7 +200,4 @@ def write_counterpart_netlist(path, cell, corner_netlist):
             f".subckt {cell.counterpart} {' '.join(ports)}\n"
             f"X0 {' '.join(ports)} {cell.name}\n"
             ".ends\n")
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(text)
-    return path
+    return write_atomic(path, text)

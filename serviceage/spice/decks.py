@@ -45,8 +45,9 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     step is a fraction of the expected output edge alone. The input ramp is piecewise linear,
     so ngspice's own step control needs no help there, and a fraction of a slow ramp would
     blur a fast output edge. The first point of a series has no neighbour and takes the
-    smallest step. A reference run passes fixed_step, which then sets the maximum step of
-    every point.
+    smallest step, unless the series carries a guess of its first point's delay and transition
+    in seconds, which then stands for the neighbour. A reference run passes fixed_step, which
+    then sets the maximum step of every point.
     """
     pin = series["pin"].lower()
     output = series["output"].lower()
@@ -61,8 +62,9 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     slew_second = (header.slew_high if rising_out else header.slew_low) * vdd
     slew_span = header.slew_high - header.slew_low
 
+    guess_delay, guess_transition = series.get("guess", (FIRST_GUESS, FIRST_GUESS))
     lines = [f"* {series['label']}",
-             f"set c_d = {FIRST_GUESS:g}", f"set c_s = {FIRST_GUESS:g}"]
+             f"set c_d = {guess_delay:g}", f"set c_s = {guess_transition:g}"]
     measures = {}
     for i, slew in enumerate(series["slews_ns"]):
         full = slew * 1e-9 * header.derate / slew_span
@@ -89,7 +91,7 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                 # runs at least DISABLE_WINDOW past the ramp whatever the neighbour gave.
                 least = t50 + full / 2 + DISABLE_WINDOW
                 lines.append(f"let stop = (stop + {least:.6g} + abs(stop - {least:.6g})) / 2")
-            if fixed_step is None and i == 0 and j == 0:
+            if fixed_step is None and i == 0 and j == 0 and "guess" not in series:
                 lines.append(f"let tmax = {SMALLEST_STEP:g}")
             elif fixed_step is None:
                 lines += [

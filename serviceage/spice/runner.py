@@ -243,14 +243,20 @@ def run_one(deck, run_root):
     return values, usage_row
 
 
-def read_cached(cached):
-    """A cached run's measures and usage, or None where there is none or it is cut short."""
-    if cached.is_file():
-        try:
-            entry = json.loads(cached.read_text())
-            return entry["values"], entry["usage"]
-        except (json.JSONDecodeError, KeyError, TypeError):
-            cached.unlink(missing_ok=True)
+def read_cached(cached, deck):
+    """A cached run's measures and usage, or None where there is none, it is cut short or it
+    lacks a measure or data file that the deck expects; such an entry is dropped."""
+    if not cached.is_file():
+        return None
+    try:
+        entry = json.loads(cached.read_text())
+        values, usage = entry["values"], entry["usage"]
+        if (isinstance(values, dict) and isinstance(usage, dict)
+                and all(name in values for name in [*deck.measures, *deck.data])):
+            return values, usage
+    except (json.JSONDecodeError, KeyError, TypeError):
+        pass
+    cached.unlink(missing_ok=True)
     return None
 
 
@@ -276,7 +282,7 @@ def run_decks(decks, build_dir="build", jobs=None, base_dir=".", usage=None):
     base_dir = str(Path(base_dir).resolve())
     memo = {}
     files = [cache_dir / f"{cache_key(deck.text, base_dir, memo)}.json" for deck in decks]
-    results = [read_cached(path) for path in files]
+    results = [read_cached(path, deck) for path, deck in zip(files, decks)]
     missing = [index for index, values in enumerate(results) if values is None]
     progress = tqdm(total=len(decks), initial=len(decks) - len(missing), desc="decks", unit="deck")
     if missing:

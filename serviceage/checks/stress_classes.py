@@ -1,0 +1,118 @@
+from dataclasses import dataclass
+from pathlib import Path
+
+from serviceage.bti.stress import read_stress
+from serviceage.bti.table_i import read_table_i
+from serviceage.config import ROOT
+from serviceage.errors import ServiceageError
+from serviceage.files import csv_rows
+
+HAND_CLASSES = ROOT / "tests" / "cases" / "bti" / "hand_classes.csv"
+TABLE_I = ROOT / "tests" / "cases" / "bti" / "table_i.txt"
+CLASSES = ("aggressive", "complementary")
+SHIFT_TOLERANCE_MV = 1e-6
+
+
+class StressClassError(ServiceageError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Classes:
+    corner: str
+    cell: str
+    percent: int
+    faults: tuple                # one line for each instance that differs from the hand table
+
+    @property
+    def passed(self):
+        return not self.faults
+
+    def describe(self):
+        if self.passed:
+            return (f"{self.corner} {self.cell}: every instance carries its hand class and the "
+                    f"Table I shift of the {self.percent} percent row")
+        return f"{self.corner} {self.cell}: " + "; ".join(self.faults)
+
+
+def read_hand_classes(path=HAND_CLASSES):
+    """{cell: {instance: class}} of the table written by hand."""
+    found = {}
+    for number, row in csv_rows(path, ["cell", "instance", "class"], StressClassError):
+        if row["class"] not in CLASSES:
+            raise StressClassError(f"{path}:{number}: class {row['class']!r} is not "
+                                   f"{' or '.join(CLASSES)}")
+        cell = found.setdefault(row["cell"], {})
+        if row["instance"] in cell:
+            raise StressClassError(f"{path}:{number}: {row['cell']} {row['instance']} is "
+                                   "listed twice")
+        cell[row["instance"]] = row["class"]
+    if not found:
+        raise StressClassError(f"{path} holds no instance")
+    return found
+
+
+def row_of(corner, table_i):
+    """The workload percent of an aged corner and its Table I shifts in mV by class."""
+    percent = int(corner.workload.lstrip("w"))
+    if percent not in table_i:
+        raise StressClassError(f"{corner.name}: Table I has no {percent} percent row")
+    aggressive, complementary = table_i[percent]
+    return percent, {"aggressive": aggressive, "complementary": complementary}
+
+
+def hand_shifts(corner, hand, table_i):
+    """{instance: shift in V} of one cell from its hand classes and the corner's Table I row."""
+    _, shifts = row_of(corner, table_i)
+    return {instance: shifts[kind] / 1000 for instance, kind in hand.items()}
+
+
+def judge(corner, cell_name, rows, hand, table_i):
+    """Compare a stress file's rows with the hand classes and the Table I row of the corner."""
+    percent, shifts = row_of(corner, table_i)
+    faults = []
+    listed = {row["instance"]: row for row in rows}
+    for instance in sorted(set(hand) - set(listed)):
+        faults.append(f"{instance} is missing from the stress file")
+    for instance in sorted(set(listed) - set(hand)):
+        faults.append(f"{instance} is not in the hand table")
+    for instance in sorted(set(hand) & set(listed)):
+        row = listed[instance]
+        if row["class"] != hand[instance]:
+            faults.append(f"{instance} is {row['class']}, the hand table says {hand[instance]}")
+        expected = shifts[hand[instance]]
+        if abs(row["shift_mV"] - expected) > SHIFT_TOLERANCE_MV:
+            faults.append(f"{instance} carries {row['shift_mV']:g} mV, Table I gives "
+                          f"{expected:g} mV for a {hand[instance]} device at {percent} percent")
+    return Classes(corner=corner.name, cell=cell_name, percent=percent, faults=tuple(faults))
+
+
+def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I):
+    """One verdict for each hand-classed cell at each aged corner; `built(corner)` names the
+    cells built there. A hand-classed cell that no aged corner builds fails the check."""
+    hand = read_hand_classes(hand_path)
+    table_i = read_table_i(table_path)
+    found = []
+    for corner in corners:
+        if not corner.aged:
+            continue
+        if corner.stress_level != 0:
+            raise StressClassError(f"{corner.name}: the hand table holds the classes with every "
+                                   "input low only")
+        for cell_name in sorted(set(hand) & set(built(corner))):
+            rows = read_stress(Path(stress_dir) / corner.name / f"{cell_name}.csv")
+            found.append(judge(corner, cell_name, rows, hand[cell_name], table_i))
+    judged = {row.cell for row in found}
+    if not found or judged != set(hand):
+        missing = sorted(set(hand) - judged)
+        raise StressClassError(f"no aged corner builds {', '.join(missing) or 'any cell'} of "
+                               "the hand class table")
+    return found
+
+
+def report(rows):
+    failures = 0
+    for row in rows:
+        failures += not row.passed
+        print(f"{'PASS' if row.passed else 'FAIL'} stress classes {row.describe()}")
+    return failures

@@ -1,0 +1,171 @@
+import dataclasses
+import json
+import shutil
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+from serviceage.bti.stress import read_stress, write_stress
+from serviceage.characterise import characterise
+from serviceage.config import ROOT, Axes, load_cells, load_corners, load_devices
+from serviceage.liberty.header import read_header
+from serviceage.netlist import NetlistError, current_netlist, write_netlists
+
+CASES = Path(__file__).parent / "cases"
+FRESH = "tt_025C_1v80"
+AGED = "tt_025C_1v20_5y_w98_in0"
+
+
+@pytest.fixture
+def project(tmp_path):
+    """sa_inv_1 from a copy of its cell file, with a build folder of its own."""
+    data, cells, _ = load_cells()
+    source = tmp_path / "cells" / "sa_inv_1.spice"
+    source.parent.mkdir()
+    shutil.copy(ROOT / "cells" / "sa_inv_1.spice", source)
+    cell = dataclasses.replace(cells["sa_inv_1"], netlist=source)
+    corners = load_corners()
+    build = tmp_path / "build"
+    stress = build / "stress" / AGED / "sa_inv_1.csv"
+    write_stress(stress, corners[AGED], cell, read_stress(CASES / "stress" / "good.csv"))
+    return SimpleNamespace(cell=cell, fresh=corners[FRESH], aged=corners[AGED], build=build,
+                           stress=stress, devices=load_devices(), data=data)
+
+
+def netlists(project):
+    return write_netlists([project.cell], [project.fresh, project.aged], project.build,
+                          devices=project.devices)
+
+
+def change_cell(project):
+    with open(project.cell.netlist, "a") as handle:
+        handle.write("* a changed cell\n")
+
+
+def test_netlists_from_the_current_files_pass(project):
+    fresh, aged = netlists(project)
+    assert current_netlist(project.cell, project.fresh, project.build) == fresh
+    assert current_netlist(project.cell, project.aged, project.build) == aged
+
+
+def test_netlist_text_changes_by_comment_lines_only(project):
+    fresh, aged = netlists(project)
+    body = project.cell.netlist.read_text().splitlines()
+    lines = fresh.read_text().splitlines()
+    assert [line for line in lines if not line.startswith("*")] == \
+        [line for line in body if not line.startswith("*")]
+    assert "* cell sha256 " in lines[1] and lines[1].endswith(f"({project.cell.netlist})")
+    assert sum(line.startswith(("* cell sha256", "* stress sha256"))
+               for line in aged.read_text().splitlines()[:4]) == 2
+
+
+def test_changed_cell_file_stops_a_fresh_corner(project):
+    fresh, _ = netlists(project)
+    change_cell(project)
+    with pytest.raises(NetlistError, match=f"{fresh} was written from another "
+                                           f".*sa_inv_1.spice; run `serviceage netlist` again"):
+        current_netlist(project.cell, project.fresh, project.build)
+
+
+def test_changed_cell_file_stops_an_aged_corner_at_its_stress_file(project):
+    netlists(project)
+    change_cell(project)
+    words = (f"{project.stress} was made from another .*sa_inv_1.spice; run `serviceage stress` "
+             "again")
+    with pytest.raises(NetlistError, match=words):
+        current_netlist(project.cell, project.aged, project.build)
+    # nor will the netlist stage take that stress file
+    with pytest.raises(NetlistError, match=words):
+        netlists(project)
+
+    # a stress file made again lets the netlist stage write current netlists
+    write_stress(project.stress, project.aged, project.cell,
+                 read_stress(CASES / "stress" / "good.csv"))
+    _, aged = netlists(project)
+    assert current_netlist(project.cell, project.aged, project.build) == aged
+
+
+def test_changed_stress_file_stops_an_aged_corner(project):
+    _, aged = netlists(project)
+    rows = read_stress(CASES / "stress" / "good.csv")
+    write_stress(project.stress, project.aged, project.cell,
+                 [dict(rows[0], shift_mV=20.0), rows[1]])
+    with pytest.raises(NetlistError, match=f"{aged} was written from another {project.stress}; "
+                                           "run `serviceage netlist` again"):
+        current_netlist(project.cell, project.aged, project.build)
+
+
+@pytest.mark.parametrize("corner", [FRESH, AGED])
+def test_netlist_without_digests_stops(project, corner):
+    netlists(project)
+    path = project.build / corner / "sa_inv_1.spice"
+    path.write_text("\n".join(line for line in path.read_text().splitlines()
+                              if " sha256 " not in line) + "\n")
+    with pytest.raises(NetlistError, match=f"{path} records no digest of .*; run `serviceage "
+                                           "netlist` again"):
+        current_netlist(project.cell, load_corners()[corner], project.build)
+
+
+def test_stress_file_without_digest_is_refused(project):
+    shutil.copy(CASES / "stress" / "good.csv", project.stress)
+    with pytest.raises(NetlistError, match=f"{project.stress} records no digest of "
+                                           ".*sa_inv_1.spice; run `serviceage stress` again"):
+        netlists(project)
+
+
+def test_missing_files_are_named(project):
+    with pytest.raises(NetlistError, match="no such file; `serviceage netlist` writes it"):
+        current_netlist(project.cell, project.fresh, project.build)
+    netlists(project)
+    project.stress.unlink()
+    with pytest.raises(NetlistError, match=f"{project.stress}: no such file; `serviceage stress`"):
+        current_netlist(project.cell, project.aged, project.build)
+
+
+# STAGES
+
+def small_axes():
+    return {"1v80": Axes([0.05, 0.5], slew_points=2, load_points=2)}
+
+
+def test_changed_cell_file_stops_characterise_in_one_line(project, monkeypatch):
+    import serviceage.cli as cli
+    import serviceage.spice.runner as runner
+    netlists(project)
+    change_cell(project)
+    _, cells, axes = load_cells()
+    monkeypatch.setattr(cli, "load_cells",
+                        lambda: (project.data, {**cells, "sa_inv_1": project.cell}, axes))
+    monkeypatch.setattr(cli, "BUILD", project.build)
+    monkeypatch.setattr(runner, "Parallel", lambda *args, **kwargs: pytest.fail("a deck ran"))
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["characterise", "--cell", "sa_inv_1", "--corner", FRESH])
+    netlist = project.build / FRESH / "sa_inv_1.spice"
+    assert stop.value.code == (f"serviceage characterise: {netlist} was written from another "
+                               f"{project.cell.netlist}; run `serviceage netlist` again")
+
+
+@pytest.mark.slow
+def test_unchanged_cell_file_characterises(project):
+    netlists(project)
+    header = read_header(project.data["kit_header"])
+    cell = dataclasses.replace(project.cell, loads_pf=[0.0005, 0.05])
+    written = characterise([(cell, project.fresh)], small_axes(), header, project.build,
+                           project.build / "tables", build_dir=project.build, jobs=1)
+    tables = json.loads(written[0].read_text())
+    assert len(tables["slews_ns"]) == len(tables["loads_pf"]) == 2
+    assert all(value > 0 for row in tables["arcs"][0]["cell_rise"] for value in row)
+
+
+def test_changed_cell_file_stops_grid_study_and_input_cap(project):
+    from serviceage.checks import input_cap
+    from serviceage.grid_study import grid_study
+    netlists(project)
+    change_cell(project)
+    header = read_header(project.data["kit_header"])
+    with pytest.raises(NetlistError, match="run `serviceage netlist` again"):
+        grid_study([project.cell], project.fresh, small_axes(), header, project.build,
+                   project.build / "tables", project.build / "grid", build_dir=project.build)
+    with pytest.raises(NetlistError, match="run `serviceage netlist` again"):
+        input_cap.run([project.cell], project.fresh, None, project.build, build_dir=project.build)

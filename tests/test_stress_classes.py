@@ -1,0 +1,107 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from serviceage.bti.stress import read_stress
+from serviceage.bti.table_i import TableIError, read_table_i
+from serviceage.checks.stress_classes import (StressClassError, hand_shifts, judge,
+                                              read_hand_classes, run)
+from serviceage.config import load_corners
+
+CASES = Path(__file__).parent / "cases" / "stress_classes"
+W98 = "tt_025C_1v20_5y_w98_in0"
+
+
+@pytest.fixture(scope="module")
+def reference():
+    return read_hand_classes(), read_table_i(Path(__file__).parent / "cases/bti/table_i.txt")
+
+
+def verdict(reference, cell, case, corner=W98):
+    hand, table_i = reference
+    return judge(load_corners()[corner], cell, read_stress(CASES / case), hand[cell], table_i)
+
+
+def test_the_hand_table_holds_three_cells(reference):
+    hand, _ = reference
+    assert sorted(hand) == ["sa_ebufn_1", "sa_inv_1", "sa_nand2_1"]
+    assert hand["sa_inv_1"] == {"XMN0": "complementary", "XMP0": "aggressive"}
+    assert sum(kind == "aggressive" for kind in hand["sa_ebufn_1"].values()) == 5
+
+
+@pytest.mark.parametrize("cell, case", [("sa_inv_1", "inv_w98.csv"),
+                                        ("sa_nand2_1", "nand2_w98.csv")])
+def test_a_right_stress_file_passes(reference, cell, case):
+    assert verdict(reference, cell, case).passed
+
+
+@pytest.mark.parametrize("cell, case, words", [
+    ("sa_inv_1", "inv_values_swapped.csv", "XMN0 carries 35.3 mV, Table I gives 12 mV"),
+    ("sa_inv_1", "inv_classes_swapped.csv", "XMN0 is aggressive, the hand table says complementary"),
+    ("sa_inv_1", "inv_w95.csv", "XMP0 carries 34.8 mV, Table I gives 35.3 mV"),
+    ("sa_nand2_1", "nand2_misclassified.csv", "XMPB is complementary, the hand table says"),
+    ("sa_nand2_1", "nand2_missing.csv", "XMPB is missing from the stress file"),
+])
+def test_a_wrong_stress_file_fails(reference, cell, case, words):
+    found = verdict(reference, cell, case)
+    assert not found.passed and words in found.describe()
+
+
+def test_the_row_of_the_corner_is_used(reference):
+    # the 95 percent shifts pass at the w95 corner and fail at w98
+    assert verdict(reference, "sa_inv_1", "inv_w95.csv", "tt_025C_1v20_5y_w95_in0").passed
+    assert not verdict(reference, "sa_inv_1", "inv_w98.csv", "tt_025C_1v20_5y_w95_in0").passed
+
+
+def test_an_extra_instance_fails(reference):
+    hand, table_i = reference
+    rows = read_stress(CASES / "nand2_w98.csv")
+    found = judge(load_corners()[W98], "sa_inv_1", rows, hand["sa_inv_1"], table_i)
+    assert "XMNA is not in the hand table" in found.describe()
+
+
+def test_hand_shifts_follow_table_i(reference):
+    hand, table_i = reference
+    shifts = hand_shifts(load_corners()["tt_025C_1v20_5y_w75_in0"], hand["sa_inv_1"], table_i)
+    assert shifts == {"XMN0": pytest.approx(0.0228), "XMP0": pytest.approx(0.0326)}
+
+
+@pytest.mark.parametrize("case, words", [
+    ("hand_bad_class.csv", "class 'stressed'"), ("hand_twice.csv", "listed twice"),
+    ("hand_columns.csv", "columns are"), ("hand_empty.csv", "holds no instance"),
+    ("absent.csv", "no such file"),
+])
+def test_a_garbled_hand_table_fails(case, words):
+    with pytest.raises(StressClassError, match=words):
+        read_hand_classes(CASES / case)
+
+
+def test_a_cut_table_i_fails(tmp_path):
+    text = (Path(__file__).parent / "cases/bti/table_i.txt").read_text()
+    cut = tmp_path / "table_i.txt"
+    cut.write_text(text[:text.index("75%")])
+    with pytest.raises(TableIError, match="found 4 workload rows"):
+        read_table_i(cut)
+
+
+def stress_tree(tmp_path, files):
+    for corner, cell, case in files:
+        folder = tmp_path / corner
+        folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(CASES / case, folder / f"{cell}.csv")
+    return tmp_path
+
+
+def test_run_needs_every_hand_cell_built(tmp_path):
+    corners = [load_corners()[W98]]
+    tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv")])
+    with pytest.raises(StressClassError, match="no aged corner builds sa_ebufn_1, sa_nand2_1"):
+        run(corners, lambda corner: ["sa_inv_1"], tree)
+
+
+def test_run_fails_on_a_missing_stress_file(tmp_path):
+    corners = [load_corners()[W98]]
+    tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv")])
+    with pytest.raises(Exception, match="no such file"):
+        run(corners, lambda corner: ["sa_inv_1", "sa_nand2_1", "sa_ebufn_1"], tree)

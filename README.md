@@ -45,6 +45,14 @@ that it includes, so a stage reruns only what changed. A configuration, header o
 cannot be read stops the command with one line that names the file and the place, and an
 unset PDK_ROOT is named with the file that was looked for.
 
+A stress file records in a comment line the SHA-256 of the cell file it was made from, and a
+netlist records that of its cell file and, at an aged corner, that of its stress file. Every
+stage that simulates or copies build/CORNER/CELL.spice compares them with the files as they
+are now, and a stale netlist stops it with one line that names the file and the stage to run
+again (`serviceage stress` or `serviceage netlist`). Libraries, Tcl and CSV files are written
+to a temporary file in their own folder and renamed over the old one, so a check that reads
+them during a rebuild sees the old file or the new one.
+
 ## Tools
 
 | tool | used for |
@@ -163,6 +171,12 @@ claims. serviceage.bti.model implements the three laws:
   stressed so far recovers on its own clock, and the new level adds a fresh power-law
   component. At a step up the stressed shift goes on at the new level from its equivalent
   stress time, so a level split into two steps gives the same shift as one step.
+
+The first release builds the five-year corners of Table I directly, so the exponent, the
+recovery slope and its reference time matter only for other lifetimes and for the DVFS
+profiles of the next release. `serviceage stress` still reads config/bti.toml, and it stops
+when a key is missing, unknown or not a number, or when lifetime_years and anchor_vdd are not
+the five years and the 1.2 V supply that Table I and the aged corners are built for.
 
 The five-year shifts at 1.2 V come from Table I (threshold voltage drifting per workload) of
 the reference on BTI-induced activation failure of DRAM in 3D-stacked systems. They enter
@@ -287,56 +301,91 @@ whole length. The clocked stage's disable from 1 rises steadily with the slew, f
 0.01 ns to 2496.0 ps at 10 ns (`make libs`, commit 646f98e). signoff passes every item of the
 cell at every corner, enable tables included, and notes that it does not simulate
 three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build of commit
-50462c3). `serviceage check three-state` judges those entries at every corner the cell is built
-at, at the middle slew and first load (`make libs`, commit 646f98e):
+50462c3).
 
-| corner | disable | table | second simulation (move - drift) | error | enabled level with the pull |
-|---|---|---|---|---|---|
-| tt_025C_1v80 | from 0 (cell_rise), 0.75 ns | 99.68 ps | 121.71 - 31.32 = 90.40 ps | +10.3 % | 0.98 % of VDD off 0 V |
-| tt_025C_1v80 | from 1 (cell_fall), 0.75 ns | 144.38 ps | 400.81 - 99.42 = 301.40 ps | -52.1 %, listed | 0.93 % of VDD off 1.8 V |
-| tt_025C_1v20 | from 0 (cell_rise), 0.732 ns | 387.50 ps | 429.23 - 60.62 = 368.61 ps | +5.1 % | 0.93 % of VDD off 0 V |
-| tt_025C_1v20 | from 1 (cell_fall), 0.732 ns | 522.39 ps | 1860.57 - 487.19 = 1373.38 ps | -62.0 %, listed | 0.47 % of VDD off 1.2 V |
+The disable tables are timed with Z held by an ideal source 2 percent of VDD off its enabled
+rail, from TE_B at 50 percent to the last crossing of a tenth of the held current before the
+edge. `serviceage check three-state` simulates every disable table again with a deck of its own
+(templates/three_state_held.sp) on that definition, at every corner the cell is built at. Each
+table is run at three points of its own axes and compared with the corner's written Liberty
+table, interpolated bilinearly as OpenSTA does. A point passes within 2 ps or 5 percent of the
+simulated time, the bound of signoff's arcs check. The points are a grid point (0.75 ns at
+1.8 V, 0.73208 ns at 1.2 V, and 4.0557 fF), a point between grid points in both axes (0.166605
+and 0.18658 ns, 2.212 fF) and a point in the last interval of both axes (1.875 and 9 ns,
+54.448 fF). Each entry below is table / simulated, then their difference (`serviceage check
+three-state`, working tree of 5ef8c80, on the tables of `make libs` at commit 5ef8c80 with the
+libraries written again by `serviceage liberty`):
 
-At the five aged corners the level check passes (at most 0.92 percent), the disable from 0
-agrees (+4.7 to +4.9 percent), and the disable from 1 misses by -64.5 to -66.5 percent. The
-check also requires the written libraries to hold each disable table that is kept, equal to the
-characterised figure, and none that is left out.
+| corner | table | grid point | between points | last interval |
+|---|---|---|---|---|
+| tt_025C_1v80 | cell_rise (from 0) | 99.68 / 99.67 ps, +0.01 ps | 70.74 / 72.49 ps, -1.75 ps | 70.72 / 70.84 ps, -0.12 ps |
+| tt_025C_1v80 | cell_fall (from 1) | 144.38 / 144.37 ps, +0.01 ps | 113.55 / 114.72 ps, -1.18 ps | 128.51 / 128.70 ps, -0.19 ps |
+| tt_025C_1v20 | cell_rise (from 0) | 387.50 / 387.49 ps, +0.01 ps | 156.88 / 157.67 ps, -0.79 ps | 1670.95 / 1673.21 ps, -2.26 ps |
+| tt_025C_1v20 | cell_fall (from 1) | 522.39 / 522.38 ps, +0.01 ps | 293.16 / 293.39 ps, -0.23 ps | 2335.20 / 2339.41 ps, -4.21 ps |
+| tt_025C_1v20_5y_w98_in0 | cell_rise (from 0) | 399.78 / 399.77 ps, +0.02 ps | 159.94 / 160.43 ps, -0.49 ps | 1773.01 / 1775.46 ps, -2.44 ps |
+| tt_025C_1v20_5y_w98_in0 | cell_fall (from 1) | 541.88 / 541.87 ps, +0.01 ps | 303.17 / 303.38 ps, -0.21 ps | 2495.99 / 2500.28 ps, -4.29 ps |
+| tt_025C_1v20_5y_w95_in0 | cell_rise (from 0) | 403.17 / 403.16 ps, +0.01 ps | 160.86 / 161.27 ps, -0.41 ps | 1812.79 / 1814.95 ps, -2.16 ps |
+| tt_025C_1v20_5y_w95_in0 | cell_fall (from 1) | 546.96 / 546.95 ps, +0.01 ps | 305.81 / 306.01 ps, -0.20 ps | 2538.35 / 2542.63 ps, -4.27 ps |
+| tt_025C_1v20_5y_w90_in0 | cell_rise (from 0) | 406.45 / 406.44 ps, +0.01 ps | 161.74 / 162.09 ps, -0.34 ps | 1850.82 / 1853.20 ps, -2.38 ps |
+| tt_025C_1v20_5y_w90_in0 | cell_fall (from 1) | 551.92 / 551.91 ps, +0.01 ps | 308.41 / 308.60 ps, -0.20 ps | 2579.36 / 2583.62 ps, -4.26 ps |
+| tt_025C_1v20_5y_w85_in0 | cell_rise (from 0) | 408.54 / 408.53 ps, +0.01 ps | 162.31 / 162.61 ps, -0.30 ps | 1875.60 / 1877.80 ps, -2.20 ps |
+| tt_025C_1v20_5y_w85_in0 | cell_fall (from 1) | 555.08 / 555.06 ps, +0.02 ps | 310.07 / 310.26 ps, -0.19 ps | 2605.36 / 2609.62 ps, -4.26 ps |
+| tt_025C_1v20_5y_w75_in0 | cell_rise (from 0) | 411.62 / 411.60 ps, +0.01 ps | 163.47 / 163.40 ps, +0.07 ps | 1912.14 / 1914.34 ps, -2.20 ps |
+| tt_025C_1v20_5y_w75_in0 | cell_fall (from 1) | 559.76 / 559.74 ps, +0.01 ps | 312.55 / 312.73 ps, -0.18 ps | 2643.70 / 2647.95 ps, -4.24 ps |
 
-The disable from 1 misses because the two measures do not time the same thing. As teb turns
-off the pfet next to Z, that pfet's overlap and channel charge lift Z. In scratch runs of the
-check's deck, which are not committed, Z rose to 2.10 V at 1.8 V and to 1.45 V at 1.2 V, at
-0.5 fF. The pull of the second simulation holds the enabled level 1 percent off the rail, so it
-carries only microamperes, and it takes some 150 ps at 1.8 V to carry that charge away. The
-held-current measure does not count that time. `tools/kick_study.py` (commit 646f98e) replaces
-the two enable inverters by ideal edges that switch together:
+All 28 tables pass. The closest to its bound is the 1.8 V cell_rise between points, -1.75 ps
+(-2.41 percent) of 3.62 ps allowed. The 28 decks ran in 36 s on three cores. Were the two
+tables swapped, every point would miss, the closest by -25.8 percent (cell_fall holding the
+disable from 0 at the 1.2 V grid point). The check also requires each written library to hold
+every disable table that signoff/pending does not list, equal to the characterised one, and
+none that it lists. A listed table is judged on its characterised figures, which are what the
+writer would write, so a row that passes is stale and fails the run. No row is listed, and
+every library holds both disable tables with their transitions.
 
-| corner | from | held current | second simulation | error |
+The enabled-level check stays as it was. With the pull of the study below attached and the
+driver enabled, Z stands at most 0.98 percent of VDD off its rail before the edge at every
+corner (the same run), against a bound of 2 percent.
+
+The former second simulation is now a study, printed beside the check's verdicts as STUDY
+lines, and it gates nothing. It times the move of Z by a tenth of VDD toward a pull that holds
+the enabled level 1 percent off its rail, less the same move after an ideal switch-off. As teb
+turns off the pfet next to Z, that pfet's overlap and channel charge lift Z, and the pull
+carries only microamperes, so the study times the pull carrying that charge away and not the
+driver. It reads the disable from 1 52.1 percent slower than the table at tt_025C_1v80, and
+62.0 to 66.5 percent slower at the 1.2 V corners. `tools/kick_study.py` replaces the two enable
+inverters by ideal edges that switch together (commit 646f98e, and the same figures in the
+working tree of 5ef8c80 at tt_025C_1v80):
+
+| corner | from | held current | pull move (move - drift) | error |
 |---|---|---|---|---|
 | tt_025C_1v80 | 1 | 7.38 ps | 263.49 - 99.50 = 163.98 ps | -95.5 % |
 | tt_025C_1v80 | 0 | 19.46 ps | 73.47 - 31.40 = 42.07 ps | -53.7 % |
 | tt_025C_1v20 | 1 | 4.01 ps | 1009.62 - 487.36 = 522.26 ps | -99.2 % |
 | tt_025C_1v20 | 0 | 30.77 ps | 138.97 - 60.79 = 78.18 ps | -60.6 % |
 
-With a stage that lets go at once, the second simulation still reads 164 and 522 ps. That time
-is the lift of Z, which scales with the pull's weakness and not with the driver. The ideal
-edges' width moves it: at 1.2 V from 1, 916 ps with a 30 mV tanh and 1040 ps with a 10 mV one,
-against 1010 ps at 20 mV (scratch runs of the same deck). In the cell as built, te turns the
-nfet next to Z off first, and teb's later edge on the pfet next to Z lifts Z back towards the
-pull. That is why the disable from 0 agrees at the check's point. With ideal edges that switch
-together, the disable from 0 misses too.
+With a stage that lets go at once, the study still reads 164 and 522 ps. That time is the lift
+of Z, which scales with the pull's weakness and not with the driver. `tools/kick_study.py
+--every-slew` runs the study at every slew of the axis, at the first load.
 
-The disable from 0 agrees at the check's point only. `tools/kick_study.py --every-slew`
-(commit 646f98e) runs the same comparison at every slew of the axis, at the first load. From 0
-it misses at the fast end: -42.2 percent at 0.01 ns and 1.8 V, -42.7 percent at 1.2 V. It is
-inside 20 percent from 0.10456 to 1.75 ns at 1.8 V, and from 0.15772 ns to the end of the axis
-at 1.2 V. At 1.8 V it misses again at 2 ns (+24.0 percent). From 1 it misses at every slew
-but 8 and 10 ns at 1.2 V (-17.9 and -14.2 percent). The plan sets the check at one point, so
-these other points are not gated. The kept cell_rise table stands on that one point, and this
-limit is recorded in review row A26.
+The kit's sky130_fd_sc_hd__ebufn_1 is a different cell, so its disable tables are set beside
+ours for reference only. Ours at tt_025C_1v80 are interpolated at the kit's own index points
+that lie inside our axes, in ps (`python tools/disable_kit_table.py`, working tree of 5ef8c80,
+on the library above):
 
-The cell_fall and fall_transition of the disable arc are left out of every written library
-while the rows of the disable from 1 stand on signoff/pending. The cell_rise and
-rise_transition are kept.
+| slew | kit cell_rise (from 0) | ours | kit cell_fall (from 1) | ours |
+|---|---|---|---|---|
+| 0.01 ns | 35.6 to 35.7 | 30.7 | 29.7 to 31.8 | 77.8 |
+| 0.02305 ns | 41.0 | 35.4 | 27.1 to 27.2 | 82.3 |
+| 0.05313 ns | 52.4 | 46.3 | 28.3 to 28.5 | 92.2 |
+| 0.1225 ns | 67.8 to 68.0 | 63.8 | 25.1 | 107.6 |
+| 0.2823 ns | 84.1 to 84.9 | 83.7 | 15.6 to 16.0 | 125.3 |
+| 0.6507 ns | 100.6 to 102.4 | 98.4 | -6.4 to -6.0 | 142.3 |
+| 1.5 ns | 101.9 to 106.9 | 84.8 | -58.6 | 137.7 |
+
+Each entry spans the kit's loads from 2.76 to 35.16 fF. Its last load, 78.26 fF, lies past our
+last load and is not used. Our disable from 0 is within 6.1 ps of the kit's up to 0.65 ns and
+17.1 to 22.1 ps faster at 1.5 ns. Our disable from 1 waits for teb, two inverters after TE_B,
+and is 46 to 196 ps slower than the kit's, which falls below zero at slow slews.
 
 The capacitance of Z, measured with TE_B high (`make libs`, commit 646f98e), is 0.512 fF at
 1.8 V and 0.541 fF at 1.2 V, for either level of A and either edge. With the enable devices
