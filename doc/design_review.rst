@@ -546,11 +546,13 @@ the same way, which gave A42 and the second limit of A26.
        check had failed; the reading review found that this eased the check and made the
        derate file optimistic at the points it then excluded, and the change was taken back.
      - medium
-     - None yet. The share stays a tenth, the derate file keeps the greatest ratio, and the 25
-       verdicts stand on signoff/pending with their figures. A first-order term for the
-       switching point was not added, because it would be stated after the run.
-     - ``serviceage check derate-sense`` in ``make libs`` (145 of 170 pass, 25 open);
-       tests/test_derate.py.
+     - Closed by T1. The share stays a tenth and the derate file keeps the greatest ratio.
+       The band was the wrong reference, not the tables: the sense check now tests the sign
+       and reports the first order beside it, and the derate-magnitude check simulates every
+       written derate again with the check's own gate sources. The 25 rows left
+       signoff/pending, and the five cells' rising input is in the Tcl again.
+     - ``serviceage check derate-sense`` and ``serviceage check derate-magnitude`` in ``make
+       libs`` and CI; tests/test_derate.py.
    * - A34
      - A fault planted in a copy of the project ran the original package: the editable
        install maps ``serviceage`` to the source tree it was installed from, and the console
@@ -624,7 +626,9 @@ the same way, which gave A42 and the second limit of A26.
        fresh, optimistic by that ratio (up to 30.4 percent, sa_inv_1 at w75); the README says
        so and says to time those cells with the aged library. The CSV and the tables keep
        every figure, so both checks still judge them, and a listed row that passes fails as
-       stale.
+       stale. The rule stays. Since the checks of T1 and T2 no list row stands for a
+       disable table or a derate, so every library holds both disable tables and every Tcl
+       file both edges of every cell; a listed disable table now also leaves its derate out.
      - tests/test_liberty_writer.py (either table listed, both, another cell's);
        tests/test_derate.py (a listed arc of either size under a two-arc edge, a miss of
        another cell or edge, the Tcl comment with the ratio); tests/test_cli.py (rows of

@@ -215,4 +215,6 @@ output edge at an aged corner.
   wrong workload row fails here.
 
 A derate that misses either check stands on signoff/pending with its figure, and its input
-edge is left out of the Tcl (see Left out).
+edge is left out of the Tcl (see Left out). A miss of the run with the hand table's shifts
+cannot stand on the list, because it shows a fault of the stress assignment, not of a
+derate, and it stops the build.

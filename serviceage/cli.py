@@ -224,10 +224,12 @@ def derate_left_out(corner, pending=None):
         for item in listed_items(check, ("cell", "pin", "sense", "table", "corner"), pending):
             if item["corner"] == corner.name:
                 left_out.add((item["cell"], item["pin"], item["sense"], item["table"]))
+    # a disable table left out of the fresh library the Tcl is written for, or of the aged one
     _, cells, _ = load_cells()
-    for cell_name, tables in disable_left_out(corner, pending).items():
-        for _, table in tables:
-            left_out.add((cell_name, cells[cell_name].three_state, "positive_unate", table))
+    for listed_corner in (corner, fresh_of(corner, load_corners())):
+        for cell_name, tables in disable_left_out(listed_corner, pending).items():
+            for _, table in tables:
+                left_out.add((cell_name, cells[cell_name].three_state, "positive_unate", table))
     return left_out
 
 
@@ -351,7 +353,9 @@ def command_check(args):
         _, cells, _ = load_cells()
         corners = chosen_corners(args, load_corners())
         built = lambda corner: [cell.name for cell in at_corner(chosen_cells(args, cells), corner)]
-        failures += stress_classes.report(stress_classes.run(corners, built, BUILD / "stress"))
+        chosen = {cell.name for cell in chosen_cells(args, cells)}
+        failures += stress_classes.report(stress_classes.run(corners, built, BUILD / "stress",
+                                                             only=chosen))
     if args.what in ("derate-sense", "all"):
         from serviceage.checks import derate_sense
         from serviceage.config import load_devices
@@ -361,8 +365,8 @@ def command_check(args):
         for corner in [corner for corner in chosen_corners(args, load_corners()) if corner.aged]:
             rows += derate_sense.judge(corner, cells, BUILD / "derate" / f"{corner.name}.csv",
                                        BUILD / "stress", BUILD / "vt" / "fits.json", polarity)
-        if args.cell:
-            rows = [row for row in rows if row.cell in args.cell]
+        chosen = {cell.name for cell in chosen_cells(args, cells)}
+        rows = [row for row in rows if row.cell in chosen]
         if not rows:
             raise SystemExit("the derate-sense check found no aged corner to judge")
         failures += derate_sense.report(rows)

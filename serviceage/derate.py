@@ -13,6 +13,9 @@ SLEW_SHARE = 0.1
 COLUMNS = ["cell", "related_pin", "timing_type", "timing_sense", "table", "state", "slew_ns",
            "load_pf", "fresh_ns", "aged_ns", "derate", "used", "reason"]
 EDGES = {"cell_rise": "rise", "cell_fall": "fall"}
+KNOWN = {"table": set(EDGES),
+         "timing_type": {"combinational", "three_state_enable", "three_state_disable"},
+         "timing_sense": {"positive_unate", "negative_unate"}, "used": {"0", "1"}}
 
 
 class DerateError(ServiceageError, ValueError):
@@ -186,6 +189,10 @@ def read_derate_csv(path):
             parsed["derate"] = float(row["derate"]) if parsed["used"] else ""
         except ValueError:
             raise DerateError(f"{path}:{number}: a field is not a number") from None
+        for field, allowed in KNOWN.items():
+            if row[field] not in allowed:
+                raise DerateError(f"{path}:{number}: {field} {row[field]!r} is not one of "
+                                  f"{', '.join(sorted(allowed))}")
         rows.append(parsed)
     if not rows:
         raise DerateError(f"{path} holds no row")

@@ -115,3 +115,13 @@ def test_left_out_comments_name_only_the_library_s_cells():
     assert cli.left_out_comments(left_out, [cells["sa_inv_1"], cells["sa_ebufn_1"]]) == [
         "Left out while signoff/pending lists their check as missed: sa_ebufn_1 "
         "three_state_disable cell_fall with its transition."]
+
+
+def test_check_stages_run_with_the_values_the_chain_gives(monkeypatch):
+    # the chain passes no --cell or --corner; the checks must not need them
+    from serviceage.checks import derate_sense
+    monkeypatch.setattr(derate_sense, "judge", lambda *args: [])
+    values = dict(name_values for name_values in
+                  [(name, values) for name, _, values in cli.LIBS_STAGES])["derate-sense"]
+    with pytest.raises(SystemExit, match="found no aged corner to judge"):
+        cli.command_check(cli.argparse.Namespace(**values))

@@ -148,6 +148,8 @@ def test_derate_rows_read():
     ("wrong_columns.csv", "columns are"), ("short_row.csv", "does not have 13 fields"),
     ("text_value.csv", "not a number"), ("header_only.csv", "holds no row"),
     ("absent.csv", "no such file"),
+    ("unknown_table.csv", "4: table 'cell_fal' is not one of"),
+    ("unknown_sense.csv", "3: timing_sense 'non_unate' is not one of"),
 ])
 def test_garbled_derate_rows_fail(name, words):
     with pytest.raises(DerateError, match=words):
@@ -268,3 +270,67 @@ def test_series_of_a_derate_row(project):
     assert found["charge_point"] is None
     with pytest.raises(DerateMagnitudeError, match="0 series"):
         series_of(cells["sa_inv_1"], row() | {"state": "B=1"}, (1e-10, 2e-10))
+
+
+def test_magnitude_without_a_positive_fresh_delay_fails():
+    found = magnitude(1.06, aged=0.1, fresh=0.0)
+    assert not found.passed and "no positive fresh delay" in found.describe()
+
+
+def test_magnitude_report_keeps_hand_runs_off_the_list(tmp_path, capsys):
+    from serviceage.checks.derate_magnitude import report
+    miss = magnitude(1.06, aged=1.03)
+    hand = Magnitude(**{**miss.__dict__, "source": "hand table"})
+    pending = tmp_path / "pending"
+    pending.write_text(f"check:derate-magnitude:{miss.item}  +100.00 % a listed miss\n")
+    # the stress-file run stands open on its row; the same figure from the hand table fails
+    assert report([miss], pending) == 0
+    assert report([miss, hand], pending) == 1
+    assert "OPEN derate magnitude" in capsys.readouterr().out
+    # a listed row whose run passes is stale
+    assert report([magnitude(1.06, aged=1.06)], pending) == 1
+
+
+@pytest.mark.parametrize("first, second", [(1.12, 1.19), (1.19, 1.12)])
+def test_hand_runs_take_the_greatest_derate_of_each_table(monkeypatch, tmp_path, first, second):
+    import serviceage.checks.derate_magnitude as magnitude_check
+    planned = []
+    monkeypatch.setattr(magnitude_check, "read_derate_csv", lambda path: [
+        row(derate=first) | {"state": "no side", "slew_ns": 0.1},
+        row(derate=second, table="cell_rise") | {"slew_ns": 1.0},
+        row(derate=1.05, table="cell_fall")])
+    monkeypatch.setattr(magnitude_check, "read_tables", lambda path: {})
+    monkeypatch.setattr(magnitude_check, "read_stress", lambda path: [
+        {"instance": "XMN0", "shift_mV": 12.0}, {"instance": "XMP0", "shift_mV": 35.3}])
+
+    def plan(cell, corner, rows, tables, shifts, polarity, header, out, source):
+        planned.append((source, [(item["table"], item["derate"]) for item in rows], shifts))
+        return [None] * len(rows), [None, None]
+
+    monkeypatch.setattr(magnitude_check, "plan_cell", plan)
+    monkeypatch.setattr(magnitude_check, "run_decks", lambda decks, **kwargs: [{}] * len(decks))
+    monkeypatch.setattr(magnitude_check, "results", lambda *args: [])
+    _, cells, _ = load_cells()
+    from serviceage.config import load_corners
+    corner = load_corners()["tt_025C_1v20_5y_w98_in0"]
+    hand = {"corner": corner.name, "shifts": {"sa_inv_1": {"XMN0": 0.012, "XMP0": 0.0353}}}
+    magnitude_check.run([corner], lambda corner: ["sa_inv_1"], cells, tmp_path, tmp_path,
+                        tmp_path, None, {}, tmp_path, hand=hand)
+    assert planned[0][0] == "stress file" and len(planned[0][1]) == 2
+    assert planned[0][2] == {"XMN0": pytest.approx(0.012), "XMP0": pytest.approx(0.0353)}
+    assert planned[1] == ("hand table", [("cell_rise", max(first, second)),
+                                         ("cell_fall", 1.05)],
+                          hand["shifts"]["sa_inv_1"])
+
+
+def test_magnitude_pairs_the_fresh_and_the_aged_deck(project):
+    from serviceage.checks.derate_magnitude import results
+    from serviceage.config import load_corners
+    cells, _ = project
+    corner = load_corners()["tt_025C_1v20_5y_w98_in0"]
+    rows = [row(table="cell_rise", derate=1.1), row(table="cell_fall", derate=1.05)]
+    found = results(cells["sa_inv_1"], corner, rows, [{}, {}],
+                    {"m0_0_0_d": 1e-9, "m1_0_0_d": 2e-9}, {"m0_0_0_d": 1.1e-9, "m1_0_0_d": 2.1e-9},
+                    "stress file")
+    assert [item.simulated for item in found] == [pytest.approx(1.1), pytest.approx(1.05)]
+    assert all(item.passed for item in found)

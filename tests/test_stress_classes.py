@@ -105,3 +105,20 @@ def test_run_fails_on_a_missing_stress_file(tmp_path):
     tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv")])
     with pytest.raises(Exception, match="no such file"):
         run(corners, lambda corner: ["sa_inv_1", "sa_nand2_1", "sa_ebufn_1"], tree)
+
+
+@pytest.mark.parametrize("offset, passed", [(0.5e-6, True), (2e-6, False)])
+def test_a_shift_just_inside_and_past_the_tolerance(reference, tmp_path, offset, passed):
+    hand, table_i = reference
+    rows = read_stress(CASES / "inv_w98.csv")
+    rows[1] = {**rows[1], "shift_mV": rows[1]["shift_mV"] + offset}
+    assert judge(load_corners()[W98], "sa_inv_1", rows, hand["sa_inv_1"], table_i).passed is passed
+
+
+def test_run_can_judge_one_hand_cell(tmp_path):
+    corners = [load_corners()[W98]]
+    tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv")])
+    found = run(corners, lambda corner: ["sa_inv_1"], tree, only={"sa_inv_1"})
+    assert [(row.cell, row.passed) for row in found] == [("sa_inv_1", True)]
+    with pytest.raises(StressClassError, match="holds none of sa_nor3_1"):
+        run(corners, lambda corner: ["sa_nor3_1"], tree, only={"sa_nor3_1"})

@@ -1,9 +1,10 @@
 import hashlib
+import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.bti.stress import instances, read_stress
-from serviceage.characterise import plan_series
+from serviceage.characterise import plan_series, stage_current, start_level
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.derate import EDGES, greatest, read_derate_csv
 from serviceage.errors import ServiceageError
@@ -37,15 +38,19 @@ class Magnitude:
 
     @property
     def simulated(self):
-        return self.aged_ns / self.fresh_ns
+        """The check's own ratio; NaN where its fresh delay is not positive, so it fails."""
+        return self.aged_ns / self.fresh_ns if self.fresh_ns > 0 else math.nan
 
     @property
     def error_pct(self):
-        return ((self.derate - 1) - (self.simulated - 1)) / abs(self.simulated - 1) * 100
+        change = self.simulated - 1
+        if not change:
+            return math.nan
+        return ((self.derate - 1) - change) / abs(change) * 100
 
     @property
     def passed(self):
-        return self.fresh_ns > 0 and self.simulated != 1 and abs(self.error_pct) <= BOUND_PCT
+        return abs(self.error_pct) <= BOUND_PCT
 
     @property
     def item(self):
@@ -54,6 +59,8 @@ class Magnitude:
 
     def describe(self):
         error = f"{self.error_pct:+.2f} %" if self.simulated != 1 else "no change"
+        if self.fresh_ns <= 0:
+            error = "no positive fresh delay"
         return (f"{self.corner} {self.cell} {self.table} of {self.arc}, {self.state}, at "
                 f"{self.slew_ns:g} ns and {self.load_pf * 1000:.4g} fF, shifts from the "
                 f"{self.source}: derate minus 1 {self.derate - 1:+.5f}, simulated "
@@ -155,8 +162,16 @@ def plan_cell(cell, corner, rows, aged_tables, shifts, polarity, header, out_dir
 
 
 def results(cell, corner, rows, series_list, fresh, aged, source):
+    """One verdict a row, from the measures of the fresh and the shifted deck. Both runs must
+    meet the characteriser's own conditions: an enabled Z that starts at the other rail, and a
+    held stage that carries far more than leakage before a disable edge."""
     found = []
     for index, (row, series) in enumerate(zip(rows, series_list)):
+        for values in (fresh, aged):
+            if series.get("kind") == "enable":
+                start_level(cell, corner, series, index, values)
+            if series.get("kind") == "disable":
+                stage_current(cell, corner, series, index, values)
         name = f"m{index}_0_0_d"
         found.append(Magnitude(
             corner=corner.name, cell=cell.name, pin=row["related_pin"],
@@ -221,8 +236,8 @@ def report(rows, pending=PENDING):
     judges the stress assignment, not a derate."""
     from_stress = [row for row in rows if row.source == "stress file"]
     built = {(row.cell, row.corner) for row in from_stress}
-    judged, stale = verdicts([(row.item, row.passed, row.error_pct if row.simulated != 1
-                               else 0.0) for row in from_stress], "derate-magnitude", pending,
+    judged, stale = verdicts([(row.item, row.passed, row.error_pct) for row in from_stress],
+                             "derate-magnitude", pending,
                              scope=lambda item: (item.split("/")[0], item.split("/")[-1]) in built)
     rows_listed = listed("derate-magnitude", pending)
     failures = 0

@@ -87,10 +87,15 @@ def judge(corner, cell_name, rows, hand, table_i):
     return Classes(corner=corner.name, cell=cell_name, percent=percent, faults=tuple(faults))
 
 
-def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I):
+def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I, only=None):
     """One verdict for each hand-classed cell at each aged corner; `built(corner)` names the
-    cells built there. A hand-classed cell that no aged corner builds fails the check."""
+    cells built there. A hand-classed cell that no aged corner builds fails the check; `only`
+    narrows the hand cells to those asked for."""
     hand = read_hand_classes(hand_path)
+    if only is not None:
+        hand = {cell: classes for cell, classes in hand.items() if cell in only}
+        if not hand:
+            raise StressClassError(f"the hand class table holds none of {', '.join(sorted(only))}")
     table_i = read_table_i(table_path)
     found = []
     for corner in corners:

@@ -29,11 +29,12 @@ The stages, each a subcommand of `serviceage`:
 | threshold extraction | build/vt/table.csv, fits.json, build/report/vt.md, build/report/vt/*.png | `serviceage vt` |
 | shift proof | build/bti/wrappers.spice, build/vt/shift_proof.csv | `serviceage shift-proof` |
 | stress assignment | build/stress/CORNER/CELL.csv | `serviceage stress` |
+| stress-class check | (prints) | `serviceage check stress-classes` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
 | characterisation | build/tables/CORNER/CELL.json | `serviceage characterise` |
 | Liberty | build/lib/serviceage__CORNER.lib, build/lib/counterparts__tt_025C_1v80.lib, build/counterparts/NAME.spice, build/samples/*.lib | `serviceage liberty` |
 | derates | build/derate/CORNER.csv, CORNER.tcl | `serviceage derate` |
-| derate-sense and derate-magnitude checks | (prints) | `serviceage check derate-sense`, `serviceage check derate-magnitude` |
+| derate-sense and derate-magnitude checks | (prints); build/derate/gate_sources/*.spice | `serviceage check derate-sense`, `serviceage check derate-magnitude` |
 | slew-axis check | (prints) | `serviceage check slew-axis` |
 | input-capacitance check | (prints) | `serviceage check input-cap` |
 | three-state level and disable checks | (prints) | `serviceage check three-state` |
