@@ -12,8 +12,9 @@ $(VENV)/installed: pyproject.toml
 	$(STAGE) env sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install -q --upgrade pip && $(BIN)/pip install -q -e ".[test]"'
 	touch $@
 
-# One process runs the chain and prints each stage's time: sweep, vt, shift-proof, stress,
-# netlist, characterise, liberty and the slew-axis, input-capacitance and three-state checks
+# One process runs the chain and prints each stage's time: sweep, vt, shift-proof, stress and
+# its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
+# input-capacitance and three-state checks, and the mapping of a design onto every library
 libs: env
 	$(STAGE) libs $(BIN)/serviceage libs
 

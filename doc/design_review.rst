@@ -8,10 +8,11 @@ are cases from a second review of the plan, which was done by reading and simula
 each was checked against the plan and our own runs as noted. T1 and T2 are checks of the plan
 whose reference was wrong, found by our own runs on the full build, and V3 comes from a review
 of the plan's third revision; the plan was changed for each. A1 to A42 were found while
-building. The changes of the architecture among them (A1, A2, A11 and the step rule of R5)
-were reviewed by reading once, by one reviewer, which gave A11 to A13. The next ones (the
-one-process chain of A19, the tables of A21, the batch cache keys and the input-capacitance
-check of A15) were reviewed the same way, which gave A22 to A25 and the second case of A15.
+building, and A43 and A44 take up W1 and W2 of the plan's review. The changes of the architecture among
+them (A1, A2, A11 and the step rule of R5) were reviewed by reading once, by one reviewer,
+which gave A11 to A13. The next ones (the one-process chain of A19, the tables of A21, the
+batch cache keys and the input-capacitance check of A15) were reviewed the same way, which
+gave A22 to A25 and the second case of A15.
 The aged corners, the derates and their checks were reviewed the same way once more, which gave
 the second half of A33 and A35 to A38. The clocked sa_ebufn_1 and the rule of A40 were reviewed
 the same way, which gave A42 and the second limit of A26.
@@ -140,7 +141,7 @@ the same way, which gave A42 and the second limit of A26.
        subtracts the drift after an ideal switch-off, is kept as a study that gates nothing.
      - The characteriser stops where the held stage carries less than 0.1 uA before the edge
        (tests/test_characterise.py), and so does the check; ``serviceage check three-state``
-       in ``make libs`` and CI at every corner of sa_ebufn_1 passes all 28 disable tables
+       in ``make libs`` and CI at every corner of sa_ebufn_1 passes all 14 disable tables
        (worst -1.75 ps of 3.62 ps allowed, working tree of 5ef8c80 on the tables of commit
        5ef8c80).
    * - S4
@@ -184,14 +185,19 @@ the same way, which gave A42 and the second limit of A26.
        point, at a point between grid points in both axes and at one in the last interval of
        each axis, against the written Liberty table interpolated bilinearly, within 5 percent
        or 2 ps. A table that misses is left out and listed with its worst error. The pull
-       move and the kit's tables are reported beside the tables and gate nothing. All 28
+       move and the kit's tables are reported beside the tables and gate nothing. All 14
        tables pass (worst -1.75 ps of 3.62 ps allowed, the 1.8 V cell_rise between points),
        and the disable from 1 is written again.
      - ``serviceage check three-state`` in ``make libs`` and CI (working tree of 5ef8c80 on
        the tables of commit 5ef8c80); tests/test_three_state.py (swapped and doubled tables,
        each side of the bound, a missing and a garbled table, the interpolation off the grid
        and in the last interval, the worst point in every order); ``python
-       tools/disable_kit_table.py`` (README, Three-state cell).
+       tools/disable_kit_table.py`` (README, Three-state cell). The same check judges each
+       table's transition at the same points, and all 14 pass (worst +1.28 ps of 2 ps
+       allowed, the w75 rise_transition between points, ``serviceage check three-state`` on
+       the working tree of 0901c6b), with tests for a doubled, a garbled and a missing
+       transition table, each side of the bound, the worst over delay and transition in both
+       orders and the greatest transition over states.
    * - V3
      - Nothing checked the stress assignment end to end. A swap of the aggressive and
        complementary columns gives sa_inv_1's pfet 12.0 mV and its nfet 35.3 mV at w98, every
@@ -479,7 +485,7 @@ the same way, which gave A42 and the second limit of A26.
        check at 1 ns and 1.2 V, not committed). The disable tables are now checked like every
        other table, by the held-current check of the same definition at three points per
        table: a grid point, a point between grid points in both axes and one in the last
-       interval of each axis, within 5 percent or 2 ps, at every corner. All 28 tables pass,
+       interval of each axis, within 5 percent or 2 ps, at every corner. All 14 tables pass,
        the disable from 1 included, so the rows
        ``check:three-state-disable:sa_ebufn_1/cell_fall/*`` are off signoff/pending and the
        cell_fall and fall_transition of the disable arc are written again. The second limit
@@ -667,3 +673,37 @@ the same way, which gave A42 and the second limit of A26.
        comment and the README give the measured ratio of each left-out edge.
      - tests/test_cli.py; tests/test_three_state.py; tests/test_derate.py; signoff's rebuilt
        check in CI.
+   * - A43
+     - A library without a buffer cannot be mapped. ABC's mapper stops with "Current library
+       is not available" on our library, and on the kit's own inv_1 and nand2_1 alone, while
+       the kit's buf_1 added to them lets both map (W1 of the plan's review).
+     - high
+     - sa_buf_1 (X = A, counterpart buf_1) joins the cell set at every corner and CI's aged
+       sample. It is two inverters, the output one at the kit's nfet 0.52 and pfet hvt 0.79
+       and the first at nfet 0.42 and pfet hvt 0.64, which keeps its median against the kit
+       at 10.00 percent. The two new sizes are swept, so the threshold fits cover them.
+     - On the full build of commit 5ef8c80 with the cell added by the working tree of
+       0901c6b: ``signoff run signoff/serviceage.toml`` (SIGNOFF PASS, all 91 items of the
+       cell), ``signoff run signoff/counterparts.toml`` and ``serviceage check kit-median``,
+       the derate-sense, derate-magnitude, input-capacitance and slew-axis checks, and
+       ``serviceage synth`` at the seven corners; ``serviceage grid-study`` (config/cells.toml,
+       the cell's row); tests/test_sweeps.py (every size of cells/ is swept).
+   * - A44
+     - ABC could not read any written library. Its Liberty reader asserts
+       (``Vec_FltSize(vIndex2) == Vec_FltSize(vInd2)``) on a table whose index_2 differs in
+       length from its template's, and sa_inv_4 (13 loads) and sa_mux2_1 (12 loads) were
+       written under the one 11-load delay_template, so Yosys stopped with status 6 at every
+       corner. OpenSTA and ``read_liberty`` accept the file, so signoff's reading did not see
+       it (W2 of the plan's review).
+     - high
+     - The writer emits one lu_table_template per table size, delay_template_SxL for S slews
+       and L loads, and every table names the template of its size. ``serviceage synth``
+       compares every table with its template before ABC reads the library and fails with one
+       line on a table of another size. The committed samples were written again for the new
+       template name.
+     - tests/test_liberty_writer.py (a template per size); tests/test_synth.py (a library of
+       three table sizes mapped through ``abc -liberty`` and proved, and tables longer, shorter
+       or under a missing template caught); ``serviceage synth`` in ``make libs`` and CI. On
+       the libraries written by the working tree of 0901c6b from the full build of commit
+       5ef8c80, ABC reads every corner and the design maps, proves and simulates equal at all
+       seven (README, Synthesis with Yosys).

@@ -92,7 +92,11 @@ that enables Z to the table's level is run, and the greatest time is kept, as in
 written table is read from the corner's Liberty file and interpolated bilinearly, as OpenSTA
 does. A point passes when the two differ by at most 2 ps or by at most 5 percent of the
 simulated time, the bound of signoff's arcs check, and a table passes when all three do. The
-runs use a fixed 1 ps step and stop 1 ns after the end of the ramp. A table that signoff/pending
+same runs time the table's transition (rise_transition with cell_rise, fall_transition with
+cell_fall) as the characteriser does, from the last crossing of 90 percent of the held current
+to the last crossing of 10 percent over the slew derate, the greatest over the enabling states,
+and the table passes only when its transition passes too at the same three points. The runs
+use a fixed 1 ps step and stop 1 ns after the end of the ramp. A table that signoff/pending
 lists, and the library therefore leaves out, is judged on its characterised figures, which are
 what the writer would write.
 
@@ -218,3 +222,38 @@ A derate that misses either check stands on signoff/pending with its figure, and
 edge is left out of the Tcl (see Left out). A miss of the run with the hand table's shifts
 cannot stand on the list, because it shows a fault of the stress assignment, not of a
 derate, and it stops the build.
+
+Templates and mapping
+---------------------
+
+Every table repeats its own index_1 and index_2 and names the lu_table_template of its size,
+delay_template_SxL for S slews and L loads. A library therefore holds one template per table
+size, whose axes are those of the first cell of that size. Under one shared template,
+sa_inv_4 (13 loads) and sa_mux2_1 (12 loads) broke ABC's Liberty reader, which asserts when a
+table's index_2 differs in length from its template's. OpenSTA and Yosys' ``read_liberty``
+accept such a file, so the synthesis stage compares every table with its template itself
+before ABC reads the library.
+
+``serviceage synth`` maps synth/design.v, an adder and comparator behind a 2:1 select whose
+result also drives a three-state bus, onto each written library with synth/map.tcl:
+
+* ``tribuf`` runs right after ``proc``, because ``synth`` would otherwise fold
+  ``enable ? result : 'z`` into ``result``;
+* after ``synth``, each ``$_TBUF_`` becomes sa_ebufn_1 with a ``$_NOT_`` on its enable
+  (TE_B is active low), and ``abc -liberty`` then maps the logic and that inverter;
+* ``stat -liberty`` gives the cell counts and the area.
+
+ABC's mapper needs a buffer cell, and on a library without one Yosys 0.69 ends with
+``ABC failed with status B``, so the stage first requires a cell whose function is its one
+input. Every cell left in the netlist must be a cell of the library.
+
+The proof (synth/prove.tcl) reads the cells' functions from the same Liberty file with
+``read_liberty`` without ``-lib``, so sa_ebufn_1 becomes a three-state model. The SAT passes
+have no model of a three-state buffer, so both the RTL and the flattened netlist pass through
+synth/split_map.v, which turns each buffer into its data and an enable wire named after the
+bus bit it drives. The enable wires are exposed as ports, and ``equiv_make``,
+``equiv_simple``, ``equiv_induct`` and ``equiv_status -assert`` must prove every pair equal,
+so a swapped enable polarity fails as a logic error does. Icarus Verilog then runs
+synth/testbench.v over all 256 input vectors, with cell models that Yosys writes from the
+same Liberty file, and compares every output with ``!==``, so a high-impedance bit matches
+only a high-impedance bit.

@@ -35,7 +35,7 @@ library ("serviceage__tt_025C_1v20_5y_w98_in0") {
         tree_type : "balanced_tree";
     }
     default_max_transition : 10;
-    lu_table_template ("delay_template") {
+    lu_table_template ("delay_template_15x11") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
@@ -69,7 +69,7 @@ library ("serviceage__tt_025C_1v20_5y_w98_in0") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("delay_template") {
+                cell_rise ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.05911043, 0.06993046, 0.08697369, 0.1138966, 0.156948, 0.2264889, 0.3394911, 0.5237309, 0.8244854, 2.118527, 5.573697", \
@@ -88,7 +88,7 @@ library ("serviceage__tt_025C_1v20_5y_w98_in0") {
                             "3.072229, 3.248771, 3.472043, 3.741697, 4.057039, 4.419169, 4.831885, 5.30316, 5.844282, 7.276504, 10.72218", \
                             "3.632477, 3.850139, 4.124734, 4.455412, 4.839683, 5.277736, 5.772882, 6.333495, 6.972475, 8.573821, 12.01546");
                 }
-                rise_transition ("delay_template") {
+                rise_transition ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.04466187, 0.05816999, 0.08022939, 0.1162747, 0.1751601, 0.2714278, 0.4286999, 0.6856696, 1.105611, 2.913036, 7.739653", \
@@ -107,7 +107,7 @@ library ("serviceage__tt_025C_1v20_5y_w98_in0") {
                             "1.0948, 1.128618, 1.169975, 1.221743, 1.287833, 1.375102, 1.490894, 1.644249, 1.84647, 3.081836, 7.739605", \
                             "1.364903, 1.404895, 1.452272, 1.509443, 1.580725, 1.674302, 1.799225, 1.966259, 2.188289, 3.264776, 7.739658");
                 }
-                cell_fall ("delay_template") {
+                cell_fall ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.01879835, 0.02118492, 0.02493727, 0.03091028, 0.04055374, 0.05624918, 0.08182062, 0.1235625, 0.1917385, 0.4851659, 1.26865", \
@@ -126,7 +126,7 @@ library ("serviceage__tt_025C_1v20_5y_w98_in0") {
                             "1.064413, 1.198674, 1.370071, 1.578894, 1.825053, 2.107934, 2.428869, 2.791187, 3.202295, 4.218577, 5.628496", \
                             "1.176502, 1.340602, 1.548955, 1.802911, 2.101287, 2.443285, 2.829399, 3.263002, 3.751131, 4.943772, 6.574037");
                 }
-                fall_transition ("delay_template") {
+                fall_transition ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.009752786, 0.0126772, 0.01745925, 0.02528023, 0.03806028, 0.05894807, 0.0930799, 0.1488543, 0.239995, 0.6322961, 1.679844", \

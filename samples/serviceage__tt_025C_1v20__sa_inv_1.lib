@@ -34,7 +34,7 @@ library ("serviceage__tt_025C_1v20") {
         tree_type : "balanced_tree";
     }
     default_max_transition : 10;
-    lu_table_template ("delay_template") {
+    lu_table_template ("delay_template_15x11") {
         variable_1 : "input_net_transition";
         variable_2 : "total_output_net_capacitance";
         index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
@@ -68,7 +68,7 @@ library ("serviceage__tt_025C_1v20") {
                 related_pin : "A";
                 timing_sense : "negative_unate";
                 timing_type : "combinational";
-                cell_rise ("delay_template") {
+                cell_rise ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.05091628, 0.06003984, 0.07439075, 0.09703743, 0.1332167, 0.1916304, 0.2865221, 0.4411942, 0.6936824, 1.780037, 4.680684", \
@@ -87,7 +87,7 @@ library ("serviceage__tt_025C_1v20") {
                             "2.68254, 2.857567, 3.079524, 3.348453, 3.663686, 4.025705, 4.438728, 4.909992, 5.451377, 6.817855, 9.70765", \
                             "3.149716, 3.364527, 3.63686, 3.965551, 4.348912, 4.786679, 5.281729, 5.842377, 6.481527, 8.072739, 10.97039");
                 }
-                rise_transition ("delay_template") {
+                rise_transition ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.0375894, 0.04891989, 0.06741728, 0.09764465, 0.1470335, 0.227748, 0.3596267, 0.575115, 0.9272183, 2.442922, 6.49008", \
@@ -106,7 +106,7 @@ library ("serviceage__tt_025C_1v20") {
                             "1.092027, 1.128031, 1.17128, 1.223989, 1.290664, 1.377431, 1.49272, 1.64582, 1.84752, 2.758516, 6.490467", \
                             "1.353684, 1.398018, 1.449273, 1.509097, 1.582232, 1.676459, 1.80096, 1.967655, 2.189346, 3.010533, 6.506565");
                 }
-                cell_fall ("delay_template") {
+                cell_fall ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.01838579, 0.02071255, 0.02435668, 0.03013595, 0.03944546, 0.05459333, 0.07925808, 0.1195148, 0.1852612, 0.4682053, 1.223692", \
@@ -125,7 +125,7 @@ library ("serviceage__tt_025C_1v20") {
                             "0.9342258, 1.067481, 1.237273, 1.445284, 1.690977, 1.973801, 2.294718, 2.657244, 3.068417, 4.084633, 5.494956", \
                             "1.016844, 1.178545, 1.38478, 1.637119, 1.934554, 2.27615, 2.661952, 3.09577, 3.584042, 4.77714, 6.407522");
                 }
-                fall_transition ("delay_template") {
+                fall_transition ("delay_template_15x11") {
                     index_1 ("0.01, 0.021544, 0.046416, 0.1, 0.15772, 0.21544, 0.46416, 0.73208, 1, 2, 3.5, 5, 6.5, 8, 10");
                     index_2 ("0.0005, 0.00081706, 0.0013352, 0.0021818, 0.0035653, 0.0058262, 0.0095206, 0.015558, 0.025423, 0.067888, 0.181284");
                     values ("0.009413409, 0.01223132, 0.01684043, 0.02437421, 0.03669347, 0.05682522, 0.08971331, 0.1434741, 0.2312913, 0.6093817, 1.618939", \

@@ -160,6 +160,9 @@ def command_liberty(args):
                                    "of it."], left_out=left_out))
     reference = corners[data["reference_corner"]]
     kit_cells = [cell for cell in chosen if cell.compared]
+    # a --cell choice with no counterpart in it leaves the counterparts library as it is
+    if not kit_cells:
+        return
     rename = {cell.name: cell.counterpart for cell in kit_cells}
     name = f"counterparts__{reference.name}"
     print(write_library(BUILD / "lib" / f"{name}.lib", name, reference, header, kit_cells,
@@ -399,6 +402,14 @@ def command_check(args):
         raise SystemExit(f"{failures} check(s) failed")
 
 
+def command_synth(args):
+    from serviceage.synth import synth_all
+    corners = chosen_corners(args, load_corners())
+    failures = synth_all(corners, BUILD / "lib", BUILD / "synth")
+    if failures:
+        raise SystemExit(f"{len(failures)} of {len(corners)} libraries failed the synthesis check")
+
+
 LIBS_STAGES = [
     ("sweep", command_sweep, {"device": None, "jobs": None, "doc_figures": None}),
     ("vt", command_vt, {}),
@@ -414,6 +425,7 @@ LIBS_STAGES = [
     ("slew-axis", command_check, {"what": "slew-axis"}),
     ("input-cap", command_check, {"what": "input-cap"}),
     ("three-state", command_check, {"what": "three-state"}),
+    ("synth", command_synth, {"corner": None}),
 ]
 
 
@@ -474,6 +486,9 @@ def main(argv=None):
     check.add_argument("--reference",
                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
     check.set_defaults(handler=command_check)
+    synth = commands.add_parser("synth")
+    synth.add_argument("--corner", action="append")
+    synth.set_defaults(handler=command_synth)
 
     args = parser.parse_args(argv)
     start = time.time()

@@ -26,7 +26,8 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     names = [name for name, _, _ in cli.LIBS_STAGES]
     assert ran == names == ["sweep", "vt", "shift-proof", "stress", "stress-classes", "netlist",
                             "characterise", "liberty", "derate", "derate-sense",
-                            "derate-magnitude", "slew-axis", "input-cap", "three-state"]
+                            "derate-magnitude", "slew-axis", "input-cap", "three-state",
+                            "synth"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]
 
@@ -45,7 +46,7 @@ def test_aged_sample_is_read_from_the_cells_file_and_cleared(monkeypatch):
     stages = [("characterise", lambda args: seen.append(cli.AGED_SAMPLE), {})]
     monkeypatch.setattr(cli, "LIBS_STAGES", stages)
     cli.main(["libs", "--aged-sample"])
-    assert seen == [["sa_inv_1", "sa_inv_4", "sa_nand2_1", "sa_nor3_1", "sa_ebufn_1"]]
+    assert seen == [["sa_inv_1", "sa_inv_4", "sa_buf_1", "sa_nand2_1", "sa_nor3_1", "sa_ebufn_1"]]
     assert cli.AGED_SAMPLE is None
 
 

@@ -49,6 +49,7 @@ def test_geometric_axis():
 def test_project_cells_load():
     _, cells, axes = load_cells()
     assert cells["sa_nand2_1"].ports() == ["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"]
+    assert cells["sa_buf_1"].ports() == ["A", "VGND", "VNB", "VPB", "VPWR", "X"]
     assert axes["1v20"].slews()[-1] == pytest.approx(10.0)
 
 

@@ -169,3 +169,34 @@ def test_both_listed_disable_tables_leave_out_the_arc(project, tmp_path):
         ("three_state_disable", "cell_fall"), ("three_state_disable", "cell_rise")}})
     types = [str(timing["timing_type"]).strip('"') for timing in output.get_groups("timing")]
     assert types == ["combinational", "three_state_enable"]
+
+
+# TEMPLATES
+
+def test_every_table_size_has_its_own_template(project, tmp_path):
+    data, cells, corners, header = project
+    corner = corners["tt_025C_1v80"]
+    write_tables(tmp_path, corner.name)
+    longer = LOADS + [0.5]
+    arc = {"related_pin": "A", "output": "Y", "timing_sense": "negative_unate"}
+    for name, offset in [("cell_rise", 1), ("rise_transition", 2), ("cell_fall", 3),
+                         ("fall_transition", 4)]:
+        arc[name] = [row + [row[-1] + 0.5] for row in table(offset)]
+    path = tmp_path / corner.name / "sa_inv_4.json"
+    path.write_text(json.dumps({"cell": "sa_inv_4", "corner": corner.name, "slews_ns": SLEWS,
+                                "loads_pf": longer, "arcs": [arc],
+                                "pins": {"A": {"capacitance": 0.008, "rise_capacitance": 0.0081,
+                                               "fall_capacitance": 0.0079}}}))
+    written = write_library(tmp_path / "out.lib", "x", corner, header,
+                            [cells["sa_inv_1"], cells["sa_inv_4"]], tmp_path,
+                            data["kit_lef"])
+    library = parse_liberty(written.read_text())
+    templates = {str(group.args[0]).strip('"'): group
+                 for group in library.get_groups("lu_table_template")}
+    assert list(templates) == ["delay_template_3x3", "delay_template_3x4"]
+    assert templates["delay_template_3x4"].get_array("index_2")[0][-1] == pytest.approx(0.5)
+    for name, size in [("sa_inv_1", "3x3"), ("sa_inv_4", "3x4")]:
+        timing = library.get_group("cell", name).get_group("pin", "Y").get_groups("timing")[0]
+        assert [str(group.args[0]).strip('"') for group in timing.groups] == \
+            [f"delay_template_{size}"] * 4
+    assert library["default_max_transition"] == pytest.approx(1.5)

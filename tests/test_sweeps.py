@@ -59,6 +59,8 @@ def test_every_size_of_the_cells_is_swept(devices):
     assert ("sky130_fd_pr__pfet_01v8_hvt", 1.0, 0.15) in used
     assert ("sky130_fd_pr__nfet_01v8", 0.42, 0.15) in used          # sa_mux2_1
     assert ("sky130_fd_pr__pfet_01v8_hvt", 0.42, 0.15) in used
+    assert ("sky130_fd_pr__nfet_01v8", 0.52, 0.15) in used          # sa_buf_1
+    assert ("sky130_fd_pr__pfet_01v8_hvt", 0.79, 0.15) in used
 
     swept = {(device, width, length) for device, sizes in devices.sizes.items()
              for width, length in sizes}

@@ -7,6 +7,7 @@ from serviceage.checks.three_state import (BOUND_PCT, BOUND_PS, LEVEL_SHARE, Dis
                                            Point, ThreeStateError)
 from serviceage.config import Cell, load_cells, load_corners
 from serviceage.liberty.header import read_header
+from serviceage.spice.runner import SimulationError, parse_output
 
 CASES = Path(__file__).parent / "cases" / "three_state"
 
@@ -41,9 +42,9 @@ def test_study_by_hand():
 
 # HELD-CURRENT CHECK: POINTS AND BOUND
 
-def point(table_ps, simulated_ps, place="grid point"):
+def point(table_ps, simulated_ps, place="grid point", quantity="delay"):
     return Point(place=place, slew_ns=0.75, load_pf=0.004, table_ns=table_ps / 1000,
-                 simulated_ns=simulated_ps / 1000)
+                 simulated_ns=simulated_ps / 1000, quantity=quantity)
 
 
 @pytest.mark.parametrize("table_ps, simulated_ps, passed", [
@@ -82,6 +83,26 @@ def test_worst_point_in_both_orders():
         assert not held.passed
     passing = (point(101.0, 100.0), point(99.0, 100.0, "last interval"))
     assert Held(corner="c", cell="x", table="cell_rise", source="written", points=passing).passed
+
+
+@pytest.mark.parametrize("delay_ps, transition_ps, worst", [
+    (24.0, 23.0, "delay"),          # 4 ps of 2 ps allowed against 3 ps of 2 ps
+    (23.0, 24.0, "transition"),
+])
+def test_worst_over_delay_and_transition_in_both_orders(delay_ps, transition_ps, worst):
+    delay = point(delay_ps, 20.0, "between points")
+    transition = point(transition_ps, 20.0, "last interval", quantity="transition")
+    inside = point(30.0, 30.0, quantity="transition")
+    for points in ((delay, transition, inside), (inside, transition, delay)):
+        held = Held(corner="tt_025C_1v80", cell="sa_ebufn_1", table="cell_fall",
+                    source="written", points=points)
+        assert held.worst.quantity == worst
+        assert held.error_pct == pytest.approx(20.0)
+        assert not held.passed
+    # a delay that passes does not hide a transition that misses
+    late = (point(100.0, 100.0), point(20.0 + BOUND_PS * 1.01, 20.0, quantity="transition"))
+    held = Held(corner="c", cell="x", table="cell_rise", source="written", points=late)
+    assert not held.passed and held.worst.quantity == "transition"
 
 
 def test_check_points_by_hand():
@@ -127,25 +148,58 @@ def test_bilinear_refuses_a_table_of_another_size():
 # the check's points on held.lib, and the values of its good tables there by hand
 POINTS = [("grid point", 1.0, 0.01), ("between points", 0.75, 0.006),
           ("last interval", 1.5, 0.045)]
-SIMULATED = {"cell_rise": [0.103, 0.09225, 0.0905], "cell_fall": [0.149, 0.1305, 0.14525]}
+SIMULATED = {"cell_rise": {"delay": [0.103, 0.09225, 0.0905],
+                           "transition": [0.034, 0.028, 0.0445]},
+             "cell_fall": {"delay": [0.149, 0.1305, 0.14525],
+                           "transition": [0.090, 0.076, 0.11525]}}
 
 
-def judged(name, left_out=frozenset()):
-    tables = three_state.tables_to_judge(CASES / name, CASES / "held.json", "sa_ebufn_1",
+def judged(name, left_out=frozenset(), simulated=SIMULATED, characterised="held.json"):
+    tables = three_state.tables_to_judge(CASES / name, CASES / characterised, "sa_ebufn_1",
                                          left_out)
     found = {}
-    for table, (source, slews, loads, values) in tables.items():
-        points = three_state.check_points(slews, loads)
+    for table, (source, grids) in tables.items():
+        points = three_state.check_points(*grids["delay"][:2])
         assert points == POINTS
-        found[table] = three_state.judge("tt_025C_1v80", "sa_ebufn_1", table, source, slews,
-                                         loads, values, points, SIMULATED[table])
+        found[table] = three_state.judge("tt_025C_1v80", "sa_ebufn_1", table, source, grids,
+                                         points, simulated[table])
     return found
 
 
 def test_good_tables_pass():
     found = judged("held.lib")
     assert all(held.passed and held.source == "written" for held in found.values())
-    assert found["cell_fall"].worst.error_ps == pytest.approx(0.0, abs=1e-9)
+    for held in found.values():
+        assert [point.quantity for point in held.points] == ["delay"] * 3 + ["transition"] * 3
+        assert max(abs(point.error_ps) for point in held.points) == pytest.approx(0.0, abs=1e-9)
+
+
+def with_transition(table, index, simulated_ns):
+    simulated = {name: {quantity: list(values) for quantity, values in entry.items()}
+                 for name, entry in SIMULATED.items()}
+    simulated[table]["transition"][index] = simulated_ns
+    return simulated
+
+
+@pytest.mark.parametrize("table, index, simulated_ns, passed", [
+    # fall_transition at the grid point is 90 ps, so 5 percent of the simulated time rules
+    ("cell_fall", 0, 0.090 / (1 + BOUND_PCT / 100 * 1.01), False),
+    ("cell_fall", 0, 0.090 / (1 + BOUND_PCT / 100 * 0.99), True),
+    ("cell_fall", 2, 0.11525 / (1 - BOUND_PCT / 100 * 1.01), False),
+    ("cell_fall", 2, 0.11525 / (1 - BOUND_PCT / 100 * 0.99), True),
+    # rise_transition at the grid point is 34 ps, so 2 ps rules
+    ("cell_rise", 0, 0.034 - BOUND_PS * 1.01 / 1000, False),
+    ("cell_rise", 0, 0.034 - BOUND_PS * 0.99 / 1000, True),
+    ("cell_rise", 1, 0.028 + BOUND_PS * 1.01 / 1000, False),
+    ("cell_rise", 1, 0.028 + BOUND_PS * 0.99 / 1000, True),
+])
+def test_transition_just_inside_and_past_the_bound(table, index, simulated_ns, passed):
+    found = judged("held.lib", simulated=with_transition(table, index, simulated_ns))
+    assert found[table].passed is passed
+    assert found[table].worst.quantity == "transition"
+    assert found[table].worst.place == POINTS[index][0]
+    other = "cell_rise" if table == "cell_fall" else "cell_fall"
+    assert found[other].passed
 
 
 def test_swapped_disables_fail():
@@ -160,19 +214,43 @@ def test_doubled_table_fails():
     assert found["cell_rise"].passed
     assert not found["cell_fall"].passed
     assert found["cell_fall"].error_pct == pytest.approx(100.0)
+    assert found["cell_fall"].worst.quantity == "delay"
+
+
+def test_doubled_transition_fails():
+    found = judged("held_transition_doubled.lib")
+    assert found["cell_rise"].passed
+    assert not found["cell_fall"].passed
+    assert found["cell_fall"].worst.quantity == "transition"
+    assert found["cell_fall"].error_pct == pytest.approx(100.0)
+    assert all(point.passed for point in found["cell_fall"].points if point.quantity == "delay")
 
 
 def test_left_out_table_is_judged_as_characterised():
     found = judged("held_no_cell_fall.lib", frozenset({"cell_fall"}))
     assert found["cell_fall"].source == "characterised, left out"
     assert found["cell_fall"].passed and found["cell_rise"].source == "written"
+    assert len(found["cell_fall"].points) == 6
+    missed = judged("held_no_cell_fall.lib", frozenset({"cell_fall"}),
+                    with_transition("cell_fall", 1, 0.038))
+    assert not missed["cell_fall"].passed
+    assert missed["cell_fall"].worst.quantity == "transition"
+    with pytest.raises(ThreeStateError, match="fall_transition is missing"):
+        judged("held_no_cell_fall.lib", frozenset({"cell_fall"}),
+               characterised="held_no_fall_transition.json")
 
 
 @pytest.mark.parametrize("name, left_out, words", [
     ("held_no_cell_fall.lib", frozenset(), "cell_fall is not listed but is not written"),
-    ("held.lib", frozenset({"cell_fall"}), "cell_fall is listed as missing its check but is "
-                                           "written"),
+    ("held.lib", frozenset({"cell_fall"}), "cell_fall is listed as missing its check but "
+                                           "cell_fall is written"),
+    ("held_stray_fall_transition.lib", frozenset({"cell_fall"}),
+     "cell_fall is listed as missing its check but fall_transition is written"),
+    ("held_stray_fall_transition.lib", frozenset(), "cell_fall is not listed but is not written"),
+    ("held_no_fall_transition.lib", frozenset(),
+     "fall_transition is not listed but is not written"),
     ("held_garbled.lib", frozenset(), "cannot read values"),
+    ("held_transition_garbled.lib", frozenset(), "fall_transition: cannot read values"),
     ("garbled.lib", frozenset(), "cannot parse"),
     ("absent.lib", frozenset(), "does not exist"),
     ("good.lib", frozenset(), "no lu_table_template"),
@@ -187,17 +265,23 @@ def test_missing_or_garbled_table_fails(name, left_out, words):
     ("no_disable.json", "has no three_state_disable arc"),
     ("garbled.json", "garbled.json:"),
     ("absent.json", "no such file"),
+    ("held_no_fall_transition.json", "fall_transition is missing"),
 ])
 def test_unreadable_characterised_table_fails(name, words):
     with pytest.raises(Exception, match=words):
-        three_state.characterised_table(CASES / name, "sa_ebufn_1", "cell_fall")
+        table = "fall_transition" if "transition" in name else "cell_fall"
+        three_state.characterised_table(CASES / name, "sa_ebufn_1", table)
 
 
-def test_judge_needs_a_time_for_each_point():
-    slews, loads, values = TABLE
+@pytest.mark.parametrize("delays, transitions", [([1.0, 2.0], [1.0, 2.0, 3.0]),
+                                                 ([1.0, 2.0, 3.0], [1.0, 2.0])])
+def test_judge_needs_a_time_for_each_point(delays, transitions):
+    slews, loads, _ = TABLE
+    grids = {"delay": TABLE, "transition": TABLE}
     with pytest.raises(ValueError):
-        three_state.judge("c", "x", "cell_fall", "written", slews, loads, values,
-                          three_state.check_points(slews, loads), [1.0, 2.0])
+        three_state.judge("c", "x", "cell_fall", "written", grids,
+                          three_state.check_points(slews, loads),
+                          {"delay": delays, "transition": transitions})
 
 
 # HELD-CURRENT CHECK: DECK
@@ -215,20 +299,44 @@ def test_held_deck_holds_z_off_the_enabled_rail():
         assert deck.text.count("tran 1e-12 ") == 3
         assert "targ i(vzhold) val=$&low cross=LAST" in deck.text
         assert "trig v(te_b) val=0.9 rise=1" in deck.text
+        assert "let high = 0.9 * h0_1_i\n" in deck.text
+        assert ("meas tran h0_1_s trig i(vzhold) val=$&high cross=LAST targ i(vzhold) "
+                "val=$&low cross=LAST\n") in deck.text
         assert sorted(deck.measures) == [f"h0_{index}_{kind}" for index in range(3)
-                                         for kind in "di"]
+                                         for kind in "dis"]
+
+
+def test_held_current_without_a_ninety_percent_crossing_fails():
+    # what ngspice-45 prints when the held current never crosses 90 percent of itself
+    data, cells, _ = load_cells()
+    deck = three_state.held_deck(cells["sa_ebufn_1"], load_corners()["tt_025C_1v80"],
+                                 "/nonexistent/sa_ebufn_1.spice", read_header(data["kit_header"]),
+                                 "cell_fall", POINTS)
+    output = "\n".join(
+        [f"{name} = 1.0e-10" for name in deck.measures if not name.endswith("_s")]
+        + ["Error: measure  h0_0_s  trig(TRIG) : out of interval",
+           " meas tran h0_0_s trig i(vzhold) val=-9.0e-06 cross=last targ i(vzhold) "
+           "val=-1.0e-06 cross=last failed!",
+           "serviceage deck done"])
+    with pytest.raises(SimulationError, match="h0_0_s"):
+        parse_output(deck, output)
+
+
+DERATE = 0.5
 
 
 def test_held_times_take_the_greatest_state_and_refuse_leakage():
     corner = load_corners()["tt_025C_1v80"]
     cell = Cell(name="sa_ebufn_1", counterpart="none", inputs=["A", "TE_B"], output="Z",
                 function="A", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")
-    values = {"h0_0_i": 4e-6, "h0_0_d": 1.2e-10, "h0_1_i": 4e-6, "h0_1_d": 1.3e-10}
-    assert three_state.held_times(cell, corner, "cell_fall", POINTS[:2], values) == \
-        pytest.approx([0.12, 0.13])
+    values = {"h0_0_i": 4e-6, "h0_0_d": 1.2e-10, "h0_0_s": 2e-11,
+              "h0_1_i": 4e-6, "h0_1_d": 1.3e-10, "h0_1_s": 3e-11}
+    found = three_state.held_times(cell, corner, "cell_fall", POINTS[:2], values, DERATE)
+    assert found["delay"] == pytest.approx([0.12, 0.13])
+    assert found["transition"] == pytest.approx([0.04, 0.06])    # over the derate
     values["h0_1_i"] = 0.9e-7
     with pytest.raises(ThreeStateError, match="below the 1e-07 A"):
-        three_state.held_times(cell, corner, "cell_fall", POINTS[:2], values)
+        three_state.held_times(cell, corner, "cell_fall", POINTS[:2], values, DERATE)
     either = Cell(name="sa_or", counterpart="none", inputs=["A", "B", "TE_B"], output="Z",
                   function="A|B", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")
     assert three_state.enabling_states(either, 1) == [{"A": 0, "B": 1}, {"A": 1, "B": 0},
@@ -236,15 +344,43 @@ def test_held_times_take_the_greatest_state_and_refuse_leakage():
     for first, second in ((1.1e-10, 1.4e-10), (1.4e-10, 1.1e-10)):
         values = {f"h{state}_0_i": 4e-6 for state in range(3)}
         values.update({"h0_0_d": first, "h1_0_d": 1.2e-10, "h2_0_d": second})
-        assert three_state.held_times(either, corner, "cell_fall", POINTS[:1], values) == \
-            pytest.approx([0.14])
+        values.update({f"h{state}_0_s": 2e-11 for state in range(3)})
+        found = three_state.held_times(either, corner, "cell_fall", POINTS[:1], values, DERATE)
+        assert found["delay"] == pytest.approx([0.14])
+
+
+def test_held_times_take_the_greatest_transition_in_both_orders():
+    corner = load_corners()["tt_025C_1v80"]
+    either = Cell(name="sa_or", counterpart="none", inputs=["A", "B", "TE_B"], output="Z",
+                  function="A|B", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")
+    # the slowest state (h1) is not the widest, so each greatest is taken on its own
+    for first, second in ((2.1e-11, 3.3e-11), (3.3e-11, 2.1e-11)):
+        values = {f"h{state}_0_i": 4e-6 for state in range(3)}
+        values.update({"h0_0_d": 1.1e-10, "h1_0_d": 1.4e-10, "h2_0_d": 1.2e-10})
+        values.update({"h0_0_s": first, "h1_0_s": 2.5e-11, "h2_0_s": second})
+        found = three_state.held_times(either, corner, "cell_fall", POINTS[:1], values, DERATE)
+        assert found["delay"] == pytest.approx([0.14])
+        assert found["transition"] == pytest.approx([0.066])
+
+
+@pytest.mark.parametrize("fall", [None, 0.0, -2e-11, float("nan"), float("inf")])
+def test_held_times_refuse_a_current_without_a_fall(fall):
+    corner = load_corners()["tt_025C_1v80"]
+    cell = Cell(name="sa_ebufn_1", counterpart="none", inputs=["A", "TE_B"], output="Z",
+                function="A", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")
+    values = {"h0_0_i": 4e-6, "h0_0_d": 1.2e-10}
+    if fall is not None:
+        values["h0_0_s"] = fall
+    with pytest.raises(ThreeStateError, match="no 90 to 10 percent fall"):
+        three_state.held_times(cell, corner, "cell_fall", POINTS[:1], values, DERATE)
 
 
 # REPORT
 
-def held_row(table="cell_fall", table_ps=149.0, corner="tt_025C_1v80"):
+def held_row(table="cell_fall", table_ps=149.0, corner="tt_025C_1v80", transition_ps=90.0):
     return Held(corner=corner, cell="sa_ebufn_1", table=table, source="written",
-                points=(point(table_ps, 149.0), point(130.5, 130.5, "between points")))
+                points=(point(table_ps, 149.0), point(130.5, 130.5, "between points"),
+                        point(transition_ps, 90.0, quantity="transition")))
 
 
 def test_report_counts_levels_and_disables_in_both_orders(tmp_path, capsys):
@@ -261,6 +397,17 @@ def test_report_counts_levels_and_disables_in_both_orders(tmp_path, capsys):
     assert "FAIL three-state-disable tt_025C_1v80 sa_ebufn_1 cell_fall" in out
     assert "PASS three-state-disable tt_025C_1v80 sa_ebufn_1 cell_rise" in out
     assert "STUDY three-state pull move tt_025C_1v80 sa_ebufn_1 cell_fall" in out
+    assert "    delay grid point 0.75 ns, 0.004 pF: table 160.00 ps" in out
+    assert "    transition grid point 0.75 ns, 0.004 pF: table 90.00 ps" in out
+
+
+def test_report_fails_a_disable_on_its_transition(tmp_path, capsys):
+    pending = tmp_path / "pending"
+    pending.write_text("")
+    assert three_state.report([], [held_row(transition_ps=99.0)], pending) == 1
+    out = capsys.readouterr().out
+    assert "FAIL three-state-disable tt_025C_1v80 sa_ebufn_1 cell_fall" in out
+    assert "worst transition grid point" in out
 
 
 def test_study_gates_nothing(tmp_path):

@@ -4,8 +4,8 @@ from pathlib import Path
 from serviceage.checks.pending import listed
 from serviceage.derate import greatest, read_derate_csv
 
-CELLS = ["sa_inv_1", "sa_inv_4", "sa_nand2_1", "sa_nor3_1", "sa_a22oi_1", "sa_mux2_1",
-         "sa_ebufn_1"]
+CELLS = ["sa_inv_1", "sa_inv_4", "sa_buf_1", "sa_nand2_1", "sa_nor3_1", "sa_a22oi_1",
+         "sa_mux2_1", "sa_ebufn_1"]
 
 
 def main():

@@ -15,6 +15,8 @@ from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck, run_decks
 
 TABLES = ("cell_rise", "cell_fall")    # of a disable arc, cell_rise leaves 0 and cell_fall 1
+TRANSITIONS = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
+QUANTITIES = ("delay", "transition")
 
 # pull-move study and level check
 PULL_SHARE = 0.01           # the pull is sized to hold the enabled level this far off its rail
@@ -98,6 +100,7 @@ class Point:
     load_pf: float
     table_ns: float             # bilinear value of the table
     simulated_ns: float         # the check's own held-current run
+    quantity: str               # delay or transition
 
     @property
     def error_ps(self):
@@ -118,15 +121,16 @@ class Point:
         return abs(self.error_ps) <= self.allowed_ps
 
     def describe(self):
-        return (f"{self.place} {self.slew_ns:.6g} ns, {self.load_pf:.6g} pF: table "
-                f"{self.table_ns * 1000:.2f} ps, simulated {self.simulated_ns * 1000:.2f} ps, "
-                f"{self.error_ps:+.2f} ps ({self.error_pct:+.2f} %, allowed "
+        return (f"{self.quantity} {self.place} {self.slew_ns:.6g} ns, {self.load_pf:.6g} pF: "
+                f"table {self.table_ns * 1000:.2f} ps, simulated "
+                f"{self.simulated_ns * 1000:.2f} ps, {self.error_ps:+.2f} ps "
+                f"({self.error_pct:+.2f} %, allowed "
                 f"{self.allowed_ps:.2f} ps)")
 
 
 @dataclass(frozen=True)
 class Held:
-    """One disable table against the check's own runs at its three points."""
+    """One disable table and its transition against the check's own runs at three points."""
     corner: str
     cell: str
     table: str
@@ -135,7 +139,7 @@ class Held:
 
     @property
     def worst(self):
-        """The point furthest past its allowance, or closest to it."""
+        """The delay or transition point furthest past its allowance, or closest to it."""
         return max(self.points, key=lambda point: abs(point.error_ps) / point.allowed_ps)
 
     @property
@@ -282,12 +286,16 @@ def held_deck(cell, corner, netlist, header, table, points):
                 f"tran {HELD_STEP:g} {HELD_START + full + HELD_TAIL:.6g} 0 {HELD_STEP:g}",
                 f"meas tran {name}_i find i(vzhold) at={HELD_START / 2:g}",
                 f"let low = {DISABLE_SHARE:g} * {name}_i",
+                f"let high = {1 - DISABLE_SHARE:g} * {name}_i",
                 f"meas tran {name}_d trig v({enable}) val={header.delay_in * vdd:g} rise=1 "
+                "targ i(vzhold) val=$&low cross=LAST",
+                f"meas tran {name}_s trig i(vzhold) val=$&high cross=LAST "
                 "targ i(vzhold) val=$&low cross=LAST",
                 "destroy all",
             ]
             measures[f"{name}_i"] = where + ", held current before the edge"
             measures[f"{name}_d"] = where
+            measures[f"{name}_s"] = where + ", fall of the held current"
     deck_text = render(ROOT / "templates/three_state_held.sp", {
         "CELL": cell.name, "CORNER": corner.name, "TABLE": table, "MODELS": model_lines(),
         "TEMP": f"{corner.temp:g}", "NETLIST": str(Path(netlist).resolve()),
@@ -299,23 +307,31 @@ def held_deck(cell, corner, netlist, header, table, points):
                 label=f"{cell.name} {table} held-current check at {corner.name}")
 
 
-def held_times(cell, corner, table, points, values):
-    """The simulated disable time at each point in ns, the greatest over the enabling states."""
+def held_times(cell, corner, table, points, values, derate):
+    """{delay: [ns], transition: [ns]} at each point, each the greatest over the enabling
+    states. The transition is the 90 to 10 percent fall of the held current over the derate,
+    as the characteriser writes it."""
     start = 1 if table == "cell_fall" else 0
     states = enabling_states(cell, start)
-    found = []
+    found = {quantity: [] for quantity in QUANTITIES}
     for point_index, (place, slew_ns, _) in enumerate(points):
-        times = []
+        where = f"{cell.name} at {corner.name}: {table} {place} {slew_ns:.6g} ns"
+        times, transitions = [], []
         for state_index in range(len(states)):
             name = f"h{state_index}_{point_index}"
             current = values[f"{name}_i"]
             if not abs(current) >= SMALLEST_CURRENT:
                 raise ThreeStateError(
-                    f"{cell.name} at {corner.name}: {table} {place} {slew_ns:.6g} ns: the held "
-                    f"source carries {current:.3g} A before the edge, below the "
-                    f"{SMALLEST_CURRENT:g} A that a disable time needs")
+                    f"{where}: the held source carries {current:.3g} A before the edge, below "
+                    f"the {SMALLEST_CURRENT:g} A that a disable time needs")
+            fall = values.get(f"{name}_s")
+            if fall is None or not 0 < fall < math.inf:
+                raise ThreeStateError(f"{where}: the held current has no 90 to 10 percent fall "
+                                      f"(measured {fall})")
             times.append(values[f"{name}_d"] * 1e9)
-        found.append(max(times))
+            transitions.append(fall * 1e9 / derate)
+        found["delay"].append(max(times))
+        found["transition"].append(max(transitions))
     return found
 
 
@@ -424,7 +440,7 @@ def bilinear(slews, loads, values, slew, load):
 
 def written_tables(path, cell_name):
     """{table: (slews, loads, values)} of the cell's three_state_disable arc in a Liberty file,
-    with only the tables that it holds."""
+    delays and transitions, with only the tables that it holds."""
     library = read_library(path)
     templates = {text(template.args[0]) if template.args else "": template
                  for template in library.get_groups("lu_table_template")}
@@ -436,7 +452,7 @@ def written_tables(path, cell_name):
             for timing in pin.get_groups("timing"):
                 if text(timing.get("timing_type")) != "three_state_disable":
                     continue
-                for table in TABLES:
+                for table in (*TABLES, *TRANSITIONS.values()):
                     where = f"{path}: {cell_name} three_state_disable {table}"
                     for group in timing.get_groups(table):
                         if table in found:
@@ -449,8 +465,8 @@ def written_tables(path, cell_name):
 
 
 def characterised_table(path, cell_name, table):
-    """(slews, loads, values) of one disable table as characterised, for a table that the
-    library leaves out."""
+    """(slews, loads, values) of one disable or transition table as characterised, for a table
+    that the library leaves out."""
     tables = read_tables(path)
     if tables.get("cell") != cell_name:
         raise ThreeStateError(f"{path} holds {tables.get('cell')}, not {cell_name}")
@@ -481,31 +497,41 @@ def checked_grid(slews, loads, values, where):
 
 
 def tables_to_judge(library, characterised, cell_name, left_out):
-    """{table: (source, slews, loads, values)}: the written table, or for a table that the
-    library leaves out while signoff/pending lists it, the characterised one that the writer
-    would write."""
+    """{table: (source, {quantity: (slews, loads, values)})}: the written delay and transition
+    tables, or for a delay table that the library leaves out while signoff/pending lists it,
+    the characterised pair that the writer would write."""
     written = written_tables(library, cell_name)
     found = {}
     for table in TABLES:
+        pair = {"delay": table, "transition": TRANSITIONS[table]}
         if table in left_out:
-            if table in written:
-                raise ThreeStateError(f"{library}: {cell_name} {table} is listed as missing its "
-                                      "check but is written")
-            found[table] = ("characterised, left out", *characterised_table(
-                characterised, cell_name, table))
-        elif table not in written:
-            raise ThreeStateError(f"{library}: {cell_name} three_state_disable {table} is not "
-                                  "listed but is not written")
-        else:
-            found[table] = ("written", *written[table])
+            for name in pair.values():
+                if name in written:
+                    raise ThreeStateError(f"{library}: {cell_name} {table} is listed as missing "
+                                          f"its check but {name} is written")
+            found[table] = ("characterised, left out", {
+                quantity: characterised_table(characterised, cell_name, name)
+                for quantity, name in pair.items()})
+            continue
+        for name in pair.values():
+            if name not in written:
+                raise ThreeStateError(f"{library}: {cell_name} three_state_disable {name} is "
+                                      "not listed but is not written")
+        found[table] = ("written", {quantity: written[name] for quantity, name in pair.items()})
     return found
 
 
-def judge(corner, cell_name, table, source, slews, loads, values, points, simulated):
-    return Held(corner=corner, cell=cell_name, table=table, source=source, points=tuple(
-        Point(place=place, slew_ns=slew, load_pf=load,
-              table_ns=bilinear(slews, loads, values, slew, load), simulated_ns=time)
-        for (place, slew, load), time in zip(points, simulated, strict=True)))
+def judge(corner, cell_name, table, source, grids, points, simulated):
+    """grids and simulated are keyed by quantity, each judged at the same points."""
+    judged = []
+    for quantity in QUANTITIES:
+        slews, loads, values = grids[quantity]
+        judged += [Point(place=place, slew_ns=slew, load_pf=load,
+                         table_ns=bilinear(slews, loads, values, slew, load),
+                         simulated_ns=time, quantity=quantity)
+                   for (place, slew, load), time in zip(points, simulated[quantity],
+                                                        strict=True)]
+    return Held(corner=corner, cell=cell_name, table=table, source=source, points=tuple(judged))
 
 
 # CHECK
@@ -538,9 +564,9 @@ def run(targets, header, build_dir="build", jobs=None):
         study = [disable_deck(cell, corner, target.netlist, header, start, slew_ns,
                               target.loads[0]) for start in (1, 0)]
         held = {}
-        for table, (source, slews, loads, values) in tables.items():
-            points = check_points(slews, loads)
-            held[table] = (source, slews, loads, values, points,
+        for table, (source, grids) in tables.items():
+            points = check_points(*grids["delay"][:2])
+            held[table] = (source, grids, points,
                            held_deck(cell, corner, target.netlist, header, table, points))
         plans.append((target, slew_ns, measured, held, len(decks)))
         decks += study + [entry[-1] for entry in held.values()]
@@ -555,11 +581,11 @@ def run(targets, header, build_dir="build", jobs=None):
                                   level_v=values["before"], vdd=target.corner.vdd,
                                   move_ns=values["move"] * 1e9, drift_ns=values["drift"] * 1e9,
                                   table_ns=measured[table]))
-        for offset, (table, (source, slews, loads, values, points, _)) in enumerate(held.items()):
+        for offset, (table, (source, grids, points, _)) in enumerate(held.items()):
             simulated = held_times(target.cell, target.corner, table, points,
-                                   results[first + 2 + offset])
-            judged.append(judge(target.corner.name, target.cell.name, table, source, slews,
-                                loads, values, points, simulated))
+                                   results[first + 2 + offset], header.derate)
+            judged.append(judge(target.corner.name, target.cell.name, table, source, grids,
+                                points, simulated))
     return levels, judged
 
 

@@ -35,6 +35,10 @@ def number_list(values):
     return ", ".join(f"{value:.10g}" for value in values)
 
 
+def template_name(slews, loads):
+    return f"delay_template_{len(slews)}x{len(loads)}"
+
+
 def table_lines(name, template, slews, loads, values, indent):
     pad = " " * indent
     lines = [f'{pad}{name} ("{template}") {{',
@@ -62,7 +66,7 @@ def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
     model misses its check and is not written."""
     name = name or cell.name
     slews, loads = tables["slews_ns"], tables["loads_pf"]
-    template = "delay_template"
+    template = template_name(slews, loads)
     lines = [f'    cell ("{name}") {{']
     if note:
         lines.append(f"        /* {note} */")
@@ -118,8 +122,19 @@ def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
     return lines
 
 
-def library_lines(library_name, corner, header, slews, loads, comments):
+def template_lines(name, slews, loads, pad):
+    return [f'{pad}lu_table_template ("{name}") {{',
+            f'{pad}    variable_1 : "input_net_transition";',
+            f'{pad}    variable_2 : "total_output_net_capacitance";',
+            f'{pad}    index_1 ("{number_list(slews)}");',
+            f'{pad}    index_2 ("{number_list(loads)}");',
+            f"{pad}}}"]
+
+
+def library_lines(library_name, corner, header, templates, comments):
+    """Header lines of a library; templates maps each template name to its (slews, loads)."""
     pad = "    "
+    last_slew = max(slews[-1] for slews, _ in templates.values())
     lines = [f"/* {comment} */" for comment in comments]
     lines += [f'library ("{library_name}") {{',
               f'{pad}technology ("cmos");',
@@ -150,13 +165,12 @@ def library_lines(library_name, corner, header, slews, loads, comments):
               f"{pad}    voltage : {corner.vdd:g};",
               f'{pad}    tree_type : "balanced_tree";',
               f"{pad}}}",
-              f"{pad}default_max_transition : {slews[-1]:.10g};",
-              f'{pad}lu_table_template ("delay_template") {{',
-              f'{pad}    variable_1 : "input_net_transition";',
-              f'{pad}    variable_2 : "total_output_net_capacitance";',
-              f'{pad}    index_1 ("{number_list(slews)}");',
-              f'{pad}    index_2 ("{number_list(loads)}");',
-              f"{pad}}}"]
+              f"{pad}default_max_transition : {last_slew:.10g};"]
+
+    # ABC's Liberty reader asserts when a table's index_2 differs in length from its
+    # template, so every table size has a template of its own.
+    for name, (slews, loads) in templates.items():
+        lines += template_lines(name, slews, loads, pad)
     return lines
 
 
@@ -178,8 +192,11 @@ def write_library(path, library_name, corner, header, cells, tables_dir, lef, re
                      "characterised with ngspice on the sky130 combined models."]
     comment_lines += list(comments)
     comment_lines.append("Each cell's area is the SIZE of its sky130_fd_sc_hd counterpart in the kit's LEF.")
-    lines = library_lines(library_name, corner, header, first["slews_ns"], first["loads_pf"],
-                          comment_lines)
+    templates = {}
+    for cell in cells:
+        slews, loads = all_tables[cell.name]["slews_ns"], all_tables[cell.name]["loads_pf"]
+        templates.setdefault(template_name(slews, loads), (slews, loads))
+    lines = library_lines(library_name, corner, header, templates, comment_lines)
     for cell in cells:
         note = f"area of {cell.counterpart}"
         if cell.name in rename:

@@ -23,6 +23,14 @@ library ("case") {
                             "0.100, 0.101, 0.103, 0.105", \
                             "0.070, 0.072, 0.075, 0.079");
                 }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.5, 1, 2");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08");
+                    values ("0.010, 0.011, 0.012, 0.014", \
+                            "0.020, 0.022, 0.025, 0.029", \
+                            "0.030, 0.031, 0.034, 0.038", \
+                            "0.045, 0.047, 0.050, 0.056");
+                }
                 cell_fall ("delay_template") {
                     index_1 ("0.01, 0.5, 1, 2");
                     index_2 ("0.0005, 0.002, 0.01, 0.08");
@@ -30,6 +38,14 @@ library ("case") {
                             "0.220, 0.224, 0.230, 0.238", \
                             "0.288, 0.292, 0.298, 0.306", \
                             "0.260, 0.266, 0.274, 0.284");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.5, 1, 2");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08");
+                    values ("0.040, 0.042, 0.045, 0.050", \
+                            "0.060, 0.063, 0.067, 0.072", \
+                            "0.080, 0.084, 0.090, 0.097", \
+                            "0.120, 0.126, 0.133, 0.141");
                 }
             }
         }

@@ -23,6 +23,14 @@ library ("case") {
                             "0.100, 0.101, 0.103, 0.105", \
                             "0.070, 0.072, 0.075, 0.079");
                 }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.5, 1, 2");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08");
+                    values ("0.010, 0.011, 0.012, 0.014", \
+                            "0.020, 0.022, 0.025, 0.029", \
+                            "0.030, 0.031, 0.034, 0.038", \
+                            "0.045, 0.047, 0.050, 0.056");
+                }
             }
         }
     }

@@ -1,0 +1,45 @@
+/* Deliberate test bug: cell_fall is left out but its fall_transition is written. */
+library ("case") {
+    lu_table_template ("delay_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.5, 1, 2");
+        index_2 ("0.0005, 0.002, 0.01, 0.08");
+    }
+    cell ("sa_ebufn_1") {
+        pin ("Z") {
+            direction : "output";
+            function : "(A)";
+            three_state : "TE_B";
+            timing () {
+                related_pin : "TE_B";
+                timing_sense : "positive_unate";
+                timing_type : "three_state_disable";
+                cell_rise ("delay_template") {
+                    index_1 ("0.01, 0.5, 1, 2");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08");
+                    values ("0.020, 0.021, 0.022, 0.024", \
+                            "0.080, 0.082, 0.083, 0.086", \
+                            "0.100, 0.101, 0.103, 0.105", \
+                            "0.070, 0.072, 0.075, 0.079");
+                }
+                rise_transition ("delay_template") {
+                    index_1 ("0.01, 0.5, 1, 2");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08");
+                    values ("0.010, 0.011, 0.012, 0.014", \
+                            "0.020, 0.022, 0.025, 0.029", \
+                            "0.030, 0.031, 0.034, 0.038", \
+                            "0.045, 0.047, 0.050, 0.056");
+                }
+                fall_transition ("delay_template") {
+                    index_1 ("0.01, 0.5, 1, 2");
+                    index_2 ("0.0005, 0.002, 0.01, 0.08");
+                    values ("0.040, 0.042, 0.045, 0.050", \
+                            "0.060, 0.063, 0.067, 0.072", \
+                            "0.080, 0.084, 0.090, 0.097", \
+                            "0.120, 0.126, 0.133, 0.141");
+                }
+            }
+        }
+    }
+}

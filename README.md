@@ -7,7 +7,7 @@ Every number in a written library comes from the project's own ngspice runs.
 
 The method is described in doc/method.rst, and the review table is doc/design_review.rst.
 This release builds the device sweeps, the threshold extraction, the threshold-shift model
-with its proof, and the characterisation of all seven cells, the three-state buffer with its
+with its proof, and the characterisation of all eight cells, the three-state buffer with its
 two checks, at the two fresh corners and at the five aged corners of Table I, with the stress
 assignment that makes them. Every cell, corner, study and check that is not built yet, and
 every figure not met, is a row of signoff/pending, which CI prints.
@@ -38,6 +38,7 @@ The stages, each a subcommand of `serviceage`:
 | slew-axis check | (prints) | `serviceage check slew-axis` |
 | input-capacitance check | (prints) | `serviceage check input-cap` |
 | three-state level and disable checks | (prints) | `serviceage check three-state` |
+| Yosys mapping, proof and simulation | build/synth/CORNER.txt, build/synth/CORNER/ | `serviceage synth` |
 | per-cell kit median | (prints) | `serviceage check kit-median` |
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
@@ -60,6 +61,7 @@ them during a rebuild sees the old file or the new one.
 |---|---|
 | ngspice | every simulation, one thread a run |
 | OpenSTA (`sta`) and Yosys | read by signoff on every written library |
+| Yosys 0.69 and Icarus Verilog (`iverilog`, `vvp`) | `serviceage synth`: the mapping, proof and simulation of synth/design.v on every written library |
 | `signoff` | the project's sign-off. It reruns each library's tables in ngspice and compares our fresh tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. |
 | Python 3.11 | numpy, joblib (loky pool), liberty-parser, tqdm, matplotlib, lmfit; pytest and scipy for the tests |
 
@@ -77,11 +79,11 @@ that lists them.
 
 | device | sizes swept (W/L in um) |
 |---|---|
-| sky130_fd_pr__nfet_01v8 | 0.42/0.15, 0.65/0.15, 1.0/0.15 |
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15, 0.52/0.15, 0.65/0.15, 1.0/0.15 |
 | sky130_fd_pr__nfet_01v8_lvt | 0.42/0.15, 0.65/0.15, 1.0/0.15 |
 | sky130_fd_pr__pfet_01v8 | 0.42/0.15, 1.0/0.15 |
 | sky130_fd_pr__pfet_01v8_lvt | 0.42/0.35, 1.0/0.35 |
-| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15, 0.64/0.15, 1.0/0.15 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15, 0.64/0.15, 0.79/0.15, 1.0/0.15 |
 
 Every size used in cells/ is in the table (nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.0/0.15). The
 binned models do not cover nfet_01v8_lvt below W = 0.42 um or pfet_01v8_lvt below L = 0.35 um,
@@ -134,12 +136,12 @@ others):
 | pfet_01v8_hvt | constant current | 1.8 | 0.7695 | 0.6453 | 0.5795 |
 | pfet_01v8_hvt | max gm | 0.05 | 0.8627 | 0.7593 | 0.7051 |
 
-lmfit fits a straight line Vt(T) for every device, size, method and Vds. The worst of the 52
+lmfit fits a straight line Vt(T) for every device, size, method and Vds. The worst of the 60
 lines misses by 1.57 mV (the max-gm line of pfet_01v8 at 1 um), where 5 mV is allowed. The
 alpha-power law Id = K * (Vgs - Vt)^alpha is fitted at 25 C to the 1.8 V curve, and to the
 1.2 V curve up to Vgs = 1.2 V. The range runs from the curve's constant-current Vt plus 0.2 V
 up to Vgs = Vds, and the fit is unweighted because the law stands for the drive near the
-supply. Residuals are in percent of the largest current in the range. The worst of the 26 fits
+supply. Residuals are in percent of the largest current in the range. The worst of the 30 fits
 misses by 2.32 percent (pfet_01v8_lvt at 1.8 V), where 5 percent is allowed. The first-order
 derate and ring checks use the 1.2 V fit.
 
@@ -157,7 +159,9 @@ at 1/0.35, so its constant-current Vt at 1.8 V is only 50 mV at 1 um and 16 mV a
 curve that starts above its target stops the stage, and build/report/vt.md lists every curve
 above a tenth of its target.
 
-These figures were made by `serviceage vt` at commit 3edbb1d.
+These figures were made by `serviceage vt` at commit 3edbb1d. The counts of lines and fits
+and the two worst are from `serviceage vt` in the working tree of 0901c6b, with the two sizes
+of sa_buf_1 added to the sweep. Neither new size sets a worst figure.
 
 ## Threshold-shift model
 
@@ -232,6 +236,7 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 |---|---|---|---|---|
 | sa_inv_1 | Y = !A | inv_1 | nfet 0.65/0.15, pfet hvt 1.0/0.15 | yes |
 | sa_inv_4 | Y = !A | inv_4 | four legs of inv_1 | yes |
+| sa_buf_1 | X = A | buf_1 | inverter of nfet 0.42, pfet hvt 0.64, then an output inverter of nfet 0.52, pfet hvt 0.79 | yes |
 | sa_nand2_1 | Y = !(A & B) | nand2_1 | nfets 0.65 in series, pfets hvt 1.0 | yes |
 | sa_nor3_1 | Y = !(A \| B \| C) | nor3_1 | nfets 0.65, pfets hvt 1.0 three in series | yes |
 | sa_a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | a22oi_1 | nfets 0.65, pfets hvt 1.0 | yes |
@@ -269,7 +274,10 @@ The closest were -2.16 ps of 2.19 ps allowed at 1.8 V (sa_inv_4 cell_fall) and +
 cells and runs outside CI. On the 15-slew 1.2 V axis of commit 646f98e it found no miss in
 10,416 midpoints of the seven cells at tt_025C_1v20 (closest +41.30 ps of 42.84 ps, sa_inv_4
 fall_transition at 1.5 ns and 0.3688 pF, 278.9 s on 8 cores), and the clocked sa_ebufn_1 had
-none in 1320 at tt_025C_1v80 (commit 720da20).
+none in 1320 at tt_025C_1v80 (commit 720da20). sa_buf_1 had no miss in 440 midpoints at
+tt_025C_1v80 and 560 each at tt_025C_1v20 and w98 (`serviceage grid-study`, working tree of
+0901c6b, 46.5 s on three cores). Its closest was -2.21 ps of 4.53 ps allowed at 1.8 V
+(cell_rise at 0.3643 ns and 0.6474 fF).
 
 ## Input capacitance
 
@@ -306,42 +314,63 @@ three_state_disable entries (`signoff run signoff/serviceage.toml` on the full b
 
 The disable tables are timed with Z held by an ideal source 2 percent of VDD off its enabled
 rail, from TE_B at 50 percent to the last crossing of a tenth of the held current before the
-edge. `serviceage check three-state` simulates every disable table again with a deck of its own
-(templates/three_state_held.sp) on that definition, at every corner the cell is built at. Each
-table is run at three points of its own axes and compared with the corner's written Liberty
-table, interpolated bilinearly as OpenSTA does. A point passes within 2 ps or 5 percent of the
-simulated time, the bound of signoff's arcs check. The points are a grid point (0.75 ns at
-1.8 V, 0.73208 ns at 1.2 V, and 4.0557 fF), a point between grid points in both axes (0.166605
-and 0.18658 ns, 2.212 fF) and a point in the last interval of both axes (1.875 and 9 ns,
-54.448 fF). Each entry below is table / simulated, then their difference (`serviceage check
-three-state`, working tree of 5ef8c80, on the tables of `make libs` at commit 5ef8c80 with the
-libraries written again by `serviceage liberty`):
+edge. Their transition tables hold the 90 to 10 percent fall time of that current over the
+slew derate. `serviceage check three-state` simulates every disable table again with a deck of
+its own (templates/three_state_held.sp) on that definition, at every corner the cell is built
+at. Each table and its transition are run at three points of the table's axes and compared
+with the corner's written Liberty tables, interpolated bilinearly as OpenSTA does. A point
+passes within 2 ps or 5 percent of the simulated value, the bound of signoff's arcs check, and
+a table passes when its delay and its transition pass at all three points. The points are a
+grid point (0.75 ns at 1.8 V, 0.73208 ns at 1.2 V, and 4.0557 fF), a point between grid points
+in both axes (0.166605 and 0.18658 ns, 2.212 fF) and a point in the last interval of both axes
+(1.875 and 9 ns, 54.448 fF). Each entry below is table / simulated, then their difference, with
+the delay on the first line of each table and its transition on the second (`serviceage check
+three-state`, working tree of 0901c6b, on tables characterised by the working tree of 0901c6b
+with the libraries written again by `serviceage liberty --cell sa_ebufn_1`):
 
 | corner | table | grid point | between points | last interval |
 |---|---|---|---|---|
 | tt_025C_1v80 | cell_rise (from 0) | 99.68 / 99.67 ps, +0.01 ps | 70.74 / 72.49 ps, -1.75 ps | 70.72 / 70.84 ps, -0.12 ps |
+| tt_025C_1v80 | rise_transition | 41.80 / 41.81 ps, -0.01 ps | 12.94 / 13.36 ps, -0.41 ps | 90.78 / 90.76 ps, +0.02 ps |
 | tt_025C_1v80 | cell_fall (from 1) | 144.38 / 144.37 ps, +0.01 ps | 113.55 / 114.72 ps, -1.18 ps | 128.51 / 128.70 ps, -0.19 ps |
+| tt_025C_1v80 | fall_transition | 13.24 / 13.25 ps, -0.01 ps | 15.82 / 15.52 ps, +0.29 ps | 13.45 / 13.45 ps, 0.00 ps |
 | tt_025C_1v20 | cell_rise (from 0) | 387.50 / 387.49 ps, +0.01 ps | 156.88 / 157.67 ps, -0.79 ps | 1670.95 / 1673.21 ps, -2.26 ps |
+| tt_025C_1v20 | rise_transition | 103.51 / 103.52 ps, -0.01 ps | 16.84 / 16.51 ps, +0.33 ps | 889.27 / 889.89 ps, -0.62 ps |
 | tt_025C_1v20 | cell_fall (from 1) | 522.39 / 522.38 ps, +0.01 ps | 293.16 / 293.39 ps, -0.23 ps | 2335.20 / 2339.41 ps, -4.21 ps |
+| tt_025C_1v20 | fall_transition | 47.00 / 46.99 ps, +0.01 ps | 47.49 / 47.48 ps, +0.01 ps | 116.17 / 115.85 ps, +0.32 ps |
 | tt_025C_1v20_5y_w98_in0 | cell_rise (from 0) | 399.78 / 399.77 ps, +0.02 ps | 159.94 / 160.43 ps, -0.49 ps | 1773.01 / 1775.46 ps, -2.44 ps |
+| tt_025C_1v20_5y_w98_in0 | rise_transition | 107.98 / 107.98 ps, 0.00 ps | 15.51 / 15.07 ps, +0.44 ps | 887.78 / 888.28 ps, -0.50 ps |
 | tt_025C_1v20_5y_w98_in0 | cell_fall (from 1) | 541.88 / 541.87 ps, +0.01 ps | 303.17 / 303.38 ps, -0.21 ps | 2495.99 / 2500.28 ps, -4.29 ps |
+| tt_025C_1v20_5y_w98_in0 | fall_transition | 49.80 / 49.79 ps, +0.01 ps | 50.03 / 50.02 ps, +0.01 ps | 118.08 / 117.78 ps, +0.30 ps |
 | tt_025C_1v20_5y_w95_in0 | cell_rise (from 0) | 403.17 / 403.16 ps, +0.01 ps | 160.86 / 161.27 ps, -0.41 ps | 1812.79 / 1814.95 ps, -2.16 ps |
+| tt_025C_1v20_5y_w95_in0 | rise_transition | 108.08 / 108.09 ps, 0.00 ps | 15.67 / 15.06 ps, +0.61 ps | 887.58 / 887.83 ps, -0.24 ps |
 | tt_025C_1v20_5y_w95_in0 | cell_fall (from 1) | 546.96 / 546.95 ps, +0.01 ps | 305.81 / 306.01 ps, -0.20 ps | 2538.35 / 2542.63 ps, -4.27 ps |
+| tt_025C_1v20_5y_w95_in0 | fall_transition | 50.58 / 50.57 ps, +0.01 ps | 50.73 / 50.72 ps, +0.01 ps | 118.54 / 118.23 ps, +0.31 ps |
 | tt_025C_1v20_5y_w90_in0 | cell_rise (from 0) | 406.45 / 406.44 ps, +0.01 ps | 161.74 / 162.09 ps, -0.34 ps | 1850.82 / 1853.20 ps, -2.38 ps |
+| tt_025C_1v20_5y_w90_in0 | rise_transition | 108.19 / 108.19 ps, 0.00 ps | 15.82 / 15.06 ps, +0.76 ps | 886.97 / 887.38 ps, -0.41 ps |
 | tt_025C_1v20_5y_w90_in0 | cell_fall (from 1) | 551.92 / 551.91 ps, +0.01 ps | 308.41 / 308.60 ps, -0.20 ps | 2579.36 / 2583.62 ps, -4.26 ps |
+| tt_025C_1v20_5y_w90_in0 | fall_transition | 51.35 / 51.33 ps, +0.01 ps | 51.43 / 51.42 ps, +0.01 ps | 118.98 / 118.66 ps, +0.32 ps |
 | tt_025C_1v20_5y_w85_in0 | cell_rise (from 0) | 408.54 / 408.53 ps, +0.01 ps | 162.31 / 162.61 ps, -0.30 ps | 1875.60 / 1877.80 ps, -2.20 ps |
+| tt_025C_1v20_5y_w85_in0 | rise_transition | 108.22 / 108.22 ps, 0.00 ps | 15.92 / 15.07 ps, +0.85 ps | 886.82 / 887.10 ps, -0.28 ps |
 | tt_025C_1v20_5y_w85_in0 | cell_fall (from 1) | 555.08 / 555.06 ps, +0.02 ps | 310.07 / 310.26 ps, -0.19 ps | 2605.36 / 2609.62 ps, -4.26 ps |
+| tt_025C_1v20_5y_w85_in0 | fall_transition | 51.84 / 51.83 ps, +0.01 ps | 51.89 / 51.88 ps, +0.01 ps | 119.27 / 118.94 ps, +0.33 ps |
 | tt_025C_1v20_5y_w75_in0 | cell_rise (from 0) | 411.62 / 411.60 ps, +0.01 ps | 163.47 / 163.40 ps, +0.07 ps | 1912.14 / 1914.34 ps, -2.20 ps |
+| tt_025C_1v20_5y_w75_in0 | rise_transition | 108.24 / 108.24 ps, 0.00 ps | 16.40 / 15.12 ps, +1.28 ps | 886.52 / 886.72 ps, -0.20 ps |
 | tt_025C_1v20_5y_w75_in0 | cell_fall (from 1) | 559.76 / 559.74 ps, +0.01 ps | 312.55 / 312.73 ps, -0.18 ps | 2643.70 / 2647.95 ps, -4.24 ps |
+| tt_025C_1v20_5y_w75_in0 | fall_transition | 52.59 / 52.58 ps, +0.02 ps | 52.57 / 52.56 ps, +0.01 ps | 119.71 / 119.37 ps, +0.34 ps |
 
-All 28 tables pass. The closest to its bound is the 1.8 V cell_rise between points, -1.75 ps
-(-2.41 percent) of 3.62 ps allowed. The 28 decks ran in 36 s on three cores. Were the two
-tables swapped, every point would miss, the closest by -25.8 percent (cell_fall holding the
-disable from 0 at the 1.2 V grid point). The check also requires each written library to hold
-every disable table that signoff/pending does not list, equal to the characterised one, and
-none that it lists. A listed table is judged on its characterised figures, which are what the
-writer would write, so a row that passes is stale and fails the run. No row is listed, and
-every library holds both disable tables with their transitions.
+All 14 disable tables pass, and their 14 transition tables with them. The closest delay to its
+bound is the 1.8 V cell_rise between points, -1.75 ps (-2.41 percent) of 3.62 ps allowed. The
+closest transition is the w75 rise_transition between points, +1.28 ps (+8.49 percent) of 2 ps
+allowed. It passes on the 2 ps floor, which rules below 40 ps. At 1.2 V the same point is off
+by +0.33 ps fresh and by +0.44 ps (w98) to +1.28 ps (w75) aged. The 28 decks ran in 25 s on
+three cores. Were the two delay tables swapped, every delay point would miss, the closest
+by -25.8 percent (cell_fall holding the disable from 0 at the 1.2 V grid point). The check also
+requires each written library to hold every disable table that signoff/pending does not list,
+equal to the characterised one, and none that it lists. A listed table and its transition are
+judged on their characterised figures, which are what the writer would write, so a row that
+passes is stale and fails the run. No row is listed, and every library holds both disable
+tables with their transitions.
 
 The enabled-level check stays as it was. With the pull of the study below attached and the
 driver enabled, Z stands at most 0.98 percent of VDD off its rail before the edge at every
@@ -407,7 +436,8 @@ the complementary one (doc/method.rst, Aged corners). build/stress/CORNER/CELL.c
 instance with its Vgs, class and shift, and `serviceage netlist` puts each instance in the
 gate-source wrapper of its flavour at that shift. With inputs low, every pfet whose gate is
 low is stressed: both pfets of sa_inv_1 and sa_nand2_1's pull-ups, and in sa_ebufn_1 also the
-nfets of the enabled pull-down stack, whose gates are high.
+nfets of the enabled pull-down stack, whose gates are high. In sa_buf_1 the first pfet and
+the output nfet are stressed.
 
 | corner | workload | aggressive | complementary |
 |---|---|---|---|
@@ -417,16 +447,19 @@ nfets of the enabled pull-down stack, whose gates are high.
 | tt_025C_1v20_5y_w85_in0 | 85 % | 33.7 mV | 20 mV |
 | tt_025C_1v20_5y_w75_in0 | 75 % | 32.6 mV | 22.8 mV |
 
-The full build, `make libs`, characterises all seven cells at all seven corners, and
+The full build, `make libs`, characterises all eight cells at all seven corners, and
 `signoff run signoff/serviceage.toml` passes every item on it (SIGNOFF PASS serviceage-full,
 1064 of 1064 arcs items, commit 158b065, and again with the clocked sa_ebufn_1 and the
-15-slew 1.2 V axis at commit 50462c3). CI cannot build that on two cores within its hour,
-because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a 1.2 V corner. CI
-therefore runs `serviceage libs --aged-sample`, which builds every cell at the fresh corners
-and the five cells of `[aged_sample]` in config/cells.toml (sa_inv_1, sa_inv_4, sa_nand2_1,
-sa_nor3_1 and sa_ebufn_1) at the aged ones, and runs signoff with `-D build=sample`. The two
-cells it leaves to the full build stand on signoff/pending under serviceage-sample only. The
-sample is fixed in the configuration and does not depend on the commit.
+15-slew 1.2 V axis at commit 50462c3). With sa_buf_1 it passes again, 1127 of 1127 arcs
+items and every one of the cell's 91 items, on the full build of commit 5ef8c80 with the
+cell added by the stages of the working tree of 0901c6b. CI cannot build that on two cores
+within its hour, because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a
+1.2 V corner. CI therefore runs `serviceage libs --aged-sample`, which builds every cell at
+the fresh corners and the six cells of `[aged_sample]` in config/cells.toml (sa_inv_1,
+sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the aged ones, and runs signoff
+with `-D build=sample`. The two cells it leaves to the full build stand on signoff/pending
+under serviceage-sample only. The sample is fixed in the configuration and does not depend on
+the commit.
 
 A first look at w98 (`tools/first_look.py`, commit 158b065). With inputs low the pull-up pfets
 are stressed (35.3 mV) and the nfets take 12 mV, so the rising outputs slow more than the
@@ -487,11 +520,28 @@ That is optimistic by the marked ratio: up to 30.4 percent, for sa_inv_1 at w75.
 five cells with the aged library of the corner, serviceage__CORNER.lib, until the rows are gone.
 
 The rising outputs age most at w98, as the pull-up pfets hold the stressed state with every input
-low, except in sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed instead. Going
-from w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the complementary one rises
-from 12 to 22.8 mV, and the fall derates of the single-stage cells pass their rise derates. The
-greatest fall ratios sit at the slowest ramp and least load, where the fresh delay is near a
-tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell switches.
+low, except in sa_buf_1, sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed
+instead. Going from w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the
+complementary one rises from 12 to 22.8 mV, and the fall derates of the single-stage cells pass
+their rise derates. The greatest fall ratios sit at the slowest ramp and least load, where the
+fresh delay is near a tenth of the 10 ns ramp and the nfets' shift moves the point at which the
+cell switches.
+
+sa_buf_1 joined after the table above was made. Its greatest derates, in the same form, come
+from `tools/derate_table.py` on the build with sa_buf_1 named in Aged corners (working tree of
+0901c6b). No point is left without a ratio, and both edges pass the derate-sense and
+derate-magnitude checks at every aged corner:
+
+| corner | sa_buf_1 |
+|---|---|
+| tt_025C_1v20_5y_w75_in0 | 1.151 / 1.155 (0) |
+| tt_025C_1v20_5y_w85_in0 | 1.132 / 1.162 (0) |
+| tt_025C_1v20_5y_w90_in0 | 1.119 / 1.166 (0) |
+| tt_025C_1v20_5y_w95_in0 | 1.099 / 1.169 (0) |
+| tt_025C_1v20_5y_w98_in0 | 1.078 / 1.173 (0) |
+
+Its rise derate grows from w98 to w75, because the output pfet that drives the rising edge
+holds the complementary shift.
 
 | check | result (`make libs`, commit 646f98e; faults in `signoff run signoff/serviceage.toml` on the full build of 50462c3) |
 |---|---|
@@ -503,6 +553,50 @@ tenth of the 10 ns ramp and the nfets' shift moves the point at which the cell s
 
 Both faults remake only sa_inv_1 at w98 and take the rest from the build: 24 s for the two alone
 (`signoff run --only faults`, commit 05f4dee) and 33 s within the whole run (commit 75fe9b5).
+
+## Synthesis with Yosys
+
+`serviceage synth` maps a small design onto every written library and checks what comes out.
+synth/design.v is an adder and comparator behind a 2:1 select, whose 3-bit result also drives a
+bus through a three-state buffer. It has 8 input bits, so every input vector can be simulated.
+synth/map.tcl maps it onto one library with `read_verilog`, `proc`, `tribuf`, `synth`, a
+techmap of each `$_TBUF_` onto sa_ebufn_1 with an inverter on TE_B, `abc -liberty` and
+`stat -liberty`. `tribuf` must come before any optimisation, because `synth` otherwise folds
+`enable ? result : 'z` into `result`.
+
+A library passes when all of these hold:
+
+* every table has the size of its lu_table_template, and the library holds a buffer cell, both
+  of which ABC needs (doc/method.rst, Templates and mapping);
+* every cell of the mapped netlist is a cell of the library;
+* Yosys proves the mapped netlist equal to the RTL, with each three-state buffer split into its
+  data and its enable, so the enable polarity is proved as well as the logic;
+* Icarus Verilog finds every output equal on all 256 input vectors, with high impedance
+  compared as a value of its own.
+
+A library that fails gives one line naming it and the reason, and the stage fails. The results
+go to build/synth/CORNER.txt, and the netlist, cell models and logs to build/synth/CORNER/. Each
+Yosys call gets its own short TMPDIR under /tmp, because yosys-abc hangs under a long TMPDIR
+when TERM is unset.
+
+`serviceage synth` (working tree of 0901c6b) on the libraries that `serviceage liberty` wrote
+from the tables of the full build at commit 5ef8c80, with sa_buf_1's tables characterised on the
+working tree of 0901c6b, gives:
+
+| corner | sa_inv_1 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_ebufn_1 | area (um2) | proof | simulation |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w75_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w85_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w90_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w95_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w98_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+
+ABC picks the same 57 cells at every corner. It places no sa_buf_1, sa_inv_4 or sa_mux2_1 in
+this design, but without sa_buf_1 the same libraries stop ABC (Yosys ends with `ABC failed with
+status B`), so the stage refuses them first. The libraries that commit 5ef8c80 wrote itself,
+under one template, stop ABC on its assertion at every corner.
 
 ## Kit comparison
 
@@ -518,19 +612,30 @@ faster edge or a sharper transition than the kit's.
 |---|---|---|---|---|---|---|---|
 | inv_1 | sa_inv_1 | 440 | 12.26 % | +21.14 % | -14.38 % | +4.08 % | -6.29 % |
 | inv_4 | sa_inv_4 | 520 | 6.73 % | -1.09 % | -10.03 % | -5.43 % | -9.18 % |
+| buf_1 | sa_buf_1 | 440 | 10.00 % | -10.04 % | -1.77 % | +1.46 % | -11.85 % |
 | nand2_1 | sa_nand2_1 | 880 | 7.28 % | +10.69 % | -6.24 % | +1.84 % | -1.27 % |
 | nor3_1 | sa_nor3_1 | 1320 | 11.20 % | -1.30 % | -16.56 % | -6.28 % | -12.29 % |
 | a22oi_1 | sa_a22oi_1 | 1760 | 10.29 % | -4.69 % | -17.86 % | -13.97 % | -7.77 % |
 | mux2_1 | sa_mux2_1 | 1920 | 17.27 % | -15.27 % | -21.38 % | +0.09 % | -17.43 % |
-| pooled | | 6840 | 12.06 % (reference check PASS) | | | | |
+| pooled | | 7280 | 11.91 % (reference check PASS) | | | | |
 
 These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` in
 `bash .ci/run` at commit bd67e8e, with each table holding the greatest transition over the side
-states (review row A21). Every cell passes the 25 percent bound. Our goal of 10 percent a cell
-is met by sa_inv_4 and sa_nand2_1 only.
+states (review row A21). The sa_buf_1 and pooled rows come from the same two commands on the
+build with sa_buf_1 named in Aged corners (working tree of 0901c6b), where the six other rows
+came out as above. Every cell passes the 25 percent bound. Our goal of 10 percent a cell is
+met by sa_inv_4, sa_nand2_1 and sa_buf_1 (9.998 percent).
+
+sa_buf_1's sizes were chosen on the same medians, from twelve candidate netlists run at
+tt_025C_1v80 by a scratch script on the comparison of `tools/diffusion_study.py` (working tree
+of 6cc1fb3, not committed). With both stages at the kit's buf_1 sizes (nfet 0.52, pfet hvt
+0.79) the inner node, which has no junction capacitance, switched early. The cell_rise and
+fall_transition came out 16 and 15 percent fast, for a median of 12.1 percent. The output
+stage keeps the kit's sizes, and the first stage is nfet 0.42, pfet hvt 0.64.
 
 What holds the others there shows in the signed columns. Every cell's falls are faster than the
-kit's, by 6 to 21 percent. Our netlists give each device only W and L, so the drains and
+kit's, by 6 to 21 percent, except sa_buf_1's cell_fall (-1.8 percent), which waits on the
+smaller first stage. Our netlists give each device only W and L, so the drains and
 sources carry no junction capacitance, while the kit's tables come from laid-out cells. With
 drain and source areas of a 0.26 um strip beside each gate, `tools/diffusion_study.py` (commit
 71af8bc) moves the medians as follows. The study takes the median over our grid points inside
@@ -568,6 +673,7 @@ times are the stage times that `bash .ci/run` printed in a clean clone with an e
 | sa_a22oi_1 | 3168 / 3960 | 160.5 / 212.9 s | 51 / 54 ms | 53.2 / 60.5 MB | `make libs`, fb9d99c / 646f98e |
 | sa_mux2_1 | 1728 / 2160 | 248.4 / 366.8 s | 144 / 170 ms | 43.1 / 48.0 MB | `make libs`, fb9d99c / 646f98e |
 | sa_ebufn_1 | 558 / 696 | 83.8 / 122.6 s | 150 / 176 ms | 31.7 / 33.7 MB | `make libs`, 61956c0 / 646f98e |
+| sa_buf_1 | 264 / 330 | 16.1 / 19.8 s | 61 / 60 ms | 25.0 / 25.5 MB | `serviceage characterise --cell sa_buf_1 --jobs 3`, working tree of 0901c6b |
 
 The 1.8 V column is from the first run after which that corner's decks did not change; the
 1.2 V column is from the run after the 1.2 V axis took its 14th and 15th slews (review row A41),
