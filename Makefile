@@ -4,7 +4,7 @@ BIN := $(VENV)/bin
 SIGNOFF ?= signoff
 STAGE := tools/stage
 
-.PHONY: env libs libs-sample test pytest signoff clean fault-build check-derate-sense check-derate-magnitude
+.PHONY: env libs libs-sample test pytest signoff report clean fault-build check-derate-sense check-derate-magnitude
 
 env: $(VENV)/installed
 
@@ -14,7 +14,8 @@ $(VENV)/installed: pyproject.toml
 
 # One process runs the chain and prints each stage's time: sweep, vt, shift-proof, stress and
 # its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
-# input-capacitance and three-state checks, and the mapping of a design onto every library
+# input-capacitance and three-state checks, the mapping of a design onto every library, the
+# timed paths and the ring oscillator
 libs: env
 	$(STAGE) libs $(BIN)/serviceage libs
 
@@ -31,7 +32,14 @@ signoff: env
 	$(STAGE) signoff-counterparts $(SIGNOFF) run signoff/counterparts.toml
 	$(STAGE) kit-median $(BIN)/serviceage check kit-median
 
-test: libs-sample pytest signoff
+# The report reads what signoff wrote, so it comes last. For the full build run it by hand after
+# `make libs` and `signoff run` on both configurations.
+report: env
+	$(STAGE) report $(BIN)/serviceage report $(REPORT_FLAGS)
+
+# a target-specific value reaches the prerequisites too, so CI's report reads the sample build
+test: REPORT_FLAGS := --aged-sample
+test: libs-sample pytest signoff report
 
 # The planted faults of signoff/serviceage.toml remake only sa_inv_1 at the w98 corner and its
 # derate rows, taking everything else from the build (review row R8). They run the package of

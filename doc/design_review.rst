@@ -7,15 +7,17 @@ that holds it is named instead. R1 to R10 come from the review of the first plan
 are cases from a second review of the plan, which was done by reading and simulated nothing;
 each was checked against the plan and our own runs as noted. T1 and T2 are checks of the plan
 whose reference was wrong, found by our own runs on the full build, and V3 comes from a review
-of the plan's third revision; the plan was changed for each. A1 to A42 were found while
-building, and A43 and A44 take up W1 and W2 of the plan's review. The changes of the architecture among
-them (A1, A2, A11 and the step rule of R5) were reviewed by reading once, by one reviewer,
-which gave A11 to A13. The next ones (the one-process chain of A19, the tables of A21, the
-batch cache keys and the input-capacitance check of A15) were reviewed the same way, which
-gave A22 to A25 and the second case of A15.
-The aged corners, the derates and their checks were reviewed the same way once more, which gave
-the second half of A33 and A35 to A38. The clocked sa_ebufn_1 and the rule of A40 were reviewed
-the same way, which gave A42 and the second limit of A26.
+of the plan's third revision; the plan was changed for each. A1 to A42 and A45 were found
+while building, A43 and A44 take up W1 and W2 of the plan's review, and A47 takes up V1 and V4
+of the review that gave V3. The changes of the
+architecture among them (A1, A2, A11 and the step rule of R5) were reviewed by reading once, by
+one reviewer, which gave A11 to A13. The next ones (the one-process chain of A19, the tables of
+A21, the batch cache keys and the input-capacitance check of A15) were reviewed the same way,
+which gave A22 to A25 and the second case of A15. The aged corners, the derates and their
+checks were reviewed the same way once more, which gave the second half of A33 and A35 to A38.
+The clocked sa_ebufn_1 and the rule of A40 were reviewed the same way, which gave A42 and the
+second limit of A26. The checks of T1, T2 and V3 and the repairs of A45 were reviewed the same
+way, which gave A46.
 
 .. list-table::
    :header-rows: 1
@@ -676,7 +678,8 @@ the same way, which gave A42 and the second limit of A26.
    * - A43
      - A library without a buffer cannot be mapped. ABC's mapper stops with "Current library
        is not available" on our library, and on the kit's own inv_1 and nand2_1 alone, while
-       the kit's buf_1 added to them lets both map (W1 of the plan's review).
+       the kit's buf_1 added to them lets both map (W1 of the plan's review). With the Yosys
+       of this machine the same libraries end with ``ABC failed with status B``.
      - high
      - sa_buf_1 (X = A, counterpart buf_1) joins the cell set at every corner and CI's aged
        sample. It is two inverters, the output one at the kit's nfet 0.52 and pfet hvt 0.79
@@ -707,3 +710,86 @@ the same way, which gave A42 and the second limit of A26.
        the libraries written by the working tree of 0901c6b from the full build of commit
        5ef8c80, ABC reads every corner and the design maps, proves and simulates equal at all
        seven (README, Synthesis with Yosys).
+   * - A45
+     - Bad inputs that a new user would try were taken without a word or gave a traceback: a
+       cache entry that is valid JSON but lacks a measure (a KeyError on every rerun), an extra
+       field in config/workloads.csv, a quoted number such as ``vdd = "1.8"`` in
+       config/corners.toml, a stale netlist (``serviceage characterise`` alone ran on the
+       netlists in build/ after cells/ changed), a stress-file error that named row 3 for line
+       4, a missing kit header that named neither config/cells.toml nor its key, and a
+       config/bti.toml that no stage read. A library rewritten in place could also be read
+       half-written by a check.
+     - medium
+     - A cache entry without every measure and data file of its deck is dropped and the deck
+       runs again. Libraries, Tcl, CSV files and netlists are written to a temporary file and
+       renamed. Every number of the configuration files must be a number, and a CSV row must
+       hold exactly its fields, each refused with one line naming the file and place. The
+       stress stage records the digest of cells/CELL.spice, the netlist stage records it and
+       the stress file's, and every stage that simulates a build netlist compares them with
+       the files as they are and names the stage to run again. CSV errors give the file's
+       line. The stress stage reads config/bti.toml and stops where a key is missing or its
+       lifetime and supply are not the five years at 1.2 V of Table I.
+     - tests/test_runner.py, tests/test_files.py, tests/test_config.py, tests/test_bti_model.py,
+       tests/test_netlist.py (a changed cell file stops characterisation, an unchanged one
+       runs), tests/test_header.py.
+   * - A46
+     - The reading review of T1, T2, V3 and A45 found that the chain's derate-sense stage read
+       a --cell option that the chain does not pass, so ``make libs`` would stop there with a
+       traceback; that the derate CSV reader took any table, type or sense, and a misspelt
+       table was judged as a fall; that the magnitude runs skipped the characteriser's guards
+       on the enabled level and the held current, and a zero fresh delay raised a division
+       error; that a disable table left out of the fresh 1.2 V library, which the Tcl is
+       written for, did not leave its derate out; that the disable arc's transition tables
+       were written again with nothing to simulate them; that ``check stress-classes --cell``
+       always failed; and that the README, A33 and A40 still described the band of a factor
+       of 3.
+     - high
+     - The check stages take their cells and corners through one helper that defaults to
+       all. Unknown fields of the derate CSV are refused with the file's line. The magnitude
+       runs pass the characteriser's level and current guards, and a run without a positive
+       fresh delay fails with its reason. Listed disable tables of the fresh corner leave the
+       derate out too. The held-current check times the transition tables as well, at the
+       same points and bound (T2). The stress-class check judges the hand cells asked for.
+       The documents were brought up to date.
+     - tests/test_cli.py (the chain's values reach every check stage, a listed fresh disable
+       table); tests/test_derate.py (unknown fields, no fresh delay, the hand runs' greatest
+       in both orders, the fresh and aged decks paired, listed and stale magnitude rows);
+       tests/test_three_state.py (transition tables); tests/test_stress_classes.py.
+   * - A47
+     - V1 and V4 of the plan's review. Paths through TE_B and the mux select time edges that a
+       transistor deck cannot make: OpenSTA times a rising TE_B through the disable arc while Z
+       keeps its level, reports a falling TE_B with A tied to 0 as Z rising, and times a select
+       with A0 = 0 and A1 = 1 through its positive_unate half on both edges of S. And the aged
+       path gate had no library in CI, which built sa_a22oi_1 and sa_mux2_1 at no aged corner,
+       so ``link_design`` would fail there.
+     - high
+     - The enable path times only a falling TE_B. Its deck holds Z at the rail opposite to A's
+       tie and lets go 10 ps before the edge, as the characterisation does, and OpenSTA reports
+       the Z edge that the tie gives. The deck works out every net's edge from the cells'
+       functions, refuses a rising enable, and the gate stops where OpenSTA reports another
+       output edge. The chain has two muxes with opposite data ties, so each half of the select
+       is timed on both edges of S. CI builds every cell at w98 (``full_corners`` of
+       ``[aged_sample]``) and gates the paths at both fresh corners and w98. The full build
+       gates all seven corners. The pending rows of the two cells name the four other aged
+       corners one by one.
+     - tests/test_paths_deck.py (a rising enable refused, the pull and Z's level within 2
+       percent when the enable starts, the output edges, the ties of both muxes);
+       tests/test_paths_gate.py (the output edge of OpenSTA against ngspice);
+       tests/test_cli.py (every cell at w98 under ``--aged-sample``); ``serviceage paths`` on
+       the full build (README, Timed paths).
+   * - V5
+     - The ring's df/f had no check that can catch a factor of 2. A ring deck that included the
+       fresh netlist at w98 (df/f 0), or doubled shifts, could still pass the period against
+       OpenSTA's within 10 percent. With the figures of the full build of ec77f7b the fresh
+       ring's period is 9.25 percent from OpenSTA's w98 period, inside the bound. Doubled
+       shifts were not run.
+     - medium
+     - At w98 the ring is simulated twice more on cells/sa_inv_1.spice with a DC source in
+       series with each gate, placed by the stage itself at the Table I shifts of the hand
+       class table, once at zero and once at the shifts. Their df/f must agree with the
+       reported w98 df/f within 10 percent of the hand df/f, and a miss fails the stage.
+     - ``serviceage ring``, a stage of ``serviceage libs``, on a copy of the full build of
+       ec77f7b (working tree of ec77f7b): -13.035 percent reported and by hand, an error of
+       +0.00 percent (README, Ring oscillator); tests/test_ring.py (a patch that includes the
+       fresh netlist at every corner passes the STA comparison and fails the hand check at
+       +100 percent, on recorded measures; the bound just inside and past in both signs).

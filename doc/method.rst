@@ -257,3 +257,70 @@ so a swapped enable polarity fails as a logic error does. Icarus Verilog then ru
 synth/testbench.v over all 256 input vectors, with cell models that Yosys writes from the
 same Liberty file, and compares every output with ``!==``, so a high-impedance bit matches
 only a high-impedance bit.
+
+Timed paths
+-----------
+
+Each path of config/paths.toml is timed at a corner twice: by OpenSTA, from the corner's
+library and the path's SPEF, and by one ngspice deck rendered from templates/path.sp. The deck
+includes the tt model files and the build netlists of the path's cells at that corner, as the
+characterisation deck does, and goes through the same runner and cache.
+
+* The netlist sta/paths/NAME.v is read by a small structural reader: one module, scalar ports
+  and wires, instances of our cells with named connections, and 1'b0 or 1'b1 on a side input.
+  An unknown cell or pin, a pin left open, and a net that nothing drives or nothing reads are
+  refused. A tied pin is joined to VGND or VPWR in the deck.
+* The deck reads build/paths/NAME.spef back and places each ``*RES`` entry as a resistor and
+  each ``*CAP`` entry as a capacitor to ground, so the SPEF is the one description of the
+  wires. The ``*CONN`` entries of a net must name exactly its pins and ports in the Verilog,
+  with their directions.
+* The input is the characterisation's straight ramp with the path's slew_ns as its 20 to 80
+  percent time, and the output port carries load_pf.
+* The level of every net before and after the input edge is worked out from the cells'
+  functions. This gives the output edge, which OpenSTA must report as well, and the edge of
+  every pin. The delay runs from the input's 50 percent point to the output's. Each pin's own
+  crossing and 20 to 80 percent time are measured too and written to
+  build/paths/CORNER/NAME.nodes.csv, to be compared stage by stage with OpenSTA's
+  ``report_checks -fields {slew cap input_pins}``.
+* The maximum step is fixed at 1 ps, the reference step of the step study. The window ends
+  2 ns per cell of the path after the ramp. A crossing outside it fails its measure and stops
+  the stage.
+
+The enable path starts with TE_B low, raises it in 10 ps, holds Z at the rail opposite to A's
+tie for 1 ns through the switch of the characterisation, and lets go 10 ps before TE_B falls.
+Z must stand within 2 percent of VDD of that rail when the ramp starts. A rising TE_B is
+refused, because a disable releases Z, which keeps its level, so it has no path delay. The
+three-state disable check judges the disable instead.
+
+A path, edge and corner passes when (STA - ngspice) / ngspice is within 10 percent, with the
+arrival OpenSTA gives from the SPEF. The SDF that OpenSTA writes from that run must give the
+same arrival within 1 ps when it is read in place of the SPEF. A miss fails the stage, as does
+any run that cannot be read.
+
+Ring oscillator
+---------------
+
+The ring deck is rendered from templates/ring.sp on the ring path's Verilog and SPEF. The
+stages are taken in order from the path's input to its output, and an even count is refused
+because such a ring latches. The first stage's input is placed on the far end of the wire of
+the output net, so the closing stage drives the same wire and pin as the others, and the
+input net must carry no wire of its own. The deck includes one netlist of sa_inv_1: the build
+netlist of the corner, or the gate-source netlist of the hand check.
+
+* ``.ic`` sets the stage outputs alternately to VDD and 0. With an odd count one stage starts
+  against its input, which kicks the ring.
+* The maximum step is fixed at 1 ps, as for the timed paths. The stop time is 17 times the
+  corner's STA period times 1.25.
+* ``meas ... when v(node)=VDD/2 rise=5`` and ``rise=15`` on u1's input give the period as
+  (t15 - t5) / 10. A measure that does not find its crossing stops the stage, and no default
+  period is used.
+
+The STA period is the sum of the rise and fall arrivals of the cut-open path, with the output
+load replaced by the A pin capacitance (the ``capacitance`` attribute) of sa_inv_1 in the
+corner's library. A corner passes when (STA - ngspice) / ngspice is within 10 percent.
+
+The hand check writes two netlists with ``gate_source_netlist`` of the derate-magnitude
+check, one with every source at zero and one at the hand class table's Table I shifts of the
+w98 row. Their df/f is taken between the two, so the check shares no netlist and no fresh run
+with the reported figure. It passes when (reported - hand) / |hand| is within 10 percent, and
+a hand ring that does not move fails.

@@ -10,6 +10,8 @@ from serviceage.errors import ServiceageError
 BUILD = Path("build")
 # set by `serviceage libs --aged-sample`: the cells built at the aged corners, else all
 AGED_SAMPLE = None
+# and the aged corners at which every cell is built all the same
+AGED_FULL = ()
 
 
 def selected(names, available, kind):
@@ -98,9 +100,14 @@ def command_netlist(args):
         print(path)
 
 
+def sampled(corner):
+    """True where `--aged-sample` builds only the sample's cells."""
+    return corner.aged and AGED_SAMPLE is not None and corner.name not in AGED_FULL
+
+
 def at_corner(cells, corner):
     """The cells built at a corner: all of them, or the sample at an aged corner."""
-    if corner.aged and AGED_SAMPLE is not None:
+    if sampled(corner):
         return [cell for cell in cells if cell.name in AGED_SAMPLE]
     return cells
 
@@ -141,7 +148,7 @@ def command_liberty(args):
                 f"{corner.stress_level} and {row.complementary_v * 1000:g} mV on the others, "
                 f"five years at 1.2 V; each instance's shift is in build/stress/{corner.name}.")
         built = at_corner(chosen, corner)
-        if corner.aged and AGED_SAMPLE is not None:
+        if sampled(corner):
             comments.append("Built by CI for a fixed sample of cells: "
                             f"{', '.join(cell.name for cell in built)}.")
         left_out = disable_left_out(corner)
@@ -150,12 +157,12 @@ def command_liberty(args):
                             comments=comments + left_out_comments(left_out, built),
                             left_out=left_out))
         samples = data.get("samples", {})
-        sampled = [cell for cell in chosen if cell.name in samples.get("cells", [])]
-        if corner.name in samples.get("corners", []) and sampled:
-            names = "_".join(cell.name for cell in sampled)
+        sample_cells = [cell for cell in chosen if cell.name in samples.get("cells", [])]
+        if corner.name in samples.get("corners", []) and sample_cells:
+            names = "_".join(cell.name for cell in sample_cells)
             print(write_library(BUILD / "samples" / f"{name}__{names}.lib", name, corner, header,
-                                sampled, BUILD / "tables", data["kit_lef"],
-                                comments=comments + left_out_comments(left_out, sampled)
+                                sample_cells, BUILD / "tables", data["kit_lef"],
+                                comments=comments + left_out_comments(left_out, sample_cells)
                                 + ["A sample of the corner's library; samples/ holds a copy "
                                    "of it."], left_out=left_out))
     reference = corners[data["reference_corner"]]
@@ -350,6 +357,8 @@ def command_check(args):
         if not targets:
             raise SystemExit("the three-state checks found no three-state cell to judge")
         levels, held = three_state.run(targets, header, build_dir=BUILD)
+        for path in three_state.write_points(BUILD / "three_state", held):
+            print(path)
         failures += three_state.report(levels, held)
     if args.what in ("stress-classes", "all"):
         from serviceage.checks import stress_classes
@@ -410,6 +419,84 @@ def command_synth(args):
         raise SystemExit(f"{len(failures)} of {len(corners)} libraries failed the synthesis check")
 
 
+def command_paths(args):
+    from serviceage.liberty.header import read_header
+    from serviceage.paths.config import load_paths
+    from serviceage.paths.gate import LIMIT_PERCENT, report, run, ways
+    data, cells, _ = load_cells()
+    paths = selected(getattr(args, "path", None), load_paths(), "path")
+    corners = []
+    for corner in chosen_corners(args, load_corners()):
+        if sampled(corner):
+            print(f"timed paths: {corner.name} is left to the full build, because this build "
+                  "holds only the [aged_sample] cells there")
+        else:
+            corners.append(corner)
+    rows = run(corners, paths, cells, read_header(data["kit_header"]), BUILD, jobs=args.jobs)
+    misses = report(rows)
+    all_corners = load_corners()
+    for item in ways(rows, [corner for corner in corners if corner.aged],
+                     lambda corner: fresh_of(corner, all_corners), paths, BUILD):
+        print(item.line())
+    if misses:
+        raise SystemExit(f"{misses} of {len(rows)} timed paths are more than {LIMIT_PERCENT:g} "
+                         "percent from ngspice")
+
+
+def command_ring(args):
+    from serviceage.config import load_devices
+    from serviceage.ring import CELL, FRESH, report, run
+    _, cells, _ = load_cells()
+    corners = load_corners()
+    aged = []
+    for corner in corners.values():
+        if not corner.aged or fresh_of(corner, corners).name != FRESH:
+            continue
+        if at_corner([cells[CELL]], corner):
+            aged.append(corner)
+        else:
+            print(f"ring: {corner.name} is left to the full build, because this build holds "
+                  f"no {CELL} there")
+    rows, check = run(corners[FRESH], aged, cells, BUILD, load_devices().polarity,
+                      jobs=getattr(args, "jobs", None))
+    failures = report(rows, check)
+    if failures:
+        raise SystemExit(f"the ring failed {failures} of {len(rows) + 1} comparisons")
+
+
+def command_report(args):
+    from serviceage.config import load_devices
+    from serviceage.report import gather, revision, write
+    data, cells, _ = load_cells()
+    corners = load_corners()
+
+    # which corners CI's build leaves to the full build
+    kept, full = list(cells), []
+    if args.aged_sample:
+        kept = data.get("aged_sample", {}).get("cells", [])
+        full = data.get("aged_sample", {}).get("full_corners", [])
+    partial = lambda corner: args.aged_sample and corner.aged and corner.name not in full
+    three_state = [corner.name for corner in corners.values()
+                   if any(cell.three_state and (cell.name in kept or not partial(corner))
+                          for cell in cells.values())]
+    timed = [corner.name for corner in corners.values() if not partial(corner)]
+
+    build = "sample" if args.aged_sample else "full"
+    parts = gather(BUILD, list(corners.values()), cells, three_state, timed,
+                   BUILD / "signoff" / f"serviceage-{build}" / "report.json",
+                   Path(args.reference), load_devices().polarity)
+
+    os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
+    command = "serviceage report" + (" --aged-sample" if args.aged_sample else "")
+    if args.doc:
+        out = Path(args.doc)
+        command += f" --doc {args.doc}"
+        print(write(parts, out, out.with_suffix(""), command, revision()))
+    else:
+        print(write(parts, BUILD / "report" / "report.md", BUILD / "report", command,
+                    revision()))
+
+
 LIBS_STAGES = [
     ("sweep", command_sweep, {"device": None, "jobs": None, "doc_figures": None}),
     ("vt", command_vt, {}),
@@ -426,18 +513,28 @@ LIBS_STAGES = [
     ("input-cap", command_check, {"what": "input-cap"}),
     ("three-state", command_check, {"what": "three-state"}),
     ("synth", command_synth, {"corner": None}),
+    ("paths", command_paths, {"path": None, "corner": None, "jobs": None}),
+    ("ring", command_ring, {"jobs": None}),
 ]
 
 
 def command_libs(args):
     """The whole chain in one process, so an unchanged rerun pays the imports once."""
-    global AGED_SAMPLE
+    global AGED_SAMPLE, AGED_FULL
     if args.aged_sample:
         data, cells, _ = load_cells()
         AGED_SAMPLE = data.get("aged_sample", {}).get("cells")
         if not AGED_SAMPLE or any(name not in cells for name in AGED_SAMPLE):
+            AGED_SAMPLE = None
             raise SystemExit("serviceage libs --aged-sample: config/cells.toml needs "
                              "[aged_sample] cells naming cells it defines")
+        full = data["aged_sample"].get("full_corners", [])
+        aged = [name for name, corner in load_corners().items() if corner.aged]
+        if not isinstance(full, list) or any(name not in aged for name in full):
+            AGED_SAMPLE = None
+            raise SystemExit("serviceage libs --aged-sample: [aged_sample] full_corners of "
+                             f"config/cells.toml must name aged corners ({', '.join(aged)})")
+        AGED_FULL = tuple(full)
     try:
         for name, handler, values in LIBS_STAGES:
             start = time.time()
@@ -451,6 +548,7 @@ def command_libs(args):
             print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
     finally:
         AGED_SAMPLE = None
+        AGED_FULL = ()
 
 
 def main(argv=None):
@@ -489,6 +587,24 @@ def main(argv=None):
     synth = commands.add_parser("synth")
     synth.add_argument("--corner", action="append")
     synth.set_defaults(handler=command_synth)
+    paths = commands.add_parser("paths")
+    paths.add_argument("--path", action="append")
+    paths.add_argument("--corner", action="append")
+    paths.add_argument("--jobs", type=int)
+    paths.set_defaults(handler=command_paths)
+    ring = commands.add_parser("ring")
+    ring.add_argument("--jobs", type=int)
+    ring.set_defaults(handler=command_ring)
+    report = commands.add_parser("report")
+    report.add_argument("--aged-sample", action="store_true",
+                        help="read CI's build, which holds only the [aged_sample] cells at "
+                             "some aged corners")
+    report.add_argument("--doc", metavar="FILE",
+                        help="write the report to FILE and its figures beside it, for the "
+                             "committed copy")
+    report.add_argument("--reference",
+                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
+    report.set_defaults(handler=command_report)
 
     args = parser.parse_args(argv)
     start = time.time()

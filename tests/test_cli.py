@@ -27,7 +27,7 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     assert ran == names == ["sweep", "vt", "shift-proof", "stress", "stress-classes", "netlist",
                             "characterise", "liberty", "derate", "derate-sense",
                             "derate-magnitude", "slew-axis", "input-cap", "three-state",
-                            "synth"]
+                            "synth", "paths", "ring"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]
 
@@ -47,6 +47,33 @@ def test_aged_sample_is_read_from_the_cells_file_and_cleared(monkeypatch):
     monkeypatch.setattr(cli, "LIBS_STAGES", stages)
     cli.main(["libs", "--aged-sample"])
     assert seen == [["sa_inv_1", "sa_inv_4", "sa_buf_1", "sa_nand2_1", "sa_nor3_1", "sa_ebufn_1"]]
+    assert cli.AGED_SAMPLE is None
+
+
+def test_the_sample_builds_every_cell_at_its_full_corners(monkeypatch):
+    _, cells, _ = cli.load_cells()
+    corners = cli.load_corners()
+    seen = {}
+
+    def stage(args):
+        for name in ("tt_025C_1v20", "tt_025C_1v20_5y_w98_in0", "tt_025C_1v20_5y_w95_in0"):
+            seen[name] = [cell.name for cell in cli.at_corner(list(cells.values()), corners[name])]
+
+    monkeypatch.setattr(cli, "LIBS_STAGES", [("characterise", stage, {})])
+    cli.main(["libs", "--aged-sample"])
+    assert seen["tt_025C_1v20"] == seen["tt_025C_1v20_5y_w98_in0"] == list(cells)
+    assert "sa_a22oi_1" not in seen["tt_025C_1v20_5y_w95_in0"]
+    assert "sa_mux2_1" not in seen["tt_025C_1v20_5y_w95_in0"]
+    assert cli.AGED_FULL == ()
+
+
+def test_a_full_corner_that_is_not_aged_is_refused(monkeypatch):
+    data, cells, axes = cli.load_cells()
+    data = dict(data, aged_sample=dict(data["aged_sample"], full_corners=["tt_025C_1v20"]))
+    monkeypatch.setattr(cli, "load_cells", lambda: (data, cells, axes))
+    monkeypatch.setattr(cli, "LIBS_STAGES", [])
+    with pytest.raises(SystemExit, match="full_corners of config/cells.toml must name aged"):
+        cli.main(["libs", "--aged-sample"])
     assert cli.AGED_SAMPLE is None
 
 

@@ -200,3 +200,43 @@ def test_every_table_size_has_its_own_template(project, tmp_path):
         assert [str(group.args[0]).strip('"') for group in timing.groups] == \
             [f"delay_template_{size}"] * 4
     assert library["default_max_transition"] == pytest.approx(1.5)
+
+
+def mux_library(project, tmp_path, positive_sides):
+    data, cells, corners, header = project
+    corner = corners["tt_025C_1v80"]
+
+    def arc(pin, sense, sides):
+        states = {f"state {index}": {edge: {"side": side} for edge in ("rise", "fall")}
+                  for index, side in enumerate(sides)}
+        return {"related_pin": pin, "output": "X", "timing_sense": sense, "states": states,
+                "cell_rise": table(1), "rise_transition": table(2), "cell_fall": table(3),
+                "fall_transition": table(4)}
+
+    arcs = [arc("A0", "positive_unate", [{"A1": 0, "S": 0}]),
+            arc("S", "positive_unate", positive_sides),
+            arc("S", "negative_unate", [{"A0": 1, "A1": 0}])]
+    caps = {"capacitance": 0.002, "rise_capacitance": 0.0021, "fall_capacitance": 0.0019}
+    tables = {"cell": "sa_mux2_1", "corner": corner.name, "slews_ns": SLEWS, "loads_pf": LOADS,
+              "arcs": arcs, "pins": {"A0": caps, "A1": caps, "S": caps}}
+    path = tmp_path / corner.name / "sa_mux2_1.json"
+    path.parent.mkdir(parents=True)
+    path.write_text(json.dumps(tables))
+    return write_library(tmp_path / "out.lib", "x", corner, header, [cells["sa_mux2_1"]],
+                         tmp_path, data["kit_lef"])
+
+
+def test_the_two_halves_of_a_select_carry_their_sdf_conditions(project, tmp_path):
+    written = mux_library(project, tmp_path, [{"A0": 0, "A1": 1}])
+    output = parse_liberty(written.read_text()).get_group("cell", "sa_mux2_1").get_group("pin", "X")
+    conditions = {(str(timing["related_pin"]).strip('"'), str(timing["timing_sense"]).strip('"')):
+                  timing["sdf_cond"] for timing in output.get_groups("timing")}
+    assert str(conditions[("S", "positive_unate")]).strip('"') == "A0==1'b0 && A1==1'b1"
+    assert str(conditions[("S", "negative_unate")]).strip('"') == "A0==1'b1 && A1==1'b0"
+    # an arc of a pin written once needs no condition
+    assert conditions[("A0", "positive_unate")] is None
+
+
+def test_a_half_of_two_side_states_has_no_single_condition(project, tmp_path):
+    with pytest.raises(LibertyError, match="sensitised by 2 side states"):
+        mux_library(project, tmp_path, [{"A0": 0, "A1": 1}, {"A0": 1, "A1": 1}])

@@ -1,3 +1,5 @@
+import csv
+import io
 import itertools
 import math
 from dataclasses import dataclass
@@ -10,13 +12,15 @@ from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
 from serviceage.checks.slew_axis import array, read_library, table_axes, text
-from serviceage.files import read_tables
+from serviceage.files import read_tables, write_if_changed
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck, run_decks
 
 TABLES = ("cell_rise", "cell_fall")    # of a disable arc, cell_rise leaves 0 and cell_fall 1
 TRANSITIONS = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
 QUANTITIES = ("delay", "transition")
+POINT_COLUMNS = ["cell", "table", "quantity", "place", "slew_ns", "load_pf", "table_ns",
+                 "simulated_ns", "error_ps", "allowed_ps"]
 
 # pull-move study and level check
 PULL_SHARE = 0.01           # the pull is sized to hold the enabled level this far off its rail
@@ -587,6 +591,28 @@ def run(targets, header, build_dir="build", jobs=None):
             judged.append(judge(target.corner.name, target.cell.name, table, source, grids,
                                 points, simulated))
     return levels, judged
+
+
+# JUDGED POINTS
+
+def write_points(out_dir, held):
+    """OUT_DIR/CORNER.csv with every point judged at that corner, for the report."""
+    by_corner = {}
+    for row in held:
+        by_corner.setdefault(row.corner, []).append(row)
+    written = []
+    for corner, rows in sorted(by_corner.items()):
+        out = io.StringIO()
+        writer = csv.writer(out, lineterminator="\n")
+        writer.writerow(POINT_COLUMNS)
+        for row in rows:
+            for point in row.points:
+                writer.writerow([row.cell, row.table, point.quantity, point.place,
+                                 f"{point.slew_ns:.9g}", f"{point.load_pf:.9g}",
+                                 f"{point.table_ns:.9g}", f"{point.simulated_ns:.9g}",
+                                 f"{point.error_ps:.6f}", f"{point.allowed_ps:.6f}"])
+        written.append(write_if_changed(Path(out_dir) / f"{corner}.csv", out.getvalue()))
+    return written
 
 
 def report(levels, held, pending=PENDING):

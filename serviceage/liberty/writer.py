@@ -111,6 +111,9 @@ def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
                   f'                related_pin : "{arc["related_pin"]}";',
                   f'                timing_sense : "{arc["timing_sense"]}";',
                   f'                timing_type : "{timing_type}";']
+        condition = split_condition(arc, tables["arcs"])
+        if condition:
+            lines.append(f'                sdf_cond : "{condition}";')
         # of a disable arc, cell_rise leaves 0 for Z and cell_fall leaves 1
         if gone:
             lines.append(f"                /* {' and '.join(gone)} left out: the model misses "
@@ -120,6 +123,25 @@ def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
         lines.append("            }")
     lines += ["        }", "    }"]
     return lines
+
+
+def split_condition(arc, arcs):
+    """The SDF condition of one half of a pin written as two arcs of opposite sense (a mux
+    select), from the side state that sensitises that half. OpenSTA's write_sdf writes both
+    halves as IOPATH lines of the same pins, and read_sdf gives the last one to both unless
+    each carries its COND."""
+    halves = [other for other in arcs
+              if other["related_pin"] == arc["related_pin"]
+              and other.get("timing_type", "combinational") == "combinational"]
+    if arc.get("timing_type", "combinational") != "combinational" or len(halves) < 2:
+        return None
+    sides = {tuple(sorted(by_edge["side"].items())) for state in arc["states"].values()
+             for by_edge in state.values()}
+    if len(sides) != 1:
+        raise LibertyError(f"the {arc['timing_sense']} half of {arc['related_pin']} is "
+                           f"sensitised by {len(sides)} side states; one SDF condition cannot "
+                           "name them")
+    return " && ".join(f"{pin}==1'b{level}" for pin, level in sides.pop())
 
 
 def template_lines(name, slews, loads, pad):

@@ -1,0 +1,574 @@
+import json
+import math
+import os
+import statistics
+import subprocess
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from serviceage.config import ROOT
+from serviceage.errors import ServiceageError
+from serviceage.files import csv_rows, write_atomic
+
+CLASSES = ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "three_state_enable",
+           "three_state_disable")
+ITEM_CLASSES = {("delay", "rise"): "cell_rise", ("delay", "fall"): "cell_fall",
+                ("slew", "rise"): "rise_transition", ("slew", "fall"): "fall_transition"}
+BINS = 30
+
+THREE_STATE_COLUMNS = ["cell", "table", "quantity", "place", "slew_ns", "load_pf", "table_ns",
+                       "simulated_ns", "error_ps", "allowed_ps"]
+RING_COLUMNS = ["corner", "period_ns", "df_over_f", "dvt_mV", "vt_V", "alpha",
+                "dvt_over_headroom", "alpha_dvt_over_headroom", "sta_period_ns", "sta_error_pct",
+                "sta_df_over_f"]
+# a fresh ring has no shift, so these may be left empty on its row
+RING_AGED_ONLY = {"df_over_f", "dvt_mV", "vt_V", "alpha", "dvt_over_headroom",
+                  "alpha_dvt_over_headroom", "sta_df_over_f"}
+HAND_COLUMNS = ["corner", "df_over_f_reported", "df_over_f_hand", "error_pct"]
+PATH_COLUMNS = ["path", "input_edge", "output_edge", "sta_ns", "sdf_ns", "ngspice_ns",
+                "error_pct", "verdict"]
+WAYS_COLUMNS = ["path", "input_edge", "ngspice_ns", "aged_ns", "aged_error_pct", "derate_ns",
+                "derate_error_pct", "flat_ns", "flat_error_pct", "flat_derate"]
+
+
+class ReportError(ServiceageError, ValueError):
+    pass
+
+
+@dataclass(frozen=True)
+class Item:
+    corner: str
+    cell: str
+    kind: str                   # one of CLASSES
+    name: str
+    error_pct: float
+
+
+@dataclass
+class Parts:
+    signoff: dict
+    items: list
+    skipped: int                # report.json items that hold no table, such as capacitances
+    points: int                 # three-state check points among the items
+    kit: list
+    proof: list
+    derates: list
+    ring: list
+    hand: list
+    paths: list
+    ways: list
+    corners: list = field(default_factory=list)
+
+
+# SIGNOFF'S ARCS ITEMS
+
+def range_error(table_ps, low_ps, high_ps, where):
+    """Percent by which a table value lies outside the range of signoff's ngspice runs, taken
+    against the nearer end. signoff's arcs check accepts a table anywhere within its bound of
+    the range of the sensitising states, so a value inside the range counts as zero."""
+    if low_ps <= table_ps <= high_ps:
+        return 0.0
+    end = high_ps if table_ps > high_ps else low_ps
+    if end == 0:
+        raise ReportError(f"{where}: an ngspice time of 0 ps has no relative error")
+    return (table_ps - end) / abs(end) * 100
+
+
+def finite(value):
+    return (isinstance(value, (int, float)) and not isinstance(value, bool)
+            and math.isfinite(value))
+
+
+def arc_class(cell, kind, arc, edge, where):
+    pin, _, sense = arc.partition("~")
+    pin = pin.split("-")[0]
+    if cell is not None and cell.three_state and pin == cell.three_state:
+        # signoff runs no disable table, so a three-state pin's items are the enable
+        if sense != "neg":
+            raise ReportError(f"{where}: a three-state arc of sense {sense or 'none'} is not an "
+                              "enable")
+        return "three_state_enable"
+    return ITEM_CLASSES[(kind, edge)]
+
+
+def signoff_items(path, cells):
+    """The delay and slew items of signoff's arcs check with their class and error, the
+    report's name and verdict, and the number of items that hold no table."""
+    path = Path(path)
+    if not path.is_file():
+        raise ReportError(f"{path}: no such file; `signoff run signoff/serviceage.toml` "
+                          "writes it")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}:{error.lineno}:{error.colno}: {error.msg}") from None
+    checks = data.get("checks") if isinstance(data, dict) else None
+    arcs = checks.get("arcs") if isinstance(checks, dict) else None
+    if not isinstance(arcs, dict) or not isinstance(arcs.get("items"), list):
+        raise ReportError(f"{path} has no arcs check with a list of items")
+
+    items = []
+    skipped = 0
+    for number, item in enumerate(arcs["items"], 1):
+        where = f"{path}: arcs item {number}"
+        name = item.get("name") if isinstance(item, dict) else None
+        if not isinstance(name, str):
+            raise ReportError(f"{where} has no name")
+        where = f"{path}: arcs item {name}"
+        parts = name.split("/")
+        if len(parts) < 3:
+            raise ReportError(f"{where}: the name is not CELL/CORNER/KIND/...")
+        cell_name, corner, kind = parts[:3]
+        if kind not in ("delay", "slew"):
+            skipped += 1
+            continue
+        if (len(parts) not in (5, 6) or parts[4] not in ("rise", "fall")
+                or (len(parts) == 6 and parts[5] != "between")):
+            raise ReportError(f"{where}: the name is not CELL/CORNER/{kind}/ARC/EDGE[/between]")
+        if cell_name not in cells:
+            raise ReportError(f"{where}: config/cells.toml has no cell {cell_name}")
+        table = item.get("table_ps")
+        ngspice = item.get("ngspice_ps")
+        if not finite(table):
+            raise ReportError(f"{where}: table_ps {table!r} is not a number")
+        if (not isinstance(ngspice, list) or not ngspice
+                or not all(finite(value) for value in ngspice)):
+            raise ReportError(f"{where}: ngspice_ps {ngspice!r} is not a list of numbers")
+        items.append(Item(corner=corner, cell=cell_name,
+                          kind=arc_class(cells[cell_name], kind, parts[3], parts[4], where),
+                          name=name,
+                          error_pct=range_error(table, min(ngspice), max(ngspice), where)))
+    if not items:
+        raise ReportError(f"{path}: the arcs check holds no delay or slew item")
+    return {"name": data.get("name"), "verdict": data.get("verdict"), "path": path}, items, skipped
+
+
+# OUR OWN CSV FILES
+
+def read_csv(path, columns, text=(), optional=(), hint=""):
+    """Rows of one of the build's CSV files with their numbers parsed; `optional` columns may
+    be empty and then hold None."""
+    rows = []
+    for number, row in csv_rows(path, columns, ReportError, hint):
+        parsed = {"line": number}
+        for key in columns:
+            value = row[key].strip()
+            if key in text:
+                if not value:
+                    raise ReportError(f"{path}:{number}: {key} is empty")
+                parsed[key] = value
+            elif not value and key in optional:
+                parsed[key] = None
+            else:
+                try:
+                    parsed[key] = float(value)
+                except ValueError:
+                    raise ReportError(f"{path}:{number}: {key} {value!r} is not a number") from None
+                if not math.isfinite(parsed[key]):
+                    raise ReportError(f"{path}:{number}: {key} is {value}")
+        rows.append(parsed)
+    if not rows:
+        raise ReportError(f"{path} holds no row")
+    return rows
+
+
+def three_state_items(path, corner):
+    """The three-state check's judged points at one corner, as disable items."""
+    items = []
+    for row in read_csv(path, THREE_STATE_COLUMNS, text=("cell", "table", "quantity", "place"),
+                        hint="; `serviceage check three-state` writes it"):
+        where = f"{path}:{row['line']}"
+        if row["quantity"] not in ("delay", "transition"):
+            raise ReportError(f"{where}: quantity {row['quantity']!r} is not delay or transition")
+        if row["table"] not in ("cell_rise", "cell_fall"):
+            raise ReportError(f"{where}: table {row['table']!r} is not cell_rise or cell_fall")
+        if row["simulated_ns"] == 0:
+            raise ReportError(f"{where}: a simulated time of 0 ns has no relative error")
+        error = row["error_ps"] / abs(row["simulated_ns"] * 1000) * 100
+        items.append(Item(corner=corner, cell=row["cell"], kind="three_state_disable",
+                          name=f"{row['cell']}/{corner}/{row['table']}/{row['quantity']}/"
+                               f"{row['place']}", error_pct=error))
+    return items
+
+
+def read_ring(path, hand_path, aged):
+    rows = read_csv(path, RING_COLUMNS, text=("corner",), optional=RING_AGED_ONLY,
+                    hint="; `serviceage ring` writes it")
+    corners = [row["corner"] for row in rows]
+    for row in rows:
+        empty = [key for key in RING_AGED_ONLY if row[key] is None]
+        if row["corner"] in aged and empty:
+            raise ReportError(f"{path}:{row['line']}: the aged corner {row['corner']} has no "
+                              f"{', '.join(sorted(empty))}")
+    repeated = sorted({name for name in corners if corners.count(name) > 1})
+    missing = [name for name in aged if name not in corners]
+    if repeated or missing:
+        raise ReportError(f"{path}: " + "; ".join(
+            ([f"repeats {', '.join(repeated)}"] if repeated else [])
+            + ([f"has no row for {', '.join(missing)}"] if missing else [])))
+    hand = read_csv(hand_path, HAND_COLUMNS, text=("corner",),
+                    hint="; `serviceage ring` writes it")
+    return rows, hand
+
+
+def read_paths(paths_dir, timed, aged):
+    """Rows of the timed paths at every timed corner, and of the three ways at the aged ones."""
+    paths, ways = [], []
+    for corner in timed:
+        for row in read_csv(Path(paths_dir) / f"{corner}.csv", PATH_COLUMNS,
+                            text=("path", "input_edge", "output_edge", "verdict"),
+                            hint="; `serviceage paths` writes it"):
+            if row["verdict"] not in ("pass", "fail"):
+                raise ReportError(f"{paths_dir}/{corner}.csv:{row['line']}: verdict "
+                                  f"{row['verdict']!r} is not pass or fail")
+            paths.append({**row, "corner": corner})
+        if corner in aged:
+            ways += [{**row, "corner": corner}
+                     for row in read_csv(Path(paths_dir) / f"ways_{corner}.csv", WAYS_COLUMNS,
+                                         text=("path", "input_edge"),
+                                         hint="; `serviceage paths` writes it")]
+    return paths, ways
+
+
+# OTHER PARTS
+
+def worst_proof(path):
+    """The shift-proof row furthest from its request for each device, method and Vds."""
+    from serviceage.bti.proof import read_proof
+    found = {}
+    counts = {}
+    for row in read_proof(path):
+        key = (row["device"], row["method"], row["vds_V"])
+        counts[key] = counts.get(key, 0) + 1
+        if key not in found or abs(row["error_mV"]) > abs(found[key]["error_mV"]):
+            found[key] = row
+    return [{**row, "rows": counts[key]} for key, row in sorted(found.items())]
+
+
+def derate_rows(build, aged, cells, polarity):
+    from serviceage.checks import derate_sense
+    rows = []
+    for corner in aged:
+        rows += derate_sense.judge(corner, cells, Path(build) / "derate" / f"{corner.name}.csv",
+                                   Path(build) / "stress", Path(build) / "vt" / "fits.json",
+                                   polarity)
+    return rows
+
+
+def gather(build, corners, cells, three_state_corners, timed, signoff_path, reference,
+           polarity):
+    """Every part of the report, read before anything is drawn so that a missing file stops it
+    first. `corners` are the Corner objects that the signoff report must cover."""
+    from serviceage.checks.kit_median import entries
+    build = Path(build)
+    signoff, items, skipped = signoff_items(signoff_path, cells)
+    names = [corner.name for corner in corners]
+    unknown = sorted({item.corner for item in items} - set(names))
+    if unknown:
+        raise ReportError(f"{signoff_path}: arcs items of unknown corners {', '.join(unknown)}")
+    points = 0
+    for corner in three_state_corners:
+        found = three_state_items(build / "three_state" / f"{corner}.csv", corner)
+        points += len(found)
+        items += found
+    for corner in names:
+        empty = [kind for kind in CLASSES
+                 if not any(item.corner == corner and item.kind == kind for item in items)]
+        if empty:
+            raise ReportError(f"no {', '.join(empty)} item at {corner} in {signoff_path} or "
+                              f"{build / 'three_state'}")
+    aged = [corner for corner in corners if corner.aged]
+    ring, hand = read_ring(build / "ring" / "ring.csv", build / "ring" / "hand.csv",
+                           [corner.name for corner in aged])
+    paths, ways = read_paths(build / "paths", timed,
+                             {corner.name for corner in aged if corner.name in timed})
+    return Parts(signoff=signoff, items=items, skipped=skipped, points=points,
+                 kit=entries(reference), proof=worst_proof(build / "vt" / "shift_proof.csv"),
+                 derates=derate_rows(build, aged, cells, polarity), ring=ring, hand=hand,
+                 paths=paths, ways=ways, corners=names)
+
+
+# HISTOGRAMS
+
+def histogram(values, bins=BINS):
+    counts, edges = np.histogram(np.asarray(values, dtype=float), bins=bins)
+    if int(counts.sum()) != len(values):
+        raise ReportError(f"a histogram holds {int(counts.sum())} of {len(values)} values")
+    return counts, edges
+
+
+def by_class(items, corner):
+    return {kind: [item.error_pct for item in items if item.corner == corner and item.kind == kind]
+            for kind in CLASSES}
+
+
+def new_figure(size):
+    from matplotlib.backends.backend_agg import FigureCanvasAgg
+    from matplotlib.figure import Figure
+
+    figure = Figure(figsize=size)
+    FigureCanvasAgg(figure)
+    return figure
+
+
+def arcs_figure(path, corner, errors):
+    """Six panels, one a class; returns the number of values drawn."""
+    figure = new_figure((13, 7))
+    drawn = 0
+    for axes, kind in zip(figure.subplots(2, 3).flat, CLASSES):
+        counts, edges = histogram(errors[kind])
+        drawn += int(counts.sum())
+        axes.stairs(counts, edges, fill=True, alpha=0.7)
+        axes.set(title=f"{kind} ({len(errors[kind])})", xlabel="error (%)", ylabel="items")
+        axes.grid(True, alpha=0.3)
+    figure.suptitle(f"Tables against ngspice at {corner}")
+    figure.tight_layout()
+    save(figure, path)
+    return drawn
+
+
+def kit_figure(path, entries):
+    cells = sorted({cell for cell, _, _ in entries})
+    columns = 4
+    rows = -(-len(cells) // columns)
+    figure = new_figure((13, 3.2 * rows))
+    panels = list(figure.subplots(rows, columns, squeeze=False).flat)
+    drawn = 0
+    for axes, cell in zip(panels, cells):
+        values = [error for name, _, error in entries if name == cell]
+        counts, edges = histogram(values)
+        drawn += int(counts.sum())
+        axes.stairs(counts, edges, fill=True, alpha=0.7)
+        axes.axvline(statistics.median(values), color="tab:red", linewidth=1)
+        axes.set(title=f"{cell} ({len(values)})", xlabel="ours / kit - 1 (%)", ylabel="entries")
+        axes.grid(True, alpha=0.3)
+    for axes in panels[len(cells):]:
+        axes.set_visible(False)
+    figure.suptitle("Fresh tables at tt_025C_1v80 against the kit's, median in red")
+    figure.tight_layout()
+    save(figure, path)
+    return drawn
+
+
+def derate_figure(path, rows):
+    figure = new_figure((6.5, 5.5))
+    axes = figure.subplots()
+    for table, marker in (("cell_rise", "^"), ("cell_fall", "v")):
+        chosen = [row for row in rows if row.table == table]
+        axes.scatter([row.first_order for row in chosen], [row.error for row in chosen],
+                     marker=marker, s=18, label=table)
+    top = max([abs(row.first_order) for row in rows] + [abs(row.error) for row in rows])
+    axes.plot([0, top], [0, top], color="grey", linewidth=1, label="derate - 1 = first order")
+    axes.set(xlabel="alpha * dVt / (VDD - Vt)", ylabel="derate - 1",
+             title="Written derates against the first order")
+    axes.grid(True, alpha=0.3)
+    axes.legend(fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def save(figure, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    figure.savefig(path, dpi=80)
+
+
+# TEXT
+
+def table(header, rows):
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(str(value) for value in row) + " |" for row in rows]
+    return "\n".join(lines)
+
+
+def signed(value, digits=2):
+    return "" if value is None else f"{value:+.{digits}f}"
+
+
+def revision(root=ROOT):
+    """The commit of the project, or the working tree of it when files differ."""
+    try:
+        commit = subprocess.run(["git", "-C", str(root), "rev-parse", "--short", "HEAD"],
+                                capture_output=True, text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "-C", str(root), "status", "--porcelain"],
+                                 capture_output=True, text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError) as error:
+        raise ReportError(f"cannot read the commit of {root}: {error}") from None
+    return f"working tree of {commit}" if changed else f"commit {commit}"
+
+
+def arcs_section(parts, figures):
+    lines = ["## Tables against ngspice", "",
+             f"Each delay and slew item of signoff's arcs check ({parts.signoff['path']}, "
+             f"{parts.signoff['name']}, {parts.signoff['verdict']}) is one entry. Its error is "
+             "how far the table lies outside the range of signoff's ngspice runs over the "
+             "sensitising states, in percent of the nearer end, and an entry inside the range "
+             "counts as zero. Items of sa_ebufn_1's TE_B are the three_state_enable. signoff "
+             "does not run disable tables, so the three_state_disable entries are the points "
+             "of the three-state disable check (delay and transition), each table against the "
+             f"check's own run. {parts.skipped} items of signoff's arcs check hold no table "
+             "(capacitances) and are not read. Both bounds are 5 percent or 2 ps, so a short "
+             "time can pass further off in percent.", "",
+             "Each entry of the table below is the median unsigned error and the worst signed "
+             "error in percent, with the number of entries in brackets.", ""]
+    rows = []
+    for corner in parts.corners:
+        row = [corner]
+        for errors in by_class(parts.items, corner).values():
+            row.append(f"{statistics.median(map(abs, errors)):.2f} / "
+                       f"{max(errors, key=abs):+.2f} ({len(errors)})")
+        rows.append(row)
+    total = len(parts.items)
+    lines += [table(["corner", *CLASSES], rows), "",
+              f"The histograms hold {total} entries: {total - parts.points} from signoff and "
+              f"{parts.points} from the three-state check.", ""]
+    lines += [f"![{corner}]({figure})" for corner, figure in figures]
+    return lines
+
+
+def kit_section(parts, figure):
+    from serviceage.checks.kit_median import LIMIT_PCT
+    by_cell = {}
+    for cell, kind, error in parts.kit:
+        by_cell.setdefault(cell, {}).setdefault(kind, []).append(error)
+    rows = []
+    for cell, kinds in sorted(by_cell.items()):
+        every = [abs(error) for errors in kinds.values() for error in errors]
+        rows.append([cell, len(every), f"{statistics.median(every):.2f}"]
+                    + [signed(statistics.median(kinds[kind])) if kind in kinds else ""
+                       for kind in CLASSES[:4]])
+    pooled = statistics.median(abs(error) for _, _, error in parts.kit)
+    return ["## Tables against the kit", "",
+            "Our fresh tables at tt_025C_1v80 are set against the kit's counterparts entry by "
+            "entry, from signoff's reference check. The error is ours / kit - 1. Each cell's "
+            f"median unsigned error is gated at {LIMIT_PCT:g} percent by `serviceage check "
+            "kit-median`, and the signed columns are the medians of each table.", "",
+            table(["hd cell", "entries", "median unsigned (%)", *(f"{kind} (%)"
+                                                               for kind in CLASSES[:4])], rows),
+            "", f"The pooled median is {pooled:.2f} percent over {len(parts.kit)} entries.", "",
+            f"![kit]({figure})"]
+
+
+def proof_section(parts):
+    rows = [[row["device"], row["method"], f"{row['vds_V']:g}", row["rows"],
+             f"{row['error_mV']:+.4f}", f"{row['temperature_C']:g} C, {row['requested_mV']:g} mV"]
+            for row in parts.proof]
+    far = max(parts.proof, key=lambda row: abs(row["error_mV"]))
+    return ["## Shift proof", "",
+            "Each flavour is swept with and without its gate-source wrapper, and both Vt methods "
+            "must see the requested shift within 1 mV. The worst row of each device, method "
+            "and Vds:", "",
+            table(["device", "method", "Vds (V)", "rows", "worst error (mV)", "where"], rows), "",
+            f"The worst of all is {far['error_mV']:+.4f} mV."]
+
+
+def derate_section(parts, figure):
+    order = {corner: index for index, corner in enumerate(dict.fromkeys(
+        row.corner for row in parts.derates))}
+    greatest = {}
+    for row in parts.derates:
+        key = (row.corner, row.cell, row.table)
+        if key not in greatest or row.derate > greatest[key].derate:
+            greatest[key] = row
+    rows = []
+    for (corner, cell, kind), row in sorted(greatest.items(),
+                                            key=lambda pair: (order[pair[0][0]], *pair[0][1:])):
+        times = f"{row.error / row.first_order:.2f}" if row.first_order else ""
+        pin, timing_type, _ = row.arc.split()
+        arc = pin if timing_type == "combinational" else f"{pin} {timing_type}"
+        rows.append([corner, cell, kind, arc, f"{row.derate:.4f}",
+                     f"{1 + row.first_order:.4f}", times,
+                     f"{row.slew_ns:g} ns, {row.load_pf * 1000:.4g} fF",
+                     f"{row.fresh_ns / row.slew_ns:.3f}"])
+    ratios = [row.error / row.first_order for row in parts.derates if row.first_order]
+    return ["## Derates", "",
+            "The greatest written derate of each cell, corner and delay table over the cell's "
+            "arcs, beside the first order, 1 + alpha * dVt / (VDD - Vt) of the network that "
+            "drives the edge. The first order is reported and gates nothing. The last column "
+            "is the fresh delay over the slew at the derate's point.", "",
+            table(["corner", "cell", "table", "arc", "derate", "first order",
+                   "(derate - 1) / first order", "point", "fresh delay / slew"], rows), "",
+            f"Over all {len(parts.derates)} written derates, derate minus 1 runs from "
+            f"{min(ratios):.2f} to {max(ratios):.2f} times the first order.", "",
+            f"![derates]({figure})"]
+
+
+def ring_section(parts):
+    rows = []
+    for row in parts.ring:
+        gap = ""
+        if row["df_over_f"] is not None and row["alpha_dvt_over_headroom"]:
+            gap = f"{-row['df_over_f'] / row['alpha_dvt_over_headroom']:.3f}"
+        rows.append([row["corner"], f"{row['period_ns']:.4f}", signed(row["df_over_f"], 4),
+                     signed(row["dvt_over_headroom"], 4),
+                     signed(row["alpha_dvt_over_headroom"], 4), gap,
+                     f"{row['sta_period_ns']:.4f}", signed(row["sta_error_pct"]),
+                     signed(row["sta_df_over_f"], 4)])
+    hand = [[row["corner"], f"{row['df_over_f_reported']:+.5f}", f"{row['df_over_f_hand']:+.5f}",
+             f"{row['error_pct']:+.2f}"] for row in parts.hand]
+    return ["## Ring oscillator", "",
+            "The 11-stage ring of sa_inv_1 at 1.2 V, fresh and at each aged corner. df/f is "
+            "taken against the fresh ring, and the gap is -df/f over the alpha-power estimate. "
+            "The gap is reported, not gated.", "",
+            table(["corner", "period (ns)", "df/f", "dVt / (VDD - Vt)",
+                   "alpha * dVt / (VDD - Vt)", "gap", "STA period (ns)", "STA error (%)",
+                   "STA df/f"], rows), "",
+            "The ring run again on the fresh netlist with gate sources at the hand class table's "
+            "shifts:", "",
+            table(["corner", "df/f reported", "df/f hand", "error (%)"], hand)]
+
+
+def paths_section(parts):
+    rows = [[row["corner"], row["path"], f"{row['input_edge']} to {row['output_edge']}",
+             f"{row['sta_ns']:.4f}", f"{row['sdf_ns']:.4f}", f"{row['ngspice_ns']:.4f}",
+             f"{row['error_pct']:+.2f}", row["verdict"]] for row in parts.paths]
+    ways = [[row["corner"], row["path"], row["input_edge"], f"{row['ngspice_ns']:.4f}",
+             f"{row['aged_ns']:.4f} ({row['aged_error_pct']:+.2f} %)",
+             f"{row['derate_ns']:.4f} ({row['derate_error_pct']:+.2f} %)",
+             f"{row['flat_ns']:.4f} ({row['flat_error_pct']:+.2f} %)",
+             f"{row['flat_derate']:.4f}"] for row in parts.ways]
+    return ["## Timed paths", "",
+            "Each path's STA arrival with the corner's own Liberty and SPEF, the arrival from "
+            "the SDF that OpenSTA wrote, and the ngspice delay of the same netlists and wires. "
+            "The gate is 10 percent. The disable of sa_ebufn_1 releases Z, which keeps its "
+            "level, so it is not a timed path and is judged by the three-state disable check.",
+            "", table(["corner", "path", "edge", "STA (ns)", "SDF (ns)", "ngspice (ns)",
+                       "error (%)", "verdict"], rows), "",
+            "At the aged corners each path is also timed with the fresh 1.2 V Liberty and the "
+            "corner's per-cell derates, and with one flat derate on every cell (the greatest "
+            "written derate of the corner). Only the aged Liberty is gated.", "",
+            table(["corner", "path", "input edge", "ngspice (ns)", "aged Liberty (ns)",
+                   "per-cell derates (ns)", "flat derate (ns)", "flat derate"], ways)]
+
+
+def write(parts, out, folder, command, made_by):
+    """The report at `out`, with its figures in `folder`."""
+    out, folder = Path(out), Path(folder)
+    link = lambda path: os.path.relpath(path, out.parent)
+
+    arcs = []
+    drawn = 0
+    for corner in parts.corners:
+        path = folder / f"arcs_{corner}.png"
+        drawn += arcs_figure(path, corner, by_class(parts.items, corner))
+        arcs.append((corner, link(path)))
+    if drawn != len(parts.items):
+        raise ReportError(f"the histograms hold {drawn} of the {len(parts.items)} items read")
+    kit_path = folder / "kit.png"
+    if kit_figure(kit_path, parts.kit) != len(parts.kit):
+        raise ReportError(f"the kit histograms do not hold all {len(parts.kit)} entries")
+    derate_path = folder / "derates.png"
+    derate_figure(derate_path, parts.derates)
+
+    lines = ["# serviceage report", "",
+             f"This report was generated by `{command}` ({made_by}) from the build in build/ "
+             "and signoff's reports on it. Every figure in it comes from those files.", ""]
+    lines += arcs_section(parts, arcs) + [""]
+    lines += kit_section(parts, link(kit_path)) + [""]
+    lines += proof_section(parts) + [""]
+    lines += derate_section(parts, link(derate_path)) + [""]
+    lines += ring_section(parts) + [""]
+    lines += paths_section(parts)
+    return write_atomic(out, "\n".join(lines) + "\n")

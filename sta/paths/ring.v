@@ -1,0 +1,18 @@
+// The 11-stage ring oscillator cut open between its last and first inverter.
+module ring (in, out);
+  input in;
+  output out;
+  wire n1, n2, n3, n4, n5, n6, n7, n8, n9, n10;
+
+  sa_inv_1 u1 (.A(in), .Y(n1));
+  sa_inv_1 u2 (.A(n1), .Y(n2));
+  sa_inv_1 u3 (.A(n2), .Y(n3));
+  sa_inv_1 u4 (.A(n3), .Y(n4));
+  sa_inv_1 u5 (.A(n4), .Y(n5));
+  sa_inv_1 u6 (.A(n5), .Y(n6));
+  sa_inv_1 u7 (.A(n6), .Y(n7));
+  sa_inv_1 u8 (.A(n7), .Y(n8));
+  sa_inv_1 u9 (.A(n8), .Y(n9));
+  sa_inv_1 u10 (.A(n9), .Y(n10));
+  sa_inv_1 u11 (.A(n10), .Y(out));
+endmodule

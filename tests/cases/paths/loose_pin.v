@@ -1,0 +1,9 @@
+// B of the nand is left unconnected.
+module pair (in, out);
+  input in;
+  output out;
+  wire n1;
+
+  sa_inv_1 u1 (.A(in), .Y(n1));
+  sa_nand2_1 u2 (.A(n1), .Y(out));
+endmodule

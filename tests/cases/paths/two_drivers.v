@@ -1,0 +1,10 @@
+// n1 is driven by two inverters.
+module pair (in, out);
+  input in;
+  output out;
+  wire n1;
+
+  sa_inv_1 u1 (.A(in), .Y(n1));
+  sa_inv_1 u3 (.A(in), .Y(n1));
+  sa_inv_1 u2 (.A(n1), .Y(out));
+endmodule

@@ -1,0 +1,9 @@
+// A ring cut open with an even count of stages, which would latch.
+module ring (in, out);
+  input in;
+  output out;
+  wire n1;
+
+  sa_inv_1 u1 (.A(in), .Y(n1));
+  sa_inv_1 u2 (.A(n1), .Y(out));
+endmodule

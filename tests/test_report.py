@@ -1,0 +1,263 @@
+import shutil
+from pathlib import Path
+
+import pytest
+
+from serviceage import cli, report
+from serviceage.checks import three_state
+from serviceage.checks.derate_sense import Sense
+from serviceage.checks.kit_median import entries
+from serviceage.config import load_cells, load_corners
+from serviceage.report import ReportError
+
+CASES = Path(__file__).parent / "cases" / "report"
+BUILD = CASES / "build"
+CORNER = "tt_025C_1v80"
+
+
+@pytest.fixture(scope="module")
+def cells():
+    return load_cells()[1]
+
+
+def case_items(cells):
+    _, items, skipped = report.signoff_items(CASES / "report.json", cells)
+    return items, skipped
+
+
+def sense(corner, cell, table, derate, first_order):
+    return Sense(corner=corner, cell=cell, arc="A-Y combinational negative_unate", table=table,
+                 derate=derate, network=(("XMP0", 35.3),), first_order=first_order,
+                 slew_ns=0.1, load_pf=0.0005, fresh_ns=0.05)
+
+
+# SIGNOFF ITEMS
+
+@pytest.mark.parametrize("table_ps, low_ps, high_ps, error", [
+    (105.0, 100.0, 100.0, 5.0),
+    (95.0, 100.0, 110.0, -5.0),
+    (104.0, 100.0, 110.0, 0.0),
+    (115.5, 100.0, 110.0, 5.0),
+])
+def test_error_against_the_nearer_end_of_the_range(table_ps, low_ps, high_ps, error):
+    assert report.range_error(table_ps, low_ps, high_ps, "case") == pytest.approx(error)
+
+
+def test_items_by_class_with_their_errors(cells):
+    items, skipped = case_items(cells)
+    assert skipped == 1
+    found = {item.name: (item.kind, item.error_pct) for item in items}
+    assert found == {
+        "sa_inv_1/tt_025C_1v80/delay/A-Y/rise": ("cell_rise", pytest.approx(5.0)),
+        "sa_inv_1/tt_025C_1v80/delay/A-Y/fall": ("cell_fall", pytest.approx(-5.0)),
+        "sa_inv_1/tt_025C_1v80/slew/A-Y/rise/between": ("rise_transition", 0.0),
+        "sa_inv_1/tt_025C_1v80/slew/A-Y/fall": ("fall_transition", pytest.approx(2.0)),
+        "sa_nand2_1/tt_025C_1v80/delay/B-Y/fall/between": ("cell_fall", 0.0),
+        "sa_ebufn_1/tt_025C_1v80/delay/TE_B-Z~neg/rise": ("three_state_enable",
+                                                           pytest.approx(-100 / 31)),
+        "sa_ebufn_1/tt_025C_1v80/slew/TE_B-Z~neg/fall": ("three_state_enable",
+                                                          pytest.approx(2.5)),
+    }
+
+
+def test_report_without_arcs_section_fails(cells):
+    with pytest.raises(ReportError, match="has no arcs check"):
+        report.signoff_items(CASES / "report_no_arcs.json", cells)
+
+
+def test_missing_report_json_fails(cells, tmp_path):
+    with pytest.raises(ReportError, match="no such file"):
+        report.signoff_items(tmp_path / "report.json", cells)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ('"sa_inv_1/tt_025C_1v80/delay/A-Y/rise"', '"sa_inv_1/tt_025C_1v80/delay/A-Y"', "not CELL"),
+    ('"table_ps": 105.0', '"table_ps": "105"', "is not a number"),
+    ('"ngspice_ps": [100.0, 100.0]', '"ngspice_ps": []', "not a list of numbers"),
+    ('TE_B-Z~neg/rise', 'TE_B-Z~pos/rise', "not an enable"),
+    ('"sa_nand2_1/', '"nokit_nand2_1/', "no cell nokit_nand2_1"),
+    ('"verdict": "PASS",', '"verdict": "PASS"', r"report\.json:5:2: Expecting ','"),
+])
+def test_garbled_report_json_fails(cells, tmp_path, old, new, message):
+    text = (CASES / "report.json").read_text()
+    assert old in text
+    (tmp_path / "report.json").write_text(text.replace(old, new, 1))
+    with pytest.raises(ReportError, match=message):
+        report.signoff_items(tmp_path / "report.json", cells)
+
+
+# THREE-STATE POINTS
+
+def test_three_state_points_written_and_read_back(tmp_path):
+    point = three_state.Point(place="grid point", slew_ns=0.75, load_pf=0.004,
+                              table_ns=0.102, simulated_ns=0.1, quantity="delay")
+    other = three_state.Point(place="last interval", slew_ns=1.875, load_pf=0.05,
+                              table_ns=0.0396, simulated_ns=0.04, quantity="transition")
+    held = [three_state.Held(corner=CORNER, cell="sa_ebufn_1", table=table, source="written",
+                             points=(point, other)) for table in ("cell_rise", "cell_fall")]
+    held.append(three_state.Held(corner="tt_025C_1v20", cell="sa_ebufn_1", table="cell_rise",
+                                 source="written", points=(point,)))
+    written = three_state.write_points(tmp_path, held)
+    assert [path.name for path in written] == ["tt_025C_1v20.csv", f"{CORNER}.csv"]
+    assert three_state.POINT_COLUMNS == report.THREE_STATE_COLUMNS
+
+    items = report.three_state_items(tmp_path / f"{CORNER}.csv", CORNER)
+    assert len(items) == 4
+    assert [item.error_pct for item in items] == pytest.approx([2.0, -1.0, 2.0, -1.0])
+    assert {item.kind for item in items} == {"three_state_disable"}
+
+
+def test_garbled_three_state_line_fails():
+    with pytest.raises(ReportError, match="three_state_garbled.csv:3"):
+        report.three_state_items(CASES / "three_state_garbled.csv", CORNER)
+
+
+def test_missing_three_state_file_fails(tmp_path):
+    with pytest.raises(ReportError, match="`serviceage check three-state` writes it"):
+        report.three_state_items(tmp_path / f"{CORNER}.csv", CORNER)
+
+
+# HISTOGRAMS
+
+def parts(cells, derates):
+    items, skipped = case_items(cells)
+    points = report.three_state_items(BUILD / "three_state" / f"{CORNER}.csv", CORNER)
+    ring, hand = report.read_ring(BUILD / "ring" / "ring.csv", BUILD / "ring" / "hand.csv",
+                                  ["tt_025C_1v20_5y_w98_in0"])
+    paths, ways = report.read_paths(BUILD / "paths", [CORNER, "tt_025C_1v20_5y_w98_in0"],
+                                    {"tt_025C_1v20_5y_w98_in0"})
+    return report.Parts(
+        signoff={"name": "serviceage-case", "verdict": "PASS", "path": "report.json"},
+        items=items + points, skipped=skipped, points=len(points),
+        kit=entries(BUILD / "signoff/counterparts/models/reference.tt_025C_1v80.csv"),
+        proof=report.worst_proof(BUILD / "vt" / "shift_proof.csv"), derates=derates,
+        ring=ring, hand=hand, paths=paths, ways=ways, corners=[CORNER])
+
+
+def test_histogram_counts_equal_the_items_read(cells, tmp_path):
+    found = parts(cells, [sense("tt_025C_1v20_5y_w98_in0", "sa_inv_1", "cell_rise", 1.08, 0.06),
+                          sense("tt_025C_1v20_5y_w98_in0", "sa_inv_1", "cell_fall", 1.04, 0.02)])
+    assert len(found.items) == 10
+    errors = report.by_class(found.items, CORNER)
+    assert {kind: len(values) for kind, values in errors.items()} == {
+        "cell_rise": 1, "cell_fall": 2, "rise_transition": 1, "fall_transition": 1,
+        "three_state_enable": 2, "three_state_disable": 3}
+    assert report.arcs_figure(tmp_path / "arcs.png", CORNER, errors) == 10
+    for values in errors.values():
+        counts, _ = report.histogram(values)
+        assert counts.sum() == len(values)
+
+    out = report.write(found, tmp_path / "doc" / "report.md", tmp_path / "doc" / "report",
+                       "serviceage report --doc doc/report.md", "working tree of 0000000")
+    text = out.read_text()
+    assert "The histograms hold 10 entries: 7 from signoff and 3 from the three-state check." \
+        in text
+    assert "| 2.86 / -3.23 (2) | 2.00 / -20.00 (3) |" in text
+    assert "![tt_025C_1v80](report/arcs_tt_025C_1v80.png)" in text
+    assert sorted(path.name for path in (tmp_path / "doc" / "report").iterdir()) == [
+        "arcs_tt_025C_1v80.png", "derates.png", "kit.png"]
+
+
+def test_histogram_holds_equal_values():
+    counts, _ = report.histogram([0.0, 0.0, 0.0])
+    assert counts.sum() == 3
+
+
+# WORST PICKS
+
+@pytest.mark.parametrize("order", [(1, 2), (2, 1)])
+def test_worst_proof_row_in_either_order(tmp_path, order):
+    lines = (BUILD / "vt" / "shift_proof.csv").read_text().splitlines()
+    (tmp_path / "proof.csv").write_text("\n".join([lines[0]] + [lines[i] for i in order]
+                                                  + [lines[3]]) + "\n")
+    worst = report.worst_proof(tmp_path / "proof.csv")
+    assert [(row["method"], row["error_mV"], row["rows"]) for row in worst] == [
+        ("constant_current", 0.002, 2), ("max_gm", -0.009, 1)]
+
+
+@pytest.mark.parametrize("derates", [(1.08, 1.10), (1.10, 1.08)])
+def test_greatest_derate_in_either_order(cells, tmp_path, derates):
+    rows = [sense("tt_025C_1v20_5y_w98_in0", "sa_inv_1", "cell_rise", derate, 0.05)
+            for derate in derates]
+    text = "\n".join(report.derate_section(parts(cells, rows), "derates.png"))
+    assert "| tt_025C_1v20_5y_w98_in0 | sa_inv_1 | cell_rise | A-Y | 1.1000 | 1.0500 | 2.00 |" \
+        in text
+    assert "derate minus 1 runs from 1.60 to 2.00 times the first order" in text
+
+
+@pytest.mark.parametrize("errors", [(3.0, -4.0), (-4.0, 3.0)])
+def test_worst_arc_error_in_either_order(cells, errors):
+    found = parts(cells, [])
+    found.items = [report.Item(corner=CORNER, cell="sa_inv_1", kind=kind, name=kind,
+                               error_pct=error) for kind in report.CLASSES for error in errors]
+    text = "\n".join(report.arcs_section(found, []))
+    assert "| tt_025C_1v80 |" + " 3.50 / -4.00 (2) |" * 6 in text
+
+
+# RING AND PATHS
+
+def test_garbled_ring_line_fails():
+    with pytest.raises(ReportError, match="ring_garbled.csv:3: alpha_dvt_over_headroom"):
+        report.read_ring(CASES / "ring_garbled.csv", BUILD / "ring" / "hand.csv",
+                         ["tt_025C_1v20_5y_w98_in0"])
+
+
+def test_ring_needs_every_aged_corner_and_its_figures(tmp_path):
+    with pytest.raises(ReportError, match="no row for tt_025C_1v20_5y_w75_in0"):
+        report.read_ring(BUILD / "ring" / "ring.csv", BUILD / "ring" / "hand.csv",
+                         ["tt_025C_1v20_5y_w98_in0", "tt_025C_1v20_5y_w75_in0"])
+    with pytest.raises(ReportError, match="the aged corner tt_025C_1v20 has no alpha"):
+        report.read_ring(BUILD / "ring" / "ring.csv", BUILD / "ring" / "hand.csv",
+                         ["tt_025C_1v20", "tt_025C_1v20_5y_w98_in0"])
+
+
+def test_missing_ways_file_fails(tmp_path):
+    shutil.copytree(BUILD / "paths", tmp_path / "paths")
+    (tmp_path / "paths" / "ways_tt_025C_1v20_5y_w98_in0.csv").unlink()
+    with pytest.raises(ReportError, match="ways_tt_025C_1v20_5y_w98_in0.csv: no such file"):
+        report.read_paths(tmp_path / "paths", ["tt_025C_1v20_5y_w98_in0"],
+                          {"tt_025C_1v20_5y_w98_in0"})
+
+
+def test_unknown_path_verdict_fails(tmp_path):
+    shutil.copytree(BUILD / "paths", tmp_path / "paths")
+    path = tmp_path / "paths" / f"{CORNER}.csv"
+    path.write_text(path.read_text().replace(",pass\n", ",PASSED\n", 1))
+    with pytest.raises(ReportError, match="verdict 'PASSED'"):
+        report.read_paths(tmp_path / "paths", [CORNER], set())
+
+
+# WHOLE COMMAND
+
+def test_missing_ring_fails_the_report(cells, tmp_path):
+    shutil.copytree(BUILD, tmp_path / "build")
+    (tmp_path / "build" / "ring" / "ring.csv").unlink()
+    with pytest.raises(ReportError, match="ring.csv: no such file"):
+        report.gather(tmp_path / "build", [load_corners()[CORNER]], cells, [CORNER], [CORNER],
+                      CASES / "report.json",
+                      BUILD / "signoff/counterparts/models/reference.tt_025C_1v80.csv", {})
+
+
+def test_command_fails_with_one_line_on_a_missing_corner(tmp_path, monkeypatch):
+    shutil.copytree(BUILD, tmp_path / "build")
+    (tmp_path / "build/signoff/serviceage-full").mkdir(parents=True)
+    shutil.copy(CASES / "report.json", tmp_path / "build/signoff/serviceage-full/report.json")
+    monkeypatch.chdir(tmp_path)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["report"])
+    message = str(stop.value.code)
+    assert message == ("serviceage report: build/three_state/tt_025C_1v20.csv: no such file; "
+                       "`serviceage check three-state` writes it")
+    assert "\n" not in message
+
+
+def test_corner_without_a_class_fails(cells, tmp_path):
+    text = (CASES / "report.json").read_text()
+    (tmp_path / "report.json").write_text(text.replace("TE_B-Z~neg", "A-Z"))
+    reference = BUILD / "signoff/counterparts/models/reference.tt_025C_1v80.csv"
+    found = report.gather(BUILD, [load_corners()[CORNER]], cells, [CORNER], [CORNER],
+                          CASES / "report.json", reference, {})
+    assert len(found.items) == 10 and found.derates == []
+    with pytest.raises(ReportError, match=f"no three_state_enable item at {CORNER}"):
+        report.gather(BUILD, [load_corners()[CORNER]], cells, [CORNER], [CORNER],
+                      tmp_path / "report.json", reference, {})

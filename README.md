@@ -19,7 +19,7 @@ Two commands do all set-up on a fresh machine:
 | command | what it does |
 |---|---|
 | `make libs` | creates the Python environment in .venv, then runs `serviceage libs`: the full build of every stage below but the grid study, with its checks, each stage with its time |
-| `make test` | the build of CI (`serviceage libs --aged-sample`: every cell at the fresh corners and the five cells of `[aged_sample]` in config/cells.toml at the aged ones), then pytest, then `signoff run` on both configurations and the per-cell kit median |
+| `make test` | the build of CI (`serviceage libs --aged-sample`: every cell at the fresh corners and at w98, and the six cells of `[aged_sample]` in config/cells.toml at the other aged corners), then pytest, then `signoff run` on both configurations and the per-cell kit median, then `serviceage report --aged-sample` |
 
 The stages, each a subcommand of `serviceage`:
 
@@ -37,8 +37,10 @@ The stages, each a subcommand of `serviceage`:
 | derate-sense and derate-magnitude checks | (prints); build/derate/gate_sources/*.spice | `serviceage check derate-sense`, `serviceage check derate-magnitude` |
 | slew-axis check | (prints) | `serviceage check slew-axis` |
 | input-capacitance check | (prints) | `serviceage check input-cap` |
-| three-state level and disable checks | (prints) | `serviceage check three-state` |
+| three-state level and disable checks | (prints); build/three_state/CORNER.csv | `serviceage check three-state` |
 | Yosys mapping, proof and simulation | build/synth/CORNER.txt, build/synth/CORNER/ | `serviceage synth` |
+| timed paths | build/paths/NAME.spef, build/paths/CORNER.csv, build/paths/CORNER/ | `serviceage paths` |
+| ring oscillator | build/ring/ring.csv, hand.csv, build/ring/sta/CORNER/, build/ring/gate_sources/*.spice | `serviceage ring` |
 | per-cell kit median | (prints) | `serviceage check kit-median` |
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
@@ -455,11 +457,14 @@ items and every one of the cell's 91 items, on the full build of commit 5ef8c80 
 cell added by the stages of the working tree of 0901c6b. CI cannot build that on two cores
 within its hour, because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a
 1.2 V corner. CI therefore runs `serviceage libs --aged-sample`, which builds every cell at
-the fresh corners and the six cells of `[aged_sample]` in config/cells.toml (sa_inv_1,
-sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the aged ones, and runs signoff
-with `-D build=sample`. The two cells it leaves to the full build stand on signoff/pending
-under serviceage-sample only. The sample is fixed in the configuration and does not depend on
-the commit.
+the fresh corners and at w98, and the six cells of `[aged_sample]` in config/cells.toml
+(sa_inv_1, sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the other four aged
+corners, and runs signoff with `-D build=sample`. w98 is the one entry of `full_corners` in
+`[aged_sample]`, because the timed chain passes through sa_a22oi_1 and sa_mux2_1 and CI gates
+the timed paths at w98 (Timed paths). Their two 1.2 V decks add about 580 CPU-s to CI (see
+Budgets). The two cells it leaves to the full build at w95, w90, w85 and w75 stand on
+signoff/pending under serviceage-sample, a row per cell and corner. The sample is fixed in the
+configuration and does not depend on the commit.
 
 A first look at w98 (`tools/first_look.py`, commit 158b065). With inputs low the pull-up pfets
 are stressed (35.3 mV) and the nfets take 12 mV, so the rising outputs slow more than the
@@ -497,62 +502,53 @@ Per-cell ageing derates replace one flat late derate. `serviceage derate` writes
 corner, build/derate/CORNER.csv with every cell, arc, output edge, side state and grid point,
 and build/derate/CORNER.tcl with one `set_timing_derate -late -cell_delay` per cell and input
 edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The table gives each
-cell's greatest cell_rise and cell_fall derate over its arcs, and in brackets the points left
-without a ratio: a fresh delay that is not positive or is below a tenth of the slew (5 points of
-sa_inv_4), and every point of sa_ebufn_1's disable arc, whose measure is open (review row A26).
-A * marks an output edge whose greatest derate misses the derate-sense check
-(`tools/derate_table.py` on the full build of commit 646f98e):
+cell's greatest cell_rise and cell_fall derate over its arcs, the disable arc of sa_ebufn_1
+included, and in brackets the points left without a ratio because the fresh delay is not
+positive or is below a tenth of the slew (`tools/derate_table.py` on the full build of commit
+ec77f7b):
 
-| corner | sa_inv_1 | sa_inv_4 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
-|---|---|---|---|---|---|---|---|
-| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304* (0) | 1.174 / 1.298* (5) | 1.174 / 1.262* (0) | 1.199 / 1.248* (0) | 1.194 / 1.240* (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (330) |
-| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266* (0) | 1.181 / 1.261* (5) | 1.181 / 1.229* (0) | 1.206 / 1.217* (0) | 1.201 / 1.210* (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (330) |
-| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240* (0) | 1.185 / 1.236* (5) | 1.185 / 1.207* (0) | 1.210 / 1.197* (0) | 1.205 / 1.190* (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (330) |
-| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199* (0) | 1.188 / 1.196* (5) | 1.188 / 1.172* (0) | 1.214 / 1.164* (0) | 1.209 / 1.158* (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (330) |
-| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157* (0) | 1.191 / 1.155* (5) | 1.191 / 1.136* (0) | 1.217 / 1.129* (0) | 1.212 / 1.125* (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (330) |
+| corner | sa_inv_1 | sa_inv_4 | sa_buf_1 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304 (0) | 1.174 / 1.298 (5) | 1.151 / 1.155 (0) | 1.174 / 1.262 (0) | 1.199 / 1.248 (0) | 1.194 / 1.240 (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (0) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266 (0) | 1.181 / 1.261 (5) | 1.132 / 1.162 (0) | 1.181 / 1.229 (0) | 1.206 / 1.217 (0) | 1.201 / 1.210 (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (0) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240 (0) | 1.185 / 1.236 (5) | 1.119 / 1.166 (0) | 1.185 / 1.207 (0) | 1.210 / 1.197 (0) | 1.205 / 1.190 (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (0) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199 (0) | 1.188 / 1.196 (5) | 1.099 / 1.169 (0) | 1.188 / 1.172 (0) | 1.214 / 1.164 (0) | 1.209 / 1.158 (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (0) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157 (0) | 1.191 / 1.155 (5) | 1.078 / 1.173 (0) | 1.191 / 1.136 (0) | 1.217 / 1.129 (0) | 1.212 / 1.125 (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (0) |
 
-The Tcl files leave out every input edge that a marked derate falls under (doc/method.rst, Left
-out): the rising input of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1 at every
-aged corner, since a falling output follows a rising input in these cells. Each such line is a
-comment that names the pending row, the greatest measured ratio and the aged library. OpenSTA
-applies no derate to those edges, so a path timed with the derate files alone times them fresh.
-That is optimistic by the marked ratio: up to 30.4 percent, for sa_inv_1 at w75. Time these
-five cells with the aged library of the corner, serviceage__CORNER.lib, until the rows are gone.
+Every written derate passes both of its checks, so each Tcl file carries both input edges of all
+eight cells, 16 lines. Before this release the derate-sense check also held each derate within
+a factor of 3 of the first order. The greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1,
+sa_nor3_1 and sa_a22oi_1 missed that band at every aged corner, so the Tcl left out their rising
+input (25 edges, timed fresh, up to 30.4 percent optimistic for sa_inv_1 at w75). The band was
+the wrong reference, not the tables (review rows A33 and T1). The disable arc of sa_ebufn_1 now
+gives ratios under TE_B rising as well, because its tables pass the held-current check
+(Three-state cell); before, its 330 points a corner had none.
 
 The rising outputs age most at w98, as the pull-up pfets hold the stressed state with every input
 low, except in sa_buf_1, sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed
 instead. Going from w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the
 complementary one rises from 12 to 22.8 mV, and the fall derates of the single-stage cells pass
-their rise derates. The greatest fall ratios sit at the slowest ramp and least load, where the
-fresh delay is near a tenth of the 10 ns ramp and the nfets' shift moves the point at which the
-cell switches.
+their rise derates. sa_buf_1's rise derate grows from w98 to w75 because the output pfet that
+drives the rising edge holds the complementary shift. The greatest fall ratios sit at the
+slowest ramp and least load, where the fresh delay is near a tenth of the 10 ns ramp. At 1.2 V
+Vtn + |Vtp| exceeds VDD, so on such a ramp the output moves only once the input has crossed the
+nfet's threshold, and the nfets' shift moves that crossing. There the derates run up to 4.41
+times the first order, alpha * dVt / (VDD - Vt) of the driving network (sa_inv_1's cell_fall at
+w75), which the sense check prints beside each verdict and does not gate. The least is 0.59
+times (sa_ebufn_1's disable from 0 at w98).
 
-sa_buf_1 joined after the table above was made. Its greatest derates, in the same form, come
-from `tools/derate_table.py` on the build with sa_buf_1 named in Aged corners (working tree of
-0901c6b). No point is left without a ratio, and both edges pass the derate-sense and
-derate-magnitude checks at every aged corner:
-
-| corner | sa_buf_1 |
+| check | result (`make libs` on the full build of commit ec77f7b; the faults as noted) |
 |---|---|
-| tt_025C_1v20_5y_w75_in0 | 1.151 / 1.155 (0) |
-| tt_025C_1v20_5y_w85_in0 | 1.132 / 1.162 (0) |
-| tt_025C_1v20_5y_w90_in0 | 1.119 / 1.166 (0) |
-| tt_025C_1v20_5y_w95_in0 | 1.099 / 1.169 (0) |
-| tt_025C_1v20_5y_w98_in0 | 1.078 / 1.173 (0) |
+| derate sense: derate minus 1 has the sign of the shift on the driving network | 190 of 190 pass at the five aged corners |
+| derate magnitude: every written derate simulated again at its own point and side state, with gate sources placed by the check at the stress file's shifts, within 10 percent of derate minus 1 | 190 of 190 pass, from -0.26 to +0.22 percent (both at sa_ebufn_1's disable from 0, at w90 and w95) |
+| derate magnitude at w98 with the shifts of the hand class table and Table I: the greatest cell_rise and cell_fall of sa_inv_1, sa_nand2_1 and sa_ebufn_1 | 6 of 6 pass, from -0.01 to +0.07 percent |
+| stress classes: the stress files of sa_inv_1, sa_nand2_1 and sa_ebufn_1 against the hand class table and Table I | 15 of 15 pass |
+| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1 with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand | all stages within 2e-5, both edges of the input, no warning (`bash .ci/run`, commit ec77f7b) |
+| fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check in `signoff run signoff/serviceage.toml` on the full build of ec77f7b: sa_inv_1's greatest cell_rise derate minus 1 becomes -0.0559 against XMP0's +35.3 mV. The derate-magnitude check catches it too, at -181.35 percent (the fault's build and both checks run by hand on a copy of the working tree of 0901c6b) |
+| fault double_shift (every shift applied twice) | caught by the derate-magnitude check in the same signoff run; by hand as above, +133.47 percent on cell_rise and +103.94 percent on cell_fall, while the derate-sense check passes it |
 
-Its rise derate grows from w98 to w75, because the output pfet that drives the rising edge
-holds the complementary shift.
-
-| check | result (`make libs`, commit 646f98e; faults in `signoff run signoff/serviceage.toml` on the full build of 50462c3) |
-|---|---|
-| derate sense: sign, and within a factor of 3 of alpha * dVt / (VDD - Vt) of the driving network | 145 of 170 pass at the five aged corners; the 25 others are the greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1, 3.4 to 4.4 times the first order, and stand on signoff/pending with their figures (review row A33) |
-| derate magnitude: sa_inv_1 at w98, 1 ns and 5.8 fF, against gate sources placed by hand, within 10 percent | cell_rise +0.06205 against +0.06207 (-0.04 %), cell_fall +0.03548 against +0.03561 (-0.35 %) |
-| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1's A and enable arcs with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand, or 1 where signoff/pending leaves the edge out | all stages within 2e-5, both edges of the input, no warning; the first stage under a rising input times fresh, as its edge is left out |
-| fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check: sa_inv_1's rise derate minus 1 becomes -0.0559 against +0.1648 |
-| fault double_shift (every shift applied twice) | caught by the derate-magnitude check at +117.75 % |
-
-Both faults remake only sa_inv_1 at w98 and take the rest from the build: 24 s for the two alone
-(`signoff run --only faults`, commit 05f4dee) and 33 s within the whole run (commit 75fe9b5).
+Both faults remake only sa_inv_1 at w98 and judge only that cell and corner, taking the rest
+from the build: 34 s for the two within the whole signoff run above.
 
 ## Synthesis with Yosys
 
@@ -598,6 +594,104 @@ this design, but without sa_buf_1 the same libraries stop ABC (Yosys ends with `
 status B`), so the stage refuses them first. The libraries that commit 5ef8c80 wrote itself,
 under one template, stop ABC on its assertion at every corner.
 
+## Timed paths
+
+`serviceage paths` times three small netlists of our cells with OpenSTA and with ngspice, and
+gates the two against each other at every corner where all their cells are built. Each path is
+a structural Verilog file in sta/paths/. config/paths.toml gives its input slew (0.1 ns), its
+output load (5 fF) and, for every net between cells, the layer, length and number of pi
+segments of its wire.
+
+| path | cells, input first | wires |
+|---|---|---|
+| chain | sa_inv_1, sa_buf_1, sa_nand2_1 (A, B = 1), sa_nor3_1 (C, A = B = 0), sa_a22oi_1 (B1, B2 = 1, A1 = A2 = 0), sa_mux2_1 (S, A0 = 0, A1 = 1), sa_mux2_1 (S, A0 = 1, A1 = 0), sa_inv_4, sa_ebufn_1 (A, TE_B = 0) | 20 to 1000 um of met1 and met2, with 1000 um of met1 after sa_inv_4 |
+| enable | sa_ebufn_1 (TE_B falling, A = 1), sa_inv_1, sa_inv_1 | 50 to 200 um of met1 and met2 |
+| ring | the 11 sa_inv_1 of the ring oscillator, cut open | 20 um of met1 on every net |
+
+The stage writes build/paths/NAME.spef for each path, with the width, resistance and
+capacitance of met1 and met2 read from the kit's nominal tech LEF. At each corner it then:
+
+* times every input edge with OpenSTA from build/lib/serviceage__CORNER.lib and the SPEF,
+  writes SDF, and times the path again from that SDF, which must give the same arrival within
+  1 ps;
+* simulates the path in ngspice on the corner's build netlists, with the wires read back from
+  the SPEF, from the input's 50 percent point to the output's (doc/method.rst, Timed paths);
+* writes build/paths/CORNER.csv, one row a path and input edge, and each pin's ngspice arrival
+  and transition to build/paths/CORNER/NAME.nodes.csv.
+
+A path, edge and corner passes when the STA arrival is within 10 percent of the ngspice delay,
+the error being (STA - ngspice) / ngspice. A miss fails the stage, as does any run that cannot
+be read. The enable path times only a falling TE_B, because a disable releases Z, which then
+keeps its level. The three-state disable check judges the disable (Three-state cell). CI builds
+every cell at w98 (Aged corners), so it gates the paths at the two fresh corners and w98. The
+full build gates all seven corners.
+
+The table comes from `serviceage paths` (working tree of ec77f7b) on the full build of commit
+ec77f7b. Arrivals and delays are in ns.
+
+| path | edge | corner | STA arrival | SDF arrival | ngspice delay | error |
+|---|---|---|---|---|---|---|
+| chain | rise to rise | tt_025C_1v80 | 2.6111 | 2.6304 | 2.4702 | +5.70 % |
+| chain | fall to fall | tt_025C_1v80 | 2.1882 | 2.1469 | 2.2308 | -1.91 % |
+| enable | fall to rise | tt_025C_1v80 | 0.6716 | 0.6716 | 0.6598 | +1.78 % |
+| ring | rise to fall | tt_025C_1v80 | 0.4697 | 0.4697 | 0.4800 | -2.13 % |
+| ring | fall to rise | tt_025C_1v80 | 0.5156 | 0.5156 | 0.5247 | -1.75 % |
+| chain | rise to rise | tt_025C_1v20 | 10.2367 | 9.9516 | 9.5470 | +7.22 % |
+| chain | fall to fall | tt_025C_1v20 | 7.0218 | 7.2442 | 7.3058 | -3.89 % |
+| enable | fall to rise | tt_025C_1v20 | 2.7034 | 2.7034 | 2.6462 | +2.16 % |
+| ring | rise to fall | tt_025C_1v20 | 1.4218 | 1.4218 | 1.4942 | -4.85 % |
+| ring | fall to rise | tt_025C_1v20 | 1.5811 | 1.5811 | 1.6536 | -4.39 % |
+| chain | rise to rise | tt_025C_1v20_5y_w98_in0 | 11.5941 | 11.3388 | 10.7440 | +7.91 % |
+| chain | fall to fall | tt_025C_1v20_5y_w98_in0 | 7.8683 | 8.0712 | 8.1863 | -3.88 % |
+| enable | fall to rise | tt_025C_1v20_5y_w98_in0 | 2.9445 | 2.9445 | 2.8825 | +2.15 % |
+| ring | rise to fall | tt_025C_1v20_5y_w98_in0 | 1.6302 | 1.6302 | 1.7040 | -4.33 % |
+| ring | fall to rise | tt_025C_1v20_5y_w98_in0 | 1.8281 | 1.8281 | 1.9015 | -3.86 % |
+| chain | rise to rise | tt_025C_1v20_5y_w95_in0 | 11.6748 | 11.3994 | 10.8270 | +7.83 % |
+| chain | fall to fall | tt_025C_1v20_5y_w95_in0 | 7.9063 | 8.1265 | 8.2286 | -3.92 % |
+| enable | fall to rise | tt_025C_1v20_5y_w95_in0 | 2.9854 | 2.9854 | 2.9217 | +2.18 % |
+| ring | rise to fall | tt_025C_1v20_5y_w95_in0 | 1.6314 | 1.6314 | 1.7076 | -4.46 % |
+| ring | fall to rise | tt_025C_1v20_5y_w95_in0 | 1.8280 | 1.8280 | 1.9037 | -3.98 % |
+| chain | rise to rise | tt_025C_1v20_5y_w90_in0 | 11.7542 | 11.4589 | 10.9089 | +7.75 % |
+| chain | fall to fall | tt_025C_1v20_5y_w90_in0 | 7.9439 | 8.1813 | 8.2704 | -3.95 % |
+| enable | fall to rise | tt_025C_1v20_5y_w90_in0 | 3.0260 | 3.0260 | 2.9606 | +2.21 % |
+| ring | rise to fall | tt_025C_1v20_5y_w90_in0 | 1.6325 | 1.6325 | 1.7110 | -4.58 % |
+| ring | fall to rise | tt_025C_1v20_5y_w90_in0 | 1.8278 | 1.8278 | 1.9058 | -4.09 % |
+| chain | rise to rise | tt_025C_1v20_5y_w85_in0 | 11.7962 | 11.4872 | 10.9540 | +7.69 % |
+| chain | fall to fall | tt_025C_1v20_5y_w85_in0 | 7.9623 | 8.2114 | 8.2913 | -3.97 % |
+| enable | fall to rise | tt_025C_1v20_5y_w85_in0 | 3.0515 | 3.0515 | 2.9849 | +2.23 % |
+| ring | rise to fall | tt_025C_1v20_5y_w85_in0 | 1.6315 | 1.6315 | 1.7115 | -4.67 % |
+| ring | fall to rise | tt_025C_1v20_5y_w85_in0 | 1.8255 | 1.8255 | 1.9051 | -4.18 % |
+| chain | rise to rise | tt_025C_1v20_5y_w75_in0 | 11.8526 | 11.5224 | 11.0161 | +7.59 % |
+| chain | fall to fall | tt_025C_1v20_5y_w75_in0 | 7.9858 | 8.2530 | 8.3184 | -4.00 % |
+| enable | fall to rise | tt_025C_1v20_5y_w75_in0 | 3.0894 | 3.0894 | 3.0210 | +2.26 % |
+| ring | rise to fall | tt_025C_1v20_5y_w75_in0 | 1.6287 | 1.6287 | 1.7110 | -4.81 % |
+| ring | fall to rise | tt_025C_1v20_5y_w75_in0 | 1.8207 | 1.8207 | 1.9025 | -4.30 % |
+
+Every path, edge and corner is within 10 percent of ngspice on the SPEF arrival. The largest
+error is +7.91 percent, the rising chain at w98. The stage itself does not pass yet, because
+the SDF run of the chain misses the 1 ps agreement at every corner (from 19 ps at 1.8 V to
+285 ps at tt_025C_1v20), while the ring and the enable path agree. The table above was
+therefore made by the same stage with that agreement not enforced, from a scratch script that
+is not committed. The difference sits in the second mux (A0 = 1, A1 = 0). `write_sdf` gives
+sa_mux2_1 two `IOPATH S X` entries, one for each of its S arcs, and `read_sdf` applies each
+entry to both arcs, so the last entry, the positive_unate arc's, also times the negative_unate
+half that this mux uses (0.3575 ns for X falling at 1.8 V where the SPEF run has 0.3382 ns).
+plan:check:opensta-files and plan:study:timed-paths stay on signoff/pending until the SDF run
+agrees.
+
+Compared stage by stage, with OpenSTA's `report_checks -fields {slew cap input_pins}` against
+build/paths/CORNER/chain.nodes.csv, the chain's error is not spread evenly. sa_a22oi_1 from B1
+to Y rising takes 2.320 ns in OpenSTA and 1.605 ns in ngspice at w98 (+45 percent), and
+0.484 ns against 0.349 ns at 1.8 V (+39 percent), and its slower output slew adds 11 percent
+to the first mux at w98. The path ties A1 = A2 = 0, which turns on both pfets of the A pair,
+while the table holds the slowest side state (A1 = 1, A2 = 0). In the tt_025C_1v80 tables the two
+states differ by 41 percent at 0.048 ns and 15.8 fF. At w98 sa_nand2_1 (-8 percent) and
+sa_nor3_1 (-5 percent) run the other way, so the chain's sum stays within 10 percent.
+
+The 21 decks took 219 CPU-s in all, with the runner's one thread a run: 19 to 22 s for the
+chain, 7.5 to 11 s for the ring and 1.2 to 1.6 s for the enable path a corner. ngspice peaked
+at 81 MB. CI's three corners cost about 95 CPU-s.
+
 ## Kit comparison
 
 Our fresh tables at tt_025C_1v80 are compared with the kit's by signoff's reference check
@@ -620,10 +714,9 @@ faster edge or a sharper transition than the kit's.
 | pooled | | 7280 | 11.91 % (reference check PASS) | | | | |
 
 These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` in
-`bash .ci/run` at commit bd67e8e, with each table holding the greatest transition over the side
-states (review row A21). The sa_buf_1 and pooled rows come from the same two commands on the
-build with sa_buf_1 named in Aged corners (working tree of 0901c6b), where the six other rows
-came out as above. Every cell passes the 25 percent bound. Our goal of 10 percent a cell is
+`bash .ci/run` at commit ec77f7b and on the full build of the same commit, which agree, with
+each table holding the greatest transition over the side states (review row A21). Every cell
+passes the 25 percent bound. Our goal of 10 percent a cell is
 met by sa_inv_4, sa_nand2_1 and sa_buf_1 (9.998 percent).
 
 sa_buf_1's sizes were chosen on the same medians, from twelve candidate netlists run at
@@ -656,6 +749,111 @@ check from the kit. The mux's internal node has four drains on it and no junctio
 capacitance, which fits its -21 percent falls; the study was not run on it, because it
 compares single-input cells only. Diffusion areas are not added to the cells, because the
 gate-source wrapper of the aged netlists passes only W and L (review row A16).
+
+## Ring oscillator
+
+`serviceage ring` closes the ring path of config/paths.toml on itself. The 11 sa_inv_1 each
+drive the path's 20 um met1 wire, read back from build/paths/ring.spef, and the wire on the
+output net runs from u11's Y to u1's A in place of the path's output load. The ring runs at
+1.2 V on the fresh netlist and on the netlist of each aged corner, started from an `.ic` with
+the stage outputs alternately at VDD and 0. The period is the mean over rising crossings 5 to
+15 of u1's input at VDD / 2, (t15 - t5) / 10. The run stops after 17 of the corner's STA
+periods plus 25 percent, and a run with fewer than 15 rising crossings fails the stage.
+
+For each aged corner we report:
+
+* df/f = (f_aged - f_fresh) / f_fresh, negative for a slower ring;
+* dVt, the mean of the two devices' shifts in build/stress/CORNER/sa_inv_1.csv, and Vt and
+  alpha, the means of their alpha-power fits at 1.2 V in build/vt/fits.json;
+* the first-order slow-downs dVt / (VDD - Vt) and alpha * dVt / (VDD - Vt), and the gap
+  -df/f over the alpha form, which are reported and not gated;
+* the STA period, OpenSTA's arrival of a rising input at the output plus that of a falling
+  input, on the cut-open path with the corner's library and the SPEF;
+* the STA df/f, from the ratio of OpenSTA's aged and fresh periods.
+
+In the loop the last wire is loaded by u1's A pin, so the ring's STA run sets the output load
+to the A pin capacitance of sa_inv_1 in the corner's library (1.814 fF fresh, 1.790 fF at w98).
+The load_pf of config/paths.toml is left as it is for the timed paths. The STA period must be
+within 10 percent of the ngspice period at every corner, and a miss fails the stage.
+
+`serviceage ring --jobs 3` (working tree of ec77f7b) on a copy of the full build of commit
+ec77f7b gives, with Vt = 0.7442 V and alpha = 1.723:
+
+| corner | period (ns) | df/f | dVt (mV) | dVt / (VDD - Vt) | alpha * dVt / (VDD - Vt) | gap | STA period (ns) | STA error | STA df/f |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v20 | 3.0523 | | | | | | 2.8975 | -5.07 % | |
+| tt_025C_1v20_5y_w98_in0 | 3.5098 | -13.03 % | 23.65 | 5.19 % | 8.94 % | 1.46 | 3.3347 | -4.99 % | -13.11 % |
+| tt_025C_1v20_5y_w95_in0 | 3.5161 | -13.19 % | 24.95 | 5.47 % | 9.43 % | 1.40 | 3.3360 | -5.12 % | -13.14 % |
+| tt_025C_1v20_5y_w90_in0 | 3.5221 | -13.34 % | 26.20 | 5.75 % | 9.91 % | 1.35 | 3.3370 | -5.25 % | -13.17 % |
+| tt_025C_1v20_5y_w85_in0 | 3.5222 | -13.34 % | 26.85 | 5.89 % | 10.15 % | 1.31 | 3.3340 | -5.34 % | -13.09 % |
+| tt_025C_1v20_5y_w75_in0 | 3.5196 | -13.28 % | 27.70 | 6.08 % | 10.47 % | 1.27 | 3.3268 | -5.48 % | -12.91 % |
+
+The ring slows by 13 percent at every aged corner, 2.2 to 2.5 times dVt / (VDD - Vt) and 1.3
+to 1.5 times the alpha form. The mean shift follows the ring poorly. From w98 to w75 it grows
+by 4 mV while df/f moves by a quarter of a point, as the aggressive shift on the
+pfet_01v8_hvt falls from 35.3 to 32.6 mV and the complementary shift on the nfet rises from
+12.0 to 22.8 mV. The pfet's fitted 1.2 V threshold is 0.780 V and the nfet's 0.708 V, so the
+mean Vt hides the pfet's smaller headroom as well. OpenSTA is 5 to 5.5 percent fast at every
+corner, so its df/f follows ngspice's within 0.4 points.
+
+The STA comparison alone would pass a ring that ran the wrong netlist. A deck that included the
+fresh netlist at w98 gives df/f 0 and a period 9.25 percent from OpenSTA's aged period, inside
+the bound. The w98 ring is therefore run twice more on cells/sa_inv_1.spice with a DC source in
+series with each gate, placed by the stage as the derate-magnitude check places them: once at
+zero and once at the Table I shifts of the hand class table (12.0 mV on XMN0, 35.3 mV on XMP0).
+The df/f of that pair must agree with the reported w98 df/f within 10 percent of the hand
+df/f, and a miss fails the stage. The same run gives:
+
+| corner | df/f reported | df/f hand | error |
+|---|---|---|---|
+| tt_025C_1v20_5y_w98_in0 | -13.035 % | -13.035 % | +0.00 % |
+
+tests/test_ring.py plants the fresh netlist at every corner in a copy of serviceage/ring.py and
+runs it on the recorded measures of this run. The STA comparison passes it and the hand check
+fails it at +100 percent. The stage runs eight ngspice decks at a fixed 1 ps step, 167 s of
+CPU in all (24 s for the longest, 41 MB peak), and 70 s of wall time on 3 jobs with the
+OpenSTA runs.
+
+## Report
+
+`serviceage report` collects what the build and signoff have written into
+build/report/report.md, with its figures as PNG files in build/report/. It holds:
+
+* histograms of the error of every table against ngspice, per corner and arc class
+  (cell_rise, cell_fall, rise_transition, fall_transition, three_state_enable and
+  three_state_disable), from the delay and slew items of signoff's arcs check in
+  build/signoff/serviceage-full/report.json (serviceage-sample in CI);
+* for the disable, which signoff does not simulate, the points that `serviceage check
+  three-state` judges, which it writes to build/three_state/CORNER.csv;
+* histograms of our fresh tables against the kit's per cell, from signoff's
+  models/reference.tt_025C_1v80.csv;
+* the worst shift-proof row of each device, method and Vds;
+* the greatest derate of each cell, corner and delay table, with the first order
+  alpha * dVt / (VDD - Vt) of its driving network;
+* the ring oscillator (build/ring/ring.csv and hand.csv);
+* the timed paths (build/paths/CORNER.csv) and the three ways of timing an aged path
+  (build/paths/ways_CORNER.csv).
+
+signoff's arcs check accepts a table anywhere within its bound of the range of ngspice values
+over the sensitising states, so the error of an item is taken against the nearer end of that
+range, and an item inside it counts as zero. Every histogram must hold exactly the items read.
+
+The report reads signoff's output, so it is not a stage of `serviceage libs`. `make test` runs
+it after signoff. On the full build it is run by hand:
+
+```
+make libs
+signoff run signoff/serviceage.toml
+signoff run signoff/counterparts.toml
+make report
+```
+
+A missing file or report section, or a line that cannot be read, stops the report with one
+line that names it, and no part is skipped. The ring and the three ways of timing an aged path
+are not built yet, so for now the report stops at build/ring/ring.csv in CI and on the full
+build. doc/report.md, the committed copy of one full build's report, is written by
+`serviceage report --doc doc/report.md` and will be added once the full build holds the ring
+and the paths.
 
 ## Budgets
 
