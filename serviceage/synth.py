@@ -17,6 +17,7 @@ SYNTH = ROOT / "synth"
 MAPPED_TOP = "adder_compare_mapped"
 INPUT_BITS = 8                  # a, b, select and enable of synth/design.v
 SIMULATION_LINE = re.compile(r"^SIMULATION (\d+) vectors (\d+) mismatches$", re.MULTILINE)
+TIMEOUT_S = 600                 # s, each tool run of the small design takes seconds
 
 
 class SynthError(ServiceageError, ValueError):
@@ -167,7 +168,10 @@ def run_tool(command, log, environment=None, step=None):
     scratch = tempfile.mkdtemp(prefix="serviceage-synth-", dir="/tmp")
     try:
         result = subprocess.run(command, cwd=log.parent, capture_output=True, text=True,
+                                timeout=TIMEOUT_S,
                                 env=dict(os.environ, TMPDIR=scratch, **(environment or {})))
+    except subprocess.TimeoutExpired:
+        raise SynthError(f"{step} did not end within {TIMEOUT_S} s (log {log})") from None
     finally:
         shutil.rmtree(scratch, ignore_errors=True)
     output = result.stdout + result.stderr

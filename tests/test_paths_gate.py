@@ -162,10 +162,27 @@ def test_a_missing_library_fails_the_stage(stood_in):
 
 # THREE WAYS
 
-def test_the_flat_derate_is_the_greatest_written_one(tmp_path):
+@pytest.mark.parametrize("values", [(1.05, 1.19, 1.12), (1.19, 1.12, 1.05)])
+def test_the_flat_derate_is_the_greatest_written_one(tmp_path, values):
     from serviceage.paths.gate import flat_derate
-    case = Path(__file__).parent / "cases" / "derate" / "good.csv"
-    assert flat_derate(case) == pytest.approx(1.1)
+    lines = ["# a test file"] + [
+        f"set_timing_derate -late -cell_delay -{edge} {value:.6f} [get_lib_cells x/c{index}]"
+        for index, (edge, value) in enumerate(zip(("rise", "fall", "rise"), values))]
+    tcl = tmp_path / "aged.tcl"
+    tcl.write_text("\n".join(lines) + "\n")
+    assert flat_derate(tcl) == pytest.approx(1.19)
+
+
+@pytest.mark.parametrize("text, words", [("# only a comment\n", "writes no derate"),
+                                         ("set_timing_derate -early 1.1 [x]\n", "cannot read"),
+                                         (None, "no such file")])
+def test_a_garbled_or_missing_derate_file_fails(tmp_path, text, words):
+    from serviceage.paths.gate import flat_derate
+    tcl = tmp_path / "aged.tcl"
+    if text is not None:
+        tcl.write_text(text)
+    with pytest.raises(gate.PathGateError, match=words):
+        flat_derate(tcl)
 
 
 def test_ways_time_each_aged_path_twice_more(tmp_path):
@@ -177,9 +194,8 @@ def test_ways_time_each_aged_path_twice_more(tmp_path):
         return {"rise": {"output_edge": "rise", "arrival_ns": arrival, "sdf_arrival_ns": arrival}}
 
     (tmp_path / "derate").mkdir()
-    derate_csv = Path(__file__).parent / "cases" / "derate" / "good.csv"
-    (tmp_path / "derate" / "aged.csv").write_text(derate_csv.read_text())
-    (tmp_path / "derate" / "aged.tcl").write_text("# test\n")
+    (tmp_path / "derate" / "aged.tcl").write_text(
+        "# test\nset_timing_derate -late -cell_delay -rise 1.100000 [get_lib_cells x/y]\n")
     aged = SimpleNamespace(name="aged", aged=True)
     path = SimpleNamespace(name="chain")
     rows = [gate.Row(corner="aged", path="chain", input_edge="rise", output_edge="rise",

@@ -11,7 +11,7 @@ from serviceage.config import load_cells, load_corners
 from serviceage.report import ReportError
 
 CASES = Path(__file__).parent / "cases" / "report"
-BUILD = CASES / "build"
+BUILD = CASES / "tree"
 CORNER = "tt_025C_1v80"
 
 

@@ -221,3 +221,9 @@ def test_every_table_of_another_size_is_counted():
 def test_a_garbled_library_fails(case, words):
     with pytest.raises(synth.SynthError, match=words):
         synth.size_mismatches(CASES / case)
+
+
+def test_a_run_that_does_not_end_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(synth, "TIMEOUT_S", 1)
+    with pytest.raises(synth.SynthError, match="did not end within 1 s"):
+        synth.run_tool(["sleep", "5"], tmp_path / "sleep.log")

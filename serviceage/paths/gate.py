@@ -1,4 +1,5 @@
 import csv
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -205,14 +206,26 @@ class Ways:
                 f"({flat:+.2f} %); reported, not gated")
 
 
-def flat_derate(derate_csv):
-    """The greatest written derate of a corner: the smallest flat figure that covers every
-    cell."""
-    from serviceage.derate import greatest, read_derate_csv
-    found = greatest(read_derate_csv(derate_csv))
+DERATE_LINE = re.compile(r"^set_timing_derate -late -cell_delay -(rise|fall) ([0-9.]+) \[")
+
+
+def flat_derate(derate_tcl):
+    """The greatest derate that a corner's Tcl writes: the smallest flat figure that covers
+    every cell as the derate file times it. Every line of the file must be read."""
+    derate_tcl = Path(derate_tcl)
+    if not derate_tcl.is_file():
+        raise PathGateError(f"{derate_tcl}: no such file; `serviceage derate` writes it")
+    found = []
+    for number, line in enumerate(derate_tcl.read_text().splitlines(), 1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        match = DERATE_LINE.match(line)
+        if not match:
+            raise PathGateError(f"{derate_tcl}:{number}: cannot read the line")
+        found.append(float(match.group(2)))
     if not found:
-        raise PathGateError(f"{derate_csv} gives no derate")
-    return max(row["derate"] for row in found.values())
+        raise PathGateError(f"{derate_tcl} writes no derate")
+    return max(found)
 
 
 def ways(rows, aged_corners, fresh_of, paths, build_dir, time_path=None):
@@ -226,7 +239,7 @@ def ways(rows, aged_corners, fresh_of, paths, build_dir, time_path=None):
     for corner in aged_corners:
         fresh = build_dir / "lib" / f"serviceage__{fresh_of(corner).name}.lib"
         tcl = build_dir / "derate" / f"{corner.name}.tcl"
-        flat = flat_derate(build_dir / "derate" / f"{corner.name}.csv")
+        flat = flat_derate(tcl)
         for path in paths:
             spef = (out / f"{path.name}.spef").resolve()
             derated = time_path(corner, path, fresh.resolve(), spef,
