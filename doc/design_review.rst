@@ -17,7 +17,8 @@ which gave A22 to A25 and the second case of A15. The aged corners, the derates 
 checks were reviewed the same way once more, which gave the second half of A33 and A35 to A38.
 The clocked sa_ebufn_1 and the rule of A40 were reviewed the same way, which gave A42 and the
 second limit of A26. The checks of T1, T2 and V3 and the repairs of A45 were reviewed the same
-way, which gave A46.
+way, which gave A46, and the parts for W1, W2, V1, V2, V4 and V5 once more, which gave A49.
+V2 and V5 are rows of their own; A48 was found by the paths' own runs.
 
 .. list-table::
    :header-rows: 1
@@ -793,3 +794,51 @@ way, which gave A46.
        +0.00 percent (README, Ring oscillator); tests/test_ring.py (a patch that includes the
        fresh netlist at every corner passes the STA comparison and fails the hand check at
        +100 percent, on recorded measures; the bound just inside and past in both signs).
+   * - V2
+     - Yosys loses the three-state buffer and cannot prove it. ``synth`` folds ``assign y = en ?
+       a : 'z`` into ``assign y = a``; with the buffer kept, ``equiv_simple`` stops on
+       ``$tribuf`` and ``write_smt2`` rejects it, so the proof is never reached.
+     - high
+     - synth/map.tcl runs ``tribuf`` before any optimisation and maps each ``$_TBUF_`` onto
+       sa_ebufn_1. Before the proof, the RTL and the mapped netlist pass one shared techmap
+       (synth/split_map.v) that splits every three-state buffer into a data and an enable
+       output, and the enables are proved with the logic. Icarus Verilog compares every output
+       on all 256 input vectors with high impedance as a value of its own.
+     - ``serviceage synth`` in ``make libs`` and CI on every written library;
+       tests/test_synth.py (a netlist with one cell swapped and one with the enable inverted,
+       each a patch applied to a copy, fail both the proof and the simulation).
+   * - A48
+     - The paths' own runs found three faults. OpenSTA's ``write_sdf`` writes the two halves of
+       sa_mux2_1's select as two ``IOPATH S X`` entries with no condition, and ``read_sdf``
+       gives the last to both, so the chain's SDF arrivals were 19 to 285 ps from its SPEF
+       arrivals. ``write_sdf`` writes the enable of sa_ebufn_1 with two values, which
+       ``read_sdf`` looks for in the places of the six-value form, so the arc stayed
+       unannotated (0.41 ns against 1.47 ns). And the chain tied sa_a22oi_1's A1 and A2 low,
+       while its B1 tables hold the slowest side state, A1 high and A2 low, so that stage read
+       45 percent slow in OpenSTA at w98.
+     - high
+     - The Liberty writer gives each half of a pin written as two arcs of opposite sense an
+       ``sdf_cond`` from its side state, so each ``IOPATH`` carries its ``COND``. The stage
+       rewrites each enable entry of the written SDF in the six-value form before the SDF
+       run, so the SDF that the project keeps is ``write_sdf``'s with those lines rewritten.
+       The chain ties A1 high and A2 low.
+     - tests/test_liberty_writer.py (the two conditions of a select, a half of two states
+       refused); tests/test_paths_sta.py (the enable entries); ``serviceage paths`` on the full
+       build, where every SDF arrival equals the SPEF one within 1 ps (README, Timed paths).
+   * - A49
+     - The reading review of the parts for W1, W2, V1, V2, V4 and V5 found that two test inputs
+       (a SPEF case and the report's build tree) were hidden by .gitignore and never committed,
+       so the tests failed in a clean clone; that the synthesis tools ran with no time limit;
+       that the README still described the paths before the fixes of A48; that the flat
+       derate took the greatest ratio of the CSV rather than of the written Tcl; that the
+       stage-by-stage comparison of the paths that the documents named does not exist; that
+       the ring's STA run times the first stage from the path's input slew; and that CI did
+       not install ``patch``, which the tests use.
+     - medium
+     - The inputs were renamed or excepted in .gitignore and committed; each synthesis tool
+       run fails after 600 s; the README was rewritten from the full build; the flat derate
+       is the greatest value of the written Tcl, every line of which must be read; the
+       documents say that the node files are kept for tracing by hand; the README names the
+       ring's first-stage slew as a part of OpenSTA's 5 percent; .ci/run installs ``patch``.
+     - tests/test_synth.py (a run that does not end); tests/test_paths_gate.py (the flat
+       derate in both orders, a garbled and a missing Tcl); ``bash .ci/run`` on a clean clone.

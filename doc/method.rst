@@ -280,8 +280,8 @@ characterisation deck does, and goes through the same runner and cache.
   functions. This gives the output edge, which OpenSTA must report as well, and the edge of
   every pin. The delay runs from the input's 50 percent point to the output's. Each pin's own
   crossing and 20 to 80 percent time are measured too and written to
-  build/paths/CORNER/NAME.nodes.csv, to be compared stage by stage with OpenSTA's
-  ``report_checks -fields {slew cap input_pins}``.
+  build/paths/CORNER/NAME.nodes.csv. These are kept for tracing a miss by hand against
+  OpenSTA's own report of the path; no stage compares them.
 * The maximum step is fixed at 1 ps, the reference step of the step study. The window ends
   2 ns per cell of the path after the ramp. A crossing outside it fails its measure and stops
   the stage.

@@ -8,9 +8,12 @@ Every number in a written library comes from the project's own ngspice runs.
 The method is described in doc/method.rst, and the review table is doc/design_review.rst.
 This release builds the device sweeps, the threshold extraction, the threshold-shift model
 with its proof, and the characterisation of all eight cells, the three-state buffer with its
-two checks, at the two fresh corners and at the five aged corners of Table I, with the stress
-assignment that makes them. Every cell, corner, study and check that is not built yet, and
-every figure not met, is a row of signoff/pending, which CI prints.
+checks, at the two fresh corners and at the five aged corners of Table I, with the stress
+assignment that makes them. On that it writes per-cell derates with their sense and magnitude
+checks, maps a design onto every library with Yosys and proves it, times three paths with
+OpenSTA through SPEF and SDF against ngspice, runs the ring oscillator, and collects it all in
+a report (doc/report.md). Every cell, corner, study and check that is not built yet, and every
+figure not met, is a row of signoff/pending, which CI prints.
 
 ## Set-up and use
 
@@ -327,8 +330,8 @@ grid point (0.75 ns at 1.8 V, 0.73208 ns at 1.2 V, and 4.0557 fF), a point betwe
 in both axes (0.166605 and 0.18658 ns, 2.212 fF) and a point in the last interval of both axes
 (1.875 and 9 ns, 54.448 fF). Each entry below is table / simulated, then their difference, with
 the delay on the first line of each table and its transition on the second (`serviceage check
-three-state`, working tree of 0901c6b, on tables characterised by the working tree of 0901c6b
-with the libraries written again by `serviceage liberty --cell sa_ebufn_1`):
+three-state` in `make libs` on the full build of commit 286b32d, whose figures are also in
+build/three_state/CORNER.csv):
 
 | corner | table | grid point | between points | last interval |
 |---|---|---|---|---|
@@ -450,11 +453,10 @@ the output nfet are stressed.
 | tt_025C_1v20_5y_w75_in0 | 75 % | 32.6 mV | 22.8 mV |
 
 The full build, `make libs`, characterises all eight cells at all seven corners, and
-`signoff run signoff/serviceage.toml` passes every item on it (SIGNOFF PASS serviceage-full,
-1064 of 1064 arcs items, commit 158b065, and again with the clocked sa_ebufn_1 and the
-15-slew 1.2 V axis at commit 50462c3). With sa_buf_1 it passes again, 1127 of 1127 arcs
-items and every one of the cell's 91 items, on the full build of commit 5ef8c80 with the
-cell added by the stages of the working tree of 0901c6b. CI cannot build that on two cores
+`signoff run signoff/serviceage.toml` passes every item on it: SIGNOFF PASS serviceage-full
+with liberty 196 of 196, logic 56 of 56, arcs 1127 of 1127 and both faults, on the full build
+of commit 286b32d (and before sa_buf_1, 1064 of 1064 arcs items at commits 158b065 and
+50462c3). `signoff run signoff/counterparts.toml` passes on the same build. CI cannot build that on two cores
 within its hour, because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a
 1.2 V corner. CI therefore runs `serviceage libs --aged-sample`, which builds every cell at
 the fresh corners and at w98, and the six cells of `[aged_sample]` in config/cells.toml
@@ -575,9 +577,7 @@ go to build/synth/CORNER.txt, and the netlist, cell models and logs to build/syn
 Yosys call gets its own short TMPDIR under /tmp, because yosys-abc hangs under a long TMPDIR
 when TERM is unset.
 
-`serviceage synth` (working tree of 0901c6b) on the libraries that `serviceage liberty` wrote
-from the tables of the full build at commit 5ef8c80, with sa_buf_1's tables characterised on the
-working tree of 0901c6b, gives:
+`serviceage synth` in `make libs` on the full build of commit 286b32d gives:
 
 | corner | sa_inv_1 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_ebufn_1 | area (um2) | proof | simulation |
 |---|---|---|---|---|---|---|---|---|
@@ -604,7 +604,7 @@ segments of its wire.
 
 | path | cells, input first | wires |
 |---|---|---|
-| chain | sa_inv_1, sa_buf_1, sa_nand2_1 (A, B = 1), sa_nor3_1 (C, A = B = 0), sa_a22oi_1 (B1, B2 = 1, A1 = A2 = 0), sa_mux2_1 (S, A0 = 0, A1 = 1), sa_mux2_1 (S, A0 = 1, A1 = 0), sa_inv_4, sa_ebufn_1 (A, TE_B = 0) | 20 to 1000 um of met1 and met2, with 1000 um of met1 after sa_inv_4 |
+| chain | sa_inv_1, sa_buf_1, sa_nand2_1 (A, B = 1), sa_nor3_1 (C, A = B = 0), sa_a22oi_1 (B1, B2 = 1, A1 = 1, A2 = 0), sa_mux2_1 (S, A0 = 0, A1 = 1), sa_mux2_1 (S, A0 = 1, A1 = 0), sa_inv_4, sa_ebufn_1 (A, TE_B = 0) | 20 to 1000 um of met1 and met2, with 1000 um of met1 after sa_inv_4 |
 | enable | sa_ebufn_1 (TE_B falling, A = 1), sa_inv_1, sa_inv_1 | 50 to 200 um of met1 and met2 |
 | ring | the 11 sa_inv_1 of the ring oscillator, cut open | 20 um of met1 on every net |
 
@@ -626,71 +626,105 @@ keeps its level. The three-state disable check judges the disable (Three-state c
 every cell at w98 (Aged corners), so it gates the paths at the two fresh corners and w98. The
 full build gates all seven corners.
 
-The table comes from `serviceage paths` (working tree of ec77f7b) on the full build of commit
-ec77f7b. Arrivals and delays are in ns.
+The table comes from `serviceage paths` in `make libs` on the full build of commit 286b32d
+(`tools/paths_table.py`). Arrivals and delays are in ns.
 
 | path | edge | corner | STA arrival | SDF arrival | ngspice delay | error |
 |---|---|---|---|---|---|---|
-| chain | rise to rise | tt_025C_1v80 | 2.6111 | 2.6304 | 2.4702 | +5.70 % |
-| chain | fall to fall | tt_025C_1v80 | 2.1882 | 2.1469 | 2.2308 | -1.91 % |
+| chain | rise to rise | tt_025C_1v80 | 2.6111 | 2.6111 | 2.6217 | -0.41 % |
+| chain | fall to fall | tt_025C_1v80 | 2.1882 | 2.1882 | 2.2371 | -2.19 % |
 | enable | fall to rise | tt_025C_1v80 | 0.6716 | 0.6716 | 0.6598 | +1.78 % |
 | ring | rise to fall | tt_025C_1v80 | 0.4697 | 0.4697 | 0.4800 | -2.13 % |
 | ring | fall to rise | tt_025C_1v80 | 0.5156 | 0.5156 | 0.5247 | -1.75 % |
-| chain | rise to rise | tt_025C_1v20 | 10.2367 | 9.9516 | 9.5470 | +7.22 % |
-| chain | fall to fall | tt_025C_1v20 | 7.0218 | 7.2442 | 7.3058 | -3.89 % |
+| chain | rise to rise | tt_025C_1v20 | 10.2367 | 10.2367 | 10.3513 | -1.11 % |
+| chain | fall to fall | tt_025C_1v20 | 7.0218 | 7.0218 | 7.3241 | -4.13 % |
 | enable | fall to rise | tt_025C_1v20 | 2.7034 | 2.7034 | 2.6462 | +2.16 % |
 | ring | rise to fall | tt_025C_1v20 | 1.4218 | 1.4218 | 1.4942 | -4.85 % |
 | ring | fall to rise | tt_025C_1v20 | 1.5811 | 1.5811 | 1.6536 | -4.39 % |
-| chain | rise to rise | tt_025C_1v20_5y_w98_in0 | 11.5941 | 11.3388 | 10.7440 | +7.91 % |
-| chain | fall to fall | tt_025C_1v20_5y_w98_in0 | 7.8683 | 8.0712 | 8.1863 | -3.88 % |
+| chain | rise to rise | tt_025C_1v20_5y_w98_in0 | 11.5941 | 11.5941 | 11.7249 | -1.11 % |
+| chain | fall to fall | tt_025C_1v20_5y_w98_in0 | 7.8683 | 7.8683 | 8.2061 | -4.12 % |
 | enable | fall to rise | tt_025C_1v20_5y_w98_in0 | 2.9445 | 2.9445 | 2.8825 | +2.15 % |
 | ring | rise to fall | tt_025C_1v20_5y_w98_in0 | 1.6302 | 1.6302 | 1.7040 | -4.33 % |
 | ring | fall to rise | tt_025C_1v20_5y_w98_in0 | 1.8281 | 1.8281 | 1.9015 | -3.86 % |
-| chain | rise to rise | tt_025C_1v20_5y_w95_in0 | 11.6748 | 11.3994 | 10.8270 | +7.83 % |
-| chain | fall to fall | tt_025C_1v20_5y_w95_in0 | 7.9063 | 8.1265 | 8.2286 | -3.92 % |
+| chain | rise to rise | tt_025C_1v20_5y_w95_in0 | 11.6748 | 11.6748 | 11.8082 | -1.13 % |
+| chain | fall to fall | tt_025C_1v20_5y_w95_in0 | 7.9063 | 7.9063 | 8.2485 | -4.15 % |
 | enable | fall to rise | tt_025C_1v20_5y_w95_in0 | 2.9854 | 2.9854 | 2.9217 | +2.18 % |
 | ring | rise to fall | tt_025C_1v20_5y_w95_in0 | 1.6314 | 1.6314 | 1.7076 | -4.46 % |
 | ring | fall to rise | tt_025C_1v20_5y_w95_in0 | 1.8280 | 1.8280 | 1.9037 | -3.98 % |
-| chain | rise to rise | tt_025C_1v20_5y_w90_in0 | 11.7542 | 11.4589 | 10.9089 | +7.75 % |
-| chain | fall to fall | tt_025C_1v20_5y_w90_in0 | 7.9439 | 8.1813 | 8.2704 | -3.95 % |
+| chain | rise to rise | tt_025C_1v20_5y_w90_in0 | 11.7542 | 11.7542 | 11.8902 | -1.14 % |
+| chain | fall to fall | tt_025C_1v20_5y_w90_in0 | 7.9439 | 7.9439 | 8.2903 | -4.18 % |
 | enable | fall to rise | tt_025C_1v20_5y_w90_in0 | 3.0260 | 3.0260 | 2.9606 | +2.21 % |
 | ring | rise to fall | tt_025C_1v20_5y_w90_in0 | 1.6325 | 1.6325 | 1.7110 | -4.58 % |
 | ring | fall to rise | tt_025C_1v20_5y_w90_in0 | 1.8278 | 1.8278 | 1.9058 | -4.09 % |
-| chain | rise to rise | tt_025C_1v20_5y_w85_in0 | 11.7962 | 11.4872 | 10.9540 | +7.69 % |
-| chain | fall to fall | tt_025C_1v20_5y_w85_in0 | 7.9623 | 8.2114 | 8.2913 | -3.97 % |
+| chain | rise to rise | tt_025C_1v20_5y_w85_in0 | 11.7962 | 11.7962 | 11.9338 | -1.15 % |
+| chain | fall to fall | tt_025C_1v20_5y_w85_in0 | 7.9623 | 7.9623 | 8.3113 | -4.20 % |
 | enable | fall to rise | tt_025C_1v20_5y_w85_in0 | 3.0515 | 3.0515 | 2.9849 | +2.23 % |
 | ring | rise to fall | tt_025C_1v20_5y_w85_in0 | 1.6315 | 1.6315 | 1.7115 | -4.67 % |
 | ring | fall to rise | tt_025C_1v20_5y_w85_in0 | 1.8255 | 1.8255 | 1.9051 | -4.18 % |
-| chain | rise to rise | tt_025C_1v20_5y_w75_in0 | 11.8526 | 11.5224 | 11.0161 | +7.59 % |
-| chain | fall to fall | tt_025C_1v20_5y_w75_in0 | 7.9858 | 8.2530 | 8.3184 | -4.00 % |
+| chain | rise to rise | tt_025C_1v20_5y_w75_in0 | 11.8526 | 11.8526 | 11.9927 | -1.17 % |
+| chain | fall to fall | tt_025C_1v20_5y_w75_in0 | 7.9858 | 7.9858 | 8.3383 | -4.23 % |
 | enable | fall to rise | tt_025C_1v20_5y_w75_in0 | 3.0894 | 3.0894 | 3.0210 | +2.26 % |
 | ring | rise to fall | tt_025C_1v20_5y_w75_in0 | 1.6287 | 1.6287 | 1.7110 | -4.81 % |
 | ring | fall to rise | tt_025C_1v20_5y_w75_in0 | 1.8207 | 1.8207 | 1.9025 | -4.30 % |
 
-Every path, edge and corner is within 10 percent of ngspice on the SPEF arrival. The largest
-error is +7.91 percent, the rising chain at w98. The stage itself does not pass yet, because
-the SDF run of the chain misses the 1 ps agreement at every corner (from 19 ps at 1.8 V to
-285 ps at tt_025C_1v20), while the ring and the enable path agree. The table above was
-therefore made by the same stage with that agreement not enforced, from a scratch script that
-is not committed. The difference sits in the second mux (A0 = 1, A1 = 0). `write_sdf` gives
-sa_mux2_1 two `IOPATH S X` entries, one for each of its S arcs, and `read_sdf` applies each
-entry to both arcs, so the last entry, the positive_unate arc's, also times the negative_unate
-half that this mux uses (0.3575 ns for X falling at 1.8 V where the SPEF run has 0.3382 ns).
-plan:check:opensta-files and plan:study:timed-paths stay on signoff/pending until the SDF run
-agrees.
+Every path, edge and corner is within 10 percent of ngspice, and every SDF arrival equals the
+SPEF one within 1 ps. The largest error is -4.85 percent, the ring's rising input at
+tt_025C_1v20. OpenSTA reads every SPEF and SDF with no warning. Two faults of OpenSTA's SDF
+round trip had to be met first (review row A48). `write_sdf` writes the two halves of
+sa_mux2_1's select as two `IOPATH S X` entries, and `read_sdf` gives the last to both unless
+each carries its `COND`, so the Liberty writer gives each half an `sdf_cond` from its side
+state. And `write_sdf` writes sa_ebufn_1's enable with two values, which `read_sdf` does not
+take for a three-state arc, so the stage rewrites those entries in the six-value form before
+the SDF run. The SDF files that the stage keeps are `write_sdf`'s with those entries rewritten.
 
-Compared stage by stage, with OpenSTA's `report_checks -fields {slew cap input_pins}` against
-build/paths/CORNER/chain.nodes.csv, the chain's error is not spread evenly. sa_a22oi_1 from B1
-to Y rising takes 2.320 ns in OpenSTA and 1.605 ns in ngspice at w98 (+45 percent), and
-0.484 ns against 0.349 ns at 1.8 V (+39 percent), and its slower output slew adds 11 percent
-to the first mux at w98. The path ties A1 = A2 = 0, which turns on both pfets of the A pair,
-while the table holds the slowest side state (A1 = 1, A2 = 0). In the tt_025C_1v80 tables the two
-states differ by 41 percent at 0.048 ns and 15.8 fF. At w98 sa_nand2_1 (-8 percent) and
-sa_nor3_1 (-5 percent) run the other way, so the chain's sum stays within 10 percent.
+The chain ties sa_a22oi_1's A1 high and A2 low, the slowest side state of B1, which its tables
+hold. With both low, as first written, that stage read 45 percent slow in OpenSTA at w98,
+while sa_nand2_1 and sa_nor3_1 ran the other way.
 
-The 21 decks took 219 CPU-s in all, with the runner's one thread a run: 19 to 22 s for the
-chain, 7.5 to 11 s for the ring and 1.2 to 1.6 s for the enable path a corner. ngspice peaked
-at 81 MB. CI's three corners cost about 95 CPU-s.
+At each aged corner every path is also timed with the fresh 1.2 V library and the corner's
+derate Tcl, and with the fresh 1.2 V library and one flat late derate on every cell, the
+greatest derate that the corner's Tcl writes. These two are reported beside the aged library,
+which alone is gated (same run, build/paths/ways_CORNER.csv; in brackets the error against
+ngspice and, last, the flat derate):
+
+| path | edge | corner | ngspice | aged Liberty | fresh Liberty and derate Tcl | fresh Liberty and flat derate |
+|---|---|---|---|---|---|---|
+| chain | rise | tt_025C_1v20_5y_w98_in0 | 11.7249 | 11.5941 (-1.11 %) | 11.6966 (-0.24 %) | 12.4480 (+6.17 %, 1.2174) |
+| chain | fall | tt_025C_1v20_5y_w98_in0 | 8.2061 | 7.8683 (-4.12 %) | 8.2237 (+0.21 %) | 8.5345 (+4.00 %, 1.2174) |
+| enable | fall | tt_025C_1v20_5y_w98_in0 | 2.8825 | 2.9445 (+2.15 %) | 3.1770 (+10.21 %) | 3.2904 (+14.15 %, 1.2174) |
+| ring | rise | tt_025C_1v20_5y_w98_in0 | 1.7040 | 1.6302 (-4.33 %) | 1.6703 (-1.98 %) | 1.7308 (+1.57 %, 1.2174) |
+| ring | fall | tt_025C_1v20_5y_w98_in0 | 1.9015 | 1.8281 (-3.86 %) | 1.8636 (-1.99 %) | 1.9246 (+1.22 %, 1.2174) |
+| chain | rise | tt_025C_1v20_5y_w95_in0 | 11.8082 | 11.6748 (-1.13 %) | 11.7603 (-0.41 %) | 12.4128 (+5.12 %, 1.2139) |
+| chain | fall | tt_025C_1v20_5y_w95_in0 | 8.2485 | 7.9063 (-4.15 %) | 8.2890 (+0.49 %) | 8.5104 (+3.17 %, 1.2139) |
+| enable | fall | tt_025C_1v20_5y_w95_in0 | 2.9217 | 2.9854 (+2.18 %) | 3.2025 (+9.61 %) | 3.2811 (+12.30 %, 1.2139) |
+| ring | rise | tt_025C_1v20_5y_w95_in0 | 1.7076 | 1.6314 (-4.46 %) | 1.6963 (-0.66 %) | 1.7258 (+1.07 %, 1.2139) |
+| ring | fall | tt_025C_1v20_5y_w95_in0 | 1.9037 | 1.8280 (-3.98 %) | 1.8842 (-1.03 %) | 1.9191 (+0.81 %, 1.2139) |
+| chain | rise | tt_025C_1v20_5y_w90_in0 | 11.8902 | 11.7542 (-1.14 %) | 11.8327 (-0.48 %) | 12.6782 (+6.63 %, 1.2400) |
+| chain | fall | tt_025C_1v20_5y_w90_in0 | 8.2903 | 7.9439 (-4.18 %) | 8.3518 (+0.74 %) | 8.6920 (+4.84 %, 1.2400) |
+| enable | fall | tt_025C_1v20_5y_w90_in0 | 2.9606 | 3.0260 (+2.21 %) | 3.2272 (+9.01 %) | 3.3515 (+13.21 %, 1.2400) |
+| ring | rise | tt_025C_1v20_5y_w90_in0 | 1.7110 | 1.6325 (-4.58 %) | 1.7215 (+0.61 %) | 1.7629 (+3.04 %, 1.2400) |
+| ring | fall | tt_025C_1v20_5y_w90_in0 | 1.9058 | 1.8278 (-4.09 %) | 1.9039 (-0.10 %) | 1.9604 (+2.86 %, 1.2400) |
+| chain | rise | tt_025C_1v20_5y_w85_in0 | 11.9338 | 11.7962 (-1.15 %) | 11.8730 (-0.51 %) | 12.9414 (+8.44 %, 1.2659) |
+| chain | fall | tt_025C_1v20_5y_w85_in0 | 8.3113 | 7.9623 (-4.20 %) | 8.3835 (+0.87 %) | 8.8720 (+6.75 %, 1.2659) |
+| enable | fall | tt_025C_1v20_5y_w85_in0 | 2.9849 | 3.0515 (+2.23 %) | 3.2396 (+8.53 %) | 3.4214 (+14.62 %, 1.2659) |
+| ring | rise | tt_025C_1v20_5y_w85_in0 | 1.7115 | 1.6315 (-4.67 %) | 1.7361 (+1.44 %) | 1.7997 (+5.15 %, 1.2659) |
+| ring | fall | tt_025C_1v20_5y_w85_in0 | 1.9051 | 1.8255 (-4.18 %) | 1.9147 (+0.51 %) | 2.0013 (+5.05 %, 1.2659) |
+| chain | rise | tt_025C_1v20_5y_w75_in0 | 11.9927 | 11.8526 (-1.17 %) | 11.9531 (-0.33 %) | 13.3296 (+11.15 %, 1.3040) |
+| chain | fall | tt_025C_1v20_5y_w75_in0 | 8.3383 | 7.9858 (-4.23 %) | 8.4243 (+1.03 %) | 9.1375 (+9.59 %, 1.3040) |
+| enable | fall | tt_025C_1v20_5y_w75_in0 | 3.0210 | 3.0894 (+2.26 %) | 3.2555 (+7.76 %) | 3.5245 (+16.67 %, 1.3040) |
+| ring | rise | tt_025C_1v20_5y_w75_in0 | 1.7110 | 1.6287 (-4.81 %) | 1.7568 (+2.67 %) | 1.8539 (+8.35 %, 1.3040) |
+| ring | fall | tt_025C_1v20_5y_w75_in0 | 1.9025 | 1.8207 (-4.30 %) | 1.9294 (+1.41 %) | 2.0616 (+8.36 %, 1.3040) |
+
+The per-cell derates time the chain and the ring within 2.7 percent of ngspice at every aged
+corner, as close as the aged library. They time the enable path 7.8 to 10.2 percent slow,
+because OpenSTA applies one derate per cell and input edge, and under TE_B falling sa_ebufn_1
+takes the greater of its A arc's fall and its enable ratios. The flat derate, which covers every
+cell, is pessimistic everywhere: up to 11.2 percent on the chain and 16.7 percent on the enable
+path at w75, where sa_inv_1's cell_fall sets it at 1.304.
+
+The 21 decks of a full build cost about 219 CPU-s with the runner's one thread a run: 19 to 22
+s for the chain, 7.5 to 11 s for the ring and 1.2 to 1.6 s for the enable path a corner
+(`serviceage paths --jobs 3`, working tree of ec77f7b). ngspice peaked at 81 MB.
 
 ## Kit comparison
 
@@ -776,8 +810,8 @@ to the A pin capacitance of sa_inv_1 in the corner's library (1.814 fF fresh, 1.
 The load_pf of config/paths.toml is left as it is for the timed paths. The STA period must be
 within 10 percent of the ngspice period at every corner, and a miss fails the stage.
 
-`serviceage ring --jobs 3` (working tree of ec77f7b) on a copy of the full build of commit
-ec77f7b gives, with Vt = 0.7442 V and alpha = 1.723:
+`serviceage ring` in `make libs` on the full build of commit 286b32d gives, with Vt = 0.7442 V
+and alpha = 1.723:
 
 | corner | period (ns) | df/f | dVt (mV) | dVt / (VDD - Vt) | alpha * dVt / (VDD - Vt) | gap | STA period (ns) | STA error | STA df/f |
 |---|---|---|---|---|---|---|---|---|---|
@@ -794,7 +828,9 @@ by 4 mV while df/f moves by a quarter of a point, as the aggressive shift on the
 pfet_01v8_hvt falls from 35.3 to 32.6 mV and the complementary shift on the nfet rises from
 12.0 to 22.8 mV. The pfet's fitted 1.2 V threshold is 0.780 V and the nfet's 0.708 V, so the
 mean Vt hides the pfet's smaller headroom as well. OpenSTA is 5 to 5.5 percent fast at every
-corner, so its df/f follows ngspice's within 0.4 points.
+corner, so its df/f follows ngspice's within 0.4 points. Part of that is the cut-open path's
+first stage, which OpenSTA times from the path's 0.1 ns input slew, while in the ring it sees
+its neighbour's output edge.
 
 The STA comparison alone would pass a ring that ran the wrong netlist. A deck that included the
 fresh netlist at w98 gives df/f 0 and a period 9.25 percent from OpenSTA's aged period, inside
@@ -849,11 +885,9 @@ make report
 ```
 
 A missing file or report section, or a line that cannot be read, stops the report with one
-line that names it, and no part is skipped. The ring and the three ways of timing an aged path
-are not built yet, so for now the report stops at build/ring/ring.csv in CI and on the full
-build. doc/report.md, the committed copy of one full build's report, is written by
-`serviceage report --doc doc/report.md` and will be added once the full build holds the ring
-and the paths.
+line that names it, and no part is skipped. doc/report.md, with its figures in doc/report/, is
+the committed copy of one full build's report, written by `serviceage report --doc
+doc/report.md`; it names the commit of the build that made it.
 
 ## Budgets
 
