@@ -905,7 +905,7 @@ times are the stage times that `bash .ci/run` printed in a clean clone with an e
 | sa_a22oi_1 | 3168 / 3960 | 160.5 / 212.9 s | 51 / 54 ms | 53.2 / 60.5 MB | `make libs`, fb9d99c / 646f98e |
 | sa_mux2_1 | 1728 / 2160 | 248.4 / 366.8 s | 144 / 170 ms | 43.1 / 48.0 MB | `make libs`, fb9d99c / 646f98e |
 | sa_ebufn_1 | 558 / 696 | 83.8 / 122.6 s | 150 / 176 ms | 31.7 / 33.7 MB | `make libs`, 61956c0 / 646f98e |
-| sa_buf_1 | 264 / 330 | 16.1 / 19.8 s | 61 / 60 ms | 25.0 / 25.5 MB | `serviceage characterise --cell sa_buf_1 --jobs 3`, working tree of 0901c6b |
+| sa_buf_1 | 264 / 330 | 14.5 / 20.8 s | 55 / 63 ms | 24.6 / 25.3 MB | `make libs`, ec77f7b, beside a CI run |
 
 The 1.8 V column is from the first run after which that corner's decks did not change; the
 1.2 V column is from the run after the 1.2 V axis took its 14th and 15th slews (review row A41),
