@@ -9,6 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
+from serviceage.checks.slew_axis import text
 from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 from serviceage.files import write_atomic
@@ -39,10 +40,6 @@ class Result:
 
 
 # LIBRARY CHECKS
-
-def text(value):
-    return str(value).strip('"')
-
 
 def index_length(group, key, where):
     try:
