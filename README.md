@@ -65,7 +65,8 @@ them during a rebuild sees the old file or the new one.
 | tool | used for |
 |---|---|
 | ngspice | every simulation, one thread a run |
-| OpenSTA (`sta`) and Yosys | read by signoff on every written library |
+| OpenSTA (`sta`) and Yosys | read by signoff on every written library; OpenSTA also times the paths and the ring with SPEF and SDF |
+| GNU `patch` and `time` | the tests' planted faults, and each ngspice run's peak memory |
 | Yosys 0.69 and Icarus Verilog (`iverilog`, `vvp`) | `serviceage synth`: the mapping, proof and simulation of synth/design.v on every written library |
 | `signoff` | the project's sign-off. It reruns each library's tables in ngspice and compares our fresh tables with the kit's. Its last line decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed stands on signoff/pending. |
 | Python 3.11 | numpy, joblib (loky pool), liberty-parser, tqdm, matplotlib, lmfit; pytest and scipy for the tests |
