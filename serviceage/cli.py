@@ -467,14 +467,13 @@ def command_ring(args):
 def command_report(args):
     from serviceage.config import load_devices
     from serviceage.report import gather, revision, write
-    data, cells, _ = load_cells()
+    _, cells, _ = load_cells()
     corners = load_corners()
 
     # which corners CI's build leaves to the full build
-    kept, full = list(cells), []
+    kept, full = list(cells), ()
     if args.aged_sample:
-        kept = data.get("aged_sample", {}).get("cells", [])
-        full = data.get("aged_sample", {}).get("full_corners", [])
+        kept, full = read_sample("serviceage report --aged-sample")
     partial = lambda corner: args.aged_sample and corner.aged and corner.name not in full
     three_state = [corner.name for corner in corners.values()
                    if any(cell.three_state and (cell.name in kept or not partial(corner))
@@ -518,23 +517,26 @@ LIBS_STAGES = [
 ]
 
 
+def read_sample(command):
+    """The cells of [aged_sample] and the aged corners at which CI builds every cell."""
+    data, cells, _ = load_cells()
+    sample = data.get("aged_sample", {}).get("cells")
+    if not isinstance(sample, list) or not sample or any(name not in cells for name in sample):
+        raise SystemExit(f"{command}: config/cells.toml needs [aged_sample] cells naming cells "
+                         "it defines")
+    full = data["aged_sample"].get("full_corners", [])
+    aged = [name for name, corner in load_corners().items() if corner.aged]
+    if not isinstance(full, list) or any(name not in aged for name in full):
+        raise SystemExit(f"{command}: [aged_sample] full_corners of config/cells.toml must name "
+                         f"aged corners ({', '.join(aged)})")
+    return list(sample), tuple(full)
+
+
 def command_libs(args):
     """The whole chain in one process, so an unchanged rerun pays the imports once."""
     global AGED_SAMPLE, AGED_FULL
     if args.aged_sample:
-        data, cells, _ = load_cells()
-        AGED_SAMPLE = data.get("aged_sample", {}).get("cells")
-        if not AGED_SAMPLE or any(name not in cells for name in AGED_SAMPLE):
-            AGED_SAMPLE = None
-            raise SystemExit("serviceage libs --aged-sample: config/cells.toml needs "
-                             "[aged_sample] cells naming cells it defines")
-        full = data["aged_sample"].get("full_corners", [])
-        aged = [name for name, corner in load_corners().items() if corner.aged]
-        if not isinstance(full, list) or any(name not in aged for name in full):
-            AGED_SAMPLE = None
-            raise SystemExit("serviceage libs --aged-sample: [aged_sample] full_corners of "
-                             f"config/cells.toml must name aged corners ({', '.join(aged)})")
-        AGED_FULL = tuple(full)
+        AGED_SAMPLE, AGED_FULL = read_sample("serviceage libs --aged-sample")
     try:
         for name, handler, values in LIBS_STAGES:
             start = time.time()

@@ -153,3 +153,11 @@ def test_check_stages_run_with_the_values_the_chain_gives(monkeypatch):
                   [(name, values) for name, _, values in cli.LIBS_STAGES])["derate-sense"]
     with pytest.raises(SystemExit, match="found no aged corner to judge"):
         cli.command_check(cli.argparse.Namespace(**values))
+
+
+def test_the_report_refuses_a_garbled_sample_as_the_chain_does(monkeypatch):
+    data, cells, axes = cli.load_cells()
+    data = dict(data, aged_sample=dict(data["aged_sample"], full_corners="w98"))
+    monkeypatch.setattr(cli, "load_cells", lambda: (data, cells, axes))
+    with pytest.raises(SystemExit, match="report --aged-sample: .aged_sample. full_corners"):
+        cli.main(["report", "--aged-sample"])

@@ -253,7 +253,7 @@ def test_left_out_table_is_judged_as_characterised():
     ("held_transition_garbled.lib", frozenset(), "fall_transition: cannot read values"),
     ("garbled.lib", frozenset(), "cannot parse"),
     ("absent.lib", frozenset(), "does not exist"),
-    ("good.lib", frozenset(), "no lu_table_template"),
+    ("no_template.lib", frozenset(), "no lu_table_template"),
 ])
 def test_missing_or_garbled_table_fails(name, left_out, words):
     with pytest.raises(Exception, match=words):
@@ -469,7 +469,7 @@ def test_written_disable_holds_only_the_tables_written():
 @pytest.mark.parametrize("name, cell, words", [
     ("good.lib", "sa_inv_1", "has no cell sa_inv_1"),
     ("other_slews.lib", "sa_ebufn_1", "slew 0.75 ns is not a row"),
-    ("text_value.lib", "sa_ebufn_1", "cannot read the table"),
+    ("text_value.lib", "sa_ebufn_1", "cannot read values"),
     ("garbled.lib", "sa_ebufn_1", "cannot parse"),
     ("absent.lib", "sa_ebufn_1", "does not exist"),
 ])

@@ -371,38 +371,18 @@ def measured_disable(path, cell_name, slew_ns):
 # WRITTEN FIGURES
 
 def written_disable(path, cell_name, slew_ns):
-    """The tables of the cell's three_state_disable arc that the Liberty holds, at the slew and
-    the first load: none where the arc is left out, one where a table is."""
-    library = read_library(path)
-    for cell in library.get_groups("cell"):
-        if text(cell.args[0]) != cell_name:
+    """The delay tables of the cell's three_state_disable arc that the Liberty holds, at the
+    slew and the first load: none where the arc is left out, one where a table is."""
+    found = {}
+    for table, (slews, _, values) in written_tables(path, cell_name).items():
+        if table not in TABLES:
             continue
-        found = {}
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if text(timing.get("timing_type")) != "three_state_disable":
-                    continue
-                for table in ("cell_rise", "cell_fall"):
-                    groups = timing.get_groups(table)
-                    if groups:
-                        found[table] = table_value(groups[0], slew_ns,
-                                                   f"{path}: {cell_name} {table}")
-        return found
-    raise ThreeStateError(f"{path} has no cell {cell_name}")
-
-
-def table_value(group, slew_ns, where):
-    """The entry at a slew of the index and the first load."""
-    try:
-        slews = [float(value) for value in text(group.get("index_1")[0]).split(",")]
-        rows = [[float(value) for value in text(row).replace("\\\n", "").split(",")]
-                for row in group.get("values")]
-    except (TypeError, ValueError, IndexError) as error:
-        raise ThreeStateError(f"{where}: cannot read the table: {error}") from None
-    matches = [index for index, slew in enumerate(slews) if abs(slew - slew_ns) <= 1e-9]
-    if not matches or len(rows) != len(slews):
-        raise ThreeStateError(f"{where}: slew {slew_ns} ns is not a row of the table")
-    return rows[matches[0]][0]
+        matches = [index for index, slew in enumerate(slews) if abs(slew - slew_ns) <= 1e-9]
+        if not matches:
+            raise ThreeStateError(f"{path}: {cell_name} {table}: slew {slew_ns} ns is not a row "
+                                  "of the table")
+        found[table] = float(values[matches[0]][0])
+    return found
 
 
 def compare_written(written, measured, left_out, where):

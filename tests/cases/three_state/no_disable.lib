@@ -1,4 +1,10 @@
 library ("case") {
+    lu_table_template ("delay_template") {
+        variable_1 : "input_net_transition";
+        variable_2 : "total_output_net_capacitance";
+        index_1 ("0.01, 0.75, 2");
+        index_2 ("0.0005, 0.005");
+    }
     cell ("sa_ebufn_1") {
         pin ("Z") {
             direction : "output";

@@ -464,8 +464,8 @@ the fresh corners and at w98, and the six cells of `[aged_sample]` in config/cel
 (sa_inv_1, sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the other four aged
 corners, and runs signoff with `-D build=sample`. w98 is the one entry of `full_corners` in
 `[aged_sample]`, because the timed chain passes through sa_a22oi_1 and sa_mux2_1 and CI gates
-the timed paths at w98 (Timed paths). Their two 1.2 V decks add about 580 CPU-s to CI (see
-Budgets). The two cells it leaves to the full build at w95, w90, w85 and w75 stand on
+the timed paths at w98 (Timed paths). Their two 1.2 V decks add about 580 CPU-s to CI, the
+212.9 and 366.8 CPU-s of the budget table (`make libs`, commit 646f98e). The two cells it leaves to the full build at w95, w90, w85 and w75 stand on
 signoff/pending under serviceage-sample, a row per cell and corner. The sample is fixed in the
 configuration and does not depend on the commit.
 
@@ -846,10 +846,10 @@ df/f, and a miss fails the stage. The same run gives:
 | tt_025C_1v20_5y_w98_in0 | -13.035 % | -13.035 % | +0.00 % |
 
 tests/test_ring.py plants the fresh netlist at every corner in a copy of serviceage/ring.py and
-runs it on the recorded measures of this run. The STA comparison passes it and the hand check
-fails it at +100 percent. The stage runs eight ngspice decks at a fixed 1 ps step, 167 s of
-CPU in all (24 s for the longest, 41 MB peak), and 70 s of wall time on 3 jobs with the
-OpenSTA runs.
+runs it on recorded measures of the ring (`serviceage ring --jobs 3`, working tree of ec77f7b,
+whose figures equal those above). The STA comparison passes it and the hand check fails it at
++100 percent. That run took eight ngspice decks at a fixed 1 ps step, 167 s of CPU in all (24 s
+for the longest, 41 MB peak), and 70 s of wall time on 3 jobs with the OpenSTA runs.
 
 ## Report
 
