@@ -359,9 +359,8 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        meet one quasi-static reference, so the check cannot see a swap of rise and fall,
        which differ by less than the bound in our tables.
      - low
-     - The bound stays and the written figures stay as measured. The items stand on
-       signoff/pending as ``check:input-cap:sa_a22oi_1/A2/fall_capacitance/tt_025C_1v20``
-       with its figure. sa_ebufn_1's rows went with its stranded node (A39): Z now agrees
+     - The bound stays and the written figures stay as measured. The A2 item stood on
+       signoff/pending with its figure until the reference changed (A50). sa_ebufn_1's rows went with its stranded node (A39): Z now agrees
        within 0.2 percent at both corners (``make libs``, commit 646f98e). A
        frequency set from the transient window was weighed and not taken: a scratch run of
        the same deck at 100 MHz gave 1.54 fF, as the output no longer follows. A swap of the
@@ -842,3 +841,74 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        ring's first-stage slew as a part of OpenSTA's 5 percent; .ci/run installs ``patch``.
      - tests/test_synth.py (a run that does not end); tests/test_paths_gate.py (the flat
        derate in both orders, a garbled and a missing Tcl); ``bash .ci/run`` on a clean clone.
+   * - X1
+     - The plan and the model stepped up differently. The plan said that every step starts a
+       fresh power-law component, while serviceage/bti/model.py carries the stressed
+       component on from its equivalent stress time at a step up. By the code, five years at
+       1.2 V, an hour at 1.8 V and a step back gave 35.553 mV, 0.25 mV from the w98 corner, so
+       a locked corner would have repeated w98; by the plan's words a hand case would have
+       missed the code by 12.4 mV.
+     - high
+     - The plan now states the code's rule (release at a step down, equivalent time at a step
+       up), and the field profile spends 1e5 s at 1.8 V, 10 s at 1.2 V and 1e5 s at 1.8 V
+       after its five years.
+     - tests/test_bti_model.py (superposition term by term, a level split in two steps); the
+       profiles and their hand-worked shifts stand on signoff/pending with the DVFS corners
+       (serviceage:liberty:tt_025C_1v20_dvfs_*).
+   * - X2
+     - Recovery ends 1e4 s after a release with a slope of 0.1 per decade and a reference
+       time of 1 us, a tenth of the first cycle profile's 1e5-s half cycle, so two of its
+       corners were one corner built twice (0.003 mV apart), and no guard-band point carried
+       a recovering term for a hand test to see.
+     - high
+     - The cycle profile steps 1000 s at 1.8 V and 100 s at 1.2 V; each profile writes one
+       worst and one best corner; the hand test covers all six points, two of them with a
+       recovering term (cycle_s3 keeps 20 percent, field_s4 30 percent).
+     - tests/test_bti_model.py (recovery by hand, recovery clipped at zero); the hand test of
+       the six points stands on signoff/pending with the DVFS corners.
+   * - X3
+     - A 1.8 V guard-band corner can run past the shared 1.8 V slew axis: sa_a22oi_1 rising
+       from B2 at its last load (88.8 fF) with a 2 ns ramp gave 1.929 ns fresh and 2.019 ns
+       with 35.3 / 12.0 mV, past the axis's 2.0 ns.
+     - medium
+     - The slew-axis rule holds at every DVFS corner; a miss grows the shared axis and the
+       grid study runs again. The specified 1.8 V corners carry 7.1 and 14.6 mV.
+     - ``serviceage check slew-axis`` on every written library (tests/test_slew_axis.py); the
+       1.8 V guard-band corners stand on signoff/pending until they are built.
+   * - X4
+     - Rules written for the Table I corners stop the new ones: the stress-class check held
+       every aged corner to the classes with every input low, the model's anchor check
+       refuses every aged corner away from 1.2 V, and one shared profile file would put a
+       1.8 V step on sg13g2, whose lv devices are rated to 1.5 V.
+     - high
+     - The hand class table carries a level column, and the stress-class check holds each
+       corner to the classes of its own stressed input level; the _in1 classes of sa_inv_1,
+       sa_nand2_1 and sa_ebufn_1 are worked out from their topology with every input high,
+       and agree with the operating point at all five _in1 corners. The derate-magnitude
+       check runs its hand-table points at w98_in1 as at w98_in0. The DVFS corners will be
+       held to their hand-worked shifts, the anchor check will apply to the Table I corners
+       only, and the profiles will live in config/KIT/dvfs.toml.
+     - tests/test_stress_classes.py (each corner judged by its level, the _in0 file failing
+       at the _in1 corner, a table without level 1, a garbled level);
+       ``serviceage check stress-classes`` in ``make libs`` and CI; the DVFS parts stand on
+       signoff/pending.
+   * - A50
+     - The 1 kHz small-signal reference of A15 counted charge that arrives after the edge. On
+       sa_a22oi_1's A2 fall at 1.2 V the node between the A1 and A2 nfets charges for 100 us
+       after the edge and adds 1.9 points, and the 10 mV grid of the AC integral 0.33 more
+       (-2.30 percent in all). No frequency stands for an edge: A2 gives 1.751, 1.703 and 1.593
+       fF at 1 kHz, 1 MHz and 10 MHz, and sa_inv_1 is already 3.1 percent off at 10 MHz.
+     - low
+     - The check runs its own transient (a 1.25 ns ramp, the same side state and load,
+       ngspice's default abstol) and judges the charge up to 2 ns past the ramp, the shortest
+       window tried at which every output has settled (sa_mux2_1's A0 fall at 1.2 V is 0.8
+       percent short at 1 ns). The charge after 100 us, less leakage, is printed beside it and
+       not judged. The bound stays at 2 percent and the written figures are unchanged. A swap
+       of rise and fall still passes, because the edges differ by less than the bound
+       (sa_nand2_1's B at 1.2 V would read +1.95 percent).
+     - ``serviceage check input-cap`` in ``make libs`` and CI: 72 of 72 pass at both fresh
+       corners, worst -0.14 percent, A2 fall -0.03 percent (full build of the working tree of
+       56b4718). tests/test_input_cap.py: figures just past the bound in both signs; missing,
+       garbled, NaN and wrong-sign measures; the deduction of leakage; a linear 2 fF capacitor
+       read on both edges; the old 1 kHz case kept as a recorded miss at -2.30 percent beside
+       the same pin passing at -0.03 percent.

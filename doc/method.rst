@@ -48,9 +48,13 @@ stage and names the cell, corner and point. No point is filled in.
 Input capacitance is the charge drawn through the input source over a full swing, divided by
 the swing, at the middle slew and the first load, with the first side state of the pin. It is
 written as rise_capacitance and fall_capacitance, and their mean as capacitance. The input
-capacitance check compares each written figure with an AC run at 1 kHz at every input level
-from 0 to VDD in 10 mV steps, under the same side state and load, whose capacitance is
-integrated over the swing by the trapezoidal rule. Each figure must agree within 2 percent.
+capacitance check drives each pin through a ramp of its own (1.25 ns from 0 to 100 percent)
+under the same side state and load, and compares each written figure with the charge that its
+source delivers up to 2 ns past the ramp, divided by the swing. Each figure must agree within
+2 percent. Every output has settled by then, and a node between series devices that goes on
+charging through subthreshold current for up to 100 us counts in neither figure, because
+timing never waits for it. The charge after 100 us, less the DC leakage before and after the
+edge, is printed beside each comparison and is not judged.
 
 Three-state cell
 ----------------

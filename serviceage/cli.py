@@ -10,7 +10,8 @@ from serviceage.errors import ServiceageError
 BUILD = Path("build")
 # set by `serviceage libs --aged-sample`: the cells built at the aged corners, else all
 AGED_SAMPLE = None
-# and the aged corners at which every cell is built all the same
+# the aged corners that the sample builds at all, and those at which it builds every cell
+AGED_CORNERS = ()
 AGED_FULL = ()
 
 
@@ -101,15 +102,35 @@ def command_netlist(args):
 
 
 def sampled(corner):
-    """True where `--aged-sample` builds only the sample's cells."""
+    """True where `--aged-sample` builds only the sample's cells, or none."""
     return corner.aged and AGED_SAMPLE is not None and corner.name not in AGED_FULL
 
 
+def skipped(corner):
+    """True for an aged corner that `--aged-sample` leaves whole to the full build."""
+    return corner.aged and AGED_SAMPLE is not None and corner.name not in AGED_CORNERS
+
+
 def at_corner(cells, corner):
-    """The cells built at a corner: all of them, or the sample at an aged corner."""
+    """The cells built at a corner: all of them, the sample at an aged corner, or none at one
+    that the sample leaves out."""
+    if skipped(corner):
+        return []
     if sampled(corner):
         return [cell for cell in cells if cell.name in AGED_SAMPLE]
     return cells
+
+
+def built_corners(corners, stage):
+    """The corners that this build holds libraries at; each one left out is named once."""
+    kept = []
+    for corner in corners:
+        if skipped(corner):
+            print(f"{stage}: {corner.name} is left to the full build, because this build is "
+                  "CI's sample")
+        else:
+            kept.append(corner)
+    return kept
 
 
 def command_characterise(args):
@@ -135,7 +156,7 @@ def command_liberty(args):
     header = read_header(data["kit_header"])
     chosen = selected(args.cell, cells, "cell")
     workloads = None
-    for corner in selected(args.corner, corners, "corner"):
+    for corner in built_corners(selected(args.corner, corners, "corner"), "liberty"):
         name = f"serviceage__{corner.name}"
         comments = []
         if corner.aged:
@@ -257,7 +278,7 @@ def command_derate(args):
     _, cells, _ = load_cells()
     corners = load_corners()
     chosen = selected(args.cell, cells, "cell")
-    for corner in selected(args.corner, corners, "corner"):
+    for corner in built_corners(selected(args.corner, corners, "corner"), "derate"):
         if not corner.aged:
             continue
         csv_path, tcl_path, rows, derates = write_derates(
@@ -306,8 +327,8 @@ def command_shift_proof(args):
         raise SystemExit(f"{len(failures)} shift-proof row(s) failed")
 
 
-# the aged corner at which the derate-magnitude check also runs the hand class table's shifts
-HAND_CORNER = "tt_025C_1v20_5y_w98_in0"
+# the aged corners at which the derate-magnitude check also runs the hand class table's shifts
+HAND_CORNERS = ("tt_025C_1v20_5y_w98_in0", "tt_025C_1v20_5y_w98_in1")
 
 
 def chosen_cells(args, cells):
@@ -363,7 +384,7 @@ def command_check(args):
     if args.what in ("stress-classes", "all"):
         from serviceage.checks import stress_classes
         _, cells, _ = load_cells()
-        corners = chosen_corners(args, load_corners())
+        corners = built_corners(chosen_corners(args, load_corners()), "stress classes")
         built = lambda corner: [cell.name for cell in at_corner(chosen_cells(args, cells), corner)]
         chosen = {cell.name for cell in chosen_cells(args, cells)}
         failures += stress_classes.report(stress_classes.run(corners, built, BUILD / "stress",
@@ -374,7 +395,8 @@ def command_check(args):
         _, cells, _ = load_cells()
         polarity = load_devices().polarity
         rows = []
-        for corner in [corner for corner in chosen_corners(args, load_corners()) if corner.aged]:
+        for corner in [corner for corner in built_corners(chosen_corners(args, load_corners()),
+                                                          "derate sense") if corner.aged]:
             rows += derate_sense.judge(corner, cells, BUILD / "derate" / f"{corner.name}.csv",
                                        BUILD / "stress", BUILD / "vt" / "fits.json", polarity)
         chosen = {cell.name for cell in chosen_cells(args, cells)}
@@ -387,17 +409,15 @@ def command_check(args):
         from serviceage.config import load_devices
         from serviceage.liberty.header import read_header
         data, cells, _ = load_cells()
-        corners = chosen_corners(args, load_corners())
+        corners = built_corners(chosen_corners(args, load_corners()), "derate magnitude")
         built = lambda corner: [cell.name for cell in at_corner(chosen_cells(args, cells), corner)]
-        # the hand class table and Table I give the shifts of a second run at the w98 corner
-        hand = None
-        if HAND_CORNER in [corner.name for corner in corners]:
-            corner = load_corners()[HAND_CORNER]
-            classes = stress_classes.read_hand_classes()
-            table_i = stress_classes.read_table_i(stress_classes.TABLE_I)
-            hand = {"corner": HAND_CORNER,
-                    "shifts": {name: stress_classes.hand_shifts(corner, classes[name], table_i)
-                               for name in classes if name in built(corner)}}
+        # the hand class table and Table I give the shifts of a second run at the w98 corners
+        hand = {}
+        table_i = stress_classes.read_table_i(stress_classes.TABLE_I)
+        for corner in [corner for corner in corners if corner.name in HAND_CORNERS]:
+            classes = stress_classes.read_hand_classes(level=corner.stress_level)
+            hand[corner.name] = {name: stress_classes.hand_shifts(corner, classes[name], table_i)
+                                 for name in classes if name in built(corner)}
         rows = derate_magnitude.run(corners, built, cells, BUILD / "derate", BUILD / "stress",
                                     BUILD / "tables", read_header(data["kit_header"]),
                                     load_devices().polarity, BUILD / "derate" / "gate_sources",
@@ -413,7 +433,7 @@ def command_check(args):
 
 def command_synth(args):
     from serviceage.synth import synth_all
-    corners = chosen_corners(args, load_corners())
+    corners = built_corners(chosen_corners(args, load_corners()), "synth")
     failures = synth_all(corners, BUILD / "lib", BUILD / "synth")
     if failures:
         raise SystemExit(f"{len(failures)} of {len(corners)} libraries failed the synthesis check")
@@ -470,10 +490,12 @@ def command_report(args):
     _, cells, _ = load_cells()
     corners = load_corners()
 
-    # which corners CI's build leaves to the full build
+    # which corners CI's build leaves to the full build, whole or in part
     kept, full = list(cells), ()
     if args.aged_sample:
-        kept, full = read_sample("serviceage report --aged-sample")
+        kept, built, full = read_sample("serviceage report --aged-sample")
+        corners = {name: corner for name, corner in corners.items()
+                   if not corner.aged or name in built}
     partial = lambda corner: args.aged_sample and corner.aged and corner.name not in full
     three_state = [corner.name for corner in corners.values()
                    if any(cell.three_state and (cell.name in kept or not partial(corner))
@@ -518,25 +540,30 @@ LIBS_STAGES = [
 
 
 def read_sample(command):
-    """The cells of [aged_sample] and the aged corners at which CI builds every cell."""
+    """The cells of [aged_sample], the aged corners that CI builds at all, and those of them
+    at which it builds every cell."""
     data, cells, _ = load_cells()
     sample = data.get("aged_sample", {}).get("cells")
     if not isinstance(sample, list) or not sample or any(name not in cells for name in sample):
         raise SystemExit(f"{command}: config/cells.toml needs [aged_sample] cells naming cells "
                          "it defines")
-    full = data["aged_sample"].get("full_corners", [])
     aged = [name for name, corner in load_corners().items() if corner.aged]
-    if not isinstance(full, list) or any(name not in aged for name in full):
-        raise SystemExit(f"{command}: [aged_sample] full_corners of config/cells.toml must name "
+    built = data["aged_sample"].get("corners")
+    if not isinstance(built, list) or not built or any(name not in aged for name in built):
+        raise SystemExit(f"{command}: [aged_sample] corners of config/cells.toml must name "
                          f"aged corners ({', '.join(aged)})")
-    return list(sample), tuple(full)
+    full = data["aged_sample"].get("full_corners", [])
+    if not isinstance(full, list) or any(name not in built for name in full):
+        raise SystemExit(f"{command}: [aged_sample] full_corners of config/cells.toml must name "
+                         f"aged corners of its corners ({', '.join(built)})")
+    return list(sample), tuple(built), tuple(full)
 
 
 def command_libs(args):
     """The whole chain in one process, so an unchanged rerun pays the imports once."""
-    global AGED_SAMPLE, AGED_FULL
+    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL
     if args.aged_sample:
-        AGED_SAMPLE, AGED_FULL = read_sample("serviceage libs --aged-sample")
+        AGED_SAMPLE, AGED_CORNERS, AGED_FULL = read_sample("serviceage libs --aged-sample")
     try:
         for name, handler, values in LIBS_STAGES:
             start = time.time()
@@ -550,6 +577,7 @@ def command_libs(args):
             print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
     finally:
         AGED_SAMPLE = None
+        AGED_CORNERS = ()
         AGED_FULL = ()
 
 

@@ -60,6 +60,7 @@ class Parts:
     paths: list
     ways: list
     corners: list = field(default_factory=list)
+    aged: list = field(default_factory=list)        # Corner objects of the aged corners
 
 
 # SIGNOFF'S ARCS ITEMS
@@ -287,7 +288,7 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
     return Parts(signoff=signoff, items=items, skipped=skipped, points=points,
                  kit=entries(reference), proof=worst_proof(build / "vt" / "shift_proof.csv"),
                  derates=derate_rows(build, aged, cells, polarity), ring=ring, hand=hand,
-                 paths=paths, ways=ways, corners=names)
+                 paths=paths, ways=ways, corners=names, aged=aged)
 
 
 # HISTOGRAMS
@@ -495,6 +496,45 @@ def derate_section(parts, figure):
             f"![derates]({figure})"]
 
 
+def idle_rows(derates, corners):
+    """For each cell, workload row and output edge that both stressed input levels hold, the
+    greatest derate of each level and the level that is slower. `corners` are Corner objects."""
+    levels = {corner.name: corner for corner in corners if corner.aged}
+    greatest = {}
+    for row in derates:
+        corner = levels.get(row.corner)
+        if corner is None:
+            raise ReportError(f"a derate of {row.cell} names the corner {row.corner}, which is "
+                              "not an aged corner of this report")
+        key = (row.cell, corner.workload, corner.vdd, row.table, corner.stress_level)
+        greatest[key] = max(greatest.get(key, row.derate), row.derate)
+    found = []
+    for (cell, workload, vdd, table_name, level), low in sorted(greatest.items()):
+        if level != 0 or (cell, workload, vdd, table_name, 1) not in greatest:
+            continue
+        high = greatest[(cell, workload, vdd, table_name, 1)]
+        slower = "equal" if low == high else ("inputs low" if low > high else "inputs high")
+        found.append({"cell": cell, "workload": workload, "table": table_name, "in0": low,
+                      "in1": high, "slower": slower})
+    return found
+
+
+def idle_section(parts, corners):
+    rows = [[row["cell"], row["workload"], row["table"], f"{row['in0']:.4f}",
+             f"{row['in1']:.4f}", row["slower"]] for row in idle_rows(parts.derates, corners)]
+    if not rows:
+        return ["## Idle state", "",
+                "No workload row is built with both stressed input levels in this build, so "
+                "the two sets are not compared here."]
+    return ["## Idle state", "",
+            "A design that idles with its inputs low ages as the _in0 corners, one that idles "
+            "with them high as the _in1 corners. For each cell, row and output edge the "
+            "greatest written derate of each set is given, with the set that is slower. The "
+            "greatest runs over every arc of the cell that drives that edge.", "",
+            table(["cell", "row", "output edge", "inputs low (_in0)", "inputs high (_in1)",
+                   "slower"], rows)]
+
+
 def ring_section(parts):
     rows = []
     for row in parts.ring:
@@ -569,6 +609,7 @@ def write(parts, out, folder, command, made_by):
     lines += kit_section(parts, link(kit_path)) + [""]
     lines += proof_section(parts) + [""]
     lines += derate_section(parts, link(derate_path)) + [""]
+    lines += idle_section(parts, parts.aged) + [""]
     lines += ring_section(parts) + [""]
     lines += paths_section(parts)
     return write_atomic(out, "\n".join(lines) + "\n")

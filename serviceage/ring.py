@@ -290,7 +290,7 @@ def hand_netlists(cell, corner, out_dir, polarity):
     from serviceage.checks.derate_magnitude import gate_source_netlist, write_netlist
     from serviceage.checks.stress_classes import (TABLE_I, hand_shifts, read_hand_classes,
                                                   read_table_i)
-    classes = read_hand_classes()
+    classes = read_hand_classes(level=corner.stress_level)
     if cell.name not in classes:
         raise RingError(f"the hand class table has no {cell.name}")
     shifts = hand_shifts(corner, classes[cell.name], read_table_i(TABLE_I))

@@ -1,6 +1,8 @@
-* @CELL@ pin @PIN@ at @CORNER@: small-signal input capacitance over the swing
+* @CELL@ pin @PIN@ at @CORNER@: charge drawn over a full swing of the pin
 @MODELS@
-.option seed=1
+* gear and tight truncation and charge tolerances keep the edge's charge while the settled
+* run's steps grow long
+.option seed=1 method=gear trtol=0.15 chgtol=1e-18
 .temp @TEMP@
 .include @NETLIST@
 

@@ -67,12 +67,45 @@ def test_the_sample_builds_every_cell_at_its_full_corners(monkeypatch):
     assert cli.AGED_FULL == ()
 
 
-def test_a_full_corner_that_is_not_aged_is_refused(monkeypatch):
+def test_the_sample_leaves_out_the_corners_it_does_not_list(monkeypatch, capsys):
+    _, cells, _ = cli.load_cells()
+    corners = cli.load_corners()
+    seen = {}
+
+    def stage(args):
+        for name in ("tt_025C_1v20_5y_w98_in1", "tt_025C_1v20_5y_w95_in1"):
+            seen[name] = [cell.name for cell in cli.at_corner(list(cells.values()), corners[name])]
+        seen["built"] = [corner.name for corner in cli.built_corners(
+            [corners["tt_025C_1v20"], corners["tt_025C_1v20_5y_w95_in1"]], "liberty")]
+
+    monkeypatch.setattr(cli, "LIBS_STAGES", [("liberty", stage, {})])
+    cli.main(["libs", "--aged-sample"])
+    assert seen["tt_025C_1v20_5y_w98_in1"] == list(cells)
+    assert seen["tt_025C_1v20_5y_w95_in1"] == []
+    assert seen["built"] == ["tt_025C_1v20"]
+    assert ("liberty: tt_025C_1v20_5y_w95_in1 is left to the full build"
+            in capsys.readouterr().out)
+    assert cli.AGED_CORNERS == ()
+
+
+def test_the_full_build_leaves_out_no_corner():
+    corners = list(cli.load_corners().values())
+    assert cli.built_corners(corners, "liberty") == corners
+
+
+@pytest.mark.parametrize("key, value, words", [
+    ("full_corners", ["tt_025C_1v20"], "full_corners of config/cells.toml must name aged"),
+    ("full_corners", ["tt_025C_1v20_5y_w95_in1"], "full_corners of config/cells.toml must name aged"),
+    ("corners", ["tt_025C_1v80"], "corners of config/cells.toml must name aged corners"),
+    ("corners", [], "corners of config/cells.toml must name aged corners"),
+    ("corners", "tt_025C_1v20_5y_w98_in0", "corners of config/cells.toml must name aged corners"),
+])
+def test_a_sample_corner_that_is_not_aged_or_not_built_is_refused(monkeypatch, key, value, words):
     data, cells, axes = cli.load_cells()
-    data = dict(data, aged_sample=dict(data["aged_sample"], full_corners=["tt_025C_1v20"]))
+    data = dict(data, aged_sample=dict(data["aged_sample"], **{key: value}))
     monkeypatch.setattr(cli, "load_cells", lambda: (data, cells, axes))
     monkeypatch.setattr(cli, "LIBS_STAGES", [])
-    with pytest.raises(SystemExit, match="full_corners of config/cells.toml must name aged"):
+    with pytest.raises(SystemExit, match=words):
         cli.main(["libs", "--aged-sample"])
     assert cli.AGED_SAMPLE is None
 

@@ -313,14 +313,14 @@ def test_hand_runs_take_the_greatest_derate_of_each_table(monkeypatch, tmp_path,
     _, cells, _ = load_cells()
     from serviceage.config import load_corners
     corner = load_corners()["tt_025C_1v20_5y_w98_in0"]
-    hand = {"corner": corner.name, "shifts": {"sa_inv_1": {"XMN0": 0.012, "XMP0": 0.0353}}}
+    hand = {corner.name: {"sa_inv_1": {"XMN0": 0.012, "XMP0": 0.0353}}}
     magnitude_check.run([corner], lambda corner: ["sa_inv_1"], cells, tmp_path, tmp_path,
                         tmp_path, None, {}, tmp_path, hand=hand)
     assert planned[0][0] == "stress file" and len(planned[0][1]) == 2
     assert planned[0][2] == {"XMN0": pytest.approx(0.012), "XMP0": pytest.approx(0.0353)}
     assert planned[1] == ("hand table", [("cell_rise", max(first, second)),
                                          ("cell_fall", 1.05)],
-                          hand["shifts"]["sa_inv_1"])
+                          hand[corner.name]["sa_inv_1"])
 
 
 def test_magnitude_pairs_the_fresh_and_the_aged_deck(project):

@@ -131,7 +131,8 @@ def parts(cells, derates):
         items=items + points, skipped=skipped, points=len(points),
         kit=entries(BUILD / "signoff/counterparts/models/reference.tt_025C_1v80.csv"),
         proof=report.worst_proof(BUILD / "vt" / "shift_proof.csv"), derates=derates,
-        ring=ring, hand=hand, paths=paths, ways=ways, corners=[CORNER])
+        ring=ring, hand=hand, paths=paths, ways=ways, corners=[CORNER],
+        aged=[corner for corner in load_corners().values() if corner.aged])
 
 
 def test_histogram_counts_equal_the_items_read(cells, tmp_path):
@@ -183,6 +184,46 @@ def test_greatest_derate_in_either_order(cells, tmp_path, derates):
     assert "| tt_025C_1v20_5y_w98_in0 | sa_inv_1 | cell_rise | A-Y | 1.1000 | 1.0500 | 2.00 |" \
         in text
     assert "derate minus 1 runs from 1.60 to 2.00 times the first order" in text
+
+
+# IDLE STATE
+
+IN0, IN1 = "tt_025C_1v20_5y_w98_in0", "tt_025C_1v20_5y_w98_in1"
+
+
+@pytest.mark.parametrize("low, high, slower", [(1.10, 1.04, "inputs low"),
+                                               (1.04, 1.10, "inputs high"),
+                                               (1.07, 1.07, "equal")])
+def test_the_slower_set_in_either_order(low, high, slower):
+    corners = list(load_corners().values())
+    rows = report.idle_rows([sense(IN0, "sa_inv_1", "cell_rise", low, 0.05),
+                             sense(IN1, "sa_inv_1", "cell_rise", high, 0.02),
+                             sense(IN0, "sa_inv_1", "cell_rise", 1.01, 0.01)], corners)
+    assert rows == [{"cell": "sa_inv_1", "workload": "w98", "table": "cell_rise", "in0": low,
+                     "in1": high, "slower": slower}]
+
+
+def test_a_row_with_one_level_is_not_compared(cells):
+    corners = list(load_corners().values())
+    rows = [sense(IN0, "sa_inv_1", "cell_rise", 1.1, 0.05),
+            sense("tt_025C_1v20_5y_w95_in1", "sa_inv_1", "cell_rise", 1.1, 0.05)]
+    assert report.idle_rows(rows, corners) == []
+    text = "\n".join(report.idle_section(parts(cells, rows), corners))
+    assert "not compared here" in text
+
+
+def test_idle_section_names_each_set(cells):
+    corners = list(load_corners().values())
+    rows = [sense(IN0, "sa_inv_1", "cell_fall", 1.02, 0.01),
+            sense(IN1, "sa_inv_1", "cell_fall", 1.12, 0.06)]
+    text = "\n".join(report.idle_section(parts(cells, rows), corners))
+    assert "| sa_inv_1 | w98 | cell_fall | 1.0200 | 1.1200 | inputs high |" in text
+
+
+def test_a_derate_of_an_unknown_corner_fails():
+    with pytest.raises(ReportError, match="names the corner tt_025C_1v80, which is not an aged"):
+        report.idle_rows([sense("tt_025C_1v80", "sa_inv_1", "cell_rise", 1.1, 0.05)],
+                         list(load_corners().values()))
 
 
 @pytest.mark.parametrize("errors", [(3.0, -4.0), (-4.0, 3.0)])

@@ -11,6 +11,7 @@ from serviceage.config import load_corners
 
 CASES = Path(__file__).parent / "cases" / "stress_classes"
 W98 = "tt_025C_1v20_5y_w98_in0"
+W98_IN1 = "tt_025C_1v20_5y_w98_in1"
 
 
 @pytest.fixture(scope="module")
@@ -67,10 +68,58 @@ def test_hand_shifts_follow_table_i(reference):
     assert shifts == {"XMN0": pytest.approx(0.0228), "XMP0": pytest.approx(0.0326)}
 
 
+def test_every_input_high_stresses_the_other_network():
+    low, high = read_hand_classes(level=0), read_hand_classes(level=1)
+    assert sorted(high) == sorted(low)
+    assert high["sa_inv_1"] == {"XMN0": "aggressive", "XMP0": "complementary"}
+    assert high["sa_nand2_1"] == {"XMNA": "aggressive", "XMNB": "aggressive",
+                                  "XMPA": "complementary", "XMPB": "complementary"}
+    # sa_ebufn_1 disabled: the inverters of A and TE_B and the rail devices of !A flip, the
+    # enable devices next to Z are both unstressed
+    flipped = {name for name in low["sa_ebufn_1"] if low["sa_ebufn_1"][name] != high["sa_ebufn_1"][name]}
+    assert flipped == {"XMNA", "XMPA", "XMNE", "XMPE", "XMNB", "XMPB", "XMPD", "XMND", "XMNT"}
+    assert high["sa_ebufn_1"]["XMPT"] == high["sa_ebufn_1"]["XMNT"] == "complementary"
+
+
+def test_the_corner_picks_its_level(reference):
+    _, table_i = reference
+    high = read_hand_classes(level=1)
+    rows = read_stress(CASES / "inv_w98_in1.csv")
+    assert judge(load_corners()[W98_IN1], "sa_inv_1", rows, high["sa_inv_1"], table_i).passed
+    hand, _ = reference
+    found = judge(load_corners()[W98], "sa_inv_1", rows, hand["sa_inv_1"], table_i)
+    assert "XMN0 is aggressive, the hand table says complementary" in found.describe()
+
+
+def test_run_judges_each_corner_by_its_level(tmp_path):
+    corners = [load_corners()[W98], load_corners()[W98_IN1]]
+    tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv"),
+                                  (W98_IN1, "sa_inv_1", "inv_w98_in1.csv")])
+    found = run(corners, lambda corner: ["sa_inv_1"], tree, only={"sa_inv_1"})
+    assert [(row.corner, row.passed) for row in found] == [(W98, True), (W98_IN1, True)]
+    # the in0 file at the in1 corner fails
+    tree = stress_tree(tmp_path / "swapped", [(W98, "sa_inv_1", "inv_w98.csv"),
+                                              (W98_IN1, "sa_inv_1", "inv_w98.csv")])
+    found = run(corners, lambda corner: ["sa_inv_1"], tree, only={"sa_inv_1"})
+    assert [(row.corner, row.passed) for row in found] == [(W98, True), (W98_IN1, False)]
+
+
+def test_run_needs_the_level_in_the_hand_table(tmp_path):
+    corners = [load_corners()[W98_IN1]]
+    tree = stress_tree(tmp_path, [(W98_IN1, "sa_inv_1", "inv_w98_in1.csv")])
+    with pytest.raises(StressClassError, match="holds no instance with every input at 1"):
+        run(corners, lambda corner: ["sa_inv_1"], tree, hand_path=CASES / "hand_level_0_only.csv")
+
+
+def test_one_instance_may_stand_at_both_levels():
+    assert read_hand_classes(CASES / "hand_both_levels.csv", 1) == {
+        "sa_inv_1": {"XMN0": "aggressive", "XMP0": "complementary"}}
+
+
 @pytest.mark.parametrize("case, words", [
-    ("hand_bad_class.csv", "class 'stressed'"), ("hand_twice.csv", "listed twice"),
+    ("hand_bad_class.csv", "class 'stressed'"), ("hand_twice.csv", "listed twice at level 0"),
     ("hand_columns.csv", "columns are"), ("hand_empty.csv", "holds no instance"),
-    ("absent.csv", "no such file"),
+    ("hand_bad_level.csv", "level '2' is not 0 or 1"), ("absent.csv", "no such file"),
 ])
 def test_a_garbled_hand_table_fails(case, words):
     with pytest.raises(StressClassError, match=words):
@@ -96,7 +145,8 @@ def stress_tree(tmp_path, files):
 def test_run_needs_every_hand_cell_built(tmp_path):
     corners = [load_corners()[W98]]
     tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv")])
-    with pytest.raises(StressClassError, match="no aged corner builds sa_ebufn_1, sa_nand2_1"):
+    with pytest.raises(StressClassError,
+                       match="no aged corner with every input at 0 builds sa_ebufn_1, sa_nand2_1"):
         run(corners, lambda corner: ["sa_inv_1"], tree)
 
 
@@ -120,5 +170,5 @@ def test_run_can_judge_one_hand_cell(tmp_path):
     tree = stress_tree(tmp_path, [(W98, "sa_inv_1", "inv_w98.csv")])
     found = run(corners, lambda corner: ["sa_inv_1"], tree, only={"sa_inv_1"})
     assert [(row.cell, row.passed) for row in found] == [("sa_inv_1", True)]
-    with pytest.raises(StressClassError, match="holds none of sa_nor3_1"):
+    with pytest.raises(StressClassError, match="holds none of sa_nor3_1 at level 0"):
         run(corners, lambda corner: ["sa_nor3_1"], tree, only={"sa_nor3_1"})

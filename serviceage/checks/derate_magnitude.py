@@ -185,9 +185,9 @@ def results(cell, corner, rows, series_list, fresh, aged, source):
 def run(corners, built, cells, derate_dir, stress_dir, tables_dir, header, polarity, out_dir,
         hand=None, build_dir="build", jobs=None):
     """Every written derate of every aged corner, simulated again on the cell with gate sources
-    at the shifts of its stress file. `hand` holds, for one corner, the shifts of a few cells
-    from the hand class table and Table I: each of their greatest cell_rise and cell_fall
-    derates is simulated again with those shifts too."""
+    at the shifts of its stress file. `hand` holds, for some corners, the shifts of a few cells
+    from the hand class table and Table I ({corner: {cell: {instance: V}}}): each of their
+    greatest cell_rise and cell_fall derates is simulated again with those shifts too."""
     plans = []
     for corner in corners:
         if not corner.aged:
@@ -207,19 +207,19 @@ def run(corners, built, cells, derate_dir, stress_dir, tables_dir, header, polar
             plans.append((cell, corner, cell_rows, "stress file",
                           *plan_cell(cell, corner, cell_rows, aged_tables, shifts, polarity,
                                      header, out_dir, "stress file")))
-            if hand and hand["corner"] == corner.name and cell_name in hand["shifts"]:
+            if hand and cell_name in hand.get(corner.name, {}):
                 picked = [max((row for row in cell_rows if row["table"] == table),
                               key=lambda row: row["derate"]) for table in EDGES
                           if any(row["table"] == table for row in cell_rows)]
                 plans.append((cell, corner, picked, "hand table",
                               *plan_cell(cell, corner, picked, aged_tables,
-                                         hand["shifts"][cell_name], polarity, header, out_dir,
+                                         hand[corner.name][cell_name], polarity, header, out_dir,
                                          "hand table")))
-    if hand:
-        judged = {(plan[0].name, plan[1].name) for plan in plans if plan[3] == "hand table"}
-        missing = sorted(set(hand["shifts"]) - {cell for cell, _ in judged})
+    judged = {(plan[0].name, plan[1].name) for plan in plans if plan[3] == "hand table"}
+    for corner_name, shifts in sorted((hand or {}).items()):
+        missing = sorted(cell for cell in shifts if (cell, corner_name) not in judged)
         if missing:
-            raise DerateMagnitudeError(f"{hand['corner']}: no derate of {', '.join(missing)} to "
+            raise DerateMagnitudeError(f"{corner_name}: no derate of {', '.join(missing)} to "
                                        "judge with the hand table's shifts")
     decks = [deck for plan in plans for deck in plan[5]]
     values = run_decks(decks, build_dir=build_dir, jobs=jobs)

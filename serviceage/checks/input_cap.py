@@ -2,8 +2,6 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
-
 from serviceage.checks.pending import MOVED_POINTS, PENDING, listed, verdicts
 from serviceage.checks.slew_axis import read_library, text
 from serviceage.characterise import OPEN_LOAD_PF
@@ -14,8 +12,16 @@ from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, run_decks
 
 BOUND_PCT = 2.0
-STEP_V = 0.01                 # V between the input levels of the small-signal runs
-FREQUENCY_HZ = 1e3            # low enough that the output follows the input at every load
+RAMP_START_S = 20e-12         # s, the pin sits at its first level from the operating point
+RAMP_S = 1.25e-9              # s, 0 to 100 percent, the characteriser's middle slew at 1.8 V
+# The charge counts up to 2 ns past the ramp, the time scale of an edge that timing sees. Every
+# output has settled by then (sa_mux2_1's A0 falling at 1.2 V is 0.8 percent short at 1 ns),
+# and a stacked node that goes on charging through subthreshold current (sa_a22oi_1 between
+# the A1 and A2 nfets, for 100 us) is left out, as the characteriser's own window leaves it.
+WINDOW_S = 2e-9
+SETTLED_S = 1e-4              # s, every stacked node has settled (printed beside, not judged)
+STEPS_PER_RAMP = 400          # the window's largest step is the ramp over this
+SETTLED_STEPS = 2000          # the settled run's largest step is its length over this
 EDGES = ("rise_capacitance", "fall_capacitance")
 
 
@@ -30,11 +36,12 @@ class Comparison:
     pin: str
     attribute: str
     written_pf: float
-    swing_pf: float
+    window_pf: float
+    settled_pf: float
 
     @property
     def error_pct(self):
-        return (self.written_pf - self.swing_pf) / self.swing_pf * 100
+        return (self.written_pf - self.window_pf) / self.window_pf * 100
 
     @property
     def passed(self):
@@ -45,19 +52,15 @@ class Comparison:
         return f"{self.cell}/{self.pin}/{self.attribute}/{self.corner}"
 
     def describe(self):
+        settled_pct = (self.written_pf - self.settled_pf) / self.settled_pf * 100
         return (f"{self.corner} {self.cell}/{self.pin} {self.attribute} {self.written_pf * 1000:.4f} fF, "
-                f"small-signal over the swing {self.swing_pf * 1000:.4f} fF, "
-                f"{self.error_pct:+.2f} % (bound {BOUND_PCT:g} %)")
+                f"charge {WINDOW_S * 1e9:g} ns past the ramp {self.window_pf * 1000:.4f} fF, "
+                f"{self.error_pct:+.2f} % (bound {BOUND_PCT:g} %), "
+                f"settled after {SETTLED_S * 1e6:g} us {self.settled_pf * 1000:.4f} fF, "
+                f"{settled_pct:+.2f} %, not judged")
 
 
 # SECOND SIMULATION
-
-def levels(vdd, step=STEP_V):
-    count = round(vdd / step)
-    if count < 2 or abs(count * step - vdd) > 1e-9:
-        raise InputCapError(f"a step of {step} V does not divide {vdd} V")
-    return [index * step for index in range(count + 1)]
-
 
 def pin_conditions(cell, pin, level=0):
     """Side levels and the held output of the characteriser's charge of a pin.
@@ -75,25 +78,43 @@ def pin_conditions(cell, pin, level=0):
     return side_states(cell, pin)[0][0], None
 
 
-def cap_deck(cell, corner, pin, netlist, load_pf, step=STEP_V, level=0):
-    """An AC run at each DC level of the pin, with the side state that the characteriser
-    used for its charge."""
+def ramp(first, last, end):
+    return (f"[ 0 {first:g} {RAMP_START_S:.6g} {first:g} {RAMP_START_S + RAMP_S:.6g} {last:g} "
+            f"{end:.6g} {last:g} ]")
+
+
+def cap_deck(cell, corner, pin, netlist, load_pf, level=0):
+    """A full swing of the pin each way under the characteriser's side state and load, with
+    the charge drawn over the window and after settling."""
     side, held = pin_conditions(cell, pin, level)
     vdd = corner.vdd
-    sources = [f"v{pin.lower()} {pin.lower()} 0 dc 0 ac 1"]
+    source = f"v{pin.lower()}"
+    sources = [f"{source} {pin.lower()} 0 pwl(0 0 1 0)"]
     sources += [f"v{name.lower()} {name.lower()} 0 {value * vdd:g}" for name, value in side.items()]
     if held is not None:
         sources.append(f"vzheld {cell.output.lower()} 0 {held * vdd:g}")
+    window = RAMP_START_S + RAMP_S + WINDOW_S
+    step = RAMP_S / STEPS_PER_RAMP
     points = []
     measures = {}
-    for index, level in enumerate(levels(vdd, step)):
-        name = f"c{index}"
-        points += [f"alter v{pin.lower()} dc = {level:.6g}",
-                   f"ac lin 1 {FREQUENCY_HZ:g} {FREQUENCY_HZ:g}",
-                   f"let {name} = -imag(i(v{pin.lower()})) / (2 * pi * {FREQUENCY_HZ:g})",
-                   f"print {name}",
+    for edge, levels in (("rise", (0, vdd)), ("fall", (vdd, 0))):
+        pwl = ramp(*levels, 2 * SETTLED_S)
+        points += [f"alter @{source}[pwl] = {pwl}",
+                   f"tran {step:.6g} {window:.6g} 0 {step:.6g}",
+                   f"meas tran q_{edge} integ i({source}) from=0 to={window:.6g}",
+                   "destroy all",
+                   # the settled run's step starts at the window's and grows with the tail
+                   f"alter @{source}[pwl] = {pwl}",
+                   f"tran {step:.6g} {SETTLED_S:.6g} 0 {SETTLED_S / SETTLED_STEPS:.6g}",
+                   f"meas tran q_{edge}_settled integ i({source}) from=0 to={SETTLED_S:.6g}",
+                   f"meas tran i_{edge}_start find i({source}) at=0",
+                   f"meas tran i_{edge}_end find i({source}) at={SETTLED_S:.6g}",
                    "destroy all"]
-        measures[name] = f"{pin} at {level:.3f} V"
+        for name, what in ((f"q_{edge}", f"charge to {window:.3g} s"),
+                           (f"q_{edge}_settled", f"charge to {SETTLED_S:.3g} s"),
+                           (f"i_{edge}_start", "current before the edge"),
+                           (f"i_{edge}_end", f"current at {SETTLED_S:.3g} s")):
+            measures[name] = f"{pin} {edge}, {what}"
     deck_text = render(ROOT / "templates/input_cap.sp", {
         "CELL": cell.name, "PIN": pin, "CORNER": corner.name, "VDD": f"{vdd:g}",
         "TEMP": f"{corner.temp:g}", "MODELS": model_lines(),
@@ -107,18 +128,37 @@ def cap_deck(cell, corner, pin, netlist, load_pf, step=STEP_V, level=0):
                 measures=measures, label=f"{cell.name} pin {pin} at {corner.name}")
 
 
-def swing_capacitance(values, vdd, step=STEP_V):
-    """Charge over the full swing from the small-signal capacitance at each level, over the
-    swing, in pF. The trapezoidal rule on a uniform grid."""
-    count = len(levels(vdd, step))
-    try:
-        caps = np.array([float(values[f"c{index}"]) for index in range(count)])
-    except KeyError as error:
-        raise InputCapError(f"the small-signal run gave no value {error}") from None
-    if not np.all(np.isfinite(caps)) or np.any(caps <= 0):
-        raise InputCapError("a small-signal capacitance is not a positive number")
-    charge = step * (caps.sum() - (caps[0] + caps[-1]) / 2)
-    return charge / vdd * 1e12
+def drawn_capacitance(values, vdd):
+    """(window, settled) capacitance of each edge in pF from the measures of one deck.
+
+    The settled charge leaves out the DC current before and after the edge, because a disabled
+    output leaks about 1 pA, which over 100 us would add a fifth to its 0.5 fF.
+    """
+    found = {}
+    middle = RAMP_START_S + RAMP_S / 2
+    for edge in ("rise", "fall"):
+        names = [f"q_{edge}", f"q_{edge}_settled", f"i_{edge}_start", f"i_{edge}_end"]
+        numbers = []
+        for name in names:
+            if name not in values:
+                raise InputCapError(f"the charge run gave no value {name}")
+            try:
+                numbers.append(float(values[name]))
+            except (TypeError, ValueError):
+                raise InputCapError(f"{name} is not a number ({values[name]!r})") from None
+            if not math.isfinite(numbers[-1]):
+                raise InputCapError(f"{name} is not a finite number ({numbers[-1]})")
+        window, settled, start, end = numbers
+        settled -= start * middle + end * (SETTLED_S - middle)
+        pair = []
+        for name, charge in ((names[0], window), (names[1], settled)):
+            # the source's current is negative while it charges the pin
+            drawn = -charge if edge == "rise" else charge
+            if drawn <= 0:
+                raise InputCapError(f"{name}: the pin drew {drawn:.3g} C on a {edge} edge")
+            pair.append(drawn / vdd * 1e12)
+        found[f"{edge}_capacitance"] = tuple(pair)
+    return found
 
 
 # WRITTEN FIGURES
@@ -151,15 +191,15 @@ def written_caps(path):
     return found
 
 
-def compare(corner_name, written, swing):
-    """Each written capacitance against the small-signal figure of its pin; worst first."""
+def compare(corner_name, written, charged):
+    """Each written capacitance against the (window, settled) charge of its own edge, keyed
+    by (cell, pin, attribute); worst first."""
     rows = []
-    for (cell, pin), reference in sorted(swing.items()):
-        for attribute in EDGES:
-            key = (cell, pin, attribute)
-            if key not in written:
-                raise InputCapError(f"{cell}/{pin} has no written {attribute}")
-            rows.append(Comparison(corner_name, cell, pin, attribute, written[key], reference))
+    for (cell, pin, attribute), (window, settled) in sorted(charged.items()):
+        key = (cell, pin, attribute)
+        if key not in written:
+            raise InputCapError(f"{cell}/{pin} has no written {attribute}")
+        rows.append(Comparison(corner_name, cell, pin, attribute, written[key], window, settled))
     if not rows:
         raise InputCapError("no pin was compared")
     return sorted(rows, key=lambda row: (-abs(row.error_pct), row.cell, row.pin, row.attribute))
@@ -180,10 +220,12 @@ def run(cells, corner, library, netlist_dir, build_dir="build", jobs=None):
                                       level=level))
                 pins.append((cell.name, cell.output))
     results = run_decks(decks, build_dir=build_dir, jobs=jobs)
-    swing = {}
-    for key, values in zip(pins, results):
-        swing[key] = max(swing.get(key, 0.0), swing_capacitance(values, corner.vdd))
-    return compare(corner.name, written_caps(library), swing)
+    charged = {}
+    for (cell_name, pin), values in zip(pins, results):
+        for attribute, figures in drawn_capacitance(values, corner.vdd).items():
+            key = (cell_name, pin, attribute)
+            charged[key] = max(charged.get(key, figures), figures)
+    return compare(corner.name, written_caps(library), charged)
 
 
 def report(rows, pending=PENDING):

@@ -35,21 +35,26 @@ class Classes:
         return f"{self.corner} {self.cell}: " + "; ".join(self.faults)
 
 
-def read_hand_classes(path=HAND_CLASSES):
-    """{cell: {instance: class}} of the table written by hand."""
-    found = {}
-    for number, row in csv_rows(path, ["cell", "instance", "class"], StressClassError):
+def read_hand_classes(path=HAND_CLASSES, level=0):
+    """{cell: {instance: class}} of the table written by hand, for the corners whose inputs
+    are all held at `level` while the devices age."""
+    levels = {}
+    for number, row in csv_rows(path, ["level", "cell", "instance", "class"], StressClassError):
+        if row["level"] not in ("0", "1"):
+            raise StressClassError(f"{path}:{number}: level {row['level']!r} is not 0 or 1")
         if row["class"] not in CLASSES:
             raise StressClassError(f"{path}:{number}: class {row['class']!r} is not "
                                    f"{' or '.join(CLASSES)}")
-        cell = found.setdefault(row["cell"], {})
+        cell = levels.setdefault(int(row["level"]), {}).setdefault(row["cell"], {})
         if row["instance"] in cell:
             raise StressClassError(f"{path}:{number}: {row['cell']} {row['instance']} is "
-                                   "listed twice")
+                                   f"listed twice at level {row['level']}")
         cell[row["instance"]] = row["class"]
-    if not found:
+    if not levels:
         raise StressClassError(f"{path} holds no instance")
-    return found
+    if level not in levels:
+        raise StressClassError(f"{path} holds no instance with every input at {level}")
+    return levels[level]
 
 
 def row_of(corner, table_i):
@@ -89,29 +94,29 @@ def judge(corner, cell_name, rows, hand, table_i):
 
 def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I, only=None):
     """One verdict for each hand-classed cell at each aged corner; `built(corner)` names the
-    cells built there. A hand-classed cell that no aged corner builds fails the check; `only`
-    narrows the hand cells to those asked for."""
-    hand = read_hand_classes(hand_path)
-    if only is not None:
-        hand = {cell: classes for cell, classes in hand.items() if cell in only}
-        if not hand:
-            raise StressClassError(f"the hand class table holds none of {', '.join(sorted(only))}")
+    cells built there. At each stressed input level among the corners, a hand-classed cell of
+    that level that no aged corner builds fails the check; `only` narrows the hand cells to
+    those asked for."""
     table_i = read_table_i(table_path)
+    aged = [corner for corner in corners if corner.aged]
     found = []
-    for corner in corners:
-        if not corner.aged:
-            continue
-        if corner.stress_level != 0:
-            raise StressClassError(f"{corner.name}: the hand table holds the classes with every "
-                                   "input low only")
-        for cell_name in sorted(set(hand) & set(built(corner))):
-            rows = read_stress(Path(stress_dir) / corner.name / f"{cell_name}.csv")
-            found.append(judge(corner, cell_name, rows, hand[cell_name], table_i))
-    judged = {row.cell for row in found}
-    if not found or judged != set(hand):
-        missing = sorted(set(hand) - judged)
-        raise StressClassError(f"no aged corner builds {', '.join(missing) or 'any cell'} of "
-                               "the hand class table")
+    for level in sorted({corner.stress_level for corner in aged}) or [0]:
+        hand = read_hand_classes(hand_path, level)
+        if only is not None:
+            hand = {cell: classes for cell, classes in hand.items() if cell in only}
+            if not hand:
+                raise StressClassError(f"the hand class table holds none of "
+                                       f"{', '.join(sorted(only))} at level {level}")
+        judged = set()
+        for corner in [corner for corner in aged if corner.stress_level == level]:
+            for cell_name in sorted(set(hand) & set(built(corner))):
+                rows = read_stress(Path(stress_dir) / corner.name / f"{cell_name}.csv")
+                found.append(judge(corner, cell_name, rows, hand[cell_name], table_i))
+                judged.add(cell_name)
+        if judged != set(hand):
+            missing = sorted(set(hand) - judged)
+            raise StressClassError(f"no aged corner with every input at {level} builds "
+                                   f"{', '.join(missing)} of the hand class table")
     return found
 
 
