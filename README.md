@@ -456,11 +456,42 @@ the output nfet are stressed.
 | tt_025C_1v20_5y_w85_in0 | 85 % | 33.7 mV | 20 mV |
 | tt_025C_1v20_5y_w75_in0 | 75 % | 32.6 mV | 22.8 mV |
 
-The full build, `make libs`, characterises all eight cells at all seven corners, and
-`signoff run signoff/serviceage.toml` passes every item on it: SIGNOFF PASS serviceage-full
-with liberty 196 of 196, logic 56 of 56, arcs 1127 of 1127 and both faults, on the full build
-of commit 286b32d (and before sa_buf_1, 1064 of 1064 arcs items at commits 158b065 and
-50462c3). `signoff run signoff/counterparts.toml` passes on the same build. CI cannot build that on two cores
+The five _in1 corners (tt_025C_1v20_5y_w98_in1 to _w75_in1) carry the same rows with every
+input held at 1 instead, the other natural idle state. The operating point then stresses the
+other network: the pull-down nfets of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and
+sa_a22oi_1 take the aggressive shift and their pfets the complementary one. sa_ebufn_1 idles
+disabled (TE_B high), so the inverters of A and TE_B and the rail devices of !A flip, while
+both enable devices next to Z hold no gate field. The hand class table (tests/cases/bti)
+gives the classes of sa_inv_1, sa_nand2_1 and sa_ebufn_1 at each level, worked out from the
+topology, and the stress-class check holds each corner to the classes of its own level.
+
+A user picks the set by the idle state of the design, or the worse of the two. The same set is
+the slower at every workload row, for every cell and output edge (`serviceage report` on the
+full build of commit 1b4db46, Idle state, which gives every row). The figures are each set's
+greatest written derate over the cell's arcs:
+
+| cell | rising output slower with | w98 low / high | w75 low / high | falling output slower with | w98 low / high | w75 low / high |
+|---|---|---|---|---|---|---|
+| sa_inv_1 | inputs low | 1.191 / 1.059 | 1.174 / 1.117 | inputs high | 1.157 / 1.475 | 1.304 / 1.438 |
+| sa_inv_4 | inputs low | 1.191 / 1.059 | 1.174 / 1.117 | inputs high | 1.155 / 1.464 | 1.298 / 1.428 |
+| sa_buf_1 | inputs high | 1.078 / 1.237 | 1.151 / 1.218 | inputs low | 1.173 / 1.046 | 1.155 / 1.100 |
+| sa_nand2_1 | inputs low | 1.191 / 1.059 | 1.174 / 1.117 | inputs high | 1.136 / 1.408 | 1.262 / 1.376 |
+| sa_nor3_1 | inputs low | 1.217 / 1.070 | 1.199 / 1.134 | inputs high | 1.129 / 1.386 | 1.248 / 1.356 |
+| sa_a22oi_1 | inputs low | 1.212 / 1.065 | 1.194 / 1.130 | inputs high | 1.125 / 1.374 | 1.240 / 1.345 |
+| sa_mux2_1 | inputs high | 1.127 / 1.204 | 1.133 / 1.188 | inputs high | 1.208 / 1.216 | 1.185 / 1.209 |
+| sa_ebufn_1 | inputs high | 1.158 / 1.266 | 1.155 / 1.236 | inputs high | 1.180 / 1.214 | 1.162 / 1.197 |
+
+The greatest fall derates with inputs high sit at the slowest ramp, as those with inputs low do
+(Derates): the nfets now carry the aggressive shift, and on a 10 ns ramp the output moves only
+once the input has crossed their threshold. The ring of sa_inv_1 slows by 8.09 percent at
+w98_in1 against 13.04 percent at w98_in0 (Ring oscillator).
+
+The full build, `make libs`, characterises all eight cells at all twelve built corners, and
+`signoff run signoff/serviceage.toml` passes every item on it but the four DVFS corners that
+are not built yet, which stand on signoff/pending: SIGNOFF OPEN serviceage-full with liberty
+336 of 340, logic 96 of 96, arcs 1932 of 1932, lock, rebuilt and both faults passing, on the
+full build of commit 1b4db46. Before the _in1 corners the same build passed whole (SIGNOFF PASS
+serviceage-full with arcs 1127 of 1127 at commit 286b32d). `signoff run signoff/counterparts.toml` passes on the same build. CI cannot build that on two cores
 within its hour, because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a
 1.2 V corner. CI therefore runs `serviceage libs --aged-sample`, which builds every cell at
 the fresh corners and at w98, and the six cells of `[aged_sample]` in config/cells.toml
