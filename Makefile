@@ -20,7 +20,7 @@ libs: env
 	$(STAGE) libs $(BIN)/serviceage libs
 
 # CI's build: every cell at the fresh corners and the [aged_sample] cells of
-# config/cells.toml at the aged ones, so that it ends within 60 minutes on two cores
+# config/sky130/cells.toml at the aged ones, so that it ends within 60 minutes on two cores
 libs-sample: env
 	$(STAGE) libs-sample $(BIN)/serviceage libs --aged-sample
 

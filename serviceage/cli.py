@@ -4,7 +4,7 @@ import sys
 import time
 from pathlib import Path
 
-from serviceage.config import load_cells, load_corners
+from serviceage.config import DEFAULT_KIT, load_cells, load_corners, shown_kit_file, use_kit
 from serviceage.errors import ServiceageError
 
 BUILD = Path("build")
@@ -290,7 +290,7 @@ def command_derate(args):
 
 
 def command_grid_study(args):
-    from serviceage.grid_study import grid_study
+    from serviceage.studies.grid import grid_study
     from serviceage.liberty.header import read_header
     data, cells, axes = load_cells()
     corners = load_corners()
@@ -405,7 +405,9 @@ def command_check(args):
             raise SystemExit("the derate-sense check found no aged corner to judge")
         failures += derate_sense.report(rows)
     if args.what in ("derate-magnitude", "all"):
-        from serviceage.checks import derate_magnitude, stress_classes
+        from serviceage.bti.hand_classes import TABLE_I, hand_shifts, read_hand_classes
+        from serviceage.bti.table_i import read_table_i
+        from serviceage.checks import derate_magnitude
         from serviceage.config import load_devices
         from serviceage.liberty.header import read_header
         data, cells, _ = load_cells()
@@ -413,10 +415,10 @@ def command_check(args):
         built = lambda corner: [cell.name for cell in at_corner(chosen_cells(args, cells), corner)]
         # the hand class table and Table I give the shifts of a second run at the w98 corners
         hand = {}
-        table_i = stress_classes.read_table_i(stress_classes.TABLE_I)
+        table_i = read_table_i(TABLE_I)
         for corner in [corner for corner in corners if corner.name in HAND_CORNERS]:
-            classes = stress_classes.read_hand_classes(level=corner.stress_level)
-            hand[corner.name] = {name: stress_classes.hand_shifts(corner, classes[name], table_i)
+            classes = read_hand_classes(level=corner.stress_level)
+            hand[corner.name] = {name: hand_shifts(corner, classes[name], table_i)
                                  for name in classes if name in built(corner)}
         rows = derate_magnitude.run(corners, built, cells, BUILD / "derate", BUILD / "stress",
                                     BUILD / "tables", read_header(data["kit_header"]),
@@ -432,7 +434,7 @@ def command_check(args):
 
 
 def command_synth(args):
-    from serviceage.synth import synth_all
+    from serviceage.studies.synth import synth_all
     corners = built_corners(chosen_corners(args, load_corners()), "synth")
     failures = synth_all(corners, BUILD / "lib", BUILD / "synth")
     if failures:
@@ -441,8 +443,8 @@ def command_synth(args):
 
 def command_paths(args):
     from serviceage.liberty.header import read_header
-    from serviceage.paths.config import load_paths
-    from serviceage.paths.gate import LIMIT_PERCENT, report, run, ways
+    from serviceage.studies.paths.config import load_paths
+    from serviceage.studies.paths.gate import LIMIT_PERCENT, report, run, ways
     data, cells, _ = load_cells()
     paths = selected(getattr(args, "path", None), load_paths(), "path")
     corners = []
@@ -465,7 +467,7 @@ def command_paths(args):
 
 def command_ring(args):
     from serviceage.config import load_devices
-    from serviceage.ring import CELL, FRESH, report, run
+    from serviceage.studies.ring import CELL, FRESH, report, run
     _, cells, _ = load_cells()
     corners = load_corners()
     aged = []
@@ -545,16 +547,16 @@ def read_sample(command):
     data, cells, _ = load_cells()
     sample = data.get("aged_sample", {}).get("cells")
     if not isinstance(sample, list) or not sample or any(name not in cells for name in sample):
-        raise SystemExit(f"{command}: config/cells.toml needs [aged_sample] cells naming cells "
+        raise SystemExit(f"{command}: {shown_kit_file('cells.toml')} needs [aged_sample] cells naming cells "
                          "it defines")
     aged = [name for name, corner in load_corners().items() if corner.aged]
     built = data["aged_sample"].get("corners")
     if not isinstance(built, list) or not built or any(name not in aged for name in built):
-        raise SystemExit(f"{command}: [aged_sample] corners of config/cells.toml must name "
+        raise SystemExit(f"{command}: [aged_sample] corners of {shown_kit_file('cells.toml')} must name "
                          f"aged corners ({', '.join(aged)})")
     full = data["aged_sample"].get("full_corners", [])
     if not isinstance(full, list) or any(name not in built for name in full):
-        raise SystemExit(f"{command}: [aged_sample] full_corners of config/cells.toml must name "
+        raise SystemExit(f"{command}: [aged_sample] full_corners of {shown_kit_file('cells.toml')} must name "
                          f"aged corners of its corners ({', '.join(built)})")
     return list(sample), tuple(built), tuple(full)
 
@@ -583,6 +585,9 @@ def command_libs(args):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="serviceage")
+    parser.add_argument("--kit", default=DEFAULT_KIT,
+                        help=f"the kit whose config/KIT and cells/KIT folders are used "
+                             f"(default {DEFAULT_KIT})")
     commands = parser.add_subparsers(dest="command", required=True)
     for name, handler in [("stress", command_stress), ("netlist", command_netlist),
                           ("characterise", command_characterise), ("derate", command_derate),
@@ -601,7 +606,7 @@ def main(argv=None):
     commands.add_parser("vt").set_defaults(handler=command_vt)
     libs = commands.add_parser("libs")
     libs.add_argument("--aged-sample", action="store_true",
-                      help="build only the [aged_sample] cells of config/cells.toml at the "
+                      help="build only the [aged_sample] cells of config/KIT/cells.toml at the "
                            "aged corners, as CI does")
     libs.set_defaults(handler=command_libs)
     check = commands.add_parser("check")
@@ -639,6 +644,7 @@ def main(argv=None):
     args = parser.parse_args(argv)
     start = time.time()
     try:
+        use_kit(args.kit)
         args.handler(args)
     except ServiceageError as error:
         raise SystemExit(f"serviceage {args.command}: {' '.join(str(error).split())}") from None

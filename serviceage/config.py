@@ -32,6 +32,42 @@ class ConfigError(ServiceageError, ValueError):
     pass
 
 
+# KITS
+
+DEFAULT_KIT = "sky130"
+KIT = DEFAULT_KIT               # the kit of this run, set by `serviceage --kit`
+
+
+def use_kit(name):
+    """Make `name` the kit of this run; a kit without its folders stops with one line."""
+    global KIT
+    missing = [folder for folder in (f"config/{name}", f"cells/{name}")
+               if not (ROOT / folder).is_dir()]
+    if not name or "/" in name or missing:
+        raise ConfigError(f"kit {name!r} has no folder {' or '.join(missing) or name}; the kits "
+                          f"are {', '.join(known_kits())}")
+    KIT = name
+
+
+def known_kits():
+    return sorted(path.name for path in (ROOT / "config").iterdir()
+                  if path.is_dir() and (ROOT / "cells" / path.name).is_dir())
+
+
+def kit_file(name):
+    """A configuration file of the kit of this run."""
+    return ROOT / "config" / KIT / name
+
+
+def kit_cells():
+    return ROOT / "cells" / KIT
+
+
+def shown_kit_file(name):
+    """How messages name a configuration file of the kit: config/sky130/cells.toml."""
+    return f"config/{KIT}/{name}"
+
+
 VARIABLE = re.compile(r"\$\{?([A-Za-z_][A-Za-z0-9_]*)\}?")
 TOML_PLACE = re.compile(r"^(.*) \(at line (\d+), column (\d+)\)$")
 
@@ -139,7 +175,8 @@ class Corner:
         return bool(self.workload)
 
 
-def load_corners(path=ROOT / "config/corners.toml"):
+def load_corners(path=None):
+    path = path or kit_file("corners.toml")
     data = entries(read_toml(path), path, "the file", ["corner"])
     if not isinstance(data["corner"], list):
         raise ConfigError(f"{path}: corner must be an array of tables ([[corner]])")
@@ -167,8 +204,9 @@ def load_corners(path=ROOT / "config/corners.toml"):
 
 def corner_axes(axes, corner):
     if corner.axes not in axes:
-        raise ConfigError(f"corner {corner.name} uses axes {corner.axes}, which config/cells.toml "
-                          f"does not define (it has {', '.join(sorted(axes))})")
+        raise ConfigError(f"corner {corner.name} uses axes {corner.axes}, which "
+                          f"{shown_kit_file('cells.toml')} does not define (it has "
+                          f"{', '.join(sorted(axes))})")
     return axes[corner.axes]
 
 
@@ -233,7 +271,8 @@ def model_flavours(path):
     return flavours
 
 
-def load_devices(path=ROOT / "config/devices.toml"):
+def load_devices(path=None):
+    path = path or kit_file("devices.toml")
     data = entries(read_toml(path), path, "the file",
                    ["kit", "vdd", "temperatures", "idvg", "idvd", "sizes"], ["fits"])
     entries(data["idvg"], path, "[idvg]", ["step", "vds"])
@@ -297,7 +336,8 @@ class FitSettings:
     alpha_worst_percent: float
 
 
-def load_fits(path=ROOT / "config/devices.toml"):
+def load_fits(path=None):
+    path = path or kit_file("devices.toml")
     data = read_toml(path)
     fits = data.get("fits", {})
     keys = {key.lower(): key for key in fits}
@@ -369,7 +409,9 @@ def geometric(first, last, count):
 CELL_KEYS = ["counterpart", "inputs", "output", "function", "loads_pf"]
 
 
-def load_cells(path=ROOT / "config/cells.toml", cell_dir=ROOT / "cells"):
+def load_cells(path=None, cell_dir=None):
+    path = path or kit_file("cells.toml")
+    cell_dir = cell_dir or kit_cells()
     data = entries(read_toml(path), path, "the file",
                    ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
                     "axes", "cell"], ["samples", "aged_sample"])

@@ -116,3 +116,30 @@ def csv_rows(path, columns, error, hint=""):
                         f"(it has {count})")
         rows.append((number, row))
     return rows
+
+
+def measured_disable(path, cell_name, slew_ns):
+    """cell_rise and cell_fall of the cell's three_state_disable arc at the slew and the first
+    load, from its characterised tables: the written Liberty leaves out a table that misses."""
+    tables = read_tables(path)
+    if tables.get("cell") != cell_name:
+        raise TableFileError(f"{path} holds {tables.get('cell')}, not {cell_name}")
+    for arc in tables["arcs"]:
+        if arc.get("timing_type") != "three_state_disable":
+            continue
+        matches = [index for index, slew in enumerate(tables["slews_ns"])
+                   if abs(slew - slew_ns) <= 1e-9]
+        if not matches:
+            raise TableFileError(f"{path}: slew {slew_ns} ns is not on the slew axis")
+        found = {}
+        for table in ("cell_rise", "cell_fall"):
+            if table not in arc:
+                raise TableFileError(f"{path}: {cell_name} has no {table} in its "
+                                      "three_state_disable arc")
+            try:
+                found[table] = float(arc[table][matches[0]][0])
+            except (TypeError, ValueError, IndexError):
+                raise TableFileError(f"{path}: cannot read {table} of {cell_name} at "
+                                      f"{slew_ns} ns") from None
+        return found
+    raise TableFileError(f"{path}: {cell_name} has no three_state_disable arc")

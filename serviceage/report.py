@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from serviceage.config import ROOT
+from serviceage.config import ROOT, shown_kit_file
 from serviceage.errors import ServiceageError
 from serviceage.files import csv_rows, write_atomic
 
@@ -129,7 +129,7 @@ def signoff_items(path, cells):
                 or (len(parts) == 6 and parts[5] != "between")):
             raise ReportError(f"{where}: the name is not CELL/CORNER/{kind}/ARC/EDGE[/between]")
         if cell_name not in cells:
-            raise ReportError(f"{where}: config/cells.toml has no cell {cell_name}")
+            raise ReportError(f"{where}: {shown_kit_file('cells.toml')} has no cell {cell_name}")
         table = item.get("table_ps")
         ngspice = item.get("ngspice_ps")
         if not finite(table):

@@ -11,7 +11,7 @@ def recording_stages(monkeypatch, failing=None):
         def handler(args):
             ran.append(name)
             if name == failing:
-                raise ConfigError("config/cells.toml:3:1: a planted error")
+                raise ConfigError("config/sky130/cells.toml:3:1: a planted error")
         return handler
 
     stages = [(name, stage(name), values) for name, _, values in cli.LIBS_STAGES]
@@ -38,7 +38,7 @@ def test_libs_stops_at_a_failing_stage_and_names_it(monkeypatch):
         cli.main(["libs"])
     assert ran[-1] == "characterise" and "liberty" not in ran
     assert str(stop.value.code) == ("serviceage libs: stage characterise: "
-                                    "config/cells.toml:3:1: a planted error")
+                                    "config/sky130/cells.toml:3:1: a planted error")
 
 
 def test_aged_sample_is_read_from_the_cells_file_and_cleared(monkeypatch):
@@ -94,11 +94,11 @@ def test_the_full_build_leaves_out_no_corner():
 
 
 @pytest.mark.parametrize("key, value, words", [
-    ("full_corners", ["tt_025C_1v20"], "full_corners of config/cells.toml must name aged"),
-    ("full_corners", ["tt_025C_1v20_5y_w95_in1"], "full_corners of config/cells.toml must name aged"),
-    ("corners", ["tt_025C_1v80"], "corners of config/cells.toml must name aged corners"),
-    ("corners", [], "corners of config/cells.toml must name aged corners"),
-    ("corners", "tt_025C_1v20_5y_w98_in0", "corners of config/cells.toml must name aged corners"),
+    ("full_corners", ["tt_025C_1v20"], "full_corners of config/sky130/cells.toml must name aged"),
+    ("full_corners", ["tt_025C_1v20_5y_w95_in1"], "full_corners of config/sky130/cells.toml must name aged"),
+    ("corners", ["tt_025C_1v80"], "corners of config/sky130/cells.toml must name aged corners"),
+    ("corners", [], "corners of config/sky130/cells.toml must name aged corners"),
+    ("corners", "tt_025C_1v20_5y_w98_in0", "corners of config/sky130/cells.toml must name aged corners"),
 ])
 def test_a_sample_corner_that_is_not_aged_or_not_built_is_refused(monkeypatch, key, value, words):
     data, cells, axes = cli.load_cells()
@@ -194,3 +194,24 @@ def test_the_report_refuses_a_garbled_sample_as_the_chain_does(monkeypatch):
     monkeypatch.setattr(cli, "load_cells", lambda: (data, cells, axes))
     with pytest.raises(SystemExit, match="report --aged-sample: .aged_sample. full_corners"):
         cli.main(["report", "--aged-sample"])
+
+
+# KITS
+
+def test_a_kit_without_its_folders_stops_in_one_line(monkeypatch):
+    ran = recording_stages(monkeypatch)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["--kit", "nokit", "libs"])
+    assert ran == []
+    message = str(stop.value.code)
+    assert message.startswith("serviceage libs: kit 'nokit' has no folder config/nokit or cells/nokit")
+    assert "\n" not in message and "sky130" in message
+
+
+def test_the_default_kit_reads_its_own_folder(monkeypatch):
+    from serviceage import config
+    monkeypatch.setattr(cli, "LIBS_STAGES", [])
+    cli.main(["libs"])
+    assert config.KIT == "sky130"
+    assert config.kit_file("cells.toml") == config.ROOT / "config" / "sky130" / "cells.toml"
+    assert cli.load_cells()[1]["sa_inv_1"].netlist == config.ROOT / "cells/sky130/sa_inv_1.spice"

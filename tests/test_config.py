@@ -131,7 +131,7 @@ def test_unset_pdk_root_named_in_one_line(monkeypatch):
     message = str(stop.value.code)
     assert "\n" not in message
     assert "PDK_ROOT is not set, so $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib/" \
-           "sky130_fd_sc_hd__tt_025C_1v80.lib (kit_header of config/cells.toml)" in message
+           "sky130_fd_sc_hd__tt_025C_1v80.lib (kit_header of config/sky130/cells.toml)" in message
 
 
 def test_expand_names_every_unset_variable(monkeypatch):

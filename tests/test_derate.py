@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from serviceage.checks.derate_magnitude import (BOUND_PCT, DerateMagnitudeError, Magnitude,
-                                                gate_source_netlist, index_of, series_of)
+                                                index_of, series_of)
 from serviceage.checks.derate_sense import Sense, driving_network, network_polarity
 from serviceage.config import load_cells, load_devices
 from serviceage.derate import (SLEW_SHARE, DerateError, cell_derates, cell_rows, greatest,
@@ -240,23 +240,6 @@ def test_magnitude_point_is_found_by_value():
     assert index_of([0.5, 1.0, 2.0], 1.0, "slew") == 1
     with pytest.raises(DerateMagnitudeError, match="has no point at 1"):
         index_of([0.5, 1.01, 2.0], 1.0, "slew")
-
-
-def test_gate_sources_of_the_inverter(project):
-    cells, polarity = project
-    text = gate_source_netlist(cells["sa_inv_1"], {"XMN0": 0.012, "XMP0": 0.0353}, polarity,
-                               "a test")
-    assert "VXMN0 A xmn0_gate dc 0.012" in text
-    assert "VXMP0 xmp0_gate A dc 0.0353" in text
-    assert "XMN0 Y xmn0_gate VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15" in text
-    assert "XMP0 Y xmp0_gate VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1.0 l=0.15" in text
-
-
-@pytest.mark.parametrize("shifts", [{"XMN0": 0.012}, {"XMN0": 0.012, "XMP0": 0.0353, "XMP1": 0.0}])
-def test_gate_sources_need_every_instance_and_no_other(project, shifts):
-    cells, polarity = project
-    with pytest.raises(DerateMagnitudeError, match="the shifts name"):
-        gate_source_netlist(cells["sa_inv_1"], shifts, polarity, "a test")
 
 
 def test_series_of_a_derate_row(project):

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from serviceage.grid_study import bilinear, midpoints, misses, worst
+from serviceage.studies.grid import bilinear, midpoints, misses, worst
 
 XS = [0.01, 0.1, 0.5, 2.0]
 YS = [0.0005, 0.004, 0.03]

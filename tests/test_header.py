@@ -35,7 +35,7 @@ def test_bad_headers_fail(name, words):
 
 
 def test_missing_kit_header_names_the_config_key(monkeypatch):
-    with pytest.raises(HeaderError, match=r"absent.lib \(kit_header of config/cells.toml\) "
+    with pytest.raises(HeaderError, match=r"absent.lib \(kit_header of config/sky130/cells.toml\) "
                                           r"does not exist"):
         read_header(CASES / "absent.lib")
 
@@ -48,4 +48,4 @@ def test_missing_kit_header_names_the_config_key(monkeypatch):
     message = str(stop.value.code)
     assert "\n" not in message
     assert message == (f"serviceage characterise: Liberty header {CASES / 'absent.lib'} "
-                       "(kit_header of config/cells.toml) does not exist")
+                       "(kit_header of config/sky130/cells.toml) does not exist")

@@ -43,7 +43,7 @@ def test_kit_area_by_hand(project):
 
 
 def test_missing_kit_lef_names_the_config_key(tmp_path):
-    with pytest.raises(LibertyError, match=r"LEF .*absent.lef \(kit_lef of config/cells.toml\) "
+    with pytest.raises(LibertyError, match=r"LEF .*absent.lef \(kit_lef of config/sky130/cells.toml\) "
                                            r"does not exist"):
         lef_sizes(tmp_path / "absent.lef", ["sky130_fd_sc_hd__inv_1"])
 

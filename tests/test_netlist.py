@@ -23,7 +23,7 @@ def project(tmp_path):
     data, cells, _ = load_cells()
     source = tmp_path / "cells" / "sa_inv_1.spice"
     source.parent.mkdir()
-    shutil.copy(ROOT / "cells" / "sa_inv_1.spice", source)
+    shutil.copy(ROOT / "cells" / "sky130" / "sa_inv_1.spice", source)
     cell = dataclasses.replace(cells["sa_inv_1"], netlist=source)
     corners = load_corners()
     build = tmp_path / "build"
@@ -160,7 +160,7 @@ def test_unchanged_cell_file_characterises(project):
 
 def test_changed_cell_file_stops_grid_study_and_input_cap(project):
     from serviceage.checks import input_cap
-    from serviceage.grid_study import grid_study
+    from serviceage.studies.grid import grid_study
     netlists(project)
     change_cell(project)
     header = read_header(project.data["kit_header"])

@@ -6,12 +6,12 @@ import pytest
 from serviceage.config import load_cells, load_corners
 from serviceage.liberty.header import read_header
 from serviceage.netlist import write_netlists
-from serviceage.paths.config import load_paths
-from serviceage.paths.deck import (MAX_STEP, STAGE_WINDOW, PathDeckError, path_deck,
+from serviceage.studies.paths.config import load_paths
+from serviceage.studies.paths.deck import (MAX_STEP, STAGE_WINDOW, PathDeckError, path_deck,
                                    read_delays)
-from serviceage.paths.spef import read_spef
-from serviceage.paths.spef_writer import write_spef
-from serviceage.paths.verilog import read_verilog
+from serviceage.studies.paths.spef import read_spef
+from serviceage.studies.paths.spef_writer import write_spef
+from serviceage.studies.paths.verilog import read_verilog
 from serviceage.spice.decks import ENABLE_START, RAMP_START
 from serviceage.spice.runner import run_decks
 

@@ -8,9 +8,9 @@ import serviceage.spice.runner as runner
 from serviceage.config import load_cells, load_corners
 from serviceage.liberty.header import read_header
 from serviceage.netlist import write_netlists
-from serviceage.paths import gate
-from serviceage.paths.config import load_paths
-from serviceage.paths.sta import StaError
+from serviceage.studies.paths import gate
+from serviceage.studies.paths.config import load_paths
+from serviceage.studies.paths.sta import StaError
 
 CORNER = "tt_025C_1v80"
 
@@ -164,7 +164,7 @@ def test_a_missing_library_fails_the_stage(stood_in):
 
 @pytest.mark.parametrize("values", [(1.05, 1.19, 1.12), (1.19, 1.12, 1.05)])
 def test_the_flat_derate_is_the_greatest_written_one(tmp_path, values):
-    from serviceage.paths.gate import flat_derate
+    from serviceage.studies.paths.gate import flat_derate
     lines = ["# a test file"] + [
         f"set_timing_derate -late -cell_delay -{edge} {value:.6f} [get_lib_cells x/c{index}]"
         for index, (edge, value) in enumerate(zip(("rise", "fall", "rise"), values))]
@@ -177,7 +177,7 @@ def test_the_flat_derate_is_the_greatest_written_one(tmp_path, values):
                                          ("set_timing_derate -early 1.1 [x]\n", "cannot read"),
                                          (None, "no such file")])
 def test_a_garbled_or_missing_derate_file_fails(tmp_path, text, words):
-    from serviceage.paths.gate import flat_derate
+    from serviceage.studies.paths.gate import flat_derate
     tcl = tmp_path / "aged.tcl"
     if text is not None:
         tcl.write_text(text)

@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 
 from serviceage.config import load_cells
-from serviceage.paths.config import load_paths
-from serviceage.paths.spef import SpefError, read_spef
-from serviceage.paths.spef_writer import write_spef
-from serviceage.paths.verilog import VerilogError, read_verilog
+from serviceage.studies.paths.config import load_paths
+from serviceage.studies.paths.spef import SpefError, read_spef
+from serviceage.studies.paths.spef_writer import write_spef
+from serviceage.studies.paths.verilog import VerilogError, read_verilog
 
 CASES = Path(__file__).parent / "cases" / "paths"
 

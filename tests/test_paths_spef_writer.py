@@ -4,10 +4,10 @@ from pathlib import Path
 import pytest
 
 from serviceage.config import ROOT, ConfigError, expand, load_cells
-from serviceage.paths.config import load_paths
-from serviceage.paths.lef import LefError, read_layers
-from serviceage.paths.spef import read_spef
-from serviceage.paths.spef_writer import SpefWriteError, write_spef
+from serviceage.studies.paths.config import load_paths
+from serviceage.studies.paths.lef import LefError, read_layers
+from serviceage.studies.paths.spef import read_spef
+from serviceage.studies.paths.spef_writer import SpefWriteError, write_spef
 
 PATHS = load_paths()
 TECH_LEF = Path(expand(PATHS["chain"].tech_lef))
@@ -142,7 +142,7 @@ def test_a_module_of_another_name_is_refused(tmp_path, cells):
 ])
 def test_a_bad_path_table_is_refused(tmp_path, old, new, message):
     config = tmp_path / "paths.toml"
-    text = (ROOT / "config/paths.toml").read_text()
+    text = (ROOT / "config/sky130/paths.toml").read_text()
     assert old in text
     config.write_text(text.replace(old, new, 1))
     with pytest.raises(ConfigError, match=message):

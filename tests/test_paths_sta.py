@@ -5,10 +5,10 @@ from pathlib import Path
 import pytest
 
 from serviceage.config import ROOT, expand, load_cells
-from serviceage.paths import sta
-from serviceage.paths.config import load_paths
-from serviceage.paths.spef_writer import write_spef
-from serviceage.paths.sta import StaError, compare, expand_enables, read_report, time_path
+from serviceage.studies.paths import sta
+from serviceage.studies.paths.config import load_paths
+from serviceage.studies.paths.spef_writer import write_spef
+from serviceage.studies.paths.sta import StaError, compare, expand_enables, read_report, time_path
 
 CASES = Path(__file__).parent / "cases" / "paths"
 PATHS = load_paths()

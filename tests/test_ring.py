@@ -7,16 +7,16 @@ from pathlib import Path
 
 import pytest
 
-from serviceage import ring
+from serviceage.studies import ring
 from serviceage.config import ROOT, expand, load_cells, load_corners, load_devices
 from serviceage.errors import ServiceageError
 from serviceage.files import digest_line
 from serviceage.netlist import write_netlists
-from serviceage.paths.config import load_paths
-from serviceage.paths.spef import read_spef
-from serviceage.paths.spef_writer import write_spef
-from serviceage.paths.verilog import read_verilog
-from serviceage.ring import HandCheck, RingError, RingRow
+from serviceage.studies.paths.config import load_paths
+from serviceage.studies.paths.spef import read_spef
+from serviceage.studies.paths.spef_writer import write_spef
+from serviceage.studies.paths.verilog import read_verilog
+from serviceage.studies.ring import HandCheck, RingError, RingRow
 from serviceage.spice.runner import SimulationError, run_decks
 
 CASES = Path(__file__).parent / "cases" / "ring"
@@ -84,7 +84,7 @@ def run_recorded(module, build, cells, corners):
 
 def patched_module(tmp_path, patch):
     copy = tmp_path / "ring_patched.py"
-    shutil.copy(ROOT / "serviceage" / "ring.py", copy)
+    shutil.copy(ROOT / "serviceage" / "studies" / "ring.py", copy)
     done = subprocess.run(["patch", str(copy), str(CASES / patch)], capture_output=True,
                           text=True)
     assert done.returncode == 0, done.stdout + done.stderr
@@ -106,7 +106,7 @@ def test_the_period_needs_fifteen_rising_crossings(tmp_path, cells, corners, mon
     spef = read_spef(write_spef(path, expand(path.tech_lef), tmp_path / "ring.spef", cells))
     guess = stop_ns / (ring.STOP_PERIODS * ring.GUESS_MARGIN)
     deck = ring.ring_deck(path, read_verilog(path.verilog, cells), spef, corners[FRESH],
-                          ROOT / "cells/sa_inv_1.spice", guess, "short", "cut short")
+                          ROOT / "cells/sky130/sa_inv_1.spice", guess, "short", "cut short")
     if crossings < ring.LAST_RISE:
         with pytest.raises(SimulationError, match="rise_last"):
             run_decks([deck], build_dir=tmp_path / "build", jobs=1)
@@ -195,7 +195,7 @@ def test_the_ring_loads_the_sta_path_with_the_first_stage_input(build, cells, co
 
 def test_an_unpatched_copy_passes(tmp_path, build, cells, corners):
     copy = tmp_path / "ring_copy.py"
-    shutil.copy(ROOT / "serviceage" / "ring.py", copy)
+    shutil.copy(ROOT / "serviceage" / "studies" / "ring.py", copy)
     spec = importlib.util.spec_from_file_location("ring_copy", copy)
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)

@@ -3,7 +3,7 @@ from pathlib import Path
 import pytest
 
 from serviceage.checks import slew_axis
-from serviceage.checks.slew_axis import SlewAxisError
+from serviceage.errors import ServiceageError
 
 CASES = Path(__file__).parent / "cases" / "slew_axis"
 
@@ -86,7 +86,7 @@ def test_max_capacitance_between_loads():
 def test_unreadable_library_fails(capsys, name, message):
     path = CASES / f"{name}.lib"
 
-    with pytest.raises(SlewAxisError, match=message):
+    with pytest.raises(ServiceageError, match=message):
         slew_axis.check(path)
     assert slew_axis.report(path) == 1
     assert capsys.readouterr().out.startswith("FAIL")

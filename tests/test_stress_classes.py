@@ -3,6 +3,7 @@ from pathlib import Path
 
 import pytest
 
+from serviceage.bti.hand_classes import HandClassError
 from serviceage.bti.stress import read_stress
 from serviceage.bti.table_i import TableIError, read_table_i
 from serviceage.checks.stress_classes import (StressClassError, hand_shifts, judge,
@@ -107,7 +108,7 @@ def test_run_judges_each_corner_by_its_level(tmp_path):
 def test_run_needs_the_level_in_the_hand_table(tmp_path):
     corners = [load_corners()[W98_IN1]]
     tree = stress_tree(tmp_path, [(W98_IN1, "sa_inv_1", "inv_w98_in1.csv")])
-    with pytest.raises(StressClassError, match="holds no instance with every input at 1"):
+    with pytest.raises(HandClassError, match="holds no instance with every input at 1"):
         run(corners, lambda corner: ["sa_inv_1"], tree, hand_path=CASES / "hand_level_0_only.csv")
 
 
@@ -122,7 +123,7 @@ def test_one_instance_may_stand_at_both_levels():
     ("hand_bad_level.csv", "level '2' is not 0 or 1"), ("absent.csv", "no such file"),
 ])
 def test_a_garbled_hand_table_fails(case, words):
-    with pytest.raises(StressClassError, match=words):
+    with pytest.raises(HandClassError, match=words):
         read_hand_classes(CASES / case)
 
 

@@ -50,7 +50,7 @@ def test_flavours_are_read_from_the_kit():
 
 def test_every_size_of_the_cells_is_swept(devices):
     used = set()
-    for netlist in sorted((ROOT / "cells").glob("*.spice")):
+    for netlist in sorted((ROOT / "cells" / "sky130").glob("*.spice")):
         for line in netlist.read_text().splitlines():
             match = INSTANCE.match(line)
             if match:

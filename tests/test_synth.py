@@ -4,7 +4,7 @@ import subprocess
 
 import pytest
 
-from serviceage import synth
+from serviceage.studies import synth
 from serviceage.config import ROOT, load_cells, load_corners, side_states
 from serviceage.liberty.header import read_header
 from serviceage.liberty.writer import write_library
@@ -41,7 +41,7 @@ def arcs_of(cell):
 
 
 def write_test_library(folder, leave_out=()):
-    data, cells, _ = load_cells(CASES / "cells.toml", ROOT / "cells")
+    data, cells, _ = load_cells(CASES / "cells.toml", ROOT / "cells" / "sky130")
     corner = load_corners()["tt_025C_1v80"]
     chosen = [cell for name, cell in cells.items() if name not in leave_out]
     for cell in chosen:

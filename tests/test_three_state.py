@@ -7,6 +7,9 @@ from serviceage.checks.three_state import (BOUND_PCT, BOUND_PS, LEVEL_SHARE, Dis
                                            Point, ThreeStateError)
 from serviceage.config import Cell, load_cells, load_corners
 from serviceage.liberty.header import read_header
+from serviceage.liberty.reader import LibertyReadError
+from serviceage.spice import pull_move
+from serviceage.spice.pull_move import PullMoveError
 from serviceage.spice.runner import SimulationError, parse_output
 
 CASES = Path(__file__).parent / "cases" / "three_state"
@@ -134,12 +137,12 @@ def test_bilinear_by_hand(slew, load, value):
 
 @pytest.mark.parametrize("slew, load", [(0.5, 10.0), (5.0, 20.0), (2.0, 5.0), (2.0, 50.0)])
 def test_bilinear_refuses_a_point_off_the_axes(slew, load):
-    with pytest.raises(ThreeStateError, match="off the table's axes"):
+    with pytest.raises(LibertyReadError, match="off the table's axes"):
         three_state.bilinear(*TABLE, slew, load)
 
 
 def test_bilinear_refuses_a_table_of_another_size():
-    with pytest.raises(ThreeStateError, match="cannot be interpolated"):
+    with pytest.raises(LibertyReadError, match="cannot be interpolated"):
         three_state.bilinear([1.0, 2.0], [10.0, 20.0, 40.0], [[1, 2], [3, 4]], 1.5, 15.0)
 
 
@@ -508,9 +511,9 @@ def test_written_tables_that_disagree_fail(written, left_out, words):
 def test_side_for_each_start():
     cell = Cell(name="sa_ebufn_1", counterpart="none", inputs=["A", "TE_B"], output="Z",
                 function="A", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")
-    assert three_state.side_for(cell, 1) == {"A": 1}
-    assert three_state.side_for(cell, 0) == {"A": 0}
+    assert pull_move.side_for(cell, 1) == {"A": 1}
+    assert pull_move.side_for(cell, 0) == {"A": 0}
     stuck = Cell(name="sa_stuck", counterpart="none", inputs=["A", "TE_B"], output="Z",
                  function="A&!A", loads_pf=[0.001, 0.01], netlist=None, three_state="TE_B")
-    with pytest.raises(ThreeStateError, match="no input levels enable Z to 1"):
-        three_state.side_for(stuck, 1)
+    with pytest.raises(PullMoveError, match="no input levels enable Z to 1"):
+        pull_move.side_for(stuck, 1)

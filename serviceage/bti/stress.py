@@ -5,7 +5,7 @@ from pathlib import Path
 
 from serviceage.bti.model import check_anchor
 from serviceage.bti.wrappers import PREFIX
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, shown_kit_file
 from serviceage.errors import ServiceageError
 from serviceage.files import csv_rows, digest_line, write_if_changed
 from serviceage.spice.decks import render
@@ -110,7 +110,7 @@ def classify(cell, instances_found, voltages, vdd, polarity, workload):
     for instance in instances_found:
         if instance.device not in polarity:
             raise StressError(f"{cell.name}: {instance.name} is a {instance.device}, which "
-                              "config/devices.toml does not sweep")
+                              f"{shown_kit_file('devices.toml')} does not sweep")
         try:
             gate = float(voltages[instance.gate.lower()])
             ends = (float(voltages[instance.drain.lower()]),

@@ -1,14 +1,14 @@
-import hashlib
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from serviceage.bti.stress import instances, read_stress
+from serviceage.bti.gate_sources import gate_source_netlist, write_netlist
+from serviceage.bti.stress import read_stress
 from serviceage.characterise import plan_series, stage_current, start_level
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.derate import EDGES, greatest, read_derate_csv
 from serviceage.errors import ServiceageError
-from serviceage.files import read_tables, write_if_changed
+from serviceage.files import read_tables
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import run_decks
 
@@ -66,40 +66,6 @@ class Magnitude:
                 f"{self.source}: derate minus 1 {self.derate - 1:+.5f}, simulated "
                 f"{self.simulated - 1:+.5f} ({self.aged_ns:.5g} over {self.fresh_ns:.5g} ns), "
                 f"{error} (bound {BOUND_PCT:g} %)")
-
-
-# GATE SOURCES
-
-def gate_source_netlist(cell, shifts, polarity, note):
-    """The cell as it stands in cells/, each transistor's gate behind a DC source at its shift
-    in V: an nfet's inner gate sits the shift below its terminal, a pfet's above. This is the
-    check's own edit, so a fault of the aged-netlist writer cannot reach it."""
-    found = {instance.line: instance for instance in instances(cell.netlist, cell.name)}
-    names = {instance.name for instance in found.values()}
-    if set(shifts) != names:
-        raise DerateMagnitudeError(f"{cell.name}: the shifts name {sorted(shifts)}, the cell "
-                                   f"{sorted(names)}")
-    lines = [f"* {cell.name} with gate sources: {note}"]
-    for number, line in enumerate(cell.netlist.read_text().splitlines(), 1):
-        if number not in found:
-            lines.append(line)
-            continue
-        instance = found[number]
-        inner = f"{instance.name.lower()}_gate"
-        shift = shifts[instance.name]
-        if polarity[instance.device] == "nmos":
-            lines.append(f"V{instance.name} {instance.gate} {inner} dc {shift:.6g}")
-        else:
-            lines.append(f"V{instance.name} {inner} {instance.gate} dc {shift:.6g}")
-        words = line.split()
-        lines.append(" ".join(words[:2] + [inner] + words[3:]))
-    return "\n".join(lines) + "\n"
-
-
-def write_netlist(out_dir, cell, text):
-    """A netlist named by its content, so equal netlists give equal decks and share the cache."""
-    digest = hashlib.sha256(text.encode()).hexdigest()[:12]
-    return write_if_changed(Path(out_dir) / f"{cell.name}_{digest}.spice", text)
 
 
 # POINTS

@@ -5,10 +5,11 @@ from pathlib import Path
 from serviceage.bti.stress import instances, read_stress
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.derate import greatest, read_derate_csv
+from serviceage.config import shown_kit_file
+from serviceage.devices.fits import fit_of
 from serviceage.errors import ServiceageError
 
 SUPPLIES = {"vpwr", "vgnd", "vpb", "vnb"}
-FIT_VDS = 1.2
 
 
 class DerateSenseError(ServiceageError, ValueError):
@@ -88,15 +89,6 @@ def network_polarity(timing_type, table):
     return "pmos" if rising else "nmos"
 
 
-def fit_of(fits, device, width, length):
-    for curve in fits["alpha_power"]:
-        if (curve["device"], curve["W_um"], curve["L_um"], curve["Vds_V"]) == (
-                device, width, length, FIT_VDS):
-            return curve["alpha"]["value"], curve["vt_V"]["value"]
-    raise DerateSenseError(f"fits.json has no alpha-power fit of {device} {width}/{length} at "
-                           f"{FIT_VDS} V")
-
-
 def first_order(network, shifts, fits, vdd):
     """Mean over the network of alpha * dVt / (VDD - Vt), with each device's own fit."""
     terms = []
@@ -116,7 +108,8 @@ def judge(corner, cells, derate_csv, stress_dir, fits_path, polarity):
     found = []
     for (cell_name, pin, timing_type, sense, table), row in sorted(greatest(rows).items()):
         if cell_name not in cells:
-            raise DerateSenseError(f"{derate_csv} names {cell_name}, which config/cells.toml lacks")
+            raise DerateSenseError(f"{derate_csv} names {cell_name}, which "
+                                   f"{shown_kit_file('cells.toml')} lacks")
         cell = cells[cell_name]
         stress = read_stress(Path(stress_dir) / corner.name / f"{cell_name}.csv")
         shifts = {row["instance"]: row["shift_mV"] / 1000 for row in stress}

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.checks.pending import MOVED_POINTS, PENDING, listed, verdicts
-from serviceage.checks.slew_axis import read_library, text
+from serviceage.liberty.reader import read_library, text
 from serviceage.characterise import OPEN_LOAD_PF
 from serviceage.config import ROOT, model_lines, side_states
 from serviceage.errors import ServiceageError

@@ -1,16 +1,13 @@
-import hashlib
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
-from liberty.parser import parse_liberty
 
 from serviceage.errors import ServiceageError
+from serviceage.liberty.reader import LibertyReadError, array, read_library, table_axes, text
 
 TRANSITION_TABLES = ["rise_transition", "fall_transition"]
 SLEW_TABLES = ["cell_rise", "cell_fall", "rise_transition", "fall_transition"]
 OUTPUT_DIRECTIONS = ("output", "inout")
-PARSED = {}
 
 
 class SlewAxisError(ServiceageError, ValueError):
@@ -36,62 +33,6 @@ class TableWorst:
         return (f"{self.cell}/{self.pin} from {self.related_pin} {self.table}: "
                 f"{self.worst:.6g} ns at slew {self.slew:.6g} ns and load {self.load:.6g} pF, "
                 f"last slew index {self.limit:.6g} ns")
-
-
-def text(value):
-    return str(value).strip('"')
-
-
-def array(group, key, where):
-    # liberty-parser's get_array stops quietly at the first bad number, so the
-    # strings are split here.
-    try:
-        strings = group.get(key)
-        if not isinstance(strings, list):
-            raise ValueError(f"expected a list of strings, found {strings!r}")
-        rows = [[float(number) for number in text(row).replace("\\\n", "").split(",")]
-                for row in strings]
-    except (AssertionError, TypeError, ValueError) as error:
-        raise SlewAxisError(f"{where}: cannot read {key}: {error}") from error
-    if not rows or len({len(row) for row in rows}) != 1:
-        raise SlewAxisError(f"{where}: {key} has rows of unequal length")
-    return np.array(rows)
-
-
-def table_axes(table, templates, where):
-    name = text(table.args[0]) if table.args else ""
-    if name not in templates:
-        raise SlewAxisError(f"{where}: no lu_table_template {name!r}")
-    template = templates[name]
-    variables = (text(template.get("variable_1")), text(template.get("variable_2")))
-    if variables != ("input_net_transition", "total_output_net_capacitance"):
-        raise SlewAxisError(f"{where}: template {name!r} has variables {variables}, "
-                            "expected input_net_transition by total_output_net_capacitance")
-    axes = []
-    for key in ("index_1", "index_2"):
-        source = table if key in table else template
-        if key not in source:
-            raise SlewAxisError(f"{where}: no {key} in the table or its template {name!r}")
-        index = array(source, key, where).ravel()
-        if not np.all(np.isfinite(index)) or np.any(np.diff(index) <= 0):
-            raise SlewAxisError(f"{where}: {key} is not a rising list of numbers")
-        axes.append(index)
-    return axes
-
-
-def read_library(path):
-    path = Path(path)
-    if not path.is_file():
-        raise SlewAxisError(f"{path} does not exist")
-    # one parse of each library text per process, keyed by its digest; the checks only read it
-    text = path.read_text()
-    key = (str(path), hashlib.sha256(text.encode()).hexdigest())
-    if key not in PARSED:
-        try:
-            PARSED[key] = parse_liberty(text)
-        except Exception as error:
-            raise SlewAxisError(f"{path}: cannot parse: {error}") from error
-    return PARSED[key]
 
 
 def output_pins(cell, path):
@@ -196,7 +137,7 @@ def check(path):
 def report(path):
     try:
         limit, worsts = transition_worsts(path)
-    except SlewAxisError as error:
+    except (SlewAxisError, LibertyReadError) as error:
         print(f"FAIL slew axis {error}")
         return 1
 

@@ -2,14 +2,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.bti.stress import read_stress
+from serviceage.bti.hand_classes import (HAND_CLASSES, TABLE_I, hand_shifts, read_hand_classes,
+                                         row_of)
 from serviceage.bti.table_i import read_table_i
-from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
-from serviceage.files import csv_rows
 
-HAND_CLASSES = ROOT / "tests" / "cases" / "bti" / "hand_classes.csv"
-TABLE_I = ROOT / "tests" / "cases" / "bti" / "table_i.txt"
-CLASSES = ("aggressive", "complementary")
 SHIFT_TOLERANCE_MV = 1e-6
 
 
@@ -33,43 +30,6 @@ class Classes:
             return (f"{self.corner} {self.cell}: every instance carries its hand class and the "
                     f"Table I shift of the {self.percent} percent row")
         return f"{self.corner} {self.cell}: " + "; ".join(self.faults)
-
-
-def read_hand_classes(path=HAND_CLASSES, level=0):
-    """{cell: {instance: class}} of the table written by hand, for the corners whose inputs
-    are all held at `level` while the devices age."""
-    levels = {}
-    for number, row in csv_rows(path, ["level", "cell", "instance", "class"], StressClassError):
-        if row["level"] not in ("0", "1"):
-            raise StressClassError(f"{path}:{number}: level {row['level']!r} is not 0 or 1")
-        if row["class"] not in CLASSES:
-            raise StressClassError(f"{path}:{number}: class {row['class']!r} is not "
-                                   f"{' or '.join(CLASSES)}")
-        cell = levels.setdefault(int(row["level"]), {}).setdefault(row["cell"], {})
-        if row["instance"] in cell:
-            raise StressClassError(f"{path}:{number}: {row['cell']} {row['instance']} is "
-                                   f"listed twice at level {row['level']}")
-        cell[row["instance"]] = row["class"]
-    if not levels:
-        raise StressClassError(f"{path} holds no instance")
-    if level not in levels:
-        raise StressClassError(f"{path} holds no instance with every input at {level}")
-    return levels[level]
-
-
-def row_of(corner, table_i):
-    """The workload percent of an aged corner and its Table I shifts in mV by class."""
-    percent = int(corner.workload.lstrip("w"))
-    if percent not in table_i:
-        raise StressClassError(f"{corner.name}: Table I has no {percent} percent row")
-    aggressive, complementary = table_i[percent]
-    return percent, {"aggressive": aggressive, "complementary": complementary}
-
-
-def hand_shifts(corner, hand, table_i):
-    """{instance: shift in V} of one cell from its hand classes and the corner's Table I row."""
-    _, shifts = row_of(corner, table_i)
-    return {instance: shifts[kind] / 1000 for instance, kind in hand.items()}
 
 
 def judge(corner, cell_name, rows, hand, table_i):

@@ -11,24 +11,17 @@ from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
-from serviceage.checks.slew_axis import array, read_library, table_axes, text
-from serviceage.files import read_tables, write_if_changed
-from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
+from serviceage.liberty.reader import (DISABLE_TABLES as TABLES, DISABLE_TRANSITIONS as TRANSITIONS,
+                                      bilinear, checked_grid, written_tables)
+from serviceage.files import measured_disable, read_tables, write_if_changed
+from serviceage.spice.decks import pwl_level, pwl_ramp, render
+from serviceage.spice.pull_move import MOVE_SHARE, disable_deck
 from serviceage.spice.runner import Deck, run_decks
 
-TABLES = ("cell_rise", "cell_fall")    # of a disable arc, cell_rise leaves 0 and cell_fall 1
-TRANSITIONS = {"cell_rise": "rise_transition", "cell_fall": "fall_transition"}
 QUANTITIES = ("delay", "transition")
 POINT_COLUMNS = ["cell", "table", "quantity", "place", "slew_ns", "load_pf", "table_ns",
                  "simulated_ns", "error_ps", "allowed_ps"]
 
-# pull-move study and level check
-PULL_SHARE = 0.01           # the pull is sized to hold the enabled level this far off its rail
-MOVE_SHARE = 0.1            # the study times a move of Z this share of VDD
-TRIAL_OHMS = 1e5            # the pull of the operating point that gives the stage's resistance
-STEP = 1e-12                # s, maximum step of both runs
-WINDOW_TAUS = 0.5           # both runs last this many pull time constants past the edge
-EXTRA_FARADS = 10e-15       # allowance for Z's own capacitance in the window
 WRITTEN_TOLERANCE = 1e-8    # the writer prints ten significant digits
 
 # held-current check
@@ -164,77 +157,6 @@ class Held:
                 f"worst {self.worst.describe()}")
 
 
-# PULL-MOVE STUDY
-
-def disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf):
-    """Disable of Z from `start` against a pull to the other rail, then the same move of Z
-    alone after an ideal switch-off at the edge's 50 percent point. The operating point of the
-    first run gives the level check its enabled level."""
-    vdd = corner.vdd
-    enable = cell.three_state.lower()
-    output = cell.output.lower()
-    others = [pin for pin in cell.inputs if pin != cell.three_state]
-    side = side_for(cell, start)
-    rail = 0.0 if start else vdd
-    full = slew_ns * 1e-9 * header.derate / (header.slew_high - header.slew_low)
-    t50 = RAMP_START + full * header.delay_in
-    target_sign = -1 if start else 1
-    sources = [f"v{enable} {enable} 0 pwl(0 0 1 0)"]
-    sources += [f"v{pin.lower()} {pin.lower()} 0 {side[pin] * vdd:g}" for pin in others]
-    # values pass from one run to the next as control variables, because `destroy all`
-    # drops the vectors of each run
-    window = (f"{t50:.6g} + {WINDOW_TAUS:g} * $pull_ohms * "
-              f"({load_pf * 1e-12:.6g} + {EXTRA_FARADS:g})")
-    points = [
-        "op",
-        f"let level = v({output})",
-        f"let ron = {TRIAL_OHMS:g} * abs({start * vdd:g} - level) / abs(level - {rail:g})",
-        f"let pull = ron * {1 - PULL_SHARE:g} / {PULL_SHARE:g}",
-        "print ron pull",
-        "set pull_ohms = $&pull",
-        "destroy all",
-        "alter rpull = $pull_ohms",
-        f"alter @v{enable}[pwl] = {pwl_ramp(0.0, vdd, RAMP_START, full)}",
-        f"let stop = {window}",
-        "set stop_s = $&stop",
-        f"tran {STEP:g} $stop_s 0 {STEP:g}",
-        f"meas tran before find v({output}) at={RAMP_START / 2:g}",
-        f"let target = before + {target_sign * MOVE_SHARE * vdd:g}",
-        f"meas tran move trig v({enable}) val={header.delay_in * vdd:g} rise=1 "
-        f"targ v({output}) val=$&target cross=1",
-        "set held = $&before",
-        "set target_v = $&target",
-        "destroy all",
-        f"alter @v{enable}[pwl] = {pwl_level(vdd)}",
-        "alter @vzset[pwl] = [ 0 $held 1 $held ]",
-        f"alter @vzctl[pwl] = [ 0 1 {t50:.6g} 1 {t50 + 1e-12:.6g} 0 1 0 ]",
-        f"tran {STEP:g} $stop_s 0 {STEP:g}",
-        f"meas tran drift trig at={t50:.6g} targ v({output}) val=$target_v cross=1",
-    ]
-    measures = {"ron": "stage resistance", "pull": "pull", "before": "level before the edge",
-                "move": "move of Z after the edge", "drift": "move of Z after an ideal switch-off"}
-    deck_text = render(ROOT / "templates/three_state_disable.sp", {
-        "CELL": cell.name, "CORNER": corner.name, "FROM": str(start), "MODELS": model_lines(),
-        "TEMP": f"{corner.temp:g}", "NETLIST": str(Path(netlist).resolve()),
-        "PORTS": " ".join(port.lower() for port in cell.ports()), "VDD": f"{vdd:g}",
-        "SOURCES": "\n".join(sources), "OUTPUT": output, "LOAD": f"{load_pf * 1e-12:.6g}",
-        "TRIAL_OHMS": f"{TRIAL_OHMS:g}", "RAIL": f"{rail:g}",
-        "SAVES": f"v({enable}) v({output})", "POINTS": "\n".join(points),
-    })
-    return Deck(name=f"disable_{cell.name}_{start}_{corner.name}", text=deck_text,
-                measures=measures, label=f"{cell.name} disable from {start} at {corner.name}")
-
-
-def side_for(cell, start):
-    """Levels of the other inputs that enable Z to `start`."""
-    others = [pin for pin in cell.inputs if pin != cell.three_state]
-    for values in itertools.product((0, 1), repeat=len(others)):
-        side = dict(zip(others, values))
-        if cell.evaluate({**side, cell.three_state: 0}) == start:
-            return side
-    raise ThreeStateError(f"{cell.name}: no input levels enable {cell.output} to {start}")
-
-
 # HELD-CURRENT RUNS
 
 def enabling_states(cell, start):
@@ -339,35 +261,6 @@ def held_times(cell, corner, table, points, values, derate):
     return found
 
 
-# CHARACTERISED FIGURES
-
-def measured_disable(path, cell_name, slew_ns):
-    """cell_rise and cell_fall of the cell's three_state_disable arc at the slew and the first
-    load, from its characterised tables: the written Liberty leaves out a table that misses."""
-    tables = read_tables(path)
-    if tables.get("cell") != cell_name:
-        raise ThreeStateError(f"{path} holds {tables.get('cell')}, not {cell_name}")
-    for arc in tables["arcs"]:
-        if arc.get("timing_type") != "three_state_disable":
-            continue
-        matches = [index for index, slew in enumerate(tables["slews_ns"])
-                   if abs(slew - slew_ns) <= 1e-9]
-        if not matches:
-            raise ThreeStateError(f"{path}: slew {slew_ns} ns is not on the slew axis")
-        found = {}
-        for table in ("cell_rise", "cell_fall"):
-            if table not in arc:
-                raise ThreeStateError(f"{path}: {cell_name} has no {table} in its "
-                                      "three_state_disable arc")
-            try:
-                found[table] = float(arc[table][matches[0]][0])
-            except (TypeError, ValueError, IndexError):
-                raise ThreeStateError(f"{path}: cannot read {table} of {cell_name} at "
-                                      f"{slew_ns} ns") from None
-        return found
-    raise ThreeStateError(f"{path}: {cell_name} has no three_state_disable arc")
-
-
 # WRITTEN FIGURES
 
 def written_disable(path, cell_name, slew_ns):
@@ -402,52 +295,6 @@ def compare_written(written, measured, left_out, where):
 
 # TABLES AT THE CHECK'S POINTS
 
-def bilinear(slews, loads, values, slew, load):
-    """A table's value between its entries, as OpenSTA interpolates; a point off the table's
-    axes is refused."""
-    slews, loads = np.asarray(slews, float), np.asarray(loads, float)
-    values = np.asarray(values, float)
-    if values.shape != (len(slews), len(loads)) or len(slews) < 2 or len(loads) < 2:
-        raise ThreeStateError(f"a table of {values.shape} values on {len(slews)} slews by "
-                              f"{len(loads)} loads cannot be interpolated")
-    if not slews[0] <= slew <= slews[-1] or not loads[0] <= load <= loads[-1]:
-        raise ThreeStateError(f"slew {slew:g} ns, load {load:g} pF lies off the table's axes")
-    row = min(int(np.searchsorted(slews, slew, side="right")) - 1, len(slews) - 2)
-    column = min(int(np.searchsorted(loads, load, side="right")) - 1, len(loads) - 2)
-    across = (slew - slews[row]) / (slews[row + 1] - slews[row])
-    down = (load - loads[column]) / (loads[column + 1] - loads[column])
-    return float((1 - across) * (1 - down) * values[row, column]
-                 + across * (1 - down) * values[row + 1, column]
-                 + (1 - across) * down * values[row, column + 1]
-                 + across * down * values[row + 1, column + 1])
-
-
-def written_tables(path, cell_name):
-    """{table: (slews, loads, values)} of the cell's three_state_disable arc in a Liberty file,
-    delays and transitions, with only the tables that it holds."""
-    library = read_library(path)
-    templates = {text(template.args[0]) if template.args else "": template
-                 for template in library.get_groups("lu_table_template")}
-    for cell in library.get_groups("cell"):
-        if text(cell.args[0]) != cell_name:
-            continue
-        found = {}
-        for pin in cell.get_groups("pin"):
-            for timing in pin.get_groups("timing"):
-                if text(timing.get("timing_type")) != "three_state_disable":
-                    continue
-                for table in (*TABLES, *TRANSITIONS.values()):
-                    where = f"{path}: {cell_name} three_state_disable {table}"
-                    for group in timing.get_groups(table):
-                        if table in found:
-                            raise ThreeStateError(f"{where} is written twice")
-                        slews, loads = table_axes(group, templates, where)
-                        values = array(group, "values", where)
-                        found[table] = checked_grid(slews, loads, values, where)
-        return found
-    raise ThreeStateError(f"{path} has no cell {cell_name}")
-
-
 def characterised_table(path, cell_name, table):
     """(slews, loads, values) of one disable or transition table as characterised, for a table
     that the library leaves out."""
@@ -467,17 +314,6 @@ def characterised_table(path, cell_name, table):
             raise ThreeStateError(f"{where}: cannot read the table: {error}") from None
         return checked_grid(*grid, values, where)
     raise ThreeStateError(f"{path}: {cell_name} has no three_state_disable arc")
-
-
-def checked_grid(slews, loads, values, where):
-    if values.shape != (len(slews), len(loads)):
-        raise ThreeStateError(f"{where}: values are {values.shape}, the index is {len(slews)} "
-                              f"by {len(loads)}")
-    if not np.all(np.isfinite(values)):
-        raise ThreeStateError(f"{where}: values that are not numbers")
-    if np.any(np.diff(slews) <= 0) or np.any(np.diff(loads) <= 0):
-        raise ThreeStateError(f"{where}: an index that does not rise")
-    return slews, loads, values
 
 
 def tables_to_judge(library, characterised, cell_name, left_out):

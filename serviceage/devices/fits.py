@@ -10,6 +10,7 @@ from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 
 ALPHA_LIMITS = (0.5, 3.0)
+FIRST_ORDER_VDS = 1.2         # V, the fits that the first-order derates and the ring use
 VT_CLEARANCE = 1e-3             # V, the fitted Vt stays this far below the range
 
 
@@ -212,3 +213,13 @@ def alpha_fit(fits, device, width, length, vds):
             return curve
     temp = fits["settings"]["temperature_C"]
     raise FitError(f"no alpha-power fit of {curve_name(device, width, length, temp, vds)}")
+
+
+def fit_of(fits, device, width, length):
+    """(alpha, Vt) of a device's alpha-power fit at the supply of the first-order figures."""
+    for curve in fits["alpha_power"]:
+        if (curve["device"], curve["W_um"], curve["L_um"], curve["Vds_V"]) == (
+                device, width, length, FIRST_ORDER_VDS):
+            return curve["alpha"]["value"], curve["vt_V"]["value"]
+    raise FitError(f"fits.json has no alpha-power fit of {device} {width}/{length} at "
+                   f"{FIRST_ORDER_VDS} V")

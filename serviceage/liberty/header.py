@@ -4,7 +4,7 @@ from dataclasses import dataclass
 
 from liberty.parser import parse_liberty
 
-from serviceage.config import expand
+from serviceage.config import expand, shown_kit_file
 from serviceage.errors import ServiceageError
 
 THRESHOLD_KEYS = [
@@ -58,7 +58,8 @@ def header_text(library_text):
     return library_text[:start] + "\n}\n"
 
 
-def read_header(path, source="kit_header of config/cells.toml"):
+def read_header(path, source=None):
+    source = source or f"kit_header of {shown_kit_file('cells.toml')}"
     expanded = expand(path, source)
     if not os.path.isfile(expanded):
         raise HeaderError(f"Liberty header {expanded} ({source}) does not exist")

@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from serviceage.config import expand
+from serviceage.config import expand, shown_kit_file
 from serviceage.errors import ServiceageError
 from serviceage.files import read_tables, write_atomic
 
@@ -12,8 +12,9 @@ class LibertyError(ServiceageError, ValueError):
     pass
 
 
-def lef_sizes(lef_path, macros, source="kit_lef of config/cells.toml"):
+def lef_sizes(lef_path, macros, source=None):
     """SIZE of each named macro in the kit's LEF, as area in um2."""
+    source = source or f"kit_lef of {shown_kit_file('cells.toml')}"
     path = Path(expand(lef_path, source))
     if not path.is_file():
         raise LibertyError(f"LEF {path} ({source}) does not exist")

@@ -2,6 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from serviceage.config import shown_kit_file
 from serviceage.errors import ServiceageError
 
 IDENTIFIER = re.compile(r"^[A-Za-z_][A-Za-z0-9_]*$")
@@ -104,7 +105,7 @@ def parse(text, cells):
         elif keyword in cells:
             module.instances.append(instance(cells[keyword], rest))
         elif IDENTIFIER.match(keyword) and re.match(r"^\S+ ?\(", rest):
-            raise VerilogError(f"unknown cell {keyword}; config/cells.toml defines "
+            raise VerilogError(f"unknown cell {keyword}; {shown_kit_file('cells.toml')} defines "
                                f"{', '.join(cells)}")
         else:
             raise VerilogError(f"cannot read {part!r}")

@@ -9,7 +9,7 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from serviceage.checks.slew_axis import text
+from serviceage.liberty.reader import text
 from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 from serviceage.files import write_atomic

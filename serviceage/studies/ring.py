@@ -6,7 +6,7 @@ from pathlib import Path
 from serviceage.config import ROOT, model_lines
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
-from serviceage.paths.gate import LIMIT_PERCENT, error_pct
+from serviceage.studies.paths.gate import LIMIT_PERCENT, error_pct
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck
 
@@ -151,7 +151,7 @@ def read_fits(path):
 def device_fits(cell, fits):
     """Mean fitted 1.2 V threshold and alpha of the cell's devices."""
     from serviceage.bti.stress import instances
-    from serviceage.checks.derate_sense import fit_of
+    from serviceage.devices.fits import fit_of
     found = [fit_of(fits, item.device, item.width, item.length)
              for item in instances(cell.netlist, cell.name)]
     alphas = [alpha for alpha, _ in found]
@@ -171,7 +171,7 @@ def mean_shift_mV(cell, stress_dir, corner):
 
 def pin_capacitance(library, cell_name, pin):
     """The capacitance attribute of one input pin in a Liberty file, in pF."""
-    from serviceage.checks.slew_axis import read_library, text
+    from serviceage.liberty.reader import read_library, text
     library = Path(library)
     if not library.is_file():
         raise RingError(f"{library}: no such file; `serviceage liberty` writes it")
@@ -215,7 +215,7 @@ def stages(module, path):
 
 def ring_deck(path, module, spef, corner, netlist, guess_ns, name, note):
     """The cut-open ring closed on itself, on one netlist of the cell."""
-    from serviceage.paths.deck import pin_nodes
+    from serviceage.studies.paths.deck import pin_nodes
     if spef.design != module.name:
         raise RingError(f"the SPEF is for design {spef.design}, not {module.name}")
     if path.input in spef.nets:
@@ -276,7 +276,7 @@ def sta_period(corner, path, cells, spef_file, build_dir, time_path):
     """Rise plus fall arrival of the cut-open ring, loaded by the first stage's own input."""
     library = Path(build_dir) / "lib" / f"serviceage__{corner.name}.lib"
 
-    # The path's own load_pf in config/paths.toml belongs to the timed paths, so the ring
+    # The path's own load_pf in the kit's paths.toml belongs to the timed paths, so the ring
     # overrides it here with the input pin capacitance of the corner's library.
     load = pin_capacitance(library, CELL, cells[CELL].inputs[0])
     timed = time_path(corner, replace(path, load_pf=load), library.resolve(),
@@ -287,9 +287,9 @@ def sta_period(corner, path, cells, spef_file, build_dir, time_path):
 
 def hand_netlists(cell, corner, out_dir, polarity):
     """The cell with gate sources at zero and at the hand class table's Table I shifts."""
-    from serviceage.checks.derate_magnitude import gate_source_netlist, write_netlist
-    from serviceage.checks.stress_classes import (TABLE_I, hand_shifts, read_hand_classes,
-                                                  read_table_i)
+    from serviceage.bti.gate_sources import gate_source_netlist, write_netlist
+    from serviceage.bti.hand_classes import TABLE_I, hand_shifts, read_hand_classes
+    from serviceage.bti.table_i import read_table_i
     classes = read_hand_classes(level=corner.stress_level)
     if cell.name not in classes:
         raise RingError(f"the hand class table has no {cell.name}")
@@ -306,16 +306,16 @@ def run(fresh, aged, cells, build_dir, polarity, paths=None, jobs=None, run_deck
     """The ring at the fresh corner and each aged one in ngspice and OpenSTA, and the second
     simulation at the hand corner. The rows and the hand check are also written to build/ring."""
     from serviceage.netlist import current_netlist
-    from serviceage.paths.lef import read_layers
-    from serviceage.paths.spef import read_spef
-    from serviceage.paths.spef_writer import write_spef
-    from serviceage.paths.verilog import read_verilog
+    from serviceage.studies.paths.lef import read_layers
+    from serviceage.studies.paths.spef import read_spef
+    from serviceage.studies.paths.spef_writer import write_spef
+    from serviceage.studies.paths.verilog import read_verilog
     if run_decks is None:
         from serviceage.spice.runner import run_decks
     if time_path is None:
-        from serviceage.paths.sta import time_path
+        from serviceage.studies.paths.sta import time_path
     if paths is None:
-        from serviceage.paths.config import load_paths
+        from serviceage.studies.paths.config import load_paths
         paths = load_paths()
     build_dir = Path(build_dir)
     out = build_dir / "ring"

@@ -4,10 +4,11 @@ import re
 from pathlib import Path
 
 from serviceage.characterise import grid, plan_series
-from serviceage.checks.three_state import disable_deck, measured_disable
 from serviceage.config import corner_axes, load_cells, load_corners
+from serviceage.files import measured_disable
 from serviceage.liberty.header import read_header
 from serviceage.spice.decks import arc_deck
+from serviceage.spice.pull_move import disable_deck
 from serviceage.spice.runner import run_decks
 
 CELL = "sa_ebufn_1"

@@ -126,15 +126,15 @@ def report(rows):
 def run(corners, paths, cells, header, build_dir, jobs=None, time_path=None, write_spef=None):
     """Every path at every corner through OpenSTA and ngspice; the rows of all of them."""
     from serviceage.netlist import current_netlist
-    from serviceage.paths.deck import path_deck, read_delays
-    from serviceage.paths.lef import read_layers
-    from serviceage.paths.spef import read_spef
-    from serviceage.paths.verilog import read_verilog
+    from serviceage.studies.paths.deck import path_deck, read_delays
+    from serviceage.studies.paths.lef import read_layers
+    from serviceage.studies.paths.spef import read_spef
+    from serviceage.studies.paths.verilog import read_verilog
     from serviceage.spice.runner import run_decks
     if time_path is None:
-        from serviceage.paths.sta import time_path
+        from serviceage.studies.paths.sta import time_path
     if write_spef is None:
-        from serviceage.paths.spef_writer import write_spef
+        from serviceage.studies.paths.spef_writer import write_spef
     if not corners or not paths:
         raise PathGateError("no corner or no path to time")
     build_dir = Path(build_dir)
@@ -232,7 +232,7 @@ def ways(rows, aged_corners, fresh_of, paths, build_dir, time_path=None):
     """Each aged path timed again with the fresh Liberty and the corner's derate Tcl, and with
     the fresh Liberty and one flat derate, beside the aged Liberty's arrival of `rows`."""
     if time_path is None:
-        from serviceage.paths.sta import time_path
+        from serviceage.studies.paths.sta import time_path
     build_dir = Path(build_dir)
     out = build_dir / "paths"
     found = []

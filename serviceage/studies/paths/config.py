@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from serviceage.config import (ROOT, ConfigError, entries, number, read_toml, tables, text,
-                               whole)
+from serviceage.config import (ROOT, ConfigError, entries, kit_file, number, read_toml, tables,
+                               text, whole)
 
 LAYERS = ("met1", "met2")
 EDGES = ("rise", "fall")
@@ -30,8 +30,9 @@ class PathConfig:
     ties: dict
 
 
-def load_paths(path=ROOT / "config/paths.toml", root=ROOT):
+def load_paths(path=None, root=ROOT):
     """{name: PathConfig} of every timed path, each with the tech LEF its wires are read from."""
+    path = path or kit_file("paths.toml")
     data = entries(read_toml(path), path, "the file", ["tech_lef", "path"])
     tech_lef = text(data["tech_lef"], path, "tech_lef")
     paths = {}

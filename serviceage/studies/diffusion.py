@@ -8,7 +8,7 @@ from liberty.parser import parse_liberty
 from serviceage.characterise import assemble, grid, plan_series
 from serviceage.config import corner_axes, expand, load_cells, load_corners
 from serviceage.files import write_if_changed
-from serviceage.grid_study import bilinear
+from serviceage.studies.grid import bilinear
 from serviceage.liberty.header import read_header
 from serviceage.spice.decks import arc_deck
 from serviceage.spice.runner import run_decks

@@ -4,8 +4,8 @@ from pathlib import Path
 
 from liberty.parser import parse_liberty
 
-from serviceage.checks.slew_axis import array, table_axes, text
-from serviceage.checks.three_state import TABLES, bilinear, written_tables
+from serviceage.liberty.reader import DISABLE_TABLES as TABLES
+from serviceage.liberty.reader import array, bilinear, table_axes, text, written_tables
 
 KIT_CELL = "sky130_fd_sc_hd__ebufn_1"
 CELL = "sa_ebufn_1"

@@ -5,7 +5,7 @@ from pathlib import Path
 
 from serviceage.config import ROOT, load_cells
 from serviceage.errors import ServiceageError
-from serviceage.paths.verilog import read_verilog
+from serviceage.studies.paths.verilog import read_verilog
 
 SCRIPT = ROOT / "sta/paths.tcl"
 TIMEOUT_S = 300

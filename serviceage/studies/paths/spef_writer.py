@@ -4,8 +4,8 @@ from pathlib import Path
 from serviceage.config import load_cells
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
-from serviceage.paths.lef import read_layers
-from serviceage.paths.verilog import read_verilog
+from serviceage.studies.paths.lef import read_layers
+from serviceage.studies.paths.verilog import read_verilog
 
 
 class SpefWriteError(ServiceageError, ValueError):

@@ -1,0 +1,49 @@
+from serviceage.bti.table_i import read_table_i
+from serviceage.config import ROOT
+from serviceage.errors import ServiceageError
+from serviceage.files import csv_rows
+
+HAND_CLASSES = ROOT / "tests" / "cases" / "bti" / "hand_classes.csv"
+TABLE_I = ROOT / "tests" / "cases" / "bti" / "table_i.txt"
+CLASSES = ("aggressive", "complementary")
+
+
+class HandClassError(ServiceageError, ValueError):
+    pass
+
+
+def read_hand_classes(path=HAND_CLASSES, level=0):
+    """{cell: {instance: class}} of the table written by hand, for the corners whose inputs
+    are all held at `level` while the devices age."""
+    levels = {}
+    for number, row in csv_rows(path, ["level", "cell", "instance", "class"], HandClassError):
+        if row["level"] not in ("0", "1"):
+            raise HandClassError(f"{path}:{number}: level {row['level']!r} is not 0 or 1")
+        if row["class"] not in CLASSES:
+            raise HandClassError(f"{path}:{number}: class {row['class']!r} is not "
+                                   f"{' or '.join(CLASSES)}")
+        cell = levels.setdefault(int(row["level"]), {}).setdefault(row["cell"], {})
+        if row["instance"] in cell:
+            raise HandClassError(f"{path}:{number}: {row['cell']} {row['instance']} is "
+                                   f"listed twice at level {row['level']}")
+        cell[row["instance"]] = row["class"]
+    if not levels:
+        raise HandClassError(f"{path} holds no instance")
+    if level not in levels:
+        raise HandClassError(f"{path} holds no instance with every input at {level}")
+    return levels[level]
+
+
+def row_of(corner, table_i):
+    """The workload percent of an aged corner and its Table I shifts in mV by class."""
+    percent = int(corner.workload.lstrip("w"))
+    if percent not in table_i:
+        raise HandClassError(f"{corner.name}: Table I has no {percent} percent row")
+    aggressive, complementary = table_i[percent]
+    return percent, {"aggressive": aggressive, "complementary": complementary}
+
+
+def hand_shifts(corner, hand, table_i):
+    """{instance: shift in V} of one cell from its hand classes and the corner's Table I row."""
+    _, shifts = row_of(corner, table_i)
+    return {instance: shifts[kind] / 1000 for instance, kind in hand.items()}
