@@ -73,7 +73,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        missed the slow point by 2.1 percent (tests/test_decks.py before commit 9f98c76) and
        forced sub-picosecond steps over long windows.
      - tests/test_decks.py compares a fast and a slow point with a fixed 1 ps step run;
-       tools/step_study.py compares every grid point (README, Budgets); CI prints each
+       tools/step_study.py compares every grid point (results notes, Budgets); CI prints each
        stage's time.
    * - R6
      - A 5 x 5 grid misses the 5 percent bound between points.
@@ -90,7 +90,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - CI could not end within 60 minutes on 2 cores with fixed steps.
      - high
      - Per-point settings (R5). signoff includes the tt files directly, as our decks do.
-     - Stage times printed by .ci/run; the budget table of the README.
+     - Stage times printed by .ci/run; the budget table of the results notes.
    * - R8
      - The planted fault would rebuild every aged corner.
      - medium
@@ -195,7 +195,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        the tables of commit 5ef8c80); tests/test_three_state.py (swapped and doubled tables,
        each side of the bound, a missing and a garbled table, the interpolation off the grid
        and in the last interval, the worst point in every order); ``python
-       tools/disable_kit_table.py`` (README, Three-state cell). The same check judges each
+       tools/disable_kit_table.py`` (results notes, Three-state cell). The same check judges each
        table's transition at the same points, and all 14 pass (worst +1.28 ps of 2 ps
        allowed, the w75 rise_transition between points, ``serviceage check three-state`` on
        the working tree of 0901c6b), with tests for a doubled, a garbled and a missing
@@ -377,7 +377,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - medium
      - None yet: the gate-source wrapper passes only W and L, and the aged-netlist writer is to
        refuse other parameters (A13). Adding diffusion needs both changed together.
-     - tools/diffusion_study.py (README, Kit comparison); ``serviceage check kit-median``.
+     - tools/diffusion_study.py (results notes, Kit comparison); ``serviceage check kit-median``.
    * - A17
      - sa_mux2_1 costs 157 ms a transient at 1.2 V (1872 transients in 294.7 s at commit
        71af8bc), three times
@@ -386,7 +386,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        window. Five aged corners will repeat the cost.
      - medium
      - None yet; to be weighed with the aged corners' budget on 2 cores.
-     - The per-deck CPU time stored with each table (README, Budgets).
+     - The per-deck CPU time stored with each table (results notes, Budgets).
    * - A18
      - A garbled config/cells.toml ended in a Python traceback that did not name the file,
        and with PDK_ROOT unset ``serviceage characterise`` printed a traceback.
@@ -405,7 +405,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        are taken once per batch with each file read once, fits are reused when their inputs
        are the same, and lmfit is imported only to fit. An unchanged rerun takes 4.0 s.
      - tests/test_runner.py (one read per file, no pool for a cached batch), tests/test_vt.py
-       (stored fits); README, Budgets.
+       (stored fits); results notes, Budgets.
    * - A20
      - The 1.8 V slew axis ends 70 ps past the largest output transition: sa_a22oi_1 rising
        from B2 at its last load, 1.930 ns against 2 ns.
@@ -430,7 +430,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - ngspice runs under GNU time, whose %M is its own peak; wait4 on time still gives the
        run's CPU time. A missing GNU time or an unreadable figure fails the run. The cache
        version was raised, so every stored run was made again.
-     - tests/test_runner.py; README, Budgets.
+     - tests/test_runner.py; results notes, Budgets.
    * - A23
      - A failed item of our own check that signoff/pending held stayed open at any size, and a
        row naming a check that does not read the list (the kit median, say) would have stood
@@ -493,7 +493,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        cell_fall and fall_transition of the disable arc are written again. The second limit
        is gone with the one-point check.
      - ``serviceage check three-state`` at every corner in ``make libs`` and CI (working tree
-       of 5ef8c80 on the tables of commit 5ef8c80, README, Three-state cell);
+       of 5ef8c80 on the tables of commit 5ef8c80, results notes, Three-state cell);
        tests/test_three_state.py; the study by ``tools/kick_study.py`` and ``tools/kick_study.py
        --every-slew`` at commit 646f98e.
    * - A27
@@ -526,8 +526,8 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - high
      - CI builds every cell at the fresh corners and a fixed sample of five cells, named in
        config/cells.toml, at the aged corners. sa_a22oi_1 and sa_mux2_1 at the aged corners
-       are left to the full build, whose signoff run the README names.
-     - The stage times of ``bash .ci/run``; README, Aged corners and Budgets.
+       are left to the full build, whose signoff run the results notes name.
+     - The stage times of ``bash .ci/run``; results notes, Aged corners and Budgets.
    * - A31
      - signoff fails a pending row under which nothing fails, so rows for the cells that CI
        leaves out would fail the full build's run.
@@ -575,7 +575,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        covered the _in1 corners once they exist.
      - medium
      - The sample is the one the issue allows, fixed in config/cells.toml, and the full
-       build's signoff run is named in the README. The rows now name the _in0 corners only.
+       build's signoff run is named in the results notes. The rows now name the _in0 corners only.
        Keeping build/cache between CI runs, or a second CI job for the two cells, would close
        it, and neither is in this project's hands.
      - The rows ``serviceage-sample:liberty:*/tt_025C_1v20_5y_*_in0/present``.
@@ -631,7 +631,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        derate`` leaves out the Tcl line of each input edge that a listed derate-sense miss
        falls under, with a comment that names the row, the greatest measured ratio and the
        aged library. OpenSTA then applies no derate to that edge, so the derate file times it
-       fresh, optimistic by that ratio (up to 30.4 percent, sa_inv_1 at w75); the README says
+       fresh, optimistic by that ratio (up to 30.4 percent, sa_inv_1 at w75); the results notes say
        so and says to time those cells with the aged library. The CSV and the tables keep
        every figure, so both checks still judge them, and a listed row that passes fails as
        stale. The rule stays. Since the checks of T1 and T2 no list row stands for a
@@ -672,7 +672,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        unlisted one that is not, or a written figure that differs from the characterised
        one. Pending items are split by their fields and checked against the known cells,
        corners, tables and senses, and a row that fails is refused with its item. The Tcl
-       comment and the README give the measured ratio of each left-out edge.
+       comment and the results notes give the measured ratio of each left-out edge.
      - tests/test_cli.py; tests/test_three_state.py; tests/test_derate.py; signoff's rebuilt
        check in CI.
    * - A43
@@ -709,7 +709,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        or under a missing template caught); ``serviceage synth`` in ``make libs`` and CI. On
        the libraries written by the working tree of 0901c6b from the full build of commit
        5ef8c80, ABC reads every corner and the design maps, proves and simulates equal at all
-       seven (README, Synthesis with Yosys).
+       seven (results notes, Synthesis with Yosys).
    * - A45
      - Bad inputs that a new user would try were taken without a word or gave a traceback: a
        cache entry that is valid JSON but lacks a measure (a KeyError on every rerun), an extra
@@ -776,7 +776,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        percent when the enable starts, the output edges, the ties of both muxes);
        tests/test_paths_gate.py (the output edge of OpenSTA against ngspice);
        tests/test_cli.py (every cell at w98 under ``--aged-sample``); ``serviceage paths`` on
-       the full build (README, Timed paths).
+       the full build (results notes, Timed paths).
    * - V5
      - The ring's df/f had no check that can catch a factor of 2. A ring deck that included the
        fresh netlist at w98 (df/f 0), or doubled shifts, could still pass the period against
@@ -790,7 +790,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        reported w98 df/f within 10 percent of the hand df/f, and a miss fails the stage.
      - ``serviceage ring``, a stage of ``serviceage libs``, on a copy of the full build of
        ec77f7b (working tree of ec77f7b): -13.035 percent reported and by hand, an error of
-       +0.00 percent (README, Ring oscillator); tests/test_ring.py (a patch that includes the
+       +0.00 percent (results notes, Ring oscillator); tests/test_ring.py (a patch that includes the
        fresh netlist at every corner passes the STA comparison and fails the hand check at
        +100 percent, on recorded measures; the bound just inside and past in both signs).
    * - V2
@@ -823,7 +823,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        The chain ties A1 high and A2 low.
      - tests/test_liberty_writer.py (the two conditions of a select, a half of two states
        refused); tests/test_paths_sta.py (the enable entries); ``serviceage paths`` on the full
-       build, where every SDF arrival equals the SPEF one within 1 ps (README, Timed paths).
+       build, where every SDF arrival equals the SPEF one within 1 ps (results notes, Timed paths).
    * - A49
      - The reading review of the parts for W1, W2, V1, V2, V4 and V5 found that two test inputs
        (a SPEF case and the report's build tree) were hidden by .gitignore and never committed,

@@ -138,7 +138,7 @@ Loads start as seven points spaced geometrically between the first and last load
 counterpart's index in the hd library. The grid study (``serviceage grid-study``) simulates
 every midpoint of every table and compares it with the bilinear value that OpenSTA would look
 up, at the arcs check's bound of 5 percent or 2 ps. Points were added where the study found
-misses, and the chosen axes stand in config/cells.toml with the study's result.
+misses, and the chosen axes stand in config/sky130/cells.toml with the study's result.
 
 At every corner the last slew index must be at least the largest output transition of that
 corner's tables up to max_capacitance, and max_transition is the last slew index. The fresh
@@ -197,7 +197,7 @@ output edge at an aged corner.
 
 * The derate-sense check requires that derate minus 1 has the sign of the shift on the network
   that drives the output edge. The network is the pfets (rising output) or nfets (falling
-  output) whose channels join the output to a supply, read from the cell in cells/; a disable
+  output) whose channels join the output to a supply, read from the cell in cells/sky130/; a disable
   from 0 switches the pull-down off and one from 1 the pull-up. The shifts come from
   build/stress, never from the aged netlist. Beside each verdict the check prints the first
   order, the mean of alpha * dVt / (VDD - Vt) over that network with alpha and Vt from the
@@ -207,7 +207,7 @@ output edge at an aged corner.
   the input has crossed the nfet's threshold, so the derate runs 3.4 to 4.4 times the first
   order there (review row T1).
 * The derate-magnitude check simulates every written derate again, at its own grid point and
-  side state, on the cell of cells/ with a DC source in series with every gate, placed by the
+  side state, on the cell of cells/sky130/ with a DC source in series with every gate, placed by the
   check's own edit of the netlist. One run has every source at the shift of
   build/stress/CORNER/CELL.csv and one has every source at zero, and the ratio of the two
   delays must give derate minus 1 within 10 percent. The runs are the characteriser's own
@@ -265,7 +265,7 @@ only a high-impedance bit.
 Timed paths
 -----------
 
-Each path of config/paths.toml is timed at a corner twice: by OpenSTA, from the corner's
+Each path of config/sky130/paths.toml is timed at a corner twice: by OpenSTA, from the corner's
 library and the path's SPEF, and by one ngspice deck rendered from templates/path.sp. The deck
 includes the tt model files and the build netlists of the path's cells at that corner, as the
 characterisation deck does, and goes through the same runner and cache.

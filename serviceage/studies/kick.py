@@ -42,7 +42,7 @@ def ideal_netlist(built, path):
     path.parent.mkdir(parents=True, exist_ok=True)
     text = "\n".join(kept) + "\n"
     text = re.sub(r"^\* .*written by serviceage netlist$",
-                  f"* {CELL} with ideal enable edges, written by tools/kick_study.py", text,
+                  f"* {CELL} with ideal enable edges, written by serviceage.studies.kick", text,
                   count=1, flags=re.MULTILINE)
     path.write_text(text)
     return path

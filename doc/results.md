@@ -1,0 +1,953 @@
+# Results
+
+These notes hold the figures of every part of serviceage, each with the command and the commit
+of the run that made it. The printed studies ran from tools/ before they moved into the
+package as serviceage.studies, so a figure names the script as it was run then. The method
+behind the figures is in doc/method.rst, and doc/design_review.rst gives each finding with the
+run that covers it.
+
+## Devices
+
+The device sweeps use the transistor subcircuits of `$PDK_ROOT/sky130A/libs.tech/combined`. The
+combined library has no nfet_01v8_hvt, so the hvt flavour exists for the pfet only. The
+flavours are read from the kit's models_fet.spice, and asking for any other flavour is an error
+that lists them.
+
+| device | sizes swept (W/L in um) |
+|---|---|
+| sky130_fd_pr__nfet_01v8 | 0.42/0.15, 0.52/0.15, 0.65/0.15, 1.0/0.15 |
+| sky130_fd_pr__nfet_01v8_lvt | 0.42/0.15, 0.65/0.15, 1.0/0.15 |
+| sky130_fd_pr__pfet_01v8 | 0.42/0.15, 1.0/0.15 |
+| sky130_fd_pr__pfet_01v8_lvt | 0.42/0.35, 1.0/0.35 |
+| sky130_fd_pr__pfet_01v8_hvt | 0.42/0.15, 0.64/0.15, 0.79/0.15, 1.0/0.15 |
+
+Every size used in cells/sky130/ is in the table (nfet_01v8 0.65/0.15, pfet_01v8_hvt 1.0/0.15). The
+binned models do not cover nfet_01v8_lvt below W = 0.42 um or pfet_01v8_lvt below L = 0.35 um,
+and such a size stops the sweep with the device, size and temperature named. Each device and
+size is swept at 25, 80 and 110 C in one deck:
+
+* Id-Vg at Vds of 0.05, 1.2 and 1.8 V (both corner supplies), Vgs from 0 to 1.8 V in 5 mV steps;
+* Id-Vd at Vgs of 0.6, 0.9, 1.2, 1.5 and 1.8 V, Vds from 0 to 1.8 V in 10 mV steps.
+
+pfets are driven with negative voltages and written by magnitude, with Id positive in the on
+state. At one Id-Vg and one Id-Vd bias per flavour the swept current agrees with a separate
+`.op` run within 0.1 percent (tests/test_sweeps.py).
+
+The figures in doc/devices/ show log Id-Vg of each flavour at its 1 um width at 25 and 110 C.
+They were made by `serviceage sweep --doc-figures doc/devices` at commit cd938d5.
+
+## Threshold extraction
+
+`serviceage vt` reads the Id-Vg sweeps and writes build/vt/table.csv (device, W_um, L_um,
+temperature_C, Vds_V, method, Vt_V), build/vt/fits.json, figures under build/report/vt/ and
+the summary build/report/vt.md. Two thresholds are extracted from every curve:
+
+* Constant-current Vt is the |Vgs| at which |Id| = 100 nA * W / L, interpolated in log|Id|
+  between the two bracketing points. It is taken at |Vds| of 0.05, 1.2 and 1.8 V.
+* Maximum-gm Vt is Vgs(gm max) - Id / gm - Vds / 2 on the 0.05 V curve.
+
+A curve with no crossing, a NaN, two separate equal gm maxima or a gm maximum at the end of
+the sweep stops the stage with the device, size, temperature and Vds named. The table is read
+back by `read_table(path).vt(device, W, L, T, Vds, method)`. It interpolates linearly in
+temperature, takes only swept sizes and refuses any temperature outside 25 to 110 C.
+
+Vt in V at W = 1 um (pfets by magnitude, L = 0.35 um for pfet_01v8_lvt and 0.15 um for the
+others):
+
+| device | method | Vds (V) | 25 C | 80 C | 110 C |
+|---|---|---|---|---|---|
+| nfet_01v8 | constant current | 0.05 | 0.6941 | 0.6587 | 0.6407 |
+| nfet_01v8 | constant current | 1.8 | 0.5995 | 0.5569 | 0.5341 |
+| nfet_01v8 | max gm | 0.05 | 0.7455 | 0.7107 | 0.6941 |
+| nfet_01v8_lvt | constant current | 0.05 | 0.6113 | 0.5735 | 0.5539 |
+| nfet_01v8_lvt | constant current | 1.8 | 0.5025 | 0.4582 | 0.4345 |
+| nfet_01v8_lvt | max gm | 0.05 | 0.6532 | 0.6240 | 0.6098 |
+| pfet_01v8 | constant current | 0.05 | 0.7663 | 0.6399 | 0.5723 |
+| pfet_01v8 | constant current | 1.8 | 0.5200 | 0.3835 | 0.3094 |
+| pfet_01v8 | max gm | 0.05 | 0.7435 | 0.6305 | 0.5727 |
+| pfet_01v8_lvt | constant current | 0.05 | 0.3666 | 0.2699 | 0.2191 |
+| pfet_01v8_lvt | constant current | 1.8 | 0.2153 | 0.1071 | 0.0499 |
+| pfet_01v8_lvt | max gm | 0.05 | 0.4841 | 0.4134 | 0.3760 |
+| pfet_01v8_hvt | constant current | 0.05 | 0.8971 | 0.7867 | 0.7280 |
+| pfet_01v8_hvt | constant current | 1.8 | 0.7695 | 0.6453 | 0.5795 |
+| pfet_01v8_hvt | max gm | 0.05 | 0.8627 | 0.7593 | 0.7051 |
+
+lmfit fits a straight line Vt(T) for every device, size, method and Vds. The worst of the 60
+lines misses by 1.57 mV (the max-gm line of pfet_01v8 at 1 um), where 5 mV is allowed. The
+alpha-power law Id = K * (Vgs - Vt)^alpha is fitted at 25 C to the 1.8 V curve, and to the
+1.2 V curve up to Vgs = 1.2 V. The range runs from the curve's constant-current Vt plus 0.2 V
+up to Vgs = Vds, and the fit is unweighted because the law stands for the drive near the
+supply. Residuals are in percent of the largest current in the range. The worst of the 30 fits
+misses by 2.32 percent (pfet_01v8_lvt at 1.8 V), where 5 percent is allowed. The first-order
+derate and ring checks use the 1.2 V fit.
+
+| device | alpha at 1.2 V | Vt at 1.2 V (V) | alpha at 1.8 V | Vt at 1.8 V (V) |
+|---|---|---|---|---|
+| nfet_01v8 | 1.486 ± 0.011 | 0.7129 | 1.168 ± 0.004 | 0.7565 |
+| nfet_01v8_lvt | 1.244 ± 0.006 | 0.6521 | 1.102 ± 0.003 | 0.6597 |
+| pfet_01v8 | 1.920 ± 0.007 | 0.5758 | 1.561 ± 0.009 | 0.6071 |
+| pfet_01v8_lvt | 2.220 ± 0.005 | 0.1900 | 1.668 ± 0.013 | 0.3401 |
+| pfet_01v8_hvt | 1.958 ± 0.010 | 0.7805 | 1.390 ± 0.009 | 0.8762 |
+
+pfet_01v8_lvt leaks close to its target at 110 C. At Vgs = 0 its |Id| is 0.801 of the
+constant-current target at 0.42/0.35 and |Vds| = 1.8 V (0.578 at 1.2 V), and 0.478 and 0.344
+at 1/0.35, so its constant-current Vt at 1.8 V is only 50 mV at 1 um and 16 mV at 0.42 um. A
+curve that starts above its target stops the stage, and build/report/vt.md lists every curve
+above a tenth of its target.
+
+These figures were made by `serviceage vt` at commit 3edbb1d. The counts of lines and fits
+and the two worst are from `serviceage vt` in the working tree of 0901c6b, with the two sizes
+of sa_buf_1 added to the sweep. Neither new size sets a worst figure.
+
+## Threshold-shift model
+
+The model is the one of the reference on fast BTI stress and recovery under DVFS, stated in
+config/bti.toml. Its shape is fixed, and its constants (the power-law exponent, the recovery
+slope per decade and its reference time, the lifetime) are inputs, not facts the project
+claims. serviceage.bti.model implements the three laws:
+
+* stress, dVt(t) = A * t^n;
+* recovery after the stress ends at ts, dVt(ts) * max(0, 1 - r * log10(1 + (t - ts) / t1));
+* superposition at a supply step (Section VIII of that reference). At a step down the shift
+  stressed so far recovers on its own clock, and the new level adds a fresh power-law
+  component. At a step up the stressed shift goes on at the new level from its equivalent
+  stress time, so a level split into two steps gives the same shift as one step.
+
+The first release builds the five-year corners of Table I directly, so the exponent, the
+recovery slope and its reference time matter only for other lifetimes and for the DVFS
+profiles of the next release. `serviceage stress` still reads config/bti.toml, and it stops
+when a key is missing, unknown or not a number, or when lifetime_years and anchor_vdd are not
+the five years and the 1.2 V supply that Table I and the aged corners are built for.
+
+The five-year shifts at 1.2 V come from Table I (threshold voltage drifting per workload) of
+the reference on BTI-induced activation failure of DRAM in 3D-stacked systems. They enter
+config/workloads.csv through `python tools/extract_workloads.py REFERENCE`, which reads the
+table from the reference text, so nothing is retyped:
+
+| workload | aggressive (mV) | complementary (mV) |
+|---|---|---|
+| 98 % | 35.3 | 12.0 |
+| 95 % | 34.8 | 15.1 |
+| 90 % | 34.3 | 18.1 |
+| 85 % | 33.7 | 20.0 |
+| 75 % | 32.6 | 22.8 |
+
+A shift is applied by wrapping a transistor in a subcircuit that puts a DC source in series
+with its gate (templates/bti_wrapper.sp, one wrapper per flavour in build/bti/wrappers.spice).
+The inner gate of an nfet sits dvt below its terminal and that of a pfet dvt above it, so a
+positive dvt weakens either. The kit's model is not copied or edited.
+
+`serviceage shift-proof` sweeps Id-Vg on a fresh device and on wrapped devices at each of the
+ten Table I values and at zero, for each flavour at its 1 um width and at 25, 80 and 110 C.
+Both Vt methods must see the requested shift within 1 mV and with its sign. The constant-current
+Vt is taken at |Vds| of 0.05 and 1.2 V and the maximum-gm Vt at 0.05 V, so build/vt/shift_proof.csv
+holds 450 rows of requested shifts and 45 of zero shift. The worst error of each flavour and
+method:
+
+| device | method | Vds (V) | worst error (mV) | where |
+|---|---|---|---|---|
+| nfet_01v8 | constant current | 0.05 | +0.0033 | 25 C, 18.1 mV |
+| nfet_01v8 | constant current | 1.2 | +0.0039 | 80 C, 12.0 mV |
+| nfet_01v8 | max gm | 0.05 | -0.0086 | 110 C, 32.6 mV |
+| nfet_01v8_lvt | constant current | 0.05 | -0.0052 | 25 C, 33.7 mV |
+| nfet_01v8_lvt | constant current | 1.2 | -0.0033 | 25 C, 32.6 mV |
+| nfet_01v8_lvt | max gm | 0.05 | -0.0089 | 25 C, 32.6 mV |
+| pfet_01v8 | constant current | 0.05 | +0.0085 | 80 C, 32.6 mV |
+| pfet_01v8 | constant current | 1.2 | -0.0037 | 25 C, 18.1 mV |
+| pfet_01v8 | max gm | 0.05 | -0.0031 | 110 C, 22.8 mV |
+| pfet_01v8_hvt | constant current | 0.05 | -0.0113 | 25 C, 18.1 mV |
+| pfet_01v8_hvt | constant current | 1.2 | -0.0028 | 25 C, 18.1 mV |
+| pfet_01v8_hvt | max gm | 0.05 | +0.0017 | 80 C, 18.1 mV |
+| pfet_01v8_lvt | constant current | 0.05 | +0.0121 | 80 C, 32.6 mV |
+| pfet_01v8_lvt | constant current | 1.2 | -0.0072 | 25 C, 18.1 mV |
+| pfet_01v8_lvt | max gm | 0.05 | -0.0047 | 110 C, 32.6 mV |
+
+The worst of all is +0.012 mV, against a bound of 1 mV, and a zero shift measures below
+1e-9 mV. The step ran its 15 decks in 2.7 s on this 8-core machine from an empty cache. These
+figures were made by `serviceage shift-proof` at commit a91e6f9.
+
+## Cells and corners
+
+| cell | function | hd counterpart | devices | built |
+|---|---|---|---|---|
+| sa_inv_1 | Y = !A | inv_1 | nfet 0.65/0.15, pfet hvt 1.0/0.15 | yes |
+| sa_inv_4 | Y = !A | inv_4 | four legs of inv_1 | yes |
+| sa_buf_1 | X = A | buf_1 | inverter of nfet 0.42, pfet hvt 0.64, then an output inverter of nfet 0.52, pfet hvt 0.79 | yes |
+| sa_nand2_1 | Y = !(A & B) | nand2_1 | nfets 0.65 in series, pfets hvt 1.0 | yes |
+| sa_nor3_1 | Y = !(A \| B \| C) | nor3_1 | nfets 0.65, pfets hvt 1.0 three in series | yes |
+| sa_a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | a22oi_1 | nfets 0.65, pfets hvt 1.0 | yes |
+| sa_mux2_1 | X = S ? A1 : A0 | mux2_1 | inverting mux stage and select inverter of 0.42 devices, output inverter as inv_1 | yes |
+| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | inverters of A, TE_B and !TE_B (nfet 0.42, pfet hvt 0.64); output stacks as inv_1, with the devices of !A at the rails and the enable devices next to Z | yes |
+
+Each cell is one subcircuit in cells/sky130/ with the hd pin names and order. Every device size they
+use is one of the sizes that `serviceage sweep` sweeps. For every arc, every side state that
+sensitises it is simulated, and a table without `when` holds at each point the greatest
+delay and the greatest transition over those states. The select arc of
+sa_mux2_1 is non-unate, so it is written as two timing groups, a positive_unate one (A0 low,
+A1 high) and a negative_unate one (A0 high, A1 low), each with its own side state. signoff's
+liberty and arcs checks accept that pair. sa_a22oi_1 carries 24 series of side states and
+edges, 3960 transients in its 1.2 V deck, below the 5000 that config/sky130/cells.toml allows a deck.
+
+| corner | VDD | T | built |
+|---|---|---|---|
+| tt_025C_1v80 | 1.8 V | 25 C | yes |
+| tt_025C_1v20 | 1.2 V | 25 C | yes |
+| tt_025C_1v20_5y_w98_in0, _w95_in0, _w90_in0, _w85_in0, _w75_in0 | 1.2 V | 25 C | yes; in CI for five cells |
+
+The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 15
+from 0.01 to 10 ns at 1.2 V, two of them added for sa_ebufn_1 (review row A41). Each load axis runs from the first to the last load of the
+counterpart's index in the hd library, with 11 to 13 loads. Both were chosen by the grid study
+and are listed in config/sky130/cells.toml with the misses that made them. At every corner the last
+slew must reach the largest output transition of that corner's tables. The closest is
+sa_a22oi_1 rising from B2 at 1.8 V, 1.930 ns at its last load against the 2 ns axis, and at
+1.2 V it is 7.33 ns against 10 ns (`serviceage check slew-axis`, commit 71af8bc).
+
+`serviceage grid-study` simulates every midpoint of every table and compares it with the
+bilinear value that OpenSTA would look up, at the arcs check's bound of 5 percent or 2 ps. At
+commit e68dcc0 it found no miss in 14,352 midpoints of the six cells at both fresh corners.
+The closest were -2.16 ps of 2.19 ps allowed at 1.8 V (sa_inv_4 cell_fall) and +9.64 ps of
+9.75 ps at 1.2 V (sa_a22oi_1 rise_transition). It took 362.6 s on 8 cores for the four new
+cells and runs outside CI. On the 15-slew 1.2 V axis of commit 646f98e it found no miss in
+10,416 midpoints of the seven cells at tt_025C_1v20 (closest +41.30 ps of 42.84 ps, sa_inv_4
+fall_transition at 1.5 ns and 0.3688 pF, 278.9 s on 8 cores), and the clocked sa_ebufn_1 had
+none in 1320 at tt_025C_1v80 (commit 720da20). sa_buf_1 had no miss in 440 midpoints at
+tt_025C_1v80 and 560 each at tt_025C_1v20 and w98 (`serviceage grid-study`, working tree of
+0901c6b, 46.5 s on three cores). Its closest was -2.21 ps of 4.53 ps allowed at 1.8 V
+(cell_rise at 0.3643 ns and 0.6474 fF).
+
+### How the axes grew
+
+- Each cell's load axis started as 7 loads spaced geometrically between the first and last
+  load of its hd counterpart's index. hd's slews stop at 1.5 ns, but sa_inv_1 rose in 1.91 ns
+  at its last load at 1.8 V (`serviceage check slew-axis` on the 1.5 ns axis of commit
+  b1bda92), so our 1.8 V axis runs to 2 ns.
+- Geometric axes of 9 slews by 7 loads missed 26 of 576 midpoints at tt_025C_1v80 (worst
+  -6.4 ps against 2 ps, cell_fall at 1.5 ns and 2.4 fF; a run of the study before commit
+  9f98c76, with the first step rule). The slow end of each slew axis was then spaced linearly
+  and each load axis took four points in its first four intervals. On these axes
+  `serviceage grid-study` at commit cc5117c found no miss at either fresh corner: worst
+  -1.98 ps of 2.14 ps allowed at 1.8 V (sa_inv_1 cell_fall) and +3.17 ps of 3.68 ps at 1.2 V
+  (sa_nand2_1 rise_transition).
+- The four cells added next were studied on the same rule. sa_inv_4 missed 8 of 440
+  midpoints at 1.8 V (worst -25.18 ps of 21.27 ps, cell_fall at 1.875 ns and 0.1143 pF) and
+  1 of 480 at 1.2 V (+58.86 ps of 55.24 ps, rise_transition at 2.75 ns and 0.1143 pF), and
+  took two loads. sa_mux2_1 missed 10 of 1760 at 1.8 V (worst +6.45 ps of 4.03 ps,
+  rise_transition at 1.875 ns and 0.004612 pF) and took one. Its misses came from the
+  transition of the slowest side state jumping where two states traded places, and they went
+  only when each table took its greatest transition.
+- With those loads and each table holding the greatest transition, the study at commit
+  e68dcc0 found no miss in 14,352 midpoints of the six cells at both fresh corners: worst
+  -2.16 ps of 2.19 ps allowed at 1.8 V (sa_inv_4 cell_fall at 0.3643 ns and 7.27 fF) and
+  +9.64 ps of 9.75 ps at 1.2 V (sa_a22oi_1 B1 rise_transition at 0.7321 ns and 0.63 fF). At
+  w98 on the same axes it found none on the six combinational cells at commit 158b065 (worst
+  +40.76 ps of 44.09 ps, sa_inv_4 fall_transition at 1.5 ns and 0.3688 pF).
+- The clocked sa_ebufn_1 (review row A39) then missed at tt_025C_1v20 on its disable
+  rise_transition at 0.1577 ns and, with that slew added, on its enable fall_transition at
+  0.7321 ns (review row A41), so the 1.2 V axis took both slews. On those 15 slews the study
+  at commit 646f98e found no miss in 10,416 midpoints of the seven cells at tt_025C_1v20 nor
+  in 10,416 at w98, and none on sa_ebufn_1 at tt_025C_1v80 (commit 720da20, 1320 midpoints,
+  worst -2.52 ps of 4.55 ps).
+- sa_buf_1 on the rule's loads had no miss in 440 midpoints at 1.8 V and 560 each at
+  tt_025C_1v20 and w98 (working tree of 0901c6b). Closest to the bound were -2.21 ps of
+  4.53 ps at 1.8 V (cell_rise at 0.3643 ns and 0.6474 fF) and +9.78 ps of 24.65 ps at
+  tt_025C_1v20 (fall_transition at 9 ns and 35.92 fF), +9.61 ps of 26.68 ps at w98.
+
+## Input capacitance
+
+Each input's rise_capacitance and fall_capacitance is the charge that its source delivers over
+a full swing, divided by the swing, at the middle slew and the first load. `serviceage check
+input-cap` compares every written figure with a transient of its own deck: the pin swings in
+1.25 ns under the same side state and load, and the charge drawn up to 2 ns past the ramp,
+over the swing, must agree within 2 percent. That catches a factor of 2, a figure of the wrong
+pin or the wrong unit. It cannot catch a swap of rise and fall, because in our tables the two
+differ by less than the bound (sa_nand2_1's B at 1.2 V would read +1.95 percent).
+
+The window is the time scale of an edge that timing sees. A node between series devices goes
+on charging through subthreshold current long after that: on sa_a22oi_1's A2 fall at 1.2 V the
+node between the A1 and A2 nfets adds 1.9 percent between a few nanoseconds and 100 us. The
+earlier reference, an AC run at 1 kHz integrated over the swing, counted that charge and put
+the figure at -2.30 percent, and no AC frequency stands for an edge (A2 reads 1.751, 1.703 and
+1.593 fF at 1 kHz, 1 MHz and 10 MHz, and sa_inv_1 is 3.1 percent off at 10 MHz already). The
+charge after 100 us, less the leakage before and after the edge, is printed beside each
+comparison and not judged (review row A50). With this check all 72 figures at both fresh
+corners pass, the worst at -0.14 percent (sa_nand2_1's B fall at 1.8 V) and A2's fall at
+-0.03 percent (`serviceage check input-cap` on the full build of the working tree of 56b4718).
+
+## Three-state cell
+
+sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured with TE_B low,
+and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how each
+is measured. Its output stage is clocked: the pfet and nfet of !A sit at the rails, and the pfet
+and nfet next to Z take teb and te, made from TE_B by two inverters, so that only internal edges
+reach the output stage (review row A39). The first version had the TE_B pfet at the rail driven
+by the pin itself. Its written disable from 1 at 1.2 V went from +442 ps at 1 ns to -2580 ps at
+10 ns (`make libs`, commit 8a9bc33), because the ramp on TE_B coupled into the stage for its
+whole length. The clocked stage's disable from 1 rises steadily with the slew, from 198.8 ps at
+0.01 ns to 2496.0 ps at 10 ns (`make libs`, commit 646f98e). signoff passes every item of the
+cell at every corner, enable tables included, and notes that it does not simulate
+three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build of commit
+50462c3).
+
+The disable tables are timed with Z held by an ideal source 2 percent of VDD off its enabled
+rail, from TE_B at 50 percent to the last crossing of a tenth of the held current before the
+edge. Their transition tables hold the 90 to 10 percent fall time of that current over the
+slew derate. `serviceage check three-state` simulates every disable table again with a deck of
+its own (templates/three_state_held.sp) on that definition, at every corner the cell is built
+at. Each table and its transition are run at three points of the table's axes and compared
+with the corner's written Liberty tables, interpolated bilinearly as OpenSTA does. A point
+passes within 2 ps or 5 percent of the simulated value, the bound of signoff's arcs check, and
+a table passes when its delay and its transition pass at all three points. The points are a
+grid point (0.75 ns at 1.8 V, 0.73208 ns at 1.2 V, and 4.0557 fF), a point between grid points
+in both axes (0.166605 and 0.18658 ns, 2.212 fF) and a point in the last interval of both axes
+(1.875 and 9 ns, 54.448 fF). Each entry below is table / simulated, then their difference, with
+the delay on the first line of each table and its transition on the second (`serviceage check
+three-state` in `make libs` on the full build of commit 286b32d, whose figures are also in
+build/three_state/CORNER.csv):
+
+| corner | table | grid point | between points | last interval |
+|---|---|---|---|---|
+| tt_025C_1v80 | cell_rise (from 0) | 99.68 / 99.67 ps, +0.01 ps | 70.74 / 72.49 ps, -1.75 ps | 70.72 / 70.84 ps, -0.12 ps |
+| tt_025C_1v80 | rise_transition | 41.80 / 41.81 ps, -0.01 ps | 12.94 / 13.36 ps, -0.41 ps | 90.78 / 90.76 ps, +0.02 ps |
+| tt_025C_1v80 | cell_fall (from 1) | 144.38 / 144.37 ps, +0.01 ps | 113.55 / 114.72 ps, -1.18 ps | 128.51 / 128.70 ps, -0.19 ps |
+| tt_025C_1v80 | fall_transition | 13.24 / 13.25 ps, -0.01 ps | 15.82 / 15.52 ps, +0.29 ps | 13.45 / 13.45 ps, 0.00 ps |
+| tt_025C_1v20 | cell_rise (from 0) | 387.50 / 387.49 ps, +0.01 ps | 156.88 / 157.67 ps, -0.79 ps | 1670.95 / 1673.21 ps, -2.26 ps |
+| tt_025C_1v20 | rise_transition | 103.51 / 103.52 ps, -0.01 ps | 16.84 / 16.51 ps, +0.33 ps | 889.27 / 889.89 ps, -0.62 ps |
+| tt_025C_1v20 | cell_fall (from 1) | 522.39 / 522.38 ps, +0.01 ps | 293.16 / 293.39 ps, -0.23 ps | 2335.20 / 2339.41 ps, -4.21 ps |
+| tt_025C_1v20 | fall_transition | 47.00 / 46.99 ps, +0.01 ps | 47.49 / 47.48 ps, +0.01 ps | 116.17 / 115.85 ps, +0.32 ps |
+| tt_025C_1v20_5y_w98_in0 | cell_rise (from 0) | 399.78 / 399.77 ps, +0.02 ps | 159.94 / 160.43 ps, -0.49 ps | 1773.01 / 1775.46 ps, -2.44 ps |
+| tt_025C_1v20_5y_w98_in0 | rise_transition | 107.98 / 107.98 ps, 0.00 ps | 15.51 / 15.07 ps, +0.44 ps | 887.78 / 888.28 ps, -0.50 ps |
+| tt_025C_1v20_5y_w98_in0 | cell_fall (from 1) | 541.88 / 541.87 ps, +0.01 ps | 303.17 / 303.38 ps, -0.21 ps | 2495.99 / 2500.28 ps, -4.29 ps |
+| tt_025C_1v20_5y_w98_in0 | fall_transition | 49.80 / 49.79 ps, +0.01 ps | 50.03 / 50.02 ps, +0.01 ps | 118.08 / 117.78 ps, +0.30 ps |
+| tt_025C_1v20_5y_w95_in0 | cell_rise (from 0) | 403.17 / 403.16 ps, +0.01 ps | 160.86 / 161.27 ps, -0.41 ps | 1812.79 / 1814.95 ps, -2.16 ps |
+| tt_025C_1v20_5y_w95_in0 | rise_transition | 108.08 / 108.09 ps, 0.00 ps | 15.67 / 15.06 ps, +0.61 ps | 887.58 / 887.83 ps, -0.24 ps |
+| tt_025C_1v20_5y_w95_in0 | cell_fall (from 1) | 546.96 / 546.95 ps, +0.01 ps | 305.81 / 306.01 ps, -0.20 ps | 2538.35 / 2542.63 ps, -4.27 ps |
+| tt_025C_1v20_5y_w95_in0 | fall_transition | 50.58 / 50.57 ps, +0.01 ps | 50.73 / 50.72 ps, +0.01 ps | 118.54 / 118.23 ps, +0.31 ps |
+| tt_025C_1v20_5y_w90_in0 | cell_rise (from 0) | 406.45 / 406.44 ps, +0.01 ps | 161.74 / 162.09 ps, -0.34 ps | 1850.82 / 1853.20 ps, -2.38 ps |
+| tt_025C_1v20_5y_w90_in0 | rise_transition | 108.19 / 108.19 ps, 0.00 ps | 15.82 / 15.06 ps, +0.76 ps | 886.97 / 887.38 ps, -0.41 ps |
+| tt_025C_1v20_5y_w90_in0 | cell_fall (from 1) | 551.92 / 551.91 ps, +0.01 ps | 308.41 / 308.60 ps, -0.20 ps | 2579.36 / 2583.62 ps, -4.26 ps |
+| tt_025C_1v20_5y_w90_in0 | fall_transition | 51.35 / 51.33 ps, +0.01 ps | 51.43 / 51.42 ps, +0.01 ps | 118.98 / 118.66 ps, +0.32 ps |
+| tt_025C_1v20_5y_w85_in0 | cell_rise (from 0) | 408.54 / 408.53 ps, +0.01 ps | 162.31 / 162.61 ps, -0.30 ps | 1875.60 / 1877.80 ps, -2.20 ps |
+| tt_025C_1v20_5y_w85_in0 | rise_transition | 108.22 / 108.22 ps, 0.00 ps | 15.92 / 15.07 ps, +0.85 ps | 886.82 / 887.10 ps, -0.28 ps |
+| tt_025C_1v20_5y_w85_in0 | cell_fall (from 1) | 555.08 / 555.06 ps, +0.02 ps | 310.07 / 310.26 ps, -0.19 ps | 2605.36 / 2609.62 ps, -4.26 ps |
+| tt_025C_1v20_5y_w85_in0 | fall_transition | 51.84 / 51.83 ps, +0.01 ps | 51.89 / 51.88 ps, +0.01 ps | 119.27 / 118.94 ps, +0.33 ps |
+| tt_025C_1v20_5y_w75_in0 | cell_rise (from 0) | 411.62 / 411.60 ps, +0.01 ps | 163.47 / 163.40 ps, +0.07 ps | 1912.14 / 1914.34 ps, -2.20 ps |
+| tt_025C_1v20_5y_w75_in0 | rise_transition | 108.24 / 108.24 ps, 0.00 ps | 16.40 / 15.12 ps, +1.28 ps | 886.52 / 886.72 ps, -0.20 ps |
+| tt_025C_1v20_5y_w75_in0 | cell_fall (from 1) | 559.76 / 559.74 ps, +0.01 ps | 312.55 / 312.73 ps, -0.18 ps | 2643.70 / 2647.95 ps, -4.24 ps |
+| tt_025C_1v20_5y_w75_in0 | fall_transition | 52.59 / 52.58 ps, +0.02 ps | 52.57 / 52.56 ps, +0.01 ps | 119.71 / 119.37 ps, +0.34 ps |
+
+All 14 disable tables pass, and their 14 transition tables with them. The closest delay to its
+bound is the 1.8 V cell_rise between points, -1.75 ps (-2.41 percent) of 3.62 ps allowed. The
+closest transition is the w75 rise_transition between points, +1.28 ps (+8.49 percent) of 2 ps
+allowed. It passes on the 2 ps floor, which rules below 40 ps. At 1.2 V the same point is off
+by +0.33 ps fresh and by +0.44 ps (w98) to +1.28 ps (w75) aged. The 28 decks ran in 25 s on
+three cores. Were the two delay tables swapped, every delay point would miss, the closest
+by -25.8 percent (cell_fall holding the disable from 0 at the 1.2 V grid point). The check also
+requires each written library to hold every disable table that signoff/pending does not list,
+equal to the characterised one, and none that it lists. A listed table and its transition are
+judged on their characterised figures, which are what the writer would write, so a row that
+passes is stale and fails the run. No row is listed, and every library holds both disable
+tables with their transitions.
+
+The enabled-level check stays as it was. With the pull of the study below attached and the
+driver enabled, Z stands at most 0.98 percent of VDD off its rail before the edge at every
+corner (the same run), against a bound of 2 percent.
+
+The former second simulation is now a study, printed beside the check's verdicts as STUDY
+lines, and it gates nothing. It times the move of Z by a tenth of VDD toward a pull that holds
+the enabled level 1 percent off its rail, less the same move after an ideal switch-off. As teb
+turns off the pfet next to Z, that pfet's overlap and channel charge lift Z, and the pull
+carries only microamperes, so the study times the pull carrying that charge away and not the
+driver. It reads the disable from 1 52.1 percent slower than the table at tt_025C_1v80, and
+62.0 to 66.5 percent slower at the 1.2 V corners. `tools/kick_study.py` replaces the two enable
+inverters by ideal edges that switch together (commit 646f98e, and the same figures in the
+working tree of 5ef8c80 at tt_025C_1v80):
+
+| corner | from | held current | pull move (move - drift) | error |
+|---|---|---|---|---|
+| tt_025C_1v80 | 1 | 7.38 ps | 263.49 - 99.50 = 163.98 ps | -95.5 % |
+| tt_025C_1v80 | 0 | 19.46 ps | 73.47 - 31.40 = 42.07 ps | -53.7 % |
+| tt_025C_1v20 | 1 | 4.01 ps | 1009.62 - 487.36 = 522.26 ps | -99.2 % |
+| tt_025C_1v20 | 0 | 30.77 ps | 138.97 - 60.79 = 78.18 ps | -60.6 % |
+
+With a stage that lets go at once, the study still reads 164 and 522 ps. That time is the lift
+of Z, which scales with the pull's weakness and not with the driver. `tools/kick_study.py
+--every-slew` runs the study at every slew of the axis, at the first load.
+
+The kit's sky130_fd_sc_hd__ebufn_1 is a different cell, so its disable tables are set beside
+ours for reference only. Ours at tt_025C_1v80 are interpolated at the kit's own index points
+that lie inside our axes, in ps (`python tools/disable_kit_table.py`, working tree of 5ef8c80,
+on the library above):
+
+| slew | kit cell_rise (from 0) | ours | kit cell_fall (from 1) | ours |
+|---|---|---|---|---|
+| 0.01 ns | 35.6 to 35.7 | 30.7 | 29.7 to 31.8 | 77.8 |
+| 0.02305 ns | 41.0 | 35.4 | 27.1 to 27.2 | 82.3 |
+| 0.05313 ns | 52.4 | 46.3 | 28.3 to 28.5 | 92.2 |
+| 0.1225 ns | 67.8 to 68.0 | 63.8 | 25.1 | 107.6 |
+| 0.2823 ns | 84.1 to 84.9 | 83.7 | 15.6 to 16.0 | 125.3 |
+| 0.6507 ns | 100.6 to 102.4 | 98.4 | -6.4 to -6.0 | 142.3 |
+| 1.5 ns | 101.9 to 106.9 | 84.8 | -58.6 | 137.7 |
+
+Each entry spans the kit's loads from 2.76 to 35.16 fF. Its last load, 78.26 fF, lies past our
+last load and is not used. Our disable from 0 is within 6.1 ps of the kit's up to 0.65 ns and
+17.1 to 22.1 ps faster at 1.5 ns. Our disable from 1 waits for teb, two inverters after TE_B,
+and is 46 to 196 ps slower than the kit's, which falls below zero at slow slews.
+
+The capacitance of Z, measured with TE_B high (`make libs`, commit 646f98e), is 0.512 fF at
+1.8 V and 0.541 fF at 1.2 V, for either level of A and either edge. With the enable devices
+next to Z, no node of the stage follows Z through an open device. The input-capacitance check
+agrees within 0.2 percent at both corners. The first version's stranded node between the
+output pfets had put its falling figure 5.3 and 8.9 percent below the small-signal charge.
+
+ebufn_1 is not in the counterparts library. The locked configuration of signoff's reference
+check lists the six combinational cells, so the kit comparison cannot include it, and no median
+is given for it.
+
+## Aged corners
+
+Each aged corner carries five years of BTI at one workload row of Table I, with every input
+held at 0 while the devices age. `serviceage stress` finds from an operating point which
+devices hold the stressed state, and those take the row's aggressive shift; all others take
+the complementary one (doc/method.rst, Aged corners). build/stress/CORNER/CELL.csv lists each
+instance with its Vgs, class and shift, and `serviceage netlist` puts each instance in the
+gate-source wrapper of its flavour at that shift. With inputs low, every pfet whose gate is
+low is stressed: both pfets of sa_inv_1 and sa_nand2_1's pull-ups, and in sa_ebufn_1 also the
+nfets of the enabled pull-down stack, whose gates are high. In sa_buf_1 the first pfet and
+the output nfet are stressed.
+
+| corner | workload | aggressive | complementary |
+|---|---|---|---|
+| tt_025C_1v20_5y_w98_in0 | 98 % | 35.3 mV | 12 mV |
+| tt_025C_1v20_5y_w95_in0 | 95 % | 34.8 mV | 15.1 mV |
+| tt_025C_1v20_5y_w90_in0 | 90 % | 34.3 mV | 18.1 mV |
+| tt_025C_1v20_5y_w85_in0 | 85 % | 33.7 mV | 20 mV |
+| tt_025C_1v20_5y_w75_in0 | 75 % | 32.6 mV | 22.8 mV |
+
+The five _in1 corners (tt_025C_1v20_5y_w98_in1 to _w75_in1) carry the same rows with every
+input held at 1 instead, the other natural idle state. The operating point then stresses the
+other network: the pull-down nfets of sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and
+sa_a22oi_1 take the aggressive shift and their pfets the complementary one. sa_ebufn_1 idles
+disabled (TE_B high), so the inverters of A and TE_B and the rail devices of !A flip, while
+both enable devices next to Z hold no gate field. The hand class table (tests/cases/bti)
+gives the classes of sa_inv_1, sa_nand2_1 and sa_ebufn_1 at each level, worked out from the
+topology, and the stress-class check holds each corner to the classes of its own level.
+
+A user picks the set by the idle state of the design, or the worse of the two. The same set is
+the slower at every workload row, for every cell and output edge (`serviceage report` on the
+full build of commit 1b4db46, Idle state, which gives every row). The figures are each set's
+greatest written derate over the cell's arcs:
+
+| cell | rising output slower with | w98 low / high | w75 low / high | falling output slower with | w98 low / high | w75 low / high |
+|---|---|---|---|---|---|---|
+| sa_inv_1 | inputs low | 1.191 / 1.059 | 1.174 / 1.117 | inputs high | 1.157 / 1.475 | 1.304 / 1.438 |
+| sa_inv_4 | inputs low | 1.191 / 1.059 | 1.174 / 1.117 | inputs high | 1.155 / 1.464 | 1.298 / 1.428 |
+| sa_buf_1 | inputs high | 1.078 / 1.237 | 1.151 / 1.218 | inputs low | 1.173 / 1.046 | 1.155 / 1.100 |
+| sa_nand2_1 | inputs low | 1.191 / 1.059 | 1.174 / 1.117 | inputs high | 1.136 / 1.408 | 1.262 / 1.376 |
+| sa_nor3_1 | inputs low | 1.217 / 1.070 | 1.199 / 1.134 | inputs high | 1.129 / 1.386 | 1.248 / 1.356 |
+| sa_a22oi_1 | inputs low | 1.212 / 1.065 | 1.194 / 1.130 | inputs high | 1.125 / 1.374 | 1.240 / 1.345 |
+| sa_mux2_1 | inputs high | 1.127 / 1.204 | 1.133 / 1.188 | inputs high | 1.208 / 1.216 | 1.185 / 1.209 |
+| sa_ebufn_1 | inputs high | 1.158 / 1.266 | 1.155 / 1.236 | inputs high | 1.180 / 1.214 | 1.162 / 1.197 |
+
+The greatest fall derates with inputs high sit at the slowest ramp, as those with inputs low do
+(Derates): the nfets now carry the aggressive shift, and on a 10 ns ramp the output moves only
+once the input has crossed their threshold. The ring of sa_inv_1 slows by 8.09 percent at
+w98_in1 against 13.04 percent at w98_in0 (Ring oscillator).
+
+The full build, `make libs`, characterises all eight cells at all twelve built corners, and
+`signoff run signoff/serviceage.toml` passes every item on it but the four DVFS corners that
+are not built yet, which stand on signoff/pending: SIGNOFF OPEN serviceage-full with liberty
+336 of 340, logic 96 of 96, arcs 1932 of 1932, lock, rebuilt and both faults passing, on the
+full build of commit 1b4db46. Before the _in1 corners the same build passed whole (SIGNOFF PASS
+serviceage-full with arcs 1127 of 1127 at commit 286b32d). `signoff run signoff/counterparts.toml` passes on the same build. CI cannot build that on two cores
+within its hour, because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a
+1.2 V corner. CI therefore runs `serviceage libs --aged-sample`, which builds every cell at
+the fresh corners and at w98, and the six cells of `[aged_sample]` in config/sky130/cells.toml
+(sa_inv_1, sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the other four aged
+corners, and runs signoff with `-D build=sample`. w98 is the one entry of `full_corners` in
+`[aged_sample]`, because the timed chain passes through sa_a22oi_1 and sa_mux2_1 and CI gates
+the timed paths at w98 (Timed paths). Their two 1.2 V decks add about 580 CPU-s to CI, the
+212.9 and 366.8 CPU-s of the budget table (`make libs`, commit 646f98e). The two cells it leaves to the full build at w95, w90, w85 and w75 stand on
+signoff/pending under serviceage-sample, a row per cell and corner. The sample is fixed in the
+configuration and does not depend on the commit.
+
+A first look at w98 (`tools/first_look.py`, commit 158b065). With inputs low the pull-up pfets
+are stressed (35.3 mV) and the nfets take 12 mV, so the rising outputs slow more than the
+falling ones:
+
+| cell | arc | slew, load | cell_rise aged / fresh | cell_fall aged / fresh |
+|---|---|---|---|---|
+| sa_inv_1 | A to Y | 0.1 ns, 0.5 fF | 1.0855 | 1.0292 |
+| sa_inv_1 | A to Y | 1 ns, 5.83 fF | 1.0620 | 1.0355 |
+| sa_inv_1 | A to Y | 5 ns, 181 fF | 1.1240 | 1.0209 |
+| sa_nand2_1 | A to Y | 0.1 ns, 0.5 fF | 1.0927 | 1.0273 |
+| sa_nand2_1 | A to Y | 1 ns, 5.63 fF | 1.0621 | 1.0342 |
+| sa_nand2_1 | A to Y | 5 ns, 167 fF | 1.1207 | 1.0273 |
+| sa_nand2_1 | B to Y | 0.1 ns, 0.5 fF | 1.1078 | 1.0258 |
+| sa_nand2_1 | B to Y | 1 ns, 5.63 fF | 1.0637 | 1.0331 |
+| sa_nand2_1 | B to Y | 5 ns, 167 fF | 1.1209 | 1.0299 |
+
+The stressed devices are XMP0 of sa_inv_1 and XMPA and XMPB of sa_nand2_1. The falls slow too,
+by 2 to 4 percent, because the complementary 12 mV weakens the nfets. At every aged corner the
+largest output transition stays inside the 10 ns axis: 8.85 ns at w98 (sa_a22oi_1 rising from
+B2), against 7.33 ns fresh.
+
+samples/ holds sa_inv_1's Liberty at tt_025C_1v20 and at tt_025C_1v20_5y_w98_in0, copies of
+build/samples, which `serviceage liberty` writes in every build. signoff's rebuilt check holds
+them equal to the build.
+
+The grid study at tt_025C_1v20_5y_w98_in0 (`serviceage grid-study`, commit 646f98e, on eight
+cores) found no miss in the 10,416 midpoints of the seven cells, on the shared 1.2 V axes of 15
+slews: the closest was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and
+0.3688 pF). The same study at tt_025C_1v20 found none either (review row A41).
+
+## Derates
+
+Per-cell ageing derates replace one flat late derate. `serviceage derate` writes, for each aged
+corner, build/derate/CORNER.csv with every cell, arc, output edge, side state and grid point,
+and build/derate/CORNER.tcl with one `set_timing_derate -late -cell_delay` per cell and input
+edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The table gives each
+cell's greatest cell_rise and cell_fall derate over its arcs, the disable arc of sa_ebufn_1
+included, and in brackets the points left without a ratio because the fresh delay is not
+positive or is below a tenth of the slew (`tools/derate_table.py` on the full build of commit
+ec77f7b):
+
+| corner | sa_inv_1 | sa_inv_4 | sa_buf_1 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304 (0) | 1.174 / 1.298 (5) | 1.151 / 1.155 (0) | 1.174 / 1.262 (0) | 1.199 / 1.248 (0) | 1.194 / 1.240 (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (0) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266 (0) | 1.181 / 1.261 (5) | 1.132 / 1.162 (0) | 1.181 / 1.229 (0) | 1.206 / 1.217 (0) | 1.201 / 1.210 (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (0) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240 (0) | 1.185 / 1.236 (5) | 1.119 / 1.166 (0) | 1.185 / 1.207 (0) | 1.210 / 1.197 (0) | 1.205 / 1.190 (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (0) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199 (0) | 1.188 / 1.196 (5) | 1.099 / 1.169 (0) | 1.188 / 1.172 (0) | 1.214 / 1.164 (0) | 1.209 / 1.158 (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (0) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157 (0) | 1.191 / 1.155 (5) | 1.078 / 1.173 (0) | 1.191 / 1.136 (0) | 1.217 / 1.129 (0) | 1.212 / 1.125 (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (0) |
+
+Every written derate passes both of its checks, so each Tcl file carries both input edges of all
+eight cells, 16 lines. Before this release the derate-sense check also held each derate within
+a factor of 3 of the first order. The greatest fall derates of sa_inv_1, sa_inv_4, sa_nand2_1,
+sa_nor3_1 and sa_a22oi_1 missed that band at every aged corner, so the Tcl left out their rising
+input (25 edges, timed fresh, up to 30.4 percent optimistic for sa_inv_1 at w75). The band was
+the wrong reference, not the tables (review rows A33 and T1). The disable arc of sa_ebufn_1 now
+gives ratios under TE_B rising as well, because its tables pass the held-current check
+(Three-state cell); before, its 330 points a corner had none.
+
+The rising outputs age most at w98, as the pull-up pfets hold the stressed state with every input
+low, except in sa_buf_1, sa_mux2_1 and sa_ebufn_1, whose output stage nfets are stressed
+instead. Going from w98 to w75 the aggressive shift falls from 35.3 to 32.6 mV and the
+complementary one rises from 12 to 22.8 mV, and the fall derates of the single-stage cells pass
+their rise derates. sa_buf_1's rise derate grows from w98 to w75 because the output pfet that
+drives the rising edge holds the complementary shift. The greatest fall ratios sit at the
+slowest ramp and least load, where the fresh delay is near a tenth of the 10 ns ramp. At 1.2 V
+Vtn + |Vtp| exceeds VDD, so on such a ramp the output moves only once the input has crossed the
+nfet's threshold, and the nfets' shift moves that crossing. There the derates run up to 4.41
+times the first order, alpha * dVt / (VDD - Vt) of the driving network (sa_inv_1's cell_fall at
+w75), which the sense check prints beside each verdict and does not gate. The least is 0.59
+times (sa_ebufn_1's disable from 0 at w98).
+
+| check | result (`make libs` on the full build of commit ec77f7b; the faults as noted) |
+|---|---|
+| derate sense: derate minus 1 has the sign of the shift on the driving network | 190 of 190 pass at the five aged corners |
+| derate magnitude: every written derate simulated again at its own point and side state, with gate sources placed by the check at the stress file's shifts, within 10 percent of derate minus 1 | 190 of 190 pass, from -0.26 to +0.22 percent (both at sa_ebufn_1's disable from 0, at w90 and w95) |
+| derate magnitude at w98 with the shifts of the hand class table and Table I: the greatest cell_rise and cell_fall of sa_inv_1, sa_nand2_1 and sa_ebufn_1 | 6 of 6 pass, from -0.01 to +0.07 percent |
+| stress classes: the stress files of sa_inv_1, sa_nand2_1 and sa_ebufn_1 against the hand class table and Table I | 15 of 15 pass |
+| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1 with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand | all stages within 2e-5, both edges of the input, no warning (`bash .ci/run`, commit ec77f7b) |
+| fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check in `signoff run signoff/serviceage.toml` on the full build of ec77f7b: sa_inv_1's greatest cell_rise derate minus 1 becomes -0.0559 against XMP0's +35.3 mV. The derate-magnitude check catches it too, at -181.35 percent (the fault's build and both checks run by hand on a copy of the working tree of 0901c6b) |
+| fault double_shift (every shift applied twice) | caught by the derate-magnitude check in the same signoff run; by hand as above, +133.47 percent on cell_rise and +103.94 percent on cell_fall, while the derate-sense check passes it |
+
+Both faults remake only sa_inv_1 at w98 and judge only that cell and corner, taking the rest
+from the build: 34 s for the two within the whole signoff run above.
+
+## Synthesis with Yosys
+
+`serviceage synth` maps a small design onto every written library and checks what comes out.
+synth/design.v is an adder and comparator behind a 2:1 select, whose 3-bit result also drives a
+bus through a three-state buffer. It has 8 input bits, so every input vector can be simulated.
+synth/map.tcl maps it onto one library with `read_verilog`, `proc`, `tribuf`, `synth`, a
+techmap of each `$_TBUF_` onto sa_ebufn_1 with an inverter on TE_B, `abc -liberty` and
+`stat -liberty`. `tribuf` must come before any optimisation, because `synth` otherwise folds
+`enable ? result : 'z` into `result`.
+
+A library passes when all of these hold:
+
+* every table has the size of its lu_table_template, and the library holds a buffer cell, both
+  of which ABC needs (doc/method.rst, Templates and mapping);
+* every cell of the mapped netlist is a cell of the library;
+* Yosys proves the mapped netlist equal to the RTL, with each three-state buffer split into its
+  data and its enable, so the enable polarity is proved as well as the logic;
+* Icarus Verilog finds every output equal on all 256 input vectors, with high impedance
+  compared as a value of its own.
+
+A library that fails gives one line naming it and the reason, and the stage fails. The results
+go to build/synth/CORNER.txt, and the netlist, cell models and logs to build/synth/CORNER/. Each
+Yosys call gets its own short TMPDIR under /tmp, because yosys-abc hangs under a long TMPDIR
+when TERM is unset.
+
+`serviceage synth` in `make libs` on the full build of commit 286b32d gives:
+
+| corner | sa_inv_1 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_ebufn_1 | area (um2) | proof | simulation |
+|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v80 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w75_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w85_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w90_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w95_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+| tt_025C_1v20_5y_w98_in0 | 19 | 31 | 2 | 2 | 3 | 242.7328 | proven, 13 of 13 equiv cells | 256 of 256 vectors equal |
+
+ABC picks the same 57 cells at every corner. It places no sa_buf_1, sa_inv_4 or sa_mux2_1 in
+this design, but without sa_buf_1 the same libraries stop ABC (Yosys ends with `ABC failed with
+status B`), so the stage refuses them first. The libraries that commit 5ef8c80 wrote itself,
+under one template, stop ABC on its assertion at every corner.
+
+## Timed paths
+
+`serviceage paths` times three small netlists of our cells with OpenSTA and with ngspice, and
+gates the two against each other at every corner where all their cells are built. Each path is
+a structural Verilog file in sta/paths/. config/sky130/paths.toml gives its input slew (0.1 ns), its
+output load (5 fF) and, for every net between cells, the layer, length and number of pi
+segments of its wire.
+
+| path | cells, input first | wires |
+|---|---|---|
+| chain | sa_inv_1, sa_buf_1, sa_nand2_1 (A, B = 1), sa_nor3_1 (C, A = B = 0), sa_a22oi_1 (B1, B2 = 1, A1 = 1, A2 = 0), sa_mux2_1 (S, A0 = 0, A1 = 1), sa_mux2_1 (S, A0 = 1, A1 = 0), sa_inv_4, sa_ebufn_1 (A, TE_B = 0) | 20 to 1000 um of met1 and met2, with 1000 um of met1 after sa_inv_4 |
+| enable | sa_ebufn_1 (TE_B falling, A = 1), sa_inv_1, sa_inv_1 | 50 to 200 um of met1 and met2 |
+| ring | the 11 sa_inv_1 of the ring oscillator, cut open | 20 um of met1 on every net |
+
+The stage writes build/paths/NAME.spef for each path, with the width, resistance and
+capacitance of met1 and met2 read from the kit's nominal tech LEF. At each corner it then:
+
+* times every input edge with OpenSTA from build/lib/serviceage__CORNER.lib and the SPEF,
+  writes SDF, and times the path again from that SDF, which must give the same arrival within
+  1 ps;
+* simulates the path in ngspice on the corner's build netlists, with the wires read back from
+  the SPEF, from the input's 50 percent point to the output's (doc/method.rst, Timed paths);
+* writes build/paths/CORNER.csv, one row a path and input edge, and each pin's ngspice arrival
+  and transition to build/paths/CORNER/NAME.nodes.csv.
+
+A path, edge and corner passes when the STA arrival is within 10 percent of the ngspice delay,
+the error being (STA - ngspice) / ngspice. A miss fails the stage, as does any run that cannot
+be read. The enable path times only a falling TE_B, because a disable releases Z, which then
+keeps its level. The three-state disable check judges the disable (Three-state cell). CI builds
+every cell at w98 (Aged corners), so it gates the paths at the two fresh corners and w98. The
+full build gates all seven corners.
+
+The table comes from `serviceage paths` in `make libs` on the full build of commit 286b32d
+(`tools/paths_table.py`). Arrivals and delays are in ns.
+
+| path | edge | corner | STA arrival | SDF arrival | ngspice delay | error |
+|---|---|---|---|---|---|---|
+| chain | rise to rise | tt_025C_1v80 | 2.6111 | 2.6111 | 2.6217 | -0.41 % |
+| chain | fall to fall | tt_025C_1v80 | 2.1882 | 2.1882 | 2.2371 | -2.19 % |
+| enable | fall to rise | tt_025C_1v80 | 0.6716 | 0.6716 | 0.6598 | +1.78 % |
+| ring | rise to fall | tt_025C_1v80 | 0.4697 | 0.4697 | 0.4800 | -2.13 % |
+| ring | fall to rise | tt_025C_1v80 | 0.5156 | 0.5156 | 0.5247 | -1.75 % |
+| chain | rise to rise | tt_025C_1v20 | 10.2367 | 10.2367 | 10.3513 | -1.11 % |
+| chain | fall to fall | tt_025C_1v20 | 7.0218 | 7.0218 | 7.3241 | -4.13 % |
+| enable | fall to rise | tt_025C_1v20 | 2.7034 | 2.7034 | 2.6462 | +2.16 % |
+| ring | rise to fall | tt_025C_1v20 | 1.4218 | 1.4218 | 1.4942 | -4.85 % |
+| ring | fall to rise | tt_025C_1v20 | 1.5811 | 1.5811 | 1.6536 | -4.39 % |
+| chain | rise to rise | tt_025C_1v20_5y_w98_in0 | 11.5941 | 11.5941 | 11.7249 | -1.11 % |
+| chain | fall to fall | tt_025C_1v20_5y_w98_in0 | 7.8683 | 7.8683 | 8.2061 | -4.12 % |
+| enable | fall to rise | tt_025C_1v20_5y_w98_in0 | 2.9445 | 2.9445 | 2.8825 | +2.15 % |
+| ring | rise to fall | tt_025C_1v20_5y_w98_in0 | 1.6302 | 1.6302 | 1.7040 | -4.33 % |
+| ring | fall to rise | tt_025C_1v20_5y_w98_in0 | 1.8281 | 1.8281 | 1.9015 | -3.86 % |
+| chain | rise to rise | tt_025C_1v20_5y_w95_in0 | 11.6748 | 11.6748 | 11.8082 | -1.13 % |
+| chain | fall to fall | tt_025C_1v20_5y_w95_in0 | 7.9063 | 7.9063 | 8.2485 | -4.15 % |
+| enable | fall to rise | tt_025C_1v20_5y_w95_in0 | 2.9854 | 2.9854 | 2.9217 | +2.18 % |
+| ring | rise to fall | tt_025C_1v20_5y_w95_in0 | 1.6314 | 1.6314 | 1.7076 | -4.46 % |
+| ring | fall to rise | tt_025C_1v20_5y_w95_in0 | 1.8280 | 1.8280 | 1.9037 | -3.98 % |
+| chain | rise to rise | tt_025C_1v20_5y_w90_in0 | 11.7542 | 11.7542 | 11.8902 | -1.14 % |
+| chain | fall to fall | tt_025C_1v20_5y_w90_in0 | 7.9439 | 7.9439 | 8.2903 | -4.18 % |
+| enable | fall to rise | tt_025C_1v20_5y_w90_in0 | 3.0260 | 3.0260 | 2.9606 | +2.21 % |
+| ring | rise to fall | tt_025C_1v20_5y_w90_in0 | 1.6325 | 1.6325 | 1.7110 | -4.58 % |
+| ring | fall to rise | tt_025C_1v20_5y_w90_in0 | 1.8278 | 1.8278 | 1.9058 | -4.09 % |
+| chain | rise to rise | tt_025C_1v20_5y_w85_in0 | 11.7962 | 11.7962 | 11.9338 | -1.15 % |
+| chain | fall to fall | tt_025C_1v20_5y_w85_in0 | 7.9623 | 7.9623 | 8.3113 | -4.20 % |
+| enable | fall to rise | tt_025C_1v20_5y_w85_in0 | 3.0515 | 3.0515 | 2.9849 | +2.23 % |
+| ring | rise to fall | tt_025C_1v20_5y_w85_in0 | 1.6315 | 1.6315 | 1.7115 | -4.67 % |
+| ring | fall to rise | tt_025C_1v20_5y_w85_in0 | 1.8255 | 1.8255 | 1.9051 | -4.18 % |
+| chain | rise to rise | tt_025C_1v20_5y_w75_in0 | 11.8526 | 11.8526 | 11.9927 | -1.17 % |
+| chain | fall to fall | tt_025C_1v20_5y_w75_in0 | 7.9858 | 7.9858 | 8.3383 | -4.23 % |
+| enable | fall to rise | tt_025C_1v20_5y_w75_in0 | 3.0894 | 3.0894 | 3.0210 | +2.26 % |
+| ring | rise to fall | tt_025C_1v20_5y_w75_in0 | 1.6287 | 1.6287 | 1.7110 | -4.81 % |
+| ring | fall to rise | tt_025C_1v20_5y_w75_in0 | 1.8207 | 1.8207 | 1.9025 | -4.30 % |
+
+Every path, edge and corner is within 10 percent of ngspice, and every SDF arrival equals the
+SPEF one within 1 ps. The largest error is -4.85 percent, the ring's rising input at
+tt_025C_1v20. OpenSTA reads every SPEF and SDF with no warning. Two faults of OpenSTA's SDF
+round trip had to be met first (review row A48). `write_sdf` writes the two halves of
+sa_mux2_1's select as two `IOPATH S X` entries, and `read_sdf` gives the last to both unless
+each carries its `COND`, so the Liberty writer gives each half an `sdf_cond` from its side
+state. And `write_sdf` writes sa_ebufn_1's enable with two values, which `read_sdf` does not
+take for a three-state arc, so the stage rewrites those entries in the six-value form before
+the SDF run. The SDF files that the stage keeps are `write_sdf`'s with those entries rewritten.
+
+The chain ties sa_a22oi_1's A1 high and A2 low, the slowest side state of B1, which its tables
+hold. With both low, as first written, that stage read 45 percent slow in OpenSTA at w98,
+while sa_nand2_1 and sa_nor3_1 ran the other way.
+
+At each aged corner every path is also timed with the fresh 1.2 V library and the corner's
+derate Tcl, and with the fresh 1.2 V library and one flat late derate on every cell, the
+greatest derate that the corner's Tcl writes. These two are reported beside the aged library,
+which alone is gated (same run, build/paths/ways_CORNER.csv; in brackets the error against
+ngspice and, last, the flat derate):
+
+| path | edge | corner | ngspice | aged Liberty | fresh Liberty and derate Tcl | fresh Liberty and flat derate |
+|---|---|---|---|---|---|---|
+| chain | rise | tt_025C_1v20_5y_w98_in0 | 11.7249 | 11.5941 (-1.11 %) | 11.6966 (-0.24 %) | 12.4480 (+6.17 %, 1.2174) |
+| chain | fall | tt_025C_1v20_5y_w98_in0 | 8.2061 | 7.8683 (-4.12 %) | 8.2237 (+0.21 %) | 8.5345 (+4.00 %, 1.2174) |
+| enable | fall | tt_025C_1v20_5y_w98_in0 | 2.8825 | 2.9445 (+2.15 %) | 3.1770 (+10.21 %) | 3.2904 (+14.15 %, 1.2174) |
+| ring | rise | tt_025C_1v20_5y_w98_in0 | 1.7040 | 1.6302 (-4.33 %) | 1.6703 (-1.98 %) | 1.7308 (+1.57 %, 1.2174) |
+| ring | fall | tt_025C_1v20_5y_w98_in0 | 1.9015 | 1.8281 (-3.86 %) | 1.8636 (-1.99 %) | 1.9246 (+1.22 %, 1.2174) |
+| chain | rise | tt_025C_1v20_5y_w95_in0 | 11.8082 | 11.6748 (-1.13 %) | 11.7603 (-0.41 %) | 12.4128 (+5.12 %, 1.2139) |
+| chain | fall | tt_025C_1v20_5y_w95_in0 | 8.2485 | 7.9063 (-4.15 %) | 8.2890 (+0.49 %) | 8.5104 (+3.17 %, 1.2139) |
+| enable | fall | tt_025C_1v20_5y_w95_in0 | 2.9217 | 2.9854 (+2.18 %) | 3.2025 (+9.61 %) | 3.2811 (+12.30 %, 1.2139) |
+| ring | rise | tt_025C_1v20_5y_w95_in0 | 1.7076 | 1.6314 (-4.46 %) | 1.6963 (-0.66 %) | 1.7258 (+1.07 %, 1.2139) |
+| ring | fall | tt_025C_1v20_5y_w95_in0 | 1.9037 | 1.8280 (-3.98 %) | 1.8842 (-1.03 %) | 1.9191 (+0.81 %, 1.2139) |
+| chain | rise | tt_025C_1v20_5y_w90_in0 | 11.8902 | 11.7542 (-1.14 %) | 11.8327 (-0.48 %) | 12.6782 (+6.63 %, 1.2400) |
+| chain | fall | tt_025C_1v20_5y_w90_in0 | 8.2903 | 7.9439 (-4.18 %) | 8.3518 (+0.74 %) | 8.6920 (+4.84 %, 1.2400) |
+| enable | fall | tt_025C_1v20_5y_w90_in0 | 2.9606 | 3.0260 (+2.21 %) | 3.2272 (+9.01 %) | 3.3515 (+13.21 %, 1.2400) |
+| ring | rise | tt_025C_1v20_5y_w90_in0 | 1.7110 | 1.6325 (-4.58 %) | 1.7215 (+0.61 %) | 1.7629 (+3.04 %, 1.2400) |
+| ring | fall | tt_025C_1v20_5y_w90_in0 | 1.9058 | 1.8278 (-4.09 %) | 1.9039 (-0.10 %) | 1.9604 (+2.86 %, 1.2400) |
+| chain | rise | tt_025C_1v20_5y_w85_in0 | 11.9338 | 11.7962 (-1.15 %) | 11.8730 (-0.51 %) | 12.9414 (+8.44 %, 1.2659) |
+| chain | fall | tt_025C_1v20_5y_w85_in0 | 8.3113 | 7.9623 (-4.20 %) | 8.3835 (+0.87 %) | 8.8720 (+6.75 %, 1.2659) |
+| enable | fall | tt_025C_1v20_5y_w85_in0 | 2.9849 | 3.0515 (+2.23 %) | 3.2396 (+8.53 %) | 3.4214 (+14.62 %, 1.2659) |
+| ring | rise | tt_025C_1v20_5y_w85_in0 | 1.7115 | 1.6315 (-4.67 %) | 1.7361 (+1.44 %) | 1.7997 (+5.15 %, 1.2659) |
+| ring | fall | tt_025C_1v20_5y_w85_in0 | 1.9051 | 1.8255 (-4.18 %) | 1.9147 (+0.51 %) | 2.0013 (+5.05 %, 1.2659) |
+| chain | rise | tt_025C_1v20_5y_w75_in0 | 11.9927 | 11.8526 (-1.17 %) | 11.9531 (-0.33 %) | 13.3296 (+11.15 %, 1.3040) |
+| chain | fall | tt_025C_1v20_5y_w75_in0 | 8.3383 | 7.9858 (-4.23 %) | 8.4243 (+1.03 %) | 9.1375 (+9.59 %, 1.3040) |
+| enable | fall | tt_025C_1v20_5y_w75_in0 | 3.0210 | 3.0894 (+2.26 %) | 3.2555 (+7.76 %) | 3.5245 (+16.67 %, 1.3040) |
+| ring | rise | tt_025C_1v20_5y_w75_in0 | 1.7110 | 1.6287 (-4.81 %) | 1.7568 (+2.67 %) | 1.8539 (+8.35 %, 1.3040) |
+| ring | fall | tt_025C_1v20_5y_w75_in0 | 1.9025 | 1.8207 (-4.30 %) | 1.9294 (+1.41 %) | 2.0616 (+8.36 %, 1.3040) |
+
+The per-cell derates time the chain and the ring within 2.7 percent of ngspice at every aged
+corner, as close as the aged library. They time the enable path 7.8 to 10.2 percent slow,
+because OpenSTA applies one derate per cell and input edge, and under TE_B falling sa_ebufn_1
+takes the greater of its A arc's fall and its enable ratios. The flat derate, which covers every
+cell, is pessimistic everywhere: up to 11.2 percent on the chain and 16.7 percent on the enable
+path at w75, where sa_inv_1's cell_fall sets it at 1.304.
+
+The 21 decks of a full build cost about 219 CPU-s with the runner's one thread a run: 19 to 22
+s for the chain, 7.5 to 11 s for the ring and 1.2 to 1.6 s for the enable path a corner
+(`serviceage paths --jobs 3`, working tree of ec77f7b). ngspice peaked at 81 MB.
+
+## Kit comparison
+
+Our fresh tables at tt_025C_1v80 are compared with the kit's by signoff's reference check
+(signoff/counterparts.toml), which gates the median error pooled over all cells at 25 percent.
+Because a cell with few entries could miss unseen in a pooled median, `serviceage check
+kit-median` gates each cell's median at 25 percent too, from signoff's
+models/reference.tt_025C_1v80.csv. The error of an entry is |ours / kit - 1|. The signed
+columns give the median of ours / kit - 1 over each kind of table, so a negative figure is a
+faster edge or a sharper transition than the kit's.
+
+| hd cell | our cell | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|---|
+| inv_1 | sa_inv_1 | 440 | 12.26 % | +21.14 % | -14.38 % | +4.08 % | -6.29 % |
+| inv_4 | sa_inv_4 | 520 | 6.73 % | -1.09 % | -10.03 % | -5.43 % | -9.18 % |
+| buf_1 | sa_buf_1 | 440 | 10.00 % | -10.04 % | -1.77 % | +1.46 % | -11.85 % |
+| nand2_1 | sa_nand2_1 | 880 | 7.28 % | +10.69 % | -6.24 % | +1.84 % | -1.27 % |
+| nor3_1 | sa_nor3_1 | 1320 | 11.20 % | -1.30 % | -16.56 % | -6.28 % | -12.29 % |
+| a22oi_1 | sa_a22oi_1 | 1760 | 10.29 % | -4.69 % | -17.86 % | -13.97 % | -7.77 % |
+| mux2_1 | sa_mux2_1 | 1920 | 17.27 % | -15.27 % | -21.38 % | +0.09 % | -17.43 % |
+| pooled | | 7280 | 11.91 % (reference check PASS) | | | | |
+
+These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` in
+`bash .ci/run` at commit ec77f7b and on the full build of the same commit, which agree, with
+each table holding the greatest transition over the side states (review row A21). Every cell
+passes the 25 percent bound. Our goal of 10 percent a cell is
+met by sa_inv_4, sa_nand2_1 and sa_buf_1 (9.998 percent).
+
+sa_buf_1's sizes were chosen on the same medians, from twelve candidate netlists run at
+tt_025C_1v80 by a scratch script on the comparison of `tools/diffusion_study.py` (working tree
+of 6cc1fb3, not committed). With both stages at the kit's buf_1 sizes (nfet 0.52, pfet hvt
+0.79) the inner node, which has no junction capacitance, switched early. The cell_rise and
+fall_transition came out 16 and 15 percent fast, for a median of 12.1 percent. The output
+stage keeps the kit's sizes, and the first stage is nfet 0.42, pfet hvt 0.64.
+
+What holds the others there shows in the signed columns. Every cell's falls are faster than the
+kit's, by 6 to 21 percent, except sa_buf_1's cell_fall (-1.8 percent), which waits on the
+smaller first stage. Our netlists give each device only W and L, so the drains and
+sources carry no junction capacitance, while the kit's tables come from laid-out cells. With
+drain and source areas of a 0.26 um strip beside each gate, `tools/diffusion_study.py` (commit
+71af8bc) moves the medians as follows. The study takes the median over our grid points inside
+the kit's axes, so its figures differ a little from signoff's columns above.
+
+| cell | netlist | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|
+| sa_inv_4 | W and L only | -1.7 % | -12.7 % | -6.9 % | -9.3 % |
+| sa_inv_4 | with diffusion | +3.9 % | +0.1 % | +1.5 % | +0.7 % |
+| sa_inv_1 | W and L only | +21.1 % | -14.4 % | +4.1 % | -6.3 % |
+| sa_inv_1 | with diffusion | +23.8 % | -9.6 % | +8.5 % | -2.8 % |
+
+So the missing diffusion explains the fast falls, and it would bring sa_inv_4 within 4 percent
+on every table. sa_inv_1's rise is 21 percent slow with or without it, and nand2_1, which has
+the same pull-up device, is 11 percent slow on its rise. That points at the pfet_01v8_hvt of
+the models we simulate against the one the kit's tables were made with, which we cannot
+check from the kit. The mux's internal node has four drains on it and no junction
+capacitance, which fits its -21 percent falls; the study was not run on it, because it
+compares single-input cells only. Diffusion areas are not added to the cells, because the
+gate-source wrapper of the aged netlists passes only W and L (review row A16).
+
+## Ring oscillator
+
+`serviceage ring` closes the ring path of config/sky130/paths.toml on itself. The 11 sa_inv_1 each
+drive the path's 20 um met1 wire, read back from build/paths/ring.spef, and the wire on the
+output net runs from u11's Y to u1's A in place of the path's output load. The ring runs at
+1.2 V on the fresh netlist and on the netlist of each aged corner, started from an `.ic` with
+the stage outputs alternately at VDD and 0. The period is the mean over rising crossings 5 to
+15 of u1's input at VDD / 2, (t15 - t5) / 10. The run stops after 17 of the corner's STA
+periods plus 25 percent, and a run with fewer than 15 rising crossings fails the stage.
+
+For each aged corner we report:
+
+* df/f = (f_aged - f_fresh) / f_fresh, negative for a slower ring;
+* dVt, the mean of the two devices' shifts in build/stress/CORNER/sa_inv_1.csv, and Vt and
+  alpha, the means of their alpha-power fits at 1.2 V in build/vt/fits.json;
+* the first-order slow-downs dVt / (VDD - Vt) and alpha * dVt / (VDD - Vt), and the gap
+  -df/f over the alpha form, which are reported and not gated;
+* the STA period, OpenSTA's arrival of a rising input at the output plus that of a falling
+  input, on the cut-open path with the corner's library and the SPEF;
+* the STA df/f, from the ratio of OpenSTA's aged and fresh periods.
+
+In the loop the last wire is loaded by u1's A pin, so the ring's STA run sets the output load
+to the A pin capacitance of sa_inv_1 in the corner's library (1.814 fF fresh, 1.790 fF at w98).
+The load_pf of config/sky130/paths.toml is left as it is for the timed paths. The STA period must be
+within 10 percent of the ngspice period at every corner, and a miss fails the stage.
+
+`serviceage ring` in `make libs` on the full build of commit 286b32d gives, with Vt = 0.7442 V
+and alpha = 1.723:
+
+| corner | period (ns) | df/f | dVt (mV) | dVt / (VDD - Vt) | alpha * dVt / (VDD - Vt) | gap | STA period (ns) | STA error | STA df/f |
+|---|---|---|---|---|---|---|---|---|---|
+| tt_025C_1v20 | 3.0523 | | | | | | 2.8975 | -5.07 % | |
+| tt_025C_1v20_5y_w98_in0 | 3.5098 | -13.03 % | 23.65 | 5.19 % | 8.94 % | 1.46 | 3.3347 | -4.99 % | -13.11 % |
+| tt_025C_1v20_5y_w95_in0 | 3.5161 | -13.19 % | 24.95 | 5.47 % | 9.43 % | 1.40 | 3.3360 | -5.12 % | -13.14 % |
+| tt_025C_1v20_5y_w90_in0 | 3.5221 | -13.34 % | 26.20 | 5.75 % | 9.91 % | 1.35 | 3.3370 | -5.25 % | -13.17 % |
+| tt_025C_1v20_5y_w85_in0 | 3.5222 | -13.34 % | 26.85 | 5.89 % | 10.15 % | 1.31 | 3.3340 | -5.34 % | -13.09 % |
+| tt_025C_1v20_5y_w75_in0 | 3.5196 | -13.28 % | 27.70 | 6.08 % | 10.47 % | 1.27 | 3.3268 | -5.48 % | -12.91 % |
+
+The ring slows by 13 percent at every aged corner, 2.2 to 2.5 times dVt / (VDD - Vt) and 1.3
+to 1.5 times the alpha form. The mean shift follows the ring poorly. From w98 to w75 it grows
+by 4 mV while df/f moves by a quarter of a point, as the aggressive shift on the
+pfet_01v8_hvt falls from 35.3 to 32.6 mV and the complementary shift on the nfet rises from
+12.0 to 22.8 mV. The pfet's fitted 1.2 V threshold is 0.780 V and the nfet's 0.708 V, so the
+mean Vt hides the pfet's smaller headroom as well. OpenSTA is 5 to 5.5 percent fast at every
+corner, so its df/f follows ngspice's within 0.4 points. Part of that is the cut-open path's
+first stage, which OpenSTA times from the path's 0.1 ns input slew, while in the ring it sees
+its neighbour's output edge.
+
+The STA comparison alone would pass a ring that ran the wrong netlist. A deck that included the
+fresh netlist at w98 gives df/f 0 and a period 9.25 percent from OpenSTA's aged period, inside
+the bound. The w98 ring is therefore run twice more on cells/sky130/sa_inv_1.spice with a DC source in
+series with each gate, placed by the stage as the derate-magnitude check places them: once at
+zero and once at the Table I shifts of the hand class table (12.0 mV on XMN0, 35.3 mV on XMP0).
+The df/f of that pair must agree with the reported w98 df/f within 10 percent of the hand
+df/f, and a miss fails the stage. The same run gives:
+
+| corner | df/f reported | df/f hand | error |
+|---|---|---|---|
+| tt_025C_1v20_5y_w98_in0 | -13.035 % | -13.035 % | +0.00 % |
+
+tests/test_ring.py plants the fresh netlist at every corner in a copy of serviceage/ring.py and
+runs it on recorded measures of the ring (`serviceage ring --jobs 3`, working tree of ec77f7b,
+whose figures equal those above). The STA comparison passes it and the hand check fails it at
++100 percent. That run took eight ngspice decks at a fixed 1 ps step, 167 s of CPU in all (24 s
+for the longest, 41 MB peak), and 70 s of wall time on 3 jobs with the OpenSTA runs.
+
+## Report
+
+`serviceage report` collects what the build and signoff have written into
+build/report/report.md, with its figures as PNG files in build/report/. It holds:
+
+* histograms of the error of every table against ngspice, per corner and arc class
+  (cell_rise, cell_fall, rise_transition, fall_transition, three_state_enable and
+  three_state_disable), from the delay and slew items of signoff's arcs check in
+  build/signoff/serviceage-full/report.json (serviceage-sample in CI);
+* for the disable, which signoff does not simulate, the points that `serviceage check
+  three-state` judges, which it writes to build/three_state/CORNER.csv;
+* histograms of our fresh tables against the kit's per cell, from signoff's
+  models/reference.tt_025C_1v80.csv;
+* the worst shift-proof row of each device, method and Vds;
+* the greatest derate of each cell, corner and delay table, with the first order
+  alpha * dVt / (VDD - Vt) of its driving network;
+* the ring oscillator (build/ring/ring.csv and hand.csv);
+* the timed paths (build/paths/CORNER.csv) and the three ways of timing an aged path
+  (build/paths/ways_CORNER.csv).
+
+signoff's arcs check accepts a table anywhere within its bound of the range of ngspice values
+over the sensitising states, so the error of an item is taken against the nearer end of that
+range, and an item inside it counts as zero. Every histogram must hold exactly the items read.
+
+The report reads signoff's output, so it is not a stage of `serviceage libs`. `make test` runs
+it after signoff. On the full build it is run by hand:
+
+```
+make libs
+signoff run signoff/serviceage.toml
+signoff run signoff/counterparts.toml
+make report
+```
+
+A missing file or report section, or a line that cannot be read, stops the report with one
+line that names it, and no part is skipped. doc/report.md, with its figures in doc/report/, is
+the committed copy of one full build's report, written by `serviceage report --doc
+doc/report.md`; it names the commit of the build that made it.
+
+## Budgets
+
+Figures on this 8-core machine. Each row names the command and the commit that made it. Each
+deck runs one ngspice thread, and its CPU time, wall time and peak memory are measured by
+`wait4` on the ngspice process and stored with its tables (build/tables/CORNER/CELL.json). CI
+times are the stage times that `bash .ci/run` printed in a clean clone with an empty HOME.
+
+| cell | transients at 1.8 / 1.2 V | CPU (= wall) a deck at 1.8 / 1.2 V | a transient | ngspice peak memory | run |
+|---|---|---|---|---|---|
+| sa_inv_1 | 264 / 330 | 5.5 / 5.1 s | 21 / 15 ms | 23.5 / 24.1 MB | `make libs`, fb9d99c / 646f98e |
+| sa_inv_4 | 312 / 390 | 19.2 / 18.7 s | 62 / 48 ms | 27.6 / 28.6 MB | `make libs`, fb9d99c / 646f98e |
+| sa_nand2_1 | 528 / 660 | 17.2 / 16.0 s | 33 / 24 ms | 27.2 / 28.3 MB | `make libs`, fb9d99c / 646f98e |
+| sa_nor3_1 | 792 / 990 | 32.6 / 37.0 s | 41 / 37 ms | 30.7 / 32.6 MB | `make libs`, fb9d99c / 646f98e |
+| sa_a22oi_1 | 3168 / 3960 | 160.5 / 212.9 s | 51 / 54 ms | 53.2 / 60.5 MB | `make libs`, fb9d99c / 646f98e |
+| sa_mux2_1 | 1728 / 2160 | 248.4 / 366.8 s | 144 / 170 ms | 43.1 / 48.0 MB | `make libs`, fb9d99c / 646f98e |
+| sa_ebufn_1 | 558 / 696 | 83.8 / 122.6 s | 150 / 176 ms | 31.7 / 33.7 MB | `make libs`, 61956c0 / 646f98e |
+| sa_buf_1 | 264 / 330 | 14.5 / 20.8 s | 55 / 63 ms | 24.6 / 25.3 MB | `make libs`, ec77f7b, beside a CI run |
+
+The 1.8 V column is from the first run after which that corner's decks did not change; the
+1.2 V column is from the run after the 1.2 V axis took its 14th and 15th slews (review row A41),
+which characterised the seven cells at the six 1.2 V corners in 812 s of wall time on eight
+cores. At fb9d99c the six combinational cells at the two fresh corners took 1089 CPU-s, in a run
+that shared the machine with a CI run held to two other cores; an earlier run of the same decks
+on an idle machine (commit 71af8bc) took 954 CPU-s. sa_mux2_1 at 1.2 V alone holds up the
+stage on many cores; its cost per transient is review row A17. sa_a22oi_1's 1.2 V deck is the
+largest, 3960 transients against the limit of 5000 a deck, and its ngspice peaks at 60.5 MB
+because every point ends with `destroy all`. The peak is ngspice's own, read by GNU time
+(review row A22).
+
+| item | figure | run |
+|---|---|---|
+| model load, tt section by direct includes | 0.37 s | `tools/budgets.py`, 9f98c76 |
+| cache keys of one batch: each of the 118 included files (2.9 MB) read and hashed once, then 3.4 ms a further deck | 0.07 s for the first deck | `cache_key` with a shared memo, 71af8bc |
+| characterisation, both fresh corners, 8 cores | 311 s wall, 954 CPU-s | `make libs`, 71af8bc |
+| `make libs` again with nothing changed, seven processes | 11.5 s | `make libs`, a working tree of 7f9cc36 with the four new cells |
+| `make libs` again with nothing changed, one process | 4.0 s: sweep 0.7, vt 0.3, shift proof 0.3, characterise 1.3 (0.56 s of it importing liberty-parser), liberty 0.3, slew axis 0.4, input capacitance 0.2, start-up 0.5 | `make libs`, 71af8bc |
+| `make libs` again with nothing changed, seven corners and the derate stages | 6.5 to 7.1 s: characterise 2.0, slew axis 1.0 (seven libraries parsed), derate 0.7, derate sense 0.6, liberty 0.6, sweep 0.5, the rest under 0.2 each | `make libs`, 0552be5 |
+| grid study of the four new cells, both fresh corners, 8 cores | 362.6 s | `serviceage grid-study`, 71af8bc |
+| signoff run signoff/serviceage.toml -D build=sample, on 2 cores | 43.0 s, of which the two planted faults 21 s | `bash .ci/run` held to 2 cores, bd67e8e |
+| signoff run signoff/counterparts.toml, on 2 cores | 7.5 s | `bash .ci/run` held to 2 cores, bd67e8e |
+| peak memory of ngspice, one 50-transient deck | 24.0 MB | tests/test_decks.py, 71af8bc |
+| `serviceage sweep`, 39 decks from an empty cache, with 13 report figures | 30.5 s wall, of which about 18 s draw the figures | `serviceage sweep`, cd938d5 |
+| `serviceage vt` from an empty build, with 10 figures | 13.0 s, of which about 9 s draw the figures | `serviceage vt`, 3edbb1d |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, before the aged corners | 870 s: environment 52 s, sweep 29 s, vt 10 s, shift proof 5 s, characterisation of seven cells at two corners 697 s, checks 17 s, pytest 30 s, signoff 16 s and 9 s | 63581f5 |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the aged sample | 1197 s: environment 38 s, sweep 22 s, vt 7 s, shift proof 3 s, stress 5 s, characterisation (seven cells at two corners and five at five) 1036 s, derates and checks 13 s, pytest 19 s, signoff 43 s and 7.5 s | bd67e8e |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the clocked sa_ebufn_1 and the 15-slew 1.2 V axis, beside a CI run on the other six cores | 1599 s: environment 64 s, sweep 37 s, vt 11 s, shift proof 5 s, stress 8 s, characterisation 1299 s, derates and checks 57 s, pytest 35 s, signoff 71 s and 11 s | e5ff26d |
+| the whole of `bash .ci/run` held to 6 cores by `taskset -c 0-5`, the same commit | 685 s, of which characterisation 478 s | e5ff26d |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` on an otherwise idle machine, with every cell at w98, sa_buf_1, the synthesis, timed paths, ring and report | 2124 s: environment 43 s, sweep 24 s, vt 8 s, shift proof 3 s, stress 6 s, characterisation (eight cells at two corners and at w98, six at four) 1723 s, derates and their checks 24 s, input capacitance 8 s, three-state 31 s, synthesis 8 s, timed paths 40 s, ring 69 s, pytest 50 s, signoff 64 s and 9 s, report 10 s | 4850f00 |
+| the whole of `bash .ci/run` on 8 cores beside another build | 854 s, of which characterisation 546 s | 286b32d |
+
+Each point's stop time and maximum step are set inside the deck from the neighbouring point
+already run: the window covers the expected delay plus three output transitions, twice over,
+and the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
+`.venv/bin/python -m serviceage.studies.step CELL CORNER` reruns every grid point of a deck with a
+fixed 1 ps step. With the decks of commit 9f98c76 every point of both cells at both corners agreed within
+0.2 ps or 0.5 percent (worst +4.3 ps, 0.21 percent, on a 2.1 ns fall transition of
+sa_nand2_1 at 1.2 V). The study has not been run on the four cells added since. At a fixed
+1 ps step it would cost about 2.6 s a transient for sa_mux2_1 at 1.2 V (twice the plan's
+1.3 s at 2 ps), over an hour of CPU for that deck alone. Their tables are checked against
+ngspice by signoff's arcs check and between points by the grid study.
