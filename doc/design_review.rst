@@ -912,3 +912,85 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        garbled, NaN and wrong-sign measures; the deduction of leakage; a linear 2 fF capacitor
        read on both edges; the old 1 kHz case kept as a recorded miss at -2.30 percent beside
        the same pin passing at -0.03 percent.
+   * - A51
+     - config/workloads.csv took a negative shift, which reached the netlists as
+       dvt=-0.0348, a shift of nan, on which ngspice later failed with a formula error that
+       named no file, and a second row of one workload, of which the last won.
+     - high
+     - The workload reader refuses a shift below 0 mV or not finite, a workload_pct outside 1
+       to 100 and a repeated workload, each with the file and line, so ``serviceage stress``
+       stops before any deck. The stress reader refuses a nan or infinite field and a
+       negative shift.
+     - tests/test_bti_model.py (-0.001 mV, nan, inf, 0 and 101 percent, a repeat; 0 mV and
+       100 percent taken); tests/test_cli.py (``serviceage stress`` on each planted file stops
+       in one line); tests/test_stress.py.
+   * - A52
+     - A cell that instanced a W/L that config/KIT/devices.toml never swept (sa_inv_1's nfet at
+       w=0.66) passed the whole chain.
+     - high
+     - The netlist stage checks every transistor's flavour and W/L against [sizes] of
+       devices.toml before it writes any netlist, and names the cell file, line and swept
+       sizes.
+     - tests/test_netlist.py (W 0.66 and 0.64 beside 0.65, L 0.16, an lvt pfet at L 0.15, an
+       unknown flavour, nothing written); tests/test_cli.py.
+   * - A53
+     - An output pin renamed in its .subckt (Y to Z) failed in ngspice with "singular matrix:
+       check node y" and no file named.
+     - medium
+     - The netlist stage holds each .subckt's ports to the inputs, the output and VGND, VNB,
+       VPB and VPWR, in the same case and each once, and names the file and line.
+     - tests/test_netlist.py (Z, lower-case y, a missing, repeated or extra port, VPB2);
+       tests/test_cli.py.
+   * - A54
+     - Stages run alone on CI's sample build did not know it was a sample: ``serviceage
+       paths`` failed after 60 s on a module missing at w95, ``serviceage derate`` stopped on
+       a missing table and ``serviceage characterise`` built seven minutes of decks that CI
+       leaves out.
+     - high
+     - ``serviceage libs --aged-sample`` records the sample in build/sample.toml before the
+       first stage, and ``serviceage libs`` removes it. Every other command reads the record,
+       so a stage alone builds, checks and times what the sample build does. A record that
+       differs from [aged_sample] or belongs to another kit stops the command, naming what to
+       run. ``serviceage report --aged-sample`` on a build without a record stops.
+     - tests/test_cli.py (record written and removed; characterise, paths and derate alone on
+       a recorded build; no record; a changed, foreign-kit or garbled record; the report with
+       and without its flag).
+   * - A55
+     - Cache keys held absolute paths, so a copy of CI's build cost 3,840 CPU-s on its first
+       unchanged rerun.
+     - medium
+     - Files under the project are keyed by their path in it, in the deck text and among the
+       included files. The kit's model files keep absolute paths. CACHE_VERSION is 5.
+     - tests/test_runner.py (a small build moved with its project runs no deck; a changed
+       file still changes the key; files outside keep their paths; the root replaced only
+       where it starts a path).
+   * - A56
+     - The package read config/ and cells/ beside its own source and build/ from the current
+       folder, so a run from another folder, or from a copy whose environment pointed at the
+       original checkout, mixed two trees without a word.
+     - high
+     - Every command stops in one line unless the current folder is the root of the project
+       whose package it imports.
+     - tests/test_cli.py (another folder and config/ refused, the root taken).
+   * - A57
+     - Ctrl-C printed a 16-line KeyboardInterrupt traceback. After it, the pool's workers,
+       which ignore SIGINT, started the next deck before they were killed, and two ngspice
+       runs of a four-deck batch were seen running on with no parent.
+     - low
+     - Ctrl-C prints one line and exits with 130. time and ngspice run under ``setpriv
+       --pdeathsig KILL``, so no run outlives its worker, and a missing setpriv stops the
+       run.
+     - tests/test_cli.py (one line, exit 130); tests/test_runner.py (a killed worker leaves no
+       run; setpriv missing).
+   * - A58
+     - Messages missed their place: a missing tech LEF named the file but not the tech_lef key
+       of config/KIT/paths.toml, an unknown counterpart named the kit LEF and not
+       config/KIT/cells.toml, a pending row naming an unknown corner gave no line, and
+       ``--jobs 0`` and ``--jobs -3`` were taken without a word.
+     - low
+     - The paths reader checks tech_lef at load and names paths.toml and the key. The Liberty
+       writer names the [cell.NAME] row of cells.toml. Pending rows carry their line, and a
+       repeated row is refused. ``--jobs`` below 1 stops in one line, and the runner refuses
+       a job count that is not a whole number of 1 or more.
+     - tests/test_paths_config.py; tests/test_liberty_writer.py; tests/test_cli.py and
+       tests/test_pending.py; tests/test_cli.py and tests/test_runner.py (0, -3, True, 1.5).

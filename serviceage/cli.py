@@ -4,11 +4,14 @@ import sys
 import time
 from pathlib import Path
 
-from serviceage.config import DEFAULT_KIT, load_cells, load_corners, shown_kit_file, use_kit
+from serviceage import config
+from serviceage.config import (DEFAULT_KIT, ROOT, entries, load_cells, load_corners, read_toml,
+                               shown_kit_file, use_kit)
 from serviceage.errors import ServiceageError
 
 BUILD = Path("build")
-# set by `serviceage libs --aged-sample`: the cells built at the aged corners, else all
+# set by `serviceage libs --aged-sample`, or read from the build's sample record by every
+# other command: the cells built at the aged corners, else all
 AGED_SAMPLE = None
 # the aged corners that the sample builds at all, and those at which it builds every cell
 AGED_CORNERS = ()
@@ -216,22 +219,23 @@ def listed_items(check, fields, pending=None):
     """The items of signoff/pending's rows of one of our checks, split into `fields`; a row
     whose item has another shape, or names a cell, corner or table that does not exist, is
     refused with its item, so a typo cannot keep a part in."""
-    from serviceage.checks.pending import PENDING, PendingError, listed
+    from serviceage.checks.pending import PENDING, PendingError, listed_lines
+    from serviceage.files import shown
     _, cells, _ = load_cells()
     corners = load_corners()
     known = {"cell": set(cells), "corner": set(corners), "table": {"cell_rise", "cell_fall"},
              "sense": {"positive_unate", "negative_unate"}}
+    path = pending or PENDING
     found = []
-    for item in listed(check, pending or PENDING):
+    for item, (number, _, _) in listed_lines(check, path).items():
+        where = f"{shown(path)}:{number}: row check:{check}:{item}"
         parts = item.split("/")
         if len(parts) != len(fields):
-            raise PendingError(f"signoff/pending: check:{check}:{item} is not "
-                               f"{'/'.join(field.upper() for field in fields)}")
+            raise PendingError(f"{where} is not {'/'.join(field.upper() for field in fields)}")
         values = dict(zip(fields, parts))
         for field, value in values.items():
             if field in known and value not in known[field]:
-                raise PendingError(f"signoff/pending: check:{check}:{item} names the {field} "
-                                   f"{value}, which does not exist")
+                raise PendingError(f"{where} names the {field} {value}, which does not exist")
         found.append(values)
     return found
 
@@ -492,19 +496,28 @@ def command_report(args):
     _, cells, _ = load_cells()
     corners = load_corners()
 
+    # the flag must agree with the build's sample record, which the corners follow
+    if args.aged_sample:
+        read_sample("serviceage report --aged-sample")
+        if AGED_SAMPLE is None:
+            raise SystemExit(f"serviceage report --aged-sample: {BUILD / SAMPLE_RECORD} is "
+                             "missing, so this build is the full one; run `serviceage report`, "
+                             "or `serviceage libs --aged-sample` first")
+    sample = AGED_SAMPLE is not None
+
     # which corners CI's build leaves to the full build, whole or in part
     kept, full = list(cells), ()
-    if args.aged_sample:
-        kept, built, full = read_sample("serviceage report --aged-sample")
+    if sample:
+        kept, full = AGED_SAMPLE, AGED_FULL
         corners = {name: corner for name, corner in corners.items()
-                   if not corner.aged or name in built}
-    partial = lambda corner: args.aged_sample and corner.aged and corner.name not in full
+                   if not corner.aged or name in AGED_CORNERS}
+    partial = lambda corner: sample and corner.aged and corner.name not in full
     three_state = [corner.name for corner in corners.values()
                    if any(cell.three_state and (cell.name in kept or not partial(corner))
                           for cell in cells.values())]
     timed = [corner.name for corner in corners.values() if not partial(corner)]
 
-    build = "sample" if args.aged_sample else "full"
+    build = "sample" if sample else "full"
     parts = gather(BUILD, list(corners.values()), cells, three_state, timed,
                    BUILD / "signoff" / f"serviceage-{build}" / "report.json",
                    Path(args.reference), load_devices().polarity)
@@ -561,11 +574,54 @@ def read_sample(command):
     return list(sample), tuple(built), tuple(full)
 
 
+# SAMPLE RECORD
+
+SAMPLE_RECORD = "sample.toml"             # under BUILD
+
+
+def write_sample_record(cells, corners, full):
+    from serviceage.files import write_atomic
+    listed = lambda names: "[" + ", ".join(f'"{name}"' for name in names) + "]"
+    write_atomic(BUILD / SAMPLE_RECORD, "\n".join([
+        "# Written by `serviceage libs --aged-sample` from [aged_sample] of "
+        f"{shown_kit_file('cells.toml')}.",
+        "# Every stage run on its own builds and judges this sample; `serviceage libs` "
+        "removes the file.",
+        f'kit = "{config.KIT}"',
+        f"cells = {listed(cells)}",
+        f"corners = {listed(corners)}",
+        f"full_corners = {listed(full)}",
+        ""]))
+
+
+def recorded_sample(command):
+    """The cells, corners and full corners that the build's sample record holds, or None for a
+    full build; a record that differs from [aged_sample] stops the command."""
+    path = BUILD / SAMPLE_RECORD
+    if not path.is_file():
+        return None
+    data = entries(read_toml(path), path, "the file", ["kit", "cells", "corners", "full_corners"])
+    again = "run `serviceage libs --aged-sample` again, or `serviceage libs` for the full build"
+    if data["kit"] != config.KIT:
+        raise SystemExit(f"{command}: {path} records a sample of the kit {data['kit']!r}, not "
+                         f"{config.KIT!r}; pass --kit {data['kit']}, or {again}")
+    wanted = read_sample(command)
+    if [data["cells"], data["corners"], data["full_corners"]] != [list(part) for part in wanted]:
+        raise SystemExit(f"{command}: {path} records another sample than [aged_sample] of "
+                         f"{shown_kit_file('cells.toml')}; {again}")
+    return wanted
+
+
 def command_libs(args):
-    """The whole chain in one process, so an unchanged rerun pays the imports once."""
+    """The whole chain in one process, so an unchanged rerun pays the imports once. The build
+    records the sample before the first stage runs, and a full build removes the record."""
     global AGED_SAMPLE, AGED_CORNERS, AGED_FULL
     if args.aged_sample:
         AGED_SAMPLE, AGED_CORNERS, AGED_FULL = read_sample("serviceage libs --aged-sample")
+        write_sample_record(AGED_SAMPLE, AGED_CORNERS, AGED_FULL)
+    else:
+        AGED_SAMPLE, AGED_CORNERS, AGED_FULL = None, (), ()
+        (BUILD / SAMPLE_RECORD).unlink(missing_ok=True)
     try:
         for name, handler, values in LIBS_STAGES:
             start = time.time()
@@ -642,15 +698,38 @@ def main(argv=None):
     report.set_defaults(handler=command_report)
 
     args = parser.parse_args(argv)
+    command = f"serviceage {args.command}"
+    # build/ is read from the current folder and config/ beside the package, so the two must
+    # be one project; a copy whose environment still points at the original would mix them
+    here = Path.cwd().resolve()
+    if here != ROOT:
+        raise SystemExit(f"{command}: the current folder {here} is not the root of the project "
+                         f"{ROOT}, whose config/ and cells/ this package reads; run it from "
+                         f"{ROOT}, or install the copy's own package (pip install -e .)")
+    jobs = getattr(args, "jobs", None)
+    if jobs is not None and jobs < 1:
+        raise SystemExit(f"{command}: --jobs {jobs} must be 1 or more")
+
+    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL
     start = time.time()
     try:
         use_kit(args.kit)
+        if args.command != "libs":
+            sample = recorded_sample(command + (" --aged-sample" if getattr(
+                args, "aged_sample", False) else ""))
+            if sample is not None:
+                AGED_SAMPLE, AGED_CORNERS, AGED_FULL = sample
         args.handler(args)
     except ServiceageError as error:
-        raise SystemExit(f"serviceage {args.command}: {' '.join(str(error).split())}") from None
+        raise SystemExit(f"{command}: {' '.join(str(error).split())}") from None
     except OSError as error:
-        raise SystemExit(f"serviceage {args.command}: {error.filename}: {error.strerror}") from None
-    print(f"serviceage {args.command}: {time.time() - start:.1f} s", file=sys.stderr)
+        raise SystemExit(f"{command}: {error.filename}: {error.strerror}") from None
+    except KeyboardInterrupt:
+        print(f"{command}: stopped by Ctrl-C", file=sys.stderr)
+        raise SystemExit(130) from None
+    finally:
+        AGED_SAMPLE, AGED_CORNERS, AGED_FULL = None, (), ()
+    print(f"{command}: {time.time() - start:.1f} s", file=sys.stderr)
 
 
 if __name__ == "__main__":

@@ -379,12 +379,17 @@ class Cell:
 
     def ports(self):
         """Port order of the subcircuit, read from its .subckt line."""
-        for line in self.netlist.read_text().splitlines():
+        return self.subckt_line()[1]
+
+    def subckt_line(self):
+        """The line number of the cell file's first .subckt line and the ports it lists."""
+        for number, line in enumerate(self.netlist.read_text().splitlines(), 1):
             words = line.split()
             if words and words[0].lower() == ".subckt":
-                if words[1] != self.name:
-                    raise ConfigError(f"{self.netlist} defines {words[1]}, not {self.name}")
-                return words[2:]
+                if len(words) < 2 or words[1] != self.name:
+                    raise ConfigError(f"{self.netlist}:{number}: the .subckt line defines "
+                                      f"{' '.join(words[1:2]) or 'no name'}, not {self.name}")
+                return number, words[2:]
         raise ConfigError(f"{self.netlist} has no .subckt line")
 
 
@@ -407,6 +412,7 @@ def geometric(first, last, count):
 
 
 CELL_KEYS = ["counterpart", "inputs", "output", "function", "loads_pf"]
+POWER_PINS = ["VGND", "VNB", "VPB", "VPWR"]      # ports of every cell beside its inputs and output
 
 
 def load_cells(path=None, cell_dir=None):

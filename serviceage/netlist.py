@@ -1,7 +1,10 @@
+import math
+from collections import Counter
 from pathlib import Path
 
 from serviceage.bti.stress import instances, read_stress
 from serviceage.bti.wrappers import wrapper_name, wrapper_text
+from serviceage.config import POWER_PINS, load_devices, shown_kit_file
 from serviceage.errors import ServiceageError
 from serviceage.files import digest_line, recorded_digests, sha256_of, shown, write_if_changed
 
@@ -39,13 +42,15 @@ def aged_text(cell, corner, rows, devices, sources=()):
 
 
 def write_netlists(cells, corners, build_dir, devices=None):
-    """The netlist of each cell at each corner; fresh corners take the cell as it is."""
+    """The netlist of each cell at each corner; fresh corners take the cell as it is. Every
+    cell file is checked before the first netlist is written."""
+    devices = devices or load_devices()
+    for cell in cells:
+        check_cell(cell, devices)
     written = []
     for corner in corners:
         for cell in cells:
             if corner.aged:
-                if devices is None:
-                    raise NetlistError(f"{corner.name} is aged, and no device table was given")
                 stress = stress_path(cell, corner, build_dir)
                 rows = read_stress(stress)
                 check_stress(cell, stress)
@@ -59,6 +64,36 @@ def write_netlists(cells, corners, build_dir, devices=None):
             written.append(write_if_changed(Path(build_dir) / corner.name / f"{cell.name}.spice",
                                             text))
     return written
+
+
+# CELL FILES
+
+def check_cell(cell, devices):
+    """A cell file's ports must be its pins in cells.toml and the power pins, and each of its
+    transistors a device and size that devices.toml sweeps."""
+    number, ports = cell.subckt_line()
+    pins = [*cell.inputs, cell.output, *POWER_PINS]
+    if Counter(ports) != Counter(pins):
+        faults = [f"{pin} is missing" for pin in pins if pin not in ports]
+        faults += [f"{port} is not a pin" for port in ports if port not in pins]
+        faults += [f"{port} is repeated" for port, count in Counter(ports).items() if count > 1]
+        raise NetlistError(f"{shown(cell.netlist)}:{number}: .subckt {cell.name} has ports "
+                           f"{' '.join(ports)}, where [cell.{cell.name}] of "
+                           f"{shown_kit_file('cells.toml')} and the power pins give "
+                           f"{' '.join(pins)} ({', '.join(faults)})")
+    for instance in instances(cell.netlist, cell.name):
+        place = f"{shown(cell.netlist)}:{instance.line}: {instance.name}"
+        sizes = devices.sizes.get(instance.device)
+        if sizes is None:
+            raise NetlistError(f"{place} is a {instance.device}, which "
+                               f"{shown_kit_file('devices.toml')} does not sweep")
+        if not any(math.isclose(width, instance.width, abs_tol=1e-9)
+                   and math.isclose(length, instance.length, abs_tol=1e-9)
+                   for width, length in sizes):
+            swept = ", ".join(f"{width:g}/{length:g}" for width, length in sizes)
+            raise NetlistError(f"{place} has W/L {instance.width:g}/{instance.length:g} um, "
+                               f"which {shown_kit_file('devices.toml')} does not sweep for "
+                               f"{instance.device} ({swept})")
 
 
 # STALE NETLISTS

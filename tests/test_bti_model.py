@@ -130,6 +130,35 @@ def test_workload_row_of_another_shape_names_its_line(name, words):
         load_workloads(CASES / name)
 
 
+HEADER = "workload_pct,aggressive_mV,complementary_mV\n"
+
+
+# a shift just below zero, nan and infinite ones, a percent just outside 1 to 100, and a
+# workload given twice, of which the last used to win
+@pytest.mark.parametrize("rows, words", [
+    ("98,35.3,12\n95,-0.001,15.1\n", "workloads.csv:3: aggressive_mV -0.001 is not a shift of 0 mV"),
+    ("98,35.3,-12\n", "workloads.csv:2: complementary_mV -12 is not a shift of 0 mV or more"),
+    ("98,nan,12\n", "workloads.csv:2: aggressive_mV nan is not a shift"),
+    ("98,35.3,inf\n", "workloads.csv:2: complementary_mV inf is not a shift"),
+    ("0,35.3,12\n", "workloads.csv:2: workload_pct 0 must lie between 1 and 100"),
+    ("101,35.3,12\n", "workloads.csv:2: workload_pct 101 must lie between 1 and 100"),
+    ("98,35.3,12\n95,34.8,15.1\n98,30,10\n", "workloads.csv:4: workload 98 repeats the row of "
+                                              "line 2"),
+])
+def test_a_workload_row_past_a_limit_names_its_line(tmp_path, rows, words):
+    path = tmp_path / "workloads.csv"
+    path.write_text(HEADER + rows)
+    with pytest.raises(ModelError, match=words):
+        load_workloads(path)
+
+
+def test_workload_rows_at_the_limits_are_taken(tmp_path):
+    path = tmp_path / "workloads.csv"
+    path.write_text(HEADER + "100,0,0\n1,35.3,12\n")
+    workloads = load_workloads(path)
+    assert list(workloads) == ["w100", "w1"] and workloads["w100"].aggressive_v == 0.0
+
+
 # MODEL FILE
 
 def model_variant(tmp_path, old, new):

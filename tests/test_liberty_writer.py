@@ -1,9 +1,10 @@
+import dataclasses
 import json
 
 import pytest
 from liberty.parser import parse_liberty
 
-from serviceage.config import load_cells, load_corners
+from serviceage.config import expand, load_cells, load_corners
 from serviceage.liberty.header import read_header
 from serviceage.files import TableFileError
 from serviceage.liberty.writer import LibertyError, lef_sizes, write_counterpart_netlist, write_library
@@ -110,6 +111,19 @@ def test_unknown_macro_fails(project):
     data, _, _, _ = project
     with pytest.raises(LibertyError, match="nokit"):
         lef_sizes(data["kit_lef"], ["nokit__inv_1"])
+
+
+def test_an_unknown_counterpart_names_its_row_of_the_cells_file(project, tmp_path):
+    data, cells, corners, header = project
+    write_tables(tmp_path, "tt_025C_1v80")
+    cell = dataclasses.replace(cells["sa_inv_1"], counterpart="nokit__inv_1")
+    with pytest.raises(LibertyError) as error:
+        write_library(tmp_path / "out.lib", "x", corners["tt_025C_1v80"], header, [cell],
+                      tmp_path, data["kit_lef"])
+    assert str(error.value) == ("config/sky130/cells.toml: [cell.sa_inv_1] counterpart "
+                                f"nokit__inv_1 is no MACRO of the kit's LEF "
+                                f"{expand(data['kit_lef'])}")
+    assert not (tmp_path / "out.lib").exists()
 
 
 def ebufn_library(project, tmp_path, left_out=None):

@@ -10,7 +10,7 @@ from serviceage.bti.stress import read_stress, write_stress
 from serviceage.characterise import characterise
 from serviceage.config import ROOT, Axes, load_cells, load_corners, load_devices
 from serviceage.liberty.header import read_header
-from serviceage.netlist import NetlistError, current_netlist, write_netlists
+from serviceage.netlist import NetlistError, check_cell, current_netlist, write_netlists
 
 CASES = Path(__file__).parent / "cases"
 FRESH = "tt_025C_1v80"
@@ -121,6 +121,59 @@ def test_missing_files_are_named(project):
     project.stress.unlink()
     with pytest.raises(NetlistError, match=f"{project.stress}: no such file; `serviceage stress`"):
         current_netlist(project.cell, project.aged, project.build)
+
+
+# CELL FILES AGAINST THE CONFIGURATION
+
+def edit_cell(project, old, new):
+    text = project.cell.netlist.read_text()
+    assert old in text
+    project.cell.netlist.write_text(text.replace(old, new))
+
+
+def test_the_kit_s_cells_pass_the_cell_check():
+    devices = load_devices()
+    for cell in load_cells()[1].values():
+        check_cell(cell, devices)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    (" Y\n", " Z\n", r"\(Y is missing, Z is not a pin\)"),
+    (" Y\n", " y\n", r"\(Y is missing, y is not a pin\)"),
+    (" Y\n", "\n", r"VPWR, where .* \(Y is missing\)"),
+    (" Y\n", " Y A\n", r"\(A is repeated\)"),
+    (" Y\n", " Y EN\n", r"\(EN is not a pin\)"),
+    (" VPB ", " VPB2 ", r"\(VPB is missing, VPB2 is not a pin\)"),
+])
+def test_ports_off_the_config_s_pins_are_refused(project, old, new, words):
+    edit_cell(project, old, new)
+    with pytest.raises(NetlistError, match=r"sa_inv_1.spice:2: .subckt sa_inv_1 has ports .*"
+                                           + words):
+        netlists(project)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("w=0.65", "w=0.66", "XMN0 has W/L 0.66/0.15 um, which config/sky130/devices.toml does not "
+                         "sweep for sky130_fd_pr__nfet_01v8"),
+    ("w=0.65", "w=0.64", "XMN0 has W/L 0.64/0.15 um"),
+    ("w=1.0 l=0.15", "w=1.0 l=0.16", "XMP0 has W/L 1/0.16 um"),
+    ("pfet_01v8_hvt", "pfet_01v8_lvt", r"XMP0 has W/L 1/0.15 um, .*pfet_01v8_lvt \(0.42/0.35"),
+    ("pfet_01v8_hvt", "pfet_01v8_mvt", "XMP0 is a sky130_fd_pr__pfet_01v8_mvt, which "
+                                       "config/sky130/devices.toml does not sweep"),
+])
+def test_a_size_or_device_that_is_not_swept_is_refused(project, old, new, words):
+    edit_cell(project, old, new)
+    with pytest.raises(NetlistError, match=r"sa_inv_1.spice:\d: " + words):
+        netlists(project)
+
+
+def test_a_bad_cell_stops_the_stage_before_any_netlist_is_written(project):
+    _, cells, _ = load_cells()
+    edit_cell(project, "w=0.65", "w=0.66")
+    with pytest.raises(NetlistError, match="XMN0 has W/L 0.66/0.15"):
+        write_netlists([cells["sa_buf_1"], project.cell], [project.fresh], project.build,
+                       devices=project.devices)
+    assert not (project.build / FRESH).exists()
 
 
 # STAGES

@@ -283,12 +283,12 @@ def test_command_fails_with_one_line_on_a_missing_corner(tmp_path, monkeypatch):
     shutil.copytree(BUILD, tmp_path / "build")
     (tmp_path / "build/signoff/serviceage-full").mkdir(parents=True)
     shutil.copy(CASES / "report.json", tmp_path / "build/signoff/serviceage-full/report.json")
-    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     with pytest.raises(SystemExit) as stop:
         cli.main(["report"])
     message = str(stop.value.code)
-    assert message == ("serviceage report: build/three_state/tt_025C_1v20.csv: no such file; "
-                       "`serviceage check three-state` writes it")
+    assert message == (f"serviceage report: {tmp_path}/build/three_state/tt_025C_1v20.csv: no "
+                       "such file; `serviceage check three-state` writes it")
     assert "\n" not in message
 
 

@@ -1,11 +1,17 @@
 import json
+import os
 import shutil
+import signal
+import subprocess
+import sys
+import time
 from pathlib import Path
 
 import pytest
 
 from serviceage.spice.runner import (DONE_MARK, Deck, SimulationError, cache_key, include_targets,
-                                     included_files, parse_output, run_decks, run_one)
+                                     included_files, parse_output, project_relative, run_decks,
+                                     run_one)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -178,6 +184,49 @@ def test_run_without_gnu_time_fails(tmp_path, monkeypatch):
         run_one(rc_deck(["tran 1p 2n", DELAY, DONE]), tmp_path)
 
 
+def test_run_without_setpriv_fails(tmp_path, monkeypatch):
+    from serviceage.spice import runner
+    monkeypatch.setattr(runner, "DEATH_TOOL", str(tmp_path / "no_setpriv"))
+    with pytest.raises(SimulationError, match="no_setpriv .util-linux. is missing"):
+        run_one(rc_deck(["tran 1p 2n", DELAY, DONE]), tmp_path)
+
+
+def runs_in(folder):
+    """Processes whose working folder lies under folder."""
+    found = []
+    for entry in Path("/proc").iterdir():
+        try:
+            if entry.name.isdigit() and Path(os.readlink(entry / "cwd")).is_relative_to(folder):
+                found.append(int(entry.name))
+        except OSError:
+            pass
+    return found
+
+
+def test_a_run_does_not_outlive_its_worker(tmp_path):
+    # a deck of many seconds, run by a worker that is then killed as the pool kills it
+    deck = rc_deck(["tran 0.01p 200n", DELAY, DONE])
+    script = (f"from serviceage.spice.runner import Deck, run_one\n"
+              f"run_one(Deck(name='slow', text={deck.text!r}, measures={deck.measures!r}), "
+              f"{str(tmp_path)!r})\n")
+    worker = subprocess.Popen([sys.executable, "-c", script], cwd=Path(__file__).parent.parent)
+    try:
+        deadline = time.monotonic() + 30
+        while len(runs_in(tmp_path)) < 2 and time.monotonic() < deadline:
+            time.sleep(0.1)
+        assert len(runs_in(tmp_path)) == 2, "time and ngspice did not start"
+        worker.kill()
+        worker.wait()
+        deadline = time.monotonic() + 5
+        while runs_in(tmp_path) and time.monotonic() < deadline:
+            time.sleep(0.1)
+        assert runs_in(tmp_path) == []
+    finally:
+        worker.kill()
+        for pid in runs_in(tmp_path):
+            os.kill(pid, signal.SIGKILL)
+
+
 @pytest.mark.parametrize("text", [None, "", "Command terminated by signal 9\n"])
 def test_missing_or_garbled_peak_file_fails(tmp_path, text):
     from serviceage.spice.runner import peak_kilobytes
@@ -302,3 +351,70 @@ def test_data_file_left_by_an_earlier_deck_is_not_read(tmp_path):
 def test_data_file_with_fewer_rows_than_the_sweep_raises(tmp_path):
     with pytest.raises(SimulationError, match="out.txt holds 11 rows where the sweep has 12 points"):
         run_one(data_deck(rows=12), tmp_path)
+
+
+# A BUILD MOVED WITH ITS PROJECT
+
+def project_chain(project):
+    """The include chain as a netlist under the project's build, and its deck."""
+    folder = project / "build" / "include_chain"
+    if not folder.exists():
+        shutil.copytree(CASES / "include_chain", folder)
+    return folder, chain_deck(folder)
+
+
+def test_a_build_moved_with_its_project_runs_no_deck_again(tmp_path, monkeypatch):
+    from serviceage.spice import runner
+    first = tmp_path / "first" / "project"
+    folder, deck = project_chain(first)
+    before = run_decks([deck], build_dir=first / "build", jobs=1, base_dir=folder, root=first)
+
+    moved = tmp_path / "moved" / "project"
+    moved.parent.mkdir()
+    first.rename(moved)
+    folder, deck = project_chain(moved)
+    assert str(moved) in deck.text and str(first) not in deck.text
+    monkeypatch.setattr(runner, "Parallel", lambda *args, **kwargs: pytest.fail("a deck ran"))
+    assert run_decks([deck], build_dir=moved / "build", jobs=1, base_dir=folder,
+                     root=moved) == before
+
+
+def test_a_changed_file_of_a_moved_project_still_changes_the_key(tmp_path):
+    first = tmp_path / "first"
+    folder, deck = project_chain(first)
+    before = cache_key(deck.text, folder, root=first)
+    moved = tmp_path / "moved"
+    first.rename(moved)
+    folder, deck = project_chain(moved)
+    assert cache_key(deck.text, folder, root=moved) == before
+    model = folder / "b.spice"
+    model.write_text(model.read_text().replace("r_stage=1k", "r_stage=2k"))
+    assert cache_key(deck.text, folder, root=moved) != before
+
+
+def test_files_outside_the_project_keep_their_absolute_paths(tmp_path):
+    keys = []
+    for name in ("one", "two"):
+        folder, deck = project_chain(tmp_path / name)
+        keys.append(cache_key(deck.text, folder, root=tmp_path / "project"))
+    assert keys[0] != keys[1]
+
+
+@pytest.mark.parametrize("text, expected", [
+    (".include /p/q/a.sp\n", ".include <project>/a.sp\n"),
+    (".lib '/p/q/b.lib' tt\n", ".lib '<project>/b.lib' tt\n"),
+    ('.inc "/p/q/c.sp"\nx=/p/q/d\n', '.inc "<project>/c.sp"\nx=<project>/d\n'),
+    (".include /p/q2/a.sp\n", ".include /p/q2/a.sp\n"),
+    (".include /x/p/q/a.sp\n", ".include /x/p/q/a.sp\n"),
+    ("* the project /p/q\n", "* the project /p/q\n"),
+])
+def test_the_project_root_is_replaced_only_where_it_opens_a_path(text, expected):
+    assert project_relative(text, Path("/p/q")) == expected
+
+
+@pytest.mark.parametrize("jobs", [0, -3, True, 1.5])
+def test_jobs_below_one_or_not_whole_are_refused(tmp_path, jobs):
+    with pytest.raises(SimulationError, match=f"jobs must be a whole number of 1 or more, not "
+                                              f"{jobs!r}"):
+        run_decks([rc_deck(["tran 1p 2n", DELAY, DONE])], build_dir=tmp_path, jobs=jobs)
+    assert not (tmp_path / "cache").exists()

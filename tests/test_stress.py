@@ -113,3 +113,23 @@ def test_aged_netlist_refuses_rows_of_another_cell(project):
     swapped = [dict(rows[0], W_um=0.42), rows[1]]
     with pytest.raises(NetlistError, match="another device or size"):
         aged_text(cells["sa_inv_1"], AGED, swapped, devices)
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("0.15,0,complementary,12", "0.15,0,complementary,-0.1", "good.csv:3: shift_mV -0.1 is negative"),
+    ("0.15,0,complementary,12", "0.15,0,complementary,nan", "good.csv:3: a field is nan or infinite"),
+    ("1,0.15,-1.2", "inf,0.15,-1.2", "good.csv:4: a field is nan or infinite"),
+])
+def test_a_stress_row_with_a_negative_or_nan_figure_fails(tmp_path, old, new, words):
+    path = tmp_path / "good.csv"
+    text = (CASES / "good.csv").read_text()
+    assert old in text
+    path.write_text(text.replace(old, new))
+    with pytest.raises(StressError, match=words):
+        read_stress(path)
+
+
+def test_a_stress_row_with_no_shift_is_taken(tmp_path):
+    path = tmp_path / "good.csv"
+    path.write_text((CASES / "good.csv").read_text().replace("complementary,12", "complementary,0"))
+    assert read_stress(path)[0]["shift_mV"] == 0.0

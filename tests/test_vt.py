@@ -327,9 +327,10 @@ def test_table_round_trip_and_damage(one_size, tmp_path):
 # COMMAND
 
 def test_vt_without_sweeps_fails_naming_the_file(tmp_path, monkeypatch):
-    monkeypatch.chdir(tmp_path)
+    from serviceage import cli
+    monkeypatch.setattr(cli, "BUILD", tmp_path / "build")
     with pytest.raises(SystemExit, match=r"serviceage vt: sky130_fd_pr__nfet_01v8 W=0.42 um "
-                                         r"L=0.15 um at 25 C: build/sweeps/.*/idvg.csv is missing"):
+                                         rf"L=0.15 um at 25 C: {tmp_path}/build/sweeps/.*/idvg.csv is missing"):
         main(["vt"])
 
 

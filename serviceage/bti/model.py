@@ -136,14 +136,28 @@ def load_workloads(path=ROOT / "config/workloads.csv"):
     if not path.is_file():
         raise ModelError(f"{path} does not exist")
     expected = ["workload_pct", "aggressive_mV", "complementary_mV"]
-    workloads = []
+    workloads = {}
+    lines = {}
     for line, row in csv_rows(path, expected, ModelError):
         try:
-            workloads.append(Workload(int(row["workload_pct"]),
-                                      float(row["aggressive_mV"]) / 1000,
-                                      float(row["complementary_mV"]) / 1000))
+            percent = int(row["workload_pct"])
+            shifts = {key: float(row[key]) for key in expected[1:]}
         except ValueError as error:
             raise ModelError(f"{path}:{line}: cannot read the row: {error}") from None
+        if not 0 < percent <= 100:
+            raise ModelError(f"{path}:{line}: workload_pct {percent} must lie between 1 and 100")
+        # float() takes nan and inf, which would reach the netlists as dvt
+        for key, shift in shifts.items():
+            if not math.isfinite(shift) or shift < 0:
+                raise ModelError(f"{path}:{line}: {key} {row[key].strip()} is not a shift of 0 "
+                                 "mV or more")
+        workload = Workload(percent, shifts["aggressive_mV"] / 1000,
+                            shifts["complementary_mV"] / 1000)
+        if workload.name in lines:
+            raise ModelError(f"{path}:{line}: workload {percent} repeats the row of line "
+                             f"{lines[workload.name]}")
+        lines[workload.name] = line
+        workloads[workload.name] = workload
     if not workloads:
         raise ModelError(f"{path} holds no workload")
-    return {workload.name: workload for workload in workloads}
+    return workloads

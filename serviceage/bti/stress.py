@@ -154,6 +154,10 @@ def read_stress(path):
                       "Vgs_V": float(row["Vgs_V"]), "shift_mV": float(row["shift_mV"])}
         except ValueError:
             raise StressError(f"{path}:{number}: a field is not a number") from None
+        if not all(math.isfinite(parsed[key]) for key in ("W_um", "L_um", "Vgs_V", "shift_mV")):
+            raise StressError(f"{path}:{number}: a field is nan or infinite")
+        if parsed["shift_mV"] < 0:
+            raise StressError(f"{path}:{number}: shift_mV {row['shift_mV']} is negative")
         if parsed["class"] not in ("aggressive", "complementary"):
             raise StressError(f"{path}:{number}: class {row['class']!r} is neither aggressive nor "
                               "complementary")

@@ -16,7 +16,13 @@ class PendingError(ServiceageError, ValueError):
 
 
 def listed(check, path=PENDING):
-    """Items of one of our checks that signoff/pending holds open, with their stated figures.
+    """Items of one of our checks that signoff/pending holds open, with their stated figures."""
+    return {item: (figure, reason)
+            for item, (_, figure, reason) in listed_lines(check, path).items()}
+
+
+def listed_lines(check, path=PENDING):
+    """{item: (line number, figure, reason)} of one of our checks' rows in signoff/pending.
 
     Our rows read `check:CHECK:ITEM  FIGURE % reason`. A row of a check that does not read the
     list, one with no figure or no reason, is refused: an accuracy gate never stands on the
@@ -26,6 +32,7 @@ def listed(check, path=PENDING):
     if not path.is_file():
         raise PendingError(f"{path} does not exist")
     rows = {}
+    seen = {}
     for number, line in enumerate(path.read_text().splitlines(), 1):
         if not line.strip() or line.lstrip().startswith("#"):
             continue
@@ -42,8 +49,11 @@ def listed(check, path=PENDING):
         figure = FIGURE.match(reason.strip())
         if not figure or not reason.strip()[figure.end():].strip():
             raise PendingError(f"{where} must state its measured figure in percent and a reason")
+        if key in seen:
+            raise PendingError(f"{where} repeats the row of line {seen[key]}")
+        seen[key] = number
         if parts[1] == check:
-            rows[parts[2]] = (float(figure.group(1)), reason.strip())
+            rows[parts[2]] = (number, float(figure.group(1)), reason.strip())
     return rows
 
 

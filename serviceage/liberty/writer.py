@@ -12,9 +12,11 @@ class LibertyError(ServiceageError, ValueError):
     pass
 
 
-def lef_sizes(lef_path, macros, source=None):
-    """SIZE of each named macro in the kit's LEF, as area in um2."""
+def lef_sizes(lef_path, macros, source=None, owners=None):
+    """SIZE of each named macro in the kit's LEF, as area in um2; owners maps a macro to the
+    cell whose counterpart it is, for the message when the LEF lacks it."""
     source = source or f"kit_lef of {shown_kit_file('cells.toml')}"
+    owners = owners or {}
     path = Path(expand(lef_path, source))
     if not path.is_file():
         raise LibertyError(f"LEF {path} ({source}) does not exist")
@@ -23,6 +25,9 @@ def lef_sizes(lef_path, macros, source=None):
     for macro in macros:
         match = re.search(rf"^MACRO {re.escape(macro)}\s*$(.*?)^END {re.escape(macro)}\s*$",
                           text, re.MULTILINE | re.DOTALL)
+        if not match and macro in owners:
+            raise LibertyError(f"{shown_kit_file('cells.toml')}: [cell.{owners[macro]}] "
+                               f"counterpart {macro} is no MACRO of the kit's LEF {path}")
         if not match:
             raise LibertyError(f"{lef_path}: no MACRO {macro}")
         size = re.search(r"^\s*SIZE\s+([0-9.]+)\s+BY\s+([0-9.]+)\s*;", match.group(1), re.MULTILINE)
@@ -206,7 +211,8 @@ def write_library(path, library_name, corner, header, cells, tables_dir, lef, re
     all_tables = {}
     for cell in cells:
         all_tables[cell.name] = read_tables(Path(tables_dir) / corner.name / f"{cell.name}.json")
-    areas = lef_sizes(lef, [cell.counterpart for cell in cells])
+    areas = lef_sizes(lef, [cell.counterpart for cell in cells],
+                      owners={cell.counterpart: cell.name for cell in cells})
     first = all_tables[cells[0].name]
     for cell in cells:
         if all_tables[cell.name]["slews_ns"] != first["slews_ns"]:

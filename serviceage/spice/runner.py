@@ -12,6 +12,7 @@ import numpy as np
 from joblib import Parallel, delayed
 from tqdm import tqdm
 
+from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
 
 SPICEINIT = """set ngbehavior=hsa
@@ -21,7 +22,8 @@ set num_threads=1
 
 DONE_MARK = "serviceage deck done"
 PEAK_TOOL = "/usr/bin/time"
-CACHE_VERSION = 4              # raise when the parsing of results changes
+DEATH_TOOL = "/usr/bin/setpriv"           # util-linux, for --pdeathsig
+CACHE_VERSION = 5              # raise when the parsing of results or the key changes
 INCLUDE_LINE = re.compile(r"[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", re.IGNORECASE)
 RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find"
@@ -122,7 +124,7 @@ def ngspice_version():
     return lines[0].strip("* ")
 
 
-def cache_key(deck_text, base_dir, memo=None):
+def cache_key(deck_text, base_dir, memo=None, root=ROOT):
     # ngspice runs in a worker's own folder, so a relative path in the deck itself would
     # be read from there and not from base_dir
     for target in include_targets(deck_text):
@@ -131,11 +133,38 @@ def cache_key(deck_text, base_dir, memo=None):
     digest = hashlib.sha256()
     # what else decides a result: the parse rules, the init file and the simulator
     digest.update(f"{CACHE_VERSION}\n{SPICEINIT}\n{ngspice_version()}\n".encode())
-    digest.update(deck_text.encode())
+    # files of the project are keyed by their path in it, so that a build moved or copied
+    # with its checkout keeps its cache; the kit's models keep their absolute paths
+    root = Path(root).resolve()
+    digest.update(project_relative(deck_text, root).encode())
     for path in included_files(deck_text, base_dir, memo=memo):
-        digest.update(str(path).encode())
+        named = f"{PROJECT}/{path.relative_to(root)}" if path.is_relative_to(root) else str(path)
+        digest.update(named.encode())
         digest.update(file_entry(path, memo)[0])
     return digest.hexdigest()
+
+
+PROJECT = "<project>"
+
+
+def project_relative(text, root):
+    """The text with the project's root replaced where it opens a path: at a line or word
+    start, after a quote or an equals sign, and followed by a slash, so /work/main does not
+    match in /work/main2. A regular expression with that look-behind took 0.11 s on a deck of
+    1.8 MB, against 3 ms for this string search."""
+    root = str(root)
+    parts = []
+    start = 0
+    position = text.find(root)
+    while position >= 0:
+        end = position + len(root)
+        before = text[position - 1] if position else " "
+        if (before.isspace() or before in "'\"=") and text.startswith("/", end):
+            parts += [text[start:position], PROJECT]
+            start = end
+        position = text.find(root, end)
+    parts.append(text[start:])
+    return "".join(parts)
 
 
 # OUTPUT PARSING
@@ -216,14 +245,21 @@ def run_one(deck, run_root):
     if not os.access(PEAK_TOOL, os.X_OK):
         raise SimulationError(f"{PEAK_TOOL} (GNU time) is missing; it measures each run's "
                               "peak memory")
+    # Ctrl-C ends ngspice, and the worker, which ignores it, starts the next deck before the
+    # pool is killed. Each of time and ngspice is therefore killed when its parent dies, so
+    # that no run outlives its worker.
+    if not os.access(DEATH_TOOL, os.X_OK):
+        raise SimulationError(f"{DEATH_TOOL} (util-linux) is missing; it ends each run with "
+                              "its worker")
+    dying = [DEATH_TOOL, "--pdeathsig", "KILL"]
     env = dict(os.environ, HOME=str(folder))
     log_path = folder / f"{deck.name}.out"
     peak_path = folder / f"{deck.name}.peak"
     peak_path.unlink(missing_ok=True)
     start = time.perf_counter()
     with open(log_path, "w") as log:
-        child = subprocess.Popen([PEAK_TOOL, "-f", "%M", "-o", peak_path.name,
-                                  "ngspice", "-b", deck_path.name], cwd=folder, env=env,
+        child = subprocess.Popen([*dying, PEAK_TOOL, "-f", "%M", "-o", peak_path.name,
+                                  *dying, "ngspice", "-b", deck_path.name], cwd=folder, env=env,
                                  stdout=log, stderr=subprocess.STDOUT, stdin=subprocess.DEVNULL)
         _, status, usage = os.wait4(child.pid, 0)
         child.returncode = os.waitstatus_to_exitcode(status)
@@ -269,31 +305,38 @@ def run_keyed(deck, cached, run_root):
     return values, usage
 
 
-def run_decks(decks, build_dir="build", jobs=None, base_dir=".", usage=None):
+def run_decks(decks, build_dir="build", jobs=None, base_dir=".", usage=None, root=ROOT):
     """Run decks in a loky pool, one worker a core; results come back in deck order.
 
     Keys are taken here, with one reading of each included file for the whole batch, and
     a batch whose decks are all cached starts no pool. A list passed as usage receives each
     deck's wall time, CPU time and peak memory, as measured when it was run.
     """
+    if jobs is not None and (isinstance(jobs, bool) or not isinstance(jobs, int) or jobs < 1):
+        raise SimulationError(f"jobs must be a whole number of 1 or more, not {jobs!r}")
     build_dir = Path(build_dir)
     run_root = build_dir / "runs"
     cache_dir = build_dir / "cache"
     base_dir = str(Path(base_dir).resolve())
     memo = {}
-    files = [cache_dir / f"{cache_key(deck.text, base_dir, memo)}.json" for deck in decks]
+    files = [cache_dir / f"{cache_key(deck.text, base_dir, memo, root)}.json" for deck in decks]
     results = [read_cached(path, deck) for path, deck in zip(files, decks)]
     missing = [index for index, values in enumerate(results) if values is None]
     progress = tqdm(total=len(decks), initial=len(decks) - len(missing), desc="decks", unit="deck")
-    if missing:
-        # the cores this process may use, which a CI runner or taskset can limit below os.cpu_count()
-        jobs = jobs or len(os.sched_getaffinity(0))
-        tasks = (delayed(run_keyed)(decks[index], files[index], str(run_root)) for index in missing)
-        ran = Parallel(n_jobs=min(jobs, len(missing)), backend="loky", return_as="generator")(tasks)
-        for index, entry in zip(missing, ran):
-            results[index] = entry
-            progress.update()
-    progress.close()
+    try:
+        if missing:
+            # the cores this process may use, which a CI runner or taskset can limit below
+            # os.cpu_count()
+            jobs = jobs or len(os.sched_getaffinity(0))
+            tasks = (delayed(run_keyed)(decks[index], files[index], str(run_root))
+                     for index in missing)
+            ran = Parallel(n_jobs=min(jobs, len(missing)), backend="loky",
+                           return_as="generator")(tasks)
+            for index, entry in zip(missing, ran):
+                results[index] = entry
+                progress.update()
+    finally:
+        progress.close()
     if usage is not None:
         usage[:] = [entry[1] for entry in results]
     return [entry[0] for entry in results]

@@ -1,8 +1,8 @@
 from dataclasses import dataclass
 from pathlib import Path
 
-from serviceage.config import (ROOT, ConfigError, entries, kit_file, number, read_toml, tables,
-                               text, whole)
+from serviceage.config import (ROOT, ConfigError, entries, expand, kit_file, number, read_toml,
+                               tables, text, whole)
 
 LAYERS = ("met1", "met2")
 EDGES = ("rise", "fall")
@@ -35,6 +35,11 @@ def load_paths(path=None, root=ROOT):
     path = path or kit_file("paths.toml")
     data = entries(read_toml(path), path, "the file", ["tech_lef", "path"])
     tech_lef = text(data["tech_lef"], path, "tech_lef")
+    found = expand(tech_lef, f"tech_lef of {path}")
+    if not Path(found).exists():
+        raise ConfigError(f"{path}: tech_lef {found} does not exist")
+    if not Path(found).is_file():
+        raise ConfigError(f"{path}: tech_lef {found} is not a file")
     paths = {}
     for name, row in tables(data["path"], path, "[path]").items():
         place = f"[path.{name}]"

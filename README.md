@@ -27,13 +27,19 @@ Two commands do all set-up on a fresh machine, from the project's root:
 | `make libs` | creates the Python environment in .venv and runs `serviceage libs`, the full build of every stage below but the grid study, with its checks, each stage with its time |
 | `make test` | CI's build (`serviceage libs --aged-sample`), then pytest, `signoff run` on both configurations, the per-cell kit median and `serviceage report --aged-sample` |
 
-`bash .ci/run` installs what the tests use (GNU time, make, Icarus Verilog, patch), runs `make
-test` and prints signoff/pending. Every command runs from the project's root.
+`bash .ci/run` installs what the tests use (GNU time, make, Icarus Verilog, patch, setpriv),
+runs `make test` and prints signoff/pending. serviceage stops with one line when the current
+folder is not the root of the project whose package it imports, so a copy of the checkout
+needs its own environment (`make env` in the copy).
 
 CI builds a fixed sample, so that it ends within 60 minutes on two cores: every cell at the
 fresh corners, at tt_025C_1v20_5y_w98_in0 and at tt_025C_1v20_5y_w98_in1, the six cells of
 `[aged_sample]` in config/sky130/cells.toml at the other four _in0 corners, and nothing at the
 other four _in1 corners. What it leaves out stands on signoff/pending as a present row.
+`serviceage libs --aged-sample` records its sample in build/sample.toml, and `serviceage libs`
+removes the record. Every stage run alone reads it and builds, checks and times exactly what the
+sample build does, naming each corner that it leaves to the full build; a record that no longer
+matches `[aged_sample]` stops every command with the two commands to choose from.
 
 ## Sign-off
 
@@ -77,7 +83,8 @@ takes `--kit` (sky130 by default), which picks config/KIT/ and cells/KIT/.
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
 Every ngspice result is cached under build/cache by the SHA-256 of the deck and of every file
-that it includes, so a stage reruns only what changed. A configuration, header, table or
+that it includes, so a stage reruns only what changed. Files inside the project are keyed by
+their path in it, so a build copied or moved with its checkout reruns nothing. A configuration, header, table or
 netlist that cannot be read or breaks a rule stops the command with one line that names the
 file and the place. A stale netlist (its cell or stress file changed since) names the stage to
 run again.
@@ -105,7 +112,7 @@ committed files and tables: extract_workloads.py, budgets.py, derate_table.py, p
 
 | tool | used for |
 |---|---|
-| ngspice | every simulation, one thread a run |
+| ngspice | every simulation, one thread a run, under GNU time and setpriv (util-linux) |
 | OpenSTA (`sta`) | the timed paths and the ring with SPEF and SDF, the derate test; signoff reads every library with it |
 | Yosys 0.69 and Icarus Verilog | the mapping, proof and simulation of synth/design.v on every library |
 | GNU `patch` and `time` | the tests' planted faults, and each ngspice run's peak memory |
