@@ -994,3 +994,35 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        a job count that is not a whole number of 1 or more.
      - tests/test_paths_config.py; tests/test_liberty_writer.py; tests/test_cli.py and
        tests/test_pending.py; tests/test_cli.py and tests/test_runner.py (0, -3, True, 1.5).
+   * - A59
+     - An unchanged rerun of ``serviceage libs`` took 36.2 s, of which 9.7 s were the Yosys
+       runs of ``serviceage synth`` and 10.9 s the OpenSTA runs of ``serviceage paths``, which
+       ran again although nothing they read had changed.
+     - medium
+     - Every Yosys, Icarus Verilog and OpenSTA run of the studies is kept under build/cache,
+       keyed by the SHA-256 of the tool's version line, the script, every file the run reads
+       (by its path in the project and its content) and its settings. What is kept is what
+       the stage parses from the run, and it is judged again on every use. A run that fails,
+       or whose input changes while it runs, is not kept, and a missing tool fails even when
+       every result is kept.
+     - tests/test_synth.py and tests/test_paths_sta.py (a second run starts no tool, and a
+       changed library, RTL, map or proof script, techmap file, testbench, Verilog, derate
+       Tcl or SPEF reruns exactly the runs that read it); tests/test_studies_cache.py (keys,
+       version lines, cut-short entries, failed and judged-out runs); the unchanged rerun in
+       the results notes, Budgets.
+   * - A60
+     - After an interrupt at 1.9 s, build/paths/CORNER/chain.sdf held OpenSTA's raw SDF,
+       without the enable rewriting.
+     - low
+     - OpenSTA writes its SDF to a hidden file of its own, which is removed afterwards, and
+       the SDF with the enables rewritten replaces NAME.sdf in one rename.
+     - tests/test_paths_sta.py (an interrupt before the enables are rewritten leaves no SDF in
+       the folder; the old code left the SDF that OpenSTA wrote).
+   * - A61
+     - A Yosys syntax error in synth/design.v gave "mapping failed: exit status 1", leaving the
+       file and line in map.log only.
+     - low
+     - The stage quotes Yosys's first ERROR line, which opens with the file and line, with the
+       log named after it.
+     - tests/test_synth.py (a copy of synth/ with a broken assign; the old message fails the
+       test).

@@ -323,8 +323,22 @@ The STA period is the sum of the rise and fall arrivals of the cut-open path, wi
 load replaced by the A pin capacitance (the ``capacitance`` attribute) of sa_inv_1 in the
 corner's library. A corner passes when (STA - ngspice) / ngspice is within 10 percent.
 
-The hand check writes two netlists with ``gate_source_netlist`` of the derate-magnitude
-check, one with every source at zero and one at the hand class table's Table I shifts of the
+The hand check writes two netlists with the gate-source edit that the derate-magnitude
+check also uses (serviceage.bti.gate_sources), one with every source at zero and one at the hand class table's Table I shifts of the
 w98 row. Their df/f is taken between the two, so the check shares no netlist and no fresh run
 with the reported figure. It passes when (reported - hand) / |hand| is within 10 percent, and
 a hand ring that does not move fails.
+
+Caching
+-------
+
+Every ngspice result is kept under build/cache, keyed by the SHA-256 of the deck text, the
+ngspice version and the bytes of every file the deck includes. Files inside the project enter
+the key by their path relative to the project's root, so a build moved or copied with its
+checkout keeps its cache; the kit's model files keep their absolute paths. The Yosys, Icarus
+Verilog and OpenSTA runs of the studies are kept the same way, keyed by the tool's version
+line, the script, every file the run reads and its other settings. What is kept is what the
+stage parses from the run (the mapped netlist, the cell and proof counts, the simulation's
+vectors and mismatches, OpenSTA's arrivals with the rewritten SDF), and a kept result goes
+through the same checks as a fresh one. An unchanged rerun therefore starts no tool, a changed
+input reruns exactly the runs that read it, and a run that fails is never kept.

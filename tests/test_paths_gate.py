@@ -124,8 +124,9 @@ OUTPUT_EDGES = {"chain": {"rise": "rise", "fall": "fall"}, "enable": {"fall": "r
 
 
 def sta_at(arrivals):
-    def time_path(corner, path, library, spef, out_dir):
+    def time_path(corner, path, library, spef, out_dir, cache_dir):
         assert library.is_file() and spef.is_file()
+        assert Path(cache_dir).resolve() == Path(out_dir).parent.parent / "cache"
         arrival = arrivals.get(path.name, 1.0)
         return {edge: {"output_edge": OUTPUT_EDGES[path.name][edge], "arrival_ns": arrival,
                        "sdf_arrival_ns": arrival} for edge in path.edges}
@@ -146,7 +147,7 @@ def test_the_run_writes_one_row_an_edge(stood_in):
 
 
 def test_a_failed_opensta_run_fails_the_stage(stood_in):
-    def time_path(corner, path, library, spef, out_dir):
+    def time_path(corner, path, library, spef, out_dir, cache_dir):
         raise StaError(f"path {path.name} at {corner.name}: OpenSTA wrote no SDF")
 
     with pytest.raises(StaError, match="wrote no SDF"):
@@ -188,7 +189,9 @@ def test_a_garbled_or_missing_derate_file_fails(tmp_path, text, words):
 def test_ways_time_each_aged_path_twice_more(tmp_path):
     calls = []
 
-    def time_path(corner, path, library, spef, out_dir, derate_tcl=None, flat_derate=None):
+    def time_path(corner, path, library, spef, out_dir, cache_dir, derate_tcl=None,
+                  flat_derate=None):
+        assert cache_dir == tmp_path / "cache"
         calls.append((library.name, derate_tcl is not None, flat_derate))
         arrival = 1.05 if derate_tcl is not None else 1.2
         return {"rise": {"output_edge": "rise", "arrival_ns": arrival, "sdf_arrival_ns": arrival}}

@@ -1,6 +1,9 @@
+import json
 import shutil
 import subprocess
+from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
@@ -267,3 +270,131 @@ def test_every_path_on_the_built_library(tmp_path, cells, corner, name, record_p
     for edge, found in result.items():
         record_property(f"{name} {edge} to {found['output_edge']} at {corner}:",
                         f"{found['arrival_ns']:.6f} ns, SDF {found['sdf_arrival_ns']:.6f} ns")
+
+
+# KEPT RUNS
+
+@pytest.fixture
+def kept(tmp_path, ring_spef, cells, monkeypatch):
+    """Copies of every input of the ring's runs, with the OpenSTA runs counted by the file
+    that each reads in place of the parasitics."""
+    library = tmp_path / "sample.lib"
+    shutil.copy(SAMPLE, library)
+    verilog = tmp_path / "ring.v"
+    shutil.copy(PATHS["ring"].verilog, verilog)
+    script = tmp_path / "paths.tcl"
+    shutil.copy(ROOT / "sta/paths.tcl", script)
+    derate = tmp_path / "derate.tcl"
+    derate.write_text("set_timing_derate -late -cell_delay -rise 1.100000 "
+                      "[get_lib_cells serviceage__tt_025C_1v20/sa_inv_1]\n")
+    monkeypatch.setattr(sta, "SCRIPT", script)
+    calls = []
+    real = sta.run_sta
+
+    def run_sta(settings, log, where):
+        calls.append("SPEF" if settings["SPEF"] else "SDF")
+        return real(settings, log, where)
+
+    monkeypatch.setattr(sta, "run_sta", run_sta)
+    files = {"library": library, "verilog": verilog, "script": script, "SPEF": ring_spef,
+             "derate Tcl": derate}
+
+    def timed():
+        return time_path("tt_025C_1v20", replace(PATHS["ring"], verilog=verilog), library,
+                         ring_spef, tmp_path / "out", derate_tcl=derate, cells=cells,
+                         cache_dir=tmp_path / "cache")
+
+    return SimpleNamespace(files=files, calls=calls, timed=timed, out=tmp_path / "out",
+                           cache=tmp_path / "cache")
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+
+
+def test_an_unchanged_rerun_runs_no_opensta(kept):
+    first = kept.timed()
+    assert kept.calls == ["SPEF", "SDF"]
+    sdf = (kept.out / "ring.sdf").read_text()
+    kept.calls.clear()
+    (kept.out / "ring.sdf").unlink()
+    assert kept.timed() == first
+    assert kept.calls == []
+    assert (kept.out / "ring.sdf").read_text() == sdf
+
+
+@pytest.mark.parametrize("role, old, new, runs", [
+    ("library", "nom_temperature : 25;", "nom_temperature : 26;", ["SPEF", "SDF"]),
+    ("verilog", "endmodule", "// edited\nendmodule", ["SPEF", "SDF"]),
+    ("script", "# CONSTRAINTS", "# CONSTRAINTS, edited", ["SPEF", "SDF"]),
+    ("derate Tcl", "1.100000", "1.100001", ["SPEF", "SDF"]),
+    # the SDF that the SPEF run writes is the same, so the SDF run is not taken again
+    ("SPEF", '*DATE ""', '*DATE "edited"', ["SPEF"]),
+    # a wire capacitance changes the SDF too, which the SDF run reads
+    ("SPEF", "1 u1:Y 0.000423715", "1 u1:Y 0.000523715", ["SPEF", "SDF"]),
+])
+def test_a_changed_input_reruns_exactly_the_runs_that_read_it(kept, role, old, new, runs):
+    kept.timed()
+    kept.calls.clear()
+    edited(kept.files[role], old, new)
+    kept.timed()
+    assert kept.calls == runs
+    kept.calls.clear()
+    kept.timed()
+    assert kept.calls == []
+
+
+def test_a_kept_result_is_judged_as_a_fresh_one(kept, monkeypatch):
+    kept.timed()
+    kept.calls.clear()
+    monkeypatch.setattr(sta, "AGREEMENT_NS", 1e-9)
+    with pytest.raises(StaError, match="more than 1 ps apart"):
+        kept.timed()
+    assert kept.calls == []
+
+
+def test_a_failed_run_is_not_kept(kept, tmp_path):
+    with open(kept.files["script"], "a") as script:
+        script.write('puts "Warning: planted"\n')
+    for _ in range(2):
+        with pytest.raises(StaError, match="Warning: planted"):
+            kept.timed()
+    assert kept.calls == ["SPEF", "SPEF"]
+    assert not kept.cache.exists()
+
+
+def test_a_missing_tool_fails_with_every_run_kept(kept, tmp_path, monkeypatch):
+    kept.timed()
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(StaError, match="sta is not on PATH"):
+        kept.timed()
+
+
+def test_a_kept_run_without_its_sdf_is_run_again(kept):
+    kept.timed()
+    for entry in kept.cache.glob("*.json"):
+        found = json.loads(entry.read_text())
+        found["result"].pop("sdf", None)
+        entry.write_text(json.dumps(found))
+    kept.calls.clear()
+    kept.timed()
+    assert kept.calls == ["SPEF"]
+
+
+# AN INTERRUPTED SPEF RUN
+
+def test_an_interrupt_before_the_enables_are_rewritten_leaves_no_sdf(tmp_path, ring_spef,
+                                                                      cells, monkeypatch):
+    out = tmp_path / "out"
+    time_path("tt_025C_1v20", PATHS["ring"], SAMPLE, ring_spef, out, cells=cells)
+
+    def interrupted(text, cells):
+        raise KeyboardInterrupt
+
+    monkeypatch.setattr(sta, "expand_enables", interrupted)
+    with pytest.raises(KeyboardInterrupt):
+        time_path("tt_025C_1v20", PATHS["ring"], SAMPLE, ring_spef, out, cells=cells)
+    # the logs of the first run and of this one, and neither OpenSTA's SDF nor a stale one
+    assert sorted(path.name for path in out.iterdir()) == ["ring.sdf.log", "ring.spef.log"]

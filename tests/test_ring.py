@@ -71,7 +71,7 @@ def recorded_runs(decks, build_dir, jobs):
     return [RECORDED["measures"][included_netlist(deck)] for deck in decks]
 
 
-def recorded_sta(corner, path, library, spef, out_dir, cells=None):
+def recorded_sta(corner, path, library, spef, out_dir, cells=None, cache_dir=None):
     arrivals = RECORDED["sta"][corner.name]
     return {edge: {"output_edge": "fall" if edge == "rise" else "rise", "arrival_ns": value,
                    "sdf_arrival_ns": value} for edge, value in arrivals.items()}
@@ -184,7 +184,8 @@ def test_the_recorded_run_passes_and_writes_both_files(build, cells, corners):
 def test_the_ring_loads_the_sta_path_with_the_first_stage_input(build, cells, corners):
     loads = {}
 
-    def timed(corner, path, library, spef, out_dir, cells=None):
+    def timed(corner, path, library, spef, out_dir, cells=None, cache_dir=None):
+        assert cache_dir == build / "cache"
         loads[corner.name] = path.load_pf
         return recorded_sta(corner, path, library, spef, out_dir)
 

@@ -1,6 +1,7 @@
 import json
 import shutil
 import subprocess
+from types import SimpleNamespace
 
 import pytest
 
@@ -227,3 +228,150 @@ def test_a_run_that_does_not_end_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(synth, "TIMEOUT_S", 1)
     with pytest.raises(synth.SynthError, match="did not end within 1 s"):
         synth.run_tool(["sleep", "5"], tmp_path / "sleep.log")
+
+
+# KEPT RUNS
+
+def counted(monkeypatch):
+    calls = []
+    real = synth.run_tool
+
+    def run_tool(command, log, environment=None, step=None):
+        calls.append(step or command[0])
+        return real(command, log, environment, step)
+
+    monkeypatch.setattr(synth, "run_tool", run_tool)
+    return calls
+
+
+def edited(path, old, new):
+    text = path.read_text()
+    assert text.count(old) == 1, old
+    path.write_text(text.replace(old, new))
+
+
+MAPPING = ["mapping"]
+COUNT = ["cell count"]
+PROOF = ["proof"]
+SIMULATION = ["cell models", "simulation compile", "simulation"]
+
+
+@pytest.fixture(scope="module")
+def warm(mapped, tmp_path_factory):
+    """A copy of the library and of synth/ with every run of them kept once."""
+    folder = tmp_path_factory.mktemp("kept")
+    library = folder / "serviceage__tt_025C_1v80.lib"
+    shutil.copy(mapped[0], library)
+    shutil.copytree(synth.SYNTH, folder / "synth")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(synth, "SYNTH", folder / "synth")
+        result = synth.run(library, folder / "run", folder / "cache")
+    return SimpleNamespace(library=library, synth=folder / "synth", run=folder / "run",
+                           cache=folder / "cache", result=result)
+
+
+@pytest.fixture
+def kept(warm, tmp_path, monkeypatch):
+    """The warm copy with its own copy of the cache and the tool runs counted. The inputs
+    keep their places, because a file outside the project is keyed by its absolute path, and
+    each is put back after the test."""
+    inputs = [warm.library, *warm.synth.iterdir()]
+    texts = {path: path.read_text() for path in inputs}
+    shutil.copytree(warm.cache, tmp_path / "cache")
+    monkeypatch.setattr(synth, "SYNTH", warm.synth)
+    yield SimpleNamespace(library=warm.library, synth=warm.synth, run=warm.run,
+                          cache=tmp_path / "cache", result=warm.result,
+                          calls=counted(monkeypatch))
+    for path, text in texts.items():
+        path.write_text(text)
+
+
+def test_an_unchanged_rerun_runs_no_tool(kept):
+    again = synth.run(kept.library, kept.run, kept.cache)
+    assert kept.calls == []
+    assert again.summary() == kept.result.summary()
+    assert (kept.run / "mapped.v").is_file()
+
+
+@pytest.mark.parametrize("file, old, new, runs", [
+    # every run reads the library
+    ("library", "nom_temperature : 25;", "nom_temperature : 26;",
+     MAPPING + COUNT + PROOF + SIMULATION),
+    # a comment leaves the mapped netlist as it was, so its cell count is not taken again
+    ("design.v", "endmodule", "// edited\nendmodule", MAPPING + PROOF + SIMULATION),
+    ("map.tcl", "# MAPPING", "# MAPPING, edited", MAPPING),
+    ("tbuf_map.v", "endmodule", "// edited\nendmodule", MAPPING),
+    ("prove.tcl", "# PROOF", "# PROOF, edited", PROOF),
+    ("split_map.v", "endmodule", "// edited\nendmodule", PROOF),
+    ("testbench.v", "endmodule", "// edited\nendmodule", SIMULATION),
+])
+def test_a_changed_input_reruns_exactly_the_runs_that_read_it(kept, file, old, new, runs):
+    edited(kept.library if file == "library" else kept.synth / file, old, new)
+    synth.run(kept.library, kept.run, kept.cache)
+    assert kept.calls == runs
+    kept.calls.clear()
+    synth.run(kept.library, kept.run, kept.cache)
+    assert kept.calls == []
+
+
+def test_a_kept_result_is_judged_as_a_fresh_one(kept, monkeypatch):
+    monkeypatch.setattr(synth, "INPUT_BITS", 9)
+    with pytest.raises(synth.SynthError, match="simulation ran 256 vectors, not 512"):
+        synth.run(kept.library, kept.run, kept.cache)
+    assert kept.calls == []
+
+
+def test_a_failed_proof_is_not_kept(mapped, tmp_path, monkeypatch):
+    library, netlist, _ = mapped
+    calls = counted(monkeypatch)
+    wrong = patched(netlist, "swap_cell.patch", tmp_path)
+    for _ in range(2):
+        with pytest.raises(synth.SynthError, match="proof failed"):
+            synth.prove(library, wrong, tmp_path, tmp_path / "cache")
+    assert calls == PROOF + PROOF
+    assert not (tmp_path / "cache").exists()
+
+
+def test_a_missing_tool_fails_with_every_run_kept(kept, tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path / "empty"))
+    with pytest.raises(synth.SynthError, match="mapping: yosys is not on PATH"):
+        synth.run(kept.library, kept.run, kept.cache)
+
+
+def test_a_cut_short_entry_is_run_again(kept):
+    for entry in kept.cache.glob("*.json"):
+        entry.write_text(entry.read_text()[:40])
+    synth.run(kept.library, kept.run, kept.cache)
+    assert kept.calls == MAPPING + COUNT + PROOF + SIMULATION
+
+
+def test_every_file_the_scripts_read_beside_them_is_keyed():
+    assert sorted(synth.script_files(synth.SYNTH / "map.tcl")) == ["design.v", "script",
+                                                                   "tbuf_map.v"]
+    assert sorted(synth.script_files(synth.SYNTH / "prove.tcl")) == ["design.v", "script",
+                                                                     "split_map.v"]
+
+
+def test_the_stage_keeps_its_runs_beside_its_folder(mapped, tmp_path, monkeypatch):
+    library, _, _ = mapped
+    shutil.copy(library, tmp_path / "serviceage__tt_025C_1v80.lib")
+    corners = [load_corners()["tt_025C_1v80"]]
+    assert synth.synth_all(corners, tmp_path, tmp_path / "synth") == []
+    calls = counted(monkeypatch)
+    assert synth.synth_all(corners, tmp_path, tmp_path / "synth") == []
+    assert calls == []
+    assert len(list((tmp_path / "cache").glob("*.json"))) == 4
+
+
+# A SYNTAX ERROR IN THE RTL
+
+def test_a_syntax_error_in_the_rtl_names_its_file_and_line(kept):
+    design = kept.synth / "design.v"
+    lines = design.read_text().splitlines()
+    number = next(index for index, line in enumerate(lines, 1) if "assign less" in line)
+    edited(design, "assign less = a < b;", "assign less = a < ;")
+    with pytest.raises(synth.SynthError) as error:
+        synth.run(kept.library, kept.run, kept.cache)
+    assert f"mapping failed: {design}:{number}: ERROR: syntax error" in str(error.value)
+    assert str(error.value).endswith(f"(log {kept.run / 'map.log'})")
+    assert kept.calls == MAPPING

@@ -281,7 +281,8 @@ def sta_period(corner, path, cells, spef_file, build_dir, time_path):
     load = pin_capacitance(library, CELL, cells[CELL].inputs[0])
     timed = time_path(corner, replace(path, load_pf=load), library.resolve(),
                       Path(spef_file).resolve(), (Path(build_dir) / "ring" / "sta" /
-                                                  corner.name).resolve(), cells=cells)
+                                                  corner.name).resolve(), cells=cells,
+                      cache_dir=Path(build_dir) / "cache")
     return timed["rise"]["arrival_ns"] + timed["fall"]["arrival_ns"]
 
 

@@ -1,3 +1,4 @@
+import functools
 import json
 import os
 import re
@@ -12,13 +13,21 @@ from liberty.parser import parse_liberty
 from serviceage.liberty.reader import text
 from serviceage.config import ROOT
 from serviceage.errors import ServiceageError
-from serviceage.files import write_atomic
+from serviceage.files import write_atomic, write_if_changed
+from serviceage.studies.cache import CacheError, Key, cached_run
 
 SYNTH = ROOT / "synth"
 MAPPED_TOP = "adder_compare_mapped"
 INPUT_BITS = 8                  # a, b, select and enable of synth/design.v
 SIMULATION_LINE = re.compile(r"^SIMULATION (\d+) vectors (\d+) mismatches$", re.MULTILINE)
 TIMEOUT_S = 600                 # s, each tool run of the small design takes seconds
+CACHE_VERSION = 1               # raise when what is kept of a run changes
+ERROR_LINE = re.compile(r"^(\S+:\d+: )?ERROR\b")
+HERE_FILE = re.compile(r"\$here/([\w.]+)")
+STAT_COMMANDS = ["read_verilog {netlist}", "hierarchy -top {top}",
+                 "tee -q -o {stat} stat -json -liberty {library}"]
+MODEL_COMMANDS = ["read_liberty {library}", "write_verilog -noattr {models}"]
+COMPILE_FLAGS = ["-g2005"]
 
 
 class SynthError(ServiceageError, ValueError):
@@ -70,9 +79,15 @@ def read_library(path):
     if not path.is_file():
         raise SynthError(f"{path} does not exist")
     try:
-        return parse_liberty(path.read_text())
+        return parsed(path.read_text())
     except Exception as error:
         raise SynthError(f"{path}: cannot parse: {' '.join(str(error).split())}") from error
+
+
+@functools.lru_cache(maxsize=1)
+def parsed(library_text):
+    # the checks of one library read it three times, and each parse takes about 0.1 s
+    return parse_liberty(library_text)
 
 
 def template_sizes(library, path):
@@ -174,7 +189,8 @@ def run_tool(command, log, environment=None, step=None):
     output = result.stdout + result.stderr
     log.write_text(output)
     if result.returncode != 0:
-        errors = [line.strip() for line in output.splitlines() if line.startswith("ERROR")]
+        # an error in a source file opens with its place, as in design.v:12: ERROR: ...
+        errors = [line.strip() for line in output.splitlines() if ERROR_LINE.match(line)]
         if "Current library is not available" in output:
             errors.insert(0, "ABC: Current library is not available")
         reason = errors[0] if errors else f"exit status {result.returncode}"
@@ -190,33 +206,66 @@ def yosys_commands(commands, log, step):
     return run_tool(["yosys", "-p", "; ".join(commands)], log, step=step)
 
 
+# KEYED RUNS
+
+def script_files(script):
+    """A Yosys script and every file that it reads from its own folder as $here/NAME."""
+    script = Path(script)
+    if not script.is_file():
+        raise SynthError(f"{script} does not exist")
+    names = dict.fromkeys(HERE_FILE.findall(script.read_text()))
+    return {"script": script, **{name: script.parent / name for name in names}}
+
+
+def keyed(cache_dir, key, fields, step, run, judge=None):
+    try:
+        return cached_run(cache_dir, key, fields, run, judge)
+    except CacheError as error:
+        raise SynthError(f"{step}: {error}") from None
+
+
 # MAPPING
 
-def map_design(library, folder):
+def map_design(library, folder, cache_dir=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "mapped.v"
-    netlist.unlink(missing_ok=True)
-    yosys(SYNTH / "map.tcl", folder / "map.log",
-          {"SYNTH_LIBERTY": str(Path(library).resolve()), "SYNTH_OUT": str(folder.resolve())},
-          step="mapping")
-    if not netlist.is_file():
-        raise SynthError(f"mapping wrote no {netlist}")
-    return netlist
+
+    def mapping():
+        netlist.unlink(missing_ok=True)
+        yosys(SYNTH / "map.tcl", folder / "map.log",
+              {"SYNTH_LIBERTY": str(Path(library).resolve()), "SYNTH_OUT": str(folder.resolve())},
+              step="mapping")
+        if not netlist.is_file():
+            raise SynthError(f"mapping wrote no {netlist}")
+        return {"netlist": netlist.read_text()}
+
+    key = Key(f"synth mapping {CACHE_VERSION}", ["yosys"],
+              {**script_files(SYNTH / "map.tcl"), "library": library})
+    result = keyed(cache_dir, key, ["netlist"], "mapping", mapping)
+    return write_if_changed(netlist, result["netlist"])
 
 
-def netlist_cells(library, netlist, folder):
+def netlist_cells(library, netlist, folder, cache_dir=None):
     """Cell counts and area of a netlist as read back from its file, from `stat -liberty`."""
     stat = Path(folder) / "cells.json"
-    stat.unlink(missing_ok=True)
-    yosys_commands([f"read_verilog {Path(netlist).resolve()}", f"hierarchy -top {MAPPED_TOP}",
-                    f"tee -q -o {stat.resolve()} stat -json -liberty {Path(library).resolve()}"],
-                   Path(folder) / "cells.log", "cell count")
-    try:
-        module = json.loads(stat.read_text())["modules"][f"\\{MAPPED_TOP}"]
-        return dict(module["num_cells_by_type"]), float(module["area"])
-    except (OSError, ValueError, KeyError, TypeError) as error:
-        raise SynthError(f"cell count: cannot read {stat}: {error}") from error
+
+    def count():
+        stat.unlink(missing_ok=True)
+        yosys_commands([command.format(netlist=Path(netlist).resolve(), top=MAPPED_TOP,
+                                       stat=stat.resolve(), library=Path(library).resolve())
+                        for command in STAT_COMMANDS], Path(folder) / "cells.log", "cell count")
+        try:
+            module = json.loads(stat.read_text())["modules"][f"\\{MAPPED_TOP}"]
+            return {"cells": dict(module["num_cells_by_type"]), "area": float(module["area"])}
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise SynthError(f"cell count: cannot read {stat}: {error}") from error
+
+    key = Key(f"synth cell count {CACHE_VERSION}", ["yosys"],
+              {"netlist": netlist, "library": library},
+              {"commands": STAT_COMMANDS, "top": MAPPED_TOP})
+    result = keyed(cache_dir, key, ["cells", "area"], "cell count", count)
+    return result["cells"], result["area"]
 
 
 def check_cells(cells, library_cells):
@@ -231,54 +280,83 @@ def check_cells(cells, library_cells):
 
 # PROOF AND SIMULATION
 
-def prove(library, netlist, folder):
-    output = yosys(SYNTH / "prove.tcl", Path(folder) / "prove.log",
-                   {"SYNTH_LIBERTY": str(Path(library).resolve()),
-                    "SYNTH_NETLIST": str(Path(netlist).resolve())}, step="proof")
-    match = re.search(r"Of those cells (\d+) are proven and (\d+) are unproven", output)
-    if not match or "Equivalence successfully proven!" not in output or match.group(2) != "0":
-        raise SynthError(f"proof: equiv_status gave no complete proof (log {folder}/prove.log)")
-    return f"proven ({match.group(1)} equiv cells)"
+def prove(library, netlist, folder, cache_dir=None):
+    def proof():
+        output = yosys(SYNTH / "prove.tcl", Path(folder) / "prove.log",
+                       {"SYNTH_LIBERTY": str(Path(library).resolve()),
+                        "SYNTH_NETLIST": str(Path(netlist).resolve())}, step="proof")
+        match = re.search(r"Of those cells (\d+) are proven and (\d+) are unproven", output)
+        return {"proven": int(match.group(1)) if match else None,
+                "unproven": int(match.group(2)) if match else None,
+                "complete": "Equivalence successfully proven!" in output}
+
+    def judged(found):
+        if found["proven"] is None or not found["complete"] or found["unproven"] != 0:
+            raise SynthError(f"proof: equiv_status gave no complete proof "
+                             f"(log {folder}/prove.log)")
+        return f"proven ({found['proven']} equiv cells)"
+
+    key = Key(f"synth proof {CACHE_VERSION}", ["yosys"],
+              {**script_files(SYNTH / "prove.tcl"), "library": library, "netlist": netlist})
+    return keyed(cache_dir, key, ["proven", "unproven", "complete"], "proof", proof, judged)
 
 
-def simulate(library, netlist, folder):
+def simulate(library, netlist, folder, cache_dir=None):
+    """The testbench on the RTL and the mapped netlist with the library's cell models; the
+    models, the compile and the run are kept as one."""
     folder = Path(folder)
     models = folder / "models.v"
-    yosys_commands([f"read_liberty {Path(library).resolve()}",
-                    f"write_verilog -noattr {models.resolve()}"], folder / "models.log",
-                   "cell models")
     program = folder / "simulation.vvp"
-    run_tool(["iverilog", "-g2005", "-o", str(program.resolve()), str(SYNTH / "testbench.v"),
-              str(SYNTH / "design.v"), str(Path(netlist).resolve()), str(models.resolve())],
-             folder / "compile.log", step="simulation compile")
-    output = run_tool(["vvp", "-n", str(program.resolve())], folder / "simulation.log",
-                      step="simulation")
-    match = SIMULATION_LINE.search(output)
-    if not match:
-        raise SynthError(f"simulation: no SIMULATION line in {folder / 'simulation.log'}")
-    vectors, mismatches = int(match.group(1)), int(match.group(2))
-    if vectors != 2 ** INPUT_BITS:
-        raise SynthError(f"simulation ran {vectors} vectors, not {2 ** INPUT_BITS}")
-    if mismatches:
+
+    def simulation():
+        yosys_commands([command.format(library=Path(library).resolve(), models=models.resolve())
+                        for command in MODEL_COMMANDS], folder / "models.log", "cell models")
+        run_tool(["iverilog", *COMPILE_FLAGS, "-o", str(program.resolve()),
+                  str(SYNTH / "testbench.v"), str(SYNTH / "design.v"),
+                  str(Path(netlist).resolve()), str(models.resolve())],
+                 folder / "compile.log", step="simulation compile")
+        output = run_tool(["vvp", "-n", str(program.resolve())], folder / "simulation.log",
+                          step="simulation")
+        match = SIMULATION_LINE.search(output)
+        if not match:
+            raise SynthError(f"simulation: no SIMULATION line in {folder / 'simulation.log'}")
         first = next((line for line in output.splitlines() if line.startswith("MISMATCH")), "")
-        raise SynthError(f"simulation: {mismatches} of {vectors} vectors differ, first {first}")
-    return f"{vectors} vectors equal"
+        return {"vectors": int(match.group(1)), "mismatches": int(match.group(2)),
+                "first": first}
+
+    def judged(found):
+        vectors, mismatches = found["vectors"], found["mismatches"]
+        if vectors != 2 ** INPUT_BITS:
+            raise SynthError(f"simulation ran {vectors} vectors, not {2 ** INPUT_BITS}")
+        if mismatches:
+            raise SynthError(f"simulation: {mismatches} of {vectors} vectors differ, "
+                             f"first {found['first']}")
+        return f"{vectors} vectors equal"
+
+    key = Key(f"synth simulation {CACHE_VERSION}", ["yosys", "iverilog", "vvp"],
+              {"library": library, "testbench": SYNTH / "testbench.v",
+               "design": SYNTH / "design.v", "netlist": netlist},
+              {"models": MODEL_COMMANDS, "compile": COMPILE_FLAGS})
+    return keyed(cache_dir, key, ["vectors", "mismatches", "first"], "simulation", simulation,
+                 judged)
 
 
-def judge(library, netlist, folder):
+def judge(library, netlist, folder, cache_dir=None):
     """Cells, proof and simulation of a mapped netlist against the RTL."""
     result = Result(library=Path(library))
-    result.cells, result.area = netlist_cells(library, netlist, folder)
+    result.cells, result.area = netlist_cells(library, netlist, folder, cache_dir)
     check_cells(result.cells, cell_names(library))
-    result.proof = prove(library, netlist, folder)
-    result.simulation = simulate(library, netlist, folder)
+    result.proof = prove(library, netlist, folder, cache_dir)
+    result.simulation = simulate(library, netlist, folder, cache_dir)
     return result
 
 
-def run(library, folder):
+def run(library, folder, cache_dir=None):
+    """The library's checks, then the mapping and its judgement. With cache_dir, each tool run
+    is kept there under the key of everything it reads."""
     check_library(library)
-    netlist = map_design(library, folder)
-    return judge(library, netlist, folder)
+    netlist = map_design(library, folder, cache_dir)
+    return judge(library, netlist, folder, cache_dir)
 
 
 # REPORT
@@ -294,14 +372,16 @@ def write_result(path, result, command):
     return write_atomic(path, "\n".join(lines) + "\n")
 
 
-def synth_all(corners, lib_dir, out_dir, command="serviceage synth"):
-    """Map the design onto each corner's library; returns the failures as lines."""
+def synth_all(corners, lib_dir, out_dir, command="serviceage synth", cache_dir=None):
+    """Map the design onto each corner's library; returns the failures as lines. The tool runs
+    are kept in cache_dir, by default the cache folder beside out_dir (build/cache)."""
+    cache_dir = Path(out_dir).parent / "cache" if cache_dir is None else cache_dir
     failures = []
     for corner in corners:
         library = Path(lib_dir) / f"serviceage__{corner.name}.lib"
         folder = Path(out_dir) / corner.name
         try:
-            result = run(library, folder)
+            result = run(library, folder, cache_dir)
         except SynthError as error:
             line = f"FAIL synth {corner.name}: {' '.join(str(error).split())}"
             print(line)

@@ -169,7 +169,7 @@ def run(corners, paths, cells, header, build_dir, jobs=None, time_path=None, wri
         if not library.is_file():
             raise PathGateError(f"{library}: no such file; `serviceage liberty` writes it")
         sta = time_path(corner, path, library.resolve(), Path(wired[path.name][1]).resolve(),
-                        (out / corner.name).resolve())
+                        (out / corner.name).resolve(), cache_dir=build_dir / "cache")
         rows += merge(corner.name, path, sta, ngspice)
     for corner in corners:
         write_rows(out / f"{corner.name}.csv", [row for row in rows if row.corner == corner.name])
@@ -243,9 +243,11 @@ def ways(rows, aged_corners, fresh_of, paths, build_dir, time_path=None):
         for path in paths:
             spef = (out / f"{path.name}.spef").resolve()
             derated = time_path(corner, path, fresh.resolve(), spef,
-                                (out / corner.name / "derate").resolve(), derate_tcl=tcl)
+                                (out / corner.name / "derate").resolve(), derate_tcl=tcl,
+                                cache_dir=build_dir / "cache")
             flattened = time_path(corner, path, fresh.resolve(), spef,
-                                  (out / corner.name / "flat").resolve(), flat_derate=flat)
+                                  (out / corner.name / "flat").resolve(), flat_derate=flat,
+                                  cache_dir=build_dir / "cache")
             for row in rows:
                 if row.corner != corner.name or row.path != path.name:
                     continue

@@ -5,10 +5,13 @@ from pathlib import Path
 
 from serviceage.config import ROOT, load_cells
 from serviceage.errors import ServiceageError
+from serviceage.files import write_if_changed
+from serviceage.studies.cache import CacheError, Key, cached_run
 from serviceage.studies.paths.verilog import read_verilog
 
 SCRIPT = ROOT / "sta/paths.tcl"
 TIMEOUT_S = 300
+CACHE_VERSION = 1               # raise when what is kept of a run changes
 AGREEMENT_NS = 0.001            # SDF arrival against the SPEF arrival
 EDGE_MARKS = {"^": "rise", "v": "fall"}
 
@@ -30,9 +33,10 @@ class StaError(ServiceageError, RuntimeError):
 
 
 def time_path(corner, path, library, spef, out_dir, derate_tcl=None, flat_derate=None,
-              cells=None):
+              cells=None, cache_dir=None):
     """{input edge: {"output_edge", "arrival_ns", "sdf_arrival_ns"}} of one path at one corner,
-    timed with the SPEF and again with the SDF that the first run writes to out_dir/NAME.sdf."""
+    timed with the SPEF and again with the SDF that the first run writes to out_dir/NAME.sdf.
+    With cache_dir, each OpenSTA run is kept there under the key of everything it reads."""
     corner = getattr(corner, "name", corner)
     where = f"path {path.name} at {corner}"
     if cells is None:
@@ -48,28 +52,56 @@ def time_path(corner, path, library, spef, out_dir, derate_tcl=None, flat_derate
     out_dir = Path(out_dir).resolve()
     out_dir.mkdir(parents=True, exist_ok=True)
     sdf = out_dir / f"{path.name}.sdf"
-    sdf.unlink(missing_ok=True)
-    settings = dict(LIBERTY=str(library), VERILOG=str(Path(path.verilog).resolve()),
-                    DESIGN=path.name, INPUT=path.input, OUTPUT=path.output,
+    settings = dict(DESIGN=path.name, INPUT=path.input, OUTPUT=path.output,
                     SLEW_NS=repr(path.slew_ns),
                     LOAD_PF=repr(path.load_pf), EDGES=" ".join(path.edges), THROUGH=through,
-                    THROUGH_EDGE=through_edge, DERATE_TCL=str(derate_tcl or ""),
+                    THROUGH_EDGE=through_edge,
                     TIES=" ".join(f"{port} {level}" for port, level in path.ties.items()),
                     FLAT_DERATE="" if flat_derate is None else repr(float(flat_derate)))
+    files = {"script": SCRIPT, "library": library, "verilog": Path(path.verilog).resolve()}
+    if derate_tcl is not None:
+        files["derate Tcl"] = derate_tcl
+    environment = dict(settings, LIBERTY=str(library), VERILOG=str(files["verilog"]),
+                       DERATE_TCL=str(derate_tcl or ""))
 
     # SPEF RUN
-    output = run_sta(dict(settings, SPEF=str(spef), SDF="", WRITE_SDF=str(sdf)),
-                     out_dir / f"{path.name}.spef.log", where)
-    timed = read_report(output, path, f"{where} (SPEF run)")
-    if not sdf.is_file():
-        raise StaError(f"{where}: OpenSTA wrote no SDF {sdf}")
-    sdf.write_text(expand_enables(sdf.read_text(), cells))
+    # OpenSTA writes its SDF to a file of its own, and the SDF with the enables rewritten
+    # replaces NAME.sdf in one rename, so that an interrupted run never leaves OpenSTA's
+    # SDF under the name that the SDF run and a reader take.
+    def spef_run():
+        sdf.unlink(missing_ok=True)
+        written = out_dir / f".{path.name}.sdf.{os.getpid()}.sta"
+        written.unlink(missing_ok=True)
+        try:
+            output = run_sta(dict(environment, SPEF=str(spef), SDF="", WRITE_SDF=str(written)),
+                             out_dir / f"{path.name}.spef.log", where)
+            timed = read_report(output, path, f"{where} (SPEF run)")
+            if not written.is_file():
+                raise StaError(f"{where}: OpenSTA wrote no SDF {written}")
+            return {"report": timed, "sdf": expand_enables(written.read_text(), cells)}
+        finally:
+            written.unlink(missing_ok=True)
+
+    key = Key(f"sta spef {CACHE_VERSION}", ["sta"], {**files, "SPEF": spef}, settings)
+    timed = keyed(cache_dir, key, ["report", "sdf"], where, spef_run)
+    write_if_changed(sdf, timed["sdf"])
 
     # SDF RUN
-    output = run_sta(dict(settings, SPEF="", SDF=str(sdf), WRITE_SDF=""),
-                     out_dir / f"{path.name}.sdf.log", where)
-    again = read_report(output, path, f"{where} (SDF run)")
-    return compare(timed, again, where)
+    def sdf_run():
+        output = run_sta(dict(environment, SPEF="", SDF=str(sdf), WRITE_SDF=""),
+                         out_dir / f"{path.name}.sdf.log", where)
+        return {"report": read_report(output, path, f"{where} (SDF run)")}
+
+    key = Key(f"sta sdf {CACHE_VERSION}", ["sta"], {**files, "SDF": sdf}, settings)
+    again = keyed(cache_dir, key, ["report"], where, sdf_run)
+    return compare(timed["report"], again["report"], where)
+
+
+def keyed(cache_dir, key, fields, where, run):
+    try:
+        return cached_run(cache_dir, key, fields, run)
+    except CacheError as error:
+        raise StaError(f"{where}: {error}") from None
 
 
 def enable_through(path, cells, where):
