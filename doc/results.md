@@ -461,14 +461,21 @@ full build of commit 1b4db46. Before the _in1 corners the same build passed whol
 serviceage-full with arcs 1127 of 1127 at commit 286b32d). `signoff run signoff/counterparts.toml` passes on the same build. CI cannot build that on two cores
 within its hour, because sa_mux2_1 and sa_a22oi_1 cost 330 to 370 and 180 to 200 CPU-s a
 1.2 V corner. CI therefore runs `serviceage libs --aged-sample`, which builds every cell at
-the fresh corners and at w98, and the six cells of `[aged_sample]` in config/sky130/cells.toml
-(sa_inv_1, sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the other four aged
-corners, and runs signoff with `-D build=sample`. w98 is the one entry of `full_corners` in
-`[aged_sample]`, because the timed chain passes through sa_a22oi_1 and sa_mux2_1 and CI gates
-the timed paths at w98 (Timed paths). Their two 1.2 V decks add about 580 CPU-s to CI, the
-212.9 and 366.8 CPU-s of the budget table (`make libs`, commit 646f98e). The two cells it leaves to the full build at w95, w90, w85 and w75 stand on
-signoff/pending under serviceage-sample, a row per cell and corner. The sample is fixed in the
-configuration and does not depend on the commit.
+the fresh corners and at the two `full_corners` of `[aged_sample]` in
+config/sky130/cells.toml (w98_in0 and w98_in1), the six cells of `[aged_sample]` (sa_inv_1,
+sa_inv_4, sa_buf_1, sa_nand2_1, sa_nor3_1 and sa_ebufn_1) at the other four _in0 corners, and
+nothing at the other four _in1 corners, and runs signoff with `-D build=sample`, whose file
+signoff/serviceage_sample.toml gives those four corners no library. Every cell is built at
+w98_in0 because the timed chain passes through sa_a22oi_1 and sa_mux2_1 and CI gates the timed
+paths there (Timed paths). Every cell is built at w98_in1 too, because the hour on two cores
+allows it: `bash .ci/run` held to two cores with every cell at w98_in1 characterised for
+1971 s and built the sample in 2283 s, 2475 s to the end of its first signoff run (a clean clone
+of commit 1b4db46 with an empty HOME, `taskset -c 6,7`, beside helper runs on the other six
+cores; that run stopped at signoff, which then still gave the four left-out corners a library
+path, and the configuration was split by build as above). The two cells that CI leaves out at
+w95_in0 to w75_in0, and the four _in1 corners it leaves out whole, stand on signoff/pending
+under serviceage-sample. The sample is fixed in the configuration and does not depend on the
+commit.
 
 A first look at w98 (`tools/first_look.py`, commit 158b065). With inputs low the pull-up pfets
 are stressed (35.3 mV) and the nfets take 12 mV, so the rising outputs slow more than the
@@ -940,6 +947,7 @@ because every point ends with `destroy all`. The peak is ngspice's own, read by 
 | the whole of `bash .ci/run` held to 6 cores by `taskset -c 0-5`, the same commit | 685 s, of which characterisation 478 s | e5ff26d |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` on an otherwise idle machine, with every cell at w98, sa_buf_1, the synthesis, timed paths, ring and report | 2124 s: environment 43 s, sweep 24 s, vt 8 s, shift proof 3 s, stress 6 s, characterisation (eight cells at two corners and at w98, six at four) 1723 s, derates and their checks 24 s, input capacitance 8 s, three-state 31 s, synthesis 8 s, timed paths 40 s, ring 69 s, pytest 50 s, signoff 64 s and 9 s, report 10 s | 4850f00 |
 | the whole of `bash .ci/run` on 8 cores beside another build | 854 s, of which characterisation 546 s | 286b32d |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside helper runs on the other six cores, with every cell at w98_in1, to the end of the first signoff run | 2475 s: environment 60 s, sweep 39 s, vt 12 s, shift proof 6 s, stress 20 s, characterisation (eight cells at two fresh corners, w98_in0 and w98_in1, six at four _in0 corners) 1971 s, derates and their checks 39 s, input capacitance 17 s, three-state 34 s, synthesis 8 s, timed paths 56 s, ring 78 s, pytest 53 s, signoff 79 s (it failed on the four _in1 corners that the sample leaves out, which still had a library path; the split configuration passes them as listed rows) | 1b4db46 |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
