@@ -171,6 +171,37 @@ only those to the kit's subcircuit. The fresh corners keep the cell as it is. Ea
 shares the 1.2 V axes, so its tables line up point by point with the fresh 1.2 V ones, and its
 Liberty file says in a comment which row and which shifts made it.
 
+DVFS profiles
+-------------
+
+A profile of config/KIT/dvfs.toml steps the supply after fresh devices, each step a duration
+and a level, and names its row of config/workloads.csv and the level that every input holds.
+Each class's stress prefactor is anchored at its Table I shift after five years at 1.2 V and
+scaled to a step's supply by A(V) = A(1.2) * (V / 1.2)^m, with m the ``voltage_exponent`` of
+config/bti.toml. The model's superposition carries the shifts across the steps: at a step down
+the shift stressed so far is released and recovers on its own clock while a fresh power-law
+component of the new level starts, and at a step up the stressed component goes on at the new
+level from its equivalent stress time.
+
+Every step after the first starts a guard-band point, the worst case right after a step down
+and the best case right after a step up. ``serviceage stress`` writes the stress file of every
+point beside the Table I corners, placing the point's two class shifts by the same operating
+point, and the points are named as corners: the fresh corner of the step's supply followed by
+``_dvfs_PROFILE_sSTEP``. ``serviceage dvfs`` writes build/dvfs/PROFILE.csv with each step's
+start, supply, kind and both classes' shifts at its start and end, equation (1) of the
+reference on BTI under DVFS, df/f = -dVt / (VDD - Vt), averaged over the ring cell's nfet and
+pfet with their alpha-power Vt fitted at the step's supply, and the ring's df/f. The ring is
+the 11-stage ring of the ring oscillator, run on the point's aged netlist of sa_inv_1 against
+the fresh ring of the same supply; its stop time comes from the fresh corner's STA period.
+At one point of each profile (``checked_step``) the ring runs twice more on the cell file of
+sa_inv_1 with gate sources from the hand class table at the profile's shifts, one at zero and
+one at the shifts, and the two df/f must agree within 10 percent of df/f.
+
+A step of no length, a supply above the devices' rating (``rated_vdd``) or with no fresh
+corner of the kit, a step that keeps the supply of the one before, an unknown row and a
+garbled file stop the stage with the file and the place. The model's anchor check (five years
+at 1.2 V) applies to the Table I corners only.
+
 Derates
 -------
 

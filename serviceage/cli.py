@@ -81,15 +81,26 @@ def command_vt(args):
 
 
 def command_stress(args):
+    from serviceage.bti.dvfs import guard_corners, load_profiles
     from serviceage.bti.model import load_model, load_workloads
     from serviceage.bti.stress import stress_all
-    from serviceage.config import load_devices
+    from serviceage.config import kit_file, load_devices
     _, cells, _ = load_cells()
     corners = load_corners()
-    for path in stress_all(selected(args.cell, cells, "cell"),
-                           selected(args.corner, corners, "corner"), load_devices(),
-                           load_workloads(), load_model(), BUILD / "stress", build_dir=BUILD,
-                           jobs=args.jobs):
+    workloads = load_workloads()
+    model = load_model()
+
+    # every guard-band point of the kit's DVFS profiles is stressed with the Table I corners,
+    # unless a choice of corners leaves them out
+    points = {}
+    if not args.corner:
+        profiles = load_profiles(kit_file("dvfs.toml"), workloads, corners)
+        points = guard_corners(profiles, model, workloads, corners)
+    chosen = selected(args.corner, corners, "corner")
+    chosen += [corner for corner, _ in points.values() if corner.name not in corners]
+    for path in stress_all(selected(args.cell, cells, "cell"), chosen, load_devices(), workloads,
+                           model, BUILD / "stress", build_dir=BUILD, jobs=args.jobs,
+                           shifts={name: shifts for name, (_, shifts) in points.items()}):
         print(path)
 
 
@@ -490,6 +501,22 @@ def command_ring(args):
         raise SystemExit(f"the ring failed {failures} of {len(rows) + 1} comparisons")
 
 
+def command_dvfs(args):
+    from serviceage.bti.dvfs import load_profiles
+    from serviceage.bti.model import load_model, load_workloads
+    from serviceage.config import kit_file, load_devices
+    from serviceage.studies.dvfs import report, run
+    _, cells, _ = load_cells()
+    corners = load_corners()
+    workloads = load_workloads()
+    profiles = load_profiles(kit_file("dvfs.toml"), workloads, corners)
+    found, checks = run(profiles, load_model(), workloads, corners, cells, load_devices(), BUILD,
+                        jobs=getattr(args, "jobs", None))
+    failures = report(found, checks, BUILD / "dvfs")
+    if failures:
+        raise SystemExit(f"the DVFS ring check failed at {failures} of {len(checks)} points")
+
+
 def command_report(args):
     from serviceage.config import load_devices
     from serviceage.report import gather, revision, write
@@ -518,9 +545,13 @@ def command_report(args):
     timed = [corner.name for corner in corners.values() if not partial(corner)]
 
     build = "sample" if sample else "full"
+    from serviceage.bti.dvfs import load_profiles
+    from serviceage.bti.model import load_workloads
+    from serviceage.config import kit_file
+    profiles = load_profiles(kit_file("dvfs.toml"), load_workloads(), load_corners())
     parts = gather(BUILD, list(corners.values()), cells, three_state, timed,
                    BUILD / "signoff" / f"serviceage-{build}" / "report.json",
-                   Path(args.reference), load_devices().polarity)
+                   Path(args.reference), load_devices().polarity, profiles=list(profiles))
 
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     command = "serviceage report" + (" --aged-sample" if args.aged_sample else "")
@@ -551,6 +582,7 @@ LIBS_STAGES = [
     ("synth", command_synth, {"corner": None}),
     ("paths", command_paths, {"path": None, "corner": None, "jobs": None}),
     ("ring", command_ring, {"jobs": None}),
+    ("dvfs", command_dvfs, {"jobs": None}),
 ]
 
 
@@ -686,6 +718,9 @@ def main(argv=None):
     ring = commands.add_parser("ring")
     ring.add_argument("--jobs", type=int)
     ring.set_defaults(handler=command_ring)
+    dvfs = commands.add_parser("dvfs")
+    dvfs.add_argument("--jobs", type=int)
+    dvfs.set_defaults(handler=command_dvfs)
     report = commands.add_parser("report")
     report.add_argument("--aged-sample", action="store_true",
                         help="read CI's build, which holds only the [aged_sample] cells at "

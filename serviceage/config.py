@@ -169,6 +169,8 @@ class Corner:
     axes: str
     workload: str = ""              # a row of config/workloads.csv, for an aged corner
     stress_level: int = 0           # the level every input holds while the devices age
+    profile: str = ""               # a DVFS profile of config/KIT/dvfs.toml, for a guard-band corner
+    point: int = 0                  # the step of that profile whose start the corner holds
 
     @property
     def aged(self):

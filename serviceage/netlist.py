@@ -35,7 +35,9 @@ def aged_text(cell, corner, rows, devices, sources=()):
     body = [replaced.get(number, line) for number, line in enumerate(lines, 1)]
     used = {instance.device for instance in found}
     wrappers = wrapper_text(devices, only=used)
-    return (f"* {cell.name} at {corner.name}, devices aged by workload {corner.workload} with "
+    aged_by = (f"step {corner.point} of DVFS profile {corner.profile}" if corner.profile
+               else f"workload {corner.workload}")
+    return (f"* {cell.name} at {corner.name}, devices aged by {aged_by} with "
             f"every input at {corner.stress_level}, written by serviceage netlist from\n"
             f"* build/stress/{corner.name}/{cell.name}.csv\n"
             + "".join(f"{line}\n" for line in sources) + wrappers + "\n".join(body) + "\n")

@@ -61,6 +61,8 @@ class Parts:
     ways: list
     corners: list = field(default_factory=list)
     aged: list = field(default_factory=list)        # Corner objects of the aged corners
+    dvfs: dict = field(default_factory=dict)        # profile: (steps, curve) of serviceage dvfs
+    dvfs_hand: list = field(default_factory=list)
 
 
 # SIGNOFF'S ARCS ITEMS
@@ -214,6 +216,29 @@ def read_ring(path, hand_path, aged):
     return rows, hand
 
 
+def read_dvfs(dvfs_dir, profiles):
+    """{profile: (rows, curve)} of `serviceage dvfs`, and its ring checks."""
+    from serviceage.studies.dvfs import COLUMNS, CURVE_COLUMNS, HAND_COLUMNS
+    found = {}
+    for name in profiles:
+        rows = read_csv(Path(dvfs_dir) / f"{name}.csv", COLUMNS, text=("kind", "corner"),
+                        optional=("corner",), hint="; `serviceage dvfs` writes it")
+        kinds = [row["kind"] for row in rows]
+        if kinds[0] != "first" or any(kind not in ("worst", "best") for kind in kinds[1:]):
+            raise ReportError(f"{Path(dvfs_dir) / f'{name}.csv'}: the kinds are {kinds}, not "
+                              "first and then worst or best")
+        curve = read_csv(Path(dvfs_dir) / f"{name}_curve.csv", CURVE_COLUMNS,
+                         hint="; `serviceage dvfs` writes it")
+        found[name] = (rows, curve)
+    hand = read_csv(Path(dvfs_dir) / "hand.csv", HAND_COLUMNS, text=("profile", "corner"),
+                    hint="; `serviceage dvfs` writes it")
+    missing = sorted(set(profiles) - {row["profile"] for row in hand})
+    if missing:
+        raise ReportError(f"{Path(dvfs_dir) / 'hand.csv'} has no ring check of "
+                          f"{', '.join(missing)}")
+    return found, hand
+
+
 def read_paths(paths_dir, timed, aged):
     """Rows of the timed paths at every timed corner, and of the three ways at the aged ones."""
     paths, ways = [], []
@@ -259,7 +284,7 @@ def derate_rows(build, aged, cells, polarity):
 
 
 def gather(build, corners, cells, three_state_corners, timed, signoff_path, reference,
-           polarity):
+           polarity, profiles=()):
     """Every part of the report, read before anything is drawn so that a missing file stops it
     first. `corners` are the Corner objects that the signoff report must cover."""
     from serviceage.checks.kit_median import entries
@@ -285,10 +310,12 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
                            [corner.name for corner in aged])
     paths, ways = read_paths(build / "paths", timed,
                              {corner.name for corner in aged if corner.name in timed})
+    dvfs, dvfs_hand = read_dvfs(build / "dvfs", profiles) if profiles else ({}, [])
     return Parts(signoff=signoff, items=items, skipped=skipped, points=points,
                  kit=entries(reference), proof=worst_proof(build / "vt" / "shift_proof.csv"),
                  derates=derate_rows(build, aged, cells, polarity), ring=ring, hand=hand,
-                 paths=paths, ways=ways, corners=names, aged=aged)
+                 paths=paths, ways=ways, corners=names, aged=aged, dvfs=dvfs,
+                 dvfs_hand=dvfs_hand)
 
 
 # HISTOGRAMS
@@ -535,6 +562,70 @@ def idle_section(parts, corners):
                    "slower"], rows)]
 
 
+RECOVERY_NOTE = (
+    "With the stated recovery slope of 0.1 per decade and reference time of 1 us, the share of "
+    "a released shift left, 1 - 0.1 log10(1 + t / 1 us), reaches zero 1e4 s after its "
+    "release, however long the shift was built. field_s4 therefore sits 20.7 mV below the "
+    "five-year Table I shift after ten seconds at 1.2 V: the shift released at the step down "
+    "keeps 30 percent. That is what the stated inputs give, not a claim about silicon.")
+
+
+def dvfs_figure(path, name, rows, curve):
+    figure = new_figure((9, 6.5))
+    shift_axes, df_axes = figure.subplots(2, 1, sharex=True)
+    times = [row["time_s"] for row in curve]
+    for key, label in (("aggressive_mV", "aggressive"), ("complementary_mV", "complementary")):
+        shift_axes.plot(times, [row[key] for row in curve], label=label)
+    shift_axes.set(xscale="log", ylabel="shift (mV)", title=f"DVFS profile {name}")
+    df_axes.plot(times, [row["first_order_df_over_f"] * 100 for row in curve],
+                 label="equation (1)")
+    points = [row for row in rows if row["kind"] != "first"]
+    df_axes.scatter([max(row["start_s"], times[0]) for row in points],
+                    [row["ring_df_over_f"] * 100 for row in points], color="black", zorder=3,
+                    label="ring, ngspice")
+    df_axes.set(xscale="log", xlabel="time (s)", ylabel="df/f (%)")
+    for axes in (shift_axes, df_axes):
+        for row in points:
+            axes.axvline(row["start_s"], color="grey", linewidth=0.6, linestyle=":")
+        axes.grid(True, alpha=0.3)
+        axes.legend(fontsize=8)
+    figure.tight_layout()
+    save(figure, path)
+
+
+def dvfs_section(parts, figures):
+    if not parts.dvfs:
+        return []
+    lines = ["## DVFS profiles", "",
+             "Each profile steps the supply, and every step after the first starts a guard-band "
+             "point: the worst case right after a step down, the best case right after a step "
+             "up. The shifts are the model's for each class at the start and the end of the "
+             "step. df/f of equation (1) of the reference on BTI under DVFS, -dVt / (VDD - Vt), "
+             "is averaged over the ring's nfet and pfet with their fitted Vt at the step's "
+             "supply; the ring's df/f is its ngspice period against the fresh ring of the same "
+             "supply. Equation (1) is reported beside the ring, not gated.", "",
+             RECOVERY_NOTE, ""]
+    for name, (rows, _) in parts.dvfs.items():
+        table_rows = [[str(int(row["step"])), f"{row['start_s']:.6g}", f"{row['vdd_V']:g}",
+                       row["kind"], row["corner"] or "",
+                       f"{row['aggressive_start_mV']:.3f} / {row['aggressive_end_mV']:.3f}",
+                       f"{row['complementary_start_mV']:.3f} / {row['complementary_end_mV']:.3f}",
+                       signed(row["first_order_df_over_f"] * 100),
+                       signed(row["ring_df_over_f"] * 100)] for row in rows]
+        lines += [f"### {name}", "",
+                  table(["step", "start (s)", "VDD (V)", "kind", "point", "aggressive (mV)",
+                         "complementary (mV)", "equation (1) df/f (%)", "ring df/f (%)"],
+                        table_rows), "", f"![{name}]({figures[name]})", ""]
+    hand = [[row["profile"], str(int(row["step"])), row["corner"],
+             f"{row['df_over_f_reported'] * 100:+.3f}", f"{row['df_over_f_hand'] * 100:+.3f}",
+             f"{row['error_pct']:+.2f}"] for row in parts.dvfs_hand]
+    lines += ["The ring at one point of each profile run again on the fresh sa_inv_1 with gate "
+              "sources at the profile's shifts, within 10 percent of df/f:", "",
+              table(["profile", "step", "point", "df/f reported (%)", "df/f with gate sources (%)",
+                     "error (%)"], hand)]
+    return lines
+
+
 def ring_section(parts):
     rows = []
     for row in parts.ring:
@@ -611,5 +702,11 @@ def write(parts, out, folder, command, made_by):
     lines += derate_section(parts, link(derate_path)) + [""]
     lines += idle_section(parts, parts.aged) + [""]
     lines += ring_section(parts) + [""]
+    dvfs_figures = {}
+    for name, (rows, curve) in parts.dvfs.items():
+        path = folder / f"dvfs_{name}.png"
+        dvfs_figure(path, name, rows, curve)
+        dvfs_figures[name] = link(path)
+    lines += dvfs_section(parts, dvfs_figures) + ([""] if parts.dvfs else [])
     lines += paths_section(parts)
     return write_atomic(out, "\n".join(lines) + "\n")

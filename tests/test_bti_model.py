@@ -93,8 +93,12 @@ def test_project_model_and_workloads():
 def test_bad_model_file_fails(tmp_path):
     path = tmp_path / "bti.toml"
     path.write_text("exponent = 1.5\nrecovery_slope = 0.1\nrecovery_reference_s = 1e-6\n"
-                    "lifetime_years = 5.0\nanchor_vdd = 1.2\n")
+                    "lifetime_years = 5.0\nanchor_vdd = 1.2\nvoltage_exponent = 3.0\n")
     with pytest.raises(ModelError, match="between 0 and 1"):
+        load_model(path)
+    path.write_text("exponent = 0.16\nrecovery_slope = 0.1\nrecovery_reference_s = 1e-6\n"
+                    "lifetime_years = 5.0\nanchor_vdd = 1.2\nvoltage_exponent = -0.5\n")
+    with pytest.raises(ModelError, match="voltage_exponent must not be negative"):
         load_model(path)
     path.write_text("exponent = 0.2\n")
     with pytest.raises(ModelError):

@@ -51,7 +51,7 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     assert ran == names == ["sweep", "vt", "shift-proof", "stress", "stress-classes", "netlist",
                             "characterise", "liberty", "derate", "derate-sense",
                             "derate-magnitude", "slew-axis", "input-cap", "three-state",
-                            "synth", "paths", "ring"]
+                            "synth", "paths", "ring", "dvfs"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]
 
@@ -339,8 +339,9 @@ def report_parts(monkeypatch):
     from serviceage import report
     seen = {}
 
-    def gather(build, corners, cells, three_state, timed, summary, *args):
-        seen.update(corners=[corner.name for corner in corners], timed=timed, summary=summary)
+    def gather(build, corners, cells, three_state, timed, summary, *args, profiles=()):
+        seen.update(corners=[corner.name for corner in corners], timed=timed, summary=summary,
+                    profiles=profiles)
         return {}
 
     monkeypatch.setattr(report, "gather", gather)

@@ -23,15 +23,22 @@ class Model:
     recovery_reference_s: float
     lifetime_years: float
     anchor_vdd: float
+    voltage_exponent: float = 0.0
     source: Path = field(default=ROOT / "config/bti.toml", compare=False)
 
     @property
     def lifetime_s(self):
         return self.lifetime_years * SECONDS_PER_YEAR
 
-    def prefactor(self, shift_at_lifetime):
-        """A of the power law that reaches the given shift at the lifetime."""
-        return shift_at_lifetime / self.lifetime_s ** self.exponent
+    def prefactor(self, shift_at_lifetime, vdd=None):
+        """A of the power law that reaches the given shift at the lifetime at the anchor
+        supply, scaled to `vdd` by the voltage law where one is given."""
+        anchored = shift_at_lifetime / self.lifetime_s ** self.exponent
+        if vdd is None:
+            return anchored
+        if not vdd > 0:
+            raise ModelError(f"a supply of {vdd!r} V has no stress prefactor")
+        return anchored * (vdd / self.anchor_vdd) ** self.voltage_exponent
 
     # STRESS
 
@@ -89,7 +96,8 @@ class Model:
 
 
 def load_model(path=ROOT / "config/bti.toml"):
-    names = ["exponent", "recovery_slope", "recovery_reference_s", "lifetime_years", "anchor_vdd"]
+    names = ["exponent", "recovery_slope", "recovery_reference_s", "lifetime_years", "anchor_vdd",
+             "voltage_exponent"]
     try:
         data = entries(read_toml(path), path, "the file", names)
         model = Model(**{name: number(data[name], path, name) for name in names}, source=path)
@@ -99,12 +107,16 @@ def load_model(path=ROOT / "config/bti.toml"):
         raise ModelError(f"{path}: exponent {model.exponent} must lie between 0 and 1")
     if model.recovery_slope < 0 or model.recovery_reference_s <= 0 or model.lifetime_years <= 0:
         raise ModelError(f"{path}: recovery slope, reference time and lifetime must be positive")
+    if model.voltage_exponent < 0 or model.anchor_vdd <= 0:
+        raise ModelError(f"{path}: voltage_exponent must not be negative and anchor_vdd must be "
+                         "positive, because a higher supply cannot degrade less")
     return model
 
 
 def check_anchor(model, corners):
-    """The aged corners carry the Table I shifts unscaled, so the model must be anchored
-    where Table I is: five years at 1.2 V, the supply of every aged corner."""
+    """The Table I corners carry the Table I shifts unscaled, so the model must be anchored
+    where Table I is: five years at 1.2 V, the supply of every Table I corner. A DVFS
+    guard-band corner carries the shifts of its profile and may run at another supply."""
     path = model.source
     if model.lifetime_years != TABLE_I_YEARS:
         raise ModelError(f"{path}: lifetime_years is {model.lifetime_years:g}, but the aged "
@@ -113,7 +125,7 @@ def check_anchor(model, corners):
         raise ModelError(f"{path}: anchor_vdd is {model.anchor_vdd:g} V, but the Table I shifts "
                          f"are given at {TABLE_I_VDD:g} V")
     for corner in corners:
-        if corner.aged and corner.vdd != model.anchor_vdd:
+        if corner.aged and not corner.profile and corner.vdd != model.anchor_vdd:
             raise ModelError(f"{path}: anchor_vdd is {model.anchor_vdd:g} V, but the aged corner "
                              f"{corner.name} runs at {corner.vdd:g} V")
 

@@ -135,8 +135,13 @@ def classify(cell, instances_found, voltages, vdd, polarity, workload):
 
 
 def write_stress(path, corner, cell, rows):
+    if corner.profile:
+        source = (f"step {corner.point} of DVFS profile {corner.profile} of "
+                  f"{shown_kit_file('dvfs.toml')}, written by serviceage dvfs")
+    else:
+        source = f"workload {corner.workload} of config/workloads.csv"
     lines = [f"# Written by serviceage stress: {cell.name} at {corner.name}, every input at "
-             f"{corner.stress_level}, workload {corner.workload} of config/workloads.csv",
+             f"{corner.stress_level}, {source}",
              digest_line("#", "cell", cell.netlist), ",".join(COLUMNS)]
     for row in rows:
         lines.append(",".join([row["instance"], row["device"], f"{row['W_um']:g}",
@@ -167,13 +172,20 @@ def read_stress(path):
     return rows
 
 
-def stress_all(cells, corners, devices, workloads, model, out_dir, build_dir="build", jobs=None):
-    """Operating points of every cell at the supply of each aged corner, and the CSVs."""
+def stress_all(cells, corners, devices, workloads, model, out_dir, build_dir="build", jobs=None,
+               shifts=None):
+    """Operating points of every cell at the supply of each aged corner, and the CSVs. A
+    corner of a DVFS profile takes its two classes' shifts from `shifts` ({corner: Workload}),
+    a Table I corner from its row of the workloads."""
     aged = [corner for corner in corners if corner.aged]
     check_anchor(model, aged)
+    shifts = shifts or {}
     jobs_list = []
     for corner in aged:
-        if corner.workload not in workloads:
+        if corner.profile and corner.name not in shifts:
+            raise StressError(f"corner {corner.name} of DVFS profile {corner.profile} has no "
+                              "shifts; `serviceage dvfs` works them out")
+        if not corner.profile and corner.workload not in workloads:
             raise StressError(f"corner {corner.name} names workload {corner.workload}, which "
                               f"config/workloads.csv does not hold")
         for cell in cells:
@@ -184,7 +196,7 @@ def stress_all(cells, corners, devices, workloads, model, out_dir, build_dir="bu
     for (corner, cell, deck, nodes), values in zip(jobs_list, results):
         voltages = {node: values[f"n{index}"] for index, node in enumerate(nodes)}
         rows = classify(cell, instances(cell.netlist, cell.name), voltages, corner.vdd,
-                        devices.polarity, workloads[corner.workload])
+                        devices.polarity, shifts.get(corner.name) or workloads[corner.workload])
         written.append(write_stress(Path(out_dir) / corner.name / f"{cell.name}.csv", corner,
                                     cell, rows))
     return written

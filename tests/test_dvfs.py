@@ -1,0 +1,199 @@
+import csv
+import math
+from pathlib import Path
+
+import pytest
+
+from serviceage.bti.dvfs import ProfileError, guard_points, load_profiles, point_name, points
+from serviceage.bti.model import Model, ModelError, Workload, check_anchor, load_model, load_workloads
+from serviceage.config import ConfigError, Corner, load_corners
+from serviceage.errors import ServiceageError
+from serviceage.studies.dvfs import first_order, network_classes
+
+CASES = Path(__file__).parent / "cases" / "dvfs"
+
+
+@pytest.fixture(scope="module")
+def project():
+    return load_model(), load_workloads(), load_corners()
+
+
+def profiles_of(project, path=CASES / "good.toml"):
+    _, workloads, corners = project
+    return load_profiles(path, workloads, corners)
+
+
+def hand_rows():
+    lines = [line for line in (CASES / "hand_points.csv").read_text().splitlines()
+             if not line.startswith("#")]
+    return list(csv.DictReader(lines))
+
+
+# SHIFTS BY HAND
+
+@pytest.mark.parametrize("row", hand_rows(), ids=lambda row: f"{row['profile']}_s{row['step']}")
+def test_every_guard_band_point_against_the_hand_working(project, row):
+    model, workloads, _ = project
+    found = {point.step: point for point in points(profiles_of(project)[row["profile"]], model,
+                                                    workloads)}
+    point = found[int(row["step"])]
+    assert point.kind == row["kind"]
+    assert point.start_mV["aggressive"] == pytest.approx(float(row["aggressive_mV"]), abs=0.01)
+    assert point.start_mV["complementary"] == pytest.approx(float(row["complementary_mV"]),
+                                                             abs=0.01)
+
+
+def test_the_hand_working_itself():
+    # the closed forms of the working in hand_points.csv, evaluated apart from the model
+    n, r, t1, years = 0.16, 0.1, 1e-6, 157788000.0
+    left = lambda since: 1 - r * math.log10(1 + since / t1)
+    a12 = 35.3 / years ** n
+    a18 = a12 * 3.375
+    released = a18 * 1000 ** n
+    equivalent = (a12 * 100 ** n / a18) ** (1 / n)
+    assert released * left(100) + a12 * 100 ** n == pytest.approx(7.1088, abs=1e-4)
+    assert released * left(1100) + a18 * (equivalent + 1000) ** n == pytest.approx(19.2360, abs=1e-4)
+    field_s3 = a18 * (years / 3.375 ** (1 / n) + 1e5) ** n
+    assert field_s3 == pytest.approx(40.2461, abs=1e-4)
+    assert field_s3 * left(10) + a12 * 10 ** n == pytest.approx(14.5632, abs=1e-4)
+
+
+@pytest.mark.parametrize("fault", ["no recovery", "negative recovery", "natural log"])
+def test_a_wrong_recovery_misses_the_recovering_points(project, fault):
+    model, workloads, _ = project
+
+    class Wrong(Model):
+        def remaining(self, since):
+            if fault == "no recovery":
+                return 1.0
+            if fault == "negative recovery":
+                return 1 + self.recovery_slope * math.log10(1 + since / self.recovery_reference_s)
+            return max(0.0, 1 - self.recovery_slope * math.log(1 + since / self.recovery_reference_s))
+
+    wrong = Wrong(**{key: getattr(model, key) for key in model.__dataclass_fields__})
+    expected = {(row["profile"], int(row["step"])): float(row["aggressive_mV"])
+                for row in hand_rows()}
+    profiles = profiles_of(project)
+    for name, step in (("cycle", 3), ("field", 4)):
+        found = {point.step: point for point in points(profiles[name], wrong, workloads)}
+        assert abs(found[step].start_mV["aggressive"] - expected[(name, step)]) > 0.01
+
+
+def test_a_level_split_in_two_steps_gives_one_step(project):
+    model, _, _ = project
+    a = model.prefactor(0.0353, 1.8)
+    whole = model.profile([(1000.0, a)], 1000.0)
+    split = model.profile([(400.0, a), (600.0, a)], 1000.0)
+    assert split == pytest.approx(whole, rel=1e-12)
+
+
+def test_the_voltage_law(project):
+    model, _, _ = project
+    assert model.voltage_exponent == 3.0
+    assert model.prefactor(0.0353, 1.8) / model.prefactor(0.0353, 1.2) == pytest.approx(3.375)
+    assert model.prefactor(0.0353, 1.2) == pytest.approx(model.prefactor(0.0353))
+    with pytest.raises(ModelError, match="no stress prefactor"):
+        model.prefactor(0.0353, 0.0)
+
+
+# WORST AND BEST
+
+def fake(step, kind, aggressive, complementary=1.0):
+    from serviceage.bti.dvfs import Point
+    shifts = {"aggressive": aggressive, "complementary": complementary}
+    return Point("case", step, 0.0, 1.0, 1.2, kind, shifts, shifts)
+
+
+@pytest.mark.parametrize("order", [(10.0, 12.0), (12.0, 10.0)])
+def test_worst_and_best_in_either_order(order):
+    first, second = order
+    found = [fake(1, "first", 0.0), fake(2, "worst", first), fake(3, "best", first),
+             fake(4, "worst", second), fake(5, "best", second)]
+    worst, best = guard_points(found)
+    assert worst.start_mV["aggressive"] == 12.0 and best.start_mV["aggressive"] == 10.0
+    assert worst.step == (2 if first > second else 4)
+    assert best.step == (3 if first < second else 5)
+
+
+def test_a_profile_without_both_kinds_has_no_corners():
+    with pytest.raises(ProfileError, match="needs a step down and a step up"):
+        guard_points([fake(1, "first", 0.0), fake(2, "worst", 5.0)])
+
+
+def test_the_specified_corners(project):
+    model, workloads, _ = project
+    names = []
+    for name, profile in profiles_of(project).items():
+        worst, best = guard_points(points(profile, model, workloads))
+        for point in (worst, best):
+            fresh = "tt_025C_1v20" if point.vdd == 1.2 else "tt_025C_1v80"
+            names.append(point_name(fresh, name, point.step))
+    assert names == ["tt_025C_1v20_dvfs_cycle_s4", "tt_025C_1v80_dvfs_cycle_s3",
+                     "tt_025C_1v20_dvfs_field_s3", "tt_025C_1v80_dvfs_field_s4"]
+
+
+# BAD PROFILES
+
+def variant(tmp_path, old, new):
+    text = (CASES / "good.toml").read_text()
+    assert old in text
+    path = tmp_path / "dvfs.toml"
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, words", [
+    ("duration_s = 100.0\n", "duration_s = 0.0\n", r"\[profile.cycle\] step 2 lasts 0 s"),
+    ("duration_s = 100.0\n", "duration_s = -5.0\n", r"\[profile.cycle\] step 2 lasts -5 s"),
+    ("duration_s = 1000.0\nvdd = 1.8\n", "duration_s = 1000.0\nvdd = 1.5\n",
+     r"step 1 runs at 1.5 V, where the kit has no fresh corner"),
+    ("duration_s = 1000.0\nvdd = 1.8\n", "duration_s = 1000.0\nvdd = 1.95\n",
+     r"step 1 runs at 1.95 V, above the devices' rated 1.8 V"),
+    ('workload = "w98"', 'workload = "w99"', r"workload w99 is not a row"),
+    ("duration_s = 100.0\nvdd = 1.2\n", "duration_s = 100.0\nvdd = 1.8\n",
+     r"step 2 keeps the 1.8 V of the step before it"),
+    ("checked_step = 3", "checked_step = 1", r"checked_step 1 is not a guard-band point"),
+    ("stress_level = 0", "stress_level = 2", r"stress_level must be 0 or 1"),
+    ("rated_vdd = 1.8", "rated_vdd = 1.8\nrated = 2", r"the file has unknown key rated"),
+    ("duration_s = 1000.0", "duration_s = \"1000\"", r"step 1 duration_s must be a number"),
+    ("duration_s = 1000.0", "duration_s = 1000.0 s", r"dvfs.toml:\d+:\d+: "),
+])
+def test_a_bad_profile_stops_with_its_place(project, tmp_path, old, new, words):
+    with pytest.raises(ServiceageError, match=words) as error:
+        profiles_of(project, variant(tmp_path, old, new))
+    assert str(tmp_path / "dvfs.toml") in str(error.value) and "\n" not in str(error.value)
+
+
+def test_a_missing_profile_file_is_named(project, tmp_path):
+    with pytest.raises(ConfigError, match="absent.toml: no such file"):
+        profiles_of(project, tmp_path / "absent.toml")
+
+
+# ANCHOR
+
+def test_a_dvfs_corner_at_1v8_passes_the_anchor_check(project):
+    model, _, corners = project
+    point = Corner(name="tt_025C_1v80_dvfs_cycle_s3", process="tt", vdd=1.8, temp=25,
+                   axes="1v80", workload="w98", stress_level=0, profile="cycle", point=3)
+    check_anchor(model, [*corners.values(), point])
+    table_i = Corner(name="tt_025C_1v80_5y_w98_in0", process="tt", vdd=1.8, temp=25,
+                     axes="1v80", workload="w98", stress_level=0)
+    with pytest.raises(ModelError, match="runs at 1.8 V"):
+        check_anchor(model, [table_i])
+
+
+# FIRST ORDER
+
+def test_equation_one_by_hand():
+    # 35.3 mV on the pfet at 1.2 V with Vt 0.78 V, 12 mV on the nfet with Vt 0.71 V
+    found = first_order({"pfet": 35.3, "nfet": 12.0}, {"pfet": 0.78, "nfet": 0.71}, 1.2)
+    assert found == pytest.approx(-(0.0353 / 0.42 + 0.012 / 0.49) / 2)
+    with pytest.raises(ServiceageError, match="not below 1.2 V"):
+        first_order({"pfet": 35.3, "nfet": 12.0}, {"pfet": 1.25, "nfet": 0.71}, 1.2)
+
+
+def test_network_classes_refuse_a_split_network():
+    rows = [{"device": "sky130_fd_pr__nfet_01v8", "class": "aggressive"},
+            {"device": "sky130_fd_pr__nfet_01v8", "class": "complementary"}]
+    with pytest.raises(ServiceageError, match="hold both classes"):
+        network_classes(rows)
