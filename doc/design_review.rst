@@ -379,14 +379,33 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        refuse other parameters (A13). Adding diffusion needs both changed together.
      - tools/diffusion_study.py (results notes, Kit comparison); ``serviceage check kit-median``.
    * - A17
-     - sa_mux2_1 costs 157 ms a transient at 1.2 V (1872 transients in 294.7 s at commit
-       71af8bc), three times
-       sa_a22oi_1's 47 ms. Its buffered output switches in tens of picoseconds even under a
-       10 ns ramp, and the maximum step, a fortieth of that edge, then holds over the whole
-       window. Five aged corners will repeat the cost.
+     - sa_mux2_1 and sa_ebufn_1 cost 169 and 189 ms a transient at 1.2 V against 49.5 ms for
+       sa_a22oi_1 (the side-by-side run named below). A buffered output switches in tens of
+       picoseconds even under a 10 ns ramp. The maximum step, a fortieth of that edge, held
+       over the whole window, and the window ran on for two expected delays and six
+       transitions after the edge. The aged corners repeat the cost.
      - medium
-     - None yet; to be weighed with the aged corners' budget on 2 cores.
-     - The per-deck CPU time stored with each table (results notes, Budgets).
+     - Each delay and transition point stops once its input has passed 50 percent and its
+       output its last slew threshold. Where the run to there would take more than 1000
+       maximum steps, the step limit is a fiftieth of the window until the output has moved a
+       tenth of VDD, and the point runs at trtol 0.005. sa_mux2_1 and sa_ebufn_1 now cost
+       45.1 and 79.0 ms a transient against 20.4 ms for sa_a22oi_1 at 1.2 V (43.1, 70.9 and
+       16.7 ms at 1.8 V), 2.2 and 3.9 times (2.6 and 4.2 at 1.8 V), short of the 1.5 times
+       asked for, because the stop also cut sa_a22oi_1 by 2.4 times. What is left is
+       ngspice's own step control: 323 and 706 timepoints a transient against 220, at 98 and
+       97 us against 78 us. sa_ebufn_1's disable points keep their whole window (2967
+       timepoints each) because their last crossing counts, and its enable points run through
+       the 1 ns hold before each edge (796 each). A 20 ps step limit put sa_mux2_1's
+       slowest-ramp point 0.39 percent off, a lead-in at trtol 0.15 moved a delay by -0.32
+       and a transition by +0.92 percent, and trtol 0.001 with a raised limit was slower than
+       the stop alone, so none was taken. No table of the eight cells at both fresh corners
+       moved by more than 0.138 ps (0.12 percent), nor by more than 0.22 ps (0.12 percent) at
+       w98; sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1 are bit for bit the same.
+     - tests/test_decks.py (the rule before against the new one at the fastest, the slowest
+       and the slow-ramp light-load point of each arc of the eight cells at tt_025C_1v20; the
+       lead-in on either side of its limit; an output that never moves; stop conditions
+       deleted by number); the side-by-side run and the grid check of sa_mux2_1 and
+       sa_ebufn_1 at 1.2 V in the results notes, Budgets.
    * - A18
      - A garbled config/cells.toml ended in a Python traceback that did not name the file,
        and with PDK_ROOT unset ``serviceage characterise`` printed a traceback.

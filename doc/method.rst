@@ -39,6 +39,14 @@ Each point sets its own stop time and maximum step from the neighbouring point a
 * the maximum step is a fortieth of the expected output transition, but never below 0.5 ps,
   and the first point of a series, which has no neighbour, takes 0.5 ps.
 
+A delay and transition point stops at the first timepoint at which its input has passed 50
+percent and its output its last slew threshold, so nothing measured is lost and the window
+above is only its limit. Where the run to that threshold would take more than 1000 maximum
+steps (a slow ramp holding back a buffered output), the step limit is lifted to a fiftieth of
+the window until the output has moved a tenth of VDD, and that point runs at trtol 0.005
+instead of the deck's 0.15; the fortieth of the expected output transition applies again from
+there. Disable points and the charge point keep their whole window and the step above.
+
 Transitions are written as the measured 20 to 80 percent time divided by the slew derate.
 
 After each point's measures the deck runs ``destroy all``. Only the inputs, their currents and

@@ -12,7 +12,7 @@ vvpwr vpwr 0 @VDD@
 @SOURCES@
 cload @OUTPUT@ 0 1f
 
-.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15 abstol=1.8e-09
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=@TRTOL@ abstol=1.8e-09
 
 .control
 set num_threads=1

@@ -1,3 +1,4 @@
+import itertools
 import re
 from pathlib import Path
 
@@ -9,6 +10,10 @@ FIRST_GUESS = 0.2e-9           # s, delay and transition assumed before the firs
 WINDOW_MARGIN = 2.0            # times the expected delay plus three transitions
 STEPS_PER_EDGE = 40            # maximum step is the expected output edge over this
 SMALLEST_STEP = 0.5e-12        # s, floor of the maximum step
+TRTOL = 0.15                   # the deck's truncation tolerance
+LEAD_STEPS = 1000              # a run longer than this many maximum steps takes a lead-in
+LEAD_TRTOL = 0.005             # truncation tolerance of a run with a lead-in
+LEAD_SHARE = 0.1               # the lead-in ends once the output has moved this share of VDD
 PULL_RELEASE = 10e-12          # s, the pull on Z of an enable point lets go this long before the ramp
 HOLD_SHARE = 0.02              # Z of a disable point is held this share of VDD off its enabled rail
 DISABLE_SHARE = 0.1            # disabled once the output stage carries this share of its current
@@ -37,7 +42,8 @@ def pwl_ramp(start_level, end_level, start, full):
             f"{start + full:.6g} {end_level:g} 1 {end_level:g} ]")
 
 
-def series_lines(series, vdd, header, index, fixed_step=None):
+def series_lines(series, vdd, header, index, fixed_step=None, lead_steps=LEAD_STEPS,
+                 whole_window=False, numbers=None):
     """Control lines of one series (pin, side state, input edge) over the whole grid.
 
     Each point's stop time and maximum step come from the neighbouring point already run:
@@ -48,7 +54,12 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     smallest step, unless the series carries a guess of its first point's delay and transition
     in seconds, which then stands for the neighbour. A reference run passes fixed_step, which
     then sets the maximum step of every point.
+
+    A delay and transition point ends once both are measured (timed_run). lead_steps=None
+    and whole_window=True give the rule before that, where every run holds its whole window.
+    numbers yields the debug number that ngspice gives each stop condition in turn.
     """
+    numbers = numbers if numbers is not None else itertools.count(1)
     pin = series["pin"].lower()
     output = series["output"].lower()
     drive = series.get("drive", f"v{pin}")
@@ -100,8 +111,15 @@ def series_lines(series, vdd, header, index, fixed_step=None):
                 ]
             else:
                 lines.append(f"let tmax = {fixed_step:g}")
-            lines.append("tran $&tmax $&stop 0 $&tmax")
+
             kind = series.get("kind", "combinational")
+            if (kind in ("combinational", "enable") and not whole_window
+                    and series.get("charge_point") != (i, j)):
+                lines += timed_run(series, vdd, header, start, t50, previous, growth,
+                                   lead_steps if fixed_step is None else None, numbers)
+            else:
+                lines.append("tran $&tmax $&stop 0 $&tmax")
+
             if kind == "enable":
                 # where Z stood when the ramp began, after the pull let go
                 lines.append(f"meas tran {name}_z find v({output}) at={start:g}")
@@ -140,6 +158,59 @@ def series_lines(series, vdd, header, index, fixed_step=None):
     return lines, measures
 
 
+def timed_run(series, vdd, header, start, t50, previous, growth, lead_steps, numbers):
+    """The transient of a delay and transition point, which ends once both are measured.
+
+    The run stops at the first timepoint at which the input has passed its midpoint and the
+    output its last slew threshold, so nothing measured is lost. A slow ramp can hold a fast
+    output edge back by thousands of the edge's maximum steps. Where that count would pass
+    lead_steps, the step limit is lifted to a fiftieth of the window until the output has
+    moved LEAD_SHARE of VDD, and the truncation-error control, thirty times tighter at
+    LEAD_TRTOL, follows the inner nodes alone.
+    """
+    pin = series["pin"].lower()
+    output = series["output"].lower()
+    rising_out = series["out_edge"] == "rise"
+    past_in = "gt" if series["edge"] == "rise" else "lt"
+    past_out = "gt" if rising_out else "lt"
+    last = (header.slew_high if rising_out else header.slew_low) * vdd
+    moved = (LEAD_SHARE if rising_out else 1 - LEAD_SHARE) * vdd
+
+    # Z of an enable point sits at its final rail before its own disable edge, so its
+    # conditions wait for the ramp. ngspice makes a breakpoint of a time in a stop condition,
+    # so the time is the ramp's own corner. After the deck's first run ngspice warns that
+    # the breakpoint lies in the past; it is set all the same when the next transient starts.
+    after = f"when time gt {start:.6g} " if series.get("kind") == "enable" else ""
+    measured = (f"when v({pin}) {past_in} {header.delay_in * vdd:g} "
+                f"when v({output}) {past_out} {last:g}")
+    # Stop conditions are deleted by number, because `delete all` drops the saves as well
+    if lead_steps is None:
+        done = next(numbers)
+        return [f"stop {after}{measured}", "tran $&tmax $&stop 0 $&tmax", f"delete {done}"]
+
+    # Every point pauses once its output has moved. Given no maximum step, a transient is
+    # held to its step, tmax, which lies below a fiftieth of any window, or to a fiftieth of
+    # its window while nostepsizelimit is set. resume reads that again but keeps the run's
+    # options, so LEAD_TRTOL holds through the output edge too. A run that ends before its
+    # output moves is run again by resume, and its measures fail.
+    lead, done = next(numbers), next(numbers)
+    return [
+        f"if {t50:.6g} + {growth:.6g} * (abs(${previous}_d) + ${previous}_s) gt "
+        f"{lead_steps} * tmax",
+        f"option trtol={LEAD_TRTOL:g}",
+        "set nostepsizelimit",
+        "end",
+        f"stop {after}when v({output}) {past_out} {moved:g}",
+        "tran $&tmax $&stop",
+        f"delete {lead}",
+        "unset nostepsizelimit",
+        f"stop {measured}",
+        "resume",
+        f"delete {done}",
+        f"option trtol={TRTOL:g}",
+    ]
+
+
 def ramp_after(series, levels, start, full):
     """The input's ramp, after the enable pin's own disable edge where the series has one."""
     if series.get("kind") != "enable":
@@ -175,7 +246,8 @@ def pull_lines(series, vdd):
     return [f"alter @vzpull[pwl] = {pwl_level(level)}", f"alter @vzctl[pwl] = {control}"]
 
 
-def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None):
+def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None, lead_steps=LEAD_STEPS,
+             whole_window=False):
     """One deck carrying every point of a cell at a corner."""
     vdd = corner.vdd
     sources = []
@@ -198,12 +270,15 @@ def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None):
 
     points = []
     measures = {}
+    # ngspice numbers each saved vector and then each stop condition from 1
+    numbers = itertools.count(len(saves) + 1)
     for index, series in enumerate(series_list):
         for pin, level in series["side"].items():
             points.append(f"alter @v{pin.lower()}[pwl] = {pwl_level(level * vdd)}")
         if cell.three_state:
             points += pull_lines(series, vdd)
-        lines, found = series_lines(series, vdd, header, index, fixed_step)
+        lines, found = series_lines(series, vdd, header, index, fixed_step, lead_steps,
+                                    whole_window, numbers)
         points += lines
         measures.update(found)
 
@@ -218,6 +293,7 @@ def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None):
         "SOURCES": "\n".join(sources),
         "OUTPUT": cell.output.lower(),
         "SAVES": " ".join(saves),
+        "TRTOL": f"{TRTOL:g}",
         "POINTS": "\n".join(points),
     })
     return Deck(name=f"arc_{cell.name}_{corner.name}", text=text, measures=measures,

@@ -905,27 +905,48 @@ deck runs one ngspice thread, and its CPU time, wall time and peak memory are me
 `wait4` on the ngspice process and stored with its tables (build/tables/CORNER/CELL.json). CI
 times are the stage times that `bash .ci/run` printed in a clean clone with an empty HOME.
 
-| cell | transients at 1.8 / 1.2 V | CPU (= wall) a deck at 1.8 / 1.2 V | a transient | ngspice peak memory | run |
-|---|---|---|---|---|---|
-| sa_inv_1 | 264 / 330 | 5.5 / 5.1 s | 21 / 15 ms | 23.5 / 24.1 MB | `make libs`, fb9d99c / 646f98e |
-| sa_inv_4 | 312 / 390 | 19.2 / 18.7 s | 62 / 48 ms | 27.6 / 28.6 MB | `make libs`, fb9d99c / 646f98e |
-| sa_nand2_1 | 528 / 660 | 17.2 / 16.0 s | 33 / 24 ms | 27.2 / 28.3 MB | `make libs`, fb9d99c / 646f98e |
-| sa_nor3_1 | 792 / 990 | 32.6 / 37.0 s | 41 / 37 ms | 30.7 / 32.6 MB | `make libs`, fb9d99c / 646f98e |
-| sa_a22oi_1 | 3168 / 3960 | 160.5 / 212.9 s | 51 / 54 ms | 53.2 / 60.5 MB | `make libs`, fb9d99c / 646f98e |
-| sa_mux2_1 | 1728 / 2160 | 248.4 / 366.8 s | 144 / 170 ms | 43.1 / 48.0 MB | `make libs`, fb9d99c / 646f98e |
-| sa_ebufn_1 | 558 / 696 | 83.8 / 122.6 s | 150 / 176 ms | 31.7 / 33.7 MB | `make libs`, 61956c0 / 646f98e |
-| sa_buf_1 | 264 / 330 | 14.5 / 20.8 s | 55 / 63 ms | 24.6 / 25.3 MB | `make libs`, ec77f7b, beside a CI run |
+The cost of every deck was measured before and after each point came to stop at its last
+measured crossing (review row A17), in one run side by side: the decks of the rule before and
+of the rule now, five at a time on six cores, on the working tree of a30847d (681 s wall).
+CPU is from `wait4` on each deck.
 
-The 1.8 V column is from the first run after which that corner's decks did not change; the
-1.2 V column is from the run after the 1.2 V axis took its 14th and 15th slews (review row A41),
-which characterised the seven cells at the six 1.2 V corners in 812 s of wall time on eight
-cores. At fb9d99c the six combinational cells at the two fresh corners took 1089 CPU-s, in a run
-that shared the machine with a CI run held to two other cores; an earlier run of the same decks
-on an idle machine (commit 71af8bc) took 954 CPU-s. sa_mux2_1 at 1.2 V alone holds up the
-stage on many cores; its cost per transient is review row A17. sa_a22oi_1's 1.2 V deck is the
-largest, 3960 transients against the limit of 5000 a deck, and its ngspice peaks at 60.5 MB
-because every point ends with `destroy all`. The peak is ngspice's own, read by GNU time
-(review row A22).
+| cell | transients at 1.8 / 1.2 V | CPU a deck at 1.8 / 1.2 V, before → now | a transient at 1.8 / 1.2 V, before → now | ngspice peak at 1.8 / 1.2 V, before → now |
+|---|---|---|---|---|
+| sa_inv_1 | 264 / 330 | 4.9 → 2.8 / 5.9 → 2.8 s | 18.7 → 10.7 / 17.8 → 8.4 ms | 23.4 → 24.7 / 24.0 → 25.5 MB |
+| sa_inv_4 | 312 / 390 | 13.9 → 5.7 / 17.7 → 7.4 s | 44.5 → 18.3 / 45.3 → 19.1 ms | 27.4 → 29.3 / 28.1 → 30.2 MB |
+| sa_buf_1 | 264 / 330 | 14.0 → 5.5 / 21.1 → 5.3 s | 53.2 → 20.8 / 63.9 → 15.9 ms | 24.5 → 26.2 / 25.4 → 27.0 MB |
+| sa_nand2_1 | 528 / 660 | 15.0 → 6.5 / 18.2 → 7.9 s | 28.4 → 12.4 / 27.6 → 12.0 ms | 26.6 → 30.1 / 27.9 → 32.0 MB |
+| sa_nor3_1 | 792 / 990 | 27.4 → 11.3 / 34.4 → 14.9 s | 34.6 → 14.2 / 34.8 → 15.0 ms | 30.2 → 35.3 / 32.2 → 38.6 MB |
+| sa_a22oi_1 | 3168 / 3960 | 129.0 → 52.9 / 196.1 → 80.7 s | 40.7 → 16.7 / 49.5 → 20.4 ms | 52.7 → 74.0 / 60.0 → 86.4 MB |
+| sa_mux2_1 | 1728 / 2160 | 207.2 → 74.5 / 365.7 → 97.4 s | 119.9 → 43.1 / 169.3 → 45.1 ms | 42.7 → 53.8 / 47.8 → 60.1 MB |
+| sa_ebufn_1 | 558 / 696 | 77.5 → 39.5 / 131.5 → 55.0 s | 138.9 → 70.9 / 188.9 → 79.0 ms | 31.8 → 35.3 / 33.5 → 37.9 MB |
+| all eight | | 489.0 → 198.8 / 790.5 → 271.5 s | | |
+
+At w98_in0 the same run gave 193.8 → 81.1, 383.5 → 105.9 and 132.6 → 54.3 CPU-s for
+sa_a22oi_1, sa_mux2_1 and sa_ebufn_1. The cost of a transient against sa_a22oi_1's in the same
+run:
+
+| ratio to sa_a22oi_1 | 1.8 V | 1.2 V | w98_in0 |
+|---|---|---|---|
+| sa_mux2_1, before → now | 2.94 → 2.58 | 3.42 → 2.21 | 3.63 → 2.39 |
+| sa_ebufn_1, before → now | 3.41 → 4.24 | 3.82 → 3.87 | 3.89 → 3.81 |
+
+Neither reaches the 1.5 times asked for, because the stop cut sa_a22oi_1 by 2.4 times too; the
+measured reason and the routes that were tried are review row A17. Against sa_a22oi_1's cost
+before the change, sa_mux2_1 stands at 1.06 and 0.91 and sa_ebufn_1 at 1.74 and 1.60 at 1.8 and
+1.2 V. No entry of the 30,812 in the 19 decks moved by more than 0.2 ps or 0.2 percent: the
+worst at the fresh corners is sa_ebufn_1's TE_B three_state_enable rise_transition at 1.2 V,
+2.0 ns and 0.76 fF, -0.138 ps (0.12 percent), and at w98_in0 sa_mux2_1's A0 fall_transition at
+8.0 ns and 4.48 fF, +0.216 ps (0.08 percent). sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and
+sa_a22oi_1 came out bit for bit the same. Against a fixed 1 ps step, the fastest, slowest and
+slow-ramp light-load points of every series of sa_mux2_1 and sa_ebufn_1 at 1.2 V are within
++0.165 ps (0.085 percent; 0.051 ps before). The grid check of those two cells at 1.2 V found no
+miss either way (sa_mux2_1 0 of 2464 midpoints, worst +1.954 → +1.956 ps of 4.295 ps allowed;
+sa_ebufn_1 0 of 1680, worst -1.541 ps both ways); the five cells whose tables did not move give
+the grid study the same figures as before. sa_a22oi_1's 1.2 V deck is the largest, 3960
+transients against the limit of 5000 a deck, and its ngspice now peaks at 86.4 MB, because
+ngspice holds the control script in memory at about 22 bytes a byte and each point carries 12
+more lines. The peak is ngspice's own, read by GNU time (review row A22).
 
 | item | figure | run |
 |---|---|---|
@@ -952,6 +973,8 @@ because every point ends with `destroy all`. The peak is ngspice's own, read by 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
 and the maximum step is a fortieth of the expected output transition, but never below 0.5 ps.
+A delay and transition point stops once its last crossing is measured, with a lead-in of a
+larger step where a slow ramp holds a fast output back (characterisation method notes).
 `.venv/bin/python -m serviceage.studies.step CELL CORNER` reruns every grid point of a deck with a
 fixed 1 ps step. With the decks of commit 9f98c76 every point of both cells at both corners agreed within
 0.2 ps or 0.5 percent (worst +4.3 ps, 0.21 percent, on a 2.1 ns fall transition of
