@@ -142,13 +142,15 @@ the kit's LEF.
 
 | figure | value | run |
 |---|---|---|
-| signoff on the full build | SIGNOFF OPEN serviceage-full, open only on the four DVFS corners not built: liberty 336 of 340, logic 96 of 96, arcs 1932 of 1932, both faults caught | `make libs` and `signoff run signoff/serviceage.toml`, commit 1b4db46 |
-| kit comparison | every cell's median within 25 percent, 6.73 to 17.27 percent, pooled 11.91 percent; SIGNOFF PASS counterparts | `signoff run signoff/counterparts.toml`, `serviceage check kit-median`, commit 1b4db46 |
+| signoff on the full build | SIGNOFF OPEN serviceage-full, open only on the four DVFS corners not built: liberty 336 of 340, logic 96 of 96, arcs 1932 of 1932, both faults caught | `make libs` and `signoff run signoff/serviceage.toml`, commit 23d2c51 |
+| kit comparison | every cell's median within 25 percent, 6.73 to 17.27 percent, pooled 11.91 percent; SIGNOFF PASS counterparts | `signoff run signoff/counterparts.toml`, `serviceage check kit-median`, commit 23d2c51 |
 | derates | 380 of 380 written derates pass the sense and magnitude checks at the ten aged corners; the hand-table runs at w98_in0 and w98_in1 agree within 0.07 percent | `make libs`, commit 1b4db46 |
 | greatest derate at w98 | 1.217 (sa_nor3_1 rising output) with inputs low, 1.475 (sa_inv_1 falling output on a 10 ns ramp) with inputs high | `serviceage report`, commit 1b4db46 |
 | timed paths | every path and edge within 10 percent of ngspice at all twelve corners; the SDF gives the SPEF arrivals within 1 ps | `make libs`, commit 1b4db46 |
 | ring oscillator of 11 sa_inv_1 at 1.2 V | df/f -13.04 percent at w98_in0, -8.09 percent at w98_in1 | `make libs`, commit 1b4db46 |
 | input capacitance | 72 of 72 within 2 percent of the check's own transient, worst -0.14 percent | `serviceage check input-cap`, commit 1b4db46 |
-| full build, 8 cores | 1,801 s, of which characterisation 1,545 s | `make libs`, working tree of 56b4718 with the _in1 corners |
+| full build from an empty build, 8 cores | 709.7 s wall and 4,451 CPU-s, of which characterisation 475 s (1,801 s and 1,545 s before each point stopped at its last crossing) | `make libs` under GNU time, commit 23d2c51 |
+| a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17) | side by side, working tree of a30847d |
+| `make libs` again with nothing changed | 28.0 s, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending) | `make libs` twice, commit 23d2c51 |
 
 The budgets of every deck and of CI on two cores are in doc/results.md (Budgets).
