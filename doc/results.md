@@ -969,6 +969,7 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` on an otherwise idle machine, with every cell at w98, sa_buf_1, the synthesis, timed paths, ring and report | 2124 s: environment 43 s, sweep 24 s, vt 8 s, shift proof 3 s, stress 6 s, characterisation (eight cells at two corners and at w98, six at four) 1723 s, derates and their checks 24 s, input capacitance 8 s, three-state 31 s, synthesis 8 s, timed paths 40 s, ring 69 s, pytest 50 s, signoff 64 s and 9 s, report 10 s | 4850f00 |
 | the whole of `bash .ci/run` on 8 cores beside another build | 854 s, of which characterisation 546 s | 286b32d |
 | `make libs` from an empty build, 8 cores, after each point came to stop at its last crossing | 709.7 s wall, 4,451 CPU-s of the process and its children: sweep 25 s, vt 12 s, characterisation of eight cells at twelve corners 475 s, derate-magnitude 19 s, three-state 20 s, synthesis 11 s, timed paths 80 s, ring 45 s; the same build before the stop took 1,801 s, of which characterisation 1,545 s (working tree of 56b4718 with the _in1 corners) | `make libs` under GNU time, 23d2c51 |
+| the kit folders (config/sky130, cells/sky130) against the build before them | the 13 libraries, the derate CSV and Tcl files and the two samples byte for byte the same; the 96 netlists differ only in the comment lines that name the cell file and the stress file's digest | `make libs` in a clone of a30847d against the build of 1b4db46 |
 | every table of the twelve corners against the build before the stop | 0 of 152,220 entries past 0.2 ps and 0.2 percent; closest sa_ebufn_1's TE_B three_state_enable rise_transition at w98_in1, -0.135 ps (0.13 percent) | the build of 23d2c51 against that of 1b4db46 |
 | `make libs` again with nothing changed | 28.0 s wall, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending): characterise 7.2 s (5.3 s of it rendering the 96 decks to find their cache keys, 1.8 s the keys), slew axis 3.2 s and synthesis 3.2 s (parsing the 13 libraries), derate magnitude 3.4 s, derate 2.5 s, derate sense 1.6 s, paths 1.4 s, liberty 1.3 s, sweep 1.0 s, the rest under 0.7 s each; before the Yosys and OpenSTA runs were cached, synthesis and paths alone took 9.7 and 10.9 s | `make libs` twice under GNU time, 23d2c51 |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside helper runs on the other six cores, with every cell at w98_in1, to the end of the first signoff run | 2475 s: environment 60 s, sweep 39 s, vt 12 s, shift proof 6 s, stress 20 s, characterisation (eight cells at two fresh corners, w98_in0 and w98_in1, six at four _in0 corners) 1971 s, derates and their checks 39 s, input capacitance 17 s, three-state 34 s, synthesis 8 s, timed paths 56 s, ring 78 s, pytest 53 s, signoff 79 s (it failed on the four _in1 corners that the sample leaves out, which still had a library path; the split configuration passes them as listed rows) | 1b4db46 |
