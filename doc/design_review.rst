@@ -871,9 +871,10 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - The plan now states the code's rule (release at a step down, equivalent time at a step
        up), and the field profile spends 1e5 s at 1.8 V, 10 s at 1.2 V and 1e5 s at 1.8 V
        after its five years.
-     - tests/test_bti_model.py (superposition term by term, a level split in two steps); the
-       profiles and their hand-worked shifts stand on signoff/pending with the DVFS corners
-       (serviceage:liberty:tt_025C_1v20_dvfs_*).
+     - tests/test_bti_model.py (superposition term by term, a level split in two steps);
+       tests/test_dvfs.py (the six guard-band points against tests/cases/dvfs/hand_points.csv
+       to 0.01 mV, a level split in two steps at 1.8 V); ``serviceage dvfs`` in ``make libs``
+       and CI.
    * - X2
      - Recovery ends 1e4 s after a release with a slope of 0.1 per decade and a reference
        time of 1 us, a tenth of the first cycle profile's 1e5-s half cycle, so two of its
@@ -883,8 +884,9 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - The cycle profile steps 1000 s at 1.8 V and 100 s at 1.2 V; each profile writes one
        worst and one best corner; the hand test covers all six points, two of them with a
        recovering term (cycle_s3 keeps 20 percent, field_s4 30 percent).
-     - tests/test_bti_model.py (recovery by hand, recovery clipped at zero); the hand test of
-       the six points stands on signoff/pending with the DVFS corners.
+     - tests/test_bti_model.py (recovery by hand, recovery clipped at zero);
+       tests/test_dvfs.py (the six points by hand; a dropped recovery, one of the wrong sign
+       and one in natural logarithms each miss cycle_s3 and field_s4).
    * - X3
      - A 1.8 V guard-band corner can run past the shared 1.8 V slew axis: sa_a22oi_1 rising
        from B2 at its last load (88.8 fF) with a 2 ns ramp gave 1.929 ns fresh and 2.019 ns
@@ -904,13 +906,16 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        corner to the classes of its own stressed input level; the _in1 classes of sa_inv_1,
        sa_nand2_1 and sa_ebufn_1 are worked out from their topology with every input high,
        and agree with the operating point at all five _in1 corners. The derate-magnitude
-       check runs its hand-table points at w98_in1 as at w98_in0. The DVFS corners will be
-       held to their hand-worked shifts, the anchor check will apply to the Table I corners
-       only, and the profiles will live in config/KIT/dvfs.toml.
+       check runs its hand-table points at w98_in1 as at w98_in0. The anchor check applies to
+       the Table I corners only, and the profiles live in config/KIT/dvfs.toml with the kit's
+       supplies and a rated supply that no step may pass. The DVFS corners will be held to
+       their hand-worked shifts.
      - tests/test_stress_classes.py (each corner judged by its level, the _in0 file failing
        at the _in1 corner, a table without level 1, a garbled level);
-       ``serviceage check stress-classes`` in ``make libs`` and CI; the DVFS parts stand on
-       signoff/pending.
+       ``serviceage check stress-classes`` in ``make libs`` and CI; tests/test_dvfs.py (a
+       guard-band corner at 1.8 V passes the anchor check, a Table I corner there does not; a
+       step above the rated supply or with no fresh corner stops the stage); the stress-class
+       check of the DVFS corners stands on signoff/pending with their libraries.
    * - A50
      - The 1 kHz small-signal reference of A15 counted charge that arrives after the edge. On
        sa_a22oi_1's A2 fall at 1.2 V the node between the A1 and A2 nfets charges for 100 us

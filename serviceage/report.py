@@ -159,9 +159,9 @@ def read_csv(path, columns, text=(), optional=(), hint=""):
         for key in columns:
             value = row[key].strip()
             if key in text:
-                if not value:
+                if not value and key not in optional:
                     raise ReportError(f"{path}:{number}: {key} is empty")
-                parsed[key] = value
+                parsed[key] = value or None
             elif not value and key in optional:
                 parsed[key] = None
             else:
@@ -571,24 +571,37 @@ RECOVERY_NOTE = (
 
 
 def dvfs_figure(path, name, rows, curve):
-    figure = new_figure((9, 6.5))
-    shift_axes, df_axes = figure.subplots(2, 1, sharex=True)
-    times = [row["time_s"] for row in curve]
-    for key, label in (("aggressive_mV", "aggressive"), ("complementary_mV", "complementary")):
-        shift_axes.plot(times, [row[key] for row in curve], label=label)
-    shift_axes.set(xscale="log", ylabel="shift (mV)", title=f"DVFS profile {name}")
-    df_axes.plot(times, [row["first_order_df_over_f"] * 100 for row in curve],
-                 label="equation (1)")
+    """Shifts and df/f against time on log axes: the first step from the profile's start,
+    the steps after it from the first change of the supply, so that a long first step does not
+    crowd the guard-band points into its last decade."""
+    figure = new_figure((11, 6.5))
+    grid = figure.subplots(2, 2, sharey="row")
+    change = rows[1]["start_s"]
+    parts = [("first step, time since the start (s)", 0.0,
+              [row for row in curve if row["time_s"] <= change]),
+             ("later steps, time since the first change of supply (s)", change,
+              [row for row in curve if row["time_s"] > change])]
     points = [row for row in rows if row["kind"] != "first"]
-    df_axes.scatter([max(row["start_s"], times[0]) for row in points],
-                    [row["ring_df_over_f"] * 100 for row in points], color="black", zorder=3,
-                    label="ring, ngspice")
-    df_axes.set(xscale="log", xlabel="time (s)", ylabel="df/f (%)")
-    for axes in (shift_axes, df_axes):
-        for row in points:
-            axes.axvline(row["start_s"], color="grey", linewidth=0.6, linestyle=":")
-        axes.grid(True, alpha=0.3)
-        axes.legend(fontsize=8)
+    for column, (label, origin, samples) in enumerate(parts):
+        shift_axes, df_axes = grid[0][column], grid[1][column]
+        times = [row["time_s"] - origin for row in samples]
+        for key, kind in (("aggressive_mV", "aggressive"), ("complementary_mV", "complementary")):
+            shift_axes.plot(times, [row[key] for row in samples], label=kind)
+        df_axes.plot(times, [row["first_order_df_over_f"] * 100 for row in samples],
+                     label="equation (1)")
+        if column:
+            starts = [max(row["start_s"] - origin, times[0]) for row in points]
+            df_axes.scatter(starts, [row["ring_df_over_f"] * 100 for row in points],
+                            color="black", zorder=3, label="ring at each point, ngspice")
+            for start in starts:
+                for axes in (shift_axes, df_axes):
+                    axes.axvline(start, color="grey", linewidth=0.6, linestyle=":")
+        shift_axes.set(xscale="log", ylabel="shift (mV)" if not column else None)
+        df_axes.set(xscale="log", xlabel=label, ylabel="df/f (%)" if not column else None)
+        for axes in (shift_axes, df_axes):
+            axes.grid(True, alpha=0.3)
+            axes.legend(fontsize=8)
+    figure.suptitle(f"DVFS profile {name}")
     figure.tight_layout()
     save(figure, path)
 
@@ -606,7 +619,7 @@ def dvfs_section(parts, figures):
              "supply. Equation (1) is reported beside the ring, not gated.", "",
              RECOVERY_NOTE, ""]
     for name, (rows, _) in parts.dvfs.items():
-        table_rows = [[str(int(row["step"])), f"{row['start_s']:.6g}", f"{row['vdd_V']:g}",
+        table_rows = [[str(int(row["step"])), f"{row['start_s']:.10g}", f"{row['vdd_V']:g}",
                        row["kind"], row["corner"] or "",
                        f"{row['aggressive_start_mV']:.3f} / {row['aggressive_end_mV']:.3f}",
                        f"{row['complementary_start_mV']:.3f} / {row['complementary_end_mV']:.3f}",

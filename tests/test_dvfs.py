@@ -197,3 +197,127 @@ def test_network_classes_refuse_a_split_network():
             {"device": "sky130_fd_pr__nfet_01v8", "class": "complementary"}]
     with pytest.raises(ServiceageError, match="hold both classes"):
         network_classes(rows)
+
+
+# THE STAGE ON RECORDED RUNS
+
+FRESH_NS = {1.2: 3.0, 1.8: 0.9}
+
+
+def point_stress(build, corner_name, shifts):
+    """The ring cell's stress file of a point, classes as the hand table gives them."""
+    from serviceage.bti.hand_classes import read_hand_classes
+    from serviceage.config import load_cells
+    from serviceage.files import digest_line
+    cell = load_cells()[1]["sa_inv_1"]
+    classes = read_hand_classes(level=0)["sa_inv_1"]
+    lines = [digest_line("#", "cell", cell.netlist),
+             "instance,device,W_um,L_um,Vgs_V,class,shift_mV",
+             f"XMN0,sky130_fd_pr__nfet_01v8,0.65,0.15,0,{classes['XMN0']},"
+             f"{shifts[classes['XMN0']]:g}",
+             f"XMP0,sky130_fd_pr__pfet_01v8_hvt,1,0.15,-1.2,{classes['XMP0']},"
+             f"{shifts[classes['XMP0']]:g}"]
+    path = build / "stress" / corner_name / "sa_inv_1.csv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.fixture
+def build(tmp_path, project):
+    import shutil
+    from serviceage.bti.dvfs import guard_corners
+    from serviceage.config import ROOT, load_cells, load_devices
+    from serviceage.netlist import write_netlists
+    model, workloads, corners = project
+    build = tmp_path / "build"
+    for (corner, shifts) in guard_corners(profiles_of(project), model, workloads,
+                                           corners).values():
+        point_stress(build, corner.name, {"aggressive": shifts.aggressive_v * 1000,
+                                          "complementary": shifts.complementary_v * 1000})
+    cell = load_cells()[1]["sa_inv_1"]
+    write_netlists([cell], [corners["tt_025C_1v80"], corners["tt_025C_1v20"]], build,
+                   devices=load_devices())
+    (build / "vt").mkdir()
+    shutil.copy(CASES / "fits.json", build / "vt" / "fits.json")
+    # the STA run is recorded, so the 1.8 V library only gives sa_inv_1's pin capacitance
+    (build / "lib").mkdir()
+    for name in ("tt_025C_1v80", "tt_025C_1v20"):
+        shutil.copy(ROOT / "samples" / "serviceage__tt_025C_1v20__sa_inv_1.lib",
+                    build / "lib" / f"serviceage__{name}.lib")
+    return build
+
+
+def shifted_period(deck, fresh_only=False):
+    """A recorded ring period: the fresh one of the deck's supply, slowed by the mean shift of
+    the cell netlist it includes at 0.4 percent a millivolt."""
+    import re
+    vdd = float(re.search(r"vvpwr vpwr 0 (\S+)", deck.text).group(1))
+    line = [line for line in deck.text.splitlines() if line.startswith(".include")][-1]
+    text = Path(line.split()[1]).read_text()
+    shifts = [float(value) for value in re.findall(r"dvt=(\S+)", text)]
+    shifts += [float(value) for value in re.findall(r"^VXM\S+ \S+ \S+ dc (\S+)", text, re.M)]
+    mean = sum(shifts) / 2 * 1000 if shifts and not fresh_only else 0.0
+    period = FRESH_NS[vdd] * (1 + 0.004 * mean)
+    return {"rise_first": 1e-9, "rise_last": 1e-9 + 10 * period * 1e-9}
+
+
+def recorded_sta(corner, path, library, spef, out_dir, cells=None, cache_dir=None):
+    half = FRESH_NS[corner.vdd] / 2
+    return {edge: {"output_edge": "rise", "arrival_ns": half, "sdf_arrival_ns": half}
+            for edge in ("rise", "fall")}
+
+
+def run_stage(project, build, fresh_points=False):
+    from serviceage.config import load_cells, load_devices
+    from serviceage.studies import dvfs as stage
+    model, workloads, corners = project
+
+    def runs(decks, build_dir, jobs):
+        return [shifted_period(deck, fresh_only=fresh_points and "dvfs_" in deck.name
+                               and "hand" not in deck.name and "fresh" not in deck.name)
+                for deck in decks]
+
+    return stage.run(profiles_of(project), model, workloads, corners, load_cells()[1],
+                     load_devices(), build, run_decks=runs, time_path=recorded_sta)
+
+
+def test_the_stage_writes_every_point_with_its_ring(project, build):
+    found, checks = run_stage(project, build)
+    rows = list(csv.DictReader((build / "dvfs" / "cycle.csv").open()))
+    assert [row["kind"] for row in rows] == ["first", "worst", "best", "worst"]
+    assert rows[3]["corner"] == "tt_025C_1v20_dvfs_cycle_s4"
+    assert float(rows[3]["aggressive_start_mV"]) == pytest.approx(19.236, abs=0.001)
+    # 0.4 percent a millivolt of the mean shift, 12.888 mV at cycle_s4
+    mean = (19.2360 + 6.5392) / 2
+    assert float(rows[3]["ring_df_over_f"]) == pytest.approx(1 / (1 + 0.004 * mean) - 1, abs=2e-6)
+    assert float(rows[0]["ring_df_over_f"]) == 0.0
+    assert float(rows[3]["first_order_df_over_f"]) < 0
+    assert [(check.profile, check.step, check.passed) for check in checks] == [
+        ("cycle", 3, True), ("field", 4, True)]
+    assert (build / "dvfs" / "field_curve.csv").is_file()
+
+
+def test_a_point_run_on_the_fresh_netlist_fails_the_ring_check(project, build):
+    _, checks = run_stage(project, build, fresh_points=True)
+    assert not any(check.passed for check in checks)
+
+
+@pytest.mark.parametrize("factor, passed", [(1.099, True), (0.901, True), (1.101, False),
+                                            (0.899, False)])
+def test_the_ring_check_bound_in_both_signs(factor, passed):
+    from serviceage.studies.dvfs import HandPoint
+    check = HandPoint("cycle", 3, "tt_025C_1v80_dvfs_cycle_s3", reported=-0.01 * factor,
+                      hand=-0.01)
+    assert check.passed is passed
+
+
+def test_a_ring_that_does_not_move_fails():
+    from serviceage.studies.dvfs import HandPoint
+    assert not HandPoint("cycle", 3, "x", reported=-0.01, hand=0.0).passed
+
+
+def test_a_missing_point_stress_file_stops_the_stage(project, build):
+    import shutil
+    shutil.rmtree(build / "stress" / "tt_025C_1v80_dvfs_cycle_s3")
+    with pytest.raises(ServiceageError, match="tt_025C_1v80_dvfs_cycle_s3"):
+        run_stage(project, build)

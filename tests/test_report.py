@@ -302,3 +302,49 @@ def test_corner_without_a_class_fails(cells, tmp_path):
     with pytest.raises(ReportError, match=f"no three_state_enable item at {CORNER}"):
         report.gather(BUILD, [load_corners()[CORNER]], cells, [CORNER], [CORNER],
                       tmp_path / "report.json", reference, {})
+
+
+# DVFS
+
+DVFS = BUILD / "dvfs"
+
+
+def test_the_dvfs_files_are_read(cells, tmp_path):
+    found, hand = report.read_dvfs(DVFS, ["cycle", "field"])
+    rows, curve = found["field"]
+    assert [row["kind"] for row in rows] == ["first", "best", "worst", "best"]
+    assert rows[0]["corner"] is None and rows[2]["corner"] == "tt_025C_1v20_dvfs_field_s3"
+    assert len(curve) == 160 and [row["profile"] for row in hand] == ["cycle", "field"]
+    lines = report.dvfs_section(parts(cells, []).__class__(**{**vars(parts(cells, [])),
+                                "dvfs": found, "dvfs_hand": hand}),
+                                {"cycle": "cycle.png", "field": "field.png"})
+    text = "\n".join(lines)
+    assert "| 4 | 2100 | 1.2 | worst | tt_025C_1v20_dvfs_cycle_s4 | 19.236 / 8.725 |" in text
+    assert "1e4 s after its release" in text
+    report.dvfs_figure(tmp_path / "field.png", "field", rows, curve)
+    assert (tmp_path / "field.png").stat().st_size > 0
+
+
+@pytest.mark.parametrize("edit, words", [
+    (lambda text: text.replace(",best,", ",first,", 1), "the kinds are"),
+    (lambda text: text.replace("-0.037451", "nan", 1), "ring_df_over_f is nan"),
+    (lambda text: "\n".join(text.splitlines()[:1]) + "\n", "holds no row"),
+])
+def test_a_garbled_dvfs_file_fails(tmp_path, edit, words):
+    import shutil
+    shutil.copytree(DVFS, tmp_path / "dvfs")
+    path = tmp_path / "dvfs" / "field.csv"
+    path.write_text(edit(path.read_text()))
+    with pytest.raises(ReportError, match=words):
+        report.read_dvfs(tmp_path / "dvfs", ["cycle", "field"])
+
+
+def test_a_profile_without_its_ring_check_fails(tmp_path):
+    import shutil
+    shutil.copytree(DVFS, tmp_path / "dvfs")
+    path = tmp_path / "dvfs" / "hand.csv"
+    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    with pytest.raises(ReportError, match="no ring check of field"):
+        report.read_dvfs(tmp_path / "dvfs", ["cycle", "field"])
+    with pytest.raises(ReportError, match="no such file"):
+        report.read_dvfs(tmp_path / "absent", ["cycle"])

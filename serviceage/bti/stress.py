@@ -137,7 +137,7 @@ def classify(cell, instances_found, voltages, vdd, polarity, workload):
 def write_stress(path, corner, cell, rows):
     if corner.profile:
         source = (f"step {corner.point} of DVFS profile {corner.profile} of "
-                  f"{shown_kit_file('dvfs.toml')}, written by serviceage dvfs")
+                  f"{shown_kit_file('dvfs.toml')}")
     else:
         source = f"workload {corner.workload} of config/workloads.csv"
     lines = [f"# Written by serviceage stress: {cell.name} at {corner.name}, every input at "

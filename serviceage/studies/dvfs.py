@@ -223,7 +223,7 @@ def run(profiles, model, workloads, corners, cells, devices, build_dir, jobs=Non
             else:
                 corner_name = point_corner(profile, point, corners).name
                 period = periods[corner_name]
-            rows.append([point.step, f"{point.start_s:.6g}", f"{point.end_s:.6g}",
+            rows.append([point.step, f"{point.start_s:.12g}", f"{point.end_s:.12g}",
                          f"{point.vdd:g}", point.kind, corner_name,
                          number(point.start_mV["aggressive"], 4),
                          number(point.end_mV["aggressive"], 4),
@@ -243,7 +243,7 @@ def run(profiles, model, workloads, corners, cells, devices, build_dir, jobs=Non
         write_csv(out / f"{name}.csv", COLUMNS, rows)
         samples = curve(profile, model, workloads, vts, classes)
         write_csv(out / f"{name}_curve.csv", CURVE_COLUMNS,
-                  [[f"{time:.6g}", f"{vdd:g}", number(agg, 4), number(comp, 4), number(df)]
+                  [[f"{time:.12g}", f"{vdd:g}", number(agg, 4), number(comp, 4), number(df)]
                    for time, vdd, agg, comp, df in samples])
     write_csv(out / "hand.csv", HAND_COLUMNS, [check.values() for check in checks])
     return found, checks

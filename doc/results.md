@@ -507,6 +507,56 @@ cores) found no miss in the 10,416 midpoints of the seven cells, on the shared 1
 slews: the closest was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and
 0.3688 pF). The same study at tt_025C_1v20 found none either (review row A41).
 
+## DVFS profiles
+
+The next release steps the supply. A profile of config/sky130/dvfs.toml steps between the two
+corner supplies after fresh devices, and each step after the first starts a guard-band
+point: the worst case right after a step down, the best case right after a step up. The stress
+prefactor of each class is anchored at its Table I shift after five years at 1.2 V and scaled
+to a step's supply by A(V) = A(1.2) * (V / 1.2)^m with m = 3, the `voltage_exponent` of
+config/bti.toml. The reference on BTI under DVFS says only that a higher supply degrades more
+(Section VI, Figure 11) and gives no law, so m is an input of the user's, as the exponent and
+the recovery slope are, not a fact the project claims.
+
+With the stated recovery slope of 0.1 per decade and reference time of 1 us, the share of a
+released shift left, 1 - 0.1 log10(1 + t / 1 us), reaches zero 1e4 s after its release,
+however long the shift was built. field_s4 therefore sits 20.7 mV below the five-year Table I
+shift after ten seconds at 1.2 V, because the shift released at the step down keeps 30 percent
+of itself. That is what the stated inputs give, not a claim about silicon.
+
+The shifts at the start of each point of the row w98 with every input low, from `serviceage
+dvfs`, equal the hand-worked values of tests/cases/dvfs/hand_points.csv to 0.01 mV (the
+aggressive and complementary class in mV). df/f of equation (1) is -dVt / (VDD - Vt) averaged
+over sa_inv_1's nfet and pfet with their alpha-power Vt fitted at the step's supply; the ring's
+df/f is the 11-stage ring's ngspice period against the fresh ring of the same supply:
+
+| point | supply | kind | aggressive / complementary (mV) | equation (1) df/f | ring df/f |
+|---|---|---|---|---|---|
+| cycle_s2 | 1.2 V | worst | 17.553 / 5.967 | -2.70 % | -6.52 % |
+| cycle_s3 | 1.8 V | best | 7.109 / 2.417 | -0.50 % | -0.75 % |
+| cycle_s4 | 1.2 V | worst | 19.236 / 6.539 | -2.96 % | -7.14 % |
+| field_s2 | 1.8 V | best | 35.300 / 12.000 | -2.48 % | -3.75 % |
+| field_s3 | 1.2 V | worst | 40.246 / 13.681 | -6.19 % | -14.84 % |
+| field_s4 | 1.8 V | best | 14.563 / 4.951 | -1.02 % | -1.54 % |
+
+The cycle profile takes 1000 s at 1.8 V, 100 s at 1.2 V, 1000 s at 1.8 V and 100 s at 1.2 V;
+the field profile five years at 1.2 V, then 1e5 s at 1.8 V, 10 s at 1.2 V and 1e5 s at 1.8 V.
+cycle_s3 and field_s4 carry a recovering term (20 and 30 percent of the released shift left).
+The locked guard-band corners are each profile's worst point with the greatest shift and its
+best point with the least: tt_025C_1v20_dvfs_cycle_s4, tt_025C_1v80_dvfs_cycle_s3,
+tt_025C_1v20_dvfs_field_s3 and tt_025C_1v80_dvfs_field_s4. Their libraries are not built yet
+and stand on signoff/pending.
+
+Equation (1) falls short of the ring's df/f by 2.4 times at 1.2 V and 1.5 times at 1.8 V, as
+it does at the Table I corners (Ring oscillator): the first-order form holds only
+where the devices are driven hard. At cycle_s3 and field_s4 the ring is run twice more on the
+cell file of sa_inv_1 with gate sources at the profile's shifts, placed by the hand class
+table, and the two df/f agree within 0.01 percent of df/f (-0.750 against -0.750 percent and
+-1.539 against -1.539 percent, limit 10 percent). These figures come from `serviceage stress`
+and `serviceage dvfs` on a copy of the full build of 23d2c51, in the working tree of the DVFS
+work; the stage took 27.1 s of wall time and 131.5 CPU-s on six cores for its 12 ring decks
+and the STA runs of its stop times.
+
 ## Derates
 
 Per-cell ageing derates replace one flat late derate. `serviceage derate` writes, for each aged
