@@ -15,7 +15,7 @@ $(VENV)/installed: pyproject.toml
 # One process runs the chain and prints each stage's time: sweep, vt, shift-proof, stress and
 # its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
 # input-capacitance and three-state checks, the mapping of a design onto every library, the
-# timed paths and the ring oscillator
+# timed paths, the ring oscillator and the DVFS profiles
 libs: env
 	$(STAGE) libs $(BIN)/serviceage libs
 

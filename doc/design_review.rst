@@ -908,14 +908,16 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        and agree with the operating point at all five _in1 corners. The derate-magnitude
        check runs its hand-table points at w98_in1 as at w98_in0. The anchor check applies to
        the Table I corners only, and the profiles live in config/KIT/dvfs.toml with the kit's
-       supplies and a rated supply that no step may pass. The DVFS corners will be held to
-       their hand-worked shifts.
+       supplies, no step passing the devices' rated supply of config/KIT/devices.toml. The
+       stress-class check holds each DVFS corner to the hand-worked shifts of its point
+       (tests/cases/dvfs/hand_points.csv) within 0.01 mV, not to Table I.
      - tests/test_stress_classes.py (each corner judged by its level, the _in0 file failing
        at the _in1 corner, a table without level 1, a garbled level);
        ``serviceage check stress-classes`` in ``make libs`` and CI; tests/test_dvfs.py (a
        guard-band corner at 1.8 V passes the anchor check, a Table I corner there does not; a
-       step above the rated supply or with no fresh corner stops the stage); the stress-class
-       check of the DVFS corners stands on signoff/pending with their libraries.
+       step above the rated supply or with no fresh corner stops the stage; a DVFS corner
+       held to its hand-worked shifts, just inside and past 0.01 mV in both signs, and one
+       carrying the Table I shifts failing).
    * - A50
      - The 1 kHz small-signal reference of A15 counted charge that arrives after the edge. On
        sa_a22oi_1's A2 fall at 1.2 V the node between the A1 and A2 nfets charges for 100 us
@@ -1050,3 +1052,26 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        log named after it.
      - tests/test_synth.py (a copy of synth/ with a broken assign; the old message fails the
        test).
+   * - A62
+     - The reading review of the DVFS profiles found, among others: rings that could run on
+       stress files of old shifts after the model or a profile changed; a voltage exponent of
+       zero, accepted, that would let a step down go unreleased; a gate-source ring check that
+       ran only at two 1.8 V points and never at a 1.2 V worst point; hand tests that read a
+       copy of the profiles, not the kit's; a choice of corners that was made and dropped; a
+       recovery note of fixed text; equation (1) in another form and sign than the Table I
+       ring's; a rated supply read from the file it limits; nfets and pfets told apart by
+       name; a split-step test that could not fail; and messages without their file.
+     - medium
+     - The DVFS stage checks every point's stress file against the point's shifts and stops
+       naming the file; the voltage exponent must be positive; every guard-band point's ring
+       runs twice more with gate sources, at zero and at the point's shifts; the tests read
+       config/sky130/dvfs.toml; the CSV and the report name the corners chosen; the recovery
+       note is worked out from the model and the profiles' own rows; the alpha-power form is
+       reported beside equation (1), both as df/f; the rated supply is rated_vdd of
+       devices.toml; the networks come from the devices' polarity; the split-step test runs
+       the step-up law with a level a hair above; the ring's window grows with the point's
+       expected slow-down.
+     - tests/test_dvfs.py (a stress file of old shifts, every point's ring check, the
+       kit's profiles, the split step at equal and a hair-above levels, a profile file
+       naming itself in each message); tests/test_bti_model.py (an exponent of zero and a
+       negative one refused); tests/test_report.py (the recovery note, the verdict column).

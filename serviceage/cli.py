@@ -81,27 +81,60 @@ def command_vt(args):
 
 
 def command_stress(args):
-    from serviceage.bti.dvfs import guard_corners, load_profiles
+    from serviceage.bti.dvfs import guard_corners
     from serviceage.bti.model import load_model, load_workloads
     from serviceage.bti.stress import stress_all
-    from serviceage.config import kit_file, load_devices
+    from serviceage.config import load_devices
     _, cells, _ = load_cells()
     corners = load_corners()
     workloads = load_workloads()
     model = load_model()
 
     # every guard-band point of the kit's DVFS profiles is stressed with the Table I corners,
-    # unless a choice of corners leaves them out
-    points = {}
-    if not args.corner:
-        profiles = load_profiles(kit_file("dvfs.toml"), workloads, corners)
-        points = guard_corners(profiles, model, workloads, corners)
+    # unless a choice of corners leaves them out; a guard-band corner of the kit takes the
+    # shifts of its point
+    profiles = kit_profiles(workloads, corners)
+    points = guard_corners(profiles, model, workloads, corners)
+    check_guard_corners(corners, profiles, model, workloads)
     chosen = selected(args.corner, corners, "corner")
-    chosen += [corner for corner, _ in points.values() if corner.name not in corners]
+    if not args.corner:
+        chosen += [corner for corner, _ in points.values() if corner.name not in corners]
     for path in stress_all(selected(args.cell, cells, "cell"), chosen, load_devices(), workloads,
                            model, BUILD / "stress", build_dir=BUILD, jobs=args.jobs,
                            shifts={name: shifts for name, (_, shifts) in points.items()}):
         print(path)
+
+
+def kit_profiles(workloads, corners):
+    """The DVFS profiles of the kit, held to its devices' rated supply."""
+    from serviceage.bti.dvfs import load_profiles
+    from serviceage.config import kit_file, load_devices
+    return load_profiles(kit_file("dvfs.toml"), workloads, corners, load_devices().rated_vdd)
+
+
+def check_guard_corners(corners, profiles, model, workloads):
+    """Each DVFS corner of corners.toml must be the worst or the best point of its profile,
+    under the point's own name and with its supply, row and stressed level."""
+    from serviceage.bti.dvfs import guard_points, point_corner, points
+    chosen = {}
+    for profile in profiles.values():
+        for point in guard_points(points(profile, model, workloads), profile.source):
+            made = point_corner(profile, point, corners)
+            chosen[made.name] = made
+    for corner in corners.values():
+        if not corner.profile:
+            continue
+        made = chosen.get(corner.name)
+        if made is None or (made.profile, made.point) != (corner.profile, corner.point):
+            raise SystemExit(f"{shown_kit_file('corners.toml')}: corner {corner.name} is not the "
+                             f"worst or best point of its profile in "
+                             f"{shown_kit_file('dvfs.toml')}; those are "
+                             f"{', '.join(sorted(chosen))}")
+        for field in ("vdd", "temp", "axes", "workload", "stress_level"):
+            if getattr(made, field) != getattr(corner, field):
+                raise SystemExit(f"{shown_kit_file('corners.toml')}: corner {corner.name} has "
+                                 f"{field} {getattr(corner, field)!r}, its point "
+                                 f"{getattr(made, field)!r}")
 
 
 def command_netlist(args):
@@ -173,7 +206,20 @@ def command_liberty(args):
     for corner in built_corners(selected(args.corner, corners, "corner"), "liberty"):
         name = f"serviceage__{corner.name}"
         comments = []
-        if corner.aged:
+        if corner.aged and corner.profile:
+            from serviceage.bti.dvfs import guard_corners
+            from serviceage.bti.model import load_model, load_workloads
+            workloads = workloads or load_workloads()
+            points = guard_corners(kit_profiles(workloads, corners), load_model(), workloads,
+                                   corners)
+            row = points[corner.name][1]
+            comments.append(
+                f"Aged by the start of step {corner.point} of DVFS profile {corner.profile} "
+                f"({shown_kit_file('dvfs.toml')}), on row {row.percent} percent of Table I: "
+                f"{row.aggressive_v * 1000:.4f} mV on each device stressed with every input at "
+                f"{corner.stress_level} and {row.complementary_v * 1000:.4f} mV on the others; "
+                f"each instance's shift is in build/stress/{corner.name}.")
+        elif corner.aged:
             from serviceage.bti.model import load_workloads
             workloads = workloads or load_workloads()
             row = workloads[corner.workload]
@@ -502,22 +548,23 @@ def command_ring(args):
 
 
 def command_dvfs(args):
-    from serviceage.bti.dvfs import load_profiles
     from serviceage.bti.model import load_model, load_workloads
-    from serviceage.config import kit_file, load_devices
+    from serviceage.config import load_devices
     from serviceage.studies.dvfs import report, run
     _, cells, _ = load_cells()
     corners = load_corners()
     workloads = load_workloads()
-    profiles = load_profiles(kit_file("dvfs.toml"), workloads, corners)
+    profiles = kit_profiles(workloads, corners)
     found, checks = run(profiles, load_model(), workloads, corners, cells, load_devices(), BUILD,
                         jobs=getattr(args, "jobs", None))
     failures = report(found, checks, BUILD / "dvfs")
     if failures:
-        raise SystemExit(f"the DVFS ring check failed at {failures} of {len(checks)} points")
+        raise SystemExit(f"the DVFS ring check failed at {failures} of {len(checks)} points "
+                         f"({BUILD / 'dvfs' / 'hand.csv'})")
 
 
 def command_report(args):
+    from serviceage.bti.model import load_model, load_workloads
     from serviceage.config import load_devices
     from serviceage.report import gather, revision, write
     _, cells, _ = load_cells()
@@ -545,13 +592,11 @@ def command_report(args):
     timed = [corner.name for corner in corners.values() if not partial(corner)]
 
     build = "sample" if sample else "full"
-    from serviceage.bti.dvfs import load_profiles
-    from serviceage.bti.model import load_workloads
-    from serviceage.config import kit_file
-    profiles = load_profiles(kit_file("dvfs.toml"), load_workloads(), load_corners())
+    profiles = kit_profiles(load_workloads(), load_corners())
     parts = gather(BUILD, list(corners.values()), cells, three_state, timed,
                    BUILD / "signoff" / f"serviceage-{build}" / "report.json",
-                   Path(args.reference), load_devices().polarity, profiles=list(profiles))
+                   Path(args.reference), load_devices().polarity, profiles=list(profiles),
+                   model=load_model())
 
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     command = "serviceage report" + (" --aged-sample" if args.aged_sample else "")

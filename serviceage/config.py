@@ -186,7 +186,7 @@ def load_corners(path=None):
     for index, row in enumerate(data["corner"], 1):
         place = f"[[corner]] number {index}"
         entries(row, path, place, ["name", "process", "vdd", "temp", "axes"],
-                ["workload", "stress_level"])
+                ["workload", "stress_level", "profile", "point"])
         name = text(row["name"], path, f"{place} name")
         named = f"{place} ({name})"
         corner = Corner(name=name, process=text(row["process"], path, f"{named} process"),
@@ -195,7 +195,12 @@ def load_corners(path=None):
                         axes=text(row["axes"], path, f"{named} axes"),
                         workload=text(row.get("workload", ""), path, f"{named} workload"),
                         stress_level=whole(row.get("stress_level", 0), path,
-                                           f"{named} stress_level"))
+                                           f"{named} stress_level"),
+                        profile=text(row.get("profile", ""), path, f"{named} profile"),
+                        point=whole(row.get("point", 0), path, f"{named} point"))
+        if bool(corner.profile) != bool(corner.point) or (corner.profile and not corner.workload):
+            raise ConfigError(f"{path}: {named} needs a profile, a point and a workload "
+                              "together, or none of profile and point")
         if corner.stress_level not in (0, 1):
             raise ConfigError(f"{path}: {named} stress_level must be 0 or 1")
         if corner.name in corners:
@@ -222,6 +227,7 @@ BINNED_MODEL_LINE = re.compile(r"^\.model\s+\S+\.\d+\s+([np]mos)\b", re.IGNORECA
 class Devices:
     kit: str
     vdd: float
+    rated_vdd: float
     temperatures: list
     vgs_step: float
     vds_levels: list           # Id-Vg curves
@@ -276,7 +282,8 @@ def model_flavours(path):
 def load_devices(path=None):
     path = path or kit_file("devices.toml")
     data = entries(read_toml(path), path, "the file",
-                   ["kit", "vdd", "temperatures", "idvg", "idvd", "sizes"], ["fits"])
+                   ["kit", "vdd", "rated_vdd", "temperatures", "idvg", "idvd", "sizes"],
+                   ["fits"])
     entries(data["idvg"], path, "[idvg]", ["step", "vds"])
     entries(data["idvd"], path, "[idvd]", ["step", "vgs"])
     try:
@@ -290,6 +297,7 @@ def load_devices(path=None):
 def make_devices(data, path):
     devices = Devices(
         kit=text(data["kit"], path, "kit"), vdd=number(data["vdd"], path, "vdd"),
+        rated_vdd=number(data["rated_vdd"], path, "rated_vdd"),
         temperatures=numbers(data["temperatures"], path, "temperatures"),
         vgs_step=number(data["idvg"]["step"], path, "[idvg] step"),
         vds_levels=numbers(data["idvg"]["vds"], path, "[idvg] vds"),

@@ -63,6 +63,7 @@ class Parts:
     aged: list = field(default_factory=list)        # Corner objects of the aged corners
     dvfs: dict = field(default_factory=dict)        # profile: (steps, curve) of serviceage dvfs
     dvfs_hand: list = field(default_factory=list)
+    model: object = None                            # the threshold-shift model, for its notes
 
 
 # SIGNOFF'S ARCS ITEMS
@@ -221,8 +222,8 @@ def read_dvfs(dvfs_dir, profiles):
     from serviceage.studies.dvfs import COLUMNS, CURVE_COLUMNS, HAND_COLUMNS
     found = {}
     for name in profiles:
-        rows = read_csv(Path(dvfs_dir) / f"{name}.csv", COLUMNS, text=("kind", "corner"),
-                        optional=("corner",), hint="; `serviceage dvfs` writes it")
+        rows = read_csv(Path(dvfs_dir) / f"{name}.csv", COLUMNS, text=("kind", "point", "corner"),
+                        optional=("point", "corner"), hint="; `serviceage dvfs` writes it")
         kinds = [row["kind"] for row in rows]
         if kinds[0] != "first" or any(kind not in ("worst", "best") for kind in kinds[1:]):
             raise ReportError(f"{Path(dvfs_dir) / f'{name}.csv'}: the kinds are {kinds}, not "
@@ -230,7 +231,7 @@ def read_dvfs(dvfs_dir, profiles):
         curve = read_csv(Path(dvfs_dir) / f"{name}_curve.csv", CURVE_COLUMNS,
                          hint="; `serviceage dvfs` writes it")
         found[name] = (rows, curve)
-    hand = read_csv(Path(dvfs_dir) / "hand.csv", HAND_COLUMNS, text=("profile", "corner"),
+    hand = read_csv(Path(dvfs_dir) / "hand.csv", HAND_COLUMNS, text=("profile", "point"),
                     hint="; `serviceage dvfs` writes it")
     missing = sorted(set(profiles) - {row["profile"] for row in hand})
     if missing:
@@ -284,7 +285,7 @@ def derate_rows(build, aged, cells, polarity):
 
 
 def gather(build, corners, cells, three_state_corners, timed, signoff_path, reference,
-           polarity, profiles=()):
+           polarity, profiles=(), model=None):
     """Every part of the report, read before anything is drawn so that a missing file stops it
     first. `corners` are the Corner objects that the signoff report must cover."""
     from serviceage.checks.kit_median import entries
@@ -306,8 +307,10 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
             raise ReportError(f"no {', '.join(empty)} item at {corner} in {signoff_path} or "
                               f"{build / 'three_state'}")
     aged = [corner for corner in corners if corner.aged]
+    from serviceage.studies.ring import FRESH
+    ring_vdd = next((corner.vdd for corner in corners if corner.name == FRESH), None)
     ring, hand = read_ring(build / "ring" / "ring.csv", build / "ring" / "hand.csv",
-                           [corner.name for corner in aged])
+                           [corner.name for corner in aged if corner.vdd == ring_vdd])
     paths, ways = read_paths(build / "paths", timed,
                              {corner.name for corner in aged if corner.name in timed})
     dvfs, dvfs_hand = read_dvfs(build / "dvfs", profiles) if profiles else ({}, [])
@@ -315,7 +318,7 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
                  kit=entries(reference), proof=worst_proof(build / "vt" / "shift_proof.csv"),
                  derates=derate_rows(build, aged, cells, polarity), ring=ring, hand=hand,
                  paths=paths, ways=ways, corners=names, aged=aged, dvfs=dvfs,
-                 dvfs_hand=dvfs_hand)
+                 dvfs_hand=dvfs_hand, model=model)
 
 
 # HISTOGRAMS
@@ -530,6 +533,8 @@ def idle_rows(derates, corners):
     greatest = {}
     for row in derates:
         corner = levels.get(row.corner)
+        if corner is not None and corner.profile:
+            continue
         if corner is None:
             raise ReportError(f"a derate of {row.cell} names the corner {row.corner}, which is "
                               "not an aged corner of this report")
@@ -562,12 +567,24 @@ def idle_section(parts, corners):
                    "slower"], rows)]
 
 
-RECOVERY_NOTE = (
-    "With the stated recovery slope of 0.1 per decade and reference time of 1 us, the share of "
-    "a released shift left, 1 - 0.1 log10(1 + t / 1 us), reaches zero 1e4 s after its "
-    "release, however long the shift was built. field_s4 therefore sits 20.7 mV below the "
-    "five-year Table I shift after ten seconds at 1.2 V: the shift released at the step down "
-    "keeps 30 percent. That is what the stated inputs give, not a claim about silicon.")
+def recovery_note(model, dvfs):
+    """Where recovery ends under the stated inputs, and how far each best point sits below the
+    shift that its profile's first step built."""
+    end = model.recovery_reference_s * (10 ** (1 / model.recovery_slope) - 1)
+    lines = [f"With the stated recovery slope of {model.recovery_slope:g} per decade and reference "
+             f"time of {model.recovery_reference_s:g} s, the share of a released shift left, "
+             f"1 - {model.recovery_slope:g} log10(1 + t / {model.recovery_reference_s:g} s), "
+             f"reaches zero {round(end, 6):g} s after its release, however long the shift was "
+             "built."]
+    for name, (rows, _) in dvfs.items():
+        built = rows[0]["aggressive_end_mV"]
+        for row in rows:
+            if row["kind"] == "best" and row["aggressive_start_mV"] < built:
+                lines.append(f"{name} step {int(row['step'])} sits "
+                             f"{built - row['aggressive_start_mV']:.1f} mV below the "
+                             f"{built:.1f} mV that the first step built.")
+    lines.append("That is what the stated inputs give, not a claim about silicon.")
+    return " ".join(lines)
 
 
 def dvfs_figure(path, name, rows, curve):
@@ -606,7 +623,39 @@ def dvfs_figure(path, name, rows, curve):
     save(figure, path)
 
 
+def guard_rows(derates, aged, dvfs):
+    """Rows of profile, cell, edge and the greatest derate at the profile's worst and best
+    guard-band corners and at the Table I corner of the same row and level, where all three
+    are built. The kind of each corner is read from the profile's rows of `serviceage dvfs`."""
+    greatest = {}
+    for row in derates:
+        key = (row.corner, row.cell, row.table)
+        greatest[key] = max(greatest.get(key, row.derate), row.derate)
+    by_name = {corner.name: corner for corner in aged}
+    rows = []
+    for profile, (steps, _) in dvfs.items():
+        kinds = {step["kind"]: step["corner"] for step in steps if step["corner"] in by_name}
+        if "worst" not in kinds or "best" not in kinds:
+            continue
+        worst = by_name[kinds["worst"]]
+        table_i = [corner.name for corner in aged if not corner.profile
+                   and corner.workload == worst.workload
+                   and corner.stress_level == worst.stress_level
+                   and corner.vdd == worst.vdd]
+        if not table_i:
+            continue
+        names = [kinds["worst"], kinds["best"], table_i[0]]
+        for cell in sorted({cell for corner, cell, _ in greatest if corner in names}):
+            for edge in ("cell_rise", "cell_fall"):
+                values = [greatest.get((name, cell, edge)) for name in names]
+                if any(value is None for value in values):
+                    continue
+                rows.append([profile, cell, edge, *(f"{value:.4f}" for value in values)])
+    return rows
+
+
 def dvfs_section(parts, figures):
+    from serviceage.studies.ring import HAND_LIMIT_PERCENT
     if not parts.dvfs:
         return []
     lines = ["## DVFS profiles", "",
@@ -614,28 +663,41 @@ def dvfs_section(parts, figures):
              "point: the worst case right after a step down, the best case right after a step "
              "up. The shifts are the model's for each class at the start and the end of the "
              "step. df/f of equation (1) of the reference on BTI under DVFS, -dVt / (VDD - Vt), "
-             "is averaged over the ring's nfet and pfet with their fitted Vt at the step's "
-             "supply; the ring's df/f is its ngspice period against the fresh ring of the same "
-             "supply. Equation (1) is reported beside the ring, not gated.", "",
-             RECOVERY_NOTE, ""]
+             "and its alpha-power form, -alpha dVt / (VDD - Vt), are averaged over the ring's "
+             "nfet and pfet, with the alpha-power fit's Vt and alpha at the step's supply; the "
+             "ring's df/f is its ngspice period against the fresh ring of the same supply. Both "
+             "first-order forms are reported beside the ring, not gated. A point that is a "
+             "guard-band corner of the kit is named in the corner column.", "",
+             recovery_note(parts.model, parts.dvfs), ""]
     for name, (rows, _) in parts.dvfs.items():
         table_rows = [[str(int(row["step"])), f"{row['start_s']:.10g}", f"{row['vdd_V']:g}",
                        row["kind"], row["corner"] or "",
                        f"{row['aggressive_start_mV']:.3f} / {row['aggressive_end_mV']:.3f}",
                        f"{row['complementary_start_mV']:.3f} / {row['complementary_end_mV']:.3f}",
                        signed(row["first_order_df_over_f"] * 100),
+                       signed(row["alpha_df_over_f"] * 100),
                        signed(row["ring_df_over_f"] * 100)] for row in rows]
         lines += [f"### {name}", "",
-                  table(["step", "start (s)", "VDD (V)", "kind", "point", "aggressive (mV)",
-                         "complementary (mV)", "equation (1) df/f (%)", "ring df/f (%)"],
-                        table_rows), "", f"![{name}]({figures[name]})", ""]
-    hand = [[row["profile"], str(int(row["step"])), row["corner"],
+                  table(["step", "start (s)", "VDD (V)", "kind", "corner", "aggressive (mV)",
+                         "complementary (mV)", "equation (1) df/f (%)", "alpha form df/f (%)",
+                         "ring df/f (%)"], table_rows), "", f"![{name}]({figures[name]})", ""]
+    guard = guard_rows(parts.derates, parts.aged, parts.dvfs)
+    if guard:
+        lines += ["The guard-band corners of each profile beside the Table I corner of the same "
+                  "row and input level: each cell's greatest written cell_rise and cell_fall "
+                  "derate over its arcs, against the fresh corner of the corner's own supply.",
+                  "", table(["profile", "cell", "output edge", "worst corner", "best corner",
+                             "Table I corner of the row"], guard), ""]
+    hand = [[row["profile"], str(int(row["step"])), row["point"],
              f"{row['df_over_f_reported'] * 100:+.3f}", f"{row['df_over_f_hand'] * 100:+.3f}",
-             f"{row['error_pct']:+.2f}"] for row in parts.dvfs_hand]
-    lines += ["The ring at one point of each profile run again on the fresh sa_inv_1 with gate "
-              "sources at the profile's shifts, within 10 percent of df/f:", "",
+             f"{row['error_pct']:+.2f}",
+             "PASS" if abs(row["error_pct"]) <= HAND_LIMIT_PERCENT else "FAIL"]
+            for row in parts.dvfs_hand]
+    lines += [f"The ring at every guard-band point run again on the cell file of sa_inv_1 with "
+              f"gate sources at the point's shifts, against gate sources at zero, within "
+              f"{HAND_LIMIT_PERCENT:g} percent of df/f:", "",
               table(["profile", "step", "point", "df/f reported (%)", "df/f with gate sources (%)",
-                     "error (%)"], hand)]
+                     "error (%)", "verdict"], hand)]
     return lines
 
 

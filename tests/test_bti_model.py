@@ -8,7 +8,7 @@ from serviceage.bti.model import (Model, ModelError, check_anchor, load_model,
 from serviceage.config import Corner, load_corners
 
 MODEL = Model(exponent=0.2, recovery_slope=0.1, recovery_reference_s=1.0, lifetime_years=5.0,
-              anchor_vdd=1.2)
+              anchor_vdd=1.2, voltage_exponent=3.0)
 FIVE_YEARS = 5 * 365.25 * 24 * 3600          # 157,788,000 s
 
 
@@ -96,10 +96,11 @@ def test_bad_model_file_fails(tmp_path):
                     "lifetime_years = 5.0\nanchor_vdd = 1.2\nvoltage_exponent = 3.0\n")
     with pytest.raises(ModelError, match="between 0 and 1"):
         load_model(path)
-    path.write_text("exponent = 0.16\nrecovery_slope = 0.1\nrecovery_reference_s = 1e-6\n"
-                    "lifetime_years = 5.0\nanchor_vdd = 1.2\nvoltage_exponent = -0.5\n")
-    with pytest.raises(ModelError, match="voltage_exponent must not be negative"):
-        load_model(path)
+    for value in ("-0.5", "0.0"):
+        path.write_text("exponent = 0.16\nrecovery_slope = 0.1\nrecovery_reference_s = 1e-6\n"
+                        f"lifetime_years = 5.0\nanchor_vdd = 1.2\nvoltage_exponent = {value}\n")
+        with pytest.raises(ModelError, match="voltage_exponent .* must be positive"):
+            load_model(path)
     path.write_text("exponent = 0.2\n")
     with pytest.raises(ModelError):
         load_model(path)

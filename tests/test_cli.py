@@ -339,7 +339,8 @@ def report_parts(monkeypatch):
     from serviceage import report
     seen = {}
 
-    def gather(build, corners, cells, three_state, timed, summary, *args, profiles=()):
+    def gather(build, corners, cells, three_state, timed, summary, *args, profiles=(),
+               model=None):
         seen.update(corners=[corner.name for corner in corners], timed=timed, summary=summary,
                     profiles=profiles)
         return {}

@@ -205,7 +205,8 @@ def test_cells_field_of_another_type_fails(tmp_path, old, new, words):
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("vdd = 1.8", "vdd = \"1.8\"", r"devices_good.toml: vdd must be a number, not '1.8'"),
+    ("\nvdd = 1.8", "\nvdd = \"1.8\"", r"devices_good.toml: vdd must be a number, not '1.8'"),
+    ("rated_vdd = 1.8", "rated_vdd = \"1.8\"", r"devices_good.toml: rated_vdd must be a number"),
     ("temperatures = [25, 80, 110]", "temperatures = [25, \"80\", 110]",
      r"temperatures must be a list of numbers"),
     ("step = 0.005", "step = \"0.005\"", r"\[idvg\] step must be a number, not '0.005'"),

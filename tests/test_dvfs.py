@@ -5,8 +5,8 @@ from pathlib import Path
 import pytest
 
 from serviceage.bti.dvfs import ProfileError, guard_points, load_profiles, point_name, points
-from serviceage.bti.model import Model, ModelError, Workload, check_anchor, load_model, load_workloads
-from serviceage.config import ConfigError, Corner, load_corners
+from serviceage.bti.model import Model, ModelError, check_anchor, load_model, load_workloads
+from serviceage.config import ConfigError, Corner, kit_file, load_corners, load_devices
 from serviceage.errors import ServiceageError
 from serviceage.studies.dvfs import first_order, network_classes
 
@@ -18,9 +18,11 @@ def project():
     return load_model(), load_workloads(), load_corners()
 
 
-def profiles_of(project, path=CASES / "good.toml"):
+def profiles_of(project, path=None):
+    """The kit's own profiles, or a variant of them."""
     _, workloads, corners = project
-    return load_profiles(path, workloads, corners)
+    return load_profiles(path or kit_file("dvfs.toml"), workloads, corners,
+                         load_devices().rated_vdd)
 
 
 def hand_rows():
@@ -79,12 +81,15 @@ def test_a_wrong_recovery_misses_the_recovering_points(project, fault):
         assert abs(found[step].start_mV["aggressive"] - expected[(name, step)]) > 0.01
 
 
-def test_a_level_split_in_two_steps_gives_one_step(project):
+@pytest.mark.parametrize("second", [1.0, 1.0 + 1e-9])
+def test_a_level_split_in_two_steps_gives_one_step(project, second):
+    # the second step at a hair above the first takes the step-up law, which must carry the
+    # shift on from its equivalent time; the profile file refuses two steps at one supply
     model, _, _ = project
     a = model.prefactor(0.0353, 1.8)
     whole = model.profile([(1000.0, a)], 1000.0)
-    split = model.profile([(400.0, a), (600.0, a)], 1000.0)
-    assert split == pytest.approx(whole, rel=1e-12)
+    split = model.profile([(400.0, a), (600.0, a * second)], 1000.0)
+    assert split == pytest.approx(whole, rel=1e-8)
 
 
 def test_the_voltage_law(project):
@@ -135,7 +140,7 @@ def test_the_specified_corners(project):
 # BAD PROFILES
 
 def variant(tmp_path, old, new):
-    text = (CASES / "good.toml").read_text()
+    text = kit_file("dvfs.toml").read_text()
     assert old in text
     path = tmp_path / "dvfs.toml"
     path.write_text(text.replace(old, new, 1))
@@ -148,13 +153,12 @@ def variant(tmp_path, old, new):
     ("duration_s = 1000.0\nvdd = 1.8\n", "duration_s = 1000.0\nvdd = 1.5\n",
      r"step 1 runs at 1.5 V, where the kit has no fresh corner"),
     ("duration_s = 1000.0\nvdd = 1.8\n", "duration_s = 1000.0\nvdd = 1.95\n",
-     r"step 1 runs at 1.95 V, above the devices' rated 1.8 V"),
+     r"step 1 runs at 1.95 V, above the devices' rated 1.8 V \(rated_vdd of devices.toml\)"),
     ('workload = "w98"', 'workload = "w99"', r"workload w99 is not a row"),
     ("duration_s = 100.0\nvdd = 1.2\n", "duration_s = 100.0\nvdd = 1.8\n",
      r"step 2 keeps the 1.8 V of the step before it"),
-    ("checked_step = 3", "checked_step = 1", r"checked_step 1 is not a guard-band point"),
     ("stress_level = 0", "stress_level = 2", r"stress_level must be 0 or 1"),
-    ("rated_vdd = 1.8", "rated_vdd = 1.8\nrated = 2", r"the file has unknown key rated"),
+    ("[profile.cycle]\n", "rated = 2\n[profile.cycle]\n", r"the file has unknown key rated"),
     ("duration_s = 1000.0", "duration_s = \"1000\"", r"step 1 duration_s must be a number"),
     ("duration_s = 1000.0", "duration_s = 1000.0 s", r"dvfs.toml:\d+:\d+: "),
 ])
@@ -185,18 +189,22 @@ def test_a_dvfs_corner_at_1v8_passes_the_anchor_check(project):
 # FIRST ORDER
 
 def test_equation_one_by_hand():
-    # 35.3 mV on the pfet at 1.2 V with Vt 0.78 V, 12 mV on the nfet with Vt 0.71 V
-    found = first_order({"pfet": 35.3, "nfet": 12.0}, {"pfet": 0.78, "nfet": 0.71}, 1.2)
+    # 35.3 mV on the pfet at 1.2 V with Vt 0.78 V and alpha 2.0, 12 mV on the nfet with Vt
+    # 0.71 V and alpha 1.5
+    fits = {"pfet": (0.78, 2.0), "nfet": (0.71, 1.5)}
+    found = first_order({"pfet": 35.3, "nfet": 12.0}, fits, 1.2)
     assert found == pytest.approx(-(0.0353 / 0.42 + 0.012 / 0.49) / 2)
-    with pytest.raises(ServiceageError, match="not below 1.2 V"):
-        first_order({"pfet": 35.3, "nfet": 12.0}, {"pfet": 1.25, "nfet": 0.71}, 1.2)
+    alpha = first_order({"pfet": 35.3, "nfet": 12.0}, fits, 1.2, with_alpha=True)
+    assert alpha == pytest.approx(-(2.0 * 0.0353 / 0.42 + 1.5 * 0.012 / 0.49) / 2)
+    with pytest.raises(ServiceageError, match="Vt 1.250 V at 1.2 V is not below the supply"):
+        first_order({"pfet": 35.3, "nfet": 12.0}, {"pfet": (1.25, 2.0), "nfet": (0.71, 1.5)}, 1.2)
 
 
 def test_network_classes_refuse_a_split_network():
     rows = [{"device": "sky130_fd_pr__nfet_01v8", "class": "aggressive"},
             {"device": "sky130_fd_pr__nfet_01v8", "class": "complementary"}]
-    with pytest.raises(ServiceageError, match="hold both classes"):
-        network_classes(rows)
+    with pytest.raises(ServiceageError, match="case.csv: the ring cell's nfets hold both"):
+        network_classes(rows, load_devices().polarity, "case.csv")
 
 
 # THE STAGE ON RECORDED RUNS
@@ -293,7 +301,9 @@ def test_the_stage_writes_every_point_with_its_ring(project, build):
     assert float(rows[0]["ring_df_over_f"]) == 0.0
     assert float(rows[3]["first_order_df_over_f"]) < 0
     assert [(check.profile, check.step, check.passed) for check in checks] == [
-        ("cycle", 3, True), ("field", 4, True)]
+        (name, step, True) for name in ("cycle", "field") for step in (2, 3, 4)]
+    assert [row["corner"] for row in rows] == ["", "", "tt_025C_1v80_dvfs_cycle_s3",
+                                               "tt_025C_1v20_dvfs_cycle_s4"]
     assert (build / "dvfs" / "field_curve.csv").is_file()
 
 
@@ -321,3 +331,70 @@ def test_a_missing_point_stress_file_stops_the_stage(project, build):
     shutil.rmtree(build / "stress" / "tt_025C_1v80_dvfs_cycle_s3")
     with pytest.raises(ServiceageError, match="tt_025C_1v80_dvfs_cycle_s3"):
         run_stage(project, build)
+
+
+def test_a_stress_file_of_old_shifts_stops_the_stage(project, build):
+    point_stress(build, "tt_025C_1v80_dvfs_cycle_s3", {"aggressive": 7.2, "complementary": 2.4166})
+    with pytest.raises(ServiceageError, match="XMP0 carries 7.2 mV, the point 7.10882 mV; run "
+                                              "`serviceage stress` again"):
+        run_stage(project, build)
+
+
+# A DERATE OF A 1.8 V GUARD-BAND CORNER, SIMULATED TWICE
+
+@pytest.mark.slow
+def test_a_1v8_guard_band_derate_is_taken_against_the_1v8_fresh_corner(project, tmp_path,
+                                                                     record_property):
+    """sa_inv_1's cell_rise at tt_025C_1v80_dvfs_cycle_s3, one point: the derate of the aged
+    netlist over the fresh 1.8 V run must agree with a second simulation on the cell file with
+    gate sources at the point's shifts within the derate check's 10 percent, and the same aged
+    delay over the fresh 1.2 V run, the fault this guards against, must not."""
+    from serviceage.bti.gate_sources import gate_source_netlist, write_netlist
+    from serviceage.characterise import assemble, plan_series
+    from serviceage.cli import fresh_of
+    from serviceage.config import load_cells, load_devices
+    from serviceage.liberty.header import read_header
+    from serviceage.netlist import write_netlists
+    from serviceage.spice.decks import arc_deck
+    from serviceage.spice.runner import run_decks
+    _, _, corners = project
+    data, cells, _ = load_cells()
+    cell = cells["sa_inv_1"]
+    header = read_header(data["kit_header"])
+    corner = corners["tt_025C_1v80_dvfs_cycle_s3"]
+    assert fresh_of(corner, corners).name == "tt_025C_1v80"
+    build = tmp_path / "build"
+    shifts = {"aggressive": 7.10882, "complementary": 2.4166}
+    point_stress(build, corner.name, shifts)
+    devices = load_devices()
+    write_netlists([cell], [corners["tt_025C_1v80"], corners["tt_025C_1v20"], corner], build,
+                   devices=devices)
+    classes = {"XMN0": "complementary", "XMP0": "aggressive"}
+    zero = write_netlist(tmp_path, cell, gate_source_netlist(
+        cell, {name: 0.0 for name in classes}, devices.polarity, "zero"))
+    placed = write_netlist(tmp_path, cell, gate_source_netlist(
+        cell, {name: shifts[kind] / 1000 for name, kind in classes.items()}, devices.polarity,
+        "the point's shifts"))
+    runs = [(corners["tt_025C_1v80"], build / "tt_025C_1v80" / "sa_inv_1.spice"),
+            (corner, build / corner.name / "sa_inv_1.spice"),
+            (corners["tt_025C_1v20"], build / "tt_025C_1v20" / "sa_inv_1.spice"),
+            (corners["tt_025C_1v80"], zero), (corner, placed)]
+    plans = [plan_series(cell, [0.1], [0.005]) for _ in runs]
+    decks = []
+    for index, ((run_corner, netlist), plan) in enumerate(zip(runs, plans)):
+        deck = arc_deck(cell, run_corner, plan, header, netlist)
+        deck.name += f"_{index}"
+        decks.append(deck)
+    values = run_decks(decks, build_dir=tmp_path, jobs=2)
+    rise = [assemble(cell, run_corner, plan, value, header, with_charge=False)["arcs"][0]
+            ["cell_rise"][0][0] for (run_corner, _), plan, value in zip(runs, plans, values)]
+    fresh_1v8, aged, fresh_1v2, zero_run, placed_run = rise
+    derate = aged / fresh_1v8
+    second = placed_run / zero_run
+    assert abs((derate - 1) - (second - 1)) <= 0.1 * abs(second - 1)
+    wrong = aged / fresh_1v2
+    assert abs((wrong - 1) - (second - 1)) > 0.1 * abs(second - 1)
+    record_property("sa_inv_1", f"cell_rise at tt_025C_1v80_dvfs_cycle_s3, 0.1 ns and 5 fF: "
+                    f"derate {derate:.5f}, gate sources {second:.5f}, against the 1.2 V fresh run "
+                    f"{wrong:.5f}")
+    assert derate > 1 and wrong < 0.5

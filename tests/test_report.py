@@ -313,14 +313,20 @@ def test_the_dvfs_files_are_read(cells, tmp_path):
     found, hand = report.read_dvfs(DVFS, ["cycle", "field"])
     rows, curve = found["field"]
     assert [row["kind"] for row in rows] == ["first", "best", "worst", "best"]
-    assert rows[0]["corner"] is None and rows[2]["corner"] == "tt_025C_1v20_dvfs_field_s3"
-    assert len(curve) == 160 and [row["profile"] for row in hand] == ["cycle", "field"]
-    lines = report.dvfs_section(parts(cells, []).__class__(**{**vars(parts(cells, [])),
-                                "dvfs": found, "dvfs_hand": hand}),
-                                {"cycle": "cycle.png", "field": "field.png"})
-    text = "\n".join(lines)
+    assert rows[0]["corner"] is None and rows[1]["corner"] is None
+    assert rows[1]["point"] == "tt_025C_1v80_dvfs_field_s2"
+    assert rows[2]["corner"] == "tt_025C_1v20_dvfs_field_s3"
+    assert len(curve) == 160
+    assert [row["profile"] for row in hand] == ["cycle"] * 3 + ["field"] * 3
+    from serviceage.bti.model import load_model
+    found_parts = parts(cells, []).__class__(**{**vars(parts(cells, [])), "dvfs": found,
+                                                "dvfs_hand": hand, "model": load_model()})
+    text = "\n".join(report.dvfs_section(found_parts, {"cycle": "cycle.png",
+                                                        "field": "field.png"}))
     assert "| 4 | 2100 | 1.2 | worst | tt_025C_1v20_dvfs_cycle_s4 | 19.236 / 8.725 |" in text
-    assert "1e4 s after its release" in text
+    assert "reaches zero 10000 s after its release" in text
+    assert "field step 4 sits 20.7 mV below the 35.3 mV that the first step built" in text
+    assert "| field | 4 | tt_025C_1v80_dvfs_field_s4 | -1.539 | -1.539 | +0.01 | PASS |" in text
     report.dvfs_figure(tmp_path / "field.png", "field", rows, curve)
     assert (tmp_path / "field.png").stat().st_size > 0
 
@@ -343,8 +349,21 @@ def test_a_profile_without_its_ring_check_fails(tmp_path):
     import shutil
     shutil.copytree(DVFS, tmp_path / "dvfs")
     path = tmp_path / "dvfs" / "hand.csv"
-    path.write_text("\n".join(path.read_text().splitlines()[:2]) + "\n")
+    path.write_text("\n".join(path.read_text().splitlines()[:4]) + "\n")
     with pytest.raises(ReportError, match="no ring check of field"):
         report.read_dvfs(tmp_path / "dvfs", ["cycle", "field"])
     with pytest.raises(ReportError, match="no such file"):
         report.read_dvfs(tmp_path / "absent", ["cycle"])
+
+
+@pytest.mark.parametrize("order", [(1.05, 1.08), (1.08, 1.05)])
+def test_guard_rows_take_the_greatest_derate_in_either_order(order):
+    found, _ = report.read_dvfs(DVFS, ["cycle", "field"])
+    aged = [corner for corner in load_corners().values() if corner.aged]
+    derates = [sense(name, "sa_inv_1", "cell_rise", value, 0.05)
+               for name in ("tt_025C_1v20_dvfs_field_s3", "tt_025C_1v80_dvfs_field_s4",
+                            "tt_025C_1v20_5y_w98_in0") for value in order]
+    rows = report.guard_rows(derates, aged, {"field": found["field"]})
+    assert rows == [["field", "sa_inv_1", "cell_rise", "1.0800", "1.0800", "1.0800"]]
+    # a profile whose corners are not all built gives no row
+    assert report.guard_rows(derates[:2], aged, {"field": found["field"]}) == []

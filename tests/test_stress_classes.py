@@ -39,9 +39,9 @@ def test_a_right_stress_file_passes(reference, cell, case):
 
 
 @pytest.mark.parametrize("cell, case, words", [
-    ("sa_inv_1", "inv_values_swapped.csv", "XMN0 carries 35.3 mV, Table I gives 12 mV"),
+    ("sa_inv_1", "inv_values_swapped.csv", "XMN0 carries 35.3 mV, the Table I shift of the 98 percent row is 12 mV"),
     ("sa_inv_1", "inv_classes_swapped.csv", "XMN0 is aggressive, the hand table says complementary"),
-    ("sa_inv_1", "inv_w95.csv", "XMP0 carries 34.8 mV, Table I gives 35.3 mV"),
+    ("sa_inv_1", "inv_w95.csv", "XMP0 carries 34.8 mV, the Table I shift of the 98 percent row is 35.3 mV"),
     ("sa_nand2_1", "nand2_misclassified.csv", "XMPB is complementary, the hand table says"),
     ("sa_nand2_1", "nand2_missing.csv", "XMPB is missing from the stress file"),
 ])
@@ -173,3 +173,54 @@ def test_run_can_judge_one_hand_cell(tmp_path):
     assert [(row.cell, row.passed) for row in found] == [("sa_inv_1", True)]
     with pytest.raises(StressClassError, match="holds none of sa_nor3_1 at level 0"):
         run(corners, lambda corner: ["sa_nor3_1"], tree, only={"sa_nor3_1"})
+
+
+# DVFS CORNERS
+
+CYCLE_S3 = "tt_025C_1v80_dvfs_cycle_s3"
+
+
+def cycle_s3_rows(aggressive=7.10882, complementary=2.4166):
+    return [{"instance": "XMN0", "device": "sky130_fd_pr__nfet_01v8", "class": "complementary",
+             "shift_mV": complementary},
+            {"instance": "XMP0", "device": "sky130_fd_pr__pfet_01v8_hvt", "class": "aggressive",
+             "shift_mV": aggressive}]
+
+
+@pytest.mark.parametrize("offset, passed", [(0.009, True), (-0.009, True), (0.011, False),
+                                            (-0.011, False)])
+def test_a_dvfs_corner_is_held_to_its_hand_worked_shifts(reference, offset, passed):
+    from serviceage.bti.hand_classes import read_hand_points
+    hand, table_i = reference
+    found = judge(load_corners()[CYCLE_S3], "sa_inv_1", cycle_s3_rows(7.1088 + offset),
+                  hand["sa_inv_1"], table_i, read_hand_points())
+    assert found.passed is passed
+    if not passed:
+        assert "the hand-worked shift of cycle step 3 is 7.1088 mV" in found.describe()
+
+
+def test_a_dvfs_corner_with_the_table_i_shifts_fails(reference):
+    from serviceage.bti.hand_classes import read_hand_points
+    hand, table_i = reference
+    found = judge(load_corners()[CYCLE_S3], "sa_inv_1", cycle_s3_rows(35.3, 12.0),
+                  hand["sa_inv_1"], table_i, read_hand_points())
+    assert not found.passed
+
+
+def test_a_dvfs_corner_without_hand_points_fails(reference):
+    hand, table_i = reference
+    with pytest.raises(StressClassError, match="no hand-worked shifts of cycle step 3"):
+        judge(load_corners()[CYCLE_S3], "sa_inv_1", cycle_s3_rows(), hand["sa_inv_1"], table_i)
+
+
+@pytest.mark.parametrize("text, words", [
+    ("profile,step,kind,aggressive_mV,complementary_mV\ncycle,x,best,1,1\n", "not a number"),
+    ("profile,step,kind,aggressive_mV,complementary_mV\ncycle,3,best,1,1\ncycle,3,best,1,1\n",
+     "listed twice"),
+    ("profile,step,kind,aggressive_mV,complementary_mV\n", "holds no point"),
+])
+def test_a_garbled_hand_points_file_fails(tmp_path, text, words):
+    from serviceage.bti.hand_classes import read_hand_points
+    (tmp_path / "points.csv").write_text(text)
+    with pytest.raises(HandClassError, match=words):
+        read_hand_points(tmp_path / "points.csv")

@@ -1,8 +1,8 @@
 import math
 from dataclasses import dataclass
 
-from serviceage.bti.model import ModelError
-from serviceage.config import entries, number, read_toml, tables, text, whole
+from serviceage.bti.model import ModelError, Workload
+from serviceage.config import Corner, entries, number, read_toml, tables, text, whole
 from serviceage.errors import ServiceageError
 
 CLASSES = ("aggressive", "complementary")
@@ -25,7 +25,7 @@ class Profile:
     workload: str
     stress_level: int
     steps: tuple
-    checked_step: int           # the guard-band point whose ring is also run with gate sources
+    source: str = ""            # the file it was read from, for messages
 
 
 @dataclass(frozen=True)
@@ -47,17 +47,17 @@ def fresh_supplies(corners):
     return sorted({corner.vdd for corner in corners.values() if not corner.aged})
 
 
-def load_profiles(path, workloads, corners):
-    """{name: Profile} of the kit's dvfs.toml. A step of no length, a supply above the rated
-    one or with no fresh corner of the kit, a step that keeps the supply of the one before, an
-    unknown row and a garbled file each stop with the file and the place."""
-    data = entries(read_toml(path), path, "the file", ["rated_vdd", "profile"])
-    rated = number(data["rated_vdd"], path, "rated_vdd")
+def load_profiles(path, workloads, corners, rated):
+    """{name: Profile} of the kit's dvfs.toml. A step of no length, a supply above the devices'
+    rated one or with no fresh corner of the kit, a step that keeps the supply of the one before
+    (the two must be one step), an unknown row and a garbled file each stop with the file and
+    the place."""
+    data = entries(read_toml(path), path, "the file", ["profile"])
     supplies = fresh_supplies(corners)
     profiles = {}
     for name, row in tables(data["profile"], path, "[profile]").items():
         place = f"[profile.{name}]"
-        entries(row, path, place, ["workload", "stress_level", "step", "checked_step"])
+        entries(row, path, place, ["workload", "stress_level", "step"])
         workload = text(row["workload"], path, f"{place} workload")
         if workload not in workloads:
             raise ProfileError(f"{path}: {place} workload {workload} is not a row of "
@@ -79,7 +79,7 @@ def load_profiles(path, workloads, corners):
                                    "longer than zero")
             if vdd > rated:
                 raise ProfileError(f"{path}: {where} runs at {vdd:g} V, above the devices' "
-                                   f"rated {rated:g} V")
+                                   f"rated {rated:g} V (rated_vdd of devices.toml)")
             if vdd not in supplies:
                 known = ", ".join(f"{value:g} V" for value in supplies)
                 raise ProfileError(f"{path}: {where} runs at {vdd:g} V, where the kit has no "
@@ -88,11 +88,7 @@ def load_profiles(path, workloads, corners):
                 raise ProfileError(f"{path}: {where} keeps the {vdd:g} V of the step before it; "
                                    "join the two steps")
             steps.append(Step(duration, vdd))
-        checked = whole(row["checked_step"], path, f"{place} checked_step")
-        if not 2 <= checked <= len(steps):
-            raise ProfileError(f"{path}: {place} checked_step {checked} is not a guard-band "
-                               f"point (steps 2 to {len(steps)})")
-        profiles[name] = Profile(name, workload, level, tuple(steps), checked)
+        profiles[name] = Profile(name, workload, level, tuple(steps), str(path))
     return profiles
 
 
@@ -110,7 +106,9 @@ def kind_of(steps, index):
 
 
 def points(profile, model, workloads):
-    """Every step of a profile, with each class's shift at its start and end."""
+    """Every step of a profile, with each class's shift at its start and end. The model
+    releases a shift where the prefactor steps down, which is where the supply does, because
+    the voltage exponent is positive."""
     row = workloads[profile.workload]
     shifts = {"aggressive": row.aggressive_v, "complementary": row.complementary_v}
     levels = {kind: prefactors(model, profile, shift) for kind, shift in shifts.items()}
@@ -122,41 +120,45 @@ def points(profile, model, workloads):
             at_start = {kind: model.profile(levels[kind], start) * 1000 for kind in CLASSES}
             at_end = {kind: model.profile(levels[kind], end) * 1000 for kind in CLASSES}
         except ModelError as error:
-            raise ProfileError(f"profile {profile.name} step {index + 1}: {error}") from None
+            raise ProfileError(f"{profile.source}: [profile.{profile.name}] step {index + 1}: "
+                               f"{error}") from None
         found.append(Point(profile.name, index + 1, start, end, step.vdd,
                            kind_of(profile.steps, index), at_start, at_end))
         start = end
     return found
 
 
-def guard_points(found):
+def shift_order(point):
+    return (point.start_mV["aggressive"], point.start_mV["complementary"])
+
+
+def guard_points(found, source=""):
     """The worst point with the greatest shift and the best point with the least, each by its
     aggressive shift and then its complementary one; the earlier point wins a tie."""
     worst = [point for point in found if point.kind == "worst"]
     best = [point for point in found if point.kind == "best"]
     if not worst or not best:
         profile = found[0].profile if found else "?"
-        raise ProfileError(f"profile {profile} needs a step down and a step up for its worst "
-                           "and best points")
-    shift = lambda point: (point.start_mV["aggressive"], point.start_mV["complementary"])
-    greatest = max(worst, key=lambda point: (shift(point), -point.step))
-    least = min(best, key=lambda point: (shift(point), point.step))
+        raise ProfileError(f"{source}: [profile.{profile}] needs a step down and a step up for "
+                           "its worst and best points")
+    greatest = max(worst, key=lambda point: (shift_order(point), -point.step))
+    least = min(best, key=lambda point: (shift_order(point), point.step))
     return greatest, least
 
 
-def fresh_at(corners, vdd):
+def fresh_at(corners, vdd, where=""):
     """The fresh corner of a supply, whose ring and axes a guard-band point shares."""
     found = [corner for corner in corners.values() if not corner.aged and corner.vdd == vdd]
     if len(found) != 1:
-        raise ProfileError(f"{len(found)} fresh corners run at {vdd:g} V; a guard-band point "
-                           "needs exactly one")
+        raise ProfileError(f"{where}: {len(found)} fresh corners run at {vdd:g} V; a "
+                           "guard-band point needs exactly one")
     return found[0]
 
 
 def point_corner(profile, point, corners):
     """The guard-band point as a corner: the fresh corner of its supply, aged by the point."""
-    from serviceage.config import Corner
-    fresh = fresh_at(corners, point.vdd)
+    fresh = fresh_at(corners, point.vdd, f"{profile.source}: [profile.{profile.name}] step "
+                                         f"{point.step}")
     return Corner(name=point_name(fresh.name, profile.name, point.step), process=fresh.process,
                   vdd=point.vdd, temp=fresh.temp, axes=fresh.axes, workload=profile.workload,
                   stress_level=profile.stress_level, profile=profile.name, point=point.step)
@@ -164,7 +166,6 @@ def point_corner(profile, point, corners):
 
 def point_shifts(point, percent):
     """The point's two class shifts in the form of a workload row, for the stress stage."""
-    from serviceage.bti.model import Workload
     return Workload(percent=percent, aggressive_v=point.start_mV["aggressive"] / 1000,
                     complementary_v=point.start_mV["complementary"] / 1000)
 
@@ -174,7 +175,7 @@ def guard_corners(profiles, model, workloads, corners):
     found = {}
     for profile in profiles.values():
         steps = points(profile, model, workloads)
-        guard_points(steps)
+        guard_points(steps, profile.source)
         for point in steps[1:]:
             corner = point_corner(profile, point, corners)
             found[corner.name] = (corner, point_shifts(point, workloads[profile.workload].percent))

@@ -5,6 +5,7 @@ from serviceage.files import csv_rows
 
 HAND_CLASSES = ROOT / "tests" / "cases" / "bti" / "hand_classes.csv"
 TABLE_I = ROOT / "tests" / "cases" / "bti" / "table_i.txt"
+HAND_POINTS = ROOT / "tests" / "cases" / "dvfs" / "hand_points.csv"
 CLASSES = ("aggressive", "complementary")
 
 
@@ -47,3 +48,22 @@ def hand_shifts(corner, hand, table_i):
     """{instance: shift in V} of one cell from its hand classes and the corner's Table I row."""
     _, shifts = row_of(corner, table_i)
     return {instance: shifts[kind] / 1000 for instance, kind in hand.items()}
+
+
+def read_hand_points(path=HAND_POINTS):
+    """{(profile, step): {class: mV}} of the DVFS guard-band points worked out by hand."""
+    found = {}
+    for number, row in csv_rows(path, ["profile", "step", "kind", "aggressive_mV",
+                                       "complementary_mV"], HandClassError):
+        try:
+            key = (row["profile"], int(row["step"]))
+            shifts = {"aggressive": float(row["aggressive_mV"]),
+                      "complementary": float(row["complementary_mV"])}
+        except ValueError:
+            raise HandClassError(f"{path}:{number}: a step or shift is not a number") from None
+        if key in found:
+            raise HandClassError(f"{path}:{number}: {key[0]} step {key[1]} is listed twice")
+        found[key] = shifts
+    if not found:
+        raise HandClassError(f"{path} holds no point")
+    return found

@@ -23,7 +23,7 @@ class Model:
     recovery_reference_s: float
     lifetime_years: float
     anchor_vdd: float
-    voltage_exponent: float = 0.0
+    voltage_exponent: float
     source: Path = field(default=ROOT / "config/bti.toml", compare=False)
 
     @property
@@ -107,9 +107,13 @@ def load_model(path=ROOT / "config/bti.toml"):
         raise ModelError(f"{path}: exponent {model.exponent} must lie between 0 and 1")
     if model.recovery_slope < 0 or model.recovery_reference_s <= 0 or model.lifetime_years <= 0:
         raise ModelError(f"{path}: recovery slope, reference time and lifetime must be positive")
-    if model.voltage_exponent < 0 or model.anchor_vdd <= 0:
-        raise ModelError(f"{path}: voltage_exponent must not be negative and anchor_vdd must be "
-                         "positive, because a higher supply cannot degrade less")
+    if model.anchor_vdd <= 0:
+        raise ModelError(f"{path}: anchor_vdd {model.anchor_vdd:g} V must be positive")
+    # a step of the supply releases the stressed shift only where the prefactor steps down
+    # with it, so an exponent of zero would let a step down go unreleased
+    if not model.voltage_exponent > 0:
+        raise ModelError(f"{path}: voltage_exponent {model.voltage_exponent:g} must be positive, "
+                         "because a higher supply degrades more")
     return model
 
 

@@ -1,5 +1,6 @@
 kit = "nokit"
 vdd = 1.8
+rated_vdd = 1.8
 temperatures = [25]
 
 [idvg]

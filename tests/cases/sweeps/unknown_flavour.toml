@@ -1,5 +1,6 @@
 kit = "sky130A"
 vdd = 1.8
+rated_vdd = 1.8
 temperatures = [25]
 
 [idvg]

@@ -14,9 +14,10 @@ read from the reference text into config/workloads.csv by tools/extract_workload
 
 This release builds sky130: eight cells at two fresh corners, at the five aged corners of
 Table I with every input held low (_in0) and at the five with every input held high (_in1).
-It also steps the supply through the DVFS profiles of config/sky130/dvfs.toml and gives the
-shifts and the ring's slow-down at every guard-band point. The libraries of the DVFS
-guard-band corners and the IHP SG13G2 kit are not built yet. Every cell, corner,
+It also steps the supply through the DVFS profiles of config/sky130/dvfs.toml, gives the
+shifts and the ring's slow-down at every guard-band point, and builds the four guard-band
+corners: each profile's worst point (right after a step down) and best point (right after a
+step up). The IHP SG13G2 kit is not built yet. Every cell, corner,
 study and check that is not built, and every figure not met, is a row of signoff/pending,
 which CI prints.
 
@@ -36,8 +37,9 @@ needs its own environment (`make env` in the copy).
 
 CI builds a fixed sample, so that it ends within 60 minutes on two cores: every cell at the
 fresh corners, at tt_025C_1v20_5y_w98_in0 and at tt_025C_1v20_5y_w98_in1, the six cells of
-`[aged_sample]` in config/sky130/cells.toml at the other four _in0 corners, and nothing at the
-other four _in1 corners. What it leaves out stands on signoff/pending as a present row.
+`[aged_sample]` in config/sky130/cells.toml at the other four _in0 corners and at the field
+profile's two guard-band corners (one of each supply), and nothing at the other four _in1
+corners and the cycle profile's two. What it leaves out stands on signoff/pending as a present row.
 `serviceage libs --aged-sample` records its sample in build/sample.toml, and `serviceage libs`
 removes the record. Every stage run alone reads it and builds, checks and times exactly what the
 sample build does, naming each corner that it leaves to the full build; a record that no longer
@@ -146,7 +148,7 @@ the kit's LEF.
 
 | figure | value | run |
 |---|---|---|
-| signoff on the full build | SIGNOFF OPEN serviceage-full, open only on the four DVFS corners not built: liberty 336 of 340, logic 96 of 96, arcs 1932 of 1932, both faults caught | `make libs` and `signoff run signoff/serviceage.toml`, commit 23d2c51 |
+| signoff on the full build | SIGNOFF PASS serviceage-full at all sixteen corners: liberty 448 of 448, logic 128 of 128, arcs 2576 of 2576, both faults caught | `make libs` and `signoff run signoff/serviceage.toml` on a copy of the full build of 23d2c51 with the DVFS corners added, DVFS working tree |
 | kit comparison | every cell's median within 25 percent, 6.73 to 17.27 percent, pooled 11.91 percent; SIGNOFF PASS counterparts | `signoff run signoff/counterparts.toml`, `serviceage check kit-median`, commit 23d2c51 |
 | derates | 380 of 380 written derates pass the sense and magnitude checks at the ten aged corners; the hand-table runs at w98_in0 and w98_in1 agree within 0.07 percent | `make libs`, commit 1b4db46 |
 | greatest derate at w98 | 1.217 (sa_nor3_1 rising output) with inputs low, 1.475 (sa_inv_1 falling output on a 10 ns ramp) with inputs high | `serviceage report`, commit 1b4db46 |
@@ -157,5 +159,21 @@ the kit's LEF.
 | full build from an empty build, 8 cores | 709.7 s wall and 4,451 CPU-s, of which characterisation 475 s (1,801 s and 1,545 s before each point stopped at its last crossing) | `make libs` under GNU time, commit 23d2c51 |
 | a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17) | side by side, working tree of a30847d |
 | `make libs` again with nothing changed | 28.0 s, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending) | `make libs` twice, commit 23d2c51 |
+
+The guard-band of each DVFS profile per cell, the greatest written derate over the cell's arcs
+at its worst and best corner against the fresh corner of the same supply, rising / falling
+output (the same run as the signoff above; doc/results.md, DVFS guard-band corners, gives the
+Table I corner beside them):
+
+| cell | cycle worst, s4 at 1.2 V | cycle best, s3 at 1.8 V | field worst, s3 at 1.2 V | field best, s4 at 1.8 V |
+|---|---|---|---|---|
+| sa_inv_1 | 1.097 / 1.085 | 1.019 / 1.014 | 1.222 / 1.180 | 1.040 / 1.030 |
+| sa_inv_4 | 1.097 / 1.083 | 1.020 / 1.015 | 1.222 / 1.177 | 1.040 / 1.031 |
+| sa_buf_1 | 1.042 / 1.089 | 1.012 / 1.020 | 1.089 / 1.201 | 1.024 / 1.041 |
+| sa_nand2_1 | 1.097 / 1.073 | 1.020 / 1.019 | 1.222 / 1.155 | 1.042 / 1.039 |
+| sa_nor3_1 | 1.111 / 1.070 | 1.024 / 1.017 | 1.253 / 1.148 | 1.049 / 1.035 |
+| sa_a22oi_1 | 1.108 / 1.068 | 1.023 / 1.018 | 1.247 / 1.143 | 1.049 / 1.037 |
+| sa_mux2_1 | 1.065 / 1.106 | 1.016 / 1.019 | 1.147 / 1.242 | 1.034 / 1.039 |
+| sa_ebufn_1 | 1.081 / 1.092 | 1.019 / 1.021 | 1.184 / 1.209 | 1.039 / 1.043 |
 
 The budgets of every deck and of CI on two cores are in doc/results.md (Budgets).

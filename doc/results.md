@@ -103,8 +103,8 @@ of sa_buf_1 added to the sweep. Neither new size sets a worst figure.
 
 The model is the one of the reference on fast BTI stress and recovery under DVFS, stated in
 config/bti.toml. Its shape is fixed, and its constants (the power-law exponent, the recovery
-slope per decade and its reference time, the lifetime) are inputs, not facts the project
-claims. serviceage.bti.model implements the three laws:
+slope per decade and its reference time, the exponent of the supply, the lifetime) are inputs,
+not facts the project claims. serviceage.bti.model implements the three laws:
 
 * stress, dVt(t) = A * t^n;
 * recovery after the stress ends at ts, dVt(ts) * max(0, 1 - r * log10(1 + (t - ts) / t1));
@@ -113,11 +113,12 @@ claims. serviceage.bti.model implements the three laws:
   component. At a step up the stressed shift goes on at the new level from its equivalent
   stress time, so a level split into two steps gives the same shift as one step.
 
-The first release builds the five-year corners of Table I directly, so the exponent, the
-recovery slope and its reference time matter only for other lifetimes and for the DVFS
-profiles of the next release. `serviceage stress` still reads config/bti.toml, and it stops
-when a key is missing, unknown or not a number, or when lifetime_years and anchor_vdd are not
-the five years and the 1.2 V supply that Table I and the aged corners are built for.
+The Table I corners take the five-year shifts directly, so the exponent, the recovery slope,
+its reference time and the exponent of the supply matter only for the DVFS profiles (DVFS
+profiles, below). `serviceage stress` reads config/bti.toml, and it stops when a key is
+missing, unknown or not a number, when the exponent of the supply is not positive, or when
+lifetime_years and anchor_vdd are not the five years and the 1.2 V supply that Table I and the
+Table I corners are built for.
 
 The five-year shifts at 1.2 V come from Table I (threshold voltage drifting per workload) of
 the reference on BTI-induced activation failure of DRAM in 3D-stacked systems. They enter
@@ -509,7 +510,7 @@ slews: the closest was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition a
 
 ## DVFS profiles
 
-The next release steps the supply. A profile of config/sky130/dvfs.toml steps between the two
+A profile of config/sky130/dvfs.toml steps between the two
 corner supplies after fresh devices, and each step after the first starts a guard-band
 point: the worst case right after a step down, the best case right after a step up. The stress
 prefactor of each class is anchored at its Table I shift after five years at 1.2 V and scaled
@@ -544,8 +545,7 @@ the field profile five years at 1.2 V, then 1e5 s at 1.8 V, 10 s at 1.2 V and 1e
 cycle_s3 and field_s4 carry a recovering term (20 and 30 percent of the released shift left).
 The locked guard-band corners are each profile's worst point with the greatest shift and its
 best point with the least: tt_025C_1v20_dvfs_cycle_s4, tt_025C_1v80_dvfs_cycle_s3,
-tt_025C_1v20_dvfs_field_s3 and tt_025C_1v80_dvfs_field_s4. Their libraries are not built yet
-and stand on signoff/pending.
+tt_025C_1v20_dvfs_field_s3 and tt_025C_1v80_dvfs_field_s4 (DVFS guard-band corners, below).
 
 Equation (1) falls short of the ring's df/f by 2.4 times at 1.2 V and 1.5 times at 1.8 V, as
 it does at the Table I corners (Ring oscillator): the first-order form holds only
@@ -556,6 +556,73 @@ table, and the two df/f agree within 0.01 percent of df/f (-0.750 against -0.750
 and `serviceage dvfs` on a copy of the full build of 23d2c51, in the working tree of the DVFS
 work; the stage took 27.1 s of wall time and 131.5 CPU-s on six cores for its 12 ring decks
 and the STA runs of its stop times.
+
+## DVFS guard-band corners
+
+Each profile gives two corners: its worst point with the greatest shift and its best point
+with the least, at the point's supply. `serviceage stress` places the point's two class shifts
+by the same operating point as for the Table I corners, and every later stage runs there as at
+a Table I corner, against the fresh corner of the point's own supply: characterisation on that
+corner's axes, Liberty, derates with their sense and magnitude checks, the stress-class check
+(held to the point's hand-worked shifts, not to Table I), the slew axis, the three-state
+checks, the mapping with Yosys, the timed paths with the three ways of timing an aged path,
+and at 1.2 V the ring.
+
+| corner | supply | shifts, aggressive / complementary |
+|---|---|---|
+| tt_025C_1v20_dvfs_cycle_s4 | 1.2 V | 19.236 / 6.539 mV |
+| tt_025C_1v80_dvfs_cycle_s3 | 1.8 V | 7.109 / 2.417 mV |
+| tt_025C_1v20_dvfs_field_s3 | 1.2 V | 40.246 / 13.681 mV |
+| tt_025C_1v80_dvfs_field_s4 | 1.8 V | 14.563 / 4.951 mV |
+
+The guard-band of each profile per cell: the greatest written cell_rise and cell_fall derate
+over the cell's arcs at the worst and the best corner, each against the fresh corner of its
+own supply, beside the Table I corner of the same row and input level (w98_in0):
+
+| cell | output edge | cycle worst (s4, 1.2 V) | cycle best (s3, 1.8 V) | field worst (s3, 1.2 V) | field best (s4, 1.8 V) | w98_in0 |
+|---|---|---|---|---|---|---|
+| sa_inv_1 | rise | 1.0974 | 1.0192 | 1.2221 | 1.0398 | 1.1908 |
+| sa_inv_1 | fall | 1.0847 | 1.0143 | 1.1796 | 1.0296 | 1.1570 |
+| sa_inv_4 | rise | 1.0974 | 1.0195 | 1.2220 | 1.0404 | 1.1907 |
+| sa_inv_4 | fall | 1.0834 | 1.0150 | 1.1770 | 1.0312 | 1.1547 |
+| sa_buf_1 | rise | 1.0424 | 1.0116 | 1.0891 | 1.0244 | 1.0781 |
+| sa_buf_1 | fall | 1.0889 | 1.0199 | 1.2013 | 1.0414 | 1.1732 |
+| sa_nand2_1 | rise | 1.0974 | 1.0204 | 1.2220 | 1.0422 | 1.1907 |
+| sa_nand2_1 | fall | 1.0734 | 1.0185 | 1.1552 | 1.0386 | 1.1358 |
+| sa_nor3_1 | rise | 1.1106 | 1.0236 | 1.2533 | 1.0490 | 1.2174 |
+| sa_nor3_1 | fall | 1.0700 | 1.0167 | 1.1478 | 1.0345 | 1.1294 |
+| sa_a22oi_1 | rise | 1.1081 | 1.0234 | 1.2474 | 1.0487 | 1.2124 |
+| sa_a22oi_1 | fall | 1.0677 | 1.0179 | 1.1430 | 1.0369 | 1.1252 |
+| sa_mux2_1 | rise | 1.0654 | 1.0163 | 1.1474 | 1.0338 | 1.1270 |
+| sa_mux2_1 | fall | 1.1064 | 1.0187 | 1.2422 | 1.0390 | 1.2082 |
+| sa_ebufn_1 | rise | 1.0814 | 1.0189 | 1.1835 | 1.0392 | 1.1581 |
+| sa_ebufn_1 | fall | 1.0923 | 1.0206 | 1.2090 | 1.0427 | 1.1799 |
+
+field's worst corner, a part aged five years and then run 1e5 s (28 hours) at 1.8 V before stepping
+back to 1.2 V, is 2 to 4 points slower than the five-year Table I corner on every cell and edge:
+the time at 1.8 V adds 4.9 mV to the stressed devices. Its best corner, ten seconds at 1.2 V
+later and back at 1.8 V, is the fastest aged part of the profile, because the shift released
+at the step down recovers to 30 percent and the 1.8 V headroom is larger. The cycle profile's
+corners, after little more than half an hour, sit well inside the Table I corner.
+
+The chain of the timed paths at each corner, ngspice against the three ways of timing it
+(the aged Liberty, which is gated at 10 percent, the fresh Liberty of the same supply with the
+corner's per-cell derates, and with one flat derate, the greatest written at the corner):
+
+| corner | edge | ngspice | aged Liberty | per-cell derates | flat derate |
+|---|---|---|---|---|---|
+| cycle_s4, 1.2 V | rise / fall | 11.060 / 7.781 ns | -1.13 / -4.13 % | -0.61 / -1.74 % | +2.73 / +0.14 % (1.1106) |
+| cycle_s3, 1.8 V | rise / fall | 2.642 / 2.255 ns | -0.42 / -2.21 % | +0.52 / -1.25 % | +1.10 / -0.73 % (1.0236) |
+| field_s3, 1.2 V | rise / fall | 11.945 / 8.346 ns | -1.12 / -4.10 % | -0.14 / +0.81 % | +7.27 / +5.25 % (1.2533) |
+| field_s4, 1.8 V | rise / fall | 2.664 / 2.274 ns | -0.43 / -2.23 % | +1.52 / -0.26 % | +2.71 / +0.82 % (1.0490) |
+
+Every timed path and edge passes at the four corners (20 of 20 within 10 percent), every stress
+file of sa_inv_1, sa_nand2_1 and sa_ebufn_1 there carries its hand class and its point's shift,
+and the 1.8 V corners stay inside the shared 2 ns slew axis by 35 ps (field_s4, sa_a22oi_1
+rising from B2 in 1.965 ns at its last load). The ring at the two 1.2 V corners slows by 7.14
+and 14.84 percent. These figures come from `serviceage libs` and `serviceage report` on a copy
+of the full build of 23d2c51, in the working tree of the DVFS corners before their commit;
+the DVFS decks added 226 s of characterisation on six cores.
 
 ## Derates
 
@@ -1022,6 +1089,7 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | the kit folders (config/sky130, cells/sky130) against the build before them | the 13 libraries, the derate CSV and Tcl files and the two samples byte for byte the same; the 96 netlists differ only in the comment lines that name the cell file and the stress file's digest | `make libs` in a clone of a30847d against the build of 1b4db46 |
 | every table of the twelve corners against the build before the stop | 0 of 152,220 entries past 0.2 ps and 0.2 percent; closest sa_ebufn_1's TE_B three_state_enable rise_transition at w98_in1, -0.135 ps (0.13 percent) | the build of 23d2c51 against that of 1b4db46 |
 | `make libs` again with nothing changed | 28.0 s wall, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending): characterise 7.2 s (5.3 s of it rendering the 96 decks to find their cache keys, 1.8 s the keys), slew axis 3.2 s and synthesis 3.2 s (parsing the 13 libraries), derate magnitude 3.4 s, derate 2.5 s, derate sense 1.6 s, paths 1.4 s, liberty 1.3 s, sweep 1.0 s, the rest under 0.7 s each; before the Yosys and OpenSTA runs were cached, synthesis and paths alone took 9.7 and 10.9 s | `make libs` twice under GNU time, 23d2c51 |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside other runs on the other six cores, after each point came to stop at its last crossing | 1435 s, green: environment 63 s, sweep 35 s, vt 9 s, shift proof 5 s, stress 15 s, characterisation (every cell at the two fresh corners, w98_in0 and w98_in1, six cells at four _in0 corners) 804 s, derates and their checks 37 s, input capacitance 20 s, three-state 46 s, synthesis 8 s, timed paths 75 s, ring 112 s, pytest 93 s, signoff 81 s and 12 s, report 14 s | a clean clone of 23d2c51 with an empty HOME |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside helper runs on the other six cores, with every cell at w98_in1, to the end of the first signoff run | 2475 s: environment 60 s, sweep 39 s, vt 12 s, shift proof 6 s, stress 20 s, characterisation (eight cells at two fresh corners, w98_in0 and w98_in1, six at four _in0 corners) 1971 s, derates and their checks 39 s, input capacitance 17 s, three-state 34 s, synthesis 8 s, timed paths 56 s, ring 78 s, pytest 53 s, signoff 79 s (it failed on the four _in1 corners that the sample leaves out, which still had a library path; the split configuration passes them as listed rows) | 1b4db46 |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
