@@ -148,13 +148,13 @@ the kit's LEF.
 
 | figure | value | run |
 |---|---|---|
-| signoff on the full build | SIGNOFF PASS serviceage-full at all sixteen corners: liberty 448 of 448, logic 128 of 128, arcs 2576 of 2576, both faults caught | `make libs` and `signoff run signoff/serviceage.toml` on a copy of the full build of 23d2c51 with the DVFS corners added, DVFS working tree |
+| signoff on the full build | SIGNOFF PASS serviceage-full at all sixteen corners: liberty 448 of 448, logic 128 of 128, arcs 2576 of 2576, both faults caught | `make libs` and `signoff run signoff/serviceage.toml`, commit ffd7ee9 |
 | kit comparison | every cell's median within 25 percent, 6.73 to 17.27 percent, pooled 11.91 percent; SIGNOFF PASS counterparts | `signoff run signoff/counterparts.toml`, `serviceage check kit-median`, commit 23d2c51 |
 | derates | 380 of 380 written derates pass the sense and magnitude checks at the ten aged corners; the hand-table runs at w98_in0 and w98_in1 agree within 0.07 percent | `make libs`, commit 1b4db46 |
 | greatest derate at w98 | 1.217 (sa_nor3_1 rising output) with inputs low, 1.475 (sa_inv_1 falling output on a 10 ns ramp) with inputs high | `serviceage report`, commit 1b4db46 |
 | timed paths | every path and edge within 10 percent of ngspice at all twelve corners; the SDF gives the SPEF arrivals within 1 ps | `make libs`, commit 1b4db46 |
 | ring oscillator of 11 sa_inv_1 at 1.2 V | df/f -13.04 percent at w98_in0, -8.09 percent at w98_in1 | `make libs`, commit 1b4db46 |
-| DVFS guard-band points, row w98 | shifts equal to the hand-worked values to 0.01 mV at all six points; the ring slows by 7.14 percent at cycle_s4 and 14.84 percent at field_s3 (1.2 V), 0.75 and 1.54 percent at cycle_s3 and field_s4 (1.8 V); the gate-source runs agree within 0.01 percent | `serviceage dvfs` on the full build of 23d2c51, DVFS working tree |
+| DVFS guard-band points, row w98 | shifts equal to the hand-worked values to 0.01 mV at all six points; the ring slows by 7.14 percent at cycle_s4 and 14.84 percent at field_s3 (1.2 V), 0.75 and 1.54 percent at cycle_s3 and field_s4 (1.8 V); the gate-source runs agree within 0.011 percent at every point | `make libs`, commit ffd7ee9 |
 | input capacitance | 72 of 72 within 2 percent of the check's own transient, worst -0.14 percent | `serviceage check input-cap`, commit 1b4db46 |
 | full build from an empty build, 8 cores | 709.7 s wall and 4,451 CPU-s, of which characterisation 475 s (1,801 s and 1,545 s before each point stopped at its last crossing) | `make libs` under GNU time, commit 23d2c51 |
 | a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17) | side by side, working tree of a30847d |

@@ -527,18 +527,20 @@ of itself. That is what the stated inputs give, not a claim about silicon.
 
 The shifts at the start of each point of the row w98 with every input low, from `serviceage
 dvfs`, equal the hand-worked values of tests/cases/dvfs/hand_points.csv to 0.01 mV (the
-aggressive and complementary class in mV). df/f of equation (1) is -dVt / (VDD - Vt) averaged
-over sa_inv_1's nfet and pfet with their alpha-power Vt fitted at the step's supply; the ring's
-df/f is the 11-stage ring's ngspice period against the fresh ring of the same supply:
+aggressive and complementary class in mV). df/f of equation (1), -dVt / (VDD - Vt), and its
+alpha-power form, -alpha dVt / (VDD - Vt), are averaged over sa_inv_1's nfet and pfet, with the
+Vt and alpha of their alpha-power fits at the step's supply (that Vt is a parameter of the fit,
+and it rises with the supply). The ring's df/f is the 11-stage ring's ngspice period against
+the fresh ring of the same supply:
 
-| point | supply | kind | aggressive / complementary (mV) | equation (1) df/f | ring df/f |
-|---|---|---|---|---|---|
-| cycle_s2 | 1.2 V | worst | 17.553 / 5.967 | -2.70 % | -6.52 % |
-| cycle_s3 | 1.8 V | best | 7.109 / 2.417 | -0.50 % | -0.75 % |
-| cycle_s4 | 1.2 V | worst | 19.236 / 6.539 | -2.96 % | -7.14 % |
-| field_s2 | 1.8 V | best | 35.300 / 12.000 | -2.48 % | -3.75 % |
-| field_s3 | 1.2 V | worst | 40.246 / 13.681 | -6.19 % | -14.84 % |
-| field_s4 | 1.8 V | best | 14.563 / 4.951 | -1.02 % | -1.54 % |
+| point | supply | kind | aggressive / complementary (mV) | equation (1) df/f | alpha form df/f | ring df/f |
+|---|---|---|---|---|---|---|
+| cycle_s2 | 1.2 V | worst | 17.553 / 5.967 | -2.70 % | -5.00 % | -6.52 % |
+| cycle_s3 | 1.8 V | best | 7.109 / 2.417 | -0.50 % | -0.67 % | -0.75 % |
+| cycle_s4 | 1.2 V | worst | 19.236 / 6.539 | -2.96 % | -5.48 % | -7.14 % |
+| field_s2 | 1.8 V | best | 35.300 / 12.000 | -2.48 % | -3.32 % | -3.75 % |
+| field_s3 | 1.2 V | worst | 40.246 / 13.681 | -6.19 % | -11.46 % | -14.84 % |
+| field_s4 | 1.8 V | best | 14.563 / 4.951 | -1.02 % | -1.37 % | -1.54 % |
 
 The cycle profile takes 1000 s at 1.8 V, 100 s at 1.2 V, 1000 s at 1.8 V and 100 s at 1.2 V;
 the field profile five years at 1.2 V, then 1e5 s at 1.8 V, 10 s at 1.2 V and 1e5 s at 1.8 V.
@@ -547,15 +549,15 @@ The locked guard-band corners are each profile's worst point with the greatest s
 best point with the least: tt_025C_1v20_dvfs_cycle_s4, tt_025C_1v80_dvfs_cycle_s3,
 tt_025C_1v20_dvfs_field_s3 and tt_025C_1v80_dvfs_field_s4 (DVFS guard-band corners, below).
 
-Equation (1) falls short of the ring's df/f by 2.4 times at 1.2 V and 1.5 times at 1.8 V, as
-it does at the Table I corners (Ring oscillator): the first-order form holds only
-where the devices are driven hard. At cycle_s3 and field_s4 the ring is run twice more on the
-cell file of sa_inv_1 with gate sources at the profile's shifts, placed by the hand class
-table, and the two df/f agree within 0.01 percent of df/f (-0.750 against -0.750 percent and
--1.539 against -1.539 percent, limit 10 percent). These figures come from `serviceage stress`
-and `serviceage dvfs` on a copy of the full build of 23d2c51, in the working tree of the DVFS
-work; the stage took 27.1 s of wall time and 131.5 CPU-s on six cores for its 12 ring decks
-and the STA runs of its stop times.
+Plain equation (1) falls short of the ring's df/f by 2.4 times at 1.2 V and 1.5 times at
+1.8 V. Most of the gap is the missing alpha: the alpha-power form comes within 1.3 times at
+1.2 V and 1.1 times at 1.8 V, and what is left at 1.2 V is the slow ramps of the ring, where the
+devices switch near their threshold (Derates). At every guard-band point the ring is run twice
+more on the cell file of sa_inv_1, with gate sources at zero and at the point's shifts placed
+by the hand class table, and the two df/f agree within 0.011 percent of df/f at all six points
+(limit 10 percent). These figures come from `make libs` at commit ffd7ee9; `serviceage dvfs`
+took 45 s of wall time on six cores for its 16 ring decks and the STA runs that set their
+windows (the same code, on a copy of the full build of 23d2c51).
 
 ## DVFS guard-band corners
 
@@ -620,9 +622,9 @@ Every timed path and edge passes at the four corners (20 of 20 within 10 percent
 file of sa_inv_1, sa_nand2_1 and sa_ebufn_1 there carries its hand class and its point's shift,
 and the 1.8 V corners stay inside the shared 2 ns slew axis by 35 ps (field_s4, sa_a22oi_1
 rising from B2 in 1.965 ns at its last load). The ring at the two 1.2 V corners slows by 7.14
-and 14.84 percent. These figures come from `serviceage libs` and `serviceage report` on a copy
-of the full build of 23d2c51, in the working tree of the DVFS corners before their commit;
-the DVFS decks added 226 s of characterisation on six cores.
+and 14.84 percent. These figures come from `make libs` and `serviceage report` at commit
+ffd7ee9 (its DVFS decks took 226 s of characterisation on six cores, run on a copy of the full
+build of 23d2c51 with the same code).
 
 ## Derates
 
