@@ -15,14 +15,17 @@ $(VENV)/installed: pyproject.toml
 # One process runs the chain and prints each stage's time: sweep, vt, shift-proof, stress and
 # its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
 # input-capacitance and three-state checks, the mapping of a design onto every library, the
-# timed paths, the ring oscillator and the DVFS profiles
+# timed paths, the ring oscillator and the DVFS profiles. The sg13g2 kit builds its devices alone
+# (sweeps, thresholds, shift proof) until its cells come.
 libs: env
 	$(STAGE) libs $(BIN)/serviceage libs
+	$(STAGE) devices-sg13g2 $(BIN)/serviceage --kit sg13g2 devices
 
 # CI's build: every cell at the fresh corners and the [aged_sample] cells of
 # config/sky130/cells.toml at the aged ones, so that it ends within 60 minutes on two cores
 libs-sample: env
 	$(STAGE) libs-sample $(BIN)/serviceage libs --aged-sample
+	$(STAGE) devices-sg13g2 $(BIN)/serviceage --kit sg13g2 devices
 
 pytest: env
 	$(STAGE) pytest $(BIN)/pytest -q

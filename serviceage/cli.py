@@ -27,6 +27,13 @@ def selected(names, available, kind):
     return [available[name] for name in names]
 
 
+def kit_build():
+    """The folder of a kit's device sweeps, thresholds and wrappers: build/ for sky130, as it
+    always was, and build/KIT/ for another kit, so that the two never share a table."""
+    from serviceage import config
+    return BUILD if config.KIT == DEFAULT_KIT else BUILD / config.KIT
+
+
 def command_sweep(args):
     from serviceage.config import check_flavours, load_devices
     from serviceage.devices.sweeps import sweep_all
@@ -34,12 +41,12 @@ def command_sweep(args):
     if args.device:
         check_flavours(devices.kit, args.device, "--device")
     names = selected(args.device, {name: name for name in devices.sizes}, "device")
-    folders = sweep_all(devices, names, BUILD / "sweeps", build_dir=BUILD, jobs=args.jobs)
+    folders = sweep_all(devices, names, kit_build() / "sweeps", build_dir=BUILD, jobs=args.jobs)
 
     # Matplotlib's font cache goes under build/, because HOME may be empty or read-only in CI
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     from serviceage.devices.plots import device_figures, doc_figures
-    for path in device_figures(devices, folders, BUILD / "report/devices"):
+    for path in device_figures(devices, folders, kit_build() / "report/devices"):
         print(path)
     if args.doc_figures:
         command = f"serviceage sweep --doc-figures {args.doc_figures}"
@@ -54,25 +61,25 @@ def command_vt(args):
     from serviceage.devices.vt_report import leaky, short, write_report
     devices = load_devices()
     settings = load_fits()
-    sweeps = BUILD / "sweeps"
+    sweeps = kit_build() / "sweeps"
     rows = extract_table(devices, sweeps)
-    table = write_table(BUILD / "vt" / "table.csv", rows)
+    table = write_table(kit_build() / "vt" / "table.csv", rows)
     key = fit_key(devices, rows, sweeps, settings)
-    fits = stored_fits(BUILD / "vt" / "fits.json", key)
+    fits = stored_fits(kit_build() / "vt" / "fits.json", key)
     if fits is None:
         fits = dict(fit_all(devices, rows, sweeps, settings), inputs_sha256=key)
-    fitted = write_fits(BUILD / "vt" / "fits.json", fits)
+    fitted = write_fits(kit_build() / "vt" / "fits.json", fits)
     leaks = leakage(devices, sweeps)
     print(table)
     print(fitted)
 
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     from serviceage.devices.plots import threshold_figures
-    figures = threshold_figures(devices, rows, fits, sweeps, BUILD / "report" / "vt",
+    figures = threshold_figures(devices, rows, fits, sweeps, kit_build() / "report" / "vt",
                                 [table, fitted])
     for path in figures:
         print(path)
-    print(write_report(BUILD / "report" / "vt.md", devices, rows, fits, leaks, figures,
+    print(write_report(kit_build() / "report" / "vt.md", devices, rows, fits, leaks, figures,
                        "serviceage vt"))
     for row in leaky(leaks):
         print(f"{short(row['device'])} W={row['W_um']:g} um L={row['L_um']:g} um at "
@@ -374,8 +381,8 @@ def command_shift_proof(args):
     from serviceage.config import load_devices
     devices = load_devices()
     workloads = load_workloads()
-    wrappers = write_wrappers(devices, BUILD / "bti" / "wrappers.spice")
-    path = BUILD / "vt" / "shift_proof.csv"
+    wrappers = write_wrappers(devices, kit_build() / "bti" / "wrappers.spice")
+    path = kit_build() / "vt" / "shift_proof.csv"
     shift_proof(devices, workloads, path, wrappers, build_dir=BUILD, jobs=args.jobs)
     rows, failures = check_proof(path, expected_rows(devices, workloads))
     for failure in failures:
@@ -459,7 +466,8 @@ def command_check(args):
         for corner in [corner for corner in built_corners(chosen_corners(args, load_corners()),
                                                           "derate sense") if corner.aged]:
             rows += derate_sense.judge(corner, cells, BUILD / "derate" / f"{corner.name}.csv",
-                                       BUILD / "stress", BUILD / "vt" / "fits.json", polarity)
+                                       BUILD / "stress", kit_build() / "vt" / "fits.json",
+                                       polarity)
         chosen = {cell.name for cell in chosen_cells(args, cells)}
         rows = [row for row in rows if row.cell in chosen]
         if not rows:
@@ -700,20 +708,33 @@ def command_libs(args):
         AGED_SAMPLE, AGED_CORNERS, AGED_FULL = None, (), ()
         (BUILD / SAMPLE_RECORD).unlink(missing_ok=True)
     try:
-        for name, handler, values in LIBS_STAGES:
-            start = time.time()
-            try:
-                handler(argparse.Namespace(**values))
-            except ServiceageError as error:
-                raise ServiceageError(f"stage {name}: {error}") from None
-            except SystemExit as stop:
-                if stop.code not in (None, 0):
-                    raise SystemExit(f"serviceage libs: stage {name}: {stop.code}") from None
-            print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
+        run_stages(LIBS_STAGES, "libs")
     finally:
         AGED_SAMPLE = None
         AGED_CORNERS = ()
         AGED_FULL = ()
+
+
+# the stages of a kit's devices alone: sweeps, thresholds with their fits, and the shift proof
+DEVICE_STAGES = ("sweep", "vt", "shift-proof")
+
+
+def command_devices(args):
+    """The device half of the chain, for a kit whose cells are not built yet."""
+    run_stages([stage for stage in LIBS_STAGES if stage[0] in DEVICE_STAGES], "devices")
+
+
+def run_stages(stages, command):
+    for name, handler, values in stages:
+        start = time.time()
+        try:
+            handler(argparse.Namespace(**values))
+        except ServiceageError as error:
+            raise ServiceageError(f"stage {name}: {error}") from None
+        except SystemExit as stop:
+            if stop.code not in (None, 0):
+                raise SystemExit(f"serviceage {command}: stage {name}: {stop.code}") from None
+        print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
 
 
 def main(argv=None):
@@ -742,6 +763,7 @@ def main(argv=None):
                       help="build only the [aged_sample] cells of config/KIT/cells.toml at the "
                            "aged corners, as CI does")
     libs.set_defaults(handler=command_libs)
+    commands.add_parser("devices").set_defaults(handler=command_devices)
     check = commands.add_parser("check")
     check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "stress-classes",
                                         "derate-sense", "derate-magnitude", "kit-median", "all"])

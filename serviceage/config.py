@@ -3,7 +3,8 @@ import itertools
 import os
 import re
 import tomllib
-from dataclasses import dataclass, fields
+from collections import namedtuple
+from dataclasses import dataclass, field, fields
 from pathlib import Path
 
 import numpy as np
@@ -11,7 +12,6 @@ import numpy as np
 from serviceage.errors import ServiceageError
 
 ROOT = Path(__file__).resolve().parent.parent
-COMBINED = "$PDK_ROOT/sky130A/libs.tech/combined"
 
 # Parameters and files of the tt section of libs.tech/combined/sky130.lib.spice. Including
 # them one by one loads in about 0.4 s, where `.lib sky130.lib.spice tt` takes 8 to 10 s.
@@ -39,19 +39,17 @@ KIT = DEFAULT_KIT               # the kit of this run, set by `serviceage --kit`
 
 
 def use_kit(name):
-    """Make `name` the kit of this run; a kit without its folders stops with one line."""
+    """Make `name` the kit of this run; a kit without its configuration folder stops with one
+    line. Its cells folder is needed only where cells are read."""
     global KIT
-    missing = [folder for folder in (f"config/{name}", f"cells/{name}")
-               if not (ROOT / folder).is_dir()]
-    if not name or "/" in name or missing:
-        raise ConfigError(f"kit {name!r} has no folder {' or '.join(missing) or name}; the kits "
-                          f"are {', '.join(known_kits())}")
+    if not name or "/" in name or not (ROOT / "config" / name).is_dir():
+        raise ConfigError(f"kit {name!r} has no folder config/{name}; the kits are "
+                          f"{', '.join(known_kits())}")
     KIT = name
 
 
 def known_kits():
-    return sorted(path.name for path in (ROOT / "config").iterdir()
-                  if path.is_dir() and (ROOT / "cells" / path.name).is_dir())
+    return sorted(path.name for path in (ROOT / "config").iterdir() if path.is_dir())
 
 
 def kit_file(name):
@@ -147,8 +145,21 @@ def numbers(values, path, place, ascending=False):
     return [float(value) for value in values]
 
 
-def model_lines(combined=COMBINED):
-    combined = expand(combined)
+def model_lines(devices=None):
+    """The lines of a deck that load the kit's typical device models: on sky130 the files of
+    the tt section of the combined models one by one, on sg13g2 the sections that
+    devices.toml names."""
+    devices = devices or load_devices()
+    if devices.family == "ihp":
+        lines = []
+        for library, section in devices.libraries:
+            path = expand(library, f"[models] lib of {shown_kit_file('devices.toml')}")
+            if not os.path.isfile(path):
+                raise ConfigError(f"model library {path} ([models] lib of "
+                                  f"{shown_kit_file('devices.toml')}) does not exist")
+            lines.append(f".lib {path} {section}")
+        return "\n".join(lines)
+    combined = expand(devices.combined)
     lines = [f".param {param}" for param in TT_PARAMS]
     for name in TT_FILES:
         path = os.path.join(combined, name)
@@ -156,6 +167,22 @@ def model_lines(combined=COMBINED):
             raise ConfigError(f"model file {path} of the tt section is missing")
         lines.append(f".include {path}")
     return "\n".join(lines)
+
+
+def spice_init(devices=None):
+    """The start-up lines of a deck of the kit, or "" for the runner's own (sky130). An sg13g2
+    deck loads the kit's compiled models; a missing one stops with its name."""
+    devices = devices or load_devices()
+    if devices.family != "ihp":
+        return ""
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    for osdi in devices.osdi:
+        path = expand(osdi, f"[models] osdi of {shown_kit_file('devices.toml')}")
+        if not os.path.isfile(path):
+            raise ConfigError(f"compiled model {path} ([models] osdi of "
+                              f"{shown_kit_file('devices.toml')}) does not exist")
+        lines.append(f"osdi '{path}'")
+    return "\n".join(lines) + "\n"
 
 
 # CORNERS
@@ -221,6 +248,12 @@ def corner_axes(axes, corner):
 
 SUBCKT_LINE = re.compile(r"^\.(subckt|ends)\b\s*(\S*)", re.IGNORECASE)
 BINNED_MODEL_LINE = re.compile(r"^\.model\s+\S+\.\d+\s+([np]mos)\b", re.IGNORECASE)
+PSP_MODEL_LINE = re.compile(r"^\.model\s+\S+\s+psp103va\s+type\s*=\s*([+-]?1)\b",
+                            re.IGNORECASE)
+FAMILIES = {"sky130A": "sky130", "ihp-sg13g2": "ihp"}
+# the transistor models of each sg13g2 device class, under libs.tech/ngspice/models
+IHP_MODEL_FILES = ("sg13g2_moslv_mod.lib", "sg13g2_moshv_mod.lib")
+Bias = namedtuple("Bias", "vdd vds_levels vgs_levels")
 
 
 @dataclass
@@ -235,18 +268,43 @@ class Devices:
     vgs_levels: list           # Id-Vd curves
     sizes: dict                # device -> [(W, L)] in um
     polarity: dict             # device -> nmos or pmos, as the kit's models say
+    biases: dict = field(default_factory=dict)     # device -> Bias where it differs
+    length_unit: str = ""      # the suffix of W and L in an instance line (sg13g2: u)
+    parameters: tuple = ("w", "l")                 # what a cell may set on a transistor
+    osdi: tuple = ()           # compiled models that every sg13g2 deck loads
+    libraries: tuple = ()      # (model library, section) of an sg13g2 deck
+    reference_width: float = 1.0                   # um, the size of each flavour in the report
+    alpha_devices: tuple = ()  # the devices fitted to the alpha-power law, all where empty
+
+    def alpha_fitted(self, device):
+        return not self.alpha_devices or device in self.alpha_devices
+
+    @property
+    def family(self):
+        if self.kit not in FAMILIES:
+            raise ConfigError(f"kit {self.kit} is not one of {', '.join(sorted(FAMILIES))}")
+        return FAMILIES[self.kit]
 
     @property
     def combined(self):
         return combined_models(self.kit)
 
-    def grid(self, swept):
-        """Bias points of the Vgs or Vds sweep, from 0 to VDD."""
+    def bias(self, device=None):
+        """The sweep supply and stepped levels of a device."""
+        return self.biases.get(device) or Bias(self.vdd, self.vds_levels, self.vgs_levels)
+
+    def grid(self, swept, device=None):
+        """Bias points of the Vgs or Vds sweep, from 0 to the device's sweep supply."""
         step = self.vgs_step if swept == "vgs" else self.vds_step
-        points = round(self.vdd / step) + 1
-        if abs((points - 1) * step - self.vdd) > 1e-9:
-            raise ConfigError(f"a {swept} step of {step} V does not divide {self.vdd} V")
-        return np.linspace(0.0, self.vdd, points)
+        vdd = self.bias(device).vdd
+        points = round(vdd / step) + 1
+        if abs((points - 1) * step - vdd) > 1e-9:
+            raise ConfigError(f"a {swept} step of {step} V does not divide {vdd} V")
+        return np.linspace(0.0, vdd, points)
+
+    def size_text(self, value):
+        """A width or length in um as an instance line writes it."""
+        return f"{value:g}{self.length_unit}"
 
 
 def combined_models(kit):
@@ -254,7 +312,19 @@ def combined_models(kit):
 
 
 def kit_flavours(kit):
-    """1.8 V transistor subcircuits of the kit's combined models that hold binned models."""
+    """{transistor subcircuit: nmos or pmos} of the kit: the 1.8 V subcircuits of sky130's
+    combined models that hold binned models, sg13g2's PSP subcircuits of its lv and hv
+    devices."""
+    if kit not in FAMILIES:
+        raise ConfigError(f"kit {kit} is not one of {', '.join(sorted(FAMILIES))}")
+    if FAMILIES[kit] == "ihp":
+        found = {}
+        for name in IHP_MODEL_FILES:
+            path = os.path.join(expand(f"$PDK_ROOT/{kit}/libs.tech/ngspice/models"), name)
+            if not os.path.isfile(path):
+                raise ConfigError(f"kit {kit} has no transistor models: {path} does not exist")
+            found.update(psp_flavours(path))
+        return found
     path = os.path.join(expand(combined_models(kit)), "continuous/models_fet.spice")
     if not os.path.isfile(path):
         raise ConfigError(f"kit {kit} has no combined models: {path} does not exist")
@@ -279,11 +349,42 @@ def model_flavours(path):
     return flavours
 
 
+@functools.lru_cache(maxsize=4)
+def psp_flavours(path):
+    """{subcircuit: polarity} of the sg13_ subcircuits of a model file: the PSP model that each
+    instances, and that model's type in the parameter file beside it (sg13g2_moslv_parm.lib for
+    sg13g2_moslv_mod.lib)."""
+    parameters = Path(path).with_name(Path(path).name.replace("_mod.lib", "_parm.lib"))
+    if not parameters.is_file():
+        raise ConfigError(f"{path}: the parameter file {parameters} beside it does not exist")
+    types = {}
+    for line in parameters.read_text(errors="replace").splitlines():
+        match = PSP_MODEL_LINE.match(line.strip())
+        if match:
+            types[line.split()[1].lower()] = "nmos" if match.group(1).lstrip("+") == "1" else "pmos"
+    flavours = {}
+    subckt = None
+    with open(path, errors="replace") as handle:
+        for line in handle:
+            match = SUBCKT_LINE.match(line)
+            if match:
+                subckt = match.group(2) if match.group(1).lower() == "subckt" else None
+                continue
+            words = line.split()
+            if (subckt and subckt.startswith("sg13_") and subckt not in flavours and len(words) > 5
+                    and words[0][0] in "Nn" and words[5].lower() in types):
+                flavours[subckt] = types[words[5].lower()]
+    if not flavours:
+        raise ConfigError(f"{path} holds no sg13_ transistor with a PSP model")
+    return flavours
+
+
 def load_devices(path=None):
     path = path or kit_file("devices.toml")
     data = entries(read_toml(path), path, "the file",
                    ["kit", "vdd", "rated_vdd", "temperatures", "idvg", "idvd", "sizes"],
-                   ["fits"])
+                   ["fits", "bias", "length_unit", "parameters", "models", "reference_width",
+                    "alpha_devices"])
     entries(data["idvg"], path, "[idvg]", ["step", "vds"])
     entries(data["idvd"], path, "[idvd]", ["step", "vgs"])
     try:
@@ -292,6 +393,21 @@ def load_devices(path=None):
         if isinstance(error, ConfigError):
             raise
         raise ConfigError(f"{path}: {error}") from None
+
+
+def current_devices():
+    """The devices of the kit of this run, read again only when devices.toml changes."""
+    path = kit_file("devices.toml")
+    try:
+        stamp = path.stat()
+    except OSError:
+        return load_devices(path)
+    return cached_devices(str(path), stamp.st_mtime_ns, stamp.st_size)
+
+
+@functools.lru_cache(maxsize=4)
+def cached_devices(path, mtime, size):
+    return load_devices(Path(path))
 
 
 def make_devices(data, path):
@@ -305,7 +421,43 @@ def make_devices(data, path):
         vgs_levels=numbers(data["idvd"]["vgs"], path, "[idvd] vgs"),
         sizes={name: device_sizes(sizes, path, f"[sizes] {name}")
                for name, sizes in tables(data["sizes"], path, "[sizes]").items()},
-        polarity={})
+        polarity={},
+        length_unit=text(data.get("length_unit", ""), path, "length_unit"),
+        parameters=tuple(text(name, path, "parameters")
+                         for name in data.get("parameters", ["w", "l"])),
+        reference_width=number(data.get("reference_width", 1.0), path, "reference_width"),
+        alpha_devices=tuple(text(name, path, "alpha_devices")
+                            for name in data.get("alpha_devices", [])))
+    unknown = [name for name in devices.alpha_devices if name not in devices.sizes]
+    if unknown:
+        raise ConfigError(f"{path}: alpha_devices names {', '.join(unknown)}, which [sizes] does "
+                          "not sweep")
+    if devices.kit not in FAMILIES:
+        raise ConfigError(f"{path}: kit {devices.kit} is not one of {', '.join(sorted(FAMILIES))}")
+    if devices.parameters[:2] != ("w", "l"):
+        raise ConfigError(f"{path}: parameters must start with w and l")
+
+    for name, row in data.get("bias", {}).items():
+        place = f"[bias.{name}]"
+        entries(row, path, place, ["vdd", "vds", "vgs"])
+        if name not in devices.sizes:
+            raise ConfigError(f"{path}: {place} names a device that [sizes] does not sweep")
+        devices.biases[name] = Bias(number(row["vdd"], path, f"{place} vdd"),
+                                    numbers(row["vds"], path, f"{place} vds"),
+                                    numbers(row["vgs"], path, f"{place} vgs"))
+    if devices.family == "ihp":
+        models = entries(data.get("models"), path, "[models]", ["osdi", "lib"])
+        devices.osdi = tuple(text(item, path, "[models] osdi") for item in models["osdi"])
+        libraries = models["lib"]
+        if (not isinstance(libraries, list) or not libraries
+                or not all(isinstance(pair, list) and len(pair) == 2 for pair in libraries)):
+            raise ConfigError(f"{path}: [models] lib must list [file, section] pairs")
+        devices.libraries = tuple((text(file, path, "[models] lib"),
+                                   text(section, path, "[models] lib")) for file, section in libraries)
+        if not devices.osdi:
+            raise ConfigError(f"{path}: [models] osdi names no compiled model")
+    elif "models" in data:
+        raise ConfigError(f"{path}: [models] is for a kit of compiled models, not {devices.kit}")
 
     flavours = check_flavours(devices.kit, devices.sizes, path)
     devices.polarity = {name: flavours[name] for name in devices.sizes}
@@ -328,8 +480,10 @@ def check_flavours(kit, names, source):
     flavours = kit_flavours(kit)
     unknown = [name for name in names if name not in flavours]
     if unknown:
-        raise ConfigError(f"{source}: {', '.join(unknown)} is not a 1.8 V flavour of {kit}; "
-                          f"its combined models hold {', '.join(sorted(flavours))}")
+        what, models = (("1.8 V flavour", "combined models") if FAMILIES[kit] == "sky130"
+                        else ("transistor", "models"))
+        raise ConfigError(f"{source}: {', '.join(unknown)} is not a {what} of {kit}; its "
+                          f"{models} hold {', '.join(sorted(flavours))}")
     return flavours
 
 
@@ -428,6 +582,8 @@ POWER_PINS = ["VGND", "VNB", "VPB", "VPWR"]      # ports of every cell beside it
 def load_cells(path=None, cell_dir=None):
     path = path or kit_file("cells.toml")
     cell_dir = cell_dir or kit_cells()
+    if not Path(cell_dir).is_dir():
+        raise ConfigError(f"kit {KIT} has no folder {cell_dir} of cell netlists")
     data = entries(read_toml(path), path, "the file",
                    ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
                     "axes", "cell"], ["samples", "aged_sample"])

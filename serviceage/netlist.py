@@ -15,7 +15,7 @@ class NetlistError(ServiceageError, ValueError):
 
 def aged_text(cell, corner, rows, devices, sources=()):
     """The cell with each transistor in the wrapper of its flavour at the shift of its row."""
-    found = instances(cell.netlist, cell.name)
+    found = instances(cell.netlist, cell.name, devices)
     by_name = {row["instance"]: row for row in rows}
     if sorted(by_name) != sorted(instance.name for instance in found):
         raise NetlistError(f"{cell.name} at {corner.name}: the stress rows name "
@@ -27,10 +27,12 @@ def aged_text(cell, corner, rows, devices, sources=()):
                                                         instance.length):
             raise NetlistError(f"{cell.name} at {corner.name}: the stress row of "
                                f"{instance.name} is for another device or size")
+        passed = "".join(f" {name}={value}" for name, value in instance.extra)
         replaced[instance.line] = (
             f"{instance.name} {instance.drain} {instance.gate} {instance.source} "
-            f"{instance.body} {wrapper_name(instance.device)} w={instance.width:g} "
-            f"l={instance.length:g} dvt={row['shift_mV'] / 1000:.6g}")
+            f"{instance.body} {wrapper_name(instance.device, devices)} "
+            f"w={devices.size_text(instance.width)} l={devices.size_text(instance.length)}"
+            f"{passed} dvt={row['shift_mV'] / 1000:.6g}")
     lines = cell.netlist.read_text().splitlines()
     body = [replaced.get(number, line) for number, line in enumerate(lines, 1)]
     used = {instance.device for instance in found}

@@ -1,4 +1,4 @@
-* @DEVICE@ W=@W@ um L=@L@ um at @TEMP@ C, Id-Vg and Id-Vd
+* @DEVICE@ W=@WIDTH@ um L=@LENGTH@ um at @TEMP@ C, Id-Vg and Id-Vd
 @MODELS@
 .temp @TEMP@
 

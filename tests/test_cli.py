@@ -228,8 +228,9 @@ def test_a_kit_without_its_folders_stops_in_one_line(monkeypatch):
         cli.main(["--kit", "nokit", "libs"])
     assert ran == []
     message = str(stop.value.code)
-    assert message.startswith("serviceage libs: kit 'nokit' has no folder config/nokit or cells/nokit")
-    assert "\n" not in message and "sky130" in message
+    assert message.startswith("serviceage libs: kit 'nokit' has no folder config/nokit; the kits "
+                              "are sg13g2, sky130")
+    assert "\n" not in message
 
 
 def test_the_default_kit_reads_its_own_folder(monkeypatch):

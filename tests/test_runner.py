@@ -322,6 +322,20 @@ def test_key_changes_with_the_cache_version(chain, monkeypatch):
     assert cache_key(text, chain) != before
 
 
+def test_a_deck_of_its_own_start_up_keys_the_compiled_models_by_their_bytes(chain, tmp_path):
+    text = chain_deck(chain).text
+    model = tmp_path / "model.osdi"
+    model.write_bytes(b"first")
+    init = f"set num_threads=1\nosdi '{model}'\n"
+    first = cache_key(text, chain, init=init)
+    assert first != cache_key(text, chain)
+    model.write_bytes(b"second")
+    assert cache_key(text, chain, init=init) != first
+    model.unlink()
+    with pytest.raises(SimulationError, match="model.osdi does not exist"):
+        cache_key(text, chain, init=init)
+
+
 # DATA FILES
 
 def data_deck(write=True, rows=11):

@@ -88,11 +88,11 @@ def test_sweep_command_refuses_nfet_01v8_hvt():
 
 
 def test_kit_nokit_fails_naming_it(devices):
-    with pytest.raises(ConfigError, match="kit nokit has no combined models"):
+    with pytest.raises(ConfigError, match="kit nokit is not one of ihp-sg13g2, sky130A"):
         load_devices(CASES / "nokit.toml")
 
     nokit = dataclasses.replace(devices, kit="nokit")
-    with pytest.raises(ConfigError, match="/nokit/libs.tech/combined/.* is missing"):
+    with pytest.raises(ConfigError, match="kit nokit is not one of ihp-sg13g2, sky130A"):
         sweep_deck(nokit, "sky130_fd_pr__nfet_01v8", 0.65, 0.15, 25.0)
 
 

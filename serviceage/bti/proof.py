@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from serviceage.bti.wrappers import wrapper_name
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, spice_init
 from serviceage.devices.sweeps import describe, drive_sign
 from serviceage.devices.vt import constant_current_vt, max_gm_vt
 from serviceage.errors import ServiceageError
@@ -33,11 +33,12 @@ def requested_shifts(workloads):
 
 
 def proof_size(devices, device):
-    """The 1 um wide size of each flavour."""
+    """The reference width of each flavour (sky130: 1 um)."""
     for width, length in devices.sizes[device]:
-        if width == 1.0:
+        if width == devices.reference_width:
             return width, length
-    raise ProofError(f"{device} has no 1 um wide size in the device table")
+    raise ProofError(f"{device} has no {devices.reference_width:g} um wide size in the device "
+                     "table")
 
 
 # DECKS
@@ -45,25 +46,26 @@ def proof_size(devices, device):
 def proof_deck(devices, device, temp, shifts, wrappers):
     width, length = proof_size(devices, device)
     sign = drive_sign(devices, device)
-    instances = [f"xfresh d0 g 0 0 {device} w={width:g} l={length:g}", "vd0 d0 0 0"]
+    size = f"w={devices.size_text(width)} l={devices.size_text(length)}"
+    instances = [f"xfresh d0 g 0 0 {device} {size}", "vd0 d0 0 0"]
     for index, (_, _, shift) in enumerate(shifts, start=1):
-        instances += [f"xshift{index} d{index} g 0 0 {wrapper_name(device)} "
-                      f"w={width:g} l={length:g} dvt={shift:g}",
+        instances += [f"xshift{index} d{index} g 0 0 {wrapper_name(device, devices)} "
+                      f"{size} dvt={shift:g}",
                       f"vd{index} d{index} 0 0"]
     drains = [f"vd{index}" for index in range(len(shifts) + 1)]
-    grid = devices.grid("vgs")
+    grid = devices.grid("vgs", device)
     step = grid[1] - grid[0]
     sweeps = []
     for vds in PROOF_VDS:
         sweeps += [f"alter {drain} dc = {sign * vds:g}" for drain in drains]
-        sweeps += [f"dc vg 0 {sign * devices.vdd:g} {sign * step:g}",
+        sweeps += [f"dc vg 0 {sign * grid[-1]:g} {sign * step:g}",
                    "wrdata proof.txt " + " ".join(f"i({drain})" for drain in drains)]
     text = render(ROOT / "templates/shift_proof.sp", {
         "DEVICE": device, "W": f"{width:g}", "L": f"{length:g}", "TEMP": f"{temp:g}",
-        "MODELS": model_lines(devices.combined), "WRAPPERS": str(Path(wrappers).resolve()),
+        "MODELS": model_lines(devices), "WRAPPERS": str(Path(wrappers).resolve()),
         "INSTANCES": "\n".join(instances), "SWEEPS": "\n".join(sweeps),
     })
-    return Deck(name=f"proof_{device}_{temp:g}C", text=text,
+    return Deck(name=f"proof_{device}_{temp:g}C", text=text, init=spice_init(devices),
                 data={"proof.txt": len(grid) * len(PROOF_VDS)},
                 label="shift proof of " + describe(device, width, length, temp))
 
@@ -73,7 +75,7 @@ def proof_deck(devices, device, temp, shifts, wrappers):
 def proof_rows(devices, device, temp, shifts, deck, values):
     width, length = proof_size(devices, device)
     sign = drive_sign(devices, device)
-    grid = devices.grid("vgs")
+    grid = devices.grid("vgs", device)
     columns = np.asarray(values["proof.txt"])
     # with wr_singlescale, wrdata writes the Vgs scale once and then one column a drain
     if columns.shape[0] != len(shifts) + 2:

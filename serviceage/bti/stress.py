@@ -4,14 +4,15 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.bti.model import check_anchor
-from serviceage.bti.wrappers import PREFIX
-from serviceage.config import ROOT, model_lines, shown_kit_file
+from serviceage.config import ROOT, model_lines, shown_kit_file, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.files import csv_rows, digest_line, write_if_changed
 from serviceage.spice.decks import render
 from serviceage.spice.runner import Deck, run_decks
 
 COLUMNS = ["instance", "device", "W_um", "L_um", "Vgs_V", "class", "shift_mV"]
+# the transistors of each kit family; the netlist stage holds each to the devices swept
+DEVICE_PREFIX = {"sky130": "sky130_fd_pr__", "ihp": "sg13_"}
 PARAMETER = re.compile(r"^([a-z_][a-z0-9_]*)=(\S+)$", re.IGNORECASE)
 
 
@@ -27,14 +28,18 @@ class Instance:
     source: str
     body: str
     device: str
-    width: float
-    length: float
+    width: float                # um
+    length: float               # um
     line: int
+    extra: tuple = ()           # (name, text) of the parameters past w and l, as written
 
 
-def instances(netlist_path, cell_name):
-    """Transistor instances of a cell's subcircuit. Each gives exactly w and l, because the
-    gate-source wrapper passes only those to the kit's subcircuit."""
+def instances(netlist_path, cell_name, devices=None):
+    """Transistor instances of a cell's subcircuit. Each gives w and l, in um with the kit's
+    suffix, and any other parameter only where the kit's gate-source wrapper passes it on."""
+    from serviceage.config import current_devices
+    devices = devices or current_devices()
+    prefix = DEVICE_PREFIX[devices.family]
     path = Path(netlist_path)
     found = []
     inside = False
@@ -52,28 +57,44 @@ def instances(netlist_path, cell_name):
             continue
         if not words[0].upper().startswith("X") or len(words) < 6:
             raise StressError(f"{path}:{number}: {words[0]} is not a transistor instance "
-                              "(X name, four nodes, a sky130_fd_pr device)")
+                              f"(X name, four nodes, a transistor of {devices.kit})")
         device = words[5]
-        if not device.startswith(PREFIX):
+        if not device.startswith(prefix):
             raise StressError(f"{path}:{number}: {words[0]} instances {device}, not a "
-                              f"{PREFIX} device")
+                              f"{prefix} device")
         parameters = {}
         for word in words[6:]:
             match = PARAMETER.match(word)
             if not match:
                 raise StressError(f"{path}:{number}: cannot read parameter {word!r}")
             parameters[match.group(1).lower()] = match.group(2)
-        if sorted(parameters) != ["l", "w"]:
+        if "w" not in parameters or "l" not in parameters or \
+                any(name not in devices.parameters for name in parameters):
             raise StressError(f"{path}:{number}: {words[0]} gives {', '.join(sorted(parameters))}; "
-                              "the gate-source wrapper passes only w and l")
+                              f"it needs w and l, and the gate-source wrapper passes only "
+                              f"{', '.join(devices.parameters)}")
         try:
-            width, length = float(parameters["w"]), float(parameters["l"])
+            width = size_value(parameters["w"], devices.length_unit)
+            length = size_value(parameters["l"], devices.length_unit)
         except ValueError:
-            raise StressError(f"{path}:{number}: w or l of {words[0]} is not a number") from None
-        found.append(Instance(words[0], *words[1:5], device, width, length, number))
+            raise StressError(f"{path}:{number}: w or l of {words[0]} is not a number in um"
+                              + (f" with the suffix {devices.length_unit}"
+                                 if devices.length_unit else "")) from None
+        extra = tuple((name, parameters[name]) for name in devices.parameters[2:]
+                      if name in parameters)
+        found.append(Instance(words[0], *words[1:5], device, width, length, number, extra))
     if not found:
         raise StressError(f"{path} holds no transistor of {cell_name}")
     return found
+
+
+def size_value(text, unit):
+    """A width or length in um from its instance text, which carries the kit's suffix."""
+    if unit:
+        if not text.lower().endswith(unit.lower()):
+            raise ValueError(text)
+        text = text[:-len(unit)]
+    return float(text)
 
 
 def node_name(node, ports):
@@ -99,7 +120,8 @@ def op_deck(cell, corner, level):
         "LEVEL": str(level), "MODELS": model_lines(), "NETLIST": str(Path(cell.netlist).resolve()),
         "PORTS": " ".join(ports), "SOURCES": "\n".join(sources), "PRINTS": "\n".join(prints),
     })
-    return Deck(name=f"stress_{cell.name}_{corner.name}", text=text, measures=measures,
+    return Deck(name=f"stress_{cell.name}_{corner.name}", text=text, init=spice_init(),
+                measures=measures,
                 label=f"{cell.name} operating point for {corner.name}"), nodes
 
 

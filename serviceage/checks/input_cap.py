@@ -5,7 +5,7 @@ from pathlib import Path
 from serviceage.checks.pending import MOVED_POINTS, PENDING, listed, verdicts
 from serviceage.liberty.reader import read_library, text
 from serviceage.characterise import OPEN_LOAD_PF
-from serviceage.config import ROOT, model_lines, side_states
+from serviceage.config import ROOT, model_lines, side_states, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.netlist import current_netlist
 from serviceage.spice.decks import render
@@ -125,6 +125,7 @@ def cap_deck(cell, corner, pin, netlist, load_pf, level=0):
     })
     suffix = f"_{level}" if pin == cell.output else ""
     return Deck(name=f"cap_{cell.name}_{pin}{suffix}_{corner.name}", text=deck_text,
+                init=spice_init(),
                 measures=measures, label=f"{cell.name} pin {pin} at {corner.name}")
 
 

@@ -9,7 +9,7 @@ import numpy as np
 
 from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.liberty.reader import (DISABLE_TABLES as TABLES, DISABLE_TRANSITIONS as TRANSITIONS,
                                       bilinear, checked_grid, written_tables)
@@ -229,7 +229,8 @@ def held_deck(cell, corner, netlist, header, table, points):
         "SOURCES": "\n".join(sources), "OUTPUT": cell.output.lower(), "HOLD": f"{hold:.6g}",
         "SAVES": f"v({enable}) i(vzhold)", "POINTS": "\n".join(lines),
     })
-    return Deck(name=f"held_{cell.name}_{table}_{corner.name}", text=deck_text, measures=measures,
+    return Deck(name=f"held_{cell.name}_{table}_{corner.name}", text=deck_text, init=spice_init(),
+                measures=measures,
                 label=f"{cell.name} {table} held-current check at {corner.name}")
 
 

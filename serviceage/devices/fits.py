@@ -149,10 +149,12 @@ def fit_all(devices, rows, sweeps_dir, settings):
                   and row["temperature_C"] == settings.temperature}
     curves = []
     for device, sizes in devices.sizes.items():
+        if not devices.alpha_fitted(device):
+            continue
         for width, length in sizes:
             sweep = idvg(devices, sweeps_dir, device, width, length, settings.temperature)
             for vds, current in sweep.currents.items():
-                if vds == linear_vds(devices):
+                if vds == linear_vds(devices, device):
                     continue
                 place = curve_name(device, width, length, settings.temperature, vds)
                 if (device, width, length, vds) not in thresholds:
@@ -160,7 +162,8 @@ def fit_all(devices, rows, sweeps_dir, settings):
                 start = thresholds[(device, width, length, vds)] + settings.margin
                 curves.append({"device": device, "W_um": width, "L_um": length,
                                "temperature_C": settings.temperature, "Vds_V": vds,
-                               **fit_alpha_power(sweep.bias, current, start, min(vds, devices.vdd),
+                               **fit_alpha_power(sweep.bias, current, start,
+                                                 min(vds, devices.bias(device).vdd),
                                                  settings, place)})
     return {"settings": {"temperature_C": settings.temperature, "margin_V": settings.margin,
                          "max_evaluations": settings.max_evaluations,

@@ -34,8 +34,8 @@ def device_figure(path, device, width, length, by_temp, devices):
     log_axes, linear_axes, output_axes = figure.subplots(1, 3)
     for number, (temp, folder) in enumerate(sorted(by_temp.items())):
         colour = COLOURS[number % len(COLOURS)]
-        idvg = read_sweep(folder / "idvg.csv", devices)
-        idvd = read_sweep(folder / "idvd.csv", devices)
+        idvg = read_sweep(folder / "idvg.csv", devices, device)
+        idvd = read_sweep(folder / "idvd.csv", devices, device)
         for style, (vds, current) in zip(STYLES, idvg.currents.items()):
             name = f"{temp:g} C, |Vds| {vds:g} V"
             log_axes.semilogy(idvg.bias, abs(current), style, color=colour, label=name)
@@ -47,7 +47,8 @@ def device_figure(path, device, width, length, by_temp, devices):
     log_axes.set(xlabel="|Vgs| (V)", ylabel="|Id| (A)", title="Id-Vg, log")
     linear_axes.set(xlabel="|Vgs| (V)", ylabel="Id (uA)", title="Id-Vg, linear")
     output_axes.set(xlabel="|Vds| (V)", ylabel="Id (uA)",
-                    title="Id-Vd at |Vgs| " + ", ".join(f"{vgs:g}" for vgs in devices.vgs_levels)
+                    title="Id-Vd at |Vgs| " + ", ".join(f"{vgs:g}"
+                                                     for vgs in devices.bias(device).vgs_levels)
                     + " V")
     for axes in (log_axes, linear_axes, output_axes):
         axes.grid(True, alpha=0.3)
@@ -80,7 +81,7 @@ def doc_figure(path, device, width, length, by_temp, devices, command):
     for temp in DOC_TEMPERATURES:
         if temp not in by_temp:
             raise SweepError(f"{describe(device, width, length, temp)} was not swept")
-        idvg = read_sweep(by_temp[temp] / "idvg.csv", devices)
+        idvg = read_sweep(by_temp[temp] / "idvg.csv", devices, device)
         colour = COLOURS[sorted(by_temp).index(temp) % len(COLOURS)]
         for style, (vds, current) in zip(STYLES, idvg.currents.items()):
             axes.semilogy(idvg.bias, abs(current), style, color=colour,
@@ -180,6 +181,8 @@ def threshold_figures(devices, rows, fits, sweeps_dir, out_dir, inputs):
                              [line for line in fits["lines"] if line["device"] == device])
         written.append(path)
 
+        if not devices.alpha_fitted(device):
+            continue
         width, length = reference_size(devices, device)
         path = Path(out_dir) / f"{device}_alpha.png"
         if not up_to_date(path, inputs):

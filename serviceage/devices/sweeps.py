@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from serviceage.config import ROOT, load_devices, model_lines
+from serviceage.config import ROOT, load_devices, model_lines, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 from serviceage.spice.decks import render
@@ -46,21 +46,22 @@ def drive_sign(devices, device):
     return 1 if devices.polarity[device] == "nmos" else -1
 
 
-def levels(devices, swept):
-    return devices.vds_levels if swept == "vgs" else devices.vgs_levels
+def levels(devices, swept, device=None):
+    bias = devices.bias(device)
+    return bias.vds_levels if swept == "vgs" else bias.vgs_levels
 
 
 # DECKS
 
-def sweep_lines(devices, kind, sign):
+def sweep_lines(devices, kind, sign, device=None):
     """Control lines of one sweep, one dc run per stepped level, appended to KIND.txt."""
     swept = KINDS[kind]
-    grid = devices.grid(swept)
+    grid = devices.grid(swept, device)
     step = grid[1] - grid[0]
     lines = [f"* {kind}"]
-    for level in levels(devices, swept):
+    for level in levels(devices, swept, device):
         lines += [f"alter {SOURCES[OTHER[swept]]} dc = {sign * level:g}",
-                  f"dc {SOURCES[swept]} 0 {sign * devices.vdd:g} {sign * step:g}",
+                  f"dc {SOURCES[swept]} 0 {sign * grid[-1]:g} {sign * step:g}",
                   f"wrdata {kind}.txt i(vd)"]
     return lines
 
@@ -69,25 +70,28 @@ def sweep_deck(devices, device, width, length, temp):
     sign = drive_sign(devices, device)
     sweeps = []
     for kind in KINDS:
-        sweeps += sweep_lines(devices, kind, sign)
+        sweeps += sweep_lines(devices, kind, sign, device)
     text = render(ROOT / "templates/sweep.sp", {
         "DEVICE": device,
-        "W": f"{width:g}",
-        "L": f"{length:g}",
+        "WIDTH": f"{width:g}",
+        "LENGTH": f"{length:g}",
+        "W": devices.size_text(width),
+        "L": devices.size_text(length),
         "TEMP": f"{temp:g}",
-        "MODELS": model_lines(devices.combined),
+        "MODELS": model_lines(devices),
         "SWEEPS": "\n".join(sweeps),
     })
-    data = {f"{kind}.txt": len(devices.grid(swept)) * len(levels(devices, swept))
+    data = {f"{kind}.txt": len(devices.grid(swept, device)) * len(levels(devices, swept, device))
             for kind, swept in KINDS.items()}
     return Deck(name=f"sweep_{device}_{size_name(width, length)}_{temp:g}C", text=text,
+                init=spice_init(devices),
                 data=data, label=describe(device, width, length, temp))
 
 
-def unpack(devices, deck, kind, columns, sign):
+def unpack(devices, deck, kind, columns, sign, device=None):
     """One sweep from the scale and i(vd) columns of its data file, by magnitude."""
     swept = KINDS[kind]
-    grid = devices.grid(swept)
+    grid = devices.grid(swept, device)
     scale = np.reshape(columns[0], (-1, len(grid)))
     current = np.reshape(columns[1], (-1, len(grid)))
     for row in scale:
@@ -95,7 +99,8 @@ def unpack(devices, deck, kind, columns, sign):
             raise SimulationError(f"{deck.label}: {kind} does not run over the planned "
                                   f"{swept} points")
     # ngspice counts i(vd) into the positive node of vd, so an on nfet gives a negative value
-    currents = {level: -sign * row for level, row in zip(levels(devices, swept), current)}
+    currents = {level: -sign * row
+                for level, row in zip(levels(devices, swept, device), current)}
     return Sweep(swept=swept, bias=grid, currents=currents)
 
 
@@ -111,10 +116,12 @@ def write_sweep(path, sweep):
     return write_if_changed(path, text)
 
 
-def read_sweep(path, devices=None):
-    """A sweep CSV as arrays; a file cut short, a NaN or another grid raises."""
+def read_sweep(path, devices=None, device=None):
+    """A sweep CSV as arrays; a file cut short, a NaN or another grid raises. The device is
+    the one of the folder DEVICE_WxL/TEMP/ that holds the file, unless it is given."""
     devices = devices or load_devices()
     path = Path(path)
+    device = device or path.parent.parent.name.rsplit("_", 1)[0]
     lines = path.read_text().splitlines()
     header = lines[0].split(",") if lines else []
     if not header or header[0] not in ("vgs_V", "vds_V"):
@@ -127,7 +134,7 @@ def read_sweep(path, devices=None):
         if not name.startswith(prefix):
             raise SweepError(f"{path}: column {name} is not {prefix}LEVEL")
         found.append(float(name.removeprefix(prefix)))
-    planned = levels(devices, swept)
+    planned = levels(devices, swept, device)
     if len(found) != len(planned) or not np.allclose(found, planned, rtol=0, atol=1e-9):
         raise SweepError(f"{path}: {OTHER[swept]} levels {found} are not the planned {planned}")
 
@@ -143,7 +150,7 @@ def read_sweep(path, devices=None):
             raise SweepError(f"{path}: line {number} holds a field that is not a number") from None
         rows.append(values)
 
-    grid = devices.grid(swept)
+    grid = devices.grid(swept, device)
     if len(rows) != len(grid):
         raise SweepError(f"{path}: {len(rows)} rows where the sweep has {len(grid)} points")
     table = np.array(rows)
@@ -151,7 +158,7 @@ def read_sweep(path, devices=None):
     if bad.size:
         raise SweepError(f"{path}: line {bad[0] + 2} holds a NaN or infinite value")
     if not np.allclose(table[:, 0], grid, rtol=0, atol=1e-9):
-        raise SweepError(f"{path}: {swept} does not run from 0 to {devices.vdd:g} V in "
+        raise SweepError(f"{path}: {swept} does not run from 0 to {grid[-1]:g} V in "
                          f"{grid[1] - grid[0]:g} V steps")
     return Sweep(swept=swept, bias=table[:, 0],
                  currents={level: table[:, index + 1] for index, level in enumerate(found)})
@@ -172,6 +179,6 @@ def sweep_all(devices, names, out_dir, build_dir="build", jobs=None):
         folder = Path(out_dir) / f"{device}_{size_name(width, length)}" / f"{temp:g}C"
         for kind in KINDS:
             write_sweep(folder / f"{kind}.csv",
-                        unpack(devices, deck, kind, values[f"{kind}.txt"], sign))
+                        unpack(devices, deck, kind, values[f"{kind}.txt"], sign, device))
         folders[(device, width, length, temp)] = folder
     return folders

@@ -10,7 +10,6 @@ from serviceage.files import write_if_changed
 CURRENT_PER_SQUARE = 100e-9     # A, constant-current criterion times W / L
 EQUAL_GM = 1e-8                 # relative, below what ten-digit sweep files resolve
 METHODS = ("constant_current", "max_gm")
-REFERENCE_WIDTH = 1.0           # um, the size of each flavour in the report
 COLUMNS = ["device", "W_um", "L_um", "temperature_C", "Vds_V", "method", "Vt_V"]
 
 
@@ -99,8 +98,8 @@ def max_gm_vt(vgs, current, vds, where="curve"):
 
 # SWEEPS
 
-def linear_vds(devices):
-    return min(devices.vds_levels)
+def linear_vds(devices, device=None):
+    return min(devices.bias(device).vds_levels)
 
 
 def idvg_path(sweeps_dir, device, width, length, temp):
@@ -112,13 +111,14 @@ def idvg(devices, sweeps_dir, device, width, length, temp):
     if not path.is_file():
         raise ExtractionError(f"{describe(device, width, length, temp)}: {path} is missing; "
                               "`serviceage sweep` writes it")
-    return read_sweep(path, devices)
+    return read_sweep(path, devices, device)
 
 
 def reference_size(devices, device):
-    sizes = [size for size in devices.sizes[device] if size[0] == REFERENCE_WIDTH]
+    sizes = [size for size in devices.sizes[device] if size[0] == devices.reference_width]
     if len(sizes) != 1:
-        raise ExtractionError(f"{device} has {len(sizes)} swept sizes of W = {REFERENCE_WIDTH:g} "
+        raise ExtractionError(f"{device} has {len(sizes)} swept sizes of W = "
+                              f"{devices.reference_width:g} "
                               "um, where the report needs one")
     return sizes[0]
 
@@ -143,7 +143,7 @@ def extract_table(devices, sweeps_dir):
     for device, width, length, temp, vds, bias, current in curves(devices, sweeps_dir):
         place = curve_name(device, width, length, temp, vds)
         found = {"constant_current": constant_current_vt(bias, current, width, length, place)}
-        if vds == linear_vds(devices):
+        if vds == linear_vds(devices, device):
             found["max_gm"] = max_gm_vt(bias, current, vds, place)
         rows += [{"device": device, "W_um": width, "L_um": length, "temperature_C": temp,
                   "Vds_V": vds, "method": method, "Vt_V": vt} for method, vt in found.items()]

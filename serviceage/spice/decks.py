@@ -2,7 +2,7 @@ import itertools
 import re
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, spice_init
 from serviceage.spice.runner import Deck
 
 RAMP_START = 20e-12            # s, the input sits at its first level from the operating point
@@ -296,5 +296,6 @@ def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None, lead_s
         "TRTOL": f"{TRTOL:g}",
         "POINTS": "\n".join(points),
     })
-    return Deck(name=f"arc_{cell.name}_{corner.name}", text=text, measures=measures,
+    return Deck(name=f"arc_{cell.name}_{corner.name}", text=text, init=spice_init(),
+                measures=measures,
                 label=f"{cell.name} at {corner.name}")

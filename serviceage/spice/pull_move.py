@@ -1,7 +1,7 @@
 import itertools
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck
@@ -74,6 +74,7 @@ def disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf):
         "SAVES": f"v({enable}) v({output})", "POINTS": "\n".join(points),
     })
     return Deck(name=f"disable_{cell.name}_{start}_{corner.name}", text=deck_text,
+                init=spice_init(),
                 measures=measures, label=f"{cell.name} disable from {start} at {corner.name}")
 
 

@@ -42,6 +42,7 @@ class Deck:
     measures: dict = field(default_factory=dict)   # measure name -> description of the point
     label: str = ""                                # cell and corner, for messages
     data: dict = field(default_factory=dict)       # file written by wrdata -> rows expected
+    init: str = ""                                 # start-up file of the kit, else SPICEINIT
 
 
 # CACHE KEY
@@ -124,7 +125,10 @@ def ngspice_version():
     return lines[0].strip("* ")
 
 
-def cache_key(deck_text, base_dir, memo=None, root=ROOT):
+OSDI_LINE = re.compile(r"^osdi\s+'?([^'\s]+)'?\s*$", re.MULTILINE)
+
+
+def cache_key(deck_text, base_dir, memo=None, root=ROOT, init=None):
     # ngspice runs in a worker's own folder, so a relative path in the deck itself would
     # be read from there and not from base_dir
     for target in include_targets(deck_text):
@@ -132,7 +136,11 @@ def cache_key(deck_text, base_dir, memo=None, root=ROOT):
             raise SimulationError(f"deck includes {target} by a relative path")
     digest = hashlib.sha256()
     # what else decides a result: the parse rules, the init file and the simulator
-    digest.update(f"{CACHE_VERSION}\n{SPICEINIT}\n{ngspice_version()}\n".encode())
+    init = SPICEINIT if init is None else init
+    digest.update(f"{CACHE_VERSION}\n{init}\n{ngspice_version()}\n".encode())
+    # the compiled models that the start-up file loads count by their bytes
+    for target in OSDI_LINE.findall(init):
+        digest.update(file_entry(Path(target).resolve(), memo)[0])
     # files of the project are keyed by their path in it, so that a build moved or copied
     # with its checkout keeps its cache; the kit's models keep their absolute paths
     root = Path(root).resolve()
@@ -230,7 +238,7 @@ def peak_kilobytes(deck, path):
 def run_one(deck, run_root):
     folder = Path(run_root) / f"worker-{os.getpid()}"
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(SPICEINIT)
+    (folder / ".spiceinit").write_text(deck.init or SPICEINIT)
     deck_path = folder / f"{deck.name}.sp"
     deck_path.write_text(deck.text)
 
@@ -319,7 +327,8 @@ def run_decks(decks, build_dir="build", jobs=None, base_dir=".", usage=None, roo
     cache_dir = build_dir / "cache"
     base_dir = str(Path(base_dir).resolve())
     memo = {}
-    files = [cache_dir / f"{cache_key(deck.text, base_dir, memo, root)}.json" for deck in decks]
+    keys = [cache_key(deck.text, base_dir, memo, root, deck.init or None) for deck in decks]
+    files = [cache_dir / f"{key}.json" for key in keys]
     results = [read_cached(path, deck) for path, deck in zip(files, decks)]
     missing = [index for index, values in enumerate(results) if values is None]
     progress = tqdm(total=len(decks), initial=len(decks) - len(missing), desc="decks", unit="deck")

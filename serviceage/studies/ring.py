@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 from serviceage.studies.paths.gate import LIMIT_PERCENT, error_pct
@@ -265,7 +265,7 @@ def ring_deck(path, module, spef, corner, netlist, guess_ns, name, note):
         "LAST": LAST_RISE,
     })
     label = f"ring at {corner.name}, {note}"
-    return Deck(name=f"ring_{name}", text=text, label=label,
+    return Deck(name=f"ring_{name}", text=text, label=label, init=spice_init(),
                 measures={"rise_first": f"{label}, rising crossing {FIRST_RISE}",
                           "rise_last": f"{label}, rising crossing {LAST_RISE}"})
 

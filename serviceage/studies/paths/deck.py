@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines
+from serviceage.config import ROOT, model_lines, spice_init
 from serviceage.errors import ServiceageError
 from serviceage.spice.decks import (ENABLE_START, RAMP_START, pull_lines, pwl_ramp, ramp_after,
                                     render)
@@ -292,7 +292,8 @@ def path_deck(path, module, spef, corner, header, netlists):
         for node in plan.nodes:
             measures[node.delay] = f"{where}, {node.label} {node.edge} delay"
             measures[node.slew] = f"{where}, {node.label} {node.edge} transition"
-    deck = Deck(name=f"path_{path.name}_{corner.name}", text=text, measures=measures,
+    deck = Deck(name=f"path_{path.name}_{corner.name}", text=text, init=spice_init(),
+                measures=measures,
                 label=f"path {path.name} at {corner.name}")
     return PathDeck(path=path.name, corner=corner.name, deck=deck, edges=plans)
 

@@ -17,7 +17,9 @@ Table I with every input held low (_in0) and at the five with every input held h
 It also steps the supply through the DVFS profiles of config/sky130/dvfs.toml, gives the
 shifts and the ring's slow-down at every guard-band point, and builds the four guard-band
 corners: each profile's worst point (right after a step down) and best point (right after a
-step up). The IHP SG13G2 kit is not built yet. Every cell, corner,
+step up). On the IHP SG13G2 kit it sweeps the lv and hv devices, extracts their thresholds and
+proves the threshold shift (`serviceage --kit sg13g2 devices`); the sg13g2 cells and libraries
+are not built yet. Every cell, corner,
 study and check that is not built, and every figure not met, is a row of signoff/pending,
 which CI prints.
 
@@ -71,6 +73,7 @@ takes `--kit` (sky130 by default), which picks config/KIT/ and cells/KIT/.
 | device sweeps | build/sweeps/DEVICE_WxL/TEMP/idvg.csv, idvd.csv | `serviceage sweep` |
 | threshold extraction | build/vt/table.csv, fits.json, build/report/vt.md | `serviceage vt` |
 | shift proof | build/bti/wrappers.spice, build/vt/shift_proof.csv | `serviceage shift-proof` |
+| the three stages above alone, for a kit whose cells are not built yet | build/KIT/ for a kit other than sky130 | `serviceage --kit sg13g2 devices` |
 | stress assignment | build/stress/CORNER/CELL.csv | `serviceage stress` |
 | stress-class check | (prints) | `serviceage check stress-classes` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
@@ -128,7 +131,8 @@ committed files and tables: extract_workloads.py, budgets.py, derate_table.py, p
 | Python 3.11 | numpy, joblib, liberty-parser, tqdm, matplotlib, lmfit; pytest and scipy for the tests |
 
 The sky130 device models are the tt section of `$PDK_ROOT/sky130A/libs.tech/combined`, included
-file by file. Thresholds, slew points, slew derate and units are read from the header of
+file by file; the sg13g2 ones are the kit's PSP 103 models, compiled for ngspice and loaded
+from each deck's start-up file, with the typical sections of cornerMOSlv.lib and cornerMOShv.lib. Thresholds, slew points, slew derate and units are read from the header of
 sky130_fd_sc_hd__tt_025C_1v80.lib, and each cell's area is the SIZE of its hd counterpart in
 the kit's LEF.
 
@@ -158,6 +162,7 @@ the kit's LEF.
 | input capacitance | 72 of 72 within 2 percent of the check's own transient, worst -0.14 percent | `serviceage check input-cap`, commit 1b4db46 |
 | full build from an empty build, 8 cores | 709.7 s wall and 4,451 CPU-s, of which characterisation 475 s (1,801 s and 1,545 s before each point stopped at its last crossing) | `make libs` under GNU time, commit 23d2c51 |
 | a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17) | side by side, working tree of a30847d |
+| sg13g2 devices | shift proof within 0.079 mV at every flavour, value and temperature; an inverter transient costs 2.8 times sky130's | `serviceage --kit sg13g2 devices`, `tools/kit_cost.py` (doc/results.md, Devices and thresholds of sg13g2) |
 | `make libs` again with nothing changed | 28.0 s, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending) | `make libs` twice, commit 23d2c51 |
 
 The guard-band of each DVFS profile per cell, the greatest written derate over the cell's arcs

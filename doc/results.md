@@ -99,6 +99,58 @@ These figures were made by `serviceage vt` at commit 3edbb1d. The counts of line
 and the two worst are from `serviceage vt` in the working tree of 0901c6b, with the two sizes
 of sa_buf_1 added to the sweep. Neither new size sets a worst figure.
 
+## Devices and thresholds of sg13g2
+
+The IHP SG13G2 kit's transistors are PSP 103 models, compiled for ngspice. Every sg13g2 deck
+loads the compiled models psp103.osdi and psp103_nqs.osdi from its start-up file, and the
+typical sections mos_tt of cornerMOSlv.lib and cornerMOShv.lib, as signoff's decks load them
+(config/sg13g2/devices.toml). The lv devices are the cells' own, rated to 1.5 V and swept to
+the cells' 1.2 V; the hv devices, rated to 3.3 V, are swept to 3.3 V at one wide size. W and
+L are written with the suffix u, and a cell may set the drain and source areas and perimeters
+(ad, as, pd, ps) on a device, which the gate-source wrapper passes on to the kit's subcircuit.
+`serviceage --kit sg13g2 devices` runs the sweeps, the thresholds with their fits and the
+shift proof into build/sg13g2/.
+
+| device | sizes swept (W/L in um) | sweep supply, Id-Vg Vds and Id-Vd Vgs |
+|---|---|---|
+| sg13_lv_nmos | 0.55/0.13, 0.74/0.13, 1.48/0.13, 5/0.13 | 1.2 V; 0.05 and 1.2 V; 0.4 to 1.2 V |
+| sg13_lv_pmos | 0.84/0.13, 1/0.13, 1.12/0.13, 2.24/0.13, 5/0.13 | as the nmos |
+| sg13_hv_nmos | 5/0.45 | 3.3 V; 0.05 and 3.3 V; 1.1 to 3.3 V |
+| sg13_hv_pmos | 5/0.45 | as the nmos |
+
+Vt in V at W = 5 um (pfets by magnitude), `serviceage --kit sg13g2 vt` at the commit that
+brought the kit's devices:
+
+| device | method | Vds (V) | 25 C | 80 C | 110 C |
+|---|---|---|---|---|---|
+| sg13_lv_nmos | constant current | 0.05 | 0.4272 | 0.3890 | 0.3667 |
+| sg13_lv_nmos | constant current | 1.2 | 0.3538 | 0.3064 | 0.2789 |
+| sg13_lv_nmos | max gm | 0.05 | 0.5176 | 0.4793 | 0.4578 |
+| sg13_lv_pmos | constant current | 0.05 | 0.4486 | 0.4062 | 0.3806 |
+| sg13_lv_pmos | constant current | 1.2 | 0.3801 | 0.3333 | 0.3050 |
+| sg13_lv_pmos | max gm | 0.05 | 0.4625 | 0.4233 | 0.3995 |
+| sg13_hv_nmos | constant current | 0.05 | 0.6207 | 0.5821 | 0.5583 |
+| sg13_hv_nmos | constant current | 3.3 | 0.5419 | 0.4979 | 0.4707 |
+| sg13_hv_nmos | max gm | 0.05 | 0.6731 | 0.6351 | 0.6125 |
+| sg13_hv_pmos | constant current | 0.05 | 0.6635 | 0.6074 | 0.5736 |
+| sg13_hv_pmos | constant current | 3.3 | 0.6251 | 0.5613 | 0.5227 |
+| sg13_hv_pmos | max gm | 0.05 | 0.6427 | 0.5814 | 0.5445 |
+
+The worst of the 33 Vt(T) lines misses by 1.58 mV, where 5 mV is allowed. The alpha-power law
+is fitted at 25 C to the 1.2 V curves of the lv devices alone, the cells' own: alpha 1.680 ±
+0.014 with Vt 0.4541 V for sg13_lv_nmos and 1.716 ± 0.009 with 0.4221 V for sg13_lv_pmos at
+5 um, and the worst of the 9 fits misses by 1.13 percent, where 5 percent is allowed. No
+curve leaks a tenth of its constant-current target at Vgs = 0. Against a hand reading of the
+stored 5 um sweeps each method agrees within 0.5 mV (tests/test_sg13g2_devices.py, which also
+shows that the nfet's Vt and the pfet's differ by more than ten times that).
+
+The shift proof puts the gate-source wrapper around each flavour at its 5 um size and asks for
+every Table I value at 25, 80 and 110 C: 360 rows of requested shifts and 36 of zero, all
+within 1 mV. The worst is +0.079 mV (sg13_hv_pmos at 80 C, constant current at 0.05 V, 35.3
+mV requested); the lv devices stay within 0.013 mV. With the areas and perimeters of the kit's
+inv_1, a wrapped lv device at a zero shift draws the current of the device alone to 2.1e-15
+of it, and at 1 mV it differs by 2.6 percent (tests/test_sg13g2_devices.py).
+
 ## Threshold-shift model
 
 The model is the one of the reference on fast BTI stress and recovery under DVFS, stated in
@@ -1070,6 +1122,8 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | item | figure | run |
 |---|---|---|
 | model load, tt section by direct includes | 0.37 s | `tools/budgets.py`, 9f98c76 |
+| model load and one inverter transient of each kit, interleaved in one run (a 1 ps step over 2 ns, 50 transients) | sky130 0.243 s and 38.2 ms a transient; sg13g2 0.224 s and 107.2 ms a transient, 2.8 times sky130's | `tools/kit_cost.py --repeats 5` on one core, the commit that brought the sg13g2 devices |
+| `serviceage --kit sg13g2 devices` from an empty cache, 6 cores | sweeps of 33 decks 19.6 s (with their 13 figures), thresholds and fits 6.3 s, shift proof 2.6 s | the same commit |
 | cache keys of one batch: each of the 118 included files (2.9 MB) read and hashed once, then 3.4 ms a further deck | 0.07 s for the first deck | `cache_key` with a shared memo, 71af8bc |
 | characterisation, both fresh corners, 8 cores | 311 s wall, 954 CPU-s | `make libs`, 71af8bc |
 | `make libs` again with nothing changed, seven processes | 11.5 s | `make libs`, a working tree of 7f9cc36 with the four new cells |
