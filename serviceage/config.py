@@ -576,7 +576,42 @@ def geometric(first, last, count):
 
 
 CELL_KEYS = ["counterpart", "inputs", "output", "function", "loads_pf"]
-POWER_PINS = ["VGND", "VNB", "VPB", "VPWR"]      # ports of every cell beside its inputs and output
+# each power pin's level as a share of VDD, in the order the decks write their sources; a
+# kit names its own in power_pins of its cells.toml
+SKY130_POWER = (("VGND", 0), ("VNB", 0), ("VPB", 1), ("VPWR", 1))
+
+
+def power_pins(data=None):
+    """(pin, share of VDD) of the kit's cells: sky130's four, or power_pins of cells.toml."""
+    data = data if data is not None else current_cells_data()
+    found = data.get("power_pins")
+    if found is None:
+        return SKY130_POWER
+    path = kit_file("cells.toml")
+    if (not isinstance(found, list) or not found
+            or not all(isinstance(pair, list) and len(pair) == 2 and isinstance(pair[0], str)
+                       and pair[1] in (0, 1) and not isinstance(pair[1], bool) for pair in found)):
+        raise ConfigError(f"{path}: power_pins must list [pin, 0 or 1] pairs")
+    return tuple((pin, level) for pin, level in found)
+
+
+def supply_lines(vdd_text, pins=None):
+    """The deck's source of each power pin: ground or the supply."""
+    pins = pins if pins is not None else power_pins()
+    return "\n".join(f"v{pin.lower()} {pin.lower()} 0 {vdd_text if level else '0'}"
+                     for pin, level in pins)
+
+
+def current_cells_data():
+    """The kit's cells.toml as read, again only when it changes."""
+    path = kit_file("cells.toml")
+    stamp = path.stat()
+    return cached_cells_data(str(path), stamp.st_mtime_ns, stamp.st_size)
+
+
+@functools.lru_cache(maxsize=4)
+def cached_cells_data(path, mtime, size):
+    return read_toml(Path(path))
 
 
 def load_cells(path=None, cell_dir=None):
@@ -586,7 +621,7 @@ def load_cells(path=None, cell_dir=None):
         raise ConfigError(f"kit {KIT} has no folder {cell_dir} of cell netlists")
     data = entries(read_toml(path), path, "the file",
                    ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
-                    "axes", "cell"], ["samples", "aged_sample"])
+                    "axes", "cell"], ["samples", "aged_sample", "power_pins", "library_name"])
     if whole(data["max_transients_per_deck"], path, "max_transients_per_deck") < 1:
         raise ConfigError(f"{path}: max_transients_per_deck must be a positive whole number")
     axes = {}

@@ -4,7 +4,7 @@ from pathlib import Path
 
 from serviceage.bti.stress import instances, read_stress
 from serviceage.bti.wrappers import wrapper_name, wrapper_text
-from serviceage.config import POWER_PINS, load_devices, shown_kit_file
+from serviceage.config import load_devices, power_pins, shown_kit_file
 from serviceage.errors import ServiceageError
 from serviceage.files import digest_line, recorded_digests, sha256_of, shown, write_if_changed
 
@@ -76,7 +76,7 @@ def check_cell(cell, devices):
     """A cell file's ports must be its pins in cells.toml and the power pins, and each of its
     transistors a device and size that devices.toml sweeps."""
     number, ports = cell.subckt_line()
-    pins = [*cell.inputs, cell.output, *POWER_PINS]
+    pins = [*cell.inputs, cell.output, *(pin for pin, _ in power_pins())]
     if Counter(ports) != Counter(pins):
         faults = [f"{pin} is missing" for pin in pins if pin not in ports]
         faults += [f"{port} is not a pin" for port in ports if port not in pins]

@@ -5,10 +5,7 @@
 .include @NETLIST@
 
 xdut @PORTS@ @CELL@
-vvgnd vgnd 0 0
-vvnb vnb 0 0
-vvpb vpb 0 @VDD@
-vvpwr vpwr 0 @VDD@
+@SUPPLIES@
 @SOURCES@
 cload @OUTPUT@ 0 1f
 

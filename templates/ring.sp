@@ -4,10 +4,7 @@
 .temp @TEMP@
 .include @NETLIST@
 
-vvgnd vgnd 0 0
-vvnb vnb 0 0
-vvpb vpb 0 @VDD@
-vvpwr vpwr 0 @VDD@
+@SUPPLIES@
 
 * STAGES
 @INSTANCES@

@@ -4,7 +4,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.bti.model import check_anchor
-from serviceage.config import ROOT, model_lines, shown_kit_file, spice_init
+from serviceage.config import ROOT, model_lines, shown_kit_file, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.files import csv_rows, digest_line, write_if_changed
 from serviceage.spice.decks import render
@@ -116,7 +116,8 @@ def op_deck(cell, corner, level):
         prints += [f"let n{index} = v({node_name(node, ports)})", f"print n{index}"]
         measures[f"n{index}"] = f"node {node}"
     text = render(ROOT / "templates/stress_op.sp", {
-        "CELL": cell.name, "VDD": f"{corner.vdd:g}", "TEMP": f"{corner.temp:g}",
+        "CELL": cell.name, "VDD": f"{corner.vdd:g}",
+        "SUPPLIES": supply_lines(f"{corner.vdd:g}"), "TEMP": f"{corner.temp:g}",
         "LEVEL": str(level), "MODELS": model_lines(), "NETLIST": str(Path(cell.netlist).resolve()),
         "PORTS": " ".join(ports), "SOURCES": "\n".join(sources), "PRINTS": "\n".join(prints),
     })

@@ -5,11 +5,10 @@ from pathlib import Path
 from serviceage.bti.stress import instances, read_stress
 from serviceage.checks.pending import PENDING, listed, verdicts
 from serviceage.derate import greatest, read_derate_csv
-from serviceage.config import shown_kit_file
+from serviceage.config import power_pins, shown_kit_file
 from serviceage.devices.fits import fit_of
 from serviceage.errors import ServiceageError
 
-SUPPLIES = {"vpwr", "vgnd", "vpb", "vnb"}
 
 
 class DerateSenseError(ServiceageError, ValueError):
@@ -63,6 +62,7 @@ def driving_network(netlist, cell_name, output, polarity, pull):
     pmos. The topology is read from the cell, the shifts are not."""
     found = [instance for instance in instances(netlist, cell_name)
              if polarity[instance.device] == pull]
+    supplies = {pin.lower() for pin, _ in power_pins()}
     reached = {output.lower()}
     network = []
     changed = True
@@ -73,7 +73,7 @@ def driving_network(netlist, cell_name, output, polarity, pull):
             if instance in network or not ends & reached:
                 continue
             network.append(instance)
-            reached |= ends - SUPPLIES
+            reached |= ends - supplies
             changed = True
     if not network:
         raise DerateSenseError(f"{cell_name}: no {pull} device reaches {output}")

@@ -5,7 +5,7 @@ from pathlib import Path
 from serviceage.checks.pending import MOVED_POINTS, PENDING, listed, verdicts
 from serviceage.liberty.reader import read_library, text
 from serviceage.characterise import OPEN_LOAD_PF
-from serviceage.config import ROOT, model_lines, side_states, spice_init
+from serviceage.config import ROOT, model_lines, side_states, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.netlist import current_netlist
 from serviceage.spice.decks import render
@@ -117,6 +117,7 @@ def cap_deck(cell, corner, pin, netlist, load_pf, level=0):
             measures[name] = f"{pin} {edge}, {what}"
     deck_text = render(ROOT / "templates/input_cap.sp", {
         "CELL": cell.name, "PIN": pin, "CORNER": corner.name, "VDD": f"{vdd:g}",
+        "SUPPLIES": supply_lines(f"{vdd:g}"),
         "TEMP": f"{corner.temp:g}", "MODELS": model_lines(),
         "NETLIST": str(Path(netlist).resolve()),
         "PORTS": " ".join(port.lower() for port in cell.ports()),

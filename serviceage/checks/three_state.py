@@ -9,7 +9,7 @@ import numpy as np
 
 from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
-from serviceage.config import ROOT, model_lines, spice_init
+from serviceage.config import ROOT, model_lines, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.liberty.reader import (DISABLE_TABLES as TABLES, DISABLE_TRANSITIONS as TRANSITIONS,
                                       bilinear, checked_grid, written_tables)
@@ -226,6 +226,7 @@ def held_deck(cell, corner, netlist, header, table, points):
         "CELL": cell.name, "CORNER": corner.name, "TABLE": table, "MODELS": model_lines(),
         "TEMP": f"{corner.temp:g}", "NETLIST": str(Path(netlist).resolve()),
         "PORTS": " ".join(port.lower() for port in cell.ports()), "VDD": f"{vdd:g}",
+        "SUPPLIES": supply_lines(f"{vdd:g}"),
         "SOURCES": "\n".join(sources), "OUTPUT": cell.output.lower(), "HOLD": f"{hold:.6g}",
         "SAVES": f"v({enable}) i(vzhold)", "POINTS": "\n".join(lines),
     })

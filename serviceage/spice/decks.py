@@ -2,7 +2,7 @@ import itertools
 import re
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines, spice_init
+from serviceage.config import ROOT, model_lines, spice_init, supply_lines
 from serviceage.spice.runner import Deck
 
 RAMP_START = 20e-12            # s, the input sits at its first level from the operating point
@@ -286,6 +286,7 @@ def arc_deck(cell, corner, series_list, header, netlist, fixed_step=None, lead_s
         "CELL": cell.name,
         "CORNER": corner.name,
         "VDD": f"{vdd:g}",
+        "SUPPLIES": supply_lines(f"{vdd:g}"),
         "TEMP": f"{corner.temp:g}",
         "MODELS": model_lines(),
         "NETLIST": str(Path(netlist).resolve()),

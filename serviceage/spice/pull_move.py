@@ -1,7 +1,7 @@
 import itertools
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines, spice_init
+from serviceage.config import ROOT, model_lines, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.spice.decks import RAMP_START, pwl_level, pwl_ramp, render
 from serviceage.spice.runner import Deck
@@ -69,6 +69,7 @@ def disable_deck(cell, corner, netlist, header, start, slew_ns, load_pf):
         "CELL": cell.name, "CORNER": corner.name, "FROM": str(start), "MODELS": model_lines(),
         "TEMP": f"{corner.temp:g}", "NETLIST": str(Path(netlist).resolve()),
         "PORTS": " ".join(port.lower() for port in cell.ports()), "VDD": f"{vdd:g}",
+        "SUPPLIES": supply_lines(f"{vdd:g}"),
         "SOURCES": "\n".join(sources), "OUTPUT": output, "LOAD": f"{load_pf * 1e-12:.6g}",
         "TRIAL_OHMS": f"{TRIAL_OHMS:g}", "RAIL": f"{rail:g}",
         "SAVES": f"v({enable}) v({output})", "POINTS": "\n".join(points),

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines, spice_init
+from serviceage.config import ROOT, model_lines, power_pins, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 from serviceage.studies.paths.gate import LIMIT_PERCENT, error_pct
@@ -20,7 +20,6 @@ LAST_RISE = 15
 STOP_PERIODS = 17
 GUESS_MARGIN = 1.25         # the STA period that sets the stop time may be this much too short
 MAX_STEP = 1e-12            # s, the step of the timed paths
-POWER = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
 COLUMNS = ["corner", "period_ns", "df_over_f", "dvt_mV", "vt_V", "alpha", "dvt_over_headroom",
            "alpha_dvt_over_headroom", "sta_period_ns", "sta_error_pct", "sta_df_over_f"]
 HAND_COLUMNS = ["corner", "df_over_f_reported", "df_over_f_hand", "error_pct"]
@@ -229,12 +228,13 @@ def ring_deck(path, module, spef, corner, netlist, guess_ns, name, note):
     # stood, so the closing stage drives the same wire and pin as every other stage.
     closing = nodes[(None, path.output)]
     first_pin = (order[0].name, module.loads(path.input)[0][1])
+    power = {pin: pin.lower() for pin, _ in power_pins()}
     instances = []
     for item in order:
         ports = []
         for port in item.cell.ports():
-            if port in POWER:
-                ports.append(POWER[port])
+            if port in power:
+                ports.append(power[port])
             elif (item.name, port) == first_pin:
                 ports.append(closing)
             else:
@@ -250,6 +250,7 @@ def ring_deck(path, module, spef, corner, netlist, guess_ns, name, note):
         "CELL": CELL,
         "CORNER": corner.name,
         "VDD": f"{vdd:g}",
+        "SUPPLIES": supply_lines(f"{vdd:g}"),
         "TEMP": f"{corner.temp:g}",
         "NOTE": note,
         "MODELS": model_lines(),

@@ -2,7 +2,7 @@ import re
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines, spice_init
+from serviceage.config import ROOT, model_lines, power_pins, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.spice.decks import (ENABLE_START, RAMP_START, pull_lines, pwl_ramp, ramp_after,
                                     render)
@@ -11,8 +11,11 @@ from serviceage.spice.runner import Deck
 MAX_STEP = 1e-12          # s, fixed for every path run, the reference step of the step study
 STAGE_WINDOW = 2e-9       # s, each cell of a path adds this much to the window after the ramp
 LEVEL_SHARE = 0.02        # Z of an enable path stands this close to its pulled rail at the edge
-POWER = {"VGND": "vgnd", "VNB": "vnb", "VPB": "vpb", "VPWR": "vpwr"}
-RESERVED = {"0", "vgnd", "vnb", "vpb", "vpwr", "zpull", "zctl"}
+RESERVED = {"0", "zpull", "zctl"}       # with the nets of the kit's power pins
+
+
+def power_nets():
+    return {pin.lower() for pin, _ in power_pins()}
 
 
 class PathDeckError(ServiceageError, ValueError):
@@ -143,7 +146,7 @@ def pin_nodes(module, spef):
 
 
 def claim(used, node, source):
-    if node in RESERVED or used.get(node, source) != source:
+    if node in RESERVED | power_nets() or used.get(node, source) != source:
         raise PathDeckError(f"{source} and {used.get(node, 'the deck')} both become node {node}")
     used[node] = source
     return node
@@ -182,15 +185,21 @@ def path_deck(path, module, spef, corner, header, netlists):
     vdd = corner.vdd
 
     # CELLS AND TIES
+    power = {pin: pin.lower() for pin, _ in power_pins()}
+    # a tie to 0 takes the first ground pin's net and a tie to 1 the last supply pin's, which
+    # on sky130 are VGND and VPWR and not the wells
+    grounds = [pin.lower() for pin, share in power_pins() if share == 0]
+    supplies = [pin.lower() for pin, share in power_pins() if share == 1]
+    rails = {0: grounds[0], 1: supplies[-1]}
     instances = []
     for item in module.instances:
         ports = []
         for port in item.cell.ports():
             net = item.pins.get(port)
-            if port in POWER:
-                ports.append(POWER[port])
+            if port in power:
+                ports.append(power[port])
             elif isinstance(net, int):
-                ports.append("vpwr" if net else "vgnd")
+                ports.append(rails[net])
             else:
                 ports.append(nodes[(item.name, port)])
         instances.append(f"x{item.name} {' '.join(ports)} {item.cell.name}")
@@ -273,6 +282,7 @@ def path_deck(path, module, spef, corner, header, netlists):
         "PATH": path.name,
         "CORNER": corner.name,
         "VDD": f"{vdd:g}",
+        "SUPPLIES": supply_lines(f"{vdd:g}"),
         "TEMP": f"{corner.temp:g}",
         "MODELS": model_lines(),
         "NETLISTS": "\n".join(f".include {Path(netlists[name]).resolve()}" for name in used),
