@@ -5,8 +5,8 @@ import time
 from pathlib import Path
 
 from serviceage import config
-from serviceage.config import (DEFAULT_KIT, ROOT, entries, load_cells, load_corners, read_toml,
-                               shown_kit_file, use_kit)
+from serviceage.config import (DEFAULT_KIT, ROOT, entries, library_name, load_cells, load_corners,
+                               read_toml, shown_kit_file, use_kit)
 from serviceage.errors import ServiceageError
 
 BUILD = Path("build")
@@ -27,13 +27,6 @@ def selected(names, available, kind):
     return [available[name] for name in names]
 
 
-def kit_build():
-    """The folder of a kit's device sweeps, thresholds and wrappers: build/ for sky130, as it
-    always was, and build/KIT/ for another kit, so that the two never share a table."""
-    from serviceage import config
-    return BUILD if config.KIT == DEFAULT_KIT else BUILD / config.KIT
-
-
 def command_sweep(args):
     from serviceage.config import check_flavours, load_devices
     from serviceage.devices.sweeps import sweep_all
@@ -41,12 +34,12 @@ def command_sweep(args):
     if args.device:
         check_flavours(devices.kit, args.device, "--device")
     names = selected(args.device, {name: name for name in devices.sizes}, "device")
-    folders = sweep_all(devices, names, kit_build() / "sweeps", build_dir=BUILD, jobs=args.jobs)
+    folders = sweep_all(devices, names, BUILD / "sweeps", build_dir=BUILD, jobs=args.jobs)
 
     # Matplotlib's font cache goes under build/, because HOME may be empty or read-only in CI
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     from serviceage.devices.plots import device_figures, doc_figures
-    for path in device_figures(devices, folders, kit_build() / "report/devices"):
+    for path in device_figures(devices, folders, BUILD / "report/devices"):
         print(path)
     if args.doc_figures:
         command = f"serviceage sweep --doc-figures {args.doc_figures}"
@@ -61,25 +54,25 @@ def command_vt(args):
     from serviceage.devices.vt_report import leaky, short, write_report
     devices = load_devices()
     settings = load_fits()
-    sweeps = kit_build() / "sweeps"
+    sweeps = BUILD / "sweeps"
     rows = extract_table(devices, sweeps)
-    table = write_table(kit_build() / "vt" / "table.csv", rows)
+    table = write_table(BUILD / "vt" / "table.csv", rows)
     key = fit_key(devices, rows, sweeps, settings)
-    fits = stored_fits(kit_build() / "vt" / "fits.json", key)
+    fits = stored_fits(BUILD / "vt" / "fits.json", key)
     if fits is None:
         fits = dict(fit_all(devices, rows, sweeps, settings), inputs_sha256=key)
-    fitted = write_fits(kit_build() / "vt" / "fits.json", fits)
+    fitted = write_fits(BUILD / "vt" / "fits.json", fits)
     leaks = leakage(devices, sweeps)
     print(table)
     print(fitted)
 
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     from serviceage.devices.plots import threshold_figures
-    figures = threshold_figures(devices, rows, fits, sweeps, kit_build() / "report" / "vt",
+    figures = threshold_figures(devices, rows, fits, sweeps, BUILD / "report" / "vt",
                                 [table, fitted])
     for path in figures:
         print(path)
-    print(write_report(kit_build() / "report" / "vt.md", devices, rows, fits, leaks, figures,
+    print(write_report(BUILD / "report" / "vt.md", devices, rows, fits, leaks, figures,
                        "serviceage vt"))
     for row in leaky(leaks):
         print(f"{short(row['device'])} W={row['W_um']:g} um L={row['L_um']:g} um at "
@@ -113,9 +106,12 @@ def command_stress(args):
 
 
 def kit_profiles(workloads, corners):
-    """The DVFS profiles of the kit, held to its devices' rated supply."""
+    """The DVFS profiles of the kit, held to its devices' rated supply; a kit without a
+    dvfs.toml has none."""
     from serviceage.bti.dvfs import load_profiles
     from serviceage.config import kit_file, load_devices
+    if not kit_file("dvfs.toml").is_file():
+        return {}
     return load_profiles(kit_file("dvfs.toml"), workloads, corners, load_devices().rated_vdd)
 
 
@@ -211,7 +207,7 @@ def command_liberty(args):
     chosen = selected(args.cell, cells, "cell")
     workloads = None
     for corner in built_corners(selected(args.corner, corners, "corner"), "liberty"):
-        name = f"serviceage__{corner.name}"
+        name = library_name(corner.name)
         comments = []
         if corner.aged and corner.profile:
             from serviceage.bti.dvfs import guard_corners
@@ -381,8 +377,8 @@ def command_shift_proof(args):
     from serviceage.config import load_devices
     devices = load_devices()
     workloads = load_workloads()
-    wrappers = write_wrappers(devices, kit_build() / "bti" / "wrappers.spice")
-    path = kit_build() / "vt" / "shift_proof.csv"
+    wrappers = write_wrappers(devices, BUILD / "bti" / "wrappers.spice")
+    path = BUILD / "vt" / "shift_proof.csv"
     shift_proof(devices, workloads, path, wrappers, build_dir=BUILD, jobs=args.jobs)
     rows, failures = check_proof(path, expected_rows(devices, workloads))
     for failure in failures:
@@ -395,8 +391,9 @@ def command_shift_proof(args):
         raise SystemExit(f"{len(failures)} shift-proof row(s) failed")
 
 
-# the aged corners at which the derate-magnitude check also runs the hand class table's shifts
-HAND_CORNERS = ("tt_025C_1v20_5y_w98_in0", "tt_025C_1v20_5y_w98_in1")
+# the Table I row at whose corners the derate-magnitude check also runs the hand class
+# table's shifts, with every input low and with every input high
+HAND_ROW = "w98"
 
 
 def chosen_cells(args, cells):
@@ -411,14 +408,14 @@ def command_check(args):
     from serviceage.checks import input_cap, kit_median, slew_axis
     failures = 0
     if args.what in ("slew-axis", "all"):
-        for path in sorted((BUILD / "lib").glob("serviceage__*.lib")):
+        for path in sorted((BUILD / "lib").glob(f"{library_name('*')}.lib")):
             failures += slew_axis.report(path)
     if args.what in ("input-cap", "all"):
         _, cells, _ = load_cells()
         rows = []
         # the second simulations judge the method, so the fresh corners suffice
         for corner in [corner for corner in load_corners().values() if not corner.aged]:
-            library = BUILD / "lib" / f"serviceage__{corner.name}.lib"
+            library = BUILD / "lib" / f"{library_name(corner.name)}.lib"
             rows += input_cap.run(list(cells.values()), corner, library, BUILD, build_dir=BUILD)
         failures += input_cap.report(rows)
     if args.what in ("three-state", "all"):
@@ -438,7 +435,7 @@ def command_check(args):
                 slews, loads = grid(cell, corner_axes(axes, corner))
                 targets.append(three_state.Target(
                     cell=cell, corner=corner,
-                    library=BUILD / "lib" / f"serviceage__{corner.name}.lib",
+                    library=BUILD / "lib" / f"{library_name(corner.name)}.lib",
                     characterised=BUILD / "tables" / corner.name / f"{cell.name}.json",
                     netlist=current_netlist(cell, corner, BUILD),
                     left_out=frozenset(table for _, table in listed_here.get(cell.name, ())),
@@ -466,7 +463,7 @@ def command_check(args):
         for corner in [corner for corner in built_corners(chosen_corners(args, load_corners()),
                                                           "derate sense") if corner.aged]:
             rows += derate_sense.judge(corner, cells, BUILD / "derate" / f"{corner.name}.csv",
-                                       BUILD / "stress", kit_build() / "vt" / "fits.json",
+                                       BUILD / "stress", BUILD / "vt" / "fits.json",
                                        polarity)
         chosen = {cell.name for cell in chosen_cells(args, cells)}
         rows = [row for row in rows if row.cell in chosen]
@@ -485,7 +482,8 @@ def command_check(args):
         # the hand class table and Table I give the shifts of a second run at the w98 corners
         hand = {}
         table_i = read_table_i(TABLE_I)
-        for corner in [corner for corner in corners if corner.name in HAND_CORNERS]:
+        for corner in [corner for corner in corners
+                       if corner.workload == HAND_ROW and not corner.profile]:
             classes = read_hand_classes(level=corner.stress_level)
             hand[corner.name] = {name: hand_shifts(corner, classes[name], table_i)
                                  for name in classes if name in built(corner)}
@@ -536,19 +534,20 @@ def command_paths(args):
 
 def command_ring(args):
     from serviceage.config import load_devices
-    from serviceage.studies.ring import CELL, FRESH, report, run
+    from serviceage.studies.ring import CELL, fresh_of_ring, report, run
     _, cells, _ = load_cells()
     corners = load_corners()
+    fresh = fresh_of_ring(corners)
     aged = []
     for corner in corners.values():
-        if not corner.aged or fresh_of(corner, corners).name != FRESH:
+        if not corner.aged or fresh_of(corner, corners).name != fresh.name:
             continue
         if at_corner([cells[CELL]], corner):
             aged.append(corner)
         else:
             print(f"ring: {corner.name} is left to the full build, because this build holds "
                   f"no {CELL} there")
-    rows, check = run(corners[FRESH], aged, cells, BUILD, load_devices().polarity,
+    rows, check = run(fresh, aged, cells, BUILD, load_devices().polarity,
                       jobs=getattr(args, "jobs", None))
     failures = report(rows, check)
     if failures:
@@ -563,6 +562,9 @@ def command_dvfs(args):
     corners = load_corners()
     workloads = load_workloads()
     profiles = kit_profiles(workloads, corners)
+    if not profiles:
+        print(f"dvfs: {shown_kit_file('dvfs.toml')} does not exist, so the kit steps no supply")
+        return
     found, checks = run(profiles, load_model(), workloads, corners, cells, load_devices(), BUILD,
                         jobs=getattr(args, "jobs", None))
     failures = report(found, checks, BUILD / "dvfs")
@@ -812,10 +814,14 @@ def main(argv=None):
     if jobs is not None and jobs < 1:
         raise SystemExit(f"{command}: --jobs {jobs} must be 1 or more")
 
-    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL
+    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL, BUILD
     start = time.time()
+    # a kit other than sky130 builds under build/KIT, so that no table of two kits meets
+    root = BUILD
     try:
         use_kit(args.kit)
+        if args.kit != DEFAULT_KIT:
+            BUILD = root / args.kit
         if args.command != "libs":
             sample = recorded_sample(command + (" --aged-sample" if getattr(
                 args, "aged_sample", False) else ""))
@@ -831,6 +837,7 @@ def main(argv=None):
         raise SystemExit(130) from None
     finally:
         AGED_SAMPLE, AGED_CORNERS, AGED_FULL = None, (), ()
+        BUILD = root
     print(f"{command}: {time.time() - start:.1f} s", file=sys.stderr)
 
 

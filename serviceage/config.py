@@ -602,6 +602,13 @@ def supply_lines(vdd_text, pins=None):
                      for pin, level in pins)
 
 
+def library_name(corner_name, data=None):
+    """The Liberty library of a corner: library_name of cells.toml (serviceage for sky130,
+    serviceage_sg13g2 for sg13g2), two underscores and the corner."""
+    data = data if data is not None else current_cells_data()
+    return f"{data.get('library_name', 'serviceage')}__{corner_name}"
+
+
 def current_cells_data():
     """The kit's cells.toml as read, again only when it changes."""
     path = kit_file("cells.toml")

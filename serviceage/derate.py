@@ -4,6 +4,7 @@ from pathlib import Path
 
 from serviceage.errors import ServiceageError
 from serviceage.files import csv_rows, read_tables, write_if_changed
+from serviceage.config import library_name
 
 # A ratio of delays is formed only where the fresh delay is positive and at least this share
 # of the input slew. At slow ramps an edge can cross 50 percent at the output before the input
@@ -152,7 +153,7 @@ def tcl_text(corner, fresh_library, derates, cells):
                              f"missing its check. OpenSTA applies no derate to "
                              f"this edge, so this file times it fresh, while the greatest "
                              f"measured ratio is {row['derate']:.6f}: time the cell with "
-                             f"serviceage__{corner}")
+                             f"{library_name(corner)}")
                 continue
             lines.append(f"set_timing_derate -late -cell_delay -{edge} {row['derate']:.6f} "
                          f"[get_lib_cells {fresh_library}/{cell}]")
@@ -173,7 +174,7 @@ def write_derates(corner, fresh_corner, cells, tables_dir, out_dir, left_out=())
     csv_path = write_if_changed(Path(out_dir) / f"{corner.name}.csv",
                                 csv_text(corner.name, fresh_corner.name, rows))
     tcl_path = write_if_changed(Path(out_dir) / f"{corner.name}.tcl",
-                                tcl_text(corner.name, f"serviceage__{fresh_corner.name}",
+                                tcl_text(corner.name, library_name(fresh_corner.name),
                                          derates, names))
     return csv_path, tcl_path, rows, derates
 

@@ -307,8 +307,8 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
             raise ReportError(f"no {', '.join(empty)} item at {corner} in {signoff_path} or "
                               f"{build / 'three_state'}")
     aged = [corner for corner in corners if corner.aged]
-    from serviceage.studies.ring import FRESH
-    ring_vdd = next((corner.vdd for corner in corners if corner.name == FRESH), None)
+    from serviceage.studies.ring import RING_VDD
+    ring_vdd = RING_VDD
     ring, hand = read_ring(build / "ring" / "ring.csv", build / "ring" / "hand.csv",
                            [corner.name for corner in aged if corner.vdd == ring_vdd])
     paths, ways = read_paths(build / "paths", timed,

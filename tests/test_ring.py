@@ -239,7 +239,7 @@ def test_a_fits_file_without_the_cell_devices_fails(build, cells, corners):
 
 
 def test_the_hand_corner_is_required(build, cells, corners):
-    with pytest.raises(RingError, match="needs the aged corner"):
+    with pytest.raises(RingError, match="needs the Table I corner of row w98 with every input low"):
         ring.run(corners[FRESH], [], cells, build, load_devices().polarity,
                  run_decks=recorded_runs, time_path=recorded_sta)
 

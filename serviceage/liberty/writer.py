@@ -1,7 +1,7 @@
 import re
 from pathlib import Path
 
-from serviceage.config import expand, shown_kit_file
+from serviceage.config import current_devices, expand, power_pins, shown_kit_file
 from serviceage.errors import ServiceageError
 from serviceage.files import read_tables, write_atomic
 
@@ -67,20 +67,18 @@ def kept_tables(timing_type, left_out):
     return [table for table in TABLES if ("rise" if "rise" in table else "fall") not in gone]
 
 
-def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
+def cell_lines(cell, tables, area, name=None, note=None, left_out=(), power=None):
     """Liberty lines of one cell; `left_out` holds (timing type, delay table) pairs whose
     model misses its check and is not written."""
     name = name or cell.name
+    power = power or power_pins()
+    ground, supply = rails(power)
     slews, loads = tables["slews_ns"], tables["loads_pf"]
     template = template_name(slews, loads)
     lines = [f'    cell ("{name}") {{']
     if note:
         lines.append(f"        /* {note} */")
-    lines += [f"        area : {area:.6g};",
-              '        pg_pin ("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; voltage_name : "VGND"; }',
-              '        pg_pin ("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; voltage_name : "VNB"; }',
-              '        pg_pin ("VPB") { pg_type : "nwell"; physical_connection : "device_layer"; voltage_name : "VPB"; }',
-              '        pg_pin ("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; voltage_name : "VPWR"; }']
+    lines += [f"        area : {area:.6g};", *pg_lines(power)]
     for pin in cell.inputs:
         caps = tables["pins"][pin]
         lines += [f'        pin ("{pin}") {{',
@@ -89,8 +87,8 @@ def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
                   f'            rise_capacitance : {caps["rise_capacitance"]:.6g};',
                   f'            fall_capacitance : {caps["fall_capacitance"]:.6g};',
                   f"            max_transition : {slews[-1]:.10g};",
-                  '            related_ground_pin : "VGND";',
-                  '            related_power_pin : "VPWR";',
+                  f'            related_ground_pin : "{ground}";',
+                  f'            related_power_pin : "{supply}";',
                   "        }"]
     lines += [f'        pin ("{cell.output}") {{',
               '            direction : "output";',
@@ -103,8 +101,8 @@ def cell_lines(cell, tables, area, name=None, note=None, left_out=()):
                   f'            fall_capacitance : {caps["fall_capacitance"]:.6g};']
     lines += [f"            max_capacitance : {loads[-1]:.10g};",
               f"            max_transition : {slews[-1]:.10g};",
-              '            related_ground_pin : "VGND";',
-              '            related_power_pin : "VPWR";']
+              f'            related_ground_pin : "{ground}";',
+              f'            related_power_pin : "{supply}";']
     for arc in tables["arcs"]:
         timing_type = arc.get("timing_type", "combinational")
         kept = kept_tables(timing_type, left_out)
@@ -159,19 +157,60 @@ def template_lines(name, slews, loads, pad):
             f"{pad}}}"]
 
 
-def library_lines(library_name, corner, header, templates, comments):
+def unit(value):
+    return str(value).strip('"')
+
+
+def voltage_order(power):
+    """The power pins in the order of the voltage maps: the supply rail and its well, then
+    the ground rail and its well."""
+    supplies = [pair for pair in power if pair[1]]
+    return supplies[::-1] + [pair for pair in power if not pair[1]]
+
+
+def pg_lines(power):
+    """The pg_pin groups of a cell. sky130's four pins pair each rail with its well; a kit of
+    two pins (sg13g2: VDD and VSS) has no separate wells."""
+    names = {pin for pin, _ in power}
+    if names == {"VGND", "VNB", "VPB", "VPWR"}:
+        pad = "        pg_pin "
+        return [pad + '("VGND") { pg_type : "primary_ground"; related_bias_pin : "VNB"; '
+                'voltage_name : "VGND"; }',
+                pad + '("VNB") { pg_type : "pwell"; physical_connection : "device_layer"; '
+                'voltage_name : "VNB"; }',
+                pad + '("VPB") { pg_type : "nwell"; physical_connection : "device_layer"; '
+                'voltage_name : "VPB"; }',
+                pad + '("VPWR") { pg_type : "primary_power"; related_bias_pin : "VPB"; '
+                'voltage_name : "VPWR"; }']
+    if len(power) != 2 or {level for _, level in power} != {0, 1}:
+        raise LibertyError(f"power pins {sorted(names)} are neither sky130's four nor one "
+                           "supply and one ground")
+    return [f'        pg_pin ("{pin}") {{ pg_type : '
+            f'"{"primary_power" if level else "primary_ground"}"; voltage_name : "{pin}"; }}'
+            for pin, level in sorted(power)]
+
+
+def rails(power):
+    """The primary ground and power pin, which every signal pin names."""
+    grounds = [pin for pin, level in power if not level]
+    supplies = [pin for pin, level in power if level]
+    return grounds[0], supplies[-1]
+
+
+def library_lines(library_name, corner, header, templates, comments, power=None):
     """Header lines of a library; templates maps each template name to its (slews, loads)."""
+    power = power or power_pins()
     pad = "    "
     last_slew = max(slews[-1] for slews, _ in templates.values())
     lines = [f"/* {comment} */" for comment in comments]
     lines += [f'library ("{library_name}") {{',
               f'{pad}technology ("cmos");',
               f'{pad}delay_model : "table_lookup";',
-              f'{pad}time_unit : "1ns";',
-              f'{pad}voltage_unit : "1V";',
-              f'{pad}current_unit : "1mA";',
-              f'{pad}leakage_power_unit : "1nW";',
-              f'{pad}pulling_resistance_unit : "1kohm";',
+              f'{pad}time_unit : "{unit(header["time_unit"])}";',
+              f'{pad}voltage_unit : "{unit(header["voltage_unit"])}";',
+              f'{pad}current_unit : "{unit(header["current_unit"])}";',
+              f'{pad}leakage_power_unit : "{unit(header["leakage_power_unit"])}";',
+              f'{pad}pulling_resistance_unit : "{unit(header["pulling_resistance_unit"])}";',
               f'{pad}capacitive_load_unit (1, "pf");']
     for key in ["input_threshold_pct_rise", "input_threshold_pct_fall",
                 "output_threshold_pct_rise", "output_threshold_pct_fall",
@@ -182,10 +221,8 @@ def library_lines(library_name, corner, header, templates, comments):
     lines += [f"{pad}nom_process : 1;",
               f"{pad}nom_temperature : {corner.temp:g};",
               f"{pad}nom_voltage : {corner.vdd:g};",
-              f'{pad}voltage_map ("VPWR", {corner.vdd:g});',
-              f'{pad}voltage_map ("VPB", {corner.vdd:g});',
-              f'{pad}voltage_map ("VGND", 0);',
-              f'{pad}voltage_map ("VNB", 0);',
+              *(f'{pad}voltage_map ("{pin}", {corner.vdd if level else 0:g});'
+                for pin, level in voltage_order(power)),
               f'{pad}default_operating_conditions : "{corner.name}";',
               f'{pad}operating_conditions ("{corner.name}") {{',
               f"{pad}    process : 1;",
@@ -202,10 +239,15 @@ def library_lines(library_name, corner, header, templates, comments):
     return lines
 
 
+KITS = {"sky130": ("the sky130 combined models", "sky130_fd_sc_hd"),
+        "ihp": ("the sg13g2 PSP models", "sg13g2_stdcell")}
+
+
 def write_library(path, library_name, corner, header, cells, tables_dir, lef, rename=None,
                   comments=(), left_out=None):
     """One corner's Liberty file from the characterised tables; rename maps cell to kit name,
     and left_out each cell's (timing type, delay table) pairs that are not written."""
+    models, library = KITS[current_devices().family]
     rename = rename or {}
     left_out = left_out or {}
     all_tables = {}
@@ -218,9 +260,10 @@ def write_library(path, library_name, corner, header, cells, tables_dir, lef, re
         if all_tables[cell.name]["slews_ns"] != first["slews_ns"]:
             raise LibertyError(f"{cell.name} at {corner.name} has another slew axis")
     comment_lines = [f"Written by serviceage liberty from {Path(tables_dir) / corner.name}, "
-                     "characterised with ngspice on the sky130 combined models."]
+                     f"characterised with ngspice on {models}."]
     comment_lines += list(comments)
-    comment_lines.append("Each cell's area is the SIZE of its sky130_fd_sc_hd counterpart in the kit's LEF.")
+    comment_lines.append(f"Each cell's area is the SIZE of its {library} counterpart in the kit's "
+                         "LEF.")
     templates = {}
     for cell in cells:
         slews, loads = all_tables[cell.name]["slews_ns"], all_tables[cell.name]["loads_pf"]

@@ -3,7 +3,8 @@ import math
 from dataclasses import dataclass, replace
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines, power_pins, spice_init, supply_lines
+from serviceage.config import (ROOT, library_name, model_lines, power_pins, spice_init,
+                               supply_lines)
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
 from serviceage.studies.paths.gate import LIMIT_PERCENT, error_pct
@@ -12,8 +13,8 @@ from serviceage.spice.runner import Deck
 
 CELL = "sa_inv_1"
 PATH = "ring"
-FRESH = "tt_025C_1v20"
-HAND_CORNER = "tt_025C_1v20_5y_w98_in0"
+RING_VDD = 1.2                  # V, the supply of Table I, where the ring runs
+HAND_ROW = "w98"                # the Table I row whose ring is run again with gate sources
 HAND_LIMIT_PERCENT = 10.0
 FIRST_RISE = 5
 LAST_RISE = 15
@@ -273,9 +274,24 @@ def ring_deck(path, module, spef, corner, netlist, guess_ns, name, note):
 
 # RUN
 
+def fresh_of_ring(corners):
+    """The kit's fresh corner at the ring's supply."""
+    found = [corner for corner in corners.values() if not corner.aged and corner.vdd == RING_VDD]
+    if len(found) != 1:
+        raise RingError(f"the ring runs at {RING_VDD:g} V, where the kit has {len(found)} fresh "
+                        "corners")
+    return found[0]
+
+
+def hand_of(aged):
+    """The Table I corner of the hand row with every input low, among the aged corners."""
+    return next((corner for corner in aged if corner.workload == HAND_ROW and not corner.profile
+                 and corner.stress_level == 0 and corner.vdd == RING_VDD), None)
+
+
 def sta_period(corner, path, cells, spef_file, build_dir, time_path):
     """Rise plus fall arrival of the cut-open ring, loaded by the first stage's own input."""
-    library = Path(build_dir) / "lib" / f"serviceage__{corner.name}.lib"
+    library = Path(build_dir) / "lib" / f"{library_name(corner.name)}.lib"
 
     # The path's own load_pf in the kit's paths.toml belongs to the timed paths, so the ring
     # overrides it here with the input pin capacitance of the corner's library.
@@ -323,9 +339,10 @@ def run(fresh, aged, cells, build_dir, polarity, paths=None, jobs=None, run_deck
     out = build_dir / "ring"
     cell = cells[CELL]
     path = paths[PATH]
-    hand_corner = next((corner for corner in aged if corner.name == HAND_CORNER), None)
-    if fresh.aged or fresh.name != FRESH or hand_corner is None:
-        raise RingError(f"the ring runs at {FRESH} and needs the aged corner {HAND_CORNER}")
+    hand_corner = hand_of(aged)
+    if fresh.aged or fresh.vdd != RING_VDD or hand_corner is None:
+        raise RingError(f"the ring runs at a fresh corner of {RING_VDD:g} V and needs the "
+                        f"Table I corner of row {HAND_ROW} with every input low")
 
     # WIRES
     module = read_verilog(path.verilog, cells)
@@ -361,8 +378,8 @@ def run(fresh, aged, cells, build_dir, polarity, paths=None, jobs=None, run_deck
                     vt_V=vt, alpha=alpha, sta_period_ns=sta[corner.name],
                     sta_fresh_period_ns=sta[fresh.name])
             for corner in [fresh, *aged]]
-    reported = next(row for row in rows if row.corner == HAND_CORNER)
-    check = HandCheck(corner=HAND_CORNER, reported=reported.df_over_f,
+    reported = next(row for row in rows if row.corner == hand_corner.name)
+    check = HandCheck(corner=hand_corner.name, reported=reported.df_over_f,
                       hand=frequency_change(periods["hand"], periods["hand_zero"]))
     write_csv(out / "ring.csv", COLUMNS, [row.values() for row in rows])
     write_csv(out / "hand.csv", HAND_COLUMNS, [check.values()])

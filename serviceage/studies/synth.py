@@ -11,7 +11,7 @@ from pathlib import Path
 from liberty.parser import parse_liberty
 
 from serviceage.liberty.reader import text
-from serviceage.config import ROOT
+from serviceage.config import ROOT, library_name
 from serviceage.errors import ServiceageError
 from serviceage.files import write_atomic, write_if_changed
 from serviceage.studies.cache import CacheError, Key, cached_run
@@ -378,7 +378,7 @@ def synth_all(corners, lib_dir, out_dir, command="serviceage synth", cache_dir=N
     cache_dir = Path(out_dir).parent / "cache" if cache_dir is None else cache_dir
     failures = []
     for corner in corners:
-        library = Path(lib_dir) / f"serviceage__{corner.name}.lib"
+        library = Path(lib_dir) / f"{library_name(corner.name)}.lib"
         folder = Path(out_dir) / corner.name
         try:
             result = run(library, folder, cache_dir)

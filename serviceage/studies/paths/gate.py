@@ -5,6 +5,7 @@ from pathlib import Path
 
 from serviceage.errors import ServiceageError
 from serviceage.files import write_if_changed
+from serviceage.config import library_name
 
 LIMIT_PERCENT = 10.0
 COLUMNS = ["path", "input_edge", "output_edge", "sta_ns", "sdf_ns", "ngspice_ns", "error_pct",
@@ -165,7 +166,7 @@ def run(corners, paths, cells, header, build_dir, jobs=None, time_path=None, wri
     for (corner, path, deck), values in zip(decks, results):
         ngspice = read_delays(deck, values, corner.vdd, header)
         write_nodes(out / corner.name / f"{path.name}.nodes.csv", ngspice)
-        library = build_dir / "lib" / f"serviceage__{corner.name}.lib"
+        library = build_dir / "lib" / f"{library_name(corner.name)}.lib"
         if not library.is_file():
             raise PathGateError(f"{library}: no such file; `serviceage liberty` writes it")
         sta = time_path(corner, path, library.resolve(), Path(wired[path.name][1]).resolve(),
@@ -237,7 +238,7 @@ def ways(rows, aged_corners, fresh_of, paths, build_dir, time_path=None):
     out = build_dir / "paths"
     found = []
     for corner in aged_corners:
-        fresh = build_dir / "lib" / f"serviceage__{fresh_of(corner).name}.lib"
+        fresh = build_dir / "lib" / f"{library_name(fresh_of(corner).name)}.lib"
         tcl = build_dir / "derate" / f"{corner.name}.tcl"
         flat = flat_derate(tcl)
         for path in paths:
