@@ -12,20 +12,20 @@ $(VENV)/installed: pyproject.toml
 	$(STAGE) env sh -c '$(PYTHON) -m venv $(VENV) && $(BIN)/pip install -q --upgrade pip && $(BIN)/pip install -q -e ".[test]"'
 	touch $@
 
-# One process runs the chain and prints each stage's time: sweep, vt, shift-proof, stress and
-# its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
+# One process a kit runs the chain and prints each stage's time: sweep, vt, shift-proof, stress
+# and its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
 # input-capacitance and three-state checks, the mapping of a design onto every library, the
-# timed paths, the ring oscillator and the DVFS profiles. The sg13g2 kit builds its devices alone
-# (sweeps, thresholds, shift proof) until its cells come.
+# timed paths, the ring oscillator and the DVFS profiles. sky130 builds under build/, sg13g2
+# under build/sg13g2/.
 libs: env
 	$(STAGE) libs $(BIN)/serviceage libs
-	$(STAGE) devices-sg13g2 $(BIN)/serviceage --kit sg13g2 devices
+	$(STAGE) libs-sg13g2 $(BIN)/serviceage --kit sg13g2 libs
 
-# CI's build: every cell at the fresh corners and the [aged_sample] cells of
-# config/sky130/cells.toml at the aged ones, so that it ends within 60 minutes on two cores
+# CI's build: every cell at the fresh corners and the [aged_sample] cells of each kit's
+# cells.toml at the aged ones, so that it ends within 60 minutes on two cores
 libs-sample: env
 	$(STAGE) libs-sample $(BIN)/serviceage libs --aged-sample
-	$(STAGE) devices-sg13g2 $(BIN)/serviceage --kit sg13g2 devices
+	$(STAGE) libs-sample-sg13g2 $(BIN)/serviceage --kit sg13g2 libs --aged-sample
 
 pytest: env
 	$(STAGE) pytest $(BIN)/pytest -q
@@ -34,6 +34,9 @@ signoff: env
 	$(STAGE) signoff-serviceage $(SIGNOFF) run signoff/serviceage.toml -D build=sample
 	$(STAGE) signoff-counterparts $(SIGNOFF) run signoff/counterparts.toml
 	$(STAGE) kit-median $(BIN)/serviceage check kit-median
+	$(STAGE) signoff-serviceage-sg13g2 $(SIGNOFF) run signoff/serviceage_sg13g2.toml -D build=sample
+	$(STAGE) signoff-counterparts-sg13g2 $(SIGNOFF) run signoff/counterparts_sg13g2.toml
+	$(STAGE) kit-median-sg13g2 $(BIN)/serviceage --kit sg13g2 check kit-median
 
 # The report reads what signoff wrote, so it comes last. For the full build run it by hand after
 # `make libs` and `signoff run` on both configurations.

@@ -973,8 +973,8 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        a missing table and ``serviceage characterise`` built seven minutes of decks that CI
        leaves out.
      - high
-     - ``serviceage libs --aged-sample`` records the sample in build/sample.toml before the
-       first stage, and ``serviceage libs`` removes it. Every other command reads the record,
+     - ``serviceage libs --aged-sample`` records the sample in build/sample.toml
+       (build/KIT/sample.toml for a kit other than sky130, A63) before the first stage, and ``serviceage libs`` removes it. Every other command reads the record,
        so a stage alone builds, checks and times what the sample build does. A record that
        differs from [aged_sample] or belongs to another kit stops the command, naming what to
        run. ``serviceage report --aged-sample`` on a build without a record stops.
@@ -1075,3 +1075,106 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        kit's profiles, the split step at equal and a hair-above levels, a profile file
        naming itself in each message); tests/test_bti_model.py (an exponent of zero and a
        negative one refused); tests/test_report.py (the recovery note, the verdict column).
+   * - A63
+     - The design puts every kit's corners in build/CORNER/ and its libraries in build/lib/,
+       since corner names are unique across kits. Much of build/ is not per corner: the
+       sample record, the device sweeps, the thresholds and wrappers, the SPEF files of the
+       paths (both kits name them chain, enable and ring), the ring's CSV files, the report,
+       the grid study and the cache. Two kits in one folder would overwrite each other, and
+       the second kit's sample record would stop every stage of the first (A54).
+     - medium
+     - A kit other than sky130 builds the same tree under build/KIT/ (``kit_build`` in the
+       command line), so the sg13g2 libraries are build/sg13g2/lib/serviceage_sg13g2__CORNER.lib.
+       signoff writes the runs of every kit to build/signoff/, and its configurations name
+       the sg13g2 paths. The sg13g2 device sweeps ran once more when their cache moved. This
+       is a change of the architecture, reviewed by reading with the rest of the sg13g2 part
+       (A69).
+     - tests/test_cli.py (the report of either kit finds the other's build and signoff run,
+       the sg13g2 sample record beside sky130's); CI runs both kits in one build/.
+   * - A64
+     - At 2 percent of VDD the held current of sa_ebufn_2's disable to 0, 26 uA, fell to its
+       tenth and rose back past it as te and teb coupled charge into Z, so the measured time
+       jumped between neighbouring slews: 137 ps at 0.33 ns and 273 ps at 0.64 ns, 594 ps at
+       3.25 ns and 449 ps at 4 ns (tt corner, the grid study missed 42 of 1320 midpoints).
+     - high
+     - The hold is a share of VDD of the kit, disable_hold_share of cells.toml: 5 percent on
+       sg13g2, where the coupled current stays under the tenth of 62 uA and the time rises
+       smoothly with the slew (a scratch run of the deck at 2, 5 and 12 percent). sky130 keeps
+       2 percent, and its decks are unchanged.
+     - tests/test_three_state.py (each kit's hold in the held-current deck and the
+       characteriser's pull); tests/test_config.py (a share at and just inside 0 and 0.5);
+       ``serviceage --kit sg13g2 grid-study`` (results notes, sg13g2 cells and libraries).
+   * - A65
+     - sa_ebufn_2's enable to 1 rose in two steps: nz kept VDD less a threshold from the last
+       time Z was driven high and dumped it onto Z as te rose, lifting Z by about a fifth of
+       the swing before teb let XMPT drive. The 20 percent crossing fell on that step or after
+       it depending on the load, so rise_transition went from 77.1 ps at 7.4 fF to 69.7 ps
+       at 9 fF, and the grid study missed where no load axis could follow it.
+     - medium
+     - Two keepers hold the inner stack nodes at their rails while Z is released, XMNK (nz to
+       VSS, gate teb) and XMPK (pz to VDD, gate te); both are off while Z is driven, so the A
+       to Z stack is unchanged. The enable rise_transition then grows steadily with the load
+       (51.3 ps at 5.5 fF to 78.0 ps at 12 fF in a scratch run with the first keeper widths,
+       0.55 and 0.84 um; the cell keeps 0.74 and 1 um, A66).
+     - ``serviceage --kit sg13g2 grid-study``; the stress-class check with the keepers in
+       tests/cases/sg13g2/hand_classes.csv.
+   * - A66
+     - With the keepers, an enable point of sa_ebufn_2 at w98 stopped ngspice with "timestep
+       too small" at 20 ps, the start of the cell's own disable edge: the lead-in of A17 lifts
+       the step limit and tightens the truncation control from the start of the run, over
+       edges of 10 ps and 1 ps. Keepers of 0.74 and 1 um instead of 0.55 and 0.84 um moved the
+       failure to another point.
+     - medium
+     - An enable point takes no lead-in. This changes the enable decks of sky130's sa_ebufn_1
+       too, so the full build characterises it again. A failed point still stops the stage;
+       no point is filled in.
+     - tests/test_decks.py (an enable point has one stop condition and no resume); the full
+       builds of both kits.
+   * - A67
+     - sg13g2's tech LEF states no CAPACITANCE or RESISTANCE unit, has a PROPERTYDEFINITIONS
+       block whose LAYER lines are not layers, and names its routing layers Metal1 and Metal2.
+     - low
+     - The LEF reader takes a unit left out of UNITS as the LEF's own (picofarads, ohms),
+       refuses another, and skips PROPERTYDEFINITIONS; paths.toml names its routing layers.
+     - tests/test_paths_spef_writer.py (a LEF without the two units reads the same, a stated
+       other unit and an unended PROPERTYDEFINITIONS refused, sg13g2's Metal1 by hand, a
+       repeated or empty layers list refused).
+   * - A68
+     - Parts that named sky130 alone: the Yosys techmap of the three-state buffer, the hand
+       class table, the netlist and Tcl comments naming build/stress and build/derate, the
+       counterparts library's comment, the pending rows (checked against sky130's cells and
+       corners only), and the command line, which left the kit of one call set for the next
+       call in the same process.
+     - medium
+     - synth/tbuf_map.v is a template filled from the kit's one three-state cell; each kit has
+       its hand class table; the comments name the files as built; a pending row may name a
+       cell and corner of any kit, the cell always of the corner's kit; the kit is restored
+       after each call.
+     - tests/test_synth.py (the techmap of each kit, a kit of no or two three-state cells, a
+       cell of two data inputs, a template without its field); tests/test_stress_classes.py;
+       tests/test_stress.py; tests/test_derate.py; tests/test_cli.py (rows of either kit).
+   * - A69
+     - The reading review of the sg13g2 part found: no committed sg13g2 samples for the
+       rebuilt check; ``serviceage --kit sg13g2 report`` reading signoff's runs from
+       build/sg13g2/signoff; A63 to be written down; the hold share, the sg13g2 hand table
+       and several refusals without a test; power pins accepted without a supply or ground or
+       with a pin twice; any library_name accepted; sky130 words left in the report, a
+       comment and the method notes; a pending row free to pair a cell with another kit's
+       corner; the report now needing every kit's build.
+     - medium
+     - samples/sg13g2/ holds the two samples; signoff's runs are read from build/signoff for
+       every kit; rows A63 to A68; tests for each; power_pins needs each pin once and both
+       rails; library_name must be a name; the words are the kit's; the README says that the
+       report reads every kit's build.
+     - tests/test_cli.py, tests/test_config.py, tests/test_liberty_writer.py,
+       tests/test_three_state.py, tests/test_stress_classes.py, tests/test_synth.py.
+   * - A70
+     - The derate-sense check's networks are the devices whose channels join the output to a
+       supply, so sa_ebufn_2's pull-down and pull-up networks take in the keepers XMNK and
+       XMPK, which are off while Z is driven. The first-order figure printed beside the sense
+       counts their shifts.
+     - low
+     - None. The sense gate holds, because every shift of a network is positive, and the
+       figure is printed, not gated; the derate-magnitude check simulates the cell with its
+       shifts and judges the magnitude.
+     - ``serviceage --kit sg13g2 check derate-sense`` in the sg13g2 build.

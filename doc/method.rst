@@ -45,7 +45,10 @@ above is only its limit. Where the run to that threshold would take more than 10
 steps (a slow ramp holding back a buffered output), the step limit is lifted to a fiftieth of
 the window until the output has moved a tenth of VDD, and that point runs at trtol 0.005
 instead of the deck's 0.15; the fortieth of the expected output transition applies again from
-there. Disable points and the charge point keep their whole window and the step above.
+there. An enable point takes no lead-in, because its run opens with the cell's own disable
+edge and the pull, edges of 10 ps and 1 ps; with the lifted limit and the tight tolerance over
+them ngspice stopped with a timestep too small on sa_ebufn_2 of sg13g2 at w98. Disable points
+and the charge point keep their whole window and the step above.
 
 Transitions are written as the measured 20 to 80 percent time divided by the slew derate.
 
@@ -67,8 +70,8 @@ edge, is printed beside each comparison and is not judged.
 Three-state cell
 ----------------
 
-sa_ebufn_1's Z has function "A" and three_state "TE_B". A to Z is a combinational arc
-measured with TE_B low. TE_B to Z has a three_state_enable arc (negative_unate) and a
+sa_ebufn_1's Z (sa_ebufn_2's on sg13g2) has function "A" and three_state "TE_B". A to Z is a
+combinational arc measured with TE_B low. TE_B to Z has a three_state_enable arc (negative_unate) and a
 three_state_disable arc (positive_unate). A switch of 1 ohm on, 1 Tohm off joins Z to a source
 in the deck, and holds Z as each measurement needs.
 
@@ -83,8 +86,9 @@ in the deck, and holds Z as each measurement needs.
   the enable series, with signoff's figure of that run).
   Z must stand within 2 percent of VDD of the other rail when the ramp starts, or the stage
   stops. cell_rise and cell_fall are the delay to Z rising and falling, with their transitions.
-* Disable. Z is held by the switch 2 percent of VDD off its enabled rail, so the stage carries
-  a current of microamperes, and the disable time runs from TE_B at 50 percent to the last
+* Disable. Z is held by the switch 2 percent of VDD off its enabled rail (sky130; 5 percent on
+  sg13g2, disable_hold_share of the kit's cells.toml), so the stage carries a current of
+  microamperes, and the disable time runs from TE_B at 50 percent to the last
   crossing of a tenth of that current. Less than 0.1 uA before the edge stops the stage. Held
   this way, Z does not depend on the load, so each slew is run at the first load and written
   across the row. cell_fall leaves 1 for Z and cell_rise leaves 0. OpenSTA requires transition
@@ -95,8 +99,8 @@ in the deck, and holds Z as each measurement needs.
 
 Signoff does not simulate disable tables, so the three-state disable check does. It runs
 every disable table again, cell_rise and cell_fall at every corner the cell is built at, in a
-deck of its own on the same definition: Z is tied to an ideal source 2 percent of VDD off its
-enabled rail, and the time runs from TE_B at 50 percent to the last crossing of a tenth of that
+deck of its own on the same definition: Z is tied to an ideal source the kit's hold share of
+VDD off its enabled rail, and the time runs from TE_B at 50 percent to the last crossing of a tenth of that
 source's current before the edge. Each table is run at three points of its own axes: the grid
 point at the middle slew and middle load, the midpoint of the interval a third of the way along
 each axis, and the midpoint of the last interval of each axis. Every level of the other inputs
@@ -166,7 +170,8 @@ build/stress/CORNER/CELL.csv lists each instance with its flavour, W, L, Vgs, cl
 
 The stress-class check (``serviceage check stress-classes``) holds the stress files of
 sa_inv_1, sa_nand2_1 and sa_ebufn_1 at every aged corner built against a class table written
-by hand from their topology with every input low (tests/cases/bti/hand_classes.csv): each
+by hand from their topology with every input low (tests/cases/bti/hand_classes.csv; on sg13g2
+sa_inv_1, sa_nand2_1 and sa_ebufn_2 against tests/cases/sg13g2/hand_classes.csv): each
 instance must carry exactly its hand class and the shift of that class in the corner's row of
 Table I. The table is read from an excerpt of the reference's text (tests/cases/bti/table_i.txt)
 by the reader that tools/extract_workloads.py uses, not from config/workloads.csv, so a wrong
@@ -282,8 +287,10 @@ result also drives a three-state bus, onto each written library with synth/map.t
 
 * ``tribuf`` runs right after ``proc``, because ``synth`` would otherwise fold
   ``enable ? result : 'z`` into ``result``;
-* after ``synth``, each ``$_TBUF_`` becomes sa_ebufn_1 with a ``$_NOT_`` on its enable
-  (TE_B is active low), and ``abc -liberty`` then maps the logic and that inverter;
+* after ``synth``, each ``$_TBUF_`` becomes the kit's three-state cell (sa_ebufn_1, on
+  sg13g2 sa_ebufn_2) with a ``$_NOT_`` on its enable (TE_B is active low), by a techmap that
+  ``serviceage synth`` fills in from synth/tbuf_map.v, and ``abc -liberty`` then maps the
+  logic and that inverter;
 * ``stat -liberty`` gives the cell counts and the area.
 
 ABC's mapper needs a buffer cell, and on a library without one Yosys 0.69 ends with
@@ -309,10 +316,12 @@ library and the path's SPEF, and by one ngspice deck rendered from templates/pat
 includes the tt model files and the build netlists of the path's cells at that corner, as the
 characterisation deck does, and goes through the same runner and cache.
 
-* The netlist sta/paths/NAME.v is read by a small structural reader: one module, scalar ports
-  and wires, instances of our cells with named connections, and 1'b0 or 1'b1 on a side input.
+* The netlist sta/paths/NAME.v (sta/paths/sg13g2/ for that kit's chain and enable) is read by
+  a small structural reader: one module, scalar ports and wires, instances of our cells with
+  named connections, and 1'b0 or 1'b1 on a side input.
   An unknown cell or pin, a pin left open, and a net that nothing drives or nothing reads are
-  refused. A tied pin is joined to VGND or VPWR in the deck.
+  refused. A tied pin is joined to the kit's ground or supply pin in the deck (VGND or VPWR on
+  sky130, VSS or VDD on sg13g2).
 * The deck reads build/paths/NAME.spef back and places each ``*RES`` entry as a resistor and
   each ``*CAP`` entry as a capacitor to ground, so the SPEF is the one description of the
   wires. The ``*CONN`` entries of a net must name exactly its pins and ports in the Verilog,

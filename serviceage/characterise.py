@@ -12,7 +12,7 @@ from serviceage.spice.runner import SimulationError, run_decks
 
 OPPOSITE = {"rise": "fall", "fall": "rise"}
 OPEN_LOAD_PF = 1e-9            # the load left on Z while its own capacitance is measured
-SMALLEST_STAGE_CURRENT = 1e-7  # A; Z held 2 percent off its rail draws microamperes
+SMALLEST_STAGE_CURRENT = 1e-7  # A; Z held a few percent off its rail draws microamperes
 LEVEL_SHARE = 0.02             # Z stands this close to its rail, or to the other one, with a pull on
 
 

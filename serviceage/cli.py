@@ -5,11 +5,12 @@ import time
 from pathlib import Path
 
 from serviceage import config
-from serviceage.config import (DEFAULT_KIT, ROOT, entries, library_name, load_cells, load_corners,
-                               read_toml, shown_kit_file, use_kit)
+from serviceage.config import (DEFAULT_KIT, ROOT, entries, known_kits, library_name, load_cells,
+                               load_corners, read_toml, samples_folder, shown_kit_file, use_kit)
 from serviceage.errors import ServiceageError
 
 BUILD = Path("build")
+BUILD_ROOT = BUILD              # the build of sky130, and the folder of every other kit's build
 # set by `serviceage libs --aged-sample`, or read from the build's sample record by every
 # other command: the cells built at the aged corners, else all
 AGED_SAMPLE = None
@@ -200,7 +201,7 @@ def command_characterise(args):
 
 def command_liberty(args):
     from serviceage.liberty.header import read_header
-    from serviceage.liberty.writer import write_counterpart_netlist, write_library
+    from serviceage.liberty.writer import kit_library, write_counterpart_netlist, write_library
     data, cells, _ = load_cells()
     corners = load_corners()
     header = read_header(data["kit_header"])
@@ -221,7 +222,7 @@ def command_liberty(args):
                 f"({shown_kit_file('dvfs.toml')}), on row {row.percent} percent of Table I: "
                 f"{row.aggressive_v * 1000:.4f} mV on each device stressed with every input at "
                 f"{corner.stress_level} and {row.complementary_v * 1000:.4f} mV on the others; "
-                f"each instance's shift is in build/stress/{corner.name}.")
+                f"each instance's shift is in {BUILD / 'stress' / corner.name}.")
         elif corner.aged:
             from serviceage.bti.model import load_workloads
             workloads = workloads or load_workloads()
@@ -230,7 +231,7 @@ def command_liberty(args):
                 f"Aged by workload row {row.percent} percent of Table I (config/workloads.csv): "
                 f"{row.aggressive_v * 1000:g} mV on each device stressed with every input at "
                 f"{corner.stress_level} and {row.complementary_v * 1000:g} mV on the others, "
-                f"five years at 1.2 V; each instance's shift is in build/stress/{corner.name}.")
+                f"five years at 1.2 V; each instance's shift is in {BUILD / 'stress' / corner.name}.")
         built = at_corner(chosen, corner)
         if sampled(corner):
             comments.append("Built by CI for a fixed sample of cells: "
@@ -247,8 +248,8 @@ def command_liberty(args):
             print(write_library(BUILD / "samples" / f"{name}__{names}.lib", name, corner, header,
                                 sample_cells, BUILD / "tables", data["kit_lef"],
                                 comments=comments + left_out_comments(left_out, sample_cells)
-                                + ["A sample of the corner's library; samples/ holds a copy "
-                                   "of it."], left_out=left_out))
+                                + [f"A sample of the corner's library; {samples_folder()}/ "
+                                   "holds a copy of it."], left_out=left_out))
     reference = corners[data["reference_corner"]]
     kit_cells = [cell for cell in chosen if cell.compared]
     # a --cell choice with no counterpart in it leaves the counterparts library as it is
@@ -258,7 +259,7 @@ def command_liberty(args):
     name = f"counterparts__{reference.name}"
     print(write_library(BUILD / "lib" / f"{name}.lib", name, reference, header, kit_cells,
                         BUILD / "tables", data["kit_lef"], rename=rename,
-                        comments=["Our tables under the names of their sky130_fd_sc_hd "
+                        comments=[f"Our tables under the names of their {kit_library()} "
                                   "counterparts, for the kit comparison."]))
     from serviceage.netlist import current_netlist
     for cell in kit_cells:
@@ -275,15 +276,27 @@ def left_out_comments(left_out, cells):
             for cell_name, tables in sorted(left_out.items()) if cell_name in names]
 
 
+def kits_with_cells():
+    """The kits whose cells are netlisted, each with its cells.toml and corners.toml."""
+    return [kit for kit in known_kits() if (ROOT / "cells" / kit).is_dir()]
+
+
 def listed_items(check, fields, pending=None):
     """The items of signoff/pending's rows of one of our checks, split into `fields`; a row
     whose item has another shape, or names a cell, corner or table that does not exist, is
     refused with its item, so a typo cannot keep a part in."""
     from serviceage.checks.pending import PENDING, PendingError, listed_lines
     from serviceage.files import shown
-    _, cells, _ = load_cells()
-    corners = load_corners()
-    known = {"cell": set(cells), "corner": set(corners), "table": {"cell_rise", "cell_fall"},
+    # one list serves every kit, so a row may name the cells and corners of any of them, a
+    # cell always with a corner of its own kit
+    cells, corners, kit_cells = set(), set(), {}
+    for kit in kits_with_cells():
+        names = set(config.read_toml(ROOT / "config" / kit / "cells.toml").get("cell", {}))
+        cells |= names
+        for row in config.read_toml(ROOT / "config" / kit / "corners.toml").get("corner", []):
+            corners.add(row.get("name"))
+            kit_cells[row.get("name")] = (kit, names)
+    known = {"cell": cells, "corner": corners, "table": {"cell_rise", "cell_fall"},
              "sense": {"positive_unate", "negative_unate"}}
     path = pending or PENDING
     found = []
@@ -296,6 +309,11 @@ def listed_items(check, fields, pending=None):
         for field, value in values.items():
             if field in known and value not in known[field]:
                 raise PendingError(f"{where} names the {field} {value}, which does not exist")
+        if "cell" in values and "corner" in values:
+            kit, names = kit_cells[values["corner"]]
+            if values["cell"] not in names:
+                raise PendingError(f"{where} names the cell {values['cell']} at a corner of "
+                                   f"{kit}, which has no such cell")
         found.append(values)
     return found
 
@@ -495,9 +513,24 @@ def command_check(args):
             raise SystemExit("the derate-magnitude check found no aged corner to judge")
         failures += derate_magnitude.report(rows)
     if args.what in ("kit-median", "all"):
-        failures += kit_median.report(Path(args.reference))
+        failures += kit_median.report(reference_table(args))
     if failures:
         raise SystemExit(f"{failures} check(s) failed")
+
+
+def kit_build(kit):
+    """The build folder of a kit: a kit other than sky130 builds under build/KIT, so that no
+    table of two kits meets. signoff writes its runs of every kit to build/signoff."""
+    return BUILD_ROOT if kit == DEFAULT_KIT else BUILD_ROOT / kit
+
+
+def reference_table(args):
+    """The kit comparison's table that signoff's counterparts run of the kit wrote."""
+    if getattr(args, "reference", None):
+        return Path(args.reference)
+    data, _, _ = load_cells()
+    run = "counterparts" if config.KIT == DEFAULT_KIT else f"counterparts_{config.KIT}"
+    return BUILD_ROOT / "signoff" / run / "models" / f"reference.{data['reference_corner']}.csv"
 
 
 def command_synth(args):
@@ -573,10 +606,9 @@ def command_dvfs(args):
                          f"({BUILD / 'dvfs' / 'hand.csv'})")
 
 
-def command_report(args):
-    from serviceage.bti.model import load_model, load_workloads
-    from serviceage.config import load_devices
-    from serviceage.report import gather, revision, write
+def report_scope(args):
+    """The cells, the corners that signoff's report of this kit's build covers, those with
+    three-state points and those with timed paths, and that signoff report."""
     _, cells, _ = load_cells()
     corners = load_corners()
 
@@ -600,13 +632,50 @@ def command_report(args):
                    if any(cell.three_state and (cell.name in kept or not partial(corner))
                           for cell in cells.values())]
     timed = [corner.name for corner in corners.values() if not partial(corner)]
+    run = "serviceage" if config.KIT == DEFAULT_KIT else f"serviceage_{config.KIT}"
+    signoff = BUILD_ROOT / "signoff" / f"{run}-{'sample' if sample else 'full'}" / "report.json"
+    return cells, corners, three_state, timed, signoff
 
-    build = "sample" if sample else "full"
+
+def other_kit_part(kit, args):
+    """The arcs items and kit comparison of a further kit's build, read under its own build
+    folder and sample record."""
+    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL, BUILD
+    from serviceage.liberty.writer import kit_library
+    from serviceage.report import gather_kit
+    saved = (config.KIT, BUILD, AGED_SAMPLE, AGED_CORNERS, AGED_FULL)
+    try:
+        use_kit(kit)
+        BUILD = kit_build(kit)
+        found = recorded_sample(f"serviceage report ({kit})")
+        AGED_SAMPLE, AGED_CORNERS, AGED_FULL = found if found else (None, (), ())
+        cells, corners, three_state, _, signoff = report_scope(args)
+        data, _, _ = load_cells()
+        return gather_kit(BUILD, list(corners.values()), cells, three_state, signoff,
+                          reference_table(argparse.Namespace()), kit_library(),
+                          data["reference_corner"])
+    finally:
+        use_kit(saved[0])
+        BUILD, AGED_SAMPLE, AGED_CORNERS, AGED_FULL = saved[1:]
+
+
+def command_report(args):
+    """One report of every kit: this kit's build whole, and each further kit's arcs items in
+    the histograms and its kit comparison."""
+    from serviceage.bti.model import load_model, load_workloads
+    from serviceage.config import load_devices
+    from serviceage.liberty.writer import kit_library
+    from serviceage.report import add_kit, gather, revision, write
+    cells, corners, three_state, timed, signoff = report_scope(args)
+    data, _, _ = load_cells()
     profiles = kit_profiles(load_workloads(), load_corners())
-    parts = gather(BUILD, list(corners.values()), cells, three_state, timed,
-                   BUILD / "signoff" / f"serviceage-{build}" / "report.json",
-                   Path(args.reference), load_devices().polarity, profiles=list(profiles),
+    parts = gather(BUILD, list(corners.values()), cells, three_state, timed, signoff,
+                   reference_table(args), load_devices().polarity, profiles=list(profiles),
                    model=load_model())
+    parts.kit_library, parts.kit_corner = kit_library(), data["reference_corner"]
+    for kit in kits_with_cells():
+        if kit != config.KIT:
+            parts = add_kit(parts, other_kit_part(kit, args))
 
     os.environ.setdefault("MPLCONFIGDIR", str((BUILD / "matplotlib").resolve()))
     command = "serviceage report" + (" --aged-sample" if args.aged_sample else "")
@@ -774,7 +843,9 @@ def main(argv=None):
     check.add_argument("--corner", action="append",
                        help="judge only these corners (stress classes and derates)")
     check.add_argument("--reference",
-                       default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
+                       help="the kit comparison's table of signoff's counterparts run "
+                            "(default: build/signoff/counterparts/models/reference.CORNER.csv "
+                            "of the reference corner, counterparts_KIT for a kit but sky130)")
     check.set_defaults(handler=command_check)
     synth = commands.add_parser("synth")
     synth.add_argument("--corner", action="append")
@@ -798,7 +869,9 @@ def main(argv=None):
                         help="write the report to FILE and its figures beside it, for the "
                              "committed copy")
     report.add_argument("--reference",
-                        default="build/signoff/counterparts/models/reference.tt_025C_1v80.csv")
+                        help="the kit comparison's table of signoff's counterparts run "
+                            "(default: build/signoff/counterparts/models/reference.CORNER.csv "
+                            "of the reference corner, counterparts_KIT for a kit but sky130)")
     report.set_defaults(handler=command_report)
 
     args = parser.parse_args(argv)
@@ -814,14 +887,13 @@ def main(argv=None):
     if jobs is not None and jobs < 1:
         raise SystemExit(f"{command}: --jobs {jobs} must be 1 or more")
 
-    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL, BUILD
+    global AGED_SAMPLE, AGED_CORNERS, AGED_FULL, BUILD, BUILD_ROOT
     start = time.time()
-    # a kit other than sky130 builds under build/KIT, so that no table of two kits meets
-    root = BUILD
+    root, kit = BUILD, config.KIT
+    BUILD_ROOT = root
     try:
         use_kit(args.kit)
-        if args.kit != DEFAULT_KIT:
-            BUILD = root / args.kit
+        BUILD = kit_build(args.kit)
         if args.command != "libs":
             sample = recorded_sample(command + (" --aged-sample" if getattr(
                 args, "aged_sample", False) else ""))
@@ -838,6 +910,7 @@ def main(argv=None):
     finally:
         AGED_SAMPLE, AGED_CORNERS, AGED_FULL = None, (), ()
         BUILD = root
+        config.KIT = kit
     print(f"{command}: {time.time() - start:.1f} s", file=sys.stderr)
 
 

@@ -592,6 +592,10 @@ def power_pins(data=None):
             or not all(isinstance(pair, list) and len(pair) == 2 and isinstance(pair[0], str)
                        and pair[1] in (0, 1) and not isinstance(pair[1], bool) for pair in found)):
         raise ConfigError(f"{path}: power_pins must list [pin, 0 or 1] pairs")
+    names = [pin for pin, _ in found]
+    if len(set(names)) != len(names) or {level for _, level in found} != {0, 1}:
+        raise ConfigError(f"{path}: power_pins must name each pin once, with at least one "
+                          "ground pin (0) and one supply pin (1)")
     return tuple((pin, level) for pin, level in found)
 
 
@@ -606,7 +610,31 @@ def library_name(corner_name, data=None):
     """The Liberty library of a corner: library_name of cells.toml (serviceage for sky130,
     serviceage_sg13g2 for sg13g2), two underscores and the corner."""
     data = data if data is not None else current_cells_data()
-    return f"{data.get('library_name', 'serviceage')}__{corner_name}"
+    name = data.get("library_name", "serviceage")
+    if not isinstance(name, str) or not re.fullmatch(r"[A-Za-z_][A-Za-z0-9_]*", name):
+        raise ConfigError(f"{kit_file('cells.toml')}: library_name must be a name of letters, "
+                          f"digits and underscores, not {name!r}")
+    return f"{name}__{corner_name}"
+
+
+DISABLE_HOLD_SHARE = 0.02      # sky130's, where cells.toml names none
+
+
+def disable_hold_share(data=None):
+    """The share of VDD off its enabled rail at which a disable holds Z: disable_hold_share
+    of the kit's cells.toml, 2 percent where it names none."""
+    data = data if data is not None else current_cells_data()
+    share = data.get("disable_hold_share", DISABLE_HOLD_SHARE)
+    if isinstance(share, bool) or not isinstance(share, (int, float)) or not 0 < share < 0.5:
+        raise ConfigError(f"{kit_file('cells.toml')}: disable_hold_share must be a number "
+                          f"above 0 and below 0.5, not {share!r}")
+    return float(share)
+
+
+def samples_folder():
+    """Where the committed Liberty samples of the kit are: samples/ for sky130,
+    samples/KIT for another kit."""
+    return "samples" if KIT == DEFAULT_KIT else f"samples/{KIT}"
 
 
 def current_cells_data():
@@ -628,7 +656,8 @@ def load_cells(path=None, cell_dir=None):
         raise ConfigError(f"kit {KIT} has no folder {cell_dir} of cell netlists")
     data = entries(read_toml(path), path, "the file",
                    ["kit_header", "reference_corner", "max_transients_per_deck", "kit_lef",
-                    "axes", "cell"], ["samples", "aged_sample", "power_pins", "library_name"])
+                    "axes", "cell"], ["samples", "aged_sample", "power_pins", "library_name",
+                    "disable_hold_share"])
     if whole(data["max_transients_per_deck"], path, "max_transients_per_deck") < 1:
         raise ConfigError(f"{path}: max_transients_per_deck must be a positive whole number")
     axes = {}

@@ -3,7 +3,7 @@ import io
 from pathlib import Path
 
 from serviceage.errors import ServiceageError
-from serviceage.files import csv_rows, read_tables, write_if_changed
+from serviceage.files import csv_rows, read_tables, shown, write_if_changed
 from serviceage.config import library_name
 
 # A ratio of delays is formed only where the fresh delay is positive and at least this share
@@ -136,9 +136,9 @@ def csv_text(corner, fresh_corner, rows):
     return out.getvalue()
 
 
-def tcl_text(corner, fresh_library, derates, cells):
+def tcl_text(corner, fresh_library, derates, cells, csv_file):
     lines = [f"# Per-cell ageing derates of {corner}, written by serviceage derate from "
-             f"build/derate/{corner}.csv.",
+             f"{csv_file}.",
              f"# Each is the greatest aged over fresh delay of the arcs that the input edge "
              f"selects, for timing with {fresh_library}."]
     for cell in cells:
@@ -175,7 +175,7 @@ def write_derates(corner, fresh_corner, cells, tables_dir, out_dir, left_out=())
                                 csv_text(corner.name, fresh_corner.name, rows))
     tcl_path = write_if_changed(Path(out_dir) / f"{corner.name}.tcl",
                                 tcl_text(corner.name, library_name(fresh_corner.name),
-                                         derates, names))
+                                         derates, names, shown(csv_path)))
     return csv_path, tcl_path, rows, derates
 
 

@@ -13,8 +13,9 @@ class NetlistError(ServiceageError, ValueError):
     pass
 
 
-def aged_text(cell, corner, rows, devices, sources=()):
-    """The cell with each transistor in the wrapper of its flavour at the shift of its row."""
+def aged_text(cell, corner, rows, devices, stress, sources=()):
+    """The cell with each transistor in the wrapper of its flavour at the shift of its row;
+    `stress` is the file the rows were read from."""
     found = instances(cell.netlist, cell.name, devices)
     by_name = {row["instance"]: row for row in rows}
     if sorted(by_name) != sorted(instance.name for instance in found):
@@ -41,7 +42,7 @@ def aged_text(cell, corner, rows, devices, sources=()):
                else f"workload {corner.workload}")
     return (f"* {cell.name} at {corner.name}, devices aged by {aged_by} with "
             f"every input at {corner.stress_level}, written by serviceage netlist from\n"
-            f"* build/stress/{corner.name}/{cell.name}.csv\n"
+            f"* {shown(stress)}\n"
             + "".join(f"{line}\n" for line in sources) + wrappers + "\n".join(body) + "\n")
 
 
@@ -60,7 +61,7 @@ def write_netlists(cells, corners, build_dir, devices=None):
                 check_stress(cell, stress)
                 sources = [digest_line("*", "cell", cell.netlist),
                            digest_line("*", "stress", stress)]
-                text = aged_text(cell, corner, rows, devices, sources)
+                text = aged_text(cell, corner, rows, devices, stress, sources)
             else:
                 text = (f"* {cell.name} at {corner.name}, fresh devices, written by serviceage "
                         f"netlist\n{digest_line('*', 'cell', cell.netlist)}\n"

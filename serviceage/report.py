@@ -64,6 +64,23 @@ class Parts:
     dvfs: dict = field(default_factory=dict)        # profile: (steps, curve) of serviceage dvfs
     dvfs_hand: list = field(default_factory=list)
     model: object = None                            # the threshold-shift model, for its notes
+    kit_library: str = "sky130_fd_sc_hd"            # whose cells the kit entries compare with
+    kit_corner: str = "tt_025C_1v80"
+    others: list = field(default_factory=list)      # KitPart of each further kit
+
+
+@dataclass
+class KitPart:
+    """What a further kit adds: its arcs items, which join the histograms, and its own kit
+    comparison."""
+    signoff: dict
+    items: list
+    skipped: int
+    points: int
+    corners: list
+    kit: list
+    kit_library: str
+    kit_corner: str
 
 
 # SIGNOFF'S ARCS ITEMS
@@ -290,6 +307,27 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
     first. `corners` are the Corner objects that the signoff report must cover."""
     from serviceage.checks.kit_median import entries
     build = Path(build)
+    signoff, items, skipped, points, names = arcs_items(build, corners, cells,
+                                                         three_state_corners, signoff_path)
+    aged = [corner for corner in corners if corner.aged]
+    from serviceage.studies.ring import RING_VDD
+    ring_vdd = RING_VDD
+    ring, hand = read_ring(build / "ring" / "ring.csv", build / "ring" / "hand.csv",
+                           [corner.name for corner in aged if corner.vdd == ring_vdd])
+    paths, ways = read_paths(build / "paths", timed,
+                             {corner.name for corner in aged if corner.name in timed})
+    dvfs, dvfs_hand = read_dvfs(build / "dvfs", profiles) if profiles else ({}, [])
+    return Parts(signoff=signoff, items=items, skipped=skipped, points=points,
+                 kit=entries(reference), proof=worst_proof(build / "vt" / "shift_proof.csv"),
+                 derates=derate_rows(build, aged, cells, polarity), ring=ring, hand=hand,
+                 paths=paths, ways=ways, corners=names, aged=aged, dvfs=dvfs,
+                 dvfs_hand=dvfs_hand, model=model)
+
+
+def arcs_items(build, corners, cells, three_state_corners, signoff_path):
+    """signoff's arcs items and the three-state check's points of one kit's build, with
+    every class present at every corner."""
+    build = Path(build)
     signoff, items, skipped = signoff_items(signoff_path, cells)
     names = [corner.name for corner in corners]
     unknown = sorted({item.corner for item in items} - set(names))
@@ -306,19 +344,30 @@ def gather(build, corners, cells, three_state_corners, timed, signoff_path, refe
         if empty:
             raise ReportError(f"no {', '.join(empty)} item at {corner} in {signoff_path} or "
                               f"{build / 'three_state'}")
-    aged = [corner for corner in corners if corner.aged]
-    from serviceage.studies.ring import RING_VDD
-    ring_vdd = RING_VDD
-    ring, hand = read_ring(build / "ring" / "ring.csv", build / "ring" / "hand.csv",
-                           [corner.name for corner in aged if corner.vdd == ring_vdd])
-    paths, ways = read_paths(build / "paths", timed,
-                             {corner.name for corner in aged if corner.name in timed})
-    dvfs, dvfs_hand = read_dvfs(build / "dvfs", profiles) if profiles else ({}, [])
-    return Parts(signoff=signoff, items=items, skipped=skipped, points=points,
-                 kit=entries(reference), proof=worst_proof(build / "vt" / "shift_proof.csv"),
-                 derates=derate_rows(build, aged, cells, polarity), ring=ring, hand=hand,
-                 paths=paths, ways=ways, corners=names, aged=aged, dvfs=dvfs,
-                 dvfs_hand=dvfs_hand, model=model)
+    return signoff, items, skipped, points, names
+
+
+def gather_kit(build, corners, cells, three_state_corners, signoff_path, reference,
+               kit_library, kit_corner):
+    """The part of a further kit: its arcs items and its kit comparison."""
+    from serviceage.checks.kit_median import entries
+    signoff, items, skipped, points, names = arcs_items(build, corners, cells,
+                                                         three_state_corners, signoff_path)
+    return KitPart(signoff=signoff, items=items, skipped=skipped, points=points, corners=names,
+                   kit=entries(reference), kit_library=kit_library, kit_corner=kit_corner)
+
+
+def add_kit(parts, other):
+    """The parts with a further kit's corners and items in the histograms."""
+    repeated = sorted(set(parts.corners) & set(other.corners))
+    if repeated:
+        raise ReportError(f"corners {', '.join(repeated)} come from two kits")
+    parts.items = parts.items + other.items
+    parts.points += other.points
+    parts.skipped += other.skipped
+    parts.corners = parts.corners + other.corners
+    parts.others = parts.others + [other]
+    return parts
 
 
 # HISTOGRAMS
@@ -360,7 +409,7 @@ def arcs_figure(path, corner, errors):
     return drawn
 
 
-def kit_figure(path, entries):
+def kit_figure(path, entries, corner="tt_025C_1v80"):
     cells = sorted({cell for cell, _, _ in entries})
     columns = 4
     rows = -(-len(cells) // columns)
@@ -377,7 +426,7 @@ def kit_figure(path, entries):
         axes.grid(True, alpha=0.3)
     for axes in panels[len(cells):]:
         axes.set_visible(False)
-    figure.suptitle("Fresh tables at tt_025C_1v80 against the kit's, median in red")
+    figure.suptitle(f"Fresh tables at {corner} against the kit's, median in red")
     figure.tight_layout()
     save(figure, path)
     return drawn
@@ -431,17 +480,19 @@ def revision(root=ROOT):
 
 
 def arcs_section(parts, figures):
+    runs = [parts.signoff] + [other.signoff for other in parts.others]
+    listed = "; ".join(f"{run['path']}, {run['name']}, {run['verdict']}" for run in runs)
     lines = ["## Tables against ngspice", "",
-             f"Each delay and slew item of signoff's arcs check ({parts.signoff['path']}, "
-             f"{parts.signoff['name']}, {parts.signoff['verdict']}) is one entry. Its error is "
-             "how far the table lies outside the range of signoff's ngspice runs over the "
-             "sensitising states, in percent of the nearer end, and an entry inside the range "
-             "counts as zero. Items of sa_ebufn_1's TE_B are the three_state_enable. signoff "
-             "does not run disable tables, so the three_state_disable entries are the points "
-             "of the three-state disable check (delay and transition), each table against the "
-             f"check's own run. {parts.skipped} items of signoff's arcs check hold no table "
-             "(capacitances) and are not read. Both bounds are 5 percent or 2 ps, so a short "
-             "time can pass further off in percent.", "",
+             f"Each delay and slew item of signoff's arcs check ({listed}) is one entry. Its "
+             "error is how far the table lies outside the range of signoff's ngspice runs over "
+             "the sensitising states, in percent of the nearer end, and an entry inside the "
+             "range counts as zero. Items of a three-state cell's TE_B are the "
+             "three_state_enable. signoff does not run disable tables, so the "
+             "three_state_disable entries are the points of the three-state disable check "
+             "(delay and transition), each table against the check's own run. "
+             f"{parts.skipped} items of signoff's arcs checks hold no table (capacitances) and "
+             "are not read. Both bounds are 5 percent or 2 ps, so a short time can pass further "
+             "off in percent.", "",
              "Each entry of the table below is the median unsigned error and the worst signed "
              "error in percent, with the number of entries in brackets.", ""]
     rows = []
@@ -459,10 +510,10 @@ def arcs_section(parts, figures):
     return lines
 
 
-def kit_section(parts, figure):
+def kit_table(entries, library, corner, figure):
     from serviceage.checks.kit_median import LIMIT_PCT
     by_cell = {}
-    for cell, kind, error in parts.kit:
+    for cell, kind, error in entries:
         by_cell.setdefault(cell, {}).setdefault(kind, []).append(error)
     rows = []
     for cell, kinds in sorted(by_cell.items()):
@@ -470,16 +521,28 @@ def kit_section(parts, figure):
         rows.append([cell, len(every), f"{statistics.median(every):.2f}"]
                     + [signed(statistics.median(kinds[kind])) if kind in kinds else ""
                        for kind in CLASSES[:4]])
-    pooled = statistics.median(abs(error) for _, _, error in parts.kit)
-    return ["## Tables against the kit", "",
-            "Our fresh tables at tt_025C_1v80 are set against the kit's counterparts entry by "
-            "entry, from signoff's reference check. The error is ours / kit - 1. Each cell's "
-            f"median unsigned error is gated at {LIMIT_PCT:g} percent by `serviceage check "
-            "kit-median`, and the signed columns are the medians of each table.", "",
-            table(["hd cell", "entries", "median unsigned (%)", *(f"{kind} (%)"
-                                                               for kind in CLASSES[:4])], rows),
-            "", f"The pooled median is {pooled:.2f} percent over {len(parts.kit)} entries.", "",
-            f"![kit]({figure})"]
+    pooled = statistics.median(abs(error) for _, _, error in entries)
+    return [f"### {library} at {corner}", "",
+            table([f"{library} cell", "entries", "median unsigned (%)",
+                   *(f"{kind} (%)" for kind in CLASSES[:4])], rows), "",
+            f"The pooled median is {pooled:.2f} percent over {len(entries)} entries, and no "
+            f"cell's median may pass {LIMIT_PCT:g} percent.", "",
+            f"![{library}]({figure})"]
+
+
+def kit_section(parts, figures):
+    from serviceage.checks.kit_median import LIMIT_PCT
+    lines = ["## Tables against the kit", "",
+             "Our fresh tables are set against each kit's counterparts entry by entry, from "
+             "signoff's reference check of the kit's counterparts run. The error is ours / kit "
+             f"- 1. Each cell's median unsigned error is gated at {LIMIT_PCT:g} percent by "
+             "`serviceage check kit-median`, and the signed columns are the medians of each "
+             "table.", ""]
+    kits = [(parts.kit, parts.kit_library, parts.kit_corner)] + [
+        (other.kit, other.kit_library, other.kit_corner) for other in parts.others]
+    for (entries, library, corner), figure in zip(kits, figures):
+        lines += kit_table(entries, library, corner, figure) + [""]
+    return lines[:-1]
 
 
 def proof_section(parts):
@@ -738,8 +801,9 @@ def paths_section(parts):
     return ["## Timed paths", "",
             "Each path's STA arrival with the corner's own Liberty and SPEF, the arrival from "
             "the SDF that OpenSTA wrote, and the ngspice delay of the same netlists and wires. "
-            "The gate is 10 percent. The disable of sa_ebufn_1 releases Z, which keeps its "
-            "level, so it is not a timed path and is judged by the three-state disable check.",
+            "The gate is 10 percent. The disable of the three-state cell releases Z, which "
+            "keeps its level, so it is not a timed path and is judged by the three-state "
+            "disable check.",
             "", table(["corner", "path", "edge", "STA (ns)", "SDF (ns)", "ngspice (ns)",
                        "error (%)", "verdict"], rows), "",
             "At the aged corners each path is also timed with the fresh 1.2 V Liberty and the "
@@ -762,9 +826,15 @@ def write(parts, out, folder, command, made_by):
         arcs.append((corner, link(path)))
     if drawn != len(parts.items):
         raise ReportError(f"the histograms hold {drawn} of the {len(parts.items)} items read")
-    kit_path = folder / "kit.png"
-    if kit_figure(kit_path, parts.kit) != len(parts.kit):
-        raise ReportError(f"the kit histograms do not hold all {len(parts.kit)} entries")
+    kit_figures = []
+    kits = [(parts.kit, parts.kit_library, parts.kit_corner)] + [
+        (other.kit, other.kit_library, other.kit_corner) for other in parts.others]
+    for index, (entries, library, corner) in enumerate(kits):
+        kit_path = folder / ("kit.png" if index == 0 else f"kit_{library}.png")
+        if kit_figure(kit_path, entries, corner) != len(entries):
+            raise ReportError(f"the kit histograms of {library} do not hold all {len(entries)} "
+                              "entries")
+        kit_figures.append(link(kit_path))
     derate_path = folder / "derates.png"
     derate_figure(derate_path, parts.derates)
 
@@ -772,7 +842,7 @@ def write(parts, out, folder, command, made_by):
              f"This report was generated by `{command}` ({made_by}) from the build in build/ "
              "and signoff's reports on it. Every figure in it comes from those files.", ""]
     lines += arcs_section(parts, arcs) + [""]
-    lines += kit_section(parts, link(kit_path)) + [""]
+    lines += kit_section(parts, kit_figures) + [""]
     lines += proof_section(parts) + [""]
     lines += derate_section(parts, link(derate_path)) + [""]
     lines += idle_section(parts, parts.aged) + [""]

@@ -12,7 +12,7 @@ yosys tribuf
 
 # MAPPING
 yosys synth -top adder_compare
-yosys techmap -map $here/tbuf_map.v t:\$_TBUF_
+yosys techmap -map $out/tbuf_map.v t:\$_TBUF_
 yosys opt_merge ;# one inverter for the shared enable
 yosys abc -liberty $library
 yosys opt_clean -purge

@@ -1,6 +1,7 @@
 import dataclasses
 import functools
 import re
+from types import SimpleNamespace
 from pathlib import Path
 
 import pytest
@@ -154,6 +155,16 @@ def test_disable_rows_leave_out_their_corner_only(tmp_path):
     assert cli.disable_left_out(corners["tt_025C_1v20_5y_w98_in0"], pending) == {}
 
 
+def test_a_row_of_the_other_kit_is_read_and_leaves_this_kit_whole(tmp_path):
+    # one pending list serves both kits, so sky130's stages read an sg13g2 row without a word
+    corners = cli.load_corners()
+    pending = pending_file(tmp_path,
+                           "check:three-state-disable:sa_ebufn_2/cell_rise/typ_1p20V_25C")
+    assert cli.disable_left_out(corners["tt_025C_1v20"], pending) == {}
+    assert cli.listed_items("three-state-disable", ("cell", "table", "corner"), pending) == [
+        {"cell": "sa_ebufn_2", "table": "cell_rise", "corner": "typ_1p20V_25C"}]
+
+
 @pytest.mark.parametrize("check", ["derate-sense", "derate-magnitude"])
 def test_derate_rows_leave_out_their_corner_only(tmp_path, check):
     corners = cli.load_corners()
@@ -168,7 +179,11 @@ def test_derate_rows_leave_out_their_corner_only(tmp_path, check):
     ("check:three-state-disable:sa_ebufn_1/cell_fall", "is not CELL/TABLE/CORNER"),
     ("check:three-state-disable:sa_ebufn_1/cell_fall/tt_025C_1v80/x", "is not CELL/TABLE/CORNER"),
     ("check:three-state-disable:sa_ebufn_1/fall_transition/tt_025C_1v80", "the table fall_transition"),
-    ("check:three-state-disable:sa_ebufn_2/cell_fall/tt_025C_1v80", "the cell sa_ebufn_2"),
+    ("check:three-state-disable:sa_ebufn_9/cell_fall/tt_025C_1v80", "the cell sa_ebufn_9"),
+    ("check:three-state-disable:sa_ebufn_2/cell_fall/tt_025C_1v80",
+     "names the cell sa_ebufn_2 at a corner of sky130, which has no such cell"),
+    ("check:three-state-disable:sa_ebufn_1/cell_fall/typ_1p20V_25C",
+     "names the cell sa_ebufn_1 at a corner of sg13g2, which has no such cell"),
     ("check:three-state-disable:sa_ebufn_1/cell_fall/nokit_025C_1v80", "the corner nokit_025C_1v80"),
 ])
 def test_a_garbled_disable_row_is_refused(tmp_path, row, words):
@@ -344,9 +359,15 @@ def report_parts(monkeypatch):
                model=None):
         seen.update(corners=[corner.name for corner in corners], timed=timed, summary=summary,
                     profiles=profiles)
-        return {}
+        return SimpleNamespace()
+
+    def gather_kit(build, corners, cells, three_state, summary, *args):
+        seen.setdefault("others", []).append((build, [corner.name for corner in corners],
+                                              summary))
 
     monkeypatch.setattr(report, "gather", gather)
+    monkeypatch.setattr(report, "gather_kit", gather_kit)
+    monkeypatch.setattr(report, "add_kit", lambda parts, other: parts)
     monkeypatch.setattr(report, "write", lambda *args: "report.md")
     monkeypatch.setattr(report, "revision", lambda: "abc")
     return seen
@@ -354,13 +375,35 @@ def report_parts(monkeypatch):
 
 def test_the_report_reads_the_record_with_or_without_its_flag(monkeypatch, build):
     record_sample(monkeypatch)
+    cli.main(["--kit", "sg13g2", "libs", "--aged-sample"])
     seen = report_parts(monkeypatch)
     cli.main(["report"])
-    alone = dict(seen)
+    alone = {**seen, "others": list(seen["others"])}
+    seen["others"].clear()
     cli.main(["report", "--aged-sample"])
     assert alone == seen
     assert seen["summary"] == build / "signoff" / "serviceage-sample" / "report.json"
+    # sg13g2's sample: the fresh corner and w98 alone, judged by its own signoff run
+    assert seen["others"] == [(build / "sg13g2", ["typ_1p20V_25C", "typ_1p20V_25C_5y_w98_in0"],
+                               build / "signoff" / "serviceage_sg13g2-sample" / "report.json")]
     assert W95_IN1 not in seen["corners"] and W95 in seen["corners"] and W95 not in seen["timed"]
+
+
+def test_the_report_of_sg13g2_reads_sky130_as_its_further_kit(monkeypatch, build):
+    seen = report_parts(monkeypatch)
+    cli.main(["--kit", "sg13g2", "report"])
+    assert seen["summary"] == build / "signoff" / "serviceage_sg13g2-full" / "report.json"
+    assert seen["corners"][0] == "typ_1p20V_25C"
+    assert seen["others"] == [(build, [corner for corner in cli.load_corners()],
+                               build / "signoff" / "serviceage-full" / "report.json")]
+
+
+def test_the_report_s_flag_needs_every_kit_s_sample(monkeypatch, build):
+    record_sample(monkeypatch)
+    report_parts(monkeypatch)
+    with pytest.raises(SystemExit) as stop:
+        cli.main(["report", "--aged-sample"])
+    assert "sg13g2/sample.toml is missing, so this build is the full one" in one_line(stop)
 
 
 def test_the_report_s_flag_on_a_full_build_is_refused(monkeypatch):

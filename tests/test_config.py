@@ -239,3 +239,54 @@ def test_fit_setting_of_another_type_fails(tmp_path, old, new, words):
     assert load_fits(CASES / "devices_good.toml").max_evaluations == 2000
     with pytest.raises(ConfigError, match=words):
         load_fits(variant(tmp_path, "devices_good.toml", old, new))
+
+
+# KEYS OF A KIT'S CELLS
+
+def test_the_kit_keys_of_each_kit():
+    from serviceage import config
+    assert config.power_pins({}) == config.SKY130_POWER
+    assert config.library_name("tt_025C_1v80", {}) == "serviceage__tt_025C_1v80"
+    assert config.disable_hold_share({}) == 0.02
+    sg13g2 = config.read_toml(config.ROOT / "config/sg13g2/cells.toml")
+    assert config.power_pins(sg13g2) == (("VDD", 1), ("VSS", 0))
+    assert config.library_name("typ_1p20V_25C", sg13g2) == "serviceage_sg13g2__typ_1p20V_25C"
+    assert config.disable_hold_share(sg13g2) == 0.05
+    assert config.supply_lines("1.2", config.power_pins(sg13g2)) == "vvdd vdd 0 1.2\nvvss vss 0 0"
+
+
+@pytest.mark.parametrize("share", [0, 0.5, -0.01, "0.05", True])
+def test_a_hold_share_at_or_past_its_limits_is_refused(share):
+    from serviceage import config
+    with pytest.raises(ConfigError, match="disable_hold_share must be a number above 0 and below 0.5"):
+        config.disable_hold_share({"disable_hold_share": share})
+
+
+def test_a_hold_share_just_inside_its_limits_is_read():
+    from serviceage import config
+    assert config.disable_hold_share({"disable_hold_share": 0.0001}) == 0.0001
+    assert config.disable_hold_share({"disable_hold_share": 0.4999}) == 0.4999
+
+
+@pytest.mark.parametrize("pins", [[], [["VDD", 2]], [["VDD"]], ["VDD"], [["VDD", True]], "VDD"])
+def test_garbled_power_pins_are_refused(pins):
+    from serviceage import config
+    with pytest.raises(ConfigError, match=r"power_pins must list \[pin, 0 or 1\] pairs"):
+        config.power_pins({"power_pins": pins})
+
+
+@pytest.mark.parametrize("pins", [[["VDD", 1], ["VDD", 0]], [["VDD", 1], ["VCC", 1]],
+                                  [["VSS", 0]], [["VDD", 1], ["VSS", 0], ["VSS", 0]]])
+def test_power_pins_without_a_rail_or_named_twice_are_refused(pins):
+    from serviceage import config
+    with pytest.raises(ConfigError, match="power_pins must name each pin once, with at least "
+                                          "one ground pin"):
+        config.power_pins({"power_pins": pins})
+
+
+@pytest.mark.parametrize("name", ["", "service age", 7, "9lib", "lib-x"])
+def test_a_library_name_that_is_no_name_is_refused(name):
+    from serviceage import config
+    with pytest.raises(ConfigError, match="library_name must be a name of letters, digits and "
+                                          "underscores"):
+        config.library_name("typ_1p20V_25C", {"library_name": name})

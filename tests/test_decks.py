@@ -132,11 +132,13 @@ def test_stop_conditions_are_deleted_by_number(kit):
     assert all(stop < delete for stop, delete in zip(stops, deletes))
     assert all(delete < stop for delete, stop in zip(deletes, stops[1:]))
 
-    # two conditions, lead-in and measured, at each timed point; disable and charge points
-    # hold their whole window
+    # two conditions, lead-in and measured, at each timed point but an enable point, which
+    # has the measured one alone; disable and charge points hold their whole window
     timed = timed_points(series_list)
-    assert len(stops) == 2 * timed
-    assert deck.text.count("\nresume") == timed
+    enable = timed_points([series for series in series_list if series.get("kind") == "enable"])
+    assert enable > 0
+    assert len(stops) == 2 * timed - enable
+    assert deck.text.count("\nresume") == timed - enable
 
 
 def test_deck_restores_its_own_tolerance(inverter):

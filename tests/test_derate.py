@@ -75,7 +75,9 @@ def test_tcl_maps_output_edges_to_input_edges():
     derates = cell_derates(greatest([row(table="cell_rise", derate=1.19),
                                      row(table="cell_fall", derate=1.07)]))
     text = tcl_text("tt_025C_1v20_5y_w98_in0", "serviceage__tt_025C_1v20", derates,
-                    ["sa_inv_1", "sa_nand2_1"])
+                    ["sa_inv_1", "sa_nand2_1"], "build/derate/tt_025C_1v20_5y_w98_in0.csv")
+    assert text.startswith("# Per-cell ageing derates of tt_025C_1v20_5y_w98_in0, written by "
+                           "serviceage derate from build/derate/tt_025C_1v20_5y_w98_in0.csv.")
     # an inverter's rising output follows a falling input
     assert ("set_timing_derate -late -cell_delay -fall 1.190000 "
             "[get_lib_cells serviceage__tt_025C_1v20/sa_inv_1]") in text
@@ -99,7 +101,7 @@ def test_an_edge_with_a_listed_miss_is_left_out_of_the_tcl(first, second):
     assert derates[("sa_mux2_1", "rise")]["derate"] == max(first, second)
     assert derates[("sa_mux2_1", "fall")]["derate"] == 1.04
     text = tcl_text("tt_025C_1v20_5y_w98_in0", "serviceage__tt_025C_1v20", derates,
-                    ["sa_mux2_1"])
+                    ["sa_mux2_1"], "build/derate/tt_025C_1v20_5y_w98_in0.csv")
     assert "-rise" not in text.replace("a rise of its inputs", "")
     assert ("# sa_mux2_1: the derate under a rise of its inputs is left out, because "
             "signoff/pending lists sa_mux2_1/S/negative_unate/cell_fall") in text

@@ -69,6 +69,42 @@ def test_library_round_trip(project, tmp_path):
     assert cell.get_group("pin", "A")["rise_capacitance"] == pytest.approx(0.0021)
 
 
+def test_an_sg13g2_library_takes_its_kit_header_pins_and_area(tmp_path):
+    # sg13g2_stdcell's header states 1uA and 1pW, where hd's states 1mA and 1nW; the cells
+    # have one supply pin, VDD, and one ground pin, VSS; sg13g2_inv_1 is 1.44 by 3.78 um
+    from serviceage import config
+    config.use_kit("sg13g2")
+    try:
+        data, cells, _ = load_cells()
+        corner = load_corners()["typ_1p20V_25C"]
+        write_tables(tmp_path, corner.name)
+        path = write_library(tmp_path / "out.lib", config.library_name(corner.name), corner,
+                             read_header(data["kit_header"]), [cells["sa_inv_1"]], tmp_path,
+                             data["kit_lef"])
+    finally:
+        config.use_kit("sky130")
+    text = path.read_text()
+    library = parse_liberty(text)
+    assert str(library.args[0]).strip('"') == "serviceage_sg13g2__typ_1p20V_25C"
+    assert (library["current_unit"], library["leakage_power_unit"]) == ("1uA", "1pW")
+    assert "the sg13g2 PSP models" in text and "sg13g2_stdcell counterpart" in text
+    assert 'voltage_map ("VDD", 1.2);' in text and 'voltage_map ("VSS", 0);' in text
+    cell = library.get_group("cell", "sa_inv_1")
+    assert cell["area"] == pytest.approx(1.44 * 3.78)
+    assert sorted(str(group.args[0]).strip('"') for group in cell.get_groups("pg_pin")) == [
+        "VDD", "VSS"]
+    pin = cell.get_group("pin", "Y")
+    assert (pin["related_power_pin"], pin["related_ground_pin"]) == ("VDD", "VSS")
+
+
+def test_power_pins_of_neither_form_are_refused():
+    from serviceage.liberty.writer import pg_lines
+    assert len(pg_lines((("VDD", 1), ("VSS", 0)))) == 2
+    with pytest.raises(LibertyError, match="are neither sky130's four nor one supply and one "
+                                           "ground"):
+        pg_lines((("VDD", 1), ("VDDA", 1), ("VSS", 0)))
+
+
 def test_counterpart_names(project, tmp_path):
     data, cells, corners, header = project
     corner = corners["tt_025C_1v80"]

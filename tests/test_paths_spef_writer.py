@@ -35,13 +35,16 @@ def test_layers_as_the_tech_lef_states_them():
 
 
 @pytest.mark.parametrize("old, new, message", [
-    ("CAPACITANCE PICOFARADS 1 ;", "", "UNITS must state CAPACITANCE PICOFARADS"),
-    ("RESISTANCE OHMS 1 ;", "", "UNITS must state RESISTANCE OHMS"),
+    ("CAPACITANCE PICOFARADS 1 ;", "CAPACITANCE FEMTOFARADS 1 ;",
+     "UNITS must state CAPACITANCE PICOFARADS or leave it out, not FEMTOFARADS"),
+    ("RESISTANCE OHMS 1 ;", "RESISTANCE KOHMS 1 ;",
+     "UNITS must state RESISTANCE OHMS or leave it out, not KOHMS"),
     ("EDGECAPACITANCE 40.567E-6 ;", "", "LAYER met1 lacks EDGECAPACITANCE"),
     ("CAPACITANCE CPERSQDIST 16.9423E-6 ;", "CAPACITANCE CPERSQDIST 16.9x23E-6 ;",
      "is '16.9x23E-6', not a number"),
     ("END met2\n", "END metal2\n", "LAYER met2 has no END met2"),
     ("met2\n", "metal2\n", "no routing layer met2"),
+    ("END PROPERTYDEFINITIONS", "", "PROPERTYDEFINITIONS has no END PROPERTYDEFINITIONS"),
 ])
 def test_a_lef_without_units_or_values_is_refused(tmp_path, old, new, message):
     text = TECH_LEF.read_text()
@@ -50,6 +53,26 @@ def test_a_lef_without_units_or_values_is_refused(tmp_path, old, new, message):
     broken.write_text(text.replace(old, new))
     with pytest.raises(LefError, match=message):
         read_layers(broken)
+
+
+def test_a_lef_that_leaves_out_its_units_is_read_in_the_lefs_own(tmp_path):
+    # sg13g2's tech LEF states no CAPACITANCE or RESISTANCE unit; the values are then in
+    # picofarads and ohms, so the same file without the two lines reads the same
+    text = TECH_LEF.read_text()
+    bare = tmp_path / "bare.tlef"
+    bare.write_text(text.replace("CAPACITANCE PICOFARADS 1 ;", "")
+                    .replace("RESISTANCE OHMS 1 ;", ""))
+    assert read_layers(bare) == read_layers(TECH_LEF)
+
+
+def test_the_metal1_of_sg13g2_by_hand():
+    # sg13g2_tech.lef, LAYER Metal1: WIDTH 0.16, RESISTANCE RPERSQ 0.135,
+    # CAPACITANCE CPERSQDIST 3.49E-05, EDGECAPACITANCE 3.16E-05. A 100 um wire is
+    # 0.135 * 100 / 0.16 = 84.375 ohm and (3.49e-5 * 0.16 + 2 * 3.16e-5) * 100 = 6.8784 fF.
+    lef = expand("$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lef/sg13g2_tech.lef")
+    layer = read_layers(lef, ("Metal1", "Metal2"))["Metal1"]
+    assert layer.resistance(100) == pytest.approx(84.375, rel=1e-12)
+    assert layer.capacitance(100) == pytest.approx(6.8784e-3, rel=1e-12)
 
 
 def test_a_missing_lef_is_refused(tmp_path):
@@ -139,6 +162,8 @@ def test_a_module_of_another_name_is_refused(tmp_path, cells):
     ("length_um = 200.0", 'length_um = "200"', "length_um must be a number"),
     ('edges = ["fall"]', 'edges = ["fall", "fall"]', "edges must list rise, fall or both"),
     ('net = "n2"', 'net = "n1"', "repeats net n1"),
+    ('tech_lef =', 'layers = ["met1", "met1"]\ntech_lef =', "layers must list the routing layers"),
+    ('tech_lef =', 'layers = []\ntech_lef =', "layers must list the routing layers"),
 ])
 def test_a_bad_path_table_is_refused(tmp_path, old, new, message):
     config = tmp_path / "paths.toml"

@@ -159,6 +159,50 @@ def test_histogram_counts_equal_the_items_read(cells, tmp_path):
         "arcs_tt_025C_1v80.png", "derates.png", "kit.png"]
 
 
+def other_kit(corner="typ_1p20V_25C"):
+    # the case items again under an sg13g2 corner, and three kit entries of two cells
+    items = [report.Item(corner=corner, cell=item.cell, kind=item.kind, name=item.name,
+                         error_pct=item.error_pct * 2) for item in parts_items()]
+    return report.KitPart(
+        signoff={"name": "serviceage_sg13g2-case", "verdict": "PASS", "path": "sg.json"},
+        items=items, skipped=1, points=3, corners=[corner],
+        kit=[("sg13g2_inv_1", "cell_rise", 1.0), ("sg13g2_inv_1", "cell_fall", -3.0),
+             ("sg13g2_nand2_1", "cell_rise", 6.0)],
+        kit_library="sg13g2_stdcell", kit_corner=corner)
+
+
+def parts_items():
+    cells = load_cells()[1]
+    items, _ = case_items(cells)
+    return items + report.three_state_items(BUILD / "three_state" / f"{CORNER}.csv", CORNER)
+
+
+def test_a_further_kit_joins_the_histograms_and_has_its_own_kit_table(cells, tmp_path):
+    found = report.add_kit(parts(cells, [sense("tt_025C_1v20_5y_w98_in0", "sa_inv_1",
+                                                "cell_rise", 1.08, 0.06)]), other_kit())
+    assert found.corners == [CORNER, "typ_1p20V_25C"] and len(found.items) == 20
+    assert (found.points, found.skipped) == (6, 1 + case_items(cells)[1])
+    out = report.write(found, tmp_path / "doc" / "report.md", tmp_path / "doc" / "report",
+                       "serviceage report", "working tree of 0000000")
+    text = out.read_text()
+    assert "report.json, serviceage-case, PASS; sg.json, serviceage_sg13g2-case, PASS" in text
+    assert "The histograms hold 20 entries: 14 from signoff and 6 from the three-state check." \
+        in text
+    assert "### sky130_fd_sc_hd at tt_025C_1v80" in text
+    assert "### sg13g2_stdcell at typ_1p20V_25C" in text
+    # sg13g2_inv_1's median unsigned error of 1 and 3 percent is 2 percent
+    assert "| sg13g2_inv_1 | 2 | 2.00 | +1.00 | -3.00 |  |  |" in text
+    assert "The pooled median is 3.00 percent over 3 entries" in text
+    assert sorted(path.name for path in (tmp_path / "doc" / "report").iterdir()) == [
+        "arcs_tt_025C_1v80.png", "arcs_typ_1p20V_25C.png", "derates.png", "kit.png",
+        "kit_sg13g2_stdcell.png"]
+
+
+def test_a_corner_of_two_kits_is_refused(cells):
+    with pytest.raises(ReportError, match="corners tt_025C_1v80 come from two kits"):
+        report.add_kit(parts(cells, []), other_kit(CORNER))
+
+
 def test_histogram_holds_equal_values():
     counts, _ = report.histogram([0.0, 0.0, 0.0])
     assert counts.sum() == 3

@@ -98,7 +98,9 @@ def test_garbled_stress_rows_fail(name, words):
 
 def test_aged_netlist_carries_each_shift(project):
     cells, devices = project
-    text = aged_text(cells["sa_inv_1"], AGED, read_stress(CASES / "good.csv"), devices)
+    text = aged_text(cells["sa_inv_1"], AGED, read_stress(CASES / "good.csv"), devices,
+                     CASES / "good.csv")
+    assert "* tests/cases/stress/good.csv\n" in text
     assert "XMN0 Y A VGND VNB sa_bti_nfet_01v8 w=0.65 l=0.15 dvt=0.012" in text
     assert "XMP0 Y A VPWR VPB sa_bti_pfet_01v8_hvt w=1 l=0.15 dvt=0.0353" in text
     assert ".subckt sa_bti_pfet_01v8_hvt d g s b" in text
@@ -109,10 +111,10 @@ def test_aged_netlist_refuses_rows_of_another_cell(project):
     cells, devices = project
     rows = read_stress(CASES / "good.csv")
     with pytest.raises(NetlistError, match="the stress rows name"):
-        aged_text(cells["sa_nand2_1"], AGED, rows, devices)
+        aged_text(cells["sa_nand2_1"], AGED, rows, devices, CASES / "good.csv")
     swapped = [dict(rows[0], W_um=0.42), rows[1]]
     with pytest.raises(NetlistError, match="another device or size"):
-        aged_text(cells["sa_inv_1"], AGED, swapped, devices)
+        aged_text(cells["sa_inv_1"], AGED, swapped, devices, CASES / "good.csv")
 
 
 @pytest.mark.parametrize("old, new, words", [

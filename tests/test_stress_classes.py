@@ -25,6 +25,29 @@ def verdict(reference, cell, case, corner=W98):
     return judge(load_corners()[corner], cell, read_stress(CASES / case), hand[cell], table_i)
 
 
+def test_the_sg13g2_hand_table_names_every_instance_of_its_three_cells():
+    # the kit's own table, whose cells have the kit's instances (sa_ebufn_2 with its keepers)
+    from serviceage import config
+    from serviceage.bti.hand_classes import hand_classes_path
+    from serviceage.bti.stress import instances
+    config.use_kit("sg13g2")
+    try:
+        path = hand_classes_path()
+        hand = read_hand_classes(level=0)
+        _, cells, _ = config.load_cells()
+        devices = config.load_devices()
+        found = {name: sorted(item.name for item in instances(cells[name].netlist, name, devices))
+                 for name in hand}
+    finally:
+        config.use_kit("sky130")
+    assert path.relative_to(config.ROOT).as_posix() == "tests/cases/sg13g2/hand_classes.csv"
+    assert sorted(hand) == ["sa_ebufn_2", "sa_inv_1", "sa_nand2_1"]
+    assert {name: sorted(classes) for name, classes in hand.items()} == found
+    assert hand["sa_ebufn_2"]["XMNK"] == hand["sa_ebufn_2"]["XMPK"] == "complementary"
+    with pytest.raises(HandClassError, match="holds no instance with every input at 1"):
+        read_hand_classes(path, 1)
+
+
 def test_the_hand_table_holds_three_cells(reference):
     hand, _ = reference
     assert sorted(hand) == ["sa_ebufn_1", "sa_inv_1", "sa_nand2_1"]

@@ -1,6 +1,7 @@
 import json
 import shutil
 import subprocess
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -346,10 +347,43 @@ def test_a_cut_short_entry_is_run_again(kept):
 
 
 def test_every_file_the_scripts_read_beside_them_is_keyed():
-    assert sorted(synth.script_files(synth.SYNTH / "map.tcl")) == ["design.v", "script",
-                                                                   "tbuf_map.v"]
+    # the mapping reads the three-state techmap that it writes from the template, which its
+    # key holds apart (test_a_changed_input_reruns_exactly_the_runs_that_read_it)
+    assert sorted(synth.script_files(synth.SYNTH / "map.tcl")) == ["design.v", "script"]
     assert sorted(synth.script_files(synth.SYNTH / "prove.tcl")) == ["design.v", "script",
                                                                      "split_map.v"]
+
+
+def test_the_three_state_techmap_of_each_kit():
+    assert synth.three_state_cell() == ("sa_ebufn_1", "A", "TE_B", "Z")
+    source = synth.tbuf_map(("sa_ebufn_2", "A", "TE_B", "Z"))
+    assert "sa_ebufn_2 _TECHMAP_REPLACE_ (.A(A), .TE_B(enable_low), .Z(Y));" in source
+    assert "@" not in source
+
+
+def test_a_kit_with_no_or_two_three_state_cells_is_refused():
+    _, cells, _ = load_cells()
+    with pytest.raises(synth.SynthError, match="needs one three-state cell in the kit, and it has 0"):
+        synth.three_state_cell({name: cell for name, cell in cells.items() if not cell.three_state})
+    twice = {**cells, "sa_ebufn_9": replace(cells["sa_ebufn_1"], name="sa_ebufn_9")}
+    with pytest.raises(synth.SynthError, match="it has 2: sa_ebufn_1, sa_ebufn_9"):
+        synth.three_state_cell(twice)
+
+
+def test_a_three_state_cell_of_two_data_inputs_is_refused():
+    _, cells, _ = load_cells()
+    wide = replace(cells["sa_ebufn_1"], inputs=["A", "B", "TE_B"])
+    with pytest.raises(synth.SynthError, match="sa_ebufn_1 has data inputs A, B; the three-state "
+                                               "buffer takes one"):
+        synth.three_state_cell({"sa_ebufn_1": wide})
+
+
+def test_a_template_without_its_field_is_refused(tmp_path, monkeypatch):
+    template = tmp_path / "tbuf_map.v"
+    template.write_text((synth.SYNTH / "tbuf_map.v").read_text().replace("@ENABLE@", "TE_B"))
+    monkeypatch.setattr(synth, "SYNTH", tmp_path)
+    with pytest.raises(synth.SynthError, match="tbuf_map.v has no @ENABLE@"):
+        synth.tbuf_map(("sa_ebufn_1", "A", "TE_B", "Z"))
 
 
 def test_the_stage_keeps_its_runs_beside_its_folder(mapped, tmp_path, monkeypatch):

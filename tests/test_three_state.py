@@ -309,6 +309,37 @@ def test_held_deck_holds_z_off_the_enabled_rail():
                                          for kind in "dis"]
 
 
+def test_each_kit_holds_z_at_its_own_share_off_the_rail():
+    # sky130 holds Z 2 percent off its rail, sg13g2 5 percent: at 1.2 V 0.024 and 0.06 V off
+    from serviceage import config
+    from serviceage.spice.decks import pull_lines
+    levels = {}
+    for kit in ("sky130", "sg13g2"):
+        config.use_kit(kit)
+        try:
+            data, cells, _ = load_cells()
+            corner = next(corner for corner in load_corners().values()
+                          if corner.vdd == 1.2 and not corner.aged)
+            cell = next(cell for cell in cells.values() if cell.three_state)
+            header = read_header(data["kit_header"])
+            for table in ("cell_fall", "cell_rise"):
+                deck = three_state.held_deck(cell, corner, "/nonexistent/cell.spice", header,
+                                             table, POINTS)
+                found = next(line for line in deck.text.splitlines()
+                             if line.startswith("vzhold z 0 "))
+                pulled = pull_lines({"kind": "disable",
+                                     "out_edge": "fall" if table == "cell_fall" else "rise"},
+                                    1.2)
+                levels[kit, table] = (float(found.split()[-1]), pulled)
+        finally:
+            config.use_kit("sky130")
+    assert {key: value[0] for key, value in levels.items()} == pytest.approx({
+        ("sky130", "cell_fall"): 1.176, ("sky130", "cell_rise"): 0.024,
+        ("sg13g2", "cell_fall"): 1.14, ("sg13g2", "cell_rise"): 0.06})
+    for (kit, table), (hold, pulled) in levels.items():
+        assert pulled[0] == f"alter @vzpull[pwl] = [ 0 {hold:g} 1 {hold:g} ]"
+
+
 def test_held_current_without_a_ninety_percent_crossing_fails():
     # what ngspice-45 prints when the held current never crosses 90 percent of itself
     data, cells, _ = load_cells()

@@ -1,9 +1,10 @@
 from serviceage.bti.table_i import read_table_i
-from serviceage.config import ROOT
+from serviceage import config
+from serviceage.config import DEFAULT_KIT, ROOT
 from serviceage.errors import ServiceageError
 from serviceage.files import csv_rows
 
-HAND_CLASSES = ROOT / "tests" / "cases" / "bti" / "hand_classes.csv"
+HAND_CLASSES = ROOT / "tests" / "cases" / "bti" / "hand_classes.csv"     # sky130's
 TABLE_I = ROOT / "tests" / "cases" / "bti" / "table_i.txt"
 HAND_POINTS = ROOT / "tests" / "cases" / "dvfs" / "hand_points.csv"
 CLASSES = ("aggressive", "complementary")
@@ -13,9 +14,18 @@ class HandClassError(ServiceageError, ValueError):
     pass
 
 
-def read_hand_classes(path=HAND_CLASSES, level=0):
+def hand_classes_path():
+    """The hand class table of the kit of this run: tests/cases/bti/hand_classes.csv for
+    sky130, tests/cases/KIT/hand_classes.csv for another kit, whose cells differ."""
+    if config.KIT == DEFAULT_KIT:
+        return HAND_CLASSES
+    return ROOT / "tests" / "cases" / config.KIT / "hand_classes.csv"
+
+
+def read_hand_classes(path=None, level=0):
     """{cell: {instance: class}} of the table written by hand, for the corners whose inputs
-    are all held at `level` while the devices age."""
+    are all held at `level` while the devices age; by default the kit's table."""
+    path = path or hand_classes_path()
     levels = {}
     for number, row in csv_rows(path, ["level", "cell", "instance", "class"], HandClassError):
         if row["level"] not in ("0", "1"):

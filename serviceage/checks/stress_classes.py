@@ -2,7 +2,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.bti.stress import read_stress
-from serviceage.bti.hand_classes import (HAND_CLASSES, HAND_POINTS, TABLE_I, hand_shifts,
+from serviceage.bti.hand_classes import (HAND_POINTS, TABLE_I, hand_shifts,
                                          read_hand_classes, read_hand_points, row_of)
 from serviceage.bti.table_i import read_table_i
 from serviceage.errors import ServiceageError
@@ -70,7 +70,7 @@ def judge(corner, cell_name, rows, hand, table_i, points=None):
     return Classes(corner=corner.name, cell=cell_name, source=source, faults=tuple(faults))
 
 
-def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I, only=None,
+def run(corners, built, stress_dir, hand_path=None, table_path=TABLE_I, only=None,
         points_path=HAND_POINTS):
     """One verdict for each hand-classed cell at each aged corner; `built(corner)` names the
     cells built there. At each stressed input level among the corners, a hand-classed cell of
@@ -79,13 +79,16 @@ def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I, 
     table_i = read_table_i(table_path)
     aged = [corner for corner in corners if corner.aged]
     points = read_hand_points(points_path) if any(corner.profile for corner in aged) else None
+    from serviceage.bti.hand_classes import hand_classes_path
+    from serviceage.files import shown
+    hand_path = hand_path or hand_classes_path()
     found = []
     for level in sorted({corner.stress_level for corner in aged}) or [0]:
         hand = read_hand_classes(hand_path, level)
         if only is not None:
             hand = {cell: classes for cell, classes in hand.items() if cell in only}
             if not hand:
-                raise StressClassError(f"the hand class table holds none of "
+                raise StressClassError(f"the hand class table {shown(hand_path)} holds none of "
                                        f"{', '.join(sorted(only))} at level {level}")
         judged = set()
         for corner in [corner for corner in aged if corner.stress_level == level]:
@@ -96,7 +99,8 @@ def run(corners, built, stress_dir, hand_path=HAND_CLASSES, table_path=TABLE_I, 
         if judged != set(hand):
             missing = sorted(set(hand) - judged)
             raise StressClassError(f"no aged corner with every input at {level} builds "
-                                   f"{', '.join(missing)} of the hand class table")
+                                   f"{', '.join(missing)} of the hand class table "
+                                   f"{shown(hand_path)}")
     return found
 
 

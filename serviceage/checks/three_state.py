@@ -9,7 +9,7 @@ import numpy as np
 
 from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.pending import PENDING, listed, verdicts
-from serviceage.config import ROOT, model_lines, spice_init, supply_lines
+from serviceage.config import ROOT, disable_hold_share, model_lines, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.liberty.reader import (DISABLE_TABLES as TABLES, DISABLE_TRANSITIONS as TRANSITIONS,
                                       bilinear, checked_grid, written_tables)
@@ -25,7 +25,6 @@ POINT_COLUMNS = ["cell", "table", "quantity", "place", "slew_ns", "load_pf", "ta
 WRITTEN_TOLERANCE = 1e-8    # the writer prints ten significant digits
 
 # held-current check
-HOLD_SHARE = 0.02           # Z is held this share of VDD off its enabled rail
 DISABLE_SHARE = 0.1         # disabled once the held source carries this share of its current
 SMALLEST_CURRENT = 1e-7     # A, a held stage carries microamperes
 BOUND_PCT = 5.0             # signoff's arcs bound, 5 percent or 2 ps
@@ -187,10 +186,11 @@ def check_points(slews, loads):
 
 def held_deck(cell, corner, netlist, header, table, points):
     """The disable behind one table at each point and for each enabling state, with Z held
-    HOLD_SHARE of VDD off its enabled rail by an ideal source."""
+    the kit's share of VDD (disable_hold_share) off its enabled rail by an ideal source."""
     vdd = corner.vdd
     start = 1 if table == "cell_fall" else 0
-    hold = (1 - HOLD_SHARE) * vdd if start else HOLD_SHARE * vdd
+    share = disable_hold_share()
+    hold = (1 - share) * vdd if start else share * vdd
     enable = cell.three_state.lower()
     states = enabling_states(cell, start)
     others = [pin for pin in cell.inputs if pin != cell.three_state]

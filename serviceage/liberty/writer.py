@@ -243,6 +243,11 @@ KITS = {"sky130": ("the sky130 combined models", "sky130_fd_sc_hd"),
         "ihp": ("the sg13g2 PSP models", "sg13g2_stdcell")}
 
 
+def kit_library():
+    """The kit's standard-cell library, whose cells are our counterparts."""
+    return KITS[current_devices().family][1]
+
+
 def write_library(path, library_name, corner, header, cells, tables_dir, lef, rename=None,
                   comments=(), left_out=None):
     """One corner's Liberty file from the characterised tables; rename maps cell to kit name,

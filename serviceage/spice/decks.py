@@ -2,7 +2,7 @@ import itertools
 import re
 from pathlib import Path
 
-from serviceage.config import ROOT, model_lines, spice_init, supply_lines
+from serviceage.config import ROOT, disable_hold_share, model_lines, spice_init, supply_lines
 from serviceage.spice.runner import Deck
 
 RAMP_START = 20e-12            # s, the input sits at its first level from the operating point
@@ -15,7 +15,6 @@ LEAD_STEPS = 1000              # a run longer than this many maximum steps takes
 LEAD_TRTOL = 0.005             # truncation tolerance of a run with a lead-in
 LEAD_SHARE = 0.1               # the lead-in ends once the output has moved this share of VDD
 PULL_RELEASE = 10e-12          # s, the pull on Z of an enable point lets go this long before the ramp
-HOLD_SHARE = 0.02              # Z of a disable point is held this share of VDD off its enabled rail
 DISABLE_SHARE = 0.1            # disabled once the output stage carries this share of its current
 DISABLE_WINDOW = 1e-9          # s, a disable point runs at least this long past its ramp
 EDGE = 10e-12                  # s, the enable pin's own disable edge before an enable point
@@ -115,8 +114,13 @@ def series_lines(series, vdd, header, index, fixed_step=None, lead_steps=LEAD_ST
             kind = series.get("kind", "combinational")
             if (kind in ("combinational", "enable") and not whole_window
                     and series.get("charge_point") != (i, j)):
-                lines += timed_run(series, vdd, header, start, t50, previous, growth,
-                                   lead_steps if fixed_step is None else None, numbers)
+                # An enable point's run opens with the cell's own disable edge and the pull,
+                # edges of 10 ps and 1 ps, where a lead-in's lifted step limit and tight
+                # truncation control made ngspice's step collapse (sa_ebufn_2 of sg13g2), so
+                # it runs without one
+                lead = lead_steps if fixed_step is None and kind != "enable" else None
+                lines += timed_run(series, vdd, header, start, t50, previous, growth, lead,
+                                   numbers)
             else:
                 lines.append("tran $&tmax $&stop 0 $&tmax")
 
@@ -231,8 +235,10 @@ def pull_lines(series, vdd):
         off = on + HOLD_TIME
         control = f"[ 0 0 {on:.6g} 0 {on + 1e-12:.6g} 1 {off:.6g} 1 {off + 1e-12:.6g} 0 1 0 ]"
     elif kind == "disable":
-        # cell_fall of a disable arc leaves 1 for Z, cell_rise leaves 0
-        level = (1 - HOLD_SHARE) * vdd if series["out_edge"] == "fall" else HOLD_SHARE * vdd
+        # cell_fall of a disable arc leaves 1 for Z, cell_rise leaves 0; Z is held the kit's
+        # share of VDD off that rail
+        share = disable_hold_share()
+        level = (1 - share) * vdd if series["out_edge"] == "fall" else share * vdd
         control = pwl_level(1)
     elif kind == "charge":
         level = series["held"] * vdd

@@ -207,7 +207,7 @@ def run(profiles, model, workloads, corners, cells, devices, build_dir, jobs=Non
     # RINGS
     path = load_paths()[PATH]
     module = read_verilog(path.verilog, cells)
-    spef_file = write_spef(path, read_layers(path.tech_lef), build_dir / "paths" / "ring.spef",
+    spef_file = write_spef(path, read_layers(path.tech_lef, path.layers), build_dir / "paths" / "ring.spef",
                            cells)
     spef = read_spef(spef_file)
     fresh = {vdd: fresh_at(corners, vdd, f"the ring at {vdd:g} V") for vdd in supplies}

@@ -346,7 +346,7 @@ def run(fresh, aged, cells, build_dir, polarity, paths=None, jobs=None, run_deck
 
     # WIRES
     module = read_verilog(path.verilog, cells)
-    spef_file = write_spef(path, read_layers(path.tech_lef), build_dir / "paths" / "ring.spef",
+    spef_file = write_spef(path, read_layers(path.tech_lef, path.layers), build_dir / "paths" / "ring.spef",
                            cells)
     spef = read_spef(spef_file)
 

@@ -226,13 +226,48 @@ def keyed(cache_dir, key, fields, step, run, judge=None):
 
 # MAPPING
 
-def map_design(library, folder, cache_dir=None):
+TBUF_TEMPLATE = "tbuf_map.v"            # in SYNTH
+TBUF_FIELDS = ("CELL", "DATA", "ENABLE", "OUTPUT")
+
+
+def three_state_cell(cells=None):
+    """(cell, data input, enable, output) of the kit's one three-state cell, onto which the
+    mapping puts Yosys's three-state buffers."""
+    if cells is None:
+        from serviceage.config import load_cells
+        _, cells, _ = load_cells()
+    found = [cell for cell in cells.values() if cell.three_state]
+    if len(found) != 1:
+        raise SynthError(f"the mapping needs one three-state cell in the kit, and it has "
+                         f"{len(found)}{': ' + ', '.join(cell.name for cell in found) if found else ''}")
+    cell = found[0]
+    data = [pin for pin in cell.inputs if pin != cell.three_state]
+    if len(data) != 1:
+        raise SynthError(f"{cell.name} has data inputs {', '.join(data) or 'none'}; the "
+                         "three-state buffer takes one")
+    return (cell.name, data[0], cell.three_state, cell.output)
+
+
+def tbuf_map(tbuf):
+    """The techmap of the three-state buffer, the template filled in for one cell."""
+    template = SYNTH / TBUF_TEMPLATE
+    source = template.read_text()
+    for name, value in zip(TBUF_FIELDS, tbuf):
+        if f"@{name}@" not in source:
+            raise SynthError(f"{template} has no @{name}@")
+        source = source.replace(f"@{name}@", value)
+    return source
+
+
+def map_design(library, folder, cache_dir=None, tbuf=None):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     netlist = folder / "mapped.v"
+    tbuf = tuple(tbuf or three_state_cell())
 
     def mapping():
         netlist.unlink(missing_ok=True)
+        write_if_changed(folder / "tbuf_map.v", tbuf_map(tbuf))
         yosys(SYNTH / "map.tcl", folder / "map.log",
               {"SYNTH_LIBERTY": str(Path(library).resolve()), "SYNTH_OUT": str(folder.resolve())},
               step="mapping")
@@ -241,7 +276,8 @@ def map_design(library, folder, cache_dir=None):
         return {"netlist": netlist.read_text()}
 
     key = Key(f"synth mapping {CACHE_VERSION}", ["yosys"],
-              {**script_files(SYNTH / "map.tcl"), "library": library})
+              {**script_files(SYNTH / "map.tcl"), "library": library,
+               "three-state template": SYNTH / TBUF_TEMPLATE}, {"three-state cell": list(tbuf)})
     result = keyed(cache_dir, key, ["netlist"], "mapping", mapping)
     return write_if_changed(netlist, result["netlist"])
 
@@ -351,11 +387,11 @@ def judge(library, netlist, folder, cache_dir=None):
     return result
 
 
-def run(library, folder, cache_dir=None):
+def run(library, folder, cache_dir=None, tbuf=None):
     """The library's checks, then the mapping and its judgement. With cache_dir, each tool run
     is kept there under the key of everything it reads."""
     check_library(library)
-    netlist = map_design(library, folder, cache_dir)
+    netlist = map_design(library, folder, cache_dir, tbuf)
     return judge(library, netlist, folder, cache_dir)
 
 
@@ -372,16 +408,17 @@ def write_result(path, result, command):
     return write_atomic(path, "\n".join(lines) + "\n")
 
 
-def synth_all(corners, lib_dir, out_dir, command="serviceage synth", cache_dir=None):
+def synth_all(corners, lib_dir, out_dir, command="serviceage synth", cache_dir=None, tbuf=None):
     """Map the design onto each corner's library; returns the failures as lines. The tool runs
     are kept in cache_dir, by default the cache folder beside out_dir (build/cache)."""
     cache_dir = Path(out_dir).parent / "cache" if cache_dir is None else cache_dir
+    tbuf = tbuf or three_state_cell()
     failures = []
     for corner in corners:
         library = Path(lib_dir) / f"{library_name(corner.name)}.lib"
         folder = Path(out_dir) / corner.name
         try:
-            result = run(library, folder, cache_dir)
+            result = run(library, folder, cache_dir, tbuf)
         except SynthError as error:
             line = f"FAIL synth {corner.name}: {' '.join(str(error).split())}"
             print(line)

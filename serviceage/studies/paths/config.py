@@ -4,6 +4,7 @@ from pathlib import Path
 from serviceage.config import (ROOT, ConfigError, entries, expand, kit_file, number, read_toml,
                                tables, text, whole)
 
+# the routing layers of the wires where paths.toml names none: sky130's
 LAYERS = ("met1", "met2")
 EDGES = ("rise", "fall")
 
@@ -28,13 +29,19 @@ class PathConfig:
     wires: list
     tech_lef: str
     ties: dict
+    layers: tuple = LAYERS
 
 
 def load_paths(path=None, root=ROOT):
     """{name: PathConfig} of every timed path, each with the tech LEF its wires are read from."""
     path = path or kit_file("paths.toml")
-    data = entries(read_toml(path), path, "the file", ["tech_lef", "path"])
+    data = entries(read_toml(path), path, "the file", ["tech_lef", "path"], ["layers"])
     tech_lef = text(data["tech_lef"], path, "tech_lef")
+    layers = data.get("layers", list(LAYERS))
+    if (not isinstance(layers, list) or not layers or len(set(layers)) != len(layers)
+            or not all(isinstance(name, str) and name for name in layers)):
+        raise ConfigError(f"{path}: layers must list the routing layers of the tech LEF, "
+                          "once each")
     found = expand(tech_lef, f"tech_lef of {path}")
     if not Path(found).exists():
         raise ConfigError(f"{path}: tech_lef {found} does not exist")
@@ -64,12 +71,12 @@ def load_paths(path=None, root=ROOT):
             name=name, verilog=Path(root) / text(row["verilog"], path, f"{place} verilog"),
             input=text(row["input"], path, f"{place} input"),
             output=text(row["output"], path, f"{place} output"), load_pf=load, slew_ns=slew,
-            edges=list(edges), wires=load_wires(row["wire"], path, place), tech_lef=tech_lef,
-            ties=dict(ties))
+            edges=list(edges), wires=load_wires(row["wire"], path, place, layers),
+            tech_lef=tech_lef, ties=dict(ties), layers=tuple(layers))
     return paths
 
 
-def load_wires(rows, path, place):
+def load_wires(rows, path, place, layers=LAYERS):
     wires = []
     for index, row in enumerate(rows, 1):
         where = f"{place} wire number {index}"
@@ -78,8 +85,8 @@ def load_wires(rows, path, place):
                     layer=text(row["layer"], path, f"{where} layer"),
                     length_um=number(row["length_um"], path, f"{where} length_um"),
                     segments=whole(row["segments"], path, f"{where} segments"))
-        if wire.layer not in LAYERS:
-            raise ConfigError(f"{path}: {where} layer must be one of {', '.join(LAYERS)}")
+        if wire.layer not in layers:
+            raise ConfigError(f"{path}: {where} layer must be one of {', '.join(layers)}")
         if wire.length_um <= 0 or wire.segments < 1:
             raise ConfigError(f"{path}: {where} needs a positive length and at least one segment")
         if wire.net in [earlier.net for earlier in wires]:

@@ -146,7 +146,7 @@ def run(corners, paths, cells, header, build_dir, jobs=None, time_path=None, wri
     wired = {}
     for path in paths:
         if path.tech_lef not in layers:
-            layers[path.tech_lef] = read_layers(path.tech_lef)
+            layers[path.tech_lef] = read_layers(path.tech_lef, path.layers)
         spef = write_spef(path, layers[path.tech_lef], out / f"{path.name}.spef", cells)
         wired[path.name] = (read_verilog(path.verilog, cells), spef, read_spef(spef))
 

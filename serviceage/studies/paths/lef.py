@@ -11,7 +11,7 @@ class LefError(ServiceageError, ValueError):
 
 
 TOKEN = re.compile(r'"[^"]*"|;|[^\s;]+')
-# Layer values are read in these units, so a file must state them
+# Layer values are read in these units, the LEF's own
 UNITS = {"CAPACITANCE": "PICOFARADS", "RESISTANCE": "OHMS"}
 STATEMENTS = {("WIDTH",): "width_um", ("RESISTANCE", "RPERSQ"): "ohm_per_square",
               ("CAPACITANCE", "CPERSQDIST"): "area_pf_per_um2",
@@ -40,7 +40,7 @@ def read_layers(path, names=("met1", "met2")):
         source = Path(expand(path)).read_text()
     except OSError as error:
         raise LefError(f"{shown}: {error.strerror}") from None
-    found = statements(source)
+    found = statements(source, shown)
 
     # UNITS
     units = {}
@@ -50,10 +50,13 @@ def read_layers(path, names=("met1", "met2")):
                 break
             if len(words) == 3:
                 units[words[0]] = words[1]
+    # RPERSQ is in ohms and CPERSQDIST and EDGECAPACITANCE in picofarads by the LEF's own
+    # units, so a file that leaves them out of UNITS (sg13g2's tech LEF) is read in them;
+    # one that states another unit is refused
     for quantity, unit in UNITS.items():
-        if units.get(quantity) != unit:
-            raise LefError(f"{shown}: UNITS must state {quantity} {unit}, not "
-                           f"{units.get(quantity, 'nothing')}")
+        if units.get(quantity, unit) != unit:
+            raise LefError(f"{shown}: UNITS must state {quantity} {unit} or leave it out, "
+                           f"not {units[quantity]}")
 
     # LAYERS
     layers = {}
@@ -88,7 +91,7 @@ def read_layers(path, names=("met1", "met2")):
     return layers
 
 
-def statements(source):
+def statements(source, shown="the LEF"):
     """The statements of a LEF file as lists of words, with a block's opening (UNITS, LAYER
     name) and its END line as tuples, because no semicolon ends them."""
     tokens = TOKEN.findall(re.sub(r"#[^\n]*", " ", source))
@@ -96,6 +99,14 @@ def statements(source):
     index = 0
     while index < len(tokens):
         token = tokens[index]
+        if not words and token == "PROPERTYDEFINITIONS":
+            # its LAYER lines declare properties, not layers (sg13g2's tech LEF has them)
+            while index + 1 < len(tokens) and tokens[index:index + 2] != ["END", token]:
+                index += 1
+            if index + 1 >= len(tokens):
+                raise LefError(f"{shown}: PROPERTYDEFINITIONS has no END PROPERTYDEFINITIONS")
+            index += 2
+            continue
         if token == ";":
             found.append(words)
             words = []

@@ -93,7 +93,7 @@ def write_spef(path_config, lef, out, cells=None):
     """Write the wires of one path as SPEF. `lef` is the tech LEF's path or its read layers."""
     if cells is None:
         _, cells, _ = load_cells()
-    layers = lef if isinstance(lef, dict) else read_layers(lef)
+    layers = lef if isinstance(lef, dict) else read_layers(lef, path_config.layers)
     netlist = read_verilog(path_config.verilog, cells)
     if netlist.name != path_config.name:
         raise SpefWriteError(f"{path_config.verilog} holds module {netlist.name}, not "

@@ -17,9 +17,9 @@ Table I with every input held low (_in0) and at the five with every input held h
 It also steps the supply through the DVFS profiles of config/sky130/dvfs.toml, gives the
 shifts and the ring's slow-down at every guard-band point, and builds the four guard-band
 corners: each profile's worst point (right after a step down) and best point (right after a
-step up). On the IHP SG13G2 kit it sweeps the lv and hv devices, extracts their thresholds and
-proves the threshold shift (`serviceage --kit sg13g2 devices`); the sg13g2 cells and libraries
-are not built yet. Every cell, corner,
+step up). On the IHP SG13G2 kit it sweeps the lv and hv devices, extracts their thresholds,
+proves the threshold shift and builds its own eight cells at typ_1p20V_25C and at the five
+Table I corners with every input low (`serviceage --kit sg13g2 libs`). Every cell, corner,
 study and check that is not built, and every figure not met, is a row of signoff/pending,
 which CI prints.
 
@@ -29,20 +29,22 @@ Two commands do all set-up on a fresh machine, from the project's root:
 
 | command | what it does |
 |---|---|
-| `make libs` | creates the Python environment in .venv and runs `serviceage libs`, the full build of every stage below but the grid study, with its checks, each stage with its time |
-| `make test` | CI's build (`serviceage libs --aged-sample`), then pytest, `signoff run` on both configurations, the per-cell kit median and `serviceage report --aged-sample` |
+| `make libs` | creates the Python environment in .venv and runs `serviceage libs` and `serviceage --kit sg13g2 libs`, the full build of every stage below but the grid study, with its checks, each stage with its time |
+| `make test` | CI's build (`serviceage libs --aged-sample` of each kit), then pytest, `signoff run` on the four configurations, the per-cell kit median of each kit and `serviceage report --aged-sample` |
 
 `bash .ci/run` installs what the tests use (GNU time, make, Icarus Verilog, patch, setpriv),
 runs `make test` and prints signoff/pending. serviceage stops with one line when the current
 folder is not the root of the project whose package it imports, so a copy of the checkout
 needs its own environment (`make env` in the copy).
 
-CI builds a fixed sample, so that it ends within 60 minutes on two cores: every cell at the
-fresh corners, at tt_025C_1v20_5y_w98_in0 and at tt_025C_1v20_5y_w98_in1, the six cells of
-`[aged_sample]` in config/sky130/cells.toml at the other four _in0 corners and at the field
-profile's two guard-band corners (one of each supply), and nothing at the other four _in1
-corners and the cycle profile's two. What it leaves out stands on signoff/pending as a present row.
-`serviceage libs --aged-sample` records its sample in build/sample.toml, and `serviceage libs`
+CI builds a fixed sample, so that it ends within 60 minutes on two cores. On sky130 that is
+every cell at the fresh corners, at tt_025C_1v20_5y_w98_in0 and at tt_025C_1v20_5y_w98_in1, the
+six cells of `[aged_sample]` in config/sky130/cells.toml at the other four _in0 corners and at
+the field profile's two guard-band corners, and nothing at the other four _in1 corners and the
+cycle profile's two. On sg13g2 it is every cell at typ_1p20V_25C and the six cells of its
+`[aged_sample]` at w98, nothing at the other four aged corners. What it leaves out stands on
+signoff/pending as a present row.
+`serviceage libs --aged-sample` records its sample in build/sample.toml (build/sg13g2/ for sg13g2), and `serviceage libs`
 removes the record. Every stage run alone reads it and builds, checks and times exactly what the
 sample build does, naming each corner that it leaves to the full build; a record that no longer
 matches `[aged_sample]` stops every command with the two commands to choose from.
@@ -57,23 +59,25 @@ signoff/pending.
 
 | configuration | judges |
 |---|---|
-| signoff/serviceage.toml | every library at every corner (`-D build=sample` for CI's build), and the planted faults |
+| signoff/serviceage.toml | every sky130 library at every corner (`-D build=sample` for CI's build), and the planted faults |
 | signoff/counterparts.toml | our fresh tables at tt_025C_1v80 under the names of their sky130_fd_sc_hd counterparts, against the kit |
+| signoff/serviceage_sg13g2.toml | every sg13g2 library (kit ihp-sg13g2), `-D build=sample` for CI's build |
+| signoff/counterparts_sg13g2.toml | our fresh tables of the seven combinational cells at typ_1p20V_25C under the names of their sg13g2_stdcell counterparts |
 
-The files signoff/*.limits.toml are the specification's and are locked; the sg13g2 pair has
-no configuration yet.
+The files signoff/*.limits.toml are the specification's and are locked.
 
 ## Stages
 
 `serviceage libs` runs these stages in one process; each is also a subcommand. Every stage
-takes `--kit` (sky130 by default), which picks config/KIT/ and cells/KIT/.
+takes `--kit` (sky130 by default), which picks config/KIT/ and cells/KIT/. A kit other than
+sky130 builds the same files under build/KIT/, so no table of two kits meets.
 
 | stage | writes | command |
 |---|---|---|
 | device sweeps | build/sweeps/DEVICE_WxL/TEMP/idvg.csv, idvd.csv | `serviceage sweep` |
 | threshold extraction | build/vt/table.csv, fits.json, build/report/vt.md | `serviceage vt` |
 | shift proof | build/bti/wrappers.spice, build/vt/shift_proof.csv | `serviceage shift-proof` |
-| the three stages above alone, for a kit whose cells are not built yet | build/KIT/ for a kit other than sky130 | `serviceage --kit sg13g2 devices` |
+| the three stages above alone | (as above) | `serviceage devices` |
 | stress assignment | build/stress/CORNER/CELL.csv | `serviceage stress` |
 | stress-class check | (prints) | `serviceage check stress-classes` |
 | netlists per corner | build/CORNER/CELL.spice | `serviceage netlist` |
@@ -87,7 +91,7 @@ takes `--kit` (sky130 by default), which picks config/KIT/ and cells/KIT/.
 | ring oscillator | build/ring/ | `serviceage ring` |
 | DVFS profiles: shifts at every step, the ring at every guard-band point | build/dvfs/PROFILE.csv, PROFILE_curve.csv, hand.csv; the points' stress files beside the corners' | `serviceage dvfs` (the stress files: `serviceage stress`) |
 | per-cell kit median | (prints) | `serviceage check kit-median` |
-| report | build/report/report.md and figures | `serviceage report` |
+| report of every kit's build, each of which it needs | build/report/report.md and figures | `serviceage report` |
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
 Every ngspice result is cached under build/cache by the SHA-256 of the deck and of every file
@@ -133,15 +137,16 @@ committed files and tables: extract_workloads.py, budgets.py, derate_table.py, p
 The sky130 device models are the tt section of `$PDK_ROOT/sky130A/libs.tech/combined`, included
 file by file; the sg13g2 ones are the kit's PSP 103 models, compiled for ngspice and loaded
 from each deck's start-up file, with the typical sections of cornerMOSlv.lib and cornerMOShv.lib. Thresholds, slew points, slew derate and units are read from the header of
-sky130_fd_sc_hd__tt_025C_1v80.lib, and each cell's area is the SIZE of its hd counterpart in
-the kit's LEF.
+sky130_fd_sc_hd__tt_025C_1v80.lib (sg13g2: sg13g2_stdcell_typ_1p20V_25C.lib, whose current
+and leakage units the library takes too), and each cell's area is the SIZE of its counterpart
+in the kit's LEF.
 
 ## Where things are
 
 | path | contents |
 |---|---|
 | build/ | everything a build makes (ignored by git) |
-| samples/ | sa_inv_1's Liberty at tt_025C_1v20 and at w98_in0, which signoff holds equal to the build |
+| samples/ | sa_inv_1's Liberty at tt_025C_1v20 and at w98_in0 (samples/sg13g2/: at typ_1p20V_25C and w98), which signoff holds equal to the build |
 | doc/results.md | the figures of every part with their runs: devices, thresholds, shift proof, cells and corners, input capacitance, three-state cell, aged corners, derates, synthesis, timed paths, kit comparison, ring oscillator and budgets |
 | doc/method.rst | the characterisation method and the checks |
 | doc/report.md | the committed copy of one full build's report, with its figures in doc/report/ |
@@ -165,20 +170,9 @@ the kit's LEF.
 | sg13g2 devices | shift proof within 0.079 mV at every flavour, value and temperature; an inverter transient costs 2.8 times sky130's | `serviceage --kit sg13g2 devices`, `tools/kit_cost.py` (doc/results.md, Devices and thresholds of sg13g2) |
 | `make libs` again with nothing changed | 28.0 s, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending) | `make libs` twice, commit 23d2c51 |
 
-The guard-band of each DVFS profile per cell, the greatest written derate over the cell's arcs
-at its worst and best corner against the fresh corner of the same supply, rising / falling
-output (the same run as the signoff above; doc/results.md, DVFS guard-band corners, gives the
-Table I corner beside them):
+The guard-band derates of every cell at each DVFS profile's worst and best point are in
+doc/results.md (DVFS guard-band corners).
 
-| cell | cycle worst, s4 at 1.2 V | cycle best, s3 at 1.8 V | field worst, s3 at 1.2 V | field best, s4 at 1.8 V |
-|---|---|---|---|---|
-| sa_inv_1 | 1.097 / 1.085 | 1.019 / 1.014 | 1.222 / 1.180 | 1.040 / 1.030 |
-| sa_inv_4 | 1.097 / 1.083 | 1.020 / 1.015 | 1.222 / 1.177 | 1.040 / 1.031 |
-| sa_buf_1 | 1.042 / 1.089 | 1.012 / 1.020 | 1.089 / 1.201 | 1.024 / 1.041 |
-| sa_nand2_1 | 1.097 / 1.073 | 1.020 / 1.019 | 1.222 / 1.155 | 1.042 / 1.039 |
-| sa_nor3_1 | 1.111 / 1.070 | 1.024 / 1.017 | 1.253 / 1.148 | 1.049 / 1.035 |
-| sa_a22oi_1 | 1.108 / 1.068 | 1.023 / 1.018 | 1.247 / 1.143 | 1.049 / 1.037 |
-| sa_mux2_1 | 1.065 / 1.106 | 1.016 / 1.019 | 1.147 / 1.242 | 1.034 / 1.039 |
-| sa_ebufn_1 | 1.081 / 1.092 | 1.019 / 1.021 | 1.184 / 1.209 | 1.039 / 1.043 |
+@SG13G2@
 
 The budgets of every deck and of CI on two cores are in doc/results.md (Budgets).

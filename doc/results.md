@@ -118,8 +118,7 @@ shift proof into build/sg13g2/.
 | sg13_hv_nmos | 5/0.45 | 3.3 V; 0.05 and 3.3 V; 1.1 to 3.3 V |
 | sg13_hv_pmos | 5/0.45 | as the nmos |
 
-Vt in V at W = 5 um (pfets by magnitude), `serviceage --kit sg13g2 vt` at the commit that
-brought the kit's devices:
+Vt in V at W = 5 um (pfets by magnitude), `serviceage --kit sg13g2 vt` at 56e814e:
 
 | device | method | Vds (V) | 25 C | 80 C | 110 C |
 |---|---|---|---|---|---|
@@ -1122,7 +1121,7 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | item | figure | run |
 |---|---|---|
 | model load, tt section by direct includes | 0.37 s | `tools/budgets.py`, 9f98c76 |
-| model load and one inverter transient of each kit, interleaved in one run (a 1 ps step over 2 ns, 50 transients) | sky130 0.243 s and 38.2 ms a transient; sg13g2 0.224 s and 107.2 ms a transient, 2.8 times sky130's | `tools/kit_cost.py --repeats 5` on one core, the commit that brought the sg13g2 devices |
+| model load and one inverter transient of each kit, interleaved in one run (a 1 ps step over 2 ns, 50 transients) | sky130 0.243 s and 38.2 ms a transient; sg13g2 0.224 s and 107.2 ms a transient, 2.8 times sky130's | `tools/kit_cost.py --repeats 5` on one core, 56e814e |
 | `serviceage --kit sg13g2 devices` from an empty cache, 6 cores | sweeps of 33 decks 19.6 s (with their 13 figures), thresholds and fits 6.3 s, shift proof 2.6 s | the same commit |
 | cache keys of one batch: each of the 118 included files (2.9 MB) read and hashed once, then 3.4 ms a further deck | 0.07 s for the first deck | `cache_key` with a shared memo, 71af8bc |
 | characterisation, both fresh corners, 8 cores | 311 s wall, 954 CPU-s | `make libs`, 71af8bc |
@@ -1147,6 +1146,8 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | `make libs` again with nothing changed | 28.0 s wall, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending): characterise 7.2 s (5.3 s of it rendering the 96 decks to find their cache keys, 1.8 s the keys), slew axis 3.2 s and synthesis 3.2 s (parsing the 13 libraries), derate magnitude 3.4 s, derate 2.5 s, derate sense 1.6 s, paths 1.4 s, liberty 1.3 s, sweep 1.0 s, the rest under 0.7 s each; before the Yosys and OpenSTA runs were cached, synthesis and paths alone took 9.7 and 10.9 s | `make libs` twice under GNU time, 23d2c51 |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside other runs on the other six cores, after each point came to stop at its last crossing | 1435 s, green: environment 63 s, sweep 35 s, vt 9 s, shift proof 5 s, stress 15 s, characterisation (every cell at the two fresh corners, w98_in0 and w98_in1, six cells at four _in0 corners) 804 s, derates and their checks 37 s, input capacitance 20 s, three-state 46 s, synthesis 8 s, timed paths 75 s, ring 112 s, pytest 93 s, signoff 81 s and 12 s, report 14 s | a clean clone of 23d2c51 with an empty HOME |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside helper runs on the other six cores, with every cell at w98_in1, to the end of the first signoff run | 2475 s: environment 60 s, sweep 39 s, vt 12 s, shift proof 6 s, stress 20 s, characterisation (eight cells at two fresh corners, w98_in0 and w98_in1, six at four _in0 corners) 1971 s, derates and their checks 39 s, input capacitance 17 s, three-state 34 s, synthesis 8 s, timed paths 56 s, ring 78 s, pytest 53 s, signoff 79 s (it failed on the four _in1 corners that the sample leaves out, which still had a library path; the split configuration passes them as listed rows) | 1b4db46 |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` beside other runs on the other six cores, with the _in1 and DVFS corners of the sample | 1465 s, green: environment 49 s, sweep 35 s, vt 12 s, shift proof 4 s, stress 21 s, characterisation 783 s, derate magnitude 34 s, input capacitance 17 s, three-state 47 s, synthesis 9 s, timed paths 61 s, ring 95 s, DVFS 98 s, pytest 89 s, signoff 77 s and 8 s, report 18 s | a clean clone of 082f033 with an empty HOME |
+| the same, with the sg13g2 devices | 1398 s, green: the sky130 chain 1127 s (characterisation 726 s), the sg13g2 devices 28.5 s (sweeps 18.9 s, thresholds 5.4 s, shift proof 3.3 s), pytest 86 s, signoff 79 s and 10 s, report 24 s; with no ../shared beside the clone, signoff's lock check had nothing to compare | a clean clone of 52b811b with an empty HOME |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
 already run: the window covers the expected delay plus three output transitions, twice over,
