@@ -115,6 +115,7 @@ def test_missing_measure_names_the_point():
 
 @pytest.mark.parametrize("line", [
     "doAnalyses: TRAN:  Timestep too small; time = 1.23e-09, timestep = 1.25e-22",
+    # a singular matrix with no operating-point search after it
     "Warning: singular matrix:  check node y",
     "run simulation(s) aborted",
     "Error: no such vector as 'v(y)'",
@@ -124,6 +125,36 @@ def test_error_line_in_captured_output_raises(line):
     output = ("m0_0_0_d            =  7.344776e-11 targ=  1.334478e-10 trig=  6.000000e-11\n"
               f"{line}\n{DONE_MARK}\n")
     with pytest.raises(SimulationError, match="ngspice reported"):
+        parse_output(rc_deck([]), output)
+
+
+FALLBACK = ["Note: Starting dynamic gmin stepping", "Warning: Dynamic gmin stepping failed",
+            "Note: Starting true gmin stepping", "Warning: True gmin stepping failed",
+            "Note: Starting source stepping"]
+
+
+@pytest.mark.parametrize("search", [
+    # the ring path of sg13g2 at w98, its operating point found by source stepping
+    FALLBACK + ["Note: Source stepping completed"],
+    # the chain path of sg13g2 at w90, a singular first matrix and then gmin stepping
+    ["Warning: singular matrix:  check node xu7.xmp1s.gi", "",
+     "Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"],
+])
+def test_an_operating_point_that_its_search_finds_stands(search):
+    output = "\n".join(search + ["m0_0_0_d            =  7.344776e-11", DONE_MARK]) + "\n"
+    assert parse_output(rc_deck([]), output) == {"m0_0_0_d": 7.344776e-11}
+
+
+@pytest.mark.parametrize("ending, words", [
+    (["Warning: Source stepping failed"], "Source stepping failed"),
+    ([], "Dynamic gmin stepping failed"),
+    (["Doing analysis at TEMP = 25.000000", "Note: Source stepping completed"],
+     "Dynamic gmin stepping failed"),
+])
+def test_an_operating_point_search_that_does_not_complete_raises(ending, words):
+    output = "\n".join(FALLBACK + ending + ["m0_0_0_d            =  7.344776e-11",
+                                            DONE_MARK]) + "\n"
+    with pytest.raises(SimulationError, match=f"ngspice reported '.*{words}'"):
         parse_output(rc_deck([]), output)
 
 

@@ -28,6 +28,13 @@ INCLUDE_LINE = re.compile(r"[ \t]*\.(include|inc|lib)[ \t]+(\S+)([ \t]+\S+)?", r
 RESULT_LINE = re.compile(r"^\s*([a-z_][a-z0-9_]*)\s*=\s*([-+0-9.eE]+)(\s|$)")
 ERROR_LINE = re.compile(r"error|failed|aborted|timestep too small|singular matrix|could not find"
                         r"|no such command", re.IGNORECASE)
+# ngspice's search for an operating point steps gmin, then the sources, where Newton's method
+# fails (a singular matrix, a failed gmin stepping); such a warning stands only where the
+# search then completes, with nothing but its own notes in between
+OP_WARNING = re.compile(r"^Warning: (singular matrix:\s+check node \S+|(Dynamic|True) gmin "
+                        r"stepping failed)$")
+OP_NOTE = re.compile(r"^Note: Starting (dynamic gmin|true gmin|source) stepping$")
+OP_DONE = re.compile(r"^Note: (Dynamic gmin|True gmin|Source) stepping completed$")
 
 
 class SimulationError(ServiceageError, RuntimeError):
@@ -180,10 +187,25 @@ def project_relative(text, root):
 def parse_output(deck, output):
     """Measures of a finished run; any error line or missing measure raises."""
     lines = output.splitlines()
+    fallback = None
     for line in lines:
+        text = line.strip()
+        if OP_WARNING.match(text):
+            fallback = fallback or text
+            continue
+        if fallback is not None:
+            if OP_DONE.match(text):
+                fallback = None
+                continue
+            if not text or OP_NOTE.match(text):
+                continue
+            line = line if ERROR_LINE.search(line) else fallback
         if ERROR_LINE.search(line):
             raise SimulationError(f"{deck.label}: ngspice reported '{line.strip()}'"
                                   + point_hint(deck, line))
+    if fallback is not None:
+        raise SimulationError(f"{deck.label}: ngspice reported '{fallback}'"
+                              + point_hint(deck, fallback))
     if not any(DONE_MARK in line for line in lines):
         raise SimulationError(f"{deck.label}: ngspice stopped before the end of deck {deck.name}")
 
