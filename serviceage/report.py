@@ -1,6 +1,7 @@
 import json
 import math
 import os
+import re
 import statistics
 import subprocess
 from dataclasses import dataclass, field
@@ -145,9 +146,12 @@ def signoff_items(path, cells):
         if kind not in ("delay", "slew"):
             skipped += 1
             continue
+        # signoff adds a point between grid points and, where a table bends sharply, one at
+        # each bend (sa_inv_4 of sg13g2)
         if (len(parts) not in (5, 6) or parts[4] not in ("rise", "fall")
-                or (len(parts) == 6 and parts[5] != "between")):
-            raise ReportError(f"{where}: the name is not CELL/CORNER/{kind}/ARC/EDGE[/between]")
+                or (len(parts) == 6 and not re.fullmatch(r"between|bend[1-9][0-9]*", parts[5]))):
+            raise ReportError(f"{where}: the name is not "
+                              f"CELL/CORNER/{kind}/ARC/EDGE[/between|/bendN]")
         if cell_name not in cells:
             raise ReportError(f"{where}: {shown_kit_file('cells.toml')} has no cell {cell_name}")
         table = item.get("table_ps")

@@ -65,6 +65,22 @@ def test_report_without_arcs_section_fails(cells):
         report.signoff_items(CASES / "report_no_arcs.json", cells)
 
 
+def test_an_item_at_a_bend_is_read(cells, tmp_path):
+    # signoff names an item at a sharp bend of a table CELL/CORNER/KIND/ARC/EDGE/bendN
+    text = (CASES / "report.json").read_text()
+    name = '"sa_inv_1/tt_025C_1v80/delay/A-Y/rise"'
+    assert name in text
+    case = tmp_path / "report.json"
+    case.write_text(text.replace(name, name[:-1] + '/bend2"', 1))
+    items, _ = case_items_of(case, cells)
+    assert [item.name for item in items].count("sa_inv_1/tt_025C_1v80/delay/A-Y/rise/bend2") == 1
+
+
+def case_items_of(path, cells):
+    _, items, skipped = report.signoff_items(path, cells)
+    return items, skipped
+
+
 def test_missing_report_json_fails(cells, tmp_path):
     with pytest.raises(ReportError, match="no such file"):
         report.signoff_items(tmp_path / "report.json", cells)
@@ -76,6 +92,10 @@ def test_missing_report_json_fails(cells, tmp_path):
     ('"ngspice_ps": [100.0, 100.0]', '"ngspice_ps": []', "not a list of numbers"),
     ('TE_B-Z~neg/rise', 'TE_B-Z~pos/rise', "not an enable"),
     ('"sa_nand2_1/', '"nokit_nand2_1/', "no cell nokit_nand2_1"),
+    ('"sa_inv_1/tt_025C_1v80/delay/A-Y/rise"', '"sa_inv_1/tt_025C_1v80/delay/A-Y/rise/bend"',
+     r"not CELL/CORNER/delay/ARC/EDGE\[/between\|/bendN\]"),
+    ('"sa_inv_1/tt_025C_1v80/delay/A-Y/rise"', '"sa_inv_1/tt_025C_1v80/delay/A-Y/rise/midway"',
+     "not CELL/CORNER"),
     ('"verdict": "PASS",', '"verdict": "PASS"', r"report\.json:5:2: Expecting ','"),
 ])
 def test_garbled_report_json_fails(cells, tmp_path, old, new, message):

@@ -173,6 +173,12 @@ in the kit's LEF.
 The guard-band derates of every cell at each DVFS profile's worst and best point are in
 doc/results.md (DVFS guard-band corners).
 
-@SG13G2@
+sg13g2, all eight cells at its six corners:
+
+| sg13g2 figure | value | run |
+|---|---|---|
+| signoff on the full build | SIGNOFF PASS serviceage_sg13g2-full: liberty 168 of 168, logic 48 of 48, arcs 1038 of 1038 | `serviceage --kit sg13g2 libs`, `signoff run signoff/serviceage_sg13g2.toml`, commit b6ef89a |
+| kit comparison | medians 2.21 (sa_mux2_1) to 11.53 percent (sa_inv_4), pooled 4.26 percent; SIGNOFF PASS counterparts_sg13g2 | `serviceage --kit sg13g2 check kit-median`, commit b6ef89a |
+| timed paths, ring at w98 | 30 of 30 within 10 percent, worst -2.24 percent; df/f -5.63 percent | `serviceage --kit sg13g2 libs`, commit b6ef89a |
 
 The budgets of every deck and of CI on two cores are in doc/results.md (Budgets).

@@ -150,6 +150,104 @@ mV requested); the lv devices stay within 0.013 mV. With the areas and perimeter
 inv_1, a wrapped lv device at a zero shift draws the current of the device alone to 2.1e-15
 of it, and at 1 mV it differs by 2.6 percent (tests/test_sg13g2_devices.py).
 
+## sg13g2 cells and libraries
+
+The sg13g2 cells in cells/sg13g2/ keep the topologies and instance names of the sky130 cells,
+with the kit's pin names and its two power pins, VDD and VSS. Every device is one finger of
+sg13_lv_nmos or sg13_lv_pmos at L = 0.13 um with the kit's one-finger drain and source:
+ad = as = W x 0.34 um and pd = ps = 2 (W + 0.34 um). The widths come from the swept sizes of
+config/sg13g2/devices.toml. Each candidate was simulated beside its sg13g2_stdcell
+counterpart's own netlist at 25 C and 1.2 V, over five slews and five loads of the kit's index
+and every input and side state, and the one whose median |ours / kit - 1| was least was kept
+(scratch scripts before commit 0b72cde, not committed). With the same models and no layout
+parasitics on either side, the kit's own widths came out best where the sweep held them.
+
+| cell | sizes (W in um, nfet / pfet) | median against the kit's netlist |
+|---|---|---|
+| sa_inv_1, sa_nand2_1, sa_a22oi_1 | 0.74 / 1.12 | 0.00 % |
+| sa_inv_4 | four legs of 0.74 / 1.12 | 0.53 % (single-finger legs, where the kit shares diffusion) |
+| sa_buf_1 | 0.55 / 0.84, then 0.74 / 1.12 | 0.00 % |
+| sa_nor3_1 | 0.74 / 1.12 | 1.20 % (the kit's nfet is 0.77 um, which is not swept) |
+| sa_mux2_1 | select 0.55 / 0.84, data 0.74 / 1.0, output 0.74 / 1.12 | 0.00 % |
+| sa_ebufn_2 | !A 0.74 / 1.12, te and teb 0.55 / 1.12, stack 1.48 / 2.24 | 5.34 %, before the keepers |
+
+sa_ebufn_2 is sa_ebufn_1's clocked stage with the kit's ebufn_2 drive, since the kit has no
+ebufn_1. Its enable devices sit next to Z, so a released Z on 10 fF moved by 9 mV while A
+toggled, where the kit's cell, whose data devices sit next to Z, moved by 265 mV (a scratch
+run before the keepers).
+Two keepers were added after the grid study (review row A65): XMNK holds nz at VSS and XMPK
+holds pz at VDD while Z is released, and both are off while Z is driven.
+
+The header, thresholds, slew derate and units are read from sg13g2_stdcell_typ_1p20V_25C.lib,
+whose current unit is 1uA and leakage unit 1pW, and the libraries write them as read. Each
+cell's area is the SIZE of its counterpart in sg13g2_stdcell.lef (sa_inv_1 1.44 by 3.78 um).
+
+### Axes
+
+Each load axis runs from the first to the last load of the counterpart's index (1 fF to
+0.3 pF; inv_4 to 1.2 pF; ebufn_2 5.5 fF to 0.607 pF), seven loads spaced geometrically with
+one more in each of the first four intervals, as on sky130. The axes grew as follows, each
+step found by `serviceage --kit sg13g2 grid-study` at typ_1p20V_25C and w98.
+
+- The first slew axis, from the kit's 18.6 ps to 4 ns, held sa_nor3_1's rise at the fresh
+  corner (3.79 ns at 0.3 pF) but not at w98 (4.02 ns; `serviceage --kit sg13g2 check
+  slew-axis`), so the axis ends at 4.5 ns.
+- sa_ebufn_2 missed 42 of 1320 midpoints, on its disable to 0. At a hold of 2 percent of VDD
+  the held current rose back past its tenth after falling through it, so the time jumped
+  between slews (review row A64), and the kit holds Z 5 percent off its rail instead.
+- It then missed 2 midpoints at 6.8 fF, on the enable to 1, and 2 again at 7.4 fF with a load
+  added at 6.69 fF: the step that nz put on Z crossed 20 percent of the swing there. The
+  keepers removed the step (A65); the load stays.
+- With the keepers it missed 11 midpoints, each its disable rise_transition at 68.3 ps, by
+  +2.13 ps of 2 ps allowed, and took a slew at 62.2 ps.
+
+On the final axes the study found no miss in 9,264 midpoints of the eight cells at
+typ_1p20V_25C (closest -24.95 ps of 25.22 ps allowed, sa_inv_4 cell_rise at 0.8204 ns and
+0.2405 pF) nor in 9,264 at w98 (closest -39.71 ps of 40.13 ps, sa_inv_4 cell_fall at
+2.129 ns and 0.2405 pF), on the tree of 0b72cde; sa_ebufn_2's closest was -3.16 ps of 10.48
+ps at w98. The slew-axis check leaves 0.42 ns of margin at w98 (sa_nor3_1 rising from C in
+4.08 ns at 0.3 pF).
+
+### Libraries
+
+The full build, `make libs` on the tree of b6ef89a, builds every cell at the six corners:
+
+| check | result |
+|---|---|
+| `signoff run signoff/serviceage_sg13g2.toml` | SIGNOFF PASS: liberty 168 of 168, logic 48 of 48, arcs 1038 of 1038, rebuilt 2 of 2 |
+| `signoff run signoff/counterparts_sg13g2.toml` | SIGNOFF PASS: liberty 25 of 25, reference 1 of 1, logic 7 of 7, arcs 155 of 155 |
+| stress classes | 15 of 15 (sa_inv_1, sa_nand2_1 and sa_ebufn_2 at the five aged corners) |
+| derate sense and magnitude | 190 of 190 written derates; the hand-table runs at w98 within 0.24 percent |
+| three-state level and disable | 12 of 12 and 12 of 12, closest +1.38 ps of 2 ps (w85 disable from 1, transition) |
+| input capacitance | 36 of 36 |
+| Yosys mapping, proof and simulation | 6 of 6 libraries: 54 cells, 413.68 um2, 13 equivalent cells proven, 256 vectors equal |
+| timed paths (Metal1 and Metal2 from sg13g2_tech.lef) | 30 of 30 within 10 percent, worst -2.24 percent (w75 chain fall) |
+| ring oscillator of 11 sa_inv_1 | df/f -5.63 percent at w98, -6.60 percent at w75; the gate-source run at w98 within 0.23 percent |
+
+The greatest written derate at w98 is 1.321 (sa_ebufn_2) and the least of the eight cells'
+greatest is 1.262 (sa_mux2_1), each on a rising output.
+
+### Kit comparison
+
+`signoff run signoff/counterparts_sg13g2.toml` compares our fresh tables of the seven
+combinational cells, under their counterparts' names, with sg13g2_stdcell's at
+typ_1p20V_25C, and `serviceage --kit sg13g2 check kit-median` gates each cell's median at 25
+percent (the full build of b6ef89a):
+
+| sg13g2 cell | our cell | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
+|---|---|---|---|---|---|---|---|
+| inv_1 | sa_inv_1 | 484 | 6.99 % | +1.31 % | +1.81 % | -1.25 % | -2.11 % |
+| inv_4 | sa_inv_4 | 484 | 11.53 % | +13.60 % | +12.45 % | +5.50 % | +2.93 % |
+| buf_1 | sa_buf_1 | 484 | 2.65 % | -0.72 % | -1.14 % | -2.35 % | -2.49 % |
+| nand2_1 | sa_nand2_1 | 968 | 5.81 % | +2.91 % | +1.59 % | -0.42 % | -0.44 % |
+| nor3_1 | sa_nor3_1 | 1452 | 3.59 % | +0.98 % | +2.14 % | -0.21 % | +0.02 % |
+| a22oi_1 | sa_a22oi_1 | 1936 | 6.98 % | +4.21 % | +3.75 % | +3.03 % | +1.55 % |
+| mux2_1 | sa_mux2_1 | 1936 | 2.21 % | -0.19 % | +1.24 % | -1.86 % | -2.01 % |
+| pooled | | 7744 | 4.26 % (reference check PASS) | | | | |
+
+sa_inv_4 is the only cell past 10 percent: its four single-finger legs carry four drains on
+Y, where the kit's four-finger device shares them, so its delays are 12 to 14 percent slow.
+
 ## Threshold-shift model
 
 The model is the one of the reference on fast BTI stress and recovery under DVFS, stated in
