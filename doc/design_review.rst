@@ -1178,3 +1178,18 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        figure is printed, not gated; the derate-magnitude check simulates the cell with its
        shifts and judges the magnitude.
      - ``serviceage --kit sg13g2 check derate-sense`` in the sg13g2 build.
+   * - A71
+     - ``make libs`` with nothing changed took 28.0 s at commit 23d2c51, 3.9 percent of the
+       cold build, and 39.6 s with sixteen corners, although every ngspice, Yosys and OpenSTA
+       run came from the caches: each stage rendered and keyed its decks, parsed the libraries
+       and judged its checks again.
+     - medium
+     - build/stages.json records the stages completed, a digest of the project's sources, the
+       kit's files, the tools and the settings, and the SHA-256 of every file of the build that
+       a stage can read back. A rerun skips the recorded stages while all of that is unchanged;
+       any change runs the chain from its first stage, and a failed stage runs again. A
+       skipped stage prints that it was skipped and where the record is.
+     - tests/test_stages.py (an unchanged rerun, a file of the build edited, removed or added,
+       files that no stage reads, a changed setting, tool or package, a failed stage with and
+       without a partial write, a garbled record, a copied build, the project and kit
+       digests); the rerun in the results notes, Budgets.

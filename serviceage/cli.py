@@ -796,7 +796,17 @@ def command_devices(args):
 
 
 def run_stages(stages, command):
+    """Each stage in order, with its time. The leading stages that the last run completed are
+    skipped while nothing they read has changed (serviceage/stages.py)."""
+    from serviceage.stages import StageRecord
+    record = StageRecord(BUILD, [[name, values] for name, _, values in stages])
     for name, handler, values in stages:
+        if record.unchanged(name):
+            print(f"stage {name}: unchanged since it last ran, skipped ({record.path})",
+                  flush=True)
+            record.completed(name)
+            continue
+        record.starting()
         start = time.time()
         try:
             handler(argparse.Namespace(**values))
@@ -805,6 +815,7 @@ def run_stages(stages, command):
         except SystemExit as stop:
             if stop.code not in (None, 0):
                 raise SystemExit(f"serviceage {command}: stage {name}: {stop.code}") from None
+        record.completed(name)
         print(f"stage {name}: {time.time() - start:.3f} s", flush=True)
 
 

@@ -98,7 +98,9 @@ Every ngspice result is cached under build/cache by the SHA-256 of the deck and 
 that it includes, so a stage reruns only what changed. Files inside the project are keyed by
 their path in it, so a build copied or moved with its checkout reruns nothing. The Yosys,
 Icarus Verilog and OpenSTA runs of `serviceage synth`, `paths` and `ring` are cached there too,
-by the SHA-256 of the tool's version line and of every file and setting they read. A configuration, header, table or
+by the SHA-256 of the tool's version line and of every file and setting they read. `serviceage
+libs` skips the stages that its last run completed while the project's sources, the kit's
+files, the tools and the build's own files are as that run left them (build/stages.json). A configuration, header, table or
 netlist that cannot be read or breaks a rule stops the command with one line that names the
 file and the place. A stale netlist (its cell or stress file changed since) names the stage to
 run again.
