@@ -37,17 +37,13 @@ runs `make test` and prints signoff/pending. serviceage stops with one line when
 folder is not the root of the project whose package it imports, so a copy of the checkout
 needs its own environment (`make env` in the copy).
 
-CI builds a fixed sample, so that it ends within 60 minutes on two cores. On sky130 that is
-every cell at the fresh corners, at tt_025C_1v20_5y_w98_in0 and at tt_025C_1v20_5y_w98_in1, the
-six cells of `[aged_sample]` in config/sky130/cells.toml at the other four _in0 corners and at
-the field profile's two guard-band corners, and nothing at the other four _in1 corners and the
-cycle profile's two. On sg13g2 it is every cell at typ_1p20V_25C and the six cells of its
-`[aged_sample]` at w98, nothing at the other four aged corners. What it leaves out stands on
-signoff/pending as a present row.
-`serviceage libs --aged-sample` records its sample in build/sample.toml (build/sg13g2/ for sg13g2), and `serviceage libs`
-removes the record. Every stage run alone reads it and builds, checks and times exactly what the
-sample build does, naming each corner that it leaves to the full build; a record that no longer
-matches `[aged_sample]` stops every command with the two commands to choose from.
+CI builds a fixed sample, to end within 60 minutes on two cores. On sky130 it is every cell at
+the fresh corners, w98_in0 and w98_in1, and the six `[aged_sample]` cells of
+config/sky130/cells.toml at the other four _in0 corners and the field profile's two
+guard-band corners; on sg13g2 every cell at typ_1p20V_25C and its six `[aged_sample]` cells at
+w98. What it leaves out stands on signoff/pending as a present row. `serviceage libs
+--aged-sample` records the sample in build/sample.toml (build/sg13g2/ for sg13g2), each stage
+run alone builds and checks exactly that sample, and `serviceage libs` removes the record.
 
 ## Sign-off
 
@@ -94,16 +90,13 @@ sky130 builds the same files under build/KIT/, so no table of two kits meets.
 | report of every kit's build, each of which it needs | build/report/report.md and figures | `serviceage report` |
 | grid study, which chooses the axes and does not run in CI | build/grid/CORNER/CELL.csv | `serviceage grid-study` |
 
-Every ngspice result is cached under build/cache by the SHA-256 of the deck and of every file
-that it includes, so a stage reruns only what changed. Files inside the project are keyed by
-their path in it, so a build copied or moved with its checkout reruns nothing. The Yosys,
-Icarus Verilog and OpenSTA runs of `serviceage synth`, `paths` and `ring` are cached there too,
-by the SHA-256 of the tool's version line and of every file and setting they read. `serviceage
+Every ngspice, Yosys, Icarus Verilog and OpenSTA result is cached under build/cache by the
+SHA-256 of the tool's version and of every file and setting the run reads, files of the
+project by their path in it, so a build copied with its checkout reruns nothing. `serviceage
 libs` skips the stages that its last run completed while the project's sources, the kit's
-files, the tools and the build's own files are as that run left them (build/stages.json). A configuration, header, table or
-netlist that cannot be read or breaks a rule stops the command with one line that names the
-file and the place. A stale netlist (its cell or stress file changed since) names the stage to
-run again.
+files, the tools and the build's own files are as it left them (build/stages.json). A
+configuration, header, table or netlist that cannot be read or breaks a rule stops the
+command with one line that names the file and the place.
 
 The printed studies are modules of the package, run as `.venv/bin/python -m
 serviceage.studies.NAME` with `--help` for their arguments: `step` (every grid point against a
@@ -167,20 +160,21 @@ in the kit's LEF.
 | ring oscillator of 11 sa_inv_1 at 1.2 V | df/f -13.04 percent at w98_in0, -8.09 percent at w98_in1 | `make libs`, commit 1b4db46 |
 | DVFS guard-band points, row w98 | shifts equal to the hand-worked values to 0.01 mV at all six points; the ring slows by 7.14 percent at cycle_s4 and 14.84 percent at field_s3 (1.2 V), 0.75 and 1.54 percent at cycle_s3 and field_s4 (1.8 V); the gate-source runs agree within 0.011 percent at every point | `make libs`, commit ffd7ee9 |
 | input capacitance | 72 of 72 within 2 percent of the check's own transient, worst -0.14 percent | `serviceage check input-cap`, commit 1b4db46 |
-| full build from an empty build, 8 cores | 709.7 s wall and 4,451 CPU-s, of which characterisation 475 s (1,801 s and 1,545 s before each point stopped at its last crossing) | `make libs` under GNU time, commit 23d2c51 |
+| `make libs` from an empty build, 8 cores | sky130 930.6 s wall and 6,277 CPU-s (characterisation 636 s), sg13g2 762.5 s and 4,667 CPU-s (574 s); the libraries and derates byte for byte those of the incremental build | each kit's `serviceage libs` under GNU time, commit 6fb53ae |
 | a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17) | side by side, working tree of a30847d |
 | sg13g2 devices | shift proof within 0.079 mV at every flavour, value and temperature; an inverter transient costs 2.8 times sky130's | `serviceage --kit sg13g2 devices`, `tools/kit_cost.py` (doc/results.md, Devices and thresholds of sg13g2) |
-| `make libs` again with nothing changed | 28.0 s, 3.9 percent of the cold build, against the 1 percent asked for (signoff/pending) | `make libs` twice, commit 23d2c51 |
+| `make libs` again with nothing changed | 2.1 s, 0.12 percent of the two kits' 1,693 s cold build; each kit's `serviceage libs` 1.0 to 1.4 s | the same run |
+| `bash .ci/run` held to two cores | 2251 s, green: sky130's sample 1326 s, sg13g2's 629 s, pytest 95 s, signoff 74, 9, 15 and 11 s | a clean clone of b919d17, `taskset -c 6,7`, empty HOME |
 
 The guard-band derates of every cell at each DVFS profile's worst and best point are in
 doc/results.md (DVFS guard-band corners).
 
-sg13g2, all eight cells at its six corners:
+sg13g2, all eight cells at its six corners (doc/results.md, sg13g2 cells and libraries):
 
 | sg13g2 figure | value | run |
 |---|---|---|
-| signoff on the full build | SIGNOFF PASS serviceage_sg13g2-full: liberty 168 of 168, logic 48 of 48, arcs 1038 of 1038 | `serviceage --kit sg13g2 libs`, `signoff run signoff/serviceage_sg13g2.toml`, commit b6ef89a |
-| kit comparison | medians 2.21 (sa_mux2_1) to 11.53 percent (sa_inv_4), pooled 4.26 percent; SIGNOFF PASS counterparts_sg13g2 | `serviceage --kit sg13g2 check kit-median`, commit b6ef89a |
+| signoff on the full build | SIGNOFF PASS serviceage_sg13g2-full (liberty 168 of 168, logic 48 of 48, arcs 1038 of 1038) and counterparts_sg13g2 | `serviceage --kit sg13g2 libs`, `signoff run`, commit b6ef89a |
+| kit median of each cell | sa_inv_1 6.99, sa_inv_4 11.53, sa_buf_1 2.65, sa_nand2_1 5.81, sa_nor3_1 3.59, sa_a22oi_1 6.98, sa_mux2_1 2.21 percent; pooled 4.26 | `serviceage --kit sg13g2 check kit-median`, commit b6ef89a |
 | timed paths, ring at w98 | 30 of 30 within 10 percent, worst -2.24 percent; df/f -5.63 percent | `serviceage --kit sg13g2 libs`, commit b6ef89a |
 
 The budgets of every deck and of CI on two cores are in doc/results.md (Budgets).
