@@ -401,6 +401,16 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        the stop alone, so none was taken. No table of the eight cells at both fresh corners
        moved by more than 0.138 ps (0.12 percent), nor by more than 0.22 ps (0.12 percent) at
        w98; sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1 are bit for bit the same.
+       Since row A66 took the lead-in from the enable points, the deck CPU of the cold build of
+       6fb53ae gives sa_mux2_1 and sa_ebufn_1 2.30 and 4.54 times sa_a22oi_1's cost a
+       transient at 1.8 V and 2.06 and 4.01 times at 1.2 V; on sg13g2 sa_mux2_1 and sa_ebufn_2
+       cost 3.03 and 5.83 times at typ_1p20V_25C. An enable point's time goes to the pull's
+       1 ps edges (about 100 timepoints each) and, on a slow ramp with a light load, to the ramp
+       itself (5649 timepoints at 10 ns and 0.5 fF). A lead-in that began at the enable ramp,
+       the run having started at LEAD_TRTOL, cut the CPU of sa_ebufn_1's enable points at 1.2 V
+       by 9 percent and moved a transition by 0.45 ps, and lifting the step limit over the
+       1 ns hold saved nothing, so neither was taken (scratch runs on the tree of 9e9f573, not
+       committed).
      - tests/test_decks.py (the rule before against the new one at the fastest, the slowest
        and the slow-ramp light-load point of each arc of the eight cells at tt_025C_1v20; the
        lead-in on either side of its limit; an output that never moves; stop conditions
