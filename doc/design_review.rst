@@ -1203,3 +1203,21 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        files that no stage reads, a changed setting, tool or package, a failed stage with and
        without a partial write, a garbled record, a copied build, the project and kit
        digests); the rerun in the results notes, Budgets.
+   * - A72
+     - A reading review of the stage record (A71) found that a change made by another command
+       while the chain ran would be recorded as the chain's own output and then kept by every
+       rerun; that a kit file named without a variable, or a folder, was not counted by its
+       content; that the walk read the folders it leaves out and did not follow a linked
+       folder; that ``serviceage devices`` and ``serviceage libs`` wiped each other's record;
+       and that the tests did not cover the switch between the sample and the full build, the
+       ngspice version, Python, PDK_ROOT or an edit that keeps a file's size.
+     - medium
+     - The chain holds its build alone through a lock that every other command shares, and a
+       build that changes between two stages stops the record for that run. A kit path from
+       the root counts, a folder by the place, size and time stamp of its files. The walk
+       leaves out its left-out folders and follows links. The device stages keep a record of
+       their own. A change made inside a stage by a process that ignores the lock is still
+       recorded as that stage's output.
+     - tests/test_stages.py (the lock both ways, a change between two stages, the device
+       record, the sample after the full build, ngspice, Python and PDK_ROOT changed, an edit
+       of the same size, a kit file and folder named from the root).

@@ -392,15 +392,20 @@ through the same checks as a fresh one. An unchanged rerun therefore starts no t
 input reruns exactly the runs that read it, and a run that fails is never kept.
 
 ``serviceage libs`` and ``serviceage devices`` also skip whole stages. After each stage that
-runs to its end, build/stages.json records the stages completed so far, a digest of what a
-stage can read from outside the build, and the SHA-256 of every file of the build that a stage
-can read back. The digest covers the project's sources, configuration, templates, scripts,
-cell netlists, hand tables and signoff/pending by their paths in the project; the kit's device
-models as a deck loads them with the ngspice version; every kit file that config/KIT names;
-the versions of Yosys, OpenSTA, Icarus Verilog, Python and its packages; and the stages'
-settings. The build's files leave out build/cache, the run folders, signoff's reports, other
-kits' builds and the report that ``serviceage report`` writes at the top of build/report. A
-rerun skips the recorded stages while all of that is unchanged. Any change, a removed or added
-file included, runs the chain again from its first stage, whose tool runs then come from the
-caches, and a stage that failed runs again after the stages before it are skipped. The record
-holds paths relative to the build, so a build copied with its checkout skips its stages too.
+runs to its end, the chain's record (build/stages.json, and build/stages_devices.json for the
+device stages alone) holds the stages completed so far, a digest of what a stage can read from
+outside the build, and the SHA-256 of every file of the build that a stage can read back. The
+digest covers the project's sources, configuration, templates, scripts, cell netlists, hand
+tables and signoff/pending by their paths in the project; the kit's device models as a deck
+loads them with the ngspice version; every kit file or folder that config/KIT names through a
+variable or from the root; the versions of Yosys, OpenSTA, Icarus Verilog, Python and its
+packages; PDK_ROOT; and the stages' settings. The build's files leave out build/cache, the run
+folders, signoff's reports, matplotlib's cache, other kits' builds and the report that
+``serviceage report`` writes at the top of build/report. A rerun skips the recorded stages
+while all of that is unchanged. Any change, a removed or added file included, runs the chain
+again from its first stage, whose tool runs then come from the caches, and a stage that failed
+runs again after the stages before it are skipped. The record takes whatever the build holds
+after a stage, so the chain holds its build alone through a lock on build/.lock, which every
+other command shares, and a build that changes between two stages of a run stops the record
+for that run. The record holds paths relative to the build, so a build copied with its
+checkout skips its stages too.

@@ -8,6 +8,7 @@ from serviceage import config
 from serviceage.config import (DEFAULT_KIT, ROOT, entries, known_kits, library_name, load_cells,
                                load_corners, read_toml, samples_folder, shown_kit_file, use_kit)
 from serviceage.errors import ServiceageError
+from serviceage.stages import build_lock
 
 BUILD = Path("build")
 BUILD_ROOT = BUILD              # the build of sky130, and the folder of every other kit's build
@@ -799,7 +800,7 @@ def run_stages(stages, command):
     """Each stage in order, with its time. The leading stages that the last run completed are
     skipped while nothing they read has changed (serviceage/stages.py)."""
     from serviceage.stages import StageRecord
-    record = StageRecord(BUILD, [[name, values] for name, _, values in stages])
+    record = StageRecord(BUILD, [[name, values] for name, _, values in stages], command)
     for name, handler, values in stages:
         if record.unchanged(name):
             print(f"stage {name}: unchanged since it last ran, skipped ({record.path})",
@@ -905,12 +906,13 @@ def main(argv=None):
     try:
         use_kit(args.kit)
         BUILD = kit_build(args.kit)
-        if args.command != "libs":
-            sample = recorded_sample(command + (" --aged-sample" if getattr(
-                args, "aged_sample", False) else ""))
-            if sample is not None:
-                AGED_SAMPLE, AGED_CORNERS, AGED_FULL = sample
-        args.handler(args)
+        with build_lock(BUILD, alone=args.command in ("libs", "devices")):
+            if args.command != "libs":
+                sample = recorded_sample(command + (" --aged-sample" if getattr(
+                    args, "aged_sample", False) else ""))
+                if sample is not None:
+                    AGED_SAMPLE, AGED_CORNERS, AGED_FULL = sample
+            args.handler(args)
     except ServiceageError as error:
         raise SystemExit(f"{command}: {' '.join(str(error).split())}") from None
     except OSError as error:

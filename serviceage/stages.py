@@ -1,3 +1,5 @@
+import contextlib
+import fcntl
 import hashlib
 import json
 import os
@@ -7,9 +9,11 @@ from pathlib import Path
 
 from serviceage import config
 from serviceage.config import ROOT, known_kits
+from serviceage.errors import ServiceageError
 from serviceage.files import write_atomic
 
-RECORD = "stages.json"          # under the build
+RECORD = "stages.json"          # under the build, of `serviceage libs`
+LOCK = ".lock"                  # under the build
 
 # what a stage can read of the project: everything but its documents, tests and tools
 PROJECT_INPUTS = ("cells", "config", "samples", "serviceage", "signoff", "sta", "synth",
@@ -23,6 +27,32 @@ REPORT_SUFFIXES = (".png",)
 REPORT_FILES = ("report.md",)
 
 TOOLS = ("yosys", "sta", "iverilog", "vvp")
+
+
+class BuildBusyError(ServiceageError, RuntimeError):
+    pass
+
+
+def record_name(command):
+    return RECORD if command == "libs" else f"stages_{command}.json"
+
+
+# LOCK
+
+@contextlib.contextmanager
+def build_lock(build, alone):
+    """Hold the build for one command. The chain holds it alone, because its record takes
+    whatever the build holds after each stage; the other commands share it."""
+    build = Path(build)
+    build.mkdir(parents=True, exist_ok=True)
+    with open(build / LOCK, "a") as handle:
+        try:
+            fcntl.flock(handle, (fcntl.LOCK_EX if alone else fcntl.LOCK_SH) | fcntl.LOCK_NB)
+        except BlockingIOError:
+            holder = "another serviceage command" if alone else "serviceage libs or devices"
+            raise BuildBusyError(f"{build} is in use by {holder}; run this once it has "
+                                 "ended") from None
+        yield
 
 
 # INPUTS
@@ -50,12 +80,26 @@ def project_digest(root=ROOT):
 
 
 def kit_paths(value):
-    """Every string of a parsed configuration that names a file through a variable."""
+    """Every string of a parsed configuration that names a path through a variable or from
+    the root of the file system."""
     if isinstance(value, dict):
         return [path for item in value.values() for path in kit_paths(item)]
     if isinstance(value, list):
         return [path for item in value for path in kit_paths(item)]
-    return [value] if isinstance(value, str) and "$" in value else []
+    return [value] if isinstance(value, str) and ("$" in value or value.startswith("/")) else []
+
+
+def path_digest(path):
+    """A file by its content, a folder by the place, size and time stamp of every file in it."""
+    if path.is_file():
+        return file_digest(path)
+    if path.is_dir():
+        digest = hashlib.sha256()
+        for found in sorted(item for item in path.rglob("*") if item.is_file()):
+            status = found.stat()
+            digest.update(f"{found}\0{status.st_size}\0{status.st_mtime_ns}\n".encode())
+        return digest.hexdigest()
+    return "absent"
 
 
 def kit_digest(root=ROOT):
@@ -69,8 +113,7 @@ def kit_digest(root=ROOT):
     for source in sorted(folder.glob("*.toml")):
         for named in kit_paths(read_toml(source)):
             path = Path(expand(named, source))
-            content = file_digest(path) if path.is_file() else "absent"
-            digest.update(f"{named}\0{path}\0{content}\n".encode())
+            digest.update(f"{named}\0{path}\0{path_digest(path)}\n".encode())
     return digest.hexdigest()
 
 
@@ -98,9 +141,10 @@ def inputs_digest(settings, root=ROOT):
 
 # THE BUILD'S OWN FILES
 
-def read_back(relative, kits):
+def read_back(relative):
     parts = relative.parts
-    if parts[0] in UNREAD_FOLDERS or parts[0] in kits or parts == (RECORD,):
+    if len(parts) == 1 and (parts[0] == LOCK or parts[0].startswith("stages")
+                            and parts[0].endswith(".json")):
         return False
     if parts[-1].startswith(".") and parts[-1].endswith(".part"):
         return False
@@ -115,16 +159,18 @@ def build_files(build, known=None):
     digest; any other is read."""
     build = Path(build)
     known = known or {}
-    kits = set(known_kits()) - {config.KIT}
+    left_out = set(UNREAD_FOLDERS) | (set(known_kits()) - {config.KIT})
     found = {}
     if not build.is_dir():
         return found
-    for folder, names, files in os.walk(build):
+    for folder, names, files in os.walk(build, followlinks=True):
+        if Path(folder) == build:
+            names[:] = [name for name in names if name not in left_out]
         names.sort()
         for name in sorted(files):
             path = Path(folder) / name
             relative = path.relative_to(build)
-            if not read_back(relative, kits):
+            if not read_back(relative):
                 continue
             status = path.stat()
             stamp = [status.st_size, status.st_mtime_ns, status.st_ino]
@@ -145,10 +191,11 @@ class StageRecord:
 
     The stages that the last run completed are skipped while the inputs digest and every
     file of the build that a stage can read back are as that run left them. Any change runs
-    the chain again from its first stage, whose tool runs then come from the caches."""
+    the chain again from its first stage, whose tool runs then come from the caches. A build
+    that changed between two stages of this run, by another hand, stops the record."""
 
-    def __init__(self, build, settings, root=ROOT):
-        self.path = Path(build) / RECORD
+    def __init__(self, build, settings, command="libs", root=ROOT):
+        self.path = Path(build) / record_name(command)
         self.build = Path(build)
         self.inputs = inputs_digest(settings, root)
         stored = self.read()
@@ -157,6 +204,7 @@ class StageRecord:
                 and contents(stored.get("files", {})) == contents(self.files))
         self.done = list(stored.get("stages", [])) if same else []
         self.position = 0
+        self.broken = False
 
     def read(self):
         if not self.path.is_file():
@@ -176,17 +224,25 @@ class StageRecord:
 
     def unchanged(self, name):
         """Whether the stage at this place of the chain can be skipped."""
-        skip = self.position < len(self.done) and self.done[self.position] == name
+        skip = (not self.broken and self.position < len(self.done)
+                and self.done[self.position] == name)
         if not skip:
             self.done = self.done[:self.position]
         return skip
 
     def starting(self):
+        if self.broken:
+            return
+        now = build_files(self.build, self.files)
+        if contents(now) != contents(self.files):
+            self.broken = True
+            self.write([])
+            return
         self.write(self.done[:self.position])
 
     def completed(self, name):
         self.position += 1
-        if len(self.done) < self.position:
+        if not self.broken and len(self.done) < self.position:
             self.files = build_files(self.build, self.files)
             self.done.append(name)
             self.write(self.done)

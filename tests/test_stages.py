@@ -1,6 +1,8 @@
+import fcntl
 import json
 import os
 import shutil
+import sys
 
 import pytest
 
@@ -40,10 +42,10 @@ def chain(monkeypatch):
             (cli.BUILD / name / "out.txt").write_text(text)
         return handler
 
-    def run(jobs=None):
+    def run(jobs=None, names=NAMES, command="libs"):
         ran.clear()
         cli.run_stages([(name, stage(index, name), {"jobs": jobs})
-                        for index, name in enumerate(NAMES)], "libs")
+                        for index, name in enumerate(NAMES) if name in names], command)
         return list(ran)
 
     run.failing = failing
@@ -61,11 +63,16 @@ def test_an_unchanged_rerun_skips_every_stage(chain, capsys, build):
                        f"({build / 'stages.json'})" for name in NAMES]
 
 
-@pytest.mark.parametrize("change", ["edited", "removed", "added"])
+@pytest.mark.parametrize("change", ["edited", "same size", "removed", "added"])
 def test_a_changed_file_of_the_build_runs_the_chain_again(chain, build, change):
     chain()
     if change == "edited":
         (build / "liberty" / "out.txt").write_text("edited by hand\n")
+    elif change == "same size":
+        path = build / "liberty" / "out.txt"
+        text = path.read_text()
+        path.write_text(text.upper())
+        assert len(text.upper()) == len(text) and text.upper() != text
     elif change == "removed":
         (build / "vt" / "out.txt").unlink()
     else:
@@ -75,6 +82,7 @@ def test_a_changed_file_of_the_build_runs_the_chain_again(chain, build, change):
 
 
 @pytest.mark.parametrize("place", ["cache/1.json", "runs/worker-1/a.out", "signoff/x/report.json",
+                                   "matplotlib/fontlist.json", "stages_devices.json", ".lock",
                                    "report/report.md", "report/arcs_tt.png", "sg13g2/lib/a.lib",
                                    ".stages.json.1.part"])
 def test_files_that_no_stage_reads_back_leave_the_chain_skipped(chain, build, place):
@@ -214,3 +222,113 @@ def test_an_unset_variable_in_the_kit_configuration_stops_with_the_file(tmp_path
     (root / "config/sky130/cells.toml").write_text('kit_header = "$SA_TEST_KIT/header.lib"\n')
     with pytest.raises(stages.config.ConfigError, match="SA_TEST_KIT is not set.*cells.toml"):
         stages.kit_digest(root)
+
+
+def test_a_change_between_two_stages_by_another_hand_stops_the_record(chain, build,
+                                                                      monkeypatch):
+    chain()
+    (build / "vt" / "out.txt").write_text("changed\n")
+    completed = stages.StageRecord.completed
+
+    def meddled(record, name):
+        completed(record, name)
+        if name == "vt":
+            (build / "sweep" / "out.txt").write_text("written by another command\n")
+
+    monkeypatch.setattr(stages.StageRecord, "completed", meddled)
+    assert chain() == NAMES
+    assert json.loads((build / "stages.json").read_text())["stages"] == []
+    monkeypatch.setattr(stages.StageRecord, "completed", completed)
+    assert chain() == NAMES
+    assert chain() == []
+
+
+def test_the_record_of_the_device_stages_leaves_that_of_the_chain(chain, build):
+    chain()
+    assert chain(names=NAMES[:2], command="devices") == NAMES[:2]
+    assert (build / "stages_devices.json").is_file()
+    assert chain() == []
+    assert chain(names=NAMES[:2], command="devices") == []
+
+
+def test_a_sample_build_after_the_full_one_runs_every_stage(build, monkeypatch):
+    ran = []
+    libs = [(name, lambda args, name=name: ran.append(name), {}) for name in NAMES]
+    monkeypatch.setattr(cli, "LIBS_STAGES", libs)
+    cli.main(["libs"])
+    cli.main(["libs"])
+    assert ran == NAMES
+    cli.main(["libs", "--aged-sample"])
+    assert ran == NAMES * 2
+    cli.main(["libs"])
+    assert ran == NAMES * 3
+
+
+@pytest.mark.parametrize("change", ["ngspice", "python", "PDK_ROOT"])
+def test_a_changed_simulator_python_or_kit_root_runs_the_chain_again(chain, monkeypatch, change):
+    chain()
+    if change == "ngspice":
+        import serviceage.spice.runner as runner
+        monkeypatch.setattr(runner, "ngspice_version", lambda: "ngspice-0 planted")
+    elif change == "python":
+        monkeypatch.setattr(sys, "version", sys.version + " planted")
+    else:
+        monkeypatch.setenv("PDK_ROOT", os.environ["PDK_ROOT"].rstrip("/") + "/")
+    assert chain() == NAMES
+    assert chain() == []
+
+
+# LOCK
+
+def held(build, mode):
+    build.mkdir(parents=True, exist_ok=True)
+    handle = open(build / stages.LOCK, "a")
+    fcntl.flock(handle, mode | fcntl.LOCK_NB)
+    return handle
+
+
+@pytest.mark.parametrize("mode, argv, words", [
+    (fcntl.LOCK_SH, ["libs"], "in use by another serviceage command"),
+    (fcntl.LOCK_EX, ["libs"], "in use by another serviceage command"),
+    (fcntl.LOCK_SH, ["devices"], "in use by another serviceage command"),
+    (fcntl.LOCK_EX, ["check", "slew-axis"], "in use by serviceage libs or devices"),
+])
+def test_the_chain_holds_its_build_alone(build, monkeypatch, mode, argv, words):
+    monkeypatch.setattr(cli, "LIBS_STAGES", [])
+    handle = held(build, mode)
+    try:
+        with pytest.raises(SystemExit) as stop:
+            cli.main(argv)
+    finally:
+        handle.close()
+    message = str(stop.value.code)
+    assert words in message and str(build) in message and "\n" not in message
+
+
+def test_other_commands_share_the_build(build, monkeypatch):
+    seen = []
+    monkeypatch.setattr(cli, "command_check", lambda args: seen.append(args.what))
+    handle = held(build, fcntl.LOCK_SH)
+    try:
+        cli.main(["check", "slew-axis"])
+    finally:
+        handle.close()
+    assert seen == ["slew-axis"]
+
+
+# KIT FILES NAMED WITHOUT A VARIABLE
+
+def test_a_kit_file_or_folder_named_from_the_root_counts(tmp_path):
+    root = small_project(tmp_path / "project")
+    kit = tmp_path / "kit"
+    (kit / "models").mkdir(parents=True)
+    (kit / "cells.lef").write_text("VERSION 5.8 ;\n")
+    (kit / "models" / "a.lib").write_text("* a\n")
+    (root / "config/sky130/cells.toml").write_text(
+        f'kit_lef = "{kit / "cells.lef"}"\nmodels = "{kit / "models"}"\n')
+    before = stages.kit_digest(root)
+    (kit / "cells.lef").write_text("VERSION 5.7 ;\n")
+    after = stages.kit_digest(root)
+    assert after != before
+    (kit / "models" / "b.lib").write_text("* b\n")
+    assert stages.kit_digest(root) != after

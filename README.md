@@ -94,7 +94,8 @@ Every ngspice, Yosys, Icarus Verilog and OpenSTA result is cached under build/ca
 SHA-256 of the tool's version and of every file and setting the run reads, files of the
 project by their path in it, so a build copied with its checkout reruns nothing. `serviceage
 libs` skips the stages that its last run completed while the project's sources, the kit's
-files, the tools and the build's own files are as it left them (build/stages.json). A
+files, the tools and the build's own files are as it left them (build/stages.json), and
+holds the build alone while it runs. A
 configuration, header, table or netlist that cannot be read or breaks a rule stops the
 command with one line that names the file and the place.
 
