@@ -69,6 +69,11 @@ class Parts:
     kit_corner: str = "tt_025C_1v80"
     others: list = field(default_factory=list)      # KitPart of each further kit
 
+    def kits(self):
+        """(entries, library, corner) of the kit comparison of each kit."""
+        return [(self.kit, self.kit_library, self.kit_corner)] + [
+            (other.kit, other.kit_library, other.kit_corner) for other in self.others]
+
 
 @dataclass
 class KitPart:
@@ -542,9 +547,7 @@ def kit_section(parts, figures):
              f"- 1. Each cell's median unsigned error is gated at {LIMIT_PCT:g} percent by "
              "`serviceage check kit-median`, and the signed columns are the medians of each "
              "table.", ""]
-    kits = [(parts.kit, parts.kit_library, parts.kit_corner)] + [
-        (other.kit, other.kit_library, other.kit_corner) for other in parts.others]
-    for (entries, library, corner), figure in zip(kits, figures):
+    for (entries, library, corner), figure in zip(parts.kits(), figures):
         lines += kit_table(entries, library, corner, figure) + [""]
     return lines[:-1]
 
@@ -831,9 +834,7 @@ def write(parts, out, folder, command, made_by):
     if drawn != len(parts.items):
         raise ReportError(f"the histograms hold {drawn} of the {len(parts.items)} items read")
     kit_figures = []
-    kits = [(parts.kit, parts.kit_library, parts.kit_corner)] + [
-        (other.kit, other.kit_library, other.kit_corner) for other in parts.others]
-    for index, (entries, library, corner) in enumerate(kits):
+    for index, (entries, library, corner) in enumerate(parts.kits()):
         kit_path = folder / ("kit.png" if index == 0 else f"kit_{library}.png")
         if kit_figure(kit_path, entries, corner) != len(entries):
             raise ReportError(f"the kit histograms of {library} do not hold all {len(entries)} "

@@ -10,7 +10,7 @@ from pathlib import Path
 from serviceage import config
 from serviceage.config import ROOT, known_kits
 from serviceage.errors import ServiceageError
-from serviceage.files import write_atomic
+from serviceage.files import sha256_of, write_atomic
 
 RECORD = "stages.json"          # under the build, of `serviceage libs`
 LOCK = ".lock"                  # under the build
@@ -57,14 +57,6 @@ def build_lock(build, alone):
 
 # INPUTS
 
-def file_digest(path):
-    digest = hashlib.sha256()
-    with open(path, "rb") as handle:
-        for block in iter(lambda: handle.read(1 << 20), b""):
-            digest.update(block)
-    return digest.hexdigest()
-
-
 def project_digest(root=ROOT):
     """The project's files that a stage can read, each by its path in the project."""
     digest = hashlib.sha256()
@@ -75,7 +67,7 @@ def project_digest(root=ROOT):
             path for path in top.rglob("*")
             if path.is_file() and "__pycache__" not in path.parts)
         for path in found:
-            digest.update(f"{path.relative_to(root)}\0{file_digest(path)}\n".encode())
+            digest.update(f"{path.relative_to(root)}\0{sha256_of(path)}\n".encode())
     return digest.hexdigest()
 
 
@@ -92,7 +84,7 @@ def kit_paths(value):
 def path_digest(path):
     """A file by its content, a folder by the place, size and time stamp of every file in it."""
     if path.is_file():
-        return file_digest(path)
+        return sha256_of(path)
     if path.is_dir():
         digest = hashlib.sha256()
         for found in sorted(item for item in path.rglob("*") if item.is_file()):
@@ -175,7 +167,7 @@ def build_files(build, known=None):
             status = path.stat()
             stamp = [status.st_size, status.st_mtime_ns, status.st_ino]
             entry = known.get(relative.as_posix())
-            digest = entry[3] if entry and entry[:3] == stamp else file_digest(path)
+            digest = entry[3] if entry and entry[:3] == stamp else sha256_of(path)
             found[relative.as_posix()] = stamp + [digest]
     return found
 

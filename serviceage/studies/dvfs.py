@@ -164,7 +164,6 @@ def run(profiles, model, workloads, corners, cells, devices, build_dir, jobs=Non
     from serviceage.bti.stress import instances, read_stress
     from serviceage.netlist import current_netlist, write_netlists
     from serviceage.studies.paths.config import load_paths
-    from serviceage.studies.paths.lef import read_layers
     from serviceage.studies.paths.spef import read_spef
     from serviceage.studies.paths.spef_writer import write_spef
     from serviceage.studies.paths.verilog import read_verilog
@@ -207,8 +206,7 @@ def run(profiles, model, workloads, corners, cells, devices, build_dir, jobs=Non
     # RINGS
     path = load_paths()[PATH]
     module = read_verilog(path.verilog, cells)
-    spef_file = write_spef(path, read_layers(path.tech_lef, path.layers), build_dir / "paths" / "ring.spef",
-                           cells)
+    spef_file = write_spef(path, path.tech_lef, build_dir / "paths" / "ring.spef", cells)
     spef = read_spef(spef_file)
     fresh = {vdd: fresh_at(corners, vdd, f"the ring at {vdd:g} V") for vdd in supplies}
     periods_sta = {vdd: sta_period(corner, path, cells, spef_file, build_dir, time_path)

@@ -324,7 +324,6 @@ def run(fresh, aged, cells, build_dir, polarity, paths=None, jobs=None, run_deck
     """The ring at the fresh corner and each aged one in ngspice and OpenSTA, and the second
     simulation at the hand corner. The rows and the hand check are also written to build/ring."""
     from serviceage.netlist import current_netlist
-    from serviceage.studies.paths.lef import read_layers
     from serviceage.studies.paths.spef import read_spef
     from serviceage.studies.paths.spef_writer import write_spef
     from serviceage.studies.paths.verilog import read_verilog
@@ -346,8 +345,7 @@ def run(fresh, aged, cells, build_dir, polarity, paths=None, jobs=None, run_deck
 
     # WIRES
     module = read_verilog(path.verilog, cells)
-    spef_file = write_spef(path, read_layers(path.tech_lef, path.layers), build_dir / "paths" / "ring.spef",
-                           cells)
+    spef_file = write_spef(path, path.tech_lef, build_dir / "paths" / "ring.spef", cells)
     spef = read_spef(spef_file)
 
     # SHIFTS AND FITS

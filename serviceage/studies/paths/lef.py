@@ -3,6 +3,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.config import expand
+from serviceage.studies.paths.config import LAYERS
 from serviceage.errors import ServiceageError
 
 
@@ -33,7 +34,7 @@ class Layer:
         return (self.area_pf_per_um2 * self.width_um + 2 * self.edge_pf_per_um) * length_um
 
 
-def read_layers(path, names=("met1", "met2")):
+def read_layers(path, names=LAYERS):
     """{name: Layer} of routing layers of a tech LEF, in um, ohm and pF."""
     shown = path
     try:
