@@ -402,7 +402,7 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
        moved by more than 0.138 ps (0.12 percent), nor by more than 0.22 ps (0.12 percent) at
        w98; sa_inv_1, sa_inv_4, sa_nand2_1, sa_nor3_1 and sa_a22oi_1 are bit for bit the same.
        The enable points have run without a lead-in since row A66, and the deck CPU of the cold
-       build of 6fb53ae gives sa_mux2_1 and sa_ebufn_1 2.30 and 4.54 times sa_a22oi_1's cost a
+       ``serviceage libs`` of each kit at 6fb53ae gives sa_mux2_1 and sa_ebufn_1 2.30 and 4.54 times sa_a22oi_1's cost a
        transient at 1.8 V and 2.06 and 4.01 times at 1.2 V; on sg13g2 sa_mux2_1 and sa_ebufn_2
        cost 3.03 and 5.83 times at typ_1p20V_25C. An enable point's time goes to the pull's
        1 ps edges (about 100 timepoints each) and, on a slow ramp with a light load, to the ramp
@@ -1190,9 +1190,9 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - ``serviceage --kit sg13g2 check derate-sense`` in the sg13g2 build.
    * - A71
      - ``make libs`` with nothing changed took 28.0 s at commit 23d2c51, 3.9 percent of the
-       cold build, and 39.6 s with sixteen corners, although every ngspice, Yosys and OpenSTA
-       run came from the caches: each stage rendered and keyed its decks, parsed the libraries
-       and judged its checks again.
+       cold build, and ``serviceage libs`` of sky130 took 39.6 s with sixteen corners (tree
+       of b919d17), although every ngspice, Yosys and OpenSTA run came from the caches: each
+       stage rendered and keyed its decks, parsed the libraries and judged its checks again.
      - medium
      - build/stages.json records the stages completed, a digest of the project's sources, the
        kit's files, the tools and the settings, and the SHA-256 of every file of the build that

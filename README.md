@@ -162,9 +162,9 @@ in the kit's LEF.
 | DVFS guard-band points, row w98 | shifts equal to the hand-worked values to 0.01 mV at all six points; the ring slows by 7.14 percent at cycle_s4 and 14.84 percent at field_s3 (1.2 V), 0.75 and 1.54 percent at cycle_s3 and field_s4 (1.8 V); the gate-source runs agree within 0.011 percent at every point | `make libs`, commit ffd7ee9 |
 | input capacitance | 72 of 72 within 2 percent of the check's own transient, worst -0.14 percent | `serviceage check input-cap`, commit 1b4db46 |
 | `make libs` from an empty build, 8 cores | sky130 930.6 s wall and 6,277 CPU-s (characterisation 636 s), sg13g2 762.5 s and 4,667 CPU-s (574 s); the libraries and derates byte for byte those of the incremental build | each kit's `serviceage libs` under GNU time, commit 6fb53ae |
-| a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17); 2.1 and 4.0 times in the cold build of 6fb53ae (sg13g2 3.0 and 5.8) | side by side, working tree of a30847d; the deck CPU of the cold build |
+| a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17); 2.1 and 4.0 times in the cold build of 6fb53ae (sg13g2 3.0 and 5.8) | side by side, working tree of a30847d; the deck CPU of the cold `serviceage libs` of 6fb53ae |
 | sg13g2 devices | shift proof within 0.079 mV at every flavour, value and temperature; an inverter transient costs 2.8 times sky130's | `serviceage --kit sg13g2 devices`, `tools/kit_cost.py` (doc/results.md, Devices and thresholds of sg13g2) |
-| `make libs` again with nothing changed | 2.1 s, 0.12 percent of the two kits' 1,693 s cold build; each kit's `serviceage libs` 1.0 to 1.4 s | the same run |
+| `make libs` again with nothing changed | 2.1 s, 0.12 percent of the two kits' 1,693 s cold build; each kit's `serviceage libs` 1.0 to 1.4 s | `make libs` right after those builds, commit 6fb53ae |
 | `bash .ci/run` held to two cores | 2251 s, green: sky130's sample 1326 s (of it `serviceage dvfs` with its six ring points 102 s), sg13g2's 629 s, pytest 95 s, signoff 74, 9, 15 and 11 s | a clean clone of b919d17, `taskset -c 6,7`, empty HOME |
 
 The guard-band derates of every cell at each DVFS profile's worst and best point are in

@@ -1248,7 +1248,7 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | the same, with the sg13g2 devices | 1398 s, green: the sky130 chain 1127 s (characterisation 726 s), the sg13g2 devices 28.5 s (sweeps 18.9 s, thresholds 5.4 s, shift proof 3.3 s), pytest 86 s, signoff 79 s and 10 s, report 24 s; with no copy of the specification's locked files beside the clone, signoff's lock check had nothing to compare | a clean clone of 52b811b with an empty HOME |
 | `serviceage libs` from an empty build, 8 cores, each kit in turn | sky130 930.6 s wall and 6,277 CPU-s of the process and its children, peak 377 MB: sweep 30 s, vt 9 s, characterisation of eight cells at sixteen corners 636 s, derate magnitude 22 s, three-state 22 s, synthesis 14 s, timed paths 91 s, ring 41 s, DVFS 36 s; sg13g2 762.5 s and 4,667 CPU-s: sweep 16 s, characterisation of eight cells at six corners 574 s, derate magnitude 15 s, timed paths 102 s, ring 17 s. Every library and derate CSV of both kits is byte for byte that of the incremental build in the project's checkout | `serviceage libs` and `serviceage --kit sg13g2 libs` under GNU time in a clean clone of 6fb53ae |
 | `serviceage libs` again with nothing changed, with the stage record (review row A71) | sky130 1.11 and 1.37 s (0.12 and 0.15 percent of its cold build), sg13g2 0.99 and 1.01 s, each stage skipped; `make libs` of both kits 2.08 s, 0.12 percent of their 1,693 s, against the 1 percent asked for; before the record the same rerun of sky130 took 39.6 s, and with the lock and the check between stages of review row A72 it takes 1.36 and 1.33 s on six cores | the same run, right after the cold builds; the 39.6 s in the checkout on the tree of b919d17, the last two in the checkout on the working tree of 75ad4c6 |
-| a transient against sa_a22oi_1's, from the CPU that each deck stores, in the cold builds above | sky130 at 1.8 V: sa_a22oi_1 23.6 ms, sa_mux2_1 54.3 ms (2.30 times), sa_ebufn_1 107.1 ms (4.54); at 1.2 V: 22.6, 46.5 (2.06) and 90.6 ms (4.01); at w98_in0: 23.6, 46.7 (1.98) and 99.9 ms (4.24); sg13g2 at typ_1p20V_25C: 41.6, 126.2 (3.03) and sa_ebufn_2 242.7 ms (5.83). Eight decks shared the eight cores, so each figure holds some contention | the cold builds of 6fb53ae |
+| a transient against sa_a22oi_1's, from the CPU that each deck stores, in the cold builds above | sky130 at 1.8 V: sa_a22oi_1 23.6 ms, sa_mux2_1 54.3 ms (2.30 times), sa_ebufn_1 107.1 ms (4.54); at 1.2 V: 22.6, 46.5 (2.06) and 90.6 ms (4.01); at w98_in0: 23.6, 46.7 (1.98) and 99.9 ms (4.24); sg13g2 at typ_1p20V_25C: 41.6, 126.2 (3.03) and sa_ebufn_2 242.7 ms (5.83). Eight decks shared the eight cores, so each figure holds some contention | the CPU stored in build/tables by `serviceage libs` and `serviceage --kit sg13g2 libs` in the cold builds of 6fb53ae |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, both kits' samples, beside test and rerun runs on the other six cores | 2251 s, green: environment 61 s; sky130 1326 s (sweep 37 s, stress 29 s, characterisation 847 s, derate magnitude 35 s, input capacitance 18 s, three-state 54 s, synthesis 11 s, timed paths 64 s, ring 105 s, DVFS 102 s); sg13g2 629 s (sweep 24 s, characterisation 481 s, input capacitance 14 s, three-state 9 s, timed paths 47 s, ring 24 s); pytest 95 s; signoff 74 s and 9 s for sky130, 15 s and 11 s for sg13g2, kit medians 1.3 and 1.8 s; report 26 s; signoff's lock check 2 of 2 in each run, with the specification's locked files beside the clone | a clean clone of b919d17 with an empty HOME |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
