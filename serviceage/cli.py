@@ -465,6 +465,26 @@ def command_check(args):
         for path in three_state.write_points(BUILD / "three_state", held):
             print(path)
         failures += three_state.report(levels, held)
+    if args.what in ("enable-history", "all"):
+        from serviceage.checks import enable_history
+        from serviceage.liberty.header import read_header
+        from serviceage.netlist import current_netlist
+        data, cells, _ = load_cells()
+        header = read_header(data["kit_header"])
+        # every corner that a three-state cell is built at
+        targets = [enable_history.Target(
+                       cell=cell, corner=corner,
+                       library=BUILD / "lib" / f"{library_name(corner.name)}.lib",
+                       netlist=current_netlist(cell, corner, BUILD))
+                   for corner in load_corners().values()
+                   for cell in at_corner([cell for cell in cells.values() if cell.three_state],
+                                         corner)]
+        if not targets:
+            raise SystemExit("the enable-history check found no three-state cell to judge")
+        judged = enable_history.run(targets, header, build_dir=BUILD)
+        for path in enable_history.write_points(BUILD / "enable_history", judged):
+            print(path)
+        failures += enable_history.report(judged)
     if args.what in ("stress-classes", "all"):
         from serviceage.checks import stress_classes
         _, cells, _ = load_cells()
@@ -848,7 +868,8 @@ def main(argv=None):
     libs.set_defaults(handler=command_libs)
     commands.add_parser("devices").set_defaults(handler=command_devices)
     check = commands.add_parser("check")
-    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "stress-classes",
+    check.add_argument("what", choices=["slew-axis", "input-cap", "three-state", "enable-history",
+                                        "stress-classes",
                                         "derate-sense", "derate-magnitude", "kit-median", "all"])
     check.add_argument("--cell", action="append",
                        help="judge only these cells (stress classes and derates)")

@@ -95,9 +95,10 @@ def bilinear(slews, loads, values, slew, load):
                  + across * down * values[row + 1, column + 1])
 
 
-def written_tables(path, cell_name):
-    """{table: (slews, loads, values)} of the cell's three_state_disable arc in a Liberty file,
-    delays and transitions, with only the tables that it holds."""
+def written_tables(path, cell_name, timing_type="three_state_disable"):
+    """{table: (slews, loads, values)} of the cell's arc of one timing_type in a Liberty file,
+    delays and transitions, with only the tables that it holds. A cell with two arcs of that
+    type is refused: the caller could not tell which one it was given."""
     library = read_library(path)
     templates = {text(template.args[0]) if template.args else "": template
                  for template in library.get_groups("lu_table_template")}
@@ -107,10 +108,10 @@ def written_tables(path, cell_name):
         found = {}
         for pin in cell.get_groups("pin"):
             for timing in pin.get_groups("timing"):
-                if text(timing.get("timing_type")) != "three_state_disable":
+                if text(timing.get("timing_type") or "combinational") != timing_type:
                     continue
                 for table in (*DISABLE_TABLES, *DISABLE_TRANSITIONS.values()):
-                    where = f"{path}: {cell_name} three_state_disable {table}"
+                    where = f"{path}: {cell_name} {timing_type} {table}"
                     for group in timing.get_groups(table):
                         if table in found:
                             raise LibertyReadError(f"{where} is written twice")

@@ -62,6 +62,19 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
+def simulated_tables(cell, corner, slews, loads, header, netlist_dir, build_dir="build",
+                     jobs=None):
+    """The timing tables of a cell at one corner simulated at the slews and loads given, as
+    the characteriser runs them, without the charge series."""
+    series_list = [series for series in plan_series(cell, list(slews), list(loads))
+                   if series.get("kind", "combinational") in TIMING_TYPES]
+    for series in series_list:
+        series["charge_point"] = None
+    deck = arc_deck(cell, corner, series_list, header, current_netlist(cell, corner, netlist_dir))
+    values = run_decks([deck], build_dir=build_dir, jobs=jobs)[0]
+    return assemble(cell, corner, series_list, values, header, with_charge=False)
+
+
 def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, build_dir="build",
                jobs=None):
     """Simulate every midpoint of every table of each cell at one corner."""

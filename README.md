@@ -81,7 +81,7 @@ sky130 builds the same files under build/KIT/, so no table of two kits meets.
 | Liberty | build/lib/serviceage__CORNER.lib, counterparts__tt_025C_1v80.lib, build/samples/*.lib | `serviceage liberty` |
 | derates | build/derate/CORNER.csv, CORNER.tcl | `serviceage derate` |
 | derate-sense and derate-magnitude checks | (prints); build/derate/gate_sources/ | `serviceage check derate-sense`, `derate-magnitude` |
-| slew-axis, input-capacitance and three-state checks | (prints); build/three_state/CORNER.csv | `serviceage check slew-axis`, `input-cap`, `three-state` |
+| slew-axis, input-capacitance, three-state and enable-history checks | (prints); build/three_state/, build/enable_history/CORNER.csv | `serviceage check slew-axis`, `input-cap`, `three-state`, `enable-history` |
 | Yosys mapping, proof and simulation | build/synth/ | `serviceage synth` |
 | timed paths with SPEF and SDF | build/paths/ | `serviceage paths` |
 | ring oscillator | build/ring/ | `serviceage ring` |
