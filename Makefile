@@ -14,8 +14,8 @@ $(VENV)/installed: pyproject.toml
 
 # One process a kit runs the chain and prints each stage's time: sweep, vt, shift-proof, stress
 # and its class check, netlist, characterise, liberty, derate and its two checks, the slew-axis,
-# input-capacitance and three-state checks, the mapping of a design onto every library, the
-# timed paths, the ring oscillator and the DVFS profiles. sky130 builds under build/, sg13g2
+# input-capacitance, three-state and enable-history checks, the mapping of a design onto every
+# library, the timed paths, the ring oscillator and the DVFS profiles. sky130 builds under build/, sg13g2
 # under build/sg13g2/.
 libs: env
 	$(STAGE) libs $(BIN)/serviceage libs

@@ -1221,3 +1221,15 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - tests/test_stages.py (the lock both ways, a change between two stages, the device
        record, the sample after the full build, ngspice, Python and PDK_ROOT changed, an edit
        of the same size, a kit file and folder named from the root).
+   * - A73
+     - sa_ebufn_1's enable to 1 rested on nz's charge: after other histories it ran up to 17
+       percent slower than its tables.
+     - high
+     - Keepers XMNK and XMPK hold nz and pz at their rails while Z is released.
+     - ``serviceage check enable-history``.
+   * - A74
+     - The grid study judged interval midpoints only; sa_inv_4's last load interval missed
+       near a third of it (+5.65 percent).
+     - medium
+     - The study also judges thirds of each interval; sa_inv_4 took more loads.
+     - ``serviceage grid-study``; tests/test_off_grid.py.

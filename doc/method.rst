@@ -77,15 +77,11 @@ in the deck, and holds Z as each measurement needs.
 
 * Enable. The cell starts enabled, driving Z to the level of A, and its TE_B rises in 10 ps.
   The switch then holds Z at the other rail for 1 ns and lets go 10 ps before TE_B falls with
-  the index slew. Starting from a settled operating point instead gave a sa_ebufn_1 fall
-  transition at 1.2 V, 2 ns and 0.5 fF 5.6 percent below signoff's run, which reaches the other
-  rail by a disable and a pull (``signoff run signoff/serviceage.toml`` on the working tree
-  before commit 429095a). The likely cause, which was not probed, is the node between the output nfets: a
-  settled operating point charges it fully through the nfet of !A, and a short pull does not.
-  With the history above the same point is 0.85 percent below signoff's run (a scratch run of
-  the enable series, with signoff's figure of that run).
-  Z must stand within 2 percent of VDD of the other rail when the ramp starts, or the stage
-  stops. cell_rise and cell_fall are the delay to Z rising and falling, with their transitions.
+  the index slew. While Z is released, the cell's keepers hold the nodes between its output
+  devices at their rails, so the edge does not depend on what the cell drove last or how long
+  it has been released; the enable-history check below runs it after three histories. Z must
+  stand within 2 percent of VDD of the other rail when the ramp starts, or the stage stops.
+  cell_rise and cell_fall are the delay to Z rising and falling, with their transitions.
 * Disable. Z is held by the switch 2 percent of VDD off its enabled rail (sky130; 5 percent on
   sg13g2, disable_hold_share of the kit's cells.toml), so the stage carries a current of
   microamperes, and the disable time runs from TE_B at 50 percent to the last
@@ -115,6 +111,20 @@ and the table passes only when its transition passes too at the same three point
 use a fixed 1 ps step and stop 1 ns after the end of the ramp. A table that signoff/pending
 lists, and the library therefore leaves out, is judged on its characterised figures, which are
 what the writer would write.
+
+The enable-history check (``serviceage check enable-history``) runs both enable edges of every
+three-state cell at every corner it is built at, in a deck of its own
+(templates/three_state_history.sp), after three histories of the disabled cell: settled, the
+operating point with TE_B high and Z held at the rail it leaves until 10 ps before the ramp;
+documented, the characteriser's own sequence above; and other level, where the cell drives Z
+to the other level, disables itself, and its data inputs change to the enabling levels 0.3 ns
+after its disable edge while the switch holds Z. Each edge is run at three points between the
+written table's entries: the first interval of both axes, the middle slew interval at the
+first load interval, and the last interval of both axes, with a maximum step of 1 ps or of a
+hundredth of the table's transition, whichever is longer. The written
+delay and transition, interpolated bilinearly, must lie within 2 ps or 5 percent of the
+slowest history at each point, the greatest over the levels of the other inputs that enable Z
+to that level. It is an accuracy gate: no row of signoff/pending holds a miss open.
 
 The three-state level check requires that, with the pull of the pull-move study attached and
 the driver enabled, Z stands within 2 percent of VDD of its rail before the edge. The study
@@ -148,9 +158,12 @@ Grid
 
 Loads start as seven points spaced geometrically between the first and last load of the
 counterpart's index in the hd library. The grid study (``serviceage grid-study``) simulates
-every midpoint of every table and compares it with the bilinear value that OpenSTA would look
-up, at the arcs check's bound of 5 percent or 2 ps. Points were added where the study found
-misses, and the chosen axes stand in config/sky130/cells.toml with the study's result.
+five points in every interval of every table, its middle in both axes and the four points a
+third and two thirds of the way along each axis, and compares each with the bilinear value
+that OpenSTA would look up, at the arcs check's bound of 5 percent or 2 ps. A table that bends
+near one end of an interval errs most near a third of it, where the middle alone would not
+show it. Points were added where the study found misses, and the chosen axes stand in each
+kit's cells.toml with the study's result.
 
 At every corner the last slew index must be at least the largest output transition of that
 corner's tables up to max_capacitance, and max_transition is the last slew index. The fresh

@@ -383,10 +383,10 @@ def command_grid_study(args):
                              BUILD / "tables", BUILD / "grid", build_dir=BUILD, jobs=args.jobs)
         for cell, row in summary.items():
             worst = row["worst"]
-            print(f"{corner.name} {cell}: {row['misses']} of {row['midpoints']} midpoints miss; "
-                  f"worst {worst['arc']} {worst['sense']} {worst['table']} at slew {worst['slew_ns']:.4g} ns, "
-                  f"load {worst['load_pf']:.4g} pF: {worst['error_ps']:+.2f} ps "
-                  f"(allowed {worst['allowed_ps']:.2f} ps)")
+            print(f"{corner.name} {cell}: {row['misses']} of {row['points']} points between the "
+                  f"grid's miss; worst {worst['arc']} {worst['sense']} {worst['table']} at slew "
+                  f"{worst['slew_ns']:.4g} ns, load {worst['load_pf']:.4g} pF: "
+                  f"{worst['error_ps']:+.2f} ps (allowed {worst['allowed_ps']:.2f} ps)")
 
 
 def command_shift_proof(args):
@@ -724,6 +724,7 @@ LIBS_STAGES = [
     ("slew-axis", command_check, {"what": "slew-axis"}),
     ("input-cap", command_check, {"what": "input-cap"}),
     ("three-state", command_check, {"what": "three-state"}),
+    ("enable-history", command_check, {"what": "enable-history"}),
     ("synth", command_synth, {"corner": None}),
     ("paths", command_paths, {"path": None, "corner": None, "jobs": None}),
     ("ring", command_ring, {"jobs": None}),

@@ -52,6 +52,7 @@ def test_libs_runs_every_stage_in_order_and_times_each(monkeypatch, capsys):
     assert ran == names == ["sweep", "vt", "shift-proof", "stress", "stress-classes", "netlist",
                             "characterise", "liberty", "derate", "derate-sense",
                             "derate-magnitude", "slew-axis", "input-cap", "three-state",
+                            "enable-history",
                             "synth", "paths", "ring", "dvfs"]
     printed = [line.split(":")[0] for line in capsys.readouterr().out.splitlines()]
     assert printed == [f"stage {name}" for name in names]

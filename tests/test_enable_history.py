@@ -229,9 +229,6 @@ def test_report_counts_misses_in_both_orders(tmp_path, capsys):
 # THE BUILD
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending fault:enable-history:"
-                   "sa_ebufn_1): the enable to 1 after a settled or other-level history is up "
-                   "to 16.8 percent slower than the written tables")
 @pytest.mark.parametrize("corner_name", ["tt_025C_1v20", "tt_025C_1v20_5y_w98_in0"])
 def test_sa_ebufn_1_enables_alike_after_every_history(corner_name, tmp_path, record_property):
     # the written enable tables of a fresh and an aged 1.2 V corner of the build, against the

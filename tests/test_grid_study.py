@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from serviceage.studies.grid import bilinear, midpoints, misses, worst
+from serviceage.studies.grid import SHARES, along, bilinear, midpoints, misses, worst
 
 XS = [0.01, 0.1, 0.5, 2.0]
 YS = [0.0005, 0.004, 0.03]
@@ -84,3 +84,43 @@ def test_worst_in_both_orders():
     assert worst([large, small]) is large
     with pytest.raises(ValueError):
         worst([])
+
+
+def test_along_each_interval():
+    assert along([1.0, 2.0, 4.0], 1 / 3) == pytest.approx([4 / 3, 8 / 3])
+    assert along([1.0, 2.0, 4.0], 2 / 3) == pytest.approx([5 / 3, 10 / 3])
+    assert along([1.0, 2.0, 4.0], 1 / 2) == midpoints([1.0, 2.0, 4.0])
+
+
+def test_every_interval_is_judged_at_its_middle_and_thirds():
+    assert sorted(SHARES) == sorted([(1 / 2, 1 / 2), (1 / 3, 1 / 3), (1 / 3, 2 / 3),
+                                     (2 / 3, 1 / 3), (2 / 3, 2 / 3)])
+
+
+def bent(x, y):
+    # a load axis that bends near the start of its interval: the error of a chord peaks a
+    # third of the way along it, not in the middle
+    return 1.0 + x + 3.0 * y ** (1 / 3)
+
+
+def test_a_bend_near_a_third_misses_where_the_middle_holds():
+    xs, ys = [0.5, 1.0], [0.0, 1.0]
+    grid = arc_tables(xs, ys, 0.0)
+    for name in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]:
+        grid["arcs"][0][name] = [[bent(x, y) for y in ys] for x in xs]
+    found = {}
+    for shares in SHARES:
+        slews, loads = along(xs, shares[0]), along(ys, shares[1])
+        mid = arc_tables(slews, loads, 0.0)
+        for name in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]:
+            mid["arcs"][0][name] = [[bent(x, y) for y in loads] for x in slews]
+        rows = misses(grid, mid, shares)
+        assert {(row["slew_share"], row["load_share"]) for row in rows} == {
+            (round(shares[0], 4), round(shares[1], 4))}
+        found[shares] = worst(rows)["error_ps"] / 1000
+    # linear in the slew; in the load the table's chord is 3 * y against the curve's
+    # 3 * y^(1/3), below it by 3 * (0.7937 - 0.5) = 0.8811 at y = 1/2 and by
+    # 3 * (0.6934 - 0.3333) = 1.0803 at y = 1/3
+    assert found[(1 / 2, 1 / 2)] == pytest.approx(-3 * (0.5 ** (1 / 3) - 0.5), rel=1e-9)
+    assert found[(1 / 3, 1 / 3)] == pytest.approx(-3 * ((1 / 3) ** (1 / 3) - 1 / 3), rel=1e-9)
+    assert abs(found[(1 / 3, 1 / 3)]) > abs(found[(1 / 2, 1 / 2)])

@@ -29,10 +29,9 @@ def judged(cell_name, corner_name, table, slew_ns, load_pf, tmp_path):
 
 
 @pytest.mark.slow
-@pytest.mark.xfail(strict=True, reason="listed miss (signoff/pending fault:grid:sa_inv_4): "
-                   "+183.25 ps of 162.33 ps allowed")
 def test_sa_inv_4_last_load_interval(tmp_path, record_property):
-    # a third of the way along the load interval that ran from 0.17456 to 0.5630591 pF
+    # the load interval from 0.17456 to 0.5630591 pF missed here, near a third of its way,
+    # before 0.31351 pF was added
     looked_up, simulated, error_ps, allowed_ps = judged(
         "sa_inv_4", "tt_025C_1v20", "rise_transition", 10.0, 0.31, tmp_path)
     record_property("sa_inv_4 rise_transition at tt_025C_1v20, 10 ns, 0.31 pF",

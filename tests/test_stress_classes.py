@@ -98,11 +98,15 @@ def test_every_input_high_stresses_the_other_network():
     assert high["sa_inv_1"] == {"XMN0": "aggressive", "XMP0": "complementary"}
     assert high["sa_nand2_1"] == {"XMNA": "aggressive", "XMNB": "aggressive",
                                   "XMPA": "complementary", "XMPB": "complementary"}
-    # sa_ebufn_1 disabled: the inverters of A and TE_B and the rail devices of !A flip, the
-    # enable devices next to Z are both unstressed
+    # sa_ebufn_1 disabled: the inverters of A and TE_B, the rail devices of !A and the
+    # keepers flip, and the enable devices next to Z are both unstressed
     flipped = {name for name in low["sa_ebufn_1"] if low["sa_ebufn_1"][name] != high["sa_ebufn_1"][name]}
-    assert flipped == {"XMNA", "XMPA", "XMNE", "XMPE", "XMNB", "XMPB", "XMPD", "XMND", "XMNT"}
+    assert flipped == {"XMNA", "XMPA", "XMNE", "XMPE", "XMNB", "XMPB", "XMPD", "XMND", "XMNT",
+                       "XMNK", "XMPK"}
     assert high["sa_ebufn_1"]["XMPT"] == high["sa_ebufn_1"]["XMNT"] == "complementary"
+    # the keepers hold nz and pz only while Z is released, so they age only then
+    assert high["sa_ebufn_1"]["XMNK"] == high["sa_ebufn_1"]["XMPK"] == "aggressive"
+    assert low["sa_ebufn_1"]["XMNK"] == low["sa_ebufn_1"]["XMPK"] == "complementary"
 
 
 def test_the_corner_picks_its_level(reference):

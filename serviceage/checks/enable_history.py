@@ -33,7 +33,8 @@ TABLES = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition
 OTHER_DELAY = 0.3e-9        # s, the data inputs change this long after the disable edge
 BOUND_PCT = 5.0             # signoff's arcs bound, 5 percent or 2 ps
 BOUND_PS = 2.0
-STEP = 1e-12                # s, fixed maximum step of every run
+STEP = 1e-12                # s, a run's maximum step, or the table's transition over
+EDGE_STEPS = 100            # EDGE_STEPS where that is longer
 WINDOW = 3.0                # a run lasts this many times the table's delay and three transitions
 LEAST_WINDOW = 1e-9         # s, and at least this long past the end of the ramp
 COLUMNS = ["cell", "table", "quantity", "place", "slew_ns", "load_pf", "table_ns",
@@ -186,6 +187,7 @@ def history_deck(cell, corner, netlist, header, level, points, expected):
         full = slew_ns * 1e-9 * header.derate / (header.slew_high - header.slew_low)
         delay_ns, transition_ns = expected[point_index]
         window = max(WINDOW * (abs(delay_ns) + 3 * transition_ns) * 1e-9, LEAST_WINDOW)
+        step = max(STEP, transition_ns * 1e-9 / EDGE_STEPS)
         for history_index, history in enumerate(HISTORIES):
             for state_index, (side, alters) in enumerate(
                     enable_sources(cell, level, history, vdd, start, full)):
@@ -195,7 +197,7 @@ def history_deck(cell, corner, netlist, header, level, points, expected):
                          f"{' '.join(f'{pin}={value}' for pin, value in side.items())}")
                 lines += alters + [
                     f"alter cload = {load_pf * 1e-12:.6g}",
-                    f"tran {STEP:g} {start + full + window:.6g} 0 {STEP:g}",
+                    f"tran {step:.6g} {start + full + window:.6g} 0 {step:.6g}",
                     f"meas tran {name}_z find v({output}) at={start:.6g}",
                     f"meas tran {name}_d trig v({enable}) val={header.delay_in * vdd:g} "
                     f"fall=1 td={start:.6g} targ v({output}) val={header.delay_out * vdd:g} "

@@ -1,3 +1,4 @@
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
@@ -12,6 +13,11 @@ from serviceage.spice.runner import run_decks
 TABLES = ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]
 BOUND_PCT = 5.0        # the arcs check's bound between points
 BOUND_PS = 2.0
+# Where in each interval of the slew and load axes the study simulates: the middle of both, and
+# a third and two thirds of the way along each, so that a table bending near one end of an
+# interval shows where the middle alone would not (sa_inv_4's last load interval erred most
+# near a third of it, at 1.2 V and 10 ns).
+SHARES = [(1 / 2, 1 / 2), (1 / 3, 1 / 3), (1 / 3, 2 / 3), (2 / 3, 1 / 3), (2 / 3, 2 / 3)]
 
 
 def bilinear(xs, ys, values, x, y):
@@ -28,14 +34,20 @@ def bilinear(xs, ys, values, x, y):
 
 
 def midpoints(axis):
-    return [(first + second) / 2 for first, second in zip(axis[:-1], axis[1:])]
+    return along(axis, 1 / 2)
 
 
-def misses(grid_tables, mid_tables):
-    """Every midpoint of every table against the bilinear value of the grid."""
+def along(axis, share):
+    """The point `share` of the way along each interval of an axis."""
+    return [first + share * (second - first) for first, second in zip(axis[:-1], axis[1:])]
+
+
+def misses(grid_tables, mid_tables, shares=(1 / 2, 1 / 2)):
+    """Every point of every table that was simulated between the grid's points, `shares` of the
+    way along each slew and load interval, against the bilinear value of the grid."""
     rows = []
     slews, loads = grid_tables["slews_ns"], grid_tables["loads_pf"]
-    for grid_arc, mid_arc in zip(grid_tables["arcs"], mid_tables["arcs"]):
+    for grid_arc, mid_arc in zip(grid_tables["arcs"], mid_tables["arcs"], strict=True):
         for table in [table for table in TABLES if table in grid_arc]:
             values = np.array(grid_arc[table])
             for i, slew in enumerate(mid_tables["slews_ns"]):
@@ -48,6 +60,7 @@ def misses(grid_tables, mid_tables):
                         "arc": f"{grid_arc['related_pin']}-{grid_arc['output']}",
                         "sense": grid_arc["timing_sense"],
                         "type": grid_arc.get("timing_type", "combinational"), "table": table,
+                        "slew_share": round(shares[0], 4), "load_share": round(shares[1], 4),
                         "slew_ns": slew, "load_pf": load, "ngspice_ns": simulated,
                         "table_ns": looked_up, "error_ps": error_ps, "allowed_ps": allowed_ps,
                         "miss": abs(error_ps) > allowed_ps,
@@ -56,9 +69,9 @@ def misses(grid_tables, mid_tables):
 
 
 def worst(rows):
-    """The midpoint nearest to, or furthest past, its bound."""
+    """The point nearest to, or furthest past, its bound."""
     if not rows:
-        raise ValueError("no midpoint was compared")
+        raise ValueError("no point was compared")
     return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
@@ -77,28 +90,34 @@ def simulated_tables(cell, corner, slews, loads, header, netlist_dir, build_dir=
 
 def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, build_dir="build",
                jobs=None):
-    """Simulate every midpoint of every table of each cell at one corner."""
+    """Simulate the points of SHARES in every interval of every table of each cell at one
+    corner, a deck for each share, so that each deck is the size of the cell's own."""
     decks, plans = [], []
     for cell in cells:
         slews, loads = grid(cell, corner_axes(axes, corner))
-        # the midpoints judge the timing tables; the charge series have no midpoint
-        series_list = [series for series in plan_series(cell, midpoints(slews), midpoints(loads))
-                       if series.get("kind", "combinational") in TIMING_TYPES]
-        for series in series_list:
-            series["charge_point"] = None
         netlist = current_netlist(cell, corner, netlist_dir)
-        decks.append(arc_deck(cell, corner, series_list, header, netlist))
-        plans.append((cell, series_list))
+        for index, shares in enumerate(SHARES):
+            # the points judge the timing tables; the charge series have no such point
+            series_list = [series for series in plan_series(cell, along(slews, shares[0]),
+                                                            along(loads, shares[1]))
+                           if series.get("kind", "combinational") in TIMING_TYPES]
+            for series in series_list:
+                series["charge_point"] = None
+            deck = arc_deck(cell, corner, series_list, header, netlist)
+            decks.append(replace(deck, name=f"{deck.name}_grid{index}"))
+            plans.append((cell, series_list, shares))
 
     results = run_decks(decks, build_dir=build_dir, jobs=jobs)
-    summary = {}
-    for (cell, series_list), values in zip(plans, results):
+    rows_of = {}
+    for (cell, series_list, shares), values in zip(plans, results):
         mid_tables = assemble(cell, corner, series_list, values, header, with_charge=False)
         grid_tables = read_tables(Path(tables_dir) / corner.name / f"{cell.name}.json")
-        rows = misses(grid_tables, mid_tables)
-        summary[cell.name] = {"midpoints": len(rows), "misses": sum(row["miss"] for row in rows),
-                              "worst": worst(rows)}
+        rows_of.setdefault(cell.name, []).extend(misses(grid_tables, mid_tables, shares))
+    summary = {}
+    for name, rows in rows_of.items():
+        summary[name] = {"points": len(rows), "misses": sum(row["miss"] for row in rows),
+                         "worst": worst(rows)}
         columns = list(rows[0])
         lines = [",".join(columns)] + [",".join(str(row[key]) for key in columns) for row in rows]
-        write_if_changed(Path(out_dir) / corner.name / f"{cell.name}.csv", "\n".join(lines) + "\n")
+        write_if_changed(Path(out_dir) / corner.name / f"{name}.csv", "\n".join(lines) + "\n")
     return summary
