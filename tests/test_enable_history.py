@@ -40,11 +40,12 @@ def test_point_just_inside_and_past_the_bound(table_ps, simulated_ps, passed):
     assert point(table_ps, (simulated_ps,) * 3).passed is passed
 
 
-@pytest.mark.parametrize("histories", [(265.7, 291.5, 317.0), (317.0, 291.5, 265.7),
-                                       (291.5, 317.0, 265.7)])
+@pytest.mark.parametrize("histories", [(291.5, 265.7, 317.0), (317.0, 265.7, 291.5),
+                                       (265.7, 317.0, 291.5)])
 def test_the_slowest_history_is_judged_in_any_order(histories):
-    # the figures of sa_ebufn_1's cell_rise at tt_025C_1v20_5y_w98_in1 before its keepers:
-    # the table agrees with one history and is 15.7 percent short of the slowest
+    # the figures of sa_ebufn_1's cell_rise at tt_025C_1v20_5y_w98_in1 before its keepers
+    # (settled, documented, other level): the table agrees with the characteriser's own
+    # history and is 15.7 percent short of the slowest
     found = point(267.1, histories)
     assert found.simulated_ns == pytest.approx(0.317)
     assert found.error_ps == pytest.approx(267.1 - 317.0)
@@ -68,8 +69,9 @@ def test_check_points_by_hand():
     assert enable_history.check_points(slews, loads) == [
         ("first interval", 0.255, 0.00125), ("between points", 0.75, 0.00125),
         ("last interval", 1.5, 0.045)]
-    with pytest.raises(EnableHistoryError, match="too small"):
-        enable_history.check_points(slews[:2], loads)
+    for short_slews, short_loads in ((slews[:3], loads), (slews, loads[:1])):
+        with pytest.raises(EnableHistoryError, match="too small"):
+            enable_history.check_points(short_slews, short_loads)
 
 
 def test_written_tables_off_the_grid_by_hand():
@@ -100,13 +102,31 @@ def test_missing_or_garbled_library_fails(name, cell, words):
 
 # DECKS
 
-def history_deck(level):
+def history_deck(level, expected=(0.3, 0.1)):
     data, cells, _ = load_cells()
     corner = load_corners()["tt_025C_1v20"]
     points = [("first interval", 0.255, 0.00125)]
     return enable_history.history_deck(cells["sa_ebufn_1"], corner, "/nonexistent/cell.spice",
                                        read_header(data["kit_header"]), level, points,
-                                       [(0.3, 0.1)])
+                                       [expected])
+
+
+@pytest.mark.parametrize("transition_ns, step", [(0.099, "1e-12"), (0.101, "1.01e-12"),
+                                                 (0.5, "5e-12")])
+def test_the_step_is_a_hundredth_of_the_transition_or_1_ps(transition_ns, step):
+    assert history_deck(1, (0.3, transition_ns)).text.count(f"tran {step} ") == 3
+
+
+@pytest.mark.parametrize("delay_ns, transition_ns, window", [
+    (0.3, 0.1, 3 * (0.3 + 0.3)),         # three times the delay and three transitions
+    (0.05, 0.05, 1.0),                   # at least 1 ns
+])
+def test_the_run_lasts_past_the_ramp(delay_ns, transition_ns, window):
+    header = read_header(load_cells()[0]["kit_header"])
+    full = 0.255 * header.derate / (header.slew_high - header.slew_low)
+    stop = ENABLE_START + (full + window) * 1e-9
+    text = history_deck(1, (delay_ns, transition_ns)).text
+    assert text.count(f" {stop:.6g} 0 ") == 3
 
 
 def test_each_history_leaves_the_cell_as_it_says():
@@ -128,6 +148,10 @@ def test_each_history_leaves_the_cell_as_it_says():
     assert text.count("alter @vzpull[pwl] = [ 0 0 1 0 ]") == 3
     assert text.count("tran 1e-12 ") == 3
     assert "targ v(z) val=0.6 rise=1 td=" in text
+    td = f"td={ENABLE_START:.6g}"
+    assert text.count(f"trig v(te_b) val=0.6 fall=1 {td} targ v(z) val=0.6 rise=1 {td}") == 3
+    assert text.count(f"find v(z) at={ENABLE_START:.6g}") == 3
+    assert text.count(f"trig v(z) val=0.24 rise=1 {td} targ v(z) val=0.96 rise=1 {td}") == 3
     assert sorted(deck.measures) == sorted(f"e0_{history}_0_{kind}" for history in range(3)
                                            for kind in "dsz")
 
@@ -212,13 +236,13 @@ def test_report_counts_misses_in_both_orders(tmp_path, capsys):
     good = Judged(corner="tt_025C_1v20", cell="sa_ebufn_1", table="cell_fall",
                   points=(point(100.0, (99.0, 100.0, 98.0)),))
     bad = Judged(corner="tt_025C_1v20", cell="sa_ebufn_1", table="cell_rise",
-                 points=(point(267.1, (265.7, 291.5, 317.0)),))
+                 points=(point(267.1, (291.5, 265.7, 317.0)),))
     for rows in ((good, bad), (bad, good)):
         assert enable_history.report(rows) == 1
     printed = capsys.readouterr().out
     assert "FAIL enable-history sa_ebufn_1/cell_rise/tt_025C_1v20" in printed
     assert "PASS enable-history sa_ebufn_1/cell_fall/tt_025C_1v20" in printed
-    assert "settled 265.70, documented 291.50, other level 317.00 ps" in printed
+    assert "settled 291.50, documented 265.70, other level 317.00 ps" in printed
     written = enable_history.write_points(tmp_path, [good, bad])
     lines = written[0].read_text().splitlines()
     assert lines[0].split(",")[7:10] == [f"{history.replace(' ', '_')}_ns"

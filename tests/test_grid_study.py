@@ -97,30 +97,60 @@ def test_every_interval_is_judged_at_its_middle_and_thirds():
                                      (2 / 3, 1 / 3), (2 / 3, 2 / 3)])
 
 
-def bent(x, y):
-    # a load axis that bends near the start of its interval: the error of a chord peaks a
-    # third of the way along it, not in the middle
-    return 1.0 + x + 3.0 * y ** (1 / 3)
+def bent(x, y, base=1.0):
+    # a load axis that bends near the start of its interval
+    return base + x + 3.0 * y ** (1 / 3)
 
 
-def test_a_bend_near_a_third_misses_where_the_middle_holds():
+def bent_rows(shares, base=1.0):
     xs, ys = [0.5, 1.0], [0.0, 1.0]
     grid = arc_tables(xs, ys, 0.0)
+    slews, loads = along(xs, shares[0]), along(ys, shares[1])
+    mid = arc_tables(slews, loads, 0.0)
     for name in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]:
-        grid["arcs"][0][name] = [[bent(x, y) for y in ys] for x in xs]
-    found = {}
-    for shares in SHARES:
-        slews, loads = along(xs, shares[0]), along(ys, shares[1])
-        mid = arc_tables(slews, loads, 0.0)
-        for name in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"]:
-            mid["arcs"][0][name] = [[bent(x, y) for y in loads] for x in slews]
-        rows = misses(grid, mid, shares)
-        assert {(row["slew_share"], row["load_share"]) for row in rows} == {
-            (round(shares[0], 4), round(shares[1], 4))}
-        found[shares] = worst(rows)["error_ps"] / 1000
+        grid["arcs"][0][name] = [[bent(x, y, base) for y in ys] for x in xs]
+        mid["arcs"][0][name] = [[bent(x, y, base) for y in loads] for x in slews]
+    return misses(grid, mid, shares)
+
+
+def test_a_bend_near_the_start_errs_more_at_a_third_than_in_the_middle():
     # linear in the slew; in the load the table's chord is 3 * y against the curve's
     # 3 * y^(1/3), below it by 3 * (0.7937 - 0.5) = 0.8811 at y = 1/2 and by
     # 3 * (0.6934 - 0.3333) = 1.0803 at y = 1/3
+    found = {}
+    for shares in SHARES:
+        rows = bent_rows(shares)
+        assert {(row["slew_share"], row["load_share"]) for row in rows} == {
+            (round(shares[0], 4), round(shares[1], 4))}
+        found[shares] = worst(rows)["error_ps"] / 1000
     assert found[(1 / 2, 1 / 2)] == pytest.approx(-3 * (0.5 ** (1 / 3) - 0.5), rel=1e-9)
     assert found[(1 / 3, 1 / 3)] == pytest.approx(-3 * ((1 / 3) ** (1 / 3) - 1 / 3), rel=1e-9)
     assert abs(found[(1 / 3, 1 / 3)]) > abs(found[(1 / 2, 1 / 2)])
+
+
+@pytest.mark.parametrize("order", [SHARES, SHARES[::-1]])
+def test_the_middle_passes_where_a_third_misses(order):
+    # with 16 ns added, the middle simulates 19.131 ns and errs by 0.8811 ns of 0.9566 ns
+    # allowed, and a third simulates 18.747 ns and errs by 1.0803 ns of 0.9373 ns allowed
+    missed = {shares: any(row["miss"] for row in bent_rows(shares, base=16.0))
+              for shares in order}
+    assert missed[(1 / 2, 1 / 2)] is False
+    assert missed[(1 / 3, 1 / 3)] is True
+
+
+def test_a_disable_table_is_judged_at_its_one_load():
+    grid = arc_tables([0.01, 0.02], [0.001, 0.002, 0.004], 0.1)
+    mid = arc_tables([0.015], [0.0015, 0.003], 0.1)
+    for arc in (grid["arcs"][0], mid["arcs"][0]):
+        arc["timing_type"] = "three_state_disable"
+    rows = misses(grid, mid)
+    assert {row["load_pf"] for row in rows} == {0.0015}
+    assert len(rows) == 4
+
+
+def test_arcs_that_do_not_pair_fail():
+    grid = arc_tables([0.01, 0.02], [0.001, 0.002], 0.1)
+    mid = arc_tables([0.015], [0.0015], 0.1)
+    mid["arcs"][0]["related_pin"] = "B"
+    with pytest.raises(ValueError, match="differ"):
+        misses(grid, mid)

@@ -9,8 +9,9 @@ against the slowest of them, at signoff's arcs bound of 5 percent or 2 ps:
   a bus that has idled;
 - documented: the characteriser's sequence: the cell drives Z to the level it will enable
   to, disables itself and Z is held at the other rail for the hold time;
-- other level: the cell drives Z to the other level, disables itself, and its data inputs
-  change to the enabling levels OTHER_DELAY later, while Z is held as before.
+- other level: the cell drives Z to the other level with the first levels of its data inputs
+  that give it, disables itself, and its data inputs change to the enabling levels
+  OTHER_DELAY later, while Z is held as before.
 """
 import csv
 import io
@@ -110,7 +111,7 @@ def check_points(slews, loads):
     """Off-grid points: the first interval of both axes, the middle slew interval at the first
     load interval, and the last interval of both axes."""
     slews, loads = list(slews), list(loads)
-    if len(slews) < 3 or len(loads) < 2:
+    if len(slews) < 4 or len(loads) < 2:
         raise EnableHistoryError(f"an enable table of {len(slews)} slews by {len(loads)} loads "
                                  "is too small for the check's three points")
     middle = len(slews) // 2
@@ -224,7 +225,7 @@ def history_deck(cell, corner, netlist, header, level, points, expected):
 def history_times(cell, corner, level, points, values, derate):
     """{quantity: [(ns after each history)]} at each point, each the greatest over the
     enabling states. Z must stand within LEVEL_SHARE of the rail it leaves when the ramp
-    starts, and every time must be positive and finite."""
+    starts, every delay must be finite and every transition positive and finite."""
     rail = 0.0 if level else corner.vdd
     states = enabling_states(cell, level)
     found = {"delay": [], "transition": []}

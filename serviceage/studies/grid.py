@@ -48,10 +48,17 @@ def misses(grid_tables, mid_tables, shares=(1 / 2, 1 / 2)):
     rows = []
     slews, loads = grid_tables["slews_ns"], grid_tables["loads_pf"]
     for grid_arc, mid_arc in zip(grid_tables["arcs"], mid_tables["arcs"], strict=True):
+        grid_key, mid_key = arc_key(grid_arc), arc_key(mid_arc)
+        if grid_key != mid_key:
+            raise ValueError(f"the arcs of the grid and of the points differ: {grid_key} "
+                             f"against {mid_key}")
+        # a disable is run at one load and written across the row, so one column is judged
+        disable = grid_arc.get("timing_type") == "three_state_disable"
+        mid_loads = mid_tables["loads_pf"][:1] if disable else mid_tables["loads_pf"]
         for table in [table for table in TABLES if table in grid_arc]:
             values = np.array(grid_arc[table])
             for i, slew in enumerate(mid_tables["slews_ns"]):
-                for j, load in enumerate(mid_tables["loads_pf"]):
+                for j, load in enumerate(mid_loads):
                     simulated = mid_arc[table][i][j]
                     looked_up = bilinear(slews, loads, values, slew, load)
                     error_ps = (looked_up - simulated) * 1000
@@ -68,6 +75,11 @@ def misses(grid_tables, mid_tables, shares=(1 / 2, 1 / 2)):
     return rows
 
 
+def arc_key(arc):
+    return (arc["related_pin"], arc["output"], arc["timing_sense"],
+            arc.get("timing_type", "combinational"))
+
+
 def worst(rows):
     """The point nearest to, or furthest past, its bound."""
     if not rows:
@@ -76,13 +88,17 @@ def worst(rows):
 
 
 def simulated_tables(cell, corner, slews, loads, header, netlist_dir, build_dir="build",
-                     jobs=None):
+                     jobs=None, guess=None):
     """The timing tables of a cell at one corner simulated at the slews and loads given, as
-    the characteriser runs them, without the charge series."""
+    the characteriser runs them, without the charge series. guess, a delay and a transition
+    in seconds, stands for the neighbour of each series' first point, which sets its window
+    and step; without it that point takes the characteriser's first guess."""
     series_list = [series for series in plan_series(cell, list(slews), list(loads))
                    if series.get("kind", "combinational") in TIMING_TYPES]
     for series in series_list:
         series["charge_point"] = None
+        if guess is not None:
+            series["guess"] = guess
     deck = arc_deck(cell, corner, series_list, header, current_netlist(cell, corner, netlist_dir))
     values = run_decks([deck], build_dir=build_dir, jobs=jobs)[0]
     return assemble(cell, corner, series_list, values, header, with_charge=False)
