@@ -1231,5 +1231,6 @@ V2 and V5 are rows of their own; A48 was found by the paths' own runs.
      - The grid study judged interval midpoints only; sa_inv_4's last load interval missed
        near a third of it (+5.65 percent).
      - medium
-     - The study also judges thirds of each interval; sa_inv_4 took more loads.
+     - The study also judges thirds of each interval; sa_inv_4 took loads, the 1.2 V axis
+       a slew.
      - ``serviceage grid-study``; tests/test_off_grid.py.
