@@ -116,15 +116,16 @@ The enable-history check (``serviceage check enable-history``) runs both enable 
 three-state cell at every corner it is built at, in a deck of its own
 (templates/three_state_history.sp), after three histories of the disabled cell: settled, the
 operating point with TE_B high and Z held at the rail it leaves until 10 ps before the ramp;
-documented, the characteriser's own sequence above; and other level, where the cell drives Z
-to the other level, disables itself, and its data inputs change to the enabling levels 0.3 ns
-after its disable edge while the switch holds Z. Each edge is run at three points between the
-written table's entries: the first interval of both axes, the middle slew interval at the
-first load interval, and the last interval of both axes, with a maximum step of 1 ps or of a
-hundredth of the table's transition, whichever is longer. The written
-delay and transition, interpolated bilinearly, must lie within 2 ps or 5 percent of the
-slowest history at each point, the greatest over the levels of the other inputs that enable Z
-to that level. It is an accuracy gate: no row of signoff/pending holds a miss open.
+documented, the characteriser's own sequence above; and other level, where the cell drives Z to
+the other level (with the first levels of its other inputs that do so), disables itself, and
+its data inputs change to the enabling levels 0.3 ns after its disable edge while the switch
+holds Z. Each edge is run at three points between the written table's entries: the first
+interval of both axes, the middle slew interval at the first load interval, and the last
+interval of both axes, with a maximum step of 1 ps or of a hundredth of the table's transition,
+whichever is longer. The written delay and transition, interpolated bilinearly, must lie within
+2 ps or 5 percent of the slowest history at each point, the greatest over the levels of the
+other inputs that enable Z to that level. It is an accuracy gate: no row of signoff/pending
+holds a miss open.
 
 The three-state level check requires that, with the pull of the pull-move study attached and
 the driver enabled, Z stands within 2 percent of VDD of its rail before the edge. The study
@@ -161,9 +162,11 @@ counterpart's index in the hd library. The grid study (``serviceage grid-study``
 five points in every interval of every table, its middle in both axes and the four points a
 third and two thirds of the way along each axis, and compares each with the bilinear value
 that OpenSTA would look up, at the arcs check's bound of 5 percent or 2 ps. A table that bends
-near one end of an interval errs most near a third of it, where the middle alone would not
-show it. Points were added where the study found misses, and the chosen axes stand in each
-kit's cells.toml with the study's result.
+near one end of an interval can err more away from the middle than at it. Points were added
+where the study found misses, and the chosen axes stand in each kit's cells.toml with the
+study's result. A disable table is run at one load and written across its row, so the study
+judges one load of it. A feature narrower than a third of an interval can still lie between
+the five points.
 
 At every corner the last slew index must be at least the largest output transition of that
 corner's tables up to max_capacitance, and max_transition is the last slew index. The fresh

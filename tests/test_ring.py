@@ -191,7 +191,7 @@ def test_the_ring_loads_the_sta_path_with_the_first_stage_input(build, cells, co
 
     ring.run(corners[FRESH], [corners[W98]], cells, build, load_devices().polarity,
              run_decks=recorded_runs, time_path=timed)
-    assert loads == {FRESH: 0.00181412, W98: 0.00179033}
+    assert loads == {FRESH: 0.00181416, W98: 0.00179033}
 
 
 def test_an_unpatched_copy_passes(tmp_path, build, cells, corners):
@@ -260,6 +260,6 @@ def test_the_stages_run_from_the_input_to_the_output(cells):
 
 def test_the_a_pin_capacitance_is_read_from_the_library():
     library = ROOT / "samples" / f"serviceage__{FRESH}__sa_inv_1.lib"
-    assert ring.pin_capacitance(library, "sa_inv_1", "A") == 0.00181412
+    assert ring.pin_capacitance(library, "sa_inv_1", "A") == 0.00181416
     with pytest.raises(RingError, match="has no pin sa_inv_1/B"):
         ring.pin_capacitance(library, "sa_inv_1", "B")

@@ -153,8 +153,8 @@ in the kit's LEF.
 
 | figure | value | run |
 |---|---|---|
-| signoff on the full build | SIGNOFF PASS serviceage-full at all sixteen corners: liberty 448 of 448, logic 128 of 128, arcs 2576 of 2576, both faults caught | `make libs` and `signoff run signoff/serviceage.toml`, commit ffd7ee9 |
-| kit comparison | every cell's median within 25 percent, 6.73 to 17.27 percent, pooled 11.91 percent; SIGNOFF PASS counterparts | `signoff run signoff/counterparts.toml`, `serviceage check kit-median`, commit 23d2c51 |
+| signoff on the full build | SIGNOFF PASS serviceage-full at all sixteen corners: liberty 448 of 448, logic 128 of 128, arcs 2576 of 2576, both faults caught | `serviceage libs` and `signoff run signoff/serviceage.toml`, commit 7a2cbc5 |
+| kit comparison | every cell's median within 25 percent, 6.29 to 17.27 percent, pooled 11.85 percent; SIGNOFF PASS counterparts | `signoff run signoff/counterparts.toml`, `serviceage check kit-median`, full build of commit 99574c6 |
 | derates | 380 of 380 written derates pass the sense and magnitude checks at the ten aged corners; the hand-table runs at w98_in0 and w98_in1 agree within 0.07 percent | `make libs`, commit 1b4db46 |
 | greatest derate at w98 | 1.217 (sa_nor3_1 rising output) with inputs low, 1.475 (sa_inv_1 falling output on a 10 ns ramp) with inputs high | `serviceage report`, commit 1b4db46 |
 | timed paths | every path and edge within 10 percent of ngspice at all twelve corners; the SDF gives the SPEF arrivals within 1 ps | `make libs`, commit 1b4db46 |
@@ -162,7 +162,7 @@ in the kit's LEF.
 | DVFS guard-band points, row w98 | shifts equal to the hand-worked values to 0.01 mV at all six points; the ring slows by 7.14 percent at cycle_s4 and 14.84 percent at field_s3 (1.2 V), 0.75 and 1.54 percent at cycle_s3 and field_s4 (1.8 V); the gate-source runs agree within 0.011 percent at every point | `make libs`, commit ffd7ee9 |
 | input capacitance | 72 of 72 within 2 percent of the check's own transient, worst -0.14 percent | `serviceage check input-cap`, commit 1b4db46 |
 | `make libs` from an empty build, 8 cores | sky130 930.6 s wall and 6,277 CPU-s (characterisation 636 s), sg13g2 762.5 s and 4,667 CPU-s (574 s); the libraries and derates byte for byte those of the incremental build | each kit's `serviceage libs` under GNU time, commit 6fb53ae |
-| a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17); 2.1 and 4.0 times in the cold build of 6fb53ae (sg13g2 3.0 and 5.8) | side by side, working tree of a30847d; the deck CPU of the cold `serviceage libs` of 6fb53ae |
+| a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17); 2.1 and 4.0 times in the cold build of 6fb53ae (sg13g2 3.0 and 5.8); 2.0 and 4.7 times with sa_ebufn_1's keepers | side by side, working tree of a30847d; the deck CPU of the cold `serviceage libs` of 6fb53ae and of the build of 7a2cbc5 |
 | sg13g2 devices | shift proof within 0.079 mV at every flavour, value and temperature; an inverter transient costs 2.8 times sky130's | `serviceage --kit sg13g2 devices`, `tools/kit_cost.py` (doc/results.md, Devices and thresholds of sg13g2) |
 | `make libs` again with nothing changed | 2.1 s, 0.12 percent of the two kits' 1,693 s cold build; each kit's `serviceage libs` 1.0 to 1.4 s | `make libs` right after those builds, commit 6fb53ae |
 | `bash .ci/run` held to two cores | 2251 s, green: sky130's sample 1326 s (of it `serviceage dvfs` with its six ring points 102 s), sg13g2's 629 s, pytest 95 s, signoff 74, 9, 15 and 11 s | a clean clone of b919d17, `taskset -c 6,7`, empty HOME |
@@ -174,8 +174,8 @@ sg13g2, all eight cells at its six corners (doc/results.md, sg13g2 cells and lib
 
 | sg13g2 figure | value | run |
 |---|---|---|
-| signoff on the full build | SIGNOFF PASS serviceage_sg13g2-full (liberty 168 of 168, logic 48 of 48, arcs 1038 of 1038) and counterparts_sg13g2 | `serviceage --kit sg13g2 libs`, `signoff run`, commit b6ef89a |
-| kit median of each cell | sa_inv_1 6.99, sa_inv_4 11.53, sa_buf_1 2.65, sa_nand2_1 5.81, sa_nor3_1 3.59, sa_a22oi_1 6.98, sa_mux2_1 2.21 percent; pooled 4.26 | `serviceage --kit sg13g2 check kit-median`, commit b6ef89a |
+| signoff on the full build | SIGNOFF PASS serviceage_sg13g2-full (liberty 168 of 168, logic 48 of 48, arcs 966 of 966) and counterparts_sg13g2 | `serviceage --kit sg13g2 libs`, `signoff run`, commit 99574c6 |
+| kit median of each cell | sa_inv_1 6.99, sa_inv_4 9.75, sa_buf_1 2.65, sa_nand2_1 5.81, sa_nor3_1 3.59, sa_a22oi_1 6.98, sa_mux2_1 2.21 percent; pooled 4.26 | `serviceage --kit sg13g2 check kit-median`, full build of commit 99574c6 |
 | timed paths, ring at w98 | 30 of 30 within 10 percent, worst -2.24 percent; df/f -5.63 percent | `serviceage --kit sg13g2 libs`, commit b6ef89a |
 
 The budgets of every deck and of CI on two cores are in doc/results.md (Budgets).

@@ -201,21 +201,30 @@ step found by `serviceage --kit sg13g2 grid-study` at typ_1p20V_25C and w98.
 - With the keepers it missed 11 midpoints, each its disable rise_transition at 68.3 ps, by
   +2.13 ps of 2 ps allowed, and took a slew at 62.2 ps.
 
-On the final axes the study found no miss in 9,264 midpoints of the eight cells at
-typ_1p20V_25C (closest -24.95 ps of 25.22 ps allowed, sa_inv_4 cell_rise at 0.8204 ns and
-0.2405 pF) nor in 9,264 at w98 (closest -39.71 ps of 40.13 ps, sa_inv_4 cell_fall at
-2.129 ns and 0.2405 pF), on the tree of 0b72cde; sa_ebufn_2's closest was -3.16 ps of 10.48
-ps at w98. The slew-axis check leaves 0.42 ns of margin at w98 (sa_nor3_1 rising from C in
-4.08 ns at 0.3 pF).
+- The five-point study (a third and two thirds of the way along each axis besides the middle,
+  doc/method.rst, Grid) then found sa_inv_4 missing a third of the way along its last two load
+  intervals, each of a ratio of 3.26: 18 of 2400 points at typ_1p20V_25C, worst cell_rise
+  -94.62 ps of 90.92 ps at 4.167 ns and 0.6454 pF (commit 99574c6's study on the build of
+  d0eb1c4). It took 0.20388 and 0.66466 pF, the geometric middles of those intervals.
+
+On the final axes the five-point study found no miss in 260,880 points at the six corners
+(`serviceage --kit sg13g2 grid-study`, the full build of commit 99574c6, whose sg13g2 tables
+7a2cbc5 did not change). The closest at every corner is sa_inv_1's fall_transition at
+0.4332 ns and 68.53 fF, from +9.38 ps of 11.95 ps allowed at typ_1p20V_25C to +10.21 ps of
+12.24 ps at w75. sa_ebufn_2 was not studied at w75: its enable to 1 at 1.1315 ns and 71.7 fF
+stops ngspice (a timestep too small at 20 ps, its own disable edge, with the 8.8 ps maximum
+step that the neighbouring point gives; signoff/pending lists it). The slew-axis check leaves
+0.42 ns of margin at w98 (sa_nor3_1 rising from C in 4.08 ns at 0.3 pF).
 
 ### Libraries
 
-The full build, `make libs` on the tree of b6ef89a, builds every cell at the six corners:
+The full build, `serviceage --kit sg13g2 libs` on the tree of commit 99574c6, builds every cell
+at the six corners:
 
 | check | result |
 |---|---|
-| `signoff run signoff/serviceage_sg13g2.toml` | SIGNOFF PASS: liberty 168 of 168, logic 48 of 48, arcs 1038 of 1038, rebuilt 2 of 2 |
-| `signoff run signoff/counterparts_sg13g2.toml` | SIGNOFF PASS: liberty 25 of 25, reference 1 of 1, logic 7 of 7, arcs 155 of 155 |
+| `signoff run signoff/serviceage_sg13g2.toml` | SIGNOFF PASS: liberty 168 of 168, logic 48 of 48, arcs 966 of 966, rebuilt 2 of 2 |
+| `signoff run signoff/counterparts_sg13g2.toml` | SIGNOFF PASS: liberty 25 of 25, reference 1 of 1, logic 7 of 7, arcs 143 of 143 |
 | stress classes | 15 of 15 (sa_inv_1, sa_nand2_1 and sa_ebufn_2 at the five aged corners) |
 | derate sense and magnitude | 190 of 190 written derates; the hand-table runs at w98 within 0.24 percent |
 | three-state level and disable | 12 of 12 and 12 of 12, closest +1.38 ps of 2 ps (w85 disable from 1, transition) |
@@ -232,21 +241,24 @@ greatest is 1.262 (sa_mux2_1), each on a rising output.
 `signoff run signoff/counterparts_sg13g2.toml` compares our fresh tables of the seven
 combinational cells, under their counterparts' names, with sg13g2_stdcell's at
 typ_1p20V_25C, and `serviceage --kit sg13g2 check kit-median` gates each cell's median at 25
-percent (the full build of b6ef89a):
+percent (the full build of b6ef89a; sa_inv_4's row and the pooled figure on the full build of
+commit 99574c6):
 
 | sg13g2 cell | our cell | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
 | inv_1 | sa_inv_1 | 484 | 6.99 % | +1.31 % | +1.81 % | -1.25 % | -2.11 % |
-| inv_4 | sa_inv_4 | 484 | 11.53 % | +13.60 % | +12.45 % | +5.50 % | +2.93 % |
+| inv_4 | sa_inv_4 | 572 | 9.75 % | +9.84 % | +7.40 % | -0.68 % | -1.67 % |
 | buf_1 | sa_buf_1 | 484 | 2.65 % | -0.72 % | -1.14 % | -2.35 % | -2.49 % |
 | nand2_1 | sa_nand2_1 | 968 | 5.81 % | +2.91 % | +1.59 % | -0.42 % | -0.44 % |
 | nor3_1 | sa_nor3_1 | 1452 | 3.59 % | +0.98 % | +2.14 % | -0.21 % | +0.02 % |
 | a22oi_1 | sa_a22oi_1 | 1936 | 6.98 % | +4.21 % | +3.75 % | +3.03 % | +1.55 % |
 | mux2_1 | sa_mux2_1 | 1936 | 2.21 % | -0.19 % | +1.24 % | -1.86 % | -2.01 % |
-| pooled | | 7744 | 4.26 % (reference check PASS) | | | | |
+| pooled | | 7832 | 4.26 % (reference check PASS) | | | | |
 
-sa_inv_4 is the only cell past 10 percent: its four single-finger legs carry four drains on
-Y, where the kit's four-finger device shares them, so its delays are 12 to 14 percent slow.
+sa_inv_4 stands furthest from the kit: its four single-finger legs carry four drains on Y,
+where the kit's four-finger device shares them, so its delays are 7 to 10 percent slow. The
+entries run over our load points, and the two loads that the grid study added took its median
+from 11.53 percent on the axis before to 9.75 percent.
 
 ## Threshold-shift model
 
@@ -327,7 +339,7 @@ figures were made by `serviceage shift-proof` at commit a91e6f9.
 | sa_nor3_1 | Y = !(A \| B \| C) | nor3_1 | nfets 0.65, pfets hvt 1.0 three in series | yes |
 | sa_a22oi_1 | Y = !((A1 & A2) \| (B1 & B2)) | a22oi_1 | nfets 0.65, pfets hvt 1.0 | yes |
 | sa_mux2_1 | X = S ? A1 : A0 | mux2_1 | inverting mux stage and select inverter of 0.42 devices, output inverter as inv_1 | yes |
-| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | inverters of A, TE_B and !TE_B (nfet 0.42, pfet hvt 0.64); output stacks as inv_1, with the devices of !A at the rails and the enable devices next to Z | yes |
+| sa_ebufn_1 | Z = A while TE_B is low | ebufn_1 | inverters of A, TE_B and !TE_B (nfet 0.42, pfet hvt 0.64; the pfet of !TE_B 1.0); output stacks as inv_1, with the devices of !A at the rails and the enable devices next to Z; keepers of nz and pz (nfet 0.42, pfet hvt 0.42) | yes |
 
 Each cell is one subcircuit in cells/sky130/ with the hd pin names and order. Every device size they
 use is one of the sizes that `serviceage sweep` sweeps. For every arc, every side state that
@@ -336,7 +348,7 @@ delay and the greatest transition over those states. The select arc of
 sa_mux2_1 is non-unate, so it is written as two timing groups, a positive_unate one (A0 low,
 A1 high) and a negative_unate one (A0 high, A1 low), each with its own side state. signoff's
 liberty and arcs checks accept that pair. sa_a22oi_1 carries 24 series of side states and
-edges, 3960 transients in its 1.2 V deck, below the 5000 that config/sky130/cells.toml allows a deck.
+edges, 4224 transients in its 1.2 V deck, below the 5000 that config/sky130/cells.toml allows a deck.
 
 | corner | VDD | T | built |
 |---|---|---|---|
@@ -344,26 +356,28 @@ edges, 3960 transients in its 1.2 V deck, below the 5000 that config/sky130/cell
 | tt_025C_1v20 | 1.2 V | 25 C | yes |
 | tt_025C_1v20_5y_w98_in0, _w95_in0, _w90_in0, _w85_in0, _w75_in0 | 1.2 V | 25 C | yes; in CI for five cells |
 
-The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 15
-from 0.01 to 10 ns at 1.2 V, two of them added for sa_ebufn_1 (review row A41). Each load axis runs from the first to the last load of the
-counterpart's index in the hd library, with 11 to 13 loads. Both were chosen by the grid study
+The slew axes are shared by every cell of a supply, 12 slews from 0.01 to 2 ns at 1.8 V and 16
+from 0.01 to 10 ns at 1.2 V, two of them added for sa_ebufn_1 (review row A41) and 2.75 ns for
+sa_mux2_1 (review row A74). Each load axis runs from the first to the last load of the
+counterpart's index in the hd library, with 11 to 14 loads. Both were chosen by the grid study
 and are listed in config/sky130/cells.toml with the misses that made them. At every corner the last
 slew must reach the largest output transition of that corner's tables. The closest is
 sa_a22oi_1 rising from B2 at 1.8 V, 1.930 ns at its last load against the 2 ns axis, and at
 1.2 V it is 7.33 ns against 10 ns (`serviceage check slew-axis`, commit 71af8bc).
 
-`serviceage grid-study` simulates every midpoint of every table and compares it with the
-bilinear value that OpenSTA would look up, at the arcs check's bound of 5 percent or 2 ps. At
-commit e68dcc0 it found no miss in 14,352 midpoints of the six cells at both fresh corners.
-The closest were -2.16 ps of 2.19 ps allowed at 1.8 V (sa_inv_4 cell_fall) and +9.64 ps of
-9.75 ps at 1.2 V (sa_a22oi_1 rise_transition). It took 362.6 s on 8 cores for the four new
-cells and runs outside CI. On the 15-slew 1.2 V axis of commit 646f98e it found no miss in
-10,416 midpoints of the seven cells at tt_025C_1v20 (closest +41.30 ps of 42.84 ps, sa_inv_4
-fall_transition at 1.5 ns and 0.3688 pF, 278.9 s on 8 cores), and the clocked sa_ebufn_1 had
-none in 1320 at tt_025C_1v80 (commit 720da20). sa_buf_1 had no miss in 440 midpoints at
-tt_025C_1v80 and 560 each at tt_025C_1v20 and w98 (`serviceage grid-study`, working tree of
-0901c6b, 46.5 s on three cores). Its closest was -2.21 ps of 4.53 ps allowed at 1.8 V
-(cell_rise at 0.3643 ns and 0.6474 fF).
+`serviceage grid-study` simulates five points in every interval of every table, the middle of
+both axes and the points a third and two thirds of the way along each (doc/method.rst, Grid),
+and compares each with the bilinear value that OpenSTA would look up, at the arcs check's
+bound of 5 percent or 2 ps. It runs outside CI. On the final axes, the full build of commit
+7a2cbc5, it found 8 misses in 857,280 points of the eight cells at the sixteen corners, all in
+sa_ebufn_1's disable from 1 fall_transition, one slew at each of four corners: 0.1459 ns at
+the three 1.8 V corners (up to +2.85 ps of 2 ps allowed at tt_025C_1v80_dvfs_cycle_s3) and
+0.6428 ns at tt_025C_1v20_dvfs_cycle_s4 (+4.21 ps of 3.36 ps). That transition dips over some
+0.01 ns of slew, where the end of the TE_B ramp falls within the held current's last tenth, so
+no point of the axis follows it (Three-state cell; signoff/pending lists it). Of the other
+points the closest is sa_inv_4's cell_fall at tt_025C_1v80, 0.3643 ns and 7.27 fF, -2.16 ps
+of 2.19 ps allowed. The study took 2100.5 s on eight cores, which a study of sg13g2 shared for
+part of the run.
 
 ### How the axes grew
 
@@ -401,6 +415,12 @@ tt_025C_1v80 and 560 each at tt_025C_1v20 and w98 (`serviceage grid-study`, work
   tt_025C_1v20 and w98 (working tree of 0901c6b). Closest to the bound were -2.21 ps of
   4.53 ps at 1.8 V (cell_rise at 0.3643 ns and 0.6474 fF) and +9.78 ps of 24.65 ps at
   tt_025C_1v20 (fall_transition at 9 ns and 35.92 fF), +9.61 ps of 26.68 ps at w98.
+- The study then took a third and two thirds of each interval besides its middle. On the build
+  of d0eb1c4 it found sa_inv_4 missing a third of the way along its last load interval, 0.17456
+  to 0.5630591 pF: 4 of 3360 points at tt_025C_1v20, worst rise_transition +172.88 ps of
+  156.56 ps at 9.333 ns and 0.3041 pF. sa_inv_4 took 0.31351 pF, the interval's geometric
+  middle. At tt_025C_1v20_dvfs_field_s3 it found sa_mux2_1's A0 fall_transition at 2.5 ns and
+  0.6 fF 0.02 ps past its bound (+5.24 ps of 5.22 ps), and the 1.2 V axis took 2.75 ns.
 
 ## Input capacitance
 
@@ -429,14 +449,14 @@ sa_ebufn_1 writes three_state "TE_B" on Z, a combinational arc from A measured w
 and a three_state_enable and a three_state_disable arc from TE_B. doc/method.rst gives how each
 is measured. Its output stage is clocked: the pfet and nfet of !A sit at the rails, and the pfet
 and nfet next to Z take teb and te, made from TE_B by two inverters, so that only internal edges
-reach the output stage (review row A39). The first version had the TE_B pfet at the rail driven
-by the pin itself. Its written disable from 1 at 1.2 V went from +442 ps at 1 ns to -2580 ps at
-10 ns (`make libs`, commit 8a9bc33), because the ramp on TE_B coupled into the stage for its
-whole length. The clocked stage's disable from 1 rises steadily with the slew, from 198.8 ps at
-0.01 ns to 2496.0 ps at 10 ns (`make libs`, commit 646f98e). signoff passes every item of the
-cell at every corner, enable tables included, and notes that it does not simulate
-three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build of commit
-50462c3).
+reach the output stage (review row A39). While Z is released, two keepers hold the nodes
+between the output devices at their rails, XMNK (nz to VGND, gate teb) and XMPK (pz to VPWR,
+gate te), both off while Z is driven (review row A73). The pfet of the second inverter, which
+lifts teb, is 1.0 um wide, as wide as XMPT. The clocked stage's disable from 1 rises steadily
+with the slew, from 221.1 ps at 0.01 ns to 2756.6 ps at 10 ns at tt_025C_1v20. signoff passes
+every item of the cell at every corner, enable tables included, and notes that it does not
+simulate three_state_disable entries (`signoff run signoff/serviceage.toml` on the full build
+of commit 7a2cbc5).
 
 The disable tables are timed with Z held by an ideal source 2 percent of VDD off its enabled
 rail, from TE_B at 50 percent to the last crossing of a tenth of the held current before the
@@ -447,106 +467,131 @@ at. Each table and its transition are run at three points of the table's axes an
 with the corner's written Liberty tables, interpolated bilinearly as OpenSTA does. A point
 passes within 2 ps or 5 percent of the simulated value, the bound of signoff's arcs check, and
 a table passes when its delay and its transition pass at all three points. The points are a
-grid point (0.75 ns at 1.8 V, 0.73208 ns at 1.2 V, and 4.0557 fF), a point between grid points
-in both axes (0.166605 and 0.18658 ns, 2.212 fF) and a point in the last interval of both axes
+grid point (0.75 ns at 1.8 V, 1 ns at 1.2 V, and 4.0557 fF), a point between grid points in
+both axes (0.166605 and 0.3398 ns, 2.212 fF) and a point in the last interval of both axes
 (1.875 and 9 ns, 54.448 fF). Each entry below is table / simulated, then their difference, with
 the delay on the first line of each table and its transition on the second (`serviceage check
-three-state` in `make libs` on the full build of commit 286b32d, whose figures are also in
+three-state` in `serviceage libs` on the full build of commit 7a2cbc5, whose figures are also in
 build/three_state/CORNER.csv):
 
 | corner | table | grid point | between points | last interval |
 |---|---|---|---|---|
-| tt_025C_1v80 | cell_rise (from 0) | 99.68 / 99.67 ps, +0.01 ps | 70.74 / 72.49 ps, -1.75 ps | 70.72 / 70.84 ps, -0.12 ps |
-| tt_025C_1v80 | rise_transition | 41.80 / 41.81 ps, -0.01 ps | 12.94 / 13.36 ps, -0.41 ps | 90.78 / 90.76 ps, +0.02 ps |
-| tt_025C_1v80 | cell_fall (from 1) | 144.38 / 144.37 ps, +0.01 ps | 113.55 / 114.72 ps, -1.18 ps | 128.51 / 128.70 ps, -0.19 ps |
-| tt_025C_1v80 | fall_transition | 13.24 / 13.25 ps, -0.01 ps | 15.82 / 15.52 ps, +0.29 ps | 13.45 / 13.45 ps, 0.00 ps |
-| tt_025C_1v20 | cell_rise (from 0) | 387.50 / 387.49 ps, +0.01 ps | 156.88 / 157.67 ps, -0.79 ps | 1670.95 / 1673.21 ps, -2.26 ps |
-| tt_025C_1v20 | rise_transition | 103.51 / 103.52 ps, -0.01 ps | 16.84 / 16.51 ps, +0.33 ps | 889.27 / 889.89 ps, -0.62 ps |
-| tt_025C_1v20 | cell_fall (from 1) | 522.39 / 522.38 ps, +0.01 ps | 293.16 / 293.39 ps, -0.23 ps | 2335.20 / 2339.41 ps, -4.21 ps |
-| tt_025C_1v20 | fall_transition | 47.00 / 46.99 ps, +0.01 ps | 47.49 / 47.48 ps, +0.01 ps | 116.17 / 115.85 ps, +0.32 ps |
-| tt_025C_1v20_5y_w98_in0 | cell_rise (from 0) | 399.78 / 399.77 ps, +0.02 ps | 159.94 / 160.43 ps, -0.49 ps | 1773.01 / 1775.46 ps, -2.44 ps |
-| tt_025C_1v20_5y_w98_in0 | rise_transition | 107.98 / 107.98 ps, 0.00 ps | 15.51 / 15.07 ps, +0.44 ps | 887.78 / 888.28 ps, -0.50 ps |
-| tt_025C_1v20_5y_w98_in0 | cell_fall (from 1) | 541.88 / 541.87 ps, +0.01 ps | 303.17 / 303.38 ps, -0.21 ps | 2495.99 / 2500.28 ps, -4.29 ps |
-| tt_025C_1v20_5y_w98_in0 | fall_transition | 49.80 / 49.79 ps, +0.01 ps | 50.03 / 50.02 ps, +0.01 ps | 118.08 / 117.78 ps, +0.30 ps |
-| tt_025C_1v20_5y_w95_in0 | cell_rise (from 0) | 403.17 / 403.16 ps, +0.01 ps | 160.86 / 161.27 ps, -0.41 ps | 1812.79 / 1814.95 ps, -2.16 ps |
-| tt_025C_1v20_5y_w95_in0 | rise_transition | 108.08 / 108.09 ps, 0.00 ps | 15.67 / 15.06 ps, +0.61 ps | 887.58 / 887.83 ps, -0.24 ps |
-| tt_025C_1v20_5y_w95_in0 | cell_fall (from 1) | 546.96 / 546.95 ps, +0.01 ps | 305.81 / 306.01 ps, -0.20 ps | 2538.35 / 2542.63 ps, -4.27 ps |
-| tt_025C_1v20_5y_w95_in0 | fall_transition | 50.58 / 50.57 ps, +0.01 ps | 50.73 / 50.72 ps, +0.01 ps | 118.54 / 118.23 ps, +0.31 ps |
-| tt_025C_1v20_5y_w90_in0 | cell_rise (from 0) | 406.45 / 406.44 ps, +0.01 ps | 161.74 / 162.09 ps, -0.34 ps | 1850.82 / 1853.20 ps, -2.38 ps |
-| tt_025C_1v20_5y_w90_in0 | rise_transition | 108.19 / 108.19 ps, 0.00 ps | 15.82 / 15.06 ps, +0.76 ps | 886.97 / 887.38 ps, -0.41 ps |
-| tt_025C_1v20_5y_w90_in0 | cell_fall (from 1) | 551.92 / 551.91 ps, +0.01 ps | 308.41 / 308.60 ps, -0.20 ps | 2579.36 / 2583.62 ps, -4.26 ps |
-| tt_025C_1v20_5y_w90_in0 | fall_transition | 51.35 / 51.33 ps, +0.01 ps | 51.43 / 51.42 ps, +0.01 ps | 118.98 / 118.66 ps, +0.32 ps |
-| tt_025C_1v20_5y_w85_in0 | cell_rise (from 0) | 408.54 / 408.53 ps, +0.01 ps | 162.31 / 162.61 ps, -0.30 ps | 1875.60 / 1877.80 ps, -2.20 ps |
-| tt_025C_1v20_5y_w85_in0 | rise_transition | 108.22 / 108.22 ps, 0.00 ps | 15.92 / 15.07 ps, +0.85 ps | 886.82 / 887.10 ps, -0.28 ps |
-| tt_025C_1v20_5y_w85_in0 | cell_fall (from 1) | 555.08 / 555.06 ps, +0.02 ps | 310.07 / 310.26 ps, -0.19 ps | 2605.36 / 2609.62 ps, -4.26 ps |
-| tt_025C_1v20_5y_w85_in0 | fall_transition | 51.84 / 51.83 ps, +0.01 ps | 51.89 / 51.88 ps, +0.01 ps | 119.27 / 118.94 ps, +0.33 ps |
-| tt_025C_1v20_5y_w75_in0 | cell_rise (from 0) | 411.62 / 411.60 ps, +0.01 ps | 163.47 / 163.40 ps, +0.07 ps | 1912.14 / 1914.34 ps, -2.20 ps |
-| tt_025C_1v20_5y_w75_in0 | rise_transition | 108.24 / 108.24 ps, 0.00 ps | 16.40 / 15.12 ps, +1.28 ps | 886.52 / 886.72 ps, -0.20 ps |
-| tt_025C_1v20_5y_w75_in0 | cell_fall (from 1) | 559.76 / 559.74 ps, +0.01 ps | 312.55 / 312.73 ps, -0.18 ps | 2643.70 / 2647.95 ps, -4.24 ps |
-| tt_025C_1v20_5y_w75_in0 | fall_transition | 52.59 / 52.58 ps, +0.02 ps | 52.57 / 52.56 ps, +0.01 ps | 119.71 / 119.37 ps, +0.34 ps |
+| tt_025C_1v80 | cell_rise (from 0) | 115.81 / 115.81 ps, 0.00 ps | 78.78 / 80.73 ps, -1.96 ps | 97.63 / 97.78 ps, -0.14 ps |
+| tt_025C_1v80 | rise_transition | 48.36 / 48.37 ps, -0.01 ps | 16.09 / 16.59 ps, -0.50 ps | 104.04 / 104.03 ps, 0.00 ps |
+| tt_025C_1v80 | cell_fall (from 1) | 171.86 / 171.86 ps, 0.00 ps | 126.60 / 128.11 ps, -1.51 ps | 170.44 / 170.69 ps, -0.25 ps |
+| tt_025C_1v80 | fall_transition | 20.59 / 20.61 ps, -0.02 ps | 21.84 / 21.83 ps, +0.01 ps | 23.41 / 23.41 ps, 0.00 ps |
+| tt_025C_1v20 | cell_rise (from 0) | 506.66 / 506.65 ps, +0.01 ps | 244.78 / 248.04 ps, -3.26 ps | 1786.33 / 1788.95 ps, -2.62 ps |
+| tt_025C_1v20 | rise_transition | 155.44 / 155.40 ps, +0.04 ps | 55.15 / 56.55 ps, -1.40 ps | 920.06 / 920.79 ps, -0.73 ps |
+| tt_025C_1v20 | cell_fall (from 1) | 669.63 / 669.61 ps, +0.02 ps | 393.78 / 396.51 ps, -2.73 ps | 2575.62 / 2580.01 ps, -4.39 ps |
+| tt_025C_1v20 | fall_transition | 71.57 / 71.55 ps, +0.02 ps | 68.41 / 68.06 ps, +0.35 ps | 165.88 / 165.32 ps, +0.56 ps |
+| tt_025C_1v20_5y_w98_in0 | cell_rise (from 0) | 524.48 / 524.46 ps, +0.01 ps | 250.53 / 253.89 ps, -3.35 ps | 1887.71 / 1890.24 ps, -2.54 ps |
+| tt_025C_1v20_5y_w98_in0 | rise_transition | 162.87 / 162.83 ps, +0.03 ps | 56.71 / 58.29 ps, -1.58 ps | 918.33 / 918.79 ps, -0.46 ps |
+| tt_025C_1v20_5y_w98_in0 | cell_fall (from 1) | 693.90 / 693.88 ps, +0.02 ps | 406.93 / 409.57 ps, -2.65 ps | 2738.94 / 2743.34 ps, -4.39 ps |
+| tt_025C_1v20_5y_w98_in0 | fall_transition | 74.85 / 74.83 ps, +0.02 ps | 71.86 / 71.50 ps, +0.36 ps | 168.55 / 167.92 ps, +0.63 ps |
+| tt_025C_1v20_5y_w95_in0 | cell_rise (from 0) | 529.19 / 529.18 ps, +0.01 ps | 252.12 / 255.49 ps, -3.37 ps | 1927.38 / 1929.82 ps, -2.43 ps |
+| tt_025C_1v20_5y_w95_in0 | rise_transition | 163.08 / 163.04 ps, +0.04 ps | 56.77 / 58.36 ps, -1.60 ps | 917.94 / 918.30 ps, -0.36 ps |
+| tt_025C_1v20_5y_w95_in0 | cell_fall (from 1) | 700.35 / 700.33 ps, +0.02 ps | 410.50 / 413.12 ps, -2.62 ps | 2781.87 / 2786.25 ps, -4.38 ps |
+| tt_025C_1v20_5y_w95_in0 | fall_transition | 75.88 / 75.86 ps, +0.03 ps | 72.85 / 72.57 ps, +0.28 ps | 169.41 / 168.77 ps, +0.64 ps |
+| tt_025C_1v20_5y_w90_in0 | cell_rise (from 0) | 533.76 / 533.73 ps, +0.02 ps | 253.67 / 257.05 ps, -3.38 ps | 1965.64 / 1968.14 ps, -2.50 ps |
+| tt_025C_1v20_5y_w90_in0 | rise_transition | 163.29 / 163.24 ps, +0.04 ps | 56.82 / 58.43 ps, -1.61 ps | 917.41 / 917.82 ps, -0.41 ps |
+| tt_025C_1v20_5y_w90_in0 | cell_fall (from 1) | 706.64 / 706.62 ps, +0.02 ps | 414.00 / 416.59 ps, -2.59 ps | 2823.44 / 2827.81 ps, -4.37 ps |
+| tt_025C_1v20_5y_w90_in0 | fall_transition | 76.91 / 76.88 ps, +0.03 ps | 73.87 / 73.62 ps, +0.25 ps | 170.26 / 169.61 ps, +0.65 ps |
+| tt_025C_1v20_5y_w85_in0 | cell_rise (from 0) | 536.64 / 536.62 ps, +0.02 ps | 254.65 / 258.04 ps, -3.38 ps | 1990.32 / 1992.80 ps, -2.49 ps |
+| tt_025C_1v20_5y_w85_in0 | rise_transition | 163.35 / 163.31 ps, +0.03 ps | 56.85 / 58.46 ps, -1.61 ps | 917.14 / 917.54 ps, -0.40 ps |
+| tt_025C_1v20_5y_w85_in0 | cell_fall (from 1) | 710.65 / 710.63 ps, +0.02 ps | 416.23 / 418.81 ps, -2.58 ps | 2849.78 / 2854.17 ps, -4.39 ps |
+| tt_025C_1v20_5y_w85_in0 | fall_transition | 77.57 / 77.55 ps, +0.03 ps | 74.51 / 74.30 ps, +0.21 ps | 170.80 / 170.16 ps, +0.64 ps |
+| tt_025C_1v20_5y_w75_in0 | cell_rise (from 0) | 540.91 / 540.88 ps, +0.03 ps | 256.11 / 259.50 ps, -3.39 ps | 2026.84 / 2029.44 ps, -2.60 ps |
+| tt_025C_1v20_5y_w75_in0 | rise_transition | 163.44 / 163.38 ps, +0.05 ps | 56.89 / 58.50 ps, -1.61 ps | 916.65 / 917.13 ps, -0.48 ps |
+| tt_025C_1v20_5y_w75_in0 | cell_fall (from 1) | 716.59 / 716.56 ps, +0.02 ps | 419.59 / 422.13 ps, -2.55 ps | 2888.68 / 2893.05 ps, -4.37 ps |
+| tt_025C_1v20_5y_w75_in0 | fall_transition | 78.58 / 78.55 ps, +0.03 ps | 75.54 / 75.34 ps, +0.20 ps | 171.66 / 171.00 ps, +0.67 ps |
 
-All 14 disable tables pass, and their 14 transition tables with them. The closest delay to its
-bound is the 1.8 V cell_rise between points, -1.75 ps (-2.41 percent) of 3.62 ps allowed. The
-closest transition is the w75 rise_transition between points, +1.28 ps (+8.49 percent) of 2 ps
-allowed. It passes on the 2 ps floor, which rules below 40 ps. At 1.2 V the same point is off
-by +0.33 ps fresh and by +0.44 ps (w98) to +1.28 ps (w75) aged. The 28 decks ran in 25 s on
-three cores. Were the two delay tables swapped, every delay point would miss, the closest
-by -25.8 percent (cell_fall holding the disable from 0 at the 1.2 V grid point). The check also
-requires each written library to hold every disable table that signoff/pending does not list,
-equal to the characterised one, and none that it lists. A listed table and its transition are
-judged on their characterised figures, which are what the writer would write, so a row that
-passes is stale and fails the run. No row is listed, and every library holds both disable
-tables with their transitions.
+The check runs at all 16 corners, and all 32 disable tables pass, with their 32 transition
+tables. The closest delay to its bound is the cell_rise between points at
+tt_025C_1v80_dvfs_field_s4, -1.97 ps (-2.43 percent) of 4.06 ps allowed. The closest transition
+is the rise_transition between points at w85_in0, -1.61 ps (-2.76 percent) of 2.92 ps
+allowed. The stage took 27.8 s on eight cores. Were the two delay tables swapped, every delay
+point would miss, the closest by -24.3 percent (cell_fall holding the disable from 0 at the
+1.2 V grid point). The
+check also requires each written library to hold every disable table that signoff/pending does
+not list, equal to the characterised one, and none that it lists. A listed table and its
+transition are judged on their characterised figures, which are what the writer would write,
+so a row that passes is stale and fails the run. No row is listed, and every library holds
+both disable tables with their transitions.
 
-The enabled-level check stays as it was. With the pull of the study below attached and the
-driver enabled, Z stands at most 0.98 percent of VDD off its rail before the edge at every
-corner (the same run), against a bound of 2 percent.
+The three points do not see every feature of the disable from 1: its transition dips by 2 to
+4 ps over some 0.01 ns of slew, where the end of the TE_B ramp falls within the held current's
+last tenth. The grid study finds such a dip at four corners (Cells and corners), and
+signoff/pending lists it.
+
+`serviceage check enable-history` runs both enable edges at three points between the written
+table's entries after three histories of the disabled cell (doc/method.rst, Three-state cell).
+At all 16 corners the 32 enable tables pass against the slowest history, and at each of the
+192 points the three histories agree within 0.004 ps. The closest delay is the cell_fall
+between points at tt_025C_1v80, -1.37 ps of 13.61 ps allowed, and the closest transition is
+the fall_transition between points at tt_025C_1v20 (0.866 ns, 0.63 fF), +0.75 ps (+1.71
+percent) of 2.20 ps. The stage took 20.2 s on eight cores (the chain of `serviceage libs` on
+the full build of commit 7a2cbc5). sg13g2's sa_ebufn_2 passes at its six corners the same
+way, its histories within 0.004 ps (`serviceage --kit sg13g2 check enable-history` on the
+full build of commit 99574c6).
+
+Holding nz at ground has a cost on a bus that already stands at the level the cell enables
+to. Enabling to 1 onto a Z at 1 on 5 fF, with only the load on Z, XMNT joins Z to nz, so Z
+dips to 1007 mV at 1.2 V and to 1437 mV at 1.8 V, 16 and 20 percent of VDD (a scratch run at
+0.01 ns with fresh models). A disable from 0 onto the same load lifts Z by 11 to 14 mV. The
+characterisation, the checks and signoff start every enable with Z at the other rail, so no
+table carries the dip.
+
+With the pull of the study below attached and the driver enabled, Z stands at most 0.98
+percent of VDD off its rail before the edge at every corner (the same run), against a bound of
+2 percent.
 
 The former second simulation is now a study, printed beside the check's verdicts as STUDY
 lines, and it gates nothing. It times the move of Z by a tenth of VDD toward a pull that holds
 the enabled level 1 percent off its rail, less the same move after an ideal switch-off. As teb
 turns off the pfet next to Z, that pfet's overlap and channel charge lift Z, and the pull
 carries only microamperes, so the study times the pull carrying that charge away and not the
-driver. It reads the disable from 1 52.1 percent slower than the table at tt_025C_1v80, and
-62.0 to 66.5 percent slower at the 1.2 V corners. `tools/kick_study.py` replaces the two enable
-inverters by ideal edges that switch together (commit 646f98e, and the same figures in the
-working tree of 5ef8c80 at tt_025C_1v80):
+driver. It reads the disable from 1 42.2 to 42.5 percent slower than the table at the 1.8 V
+corners, and 53.3 to 58.9 percent slower at the 1.2 V corners (the same run). `.venv/bin/python -m
+serviceage.studies.kick tt_025C_1v80 tt_025C_1v20` replaces the two enable inverters by ideal
+edges that switch together, at the middle slew of each axis and the first load (the full build
+of commit 7a2cbc5):
 
 | corner | from | held current | pull move (move - drift) | error |
 |---|---|---|---|---|
-| tt_025C_1v80 | 1 | 7.38 ps | 263.49 - 99.50 = 163.98 ps | -95.5 % |
-| tt_025C_1v80 | 0 | 19.46 ps | 73.47 - 31.40 = 42.07 ps | -53.7 % |
-| tt_025C_1v20 | 1 | 4.01 ps | 1009.62 - 487.36 = 522.26 ps | -99.2 % |
-| tt_025C_1v20 | 0 | 30.77 ps | 138.97 - 60.79 = 78.18 ps | -60.6 % |
+| tt_025C_1v80 | 1 | 6.18 ps | 255.23 - 99.50 = 155.73 ps | -96.0 % |
+| tt_025C_1v80 | 0 | 19.44 ps | 70.72 - 31.40 = 39.31 ps | -50.6 % |
+| tt_025C_1v20 | 1 | 3.95 ps | 963.82 - 487.36 = 476.46 ps | -99.2 % |
+| tt_025C_1v20 | 0 | 37.21 ps | 129.20 - 60.79 = 68.41 ps | -45.6 % |
 
-With a stage that lets go at once, the study still reads 164 and 522 ps. That time is the lift
-of Z, which scales with the pull's weakness and not with the driver. `tools/kick_study.py
---every-slew` runs the study at every slew of the axis, at the first load.
+With a stage that lets go at once, the study still reads 156 and 476 ps. That time is the lift
+of Z, which scales with the pull's weakness and not with the driver. The same study with
+`--every-slew` runs at every slew of the axis, at the first load.
 
 The kit's sky130_fd_sc_hd__ebufn_1 is a different cell, so its disable tables are set beside
 ours for reference only. Ours at tt_025C_1v80 are interpolated at the kit's own index points
-that lie inside our axes, in ps (`python tools/disable_kit_table.py`, working tree of 5ef8c80,
-on the library above):
+that lie inside our axes, in ps (`.venv/bin/python -m serviceage.studies.disable_kit_table`
+on the full build of commit 99574c6):
 
 | slew | kit cell_rise (from 0) | ours | kit cell_fall (from 1) | ours |
 |---|---|---|---|---|
-| 0.01 ns | 35.6 to 35.7 | 30.7 | 29.7 to 31.8 | 77.8 |
-| 0.02305 ns | 41.0 | 35.4 | 27.1 to 27.2 | 82.3 |
-| 0.05313 ns | 52.4 | 46.3 | 28.3 to 28.5 | 92.2 |
-| 0.1225 ns | 67.8 to 68.0 | 63.8 | 25.1 | 107.6 |
-| 0.2823 ns | 84.1 to 84.9 | 83.7 | 15.6 to 16.0 | 125.3 |
-| 0.6507 ns | 100.6 to 102.4 | 98.4 | -6.4 to -6.0 | 142.3 |
-| 1.5 ns | 101.9 to 106.9 | 84.8 | -58.6 | 137.7 |
+| 0.01 ns | 35.6 to 35.7 | 35.7 | 29.7 to 31.8 | 84.8 |
+| 0.02305 ns | 41.0 | 40.4 | 27.1 to 27.2 | 89.5 |
+| 0.05313 ns | 52.4 | 51.4 | 28.3 to 28.5 | 100.0 |
+| 0.1225 ns | 67.8 to 68.0 | 71.0 | 25.1 | 118.7 |
+| 0.2823 ns | 84.1 to 84.9 | 93.7 | 15.6 to 16.0 | 142.6 |
+| 0.6507 ns | 100.6 to 102.4 | 113.4 | -6.4 to -6.0 | 168.0 |
+| 1.5 ns | 101.9 to 106.9 | 108.5 | -58.6 | 175.6 |
 
 Each entry spans the kit's loads from 2.76 to 35.16 fF. Its last load, 78.26 fF, lies past our
-last load and is not used. Our disable from 0 is within 6.1 ps of the kit's up to 0.65 ns and
-17.1 to 22.1 ps faster at 1.5 ns. Our disable from 1 waits for teb, two inverters after TE_B,
-and is 46 to 196 ps slower than the kit's, which falls below zero at slow slews.
+last load and is not used. Our disable from 0 is within 3.2 ps of the kit's up to 0.12 ns, 8.8
+to 12.8 ps slower from 0.28 to 0.65 ns and 1.6 to 6.6 ps slower at 1.5 ns. Our disable from 1
+waits for teb, two inverters after TE_B, and is 53 to 234 ps slower than the kit's, which falls
+below zero at slow slews.
 
-The capacitance of Z, measured with TE_B high (`make libs`, commit 646f98e), is 0.512 fF at
-1.8 V and 0.541 fF at 1.2 V, for either level of A and either edge. With the enable devices
+The capacitance of Z, measured with TE_B high (the full build of commit 7a2cbc5), is 0.512 fF
+at 1.8 V and 0.541 fF at 1.2 V, for either level of A and either edge. With the enable devices
 next to Z, no node of the stage follows Z through an open device. The input-capacitance check
-agrees within 0.2 percent at both corners. The first version's stranded node between the
+agrees within 0.01 percent at both corners. The first version's stranded node between the
 output pfets had put its falling figure 5.3 and 8.9 percent below the small-signal charge.
 
 ebufn_1 is not in the counterparts library. The locked configuration of signoff's reference
@@ -584,8 +629,9 @@ topology, and the stress-class check holds each corner to the classes of its own
 
 A user picks the set by the idle state of the design, or the worse of the two. The same set is
 the slower at every workload row, for every cell and output edge (`serviceage report` on the
-full build of commit 1b4db46, Idle state, which gives every row). The figures are each set's
-greatest written derate over the cell's arcs:
+full build of commit 1b4db46, Idle state, which gives every row; sa_ebufn_1's row from the same
+report on the full build of commit 7a2cbc5). The figures are each set's greatest written
+derate over the cell's arcs:
 
 | cell | rising output slower with | w98 low / high | w75 low / high | falling output slower with | w98 low / high | w75 low / high |
 |---|---|---|---|---|---|---|
@@ -596,7 +642,7 @@ greatest written derate over the cell's arcs:
 | sa_nor3_1 | inputs low | 1.217 / 1.070 | 1.199 / 1.134 | inputs high | 1.129 / 1.386 | 1.248 / 1.356 |
 | sa_a22oi_1 | inputs low | 1.212 / 1.065 | 1.194 / 1.130 | inputs high | 1.125 / 1.374 | 1.240 / 1.345 |
 | sa_mux2_1 | inputs high | 1.127 / 1.204 | 1.133 / 1.188 | inputs high | 1.208 / 1.216 | 1.185 / 1.209 |
-| sa_ebufn_1 | inputs high | 1.158 / 1.266 | 1.155 / 1.236 | inputs high | 1.180 / 1.214 | 1.162 / 1.197 |
+| sa_ebufn_1 | inputs high | 1.129 / 1.248 | 1.140 / 1.220 | inputs high | 1.182 / 1.196 | 1.162 / 1.181 |
 
 The greatest fall derates with inputs high sit at the slowest ramp, as those with inputs low do
 (Derates): the nfets now carry the aggressive shift, and on a 10 ns ramp the output moves only
@@ -652,10 +698,7 @@ samples/ holds sa_inv_1's Liberty at tt_025C_1v20 and at tt_025C_1v20_5y_w98_in0
 build/samples, which `serviceage liberty` writes in every build. signoff's rebuilt check holds
 them equal to the build.
 
-The grid study at tt_025C_1v20_5y_w98_in0 (`serviceage grid-study`, commit 646f98e, on eight
-cores) found no miss in the 10,416 midpoints of the seven cells, on the shared 1.2 V axes of 15
-slews: the closest was +40.76 ps of 44.09 ps allowed (sa_inv_4 fall_transition at 1.5 ns and
-0.3688 pF). The same study at tt_025C_1v20 found none either (review row A41).
+The grid study runs at every aged corner too (Cells and corners).
 
 ## DVFS profiles
 
@@ -746,8 +789,8 @@ own supply, beside the Table I corner of the same row and input level (w98_in0):
 | sa_a22oi_1 | fall | 1.0677 | 1.0179 | 1.1430 | 1.0369 | 1.1252 |
 | sa_mux2_1 | rise | 1.0654 | 1.0163 | 1.1474 | 1.0338 | 1.1270 |
 | sa_mux2_1 | fall | 1.1064 | 1.0187 | 1.2422 | 1.0390 | 1.2082 |
-| sa_ebufn_1 | rise | 1.0814 | 1.0189 | 1.1835 | 1.0392 | 1.1581 |
-| sa_ebufn_1 | fall | 1.0923 | 1.0206 | 1.2090 | 1.0427 | 1.1799 |
+| sa_ebufn_1 | rise | 1.0668 | 1.0176 | 1.1501 | 1.0364 | 1.1294 |
+| sa_ebufn_1 | fall | 1.0933 | 1.0205 | 1.2115 | 1.0424 | 1.1820 |
 
 field's worst corner, a part aged five years and then run 1e5 s (28 hours) at 1.8 V before stepping
 back to 1.2 V, is 2 to 4 points slower than the five-year Table I corner on every cell and edge:
@@ -762,10 +805,10 @@ corner's per-cell derates, and with one flat derate, the greatest written at the
 
 | corner | edge | ngspice | aged Liberty | per-cell derates | flat derate |
 |---|---|---|---|---|---|
-| cycle_s4, 1.2 V | rise / fall | 11.060 / 7.781 ns | -1.13 / -4.13 % | -0.61 / -1.74 % | +2.73 / +0.14 % (1.1106) |
-| cycle_s3, 1.8 V | rise / fall | 2.642 / 2.255 ns | -0.42 / -2.21 % | +0.52 / -1.25 % | +1.10 / -0.73 % (1.0236) |
-| field_s3, 1.2 V | rise / fall | 11.945 / 8.346 ns | -1.12 / -4.10 % | -0.14 / +0.81 % | +7.27 / +5.25 % (1.2533) |
-| field_s4, 1.8 V | rise / fall | 2.664 / 2.274 ns | -0.43 / -2.23 % | +1.52 / -0.26 % | +2.71 / +0.82 % (1.0490) |
+| cycle_s4, 1.2 V | rise / fall | 11.075 / 7.784 ns | -1.06 / -4.13 % | -0.62 / -1.73 % | +2.78 / +0.14 % (1.1106) |
+| cycle_s3, 1.8 V | rise / fall | 2.646 / 2.256 ns | -0.42 / -2.20 % | +0.52 / -1.25 % | +1.11 / -0.73 % (1.0236) |
+| field_s3, 1.2 V | rise / fall | 11.960 / 8.350 ns | -1.06 / -4.10 % | -0.19 / +0.84 % | +7.33 / +5.25 % (1.2533) |
+| field_s4, 1.8 V | rise / fall | 2.668 / 2.275 ns | -0.43 / -2.23 % | +1.51 / -0.26 % | +2.71 / +0.82 % (1.0490) |
 
 Every timed path and edge passes at the four corners (20 of 20 within 10 percent), every stress
 file of sa_inv_1, sa_nand2_1 and sa_ebufn_1 there carries its hand class and its point's shift,
@@ -773,7 +816,8 @@ and the 1.8 V corners stay inside the shared 2 ns slew axis by 35 ps (field_s4, 
 rising from B2 in 1.965 ns at its last load). The ring at the two 1.2 V corners slows by 7.14
 and 14.84 percent. These figures come from `make libs` and `serviceage report` at commit
 ffd7ee9 (its DVFS decks took 226 s of characterisation on six cores, run on a copy of the full
-build of 23d2c51 with the same code).
+build of 23d2c51 with the same code); the chain's figures, and sa_ebufn_1's derates above, from
+the full build of commit 7a2cbc5.
 
 ## Derates
 
@@ -784,15 +828,15 @@ edge, for timing with serviceage__tt_025C_1v20 (doc/method.rst, Derates). The ta
 cell's greatest cell_rise and cell_fall derate over its arcs, the disable arc of sa_ebufn_1
 included, and in brackets the points left without a ratio because the fresh delay is not
 positive or is below a tenth of the slew (`tools/derate_table.py` on the full build of commit
-ec77f7b):
+7a2cbc5):
 
 | corner | sa_inv_1 | sa_inv_4 | sa_buf_1 | sa_nand2_1 | sa_nor3_1 | sa_a22oi_1 | sa_mux2_1 | sa_ebufn_1 |
 |---|---|---|---|---|---|---|---|---|
-| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304 (0) | 1.174 / 1.298 (5) | 1.151 / 1.155 (0) | 1.174 / 1.262 (0) | 1.199 / 1.248 (0) | 1.194 / 1.240 (0) | 1.133 / 1.185 (0) | 1.155 / 1.162 (0) |
-| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266 (0) | 1.181 / 1.261 (5) | 1.132 / 1.162 (0) | 1.181 / 1.229 (0) | 1.206 / 1.217 (0) | 1.201 / 1.210 (0) | 1.132 / 1.194 (0) | 1.158 / 1.169 (0) |
-| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240 (0) | 1.185 / 1.236 (5) | 1.119 / 1.166 (0) | 1.185 / 1.207 (0) | 1.210 / 1.197 (0) | 1.205 / 1.190 (0) | 1.132 / 1.199 (0) | 1.159 / 1.173 (0) |
-| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199 (0) | 1.188 / 1.196 (5) | 1.099 / 1.169 (0) | 1.188 / 1.172 (0) | 1.214 / 1.164 (0) | 1.209 / 1.158 (0) | 1.129 / 1.203 (0) | 1.159 / 1.176 (0) |
-| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157 (0) | 1.191 / 1.155 (5) | 1.078 / 1.173 (0) | 1.191 / 1.136 (0) | 1.217 / 1.129 (0) | 1.212 / 1.125 (0) | 1.127 / 1.208 (0) | 1.158 / 1.180 (0) |
+| tt_025C_1v20_5y_w75_in0 | 1.174 / 1.304 (0) | 1.174 / 1.298 (5) | 1.151 / 1.155 (0) | 1.174 / 1.262 (0) | 1.199 / 1.248 (0) | 1.194 / 1.240 (0) | 1.133 / 1.185 (0) | 1.140 / 1.162 (0) |
+| tt_025C_1v20_5y_w85_in0 | 1.181 / 1.266 (0) | 1.181 / 1.261 (5) | 1.132 / 1.162 (0) | 1.181 / 1.229 (0) | 1.206 / 1.217 (0) | 1.201 / 1.210 (0) | 1.132 / 1.194 (0) | 1.138 / 1.169 (0) |
+| tt_025C_1v20_5y_w90_in0 | 1.185 / 1.240 (0) | 1.185 / 1.236 (5) | 1.119 / 1.166 (0) | 1.185 / 1.207 (0) | 1.210 / 1.197 (0) | 1.205 / 1.190 (0) | 1.132 / 1.199 (0) | 1.137 / 1.174 (0) |
+| tt_025C_1v20_5y_w95_in0 | 1.188 / 1.199 (0) | 1.188 / 1.196 (5) | 1.099 / 1.169 (0) | 1.188 / 1.172 (0) | 1.214 / 1.164 (0) | 1.209 / 1.158 (0) | 1.129 / 1.203 (0) | 1.133 / 1.178 (0) |
+| tt_025C_1v20_5y_w98_in0 | 1.191 / 1.157 (0) | 1.191 / 1.155 (5) | 1.078 / 1.173 (0) | 1.191 / 1.136 (0) | 1.217 / 1.129 (0) | 1.212 / 1.125 (0) | 1.127 / 1.208 (0) | 1.129 / 1.182 (0) |
 
 Every written derate passes both of its checks, so each Tcl file carries both input edges of all
 eight cells, 16 lines. Before this release the derate-sense check also held each derate within
@@ -813,16 +857,16 @@ slowest ramp and least load, where the fresh delay is near a tenth of the 10 ns 
 Vtn + |Vtp| exceeds VDD, so on such a ramp the output moves only once the input has crossed the
 nfet's threshold, and the nfets' shift moves that crossing. There the derates run up to 4.41
 times the first order, alpha * dVt / (VDD - Vt) of the driving network (sa_inv_1's cell_fall at
-w75), which the sense check prints beside each verdict and does not gate. The least is 0.59
+w75), which the sense check prints beside each verdict and does not gate. The least is 0.71
 times (sa_ebufn_1's disable from 0 at w98).
 
-| check | result (`make libs` on the full build of commit ec77f7b; the faults as noted) |
+| check | result (`serviceage libs` on the full build of commit 7a2cbc5; the faults as noted) |
 |---|---|
 | derate sense: derate minus 1 has the sign of the shift on the driving network | 190 of 190 pass at the five aged corners |
-| derate magnitude: every written derate simulated again at its own point and side state, with gate sources placed by the check at the stress file's shifts, within 10 percent of derate minus 1 | 190 of 190 pass, from -0.26 to +0.22 percent (both at sa_ebufn_1's disable from 0, at w90 and w95) |
-| derate magnitude at w98 with the shifts of the hand class table and Table I: the greatest cell_rise and cell_fall of sa_inv_1, sa_nand2_1 and sa_ebufn_1 | 6 of 6 pass, from -0.01 to +0.07 percent |
+| derate magnitude: every written derate simulated again at its own point and side state, with gate sources placed by the check at the stress file's shifts, within 10 percent of derate minus 1 | 190 of 190 pass, from -0.61 percent (sa_ebufn_1's disable from 0 at w98) to +0.09 percent (the same at w75) |
+| derate magnitude at w98 with the shifts of the hand class table and Table I: the greatest cell_rise and cell_fall of sa_inv_1, sa_nand2_1 and sa_ebufn_1 | 6 of 6 pass, from -0.01 to +0.03 percent |
 | stress classes: the stress files of sa_inv_1, sa_nand2_1 and sa_ebufn_1 against the hand class table and Table I | 15 of 15 pass |
-| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1 with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand | all stages within 2e-5, both edges of the input, no warning (`bash .ci/run`, commit ec77f7b) |
+| OpenSTA derate test (tests/test_sta_derate.py): two sa_inv_1 and sa_ebufn_1 with the w98 file, each stage against its fresh delay times the ratio that the CSV gives for its input edge, mapped by hand | all stages within 2e-5, both edges of the input, no warning (`pytest` on the full build of commit 7a2cbc5) |
 | fault flip_pmos_shift (the pfet shift's sign flipped in the aged-netlist writer) | caught by the derate-sense check in `signoff run signoff/serviceage.toml` on the full build of ec77f7b: sa_inv_1's greatest cell_rise derate minus 1 becomes -0.0559 against XMP0's +35.3 mV. The derate-magnitude check catches it too, at -181.35 percent (the fault's build and both checks run by hand on a copy of the working tree of 0901c6b) |
 | fault double_shift (every shift applied twice) | caught by the derate-magnitude check in the same signoff run; by hand as above, +133.47 percent on cell_rise and +103.94 percent on cell_fall, while the derate-sense check passes it |
 
@@ -903,49 +947,49 @@ keeps its level. The three-state disable check judges the disable (Three-state c
 every cell at w98 (Aged corners), so it gates the paths at the two fresh corners and w98. The
 full build gates all seven corners.
 
-The table comes from `serviceage paths` in `make libs` on the full build of commit 286b32d
-(`tools/paths_table.py`). Arrivals and delays are in ns.
+The table comes from `serviceage paths` in `serviceage libs` on the full build of commit
+7a2cbc5 (`tools/paths_table.py`). Arrivals and delays are in ns.
 
 | path | edge | corner | STA arrival | SDF arrival | ngspice delay | error |
 |---|---|---|---|---|---|---|
-| chain | rise to rise | tt_025C_1v80 | 2.6111 | 2.6111 | 2.6217 | -0.41 % |
-| chain | fall to fall | tt_025C_1v80 | 2.1882 | 2.1882 | 2.2371 | -2.19 % |
-| enable | fall to rise | tt_025C_1v80 | 0.6716 | 0.6716 | 0.6598 | +1.78 % |
+| chain | rise to rise | tt_025C_1v80 | 2.6151 | 2.6151 | 2.6257 | -0.41 % |
+| chain | fall to fall | tt_025C_1v80 | 2.1898 | 2.1898 | 2.2386 | -2.18 % |
+| enable | fall to rise | tt_025C_1v80 | 0.7173 | 0.7173 | 0.7052 | +1.71 % |
 | ring | rise to fall | tt_025C_1v80 | 0.4697 | 0.4697 | 0.4800 | -2.13 % |
 | ring | fall to rise | tt_025C_1v80 | 0.5156 | 0.5156 | 0.5247 | -1.75 % |
-| chain | rise to rise | tt_025C_1v20 | 10.2367 | 10.2367 | 10.3513 | -1.11 % |
-| chain | fall to fall | tt_025C_1v20 | 7.0218 | 7.0218 | 7.3241 | -4.13 % |
-| enable | fall to rise | tt_025C_1v20 | 2.7034 | 2.7034 | 2.6462 | +2.16 % |
-| ring | rise to fall | tt_025C_1v20 | 1.4218 | 1.4218 | 1.4942 | -4.85 % |
+| chain | rise to rise | tt_025C_1v20 | 10.2550 | 10.2550 | 10.3656 | -1.07 % |
+| chain | fall to fall | tt_025C_1v20 | 7.0251 | 7.0251 | 7.3273 | -4.12 % |
+| enable | fall to rise | tt_025C_1v20 | 2.8507 | 2.8507 | 2.7933 | +2.05 % |
+| ring | rise to fall | tt_025C_1v20 | 1.4218 | 1.4218 | 1.4942 | -4.84 % |
 | ring | fall to rise | tt_025C_1v20 | 1.5811 | 1.5811 | 1.6536 | -4.39 % |
-| chain | rise to rise | tt_025C_1v20_5y_w98_in0 | 11.5941 | 11.5941 | 11.7249 | -1.11 % |
-| chain | fall to fall | tt_025C_1v20_5y_w98_in0 | 7.8683 | 7.8683 | 8.2061 | -4.12 % |
-| enable | fall to rise | tt_025C_1v20_5y_w98_in0 | 2.9445 | 2.9445 | 2.8825 | +2.15 % |
+| chain | rise to rise | tt_025C_1v20_5y_w98_in0 | 11.6166 | 11.6166 | 11.7396 | -1.05 % |
+| chain | fall to fall | tt_025C_1v20_5y_w98_in0 | 7.8719 | 7.8719 | 8.2097 | -4.11 % |
+| enable | fall to rise | tt_025C_1v20_5y_w98_in0 | 3.1062 | 3.1062 | 3.0440 | +2.04 % |
 | ring | rise to fall | tt_025C_1v20_5y_w98_in0 | 1.6302 | 1.6302 | 1.7040 | -4.33 % |
 | ring | fall to rise | tt_025C_1v20_5y_w98_in0 | 1.8281 | 1.8281 | 1.9015 | -3.86 % |
-| chain | rise to rise | tt_025C_1v20_5y_w95_in0 | 11.6748 | 11.6748 | 11.8082 | -1.13 % |
-| chain | fall to fall | tt_025C_1v20_5y_w95_in0 | 7.9063 | 7.9063 | 8.2485 | -4.15 % |
-| enable | fall to rise | tt_025C_1v20_5y_w95_in0 | 2.9854 | 2.9854 | 2.9217 | +2.18 % |
+| chain | rise to rise | tt_025C_1v20_5y_w95_in0 | 11.6976 | 11.6976 | 11.8232 | -1.06 % |
+| chain | fall to fall | tt_025C_1v20_5y_w95_in0 | 7.9099 | 7.9099 | 8.2521 | -4.15 % |
+| enable | fall to rise | tt_025C_1v20_5y_w95_in0 | 3.1481 | 3.1481 | 3.0842 | +2.07 % |
 | ring | rise to fall | tt_025C_1v20_5y_w95_in0 | 1.6314 | 1.6314 | 1.7076 | -4.46 % |
 | ring | fall to rise | tt_025C_1v20_5y_w95_in0 | 1.8280 | 1.8280 | 1.9037 | -3.98 % |
-| chain | rise to rise | tt_025C_1v20_5y_w90_in0 | 11.7542 | 11.7542 | 11.8902 | -1.14 % |
-| chain | fall to fall | tt_025C_1v20_5y_w90_in0 | 7.9439 | 7.9439 | 8.2903 | -4.18 % |
-| enable | fall to rise | tt_025C_1v20_5y_w90_in0 | 3.0260 | 3.0260 | 2.9606 | +2.21 % |
-| ring | rise to fall | tt_025C_1v20_5y_w90_in0 | 1.6325 | 1.6325 | 1.7110 | -4.58 % |
+| chain | rise to rise | tt_025C_1v20_5y_w90_in0 | 11.7774 | 11.7774 | 11.9054 | -1.07 % |
+| chain | fall to fall | tt_025C_1v20_5y_w90_in0 | 7.9475 | 7.9475 | 8.2939 | -4.18 % |
+| enable | fall to rise | tt_025C_1v20_5y_w90_in0 | 3.1897 | 3.1897 | 3.1240 | +2.10 % |
+| ring | rise to fall | tt_025C_1v20_5y_w90_in0 | 1.6326 | 1.6326 | 1.7110 | -4.58 % |
 | ring | fall to rise | tt_025C_1v20_5y_w90_in0 | 1.8278 | 1.8278 | 1.9058 | -4.09 % |
-| chain | rise to rise | tt_025C_1v20_5y_w85_in0 | 11.7962 | 11.7962 | 11.9338 | -1.15 % |
-| chain | fall to fall | tt_025C_1v20_5y_w85_in0 | 7.9623 | 7.9623 | 8.3113 | -4.20 % |
-| enable | fall to rise | tt_025C_1v20_5y_w85_in0 | 3.0515 | 3.0515 | 2.9849 | +2.23 % |
+| chain | rise to rise | tt_025C_1v20_5y_w85_in0 | 11.8196 | 11.8196 | 11.9492 | -1.08 % |
+| chain | fall to fall | tt_025C_1v20_5y_w85_in0 | 7.9658 | 7.9658 | 8.3148 | -4.20 % |
+| enable | fall to rise | tt_025C_1v20_5y_w85_in0 | 3.2158 | 3.2158 | 3.1490 | +2.12 % |
 | ring | rise to fall | tt_025C_1v20_5y_w85_in0 | 1.6315 | 1.6315 | 1.7115 | -4.67 % |
 | ring | fall to rise | tt_025C_1v20_5y_w85_in0 | 1.8255 | 1.8255 | 1.9051 | -4.18 % |
-| chain | rise to rise | tt_025C_1v20_5y_w75_in0 | 11.8526 | 11.8526 | 11.9927 | -1.17 % |
-| chain | fall to fall | tt_025C_1v20_5y_w75_in0 | 7.9858 | 7.9858 | 8.3383 | -4.23 % |
-| enable | fall to rise | tt_025C_1v20_5y_w75_in0 | 3.0894 | 3.0894 | 3.0210 | +2.26 % |
+| chain | rise to rise | tt_025C_1v20_5y_w75_in0 | 11.8764 | 11.8764 | 12.0083 | -1.10 % |
+| chain | fall to fall | tt_025C_1v20_5y_w75_in0 | 7.9894 | 7.9894 | 8.3419 | -4.23 % |
+| enable | fall to rise | tt_025C_1v20_5y_w75_in0 | 3.2545 | 3.2545 | 3.1858 | +2.15 % |
 | ring | rise to fall | tt_025C_1v20_5y_w75_in0 | 1.6287 | 1.6287 | 1.7110 | -4.81 % |
 | ring | fall to rise | tt_025C_1v20_5y_w75_in0 | 1.8207 | 1.8207 | 1.9025 | -4.30 % |
 
 Every path, edge and corner is within 10 percent of ngspice, and every SDF arrival equals the
-SPEF one within 1 ps. The largest error is -4.85 percent, the ring's rising input at
+SPEF one within 1 ps. The largest error is -4.84 percent, the ring's rising input at
 tt_025C_1v20. OpenSTA reads every SPEF and SDF with no warning. Two faults of OpenSTA's SDF
 round trip had to be met first (review row A48). `write_sdf` writes the two halves of
 sa_mux2_1's select as two `IOPATH S X` entries, and `read_sdf` gives the last to both unless
@@ -966,34 +1010,34 @@ ngspice and, last, the flat derate):
 
 | path | edge | corner | ngspice | aged Liberty | fresh Liberty and derate Tcl | fresh Liberty and flat derate |
 |---|---|---|---|---|---|---|
-| chain | rise | tt_025C_1v20_5y_w98_in0 | 11.7249 | 11.5941 (-1.11 %) | 11.6966 (-0.24 %) | 12.4480 (+6.17 %, 1.2174) |
-| chain | fall | tt_025C_1v20_5y_w98_in0 | 8.2061 | 7.8683 (-4.12 %) | 8.2237 (+0.21 %) | 8.5345 (+4.00 %, 1.2174) |
-| enable | fall | tt_025C_1v20_5y_w98_in0 | 2.8825 | 2.9445 (+2.15 %) | 3.1770 (+10.21 %) | 3.2904 (+14.15 %, 1.2174) |
+| chain | rise | tt_025C_1v20_5y_w98_in0 | 11.7396 | 11.6166 (-1.05 %) | 11.7061 (-0.29 %) | 12.4703 (+6.22 %, 1.2174) |
+| chain | fall | tt_025C_1v20_5y_w98_in0 | 8.2097 | 7.8719 (-4.11 %) | 8.2292 (+0.24 %) | 8.5385 (+4.00 %, 1.2174) |
+| enable | fall | tt_025C_1v20_5y_w98_in0 | 3.0440 | 3.1062 (+2.04 %) | 3.3540 (+10.18 %) | 3.4698 (+13.99 %, 1.2174) |
 | ring | rise | tt_025C_1v20_5y_w98_in0 | 1.7040 | 1.6302 (-4.33 %) | 1.6703 (-1.98 %) | 1.7308 (+1.57 %, 1.2174) |
 | ring | fall | tt_025C_1v20_5y_w98_in0 | 1.9015 | 1.8281 (-3.86 %) | 1.8636 (-1.99 %) | 1.9246 (+1.22 %, 1.2174) |
-| chain | rise | tt_025C_1v20_5y_w95_in0 | 11.8082 | 11.6748 (-1.13 %) | 11.7603 (-0.41 %) | 12.4128 (+5.12 %, 1.2139) |
-| chain | fall | tt_025C_1v20_5y_w95_in0 | 8.2485 | 7.9063 (-4.15 %) | 8.2890 (+0.49 %) | 8.5104 (+3.17 %, 1.2139) |
-| enable | fall | tt_025C_1v20_5y_w95_in0 | 2.9217 | 2.9854 (+2.18 %) | 3.2025 (+9.61 %) | 3.2811 (+12.30 %, 1.2139) |
-| ring | rise | tt_025C_1v20_5y_w95_in0 | 1.7076 | 1.6314 (-4.46 %) | 1.6963 (-0.66 %) | 1.7258 (+1.07 %, 1.2139) |
-| ring | fall | tt_025C_1v20_5y_w95_in0 | 1.9037 | 1.8280 (-3.98 %) | 1.8842 (-1.03 %) | 1.9191 (+0.81 %, 1.2139) |
-| chain | rise | tt_025C_1v20_5y_w90_in0 | 11.8902 | 11.7542 (-1.14 %) | 11.8327 (-0.48 %) | 12.6782 (+6.63 %, 1.2400) |
-| chain | fall | tt_025C_1v20_5y_w90_in0 | 8.2903 | 7.9439 (-4.18 %) | 8.3518 (+0.74 %) | 8.6920 (+4.84 %, 1.2400) |
-| enable | fall | tt_025C_1v20_5y_w90_in0 | 2.9606 | 3.0260 (+2.21 %) | 3.2272 (+9.01 %) | 3.3515 (+13.21 %, 1.2400) |
-| ring | rise | tt_025C_1v20_5y_w90_in0 | 1.7110 | 1.6325 (-4.58 %) | 1.7215 (+0.61 %) | 1.7629 (+3.04 %, 1.2400) |
-| ring | fall | tt_025C_1v20_5y_w90_in0 | 1.9058 | 1.8278 (-4.09 %) | 1.9039 (-0.10 %) | 1.9604 (+2.86 %, 1.2400) |
-| chain | rise | tt_025C_1v20_5y_w85_in0 | 11.9338 | 11.7962 (-1.15 %) | 11.8730 (-0.51 %) | 12.9414 (+8.44 %, 1.2659) |
-| chain | fall | tt_025C_1v20_5y_w85_in0 | 8.3113 | 7.9623 (-4.20 %) | 8.3835 (+0.87 %) | 8.8720 (+6.75 %, 1.2659) |
-| enable | fall | tt_025C_1v20_5y_w85_in0 | 2.9849 | 3.0515 (+2.23 %) | 3.2396 (+8.53 %) | 3.4214 (+14.62 %, 1.2659) |
-| ring | rise | tt_025C_1v20_5y_w85_in0 | 1.7115 | 1.6315 (-4.67 %) | 1.7361 (+1.44 %) | 1.7997 (+5.15 %, 1.2659) |
-| ring | fall | tt_025C_1v20_5y_w85_in0 | 1.9051 | 1.8255 (-4.18 %) | 1.9147 (+0.51 %) | 2.0013 (+5.05 %, 1.2659) |
-| chain | rise | tt_025C_1v20_5y_w75_in0 | 11.9927 | 11.8526 (-1.17 %) | 11.9531 (-0.33 %) | 13.3296 (+11.15 %, 1.3040) |
-| chain | fall | tt_025C_1v20_5y_w75_in0 | 8.3383 | 7.9858 (-4.23 %) | 8.4243 (+1.03 %) | 9.1375 (+9.59 %, 1.3040) |
-| enable | fall | tt_025C_1v20_5y_w75_in0 | 3.0210 | 3.0894 (+2.26 %) | 3.2555 (+7.76 %) | 3.5245 (+16.67 %, 1.3040) |
-| ring | rise | tt_025C_1v20_5y_w75_in0 | 1.7110 | 1.6287 (-4.81 %) | 1.7568 (+2.67 %) | 1.8539 (+8.35 %, 1.3040) |
+| chain | rise | tt_025C_1v20_5y_w95_in0 | 11.8232 | 11.6976 (-1.06 %) | 11.7696 (-0.45 %) | 12.4349 (+5.17 %, 1.2139) |
+| chain | fall | tt_025C_1v20_5y_w95_in0 | 8.2521 | 7.9099 (-4.15 %) | 8.2941 (+0.51 %) | 8.5143 (+3.18 %, 1.2139) |
+| enable | fall | tt_025C_1v20_5y_w95_in0 | 3.0842 | 3.1481 (+2.07 %) | 3.3782 (+9.53 %) | 3.4599 (+12.19 %, 1.2139) |
+| ring | rise | tt_025C_1v20_5y_w95_in0 | 1.7076 | 1.6314 (-4.46 %) | 1.6963 (-0.66 %) | 1.7259 (+1.07 %, 1.2139) |
+| ring | fall | tt_025C_1v20_5y_w95_in0 | 1.9037 | 1.8280 (-3.98 %) | 1.8842 (-1.03 %) | 1.9192 (+0.81 %, 1.2139) |
+| chain | rise | tt_025C_1v20_5y_w90_in0 | 11.9054 | 11.7774 (-1.07 %) | 11.8311 (-0.62 %) | 12.7009 (+6.68 %, 1.2400) |
+| chain | fall | tt_025C_1v20_5y_w90_in0 | 8.2939 | 7.9475 (-4.18 %) | 8.3564 (+0.75 %) | 8.6960 (+4.85 %, 1.2400) |
+| enable | fall | tt_025C_1v20_5y_w90_in0 | 3.1240 | 3.1897 (+2.10 %) | 3.4015 (+8.88 %) | 3.5343 (+13.13 %, 1.2400) |
+| ring | rise | tt_025C_1v20_5y_w90_in0 | 1.7110 | 1.6326 (-4.58 %) | 1.7215 (+0.61 %) | 1.7629 (+3.04 %, 1.2400) |
+| ring | fall | tt_025C_1v20_5y_w90_in0 | 1.9058 | 1.8278 (-4.09 %) | 1.9040 (-0.10 %) | 1.9604 (+2.86 %, 1.2400) |
+| chain | rise | tt_025C_1v20_5y_w85_in0 | 11.9492 | 11.8196 (-1.08 %) | 11.8684 (-0.68 %) | 12.9646 (+8.50 %, 1.2659) |
+| chain | fall | tt_025C_1v20_5y_w85_in0 | 8.3148 | 7.9658 (-4.20 %) | 8.3878 (+0.88 %) | 8.8761 (+6.75 %, 1.2659) |
+| enable | fall | tt_025C_1v20_5y_w85_in0 | 3.1490 | 3.2158 (+2.12 %) | 3.4128 (+8.38 %) | 3.6080 (+14.58 %, 1.2659) |
+| ring | rise | tt_025C_1v20_5y_w85_in0 | 1.7115 | 1.6315 (-4.67 %) | 1.7361 (+1.44 %) | 1.7997 (+5.16 %, 1.2659) |
+| ring | fall | tt_025C_1v20_5y_w85_in0 | 1.9051 | 1.8255 (-4.18 %) | 1.9148 (+0.51 %) | 2.0013 (+5.05 %, 1.2659) |
+| chain | rise | tt_025C_1v20_5y_w75_in0 | 12.0083 | 11.8764 (-1.10 %) | 11.9448 (-0.53 %) | 13.3534 (+11.20 %, 1.3040) |
+| chain | fall | tt_025C_1v20_5y_w75_in0 | 8.3419 | 7.9894 (-4.23 %) | 8.4281 (+1.03 %) | 9.1418 (+9.59 %, 1.3040) |
+| enable | fall | tt_025C_1v20_5y_w75_in0 | 3.1858 | 3.2545 (+2.15 %) | 3.4268 (+7.57 %) | 3.7166 (+16.66 %, 1.3040) |
+| ring | rise | tt_025C_1v20_5y_w75_in0 | 1.7110 | 1.6287 (-4.81 %) | 1.7568 (+2.68 %) | 1.8539 (+8.36 %, 1.3040) |
 | ring | fall | tt_025C_1v20_5y_w75_in0 | 1.9025 | 1.8207 (-4.30 %) | 1.9294 (+1.41 %) | 2.0616 (+8.36 %, 1.3040) |
 
 The per-cell derates time the chain and the ring within 2.7 percent of ngspice at every aged
-corner, as close as the aged library. They time the enable path 7.8 to 10.2 percent slow,
+corner, as close as the aged library. They time the enable path 7.6 to 10.2 percent slow,
 because OpenSTA applies one derate per cell and input edge, and under TE_B falling sa_ebufn_1
 takes the greater of its A arc's fall and its enable ratios. The flat derate, which covers every
 cell, is pessimistic everywhere: up to 11.2 percent on the chain and 16.7 percent on the enable
@@ -1016,17 +1060,18 @@ faster edge or a sharper transition than the kit's.
 | hd cell | our cell | entries | median error | cell_rise | cell_fall | rise_transition | fall_transition |
 |---|---|---|---|---|---|---|---|
 | inv_1 | sa_inv_1 | 440 | 12.26 % | +21.14 % | -14.38 % | +4.08 % | -6.29 % |
-| inv_4 | sa_inv_4 | 520 | 6.73 % | -1.09 % | -10.03 % | -5.43 % | -9.18 % |
+| inv_4 | sa_inv_4 | 560 | 6.29 % | -0.64 % | -8.69 % | -4.82 % | -9.18 % |
 | buf_1 | sa_buf_1 | 440 | 10.00 % | -10.04 % | -1.77 % | +1.46 % | -11.85 % |
 | nand2_1 | sa_nand2_1 | 880 | 7.28 % | +10.69 % | -6.24 % | +1.84 % | -1.27 % |
 | nor3_1 | sa_nor3_1 | 1320 | 11.20 % | -1.30 % | -16.56 % | -6.28 % | -12.29 % |
 | a22oi_1 | sa_a22oi_1 | 1760 | 10.29 % | -4.69 % | -17.86 % | -13.97 % | -7.77 % |
 | mux2_1 | sa_mux2_1 | 1920 | 17.27 % | -15.27 % | -21.38 % | +0.09 % | -17.43 % |
-| pooled | | 7280 | 11.91 % (reference check PASS) | | | | |
+| pooled | | 7320 | 11.85 % (reference check PASS) | | | | |
 
 These come from `signoff run signoff/counterparts.toml` and `serviceage check kit-median` in
 `bash .ci/run` at commit ec77f7b and on the full build of the same commit, which agree, with
-each table holding the greatest transition over the side states (review row A21). Every cell
+each table holding the greatest transition over the side states (review row A21); sa_inv_4's
+row and the pooled figure come from the full build of commit 99574c6, whose axis took a load. Every cell
 passes the 25 percent bound. Our goal of 10 percent a cell is
 met by sa_inv_4, sa_nand2_1 and sa_buf_1 (9.998 percent).
 
@@ -1249,6 +1294,7 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | `serviceage libs` from an empty build, 8 cores, each kit in turn | sky130 930.6 s wall and 6,277 CPU-s of the process and its children, peak 377 MB: sweep 30 s, vt 9 s, characterisation of eight cells at sixteen corners 636 s, derate magnitude 22 s, three-state 22 s, synthesis 14 s, timed paths 91 s, ring 41 s, DVFS 36 s; sg13g2 762.5 s and 4,667 CPU-s: sweep 16 s, characterisation of eight cells at six corners 574 s, derate magnitude 15 s, timed paths 102 s, ring 17 s. Every library and derate CSV of both kits is byte for byte that of the incremental build in the project's checkout | `serviceage libs` and `serviceage --kit sg13g2 libs` under GNU time in a clean clone of 6fb53ae |
 | `serviceage libs` again with nothing changed, with the stage record (review row A71) | sky130 1.11 and 1.37 s (0.12 and 0.15 percent of its cold build), sg13g2 0.99 and 1.01 s, each stage skipped; `make libs` of both kits 2.08 s, 0.12 percent of their 1,693 s, against the 1 percent asked for; before the record the same rerun of sky130 took 39.6 s, and with the lock and the check between stages of review row A72 it takes 1.36 and 1.33 s on six cores | the same run, right after the cold builds; the 39.6 s in the checkout on the tree of b919d17, the last two in the checkout on the working tree of 75ad4c6 |
 | a transient against sa_a22oi_1's, from the CPU that each deck stores, in the cold builds above | sky130 at 1.8 V: sa_a22oi_1 23.6 ms, sa_mux2_1 54.3 ms (2.30 times), sa_ebufn_1 107.1 ms (4.54); at 1.2 V: 22.6, 46.5 (2.06) and 90.6 ms (4.01); at w98_in0: 23.6, 46.7 (1.98) and 99.9 ms (4.24); sg13g2 at typ_1p20V_25C: 41.6, 126.2 (3.03) and sa_ebufn_2 242.7 ms (5.83). Eight decks shared the eight cores, so each figure holds some contention | the CPU stored in build/tables by `serviceage libs` and `serviceage --kit sg13g2 libs` in the cold builds of 6fb53ae |
+| a transient against sa_a22oi_1's at 1.2 V with sa_ebufn_1's keepers, from the CPU that each deck stores | tt_025C_1v20: sa_a22oi_1 17.0 ms, sa_mux2_1 34.0 ms (2.00 times), sa_ebufn_1 80.0 ms (4.71); w98_in0: 17.1, 35.7 (2.09) and 80.2 ms (4.68). Every 1.2 V deck of the build ran in the same run, on eight cores that a grid study of sg13g2 shared | the CPU stored in build/tables by `serviceage libs` on the 16-slew 1.2 V axis of 7a2cbc5 |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, both kits' samples, beside test and rerun runs on the other six cores | 2251 s, green: environment 61 s; sky130 1326 s (sweep 37 s, stress 29 s, characterisation 847 s, derate magnitude 35 s, input capacitance 18 s, three-state 54 s, synthesis 11 s, timed paths 64 s, ring 105 s, DVFS 102 s); sg13g2 629 s (sweep 24 s, characterisation 481 s, input capacitance 14 s, three-state 9 s, timed paths 47 s, ring 24 s); pytest 95 s; signoff 74 s and 9 s for sky130, 15 s and 11 s for sg13g2, kit medians 1.3 and 1.8 s; report 26 s; signoff's lock check 2 of 2 in each run, with the specification's locked files beside the clone | a clean clone of b919d17 with an empty HOME |
 
 Each point's stop time and maximum step are set inside the deck from the neighbouring point
