@@ -1,5 +1,6 @@
 import csv
 import hashlib
+import io
 import json
 import os
 import re
@@ -33,6 +34,23 @@ def write_atomic(path, text):
     finally:
         partial.unlink(missing_ok=True)
     return path
+
+
+def write_corner_csvs(out_dir, rows, columns, lines_of):
+    """OUT_DIR/CORNER.csv for each corner of `rows` (objects with a .corner), the header
+    `columns` and then lines_of(row)'s lines of each row in order; the paths written."""
+    by_corner = {}
+    for row in rows:
+        by_corner.setdefault(row.corner, []).append(row)
+    written = []
+    for corner, corner_rows in sorted(by_corner.items()):
+        out = io.StringIO()
+        writer = csv.writer(out, lineterminator="\n")
+        writer.writerow(columns)
+        for row in corner_rows:
+            writer.writerows(lines_of(row))
+        written.append(write_if_changed(Path(out_dir) / f"{corner}.csv", out.getvalue()))
+    return written
 
 
 def write_if_changed(path, text):

@@ -124,3 +124,14 @@ def test_recorded_digests_are_read_from_the_opening_comments(tmp_path):
     assert recorded_digests(path) == {"cell": digest, "stress": "0" * 64}
     path.write_text(f".subckt y\n* cell sha256 {digest} (cell.spice)\n")
     assert recorded_digests(path) == {}
+
+
+def test_corner_csvs_take_each_corner_in_order(tmp_path):
+    from types import SimpleNamespace
+    from serviceage.files import write_corner_csvs
+    rows = [SimpleNamespace(corner="tt_b", value=2), SimpleNamespace(corner="tt_a", value=1),
+            SimpleNamespace(corner="tt_b", value=3)]
+    written = write_corner_csvs(tmp_path, rows, ["value"], lambda row: [[row.value]])
+    assert [path.name for path in written] == ["tt_a.csv", "tt_b.csv"]
+    assert (tmp_path / "tt_b.csv").read_text() == "value\n2\n3\n"
+    assert (tmp_path / "tt_a.csv").read_text() == "value\n1\n"

@@ -13,8 +13,6 @@ against the slowest of them, at signoff's arcs bound of 5 percent or 2 ps:
   that give it, disables itself, and its data inputs change to the enabling levels
   OTHER_DELAY later, while Z is held as before.
 """
-import csv
-import io
 import math
 from dataclasses import dataclass
 from pathlib import Path
@@ -23,7 +21,7 @@ from serviceage.characterise import LEVEL_SHARE
 from serviceage.checks.three_state import enabling_states
 from serviceage.config import ROOT, model_lines, spice_init, supply_lines
 from serviceage.errors import ServiceageError
-from serviceage.files import write_if_changed
+from serviceage.files import write_corner_csvs
 from serviceage.liberty.reader import bilinear, written_tables
 from serviceage.spice.decks import (EDGE, ENABLE_START, HOLD_TIME, PULL_RELEASE, RAMP_START,
                                     pwl_level, render)
@@ -299,24 +297,12 @@ def run(targets, header, build_dir="build", jobs=None):
 
 def write_points(out_dir, judged):
     """OUT_DIR/CORNER.csv with every point judged at that corner, for the report."""
-    by_corner = {}
-    for row in judged:
-        by_corner.setdefault(row.corner, []).append(row)
-    written = []
-    for corner, rows in sorted(by_corner.items()):
-        out = io.StringIO()
-        writer = csv.writer(out, lineterminator="\n")
-        writer.writerow(COLUMNS)
-        for row in rows:
-            for point in row.points:
-                writer.writerow([row.cell, row.table, point.quantity, point.place,
-                                 f"{point.slew_ns:.9g}", f"{point.load_pf:.9g}",
-                                 f"{point.table_ns:.9g}",
-                                 *(f"{time:.9g}" for time in point.histories),
-                                 f"{point.simulated_ns:.9g}", f"{point.error_ps:.6f}",
-                                 f"{point.allowed_ps:.6f}"])
-        written.append(write_if_changed(Path(out_dir) / f"{corner}.csv", out.getvalue()))
-    return written
+    return write_corner_csvs(out_dir, judged, COLUMNS, lambda row: [
+        [row.cell, row.table, point.quantity, point.place, f"{point.slew_ns:.9g}",
+         f"{point.load_pf:.9g}", f"{point.table_ns:.9g}",
+         *(f"{time:.9g}" for time in point.histories), f"{point.simulated_ns:.9g}",
+         f"{point.error_ps:.6f}", f"{point.allowed_ps:.6f}"]
+        for point in row.points])
 
 
 def report(judged):

@@ -1,5 +1,3 @@
-import csv
-import io
 import itertools
 import math
 from dataclasses import dataclass
@@ -13,7 +11,7 @@ from serviceage.config import ROOT, disable_hold_share, model_lines, spice_init,
 from serviceage.errors import ServiceageError
 from serviceage.liberty.reader import (DISABLE_TABLES as TABLES, DISABLE_TRANSITIONS as TRANSITIONS,
                                       bilinear, checked_grid, written_tables)
-from serviceage.files import measured_disable, read_tables, write_if_changed
+from serviceage.files import measured_disable, read_tables, write_corner_csvs
 from serviceage.spice.decks import pwl_level, pwl_ramp, render
 from serviceage.spice.pull_move import MOVE_SHARE, disable_deck
 from serviceage.spice.runner import Deck, run_decks
@@ -415,22 +413,11 @@ def run(targets, header, build_dir="build", jobs=None):
 
 def write_points(out_dir, held):
     """OUT_DIR/CORNER.csv with every point judged at that corner, for the report."""
-    by_corner = {}
-    for row in held:
-        by_corner.setdefault(row.corner, []).append(row)
-    written = []
-    for corner, rows in sorted(by_corner.items()):
-        out = io.StringIO()
-        writer = csv.writer(out, lineterminator="\n")
-        writer.writerow(POINT_COLUMNS)
-        for row in rows:
-            for point in row.points:
-                writer.writerow([row.cell, row.table, point.quantity, point.place,
-                                 f"{point.slew_ns:.9g}", f"{point.load_pf:.9g}",
-                                 f"{point.table_ns:.9g}", f"{point.simulated_ns:.9g}",
-                                 f"{point.error_ps:.6f}", f"{point.allowed_ps:.6f}"])
-        written.append(write_if_changed(Path(out_dir) / f"{corner}.csv", out.getvalue()))
-    return written
+    return write_corner_csvs(out_dir, held, POINT_COLUMNS, lambda row: [
+        [row.cell, row.table, point.quantity, point.place, f"{point.slew_ns:.9g}",
+         f"{point.load_pf:.9g}", f"{point.table_ns:.9g}", f"{point.simulated_ns:.9g}",
+         f"{point.error_ps:.6f}", f"{point.allowed_ps:.6f}"]
+        for point in row.points])
 
 
 def report(levels, held, pending=PENDING):
