@@ -165,7 +165,7 @@ in the kit's LEF.
 | a transient, 1.2 V, after / before the stop | sa_a22oi_1 20.4 / 49.5 ms, sa_mux2_1 45.1 / 169.3 ms, sa_ebufn_1 79.0 / 188.9 ms; 2.2 and 3.9 times sa_a22oi_1, short of the 1.5 times asked for (review row A17); 2.1 and 4.0 times in the cold build of 6fb53ae (sg13g2 3.0 and 5.8); 2.0 and 4.7 times with sa_ebufn_1's keepers | side by side, working tree of a30847d; the deck CPU of the cold `serviceage libs` of 6fb53ae and of the build of 7a2cbc5 |
 | sg13g2 devices | shift proof within 0.079 mV at every flavour, value and temperature; an inverter transient costs 2.8 times sky130's | `serviceage --kit sg13g2 devices`, `tools/kit_cost.py` (doc/results.md, Devices and thresholds of sg13g2) |
 | `make libs` again with nothing changed | 2.1 s, 0.12 percent of the two kits' 1,693 s cold build; each kit's `serviceage libs` 1.0 to 1.4 s | `make libs` right after those builds, commit 6fb53ae |
-| `bash .ci/run` held to two cores | 2251 s, green: sky130's sample 1326 s (of it `serviceage dvfs` with its six ring points 102 s), sg13g2's 629 s, pytest 95 s, signoff 74, 9, 15 and 11 s | a clean clone of b919d17, `taskset -c 6,7`, empty HOME |
+| `bash .ci/run` held to two cores | 1695 s, green: sky130's sample 1029 s (characterisation 673 s, the enable-history check 21 s), sg13g2's 418 s, pytest 97 s, signoff 64, 6, 10 and 9 s | a clean clone of 992b0a9, `taskset -c 6,7`, empty HOME |
 
 The guard-band derates of every cell at each DVFS profile's worst and best point are in
 doc/results.md (DVFS guard-band corners).

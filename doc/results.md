@@ -1280,6 +1280,7 @@ more lines. The peak is ngspice's own, read by GNU time (review row A22).
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, before the aged corners | 870 s: environment 52 s, sweep 29 s, vt 10 s, shift proof 5 s, characterisation of seven cells at two corners 697 s, checks 17 s, pytest 30 s, signoff 16 s and 9 s | 63581f5 |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the aged sample | 1197 s: environment 38 s, sweep 22 s, vt 7 s, shift proof 3 s, stress 5 s, characterisation (seven cells at two corners and five at five) 1036 s, derates and checks 13 s, pytest 19 s, signoff 43 s and 7.5 s | bd67e8e |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with the clocked sa_ebufn_1 and the 15-slew 1.2 V axis, beside a CI run on the other six cores | 1599 s: environment 64 s, sweep 37 s, vt 11 s, shift proof 5 s, stress 8 s, characterisation 1299 s, derates and checks 57 s, pytest 35 s, signoff 71 s and 11 s | e5ff26d |
+| the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7`, with sa_ebufn_1's keepers, the enable-history stage and the 16-slew 1.2 V axis, beside a CI run of 0875915 on the six other cores for its first 14 minutes | 1695 s: environment 42 s, sky130's sample 1029 s (characterisation 673 s, three-state check 36 s, enable-history check 21 s, DVFS 83 s), sg13g2's sample 418 s (characterisation 302 s, enable-history 10 s), pytest 97 s, signoff 64, 6, 10 and 9 s, report 16 s | a clean clone of 992b0a9, empty HOME |
 | the whole of `bash .ci/run` held to 6 cores by `taskset -c 0-5`, the same commit | 685 s, of which characterisation 478 s | e5ff26d |
 | the whole of `bash .ci/run` held to 2 cores by `taskset -c 6,7` on an otherwise idle machine, with every cell at w98, sa_buf_1, the synthesis, timed paths, ring and report | 2124 s: environment 43 s, sweep 24 s, vt 8 s, shift proof 3 s, stress 6 s, characterisation (eight cells at two corners and at w98, six at four) 1723 s, derates and their checks 24 s, input capacitance 8 s, three-state 31 s, synthesis 8 s, timed paths 40 s, ring 69 s, pytest 50 s, signoff 64 s and 9 s, report 10 s | 4850f00 |
 | the whole of `bash .ci/run` on 8 cores beside another build | 854 s, of which characterisation 546 s | 286b32d |
