@@ -53,6 +53,11 @@ def test_the_slowest_history_is_judged_in_any_order(histories):
     assert not found.passed
 
 
+def test_a_zero_time_gives_an_infinite_percentage_not_a_crash():
+    assert point(2.0, (0.0,) * 3).error_pct == float("inf")
+    assert point(0.0, (0.0,) * 3).error_pct == 0.0
+
+
 def test_worst_point_in_both_orders():
     # 4 ps of 2 ps allowed is further past its bound than 30 ps of 25 ps
     small, large = point(24.0, (20.0,) * 3), point(530.0, (500.0,) * 3, place="last interval")

@@ -18,7 +18,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from serviceage.characterise import LEVEL_SHARE
-from serviceage.checks.three_state import enabling_states
+from serviceage.checks.three_state import BOUND_PCT, BOUND_PS, Bounded, enabling_states
 from serviceage.config import ROOT, model_lines, spice_init, supply_lines
 from serviceage.errors import ServiceageError
 from serviceage.files import write_corner_csvs
@@ -30,8 +30,6 @@ from serviceage.spice.runner import Deck, run_decks
 HISTORIES = ("settled", "documented", "other level")
 TABLES = {1: ("cell_rise", "rise_transition"), 0: ("cell_fall", "fall_transition")}
 OTHER_DELAY = 0.3e-9        # s, the data inputs change this long after the disable edge
-BOUND_PCT = 5.0             # signoff's arcs bound, 5 percent or 2 ps
-BOUND_PS = 2.0
 STEP = 1e-12                # s, a run's maximum step, or the table's transition over
 EDGE_STEPS = 100            # EDGE_STEPS where that is longer
 WINDOW = 3.0                # a run lasts this many times the table's delay and three transitions
@@ -46,7 +44,7 @@ class EnableHistoryError(ServiceageError, ValueError):
 
 
 @dataclass(frozen=True)
-class Point:
+class Point(Bounded):
     place: str
     slew_ns: float
     load_pf: float
@@ -58,22 +56,6 @@ class Point:
     def simulated_ns(self):
         """The slowest history."""
         return max(self.histories)
-
-    @property
-    def error_ps(self):
-        return (self.table_ns - self.simulated_ns) * 1000
-
-    @property
-    def allowed_ps(self):
-        return max(BOUND_PS, BOUND_PCT / 100 * abs(self.simulated_ns) * 1000)
-
-    @property
-    def error_pct(self):
-        return self.error_ps / abs(self.simulated_ns * 1000) * 100
-
-    @property
-    def passed(self):
-        return abs(self.error_ps) <= self.allowed_ps
 
     def describe(self):
         runs = ", ".join(f"{history} {time * 1000:.2f}"

@@ -87,14 +87,8 @@ class Disable:
                 f"{self.second_ns * 1000:.2f} ps, {self.error_pct:+.1f} % (not gated)")
 
 
-@dataclass(frozen=True)
-class Point:
-    place: str                  # grid point, between points, last interval
-    slew_ns: float
-    load_pf: float
-    table_ns: float             # bilinear value of the table
-    simulated_ns: float         # the check's own held-current run
-    quantity: str               # delay or transition
+class Bounded:
+    """A table value against a simulated one at signoff's arcs bound, 5 percent or 2 ps."""
 
     @property
     def error_ps(self):
@@ -113,6 +107,16 @@ class Point:
     @property
     def passed(self):
         return abs(self.error_ps) <= self.allowed_ps
+
+
+@dataclass(frozen=True)
+class Point(Bounded):
+    place: str                  # grid point, between points, last interval
+    slew_ns: float
+    load_pf: float
+    table_ns: float             # bilinear value of the table
+    simulated_ns: float         # the check's own held-current run
+    quantity: str               # delay or transition
 
     def describe(self):
         return (f"{self.quantity} {self.place} {self.slew_ns:.6g} ns, {self.load_pf:.6g} pF: "

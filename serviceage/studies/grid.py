@@ -87,16 +87,24 @@ def worst(rows):
     return max(rows, key=lambda row: abs(row["error_ps"]) / row["allowed_ps"])
 
 
+def timing_series(cell, slews, loads):
+    """The characteriser's series of a cell's timing tables at these slews and loads; the
+    charge series, which set no table between the grid's points, are left out."""
+    series_list = [series for series in plan_series(cell, list(slews), list(loads))
+                   if series.get("kind", "combinational") in TIMING_TYPES]
+    for series in series_list:
+        series["charge_point"] = None
+    return series_list
+
+
 def simulated_tables(cell, corner, slews, loads, header, netlist_dir, build_dir="build",
                      jobs=None, guess=None):
     """The timing tables of a cell at one corner simulated at the slews and loads given, as
     the characteriser runs them, without the charge series. guess, a delay and a transition
     in seconds, stands for the neighbour of each series' first point, which sets its window
     and step; without it that point takes the characteriser's first guess."""
-    series_list = [series for series in plan_series(cell, list(slews), list(loads))
-                   if series.get("kind", "combinational") in TIMING_TYPES]
+    series_list = timing_series(cell, slews, loads)
     for series in series_list:
-        series["charge_point"] = None
         if guess is not None:
             series["guess"] = guess
     deck = arc_deck(cell, corner, series_list, header, current_netlist(cell, corner, netlist_dir))
@@ -113,12 +121,7 @@ def grid_study(cells, corner, axes, header, netlist_dir, tables_dir, out_dir, bu
         slews, loads = grid(cell, corner_axes(axes, corner))
         netlist = current_netlist(cell, corner, netlist_dir)
         for index, shares in enumerate(SHARES):
-            # the points judge the timing tables; the charge series have no such point
-            series_list = [series for series in plan_series(cell, along(slews, shares[0]),
-                                                            along(loads, shares[1]))
-                           if series.get("kind", "combinational") in TIMING_TYPES]
-            for series in series_list:
-                series["charge_point"] = None
+            series_list = timing_series(cell, along(slews, shares[0]), along(loads, shares[1]))
             deck = arc_deck(cell, corner, series_list, header, netlist)
             decks.append(replace(deck, name=f"{deck.name}_grid{index}"))
             plans.append((cell, series_list, shares))

@@ -416,11 +416,11 @@ part of the run.
   4.53 ps at 1.8 V (cell_rise at 0.3643 ns and 0.6474 fF) and +9.78 ps of 24.65 ps at
   tt_025C_1v20 (fall_transition at 9 ns and 35.92 fF), +9.61 ps of 26.68 ps at w98.
 - The study then took a third and two thirds of each interval besides its middle. On the build
-  of d0eb1c4 it found sa_inv_4 missing a third of the way along its last load interval, 0.17456
+  of d0eb1c4 `serviceage grid-study` (the code of commit 99574c6) found sa_inv_4 missing a third of the way along its last load interval, 0.17456
   to 0.5630591 pF: 4 of 3360 points at tt_025C_1v20, worst rise_transition +172.88 ps of
   156.56 ps at 9.333 ns and 0.3041 pF. sa_inv_4 took 0.31351 pF, the interval's geometric
   middle. At tt_025C_1v20_dvfs_field_s3 it found sa_mux2_1's A0 fall_transition at 2.5 ns and
-  0.6 fF 0.02 ps past its bound (+5.24 ps of 5.22 ps), and the 1.2 V axis took 2.75 ns.
+  0.6 fF 0.02 ps past its bound (+5.24 ps of 5.22 ps), and the 1.2 V axis took 2.75 ns (the same study on the build of 99574c6).
 
 ## Input capacitance
 
@@ -536,8 +536,8 @@ full build of commit 99574c6).
 
 Holding nz at ground has a cost on a bus that already stands at the level the cell enables
 to. Enabling to 1 onto a Z at 1 on 5 fF, with only the load on Z, XMNT joins Z to nz, so Z
-dips to 1007 mV at 1.2 V and to 1437 mV at 1.8 V, 16 and 20 percent of VDD (a scratch run at
-0.01 ns with fresh models). A disable from 0 onto the same load lifts Z by 11 to 14 mV. The
+dips to 1007 mV at 1.2 V and to 1437 mV at 1.8 V, 16 and 20 percent of VDD (a scratch ngspice
+run at 0.01 ns with fresh models on the netlist of commit 99574c6, which 7a2cbc5 keeps). A disable from 0 onto the same load lifts Z by 11 to 14 mV. The
 characterisation, the checks and signoff start every enable with Z at the other rail, so no
 table carries the dip.
 
